@@ -1,0 +1,28 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: sim test unit signoff pending
+
+sim:
+	signoff sim signoff/catch_step.toml loop --corner tt_25C_1v20
+
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) -s rtl-test
+
+signoff:
+	for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+-include rtl/Makefile.inc

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+They worked concrete cases by arithmetic and reported faults that they could show. A second review of
+the plan added cases C1 to C6, also found by reading, not by simulation. The table keeps each failing
+case, its severity, the fix, and the test or run that covers it. Rows marked *planned* name a part that
+is not built yet; that part and its case stand in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The TDC period was learnt from rise-to-fall distances, which at 450 MHz and the fast corner lie in
+       the chain on only 5 % of FREF phases. After a hop from 18 to 9 the period is stale, ε reads double
+       and COARSE never settles. The rise-to-fall distance is also only the high time.
+     - blocks hop rows
+     - P_ref (stages per reference period) is held as a register. Every FCW write sets the reciprocal
+       period from FCW and P_ref at once. A running mean only tracks drift.
+     - RTL: the reciprocal period in ``cs_pd`` (``tb_pd``). Hops with the fast-corner TDC model:
+       *planned* with the logic testbench.
+   * - R2
+     - Single power-of-two α and ρ with the real loop delay d = 2 give no pair inside the bandwidth and
+       peaking rows. Gear 0 at α = 1/2 had a pole outside the unit circle.
+     - blocks bw and peaking rows
+     - α and ρ are sums of two powers of two chosen in the z-domain with d = 2, held once in ``cs_pkg``.
+     - ``model/gears.py`` prints bandwidth, peaking and pole radius per gear. ``tb_filter`` shows d
+       with an impulse. Model bench: *planned*.
+   * - R3
+     - A ring period T = T_int + k/I whose unstarved part grows 1.5 to 1.8 times at ss spreads the coarse
+       steps to 48.5 to 60 MHz, and a tt table in the normaliser then misses the fine gain.
+     - blocks step rows
+     - The starving current sets the delay (minimum-length inverters, unstarved ring at 2.7 GHz or more
+       at ss). One trim at c_lo and a 4-bit tilt of the upper cells at c_hi.
+     - ``benches/dco.sp`` at every corner with the product's trim order prints every step and the
+       unstarved frequency.
+   * - R4
+     - tdc_q and vpa_q change after their sampling edges while the logic captured them on the same
+       FREF rising edge, so ε[k] paired with R_V[k−1] on silicon while every simulation passed.
+     - breaks lock on silicon
+     - The logic captures both buses on the falling FREF edge.
+     - ``cs_pd`` negedge capture. Launch at true times and capture moved by 1 ns: *planned* with the logic
+       testbench and the flow constraints.
+   * - R5
+     - A free-running 70-stage TDC keeps an edge in flight, so the transistor loop took hours a corner, and
+       lock was judged after the medium step.
+     - lock, spur and agree time out
+     - The chain is gated to a window around FREF. loop.sp holds gear 0 and judges lock, spur and power on
+       ten settled cycles before the medium step.
+     - CPU times of tdc.sp, phase.sp and loop.sp are recorded in the README. Agreement with a planted
+       30 % fine-DAC gain error: *planned*.
+   * - R6
+     - Medium and fine at mid-scale add about 106 MHz, so a die with code 0 near 390 MHz presets code −1
+       for FCW 9.0.
+     - breaks lock at FCW 9.0
+     - The range rows are measured with medium and fine at mid-scale.
+     - ``dco.f_min_mhz`` and ``dco.f_max_mhz`` are defined so in ``benches/dco.sp``.
+   * - R7
+     - range_fail came from code arithmetic alone, so FCW 24 was accepted while the VPA dropped edges.
+     - breaks lock silently
+     - range_fail for FCW outside 9.0 to 18.0 (write refused) and for a word at its rail while FE pushes
+       outward; lock_fail after four fall backs.
+     - RTL range check on FCW writes. Logic testbench with a VPA that drops counts: *planned*.
+   * - R8
+     - Calibration counted over 32 cycles, so the trimmed step landed anywhere from 48 to 52 MHz.
+     - costs step and bandwidth margin
+     - Calibration counts over 256 cycles. dco.sp uses the same trim order with exact edge times.
+     - dco.sp trim order. cs_cal against dco.sp within 1 %: *planned*.
+   * - R9
+     - Step tolerance, count resolution, trim LSB and a high-time period stacked to a loop gain of 0.75.
+     - costs bandwidth margin
+     - R1, R3 and R8 remove the duty, tilt and count terms. The normaliser budget is ±15 %.
+     - Model bench printing the loop gain beside bandwidth: *planned*.

@@ -1,0 +1,191 @@
+"""Measures catch-step's blocks at one corner and runs the closed loop (sign-off command benches)."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure, ngspice  # noqa: E402
+
+FREF = 50e6
+FCW_LOOP = 18.0
+NT = 80
+PHASE_OFFSET_UI = 0.25
+C_MID = 8
+
+# register map, as in rtl/cs_pkg.sv
+ADDR = dict(ctrl=0x00, fcw=0x01, gear_hold=0x02, phase_offset=0x03, p_ref=0x04, coarse_step=0x05,
+            cfw=0x06, c_mid=0x07, trim=0x08, tilt=0x09, duty=0x0A, preset=0x0B)
+CTRL_BIAS, CTRL_RUN, CTRL_FINE, CTRL_MANUAL = 1, 2, 3 << 2, 1 << 4
+
+
+class Corner:
+    """The sign-off environment of one command-bench run."""
+
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise SystemExit(f"corner.py runs under signoff: {missing} is not set")
+
+    def run(self, deck, name, extra=(), minutes=30, body=None):
+        text = body if body is not None else ngspice.deck_body(ROOT / "benches" / deck)
+        return ngspice.run(text, self.folder / name, name, self.header, self.netlist, extra, minutes)
+
+
+def require(found, names, bench):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SystemExit(f"{bench} printed no {', '.join(missing)}")
+    return found
+
+
+def measure_dco(corner):
+    """Trim search and code table, by the product's order, from benches/dco.sp."""
+    names = ["trim", "tilt", "medium_step_mhz", "fine_step_mhz"] + [f"f_code{n}" for n in range(17)]
+    return require(corner.run("dco.sp", "dco"), names, "dco.sp")
+
+
+def measure_tdc(corner):
+    """Stage delay of the TDC chain, from benches/tdc.sp."""
+    return require(corner.run("tdc.sp", "tdc"), ["stage_ps", "span_ps"], "tdc.sp")
+
+
+def preset(dco, fcw):
+    """Coarse, medium and fine words that land nearest FCW·FREF, as calibration and the preset will."""
+    codes = [dco[f"f_code{n}"] for n in range(17)]
+    target = fcw * FREF / 1e6
+    medium_step = dco["medium_step_mhz"]
+    best = None
+    for coarse, f_mid in enumerate(codes):
+        medium = 32 + round((target - f_mid) / medium_step)
+        if 8 <= medium <= 56:
+            error = abs(f_mid + (medium - 32) * medium_step - target)
+            if best is None or error < best[0]:
+                best = (error, coarse, medium)
+    if best is None:
+        raise SystemExit(f"no coarse code reaches {target:.1f} MHz within the medium bank")
+    return best[1], best[2], 64
+
+
+def registers(dco, stage_ps, coarse, medium, fine, fcw=FCW_LOOP):
+    """Register writes for the loop run, in order; the last line starts FINE."""
+    p_ref = FREF ** -1 / (stage_ps * 1e-12)
+    step = dco["fine_step_mhz"] * 1e6 * 512 / FREF
+    cfw = dco[f"f_code{C_MID}"] * 1e6 / FREF
+    writes = [
+        ("trim", int(dco["trim"])),
+        ("tilt", int(dco["tilt"])),
+        ("p_ref", round(p_ref * 16)),
+        ("coarse_step", round(step * 2 ** 14)),
+        ("cfw", round(cfw * 2 ** 16)),
+        ("c_mid", C_MID),
+        ("duty", 0x8000),
+        ("gear_hold", 0b100),
+        ("phase_offset", round(PHASE_OFFSET_UI * 2 ** 10)),
+        ("preset", coarse | medium << 8 | fine << 16),
+        ("ctrl", CTRL_BIAS | CTRL_MANUAL | CTRL_FINE),
+        ("fcw", round(fcw * 2 ** 16)),
+    ]
+    lines = [f"{ADDR[name]:02x} {value:08x}" for name, value in writes]
+    lines.append(f"run {CTRL_BIAS | CTRL_MANUAL | CTRL_FINE | CTRL_RUN:08x}")
+    return "\n".join(lines) + "\n"
+
+
+def compile_logic(folder, behavioural, tau_ps):
+    """Icarus build of the controller inside its cosimulation wrapper."""
+    sources = [ROOT / "rtl" / "cs_pkg.sv"] + sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "cs_pkg.sv")
+    sources += [ROOT / "tb" / "beh_phase.sv", ROOT / "tb" / "loop_cosim.sv"]
+    command = ["iverilog", "-g2012", "-o", str(folder / "ctl.vvp"), "-s", "loop_cosim",
+               f"-Ploop_cosim.NT={NT}", f"-Ploop_cosim.BEHAVIOURAL_PHASE={int(behavioural)}",
+               f"-Ploop_cosim.TAU_PS={tau_ps}"] + [str(p) for p in sources]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"iverilog failed: {done.stderr.strip()}")
+
+
+def read_trace(path):
+    """Reference cycles as logged by the wrapper: cycle, time, PHE (UI), FE, mode, gear, words."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 10:
+            raise SystemExit(f"{path}: unreadable trace line {line!r}")
+        cycle, time_ps, phe, fe, mode, gear, coarse, medium, fine, status = fields
+        rows.append(dict(cycle=int(cycle), t=float(time_ps) * 1e-12, phe=int(phe) / 2 ** 10,
+                         fe=int(fe) / 2 ** 10, mode=int(mode), gear=int(gear), coarse=int(coarse),
+                         medium=int(medium), fine=int(fine)))
+    if not rows:
+        raise SystemExit(f"{path}: no reference cycle was logged")
+    return rows
+
+
+def judge(folder, fcw, vdd, supplies=()):
+    """Lock, spur, power and settling from the run's waveforms and the logic's trace."""
+    rows = read_trace(folder / "trace.txt")
+    t, (ckv, fref) = measure.read_wrdata(folder / "ckv.txt", 2)
+    ckv_edges = measure.crossings(t, ckv, vdd / 2, "rise")
+    fref_edges = measure.crossings(t, fref, vdd / 2, "rise")
+    fine_rows = [row for row in rows if row["mode"] == 3]
+    if not fine_rows:
+        raise SystemExit("the loop never entered FINE")
+    start = fine_rows[0]["cycle"]
+    phe = [row["phe"] for row in rows if row["cycle"] >= start]
+    edges = [e for e in fref_edges if e >= fine_rows[0]["t"] - 1e-9]
+    count = min(len(phe), len(edges) - 1)
+    locked, first = measure.lock_window(phe[:count], ckv_edges, edges[:count + 1], fcw)
+    figures = dict(locked=int(locked))
+    if locked:
+        window = (edges[first], edges[first + 10])
+        figures["settle_ns"] = (window[0] - edges[0]) * 1e9
+        figures["spur_dbc"] = measure.spur_dbc(ckv_edges, FREF, window)
+        figures["f_mhz"] = measure.frequency(ckv_edges, *window) / 1e6
+        for name, (tt, current) in supplies:
+            figures["power_mw"] = figures.get("power_mw", 0.0) + measure.power_mw(tt, current, vdd, *window)
+    figures["phe_first_ui"] = phe[0]
+    figures["phe_last_ui"] = phe[count - 1]
+    return figures
+
+
+def write_params(folder, values):
+    (folder / "loop_params.sp").write_text("".join(f".param {k}={v}\n" for k, v in values.items()))
+
+
+def settle(corner, dco, stage_ps, coarse, medium, fine, cycles=30):
+    """The fallback settling run: behavioural oscillator and phase domain around the real logic."""
+    folder = corner.folder / "settle"
+    folder.mkdir(parents=True, exist_ok=True)
+    compile_logic(folder, behavioural=True, tau_ps=stage_ps)
+    (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine))
+    values = {f"beh_fc{n:02d}": f"{dco[f'f_code{n}'] * 1e6:.6g}" for n in range(17)}
+    values.update(beh_km=f"{dco['medium_step_mhz'] * 1e6:.6g}", beh_kf=f"{dco['fine_step_mhz'] * 1e6:.6g}",
+                  fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n")
+    write_params(folder, values)
+    for name in ("loop_logic.sp", "beh_dco.sp"):
+        (folder / name).write_text((ROOT / "benches" / name).read_text())
+    corner.run("loop_settle.sp", "settle", minutes=30)
+    return judge(folder, FCW_LOOP, corner.vdd)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("loop",):
+        raise SystemExit("usage: corner.py loop")
+    corner = Corner()
+    dco = measure_dco(corner)
+    tdc = measure_tdc(corner)
+    coarse, medium, fine = preset(dco, FCW_LOOP)
+    figures = settle(corner, dco, tdc["stage_ps"], coarse, medium, fine)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

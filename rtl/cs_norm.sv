@@ -1,0 +1,69 @@
+`timescale 1ns / 1ps
+
+module cs_norm
+  import cs_pkg::*;
+(
+  input  logic                      clk,
+  input  logic                      rst_n,
+  input  logic signed [PHE_W-1:0]   phe,
+  input  logic signed [FE_W-1:0]    fe,
+  input  logic                      use_phase,
+  input  logic [GAIN_W-1:0]         gain,
+  input  logic signed [FAST_W-1:0]  y,
+  output logic signed [11:0]        word_base,
+  input  logic                      load,
+  input  logic [6:0]                load_fine,
+  input  logic                      track,
+  input  logic [5:0]                medium_code,
+  output logic signed [CODES_W-1:0] codes,
+  output logic                      medium_up,
+  output logic                      medium_down,
+  output logic [6:0]                fine
+);
+
+  // phase error (UI) or frequency error (FCW units) in fine codes, clamped to 32 units
+  localparam int INPUT_W = PHE_FRAC + 5 + 1;
+  localparam int PRODUCT_W = INPUT_W + GAIN_W + 1;
+  localparam int PRODUCT_SHIFT = PHE_FRAC + GAIN_FRAC - CODES_FRAC;
+  localparam int LIMIT = (1 << (INPUT_W - 1)) - 1;
+
+  logic signed [FE_W-1:0]      selected;
+  logic signed [INPUT_W-1:0]   clamped;
+  logic signed [PRODUCT_W-1:0] product;
+
+  assign selected = use_phase ? FE_W'(phe) : fe;
+  assign clamped = selected > FE_W'(LIMIT) ? INPUT_W'(LIMIT)
+                 : selected < -FE_W'(LIMIT) ? -INPUT_W'(LIMIT) : INPUT_W'(selected);
+  assign product = PRODUCT_W'(clamped) * $signed({1'b0, gain});
+  assign codes = CODES_W'(product >>> PRODUCT_SHIFT);
+
+  // fine word around its base, with a medium code moved in after it passes 96 or drops under 32
+  localparam int WORD_W = FAST_W - FAST_FRAC;
+
+  logic [6:0]               base;
+  logic signed [7:0]        transfers;
+  logic signed [7:0]        transfers_next;
+  logic signed [WORD_W-1:0] raw;
+
+  assign medium_up = track && fine > 7'(FINE_TRANSFER_HIGH) && medium_code != 6'(MEDIUM_MAX);
+  assign medium_down = track && fine < 7'(FINE_TRANSFER_LOW) && medium_code != 6'd0;
+  assign transfers_next = transfers + (medium_up ? 8'sd1 : medium_down ? -8'sd1 : 8'sd0);
+  assign word_base = $signed({5'b0, base}) - 12'(transfers_next) * 12'(FINE_PER_MEDIUM);
+  assign raw = WORD_W'(y >>> FAST_FRAC);
+
+  always_ff @(negedge clk) begin
+    if (!rst_n) begin
+      base <= 7'(FINE_MID);
+      transfers <= '0;
+      fine <= 7'(FINE_MID);
+    end else if (load) begin
+      base <= load_fine;
+      transfers <= '0;
+      fine <= load_fine;
+    end else if (track) begin
+      transfers <= transfers_next;
+      fine <= raw < 0 ? 7'd0 : raw > WORD_W'(FINE_MAX) ? 7'(FINE_MAX) : 7'(raw);
+    end
+  end
+
+endmodule

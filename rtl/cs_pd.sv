@@ -1,0 +1,176 @@
+`timescale 1ns / 1ps
+
+module cs_pd
+  import cs_pkg::*;
+#(
+  parameter int NT = 96
+) (
+  input  logic                         clk,
+  input  logic                         rst_n,
+  input  logic [NT-1:0]                tdc_q,
+  input  logic [7:0]                   vpa_q,
+  input  logic                         vpa_sel,
+  input  logic [FCW_W-1:0]             fcw,
+  input  logic [RECIP_W-1:0]           recip,
+  input  logic [DUTY_W-1:0]            duty,
+  input  logic signed [PHE_W-1:0]      phase_offset,
+  input  logic                         realign,
+  output logic [$clog2(NT+1)-1:0]      edge_index,
+  output logic                         high_term,
+  output logic                         carry,
+  output logic signed [3:0]            count_difference,
+  output logic [PHASE_FRAC-1:0]        fraction_next,
+  output logic signed [PHE_W-1:0]      phe,
+  output logic signed [FE_W-1:0]       fe,
+  output logic                         no_edge
+);
+
+  localparam int INDEX_W = $clog2(NT + 1);
+  localparam int PRODUCT_W = INDEX_W + RECIP_W;
+  localparam int EPSILON_W = PRODUCT_W + 1;
+
+  logic [NT-1:0] tdc_sample;
+  logic [7:0]    vpa_sample;
+  logic          sel_sample;
+
+  // capture on the falling edge, after CKR and the flop bank have settled
+  always_ff @(negedge clk) begin
+    if (!rst_n) begin
+      tdc_sample <= '0;
+      vpa_sample <= '0;
+      sel_sample <= 1'b0;
+    end else begin
+      tdc_sample <= tdc_q;
+      vpa_sample <= vpa_q;
+      sel_sample <= vpa_sel;
+    end
+  end
+
+  // lowest set bit by a parallel prefix, then its index
+  function automatic logic [NT-1:0] lowest(input logic [NT-1:0] bits);
+    logic [NT-1:0] below;
+    below = bits << 1;
+    for (int span = 1; span < NT; span = span * 2)
+      below = below | (below << span);
+    lowest = bits & ~below;
+  endfunction
+
+  function automatic logic [INDEX_W-1:0] encode(input logic [NT-1:0] one_hot);
+    logic [NT-1:0] mask;
+    for (int bit_index = 0; bit_index < INDEX_W; bit_index++) begin
+      for (int i = 0; i < NT; i++)
+        mask[i] = ((i >> bit_index) & 1) == 1;
+      encode[bit_index] = |(one_hot & mask);
+    end
+  endfunction
+
+  // a rising CKV edge shows as a high tap followed by an older low tap
+  logic          level;
+  logic [NT-1:0] rising;
+  logic [NT-1:0] falling;
+  logic          rising_found;
+  logic          falling_found;
+
+  assign level = tdc_sample[0];
+  assign rising = {tdc_sample[NT-2:0] & ~tdc_sample[NT-1:1], 1'b0};
+  assign falling = {~tdc_sample[NT-2:0] & tdc_sample[NT-1:1], 1'b0};
+  assign rising_found = |rising;
+  assign falling_found = |falling;
+
+  // stages since the last rising edge, plus the high time when only a falling edge is in the chain
+  always_comb begin
+    if (rising_found)
+      edge_index = encode(lowest(rising));
+    else if (falling_found)
+      edge_index = encode(lowest(falling));
+    else
+      edge_index = INDEX_W'(NT);
+  end
+  assign high_term = !rising_found && !level;
+  assign carry = !sel_sample && level;
+
+  logic [PHASE_W-1:0] r_r;
+  logic [PHASE_W-1:0] r_r_next;
+
+  // integer phase error for the fast path, clamped to -8..7
+  logic [7:0] whole;
+  assign whole = r_r[PHASE_W-1:PHASE_FRAC] - vpa_sample + 8'd1;
+  assign count_difference = $signed(whole) > 8'sd7 ? 4'sd7
+                          : $signed(whole) < -8'sd8 ? -4'sd8 : 4'(whole);
+
+  // decoded sample, held for one cycle
+  logic [INDEX_W-1:0] index_held;
+  logic               high_held;
+  logic               carry_held;
+  logic [7:0]         vpa_held;
+  logic [PHASE_W-1:0] reference_held;
+
+  always_ff @(negedge clk) begin
+    if (!rst_n) begin
+      index_held <= '0;
+      high_held <= 1'b0;
+      carry_held <= 1'b0;
+      vpa_held <= '0;
+      reference_held <= '0;
+      no_edge <= 1'b0;
+    end else begin
+      index_held <= edge_index;
+      high_held <= high_term;
+      carry_held <= carry;
+      vpa_held <= vpa_sample;
+      reference_held <= r_r;
+      no_edge <= !rising_found && !falling_found;
+    end
+  end
+
+  // epsilon = 1 - elapsed / P
+  logic [PRODUCT_W-1:0]        elapsed_fraction;
+  logic signed [EPSILON_W-1:0] epsilon;
+  logic [PHASE_W-1:0]          epsilon_phase;
+  localparam int EPSILON_SHIFT = RECIP_W - PHASE_FRAC;
+
+  assign elapsed_fraction = PRODUCT_W'(index_held) * PRODUCT_W'(recip);
+  assign epsilon = (EPSILON_W'(1) <<< RECIP_W)
+                   - $signed(EPSILON_W'(elapsed_fraction))
+                   - (high_held ? $signed(EPSILON_W'(duty) <<< (RECIP_W - DUTY_W)) : '0);
+  assign epsilon_phase = PHASE_W'((epsilon + EPSILON_W'(1 << (EPSILON_SHIFT - 1))) >>> EPSILON_SHIFT);
+
+  // variable phase, phase error modulo 256 UI, frequency error without wrap
+  localparam int PHE_SHIFT = PHASE_FRAC - PHE_FRAC;
+  localparam int WIDE_W = FE_W + PHE_SHIFT;
+  logic [7:0]               count;
+  logic signed [PHE_W-1:0]  phe_exact;
+  logic [PHASE_W-1:0]       phi_v;
+  logic [PHASE_W-1:0]       phi_previous;
+  logic [PHASE_W-1:0]       phase_step;
+  logic signed [WIDE_W-1:0] frequency_difference;
+
+  assign count = vpa_held + {7'd0, carry_held};
+  assign phi_v = {count, {PHASE_FRAC{1'b0}}} - epsilon_phase;
+  assign phe_exact = $signed(PHE_W'((reference_held - phi_v + PHASE_W'(1 << (PHE_SHIFT - 1))) >> PHE_SHIFT));
+  assign phase_step = phi_v - phi_previous;
+  assign frequency_difference = $signed(WIDE_W'(fcw)) - $signed(WIDE_W'(phase_step))
+                                + WIDE_W'(1 << (PHE_SHIFT - 1));
+
+  // reference phase, realigned two cycles after the sample it is aligned to
+  logic [PHASE_W-1:0] offset_phase;
+
+  assign offset_phase = PHASE_W'({{(PHASE_W - PHE_W){phase_offset[PHE_W-1]}}, phase_offset}) << PHE_SHIFT;
+  assign r_r_next = realign ? phi_v + offset_phase + PHASE_W'({fcw, 1'b0}) : r_r + PHASE_W'(fcw);
+  assign fraction_next = r_r_next[PHASE_FRAC-1:0];
+
+  always_ff @(negedge clk) begin
+    if (!rst_n) begin
+      r_r <= '0;
+      phi_previous <= '0;
+      phe <= '0;
+      fe <= '0;
+    end else begin
+      r_r <= r_r_next;
+      phi_previous <= phi_v;
+      phe <= phe_exact;
+      fe <= FE_W'(frequency_difference >>> PHE_SHIFT);
+    end
+  end
+
+endmodule

@@ -1,0 +1,230 @@
+`timescale 1ns / 1ps
+
+module tb_loop;
+  import cs_pkg::*;
+
+  localparam int NT = 96;
+  localparam real FREF_HZ = 50.0e6;
+
+  logic          clk = 1'b0;
+  logic          rst_n = 1'b0;
+  logic [NT-1:0] tdc_q;
+  logic [7:0]    vpa_q;
+  logic          vpa_sel;
+  logic          reg_we = 1'b0;
+  logic [5:0]    reg_addr = '0;
+  logic [31:0]   reg_wdata = '0;
+  logic [31:0]   reg_rdata;
+  logic          bias_en;
+  logic [5:0]    trim;
+  logic [3:0]    tilt;
+  logic [15:0]   coarse;
+  logic [5:0]    medium_code;
+  logic [6:0]    fine;
+  logic          vpa_rst_n;
+  logic [8:0]    status;
+
+  int failures = 0;
+
+  always #10 clk = !clk;
+
+  catch_step_ctrl #(.NT(NT)) dut (.*);
+
+  cs_ckv_model #(.NT(NT)) model (
+    .fref(clk),
+    .coarse,
+    .medium_code,
+    .fine,
+    .tdc_q,
+    .vpa_q,
+    .vpa_sel
+  );
+
+  `include "cs_bus.svh"
+
+  // the model's mean frequency over the last ten samples
+  real history[$];
+  always @(posedge clk) begin
+    #(model.fref_d_s * 1.0e9);
+    history.push_back(model.sample_theta);
+    if (history.size() > 11)
+      void'(history.pop_front());
+  end
+
+  function automatic real recent_frequency();
+    if (history.size() < 11)
+      return 0.0;
+    return (history[10] - history[0]) * FREF_HZ / 10.0;
+  endfunction
+
+  function automatic real phe_ui(input logic [31:0] value);
+    return real'($signed(value)) / 1024.0;
+  endfunction
+
+  task automatic start(input real base_hz, input real step_hz, input real calibrated_step,
+                       input real cfw);
+    rst_n = 1'b0;
+    model.base_hz = base_hz;
+    model.step_hz = step_hz;
+    repeat (4) @(posedge clk);
+    rst_n <= 1'b1;
+    @(posedge clk);
+    write_register(ADDR_P_REF, fixed(1.0 / (FREF_HZ * model.stage_s), P_REF_FRAC));
+    write_register(ADDR_COARSE_STEP, fixed(calibrated_step, STEP_FRAC));
+    write_register(ADDR_CFW, fixed(cfw, FCW_FRAC));
+    write_register(ADDR_C_MID, 32'd8);
+    wait_idle_divider();
+  endtask
+
+  // |PHE| under 0.1 UI for ten cycles, mean frequency within 300 kHz
+  task automatic expect_lock(input string name, input real fcw, input int limit, output int cycles);
+    logic [31:0] value;
+    int run;
+    run = 0;
+    cycles = -1;
+    for (int cycle = 0; cycle < limit; cycle++) begin
+      @(posedge clk);
+      read_register(ADDR_PHE, value);
+      run = (phe_ui(value) > -0.1 && phe_ui(value) < 0.1) ? run + 1 : 0;
+      if (run >= 10 && history.size() == 11
+          && recent_frequency() > fcw * FREF_HZ - 300.0e3
+          && recent_frequency() < fcw * FREF_HZ + 300.0e3) begin
+        cycles = cycle;
+        break;
+      end
+    end
+    if (cycles < 0) begin
+      $display("%s: no lock within %0d cycles (last PHE %f UI, frequency %f MHz)",
+               name, limit, phe_ui(value), recent_frequency() / 1.0e6);
+      failures++;
+    end else begin
+      $display("%s: locked after %0d cycles, frequency error %0.1f kHz",
+               name, cycles, (recent_frequency() - fcw * FREF_HZ) / 1.0e3);
+    end
+  endtask
+
+  // FINE from preset words, gear 0 held, 0.25 UI phase offset
+  task automatic fine_start(input string name, input real fcw, input int preset_coarse,
+                            input int preset_medium);
+    logic [31:0] value;
+    int cycles;
+    real first;
+
+    start(257.0e6, 50.0e6, 1.0, 13.14);
+    write_register(ADDR_FCW, fixed(fcw, FCW_FRAC));
+    write_register(ADDR_PRESET, 32'(preset_coarse) | (32'(preset_medium) << 8) | (32'd64 << 16));
+    write_register(ADDR_GEAR_HOLD, 32'b100);
+    write_register(ADDR_PHASE_OFFSET, fixed(0.25, PHE_FRAC) & 32'h3FFFF);
+    wait_idle_divider();
+    write_register(ADDR_CTRL, 32'b1_11_1_1);
+
+    // the first aligned sample shows the offset, three cycles after the realignment
+    for (int i = 0; i < 20; i++) begin
+      @(posedge clk);
+      if (dut.realign)
+        break;
+    end
+    repeat (3) @(posedge clk);
+    read_register(ADDR_PHE, value);
+    first = phe_ui(value);
+    if (first < 0.19 || first > 0.31) begin
+      $display("%s: first PHE %f UI, expected 0.25", name, first);
+      failures++;
+    end
+
+    expect_lock(name, fcw, 300, cycles);
+    read_register(ADDR_STATUS, value);
+    if (value[3:2] != 2'd0 || value[1:0] != MODE_FINE) begin
+      $display("%s: status %h, expected FINE in gear 0", name, value);
+      failures++;
+    end
+  endtask
+
+  // acquisition from COARSE with a step 4 % off the reference, through every gear
+  task automatic acquisition(input string name, input real fcw, input real cfw_error);
+    logic [31:0] value;
+    int cycles;
+    int locked_at;
+
+    start(253.0e6, 52.0e6, 1.04, (253.0e6 + 8.0 * 52.0e6) / FREF_HZ + cfw_error);
+    write_register(ADDR_FCW, fixed(fcw, FCW_FRAC));
+    wait_idle_divider();
+    write_register(ADDR_CTRL, 32'b0_01_1_1);
+    locked_at = -1;
+    for (int cycle = 0; cycle < 150; cycle++) begin
+      @(posedge clk);
+      if (status[4]) begin
+        locked_at = cycle;
+        break;
+      end
+    end
+    if (locked_at < 0 || status[3:2] != 2'd2) begin
+      $display("%s: status %h, no lock in gear 2 within 150 cycles", name, status);
+      failures++;
+    end else begin
+      $display("%s: locked in gear 2 after %0d cycles", name, locked_at);
+    end
+    expect_lock(name, fcw, 100, cycles);
+  endtask
+
+  // FCW 24 is refused and the loop stays where it was
+  task automatic refused_write(input string name, input real fcw_before);
+    logic [31:0] value;
+    write_register(ADDR_STATUS, 32'hE0);
+    write_register(ADDR_FCW, fixed(24.0, FCW_FRAC));
+    repeat (4) @(posedge clk);
+    read_register(ADDR_FCW, value);
+    if (value != fixed(fcw_before, FCW_FRAC) || !status[5] || status[1:0] != MODE_FINE) begin
+      $display("%s: FCW %h, status %h after writing 24.0", name, value, status);
+      failures++;
+    end else begin
+      $display("%s: refused, range_fail set", name);
+    end
+  endtask
+
+  // a DCO that jumps 80 MHz falls out of FINE, goes back to COARSE and locks again
+  task automatic loss_of_lock(input string name, input real fcw);
+    int cycles;
+    bit left;
+    model.base_hz = model.base_hz + 80.0e6;
+    left = 1'b0;
+    for (int cycle = 0; cycle < 100; cycle++) begin
+      @(posedge clk);
+      if (status[1:0] == MODE_COARSE) begin
+        left = 1'b1;
+        break;
+      end
+    end
+    if (!left) begin
+      $display("%s: still in mode %0d", name, status[1:0]);
+      failures++;
+    end
+    for (cycles = 0; cycles < 300; cycles++) begin
+      @(posedge clk);
+      if (status[4] && status[3:2] == 2'd2)
+        break;
+    end
+    if (cycles >= 300) begin
+      $display("%s: status %h, no relock in gear 2", name, status);
+      failures++;
+    end else begin
+      $display("%s: left FINE and locked again in gear 2 after %0d cycles", name, cycles);
+    end
+    expect_lock(name, fcw, 100, cycles);
+  endtask
+
+  initial begin
+    fine_start("fine_start_18.0", 18.0, 13, 30);
+    fine_start("fine_start_9.37", 9.37, 4, 36);
+    acquisition("acquisition_13.37", 13.37, -1.6);
+    acquisition("acquisition_9.0", 9.0, 0.0);
+    refused_write("refused_24.0", 9.0);
+    loss_of_lock("loss_of_lock_9.0", 9.0);
+
+    $display("failures = %0d", failures);
+    if (failures != 0)
+      $fatal(1, "tb_loop failed");
+    $finish;
+  end
+
+endmodule

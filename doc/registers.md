@@ -1,0 +1,93 @@
+# Loop logic registers
+
+The loop logic (catch_step_ctrl) runs on the falling edge of FREF. On that edge it captures tdc_q, vpa_q and vpa_sel, which have settled by then, and on the next falling edge it updates the coarse, medium and fine words. The DCO therefore runs on a new word from half a reference period after a rising FREF edge, and a sample taken at FREF_D first sees it two samples later (60 % of that interval at a 2 ns FREF_D delay). The register bus is sampled on the falling edge too, and a write takes effect one cycle after it is sampled. Read data is combinational from reg_addr.
+
+The fine word is computed from the capture in one cycle. The proportional term uses gains prepared a cycle ahead (alpha times the normaliser gain, and its products with 1/P, the duty and the fraction of R_R), so that path holds only the edge search and one sum. The exact PHE and FE are computed a cycle later from the decoded sample and registered. The registered PHE feeds the integral, the controller and the readback. The loop filter is therefore alpha + rho z^-3 / (1 - z^-1) in fine codes, with the words landing as described above. The package cs_pkg holds alpha, rho, LOOP_DELAY and INTEGRAL_DELAY, and model/gears.py evaluates them.
+
+| gear | alpha | rho | bandwidth at loop gain 0.78 / 1.0 / 1.25 (MHz) | peaking (dB) | largest pole radius |
+|---|---|---|---|---|---|
+| 0 | 1/4 + 1/128 | 1/64 | 2.66 / 3.73 / 5.20 | 2.67 / 2.38 / 2.21 | 0.901 |
+| 1 | 1/8 + 1/32 | 1/256 + 1/512 | 1.48 / 1.95 / 2.61 | 2.11 / 1.81 / 1.59 | 0.942 |
+| 2 | 1/16 + 1/32 | 1/1024 | 0.754 / 0.989 / 1.292 | 0.91 / 0.75 / 0.63 | 0.988 |
+
+These figures come from the z-domain model in model/gears.py, not from a simulation. At a loop gain of 1.25, gear 2 exceeds the 1.25 MHz limit of the specification (1.292 MHz), so the normaliser must hold the loop gain between 0.78 and 1.21 at every corner.
+
+## Register map
+
+| address | name | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 bias_en, 1 run, 3:2 start mode, 4 manual preset | rw | 0 | A rising run loads the preset words and starts in the start mode (1 COARSE, 2 MEDIUM, 3 FINE; 0 acts as 1). With manual preset set, PRESET supplies the words. |
+| 0x01 | FCW | 20:0 | rw | 13.0 | Frequency command word. A write outside 9.0 to 18.0, or whose preset leaves 0 to 16, is refused and sets range_fail. An accepted write while running restarts from the preset (hop). |
+| 0x02 | GEAR_HOLD | 1:0 gear, 2 enable | rw | 0 | Pins the FINE gear (3 acts as 2). |
+| 0x03 | PHASE_OFFSET | 17:0 | rw | 0 | Added to R_R when FINE realigns it (test offset, signed UI). |
+| 0x04 | P_REF | 15:0 | rw | 800.0 | TDC stages per reference period. A write starts a 33-cycle division for 1/P_ref. |
+| 0x05 | COARSE_STEP | 15:0 | rw | 1.0 | Calibrated coarse step in FCW units. A write starts a 32-cycle division for the normaliser gain 512 / step. |
+| 0x06 | CFW | 20:0 | rw | 13.0 | Central frequency word at c_mid with medium and fine at mid-scale. |
+| 0x07 | C_MID | 4:0 | rw | 8 | Coarse code of CFW. |
+| 0x08 | TRIM | 5:0 | rw | 32 | Unit-current trim, driven to the trim port. |
+| 0x09 | TILT | 3:0 | rw | 8 | Upper-cell tilt, driven to the tilt port. |
+| 0x0A | DUTY | 15:0 | rw | 0.5 | CKV high time H as a fraction of the period (H / P). |
+| 0x0B | PRESET | 4:0 coarse, 13:8 medium, 22:16 fine | rw | 8, 32, 64 | Manual preset words. A coarse value above 16 is refused and sets range_fail. |
+| 0x0C | FE_LIMIT | 11:0 COARSE, 27:16 MEDIUM | rw | 0.75, 0.094 | abs(FE) under which COARSE and MEDIUM count towards their hold. |
+| 0x0D | PHE_LIMIT | 11:0 loss, 27:16 lock | rw | 0.5, 0.1 | abs(PHE) above the loss limit counts towards loss of lock, and under the lock limit towards locked. |
+| 0x0E | HOLD | 7:0 COARSE, 15:8 MEDIUM, 23:16 gear, 31:24 loss | rw | 4, 8, 16, 16 | Hold counts in reference cycles. The gear count also sets how long abs(PHE) must stay under the lock limit. |
+| 0x10 | STATUS | see below | r, w1c 7:5 | 0 | Mode, gear, lock and sticky flags. Writing a one clears a flag. |
+| 0x11 | WORDS | 4:0 coarse, 13:8 medium, 22:16 fine | r | 8, 32, 64 | Current bank words (coarse as a code). |
+| 0x12 | PHE | 17:0, sign-extended | r | 0 | Exact phase error of the sample two cycles back. |
+| 0x13 | FE | 19:0, sign-extended | r | 0 | Exact frequency error of the same sample. |
+| 0x14 | RECIP | 23:0 | r | 0.01625 | 1/P = FCW / P_ref per stage. |
+| 0x15 | GAIN | 18:0 | r | 512.0 | Fine codes per FCW unit. |
+| 0x16 | AUTO_PRESET | 4:0 | r | 8 | Coarse preset of the last accepted FCW, c_mid + round(FCW - CFW). |
+
+Unlisted addresses read as zero and ignore writes. The status port carries the same nine bits as STATUS.
+
+| STATUS bits | meaning |
+|---|---|
+| 1:0 | mode: 0 idle, 1 COARSE, 2 MEDIUM, 3 FINE |
+| 3:2 | gear |
+| 4 | locked: FINE in its last gear (2, or the pinned gear) with abs(PHE) under the lock limit for the gear hold count |
+| 5 | range_fail: a refused FCW or PRESET write, or the coarse word held at a rail for the loss count |
+| 6 | lock_fail: four fall backs without reaching gear 2 |
+| 7 | tdc_no_edge: a sample with no transition in the chain |
+| 8 | a division for P_REF or COARSE_STEP is in progress |
+
+## Fixed-point formats
+
+| quantity | format |
+|---|---|
+| FCW, CFW, R_R | UQ5.16 (R_R is UQ8.16, modulo 256) |
+| PHE, PHASE_OFFSET | signed 8.10 UI, modulo 256 |
+| FE | signed 10.10 FCW units, not wrapped |
+| P_REF | UQ12.4 stages |
+| 1/P (RECIP) | UQ0.24 per stage |
+| 1/P_ref | UQ0.28 per stage, held in 24 bits |
+| DUTY | UQ0.16 |
+| COARSE_STEP | UQ2.14 FCW units per code |
+| GAIN | UQ11.8 fine codes per FCW unit |
+| FE_LIMIT, PHE_LIMIT | UQ2.10 |
+| alpha, rho | integers in units of 2^-12 |
+| integral | signed 15.20 fine codes |
+
+## Controller
+
+COARSE steps the coarse word by the rounded normalised FE (at least one code) and then waits four cycles for the new word to reach FE. It moves to MEDIUM after abs(FE) stays under its limit for the COARSE hold count. MEDIUM does the same with medium codes. On entry to FINE the filter integral is cleared, the fine word keeps its preset, and R_R is realigned to phi_V plus the phase offset. From a preset start the realignment waits four cycles, so phi_V already reflects the preset words. When the fine word passes 96 or drops under 32, the next cycle moves one medium code into it (medium +1 and fine -32, or the reverse). Loss of lock in FINE (abs(PHE) over the loss limit, or a fine or medium word at its rail, for the loss count) returns to COARSE with a fresh preset. A medium word pushed against its rail for the loss count returns to COARSE from the coarse word reached. Calibration and the start-up sequencer are not part of this logic yet, so TRIM, TILT, P_REF, CFW, C_MID and COARSE_STEP are written from outside.
+
+## Phase decode cases
+
+tests/cases/phase_decode_cases.csv holds the decode cases that tb/tb_pd.sv runs against the logic. Each row describes one captured sample with a header line first. The expected values follow the decode rules exactly.
+
+| column | content |
+|---|---|
+| name | case name |
+| fcw | FCW |
+| p_ref | stages per reference period, so P = p_ref / fcw |
+| high | H, the CKV high time in stages |
+| vpa_q | captured VPA count |
+| vpa_sel | 1 when the retimer used a rising edge |
+| taps | tdc_q as 96 characters of 0 and 1, tap 0 first |
+| v | tdc_q[0] |
+| k1, k2 | first and second transition index, -1 when absent |
+| delta_r | stages since the last rising CKV edge |
+| epsilon | 1 - delta_r / P |
+| r_v | vpa_q plus one when vpa_sel is 0 and v is 1, modulo 256 |
+| phi_v | r_v - epsilon, modulo 256 |
