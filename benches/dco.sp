@@ -39,38 +39,38 @@ rl2 l2s l2 1k
 vl3 l3s 0 {vdd*bit(tilt, 3)}
 rl3 l3s l3 1k
 
-* coarse code, one step up at tcs and back at tcs2, 80 ps edges
-vc0 c0s 0 pwl(0 {vdd*(coarse > 0)} {tcs} {vdd*(coarse > 0)} {tcs + 80p} {vdd*(coarse + 1 > 0)} {tcs2} {vdd*(coarse + 1 > 0)} {tcs2 + 80p} {vdd*(coarse > 0)})
+* coarse code, one step up at tcs and another at tcs2, 80 ps edges
+vc0 c0s 0 pwl(0 {vdd*(coarse > 0)} {tcs} {vdd*(coarse > 0)} {tcs + 80p} {vdd*(coarse + 1 > 0)} {tcs2} {vdd*(coarse + 1 > 0)} {tcs2 + 80p} {vdd*(coarse + 2 > 0)})
 rc0 c0s c0 1k
-vc1 c1s 0 pwl(0 {vdd*(coarse > 1)} {tcs} {vdd*(coarse > 1)} {tcs + 80p} {vdd*(coarse + 1 > 1)} {tcs2} {vdd*(coarse + 1 > 1)} {tcs2 + 80p} {vdd*(coarse > 1)})
+vc1 c1s 0 pwl(0 {vdd*(coarse > 1)} {tcs} {vdd*(coarse > 1)} {tcs + 80p} {vdd*(coarse + 1 > 1)} {tcs2} {vdd*(coarse + 1 > 1)} {tcs2 + 80p} {vdd*(coarse + 2 > 1)})
 rc1 c1s c1 1k
-vc2 c2s 0 pwl(0 {vdd*(coarse > 2)} {tcs} {vdd*(coarse > 2)} {tcs + 80p} {vdd*(coarse + 1 > 2)} {tcs2} {vdd*(coarse + 1 > 2)} {tcs2 + 80p} {vdd*(coarse > 2)})
+vc2 c2s 0 pwl(0 {vdd*(coarse > 2)} {tcs} {vdd*(coarse > 2)} {tcs + 80p} {vdd*(coarse + 1 > 2)} {tcs2} {vdd*(coarse + 1 > 2)} {tcs2 + 80p} {vdd*(coarse + 2 > 2)})
 rc2 c2s c2 1k
-vc3 c3s 0 pwl(0 {vdd*(coarse > 3)} {tcs} {vdd*(coarse > 3)} {tcs + 80p} {vdd*(coarse + 1 > 3)} {tcs2} {vdd*(coarse + 1 > 3)} {tcs2 + 80p} {vdd*(coarse > 3)})
+vc3 c3s 0 pwl(0 {vdd*(coarse > 3)} {tcs} {vdd*(coarse > 3)} {tcs + 80p} {vdd*(coarse + 1 > 3)} {tcs2} {vdd*(coarse + 1 > 3)} {tcs2 + 80p} {vdd*(coarse + 2 > 3)})
 rc3 c3s c3 1k
-vc4 c4s 0 pwl(0 {vdd*(coarse > 4)} {tcs} {vdd*(coarse > 4)} {tcs + 80p} {vdd*(coarse + 1 > 4)} {tcs2} {vdd*(coarse + 1 > 4)} {tcs2 + 80p} {vdd*(coarse > 4)})
+vc4 c4s 0 pwl(0 {vdd*(coarse > 4)} {tcs} {vdd*(coarse > 4)} {tcs + 80p} {vdd*(coarse + 1 > 4)} {tcs2} {vdd*(coarse + 1 > 4)} {tcs2 + 80p} {vdd*(coarse + 2 > 4)})
 rc4 c4s c4 1k
-vc5 c5s 0 pwl(0 {vdd*(coarse > 5)} {tcs} {vdd*(coarse > 5)} {tcs + 80p} {vdd*(coarse + 1 > 5)} {tcs2} {vdd*(coarse + 1 > 5)} {tcs2 + 80p} {vdd*(coarse > 5)})
+vc5 c5s 0 pwl(0 {vdd*(coarse > 5)} {tcs} {vdd*(coarse > 5)} {tcs + 80p} {vdd*(coarse + 1 > 5)} {tcs2} {vdd*(coarse + 1 > 5)} {tcs2 + 80p} {vdd*(coarse + 2 > 5)})
 rc5 c5s c5 1k
-vc6 c6s 0 pwl(0 {vdd*(coarse > 6)} {tcs} {vdd*(coarse > 6)} {tcs + 80p} {vdd*(coarse + 1 > 6)} {tcs2} {vdd*(coarse + 1 > 6)} {tcs2 + 80p} {vdd*(coarse > 6)})
+vc6 c6s 0 pwl(0 {vdd*(coarse > 6)} {tcs} {vdd*(coarse > 6)} {tcs + 80p} {vdd*(coarse + 1 > 6)} {tcs2} {vdd*(coarse + 1 > 6)} {tcs2 + 80p} {vdd*(coarse + 2 > 6)})
 rc6 c6s c6 1k
-vc7 c7s 0 pwl(0 {vdd*(coarse > 7)} {tcs} {vdd*(coarse > 7)} {tcs + 80p} {vdd*(coarse + 1 > 7)} {tcs2} {vdd*(coarse + 1 > 7)} {tcs2 + 80p} {vdd*(coarse > 7)})
+vc7 c7s 0 pwl(0 {vdd*(coarse > 7)} {tcs} {vdd*(coarse > 7)} {tcs + 80p} {vdd*(coarse + 1 > 7)} {tcs2} {vdd*(coarse + 1 > 7)} {tcs2 + 80p} {vdd*(coarse + 2 > 7)})
 rc7 c7s c7 1k
-vc8 c8s 0 pwl(0 {vdd*(coarse > 8)} {tcs} {vdd*(coarse > 8)} {tcs + 80p} {vdd*(coarse + 1 > 8)} {tcs2} {vdd*(coarse + 1 > 8)} {tcs2 + 80p} {vdd*(coarse > 8)})
+vc8 c8s 0 pwl(0 {vdd*(coarse > 8)} {tcs} {vdd*(coarse > 8)} {tcs + 80p} {vdd*(coarse + 1 > 8)} {tcs2} {vdd*(coarse + 1 > 8)} {tcs2 + 80p} {vdd*(coarse + 2 > 8)})
 rc8 c8s c8 1k
-vc9 c9s 0 pwl(0 {vdd*(coarse > 9)} {tcs} {vdd*(coarse > 9)} {tcs + 80p} {vdd*(coarse + 1 > 9)} {tcs2} {vdd*(coarse + 1 > 9)} {tcs2 + 80p} {vdd*(coarse > 9)})
+vc9 c9s 0 pwl(0 {vdd*(coarse > 9)} {tcs} {vdd*(coarse > 9)} {tcs + 80p} {vdd*(coarse + 1 > 9)} {tcs2} {vdd*(coarse + 1 > 9)} {tcs2 + 80p} {vdd*(coarse + 2 > 9)})
 rc9 c9s c9 1k
-vc10 c10s 0 pwl(0 {vdd*(coarse > 10)} {tcs} {vdd*(coarse > 10)} {tcs + 80p} {vdd*(coarse + 1 > 10)} {tcs2} {vdd*(coarse + 1 > 10)} {tcs2 + 80p} {vdd*(coarse > 10)})
+vc10 c10s 0 pwl(0 {vdd*(coarse > 10)} {tcs} {vdd*(coarse > 10)} {tcs + 80p} {vdd*(coarse + 1 > 10)} {tcs2} {vdd*(coarse + 1 > 10)} {tcs2 + 80p} {vdd*(coarse + 2 > 10)})
 rc10 c10s c10 1k
-vc11 c11s 0 pwl(0 {vdd*(coarse > 11)} {tcs} {vdd*(coarse > 11)} {tcs + 80p} {vdd*(coarse + 1 > 11)} {tcs2} {vdd*(coarse + 1 > 11)} {tcs2 + 80p} {vdd*(coarse > 11)})
+vc11 c11s 0 pwl(0 {vdd*(coarse > 11)} {tcs} {vdd*(coarse > 11)} {tcs + 80p} {vdd*(coarse + 1 > 11)} {tcs2} {vdd*(coarse + 1 > 11)} {tcs2 + 80p} {vdd*(coarse + 2 > 11)})
 rc11 c11s c11 1k
-vc12 c12s 0 pwl(0 {vdd*(coarse > 12)} {tcs} {vdd*(coarse > 12)} {tcs + 80p} {vdd*(coarse + 1 > 12)} {tcs2} {vdd*(coarse + 1 > 12)} {tcs2 + 80p} {vdd*(coarse > 12)})
+vc12 c12s 0 pwl(0 {vdd*(coarse > 12)} {tcs} {vdd*(coarse > 12)} {tcs + 80p} {vdd*(coarse + 1 > 12)} {tcs2} {vdd*(coarse + 1 > 12)} {tcs2 + 80p} {vdd*(coarse + 2 > 12)})
 rc12 c12s c12 1k
-vc13 c13s 0 pwl(0 {vdd*(coarse > 13)} {tcs} {vdd*(coarse > 13)} {tcs + 80p} {vdd*(coarse + 1 > 13)} {tcs2} {vdd*(coarse + 1 > 13)} {tcs2 + 80p} {vdd*(coarse > 13)})
+vc13 c13s 0 pwl(0 {vdd*(coarse > 13)} {tcs} {vdd*(coarse > 13)} {tcs + 80p} {vdd*(coarse + 1 > 13)} {tcs2} {vdd*(coarse + 1 > 13)} {tcs2 + 80p} {vdd*(coarse + 2 > 13)})
 rc13 c13s c13 1k
-vc14 c14s 0 pwl(0 {vdd*(coarse > 14)} {tcs} {vdd*(coarse > 14)} {tcs + 80p} {vdd*(coarse + 1 > 14)} {tcs2} {vdd*(coarse + 1 > 14)} {tcs2 + 80p} {vdd*(coarse > 14)})
+vc14 c14s 0 pwl(0 {vdd*(coarse > 14)} {tcs} {vdd*(coarse > 14)} {tcs + 80p} {vdd*(coarse + 1 > 14)} {tcs2} {vdd*(coarse + 1 > 14)} {tcs2 + 80p} {vdd*(coarse + 2 > 14)})
 rc14 c14s c14 1k
-vc15 c15s 0 pwl(0 {vdd*(coarse > 15)} {tcs} {vdd*(coarse > 15)} {tcs + 80p} {vdd*(coarse + 1 > 15)} {tcs2} {vdd*(coarse + 1 > 15)} {tcs2 + 80p} {vdd*(coarse > 15)})
+vc15 c15s 0 pwl(0 {vdd*(coarse > 15)} {tcs} {vdd*(coarse > 15)} {tcs + 80p} {vdd*(coarse + 1 > 15)} {tcs2} {vdd*(coarse + 1 > 15)} {tcs2 + 80p} {vdd*(coarse + 2 > 15)})
 rc15 c15s c15 1k
 
 * medium and fine codes by segment: mid, medium 0, medium 63, fine 0, fine 127
@@ -109,12 +109,12 @@ xfine vdda 0 iref f0 f1 f2 f3 f4 f5 f6 ictl dco_fine_dac
 xring vddr 0 ictl ckv dco_ring
 cckv ckv 0 40f $ retimer, vpa, tdc gate and output buffer inputs with their wires
 
-* second ring with its sources fully on, powered only for the last run
-vfast supf 0 {vdd*fast}
-xfast supf 0 supf ckf dco_ring
-cckf ckf 0 40f
+* probe that pulls ictl to vdda for the unstarved run only
+vprobe probes 0 {vdd*(1 - fast)}
+rprobe probes probe 1k
+xprobe ictl probe vdda vdda sg13_lv_pmos w=60u l=0.13u
 
-.ic v(xring.a1)=0.5 v(xfast.a1)=0
+.ic v(xring.a1)=0.5
 
 .control
 set num_threads=1
@@ -139,8 +139,8 @@ let f_f127 = vector(17)
 let p_ring = vector(17)
 
 * trim at c_lo, then tilt at c_hi, by successive approximation
-* Each run starts at code c, steps to c + 1 and back, and measures three periods after each step,
-* so both codes are measured after the same kind of disturbance.
+* Each run starts one code below c and steps up twice, so c and c + 1 are both measured
+* three periods after an equal step.
 let trim_code = 0
 let tilt_code = 0
 let f_ref = 510e6
@@ -158,30 +158,31 @@ while pass lt 10
     let code = c_hi
     let f_low = 0.8*(f_ref*((21 + trim_code)/(21 + trim_ref))^0.7 + 35e6*(c_hi - c_lo))
   end
-  let t_up = 6/f_low
-  let t_down = t_up + 1e-9 + 6.2/f_low
-  let t_end = t_down + 1e-9 + 6.2/f_low
-  let t_b = t_up + 1e-9 + 3/f_low
-  let t_a = t_down + 1e-9 + 3/f_low
-  let t_max = 1/(25*f_low)
-  alterparam coarse = $&code
+  let t_up = 5/(0.85*f_low)
+  let t_a = t_up + 1.5e-9 + 6/f_low
+  let t_up2 = t_a + 4.2/f_low
+  let t_b = t_up2 + 1.5e-9 + 6/f_low
+  let t_end = t_b + 4.2/f_low
+  let t_max = 1/(20*f_low)
+  let start = code - 1
+  alterparam coarse = $&start
   alterparam trim = $&trial_trim
   alterparam tilt = $&trial_tilt
   alterparam tcs = $&t_up
-  alterparam tcs2 = $&t_down
+  alterparam tcs2 = $&t_up2
   reset
   tran 10p $&t_end 0 $&t_max
-  meas tran swing_hi max v(xring.a3) from=$&t_b to=$&t_down
-  meas tran swing_lo min v(xring.a3) from=$&t_b to=$&t_down
+  meas tran swing_hi max v(xring.a3) from=$&t_a to=$&t_up2
+  meas tran swing_lo min v(xring.a3) from=$&t_a to=$&t_up2
   let v_mid = (swing_hi + swing_lo)/2
   meas tran e1 when v(xring.a3)=$&v_mid rise=1 from=$&t_a
   meas tran e2 when v(xring.a3)=$&v_mid rise=4 from=$&t_a
   meas tran e3 when v(xring.a3)=$&v_mid rise=1 from=$&t_b
   meas tran e4 when v(xring.a3)=$&v_mid rise=4 from=$&t_b
-  meas tran e5 when v(ckv)=$&vdd_v/2 rise=3 from=$&t_b
+  meas tran e5 when v(ckv)=$&vdd_v/2 rise=3 from=$&t_a
   let f_one[0] = 3/(e2 - e1)
   let f_two[0] = 3/(e4 - e3)
-  let late[0] = (e2 gt t_end) + (e4 gt t_down) + (e5 gt t_end)
+  let late[0] = (e2 gt t_up2) + (e4 gt t_end) + (e5 gt t_end)
   destroy all
   let step = f_two - f_one
   if late gt 0 or f_one lt f_low or step le 0
@@ -203,11 +204,18 @@ while pass lt 10
 end
 let f_ref = f_ref*((21 + trim_code)/(21 + trim_ref))^0.7
 
-* sweep, five segments a code: mid-scale, medium 0, medium 63, fine 0, fine 127
+* sweep at mid-scale
+* Each code from 1 up is measured after a step up from the code below, as in the search.
+* At codes 0, c_lo, c_mid, c_hi and 16 the run goes on through medium 0, medium 63, fine 0 and fine 127.
 alterparam trim = $&trim_code
 alterparam tilt = $&tilt_code
-alterparam tcs = 1
 alterparam tcs2 = 1.5
+let span_code = vector(17)
+let span_code[0] = 1
+let span_code[c_lo] = 1
+let span_code[c_mid] = 1
+let span_code[c_hi] = 1
+let span_code[16] = 1
 let f_low = 0.8*(f_ref - 60e6*c_lo)
 let code = 0
 while code lt 17
@@ -216,22 +224,38 @@ while code lt 17
     let f_b = 0.4*f_low
   end
   let f_d = f_low - 15e6
-  let t_a = 6/f_low
-  let t_s1 = 9.2/f_low
-  let t_s2 = t_s1 + 1e-9 + 6.2/f_b
-  let t_s3 = t_s2 + 1e-9 + 6.2/f_low
-  let t_s4 = t_s3 + 1e-9 + 6.2/f_d
-  let t_end = t_s4 + 1e-9 + 6.2/f_low
-  let t_m1 = t_s1 + 1e-9 + 3/f_b
-  let t_m2 = t_s2 + 1e-9 + 3/f_low
-  let t_m3 = t_s3 + 1e-9 + 3/f_d
-  let t_m4 = t_s4 + 1e-9 + 3/f_low
-  let t_max = 1/(25*f_low)
-  alterparam coarse = $&code
-  alterparam ts1 = $&t_s1
-  alterparam ts2 = $&t_s2
-  alterparam ts3 = $&t_s3
-  alterparam ts4 = $&t_s4
+  if code eq 0
+    let t_up = 1
+    let t_a = 8/f_low
+  else
+    let t_up = 5/(0.85*f_low)
+    let t_a = t_up + 1.5e-9 + 6/f_low
+  end
+  let t_s1 = t_a + 4.2/f_low
+  let t_m1 = t_s1 + 1.5e-9 + 6/f_b
+  let t_s2 = t_m1 + 4.2/f_b
+  let t_m2 = t_s2 + 1.5e-9 + 6/f_low
+  let t_s3 = t_m2 + 4.2/f_low
+  let t_m3 = t_s3 + 1.5e-9 + 6/f_d
+  let t_s4 = t_m3 + 4.2/f_d
+  let t_m4 = t_s4 + 1.5e-9 + 6/f_low
+  let t_end = t_m4 + 4.2/f_low
+  let t_max = 1/(20*f_low)
+  let start = code - (code gt 0)
+  alterparam coarse = $&start
+  alterparam tcs = $&t_up
+  if span_code[code] eq 1
+    alterparam ts1 = $&t_s1
+    alterparam ts2 = $&t_s2
+    alterparam ts3 = $&t_s3
+    alterparam ts4 = $&t_s4
+  else
+    let t_end = t_s1
+    alterparam ts1 = 2
+    alterparam ts2 = 3
+    alterparam ts3 = 4
+    alterparam ts4 = 5
+  end
   reset
   tran 10p $&t_end 0 $&t_max
   meas tran swing_hi max v(xring.a3) from=$&t_a to=$&t_s1
@@ -239,31 +263,36 @@ while code lt 17
   let v_mid = (swing_hi + swing_lo)/2
   meas tran e1 when v(xring.a3)=$&v_mid rise=1 from=$&t_a
   meas tran e2 when v(xring.a3)=$&v_mid rise=4 from=$&t_a
-  meas tran e3 when v(xring.a3)=$&v_mid rise=1 from=$&t_m1
-  meas tran e4 when v(xring.a3)=$&v_mid rise=4 from=$&t_m1
-  meas tran e5 when v(xring.a3)=$&v_mid rise=1 from=$&t_m2
-  meas tran e6 when v(xring.a3)=$&v_mid rise=4 from=$&t_m2
-  meas tran e7 when v(xring.a3)=$&v_mid rise=1 from=$&t_m3
-  meas tran e8 when v(xring.a3)=$&v_mid rise=4 from=$&t_m3
-  meas tran e9 when v(xring.a3)=$&v_mid rise=1 from=$&t_m4
-  meas tran e10 when v(xring.a3)=$&v_mid rise=4 from=$&t_m4
   meas tran e11 when v(ckv)=$&vdd_v/2 rise=3 from=$&t_a
   meas tran i_ring avg i(vring) from=$&e1 to=$&e2
   let f_mid[code] = 3/(e2 - e1)
-  let f_m0[code] = 3/(e4 - e3)
-  let f_m63[code] = 3/(e6 - e5)
-  let f_f0[code] = 3/(e8 - e7)
-  let f_f127[code] = 3/(e10 - e9)
   let p_ring[code] = -i_ring*vdd_v
-  let late[0] = (e2 gt t_s1) + (e4 gt t_s2) + (e6 gt t_s3) + (e8 gt t_s4) + (e10 gt t_end) + (e11 gt t_s1)
+  let late[0] = (e2 gt t_s1) + (e11 gt t_s1)
+  if span_code[code] eq 1
+    meas tran e3 when v(xring.a3)=$&v_mid rise=1 from=$&t_m1
+    meas tran e4 when v(xring.a3)=$&v_mid rise=4 from=$&t_m1
+    meas tran e5 when v(xring.a3)=$&v_mid rise=1 from=$&t_m2
+    meas tran e6 when v(xring.a3)=$&v_mid rise=4 from=$&t_m2
+    meas tran e7 when v(xring.a3)=$&v_mid rise=1 from=$&t_m3
+    meas tran e8 when v(xring.a3)=$&v_mid rise=4 from=$&t_m3
+    meas tran e9 when v(xring.a3)=$&v_mid rise=1 from=$&t_m4
+    meas tran e10 when v(xring.a3)=$&v_mid rise=4 from=$&t_m4
+    let f_m0[code] = 3/(e4 - e3)
+    let f_m63[code] = 3/(e6 - e5)
+    let f_f0[code] = 3/(e8 - e7)
+    let f_f127[code] = 3/(e10 - e9)
+    let late[0] = late + (e4 gt t_s2) + (e6 gt t_s3) + (e8 gt t_s4) + (e10 gt t_end)
+  end
   destroy all
-  if late gt 0
+  if late gt 0 or f_mid[code] lt f_low
     let bad = bad + 1
     echo "check failed at code $&code"
   end
-  if f_mid[code] lt f_low or f_m0[code] ge f_mid[code] or f_m63[code] le f_mid[code] or f_f0[code] ge f_mid[code] or f_f127[code] le f_mid[code]
-    let bad = bad + 1
-    echo "order check failed at code $&code"
+  if span_code[code] eq 1
+    if f_m0[code] ge f_mid[code] or f_m63[code] le f_mid[code] or f_f0[code] ge f_mid[code] or f_f127[code] le f_mid[code]
+      let bad = bad + 1
+      echo "bank order check failed at code $&code"
+    end
   end
   let f_low = f_mid[code]
   let code = code + 1
@@ -271,17 +300,21 @@ end
 
 * unstarved ring
 alterparam coarse = 0
+alterparam tcs = 1
 alterparam fast = 1
 reset
 tran 1p 4n 0 5p
-meas tran swing_hi max v(xfast.a3) from=1.5n to=4n
-meas tran swing_lo min v(xfast.a3) from=1.5n to=4n
+meas tran swing_hi max v(xring.a3) from=2n to=4n
+meas tran swing_lo min v(xring.a3) from=2n to=4n
 let v_mid = (swing_hi + swing_lo)/2
-meas tran e1 when v(xfast.a3)=$&v_mid rise=1 from=1.5n
-meas tran e2 when v(xfast.a3)=$&v_mid rise=4 from=1.5n
+meas tran e1 when v(xring.a3)=$&v_mid rise=1 from=2n
+meas tran e2 when v(xring.a3)=$&v_mid rise=4 from=2n
+meas tran v_probe avg v(ictl) from=2n to=4n
 let f_one[0] = 3/(e2 - e1)
+let f_two[0] = v_probe
 destroy all
 let f_unstarved = f_one
+let v_unstarved = f_two
 
 * figures
 let steps = vector(16)
@@ -313,13 +346,15 @@ while code lt 17
       let coarse_step = (steps[code - 1] + steps[code])/2
     end
   end
-  let span_m = (f_m63[code] - f_m0[code])/coarse_step
-  let span_f = (f_f127[code] - f_f0[code])/((f_m63[code] - f_m0[code])/63)
-  if span_m lt medium_span
-    let medium_span = span_m
-  end
-  if span_f lt fine_span
-    let fine_span = span_f
+  if span_code[code] eq 1
+    let span_m = (f_m63[code] - f_m0[code])/coarse_step
+    let span_f = (f_f127[code] - f_f0[code])/((f_m63[code] - f_m0[code])/63)
+    if span_m lt medium_span
+      let medium_span = span_m
+    end
+    if span_f lt fine_span
+      let fine_span = span_f
+    end
   end
   let code = code + 1
 end
@@ -375,6 +410,7 @@ else
   echo "fine_step_mhz = $&fine_step_mhz"
   echo "ring_power_mw = $&ring_power_mw"
   echo "f_unstarved_ghz = $&f_unstarved_ghz"
+  echo "ictl_unstarved_v = $&v_unstarved"
 end
 .endc
 

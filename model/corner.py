@@ -16,6 +16,8 @@ FCW_LOOP = 18.0
 NT = 80
 PHASE_OFFSET_UI = 0.25
 C_MID = 8
+LOOP_CYCLES = 24
+PHE_LATENCY = 2  # a logged PHE belongs to the sample two reference cycles back
 
 # register map, as in rtl/cs_pkg.sv
 ADDR = dict(ctrl=0x00, fcw=0x01, gear_hold=0x02, phase_offset=0x03, p_ref=0x04, coarse_step=0x05,
@@ -73,7 +75,10 @@ def preset(dco, fcw):
                 best = (error, coarse, medium)
     if best is None:
         raise SystemExit(f"no coarse code reaches {target:.1f} MHz within the medium bank")
-    return best[1], best[2], 64
+    _, coarse, medium = best
+    left = target - codes[coarse] - (medium - 32) * medium_step
+    fine = min(max(64 + round(left / dco["fine_step_mhz"]), 16), 112)
+    return coarse, medium, fine
 
 
 def registers(dco, stage_ps, coarse, medium, fine, fcw=FCW_LOOP):
@@ -134,12 +139,14 @@ def judge(folder, fcw, vdd, supplies=()):
     t, (ckv, fref) = measure.read_wrdata(folder / "ckv.txt", 2)
     ckv_edges = measure.crossings(t, ckv, vdd / 2, "rise")
     fref_edges = measure.crossings(t, fref, vdd / 2, "rise")
-    fine_rows = [row for row in rows if row["mode"] == 3]
-    if not fine_rows:
-        raise SystemExit("the loop never entered FINE")
-    start = fine_rows[0]["cycle"]
-    phe = [row["phe"] for row in rows if row["cycle"] >= start]
-    edges = [e for e in fref_edges if e >= fine_rows[0]["t"] - 1e-9]
+    # the series starts at the realignment: the first FINE cycle within half a UI, whose error is
+    # the test offset, so an earlier wrap of R_R can't stand in for the initial phase error
+    aligned = [row for row in rows if row["mode"] == 3 and abs(row["phe"]) <= 0.5]
+    if not aligned:
+        raise SystemExit("the loop never realigned in FINE")
+    start = aligned[0]
+    phe = [row["phe"] for row in rows if row["cycle"] >= start["cycle"]]
+    edges = [e for e in fref_edges if e >= start["t"] - (PHE_LATENCY + 0.05) / FREF]
     count = min(len(phe), len(edges) - 1)
     locked, first = measure.lock_window(phe[:count], ckv_edges, edges[:count + 1], fcw)
     figures = dict(locked=int(locked))
@@ -175,14 +182,32 @@ def settle(corner, dco, stage_ps, coarse, medium, fine, cycles=30):
     return judge(folder, FCW_LOOP, corner.vdd)
 
 
+def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles):
+    """The closed loop with every analog block as transistors and the real logic."""
+    folder = corner.folder / "loop"
+    folder.mkdir(parents=True, exist_ok=True)
+    compile_logic(folder, behavioural=False, tau_ps=stage_ps)
+    (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine))
+    write_params(folder, dict(fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n", t_max="20p"))
+    for name in ("loop_logic.sp", "stub.sp"):
+        (folder / name).write_text((ROOT / "benches" / name).read_text())
+    (folder / "catch_step_analog.sp").write_text((ROOT / "spice" / "catch_step_analog.sp").read_text())
+    corner.run("loop.sp", "loop", minutes=55)
+    t, (i_vdda, i_vddd) = measure.read_wrdata(folder / "supply.txt", 2)
+    return judge(folder, FCW_LOOP, corner.vdd, supplies=[("vdda", (t, i_vdda)), ("vddd", (t, i_vddd))])
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop",):
-        raise SystemExit("usage: corner.py loop")
+    if len(argv) != 2 or argv[1] not in ("loop", "settle"):
+        raise SystemExit("usage: corner.py loop|settle")
     corner = Corner()
     dco = measure_dco(corner)
     tdc = measure_tdc(corner)
     coarse, medium, fine = preset(dco, FCW_LOOP)
-    figures = settle(corner, dco, tdc["stage_ps"], coarse, medium, fine)
+    if argv[1] == "settle":
+        figures = settle(corner, dco, tdc["stage_ps"], coarse, medium, fine)
+    else:
+        figures = transistors(corner, dco, tdc["stage_ps"], coarse, medium, fine, LOOP_CYCLES)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -15,6 +15,8 @@ def read_package(path):
     text = Path(path).read_text()
     values = {}
     for name, value in re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text):
+        if name in values and values[name] != int(value):
+            raise ValueError(f"{path}: {name} is given twice")
         values[name] = int(value)
     needed = ["COEF_FRAC", "LOOP_DELAY", "INTEGRAL_DELAY"]
     needed += [f"{kind}_GEAR{gear}" for gear in range(3) for kind in ("ALPHA", "RHO")]
@@ -48,15 +50,23 @@ def closed_loop_figures(gain, alpha, rho, delay, integral_delay, word_fraction):
 
     # characteristic polynomial in x = 1/z: (1 - x)^2 + gain * (alpha (1 - x) + rho x^Di) * plant numerator
     poly = np.polynomial.polynomial
-    denominator = poly.polymul([1, -1], [1, -1])
-    integral = np.zeros(integral_delay + 1)
-    integral[integral_delay] = rho
-    filter_numerator = poly.polyadd(poly.polymul([alpha], [1, -1]), integral)
     plant_numerator = np.zeros(delay + 2)
     plant_numerator[delay] = word_fraction
     plant_numerator[delay + 1] = 1.0 - word_fraction
-    characteristic = poly.polyadd(denominator, gain * poly.polymul(filter_numerator, plant_numerator))
+    proportional = poly.polyadd([1, -1], gain * alpha * plant_numerator)
+    if rho == 0:
+        # type I: the common factor (1 - x) cancels
+        characteristic = proportional
+    else:
+        integral = np.zeros(integral_delay + 1)
+        integral[integral_delay] = gain * rho
+        characteristic = poly.polyadd(poly.polymul([1, -1], proportional),
+                                      poly.polymul(integral, plant_numerator))
+
+    # np.roots wants the highest power first, so the coefficients in x, lowest first, give the poles in z
     radius = float(np.max(np.abs(np.roots(characteristic))))
+    if radius >= 1.0:
+        raise ValueError(f"closed loop unstable, pole radius {radius:.3f}")
     return bandwidth, float(magnitude_db[peak]), radius
 
 
@@ -67,9 +77,11 @@ def check_known_answer():
         raise RuntimeError(f"bandwidth known answer {bandwidth / 1e6:.3f} MHz, expected 1.573 MHz")
 
 
-def main():
+def main(argv):
+    if len(argv) > 2:
+        raise ValueError("usage: gears.py [package]")
     check_known_answer()
-    values = read_package(PACKAGE)
+    values = read_package(argv[1] if len(argv) == 2 else PACKAGE)
     scale = 2.0 ** values["COEF_FRAC"]
     word_fraction = 0.5 + FREF_D_S * FREF_HZ
     print(f"loop_delay = {values['LOOP_DELAY']}")
@@ -92,7 +104,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv))
     except (OSError, ValueError, RuntimeError) as error:
         print(f"gears: {error}", file=sys.stderr)
         sys.exit(1)

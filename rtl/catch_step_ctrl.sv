@@ -26,6 +26,7 @@ module catch_step_ctrl
 
   logic                      run;
   logic [1:0]                start_mode;
+  logic                      manual_preset;
   logic [FCW_W-1:0]          fcw;
   logic                      hop;
   logic                      gear_pinned;
@@ -55,9 +56,10 @@ module catch_step_ctrl
   logic                      high_term;
   logic                      carry;
   logic signed [3:0]         count_difference;
-  logic [PHASE_FRAC-1:0]     fraction_next;
+  logic [PHASE_FRAC-1:0]     fraction;
   logic signed [FAST_W-1:0]  filter_out;
   logic signed [11:0]        word_base;
+  logic signed [INTEGRAL_WORD_W-1:0] integral_word;
   logic signed [CODES_W-1:0] codes;
   logic                      medium_up;
   logic                      medium_down;
@@ -96,6 +98,7 @@ module catch_step_ctrl
     .bias_en,
     .run,
     .start_mode,
+    .manual_preset,
     .fcw,
     .hop,
     .gear_pinned,
@@ -135,7 +138,7 @@ module catch_step_ctrl
     .high_term,
     .carry,
     .count_difference,
-    .fraction_next,
+    .fraction,
     .phe,
     .fe,
     .no_edge
@@ -149,13 +152,14 @@ module catch_step_ctrl
     .gain,
     .recip,
     .duty,
-    .fraction_next,
+    .fraction,
     .edge_index,
     .high_term,
     .carry,
     .count_difference,
     .z(codes),
     .word_base,
+    .integral_word,
     .y(filter_out)
   );
 
@@ -169,6 +173,7 @@ module catch_step_ctrl
     .use_phase(fine_mode),
     .gain,
     .y(filter_out),
+    .integral_word,
     .word_base,
     .load,
     .load_fine,
@@ -185,6 +190,7 @@ module catch_step_ctrl
     .rst_n,
     .run,
     .start_mode,
+    .manual_preset,
     .hop,
     .preset_coarse,
     .preset_medium,
@@ -212,6 +218,7 @@ module catch_step_ctrl
     .track,
     .integrate,
     .coarse(coarse_code),
+    .coarse_thermometer(coarse),
     .medium_code,
     .load,
     .load_fine,
@@ -219,18 +226,13 @@ module catch_step_ctrl
     .lock_fail(lock_fail_event)
   );
 
-  // thermometer coarse word and VPA reset
+  // VPA reset
   always_ff @(negedge clk) begin
     if (!rst_n) begin
       vpa_rst_n <= 1'b0;
     end else begin
       vpa_rst_n <= 1'b1;
     end
-  end
-
-  always_comb begin
-    for (int i = 0; i < NC; i++)
-      coarse[i] = 5'(i) < coarse_code;
   end
 
 endmodule

@@ -7,6 +7,7 @@ module cs_aluc
   input  logic                      rst_n,
   input  logic                      run,
   input  logic [1:0]                start_mode,
+  input  logic                      manual_preset,
   input  logic                      hop,
   input  logic [4:0]                preset_coarse,
   input  logic [5:0]                preset_medium,
@@ -34,6 +35,7 @@ module cs_aluc
   output logic                      track,
   output logic                      integrate,
   output logic [4:0]                coarse,
+  output logic [NC-1:0]             coarse_thermometer,
   output logic [5:0]                medium_code,
   output logic                      load,
   output logic [6:0]                load_fine,
@@ -86,10 +88,19 @@ module cs_aluc
   assign medium_clamped = medium_target < 0 ? 6'd0
                         : medium_target > BANK_STEP_W'(MEDIUM_MAX) ? 6'(MEDIUM_MAX) : 6'(medium_target);
 
+  // the DAC takes the thermometer code straight from flops
+  function automatic logic [NC-1:0] thermometer(input logic [4:0] code);
+    for (int i = 0; i < NC; i++)
+      thermometer[i] = 5'(i) < code;
+  endfunction
+
   // state
   logic [2:0] blank;
   logic       entry;
   logic [1:0] settle;
+  logic       words_steady;
+  logic [17:0] words_previous;
+  logic       words_moved;
   logic [7:0] hold_count;
   logic [7:0] loss_count;
   logic [7:0] lock_count;
@@ -113,7 +124,10 @@ module cs_aluc
   logic       rail;
 
   assign final_gear = gear_pinned || gear == 2'd2;
-  assign realign = mode == MODE_FINE && entry && blank == 0;
+
+  // realign on a sample whose next two reference periods ran on the current words
+  assign words_moved = {coarse, medium_code, fine} != words_previous;
+  assign realign = mode == MODE_FINE && entry && !words_moved && words_steady;
   assign track = mode == MODE_FINE && !entry;
   // the registered PHE still carries unaligned samples for two cycles after the realignment
   assign integrate = mode == MODE_FINE && !entry && settle == 2'b00;
@@ -138,7 +152,13 @@ module cs_aluc
     lock_fail = 1'b0;
 
     if (!run) begin
+      // manual words reach the banks before the run starts
       mode_next = MODE_IDLE;
+      if (manual_preset) begin
+        coarse_next = preset_coarse;
+        medium_next = preset_medium;
+        load = 1'b1;
+      end
     end else if (!run_previous || hop) begin
       // start or hop from the preset words
       mode_next = start_mode == MODE_IDLE ? MODE_COARSE : start_mode;
@@ -215,12 +235,11 @@ module cs_aluc
 
         MODE_FINE: begin
           if (entry) begin
-            // realign only once preset words have reached FE
             gear_next = gear_pinned ? gear_pin : 2'd0;
             gear_count_next = '0;
             lock_count_next = '0;
             loss_count_next = '0;
-            if (blank == 0)
+            if (realign)
               blank_next = 3'(BLANK);
             else
               entry_next = 1'b1;
@@ -290,7 +309,10 @@ module cs_aluc
       locked <= 1'b0;
       entry <= 1'b0;
       settle <= 2'b00;
+      words_steady <= 1'b0;
+      words_previous <= {COARSE_RESET, 6'(MEDIUM_MID), 7'(FINE_MID)};
       coarse <= COARSE_RESET;
+      coarse_thermometer <= thermometer(COARSE_RESET);
       medium_code <= 6'(MEDIUM_MID);
       blank <= '0;
       hold_count <= '0;
@@ -305,7 +327,10 @@ module cs_aluc
       locked <= locked_next;
       entry <= entry_next;
       settle <= {settle[0], realign};
+      words_steady <= !words_moved;
+      words_previous <= {coarse, medium_code, fine};
       coarse <= coarse_next;
+      coarse_thermometer <= thermometer(coarse_next);
       medium_code <= medium_next;
       blank <= blank_next;
       hold_count <= hold_count_next;

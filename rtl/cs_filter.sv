@@ -12,13 +12,14 @@ module cs_filter
   input  logic [GAIN_W-1:0]          gain,
   input  logic [RECIP_W-1:0]         recip,
   input  logic [DUTY_W-1:0]          duty,
-  input  logic [PHASE_FRAC-1:0]      fraction_next,
+  input  logic [PHASE_FRAC-1:0]      fraction,
   input  logic [$clog2(NT+1)-1:0]    edge_index,
   input  logic                       high_term,
   input  logic                       carry,
   input  logic signed [3:0]          count_difference,
   input  logic signed [CODES_W-1:0]  z,
   input  logic signed [11:0]         word_base,
+  output logic signed [INTEGRAL_WORD_W-1:0] integral_word,
   output logic signed [FAST_W-1:0]   y
 );
 
@@ -46,7 +47,6 @@ module cs_filter
   logic [SCALED_W-1:0]       gain_scaled;
   logic [SCALED_W-1:0]       recip_scaled;
   logic [SCALED_W-1:0]       duty_scaled;
-  logic [SCALED_W-1:0]       reference_scaled;
   logic [GAIN_PRODUCT_W-1:0] gain_product;
   logic [SCALED_W-1:0]       gain_next;
   logic [SCALED_W+RECIP_W-1:0]    recip_product;
@@ -64,7 +64,6 @@ module cs_filter
   assign gain_next = SCALED_W'(gain_product >> GAIN_SHIFT);
   assign recip_product = (SCALED_W+RECIP_W)'(gain_next) * (SCALED_W+RECIP_W)'(recip);
   assign duty_product = (SCALED_W+DUTY_W)'(gain_next) * (SCALED_W+DUTY_W)'(duty);
-  assign reference_product = (SCALED_W+PHASE_FRAC)'(gain_next) * (SCALED_W+PHASE_FRAC)'(fraction_next);
 
   always_ff @(negedge clk) begin
     if (!rst_n) begin
@@ -72,13 +71,11 @@ module cs_filter
       gain_scaled <= '0;
       recip_scaled <= '0;
       duty_scaled <= '0;
-      reference_scaled <= '0;
     end else begin
       gear_applied <= gear;
       gain_scaled <= gain_next;
       recip_scaled <= SCALED_W'(recip_product >> RECIP_W);
       duty_scaled <= SCALED_W'(duty_product >> DUTY_W);
-      reference_scaled <= SCALED_W'(reference_product >> PHASE_FRAC);
     end
   end
 
@@ -123,9 +120,12 @@ module cs_filter
                 : integral_sum < -LIMIT ? INTEGRAL_W'(-LIMIT) : INTEGRAL_W'(integral_sum);
   end
 
+  assign integral_word = INTEGRAL_WORD_W'(integral >>> INTEGRAL_FRAC);
+
   // everything known before the sample is summed first, so the capture-to-word path is one sum
   logic signed [FAST_W-1:0] settled;
-  assign settled = $signed(FAST_W'(reference_scaled))
+  assign reference_product = (SCALED_W+PHASE_FRAC)'(gain_scaled) * (SCALED_W+PHASE_FRAC)'(fraction);
+  assign settled = $signed(FAST_W'(reference_product >> PHASE_FRAC))
                  + FAST_W'(integral >>> (INTEGRAL_FRAC - FAST_FRAC))
                  + (FAST_W'(word_base) <<< FAST_FRAC)
                  + FAST_W'(1 << (FAST_FRAC - 1));

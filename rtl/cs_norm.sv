@@ -10,6 +10,7 @@ module cs_norm
   input  logic                      use_phase,
   input  logic [GAIN_W-1:0]         gain,
   input  logic signed [FAST_W-1:0]  y,
+  input  logic signed [INTEGRAL_WORD_W-1:0] integral_word,
   output logic signed [11:0]        word_base,
   input  logic                      load,
   input  logic [6:0]                load_fine,
@@ -39,14 +40,19 @@ module cs_norm
 
   // fine word around its base, with a medium code moved in after it passes 96 or drops under 32
   localparam int WORD_W = FAST_W - FAST_FRAC;
+  localparam int SLOW_W = INTEGRAL_WORD_W + 2;
 
   logic [6:0]               base;
   logic signed [7:0]        transfers;
   logic signed [7:0]        transfers_next;
   logic signed [WORD_W-1:0] raw;
+  logic signed [SLOW_W-1:0] slow_word;
 
-  assign medium_up = track && fine > 7'(FINE_TRANSFER_HIGH) && medium_code != 6'(MEDIUM_MAX);
-  assign medium_down = track && fine < 7'(FINE_TRANSFER_LOW) && medium_code != 6'd0;
+  // the transfer follows the integral path alone, so a proportional kick never moves the medium word
+  assign slow_word = SLOW_W'($signed({1'b0, base})) - SLOW_W'(transfers) * SLOW_W'(FINE_PER_MEDIUM)
+                   + SLOW_W'(integral_word);
+  assign medium_up = track && slow_word > SLOW_W'(FINE_TRANSFER_HIGH) && medium_code != 6'(MEDIUM_MAX);
+  assign medium_down = track && slow_word < SLOW_W'(FINE_TRANSFER_LOW) && medium_code != 6'd0;
   assign transfers_next = transfers + (medium_up ? 8'sd1 : medium_down ? -8'sd1 : 8'sd0);
   assign word_base = $signed({5'b0, base}) - 12'(transfers_next) * 12'(FINE_PER_MEDIUM);
   assign raw = WORD_W'(y >>> FAST_FRAC);

@@ -19,7 +19,7 @@ module cs_pd
   output logic                         high_term,
   output logic                         carry,
   output logic signed [3:0]            count_difference,
-  output logic [PHASE_FRAC-1:0]        fraction_next,
+  output logic [PHASE_FRAC-1:0]        fraction,
   output logic signed [PHE_W-1:0]      phe,
   output logic signed [FE_W-1:0]       fe,
   output logic                         no_edge
@@ -157,7 +157,7 @@ module cs_pd
 
   assign offset_phase = PHASE_W'({{(PHASE_W - PHE_W){phase_offset[PHE_W-1]}}, phase_offset}) << PHE_SHIFT;
   assign r_r_next = realign ? phi_v + offset_phase + PHASE_W'({fcw, 1'b0}) : r_r + PHASE_W'(fcw);
-  assign fraction_next = r_r_next[PHASE_FRAC-1:0];
+  assign fraction = r_r[PHASE_FRAC-1:0];
 
   always_ff @(negedge clk) begin
     if (!rst_n) begin

@@ -29,6 +29,7 @@ package cs_pkg;
   localparam int SCALED_W = 22;       // UQ10.12 fine codes
   localparam int INTEGRAL_W = 36;     // signed 15.20 fine codes
   localparam int INTEGRAL_FRAC = 20;
+  localparam int INTEGRAL_WORD_W = INTEGRAL_W - INTEGRAL_FRAC;
 
   // loop filter alpha + rho z^-INTEGRAL_DELAY / (1 - z^-1), coefficients in units of 2^-12
   /* verilator lint_off UNUSEDPARAM */

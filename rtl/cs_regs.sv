@@ -25,6 +25,7 @@ module cs_regs
   output logic                      bias_en,
   output logic                      run,
   output logic [1:0]                start_mode,
+  output logic                      manual_preset,
   output logic [FCW_W-1:0]          fcw,
   output logic                      hop,
   output logic                      gear_pinned,
@@ -49,7 +50,6 @@ module cs_regs
   output logic [8:0]                status
 );
 
-  logic                 manual_preset;
   logic [P_REF_W-1:0]   p_ref;
   logic [STEP_W-1:0]    coarse_step;
   logic [FCW_W-1:0]     cfw;

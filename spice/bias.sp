@@ -36,6 +36,7 @@ xst5 n5 t5 iref vss sg13_lv_nmos w=1u l=0.13u
 * unit diode, the dac cells mirror it
 xmu iref iref vdda vdda sg13_lv_pmos w=8u l=2u $ one unit
 
+xci iref vdda cap_cmim w=52u l=52u $ 4 pF holds iref against switching kicks
 cwi iref vss 30f $ wire-load estimate to the three dacs
 cwb nb vss 5f $ wire-load estimate
 

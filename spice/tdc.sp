@@ -1,14 +1,16 @@
 .subckt tdc_inv vddd vss a y
 * narrow fingers keep the stage under 35 ps at ss
-xp y a vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
-xn y a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
+xp y a vddd vddd sg13_lv_pmos w=1.02u l=0.13u ng=3
+xn y a vss vss sg13_lv_nmos w=0.51u l=0.13u ng=3
+* wire load estimate, tap to its flop
+cw y vss 0.5f
 .ends
 
 .subckt tdc_latch vddd vss d p pb q
 * clocked inverter, transparent while p is high; input devices next to s keep s light
 xp2 a pb vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
 xp1 s d a vddd sg13_lv_pmos w=0.6u l=0.13u ng=4
-xn1 s d b vss sg13_lv_nmos w=0.15u l=0.13u
+xn1 s d b vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 xn2 b p vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
 * hold; the long keeper gives way to the clocked inverter
 xp3 q s vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
@@ -20,7 +22,7 @@ xn4 s q vss vss sg13_lv_nmos w=0.15u l=1u
 .subckt tdc_latch_inv vddd vss d p pb q qint
 xp2 a pb vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
 xp1 s d a vddd sg13_lv_pmos w=0.6u l=0.13u ng=4
-xn1 s d b vss sg13_lv_nmos w=0.15u l=0.13u
+xn1 s d b vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 xn2 b p vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
 xp3 qint s vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
 xn3 qint s vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -73,34 +75,34 @@ xnw2 w2 w1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcw2 w2 vss cap_cmim w=2u l=2u
 xpw3 fddb w2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
 xnw3 fddb w2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpx1 x fd vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
-xpx2 x fddb vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
-xnx1 x fd nx vss sg13_lv_nmos w=1.2u l=0.13u ng=4
-xnx2 nx fddb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4
+xpx1 x fd vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=4
+xpx2 x fddb vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=4
+xnx1 x fd nx vss sg13_lv_nmos w=2.4u l=0.13u ng=4
+xnx2 nx fddb vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4
 
 * p and pb drivers; the pass gate matches the inverter so both closing edges line up
-xpa1 xa x vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
-xna1 xa x vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
-xpa2 xt vss x vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
-xna2 xt vddd x vss sg13_lv_nmos w=0.6u l=0.13u ng=4
-xpb pb xa vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=8
-xnb pb xa vss vss sg13_lv_nmos w=4u l=0.13u ng=8
-xpp p xt vddd vddd sg13_lv_pmos w=6u l=0.13u ng=8
-xnp p xt vss vss sg13_lv_nmos w=4u l=0.13u ng=8
+xpa1 xa x vddd vddd sg13_lv_pmos w=3u l=0.13u ng=4
+xna1 xa x vss vss sg13_lv_nmos w=1.5u l=0.13u ng=4
+xpa2 xt vss x vddd sg13_lv_pmos w=3u l=0.13u ng=4
+xna2 xt vddd x vss sg13_lv_nmos w=1.5u l=0.13u ng=4
+xpb pb xa vddd vddd sg13_lv_pmos w=16u l=0.13u ng=16
+xnb pb xa vss vss sg13_lv_nmos w=6u l=0.13u ng=16
+xpp p xt vddd vddd sg13_lv_pmos w=8u l=0.13u ng=16
+xnp p xt vss vss sg13_lv_nmos w=6u l=0.13u ng=16
 
 * weak cross-coupled pair pulls the p and pb crossings together
-xpk1 pb p vddd vddd sg13_lv_pmos w=3u l=0.13u ng=4
-xnk1 pb p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=4
-xpk2 p pb vddd vddd sg13_lv_pmos w=3u l=0.13u ng=4
-xnk2 p pb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=4
+xpk1 pb p vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
+xnk1 pb p vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
+xpk2 p pb vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
+xnk2 p pb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
 
 * chain gate: opens with fref, closes a few gates after the sampling pulse
 xpl1 l1 fddb vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
 xnl1 l1 fddb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xcl1 l1 vss cap_cmim w=2u l=2u
+xcl1 l1 vss cap_cmim w=3u l=3u
 xpl2 l2 l1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
 xnl2 l2 l1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xcl2 l2 vss cap_cmim w=2u l=2u
+xcl2 l2 vss cap_cmim w=3u l=3u
 xpl3 late l2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
 xnl3 late l2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpe1 ne frefb vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=2
@@ -118,7 +120,7 @@ cwpb pb vss 40f
 cwd fref_d vss 5f
 .ends
 
-.subckt tdc vddd vss ckv fref fref_d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75 q76 q77 q78 q79 sel
+.subckt tdc vddd vss ckv fref fref_d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75 q76 q77 sel
 
 xfront vddd vss ckv fref fref_d n0 p pb tdc_front
 
@@ -200,9 +202,6 @@ xinv74 vddd vss n73 n74 tdc_inv
 xinv75 vddd vss n74 n75 tdc_inv
 xinv76 vddd vss n75 n76 tdc_inv
 xinv77 vddd vss n76 n77 tdc_inv
-xinv78 vddd vss n77 n78 tdc_inv
-xinv79 vddd vss n78 n79 tdc_inv
-xinv80 vddd vss n79 n80 tdc_inv
 
 * flop bank, inverting taps corrected
 xbit0 vddd vss n0 p pb q0 qint0 tdc_latch_inv
@@ -283,13 +282,11 @@ xbit74 vddd vss n74 p pb q74 qint74 tdc_latch_inv
 xbit75 vddd vss n75 p pb q75 tdc_latch
 xbit76 vddd vss n76 p pb q76 qint76 tdc_latch_inv
 xbit77 vddd vss n77 p pb q77 tdc_latch
-xbit78 vddd vss n78 p pb q78 qint78 tdc_latch_inv
-xbit79 vddd vss n79 p pb q79 tdc_latch
 
 * edge choice for the retimer, from tap 2
 xselp sel qint2 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=2
 xseln sel qint2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 
-* last node wire load estimate
-cwire n80 vss 1f
+* last tap, next-stage load estimate
+clast n77 vss 1.5f
 .ends

@@ -140,6 +140,176 @@ module tb_loop;
     end
   endtask
 
+  // manual words drive the banks from the write on, before run
+  task automatic idle_preset(input string name);
+    start(250.0e6, 50.0e6, 1.0, 13.0);
+    write_register(ADDR_PRESET, 32'd11 | (32'd40 << 8) | (32'd20 << 16));
+    repeat (2) @(posedge clk);
+    if (coarse != 16'h00FF || medium_code != 6'd32 || fine != 7'd64) begin
+      $display("%s: words %h %0d %0d moved without manual preset", name, coarse, medium_code, fine);
+      failures++;
+    end
+
+    write_register(ADDR_CTRL, 32'b1_11_0_1);
+    repeat (2) @(posedge clk);
+    if (coarse != 16'h07FF || medium_code != 6'd40 || fine != 7'd20 || status[1:0] != MODE_IDLE) begin
+      $display("%s: words %h %0d %0d, mode %0d after the manual preset", name, coarse, medium_code, fine,
+               status[1:0]);
+      failures++;
+    end
+
+    write_register(ADDR_PRESET, 32'd3 | (32'd10 << 8) | (32'd100 << 16));
+    repeat (2) @(posedge clk);
+    if (coarse != 16'h0007 || medium_code != 6'd10 || fine != 7'd100) begin
+      $display("%s: words %h %0d %0d after a second preset", name, coarse, medium_code, fine);
+      failures++;
+    end else begin
+      $display("%s: preset words on the banks before run", name);
+    end
+  endtask
+
+  // transfers seen while watched
+  bit watch_transfers = 1'b0;
+  int transfers_seen = 0;
+  always @(posedge clk)
+    if (watch_transfers && (dut.medium_up || dut.medium_down))
+      transfers_seen++;
+
+  // reference cycles since reset, for lock times counted from the run write
+  int cycle_count = 0;
+  int run_written = 0;
+  always @(posedge clk)
+    cycle_count++;
+
+  // the settling run lasts 30 cycles and writes run on cycle 2, and four cycles are kept in reserve
+  localparam int LOCK_BUDGET = 24;
+
+  // FINE start on a DCO that sits exactly on FCW 18 at the preset words, so only the 0.25 UI offset is left
+  task automatic fine_entry(input string name, input bit manual, input int realign_expected);
+    logic [31:0] value;
+    int fine_cycle;
+    int realign_cycle;
+    int cycles;
+    int total;
+    real kick;
+    real sum;
+    real worst;
+    real error;
+
+    start(250.0e6, 50.0e6, 1.0, 13.0);
+    write_register(ADDR_FCW, fixed(18.0, FCW_FRAC));
+    write_register(ADDR_GEAR_HOLD, 32'b100);
+    write_register(ADDR_PHASE_OFFSET, fixed(0.25, PHE_FRAC) & 32'h3FFFF);
+    if (manual) begin
+      write_register(ADDR_PRESET, 32'd13 | (32'd32 << 8) | (32'd64 << 16));
+      write_register(ADDR_CTRL, 32'b1_11_0_1);
+    end
+    wait_idle_divider();
+    write_register(ADDR_CTRL, manual ? 32'b1_11_1_1 : 32'b0_11_1_1);
+    #1;
+    run_written = cycle_count - 1;
+
+    // words held at the preset until the cycle after the realignment
+    transfers_seen = 0;
+    watch_transfers = 1'b1;
+    fine_cycle = -1;
+    realign_cycle = -1;
+    for (int cycle = 0; cycle < 12 && realign_cycle < 0; cycle++) begin
+      @(posedge clk);
+      if (fine_cycle < 0 && status[1:0] == MODE_FINE)
+        fine_cycle = cycle;
+      if (dut.realign)
+        realign_cycle = cycle;
+      if (fine_cycle >= 0 && (coarse != 16'h1FFF || medium_code != 6'd32 || fine != 7'd64)) begin
+        $display("%s: words %h %0d %0d moved before the realignment", name, coarse, medium_code, fine);
+        failures++;
+      end
+    end
+    if (fine_cycle < 0 || realign_cycle - fine_cycle != realign_expected) begin
+      $display("%s: realigned %0d cycles into FINE, expected %0d", name, realign_cycle - fine_cycle,
+               realign_expected);
+      failures++;
+    end
+
+    // the first word answers 0.25 UI, less up to one TDC step of decode
+    @(posedge clk);
+    if (fine != 7'd64) begin
+      $display("%s: fine %0d on the realignment cycle", name, fine);
+      failures++;
+    end
+    @(posedge clk);
+    kick = real'(ALPHA_GEAR0) / 4096.0 * 512.0 * 0.25;
+    if (real'(fine) - 64.0 > kick + 1.0 || real'(fine) - 64.0 < kick - 3.0) begin
+      $display("%s: first fine word %0d, expected 64 + %0.1f", name, fine, kick);
+      failures++;
+    end
+
+    expect_lock(name, 18.0, 40, cycles);
+    total = cycle_count - run_written;
+    if (cycles < 0 || total > LOCK_BUDGET) begin
+      $display("%s: lock declared %0d cycles after run, budget %0d", name, total, LOCK_BUDGET);
+      failures++;
+    end
+
+    // settled: mean PHE nulled and every ten-cycle mean frequency well inside the lock figure
+    while (cycle_count - run_written < 60)
+      @(posedge clk);
+    sum = 0.0;
+    worst = 0.0;
+    for (int cycle = 0; cycle < 40; cycle++) begin
+      @(posedge clk);
+      read_register(ADDR_PHE, value);
+      sum += phe_ui(value);
+      error = recent_frequency() - 18.0 * FREF_HZ;
+      worst = error > worst ? error : -error > worst ? -error : worst;
+    end
+    watch_transfers = 1'b0;
+    if (transfers_seen != 0) begin
+      $display("%s: %0d medium transfers", name, transfers_seen);
+      failures++;
+    end
+    if (sum / 40.0 > 0.5 / 55.6 || sum / 40.0 < -0.5 / 55.6 || worst > 150.0e3) begin
+      $display("%s: settled mean PHE %f UI, worst ten-cycle error %0.1f kHz", name, sum / 40.0, worst / 1.0e3);
+      failures++;
+    end
+    $display("%s: realigned %0d cycles into FINE, locked %0d cycles after run, settled mean PHE %f UI, worst ten-cycle error %0.1f kHz",
+             name, realign_cycle - fine_cycle, total, sum / 40.0, worst / 1.0e3);
+  endtask
+
+  // a slow 4 MHz drift in lock is handed from the fine word to the medium word once
+  task automatic drift(input string name);
+    logic [31:0] value;
+    int medium_before;
+    int fine_low;
+    int fine_high;
+    real worst;
+
+    medium_before = int'(medium_code);
+    fine_low = FINE_MAX;
+    fine_high = 0;
+    worst = 0.0;
+    transfers_seen = 0;
+    watch_transfers = 1'b1;
+    for (int cycle = 0; cycle < 240; cycle++) begin
+      @(posedge clk);
+      if (cycle < 200)
+        model.base_hz = model.base_hz + 20.0e3;
+      read_register(ADDR_PHE, value);
+      worst = phe_ui(value) > worst ? phe_ui(value) : -phe_ui(value) > worst ? -phe_ui(value) : worst;
+      fine_low = int'(fine) < fine_low ? int'(fine) : fine_low;
+      fine_high = int'(fine) > fine_high ? int'(fine) : fine_high;
+    end
+    watch_transfers = 1'b0;
+    if (transfers_seen != 1 || int'(medium_code) != medium_before - 1 || worst >= 0.1
+        || fine_low < FINE_TRANSFER_LOW - 8 || fine_high > FINE_TRANSFER_HIGH) begin
+      $display("%s: %0d transfers, medium %0d from %0d, fine %0d to %0d, worst PHE %f UI", name,
+               transfers_seen, medium_code, medium_before, fine_low, fine_high, worst);
+      failures++;
+    end else begin
+      $display("%s: one transfer, fine %0d to %0d, worst PHE %f UI", name, fine_low, fine_high, worst);
+    end
+  endtask
+
   // acquisition from COARSE with a step 4 % off the reference, through every gear
   task automatic acquisition(input string name, input real fcw, input real cfw_error);
     logic [31:0] value;
@@ -213,13 +383,51 @@ module tb_loop;
     expect_lock(name, fcw, 100, cycles);
   endtask
 
+  // a DCO whose top code stays under the FCW: COARSE presses the rail, raises range_fail and stops
+  task automatic out_of_range(input string name);
+    int cycles;
+    logic [31:0] value;
+
+    // a preset beyond the top code is refused at the write
+    start(50.0e6, 50.0e6, 1.0, 8.5);
+    write_register(ADDR_FCW, fixed(18.0, FCW_FRAC));
+    repeat (2) @(posedge clk);
+    read_register(ADDR_FCW, value);
+    if (!status[5] || value != fixed(13.0, FCW_FRAC)) begin
+      $display("%s: status %h, FCW %h after a preset of 18", name, status, value);
+      failures++;
+    end
+
+    // a CFW that promises more than the DCO gives
+    start(50.0e6, 50.0e6, 1.0, 10.6);
+    write_register(ADDR_FCW, fixed(18.0, FCW_FRAC));
+    write_register(ADDR_CTRL, 32'b0_01_1_1);
+    for (cycles = 0; cycles < 150; cycles++) begin
+      @(posedge clk);
+      if (status[5])
+        break;
+    end
+    repeat (2) @(posedge clk);
+    if (cycles >= 150 || status[1:0] != MODE_IDLE || coarse != 16'hFFFF) begin
+      $display("%s: status %h, coarse %h after %0d cycles", name, status, coarse, cycles);
+      failures++;
+    end else begin
+      $display("%s: range_fail at the top code after %0d cycles", name, cycles);
+    end
+  endtask
+
   initial begin
+    idle_preset("idle_preset");
+    fine_entry("fine_entry_manual", 1'b1, 0);
+    drift("drift_18.0");
+    fine_entry("fine_entry_auto", 1'b0, 2);
     fine_start("fine_start_18.0", 18.0, 13, 30);
     fine_start("fine_start_9.37", 9.37, 4, 36);
     acquisition("acquisition_13.37", 13.37, -1.6);
     acquisition("acquisition_9.0", 9.0, 0.0);
     refused_write("refused_24.0", 9.0);
     loss_of_lock("loss_of_lock_9.0", 9.0);
+    out_of_range("out_of_range_18.0");
 
     $display("failures = %0d", failures);
     if (failures != 0)

@@ -16,7 +16,7 @@ These figures come from the z-domain model in model/gears.py, not from a simulat
 
 | address | name | bits | access | reset | function |
 |---|---|---|---|---|---|
-| 0x00 | CTRL | 0 bias_en, 1 run, 3:2 start mode, 4 manual preset | rw | 0 | A rising run loads the preset words and starts in the start mode (1 COARSE, 2 MEDIUM, 3 FINE; 0 acts as 1). With manual preset set, PRESET supplies the words. |
+| 0x00 | CTRL | 0 bias_en, 1 run, 3:2 start mode, 4 manual preset | rw | 0 | A rising run loads the preset words and starts in the start mode (1 COARSE, 2 MEDIUM, 3 FINE; 0 acts as 1). With manual preset set, PRESET supplies the words, and while run is clear the bank outputs follow PRESET two cycles after each write. |
 | 0x01 | FCW | 20:0 | rw | 13.0 | Frequency command word. A write outside 9.0 to 18.0, or whose preset leaves 0 to 16, is refused and sets range_fail. An accepted write while running restarts from the preset (hop). |
 | 0x02 | GEAR_HOLD | 1:0 gear, 2 enable | rw | 0 | Pins the FINE gear (3 acts as 2). |
 | 0x03 | PHASE_OFFSET | 17:0 | rw | 0 | Added to R_R when FINE realigns it (test offset, signed UI). |
@@ -27,7 +27,7 @@ These figures come from the z-domain model in model/gears.py, not from a simulat
 | 0x08 | TRIM | 5:0 | rw | 32 | Unit-current trim, driven to the trim port. |
 | 0x09 | TILT | 3:0 | rw | 8 | Upper-cell tilt, driven to the tilt port. |
 | 0x0A | DUTY | 15:0 | rw | 0.5 | CKV high time H as a fraction of the period (H / P). |
-| 0x0B | PRESET | 4:0 coarse, 13:8 medium, 22:16 fine | rw | 8, 32, 64 | Manual preset words. A coarse value above 16 is refused and sets range_fail. |
+| 0x0B | PRESET | 4:0 coarse, 13:8 medium, 22:16 fine | rw | 8, 32, 64 | Manual preset words, driven to the banks at once while run is clear and manual preset is set. A coarse value above 16 is refused and sets range_fail. |
 | 0x0C | FE_LIMIT | 11:0 COARSE, 27:16 MEDIUM | rw | 0.75, 0.094 | abs(FE) under which COARSE and MEDIUM count towards their hold. |
 | 0x0D | PHE_LIMIT | 11:0 loss, 27:16 lock | rw | 0.5, 0.1 | abs(PHE) above the loss limit counts towards loss of lock, and under the lock limit towards locked. |
 | 0x0E | HOLD | 7:0 COARSE, 15:8 MEDIUM, 23:16 gear, 31:24 loss | rw | 4, 8, 16, 16 | Hold counts in reference cycles. The gear count also sets how long abs(PHE) must stay under the lock limit. |
@@ -70,7 +70,9 @@ Unlisted addresses read as zero and ignore writes. The status port carries the s
 
 ## Controller
 
-COARSE steps the coarse word by the rounded normalised FE (at least one code) and then waits four cycles for the new word to reach FE. It moves to MEDIUM after abs(FE) stays under its limit for the COARSE hold count. MEDIUM does the same with medium codes. On entry to FINE the filter integral is cleared, the fine word keeps its preset, and R_R is realigned to phi_V plus the phase offset. From a preset start the realignment waits four cycles, so phi_V already reflects the preset words. When the fine word passes 96 or drops under 32, the next cycle moves one medium code into it (medium +1 and fine -32, or the reverse). Loss of lock in FINE (abs(PHE) over the loss limit, or a fine or medium word at its rail, for the loss count) returns to COARSE with a fresh preset. A medium word pushed against its rail for the loss count returns to COARSE from the coarse word reached. Calibration and the start-up sequencer are not part of this logic yet, so TRIM, TILT, P_REF, CFW, C_MID and COARSE_STEP are written from outside.
+COARSE steps the coarse word by the rounded normalised FE (at least one code) and then waits four cycles for the new word to reach FE. It moves to MEDIUM after abs(FE) stays under its limit for the COARSE hold count. MEDIUM does the same with medium codes. On entry to FINE the filter integral is cleared, the words keep their preset, and R_R is realigned to phi_V plus the phase offset. The realignment needs a sample whose next two reference periods ran on the current words, so it waits until the words have been unchanged for two cycles. A manual preset is already on the banks before run, so the realignment happens in the first FINE cycle. An automatic preset or a hop moves the words at entry, and the realignment then comes in the third FINE cycle (one cycle earlier gives a wrong phi_V). The fine word first moves on the cycle after the realignment, with the proportional answer to the realigned PHE, and the integral starts two cycles later. When the integral-path word (the base plus the integral, without the proportional term) passes 96 or drops under 32, the next cycle moves one medium code into the fine word (medium +1 and fine -32, or the reverse). A proportional kick therefore never moves the medium word, and only drift does. Loss of lock in FINE (abs(PHE) over the loss limit, or a fine or medium word at its rail, for the loss count) returns to COARSE with a fresh preset. A medium word pushed against its rail for the loss count returns to COARSE from the coarse word reached. Calibration and the start-up sequencer are not part of this logic yet, so TRIM, TILT, P_REF, CFW, C_MID and COARSE_STEP are written from outside.
+
+In gear 0 a start with a 0.25 UI phase error is pulled in within about six cycles. The PHE then undershoots to about -0.056 UI and comes back to zero over some twenty cycles. This tail is the integral giving back what it gathered during the pull-in, because the PHE samples of a type-II loop sum to zero over a phase step. It is not a bias of the decode. The decode reads each edge up to one stage late, which moves phi_V by a constant and is taken up by the realignment. In the RTL testbench (tb/tb_loop.sv, case fine_entry_manual, real-number DCO exactly on FCW 18, 20 ps TDC stages) lock is declared 20 cycles after the run write. From cycle 60 to 100 after it the mean PHE is -0.0006 UI, and every ten-cycle mean frequency lies within 75 kHz of FCW times FREF. A frequency error left by the preset lengthens the tail, so the settling run should preset the fine word as well as the medium word.
 
 ## Phase decode cases
 
