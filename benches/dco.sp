@@ -112,7 +112,7 @@ cckv ckv 0 40f $ retimer, vpa, tdc gate and output buffer inputs with their wire
 * probe that pulls ictl to vdda for the unstarved run only
 vprobe probes 0 {vdd*(1 - fast)}
 rprobe probes probe 1k
-xprobe ictl probe vdda vdda sg13_lv_pmos w=60u l=0.13u
+xprobe ictl probe vdda vdda sg13_lv_pmos w=200u l=0.13u
 
 .ic v(xring.a1)=0.5
 
@@ -121,6 +121,8 @@ set num_threads=1
 setplot const
 
 * Results go into vectors of the const plot by index, and every run plot is destroyed after its measures.
+* Frequencies are read on the ring node a3, because the ac-coupled ckv buffer needs about 30 ns to settle
+* its duty. ckv is only checked to toggle.
 let vdd_v = @vsup[dc]
 let c_lo = 3
 let c_mid = 6
@@ -129,7 +131,6 @@ let target = 50e6
 let bad = 0
 let f_one = 0
 let f_two = 0
-let ck = 0
 let late = 0
 let f_mid = vector(17)
 let f_m0 = vector(17)
@@ -159,9 +160,9 @@ while pass lt 10
     let f_low = 0.8*(f_ref*((21 + trim_code)/(21 + trim_ref))^0.7 + 35e6*(c_hi - c_lo))
   end
   let t_up = 5/(0.85*f_low)
-  let t_a = t_up + 1.5e-9 + 6/f_low
+  let t_a = t_up + 1e-9 + 5/f_low
   let t_up2 = t_a + 4.2/f_low
-  let t_b = t_up2 + 1.5e-9 + 6/f_low
+  let t_b = t_up2 + 1e-9 + 5/f_low
   let t_end = t_b + 4.2/f_low
   let t_max = 1/(20*f_low)
   let start = code - 1
@@ -229,16 +230,16 @@ while code lt 17
     let t_a = 8/f_low
   else
     let t_up = 5/(0.85*f_low)
-    let t_a = t_up + 1.5e-9 + 6/f_low
+    let t_a = t_up + 1e-9 + 5/f_low
   end
   let t_s1 = t_a + 4.2/f_low
-  let t_m1 = t_s1 + 1.5e-9 + 6/f_b
+  let t_m1 = t_s1 + 1e-9 + 5/f_b
   let t_s2 = t_m1 + 4.2/f_b
-  let t_m2 = t_s2 + 1.5e-9 + 6/f_low
+  let t_m2 = t_s2 + 1e-9 + 5/f_low
   let t_s3 = t_m2 + 4.2/f_low
-  let t_m3 = t_s3 + 1.5e-9 + 6/f_d
+  let t_m3 = t_s3 + 1e-9 + 5/f_d
   let t_s4 = t_m3 + 4.2/f_d
-  let t_m4 = t_s4 + 1.5e-9 + 6/f_low
+  let t_m4 = t_s4 + 1e-9 + 5/f_low
   let t_end = t_m4 + 4.2/f_low
   let t_max = 1/(20*f_low)
   let start = code - (code gt 0)

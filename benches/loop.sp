@@ -44,7 +44,7 @@ xmn out in vss vss sg13_lv_nmos w={wn} l=0.13u
 * the ring starts from one node held low at the operating point
 .ic v(xana.xring.a1)=0
 
-.options method=trap
+.options method=trap rshunt=1e12
 .tran 5p {t_stop} 0 {t_max}
 .control
 run

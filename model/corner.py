@@ -66,16 +66,10 @@ def preset(dco, fcw):
     codes = [dco[f"f_code{n}"] for n in range(17)]
     target = fcw * FREF / 1e6
     medium_step = dco["medium_step_mhz"]
-    best = None
-    for coarse, f_mid in enumerate(codes):
-        medium = 32 + round((target - f_mid) / medium_step)
-        if 8 <= medium <= 56:
-            error = abs(f_mid + (medium - 32) * medium_step - target)
-            if best is None or error < best[0]:
-                best = (error, coarse, medium)
-    if best is None:
+    coarse = min(range(len(codes)), key=lambda n: abs(codes[n] - target))
+    medium = 32 + round((target - codes[coarse]) / medium_step)
+    if not 8 <= medium <= 56:
         raise SystemExit(f"no coarse code reaches {target:.1f} MHz within the medium bank")
-    _, coarse, medium = best
     left = target - codes[coarse] - (medium - 32) * medium_step
     fine = min(max(64 + round(left / dco["fine_step_mhz"]), 16), 112)
     return coarse, medium, fine

@@ -1,16 +1,16 @@
 .subckt dco_ring vdda vss ictl ckv
 
 * control mirror
-xmdn ictl ictl vss vss sg13_lv_nmos w=8u l=1u m=16 $ dac current in, near weak inversion at 900 MHz, l=1u for flicker
-xmnb vbp ictl vss vss sg13_lv_nmos w=8u l=1u m=5 $ the pmos side gets 1.25x, so vp sits firmly near vdda and the rail level settles fast
-xmdp vbp vbp vdda vdda sg13_lv_pmos w=20u l=1u m=4 $ w 2.5x the nmos for equal density
+xmdn ictl ictl vss vss sg13_lv_nmos w=4u l=0.5u m=16 $ dac current in, near weak inversion at 900 MHz
+xmnb vbp ictl vss vss sg13_lv_nmos w=4u l=0.5u m=10 $ 1.25x on the pmos side, so vp sits firmly near vdda and the rail level settles fast
+xmdp vbp vbp vdda vdda sg13_lv_pmos w=10u l=0.5u m=8 $ half the source width, so vbp settles in a few ns
 
 * starving sources, shared by the three stages
-xmps vp vbp vdda vdda sg13_lv_pmos w=20u l=1u m=16 $ 1:1 with the dac current, fully on gives the unstarved ring
-xmns vn ictl vss vss sg13_lv_nmos w=8u l=1u m=16 $ 1:1 with the dac current
+xmps vp vbp vdda vdda sg13_lv_pmos w=10u l=0.5u m=16 $ fully on gives the unstarved ring, l=0.5u keeps the gate lines fast
+xmns vn ictl vss vss sg13_lv_nmos w=4u l=0.5u m=16 $ 1:1 with the dac current
 
 * ring
-xmp1 a1 a3 vp vdda sg13_lv_pmos w=16u l=0.13u $ self-loaded ring above 3 GHz at ss
+xmp1 a1 a3 vp vdda sg13_lv_pmos w=16u l=0.13u $ minimum length, so the unstarved ring runs near 3 GHz at ss
 xmn1 a1 a3 vn vss sg13_lv_nmos w=8u l=0.13u
 xmp2 a2 a1 vp vdda sg13_lv_pmos w=16u l=0.13u
 xmn2 a2 a1 vn vss sg13_lv_nmos w=8u l=0.13u

@@ -1,7 +1,7 @@
 .subckt tdc_inv vddd vss a y
 * narrow fingers keep the stage under 35 ps at ss
-xp y a vddd vddd sg13_lv_pmos w=1.02u l=0.13u ng=3
-xn y a vss vss sg13_lv_nmos w=0.51u l=0.13u ng=3
+xp y a vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
+xn y a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
 * wire load estimate, tap to its flop
 cw y vss 0.5f
 .ends
@@ -19,7 +19,7 @@ xp4 s q vddd vddd sg13_lv_pmos w=0.15u l=1u
 xn4 s q vss vss sg13_lv_nmos w=0.15u l=1u
 .ends
 
-.subckt tdc_latch_inv vddd vss d p pb q qint
+.subckt tdc_latch_inv vddd vss d p pb q
 xp2 a pb vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
 xp1 s d a vddd sg13_lv_pmos w=0.6u l=0.13u ng=4
 xn1 s d b vss sg13_lv_nmos w=0.3u l=0.13u ng=2
@@ -31,6 +31,22 @@ xn4 s qint vss vss sg13_lv_nmos w=0.15u l=1u
 * output inverter keeps the logic load off the latch
 xp5 q qint vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
 xn5 q qint vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends
+
+.subckt tdc_latch_sel vddd vss d p pb q sel
+* corrected tap with a second output that picks the retimer's edge kind
+xp2 a pb vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
+xp1 s d a vddd sg13_lv_pmos w=0.6u l=0.13u ng=4
+xn1 s d b vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+xn2 b p vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
+xp3 qint s vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
+xn3 qint s vss vss sg13_lv_nmos w=0.15u l=0.13u
+xp4 s qint vddd vddd sg13_lv_pmos w=0.15u l=1u
+xn4 s qint vss vss sg13_lv_nmos w=0.15u l=1u
+xp5 q qint vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
+xn5 q qint vss vss sg13_lv_nmos w=0.15u l=0.13u
+xp6 sel qint vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=4
+xn6 sel qint vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 .ends
 
 .subckt tdc_front vddd vss ckv fref fref_d n0 p pb
@@ -60,9 +76,7 @@ xcd6 d6 vss cap_cmim w=4u l=4u
 xpd7 d7 d6 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=2
 xnd7 d7 d6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 
-* fref_d out to the retimer, fd to the sampling pulse
-xpo fref_d d7 vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
-xno fref_d d7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
+* fd to the sampling pulse
 xpf fd d7 vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
 xnf fd d7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
 
@@ -79,6 +93,14 @@ xpx1 x fd vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=4
 xpx2 x fddb vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=4
 xnx1 x fd nx vss sg13_lv_nmos w=2.4u l=0.13u ng=4
 xnx2 nx fddb vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4
+
+* fref_d leaves with the closing edge of the pulse, so the retimer decides just after the bank has sampled
+xpr1 r1 fddb vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
+xnr1 r1 fddb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpr2 r2 r1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=4
+xnr2 r2 r1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+xpr3 fref_d r2 vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
+xnr3 fref_d r2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
 
 * p and pb drivers; the pass gate matches the inverter so both closing edges line up
 xpa1 xa x vddd vddd sg13_lv_pmos w=3u l=0.13u ng=4
@@ -120,7 +142,7 @@ cwpb pb vss 40f
 cwd fref_d vss 5f
 .ends
 
-.subckt tdc vddd vss ckv fref fref_d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75 q76 q77 sel
+.subckt tdc vddd vss ckv fref fref_d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75 q76 q77 q78 q79 sel
 
 xfront vddd vss ckv fref fref_d n0 p pb tdc_front
 
@@ -202,91 +224,91 @@ xinv74 vddd vss n73 n74 tdc_inv
 xinv75 vddd vss n74 n75 tdc_inv
 xinv76 vddd vss n75 n76 tdc_inv
 xinv77 vddd vss n76 n77 tdc_inv
+xinv78 vddd vss n77 n78 tdc_inv
+xinv79 vddd vss n78 n79 tdc_inv
 
 * flop bank, inverting taps corrected
-xbit0 vddd vss n0 p pb q0 qint0 tdc_latch_inv
+xbit0 vddd vss n0 p pb q0 tdc_latch_inv
 xbit1 vddd vss n1 p pb q1 tdc_latch
-xbit2 vddd vss n2 p pb q2 qint2 tdc_latch_inv
+xbit2 vddd vss n2 p pb q2 tdc_latch_inv
 xbit3 vddd vss n3 p pb q3 tdc_latch
-xbit4 vddd vss n4 p pb q4 qint4 tdc_latch_inv
+xbit4 vddd vss n4 p pb q4 sel tdc_latch_sel
 xbit5 vddd vss n5 p pb q5 tdc_latch
-xbit6 vddd vss n6 p pb q6 qint6 tdc_latch_inv
+xbit6 vddd vss n6 p pb q6 tdc_latch_inv
 xbit7 vddd vss n7 p pb q7 tdc_latch
-xbit8 vddd vss n8 p pb q8 qint8 tdc_latch_inv
+xbit8 vddd vss n8 p pb q8 tdc_latch_inv
 xbit9 vddd vss n9 p pb q9 tdc_latch
-xbit10 vddd vss n10 p pb q10 qint10 tdc_latch_inv
+xbit10 vddd vss n10 p pb q10 tdc_latch_inv
 xbit11 vddd vss n11 p pb q11 tdc_latch
-xbit12 vddd vss n12 p pb q12 qint12 tdc_latch_inv
+xbit12 vddd vss n12 p pb q12 tdc_latch_inv
 xbit13 vddd vss n13 p pb q13 tdc_latch
-xbit14 vddd vss n14 p pb q14 qint14 tdc_latch_inv
+xbit14 vddd vss n14 p pb q14 tdc_latch_inv
 xbit15 vddd vss n15 p pb q15 tdc_latch
-xbit16 vddd vss n16 p pb q16 qint16 tdc_latch_inv
+xbit16 vddd vss n16 p pb q16 tdc_latch_inv
 xbit17 vddd vss n17 p pb q17 tdc_latch
-xbit18 vddd vss n18 p pb q18 qint18 tdc_latch_inv
+xbit18 vddd vss n18 p pb q18 tdc_latch_inv
 xbit19 vddd vss n19 p pb q19 tdc_latch
-xbit20 vddd vss n20 p pb q20 qint20 tdc_latch_inv
+xbit20 vddd vss n20 p pb q20 tdc_latch_inv
 xbit21 vddd vss n21 p pb q21 tdc_latch
-xbit22 vddd vss n22 p pb q22 qint22 tdc_latch_inv
+xbit22 vddd vss n22 p pb q22 tdc_latch_inv
 xbit23 vddd vss n23 p pb q23 tdc_latch
-xbit24 vddd vss n24 p pb q24 qint24 tdc_latch_inv
+xbit24 vddd vss n24 p pb q24 tdc_latch_inv
 xbit25 vddd vss n25 p pb q25 tdc_latch
-xbit26 vddd vss n26 p pb q26 qint26 tdc_latch_inv
+xbit26 vddd vss n26 p pb q26 tdc_latch_inv
 xbit27 vddd vss n27 p pb q27 tdc_latch
-xbit28 vddd vss n28 p pb q28 qint28 tdc_latch_inv
+xbit28 vddd vss n28 p pb q28 tdc_latch_inv
 xbit29 vddd vss n29 p pb q29 tdc_latch
-xbit30 vddd vss n30 p pb q30 qint30 tdc_latch_inv
+xbit30 vddd vss n30 p pb q30 tdc_latch_inv
 xbit31 vddd vss n31 p pb q31 tdc_latch
-xbit32 vddd vss n32 p pb q32 qint32 tdc_latch_inv
+xbit32 vddd vss n32 p pb q32 tdc_latch_inv
 xbit33 vddd vss n33 p pb q33 tdc_latch
-xbit34 vddd vss n34 p pb q34 qint34 tdc_latch_inv
+xbit34 vddd vss n34 p pb q34 tdc_latch_inv
 xbit35 vddd vss n35 p pb q35 tdc_latch
-xbit36 vddd vss n36 p pb q36 qint36 tdc_latch_inv
+xbit36 vddd vss n36 p pb q36 tdc_latch_inv
 xbit37 vddd vss n37 p pb q37 tdc_latch
-xbit38 vddd vss n38 p pb q38 qint38 tdc_latch_inv
+xbit38 vddd vss n38 p pb q38 tdc_latch_inv
 xbit39 vddd vss n39 p pb q39 tdc_latch
-xbit40 vddd vss n40 p pb q40 qint40 tdc_latch_inv
+xbit40 vddd vss n40 p pb q40 tdc_latch_inv
 xbit41 vddd vss n41 p pb q41 tdc_latch
-xbit42 vddd vss n42 p pb q42 qint42 tdc_latch_inv
+xbit42 vddd vss n42 p pb q42 tdc_latch_inv
 xbit43 vddd vss n43 p pb q43 tdc_latch
-xbit44 vddd vss n44 p pb q44 qint44 tdc_latch_inv
+xbit44 vddd vss n44 p pb q44 tdc_latch_inv
 xbit45 vddd vss n45 p pb q45 tdc_latch
-xbit46 vddd vss n46 p pb q46 qint46 tdc_latch_inv
+xbit46 vddd vss n46 p pb q46 tdc_latch_inv
 xbit47 vddd vss n47 p pb q47 tdc_latch
-xbit48 vddd vss n48 p pb q48 qint48 tdc_latch_inv
+xbit48 vddd vss n48 p pb q48 tdc_latch_inv
 xbit49 vddd vss n49 p pb q49 tdc_latch
-xbit50 vddd vss n50 p pb q50 qint50 tdc_latch_inv
+xbit50 vddd vss n50 p pb q50 tdc_latch_inv
 xbit51 vddd vss n51 p pb q51 tdc_latch
-xbit52 vddd vss n52 p pb q52 qint52 tdc_latch_inv
+xbit52 vddd vss n52 p pb q52 tdc_latch_inv
 xbit53 vddd vss n53 p pb q53 tdc_latch
-xbit54 vddd vss n54 p pb q54 qint54 tdc_latch_inv
+xbit54 vddd vss n54 p pb q54 tdc_latch_inv
 xbit55 vddd vss n55 p pb q55 tdc_latch
-xbit56 vddd vss n56 p pb q56 qint56 tdc_latch_inv
+xbit56 vddd vss n56 p pb q56 tdc_latch_inv
 xbit57 vddd vss n57 p pb q57 tdc_latch
-xbit58 vddd vss n58 p pb q58 qint58 tdc_latch_inv
+xbit58 vddd vss n58 p pb q58 tdc_latch_inv
 xbit59 vddd vss n59 p pb q59 tdc_latch
-xbit60 vddd vss n60 p pb q60 qint60 tdc_latch_inv
+xbit60 vddd vss n60 p pb q60 tdc_latch_inv
 xbit61 vddd vss n61 p pb q61 tdc_latch
-xbit62 vddd vss n62 p pb q62 qint62 tdc_latch_inv
+xbit62 vddd vss n62 p pb q62 tdc_latch_inv
 xbit63 vddd vss n63 p pb q63 tdc_latch
-xbit64 vddd vss n64 p pb q64 qint64 tdc_latch_inv
+xbit64 vddd vss n64 p pb q64 tdc_latch_inv
 xbit65 vddd vss n65 p pb q65 tdc_latch
-xbit66 vddd vss n66 p pb q66 qint66 tdc_latch_inv
+xbit66 vddd vss n66 p pb q66 tdc_latch_inv
 xbit67 vddd vss n67 p pb q67 tdc_latch
-xbit68 vddd vss n68 p pb q68 qint68 tdc_latch_inv
+xbit68 vddd vss n68 p pb q68 tdc_latch_inv
 xbit69 vddd vss n69 p pb q69 tdc_latch
-xbit70 vddd vss n70 p pb q70 qint70 tdc_latch_inv
+xbit70 vddd vss n70 p pb q70 tdc_latch_inv
 xbit71 vddd vss n71 p pb q71 tdc_latch
-xbit72 vddd vss n72 p pb q72 qint72 tdc_latch_inv
+xbit72 vddd vss n72 p pb q72 tdc_latch_inv
 xbit73 vddd vss n73 p pb q73 tdc_latch
-xbit74 vddd vss n74 p pb q74 qint74 tdc_latch_inv
+xbit74 vddd vss n74 p pb q74 tdc_latch_inv
 xbit75 vddd vss n75 p pb q75 tdc_latch
-xbit76 vddd vss n76 p pb q76 qint76 tdc_latch_inv
+xbit76 vddd vss n76 p pb q76 tdc_latch_inv
 xbit77 vddd vss n77 p pb q77 tdc_latch
-
-* edge choice for the retimer, from tap 2
-xselp sel qint2 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=2
-xseln sel qint2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+xbit78 vddd vss n78 p pb q78 tdc_latch_inv
+xbit79 vddd vss n79 p pb q79 tdc_latch
 
 * last tap, next-stage load estimate
-clast n77 vss 1.5f
+clast n79 vss 1.5f
 .ends
