@@ -41,11 +41,13 @@ xmp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xmn out in vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends beh_inv
 
-* the ring starts from one node held low at the operating point
-.ic v(xana.xring.a1)=0
+* start from the oscillator's operating point at the preset codes (loop_ic.sp, from dco_op.sp) and from
+* full supplies; the logic-side blocks settle within the first reference cycle
+.include loop_ic.sp
+.ic v(vdda)={vdd} v(vddd)={vdd} v(pkga)={vdd} v(pkgd)={vdd} v(refbuf)={vdd}
 
-.options method=trap rshunt=1e12
-.tran 5p {t_stop} 0 {t_max}
+.options method=trap
+.tran 5p {t_stop} 0 {t_max} uic
 .control
 run
 wrdata ckv.txt v(ckv) v(fref)

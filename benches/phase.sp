@@ -1,10 +1,14 @@
 phase-domain sweep of the fref phase through the retimer, the vpa and the first tdc taps
 
+* a tiny shunt on every node lets the operating point settle the latches and the dynamic nodes
+.option rshunt=1e12
+
 .param freq=900e6
 .param tedge=60p
 .param trel=2n
 .param fhigh=3n
-.param tf1=4n tf2=14n tf3=24n tf4=34n tf5=44n tf6=54n tf7=64n tf8=74n tf9=84n tf10=94n tf11=104n tf12=114n tf13=124n tf14=134n tf15=144n tf16=154n
+.param sb=8n sl=10n
+.param dt1=0 dt2=0 dt3=0 dt4=0 dt5=0 dt6=0 dt7=0 dt8=0 dt9=0 dt10=0 dt11=0 dt12=0 dt13=0 dt14=0 dt15=0 dt16=0
 
 * vddd through the package, with on-die decoupling
 vsup sup 0 {vdd}
@@ -20,22 +24,22 @@ rck cks cki 100
 xpck ckv cki vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=4
 xnck ckv cki 0 0 sg13_lv_nmos w=1u l=0.13u ng=4
 vfr frs 0 pwl(0 {vdd}
-+ {tf1} {vdd} {tf1+tedge} 0 {tf1+fhigh} 0 {tf1+fhigh+tedge} {vdd}
-+ {tf2} {vdd} {tf2+tedge} 0 {tf2+fhigh} 0 {tf2+fhigh+tedge} {vdd}
-+ {tf3} {vdd} {tf3+tedge} 0 {tf3+fhigh} 0 {tf3+fhigh+tedge} {vdd}
-+ {tf4} {vdd} {tf4+tedge} 0 {tf4+fhigh} 0 {tf4+fhigh+tedge} {vdd}
-+ {tf5} {vdd} {tf5+tedge} 0 {tf5+fhigh} 0 {tf5+fhigh+tedge} {vdd}
-+ {tf6} {vdd} {tf6+tedge} 0 {tf6+fhigh} 0 {tf6+fhigh+tedge} {vdd}
-+ {tf7} {vdd} {tf7+tedge} 0 {tf7+fhigh} 0 {tf7+fhigh+tedge} {vdd}
-+ {tf8} {vdd} {tf8+tedge} 0 {tf8+fhigh} 0 {tf8+fhigh+tedge} {vdd}
-+ {tf9} {vdd} {tf9+tedge} 0 {tf9+fhigh} 0 {tf9+fhigh+tedge} {vdd}
-+ {tf10} {vdd} {tf10+tedge} 0 {tf10+fhigh} 0 {tf10+fhigh+tedge} {vdd}
-+ {tf11} {vdd} {tf11+tedge} 0 {tf11+fhigh} 0 {tf11+fhigh+tedge} {vdd}
-+ {tf12} {vdd} {tf12+tedge} 0 {tf12+fhigh} 0 {tf12+fhigh+tedge} {vdd}
-+ {tf13} {vdd} {tf13+tedge} 0 {tf13+fhigh} 0 {tf13+fhigh+tedge} {vdd}
-+ {tf14} {vdd} {tf14+tedge} 0 {tf14+fhigh} 0 {tf14+fhigh+tedge} {vdd}
-+ {tf15} {vdd} {tf15+tedge} 0 {tf15+fhigh} 0 {tf15+fhigh+tedge} {vdd}
-+ {tf16} {vdd} {tf16+tedge} 0 {tf16+fhigh} 0 {tf16+fhigh+tedge} {vdd})
++ {sb+0*sl+dt1} {vdd} {sb+0*sl+dt1+tedge} 0 {sb+0*sl+dt1+fhigh} 0 {sb+0*sl+dt1+fhigh+tedge} {vdd}
++ {sb+1*sl+dt2} {vdd} {sb+1*sl+dt2+tedge} 0 {sb+1*sl+dt2+fhigh} 0 {sb+1*sl+dt2+fhigh+tedge} {vdd}
++ {sb+2*sl+dt3} {vdd} {sb+2*sl+dt3+tedge} 0 {sb+2*sl+dt3+fhigh} 0 {sb+2*sl+dt3+fhigh+tedge} {vdd}
++ {sb+3*sl+dt4} {vdd} {sb+3*sl+dt4+tedge} 0 {sb+3*sl+dt4+fhigh} 0 {sb+3*sl+dt4+fhigh+tedge} {vdd}
++ {sb+4*sl+dt5} {vdd} {sb+4*sl+dt5+tedge} 0 {sb+4*sl+dt5+fhigh} 0 {sb+4*sl+dt5+fhigh+tedge} {vdd}
++ {sb+5*sl+dt6} {vdd} {sb+5*sl+dt6+tedge} 0 {sb+5*sl+dt6+fhigh} 0 {sb+5*sl+dt6+fhigh+tedge} {vdd}
++ {sb+6*sl+dt7} {vdd} {sb+6*sl+dt7+tedge} 0 {sb+6*sl+dt7+fhigh} 0 {sb+6*sl+dt7+fhigh+tedge} {vdd}
++ {sb+7*sl+dt8} {vdd} {sb+7*sl+dt8+tedge} 0 {sb+7*sl+dt8+fhigh} 0 {sb+7*sl+dt8+fhigh+tedge} {vdd}
++ {sb+8*sl+dt9} {vdd} {sb+8*sl+dt9+tedge} 0 {sb+8*sl+dt9+fhigh} 0 {sb+8*sl+dt9+fhigh+tedge} {vdd}
++ {sb+9*sl+dt10} {vdd} {sb+9*sl+dt10+tedge} 0 {sb+9*sl+dt10+fhigh} 0 {sb+9*sl+dt10+fhigh+tedge} {vdd}
++ {sb+10*sl+dt11} {vdd} {sb+10*sl+dt11+tedge} 0 {sb+10*sl+dt11+fhigh} 0 {sb+10*sl+dt11+fhigh+tedge} {vdd}
++ {sb+11*sl+dt12} {vdd} {sb+11*sl+dt12+tedge} 0 {sb+11*sl+dt12+fhigh} 0 {sb+11*sl+dt12+fhigh+tedge} {vdd}
++ {sb+12*sl+dt13} {vdd} {sb+12*sl+dt13+tedge} 0 {sb+12*sl+dt13+fhigh} 0 {sb+12*sl+dt13+fhigh+tedge} {vdd}
++ {sb+13*sl+dt14} {vdd} {sb+13*sl+dt14+tedge} 0 {sb+13*sl+dt14+fhigh} 0 {sb+13*sl+dt14+fhigh+tedge} {vdd}
++ {sb+14*sl+dt15} {vdd} {sb+14*sl+dt15+tedge} 0 {sb+14*sl+dt15+fhigh} 0 {sb+14*sl+dt15+fhigh+tedge} {vdd}
++ {sb+15*sl+dt16} {vdd} {sb+15*sl+dt16+tedge} 0 {sb+15*sl+dt16+fhigh} 0 {sb+15*sl+dt16+fhigh+tedge} {vdd})
 rfr frs fri 100
 xpfr fref fri vdrv vdrv sg13_lv_pmos w=1u l=0.13u ng=2
 xnfr fref fri 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=2
@@ -44,29 +48,12 @@ rrs rss rsi 100
 xprs rst_n rsi vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u ng=2
 xnrs rst_n rsi 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=2
 
-* tdc front and first taps; tap 4 picks the retimer edge
-xfront vddd 0 ckv fref fref_d n0 p pb tdc_front
-xinv1 vddd 0 n0 n1 tdc_inv
-xinv2 vddd 0 n1 n2 tdc_inv
-xinv3 vddd 0 n2 n3 tdc_inv
-xinv4 vddd 0 n3 n4 tdc_inv
-xinv5 vddd 0 n4 n5 tdc_inv
-xinv6 vddd 0 n5 n6 tdc_inv
-xbit0 vddd 0 n0 p pb q0 tdc_latch_inv
-xbit1 vddd 0 n1 p pb q1 tdc_latch
-xbit2 vddd 0 n2 p pb q2 tdc_latch_inv
-xbit3 vddd 0 n3 p pb q3 tdc_latch
-xbit4 vddd 0 n4 p pb q4 sel tdc_latch_sel
-xbit5 vddd 0 n5 p pb q5 tdc_latch
-cn6 n6 0 2f
-
-* clock pins of the 74 flops left out, 0.85 and 1.6 fF each from their charge at tt
-cpins p 0 63f
-cpinsb pb 0 118f
+* tdc with its first six taps, the rest of the bank as load
+xtdc vddd 0 ckv fref fref_d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75 q76 q77 q78 q79 sel tdc short=1
 
 * retimer and vpa
 xret vddd 0 fref_d ckv sel ckr retimer
-xvpa vddd 0 ckv ckr rst_n vq0 vq1 vq2 vq3 vq4 vq5 vq6 vq7 vpa
+xvpa vddd 0 ckv ckr fref_d rst_n vq0 vq1 vq2 vq3 vq4 vq5 vq6 vq7 vpa
 
 * logic inputs
 cq0 q0 0 3f
@@ -93,7 +80,8 @@ let ok = 1
 
 * calibration: one fref edge at 900 mhz gives the delays that place the sweep points
 let tfc = 6e-9
-alterparam tf1 = $&tfc
+let dtc = tfc - 8e-9
+alterparam dt1 = $&dtc
 reset
 tran 10p 16n
 let half = 0.5*v(vdrv)[0]
@@ -105,12 +93,12 @@ let tn1 = -1
 let tn5 = -1
 meas tran tfr when v(fref)=$&half rise=1
 let tfr1 = tfr + 0.3e-9
-meas tran tpc when v(p)=$&half fall=1 td=$&tfr1
+meas tran tpc when v(xtdc.p)=$&half fall=1 td=$&tfr1
 let tg = tfr + 0.5e-9
 meas tran tck when v(ckv)=$&half rise=1 td=$&tg
-meas tran tn0 when v(n0)=$&half fall=1 td=$&tck
-meas tran tn1 when v(n1)=$&half rise=1 td=$&tck
-meas tran tn5 when v(n5)=$&half rise=1 td=$&tck
+meas tran tn0 when v(xtdc.n0)=$&half fall=1 td=$&tck
+meas tran tn1 when v(xtdc.n1)=$&half rise=1 td=$&tck
+meas tran tn5 when v(xtdc.n5)=$&half rise=1 td=$&tck
 if tfr < 0 | tpc < 0 | tck < 0 | tn0 < 0 | tn1 < 0 | tn5 < 0
   let ok = 0
 end
@@ -119,18 +107,20 @@ let dfdrv = tfr - tfc - 30e-12
 let dclose = tpc - tfr
 let din = tn0 - tck
 let tau = (tn5 - tn1)/4
-let dck = tck - floor(tck/period)*period - 30e-12
+let dck = tck - floor(tck/period)*period
 if tau <= 0 | dclose <= 0 | din <= 0
   let ok = 0
 end
 
-* a slot holds one fref pulse, high long enough for the retimer, low long enough for the delay line
+* a slot holds one fref pulse; fref stays high until the bank has sampled and ckr has come, since
+* the gate also closes when fref falls, and low until the delay line has settled
 let slotbase = 8e-9
 
-* sweep points, ps from the rising edge; near both edges, at the retimer switch and two in between
-let offs = vector(16)
-let anchor = vector(16)
-let useswitch = vector(16)
+* sweep points in ps from the rising edge, near both edges, at the retimer switch and two in between
+* fref edges go in as offsets from their slot, because a substituted number keeps six digits
+let offs = 0*vector(16)
+let anchor = 0*vector(16)
+let useswitch = 0*vector(16)
 let offs[0] = -30
 let offs[1] = -10
 let offs[2] = -3
@@ -169,11 +159,15 @@ if ok = 1
   foreach f 450e6 900e6
     setplot $calplot
     let period = 1/$f
-    let slotlen = dclose + 2*period + 1e-9
     let high = period + 0.5e-9
+    if high < dclose + 0.7e-9
+      let high = dclose + 0.7e-9
+    end
+    let slotlen = high + dclose + period + 0.5e-9
     let tstop = slotbase + 16*slotlen + 1e-9
     alterparam freq = $f
     alterparam fhigh = $&high
+    alterparam sl = $&slotlen
     let kk = 0
     foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
       let base = slotbase + slotlen*kk
@@ -183,8 +177,8 @@ if ok = 1
       end
       let rise = ceil((base - theta)/period)*period + dck
       let pclose = rise + theta + din + 2*tau
-      let tfk = pclose - dclose - dfdrv - 30e-12
-      alterparam tf$k = $&tfk
+      let dtk = pclose - dclose - dfdrv - 30e-12 - base
+      alterparam dt$k = $&dtk
       let kk = kk + 1
     end
     let rel = (ceil(2e-9/period) + 0.75)*period
@@ -195,7 +189,7 @@ if ok = 1
     setplot $calplot
     print tau din dclose slotbase slotlen slots taps seltap nt half > phase_params_{$f}.txt
     setplot $tranplot
-    wrdata phase_{$f}.txt v(ckv) v(fref) v(fref_d) v(n0) v(n1) v(n5) v(p) v(sel) v(ckr) v(rst_n) v(xret.ckd) v(xret.ckb) v(xret.db) v(xvpa.p) v(xvpa.b0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(vq0) v(vq1) v(vq2) v(vq3) v(vq4) v(vq5) v(vq6) v(vq7)
+    wrdata phase_{$f}.txt v(ckv) v(fref) v(fref_d) v(xtdc.n0) v(xtdc.n1) v(xtdc.n5) v(xtdc.p) v(sel) v(ckr) v(rst_n) v(xret.ckd) v(xret.ckb) v(xret.db) v(xvpa.p) v(xvpa.b0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(vq0) v(vq1) v(vq2) v(vq3) v(vq4) v(vq5) v(vq6) v(vq7)
   end
 end
 .endc

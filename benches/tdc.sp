@@ -1,5 +1,8 @@
 tdc chain span, stage delay, sampled word and power over one reference period
 
+* a tiny shunt on every node lets the operating point settle the latches and the dynamic nodes
+.option rshunt=1e12
+
 .param freq=900e6
 .param tedge=60p
 
@@ -144,91 +147,91 @@ end
 
 * sampled word: an inner run under four taps is a bubble
 let word = vector(80)
-let word[0] = v(q0)[last] > half
-let word[1] = v(q1)[last] > half
-let word[2] = v(q2)[last] > half
-let word[3] = v(q3)[last] > half
-let word[4] = v(q4)[last] > half
-let word[5] = v(q5)[last] > half
-let word[6] = v(q6)[last] > half
-let word[7] = v(q7)[last] > half
-let word[8] = v(q8)[last] > half
-let word[9] = v(q9)[last] > half
-let word[10] = v(q10)[last] > half
-let word[11] = v(q11)[last] > half
-let word[12] = v(q12)[last] > half
-let word[13] = v(q13)[last] > half
-let word[14] = v(q14)[last] > half
-let word[15] = v(q15)[last] > half
-let word[16] = v(q16)[last] > half
-let word[17] = v(q17)[last] > half
-let word[18] = v(q18)[last] > half
-let word[19] = v(q19)[last] > half
-let word[20] = v(q20)[last] > half
-let word[21] = v(q21)[last] > half
-let word[22] = v(q22)[last] > half
-let word[23] = v(q23)[last] > half
-let word[24] = v(q24)[last] > half
-let word[25] = v(q25)[last] > half
-let word[26] = v(q26)[last] > half
-let word[27] = v(q27)[last] > half
-let word[28] = v(q28)[last] > half
-let word[29] = v(q29)[last] > half
-let word[30] = v(q30)[last] > half
-let word[31] = v(q31)[last] > half
-let word[32] = v(q32)[last] > half
-let word[33] = v(q33)[last] > half
-let word[34] = v(q34)[last] > half
-let word[35] = v(q35)[last] > half
-let word[36] = v(q36)[last] > half
-let word[37] = v(q37)[last] > half
-let word[38] = v(q38)[last] > half
-let word[39] = v(q39)[last] > half
-let word[40] = v(q40)[last] > half
-let word[41] = v(q41)[last] > half
-let word[42] = v(q42)[last] > half
-let word[43] = v(q43)[last] > half
-let word[44] = v(q44)[last] > half
-let word[45] = v(q45)[last] > half
-let word[46] = v(q46)[last] > half
-let word[47] = v(q47)[last] > half
-let word[48] = v(q48)[last] > half
-let word[49] = v(q49)[last] > half
-let word[50] = v(q50)[last] > half
-let word[51] = v(q51)[last] > half
-let word[52] = v(q52)[last] > half
-let word[53] = v(q53)[last] > half
-let word[54] = v(q54)[last] > half
-let word[55] = v(q55)[last] > half
-let word[56] = v(q56)[last] > half
-let word[57] = v(q57)[last] > half
-let word[58] = v(q58)[last] > half
-let word[59] = v(q59)[last] > half
-let word[60] = v(q60)[last] > half
-let word[61] = v(q61)[last] > half
-let word[62] = v(q62)[last] > half
-let word[63] = v(q63)[last] > half
-let word[64] = v(q64)[last] > half
-let word[65] = v(q65)[last] > half
-let word[66] = v(q66)[last] > half
-let word[67] = v(q67)[last] > half
-let word[68] = v(q68)[last] > half
-let word[69] = v(q69)[last] > half
-let word[70] = v(q70)[last] > half
-let word[71] = v(q71)[last] > half
-let word[72] = v(q72)[last] > half
-let word[73] = v(q73)[last] > half
-let word[74] = v(q74)[last] > half
-let word[75] = v(q75)[last] > half
-let word[76] = v(q76)[last] > half
-let word[77] = v(q77)[last] > half
-let word[78] = v(q78)[last] > half
-let word[79] = v(q79)[last] > half
+let word[0] = v(q0)[$&last] gt half
+let word[1] = v(q1)[$&last] gt half
+let word[2] = v(q2)[$&last] gt half
+let word[3] = v(q3)[$&last] gt half
+let word[4] = v(q4)[$&last] gt half
+let word[5] = v(q5)[$&last] gt half
+let word[6] = v(q6)[$&last] gt half
+let word[7] = v(q7)[$&last] gt half
+let word[8] = v(q8)[$&last] gt half
+let word[9] = v(q9)[$&last] gt half
+let word[10] = v(q10)[$&last] gt half
+let word[11] = v(q11)[$&last] gt half
+let word[12] = v(q12)[$&last] gt half
+let word[13] = v(q13)[$&last] gt half
+let word[14] = v(q14)[$&last] gt half
+let word[15] = v(q15)[$&last] gt half
+let word[16] = v(q16)[$&last] gt half
+let word[17] = v(q17)[$&last] gt half
+let word[18] = v(q18)[$&last] gt half
+let word[19] = v(q19)[$&last] gt half
+let word[20] = v(q20)[$&last] gt half
+let word[21] = v(q21)[$&last] gt half
+let word[22] = v(q22)[$&last] gt half
+let word[23] = v(q23)[$&last] gt half
+let word[24] = v(q24)[$&last] gt half
+let word[25] = v(q25)[$&last] gt half
+let word[26] = v(q26)[$&last] gt half
+let word[27] = v(q27)[$&last] gt half
+let word[28] = v(q28)[$&last] gt half
+let word[29] = v(q29)[$&last] gt half
+let word[30] = v(q30)[$&last] gt half
+let word[31] = v(q31)[$&last] gt half
+let word[32] = v(q32)[$&last] gt half
+let word[33] = v(q33)[$&last] gt half
+let word[34] = v(q34)[$&last] gt half
+let word[35] = v(q35)[$&last] gt half
+let word[36] = v(q36)[$&last] gt half
+let word[37] = v(q37)[$&last] gt half
+let word[38] = v(q38)[$&last] gt half
+let word[39] = v(q39)[$&last] gt half
+let word[40] = v(q40)[$&last] gt half
+let word[41] = v(q41)[$&last] gt half
+let word[42] = v(q42)[$&last] gt half
+let word[43] = v(q43)[$&last] gt half
+let word[44] = v(q44)[$&last] gt half
+let word[45] = v(q45)[$&last] gt half
+let word[46] = v(q46)[$&last] gt half
+let word[47] = v(q47)[$&last] gt half
+let word[48] = v(q48)[$&last] gt half
+let word[49] = v(q49)[$&last] gt half
+let word[50] = v(q50)[$&last] gt half
+let word[51] = v(q51)[$&last] gt half
+let word[52] = v(q52)[$&last] gt half
+let word[53] = v(q53)[$&last] gt half
+let word[54] = v(q54)[$&last] gt half
+let word[55] = v(q55)[$&last] gt half
+let word[56] = v(q56)[$&last] gt half
+let word[57] = v(q57)[$&last] gt half
+let word[58] = v(q58)[$&last] gt half
+let word[59] = v(q59)[$&last] gt half
+let word[60] = v(q60)[$&last] gt half
+let word[61] = v(q61)[$&last] gt half
+let word[62] = v(q62)[$&last] gt half
+let word[63] = v(q63)[$&last] gt half
+let word[64] = v(q64)[$&last] gt half
+let word[65] = v(q65)[$&last] gt half
+let word[66] = v(q66)[$&last] gt half
+let word[67] = v(q67)[$&last] gt half
+let word[68] = v(q68)[$&last] gt half
+let word[69] = v(q69)[$&last] gt half
+let word[70] = v(q70)[$&last] gt half
+let word[71] = v(q71)[$&last] gt half
+let word[72] = v(q72)[$&last] gt half
+let word[73] = v(q73)[$&last] gt half
+let word[74] = v(q74)[$&last] gt half
+let word[75] = v(q75)[$&last] gt half
+let word[76] = v(q76)[$&last] gt half
+let word[77] = v(q77)[$&last] gt half
+let word[78] = v(q78)[$&last] gt half
+let word[79] = v(q79)[$&last] gt half
 let bubbles = 0
 let start = 0
 let k = 1
 while k < 80
-  if word[k] <> word[start]
+  if word[$&k] <> word[$&start]
     if start > 0 & k - start < 4
       let bubbles = bubbles + 1
     end

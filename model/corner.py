@@ -15,8 +15,11 @@ FREF = 50e6
 FCW_LOOP = 18.0
 NT = 80
 PHASE_OFFSET_UI = 0.25
-C_MID = 8
-LOOP_CYCLES = 24
+SETTLE_CYCLES = 30
+TRANSISTOR_CYCLES = 12
+TRANSISTOR_MINUTES = 45
+TRANSISTOR_OFFSET_UI = 0.1
+SPUR_CYCLES = 4
 PHE_LATENCY = 2  # a logged PHE belongs to the sample two reference cycles back
 
 # register map, as in rtl/cs_pkg.sv
@@ -52,7 +55,7 @@ def require(found, names, bench):
 
 def measure_dco(corner):
     """Trim search and code table, by the product's order, from benches/dco.sp."""
-    names = ["trim", "tilt", "medium_step_mhz", "fine_step_mhz"] + [f"f_code{n}" for n in range(17)]
+    names = ["trim", "tilt", "c_mid", "medium_step_mhz", "fine_step_mhz"] + [f"f_code{n}" for n in range(17)]
     return require(corner.run("dco.sp", "dco"), names, "dco.sp")
 
 
@@ -75,23 +78,24 @@ def preset(dco, fcw):
     return coarse, medium, fine
 
 
-def registers(dco, stage_ps, coarse, medium, fine, fcw=FCW_LOOP):
+def registers(dco, stage_ps, coarse, medium, fine, fcw=FCW_LOOP, offset_ui=PHASE_OFFSET_UI):
     """Register writes for the loop run, in order; the last line starts FINE."""
     p_ref = FREF ** -1 / (stage_ps * 1e-12)
     step = dco["fine_step_mhz"] * 1e6 * 512 / FREF
-    cfw = dco[f"f_code{C_MID}"] * 1e6 / FREF
+    c_mid = int(dco["c_mid"])
+    cfw = dco[f"f_code{c_mid}"] * 1e6 / FREF
     writes = [
+        ("ctrl", CTRL_BIAS | CTRL_MANUAL | CTRL_FINE),
+        ("preset", coarse | medium << 8 | fine << 16),
         ("trim", int(dco["trim"])),
         ("tilt", int(dco["tilt"])),
         ("p_ref", round(p_ref * 16)),
         ("coarse_step", round(step * 2 ** 14)),
         ("cfw", round(cfw * 2 ** 16)),
-        ("c_mid", C_MID),
+        ("c_mid", c_mid),
         ("duty", 0x8000),
         ("gear_hold", 0b100),
-        ("phase_offset", round(PHASE_OFFSET_UI * 2 ** 10)),
-        ("preset", coarse | medium << 8 | fine << 16),
-        ("ctrl", CTRL_BIAS | CTRL_MANUAL | CTRL_FINE),
+        ("phase_offset", round(offset_ui * 2 ** 10)),
         ("fcw", round(fcw * 2 ** 16)),
     ]
     lines = [f"{ADDR[name]:02x} {value:08x}" for name, value in writes]
@@ -160,7 +164,7 @@ def write_params(folder, values):
     (folder / "loop_params.sp").write_text("".join(f".param {k}={v}\n" for k, v in values.items()))
 
 
-def settle(corner, dco, stage_ps, coarse, medium, fine, cycles=30):
+def settle(corner, dco, stage_ps, coarse, medium, fine, cycles=SETTLE_CYCLES):
     """The fallback settling run: behavioural oscillator and phase domain around the real logic."""
     folder = corner.folder / "settle"
     folder.mkdir(parents=True, exist_ok=True)
@@ -173,35 +177,102 @@ def settle(corner, dco, stage_ps, coarse, medium, fine, cycles=30):
     for name in ("loop_logic.sp", "beh_dco.sp"):
         (folder / name).write_text((ROOT / "benches" / name).read_text())
     corner.run("loop_settle.sp", "settle", minutes=30)
-    return judge(folder, FCW_LOOP, corner.vdd)
+    figures = judge(folder, FCW_LOOP, corner.vdd)
+    last = read_trace(folder / "trace.txt")[-1]
+    figures["words"] = (last["coarse"], last["medium"], last["fine"])
+    return figures
 
 
-def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles):
+def bits(name, value, width):
+    return [(f"{name}{i}", value >> i & 1) for i in range(width)]
+
+
+def operating_point(corner, dco, coarse, medium, fine):
+    """Node voltages of bias, banks and ring at the preset codes, as .ic lines for the loop run."""
+    folder = corner.folder / "dco_op"
+    folder.mkdir(parents=True, exist_ok=True)
+    levels = [("bias_en", 1)] + bits("t", int(dco["trim"]), 6) + bits("tilt", int(dco["tilt"]), 4)
+    levels += [(f"c{i}", int(i < coarse)) for i in range(16)] + bits("m", medium, 6) + bits("f", fine, 7)
+    (folder / "dco_op_inputs.sp").write_text(
+        "".join(f"v{name} {name} 0 {{{value}*vdd}}\n" for name, value in levels))
+    found = corner.run("dco_op.sp", "dco_op")
+    nodes = {name: value for name, value in found.items()
+             if name.startswith(("xbias.", "xcoarse.", "xmedium.", "xfine.", "xring.")) or name in ("iref", "ictl")}
+    if "ictl" not in nodes or len(nodes) < 20:
+        raise SystemExit("dco_op.sp printed no operating point")
+    # the ring's equilibrium is unstable, so one node starts low and the ring starts at once
+    nodes["xring.a1"] = 0.0
+    lines = [f".ic v(xana.{name})={value:.6g}" for name, value in sorted(nodes.items())]
+    # the logic's outputs start at the same levels, so no code moves at the first time point
+    for name, value in levels:
+        lines.append(f".ic v({name})={value * corner.vdd:.6g} v(xlogic.o_{name})={value * corner.vdd:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui):
     """The closed loop with every analog block as transistors and the real logic."""
     folder = corner.folder / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     compile_logic(folder, behavioural=False, tau_ps=stage_ps)
-    (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine))
+    (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine, offset_ui=offset_ui))
     write_params(folder, dict(fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n", t_max="20p"))
+    (folder / "loop_ic.sp").write_text(operating_point(corner, dco, coarse, medium, fine))
     for name in ("loop_logic.sp", "stub.sp"):
         (folder / name).write_text((ROOT / "benches" / name).read_text())
     (folder / "catch_step_analog.sp").write_text((ROOT / "spice" / "catch_step_analog.sp").read_text())
-    corner.run("loop.sp", "loop", minutes=55)
-    t, (i_vdda, i_vddd) = measure.read_wrdata(folder / "supply.txt", 2)
-    return judge(folder, FCW_LOOP, corner.vdd, supplies=[("vdda", (t, i_vdda)), ("vddd", (t, i_vddd))])
+    corner.run("loop.sp", "loop", minutes=TRANSISTOR_MINUTES)
+    return folder
+
+
+def correction(folder, vdd, offset_ui):
+    """The transistor run started in lock: the count, the sign of the correction, spur and power."""
+    rows = read_trace(folder / "trace.txt")
+    fine_rows = [row for row in rows if row["mode"] == 3]
+    aligned = [row for row in fine_rows if abs(row["phe"]) <= 0.5]
+    if len(aligned) < 4:
+        raise SystemExit("the transistor run realigned too late to show a correction")
+    start = aligned[0]
+    after = [row for row in rows if row["cycle"] >= start["cycle"]]
+    # right count: once realigned, every cycle's phase advance is FCW within a tenth of a cycle
+    count_ok = all(abs(row["fe"]) < 0.1 for row in after[1:])
+    # right sign: a positive offset raises the fine word and the phase error then falls
+    kick = after[1]["fine"] - start["fine"] if len(after) > 1 else 0
+    sign_ok = start["phe"] > offset_ui / 2 and kick > 0 and after[-1]["phe"] < start["phe"] - offset_ui / 4
+    t, (ckv, fref) = measure.read_wrdata(folder / "ckv.txt", 2)
+    ckv_edges = measure.crossings(t, ckv, vdd / 2, "rise")
+    fref_edges = measure.crossings(t, fref, vdd / 2, "rise")
+    window = (fref_edges[-SPUR_CYCLES - 1], fref_edges[-1])
+    ts, (i_vdda, i_vddd) = measure.read_wrdata(folder / "supply.txt", 2)
+    return dict(
+        count_ok=int(count_ok), sign_ok=int(sign_ok), kick_codes=kick,
+        phe_start_ui=start["phe"], phe_end_ui=after[-1]["phe"],
+        f_mhz=measure.frequency(ckv_edges, *window) / 1e6,
+        spur_dbc=measure.spur_dbc(ckv_edges, FREF, window),
+        power_mw=measure.power_mw(ts, i_vdda, vdd, *window) + measure.power_mw(ts, i_vddd, vdd, *window))
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop", "settle"):
-        raise SystemExit("usage: corner.py loop|settle")
+    if len(argv) != 2 or argv[1] != "loop":
+        raise SystemExit("usage: corner.py loop")
     corner = Corner()
     dco = measure_dco(corner)
     tdc = measure_tdc(corner)
     coarse, medium, fine = preset(dco, FCW_LOOP)
-    if argv[1] == "settle":
-        figures = settle(corner, dco, tdc["stage_ps"], coarse, medium, fine)
-    else:
-        figures = transistors(corner, dco, tdc["stage_ps"], coarse, medium, fine, LOOP_CYCLES)
+
+    # two-run form: the whole transistor loop takes over 30 minutes a corner, so the settling run uses
+    # the behavioural oscillator and phase domain fitted here, and a short transistor run started from
+    # the settled words shows the count, the sign of the correction, spur and power
+    settled = settle(corner, dco, tdc["stage_ps"], coarse, medium, fine)
+    words = settled.pop("words")
+    folder = transistors(corner, dco, tdc["stage_ps"], *words, TRANSISTOR_CYCLES, TRANSISTOR_OFFSET_UI)
+    checked = correction(folder, corner.vdd, TRANSISTOR_OFFSET_UI)
+    figures = {"settle_locked": settled["locked"], "settle_ns": settled.get("settle_ns", float("nan")),
+               "settle_f_mhz": settled.get("f_mhz", float("nan"))}
+    figures.update({f"transistor_{name}": value for name, value in checked.items() if name not in ("spur_dbc", "power_mw")})
+    figures["locked"] = int(settled["locked"] and checked["count_ok"] and checked["sign_ok"])
+    figures["spur_dbc"] = checked["spur_dbc"]
+    figures["power_mw"] = checked["power_mw"]
+    figures["stage_ps"] = tdc["stage_ps"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

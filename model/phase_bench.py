@@ -8,7 +8,7 @@ from phase_decode import decode, wrap_count  # noqa: E402
 FREQUENCIES = ("450e6", "900e6")
 SLIP_LIMIT = 0.5
 PARAMS = ("tau", "din", "dclose", "slotbase", "slotlen", "slots", "taps", "seltap", "nt", "half")
-COLUMNS = ["v(ckv)", "v(fref)", "v(fref_d)", "v(n0)", "v(n1)", "v(n5)", "v(p)", "v(sel)", "v(ckr)",
+COLUMNS = ["v(ckv)", "v(fref)", "v(fref_d)", "v(xtdc.n0)", "v(xtdc.n1)", "v(xtdc.n5)", "v(xtdc.p)", "v(sel)", "v(ckr)",
            "v(rst_n)", "v(xret.ckd)", "v(xret.ckb)", "v(xret.db)", "v(xvpa.p)", "v(xvpa.b0)"]
 COLUMNS += [f"v(q{i})" for i in range(6)] + [f"v(vq{i})" for i in range(8)]
 
@@ -146,7 +146,7 @@ def true_phase(rises, t):
 
 def tap_word(waves, close, offset, tau, din, count, half):
     """CKV level at tap 0 for count taps, read back from the n0 waveform (n0 is ckv inverted)."""
-    return [1 - level_at(waves, "v(n0)", close - offset - i * tau, half) for i in range(count)]
+    return [1 - level_at(waves, "v(xtdc.n0)", close - offset - i * tau, half) for i in range(count)]
 
 
 def analyze(waves, params):
@@ -170,15 +170,15 @@ def analyze(waves, params):
 
     # tap 0 toggles only while the gate is open; the gate makes edges of its own,
     # so the tap's duty is taken from the delays of the edges that follow ckv
-    n0_falls = crossings(time, waves["v(n0)"], half, False)
-    n0_rises = crossings(time, waves["v(n0)"], half, True)
+    n0_falls = crossings(time, waves["v(xtdc.n0)"], half, False)
+    n0_rises = crossings(time, waves["v(xtdc.n0)"], half, True)
     rise_delay = follow_delays(rises, n0_falls)
     fall_delay = follow_delays(falls, n0_rises)
     duty_tap = duty_ckv + (fall_delay - rise_delay) / period
 
     period_stages = period / tau
     high_stages = duty_tap * period_stages
-    closes = crossings(time, waves["v(p)"], half, False)
+    closes = crossings(time, waves["v(xtdc.p)"], half, False)
     ckr_rises = crossings(time, waves["v(ckr)"], half, True)
     data_falls = crossings(time, waves["v(xret.db)"], half, False)
     ckd = crossings(time, waves["v(xret.ckd)"], half, True)

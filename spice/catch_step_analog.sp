@@ -14,7 +14,7 @@ xring vdda vss ictl ckv dco_ring
 * phase domain
 xtdc vddd vss ckv fref fref_d tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 tq8 tq9 tq10 tq11 tq12 tq13 tq14 tq15 tq16 tq17 tq18 tq19 tq20 tq21 tq22 tq23 tq24 tq25 tq26 tq27 tq28 tq29 tq30 tq31 tq32 tq33 tq34 tq35 tq36 tq37 tq38 tq39 tq40 tq41 tq42 tq43 tq44 tq45 tq46 tq47 tq48 tq49 tq50 tq51 tq52 tq53 tq54 tq55 tq56 tq57 tq58 tq59 tq60 tq61 tq62 tq63 tq64 tq65 tq66 tq67 tq68 tq69 tq70 tq71 tq72 tq73 tq74 tq75 tq76 tq77 tq78 tq79 sel tdc
 xretimer vddd vss fref_d ckv sel ckr retimer
-xvpa vddd vss ckv ckr vpa_rst_n vq0 vq1 vq2 vq3 vq4 vq5 vq6 vq7 vpa
+xvpa vddd vss ckv ckr fref_d vpa_rst_n vq0 vq1 vq2 vq3 vq4 vq5 vq6 vq7 vpa
 
 * output
 xout vddd vss ckv ckout outbuf

@@ -54,7 +54,8 @@ xn6 sel qint vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 xpi frefb fref vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=2
 xni frefb fref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 
-* delay line, about 2 ns; caps set the delay so it tracks the chain over corners
+* delay line, about 2 ns at tt; built of inverters like the chain, so it stays longer than the span
+* at every corner and the chain is full of ckv when the pulse closes
 xpd1 d1 fref vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
 xnd1 d1 fref vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcd1 d1 vss cap_cmim w=4u l=4u
@@ -80,7 +81,7 @@ xnd7 d7 d6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 xpf fd d7 vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
 xnf fd d7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
 
-* sampling pulse
+* sampling pulse, three loaded gates wide so the slowest latch is written
 xpw1 w1 fd vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
 xnw1 w1 fd vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcw1 w1 vss cap_cmim w=2u l=2u
@@ -142,7 +143,7 @@ cwpb pb vss 40f
 cwd fref_d vss 5f
 .ends
 
-.subckt tdc vddd vss ckv fref fref_d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75 q76 q77 q78 q79 sel
+.subckt tdc vddd vss ckv fref fref_d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75 q76 q77 q78 q79 sel short=0
 
 xfront vddd vss ckv fref fref_d n0 p pb tdc_front
 
@@ -153,6 +154,16 @@ xinv3 vddd vss n2 n3 tdc_inv
 xinv4 vddd vss n3 n4 tdc_inv
 xinv5 vddd vss n4 n5 tdc_inv
 xinv6 vddd vss n5 n6 tdc_inv
+
+* flop bank, inverting taps corrected; tap 4 also picks the retimer's edge kind
+xbit0 vddd vss n0 p pb q0 tdc_latch_inv
+xbit1 vddd vss n1 p pb q1 tdc_latch
+xbit2 vddd vss n2 p pb q2 tdc_latch_inv
+xbit3 vddd vss n3 p pb q3 tdc_latch
+xbit4 vddd vss n4 p pb q4 sel tdc_latch_sel
+xbit5 vddd vss n5 p pb q5 tdc_latch
+
+.if (short == 0)
 xinv7 vddd vss n6 n7 tdc_inv
 xinv8 vddd vss n7 n8 tdc_inv
 xinv9 vddd vss n8 n9 tdc_inv
@@ -226,14 +237,6 @@ xinv76 vddd vss n75 n76 tdc_inv
 xinv77 vddd vss n76 n77 tdc_inv
 xinv78 vddd vss n77 n78 tdc_inv
 xinv79 vddd vss n78 n79 tdc_inv
-
-* flop bank, inverting taps corrected
-xbit0 vddd vss n0 p pb q0 tdc_latch_inv
-xbit1 vddd vss n1 p pb q1 tdc_latch
-xbit2 vddd vss n2 p pb q2 tdc_latch_inv
-xbit3 vddd vss n3 p pb q3 tdc_latch
-xbit4 vddd vss n4 p pb q4 sel tdc_latch_sel
-xbit5 vddd vss n5 p pb q5 tdc_latch
 xbit6 vddd vss n6 p pb q6 tdc_latch_inv
 xbit7 vddd vss n7 p pb q7 tdc_latch
 xbit8 vddd vss n8 p pb q8 tdc_latch_inv
@@ -308,7 +311,87 @@ xbit76 vddd vss n76 p pb q76 tdc_latch_inv
 xbit77 vddd vss n77 p pb q77 tdc_latch
 xbit78 vddd vss n78 p pb q78 tdc_latch_inv
 xbit79 vddd vss n79 p pb q79 tdc_latch
-
 * last tap, next-stage load estimate
 clast n79 vss 1.5f
+.else
+* first 6 taps only, for the phase testbench: the other flops' clock pins as their charge at tt
+* (0.85 and 1.6 fF each), the next stage on n6, and the unused outputs held low
+cpins p vss 63f
+cpinsb pb vss 118f
+cnext n6 vss 2f
+rq6 q6 vss 1meg
+rq7 q7 vss 1meg
+rq8 q8 vss 1meg
+rq9 q9 vss 1meg
+rq10 q10 vss 1meg
+rq11 q11 vss 1meg
+rq12 q12 vss 1meg
+rq13 q13 vss 1meg
+rq14 q14 vss 1meg
+rq15 q15 vss 1meg
+rq16 q16 vss 1meg
+rq17 q17 vss 1meg
+rq18 q18 vss 1meg
+rq19 q19 vss 1meg
+rq20 q20 vss 1meg
+rq21 q21 vss 1meg
+rq22 q22 vss 1meg
+rq23 q23 vss 1meg
+rq24 q24 vss 1meg
+rq25 q25 vss 1meg
+rq26 q26 vss 1meg
+rq27 q27 vss 1meg
+rq28 q28 vss 1meg
+rq29 q29 vss 1meg
+rq30 q30 vss 1meg
+rq31 q31 vss 1meg
+rq32 q32 vss 1meg
+rq33 q33 vss 1meg
+rq34 q34 vss 1meg
+rq35 q35 vss 1meg
+rq36 q36 vss 1meg
+rq37 q37 vss 1meg
+rq38 q38 vss 1meg
+rq39 q39 vss 1meg
+rq40 q40 vss 1meg
+rq41 q41 vss 1meg
+rq42 q42 vss 1meg
+rq43 q43 vss 1meg
+rq44 q44 vss 1meg
+rq45 q45 vss 1meg
+rq46 q46 vss 1meg
+rq47 q47 vss 1meg
+rq48 q48 vss 1meg
+rq49 q49 vss 1meg
+rq50 q50 vss 1meg
+rq51 q51 vss 1meg
+rq52 q52 vss 1meg
+rq53 q53 vss 1meg
+rq54 q54 vss 1meg
+rq55 q55 vss 1meg
+rq56 q56 vss 1meg
+rq57 q57 vss 1meg
+rq58 q58 vss 1meg
+rq59 q59 vss 1meg
+rq60 q60 vss 1meg
+rq61 q61 vss 1meg
+rq62 q62 vss 1meg
+rq63 q63 vss 1meg
+rq64 q64 vss 1meg
+rq65 q65 vss 1meg
+rq66 q66 vss 1meg
+rq67 q67 vss 1meg
+rq68 q68 vss 1meg
+rq69 q69 vss 1meg
+rq70 q70 vss 1meg
+rq71 q71 vss 1meg
+rq72 q72 vss 1meg
+rq73 q73 vss 1meg
+rq74 q74 vss 1meg
+rq75 q75 vss 1meg
+rq76 q76 vss 1meg
+rq77 q77 vss 1meg
+rq78 q78 vss 1meg
+rq79 q79 vss 1meg
+.endif
 .ends

@@ -15,7 +15,6 @@ xp6 bb q vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=4
 xn6 bb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 xp7 bq bb vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=4
 xn7 bq bb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
-
 .ends
 
 .subckt vpa_latch vddd vss d p pb q
@@ -24,14 +23,14 @@ xp2 a pb vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
 xp1 s d a vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
 xn1 s d b vss sg13_lv_nmos w=0.6u l=0.13u ng=4
 xn2 b p vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
-* hold until the next ckr; the long keeper gives way to the clocked inverter
+* hold; the long keeper gives way to the clocked inverter
 xp3 q s vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=4
 xn3 q s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 xp4 s q vddd vddd sg13_lv_pmos w=0.15u l=1u
 xn4 s q vss vss sg13_lv_nmos w=0.15u l=1u
 .ends
 
-.subckt vpa vddd vss ckv ckr rst_n q0 q1 q2 q3 q4 q5 q6 q7
+.subckt vpa vddd vss ckv ckr fref_d rst_n q0 q1 q2 q3 q4 q5 q6 q7
 * ckv buffers for the eight counter flops
 xpc1 ckb ckv vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
 xnc1 ckb ckv vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
@@ -117,33 +116,24 @@ xtb7 d7 cb7 b7 vddd sg13_lv_pmos w=0.6u l=0.13u ng=4
 xtc7 d7 cb7 bb7 vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 xtd7 d7 c7 bb7 vddd sg13_lv_pmos w=0.6u l=0.13u ng=4
 
-* sample pulse on the rising edge of ckr, five gates wide
-xpw1 w1 ckr vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
-xnw1 w1 ckr vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpw2 w2 w1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
-xnw2 w2 w1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xcw2 w2 vss cap_cmim w=1.5u l=1.5u
-xpw3 w3 w2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
-xnw3 w3 w2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpw4 w4 w3 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
-xnw4 w4 w3 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xcw4 w4 vss cap_cmim w=1.5u l=1.5u
-xpw5 w5 w4 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=2
-xnw5 w5 w4 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpx1 x ckr vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
-xpx2 x w5 vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
-xnx1 x ckr nx vss sg13_lv_nmos w=1.2u l=0.13u ng=4
-xnx2 nx w5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4
-xpa1 xa x vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
-xna1 xa x vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
-xpa2 xt vss x vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
-xna2 xt vddd x vss sg13_lv_nmos w=0.6u l=0.13u ng=4
-xpb pb xa vddd vddd sg13_lv_pmos w=3.6u l=0.13u ng=12
-xnb pb xa vss vss sg13_lv_nmos w=1.8u l=0.13u ng=12
-xpp p xt vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=8
-xnp p xt vss vss sg13_lv_nmos w=2.4u l=0.13u ng=8
+* sample window: open from fref_d until ckr rises, so the count is taken a few gates after ckr
+* and then held until the next fref_d
+xpw1 w1 ckr vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=4
+xnw1 w1 ckr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+xpw2 w2 w1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=4
+xnw2 w2 w1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+xpw3 w3 w2 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=4
+xnw3 w3 w2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+xpx1 x fref_d vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
+xpx2 x w3 vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=4
+xnx1 x fref_d nx vss sg13_lv_nmos w=1.2u l=0.13u ng=4
+xnx2 nx w3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4
+xpa1 p x vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=8
+xna1 p x vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8
+xpa2 pb p vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=8
+xna2 pb p vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8
 
-* sample register, holds the count for the logic until the next ckr
+* sample register
 xs0 vddd vss b0 p pb q0 vpa_latch
 xs1 vddd vss b1 p pb q1 vpa_latch
 xs2 vddd vss b2 p pb q2 vpa_latch
@@ -153,8 +143,9 @@ xs5 vddd vss b5 p pb q5 vpa_latch
 xs6 vddd vss b6 p pb q6 vpa_latch
 xs7 vddd vss b7 p pb q7 vpa_latch
 
-* wire load estimates: ck along the counter, p and pb along the register
+* wire load estimates: ck along the counter, p and pb along the register, fref_d from the tdc
 cwck ck vss 10f
 cwp p vss 8f
 cwpb pb vss 8f
+cwfd fref_d vss 3f
 .ends

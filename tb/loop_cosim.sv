@@ -5,7 +5,7 @@ module loop_cosim #(
   parameter int  NT = 80,
   parameter bit  BEHAVIOURAL_PHASE = 1'b0,
   parameter real TAU_PS = 20.0,
-  parameter int  RUN_CYCLE = 2
+  parameter int  RUN_CYCLE = 1
 ) (
   input  logic [0:31]    din_a,   // din: fref, ckv, tdc_q[0..NT-1], vpa_q[0..7], vpa_sel, set-up clock
   input  logic [0:31]    din_b,
@@ -82,7 +82,13 @@ module loop_cosim #(
     .bias_en, .trim, .tilt, .coarse, .medium_code, .fine, .vpa_rst_n, .status
   );
 
+  // until the set-up is done the outputs hold the preset words, trims and bias enable from regs.txt,
+  // so the oscillator starts at its operating point instead of taking reset codes for a moment
+  logic [0:40] early;
+
   always_comb begin
+    if (!init_done) dout = early;
+    else begin
     for (int i = 0; i < 16; i++) dout[i] = coarse[i];
     for (int i = 0; i < 6; i++) dout[16 + i] = medium_code[i];
     for (int i = 0; i < 7; i++) dout[22 + i] = fine[i];
@@ -90,6 +96,7 @@ module loop_cosim #(
     for (int i = 0; i < 4; i++) dout[35 + i] = tilt[i];
     dout[39] = bias_en;
     dout[40] = vpa_rst_n;
+    end
   end
 
   // register set-up runs on a fast set-up clock from the bench before the first reference edge;
@@ -117,8 +124,28 @@ module loop_cosim #(
     run_pending = 1'b0;
     run_word = '0;
     cycle = 0;
+    early = '0;
     regs = $fopen("regs.txt", "r");
     if (regs == 0) $fatal(1, "regs.txt is missing");
+    while (!$feof(regs)) begin
+      got = $fscanf(regs, "%s %h\n", word, data);
+      if (got == 2 && word != "run") begin
+        got = $sscanf(word, "%h", address);
+        case (address[5:0])
+          6'h0B: begin
+            for (int i = 0; i < 16; i++) early[i] = i < data[4:0];
+            for (int i = 0; i < 6; i++) early[16 + i] = data[8 + i];
+            for (int i = 0; i < 7; i++) early[22 + i] = data[16 + i];
+          end
+          6'h08: for (int i = 0; i < 6; i++) early[29 + i] = data[i];
+          6'h09: for (int i = 0; i < 4; i++) early[35 + i] = data[i];
+          6'h00: early[39] = data[0];
+          default: ;
+        endcase
+      end
+    end
+    early[40] = 1'b0;
+    $rewind(regs);
     trace = $fopen("trace.txt", "w");
     tick;
     tick;

@@ -5,7 +5,7 @@ from model import corner, ngspice
 
 def table(step=50.0, base=300.0):
     dco = {f"f_code{n}": base + step * n for n in range(17)}
-    dco.update(trim=32, tilt=8, medium_step_mhz=3.125, fine_step_mhz=0.1)
+    dco.update(trim=32, tilt=8, c_mid=6, medium_step_mhz=3.125, fine_step_mhz=0.1)
     return dco
 
 

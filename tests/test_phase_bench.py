@@ -72,7 +72,7 @@ def build(period, phases, count_error=None):
     waves["v(xret.ckd)"] = square(period, first_rise, stop, delay=30e-12)
     waves["v(xret.ckb)"] = square(period, first_rise, stop, delay=period / 2 + 15e-12)
     waves["v(rst_n)"] = Wave(0).switch(release, 1)
-    waves["v(n0)"] = Wave(1)
+    waves["v(xtdc.n0)"] = Wave(1)
     waves["v(xret.db)"] = Wave(1)
     b0 = Wave(0)
     level = 0
@@ -92,15 +92,15 @@ def build(period, phases, count_error=None):
         close = sample + OFFSET + DIN
         opened = close - 1.8e-9
         level_n0 = 1 - ckv_level(period, first_rise, opened - DIN)
-        waves["v(n0)"].switch(opened, level_n0)
+        waves["v(xtdc.n0)"].switch(opened, level_n0)
         t = rise - 3 * period
         while t < close + 0.1e-9:
             for edge, value in ((t, 0), (t + period / 2, 1)):
                 if opened < edge + DIN < close + 0.1e-9:
-                    waves["v(n0)"].switch(edge + DIN, value)
+                    waves["v(xtdc.n0)"].switch(edge + DIN, value)
             t += period
-        waves["v(n0)"].switch(close + 0.1e-9, 1)
-        waves["v(p)"].switch(close - 0.3e-9, 1).switch(close, 0)
+        waves["v(xtdc.n0)"].switch(close + 0.1e-9, 1)
+        waves["v(xtdc.p)"].switch(close - 0.3e-9, 1).switch(close, 0)
         waves["v(xret.db)"].switch(close + 50e-12, 0).switch(close + 5e-9, 1)
 
         word = [ckv_level(period, first_rise, sample - i * TAU) for i in range(TAPS)]
