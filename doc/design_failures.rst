@@ -38,3 +38,86 @@ The behavioural oscillator read its per-code table through brace expressions of 
 the coarse frequency came out at 3.07 GHz instead of 900 MHz. Brace expressions in a B-source were
 substituted wrongly, and node names that were prefixes of parameter names made it worse. The expressions now
 use the parameters by name, without braces, and no port or node name is a prefix of a parameter.
+
+Ring stalls at low current
+--------------------------
+With a starving pair for each stage, the ring stopped, or fell into a small fast oscillation, at low
+current, worst at ff and −40 °C. Both switch paths conducted their limited current together, so a stage had
+no gain at its DC point. The ring now has one shared pmos source and nmos sink for all three stages, and
+plain minimum-length inverters between those rails always have gain.
+
+Ring rails drift and duty moves with code
+-----------------------------------------
+The shared top source sat at the edge of saturation, so the ring's rails drifted for about 30 ns; the pmos
+side is now mirrored at 1.25 times with shorter sources. With a plain buffer the duty of CKV moved from 45 to
+73 % with code and corner, because the ring swings between rails whose level moves. The first buffer
+inverter is now ac-coupled and biased at its own threshold.
+
+Bank cells kick their bias lines
+--------------------------------
+Series-switched coarse cells swung their drains by 0.9 V and kicked iref, leaving a 2 % frequency tail for
+75 ns after a code step. The coarse cells steer into a pmos dump, and iref has 4 pF. The medium and fine
+pmos-dump cells kicked their lines for 0.4 to 1.4 µs; they now steer complementarily into a replica of the
+control diode and settle in 15 to 20 ns.
+
+Narrow and short devices in the banks
+-------------------------------------
+Narrow pmos cells carried 25 to 30 % more than their ratio (medium +25 %, fine +45 %, tilt at 1.3 in place
+of 0.85), and short nmos in weak inversion gained 30 % from drain voltage. The banks now use unit-geometry
+pmos with local divider chains, and the tilt legs and the fine chain use 8 µm lengths.
+
+Manual preset not on the banks before run
+-----------------------------------------
+The DCO ran on the reset words until the controller started, so FE was still settling when FINE began. The
+preset words now reach the banks as soon as they are written.
+
+Medium transfer set off by the first correction
+-----------------------------------------------
+The 0.25 UI start offset gave a proportional kick of 33 fine codes, which crossed the transfer threshold and
+moved a medium code that was later moved back. The transfer is now judged on the integral part of the word.
+
+Loop run starting from reset levels
+-----------------------------------
+The first transistor loop runs started from a DC solution that did not converge, and with initial
+conditions the oscillator ran at 2.4 GHz for tens of nanoseconds, because the logic's outputs sat at reset
+codes and the bias enable was low for the first set-up cycles, which discharged iref. The loop now starts
+from the oscillator's operating point at the preset codes (``benches/dco_op.sp``), and the cosimulation
+wrapper drives the preset words, trims and bias enable from the first time point.
+
+VPA port mismatch at the top level
+----------------------------------
+A loop run showed a constant phase (FE equal to FCW on every cycle). The VPA had gained an ``fref_d`` port
+that ``catch_step_analog`` did not pass, so its ports were shifted. The instance now follows the
+subcircuit's port list.
+
+TDC word with bubbles at ff
+---------------------------
+The sampled TDC word had alternating bits near CKV edges at ff. The clock edges reached the flops 160 ps
+late and the flop's pull-up was weak. The input devices now sit next to the written node, the keeper is
+weaker (L = 1 µm), and the two clock phases run through matched pass-gate and inverter paths with a
+cross-coupled pair. ``benches/tdc.sp`` shows no bubble at the three corners and both crossings.
+
+Sampling pulse, delay line and chain gate
+-----------------------------------------
+A 60 ps sampling pulse never reached the flops; capacitor-loaded pulse stages widen it to about 230 ps at
+tt. The FREF delay line had an odd number of inversions, so the chain gate opened at FREF_D instead of FREF.
+The gate closed only 34 ps after the pulse at ff, and capacitor loading on the closing path now gives at
+least 100 ps. A chain stage of 37 ps at ss was brought to 33.7 ps with 0.6/1.2 µm inverters in four fingers.
+
+VPA sample pulse
+----------------
+The VPA's sample pulse was a runt (0.8 V, 70 ps), so no count was written, and widening it pushed the sample
+past the 1.3 GHz window at ss. The sample register is now a latch that opens at FREF_D and closes a few
+gates after CKR, and it holds the count until the next FREF_D.
+
+Phase bench reference pulse
+---------------------------
+In ``benches/phase.sp`` a short FREF pulse closed the chain gate before sampling and made every 900 MHz point
+wrong. The bench's FREF now stays high for the FREF-to-sample delay plus 0.7 ns. The phase sweep at ss runs
+past the deck's 30-minute limit, so the ``phase_slips`` row waits on a cheaper sweep.
+
+Cosimulation time reversal at ff
+--------------------------------
+The settling run at ff stopped with "time reversal in Icarus Shim VPI" after the loop had settled: ngspice
+backed up a time step after the logic had already advanced. The loop bench treats any such message as a
+failed run, so the ff loop rows stay open until the step control around the logic's events is changed.

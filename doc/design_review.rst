@@ -77,3 +77,45 @@ is not built yet; that part and its case stand in ``signoff/pending`` until it i
      - costs bandwidth margin
      - R1, R3 and R8 remove the duty, tilt and count terms. The normaliser budget is ±15 %.
      - Model bench printing the loop gain beside bandwidth: *planned*.
+   * - C1
+     - The sampled count changed where the retimer switched edges while ε wrapped at the CKV rising edge,
+       so φ_V was one period off over part of each phase rotation at FCW 9.37.
+     - breaks lock at fractional FCW
+     - The retimer chooses the edge kind from an early tap, the selection is captured with the count,
+       and the decode adds one when a falling edge retimed while CKV was high at FREF_D, so the count
+       changes exactly where ε wraps.
+     - ``benches/phase.sp`` judges decoded R_V − ε against true edge times over a sweep of FREF phase
+       (``phase.slips``); ``tb_pd`` and ``model/phase_decode.py`` test the rule.
+   * - C2
+     - ε assumed 50 % duty when only a falling edge lay in the chain, an error of 0.05 UI at 451 MHz and
+       the fast corner that the loop passes to the output.
+     - costs jitter at fractional FCW
+     - The decode takes the high time as its own register (DUTY). Calibrating high and low times
+       separately comes with calibration: *planned*, listed in ``signoff/pending``.
+     - ``tb_pd`` cases with a high time other than half a period.
+   * - C3
+     - Realignment on entry to FINE removed the phase error that the transistor run had to settle, so
+       the lock window could pass with no correction at all.
+     - hides a loop that does not correct
+     - A phase-offset register is added to R_R after realignment. The loop bench sets 0.25 UI, and lock is
+       judged only after some |PHE| above 0.2 UI.
+     - ``model/measure.lock_window`` and its tests; the loop bench's settling run.
+   * - C4
+     - The plan had no layout for the DCO core and coarse DAC, so every row could pass with nothing drawn.
+     - a required part missing
+     - The klayout.db script, extraction and a configuration of kind analog for both: *planned*, listed in
+       ``signoff/pending``.
+     - *planned*.
+   * - C5
+     - The normaliser took the fine step from tilted coarse cells while the fine bank is not tilted,
+       a loop gain of 0.87 at a tilt of 1.15.
+     - costs bandwidth margin
+     - The step is divided by the tilt factor above c_mid before the bank ratios apply: *planned* with
+       calibration. The loop bench sets the normaliser from the fine step measured at the corner.
+     - *planned*.
+   * - C6
+     - Calibration could succeed on a DCO that misses the range, and the testbench accepted either flag.
+     - hides a part that cannot reach 450 MHz
+     - At the end of calibration the presets for FCW 9.0 and 18.0 are checked and cal_fail raised:
+       *planned* with calibration; the testbench must require cal_fail.
+     - *planned*.

@@ -25,7 +25,19 @@ that made it; `signoff run signoff/catch_step.toml` makes all of them again.
 
 | figure | value | limit | source |
 |---|---|---|---|
-| (filled from the sign-off run) | | | |
+| lowest frequency, code 0, medium and fine at mid-scale (MHz) | 357.0 / 369.7 / 376.2 | ≤ 450 | dco bench, tt / ss / ff, schematic |
+| highest frequency, code 16 (MHz) | 1147.8 / 1146.6 / 1180.1 | ≥ 900 | dco bench, tt / ss / ff, schematic |
+| coarse step within 450 to 900 MHz, nominal (MHz) | 46.9–50.7 / 47.6–49.5 / 47.8–54.6 | 44 to 56 | dco bench, tt / ss / ff, schematic |
+| medium span (coarse steps) | 2.76 / 2.75 / 3.20 | ≥ 2 | dco bench, schematic |
+| fine span (medium steps) | 3.08 / 3.18 / 3.01 | ≥ 2 | dco bench, schematic |
+| unstarved ring (GHz) | 4.31 / 2.97 / 6.07 | ≥ 2.7 at ss | dco bench, schematic |
+| ring power at 900 MHz (mW) | 0.455 | ≤ 2.5 (plan) | dco bench, tt, schematic |
+| TDC span (ps) | 1891 / 2663 / 1428 | ≥ 1111 | tdc bench, tt / ss / ff, schematic |
+| TDC stage (ps) | 23.9 / 33.7 / 18.1 | ≤ 35 at ss (plan) | tdc bench, schematic |
+| TDC power with its gate (µW) | 250 | ≤ 1000 (plan) | tdc bench, tt, schematic |
+| output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | 45 to 55 (plan) | outbuf bench, tt, schematic |
+| unknown logic outputs after reset | 0 | 0 | logic bench (Icarus) |
+LOOP_ROWS
 
 Rows not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 The sign-off command `signoff` is a tool this project needs; only a last line of `SIGNOFF PASS` from

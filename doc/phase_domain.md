@@ -64,10 +64,10 @@ Figures from `signoff sim signoff/catch_step.toml tdc` and `... phase` on the sc
 | tdc.stage_ps | 23.9 | 33.7 | 18.1 | 32.7 | 21.7 |
 | tdc.power_uw (900 MHz, one 20 ns period) | 250 | 286 | 246 | 259 | 221 |
 | tdc.bubbles | 0 | 0 | 0 | 0 | 0 |
-| phase.slips (32 points) | 0 | PHASE_SS | PHASE_FF | not run | not run |
-| phase.worst_error_ui | 0.019 | | | | |
-| phase.retimer_margin_ps | 84 | | | | |
-| phase.vpa_margin_ps | 121 | | | | |
-| phase.duty_ckv_450_pct, 900 | 50.0, 50.0 | | | | |
+| phase.slips (32 points) | 0 | no figure (timed out) | 0 | not run | not run |
+| phase.worst_error_ui | 0.019 |  | 0.013 | | |
+| phase.retimer_margin_ps | 84 |  | 72 | | |
+| phase.vpa_margin_ps | 121 |  | 84 | | |
+| phase.duty_ckv_450_pct, 900 | 50.0, 50.0 |  | 50.0, 50.1 | | |
 
-The duty is that of the testbench's inverter-driven CKV at the TDC input; the ring's own duty is not in these runs. The smallest retimer margin falls at a switch point, where the chosen edge lies L before the retimer's data edge. `tdc` takes 52 s of CPU at tt. The phase testbench took 19 CPU minutes at tt on a shared machine, well over its plan of 5, because each FREF pulse must stay high until the bank has sampled.
+The duty is that of the testbench's inverter-driven CKV at the TDC input; the ring's own duty is not in these runs. The smallest retimer margin falls at a switch point, where the chosen edge lies L before the retimer's data edge. `tdc` takes 52 s of CPU at tt. The phase testbench took 19 CPU minutes at tt on a shared machine, well over its plan of 5, because each FREF pulse must stay high until the bank has sampled. At ss it passed the 30-minute limit of a deck during its 900 MHz half, so the row has no figure there. Its 450 MHz half had finished and decoded all 16 points within 0.015 UI, but its switch-point sweep points did not straddle the switch at ss.
