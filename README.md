@@ -35,9 +35,11 @@ that made it; `signoff run signoff/catch_step.toml` makes all of them again.
 | TDC span (ps) | 1891 / 2663 / 1428 | ≥ 1111 | tdc bench, tt / ss / ff, schematic |
 | TDC stage (ps) | 23.9 / 33.7 / 18.1 | ≤ 35 at ss (plan) | tdc bench, schematic |
 | TDC power with its gate (µW) | 250 | ≤ 1000 (plan) | tdc bench, tt, schematic |
+| count slips over a FREF phase sweep, 32 points | 0 / none (time limit) / 0 | 0 | phase bench, tt / ss / ff, schematic |
 | output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | 45 to 55 (plan) | outbuf bench, tt, schematic |
 | unknown logic outputs after reset | 0 | 0 | logic bench (Icarus) |
-LOOP_ROWS
+| settling run: lock from a 0.25 UI error in gear 0 | locked at tt, ss and ff, 120 ns after realignment | ten cycles under 0.1 UI, within 300 kHz | loop bench, settling run: behavioural oscillator and phase domain fitted at the corner, real logic |
+| closed loop with every block as transistors | count wrong after FINE entry (FE of −8 to −15 FCW units), not locked | right count and sign | loop bench, transistor run, tt and ss, schematic |
 
 Rows not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 The sign-off command `signoff` is a tool this project needs; only a last line of `SIGNOFF PASS` from
@@ -67,7 +69,7 @@ presetting" (sections 2.1 to 2.3). Three things changed, each for the tile clock
 ## Closed-loop runs
 
 The whole loop on transistors (ring, DACs, bias, TDC, retimer, VPA, output buffer and stub, with the real
-logic in ngspice's d_cosim under Icarus) runs at about 8 s of CPU time per nanosecond, so the
+logic in ngspice's d_cosim under Icarus) runs at about 10 s of CPU time per nanosecond on a shared machine (about 3.5 minutes a reference cycle), so the
 run that the specification describes (preset codes and node voltages, 0.25 UI phase error, gear 0, ten
 settled cycles) takes over 30 minutes a corner. The loop bench therefore uses the two-run form:
 - the settling run, with the behavioural oscillator (`benches/beh_dco.sp`, its code table, medium and fine
@@ -79,7 +81,14 @@ settled cycles) takes over 30 minutes a corner. The loop bench therefore uses th
   equal to FCW) and the sign of the correction, and gives spur and power.
 `loop.locked` is 1 only when the settling run locks and the transistor run shows the right count and sign.
 
-CPU time at tt, one thread: recorded below from the sign-off run.
+The transistor run does not lock yet: after FINE entry the logic reads phase advances of 26 to 33 cycles a
+reference period instead of 18, so the fine word runs to its rail. The phase bench, which drives the same
+TDC, retimer and VPA from a kit inverter, decodes every point correctly at tt and ff, so the fault lies in
+how the blocks meet in the loop (the ring's own CKV, the supplies, or the capture timing). It is not found
+yet, and `lock_typical` stays in `signoff/pending` with that reason.
+
+CPU time at tt, one thread, on a machine shared with other runs: `tdc.sp` 52 s, `phase.sp` 19 minutes,
+`dco.sp` about 7 minutes, the settling run about 1 minute, and the 12-cycle transistor run about 45 minutes.
 
 ## Layout of the project
 
