@@ -121,3 +121,11 @@ Cosimulation time reversal at ff
 The settling run at ff stopped with "time reversal in Icarus Shim VPI" after the loop had settled: ngspice
 backed up a time step after the logic had already advanced. The loop bench treats any such message as a
 failed run, so the ff loop rows stay open until the step control around the logic's events is changed.
+
+Oscillator drifts in the transistor loop run
+--------------------------------------------
+In the transistor run of the loop bench (ss, schematic), CKV starts near 1.45 GHz and drifts down through
+900 MHz to 685 MHz over 200 ns, although the run starts from the oscillator's operating point at the preset
+codes. The logic then reads phase advances of 26 to 33 cycles a reference period, the fine word runs to its
+rails, and the run stops before its checks. The cause is not found yet; the initial conditions taken from
+``benches/dco_op.sp`` evidently leave some node of the bias or the banks far from its operating point.

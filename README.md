@@ -39,7 +39,7 @@ that made it; `signoff run signoff/catch_step.toml` makes all of them again.
 | output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | 45 to 55 (plan) | outbuf bench, tt, schematic |
 | unknown logic outputs after reset | 0 | 0 | logic bench (Icarus) |
 | settling run: lock from a 0.25 UI error in gear 0 | locked at tt, ss and ff, 120 ns after realignment | ten cycles under 0.1 UI, within 300 kHz | loop bench, settling run: behavioural oscillator and phase domain fitted at the corner, real logic |
-| closed loop with every block as transistors | count wrong after FINE entry (FE of −8 to −15 FCW units), not locked | right count and sign | loop bench, transistor run, tt and ss, schematic |
+| closed loop with every block as transistors | not locked: CKV starts near 1.45 GHz and drifts to 685 MHz over 200 ns (ss) | right count and sign | loop bench, transistor run, tt and ss, schematic |
 
 Rows not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 The sign-off command `signoff` is a tool this project needs; only a last line of `SIGNOFF PASS` from
@@ -81,11 +81,12 @@ settled cycles) takes over 30 minutes a corner. The loop bench therefore uses th
   equal to FCW) and the sign of the correction, and gives spur and power.
 `loop.locked` is 1 only when the settling run locks and the transistor run shows the right count and sign.
 
-The transistor run does not lock yet: after FINE entry the logic reads phase advances of 26 to 33 cycles a
-reference period instead of 18, so the fine word runs to its rail. The phase bench, which drives the same
-TDC, retimer and VPA from a kit inverter, decodes every point correctly at tt and ff, so the fault lies in
-how the blocks meet in the loop (the ring's own CKV, the supplies, or the capture timing). It is not found
-yet, and `lock_typical` stays in `signoff/pending` with that reason.
+The transistor run does not lock yet. The oscillator does not hold the operating point that the run starts
+from: at ss its CKV starts near 1.45 GHz and drifts down through 900 MHz to 685 MHz over 200 ns, so the
+logic reads phase advances far from FCW, the fine word runs to its rails, and the run stops before the
+count, correction, spur and power are judged. The behavioural settling runs lock at tt, ss and ff, and the
+phase bench decodes every point correctly at tt and ff, so the fault lies in how the transistor oscillator
+starts inside the loop deck. `lock_typical` and `power` stay in `signoff/pending` with that reason.
 
 CPU time at tt, one thread, on a machine shared with other runs: `tdc.sp` 52 s, `phase.sp` 19 minutes,
 `dco.sp` about 7 minutes, the settling run about 1 minute, and the 12-cycle transistor run about 45 minutes.
