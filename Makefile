@@ -15,10 +15,10 @@ unit:
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s rtl-test
 
-signoff:
+signoff: | build
 	for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
 	done
 
 pending:
@@ -26,3 +26,6 @@ pending:
 	@cat signoff/pending
 
 -include rtl/Makefile.inc
+
+build:
+	mkdir -p build
