@@ -28,6 +28,7 @@ that made it; `signoff run signoff/catch_step.toml` makes all of them again.
 | lowest frequency, code 0, medium and fine at mid-scale (MHz) | 357.0 / 369.7 / 376.2 | ≤ 450 | dco bench, tt / ss / ff, schematic |
 | highest frequency, code 16 (MHz) | 1147.8 / 1146.6 / 1180.1 | ≥ 900 | dco bench, tt / ss / ff, schematic |
 | coarse step within 450 to 900 MHz, nominal (MHz) | 46.9–50.7 / 47.6–49.5 / 47.8–54.6 | 44 to 56 | dco bench, tt / ss / ff, schematic |
+| coarse step with 8 mismatch samples at ff (MHz) | 40.9–55.6 | 44 to 56 | dco bench, ff, fixed seeds, schematic |
 | medium span (coarse steps) | 2.76 / 2.75 / 3.20 | ≥ 2 | dco bench, schematic |
 | fine span (medium steps) | 3.08 / 3.18 / 3.01 | ≥ 2 | dco bench, schematic |
 | unstarved ring (GHz) | 4.31 / 2.97 / 6.07 | ≥ 2.7 at ss | dco bench, schematic |
