@@ -131,15 +131,24 @@ def read_trace(path):
     return rows
 
 
-def judge(folder, fcw, vdd, supplies=()):
-    """Lock, spur, power and settling from the run's waveforms and the logic's trace."""
-    rows = read_trace(folder / "trace.txt")
+def clock_edges(folder, vdd):
+    """Rising edges of CKV and FREF from a loop run's waveforms."""
     t, (ckv, fref) = measure.read_wrdata(folder / "ckv.txt", 2)
-    ckv_edges = measure.crossings(t, ckv, vdd / 2, "rise")
-    fref_edges = measure.crossings(t, fref, vdd / 2, "rise")
-    # the series starts at the realignment: the first FINE cycle within half a UI, whose error is
-    # the test offset, so an earlier wrap of R_R can't stand in for the initial phase error
-    aligned = [row for row in rows if row["mode"] == 3 and abs(row["phe"]) <= 0.5]
+    return measure.crossings(t, ckv, vdd / 2, "rise"), measure.crossings(t, fref, vdd / 2, "rise")
+
+
+def realigned(rows):
+    """FINE cycles within half a UI: the first is the realignment, whose error is the test offset."""
+    return [row for row in rows if row["mode"] == 3 and abs(row["phe"]) <= 0.5]
+
+
+def judge(folder, fcw, vdd):
+    """Lock, spur and settling from the run's waveforms and the logic's trace, and the final words."""
+    rows = read_trace(folder / "trace.txt")
+    ckv_edges, fref_edges = clock_edges(folder, vdd)
+    # the series starts at the realignment, so an earlier wrap of R_R can't stand in for the initial
+    # phase error
+    aligned = realigned(rows)
     if not aligned:
         raise SystemExit("the loop never realigned in FINE")
     start = aligned[0]
@@ -153,10 +162,9 @@ def judge(folder, fcw, vdd, supplies=()):
         figures["settle_ns"] = (window[0] - edges[0]) * 1e9
         figures["spur_dbc"] = measure.spur_dbc(ckv_edges, FREF, window)
         figures["f_mhz"] = measure.frequency(ckv_edges, *window) / 1e6
-        for name, (tt, current) in supplies:
-            figures["power_mw"] = figures.get("power_mw", 0.0) + measure.power_mw(tt, current, vdd, *window)
     figures["phe_first_ui"] = phe[0]
     figures["phe_last_ui"] = phe[count - 1]
+    figures["words"] = (rows[-1]["coarse"], rows[-1]["medium"], rows[-1]["fine"])
     return figures
 
 
@@ -177,10 +185,7 @@ def settle(corner, dco, stage_ps, coarse, medium, fine, cycles=SETTLE_CYCLES):
     for name in ("loop_logic.sp", "beh_dco.sp"):
         (folder / name).write_text((ROOT / "benches" / name).read_text())
     corner.run("loop_settle.sp", "settle", minutes=30)
-    figures = judge(folder, FCW_LOOP, corner.vdd)
-    last = read_trace(folder / "trace.txt")[-1]
-    figures["words"] = (last["coarse"], last["medium"], last["fine"])
-    return figures
+    return judge(folder, FCW_LOOP, corner.vdd)
 
 
 def bits(name, value, width):
@@ -227,8 +232,7 @@ def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui):
 def correction(folder, vdd, offset_ui):
     """The transistor run started in lock: the count, the sign of the correction, spur and power."""
     rows = read_trace(folder / "trace.txt")
-    fine_rows = [row for row in rows if row["mode"] == 3]
-    aligned = [row for row in fine_rows if abs(row["phe"]) <= 0.5]
+    aligned = realigned(rows)
     if len(aligned) < 4:
         raise SystemExit("the transistor run realigned too late to show a correction")
     start = aligned[0]
@@ -238,9 +242,7 @@ def correction(folder, vdd, offset_ui):
     # right sign: a positive offset raises the fine word and the phase error then falls
     kick = after[1]["fine"] - start["fine"] if len(after) > 1 else 0
     sign_ok = start["phe"] > offset_ui / 2 and kick > 0 and after[-1]["phe"] < start["phe"] - offset_ui / 4
-    t, (ckv, fref) = measure.read_wrdata(folder / "ckv.txt", 2)
-    ckv_edges = measure.crossings(t, ckv, vdd / 2, "rise")
-    fref_edges = measure.crossings(t, fref, vdd / 2, "rise")
+    ckv_edges, fref_edges = clock_edges(folder, vdd)
     window = (fref_edges[-SPUR_CYCLES - 1], fref_edges[-1])
     ts, (i_vdda, i_vddd) = measure.read_wrdata(folder / "supply.txt", 2)
     return dict(

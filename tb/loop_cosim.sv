@@ -89,13 +89,13 @@ module loop_cosim #(
   always_comb begin
     if (!init_done) dout = early;
     else begin
-    for (int i = 0; i < 16; i++) dout[i] = coarse[i];
-    for (int i = 0; i < 6; i++) dout[16 + i] = medium_code[i];
-    for (int i = 0; i < 7; i++) dout[22 + i] = fine[i];
-    for (int i = 0; i < 6; i++) dout[29 + i] = trim[i];
-    for (int i = 0; i < 4; i++) dout[35 + i] = tilt[i];
-    dout[39] = bias_en;
-    dout[40] = vpa_rst_n;
+      for (int i = 0; i < 16; i++) dout[i] = coarse[i];
+      for (int i = 0; i < 6; i++) dout[16 + i] = medium_code[i];
+      for (int i = 0; i < 7; i++) dout[22 + i] = fine[i];
+      for (int i = 0; i < 6; i++) dout[29 + i] = trim[i];
+      for (int i = 0; i < 4; i++) dout[35 + i] = tilt[i];
+      dout[39] = bias_en;
+      dout[40] = vpa_rst_n;
     end
   end
 
