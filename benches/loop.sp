@@ -41,13 +41,12 @@ xmp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xmn out in vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends beh_inv
 
-* start from the oscillator's operating point at the preset codes (loop_ic.sp, from dco_op.sp) and from
-* full supplies; the logic-side blocks settle within the first reference cycle
+* start from the operating point at the preset codes, with no uic: the code nodes and one ring node
+* (loop_ic.sp) are held only while ngspice finds it, so every decoupling capacitor and device starts settled
 .include loop_ic.sp
-.ic v(vdda)={vdd} v(vddd)={vdd} v(pkga)={vdd} v(pkgd)={vdd} v(refbuf)={vdd}
 
 .options method=trap
-.tran 5p {t_stop} 0 {t_max} uic
+.tran 5p {t_stop} 0 {t_max}
 .control
 run
 wrdata ckv.txt v(ckv) v(fref)

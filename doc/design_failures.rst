@@ -80,9 +80,27 @@ Loop run starting from reset levels
 -----------------------------------
 The first transistor loop runs started from a DC solution that did not converge, and with initial
 conditions the oscillator ran at 2.4 GHz for tens of nanoseconds, because the logic's outputs sat at reset
-codes and the bias enable was low for the first set-up cycles, which discharged iref. The loop now starts
-from the oscillator's operating point at the preset codes (``benches/dco_op.sp``), and the cosimulation
-wrapper drives the preset words, trims and bias enable from the first time point.
+codes and the bias enable was low for the first set-up cycles, which discharged iref. The cosimulation
+wrapper now drives the preset words, trims and bias enable from the first time point.
+
+Loop run starting under uic
+---------------------------
+The next transistor runs took the oscillator's operating point from a separate deck and started with
+``uic``. Every node the .ic list could not name started at 0 V, among them the inner node of each
+cap_cmim and the internal nodes of the PSP devices. VDDA fell to 0.12 V and iref to −0.64 V at the first
+step, the ring started near 2.8 GHz and drifted for hundreds of nanoseconds, and the fine word ran to its
+rail (tt and ss). ``benches/loop.sp`` now runs without ``uic``. The .ic lines hold only the code nodes that
+the logic drives and one ring node while ngspice finds the operating point of the whole deck, and release
+them at the first time point. The loop bench prints the error of CKV's frequency from 10 to 20 ns against
+its settled value (``loop.start_error_pct``) and counts the run as locked only within 1 %.
+
+Late reading of the fine-word kick
+----------------------------------
+The transistor run's sign check took the fine word's kick as the change from the realigned trace row to the
+next one. The logic moves the fine word one trace row before the realigned phase error shows, so the check
+read the tail of the kick. On the tt settling trace, whose loop corrects a 0.25 UI offset with a kick of 36
+codes, it read −6 codes and refused the run. The kick is now the change into the row before realignment, and
+``tests/test_loop_judge.py`` checks it on that recorded trace and on its sign-flipped twin.
 
 VPA port mismatch at the top level
 ----------------------------------

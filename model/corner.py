@@ -16,10 +16,11 @@ FCW_LOOP = 18.0
 NT = 80
 PHASE_OFFSET_UI = 0.25
 SETTLE_CYCLES = 30
-TRANSISTOR_CYCLES = 12
-TRANSISTOR_MINUTES = 45
+TRANSISTOR_CYCLES = 18
+TRANSISTOR_MINUTES = 70
 TRANSISTOR_OFFSET_UI = 0.1
-SPUR_CYCLES = 4
+LOCK_CYCLES = 10
+START_ERROR_PCT = 1.0
 PHE_LATENCY = 2  # a logged PHE belongs to the sample two reference cycles back
 
 # register map, as in rtl/cs_pkg.sv
@@ -98,7 +99,7 @@ def registers(dco, stage_ps, coarse, medium, fine, fcw=FCW_LOOP, offset_ui=PHASE
         ("phase_offset", round(offset_ui * 2 ** 10)),
         ("fcw", round(fcw * 2 ** 16)),
     ]
-    lines = [f"{ADDR[name]:02x} {value:08x}" for name, value in writes]
+    lines = [f"{ADDR[name]:02x} {value & 0xFFFFFFFF:08x}" for name, value in writes]
     lines.append(f"run {CTRL_BIAS | CTRL_MANUAL | CTRL_FINE | CTRL_RUN:08x}")
     return "\n".join(lines) + "\n"
 
@@ -119,6 +120,8 @@ def read_trace(path):
     """Reference cycles as logged by the wrapper: cycle, time, PHE (UI), FE, mode, gear, words."""
     rows = []
     for line in Path(path).read_text().splitlines():
+        if line.startswith("#"):
+            continue
         fields = line.split()
         if len(fields) != 10:
             raise SystemExit(f"{path}: unreadable trace line {line!r}")
@@ -142,30 +145,35 @@ def realigned(rows):
     return [row for row in rows if row["mode"] == 3 and abs(row["phe"]) <= 0.5]
 
 
-def judge(folder, fcw, vdd):
-    """Lock, spur and settling from the run's waveforms and the logic's trace, and the final words."""
-    rows = read_trace(folder / "trace.txt")
-    ckv_edges, fref_edges = clock_edges(folder, vdd)
+def judge_trace(rows, ckv_edges, fref_edges, fcw):
+    """Lock, spur and settling of a run that starts with a phase offset, and its final words."""
     # the series starts at the realignment, so an earlier wrap of R_R can't stand in for the initial
     # phase error
     aligned = realigned(rows)
+    figures = dict(locked=0, words=(rows[-1]["coarse"], rows[-1]["medium"], rows[-1]["fine"]))
     if not aligned:
-        raise SystemExit("the loop never realigned in FINE")
+        return figures
     start = aligned[0]
     phe = [row["phe"] for row in rows if row["cycle"] >= start["cycle"]]
     edges = [e for e in fref_edges if e >= start["t"] - (PHE_LATENCY + 0.05) / FREF]
     count = min(len(phe), len(edges) - 1)
-    locked, first = measure.lock_window(phe[:count], ckv_edges, edges[:count + 1], fcw)
-    figures = dict(locked=int(locked))
+    if count < LOCK_CYCLES:
+        return figures
+    locked, first = measure.lock_window(phe[:count], ckv_edges, edges[:count + 1], fcw, n=LOCK_CYCLES)
+    figures["locked"] = int(locked)
     if locked:
-        window = (edges[first], edges[first + 10])
+        window = (edges[first], edges[first + LOCK_CYCLES])
         figures["settle_ns"] = (window[0] - edges[0]) * 1e9
         figures["spur_dbc"] = measure.spur_dbc(ckv_edges, FREF, window)
         figures["f_mhz"] = measure.frequency(ckv_edges, *window) / 1e6
     figures["phe_first_ui"] = phe[0]
     figures["phe_last_ui"] = phe[count - 1]
-    figures["words"] = (rows[-1]["coarse"], rows[-1]["medium"], rows[-1]["fine"])
     return figures
+
+
+def judge(folder, fcw, vdd):
+    ckv_edges, fref_edges = clock_edges(folder, vdd)
+    return judge_trace(read_trace(folder / "trace.txt"), ckv_edges, fref_edges, fcw)
 
 
 def write_params(folder, values):
@@ -192,25 +200,13 @@ def bits(name, value, width):
     return [(f"{name}{i}", value >> i & 1) for i in range(width)]
 
 
-def operating_point(corner, dco, coarse, medium, fine):
-    """Node voltages of bias, banks and ring at the preset codes, as .ic lines for the loop run."""
-    folder = corner.folder / "dco_op"
-    folder.mkdir(parents=True, exist_ok=True)
+def start_conditions(dco, vdd, coarse, medium, fine):
+    """.ic lines for the loop run: the code levels on both sides of the logic's output resistors, and one
+    ring node low so the ring starts at once from its unstable equilibrium."""
     levels = [("bias_en", 1)] + bits("t", int(dco["trim"]), 6) + bits("tilt", int(dco["tilt"]), 4)
     levels += [(f"c{i}", int(i < coarse)) for i in range(16)] + bits("m", medium, 6) + bits("f", fine, 7)
-    (folder / "dco_op_inputs.sp").write_text(
-        "".join(f"v{name} {name} 0 {{{value}*vdd}}\n" for name, value in levels))
-    found = corner.run("dco_op.sp", "dco_op")
-    nodes = {name: value for name, value in found.items()
-             if name.startswith(("xbias.", "xcoarse.", "xmedium.", "xfine.", "xring.")) or name in ("iref", "ictl")}
-    if "ictl" not in nodes or len(nodes) < 20:
-        raise SystemExit("dco_op.sp printed no operating point")
-    # the ring's equilibrium is unstable, so one node starts low and the ring starts at once
-    nodes["xring.a1"] = 0.0
-    lines = [f".ic v(xana.{name})={value:.6g}" for name, value in sorted(nodes.items())]
-    # the logic's outputs start at the same levels, so no code moves at the first time point
-    for name, value in levels:
-        lines.append(f".ic v({name})={value * corner.vdd:.6g} v(xlogic.o_{name})={value * corner.vdd:.6g}")
+    lines = [f".ic v({name})={value * vdd:.6g} v(xlogic.o_{name})={value * vdd:.6g}" for name, value in levels]
+    lines.append(".ic v(xana.xring.a1)=0")
     return "\n".join(lines) + "\n"
 
 
@@ -221,7 +217,7 @@ def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui):
     compile_logic(folder, behavioural=False, tau_ps=stage_ps)
     (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine, offset_ui=offset_ui))
     write_params(folder, dict(fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n", t_max="20p"))
-    (folder / "loop_ic.sp").write_text(operating_point(corner, dco, coarse, medium, fine))
+    (folder / "loop_ic.sp").write_text(start_conditions(dco, corner.vdd, coarse, medium, fine))
     for name in ("loop_logic.sp", "stub.sp"):
         (folder / name).write_text((ROOT / "benches" / name).read_text())
     (folder / "catch_step_analog.sp").write_text((ROOT / "spice" / "catch_step_analog.sp").read_text())
@@ -229,28 +225,58 @@ def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui):
     return folder
 
 
-def correction(folder, vdd, offset_ui):
-    """The transistor run started in lock: the count, the sign of the correction, spur and power."""
-    rows = read_trace(folder / "trace.txt")
+def start_error_pct(ckv_edges, f_settled):
+    """CKV's frequency from 10 to 20 ns against its settled value: the ring starts from its operating point."""
+    return 100 * (measure.frequency(ckv_edges, 10e-9, 20e-9) / f_settled - 1)
+
+
+def check_correction(rows, ckv_edges, fref_edges, offset_ui, fcw=FCW_LOOP):
+    """Count, sign and start of a transistor run that begins in lock with a phase offset."""
     aligned = realigned(rows)
-    if len(aligned) < 4:
-        raise SystemExit("the transistor run realigned too late to show a correction")
-    start = aligned[0]
-    after = [row for row in rows if row["cycle"] >= start["cycle"]]
+    if not aligned:
+        return dict(realigned=0, count_ok=0, sign_ok=0)
+    first = rows.index(aligned[0])
+    after = rows[first:]
+    if first < 2 or len(after) < LOCK_CYCLES + 1 or len(fref_edges) < LOCK_CYCLES + 1:
+        return dict(realigned=0, count_ok=0, sign_ok=0, cycles_after=len(after) - 1)
+
     # right count: once realigned, every cycle's phase advance is FCW within a tenth of a cycle
     count_ok = all(abs(row["fe"]) < 0.1 for row in after[1:])
-    # right sign: a positive offset raises the fine word and the phase error then falls
-    kick = after[1]["fine"] - start["fine"] if len(after) > 1 else 0
-    sign_ok = start["phe"] > offset_ui / 2 and kick > 0 and after[-1]["phe"] < start["phe"] - offset_ui / 4
-    ckv_edges, fref_edges = clock_edges(folder, vdd)
-    window = (fref_edges[-SPUR_CYCLES - 1], fref_edges[-1])
-    ts, (i_vdda, i_vddd) = measure.read_wrdata(folder / "supply.txt", 2)
+
+    # right sign: the logic moves the fine word one trace row before the realigned error shows, and a
+    # positive offset must raise it and then see the phase error fall
+    kick = rows[first - 1]["fine"] - rows[first - 2]["fine"]
+    sign = 1 if offset_ui >= 0 else -1
+    start, end = sign * after[0]["phe"], sign * after[-1]["phe"]
+    sign_ok = start > abs(offset_ui) / 2 and sign * kick > 0 and end < start - abs(offset_ui) / 4
+
+    # the last ten reference cycles, all after the realignment
+    window = (fref_edges[-LOCK_CYCLES - 1], fref_edges[-1])
+    f_settled = measure.frequency(ckv_edges, *window)
     return dict(
-        count_ok=int(count_ok), sign_ok=int(sign_ok), kick_codes=kick,
-        phe_start_ui=start["phe"], phe_end_ui=after[-1]["phe"],
-        f_mhz=measure.frequency(ckv_edges, *window) / 1e6,
-        spur_dbc=measure.spur_dbc(ckv_edges, FREF, window),
-        power_mw=measure.power_mw(ts, i_vdda, vdd, *window) + measure.power_mw(ts, i_vddd, vdd, *window))
+        realigned=1, count_ok=int(count_ok), sign_ok=int(sign_ok), kick_codes=kick,
+        cycles_after=len(after) - 1, phe_start_ui=after[0]["phe"], phe_end_ui=after[-1]["phe"],
+        f_mhz=f_settled / 1e6, f_error_ppm=1e6 * (f_settled / (fcw * FREF) - 1),
+        start_error_pct=start_error_pct(ckv_edges, f_settled),
+        spur_dbc=measure.spur_dbc(ckv_edges, FREF, window), window=window)
+
+
+def correction(folder, vdd, offset_ui):
+    """The transistor run's checks from its trace and waveforms, with the power over the same window."""
+    ckv_edges, fref_edges = clock_edges(folder, vdd)
+    checked = check_correction(read_trace(folder / "trace.txt"), ckv_edges, fref_edges, offset_ui)
+    if "window" in checked:
+        ts, (i_vdda, i_vddd) = measure.read_wrdata(folder / "supply.txt", 2)
+        window = checked.pop("window")
+        checked["power_mw"] = (measure.power_mw(ts, i_vdda, vdd, *window)
+                               + measure.power_mw(ts, i_vddd, vdd, *window))
+    return checked
+
+
+def verdict(settled, checked):
+    """Locked when the settling run locks and the transistor run starts true, counts right and corrects."""
+    start_ok = abs(checked.get("start_error_pct", math.inf)) <= START_ERROR_PCT
+    return int(bool(settled["locked"] and checked["count_ok"] and checked["sign_ok"] and start_ok))
 
 
 def main(argv):
@@ -268,12 +294,14 @@ def main(argv):
     words = settled.pop("words")
     folder = transistors(corner, dco, tdc["stage_ps"], *words, TRANSISTOR_CYCLES, TRANSISTOR_OFFSET_UI)
     checked = correction(folder, corner.vdd, TRANSISTOR_OFFSET_UI)
-    figures = {"settle_locked": settled["locked"], "settle_ns": settled.get("settle_ns", float("nan")),
-               "settle_f_mhz": settled.get("f_mhz", float("nan"))}
-    figures.update({f"transistor_{name}": value for name, value in checked.items() if name not in ("spur_dbc", "power_mw")})
-    figures["locked"] = int(settled["locked"] and checked["count_ok"] and checked["sign_ok"])
-    figures["spur_dbc"] = checked["spur_dbc"]
-    figures["power_mw"] = checked["power_mw"]
+    figures = {"settle_locked": settled["locked"], "settle_ns": settled.get("settle_ns", math.nan),
+               "settle_f_mhz": settled.get("f_mhz", math.nan)}
+    figures.update({f"transistor_{name}": value for name, value in checked.items()
+                    if name not in ("spur_dbc", "power_mw", "start_error_pct")})
+    figures["locked"] = verdict(settled, checked)
+    for name in ("spur_dbc", "power_mw", "start_error_pct"):
+        if name in checked:
+            figures[name] = checked[name]
     figures["stage_ps"] = tdc["stage_ps"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,4 +1,3 @@
-import math
 from pathlib import Path
 
 import numpy as np
@@ -25,8 +24,8 @@ def read_wrdata(path, columns):
     if not lines:
         raise MeasureError(f"{path}: empty")
 
-    # wr_vecnames puts one line of names first
-    if len(lines) > 1 and len(lines[0]) == len(lines[1]) and not any(map(_is_number, lines[0])):
+    # wr_vecnames puts one line of names first, led by the scale's name; any other text row is garbled
+    if lines[0][0] == "time" and not any(map(_is_number, lines[0])):
         lines = lines[1:]
     if len(lines) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
@@ -101,26 +100,6 @@ def frequency(edges, t0, t1):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def periods(edges):
-    """Period of each cycle between consecutive edges."""
-    return np.diff(_edges(edges))
-
-
-def duty_cycle(t, v, level, t0, t1):
-    """High fraction of v over the whole cycles from the first rising edge in [t0, t1]."""
-    rises = crossings(t, v, level, "rise")
-    falls = crossings(t, v, level, "fall")
-    rises = rises[(rises >= t0) & (rises <= t1)]
-    if len(rises) < 2:
-        raise MeasureError(f"fewer than two rising edges in {t0:g} to {t1:g} s")
-    first = np.searchsorted(falls, rises[:-1], side="right")
-    count = np.searchsorted(falls, rises[1:], side="left") - first
-    if np.any(count != 1):
-        raise MeasureError("a cycle without exactly one falling edge")
-    high = np.sum(falls[first] - rises[:-1])
-    return high / (rises[-1] - rises[0])
-
-
 def phase(edges, t):
     """Cycles elapsed since the first edge at times t, interpolated between edges."""
     edges = _edges(edges)
@@ -128,39 +107,6 @@ def phase(edges, t):
     if np.any(t < edges[0]) or np.any(t > edges[-1]):
         raise MeasureError("a time lies outside the edges")
     return np.interp(t, edges, np.arange(len(edges), dtype=float))
-
-
-def cycle_frequency(edges, fref_edges):
-    """Mean frequency of the edges within each reference cycle [fref_edges[k], fref_edges[k+1]]."""
-    fref_edges = _edges(fref_edges)
-    return np.diff(phase(edges, fref_edges)) / np.diff(fref_edges)
-
-
-def settling_time(t_edges, f_target, tol_hz, t_step, window=20e-9, hold=None):
-    """Time from t_step until the frequency averaged over window stays within tol_hz of f_target."""
-    edges = _edges(t_edges)
-    hold = window if hold is None else hold
-    ends = edges[edges - window >= edges[0]]
-    ends = ends[ends >= t_step]
-    if len(ends) < 2:
-        raise MeasureError("no averaging window ends after the step")
-    average = (phase(edges, ends) - phase(edges, ends - window)) / window
-    error = np.abs(average - f_target)
-
-    outside = np.nonzero(error > tol_hz)[0]
-    if len(outside) == 0:
-        entered = ends[0]
-    elif outside[-1] == len(ends) - 1:
-        return math.inf
-    else:
-        # interpolate between the last window outside and the first one inside for good
-        last = outside[-1]
-        fraction = (error[last] - tol_hz) / (error[last] - error[last + 1])
-        entered = ends[last] + fraction * (ends[last + 1] - ends[last])
-    # a record that ends outside, or within hold of the entry, has not shown settling
-    if ends[-1] - entered < hold:
-        return math.inf
-    return entered - t_step
 
 
 def lock_window(phe, ckv_edges, fref_edges, fcw, fref=50e6, phe_max=0.1, n=10, f_tol=300e3,

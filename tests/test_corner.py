@@ -29,14 +29,36 @@ def test_preset_refuses_a_table_that_misses_the_target():
         corner.preset(table(step=10.0), 18.0)
 
 
-def test_registers_encode_fcw_offset_and_preset():
+def test_registers_write_every_word():
+    # table(): fine step 0.1 MHz, so the coarse step from the fine bank is 51.2 MHz, 1.024 reference periods
     lines = corner.registers(table(), 20.0, 12, 33, 70).splitlines()
-    words = dict(line.split() for line in lines)
-    assert words["01"] == "00120000"
-    assert words["03"] == f"{256:08x}"
-    assert words["04"] == f"{1000 * 16:08x}"
-    assert int(words["0b"], 16) == 12 | 33 << 8 | 70 << 16
-    assert lines[-1].startswith("run ")
+    assert lines[-1] == "run 0000001f"
+    assert [line.split() for line in lines[:-1]] == [
+        ["00", "0000001d"],                      # bias, manual, fine
+        ["0b", f"{12 | 33 << 8 | 70 << 16:08x}"],
+        ["08", "00000020"],                      # trim 32
+        ["09", "00000008"],                      # tilt 8
+        ["04", f"{16000:08x}"],                  # 1000 stages of 20 ps a reference period, 4 fraction bits
+        ["05", f"{16777:08x}"],                  # 1.024 with 14 fraction bits
+        ["06", f"{12 * 65536:08x}"],             # code 6 at 600 MHz
+        ["07", "00000006"],
+        ["0a", "00008000"],
+        ["02", "00000004"],
+        ["03", f"{256:08x}"],                    # 0.25 UI, 10 fraction bits
+        ["01", "00120000"],                      # FCW 18.0
+    ]
+
+
+def test_registers_follow_the_measured_steps():
+    dco = table()
+    dco["fine_step_mhz"] = 0.2
+    dco["f_code6"] = 575.0
+    words = dict(line.split() for line in corner.registers(dco, 40.0, 12, 33, 70, fcw=9.5, offset_ui=-0.1).splitlines())
+    assert int(words["05"], 16) == 33554
+    assert int(words["06"], 16) == round(11.5 * 65536)
+    assert int(words["04"], 16) == 8000
+    assert words["01"] == "00098000"
+    assert int(words["03"], 16) == 2 ** 32 - 102
 
 
 def test_trace_rejects_garbled_and_empty(tmp_path):

@@ -49,7 +49,7 @@ def dbc(beta):
     return 20 * np.log10(beta / 2)
 
 
-# crossings, duty and frequency
+# crossings and frequency
 
 def test_crossings_find_each_edge_kind():
     rises = np.arange(10) * 1e-9 + 0.3e-9
@@ -57,13 +57,6 @@ def test_crossings_find_each_edge_kind():
     t, v = trapezoid(rises, falls, 50e-12, 1e-12)
     assert np.allclose(measure.crossings(t, v, 0.5, "rise"), rises, atol=1e-15)
     assert np.allclose(measure.crossings(t, v, 0.5, "fall"), falls, atol=1e-15)
-
-
-def test_duty_cycle_is_the_high_share():
-    rises = np.arange(10) * 1e-9 + 0.3e-9
-    t, v = trapezoid(rises, rises + 0.4e-9, 50e-12, 1e-12)
-    assert measure.duty_cycle(t, v, 0.5, 0, 10e-9) == pytest.approx(0.40, abs=1e-9)
-    assert measure.duty_cycle(t, 1 - v, 0.5, 0, 10e-9) == pytest.approx(0.60, abs=1e-9)
 
 
 def test_crossings_reject_bad_input():
@@ -76,14 +69,6 @@ def test_crossings_reject_bad_input():
         measure.crossings(t, np.where(t > 0.5e-9, np.nan, t), 0.5)
 
 
-def test_duty_cycle_rejects_a_touch_of_the_level():
-    # a sample exactly on the level counts as a rise with no fall after it
-    t = np.arange(9) * 0.25e-9
-    v = np.array([0, 0.5, 0, 1, 1, 0, 1, 1, 0])
-    with pytest.raises(MeasureError):
-        measure.duty_cycle(t, v, 0.5, 0, 2e-9)
-
-
 def test_frequency_before_and_after_a_step():
     edges = piecewise_edges([0, 503.3e-9], [899.9e6, 900.0e6], 1.2e-6)
     t, v = trapezoid(edges, edges + 0.5 / 900e6, 80e-12, 2e-12)
@@ -93,44 +78,6 @@ def test_frequency_before_and_after_a_step():
         assert measure.frequency(found, 510e-9, 1.2e-6) == pytest.approx(900.0e6, abs=20)
     with pytest.raises(MeasureError):
         measure.frequency(edges, 2e-6, 3e-6)
-
-
-def test_periods_and_cycle_frequency():
-    edges = piecewise_edges([0, 510e-9], [899.9e6, 900.0e6], 1.2e-6)
-    assert measure.periods(edges)[:5] == pytest.approx(np.full(5, 1 / 899.9e6), rel=1e-9)
-    fref_edges = np.arange(2, 55) * 20e-9
-    series = measure.cycle_frequency(edges, fref_edges)
-    assert len(series) == len(fref_edges) - 1
-    step_cycle = np.searchsorted(fref_edges, 510e-9) - 1
-    assert series[:step_cycle] == pytest.approx(899.9e6, abs=2e3)
-    assert series[step_cycle] == pytest.approx(899.95e6, abs=2e3)
-    assert series[step_cycle + 1:] == pytest.approx(900.0e6, abs=2e3)
-    with pytest.raises(MeasureError):
-        measure.cycle_frequency(edges, np.arange(0, 100) * 20e-9)
-
-
-# settling
-
-def test_settling_after_a_frequency_step():
-    edges = piecewise_edges([0, 503.3e-9], [899.9e6, 900.0e6], 1.2e-6)
-    # a 20 ns average enters 20 kHz of the 100 kHz step after 80 % of its window
-    assert measure.settling_time(edges, 900e6, 20e3, 503.3e-9) == pytest.approx(16e-9, abs=0.1e-9)
-    assert measure.settling_time(edges, 900e6, 20e3, 503.3e-9, window=40e-9) == pytest.approx(32e-9, abs=0.1e-9)
-
-
-def test_settling_counts_the_last_entry():
-    breaks = [0, 503.3e-9, 603.3e-9, 653.3e-9]
-    freqs = [899.9e6, 900e6 - 10e3, 900e6 + 60e3, 900e6]
-    edges = piecewise_edges(breaks, freqs, 1.2e-6)
-    assert measure.settling_time(edges, 900e6, 20e3, 503.3e-9) == pytest.approx(163.333e-9, abs=0.1e-9)
-
-
-def test_settling_that_never_happens():
-    edges = piecewise_edges([0, 503.3e-9], [899.9e6, 900.0e6], 1.2e-6)
-    assert measure.settling_time(edges, 899.9e6, 20e3, 503.3e-9) == math.inf
-    assert measure.settling_time(edges, 900.1e6, 20e3, 503.3e-9) == math.inf
-    with pytest.raises(MeasureError):
-        measure.settling_time(edges, 900e6, 20e3, 2e-6)
 
 
 # lock window
@@ -277,6 +224,8 @@ def test_read_wrdata_rejects_bad_files(tmp_path):
         "garbled.txt": "\n".join(good[:40] + [good[40].replace("e", "x", 1)] + good[41:60]) + "\n",
         "nan.txt": "\n".join(good[:40] + [good[40].split()[0] + " nan " + " ".join(good[40].split()[2:])]) + "\n",
         "scale.txt": "\n".join(good[:40] + [" ".join(good[40].split()[:2] + ["9.9"] + good[40].split()[3:])]) + "\n",
+        "first_row.txt": "\n".join([" x1 y1 x2 y2"] + good[1:60]) + "\n",
+        "first_row_text.txt": "\n".join([" ".join(["abc"] * 4)] + good[1:60]) + "\n",
     }
     for name, text in cases.items():
         path = tmp_path / name
