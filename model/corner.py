@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure, ngspice  # noqa: E402
+from model import make_bridges, measure, ngspice  # noqa: E402
 
 FREF = 50e6
 FCW_LOOP = 18.0
@@ -169,6 +169,16 @@ def judge(folder, fcw, vdd):
 
 
 def write_params(folder, values):
+    # a logic output that falls more than d_cosim's delay before the end of a step makes d_cosim cut that
+    # step back, and a retried step that ends short of the output leaves Icarus ahead of ngspice (time
+    # reversal), so a loop deck's largest step stays within the logic's delay
+    step = values.get("t_max")
+    if step is None:
+        raise SystemExit("a loop deck needs t_max, its largest time step")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    seconds = float(step[:-1]) * scale[step[-1]] if step[-1] in scale else float(step)
+    if seconds > make_bridges.DELAY_PS * 1e-12:
+        raise SystemExit(f"t_max {step} exceeds the logic's {make_bridges.DELAY_PS} ps output delay")
     (folder / "loop_params.sp").write_text("".join(f".param {k}={v}\n" for k, v in values.items()))
 
 
@@ -180,7 +190,7 @@ def settle(corner, dco, stage_ps, coarse, medium, fine, cycles=SETTLE_CYCLES):
     (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine))
     values = {f"beh_fc{n:02d}": f"{dco[f'f_code{n}'] * 1e6:.6g}" for n in range(17)}
     values.update(beh_km=f"{dco['medium_step_mhz'] * 1e6:.6g}", beh_kf=f"{dco['fine_step_mhz'] * 1e6:.6g}",
-                  fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n")
+                  fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n", t_max="5p")
     write_params(folder, values)
     for name in ("loop_logic.sp", "beh_dco.sp"):
         (folder / name).write_text((ROOT / "benches" / name).read_text())

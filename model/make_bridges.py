@@ -4,6 +4,9 @@ from pathlib import Path
 
 NT = 80
 
+# the logic's clock-to-output, in ps, which no deck's largest time step may exceed (model/corner.py checks)
+DELAY_PS = 50
+
 
 def names(prefix, count):
     return [f"{prefix}{i}" for i in range(count)]
@@ -25,8 +28,10 @@ def main():
         ".model logic_in adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=1p fall_delay=1p",
         "",
         "* controller, compiled per run into the run folder",
+        "* its outputs follow the clock by less than the kit flip-flop's fastest clock-to-Q (0.13 ns) and by more",
+        "* than the deck's largest time step, so d_cosim never cuts back a step that Icarus has already passed",
         f"actl [{' '.join('d_' + n for n in inputs)}] [{' '.join('q_' + n for n in outputs)}] null ctl",
-        '.model ctl d_cosim simulation="ivlng" sim_args=["ctl.vvp"] delay=1p',
+        f'.model ctl d_cosim simulation="ivlng" sim_args=["ctl.vvp"] delay={DELAY_PS}p',
         "",
         "* outputs",
         f"aout [{' '.join('q_' + n for n in outputs)}] [{' '.join('o_' + n for n in outputs)}] logic_out",

@@ -145,7 +145,7 @@ module loop_cosim #(
       end
     end
     early[40] = 1'b0;
-    $rewind(regs);
+    got = $rewind(regs);
     trace = $fopen("trace.txt", "w");
     tick;
     tick;
