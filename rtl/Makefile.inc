@@ -1,4 +1,6 @@
 RTL_BUILD := build/rtl
+# TDC taps of the product
+NT := 80
 RTL_SOURCES := rtl/cs_pkg.sv rtl/cs_divider.sv rtl/cs_pd.sv rtl/cs_filter.sv rtl/cs_norm.sv \
                rtl/cs_aluc.sv rtl/cs_regs.sv rtl/catch_step_ctrl.sv
 RTL_BENCHES := tb_pd tb_filter tb_loop tb_reset
@@ -13,13 +15,13 @@ $(RTL_BUILD):
 
 # a bench passes only on a zero exit and its own "failures = 0" line
 $(RTL_LOGS): $(RTL_BUILD)/%.log: tb/%.sv $(RTL_SOURCES) $(RTL_MODELS) tb/cs_bus.svh $(RTL_CASES) | $(RTL_BUILD)
-	iverilog -g2012 -Wall -Itb -o $(RTL_BUILD)/$*.vvp $(RTL_SOURCES) $(RTL_MODELS) $<
+	iverilog -g2012 -Wall -Itb -P$*.NT=$(NT) -o $(RTL_BUILD)/$*.vvp $(RTL_SOURCES) $(RTL_MODELS) $<
 	vvp -n $(RTL_BUILD)/$*.vvp +cases=$(RTL_CASES) > $@.partial || { cat $@.partial; exit 1; }
 	grep -qx 'failures = 0' $@.partial || { cat $@.partial; exit 1; }
 	mv $@.partial $@
 
 rtl-lint:
-	verilator --lint-only -Wall --top-module catch_step_ctrl $(RTL_SOURCES)
+	verilator --lint-only -Wall -GNT=$(NT) --top-module catch_step_ctrl $(RTL_SOURCES)
 	@echo "rtl_lint = clean"
 
 rtl-test: $(RTL_LOGS)
@@ -31,7 +33,7 @@ logic-reset: $(RTL_BUILD)/tb_reset.log
 	@grep -E '^unknown_outputs = [0-9]+$$' $<
 
 rtl-synth: | $(RTL_BUILD)
-	yosys -q -l $(RTL_BUILD)/synth.log -p "read_slang $(RTL_SOURCES); synth -top catch_step_ctrl; stat" > /dev/null
+	yosys -q -l $(RTL_BUILD)/synth.log -p "read_slang -G NT=$(NT) $(RTL_SOURCES); synth -top catch_step_ctrl; stat" > /dev/null
 	@cells=$$(grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/synth.log | tail -n 1 | awk '{print $$1}'); \
 	  test -n "$$cells" || { echo "rtl-synth: no cell count in $(RTL_BUILD)/synth.log"; exit 1; }; \
 	  echo "rtl_cells = $$cells"

@@ -3,7 +3,7 @@
 module cs_filter
   import cs_pkg::*;
 #(
-  parameter int NT = 96
+  parameter int NT = 80
 ) (
   input  logic                       clk,
   input  logic                       rst_n,

@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 // behavioural retimer, vpa and tdc for the fallback settling run; same decode contract as the transistors
 module beh_phase #(
-  parameter int  NT = 96,
+  parameter int  NT = 80,
   parameter real TAU_PS = 20.0,
   parameter real FREF_DELAY_PS = 2000.0,
   parameter int  SEL_TAP = 5

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module cs_ckv_model #(
-  parameter int NT = 96
+  parameter int NT = 80
 ) (
   input  logic          fref,
   input  logic [15:0]   coarse,

@@ -3,7 +3,7 @@
 module tb_loop;
   import cs_pkg::*;
 
-  localparam int NT = 96;
+  parameter int NT = 80;
   localparam real FREF_HZ = 50.0e6;
 
   logic          clk = 1'b0;

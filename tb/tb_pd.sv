@@ -3,7 +3,8 @@
 module tb_pd;
   import cs_pkg::*;
 
-  localparam int NT = 96;
+  parameter int NT = 80;
+  localparam int CASE_ROWS = 16;
   localparam real TOLERANCE = 1.0 / 4096.0;
 
   logic          clk = 1'b0;
@@ -26,6 +27,7 @@ module tb_pd;
 
   int failures = 0;
   int checked = 0;
+  int rows = 0;
 
   always #10 clk = !clk;
 
@@ -100,7 +102,8 @@ module tb_pd;
     check_int(name, "v", int'(dut.phase_detector.tdc_sample[0]), v);
     check_int(name, "index", int'(dut.phase_detector.index_held), index);
     check_int(name, "high term", int'(dut.phase_detector.high_held), int'(uses_high));
-    check_real(name, "delta_r", real'(index) + (uses_high ? high : 0.0), delta_r);
+    check_real(name, "delta_r", real'(dut.phase_detector.index_held)
+                                + (dut.phase_detector.high_held ? high : 0.0), delta_r);
     check_int(name, "r_v", int'(dut.phase_detector.count), r_v);
     check_real(name, "epsilon", epsilon_ui(dut.phase_detector.epsilon_phase), epsilon);
     check_real(name, "phi_v", wrapped(phase_ui(dut.phase_detector.phi_v) - phi_v), 0.0);
@@ -155,6 +158,7 @@ module tb_pd;
         continue;
       end
       run_case(name, fcw, p_ref, high, vpa, sel, taps, v, k1, k2, delta_r, epsilon, r_v, phi_v);
+      rows++;
     end
     $fclose(file);
   endtask
@@ -226,10 +230,11 @@ module tb_pd;
     run_table(path);
     check_slope();
     check_no_edge();
-    if (checked < 10) begin
-      $display("only %0d checks ran", checked);
+    if (rows != CASE_ROWS) begin
+      $display("%0d case rows ran, expected %0d", rows, CASE_ROWS);
       failures++;
     end
+    $display("rows = %0d", rows);
     $display("checked = %0d", checked);
     $display("failures = %0d", failures);
     if (failures != 0)

@@ -3,7 +3,7 @@
 module tb_reset;
   import cs_pkg::*;
 
-  localparam int NT = 96;
+  parameter int NT = 80;
 
   logic          clk = 1'b0;
   logic          rst_n = 1'bx;
