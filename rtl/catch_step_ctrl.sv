@@ -21,10 +21,17 @@ module catch_step_ctrl
   output logic [5:0]    medium_code,
   output logic [6:0]    fine,
   output logic          vpa_rst_n,
-  output logic [8:0]    status
+  output logic [9:0]    status
 );
 
   logic                      run;
+  logic                      register_run;
+  logic                      register_bias;
+  logic                      auto_start;
+  logic                      busy;
+  logic [5:0]                register_trim;
+  logic [3:0]                register_tilt;
+  logic                      register_hop;
   logic [1:0]                start_mode;
   logic                      manual_preset;
   logic [FCW_W-1:0]          fcw;
@@ -77,6 +84,36 @@ module catch_step_ctrl
   logic                      lock_fail_event;
   logic                      fine_mode;
 
+  logic [$clog2(NT+1)-1:0]   rising_index;
+  logic [$clog2(NT+1)-1:0]   falling_index;
+  logic [7:0]                r_v;
+
+  logic                      cal_start;
+  logic                      cal_active;
+  logic                      cal_done;
+  logic                      cal_fail;
+  logic                      cal_load;
+  logic [5:0]                cal_trim;
+  logic [3:0]                cal_tilt;
+  logic [4:0]                cal_coarse;
+  logic [5:0]                cal_medium;
+  logic [P_REF_W-1:0]        cal_p_ref;
+  logic [DUTY_W-1:0]         cal_duty;
+  logic [STEP_W-1:0]         cal_step_low;
+  logic [STEP_W-1:0]         cal_step_middle;
+  logic [STEP_W-1:0]         cal_step_high;
+  logic [FCW_W-1:0]          cal_cfw;
+
+  logic                      sequence_bias;
+  logic                      sequence_run;
+  logic                      sequence_hop;
+  logic [2:0]                sequence_state;
+
+  logic                      preset_manual;
+  logic [4:0]                words_coarse;
+  logic [5:0]                words_medium;
+  logic [6:0]                words_fine;
+
   cs_regs registers (
     .clk,
     .rst_n,
@@ -95,20 +132,33 @@ module catch_step_ctrl
     .range_fail_event,
     .lock_fail_event,
     .no_edge_event(no_edge),
-    .bias_en,
-    .run,
+    .cal_fail_event(cal_done && cal_fail),
+    .cal_load,
+    .cal_p_ref,
+    .cal_duty,
+    .cal_cfw,
+    .cal_trim,
+    .cal_tilt,
+    .cal_step_low,
+    .cal_step_middle,
+    .cal_step_high,
+    .sequence_state,
+    .bias_en(register_bias),
+    .run(register_run),
+    .auto_start,
+    .busy,
     .start_mode,
     .manual_preset,
     .fcw,
-    .hop,
+    .hop(register_hop),
     .gear_pinned,
     .gear_pin,
     .phase_offset,
     .recip,
     .duty,
     .gain,
-    .trim,
-    .tilt,
+    .trim(register_trim),
+    .tilt(register_tilt),
     .preset_coarse,
     .preset_medium,
     .preset_fine,
@@ -135,6 +185,9 @@ module catch_step_ctrl
     .phase_offset,
     .realign,
     .edge_index,
+    .rising_index,
+    .falling_index,
+    .r_v,
     .high_term,
     .carry,
     .count_difference,
@@ -143,6 +196,56 @@ module catch_step_ctrl
     .fe,
     .no_edge
   );
+
+  cs_cal #(.NT(NT)) calibration (
+    .clk,
+    .rst_n,
+    .start(cal_start),
+    .count(r_v),
+    .rising_index,
+    .falling_index,
+    .active(cal_active),
+    .done(cal_done),
+    .fail(cal_fail),
+    .trim(cal_trim),
+    .tilt(cal_tilt),
+    .coarse(cal_coarse),
+    .medium_code(cal_medium),
+    .p_ref(cal_p_ref),
+    .duty(cal_duty),
+    .step_low(cal_step_low),
+    .step_middle(cal_step_middle),
+    .step_high(cal_step_high),
+    .cfw(cal_cfw)
+  );
+
+  cs_seq sequencer (
+    .clk,
+    .rst_n,
+    .enable(auto_start),
+    .fcw_written(register_hop),
+    .cal_done,
+    .cal_fail,
+    .busy,
+    .bias_en(sequence_bias),
+    .cal_start,
+    .cal_load,
+    .run(sequence_run),
+    .hop(sequence_hop),
+    .state(sequence_state)
+  );
+
+  assign bias_en = register_bias || sequence_bias;
+  assign run = register_run || sequence_run;
+  assign hop = auto_start ? sequence_hop : register_hop;
+
+  // calibration drives the banks through the preset path while it runs
+  assign trim = cal_active ? cal_trim : register_trim;
+  assign tilt = cal_active ? cal_tilt : register_tilt;
+  assign preset_manual = manual_preset || cal_active;
+  assign words_coarse = cal_active ? cal_coarse : preset_coarse;
+  assign words_medium = cal_active ? cal_medium : preset_medium;
+  assign words_fine = cal_active ? 7'(FINE_MID) : preset_fine;
 
   cs_filter #(.NT(NT)) loop_filter (
     .clk,
@@ -190,11 +293,11 @@ module catch_step_ctrl
     .rst_n,
     .run,
     .start_mode,
-    .manual_preset,
+    .manual_preset(preset_manual),
     .hop,
-    .preset_coarse,
-    .preset_medium,
-    .preset_fine,
+    .preset_coarse(words_coarse),
+    .preset_medium(words_medium),
+    .preset_fine(words_fine),
     .fe,
     .phe,
     .codes,

@@ -16,6 +16,9 @@ module cs_pd
   input  logic signed [PHE_W-1:0]      phase_offset,
   input  logic                         realign,
   output logic [$clog2(NT+1)-1:0]      edge_index,
+  output logic [$clog2(NT+1)-1:0]      rising_index,
+  output logic [$clog2(NT+1)-1:0]      falling_index,
+  output logic [7:0]                   r_v,
   output logic                         high_term,
   output logic                         carry,
   output logic signed [3:0]            count_difference,
@@ -77,15 +80,12 @@ module cs_pd
   assign rising_found = |rising;
   assign falling_found = |falling;
 
+  // first transition of each kind, NT when absent
+  assign rising_index = rising_found ? encode(lowest(rising)) : INDEX_W'(NT);
+  assign falling_index = falling_found ? encode(lowest(falling)) : INDEX_W'(NT);
+
   // stages since the last rising edge, plus the high time when only a falling edge is in the chain
-  always_comb begin
-    if (rising_found)
-      edge_index = encode(lowest(rising));
-    else if (falling_found)
-      edge_index = encode(lowest(falling));
-    else
-      edge_index = INDEX_W'(NT);
-  end
+  assign edge_index = rising_found ? rising_index : falling_index;
   assign high_term = !rising_found && !level;
   assign carry = !sel_sample && level;
 
@@ -146,6 +146,7 @@ module cs_pd
   logic signed [WIDE_W-1:0] frequency_difference;
 
   assign count = vpa_held + {7'd0, carry_held};
+  assign r_v = count;
   assign phi_v = {count, {PHASE_FRAC{1'b0}}} - epsilon_phase;
   assign phe_exact = $signed(PHE_W'((reference_held - phi_v + PHASE_W'(1 << (PHE_SHIFT - 1))) >> PHE_SHIFT));
   assign phase_step = phi_v - phi_previous;

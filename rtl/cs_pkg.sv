@@ -57,6 +57,18 @@ package cs_pkg;
   localparam int FINE_TRANSFER_LOW = 32;
   localparam int FALLBACK_LIMIT = 4;
 
+  // calibration codes, the same as benches/dco.sp
+  localparam logic [4:0] CAL_C_LO = 5'd3;
+  localparam logic [4:0] CAL_C_MID = 5'd6;
+  localparam logic [4:0] CAL_C_HI = 5'd10;
+  localparam int CAL_CYCLES = 256;            // one CKV period per reference period counts 256
+  localparam int CAL_SETTLE = 8;
+  localparam int CAL_RAIL_TOLERANCE = 5;      // 2 % of 256
+  localparam int CAL_DUTY_SAMPLES = 64;
+  localparam int CAL_COUNT_W = 14;            // 256 cycles at the top code's 1.3 GHz
+  localparam int TILT_DEFAULT = 8;
+  localparam int BIAS_SETTLE = 64;            // reference cycles after bias_en
+
   // modes
   localparam logic [1:0] MODE_IDLE = 2'd0;
   localparam logic [1:0] MODE_COARSE = 2'd1;
@@ -86,6 +98,10 @@ package cs_pkg;
   localparam logic [5:0] ADDR_RECIP = 6'h14;
   localparam logic [5:0] ADDR_GAIN = 6'h15;
   localparam logic [5:0] ADDR_AUTO_PRESET = 6'h16;
+  localparam logic [5:0] ADDR_SEQUENCE = 6'h17;
+  localparam logic [5:0] ADDR_STEP_LO = 6'h18;
+  localparam logic [5:0] ADDR_STEP_MID = 6'h19;
+  localparam logic [5:0] ADDR_STEP_HI = 6'h1A;
 
   // reset values
   localparam logic [FCW_W-1:0] FCW_RESET = 21'h0D_0000;         // 13.0

@@ -21,9 +21,22 @@ module cs_regs
   input  logic                      range_fail_event,
   input  logic                      lock_fail_event,
   input  logic                      no_edge_event,
+  input  logic                      cal_fail_event,
+  input  logic                      cal_load,
+  input  logic [P_REF_W-1:0]        cal_p_ref,
+  input  logic [DUTY_W-1:0]         cal_duty,
+  input  logic [FCW_W-1:0]          cal_cfw,
+  input  logic [5:0]                cal_trim,
+  input  logic [3:0]                cal_tilt,
+  input  logic [STEP_W-1:0]         cal_step_low,
+  input  logic [STEP_W-1:0]         cal_step_middle,
+  input  logic [STEP_W-1:0]         cal_step_high,
+  input  logic [2:0]                sequence_state,
 
   output logic                      bias_en,
   output logic                      run,
+  output logic                      auto_start,
+  output logic                      busy,
   output logic [1:0]                start_mode,
   output logic                      manual_preset,
   output logic [FCW_W-1:0]          fcw,
@@ -47,7 +60,7 @@ module cs_regs
   output logic [7:0]                medium_hold,
   output logic [7:0]                gear_hold,
   output logic [7:0]                loss_hold,
-  output logic [8:0]                status
+  output logic [9:0]                status
 );
 
   logic [P_REF_W-1:0]   p_ref;
@@ -61,6 +74,12 @@ module cs_regs
   logic                 range_fail;
   logic                 lock_fail;
   logic                 no_edge;
+  logic                 cal_fail;
+  logic                 calibrated;
+  logic [STEP_W-1:0]    step_low;
+  logic [STEP_W-1:0]    step_middle;
+  logic [STEP_W-1:0]    step_high;
+  logic                 step_update;
 
   logic write_ctrl;
   logic write_fcw;
@@ -102,9 +121,12 @@ module cs_regs
   logic                    fcw_refused;
   logic                    preset_refused;
 
-  assign fcw_offset = $signed({2'b0, write_data[FCW_W-1:0]}) - $signed({2'b0, cfw})
+  // after calibration the held FCW gets its preset from the new CFW
+  logic [FCW_W-1:0]        preset_word;
+  assign preset_word = cal_load ? fcw : write_data[FCW_W-1:0];
+  assign fcw_offset = $signed({2'b0, preset_word}) - $signed({2'b0, cal_load ? cal_cfw : cfw})
                       + (FCW_W+2)'(1 << (FCW_FRAC - 1));
-  assign preset_wide = 7'(fcw_offset >>> FCW_FRAC) + $signed({2'b0, c_mid});
+  assign preset_wide = 7'(fcw_offset >>> FCW_FRAC) + $signed({2'b0, cal_load ? CAL_C_MID : c_mid});
   assign fcw_in_range = write_data >= 32'(FCW_MIN) && write_data <= 32'(FCW_MAX);
   assign preset_in_range = preset_wide >= 0 && preset_wide <= 7'(NC);
   assign fcw_accepted = write_fcw && fcw_in_range && (manual_preset || preset_in_range);
@@ -114,6 +136,34 @@ module cs_regs
   assign preset_coarse = manual_preset ? manual_coarse : auto_coarse;
   assign preset_medium = manual_preset ? manual_medium : 6'(MEDIUM_MID);
   assign preset_fine = manual_preset ? manual_fine : 7'(FINE_MID);
+
+  // calibrated step at the preset code, between c_lo, c_mid and c_hi, with weights in 1/256
+  logic [STEP_W-1:0]        step_from;
+  logic [STEP_W-1:0]        step_to;
+  logic [8:0]               step_weight;
+  logic signed [STEP_W+9:0] step_blend;
+  logic [STEP_W-1:0]        step_interpolated;
+
+  always_comb begin
+    step_from = step_low;
+    step_to = step_low;
+    step_weight = '0;
+    if (auto_coarse >= CAL_C_HI) begin
+      step_from = step_high;
+      step_to = step_high;
+    end else if (auto_coarse >= CAL_C_MID) begin
+      step_from = step_middle;
+      step_to = step_high;
+      step_weight = 9'(auto_coarse - CAL_C_MID) << 6;
+    end else if (auto_coarse > CAL_C_LO) begin
+      step_to = step_middle;
+      step_weight = auto_coarse - CAL_C_LO == 5'd1 ? 9'd85 : 9'd171;
+    end
+  end
+
+  assign step_blend = ($signed((STEP_W+10)'(step_to)) - $signed((STEP_W+10)'(step_from)))
+                      * $signed((STEP_W+10)'(step_weight));
+  assign step_interpolated = step_from + STEP_W'(step_blend >>> 8);
 
   // 1/P_ref and fine codes per FCW unit, recomputed on each write
   logic [INVERSE_W-1:0] inverse;
@@ -133,9 +183,9 @@ module cs_regs
   ) inverse_divider (
     .clk,
     .rst_n,
-    .start(write_p_ref),
+    .start(write_p_ref || cal_load),
     .numerator(INVERSE_NUMERATOR),
-    .denominator(write_data[P_REF_W-1:0]),
+    .denominator(cal_load ? cal_p_ref : write_data[P_REF_W-1:0]),
     .busy(inverse_busy),
     .quotient(inverse)
   );
@@ -148,9 +198,9 @@ module cs_regs
   ) gain_divider (
     .clk,
     .rst_n,
-    .start(write_step),
+    .start(write_step || step_update),
     .numerator(GAIN_NUMERATOR),
-    .denominator(write_data[STEP_W-1:0]),
+    .denominator(step_update ? step_interpolated : write_data[STEP_W-1:0]),
     .busy(gain_busy),
     .quotient(gain)
   );
@@ -169,6 +219,7 @@ module cs_regs
     if (!rst_n) begin
       bias_en <= 1'b0;
       run <= 1'b0;
+      auto_start <= 1'b0;
       start_mode <= MODE_COARSE;
       manual_preset <= 1'b0;
       fcw <= FCW_RESET;
@@ -198,6 +249,12 @@ module cs_regs
       range_fail <= 1'b0;
       lock_fail <= 1'b0;
       no_edge <= 1'b0;
+      cal_fail <= 1'b0;
+      calibrated <= 1'b0;
+      step_low <= STEP_RESET;
+      step_middle <= STEP_RESET;
+      step_high <= STEP_RESET;
+      step_update <= 1'b0;
       recip <= RECIP_RESET;
     end else begin
       hop <= fcw_accepted;
@@ -207,6 +264,7 @@ module cs_regs
         run <= write_data[1];
         start_mode <= write_data[3:2];
         manual_preset <= write_data[4];
+        auto_start <= write_data[5];
       end
       if (fcw_accepted) begin
         fcw <= write_data[FCW_W-1:0];
@@ -220,7 +278,13 @@ module cs_regs
           end
           ADDR_PHASE_OFFSET: phase_offset <= write_data[PHE_W-1:0];
           ADDR_P_REF: p_ref <= write_data[P_REF_W-1:0];
-          ADDR_COARSE_STEP: coarse_step <= write_data[STEP_W-1:0];
+          ADDR_COARSE_STEP: begin
+            coarse_step <= write_data[STEP_W-1:0];
+            calibrated <= 1'b0;
+          end
+          ADDR_STEP_LO: step_low <= write_data[STEP_W-1:0];
+          ADDR_STEP_MID: step_middle <= write_data[STEP_W-1:0];
+          ADDR_STEP_HI: step_high <= write_data[STEP_W-1:0];
           ADDR_CFW: cfw <= write_data[FCW_W-1:0];
           ADDR_C_MID: c_mid <= write_data[4:0];
           ADDR_TRIM: trim <= write_data[5:0];
@@ -243,6 +307,26 @@ module cs_regs
           default: ;
         endcase
       end
+      // calibration results, and the preset of the held FCW from them
+      if (cal_load) begin
+        p_ref <= cal_p_ref;
+        duty <= cal_duty;
+        cfw <= cal_cfw;
+        c_mid <= CAL_C_MID;
+        trim <= cal_trim;
+        tilt <= cal_tilt;
+        step_low <= cal_step_low;
+        step_middle <= cal_step_middle;
+        step_high <= cal_step_high;
+        auto_coarse <= 5'(preset_wide);
+        calibrated <= 1'b1;
+      end
+
+      // the normaliser's step follows the preset code once calibrated
+      step_update <= (cal_load || (fcw_accepted && calibrated)) && !write_step;
+      if (step_update)
+        coarse_step <= step_interpolated;
+
       if (write_preset && !preset_refused) begin
         manual_coarse <= write_data[4:0];
         manual_medium <= write_data[13:8];
@@ -254,17 +338,19 @@ module cs_regs
                     || (range_fail && !(write_status && write_data[5]));
       lock_fail <= lock_fail_event || (lock_fail && !(write_status && write_data[6]));
       no_edge <= no_edge_event || (no_edge && !(write_status && write_data[7]));
+      cal_fail <= cal_fail_event || (cal_fail && !(write_status && write_data[9]));
 
       recip <= recip_product >= recip_limit ? '1 : RECIP_W'(recip_product >> RECIP_SHIFT);
     end
   end
 
-  assign status = {inverse_busy || gain_busy, no_edge, lock_fail, range_fail, locked, gear, mode};
+  assign busy = inverse_busy || gain_busy || step_update;
+  assign status = {cal_fail, busy, no_edge, lock_fail, range_fail, locked, gear, mode};
 
   // read back
   always_comb begin
     case (reg_addr)
-      ADDR_CTRL: reg_rdata = {27'd0, manual_preset, start_mode, run, bias_en};
+      ADDR_CTRL: reg_rdata = {26'd0, auto_start, manual_preset, start_mode, run, bias_en};
       ADDR_FCW: reg_rdata = 32'(fcw);
       ADDR_GEAR_HOLD: reg_rdata = {29'd0, gear_pinned, gear_pin};
       ADDR_PHASE_OFFSET: reg_rdata = 32'(phase_offset);
@@ -286,6 +372,10 @@ module cs_regs
       ADDR_RECIP: reg_rdata = 32'(recip);
       ADDR_GAIN: reg_rdata = 32'(gain);
       ADDR_AUTO_PRESET: reg_rdata = 32'(auto_coarse);
+      ADDR_SEQUENCE: reg_rdata = 32'(sequence_state);
+      ADDR_STEP_LO: reg_rdata = 32'(step_low);
+      ADDR_STEP_MID: reg_rdata = 32'(step_middle);
+      ADDR_STEP_HI: reg_rdata = 32'(step_high);
       default: reg_rdata = '0;
     endcase
   end

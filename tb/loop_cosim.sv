@@ -74,7 +74,7 @@ module loop_cosim #(
   logic [5:0] medium_code;
   logic [6:0] fine;
   logic vpa_rst_n;
-  logic [8:0] status;
+  logic [9:0] status;
 
   catch_step_ctrl #(.NT(NT)) ctrl (
     .clk, .rst_n, .tdc_q, .vpa_q, .vpa_sel,

@@ -21,7 +21,7 @@ module tb_reset;
   logic [5:0]    medium_code;
   logic [6:0]    fine;
   logic          vpa_rst_n;
-  logic [8:0]    status;
+  logic [9:0]    status;
 
   int failures = 0;
   int unknown_outputs = 0;
@@ -32,7 +32,7 @@ module tb_reset;
   catch_step_ctrl #(.NT(NT)) dut (.*);
 
   // every output bit, with the read data of the address on the bus
-  localparam int OUTPUT_BITS = 32 + 1 + 6 + 4 + 16 + 6 + 7 + 1 + 9;
+  localparam int OUTPUT_BITS = 32 + 1 + 6 + 4 + 16 + 6 + 7 + 1 + 10;
 
   function automatic int unknown_bits();
     logic [OUTPUT_BITS-1:0] outputs;

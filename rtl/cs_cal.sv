@@ -1,0 +1,346 @@
+`timescale 1ns / 1ps
+
+module cs_cal
+  import cs_pkg::*;
+#(
+  parameter int NT = 80
+) (
+  input  logic                      clk,
+  input  logic                      rst_n,
+  input  logic                      start,
+  input  logic [7:0]                count,
+  input  logic [$clog2(NT+1)-1:0]   rising_index,
+  input  logic [$clog2(NT+1)-1:0]   falling_index,
+  output logic                      active,
+  output logic                      done,
+  output logic                      fail,
+  output logic [5:0]                trim,
+  output logic [3:0]                tilt,
+  output logic [4:0]                coarse,
+  output logic [5:0]                medium_code,
+  output logic [P_REF_W-1:0]        p_ref,
+  output logic [DUTY_W-1:0]         duty,
+  output logic [STEP_W-1:0]         step_low,
+  output logic [STEP_W-1:0]         step_middle,
+  output logic [STEP_W-1:0]         step_high,
+  output logic [FCW_W-1:0]          cfw
+);
+
+  localparam int INDEX_W = $clog2(NT + 1);
+  localparam int SUM_W = INDEX_W + 7;
+  localparam int DIFFERENCE_W = CAL_COUNT_W + 1;
+
+  // passes: six trim bits at c_lo, four tilt bits at c_hi, then the steps at c_lo, c_mid and c_hi
+  localparam logic [3:0] PASS_TILT = 4'd6;
+  localparam logic [3:0] PASS_LOW = 4'd10;
+  localparam logic [3:0] PASS_MIDDLE = 4'd11;
+  localparam logic [3:0] PASS_HIGH = 4'd12;
+  localparam logic [3:0] PASS_PERIOD = 4'd13;
+
+  // a second period pass moves the frequency by about 0.3 reference units, so the FREF phase rotates
+  localparam logic [5:0] PERIOD_MEDIUM = 6'(MEDIUM_MID + 5);
+
+  typedef enum logic [2:0] {IDLE, SETTLE, MEASURE, EVALUATE, DIVIDE, CHECK, FINISH} state_t;
+
+  state_t                   state;
+  logic [3:0]               pass;
+  logic                     upper;
+  logic [3:0]               settle;
+  logic [8:0]               cycles;
+  logic [CAL_COUNT_W-1:0]   total;
+  logic [CAL_COUNT_W-1:0]   first_total;
+  logic [CAL_COUNT_W-1:0]   period_total;
+  logic [7:0]               count_previous;
+  logic [5:0]               trim_code;
+  logic [3:0]               tilt_code;
+  logic [DIFFERENCE_W-1:0]  raw_low;
+  logic [DIFFERENCE_W-1:0]  raw_high;
+  logic [SUM_W-1:0]         high_sum;
+  logic [SUM_W-1:0]         low_sum;
+  logic [6:0]               high_samples;
+  logic [6:0]               low_samples;
+
+  // 1 / (0.85 + 0.02 tilt) in UQ1.15
+  function automatic logic [16:0] tilt_inverse(input logic [3:0] code);
+    case (code)
+      4'd0: tilt_inverse = 17'd38551;
+      4'd1: tilt_inverse = 17'd37664;
+      4'd2: tilt_inverse = 17'd36818;
+      4'd3: tilt_inverse = 17'd36009;
+      4'd4: tilt_inverse = 17'd35234;
+      4'd5: tilt_inverse = 17'd34493;
+      4'd6: tilt_inverse = 17'd33781;
+      4'd7: tilt_inverse = 17'd33099;
+      4'd8: tilt_inverse = 17'd32444;
+      4'd9: tilt_inverse = 17'd31814;
+      4'd10: tilt_inverse = 17'd31208;
+      4'd11: tilt_inverse = 17'd30624;
+      4'd12: tilt_inverse = 17'd30062;
+      4'd13: tilt_inverse = 17'd29521;
+      4'd14: tilt_inverse = 17'd28998;
+      default: tilt_inverse = 17'd28494;
+    endcase
+  endfunction
+
+  // words of the pass being measured
+  logic [5:0] trial_trim;
+  logic [3:0] trial_tilt;
+  logic [4:0] pass_code;
+
+  always_comb begin
+    trial_trim = trim_code;
+    trial_tilt = tilt_code;
+    pass_code = CAL_C_MID;
+    if (pass < PASS_TILT) begin
+      trial_trim = trim_code | (6'd32 >> pass);
+      trial_tilt = 4'(TILT_DEFAULT);
+      pass_code = CAL_C_LO;
+    end else if (pass < PASS_LOW) begin
+      trial_tilt = tilt_code | (4'd8 >> (pass - PASS_TILT));
+      pass_code = CAL_C_HI;
+    end else if (pass == PASS_LOW) begin
+      pass_code = CAL_C_LO;
+    end else if (pass == PASS_HIGH) begin
+      pass_code = CAL_C_HI;
+    end
+  end
+
+  // edges counted over the window, from the held count of each sample
+  logic [7:0]              increment;
+  logic [CAL_COUNT_W-1:0]  total_next;
+  logic signed [DIFFERENCE_W-1:0] difference;
+  logic                    within_target;
+
+  assign increment = count - count_previous;
+  assign total_next = total + CAL_COUNT_W'(increment);
+  assign difference = $signed({1'b0, total}) - $signed({1'b0, first_total});
+  assign within_target = difference <= $signed(DIFFERENCE_W'(CAL_CYCLES));
+
+  // high and low times from the first two transitions of a sample
+  logic both_edges;
+  logic accumulate;
+
+  assign both_edges = rising_index != INDEX_W'(NT) && falling_index != INDEX_W'(NT);
+  assign accumulate = state == MEASURE && !upper && (pass == PASS_MIDDLE || pass == PASS_PERIOD);
+
+  logic enough_samples;
+  assign enough_samples = high_samples >= 7'(CAL_DUTY_SAMPLES) && low_samples >= 7'(CAL_DUTY_SAMPLES);
+
+  // duty = high / (high + low)
+  localparam int DUTY_NUMERATOR_W = SUM_W + DUTY_W;
+  logic divide_start;   // registered, high on the first DIVIDE cycle
+  logic divide_busy;
+  logic [DUTY_W-1:0] duty_quotient;
+
+  cs_divider #(
+    .NUMERATOR_W(DUTY_NUMERATOR_W),
+    .DENOMINATOR_W(SUM_W + 1),
+    .QUOTIENT_W(DUTY_W),
+    .QUOTIENT_RESET(DUTY_RESET)
+  ) duty_divider (
+    .clk,
+    .rst_n,
+    .start(divide_start),
+    .numerator({high_sum, {DUTY_W{1'b0}}}),
+    .denominator({1'b0, high_sum} + {1'b0, low_sum}),
+    .busy(divide_busy),
+    .quotient(duty_quotient)
+  );
+
+  // P_ref = (mean high + mean low) * count / 256, in UQ12.4
+  localparam int PERIOD_PRODUCT_W = SUM_W + 1 + CAL_COUNT_W;
+  localparam int PERIOD_SHIFT = 6 + 8 - P_REF_FRAC;
+  logic [PERIOD_PRODUCT_W-1:0] period_product;
+  assign period_product = PERIOD_PRODUCT_W'({1'b0, high_sum} + {1'b0, low_sum}) * PERIOD_PRODUCT_W'(period_total);
+
+  // steps in UQ2.14 FCW units, the upper cells' tilt divided out
+  localparam int STEP_SHIFT = STEP_FRAC - 8;
+  logic [STEP_W+16:0] high_product;
+  assign high_product = ((STEP_W+17)'(raw_high) << STEP_SHIFT) * (STEP_W+17)'(tilt_inverse(tilt_code));
+
+  // presets of FCW 9.0 and 18.0 against the codes: c_mid + round(FCW - CFW)
+  function automatic logic preset_inside(input logic [FCW_W-1:0] word, input logic [FCW_W-1:0] centre);
+    logic signed [FCW_W+1:0] offset;
+    logic signed [FCW_W+1:0] code;
+    offset = $signed({2'b0, word}) - $signed({2'b0, centre}) + (FCW_W+2)'(1 << (FCW_FRAC - 1));
+    code = (offset >>> FCW_FRAC) + (FCW_W+2)'(CAL_C_MID);
+    preset_inside = code >= 0 && code <= (FCW_W+2)'(NC);
+  endfunction
+
+  localparam logic signed [DIFFERENCE_W:0] TOLERANCE = (DIFFERENCE_W+1)'(CAL_RAIL_TOLERANCE);
+
+  logic trim_on_rail;
+  logic tilt_on_rail;
+  logic signed [DIFFERENCE_W:0] low_error;
+  logic signed [DIFFERENCE_W:0] high_error;
+
+  assign low_error = $signed({1'b0, raw_low}) - (DIFFERENCE_W+1)'(CAL_CYCLES);
+  assign high_error = $signed({1'b0, raw_high}) - (DIFFERENCE_W+1)'(CAL_CYCLES);
+  assign trim_on_rail = (trim_code == 6'd0 || trim_code == 6'd63)
+                        && (low_error > TOLERANCE || low_error < -TOLERANCE);
+  assign tilt_on_rail = (tilt_code == 4'd0 || tilt_code == 4'd15)
+                        && (high_error > TOLERANCE || high_error < -TOLERANCE);
+
+  assign active = state != IDLE;
+
+  always_ff @(negedge clk) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      pass <= '0;
+      upper <= 1'b0;
+      settle <= '0;
+      cycles <= '0;
+      total <= '0;
+      first_total <= '0;
+      period_total <= '0;
+      count_previous <= '0;
+      trim_code <= '0;
+      tilt_code <= '0;
+      raw_low <= '0;
+      raw_high <= '0;
+      high_sum <= '0;
+      low_sum <= '0;
+      high_samples <= '0;
+      low_samples <= '0;
+      done <= 1'b0;
+      fail <= 1'b0;
+      divide_start <= 1'b0;
+      trim <= TRIM_RESET;
+      tilt <= TILT_RESET;
+      coarse <= CAL_C_MID;
+      medium_code <= 6'(MEDIUM_MID);
+      p_ref <= P_REF_RESET;
+      duty <= DUTY_RESET;
+      step_low <= STEP_RESET;
+      step_middle <= STEP_RESET;
+      step_high <= STEP_RESET;
+      cfw <= CFW_RESET;
+    end else begin
+      count_previous <= count;
+      done <= 1'b0;
+      divide_start <= 1'b0;
+
+      case (state)
+        IDLE: begin
+          if (start) begin
+            state <= SETTLE;
+            pass <= '0;
+            upper <= 1'b0;
+            settle <= 4'(CAL_SETTLE);
+            trim_code <= '0;
+            tilt_code <= '0;
+            fail <= 1'b0;
+          end
+        end
+
+        // the words reach the banks a cycle later and the count two cycles after that
+        SETTLE: begin
+          trim <= trial_trim;
+          tilt <= trial_tilt;
+          coarse <= pass_code + 5'(upper);
+          medium_code <= pass == PASS_PERIOD ? PERIOD_MEDIUM : 6'(MEDIUM_MID);
+          settle <= settle - 1'b1;
+          cycles <= '0;
+          total <= '0;
+          if (settle == 4'd1)
+            state <= MEASURE;
+          if (!upper && (pass == PASS_MIDDLE || pass == PASS_PERIOD)) begin
+            high_sum <= '0;
+            low_sum <= '0;
+            high_samples <= '0;
+            low_samples <= '0;
+          end
+        end
+
+        MEASURE: begin
+          total <= total_next;
+          cycles <= cycles + 1'b1;
+          if (cycles == 9'(CAL_CYCLES - 1))
+            state <= EVALUATE;
+          if (accumulate && both_edges) begin
+            // a rising edge nearer the chain's start leaves a low interval behind it
+            if (rising_index < falling_index) begin
+              if (low_samples < 7'(CAL_DUTY_SAMPLES)) begin
+                low_sum <= low_sum + SUM_W'(falling_index - rising_index);
+                low_samples <= low_samples + 1'b1;
+              end
+            end else if (high_samples < 7'(CAL_DUTY_SAMPLES)) begin
+              high_sum <= high_sum + SUM_W'(rising_index - falling_index);
+              high_samples <= high_samples + 1'b1;
+            end
+          end
+        end
+
+        EVALUATE: begin
+          settle <= 4'(CAL_SETTLE);
+          state <= SETTLE;
+          if (pass == PASS_PERIOD) begin
+            period_total <= total;
+            pass <= pass + 1'b1;
+            if (enough_samples)
+              state <= DIVIDE;
+            else
+              state <= CHECK;
+            divide_start <= enough_samples;
+            fail <= !enough_samples;
+          end else if (!upper) begin
+            first_total <= total;
+            upper <= 1'b1;
+            if (pass == PASS_MIDDLE) begin
+              cfw <= FCW_W'(total) << (FCW_FRAC - 8);
+              period_total <= total;
+            end
+          end else begin
+            upper <= 1'b0;
+            pass <= pass + 1'b1;
+            if (pass < PASS_TILT && within_target)
+              trim_code <= trial_trim;
+            if (pass >= PASS_TILT && pass < PASS_LOW && within_target)
+              tilt_code <= trial_tilt;
+            if (pass == PASS_LOW) begin
+              raw_low <= DIFFERENCE_W'(difference);
+              step_low <= STEP_W'(DIFFERENCE_W'(difference)) << STEP_SHIFT;
+            end
+            if (pass == PASS_MIDDLE)
+              step_middle <= STEP_W'(DIFFERENCE_W'(difference)) << STEP_SHIFT;
+            if (pass == PASS_HIGH) begin
+              raw_high <= DIFFERENCE_W'(difference);
+              // the middle pass's samples serve unless they were too few
+              if (enough_samples) begin
+                pass <= PASS_PERIOD + 1'b1;
+                state <= DIVIDE;
+                divide_start <= 1'b1;
+              end
+            end
+          end
+        end
+
+        DIVIDE: begin
+          if (!divide_busy && !divide_start)
+            state <= CHECK;
+          p_ref <= P_REF_W'(period_product >> PERIOD_SHIFT);
+          step_high <= STEP_W'(high_product >> 15);
+        end
+
+        CHECK: begin
+          duty <= duty_quotient;
+          trim <= trim_code;
+          tilt <= tilt_code;
+          coarse <= CAL_C_MID;
+          medium_code <= 6'(MEDIUM_MID);
+          if (trim_on_rail || tilt_on_rail || !preset_inside(FCW_MIN, cfw) || !preset_inside(FCW_MAX, cfw))
+            fail <= 1'b1;
+          state <= FINISH;
+        end
+
+        FINISH: begin
+          done <= 1'b1;
+          state <= IDLE;
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule
