@@ -8,7 +8,11 @@ RTL_MODELS := tb/cs_ckv_model.sv
 RTL_CASES := tests/cases/phase_decode_cases.csv
 RTL_LOGS := $(addprefix $(RTL_BUILD)/,$(addsuffix .log,$(RTL_BENCHES)))
 
-.PHONY: rtl-lint rtl-test logic-reset rtl-synth
+.PHONY: rtl-lint rtl-test logic-reset logic-bench rtl-synth
+
+# the closed-loop bench around the fitted models, judged by its failures figure
+LOGIC_MODELS := models/cs_dco_model.sv models/cs_tdc_model.sv models/cs_vpa_model.sv
+LOGIC_FITS := models/fit_tt_25C_1v20.svh models/fit_ss_125C_1v14.svh models/fit_ff_m40C_1v26.svh
 
 $(RTL_BUILD):
 	mkdir -p $@
@@ -19,6 +23,18 @@ $(RTL_LOGS): $(RTL_BUILD)/%.log: tb/%.sv $(RTL_SOURCES) $(RTL_MODELS) tb/cs_bus.
 	vvp -n $(RTL_BUILD)/$*.vvp +cases=$(RTL_CASES) > $@.partial || { cat $@.partial; exit 1; }
 	grep -qx 'failures = 0' $@.partial || { cat $@.partial; exit 1; }
 	mv $@.partial $@
+
+$(RTL_BUILD)/tb_catch_step.log: tb/tb_catch_step.sv $(RTL_SOURCES) $(LOGIC_MODELS) $(LOGIC_FITS) tb/cs_bus.svh | $(RTL_BUILD)
+	iverilog -g2012 -Wall -Itb -Imodels -Ptb_catch_step.NT=$(NT) -o $(RTL_BUILD)/tb_catch_step.vvp \
+	  $(RTL_SOURCES) $(LOGIC_MODELS) $<
+	vvp -n $(RTL_BUILD)/tb_catch_step.vvp > $@.partial || { cat $@.partial; exit 1; }
+	grep -Eq '^failures = [0-9]+$$' $@.partial || { cat $@.partial; exit 1; }
+	mv $@.partial $@
+
+logic-bench: $(RTL_BUILD)/tb_reset.log $(RTL_BUILD)/tb_catch_step.log
+	@grep -E '^unknown_outputs = [0-9]+$$' $(RTL_BUILD)/tb_reset.log
+	@grep -E ': FAIL ' $(RTL_BUILD)/tb_catch_step.log || true
+	@grep -E '^failures = [0-9]+$$' $(RTL_BUILD)/tb_catch_step.log
 
 rtl-lint:
 	verilator --lint-only -Wall -GNT=$(NT) --top-module catch_step_ctrl $(RTL_SOURCES)

@@ -161,10 +161,12 @@ module cs_cal
   // presets of FCW 9.0 and 18.0 against the codes: c_mid + round(FCW - CFW)
   function automatic logic preset_inside(input logic [FCW_W-1:0] word, input logic [FCW_W-1:0] centre);
     logic signed [FCW_W+1:0] offset;
+    logic signed [FCW_W+1:0] whole;
     logic signed [FCW_W+1:0] code;
-    offset = $signed({2'b0, word}) - $signed({2'b0, centre}) + (FCW_W+2)'(1 << (FCW_FRAC - 1));
-    code = (offset >>> FCW_FRAC) + (FCW_W+2)'(CAL_C_MID);
-    preset_inside = code >= 0 && code <= (FCW_W+2)'(NC);
+    offset = $signed({2'b0, word}) - $signed({2'b0, centre}) + $signed((FCW_W+2)'(1 << (FCW_FRAC - 1)));
+    whole = offset >>> FCW_FRAC;
+    code = whole + $signed((FCW_W+2)'(CAL_C_MID));
+    preset_inside = code >= 0 && code <= $signed((FCW_W+2)'(NC));
   endfunction
 
   localparam logic signed [DIFFERENCE_W:0] TOLERANCE = (DIFFERENCE_W+1)'(CAL_RAIL_TOLERANCE);

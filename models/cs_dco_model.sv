@@ -1,0 +1,119 @@
+`timescale 1ns / 1ps
+
+// Frequency is the code-0 frequency plus one step per coarse code, the medium and fine codes around
+// mid-scale, and the whole scaled by the trim's table. The phase is kept as an anchor
+// (phase and time of the last change) and the frequency since then, as 64-bit real bit patterns.
+module cs_dco_model (
+  input  logic        bias_en,
+  input  logic [5:0]  trim,
+  input  logic [3:0]  tilt,
+  input  logic [15:0] coarse,
+  input  logic [5:0]  medium_code,
+  input  logic [6:0]  fine,
+  output logic [63:0] frequency_bits,
+  output logic [63:0] anchor_phase_bits,
+  output logic [63:0] anchor_time_bits
+);
+
+  // fitted per corner by model/fit_models.py (models/fit_<corner>.svh)
+  real f_code [0:16];
+  real medium_step_hz = 3.1e6;
+  real fine_step_hz = 98.0e3;
+  int  trim_fit = 21;
+  int  tilt_fit = 8;
+  int  tilt_first = 6;
+  real trim_scale [0:63];
+  real trimmed_step_hz = 50.0e6;    // the bench's own trimmed step at c_lo, kept for comparison
+
+  // test knobs: a whole-range scale and an offset
+  real scale = 1.0;
+  real offset_hz = 0.0;
+
+  int  assertion_failures = 0;
+
+  real frequency = 0.0;
+  real anchor_phase = 0.0;
+  real anchor_time = 0.0;
+
+  initial begin
+    for (int i = 0; i <= 16; i++)
+      f_code[i] = 250.0e6 + 50.0e6 * i;
+    for (int i = 0; i < 64; i++)
+      trim_scale[i] = (21.0 + i) / (21.0 + trim_fit);
+    frequency_bits = $realtobits(0.0);
+    anchor_phase_bits = $realtobits(0.0);
+    anchor_time_bits = $realtobits(0.0);
+  end
+
+  function automatic real tilt_factor(input int code);
+    return 0.85 + 0.02 * code;
+  endfunction
+
+  function automatic real code_frequency(input int code, input int tilt_code);
+    real f;
+    f = f_code[0];
+    for (int i = 0; i < code; i++)
+      f += (f_code[i + 1] - f_code[i]) * (i >= tilt_first ? tilt_factor(tilt_code) / tilt_factor(tilt_fit) : 1.0);
+    return f;
+  endfunction
+
+  // the frequency that the codes ask for
+  function automatic real word_frequency(input int code, input int medium_value, input int fine_code,
+                                         input int trim_code, input int tilt_code);
+    real current;
+    current = trim_scale[trim_code] / trim_scale[trim_fit];
+    return scale * current * (code_frequency(code, tilt_code) + medium_step_hz * (medium_value - 32)
+                              + fine_step_hz * (fine_code - 64)) + offset_hz;
+  endfunction
+
+  function automatic int thermometer_code(input logic [15:0] bits);
+    int code;
+    code = 0;
+    while (code < 16 && bits[code] === 1'b1)
+      code++;
+    return code;
+  endfunction
+
+  task automatic check(input string what, input bit ok);
+    if (!ok) begin
+      assertion_failures++;
+      $display("dco model: %s at %0t", what, $realtime);
+    end
+  endtask
+
+  real now;
+  int  code;
+
+  // phase moved at once, as a kick of charge on the ring
+  task automatic kick(input real cycles);
+    anchor_phase = anchor_phase + cycles;
+    update();
+  endtask
+
+  task automatic set_offset(input real hz);
+    offset_hz = hz;
+    update();
+  endtask
+
+  always @(bias_en, trim, tilt, coarse, medium_code, fine)
+    update();
+
+  task automatic update();
+    now = $realtime * 1.0e-9;
+    anchor_phase = anchor_phase + frequency * (now - anchor_time);
+    anchor_time = now;
+    if (bias_en === 1'b1) begin
+      code = thermometer_code(coarse);
+      check("coarse word not a thermometer code", coarse === 16'((32'd1 << code) - 1));
+      check($sformatf("unknown bank or trim bit (trim %b tilt %b medium %b fine %b)", trim, tilt, medium_code, fine),
+            !$isunknown({trim, tilt, medium_code, fine}));
+      frequency = word_frequency(code, int'(medium_code), int'(fine), int'(trim), int'(tilt));
+    end else begin
+      frequency = 0.0;
+    end
+    frequency_bits = $realtobits(frequency);
+    anchor_phase_bits = $realtobits(anchor_phase);
+    anchor_time_bits = $realtobits(anchor_time);
+  endtask
+
+endmodule

@@ -1,0 +1,457 @@
+`timescale 1ns / 1ps
+
+module tb_catch_step;
+  import cs_pkg::*;
+
+  parameter int NT = 80;
+  localparam real FREF_HZ = 50.0e6;
+  localparam int HOP_LIMIT = 150;          // 3 us
+  localparam int COLD_START_LIMIT = 9000;
+
+  // the models run on FREF moved by launch_ns, the logic on FREF moved by capture_ns
+  logic fref = 1'b0;
+  logic model_fref = 1'b0;
+  logic clk = 1'b0;
+  real  launch_ns = 0.0;
+  real  capture_ns = 0.0;
+
+  always #10 fref = !fref;
+  always @(fref) model_fref <= #(launch_ns) fref;
+  always @(fref) clk <= #(capture_ns) fref;
+
+  logic          rst_n = 1'b0;
+  logic [NT-1:0] tdc_q;
+  logic [7:0]    vpa_q;
+  logic          vpa_sel;
+  logic          reg_we = 1'b0;
+  logic [5:0]    reg_addr = '0;
+  logic [31:0]   reg_wdata = '0;
+  logic [31:0]   reg_rdata;
+  logic          bias_en;
+  logic [5:0]    trim;
+  logic [3:0]    tilt;
+  logic [15:0]   coarse;
+  logic [5:0]    medium_code;
+  logic [6:0]    fine;
+  logic          vpa_rst_n;
+  logic [9:0]    status;
+  logic          ckr;
+  logic [63:0]   frequency_bits;
+  logic [63:0]   anchor_phase_bits;
+  logic [63:0]   anchor_time_bits;
+
+  int failures = 0;
+  int cases = 0;
+
+  catch_step_ctrl #(.NT(NT)) dut (.*);
+
+  cs_dco_model dco (
+    .bias_en, .trim, .tilt, .coarse, .medium_code, .fine, .frequency_bits, .anchor_phase_bits, .anchor_time_bits
+  );
+
+  cs_tdc_model #(.NT(NT)) tdc (
+    .fref(model_fref), .frequency_bits, .anchor_phase_bits, .anchor_time_bits, .tdc_q, .vpa_sel, .ckr
+  );
+
+  cs_vpa_model vpa (
+    .ckr, .rst_n(vpa_rst_n), .frequency_bits, .anchor_phase_bits, .anchor_time_bits, .vpa_q
+  );
+
+  `include "cs_bus.svh"
+
+  // corner fits
+  task automatic load_fit(input int corner);
+    case (corner)
+      0: begin
+        `include "fit_tt_25C_1v20.svh"
+      end
+      1: begin
+        `include "fit_ss_125C_1v14.svh"
+      end
+      default: begin
+        `include "fit_ff_m40C_1v26.svh"
+      end
+    endcase
+  endtask
+
+  function automatic string corner_name(input int corner);
+    return corner == 0 ? "tt_25C_1v20" : corner == 1 ? "ss_125C_1v14" : "ff_m40C_1v26";
+  endfunction
+
+  // samples at FREF_D, and the mean frequency over the last ten of them
+  int  sample_count = 0;
+  real history[$];
+  event sampled;
+
+  always @(posedge model_fref) begin
+    #(tdc.fref_d_s * 1.0e9 + 0.05);
+    sample_count++;
+    history.push_back(tdc.sample_phase);
+    if (history.size() > 11)
+      void'(history.pop_front());
+    -> sampled;
+  end
+
+  function automatic real recent_frequency();
+    if (history.size() < 11)
+      return 0.0;
+    return (history[10] - history[0]) * FREF_HZ / 10.0;
+  endfunction
+
+  task automatic report(input string name, input bit ok, input string detail);
+    cases++;
+    if (!ok)
+      failures++;
+    $display("%s: %s %s", name, ok ? "ok" : "FAIL", detail);
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge clk);
+  endtask
+
+  task automatic reset_all();
+    rst_n = 1'b0;
+    dco.scale = 1.0;
+    dco.set_offset(0.0);
+    vpa.rated_hz = 1.3e9;
+    vpa.delay_s = 0.6e-9;
+    cycles(4);
+    rst_n <= 1'b1;
+    cycles(2);
+  endtask
+
+  // locked in gear 2, then the ten-sample mean within 300 kHz of the FCW
+  task automatic expect_lock(input string name, input real fcw, input int limit, output int taken);
+    real error;
+    taken = -1;
+    for (int cycle = 0; cycle < limit; cycle++) begin
+      @(posedge clk);
+      if (status[4] && status[3:2] == 2'd2) begin
+        taken = cycle;
+        break;
+      end
+    end
+    cycles(11);
+    error = recent_frequency() - fcw * FREF_HZ;
+    report(name, taken >= 0 && error < 300.0e3 && error > -300.0e3,
+           $sformatf("lock in gear 2 after %0d cycles, ten-cycle error %0.1f kHz, status %h", taken,
+                     error / 1.0e3, status));
+  endtask
+
+  // FCW write while locked: cycles until the ten-sample mean stays within 300 kHz for 20 cycles
+  task automatic hop(input string name, input real fcw, input bit timed);
+    int settled;
+    int within_count;
+    int taken;
+    real error;
+    write_register(ADDR_FCW, fixed(fcw, FCW_FRAC));
+    settled = -1;
+    within_count = 0;
+    for (int cycle = 0; cycle < 400 && settled < 0; cycle++) begin
+      @(posedge clk);
+      error = recent_frequency() - fcw * FREF_HZ;
+      within_count = error < 300.0e3 && error > -300.0e3 ? within_count + 1 : 0;
+      if (within_count >= 20)
+        settled = cycle - 19;
+    end
+    if (timed)
+      report(name, settled >= 0 && settled <= HOP_LIMIT,
+             $sformatf("within 300 kHz after %0d cycles (%0.2f us)", settled, settled / 50.0));
+    expect_lock({name, "_lock"}, fcw, 400, taken);
+  endtask
+
+  // cold start: bias, calibration, preset, acquisition
+  task automatic cold_start(input string name, input real fcw, output bit calibrated);
+    int taken;
+    logic [31:0] value;
+    reset_all();
+    write_register(ADDR_FCW, fixed(fcw, FCW_FRAC));
+    write_register(ADDR_CTRL, 32'h20);
+    taken = -1;
+    for (int cycle = 0; cycle < COLD_START_LIMIT; cycle++) begin
+      @(posedge clk);
+      read_register(ADDR_SEQUENCE, value);
+      if (value == 32'd4 || value == 32'd5) begin
+        taken = cycle;
+        break;
+      end
+    end
+    calibrated = taken >= 0 && value == 32'd4 && !status[9];
+    report({name, "_calibration"}, calibrated,
+           $sformatf("sequencer state %0d after %0d cycles, cal_fail %0d", value, taken, status[9]));
+  endtask
+
+  real fcw_read;
+
+  // calibration against the model and the bench (R8, C2, C5)
+  task automatic check_calibration(input string name);
+    logic [31:0] value;
+    real step;
+    real truth;
+    real measured;
+    int  code_trim;
+    int  code_tilt;
+
+    read_register(ADDR_TRIM, value);
+    code_trim = int'(value);
+    read_register(ADDR_TILT, value);
+    code_tilt = int'(value);
+
+    step = dco.word_frequency(CAL_C_LO + 1, 32, 64, code_trim, code_tilt)
+           - dco.word_frequency(CAL_C_LO, 32, 64, code_trim, code_tilt);
+    report({name, "_trim"}, step > 0.99 * dco.trimmed_step_hz && step < 1.01 * dco.trimmed_step_hz,
+           $sformatf("trim %0d (bench %0d), step at c_lo %0.3f MHz, bench %0.3f MHz", code_trim, dco.trim_fit,
+                     step / 1.0e6, dco.trimmed_step_hz / 1.0e6));
+
+    read_register(ADDR_P_REF, value);
+    measured = real'(value) / 16.0;
+    truth = 1.0 / (FREF_HZ * tdc.stage_s);
+    report({name, "_p_ref"}, measured > 0.98 * truth && measured < 1.02 * truth,
+           $sformatf("P_ref %0.1f stages, model %0.1f", measured, truth));
+
+    read_register(ADDR_DUTY, value);
+    measured = real'(value) / 65536.0;
+    report({name, "_duty"}, measured > tdc.duty - 0.02 && measured < tdc.duty + 0.02,
+           $sformatf("duty %0.4f, model %0.4f", measured, tdc.duty));
+
+    read_register(ADDR_CFW, value);
+    measured = real'(value) / 65536.0;
+    truth = dco.word_frequency(CAL_C_MID, 32, 64, code_trim, code_tilt) / FREF_HZ;
+    report({name, "_cfw"}, measured > truth - 0.02 && measured < truth + 0.02,
+           $sformatf("CFW %0.4f, model %0.4f", measured, truth));
+
+    // the step above c_mid with the tilt divided out
+    read_register(ADDR_STEP_HI, value);
+    measured = real'(value) / 16384.0;
+    truth = (dco.word_frequency(CAL_C_HI + 1, 32, 64, code_trim, code_tilt)
+             - dco.word_frequency(CAL_C_HI, 32, 64, code_trim, code_tilt)) / FREF_HZ / dco.tilt_factor(code_tilt);
+    report({name, "_step_hi"}, measured > 0.98 * truth && measured < 1.02 * truth,
+           $sformatf("untilted step at c_hi %0.4f, model %0.4f (tilt %0d)", measured, truth, code_tilt));
+  endtask
+
+  task automatic corner_run(input int corner);
+    string name;
+    bit calibrated;
+    int taken;
+    name = corner_name(corner);
+    load_fit(corner);
+    cold_start({name, "_cold_start"}, 9.0, calibrated);
+    if (!calibrated)
+      return;
+    check_calibration(name);
+    expect_lock({name, "_lock_9.0"}, 9.0, 600, taken);
+    hop({name, "_lock_9.37"}, 9.37, 1'b0);
+    hop({name, "_lock_13.37"}, 13.37, 1'b0);
+    hop({name, "_lock_18.0"}, 18.0, 1'b0);
+    hop({name, "_hop_18_to_9"}, 9.0, 1'b1);
+    hop({name, "_hop_9_to_18"}, 18.0, 1'b1);
+    hop({name, "_hop_18_to_9.37"}, 9.37, 1'b1);
+  endtask
+
+  // FCW 24 and 31 are refused and the loop stays on its word
+  task automatic refused(input string name, input real fcw, input real held);
+    logic [31:0] value;
+    int taken;
+    write_register(ADDR_STATUS, 32'h3E0);
+    write_register(ADDR_FCW, fixed(fcw, FCW_FRAC));
+    taken = -1;
+    for (int cycle = 0; cycle < 100; cycle++) begin
+      @(posedge clk);
+      if (status[5]) begin
+        taken = cycle;
+        break;
+      end
+    end
+    read_register(ADDR_FCW, value);
+    report(name, taken >= 0 && value == fixed(held, FCW_FRAC) && status[1:0] == MODE_FINE,
+           $sformatf("range_fail after %0d cycles, FCW %0.4f, mode %0d", taken, real'(value) / 65536.0,
+                     status[1:0]));
+    cycles(20);
+  endtask
+
+  // a VPA that drops counts above 700 MHz reads slow, and COARSE presses the top code (R7)
+  task automatic dropping_counter(input string name);
+    int taken;
+    write_register(ADDR_STATUS, 32'h3E0);
+    vpa.rated_hz = 700.0e6;
+    vpa.assertion_failures = 0;
+    write_register(ADDR_FCW, fixed(18.0, FCW_FRAC));
+    taken = -1;
+    for (int cycle = 0; cycle < 200; cycle++) begin
+      @(posedge clk);
+      if (status[5]) begin
+        taken = cycle;
+        break;
+      end
+    end
+    cycles(2);
+    report(name, taken >= 0 && taken < 100 && status[1:0] == MODE_IDLE && coarse == 16'hFFFF
+           && vpa.assertion_failures > 0,
+           $sformatf("range_fail after %0d cycles, mode %0d, coarse %h, %0d rate assertions", taken, status[1:0],
+                     coarse, vpa.assertion_failures));
+    vpa.assertion_failures = 0;
+    vpa.rated_hz = 1.3e9;
+  endtask
+
+  // a DCO 300 MHz above its fit puts the preset of FCW 9.0 under code 0 (C6)
+  task automatic range_miss(input string name);
+    logic [31:0] value;
+    int taken;
+    reset_all();
+    dco.set_offset(300.0e6);
+    write_register(ADDR_FCW, fixed(9.0, FCW_FRAC));
+    write_register(ADDR_CTRL, 32'h20);
+    taken = -1;
+    for (int cycle = 0; cycle < COLD_START_LIMIT; cycle++) begin
+      @(posedge clk);
+      read_register(ADDR_SEQUENCE, value);
+      if (value == 32'd4 || value == 32'd5) begin
+        taken = cycle;
+        break;
+      end
+    end
+    cycles(4);
+    report(name, taken >= 0 && value == 32'd5 && status[9] && status[1:0] == MODE_IDLE,
+           $sformatf("sequencer state %0d after %0d cycles, cal_fail %0d, mode %0d", value, taken, status[9],
+                     status[1:0]));
+    dco.set_offset(0.0);
+  endtask
+
+  // a frequency jump in FINE: back to COARSE and locked again
+  task automatic loss_of_lock(input string name, input real fcw, input real offset);
+    int taken;
+    int left;
+    dco.set_offset(offset);
+    left = -1;
+    for (int cycle = 0; cycle < 100; cycle++) begin
+      @(posedge clk);
+      if (status[1:0] == MODE_COARSE) begin
+        left = cycle;
+        break;
+      end
+    end
+    report({name, "_fall_back"}, left >= 0, $sformatf("COARSE after %0d cycles", left));
+    expect_lock({name, "_relock"}, fcw, 600, taken);
+  endtask
+
+  // a fine bank of the wrong sign never holds FINE: four fall backs and lock_fail
+  task automatic fall_backs(input string name);
+    real fine_step;
+    int taken;
+    fine_step = dco.fine_step_hz;
+    write_register(ADDR_STATUS, 32'h3E0);
+    dco.fine_step_hz = -fine_step;
+    dco.set_offset(dco.offset_hz);
+    write_register(ADDR_FCW, fixed(13.37, FCW_FRAC));
+    taken = -1;
+    for (int cycle = 0; cycle < 3000; cycle++) begin
+      @(posedge clk);
+      if (status[6]) begin
+        taken = cycle;
+        break;
+      end
+    end
+    cycles(2);
+    report(name, taken >= 0 && status[1:0] == MODE_IDLE && dut.controller.fallbacks == 3'(FALLBACK_LIMIT),
+           $sformatf("lock_fail after %0d cycles, mode %0d, %0d fall backs", taken, status[1:0],
+                     dut.controller.fallbacks));
+    dco.fine_step_hz = fine_step;
+    dco.set_offset(dco.offset_hz);
+  endtask
+
+  // a fast die whose code 0 runs at 440 MHz still presets a real code for FCW 9.0 (R6)
+  task automatic fast_die(input string name);
+    bit calibrated;
+    int taken;
+    real low;
+    low = dco.word_frequency(0, 32, 64, dco.trim_fit, dco.tilt_fit);
+    reset_all();
+    dco.set_offset(440.0e6 - low);
+    write_register(ADDR_FCW, fixed(9.0, FCW_FRAC));
+    write_register(ADDR_CTRL, 32'h20);
+    for (int cycle = 0; cycle < COLD_START_LIMIT; cycle++) begin
+      @(posedge clk);
+      if (dut.sequence_state == 3'd4 || dut.sequence_state == 3'd5)
+        break;
+    end
+    report({name, "_calibration"}, dut.sequence_state == 3'd4 && !status[9],
+           $sformatf("sequencer state %0d, cal_fail %0d, preset code %0d", dut.sequence_state, status[9],
+                     dut.registers.auto_coarse));
+    expect_lock({name, "_lock_9.0"}, 9.0, 600, taken);
+    dco.set_offset(0.0);
+  endtask
+
+  // a phase kick before sample k: the first sample that sees the new fine word is k + d (R2)
+  task automatic filter_impulse(input string name);
+    int kicked;
+    int first_seen;
+    int base;
+    bit moved;
+    real change_time;
+    @(posedge model_fref);
+    #1;
+    base = int'(fine);
+    kicked = sample_count + 1;
+    dco.kick(0.25);
+    moved = 1'b0;
+    for (int step = 0; step < 10 && !moved; step++) begin
+      @(fine);
+      moved = int'(fine) - base > 6 || base - int'(fine) > 6;
+    end
+    change_time = $realtime;
+    @(sampled);
+    first_seen = sample_count;
+    report(name, moved && first_seen - kicked == LOOP_DELAY,
+           $sformatf("fine %0d to %0d at %0.1f ns, first sample that sees it k + %0d, LOOP_DELAY %0d", base,
+                     fine, change_time, first_seen - kicked, LOOP_DELAY));
+  endtask
+
+  // both buses at their true times, the capture clock moved by 1 ns either way (R4)
+  task automatic capture_skew(input string name, input real launch, input real capture);
+    int taken;
+    launch_ns = launch;
+    capture_ns = capture;
+    vpa.delay_s = 2.0e-9;
+    cycles(40);
+    hop({name, "_9.0"}, 9.0, 1'b0);
+    hop({name, "_13.37"}, 13.37, 1'b0);
+    hop({name, "_18.0"}, 18.0, 1'b0);
+    vpa.delay_s = 0.6e-9;
+  endtask
+
+  initial begin
+    bit calibrated;
+    int taken;
+
+    for (int corner = 2; corner >= 0; corner--)
+      corner_run(corner);
+
+    // special cases on the typical fit, from the typical cold start
+    hop("special_lock_13.37", 13.37, 1'b0);
+    filter_impulse("filter_impulse_d");
+    cycles(30);
+    expect_lock("filter_impulse_relock", 13.37, 600, taken);
+    refused("refused_24.0", 24.0, 13.37);
+    refused("refused_31.0", 31.0, 13.37);
+    loss_of_lock("loss_of_lock_up_13.37", 13.37, 80.0e6);
+    loss_of_lock("loss_of_lock_down_13.37", 13.37, 0.0);
+    capture_skew("capture_late_1ns", 0.0, 1.0);
+    capture_skew("capture_early_1ns", 1.0, 0.0);
+    launch_ns = 0.0;
+    capture_ns = 0.0;
+    dropping_counter("dropping_counter_18.0");
+    fall_backs("lock_fail_fine_sign");
+    fast_die("fast_die_440");
+    range_miss("cal_fail_range_miss");
+
+    // any model assertion outside the dropping-counter case is a failure
+    report("model_assertions", dco.assertion_failures + tdc.assertion_failures + vpa.assertion_failures == 0,
+           $sformatf("dco %0d, tdc %0d, vpa %0d", dco.assertion_failures, tdc.assertion_failures,
+                     vpa.assertion_failures));
+
+    $display("cases = %0d", cases);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
