@@ -50,9 +50,13 @@ def read_figures(path, names):
 
 
 def search_steps(path):
+    return search_steps_from_text(path.read_text(), path)
+
+
+def search_steps_from_text(text, path="dco log"):
     """The step that each search pass of dco.sp measured, from its first ten sets of edge times."""
     edges = {name: [] for name in EDGE_NAMES}
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line.split(" at=")[0])
         if match and match.group(1) in edges:
             try:

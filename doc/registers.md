@@ -16,7 +16,7 @@ These figures come from the z-domain model in model/gears.py, not from a simulat
 
 | address | name | bits | access | reset | function |
 |---|---|---|---|---|---|
-| 0x00 | CTRL | 0 bias_en, 1 run, 3:2 start mode, 4 manual preset | rw | 0 | A rising run loads the preset words and starts in the start mode (1 COARSE, 2 MEDIUM, 3 FINE; 0 acts as 1). With manual preset set, PRESET supplies the words, and while run is clear the bank outputs follow PRESET two cycles after each write. |
+| 0x00 | CTRL | 0 bias_en, 1 run, 3:2 start mode, 4 manual preset, 5 start-up | rw | 0 | A rising run loads the preset words and starts in the start mode (1 COARSE, 2 MEDIUM, 3 FINE; 0 acts as 1). With manual preset set, PRESET supplies the words, and while run is clear the bank outputs follow PRESET two cycles after each write. Setting start-up hands bias, calibration and acquisition to the sequencer, and clearing it stops the loop. |
 | 0x01 | FCW | 20:0 | rw | 13.0 | Frequency command word. A write outside 9.0 to 18.0, or whose preset leaves 0 to 16, is refused and sets range_fail. An accepted write while running restarts from the preset (hop). |
 | 0x02 | GEAR_HOLD | 1:0 gear, 2 enable | rw | 0 | Pins the FINE gear (3 acts as 2). |
 | 0x03 | PHASE_OFFSET | 17:0 | rw | 0 | Added to R_R when FINE realigns it (test offset, signed UI). |
@@ -38,8 +38,12 @@ These figures come from the z-domain model in model/gears.py, not from a simulat
 | 0x14 | RECIP | 23:0 | r | 0.01625 | 1/P = FCW / P_ref per stage. |
 | 0x15 | GAIN | 18:0 | r | 512.0 | Fine codes per FCW unit. |
 | 0x16 | AUTO_PRESET | 4:0 | r | 8 | Coarse preset of the last accepted FCW, c_mid + round(FCW - CFW). |
+| 0x17 | SEQUENCE | 2:0 | r | 0 | Sequencer state: 0 off, 1 bias settle, 2 calibration, 3 preset, 4 acquisition, 5 failed. |
+| 0x18 | STEP_LO | 15:0 | rw | 1.0 | Coarse step at c_lo in FCW units, as calibrated. |
+| 0x19 | STEP_MID | 15:0 | rw | 1.0 | Coarse step at c_mid with the tilt divided out. |
+| 0x1A | STEP_HI | 15:0 | rw | 1.0 | Coarse step at c_hi with the tilt divided out. |
 
-Unlisted addresses read as zero and ignore writes. The status port carries the same nine bits as STATUS.
+Unlisted addresses read as zero and ignore writes. The status port carries the same ten bits as STATUS.
 
 | STATUS bits | meaning |
 |---|---|
@@ -50,6 +54,7 @@ Unlisted addresses read as zero and ignore writes. The status port carries the s
 | 6 | lock_fail: four fall backs without reaching gear 2 |
 | 7 | tdc_no_edge: a sample with no transition in the chain |
 | 8 | a division for P_REF or COARSE_STEP is in progress |
+| 9 | cal_fail: calibration ended with a trim or tilt on a rail more than 2 % off, too few high and low times, or a preset for FCW 9.0 or 18.0 outside the codes |
 
 ## Fixed-point formats
 
@@ -62,7 +67,7 @@ Unlisted addresses read as zero and ignore writes. The status port carries the s
 | 1/P (RECIP) | UQ0.24 per stage |
 | 1/P_ref | UQ0.28 per stage, held in 24 bits |
 | DUTY | UQ0.16 |
-| COARSE_STEP | UQ2.14 FCW units per code |
+| COARSE_STEP, STEP_LO, STEP_MID, STEP_HI | UQ2.14 FCW units per code |
 | GAIN | UQ11.8 fine codes per FCW unit |
 | FE_LIMIT, PHE_LIMIT | UQ2.10 |
 | alpha, rho | integers in units of 2^-12 |
@@ -70,9 +75,35 @@ Unlisted addresses read as zero and ignore writes. The status port carries the s
 
 ## Controller
 
-COARSE steps the coarse word by the rounded normalised FE (at least one code) and then waits four cycles for the new word to reach FE. It moves to MEDIUM after abs(FE) stays under its limit for the COARSE hold count. MEDIUM does the same with medium codes. On entry to FINE the filter integral is cleared, the words keep their preset, and R_R is realigned to phi_V plus the phase offset. The realignment needs a sample whose next two reference periods ran on the current words, so it waits until the words have been unchanged for two cycles. A manual preset is already on the banks before run, so the realignment happens in the first FINE cycle. An automatic preset or a hop moves the words at entry, and the realignment then comes in the third FINE cycle (one cycle earlier gives a wrong phi_V). The fine word first moves on the cycle after the realignment, with the proportional answer to the realigned PHE, and the integral starts two cycles later. When the integral-path word (the base plus the integral, without the proportional term) passes 96 or drops under 32, the next cycle moves one medium code into the fine word (medium +1 and fine -32, or the reverse). A proportional kick therefore never moves the medium word, and only drift does. Loss of lock in FINE (abs(PHE) over the loss limit, or a fine or medium word at its rail, for the loss count) returns to COARSE with a fresh preset. A medium word pushed against its rail for the loss count returns to COARSE from the coarse word reached. Calibration and the start-up sequencer are not part of this logic yet, so TRIM, TILT, P_REF, CFW, C_MID and COARSE_STEP are written from outside.
+COARSE steps the coarse word by the rounded normalised FE (at least one code) and then waits four cycles for the new word to reach FE. It moves to MEDIUM after abs(FE) stays under its limit for the COARSE hold count. MEDIUM does the same with medium codes. On entry to FINE the filter integral is cleared, the words keep their preset, and R_R is realigned to phi_V plus the phase offset. The realignment needs a sample whose next two reference periods ran on the current words, so it waits until the words have been unchanged for two cycles. A manual preset is already on the banks before run, so the realignment happens in the first FINE cycle. An automatic preset or a hop moves the words at entry, and the realignment then comes in the third FINE cycle (one cycle earlier gives a wrong phi_V). The fine word first moves on the cycle after the realignment, with the proportional answer to the realigned PHE, and the integral starts two cycles later. When the integral-path word (the base plus the integral, without the proportional term) passes 96 or drops under 32, the next cycle moves one medium code into the fine word (medium +1 and fine -32, or the reverse). A proportional kick therefore never moves the medium word, and only drift does. Loss of lock in FINE (abs(PHE) over the loss limit, or a fine or medium word at its rail, for the loss count) returns to COARSE with a fresh preset. A medium word pushed against its rail for the loss count returns to COARSE from the coarse word reached. Without the start-up bit, TRIM, TILT, P_REF, DUTY, CFW, C_MID and COARSE_STEP are written from outside, as the transistor loop run does.
 
 In gear 0 a start with a 0.25 UI phase error is pulled in within about six cycles. The PHE then undershoots to about -0.056 UI and comes back to zero over some twenty cycles. This tail is the integral giving back what it gathered during the pull-in, because the PHE samples of a type-II loop sum to zero over a phase step. It is not a bias of the decode. The decode reads each edge up to one stage late, which moves phi_V by a constant and is taken up by the realignment. In the RTL testbench (tb/tb_loop.sv, case fine_entry_manual, real-number DCO exactly on FCW 18, 20 ps TDC stages) lock is declared 20 cycles after the run write. From cycle 60 to 100 after it the mean PHE is -0.0006 UI, and every ten-cycle mean frequency lies within 75 kHz of FCW times FREF. A frequency error left by the preset lengthens the tail, so the settling run should preset the fine word as well as the medium word.
+
+## Start-up and calibration
+
+Setting the start-up bit of CTRL starts the sequencer (cs_seq). It enables the bias and waits 64 reference cycles for it to settle, then runs the calibration (cs_cal). While calibration runs it drives the trim and tilt ports and the bank words, with medium and fine at mid-scale. On success the sequencer loads the results into the registers, presets the coarse word for the FCW held in its register, waits for the divisions of 1/P_ref and the normaliser gain, and sets run with the start mode of CTRL. From then on every accepted FCW write is a hop from its own preset. On cal_fail the sequencer stops in its failed state with run clear.
+
+Each measurement waits 8 cycles after the words change, then sums the count increments of 256 reference cycles, so a step that counts one CKV period per reference period reads 256 and one count is 0.4 %.
+
+| stage | codes | result |
+|---|---|---|
+| trim | c_lo and c_lo + 1, tilt 8, six passes of successive approximation | the largest trim whose step counts at most 256, as benches/dco.sp decides |
+| tilt | c_hi and c_hi + 1, four passes | the largest tilt whose step counts at most 256 |
+| steps | c_lo, c_mid and c_hi, each with the next code | STEP_LO, STEP_MID and STEP_HI, the upper two divided by the tilt factor 0.85 + 0.02 tilt |
+| CFW | c_mid | the count at c_mid over 256 |
+| P_ref and duty | c_mid, or c_mid with medium 37 when the FREF phase did not rotate | 64 high and 64 low times from the first two transitions of each sample; P_ref is their mean sum times the count over 256, and DUTY is high over high plus low |
+
+The codes c_lo, c_mid and c_hi are 3, 6 and 10, as in benches/dco.sp, and the tilted cells start at c_mid. After calibration the normaliser's step follows the preset code of each FCW, interpolated between the three calibrated steps and held at the end values outside c_lo to c_hi. A write to COARSE_STEP returns the normaliser to the written step. Calibration takes about 7,000 reference cycles (140 us).
+
+cal_fail is raised when the trim ends at 0 or 63, or the tilt at 0 or 15, with its step more than 5 counts (2 %) from 256, when fewer than 64 high or low times were seen at both settings, or when c_mid + round(FCW - CFW) leaves 0 to 16 for FCW 9.0 or 18.0.
+
+## Closed-loop bench
+
+tb/tb_catch_step.sv closes the loop around the real-number models in models/ (cs_dco_model, cs_tdc_model and cs_vpa_model) with the fit of each corner, models/fit_CORNER.svh. model/fit_models.py writes those fits from the dco and tdc bench figures of a run folder. The DCO model sums per-code steps from the coarse sweep of dco.sp, the medium and fine steps at c_mid, and a trim table that follows the six trim passes of dco.sp. The TDC model takes its stage from tdc.sp, and the VPA counts every rising CKV edge up to CKR and drops every other edge above its rated 1.3 GHz. The models report a coarse word that is no thermometer code, an unknown bank bit, a chain shorter than half a period and a count rate over the rating.
+
+The bench runs at each corner a cold start with calibration at FCW 9.0, checks the trim, P_ref, DUTY, CFW and STEP_HI against the model and the bench, locks at FCW 9.0, 9.37, 13.37 and 18.0, and times the hops from 18 to 9, 9 to 18 and 18 to 9.37. On the typical fit it then runs a phase kick that shows the loop delay, FCW writes of 24.0 and 31.0, loss of lock up and down, both buses at their true times with the capture clock moved 1 ns either way, a VPA rated at 700 MHz at FCW 18, a fine bank of the wrong sign that ends in lock_fail, a die whose code 0 runs at 440 MHz, and a DCO 300 MHz above its fit, whose calibration must raise cal_fail. It prints `failures = N`, and `make logic-bench` prints it beside the reset test's `unknown_outputs`.
+
+Run at commit time with the fits of the schematic dco and tdc runs (model, not transistors): 69 cases, 0 failures, 3.2 minutes of CPU. The trim matched dco.sp's at tt and ff, and at ss it was one code higher with a step 0.9 % above dco.sp's. The hops settled within 300 kHz in 0.24 to 1.14 us.
 
 ## Phase decode cases
 
