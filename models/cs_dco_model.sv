@@ -25,8 +25,7 @@ module cs_dco_model (
   real trim_scale [0:63];
   real trimmed_step_hz = 50.0e6;    // the bench's own trimmed step at c_lo, kept for comparison
 
-  // test knobs: a whole-range scale and an offset
-  real scale = 1.0;
+  // offset for test cases, moved by set_offset
   real offset_hz = 0.0;
 
   int  assertion_failures = 0;
@@ -62,7 +61,7 @@ module cs_dco_model (
                                          input int trim_code, input int tilt_code);
     real current;
     current = trim_scale[trim_code] / trim_scale[trim_fit];
-    return scale * current * (code_frequency(code, tilt_code) + medium_step_hz * (medium_value - 32)
+    return current * (code_frequency(code, tilt_code) + medium_step_hz * (medium_value - 32)
                               + fine_step_hz * (fine_code - 64)) + offset_hz;
   endfunction
 

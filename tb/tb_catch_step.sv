@@ -111,7 +111,6 @@ module tb_catch_step;
 
   task automatic reset_all();
     rst_n = 1'b0;
-    dco.scale = 1.0;
     dco.set_offset(0.0);
     vpa.rated_hz = 1.3e9;
     vpa.delay_s = 0.6e-9;
@@ -144,7 +143,19 @@ module tb_catch_step;
     int within_count;
     int taken;
     real error;
+    real truth;
+    logic [31:0] value;
     write_register(ADDR_FCW, fixed(fcw, FCW_FRAC));
+
+    // the TDC period follows the write at once (R1)
+    if (timed) begin
+      @(posedge clk);
+      read_register(ADDR_RECIP, value);
+      truth = fcw * FREF_HZ * tdc.stage_s;
+      report({name, "_period"}, real'(value) / 16777216.0 > 0.98 * truth && real'(value) / 16777216.0 < 1.02 * truth,
+             $sformatf("1/P %0.5f a cycle after the write, model %0.5f", real'(value) / 16777216.0, truth));
+    end
+
     settled = -1;
     within_count = 0;
     for (int cycle = 0; cycle < 400 && settled < 0; cycle++) begin

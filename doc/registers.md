@@ -103,7 +103,9 @@ tb/tb_catch_step.sv closes the loop around the real-number models in models/ (cs
 
 The bench runs at each corner a cold start with calibration at FCW 9.0, checks the trim, P_ref, DUTY, CFW and STEP_HI against the model and the bench, locks at FCW 9.0, 9.37, 13.37 and 18.0, and times the hops from 18 to 9, 9 to 18 and 18 to 9.37. On the typical fit it then runs a phase kick that shows the loop delay, FCW writes of 24.0 and 31.0, loss of lock up and down, both buses at their true times with the capture clock moved 1 ns either way, a VPA rated at 700 MHz at FCW 18, a fine bank of the wrong sign that ends in lock_fail, a die whose code 0 runs at 440 MHz, and a DCO 300 MHz above its fit, whose calibration must raise cal_fail. It prints `failures = N`, and `make logic-bench` prints it beside the reset test's `unknown_outputs`.
 
-Run at commit time with the fits of the schematic dco and tdc runs (model, not transistors): 69 cases, 0 failures, 3.2 minutes of CPU. The trim matched dco.sp's at tt and ff, and at ss it was one code higher with a step 0.9 % above dco.sp's. The hops settled within 300 kHz in 0.24 to 1.14 us.
+Each timed hop also checks 1/P a cycle after the write against the model, within 2 %.
+
+Run with `signoff sim signoff/catch_step.toml logic` and the fits of the schematic dco and tdc runs (model, not transistors): 78 cases, 0 failures, 3.0 minutes of CPU. The trim matched dco.sp's at tt and ff, and at ss it was one code higher with a step 0.9 % above dco.sp's. The hops settled within 300 kHz in 0.22 to 1.12 us. With the logic fault applied to a copy the bench gave 8 failures, among them the duty at every corner and the hop from 18 to 9.37 at tt and ff.
 
 ## Phase decode cases
 
