@@ -201,6 +201,7 @@ module catch_step_ctrl
     .clk,
     .rst_n,
     .start(cal_start),
+    .stop(!auto_start),
     .count(r_v),
     .rising_index,
     .falling_index,

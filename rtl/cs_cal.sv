@@ -8,6 +8,7 @@ module cs_cal
   input  logic                      clk,
   input  logic                      rst_n,
   input  logic                      start,
+  input  logic                      stop,
   input  logic [7:0]                count,
   input  logic [$clog2(NT+1)-1:0]   rising_index,
   input  logic [$clog2(NT+1)-1:0]   falling_index,
@@ -222,7 +223,10 @@ module cs_cal
       done <= 1'b0;
       divide_start <= 1'b0;
 
-      case (state)
+      // a stop leaves the result registers as they were and hands the banks back
+      if (stop)
+        state <= IDLE;
+      else case (state)
         IDLE: begin
           if (start) begin
             state <= SETTLE;

@@ -312,6 +312,15 @@ module tb_catch_step;
     dco.set_offset(300.0e6);
     write_register(ADDR_FCW, fixed(9.0, FCW_FRAC));
     write_register(ADDR_CTRL, 32'h20);
+
+    // clearing the start-up bit in the middle of calibration stops it and the bias
+    cycles(2000);
+    write_register(ADDR_CTRL, 32'h0);
+    cycles(4);
+    report("start_up_cleared", !dut.cal_active && dut.sequence_state == 3'd0 && !bias_en && !status[9],
+           $sformatf("calibration active %0d, sequencer state %0d, bias_en %0d", dut.cal_active,
+                     dut.sequence_state, bias_en));
+    write_register(ADDR_CTRL, 32'h20);
     taken = -1;
     for (int cycle = 0; cycle < COLD_START_LIMIT; cycle++) begin
       @(posedge clk);
