@@ -31,7 +31,7 @@ module cs_cal
   localparam int SUM_W = INDEX_W + 7;
   localparam int DIFFERENCE_W = CAL_COUNT_W + 1;
 
-  // passes: six trim bits at c_lo, four tilt bits at c_hi, then the steps at c_lo, c_mid and c_hi
+  // six trim passes at c_lo, four tilt passes at c_hi, then the steps at c_lo, c_mid and c_hi
   localparam logic [3:0] PASS_TILT = 4'd6;
   localparam logic [3:0] PASS_LOW = 4'd10;
   localparam logic [3:0] PASS_MIDDLE = 4'd11;
@@ -159,7 +159,7 @@ module cs_cal
   logic [STEP_W+16:0] high_product;
   assign high_product = ((STEP_W+17)'(raw_high) << STEP_SHIFT) * (STEP_W+17)'(tilt_inverse(tilt_code));
 
-  // presets of FCW 9.0 and 18.0 against the codes: c_mid + round(FCW - CFW)
+  // presets c_mid + round(FCW - CFW) of FCW 9.0 and 18.0 against the codes
   function automatic logic preset_inside(input logic [FCW_W-1:0] word, input logic [FCW_W-1:0] centre);
     logic signed [FCW_W+1:0] offset;
     logic signed [FCW_W+1:0] whole;

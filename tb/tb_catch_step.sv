@@ -137,7 +137,7 @@ module tb_catch_step;
                      error / 1.0e3, status));
   endtask
 
-  // FCW write while locked: cycles until the ten-sample mean stays within 300 kHz for 20 cycles
+  // FCW write while locked, timed until the ten-sample mean stays within 300 kHz for 20 cycles
   task automatic hop(input string name, input real fcw, input bit timed);
     int settled;
     int within_count;
@@ -171,7 +171,7 @@ module tb_catch_step;
     expect_lock({name, "_lock"}, fcw, 400, taken);
   endtask
 
-  // cold start: bias, calibration, preset, acquisition
+  // cold start through bias, calibration, preset and acquisition
   task automatic cold_start(input string name, input real fcw, output bit calibrated);
     int taken;
     logic [31:0] value;
@@ -337,7 +337,7 @@ module tb_catch_step;
     dco.set_offset(0.0);
   endtask
 
-  // a frequency jump in FINE: back to COARSE and locked again
+  // a frequency jump in FINE sends the loop back to COARSE, and it locks again
   task automatic loss_of_lock(input string name, input real fcw, input real offset);
     int taken;
     int left;
@@ -354,7 +354,7 @@ module tb_catch_step;
     expect_lock({name, "_relock"}, fcw, 600, taken);
   endtask
 
-  // a fine bank of the wrong sign never holds FINE: four fall backs and lock_fail
+  // a fine bank of the wrong sign never holds FINE, so four fall backs end in lock_fail
   task automatic fall_backs(input string name);
     real fine_step;
     int taken;
@@ -401,7 +401,7 @@ module tb_catch_step;
     dco.set_offset(0.0);
   endtask
 
-  // a phase kick before sample k: the first sample that sees the new fine word is k + d (R2)
+  // after a phase kick before sample k, the first sample that sees the new fine word is k + d (R2)
   task automatic filter_impulse(input string name);
     int kicked;
     int first_seen;
