@@ -3,7 +3,7 @@
 module tb_filter;
   import cs_pkg::*;
 
-  localparam int NT = 96;
+  parameter int NT = 80;
   localparam real FREF_HZ = 50.0e6;
   localparam real GAIN = 256.0;
 
@@ -23,7 +23,7 @@ module tb_filter;
   logic [5:0]    medium_code;
   logic [6:0]    fine;
   logic          vpa_rst_n;
-  logic [8:0]    status;
+  logic [9:0]    status;
 
   int failures = 0;
   int checked = 0;
