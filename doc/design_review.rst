@@ -23,15 +23,17 @@ is not built yet; that part and its case stand in ``signoff/pending`` until it i
      - blocks hop rows
      - P_ref (stages per reference period) is held as a register. Every FCW write sets the reciprocal
        period from FCW and P_ref at once. A running mean only tracks drift.
-     - RTL: the reciprocal period in ``cs_pd`` (``tb_pd``). Hops with the fast-corner TDC model:
-       *planned* with the logic testbench.
+     - RTL: the reciprocal period in ``cs_pd`` (``tb_pd``). ``tb_catch_step`` checks the period a cycle
+       after each timed hop (cases ``*_period``, hops 18 to 9, 9 to 18 and 18 to 9.37) with each corner's
+       fitted TDC.
    * - R2
      - Single power-of-two α and ρ with the real loop delay d = 2 give no pair inside the bandwidth and
        peaking rows. Gear 0 at α = 1/2 had a pole outside the unit circle.
      - blocks bw and peaking rows
      - α and ρ are sums of two powers of two chosen in the z-domain with d = 2, held once in ``cs_pkg``.
-     - ``model/gears.py`` prints bandwidth, peaking and pole radius per gear. ``tb_filter`` shows d
-       with an impulse. Model bench: *planned*.
+     - ``model/gears.py`` prints bandwidth, peaking and pole radius per gear. ``tb_filter`` and
+       ``tb_catch_step`` (``filter_impulse_d``) show d with an impulse. The model bench prints bandwidth
+       and peaking from ``cs_pkg`` at each corner.
    * - R3
      - A ring period T = T_int + k/I whose unstarved part grows 1.5 to 1.8 times at ss spreads the coarse
        steps to 48.5 to 60 MHz, and a tt table in the normaliser then misses the fine gain.
@@ -45,8 +47,8 @@ is not built yet; that part and its case stand in ``signoff/pending`` until it i
        FREF rising edge, so ε[k] paired with R_V[k−1] on silicon while every simulation passed.
      - breaks lock on silicon
      - The logic captures both buses on the falling FREF edge.
-     - ``cs_pd`` negedge capture. Launch at true times and capture moved by 1 ns: *planned* with the logic
-       testbench and the flow constraints.
+     - ``cs_pd`` negedge capture. ``tb_catch_step`` launches tdc_q and vpa_q at their true times and
+       moves the capture clock by 1 ns either way (``capture_early_1ns``, ``capture_late_1ns``).
    * - R5
      - A free-running 70-stage TDC keeps an edge in flight, so the transistor loop took hours a corner, and
        lock was judged after the medium step.
@@ -66,12 +68,14 @@ is not built yet; that part and its case stand in ``signoff/pending`` until it i
      - breaks lock silently
      - range_fail for FCW outside 9.0 to 18.0 (write refused) and for a word at its rail while FE pushes
        outward; lock_fail after four fall backs.
-     - RTL range check on FCW writes. Logic testbench with a VPA that drops counts: *planned*.
+     - RTL range check on FCW writes. ``tb_catch_step``: ``refused_24.0``, ``refused_31.0``,
+       ``dropping_counter_18.0`` and ``lock_fail_fine_sign``.
    * - R8
      - Calibration counted over 32 cycles, so the trimmed step landed anywhere from 48 to 52 MHz.
      - costs step and bandwidth margin
      - Calibration counts over 256 cycles. dco.sp uses the same trim order with exact edge times.
-     - dco.sp trim order. cs_cal against dco.sp within 1 %: *planned*.
+     - dco.sp trim order. ``tb_catch_step`` (``*_trim``) compares cs_cal's trim and step with dco.sp's
+       at each corner's fit, within 1 %.
    * - R9
      - Step tolerance, count resolution, trim LSB and a high-time period stacked to a loop gain of 0.75.
      - costs bandwidth margin
@@ -90,9 +94,10 @@ is not built yet; that part and its case stand in ``signoff/pending`` until it i
      - ε assumed 50 % duty when only a falling edge lay in the chain, an error of 0.05 UI at 451 MHz and
        the fast corner that the loop passes to the output.
      - costs jitter at fractional FCW
-     - The decode takes the high time as its own register (DUTY). Calibrating high and low times
-       separately comes with calibration: *planned*, listed in ``signoff/pending``.
-     - ``tb_pd`` cases with a high time other than half a period.
+     - The decode takes the high time as its own register (DUTY), which ``cs_cal`` sets from separate
+       counts of high and low times.
+     - ``tb_pd`` cases with a high time other than half a period. ``tb_catch_step`` (``*_duty``) with a
+       model duty of 0.45, and the logic fault that swaps the duty numerator.
    * - C3
      - Realignment on entry to FINE removed the phase error that the transistor run had to settle, so
        the lock window could pass with no correction at all.
@@ -110,12 +115,12 @@ is not built yet; that part and its case stand in ``signoff/pending`` until it i
      - The normaliser took the fine step from tilted coarse cells while the fine bank is not tilted,
        a loop gain of 0.87 at a tilt of 1.15.
      - costs bandwidth margin
-     - The step is divided by the tilt factor above c_mid before the bank ratios apply: *planned* with
-       calibration. The loop bench sets the normaliser from the fine step measured at the corner.
-     - *planned*.
+     - ``cs_cal`` divides the steps at c_mid and c_hi by the tilt factor before the bank ratios apply.
+       The loop bench sets the normaliser from the fine step measured at the corner.
+     - ``tb_catch_step`` (``*_step_hi``) at each corner's fit.
    * - C6
      - Calibration could succeed on a DCO that misses the range, and the testbench accepted either flag.
      - hides a part that cannot reach 450 MHz
-     - At the end of calibration the presets for FCW 9.0 and 18.0 are checked and cal_fail raised:
-       *planned* with calibration; the testbench must require cal_fail.
-     - *planned*.
+     - At the end of calibration ``cs_cal`` checks the presets for FCW 9.0 and 18.0 and raises cal_fail.
+     - ``tb_catch_step`` requires cal_fail for a DCO whose range misses the preset
+       (``cal_fail_range_miss``).
