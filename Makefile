@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff pending
+.PHONY: sim test unit signoff pending flow
 
 sim:
 	signoff sim signoff/catch_step.toml loop --corner tt_25C_1v20
@@ -24,6 +24,9 @@ signoff: | build
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+flow:
+	flow/run.sh
 
 -include rtl/Makefile.inc
 

@@ -1,0 +1,40 @@
+export DESIGN_NAME = catch_step_ctrl
+export DESIGN_NICKNAME = catch_step_ctrl
+export PLATFORM = ihp-sg13g2
+
+# sources come from the project's rtl list, passed in by flow/run.sh
+export VERILOG_FILES = $(FLOW_RTL)
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_TOP_PARAMS = NT 80
+
+# 50 MHz leaves ample slack, so map for area. Yosys's generic ABC pass before mapping is skipped, because
+# its SAT sweep stalls on the filter's and normaliser's multipliers for over ten minutes.
+export ABC_AREA = 1
+export SYNTH_ARGS = -noabc
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# slow and fast corners, both repaired
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# ABC's buffers are removed at the floorplan, and the resizer buffers what needs it
+export REMOVE_ABC_BUFFERS = 1
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+export GPL_ROUTABILITY_DRIVEN = 0
+
+# flow/report.tcl reports the routed design, so the per-stage reports are skipped to save time
+export SKIP_REPORT_METRICS = 1
+
+# Liberty's fanout limit of 8 binds the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# tracks on the cells' grid, and a lighter layer adjustment
+export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# no decap cells in the fill
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
