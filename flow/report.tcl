@@ -9,9 +9,7 @@ read_liberty -corner fast $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 read_liberty -corner typ $platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_db $results/6_final.odb
 read_sdc $results/6_final.sdc
-foreach corner {slow fast typ} {
-  read_spef -corner $corner $results/6_final.spef
-}
+read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 
 foreach corner {slow fast} {
