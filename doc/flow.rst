@@ -10,8 +10,9 @@ clock.
 Running the flow
 ----------------
 
-``make flow`` runs ``flow/run.sh``, which is also the ``flow`` bench in ``signoff/catch_step.toml``. The
-script takes the source list from ``rtl/Makefile.inc``, so modules added there are picked up, and then:
+``make flow`` runs ``flow/run.sh``. One run takes over 46 minutes on two cores, more than the sign-off
+run can hold beside the transistor loop, so it is not yet a bench in ``signoff/catch_step.toml`` and its
+rows stand in ``signoff/pending``. The script takes the source list from ``rtl/Makefile.inc``, so modules added there are picked up, and then:
 
 #. runs ``$FLOW_HOME/Makefile`` with ``DESIGN_CONFIG=flow/config.mk`` up to ``finish``, with its work folder
    in ``build/flow`` and ``NUM_CORES=2``;
