@@ -254,9 +254,19 @@ def correction(folder, vdd, offset_ui):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] != "loop":
-        raise SystemExit("usage: corner.py loop")
+    if len(argv) != 2 or argv[1] not in ("loop", "model"):
+        raise SystemExit("usage: corner.py loop|model")
     corner = Corner()
+    if argv[1] == "model":
+        from model import loop_model, noise
+        try:
+            figures = loop_model.bench(corner, measure_dco(corner), measure_tdc(corner), preset,
+                                       os.environ["SIGNOFF_PROCESS"])
+        except (KeyError, loop_model.ModelError, noise.NoiseError) as error:
+            raise SystemExit(f"model bench: {error}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
     dco = measure_dco(corner)
     tdc = measure_tdc(corner)
     coarse, medium, fine = preset(dco, FCW_LOOP)

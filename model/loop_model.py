@@ -1,0 +1,165 @@
+"""Fine-gear loop in the z-domain at one corner, and the hops through the logic around the fitted oscillator."""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from model import gears
+
+ROOT = Path(__file__).resolve().parent.parent
+FREF_HZ = gears.FREF_HZ
+FINE_PER_COARSE = 512
+FINE_GEAR = 2
+HOP_LOW = 9.0
+HOP_HIGH = 18.0
+# the new word holds from the falling FREF edge to the next sample at FREF_D
+WORD_FRACTION = 0.5 + gears.FREF_D_S * FREF_HZ
+HOP_SOURCES = ["rtl/cs_pkg.sv", "rtl/cs_divider.sv", "rtl/cs_pd.sv", "rtl/cs_filter.sv", "rtl/cs_norm.sv",
+               "rtl/cs_aluc.sv", "rtl/cs_regs.sv", "rtl/catch_step_ctrl.sv", "tb/cs_ckv_model.sv", "tb/tb_hop.sv"]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def coefficients(package=gears.PACKAGE, gear=FINE_GEAR):
+    """alpha, rho and the delays of one gear, as the RTL package holds them."""
+    try:
+        values = gears.read_package(package)
+    except (OSError, ValueError) as error:
+        raise ModelError(str(error)) from error
+    scale = 2.0 ** values["COEF_FRAC"]
+    return dict(alpha=values[f"ALPHA_GEAR{gear}"] / scale, rho=values[f"RHO_GEAR{gear}"] / scale,
+                delay=values["LOOP_DELAY"], integral_delay=values["INTEGRAL_DELAY"])
+
+
+def code_table(dco):
+    """Frequencies in Hz of coarse codes 0 to 16 with medium and fine at mid-scale."""
+    try:
+        table = np.array([dco[f"f_code{n}"] for n in range(17)], dtype=float) * 1e6
+    except KeyError as missing:
+        raise ModelError(f"the oscillator fit has no {missing.args[0]}") from None
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table) <= 0):
+        raise ModelError("the coarse codes do not rise monotonically")
+    return table
+
+
+def local_step(table, frequency):
+    """Coarse step in Hz near a frequency, from the steps at the middle of each code pair."""
+    middles = (table[1:] + table[:-1]) / 2
+    return float(np.interp(frequency, middles, np.diff(table)))
+
+
+def fine_step(dco, table, frequency):
+    """Fine step in Hz near a frequency.
+
+    dco.sp measures the fine bank at c_mid only. Every bank feeds the same control mirror, so the
+    fine step elsewhere is scaled by the local coarse step.
+    """
+    c_mid = int(dco["c_mid"])
+    return dco["fine_step_mhz"] * 1e6 * local_step(table, frequency) / local_step(table, table[c_mid])
+
+
+def calibrated_step(dco, table):
+    """Coarse step in FCW units that calibration writes for the normaliser, measured from c_mid up."""
+    c_mid = int(dco["c_mid"])
+    return (table[c_mid + 1] - table[c_mid]) / FREF_HZ
+
+
+def loop_gain(dco, fcw):
+    """Fine-bank gain at FCW over the gain that the normaliser assumes (1 is the design)."""
+    table = code_table(dco)
+    if dco["fine_step_mhz"] <= 0:
+        raise ModelError("the fine step is not positive")
+    assumed = calibrated_step(dco, table) * FREF_HZ / FINE_PER_COARSE
+    return fine_step(dco, table, fcw * FREF_HZ) / assumed
+
+
+def closed_loop(gain, loop):
+    """Bandwidth in Hz, peaking in dB and the largest pole radius of the fine gear."""
+    word_fraction = loop.get("word_fraction", WORD_FRACTION)
+    try:
+        return gears.closed_loop_figures(gain, loop["alpha"], loop["rho"], loop["delay"],
+                                         loop["integral_delay"], word_fraction)
+    except ValueError as error:
+        raise ModelError(f"loop gain {gain:.3f}: {error}") from error
+
+
+def loop_figures(dco, package=gears.PACKAGE):
+    """model.bw_* and model.peaking_* at 450 and 900 MHz, with the gain used at each."""
+    loop = coefficients(package)
+    figures = {}
+    for fcw in (HOP_LOW, HOP_HIGH):
+        label = f"{round(fcw * FREF_HZ / 1e6)}"
+        gain = loop_gain(dco, fcw)
+        bandwidth, peaking, radius = closed_loop(gain, loop)
+        figures[f"loop_gain_{label}"] = gain
+        figures[f"bw_{label}_mhz"] = bandwidth / 1e6
+        figures[f"peaking_{label}_db"] = peaking
+        figures[f"pole_radius_{label}"] = radius
+    return figures
+
+
+def write_fit(path, dco, stage_ps):
+    """The oscillator and TDC fit that tb_hop reads: codes, medium and fine steps, stage, c_mid."""
+    table = code_table(dco)
+    c_mid = int(dco["c_mid"])
+    lines = [f"{value:.6f}" for value in table]
+    lines += [f"{dco['medium_step_mhz'] * 1e6:.6f}", f"{dco['fine_step_mhz'] * 1e6:.6f}",
+              f"{stage_ps * 1e-12:.6e}", f"{c_mid}", f"{calibrated_step(dco, table):.6f}",
+              f"{table[c_mid] / FREF_HZ:.6f}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_hops(text):
+    """hop_up_us, hop_down_us and the count of failed checks from tb_hop's output.
+
+    A hop that never settles is printed as the whole observation, which misses its row, so a failed
+    check still gives a figure.
+    """
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=":
+            try:
+                found[fields[0]] = float(fields[2])
+            except ValueError:
+                raise ModelError(f"unreadable tb_hop line {line!r}") from None
+    missing = [name for name in ("hop_up_us", "hop_down_us", "failures") if name not in found]
+    if missing:
+        raise ModelError(f"tb_hop printed no {', '.join(missing)}")
+    return dict(hop_up_us=found["hop_up_us"], hop_down_us=found["hop_down_us"], hop_failures=found["failures"])
+
+
+def hops(folder, dco, stage_ps):
+    """Hops from 450 to 900 MHz and back through the RTL and the fitted oscillator (Icarus)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_fit(folder / "dco_fit.txt", dco, stage_ps)
+    program = folder / "tb_hop.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(program)]
+                           + [str(ROOT / name) for name in HOP_SOURCES], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise ModelError(f"iverilog failed: {build.stderr.strip()}")
+    done = subprocess.run(["vvp", "-n", str(program), f"+fit={folder / 'dco_fit.txt'}"],
+                          capture_output=True, text=True, cwd=folder, timeout=600)
+    (folder / "tb_hop.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ModelError(f"tb_hop stopped ({done.returncode}): {done.stdout.strip()[-400:]}")
+    return read_hops(done.stdout)
+
+
+def bench(corner, dco, tdc, preset, process):
+    """The model bench's figures at one corner; the jitter estimate only at the typical process."""
+    figures = loop_figures(dco)
+    figures.update(hops(corner.folder / "hop", dco, tdc["stage_ps"]))
+    figures["stage_ps"] = tdc["stage_ps"]
+    figures["fine_step_khz"] = dco["fine_step_mhz"] * 1e3
+    if process == "tt":
+        # imported here because the noise estimate itself uses this module's loop
+        from model import noise
+        codes = preset(dco, HOP_HIGH)
+        figures.update(noise.estimate(corner, dco, codes, HOP_HIGH * FREF_HZ, tdc["stage_ps"],
+                                      figures["loop_gain_900"], coefficients()))
+    return figures

@@ -1,0 +1,304 @@
+"""Phase-noise and jitter estimate of the locked loop at 900 MHz (an estimate: ngspice devices are silent in
+transient, so the ring's noise comes from its impulse sensitivity and .noise at bias points of the cycle)."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import gears, loop_model, measure  # noqa: E402
+
+FREF_HZ = gears.FREF_HZ
+KICKS = 24
+KICKS_NEEDED = 20
+KICK_CHARGE = 1e-15
+# 4 + 7/24 periods: 7 and 24 share no factor, so the kicks fall on 24 evenly spaced phases
+KICK_SPACING_PERIODS = 4 + 7 / 24
+SETTLE_S = 10e-9
+STEPS_PER_PERIOD = 100
+BIAS_POINTS = 12
+HARMONICS = 4
+BAND_HZ = (10e3, 25e6)
+RING_NODES = 3
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+def code_levels(dco, coarse, medium, fine):
+    """Static code sources, each through 1 kohm, as include lines."""
+    levels = [("bias_en", 1)]
+    levels += [(f"t{i}", int(dco["trim"]) >> i & 1) for i in range(6)]
+    levels += [(f"tilt{i}", int(dco["tilt"]) >> i & 1) for i in range(4)]
+    levels += [(f"c{i}", int(i < coarse)) for i in range(16)]
+    levels += [(f"m{i}", medium >> i & 1) for i in range(6)]
+    levels += [(f"f{i}", fine >> i & 1) for i in range(7)]
+    lines = []
+    for name, value in levels:
+        lines.append(f"v{name} {name}_s 0 {{{value}*vdd}}")
+        lines.append(f"r{name} {name}_s {name} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def kick_plan(f_nominal):
+    """Kick spacing, first kick and run length for one transient of KICKS kicks."""
+    period = 1.0 / f_nominal
+    spacing = KICK_SPACING_PERIODS * period
+    first = SETTLE_S + 6 * period
+    stop = first + (KICKS - 0.3) * spacing
+    return dict(period=period, spacing=spacing, first=first, stop=stop, t_max=period / STEPS_PER_PERIOD)
+
+
+def isf_inputs(dco, codes, plan):
+    text = code_levels(dco, *codes)
+    text += (f".param kick_charge={KICK_CHARGE:.4g} kick_first={plan['first']:.6g} "
+             f"kick_spacing={plan['spacing']:.6g}\n")
+    text += (f".csparam t_stop_isf={plan['stop']:.6g} t_max_isf={plan['t_max']:.4g} "
+             f"kick_first_isf={plan['first']:.6g} kick_spacing_isf={plan['spacing']:.6g}\n")
+    return text
+
+
+def kick_shifts(t, a1, plan, charge=KICK_CHARGE):
+    """Phases (cycles after a rising edge of a1) and delays per charge (s/C) of each kick.
+
+    A kick's delay is the time from the last rising edge before it to the last one before the next
+    kick, less whole periods. The supply still rings slowly after start-up, so the period used is the
+    mean of the local periods before the kick and before the next one.
+    """
+    clean = (t > SETTLE_S) & (t < plan["first"])
+    if not np.any(clean):
+        raise NoiseError("the kick run has no clean stretch before the first kick")
+    level = (np.max(a1[clean]) + np.min(a1[clean])) / 2
+    edges = np.asarray(measure.crossings(t, a1, level, "rise"))
+    before = edges[(edges > SETTLE_S) & (edges < plan["first"])]
+    if before.size < 4:
+        raise NoiseError("the ring gave fewer than four periods before the first kick")
+    period = float(np.mean(np.diff(before[-4:])))
+    if abs(period - plan["period"]) > 0.2 * plan["period"]:
+        raise NoiseError(f"the ring runs at {1e-6 / period:.1f} MHz, far from {1e-6 / plan['period']:.1f} MHz")
+    phases, delays = [], []
+    for k in range(KICKS):
+        start = plan["first"] + k * plan["spacing"]
+        end = start + plan["spacing"]
+        if end > t[-1]:
+            break
+        pre = edges[edges < start]
+        post = edges[(edges > start + 1.5 * period) & (edges < end)]
+        if pre.size < 3 or post.size < 2:
+            raise NoiseError(f"kick {k} has no edges around it")
+        period_before = (pre[-1] - pre[-3]) / 2
+        period_after = post[-1] - post[-2]
+        # a kick read while the period still moves (start-up, or a slow kick response) is left out
+        if abs(period_after - period_before) > 2e-3 * period:
+            continue
+        local = (period_before + period_after) / 2
+        whole = round((post[-1] - pre[-1]) / local)
+        delays.append((post[-1] - pre[-1] - whole * local) / charge)
+        phases.append(((start + 10e-12 - pre[-1]) / period_before) % 1.0)
+    if len(phases) < KICKS_NEEDED:
+        raise NoiseError(f"only {len(phases)} kicks could be read, {KICKS_NEEDED} are needed")
+    return np.array(phases), np.array(delays), period
+
+
+def fourier_fit(phases, values, harmonics=HARMONICS):
+    """Least-squares periodic fit; returns a function of phase in cycles."""
+    columns = [np.ones_like(phases)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(2 * np.pi * n * phases), np.sin(2 * np.pi * n * phases)]
+    weights, *_ = np.linalg.lstsq(np.array(columns).T, values, rcond=None)
+
+    def evaluate(phase):
+        phase = np.asarray(phase, dtype=float)
+        total = weights[0] * np.ones_like(phase)
+        for n in range(1, harmonics + 1):
+            total = total + weights[2 * n - 1] * np.cos(2 * np.pi * n * phase)
+            total = total + weights[2 * n] * np.sin(2 * np.pi * n * phase)
+        return total
+    return evaluate
+
+
+def bias_levels(t, waves, start, period, points=BIAS_POINTS):
+    """Ring node levels at evenly spaced phases of one period from a rising edge of a1."""
+    times = start + period * np.arange(points) / points
+    return np.array([np.interp(times, t, wave) for wave in waves]).T, np.arange(points) / points
+
+
+def noise_inputs(dco, codes, levels):
+    text = code_levels(dco, *codes)
+    text += f".csparam bias_points={len(levels)}\n"
+    for n, (a1, a2, a3) in enumerate(levels):
+        text += f".csparam a1_{n}={a1:.6g} a2_{n}={a2:.6g} a3_{n}={a3:.6g}\n"
+    return text
+
+
+def read_spectra(folder, points):
+    """Current-noise density into a1 (A^2/Hz) at each bias point, on one frequency grid."""
+    grid, spectra = None, []
+    for n in range(points):
+        path = Path(folder) / f"noise_{n}"
+        try:
+            frequency, (density,) = measure.read_wrdata(path, 1)
+        except (OSError, measure.MeasureError) as error:
+            raise NoiseError(f"{path.name}: {error}") from error
+        # onoise_spectrum is a density in V/sqrt(Hz) through the 1 V/A sense, so it is squared here
+        density = np.asarray(density) ** 2
+        if grid is None:
+            grid = np.asarray(frequency)
+        elif len(frequency) != len(grid) or not np.allclose(frequency, grid):
+            raise NoiseError(f"{path.name} has another frequency grid")
+        if not np.all(np.isfinite(density)) or np.any(density <= 0):
+            raise NoiseError(f"{path.name} holds a density that is not positive")
+        spectra.append(density)
+    return grid, np.array(spectra)
+
+
+def density_at(grid, spectra, frequency):
+    """Log-log interpolation of each bias point's density at the given frequencies."""
+    return np.array([np.exp(np.interp(np.log(frequency), np.log(grid), np.log(row))) for row in spectra])
+
+
+def ring_phase_noise(offsets, f0, sensitivity, grid, spectra):
+    """Free-running ring L(f) in dBc/Hz (as a power ratio) from ISF and cyclostationary node noise.
+
+    White part: the mean of h^2 S over the cycle at the carrier frequency. Flicker part: the excess
+    density over the white floor, weighted by h over the cycle; the halves of the cycle where h is
+    positive and negative (pull-up and pull-down devices) add as power. The three nodes have the same
+    waveform shifted by a third of a period, so node a1 stands for all of them; the white noise of the
+    nodes adds as power, and the flicker, which the shared starving sources and the control mirror
+    carry into every node, adds in amplitude.
+    """
+    white = density_at(grid, spectra, np.array([f0]))[:, 0]
+    white_term = RING_NODES * np.mean(sensitivity ** 2 * white)
+    excess = np.sqrt(np.clip(density_at(grid, spectra, offsets) - white[:, None], 0.0, None))
+    positive = np.clip(sensitivity, 0.0, None)[:, None]
+    negative = np.clip(sensitivity, None, 0.0)[:, None]
+    flicker_term = RING_NODES ** 2 * (np.mean(positive * excess, axis=0) ** 2
+                                      + np.mean(negative * excess, axis=0) ** 2)
+    return f0 ** 2 / (2 * offsets ** 2) * (white_term + flicker_term)
+
+
+def closed_loop(offsets, gain, loop):
+    """T = L/(1+L) of the fine gear at the offsets."""
+    open_loop = gears.open_loop(offsets, gain, loop["alpha"], loop["rho"], loop["delay"],
+                                loop["integral_delay"], loop.get("word_fraction", loop_model.WORD_FRACTION))
+    return open_loop / (1 + open_loop)
+
+
+def tdc_phase_noise(offsets, stage_s, f0):
+    """TDC quantisation, white at the reference rate: (2 pi)^2/12 (stage/T_v)^2 / FREF."""
+    return np.full_like(offsets, (2 * np.pi) ** 2 / 12 * (stage_s * f0) ** 2 / FREF_HZ)
+
+
+def dac_phase_noise(offsets, fine_step_hz):
+    """Fine-word quantisation held for a reference period: (1/12) (step/f)^2 / FREF sinc^2."""
+    return (fine_step_hz / offsets) ** 2 / 12 / FREF_HZ * np.sinc(offsets / FREF_HZ) ** 2
+
+
+def jitter_s(offsets, ssb, f0):
+    """RMS jitter from single-sideband phase noise L(f) (power ratio) over the offsets given."""
+    if np.any(np.diff(offsets) <= 0) or np.any(ssb < 0) or not np.all(np.isfinite(ssb)):
+        raise NoiseError("phase-noise spectrum is not usable")
+    return float(np.sqrt(2 * np.trapezoid(ssb, offsets)) / (2 * np.pi * f0))
+
+
+def budget(offsets, f0, ring, stage_s, fine_step_hz, gain, loop):
+    """Phase noise by source at the output of the locked loop, and the total."""
+    transfer = closed_loop(offsets, gain, loop)
+    shaped = np.abs(1 - transfer) ** 2
+    sources = dict(ring=ring * shaped,
+                   tdc=tdc_phase_noise(offsets, stage_s, f0) * np.abs(transfer) ** 2,
+                   fine_dac=dac_phase_noise(offsets, fine_step_hz) * shaped)
+    sources["total"] = sum(sources.values())
+    return sources
+
+
+def estimate(corner, dco, codes, f_target, stage_ps, gain, loop):
+    """Runs isf.sp and noise.sp at the codes and returns the figures and the spectra by source."""
+    plan = kick_plan(f_target)
+    folder = corner.folder / "isf"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "isf_inputs.sp").write_text(isf_inputs(dco, codes, plan))
+    found = corner.run("isf.sp", "isf", minutes=20)
+    if found.get("isf_kicks", 0) < KICKS:
+        raise NoiseError(f"isf.sp ran fewer than {KICKS} kicks")
+    try:
+        t, waves = measure.read_wrdata(folder / "isf_wave.txt", 3)
+    except (OSError, measure.MeasureError) as error:
+        raise NoiseError(f"isf_wave.txt: {error}") from error
+    t, waves = np.asarray(t), np.asarray(waves)
+    phases, delays, period = kick_shifts(t, waves[0], plan)
+    isf = fourier_fit(phases, delays)
+
+    clean = (t > SETTLE_S) & (t < plan["first"])
+    level = (np.max(waves[0][clean]) + np.min(waves[0][clean])) / 2
+    edges = [e for e in measure.crossings(t, waves[0], level, "rise") if SETTLE_S < e < plan["first"] - period]
+    levels, points = bias_levels(t, waves, edges[-1], period)
+
+    folder = corner.folder / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "noise_inputs.sp").write_text(noise_inputs(dco, codes, levels))
+    found = corner.run("noise.sp", "noise", minutes=10)
+    if found.get("noise_points") != len(levels):
+        raise NoiseError("noise.sp did not finish every bias point")
+    grid, spectra = read_spectra(folder, len(levels))
+
+    f0 = 1.0 / period
+    offsets = np.logspace(np.log10(BAND_HZ[0]), np.log10(BAND_HZ[1]), 400)
+    ring = ring_phase_noise(offsets, f0, isf(points), grid, spectra)
+    sources = budget(offsets, f0, ring, stage_ps * 1e-12, fine_step_hz(dco, f0), gain, loop)
+    write_spectra(corner.folder / "phase_noise.csv", offsets, sources, ring)
+    figures = dict(jitter_ps=jitter_s(offsets, sources["total"], f0) * 1e12,
+                   jitter_ring_ps=jitter_s(offsets, sources["ring"], f0) * 1e12,
+                   jitter_tdc_ps=jitter_s(offsets, sources["tdc"], f0) * 1e12,
+                   jitter_fine_dac_ps=jitter_s(offsets, sources["fine_dac"], f0) * 1e12,
+                   ring_1mhz_dbc=float(10 * np.log10(np.interp(1e6, offsets, ring))),
+                   isf_kicks=len(phases), isf_peak_ps_per_fc=float(np.max(np.abs(delays))) * 1e-3,
+                   noise_f0_mhz=f0 / 1e6)
+    return figures
+
+
+def fine_step_hz(dco, frequency):
+    table = loop_model.code_table(dco)
+    return loop_model.fine_step(dco, table, frequency)
+
+
+def write_spectra(path, offsets, sources, ring):
+    names = ["free_ring"] + list(sources)
+    rows = [",".join(["offset_hz"] + [f"{name}_dbc" for name in names])]
+    for n, offset in enumerate(offsets):
+        values = [ring[n]] + [sources[name][n] for name in sources]
+        rows.append(",".join([f"{offset:.6g}"] + [f"{10 * np.log10(v):.3f}" for v in values]))
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def plot(csv_path, png_path, run_name):
+    """PNG of phase noise by source from a model run's phase_noise.csv."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    lines = Path(csv_path).read_text().splitlines()
+    names = lines[0].split(",")[1:]
+    data = np.array([[float(x) for x in line.split(",")] for line in lines[1:]])
+    figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=90)
+    for n, name in enumerate(names):
+        label = name.removesuffix("_dbc").replace("_", " ")
+        style = "--" if label == "free ring" else "-"
+        axes.semilogx(data[:, 0], data[:, n + 1], style, label=label, linewidth=2 if label == "total" else 1)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Phase noise at 900 MHz, model estimate ({run_name})", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(png_path)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5 or sys.argv[1] != "plot":
+        raise SystemExit("usage: noise.py plot PHASE_NOISE_CSV PNG RUN_NAME")
+    plot(sys.argv[2], sys.argv[3], sys.argv[4])

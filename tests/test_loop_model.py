@@ -1,0 +1,115 @@
+import math
+
+import pytest
+
+from model import loop_model
+from model.loop_model import ModelError
+
+# type I, two cycles of delay, word held the whole interval: 1 - x + g x^2 has a known peak and -3 dB point
+SECOND_ORDER = dict(alpha=0.5, rho=0.0, delay=2, integral_delay=0, word_fraction=1.0)
+
+
+def fit(step_mhz=50.0, fine_mhz=50.0 / 512, top_step_mhz=None):
+    codes = [257.0 + step_mhz * n for n in range(17)]
+    if top_step_mhz is not None:
+        for n in range(10, 17):
+            codes[n] = codes[9] + top_step_mhz * (n - 9)
+    dco = {f"f_code{n}": value for n, value in enumerate(codes)}
+    dco.update(c_mid=6, medium_step_mhz=step_mhz / 16, fine_step_mhz=fine_mhz)
+    return dco
+
+
+def corner_frequency(g):
+    """Where |T|^2 = g^2 / |D|^2 falls 3 dB: |D|^2 = ((1 + g) c - 1)^2 + (1 - g)^2 (1 - c^2), c = cos w."""
+    target = g * g * 10 ** 0.3
+    a, b, c = 4 * g, -2 * (1 + g), 1 + (1 - g) ** 2 - target
+    cosine = (-b - math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    return math.acos(cosine) / (2 * math.pi) * 50e6
+
+
+def test_second_order_known_bandwidth_and_peaking():
+    # g = 1/2: |D|^2 is least at cos w = (1 + g)/(4 g) = 3/4, where |T|^2 = 2
+    bandwidth, peaking, radius = loop_model.closed_loop(1.0, SECOND_ORDER)
+    assert bandwidth == pytest.approx(corner_frequency(0.5), rel=1e-3)
+    assert bandwidth == pytest.approx(9.93e6, rel=0.01)
+    assert peaking == pytest.approx(10 * math.log10(2), abs=0.01)
+    assert radius == pytest.approx(math.sqrt(0.5), abs=1e-3)
+
+
+def test_halved_gain_shows():
+    # g = 1/4: (1 + g)/(4 g) > 1, so |T| falls from 1 at DC with no peak
+    bandwidth, peaking, _ = loop_model.closed_loop(0.5, SECOND_ORDER)
+    assert bandwidth == pytest.approx(corner_frequency(0.25), rel=1e-3)
+    assert bandwidth == pytest.approx(3.65e6, rel=0.01)
+    assert peaking == pytest.approx(0.0, abs=0.01)
+
+
+def test_unstable_loop_fails():
+    with pytest.raises(ModelError, match="unstable"):
+        loop_model.closed_loop(3.0, SECOND_ORDER)
+
+
+def test_design_gain_is_one():
+    dco = fit()
+    assert loop_model.loop_gain(dco, 9.0) == pytest.approx(1.0, rel=1e-6)
+    assert loop_model.loop_gain(dco, 18.0) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_fine_bank_off_by_two_halves_gain_and_bandwidth():
+    nominal = loop_model.loop_figures(fit())
+    halved = loop_model.loop_figures(fit(fine_mhz=25.0 / 512))
+    assert halved["loop_gain_450"] == pytest.approx(0.5, rel=1e-6)
+    assert halved["bw_450_mhz"] < 0.6 * nominal["bw_450_mhz"]
+    assert halved["bw_900_mhz"] < 0.6 * nominal["bw_900_mhz"]
+
+
+def test_gain_follows_the_local_step_in_both_orders():
+    wider = loop_model.loop_figures(fit(top_step_mhz=60.0))
+    narrower = loop_model.loop_figures(fit(top_step_mhz=40.0))
+    assert wider["loop_gain_900"] == pytest.approx(1.2, rel=1e-3)
+    assert narrower["loop_gain_900"] == pytest.approx(0.8, rel=1e-3)
+    assert wider["loop_gain_450"] == pytest.approx(1.0, rel=1e-3)
+    assert wider["bw_900_mhz"] > wider["bw_450_mhz"]
+    assert narrower["bw_900_mhz"] < narrower["bw_450_mhz"]
+
+
+def test_package_coefficients_are_read():
+    loop = loop_model.coefficients()
+    assert loop["alpha"] == pytest.approx(3 / 32)
+    assert loop["rho"] == pytest.approx(1 / 1024)
+    assert loop["delay"] == 2
+
+
+def test_package_without_a_coefficient_fails(tmp_path):
+    text = loop_model.gears.PACKAGE.read_text().replace("RHO_GEAR2", "RHO_GEAR_TWO")
+    (tmp_path / "cs_pkg.sv").write_text(text)
+    with pytest.raises(ModelError, match="RHO_GEAR2"):
+        loop_model.coefficients(tmp_path / "cs_pkg.sv")
+
+
+def test_missing_or_garbled_fit_fails():
+    dco = fit()
+    del dco["f_code5"]
+    with pytest.raises(ModelError, match="f_code5"):
+        loop_model.loop_gain(dco, 9.0)
+    dco = fit()
+    dco["f_code7"] = dco["f_code5"]
+    with pytest.raises(ModelError, match="monotonic"):
+        loop_model.loop_gain(dco, 9.0)
+    dco = fit(fine_mhz=0.0)
+    with pytest.raises(ModelError, match="fine step"):
+        loop_model.loop_gain(dco, 9.0)
+
+
+def test_hop_figures_are_read():
+    text = "start: locked\nhop_up_us = 0.5000\nhop_down_us = 1.2500\nfailures = 0\n"
+    assert loop_model.read_hops(text) == {"hop_up_us": 0.5, "hop_down_us": 1.25, "hop_failures": 0}
+    text = "hop_up_us = 0.5\nhop_down_us = 8.0\nfailures = 1\n"
+    assert loop_model.read_hops(text)["hop_failures"] == 1
+
+
+def test_missing_or_garbled_hop_figure_fails():
+    with pytest.raises(ModelError, match="hop_down_us"):
+        loop_model.read_hops("hop_up_us = 0.5\nfailures = 0\n")
+    with pytest.raises(ModelError, match="unreadable"):
+        loop_model.read_hops("hop_up_us = x0.5\nhop_down_us = 1\nfailures = 0\n")
