@@ -161,7 +161,7 @@ def density_at(grid, spectra, frequency):
     return np.array([np.exp(np.interp(np.log(frequency), np.log(grid), np.log(row))) for row in spectra])
 
 
-def ring_phase_noise(offsets, f0, sensitivity, grid, spectra):
+def ring_phase_noise(offsets, f0, sensitivity, grid, spectra, flicker_correlated=True):
     """Free-running ring L(f) in dBc/Hz (as a power ratio) from ISF and cyclostationary node noise.
 
     White part: the mean of h^2 S over the cycle at the carrier frequency. Flicker part: the excess
@@ -169,14 +169,16 @@ def ring_phase_noise(offsets, f0, sensitivity, grid, spectra):
     positive and negative (pull-up and pull-down devices) add as power. The three nodes have the same
     waveform shifted by a third of a period, so node a1 stands for all of them; the white noise of the
     nodes adds as power, and the flicker, which the shared starving sources and the control mirror
-    carry into every node, adds in amplitude.
+    carry into every node, adds in amplitude (or as power, with flicker_correlated false, the bound
+    for flicker from each node's own devices).
     """
     white = density_at(grid, spectra, np.array([f0]))[:, 0]
     white_term = RING_NODES * np.mean(sensitivity ** 2 * white)
     excess = np.sqrt(np.clip(density_at(grid, spectra, offsets) - white[:, None], 0.0, None))
     positive = np.clip(sensitivity, 0.0, None)[:, None]
     negative = np.clip(sensitivity, None, 0.0)[:, None]
-    flicker_term = RING_NODES ** 2 * (np.mean(positive * excess, axis=0) ** 2
+    nodes = RING_NODES ** 2 if flicker_correlated else RING_NODES
+    flicker_term = nodes * (np.mean(positive * excess, axis=0) ** 2
                                       + np.mean(negative * excess, axis=0) ** 2)
     return f0 ** 2 / (2 * offsets ** 2) * (white_term + flicker_term)
 
@@ -251,7 +253,10 @@ def estimate(corner, dco, codes, f_target, stage_ps, gain, loop):
     ring = ring_phase_noise(offsets, f0, isf(points), grid, spectra)
     sources = budget(offsets, f0, ring, stage_ps * 1e-12, fine_step_hz(dco, f0), gain, loop)
     write_spectra(corner.folder / "phase_noise.csv", offsets, sources, ring)
+    independent = budget(offsets, f0, ring_phase_noise(offsets, f0, isf(points), grid, spectra, False),
+                         stage_ps * 1e-12, fine_step_hz(dco, f0), gain, loop)
     figures = dict(jitter_ps=jitter_s(offsets, sources["total"], f0) * 1e12,
+                   jitter_flicker_independent_ps=jitter_s(offsets, independent["total"], f0) * 1e12,
                    jitter_ring_ps=jitter_s(offsets, sources["ring"], f0) * 1e12,
                    jitter_tdc_ps=jitter_s(offsets, sources["tdc"], f0) * 1e12,
                    jitter_fine_dac_ps=jitter_s(offsets, sources["fine_dac"], f0) * 1e12,

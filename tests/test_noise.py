@@ -127,3 +127,14 @@ def test_noise_files_are_checked(tmp_path):
         noise.read_spectra(tmp_path, 2)
     with pytest.raises(NoiseError):
         noise.read_spectra(tmp_path, 3)
+
+
+def test_flicker_of_independent_nodes_adds_as_power():
+    grid = np.logspace(3, 9.3, 64)
+    flicker = np.full((12, grid.size), 1e-22) + 1e-16 / grid
+    offsets = np.array([1e5])
+    sensitivity = np.full(12, 2e3)
+    white = F0 ** 2 / (2 * offsets ** 2) * 3 * 4e6 * 1e-22
+    correlated = noise.ring_phase_noise(offsets, F0, sensitivity, grid, flicker)
+    independent = noise.ring_phase_noise(offsets, F0, sensitivity, grid, flicker, flicker_correlated=False)
+    assert (independent - white) == pytest.approx((correlated - white) / 3, rel=1e-3)
