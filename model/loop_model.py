@@ -64,6 +64,8 @@ def fine_step(dco, table, frequency):
 def calibrated_step(dco, table):
     """Coarse step in FCW units that calibration writes for the normaliser, measured from c_mid up."""
     c_mid = int(dco["c_mid"])
+    if not 1 <= c_mid <= 15 or c_mid != dco["c_mid"]:
+        raise ModelError(f"c_mid {dco['c_mid']} is not a coarse code from 1 to 15")
     return (table[c_mid + 1] - table[c_mid]) / FREF_HZ
 
 

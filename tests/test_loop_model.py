@@ -113,3 +113,30 @@ def test_missing_or_garbled_hop_figure_fails():
         loop_model.read_hops("hop_up_us = 0.5\nfailures = 0\n")
     with pytest.raises(ModelError, match="unreadable"):
         loop_model.read_hops("hop_up_us = x0.5\nhop_down_us = 1\nfailures = 0\n")
+
+
+def test_hops_through_the_logic_settle(tmp_path):
+    figures = loop_model.hops(tmp_path, fit(), 20.0)
+    assert figures["hop_failures"] == 0
+    assert 0 < figures["hop_up_us"] < 3
+    assert 0 < figures["hop_down_us"] < 3
+
+
+def test_hop_beyond_the_top_code_misses(tmp_path):
+    # every code 30 MHz apart: the top code stays under 900 MHz, so the hop up never settles
+    figures = loop_model.hops(tmp_path, fit(step_mhz=30.0, fine_mhz=30.0 / 512), 20.0)
+    assert figures["hop_failures"] >= 1
+    assert figures["hop_up_us"] >= 8
+
+
+def test_garbled_fit_stops_the_hops(tmp_path, monkeypatch):
+    dco = fit()
+    dco["c_mid"] = 40
+    with pytest.raises(ModelError, match="c_mid"):
+        loop_model.hops(tmp_path, dco, 20.0)
+
+    def short_fit(path, dco, stage_ps):
+        path.write_text("257e6\n307e6\n")
+    monkeypatch.setattr(loop_model, "write_fit", short_fit)
+    with pytest.raises(ModelError, match="tb_hop stopped"):
+        loop_model.hops(tmp_path, fit(), 20.0)
