@@ -15,10 +15,10 @@ FREF_HZ = gears.FREF_HZ
 KICKS = 24
 KICKS_NEEDED = 20
 KICK_CHARGE = 1e-15
-# 4 + 7/24 periods: 7 and 24 share no factor, so the kicks fall on 24 evenly spaced phases
-KICK_SPACING_PERIODS = 4 + 7 / 24
+# 3 + 7/24 periods: 7 and 24 share no factor, so the kicks fall on 24 evenly spaced phases
+KICK_SPACING_PERIODS = 3 + 7 / 24
 SETTLE_S = 10e-9
-STEPS_PER_PERIOD = 100
+STEPS_PER_PERIOD = 80
 BIAS_POINTS = 12
 HARMONICS = 4
 BAND_HZ = (10e3, 25e6)
@@ -87,7 +87,7 @@ def kick_shifts(t, a1, plan, charge=KICK_CHARGE):
         if end > t[-1]:
             break
         pre = edges[edges < start]
-        post = edges[(edges > start + 1.5 * period) & (edges < end)]
+        post = edges[(edges > start + 1.2 * period) & (edges < end)]
         if pre.size < 3 or post.size < 2:
             raise NoiseError(f"kick {k} has no edges around it")
         period_before = (pre[-1] - pre[-3]) / 2
@@ -290,13 +290,16 @@ def plot(csv_path, png_path, run_name):
     names = lines[0].split(",")[1:]
     data = np.array([[float(x) for x in line.split(",")] for line in lines[1:]])
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=90)
+    labels = dict(free_ring="ring, free running", ring="ring in the loop", tdc="TDC quantisation",
+                  fine_dac="fine-DAC quantisation", total="total in the loop")
     for n, name in enumerate(names):
-        label = name.removesuffix("_dbc").replace("_", " ")
-        style = "--" if label == "free ring" else "-"
-        axes.semilogx(data[:, 0], data[:, n + 1], style, label=label, linewidth=2 if label == "total" else 1)
+        key = name.removesuffix("_dbc")
+        style = "--" if key == "free_ring" else "-"
+        axes.semilogx(data[:, 0], data[:, n + 1], style, label=labels.get(key, key),
+                      linewidth=2.5 if key == "total" else 1)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Phase noise at 900 MHz, model estimate ({run_name})", fontsize=9)
+    axes.set_title(f"Phase noise at 900 MHz by source, an estimate from the model bench\n{run_name}", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
