@@ -12,13 +12,13 @@ sys.path.insert(0, str(ROOT))
 from model import gears, loop_model, measure  # noqa: E402
 
 FREF_HZ = gears.FREF_HZ
-KICKS = 24
+KICKS = 22
 KICKS_NEEDED = 20
 KICK_CHARGE = 1e-15
-# 3 + 7/24 periods: 7 and 24 share no factor, so the kicks fall on 24 evenly spaced phases
+# 3 + 7/24 periods: 7 and 24 share no factor, so the kicks fall on 22 of 24 evenly spaced phases
 KICK_SPACING_PERIODS = 3 + 7 / 24
 SETTLE_S = 10e-9
-STEPS_PER_PERIOD = 80
+STEPS_PER_PERIOD = 64
 BIAS_POINTS = 12
 HARMONICS = 4
 BAND_HZ = (10e3, 25e6)
