@@ -15,12 +15,22 @@ HOP_LOW = 9.0
 HOP_HIGH = 18.0
 # the new word holds from the falling FREF edge to the next sample at FREF_D
 WORD_FRACTION = 0.5 + gears.FREF_D_S * FREF_HZ
-HOP_SOURCES = ["rtl/cs_pkg.sv", "rtl/cs_divider.sv", "rtl/cs_pd.sv", "rtl/cs_filter.sv", "rtl/cs_norm.sv",
-               "rtl/cs_aluc.sv", "rtl/cs_regs.sv", "rtl/catch_step_ctrl.sv", "tb/cs_ckv_model.sv", "tb/tb_hop.sv"]
 
 
 class ModelError(RuntimeError):
     pass
+
+
+def rtl_sources():
+    """The controller's sources in their compile order, as rtl/Makefile.inc lists them."""
+    text = (ROOT / "rtl" / "Makefile.inc").read_text().replace("\\\n", " ")
+    for line in text.splitlines():
+        if line.startswith("RTL_SOURCES"):
+            return line.split(":=", 1)[1].split()
+    raise ModelError("rtl/Makefile.inc lists no RTL_SOURCES")
+
+
+HOP_SOURCES = rtl_sources() + ["tb/cs_ckv_model.sv", "tb/tb_hop.sv"]
 
 
 def coefficients(package=gears.PACKAGE, gear=FINE_GEAR):

@@ -26,7 +26,7 @@ module tb_hop;
   logic [5:0]    medium_code;
   logic [6:0]    fine;
   logic          vpa_rst_n;
-  logic [8:0]    status;
+  logic [9:0]    status;
 
   int failures = 0;
 
