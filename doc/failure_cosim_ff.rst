@@ -102,6 +102,15 @@ the corner, real logic), from ``dco.sp`` and ``tdc.sp`` figures of the same corn
      - -0.026
      - 10, 36, 70
    * - tt_25C_1v20
+     - 1 ps
+     - clean
+     - 1
+     - 120
+     - 900.215
+     - -57.9
+     - -0.030
+     - 11, 32, 62
+   * - tt_25C_1v20
      - 50 ps
      - clean
      - 1
@@ -111,8 +120,13 @@ the corner, real logic), from ``dco.sp`` and ``tdc.sp`` figures of the same corn
      - -0.030
      - 11, 32, 62
 
-Between 1 ps and 100 ps of delay the lock and settling time do not change, CKV moves by under 0.05 MHz and
-the spur by up to 3 dB. A settling run takes about 70 s of CPU at ff on one thread, with the Icarus build.
+Between 1 ps and 100 ps of delay the lock, the settling time and the last phase error do not change, and
+CKV moves by under 0.06 MHz. The spur moves by up to 6 dB, all well under the specification's -35 dBc,
+because the later words shift single TDC codes in some cycles and the loop then dithers the fine word over a
+slightly different set of codes in the ten judged cycles. A settling run takes about 70 s of CPU on one
+thread at tt and at ff, with the Icarus build. The tt run with 50 ps came out the same from the bench
+(``signoff sim signoff/catch_step.toml loop --corner tt_25C_1v20``, stopped after its settling run) and
+from the settling run alone.
 
 The transistor deck (``benches/loop.sp``, every analog block as schematic transistors, real logic) ran at
 ff_m40C_1v26 from the settled words (10, 36, 72) for 110 ns of the bench's 250 ns. It ended without an error
