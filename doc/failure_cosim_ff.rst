@@ -27,11 +27,11 @@ Cause
 FREF fell through mid-supply in the step that ended at 195.0775 ns. The input bridge adds 1 ps, so Icarus
 saw the falling clock at 195.0785 ns, and the controller changed its words at that instant because its
 registers run on the falling edge. The step that ngspice had just accepted ended more than the old 1 ps
-delay after that output, so d_cosim cut it back to 195.0788 ns. The retried step ended at 195.07822 ns
+delay after that output, so d_cosim cut it back to about 195.0788 ns. The retried step ended at 195.07822 ns
 instead, 0.28 ps short of the time Icarus had already reached. d_cosim logged "XSPICE time is behind vtime"
 for that step, and the Icarus shim printed the reversal and held Icarus until ngspice passed it.
 
-In d_cosim's source a step cut back to a logic output is the only way for Icarus to get ahead of ngspice,
+In d_cosim's source (read in ngspice's public repository, not taken from the installed ngspice-45) a step cut back to a logic output is the only way for Icarus to get ahead of ngspice,
 since otherwise d_cosim moves it only to times that ngspice has accepted. The run met the short retry once.
 
 Fix
@@ -51,7 +51,7 @@ Results
 -------
 Settling runs of the loop bench (behavioural oscillator and phase domain fitted to the schematic blocks at
 the corner, real logic), from ``dco.sp`` and ``tdc.sp`` figures of the same corner. Lock is judged by
-``corner.judge()``. The figures before the fix come from the failed ff run, whose waveforms were complete.
+``corner.judge()``. The figures with 1 ps at ff come from the failed settling run, whose waveforms were complete.
 
 .. list-table::
    :header-rows: 1
