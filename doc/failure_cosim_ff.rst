@@ -31,8 +31,9 @@ delay after that output, so d_cosim cut it back to about 195.0788 ns. The retrie
 instead, 0.28 ps short of the time Icarus had already reached. d_cosim logged "XSPICE time is behind vtime"
 for that step, and the Icarus shim printed the reversal and held Icarus until ngspice passed it.
 
-In d_cosim's source (read in ngspice's public repository, not taken from the installed ngspice-45) a step cut back to a logic output is the only way for Icarus to get ahead of ngspice,
-since otherwise d_cosim moves it only to times that ngspice has accepted. The run met the short retry once.
+In d_cosim's source (read in ngspice's public repository, not taken from the installed ngspice-45) a step cut
+back to a logic output is the only way for Icarus to get ahead of ngspice, since otherwise d_cosim moves it
+only to times that ngspice has accepted. The run met the short retry once.
 
 Fix
 ---
