@@ -131,9 +131,9 @@ from the settling run alone.
 
 The transistor deck (``benches/loop.sp``, every analog block as schematic transistors, real logic) ran at
 ff_m40C_1v26 from the settled words (10, 36, 72) for 110 ns of the bench's 250 ns. It ended without an error
-line or a d_cosim message, after 27 minutes of wall time on one thread of a loaded machine. A 20 ns run of the
-same deck took 372 s of CPU, about 19 s a nanosecond, so the full 250 ns needs about 78 minutes of CPU and
-cannot finish within the run's 45-minute limit at ff.
+line or a d_cosim message, after 27 minutes of wall time on one thread of a loaded machine. Its first 20 ns
+alone took 372 s of CPU in a separate run, and the remaining 90 ns at most 21 minutes, so the full 250 ns
+would need roughly an hour and cannot finish within the run's 45-minute limit at ff.
 
 The ring in that run starts near 3.8 GHz and falls to 1.1 GHz by 100 ns, so the run does not lock. With the
 old 1 ps delay the same deck gives the same start (CKV 3777 against 3771 MHz from 2 to 5 ns, 2054 against
