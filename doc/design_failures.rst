@@ -136,14 +136,14 @@ past the deck's 30-minute limit, so the ``phase_slips`` row waits on a cheaper s
 
 Cosimulation time reversal at ff
 --------------------------------
-The settling run at ff stopped with "time reversal in Icarus Shim VPI" after the loop had settled: ngspice
-backed up a time step after the logic had already advanced. The loop bench treats any such message as a
-failed run, so the ff loop rows stay open until the step control around the logic's events is changed.
+The settling run at ff stopped with "time reversal in Icarus Shim VPI" after the loop had settled: d_cosim
+cut back a time step that Icarus had already passed. The logic's output delay is now 50 ps, longer than
+either loop deck's largest step, and the settling run at ff finishes cleanly and locks. The full account is in
+``doc/failure_cosim_ff.rst``.
 
 Oscillator drifts in the transistor loop run
 --------------------------------------------
-In the transistor run of the loop bench (ss, schematic), CKV starts near 1.45 GHz and drifts down through
-900 MHz to 685 MHz over 200 ns, although the run starts from the oscillator's operating point at the preset
-codes. The logic then reads phase advances of 26 to 33 cycles a reference period, the fine word runs to its
-rails, and the run stops before its checks. The cause is not found yet; the initial conditions taken from
-``benches/dco_op.sp`` evidently leave some node of the bias or the banks far from its operating point.
+In the transistor run of the loop bench (ss, schematic), CKV started near 1.45 GHz and drifted down through
+900 MHz to 685 MHz over 200 ns. The logic then read phase advances of 26 to 33 cycles a reference period, the
+fine word ran to its rails, and the run stopped before its checks. The cause was the ``uic`` start described
+above under "Loop run starting under uic", and the run now starts from the operating point of the whole deck.

@@ -75,3 +75,12 @@ def test_trace_rejects_garbled_and_empty(tmp_path):
     empty.write_text("")
     with pytest.raises(SystemExit):
         corner.read_trace(empty)
+
+
+def test_write_params_keeps_the_step_within_the_logic_delay(tmp_path):
+    corner.write_params(tmp_path, dict(t_stop="370n", t_max="20p"))
+    assert (tmp_path / "loop_params.sp").read_text() == ".param t_stop=370n\n.param t_max=20p\n"
+    with pytest.raises(SystemExit):
+        corner.write_params(tmp_path, dict(t_stop="370n", t_max="60p"))
+    with pytest.raises(SystemExit):
+        corner.write_params(tmp_path, dict(t_stop="370n"))
