@@ -145,5 +145,6 @@ Oscillator drifts in the transistor loop run
 --------------------------------------------
 In the transistor run of the loop bench (ss, schematic), CKV started near 1.45 GHz and drifted down through
 900 MHz to 685 MHz over 200 ns. The logic then read phase advances of 26 to 33 cycles a reference period, the
-fine word ran to its rails, and the run stopped before its checks. The cause was the ``uic`` start described
-above under "Loop run starting under uic", and the run now starts from the operating point of the whole deck.
+fine word ran to its rails, and the run stopped before its checks. That run started under ``uic`` as described above under
+"Loop run starting under uic". From the operating point of the whole deck the tt run held CKV within 0.75 %
+of its settled frequency from 10 ns on; ss is judged again by the loop bench of the next sign-off run.
