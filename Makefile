@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff pending
+.PHONY: sim test unit signoff pending layout
 
 sim:
 	signoff sim signoff/catch_step.toml loop --corner tt_25C_1v20
@@ -24,6 +24,11 @@ signoff: | build
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+layout: build/layout/dco_ring.gds build/layout/dco_coarse_dac.gds
+
+build/layout/%.gds: layout/%.py
+	$${PYTHON_EXE:?PYTHON_EXE must name the python with the klayout module} $<
 
 -include rtl/Makefile.inc
 

@@ -1,0 +1,247 @@
+import os
+import sys
+
+import klayout.db as db
+
+tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path.append(os.path.join(tech, "python"))
+sys.path.append(os.path.join(tech, "python/pycell4klayout-api/source/python"))
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+CELL = "dco_ring"
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell(CELL)
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "m1": (8, 0), "v1": (19, 0),
+    "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0),
+    "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "m4pin": (50, 2)}
+L = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+GRID = 0.6
+GAP = 0.9
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.shapes(L[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(layer, x, y, half):
+    rect(layer, x - half, y - half, x + half, y + half)
+
+
+def place(kind, x, y, flip=False, **params):
+    cell = layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
+    trans = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0, db.DVector(x, y))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return cell
+
+
+def shapes(cell, layer):
+    found = cell.begin_shapes_rec(L[layer])
+    while not found.at_end():
+        yield found.shape().dbbox().transformed(found.dtrans())
+        found.next()
+
+
+# columns: every vertical metal3 drop to the channel has its own
+used = set()
+drops = []
+
+
+def column(lo, hi, prefer):
+    options = [c for c in range(int(lo / GRID) - 1, int(hi / GRID) + 2)
+               if lo <= c * GRID <= hi and c not in used]
+    if not options:
+        return None
+    best = min(options, key=lambda c: abs(c * GRID - prefer))
+    used.add(best)
+    return best * GRID
+
+
+def take(lo, hi, prefer):
+    while True:
+        x = column(lo, hi, prefer)
+        if x is not None:
+            return x
+        hi += GRID
+
+
+# gate bar toward the channel, drain and source straps on metal2 away from it
+def mos(kind, x0, base, flip, nets, w, l, ng):
+    drain, gate, source = nets
+    sign = -1 if flip else 1
+
+    def at(v):
+        return base + sign * v
+
+    cell = place(kind, x0, base, flip, w=f"{w:.2f}u", l=f"{l:.2f}u", ng=ng)
+    height = cell.bbox_per_layer(L["activ"]).top * layout.dbu
+    fingers = sorted({(b.left, b.right) for b in shapes(cell, "poly")})
+    stripes = sorted({x0 + (b.left + b.right) / 2 for b in shapes(cell, "m1")})
+    contacts = [x0 + (a + b) / 2 for a, b in fingers]
+    right = stripes[-1] + 0.15
+
+    # columns
+    gate_x = take(x0, right, (contacts[0] + contacts[-1]) / 2)
+    drain_x = take(x0, right, stripes[1])
+    source_x = take(x0, right, stripes[0])
+    far = max(right, gate_x + 0.2, drain_x + 0.2, source_x + 0.2)
+
+    # gate bar and its metal1 strap
+    rect("poly", min(x0 + fingers[0][0], contacts[0] - 0.15), at(height + 0.08),
+         max(x0 + fingers[-1][1], contacts[-1] + 0.15), at(height + 0.52))
+    for cx in contacts:
+        rect("cont", cx - 0.08, at(height + 0.23), cx + 0.08, at(height + 0.39))
+    rect("m1", min(contacts[0] - 0.13, gate_x - 0.2), at(height + 0.19),
+         max(contacts[-1] + 0.13, gate_x + 0.2), at(height + 0.43))
+    square("v1", gate_x, at(height + 0.31), 0.095)
+    square("m2", gate_x, at(height + 0.31), 0.2)
+    drops.append((gate, gate_x, at(height + 0.31), "m2"))
+
+    # straps: drain near the fingers, source beyond
+    levels = {0: -0.47, 1: -0.99}
+    for i, sx in enumerate(stripes):
+        level = levels[1] if i % 2 == 0 else levels[0]
+        rect("m1", sx - 0.08, at(0.1), sx + 0.08, at(level - 0.145))
+        rect("m1", sx - 0.105, at(level - 0.145), sx + 0.105, at(level + 0.145))
+        square("v1", sx, at(level), 0.095)
+    for level, picked, column_x in ((levels[0], stripes[1::2], drain_x), (levels[1], stripes[0::2], source_x)):
+        low, high = min(picked[0], column_x), max(picked[-1], column_x)
+        rect("m2", low - 0.15, at(level - 0.15), max(high + 0.15, low + 0.35), at(level + 0.15))
+    drops.append((drain, drain_x, at(levels[0]), "m2"))
+    drops.append((source, source_x, at(levels[1]), "m2"))
+    return far
+
+
+def row(devices, kind, base, flip, start):
+    x = start
+    for name, nets, w, l, ng in devices:
+        right = mos(kind, x, base, flip, nets, w, l, ng)
+        x = GRID * round((right + GAP) / GRID + 0.5)
+    return x
+
+
+# devices (drain gate source), fingers chosen so each finger matches the schematic's unit
+nmos_mirror = [("xmdn", ("ictl", "ictl", "vss"), 64, 0.5, 16),
+               ("xmnb", ("vbp", "ictl", "vss"), 40, 0.5, 10),
+               ("xmns", ("vn", "ictl", "vss"), 64, 0.5, 16)]
+pmos_mirror = [("xmdp", ("vbp", "vbp", "vdda"), 80, 0.5, 8),
+               ("xmps", ("vp", "vbp", "vdda"), 160, 0.5, 16)]
+nmos_ring = [(f"xmn{i}", (f"a{i}", f"a{(i + 1) % 3 + 1}", "vn"), 8, 0.13, 2) for i in (1, 2, 3)]
+pmos_ring = [(f"xmp{i}", (f"a{i}", f"a{(i + 1) % 3 + 1}", "vp"), 16, 0.13, 4) for i in (1, 2, 3)]
+nmos_buffer = [("xmrn", ("b1", "vdda", "bin"), 0.15, 4, 1),
+               ("xmb1n", ("b1", "bin", "vss"), 1, 0.13, 1),
+               ("xmb2n", ("ckv", "b1", "vss"), 3, 0.13, 1)]
+pmos_buffer = [("xmrp", ("b1", "vss", "bin"), 0.3, 4, 1),
+               ("xmb1p", ("b1", "bin", "vdda"), 2, 0.13, 1),
+               ("xmb2p", ("ckv", "b1", "vdda"), 6, 0.13, 2)]
+
+# channel between the rows, shields around the control lines
+tracks = ["vss", "ictl", "vss", "vn", "a1", "a2", "a3", "vp", "vdda", "vbp", "vdda", "bin", "b1", "ckv"]
+channel_low = 5.4
+track_y = [channel_low + GRID * k for k in range(len(tracks))]
+pmos_base = track_y[-1] + 1.1 + 10 + 0.52
+
+# rows: mirror on the left, three equal stages, buffer on the right
+nmos_end = row(nmos_mirror, "nmos", 0.0, False, GRID)
+pmos_end = row(pmos_mirror, "pmos", pmos_base, True, GRID)
+ring_start = max(nmos_end, pmos_end)
+stage = []
+for i in range(3):
+    x = ring_start + i * 8 * GRID
+    stage.append(x)
+    row([nmos_ring[i]], "nmos", 0.0, False, x)
+    row([pmos_ring[i]], "pmos", pmos_base, True, x)
+buffer_start = ring_start + 3 * 8 * GRID
+nmos_end = row(nmos_buffer, "nmos", 0.0, False, buffer_start)
+pmos_end = row(pmos_buffer, "pmos", pmos_base, True, buffer_start)
+width = max(nmos_end, pmos_end)
+
+# substrate tie under the nmos row, well tie over the pmos row
+place("ptap1", 0, -2.6, w=f"{width:.2f}u", l="1u")
+drops.append(("vss", take(0, width, width / 2), -2.1, "m1"))
+place("ntap1", 0, pmos_base + 1.6, w=f"{width:.2f}u", l="1u")
+drops.append(("vdda", take(0, width, width / 2), pmos_base + 2.1, "m1"))
+rect("nwell", -0.5, pmos_base - 10.31, width + 0.5, pmos_base + 2.84)
+
+
+def capacitor(x, y, w, l, plus, minus):
+    place("cmim", x, y, w=f"{w:.2f}u", l=f"{l:.2f}u")
+
+    # bottom plate down from its margin
+    bottom_x = take(x, x + w, x + w / 2)
+    square("v4", bottom_x, y - 0.35, 0.095)
+    square("m4", bottom_x, y - 0.35, 0.2)
+    square("v3", bottom_x, y - 0.35, 0.095)
+    drops.append((minus, bottom_x, y - 0.35, "m3"))
+
+    # top plate out on topmetal1, down beside the plate
+    island_x = take(x + w + 1.15, x + w + 1.15, x + w + 1.15)
+    island_y = y + l / 2
+    rect("tm1", x - 0.02, island_y - 0.82, island_x + 0.82, island_y + 0.82)
+    square("tv1", island_x, island_y, 0.21)
+    square("m5", island_x, island_y, 0.31)
+    square("v4", island_x, island_y, 0.095)
+    square("m4", island_x, island_y, 0.2)
+    square("v3", island_x, island_y, 0.095)
+    drops.append((plus, island_x, island_y, "m3"))
+    return island_x + 0.82
+
+
+cap_y = pmos_base + 4.0
+x = capacitor(stage[0], cap_y, 5, 1.33, "a1", "vss")
+x = capacitor(GRID * round(x / GRID + 4), cap_y, 5, 1.33, "a2", "vss")
+x = capacitor(GRID * round(x / GRID + 4), cap_y, 5, 1.33, "a3", "vss")
+capacitor(GRID * round(x / GRID + 4), cap_y, 8, 8, "a3", "bin")
+
+# links between the tracks of one net, left of the rows
+links = {}
+for k, net in enumerate(tracks):
+    if tracks.count(net) > 1 and net not in links:
+        links[net] = -GRID * (len(links) + 1)
+span = {}
+for net, x, y, layer in drops:
+    low, high = span.get(net, (x, x))
+    span[net] = (min(low, x), max(high, x))
+for net, x in links.items():
+    span[net] = (min(span[net][0], x), span[net][1])
+ring_span = (min(span[f"a{i}"][0] for i in (1, 2, 3)), max(span[f"a{i}"][1] for i in (1, 2, 3)))
+for i in (1, 2, 3):
+    span[f"a{i}"] = ring_span
+
+# tracks, on metal4
+for net, y in zip(tracks, track_y):
+    low, high = span[net]
+    rect("m4", low - 0.2, y - 0.15, high + 0.2, y + 0.15)
+for net, x in links.items():
+    ys = [y for n, y in zip(tracks, track_y) if n == net]
+    rect("m3", x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
+    for y in ys:
+        square("v3", x, y, 0.095)
+
+
+# drops, on metal3, to the nearest track of their net
+def nearest(net, y):
+    return min((t for n, t in zip(tracks, track_y) if n == net), key=lambda t: abs(t - y))
+
+
+for net, x, y, layer in drops:
+    if layer == "m1":
+        square("v1", x, y, 0.095)
+        square("m2", x, y, 0.2)
+    if layer in ("m1", "m2"):
+        square("v2", x, y, 0.095)
+    end = nearest(net, y)
+    rect("m3", x - 0.15, min(y, end) - 0.2, x + 0.15, max(y, end) + 0.2)
+    square("v3", x, end, 0.095)
+
+# ports
+for net in ("vdda", "vss", "ictl", "ckv"):
+    y = track_y[tracks.index(net)]
+    x = span[net][0]
+    rect("m4pin", x - 0.2, y - 0.15, x + 0.4, y + 0.15)
+    top.shapes(L["m4pin"]).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+
+os.makedirs("build/layout", exist_ok=True)
+layout.write(f"build/layout/{CELL}.gds")
