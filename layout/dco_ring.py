@@ -114,9 +114,12 @@ def mos(kind, x0, base, flip, nets, w, l, ng):
     return far
 
 
-def row(devices, kind, base, flip, start):
+# each row keeps its gate bars on one line next to the channel
+def row(devices, kind, line, flip, start):
     x = start
     for name, nets, w, l, ng in devices:
+        height = max(w / ng, 0.3) + 0.52
+        base = line + height if flip else line - height
         right = mos(kind, x, base, flip, nets, w, l, ng)
         x = GRID * round((right + GAP) / GRID + 0.5)
     return x
@@ -137,40 +140,49 @@ pmos_buffer = [("xmrp", ("b1", "vss", "bin"), 0.3, 4, 1),
                ("xmb1p", ("b1", "bin", "vdda"), 2, 0.13, 1),
                ("xmb2p", ("ckv", "b1", "vdda"), 6, 0.13, 2)]
 
-# channel between the rows, shields around the control lines
-tracks = ["vss", "ictl", "vss", "vn", "a1", "a2", "a3", "vp", "vdda", "vbp", "vdda", "bin", "b1", "ckv"]
-channel_low = 5.4
+# channel between the rows, shields around the control lines, ring nodes apart
+tracks = ["vss", "ictl", "vss", "bin", "b1", "ckv", "vdda", "a1", "vn", "a2", "vp", "a3", "vdda", "vbp", "vdda"]
+channel_low = 0.0
 track_y = [channel_low + GRID * k for k in range(len(tracks))]
-pmos_base = track_y[-1] + 1.1 + 10 + 0.52
+nmos_line = channel_low - GRID
+pmos_line = track_y[-1] + GRID
+STAGE = 10 * GRID
 
 # rows: mirror on the left, three equal stages, buffer on the right
-nmos_end = row(nmos_mirror, "nmos", 0.0, False, GRID)
-pmos_end = row(pmos_mirror, "pmos", pmos_base, True, GRID)
+nmos_end = row(nmos_mirror, "nmos", nmos_line, False, GRID)
+pmos_end = row(pmos_mirror, "pmos", pmos_line, True, GRID)
 ring_start = max(nmos_end, pmos_end)
 stage = []
 for i in range(3):
-    x = ring_start + i * 8 * GRID
+    x = ring_start + i * STAGE
     stage.append(x)
-    row([nmos_ring[i]], "nmos", 0.0, False, x)
-    row([pmos_ring[i]], "pmos", pmos_base, True, x)
-buffer_start = ring_start + 3 * 8 * GRID
-nmos_end = row(nmos_buffer, "nmos", 0.0, False, buffer_start)
-pmos_end = row(pmos_buffer, "pmos", pmos_base, True, buffer_start)
+    row([nmos_ring[i]], "nmos", nmos_line, False, x)
+    row([pmos_ring[i]], "pmos", pmos_line, True, x)
+buffer_start = ring_start + 3 * STAGE
+nmos_end = row(nmos_buffer, "nmos", nmos_line, False, buffer_start)
+pmos_end = row(pmos_buffer, "pmos", pmos_line, True, buffer_start)
 width = max(nmos_end, pmos_end)
 
 # substrate tie under the nmos row, well tie over the pmos row
-place("ptap1", 0, -2.6, w=f"{width:.2f}u", l="1u")
-drops.append(("vss", take(0, width, width / 2), -2.1, "m1"))
-place("ntap1", 0, pmos_base + 1.6, w=f"{width:.2f}u", l="1u")
-drops.append(("vdda", take(0, width, width / 2), pmos_base + 2.1, "m1"))
-rect("nwell", -0.5, pmos_base - 10.31, width + 0.5, pmos_base + 2.84)
+tap_low = nmos_line - 4.52 - 1.14 - 1.6
+place("ptap1", 0, tap_low, w=f"{width:.2f}u", l="1u")
+drops.append(("vss", take(0, width, width / 2), tap_low + 0.5, "m1"))
+tap_high = pmos_line + 10.52 + 1.14 + 0.6
+place("ntap1", 0, tap_high, w=f"{width:.2f}u", l="1u")
+drops.append(("vdda", take(0, width, width / 2), tap_high + 0.5, "m1"))
+rect("nwell", -0.5, pmos_line, width + 0.5, tap_high + 1.24)
 
 
-def capacitor(x, y, w, l, plus, minus):
-    place("cmim", x, y, w=f"{w:.2f}u", l=f"{l:.2f}u")
+def capacitor(x, y, w, l, plus, minus, turned=False):
+    if turned:
+        cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{w:.2f}u", "l": f"{l:.2f}u"})
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(x + l, y))))
+        w, l = l, w
+    else:
+        place("cmim", x, y, w=f"{w:.2f}u", l=f"{l:.2f}u")
 
     # bottom plate down from its margin
-    bottom_x = take(x, x + w, x + w / 2)
+    bottom_x = column(x - 0.35, x + w + 0.35, x + w / 2)
     square("v4", bottom_x, y - 0.35, 0.095)
     square("m4", bottom_x, y - 0.35, 0.2)
     square("v3", bottom_x, y - 0.35, 0.095)
@@ -179,6 +191,7 @@ def capacitor(x, y, w, l, plus, minus):
     # top plate out on topmetal1, down beside the plate
     island_x = take(x + w + 1.15, x + w + 1.15, x + w + 1.15)
     island_y = y + l / 2
+    rect("tm1", x - 0.19, y - 0.02, x + w + 0.19, y + l + 0.02)
     rect("tm1", x - 0.02, island_y - 0.82, island_x + 0.82, island_y + 0.82)
     square("tv1", island_x, island_y, 0.21)
     square("m5", island_x, island_y, 0.31)
@@ -189,11 +202,11 @@ def capacitor(x, y, w, l, plus, minus):
     return island_x + 0.82
 
 
-cap_y = pmos_base + 4.0
-x = capacitor(stage[0], cap_y, 5, 1.33, "a1", "vss")
-x = capacitor(GRID * round(x / GRID + 4), cap_y, 5, 1.33, "a2", "vss")
-x = capacitor(GRID * round(x / GRID + 4), cap_y, 5, 1.33, "a3", "vss")
-capacitor(GRID * round(x / GRID + 4), cap_y, 8, 8, "a3", "bin")
+# node capacitors over their stages, the coupling capacitor above them
+cap_y = pmos_line + 4.52 + 1.14 + 1.2
+for i in range(3):
+    capacitor(stage[i] + 2.9, cap_y, 5, 1.33, f"a{i + 1}", "vss", turned=True)
+capacitor(ring_start, cap_y + 7.0, 8, 8, "a3", "bin")
 
 # links between the tracks of one net, left of the rows
 links = {}
