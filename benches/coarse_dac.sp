@@ -1,0 +1,115 @@
+coarse dac bench: nine codes up and down from c_mid into the ring's control mirror
+
+.include ../spice/bias.sp
+.param t_up=5n t_down=95n
+
+* supplies through the package, with on-die decoupling
+vsup sup 0 {vdd}
+lpk sup vpk 1n
+rpk vpk vdda 0.5
+xdec vdda 0 cap_cmim w=80u l=80u
+
+* bias at mid trim and tilt code 8, static through 1 kohm
+ven ens 0 {vdd}
+ren ens en 1k
+vt5 t5s 0 {vdd}
+rt5 t5s t5 1k
+rt0 t0 0 1k
+rt1 t1 0 1k
+rt2 t2 0 1k
+rt3 t3 0 1k
+rt4 t4 0 1k
+vl3 l3s 0 {vdd}
+rl3 l3s l3 1k
+rl0 l0 0 1k
+rl1 l1 0 1k
+rl2 l2 0 1k
+
+* codes: c0 to c5 always on, c6 to c14 on from t_up to t_down, c15 off; 80 ps edges through 1 kohm
+vlo los 0 {vdd}
+rc0 los c0 1k
+rc1 los c1 1k
+rc2 los c2 1k
+rc3 los c3 1k
+rc4 los c4 1k
+rc5 los c5 1k
+vstep steps 0 pwl(0 0 {t_up} 0 {t_up + 80p} {vdd} {t_down} {vdd} {t_down + 80p} 0)
+rc6 steps c6 1k
+rc7 steps c7 1k
+rc8 steps c8 1k
+rc9 steps c9 1k
+rc10 steps c10 1k
+rc11 steps c11 1k
+rc12 steps c12 1k
+rc13 steps c13 1k
+rc14 steps c14 1k
+rc15 c15 0 1k
+
+* dac into the ring, whose control mirror is its load; vmeas only reads iout
+xbias vdda 0 en t0 t1 t2 t3 t4 t5 iref bias
+xdut vdda 0 iref l0 l1 l2 l3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 iout dco_coarse_dac
+vmeas iout ictl 0
+xring vdda 0 ictl ckv dco_ring
+cckv ckv 0 40f $ retimer, vpa, tdc gate and output buffer inputs with their wires, as in dco.sp
+
+.ic v(xring.a1)=0.5
+
+.control
+set num_threads=1
+tran 20p 185n 0 20p
+
+* The ring draws the control current as a whole each cycle and its edges kick the mirror, so iout is read
+* as 2 ns averages, over one ring period or more at every code.
+let window = 2e-9
+let count = 42
+let up = vector(42)
+let down = vector(42)
+let k = 0
+while k lt count
+  let from_up = 5e-9 + k*window
+  let to_up = from_up + window
+  let from_down = 95e-9 + k*window
+  let to_down = from_down + window
+  meas tran i_up avg i(vmeas) from=$&from_up to=$&to_up
+  meas tran i_down avg i(vmeas) from=$&from_down to=$&to_down
+  let up[k] = i_up
+  let down[k] = i_down
+  let k = k + 1
+end
+meas tran i_high avg i(vmeas) from=89n to=95n
+meas tran i_low avg i(vmeas) from=179n to=185n
+meas tran i_start avg i(vmeas) from=1n to=5n
+let unit = (i_high - i_low)/9
+let band = 0.04*unit
+let settle_up = 0
+let settle_down = 0
+let k = 0
+while k lt count
+  if abs(up[k] - i_high) gt band
+    let settle_up = (k + 1)*window
+  end
+  if abs(down[k] - i_low) gt band
+    let settle_down = (k + 1)*window
+  end
+  let k = k + 1
+end
+let settle_ns = settle_up*1e9
+if settle_down gt settle_up
+  let settle_ns = settle_down*1e9
+end
+let unit_step_ua = unit*1e6
+let return_error_pct = 100*(i_low - i_start)/unit
+if unit le 0
+  echo "Error: the code step moves iout the wrong way"
+else
+  let settle_up_ns = settle_up*1e9
+  let settle_down_ns = settle_down*1e9
+  echo "unit_step_ua = $&unit_step_ua"
+  echo "settle_up_ns = $&settle_up_ns"
+  echo "settle_down_ns = $&settle_down_ns"
+  echo "return_error_pct = $&return_error_pct"
+  echo "settle_ns = $&settle_ns"
+end
+.endc
+
+.end
