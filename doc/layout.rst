@@ -1,0 +1,118 @@
+Drawn oscillator core
+=====================
+
+The ring oscillator ``dco_ring`` and the coarse current DAC ``dco_coarse_dac`` are drawn by one klayout.db
+script each, ``layout/dco_ring.py`` and ``layout/dco_coarse_dac.py``. ``make layout`` runs both with
+``$PYTHON_EXE`` and writes ``build/layout/dco_ring.gds`` and ``build/layout/dco_coarse_dac.gds``, which are
+not committed. Every transistor, tie and cap_cmim is a PCell of the kit's SG13_dev library, and the scripts
+draw the wiring. ``layout/picture.py CELL`` writes the pictures below from the built GDS.
+
+Floorplan
+---------
+
+Both cells use the same plan. The nmos devices sit in a row below a horizontal channel of Metal4 tracks, one
+track for each net, and the pmos devices sit in a row above it in one NWell. Each row keeps its gate bars on
+one line next to the channel. Drain and source straps run on Metal2 along the far side of each device, and
+every gate bar, strap, tie and capacitor plate reaches its net's track by its own Metal3 drop on a 0.6 µm
+column grid. The capacitors sit on MIM above the pmos devices, with their top plates brought down through
+TopMetal1 and TopVia1 beside the plate. A substrate tie runs under the nmos row and a well tie over the pmos
+row. Every port is labelled on its Metal4 track in the top cell.
+
+.. image:: layout_dco_ring.png
+
+In ``dco_ring`` the control mirror is on the left, the three stages are identical and equally spaced in the
+middle, and the ckv buffer is on the right. Each node capacitor is placed over its own stage, and the
+coupling capacitor to the buffer sits above them. The tracks of the three ring nodes have equal length. a1
+and a3 each lie between a supply track and vn or vp, and a2 between vn and vp, so that a1 and a2 carry 20.5
+and 20.4 fF of wiring. a3 carries 25.8 fF because it also reaches the coupling capacitor. The tracks of ictl and vbp each lie between
+two supply tracks.
+
+.. image:: layout_dco_coarse_dac.png
+
+In ``dco_coarse_dac`` the sixteen cells are interleaved along the pmos row (0, 15, 2, 13, 4, 11, 6, 9, then
+8, 7, 10, 5, 12, 3, 14, 1), with the base, tilt input and tilt diode pmos in the middle and a shorted dummy
+of the unit geometry at each end. Each cell's pmos dump sits beside it, and its nmos switch below it. The
+gate lines iref and nt and the tilt line ti have their own tracks next to the pmos row, each between two
+supply tracks, apart from the cells' drains and the codes. The tilt legs (0.5 µm by 8 µm fingers) fill an
+array below the switches, one device of up to ten fingers a row. The rows of the diode legs and of the fixed
+legs that set 0.85 of the tilt line alternate, around the binary legs in the middle.
+Their nets rise on Metal3 spines at the array's left edge. The 2 pF tilt hold capacitor sits above the pmos
+row.
+
+Checks and results
+------------------
+
+``signoff run signoff/dco_core.toml`` was run on the extracted layouts (capacitance only) at the three
+corners of the locked limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC (kit KLayout deck, without density and antenna rules)
+     - zero errors in both cells
+   * - PEX
+     - passes; 211 fF of wiring in ``dco_ring``, 1521 fF in ``dco_coarse_dac``
+   * - LVS
+     - fails on both cells, because their schematics still hold the ideal wire-load capacitors (cw...),
+       which LVS refuses. With those lines removed from a scratch copy of the schematics, both cells match and
+       the layout fault is caught.
+
+.. list-table:: Rows on the extracted layouts
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt_25C_1v20
+     - ss_125C_1v14
+     - ff_m40C_1v26
+   * - ``ring.unstarved_mhz``
+     - at least 2700 MHz
+     - 4141
+     - 2831
+     - 5891
+   * - ``coarse_dac.settle_ns``
+     - at most 80 ns
+     - 38
+     - 42
+     - 30
+
+``benches/ring.sp`` holds the control line at the supply through a 200 µm pmos, so both starving sources are
+fully on, and loads ckv with the first gates of the retimer, accumulator, TDC and output buffer. The ring is
+read on its node a3. The ac-coupled ckv buffer is not meant to follow the ring at these frequencies and is
+only printed (``ckv_swing_v``). ``benches/coarse_dac.sp`` feeds the DAC from the bias block at mid trim and
+tilt code 8, steps the code from c_mid (6) to 15 and back, and loads it with the extracted ring. iout is read
+through a zero-volt source as 2 ns averages, so the settling figure has 2 ns steps. The up step is the worse
+of the two at every corner (the down step settles within 2 ns). The DAC bench took 2.9 minutes of CPU time at
+tt and 3.1 minutes at ff, and the ring bench a few seconds.
+
+Area
+----
+
+The area is reported only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (µm)
+     - Area (µm²)
+   * - ``dco_ring``
+     - 76.3 by 39.4
+     - 3002
+   * - ``dco_coarse_dac``
+     - 134.5 by 169.5
+     - 22792
+
+Most of the coarse DAC's area is its tilt-leg array (215 fingers 8 µm long) and the 36 µm tilt hold
+capacitor, which sits above the pmos row rather than over the array.
+
+Layout fault
+------------
+
+``tests/faults/layout_ring_top_via.patch`` leaves out the TopVia1 of every capacitor in the ring script, so the
+node capacitors and the coupling capacitor to the ckv buffer hang on floating top plates. It is a
+``[[fault]]`` of ``signoff/dco_core.toml`` that LVS must catch. On the scratch schematics without the wire-load
+capacitors, LVS fails on the patched copy as it should. With the committed schematics LVS already fails on the
+clean copy, so the fault check fails too.
