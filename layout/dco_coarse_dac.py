@@ -159,9 +159,8 @@ track_y = [channel_low + GRID * k for k in range(lower_count + len(upper))]
 pmos_base = track_y[-1] + 1.1 + max(widths) + 0.52
 
 pmos_end, starts = row(pmos_devices, "pmos", pmos_base, True, GRID)
-x = GRID
-for k in range(16):
-    x = max(x, starts[f"xmc{k}"])
+
+# switches under their cells, tilt switches after them
 nmos_end = GRID
 for k in sorted(range(16), key=lambda k: starts[f"xmc{k}"]):
     nmos_end, _ = row([(f"xsc{k}", (f"d{k}", f"c{k}", "iout"), 1, 0.13, 1)], "nmos", 0.0, False,
