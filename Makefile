@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff pending flow
+.PHONY: sim test unit signoff pending flow layout
 
 sim:
 	signoff sim signoff/catch_step.toml loop --corner tt_25C_1v20
@@ -15,9 +15,13 @@ unit:
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s rtl-test
 
-signoff: | build
+# the configurations run side by side, since the transistor loop sets the time of the whole run
+signoff: layout | build
 	for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait
+	for config in $(CONFIGS); do \
+	  cat build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
 	done
 
@@ -27,6 +31,11 @@ pending:
 
 flow:
 	flow/run.sh
+
+layout: build/layout/dco_ring.gds build/layout/dco_coarse_dac.gds
+
+build/layout/%.gds: layout/%.py
+	$${PYTHON_EXE:?PYTHON_EXE must name the python with the klayout module} $<
 
 -include rtl/Makefile.inc
 
