@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from phase_decode import decode, wrap_count  # noqa: E402
 
 FREQUENCIES = ("450e6", "900e6")
-SLIP_LIMIT = 0.5
+SLIP_LIMIT = 0.1
 PARAMS = ("tau", "din", "dclose", "slotbase", "slotlen", "slots", "taps", "seltap", "nt", "half")
 COLUMNS = ["v(ckv)", "v(fref)", "v(fref_d)", "v(xtdc.n0)", "v(xtdc.n1)", "v(xtdc.n5)", "v(xtdc.p)", "v(sel)", "v(ckr)",
            "v(rst_n)", "v(xret.ckd)", "v(xret.ckb)", "v(xret.db)", "v(xvpa.p)", "v(xvpa.b0)"]
@@ -236,8 +236,11 @@ def summarize(runs):
     vpa = []
     for run in runs.values():
         for row in run["results"]:
+            if not math.isfinite(row["error"]):
+                raise BenchError("a phase error is not a number")
             points += 1
-            bad = abs(row["error"]) > SLIP_LIMIT or row["ckr_pulses"] != 1 or not math.isfinite(row["vpa_margin"])
+            bad = (abs(row["error"]) > SLIP_LIMIT or not row["matched"] or row["ckr_pulses"] != 1
+                   or not math.isfinite(row["vpa_margin"]))
             slips += 1 if bad else 0
             unmatched += 0 if row["matched"] else 1
             bad_ckr += 0 if row["ckr_pulses"] == 1 else 1

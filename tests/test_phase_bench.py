@@ -264,3 +264,41 @@ def test_waves_without_names_fail(tmp_path):
     (tmp_path / "w.txt").write_text("0 1 2\n")
     with pytest.raises(BenchError):
         read_waves(str(tmp_path / "w.txt"))
+
+
+def test_stuck_tap_gives_slips():
+    time, waves = build(1 / 900e6, PHASES)
+    waves["v(q3)"] = Wave(0)
+    run = analyze(sample(time, waves), params(len(PHASES)))
+    stuck_high = [row["slot"] for row in run["results"] if not row["matched"]]
+    assert stuck_high == [2, 3, 4]
+    assert summarize({"900e6": run})["slips"] == 3
+
+
+def errors(values):
+    return {"results": [dict(error=e, matched=True, ckr_pulses=1, retimer_margin=1e-12, vpa_margin=1e-12)
+                        for e in values]}
+
+
+@pytest.mark.parametrize("error, slips", [(0.06, 0), (-0.06, 0), (0.12, 1), (-0.12, 1)])
+def test_slip_is_judged_at_a_tenth_of_a_period(error, slips):
+    assert summarize({"900e6": errors([0.0, error])})["slips"] == slips
+
+
+def test_unmatched_point_is_a_slip():
+    run = errors([0.0, 0.0])
+    run["results"][1]["matched"] = False
+    summary = summarize({"900e6": run})
+    assert summary["slips"] == 1
+    assert summary["unmatched"] == 1
+
+
+@pytest.mark.parametrize("first, second", [([0.03, -0.07], [0.05]), ([0.05], [-0.07, 0.03])])
+def test_worst_error_is_the_largest_magnitude_in_either_order(first, second):
+    assert summarize({"450e6": errors(first), "900e6": errors(second)})["worst_error_ui"] == pytest.approx(0.07)
+    assert summarize({"450e6": errors(second), "900e6": errors(first)})["worst_error_ui"] == pytest.approx(0.07)
+
+
+def test_unmeasured_error_fails():
+    with pytest.raises(BenchError):
+        summarize({"900e6": errors([0.0, float("nan")])})
