@@ -137,6 +137,15 @@ if span <= 0
   let ok = 0
 end
 
+* ckv period at the chain
+let tc1 = -1
+let tc2 = -1
+meas tran tc1 when v(ckv)=$&half rise=2
+meas tran tc2 when v(ckv)=$&half rise=12
+if tc1 < 0 | tc2 <= tc1
+  let ok = 0
+end
+
 * supply power over one reference period
 let tend = tfr + 20n
 let iavg = 1
@@ -145,107 +154,97 @@ if iavg > 0
   let ok = 0
 end
 
-* sampled word: an inner run under four taps is a bubble
-let word = vector(80)
-let word[0] = v(q0)[$&last] gt half
-let word[1] = v(q1)[$&last] gt half
-let word[2] = v(q2)[$&last] gt half
-let word[3] = v(q3)[$&last] gt half
-let word[4] = v(q4)[$&last] gt half
-let word[5] = v(q5)[$&last] gt half
-let word[6] = v(q6)[$&last] gt half
-let word[7] = v(q7)[$&last] gt half
-let word[8] = v(q8)[$&last] gt half
-let word[9] = v(q9)[$&last] gt half
-let word[10] = v(q10)[$&last] gt half
-let word[11] = v(q11)[$&last] gt half
-let word[12] = v(q12)[$&last] gt half
-let word[13] = v(q13)[$&last] gt half
-let word[14] = v(q14)[$&last] gt half
-let word[15] = v(q15)[$&last] gt half
-let word[16] = v(q16)[$&last] gt half
-let word[17] = v(q17)[$&last] gt half
-let word[18] = v(q18)[$&last] gt half
-let word[19] = v(q19)[$&last] gt half
-let word[20] = v(q20)[$&last] gt half
-let word[21] = v(q21)[$&last] gt half
-let word[22] = v(q22)[$&last] gt half
-let word[23] = v(q23)[$&last] gt half
-let word[24] = v(q24)[$&last] gt half
-let word[25] = v(q25)[$&last] gt half
-let word[26] = v(q26)[$&last] gt half
-let word[27] = v(q27)[$&last] gt half
-let word[28] = v(q28)[$&last] gt half
-let word[29] = v(q29)[$&last] gt half
-let word[30] = v(q30)[$&last] gt half
-let word[31] = v(q31)[$&last] gt half
-let word[32] = v(q32)[$&last] gt half
-let word[33] = v(q33)[$&last] gt half
-let word[34] = v(q34)[$&last] gt half
-let word[35] = v(q35)[$&last] gt half
-let word[36] = v(q36)[$&last] gt half
-let word[37] = v(q37)[$&last] gt half
-let word[38] = v(q38)[$&last] gt half
-let word[39] = v(q39)[$&last] gt half
-let word[40] = v(q40)[$&last] gt half
-let word[41] = v(q41)[$&last] gt half
-let word[42] = v(q42)[$&last] gt half
-let word[43] = v(q43)[$&last] gt half
-let word[44] = v(q44)[$&last] gt half
-let word[45] = v(q45)[$&last] gt half
-let word[46] = v(q46)[$&last] gt half
-let word[47] = v(q47)[$&last] gt half
-let word[48] = v(q48)[$&last] gt half
-let word[49] = v(q49)[$&last] gt half
-let word[50] = v(q50)[$&last] gt half
-let word[51] = v(q51)[$&last] gt half
-let word[52] = v(q52)[$&last] gt half
-let word[53] = v(q53)[$&last] gt half
-let word[54] = v(q54)[$&last] gt half
-let word[55] = v(q55)[$&last] gt half
-let word[56] = v(q56)[$&last] gt half
-let word[57] = v(q57)[$&last] gt half
-let word[58] = v(q58)[$&last] gt half
-let word[59] = v(q59)[$&last] gt half
-let word[60] = v(q60)[$&last] gt half
-let word[61] = v(q61)[$&last] gt half
-let word[62] = v(q62)[$&last] gt half
-let word[63] = v(q63)[$&last] gt half
-let word[64] = v(q64)[$&last] gt half
-let word[65] = v(q65)[$&last] gt half
-let word[66] = v(q66)[$&last] gt half
-let word[67] = v(q67)[$&last] gt half
-let word[68] = v(q68)[$&last] gt half
-let word[69] = v(q69)[$&last] gt half
-let word[70] = v(q70)[$&last] gt half
-let word[71] = v(q71)[$&last] gt half
-let word[72] = v(q72)[$&last] gt half
-let word[73] = v(q73)[$&last] gt half
-let word[74] = v(q74)[$&last] gt half
-let word[75] = v(q75)[$&last] gt half
-let word[76] = v(q76)[$&last] gt half
-let word[77] = v(q77)[$&last] gt half
-let word[78] = v(q78)[$&last] gt half
-let word[79] = v(q79)[$&last] gt half
-let bubbles = 0
-let start = 0
-let k = 1
-while k < 80
-  if word[$&k] <> word[$&start]
-    if start > 0 & k - start < 4
-      let bubbles = bubbles + 1
-    end
-    let start = k
-  end
-  let k = k + 1
-end
+* sampled word, judged for bubbles by model/tdc_bench.py
+let level0 = v(q0)[$&last]
+let level1 = v(q1)[$&last]
+let level2 = v(q2)[$&last]
+let level3 = v(q3)[$&last]
+let level4 = v(q4)[$&last]
+let level5 = v(q5)[$&last]
+let level6 = v(q6)[$&last]
+let level7 = v(q7)[$&last]
+let level8 = v(q8)[$&last]
+let level9 = v(q9)[$&last]
+let level10 = v(q10)[$&last]
+let level11 = v(q11)[$&last]
+let level12 = v(q12)[$&last]
+let level13 = v(q13)[$&last]
+let level14 = v(q14)[$&last]
+let level15 = v(q15)[$&last]
+let level16 = v(q16)[$&last]
+let level17 = v(q17)[$&last]
+let level18 = v(q18)[$&last]
+let level19 = v(q19)[$&last]
+let level20 = v(q20)[$&last]
+let level21 = v(q21)[$&last]
+let level22 = v(q22)[$&last]
+let level23 = v(q23)[$&last]
+let level24 = v(q24)[$&last]
+let level25 = v(q25)[$&last]
+let level26 = v(q26)[$&last]
+let level27 = v(q27)[$&last]
+let level28 = v(q28)[$&last]
+let level29 = v(q29)[$&last]
+let level30 = v(q30)[$&last]
+let level31 = v(q31)[$&last]
+let level32 = v(q32)[$&last]
+let level33 = v(q33)[$&last]
+let level34 = v(q34)[$&last]
+let level35 = v(q35)[$&last]
+let level36 = v(q36)[$&last]
+let level37 = v(q37)[$&last]
+let level38 = v(q38)[$&last]
+let level39 = v(q39)[$&last]
+let level40 = v(q40)[$&last]
+let level41 = v(q41)[$&last]
+let level42 = v(q42)[$&last]
+let level43 = v(q43)[$&last]
+let level44 = v(q44)[$&last]
+let level45 = v(q45)[$&last]
+let level46 = v(q46)[$&last]
+let level47 = v(q47)[$&last]
+let level48 = v(q48)[$&last]
+let level49 = v(q49)[$&last]
+let level50 = v(q50)[$&last]
+let level51 = v(q51)[$&last]
+let level52 = v(q52)[$&last]
+let level53 = v(q53)[$&last]
+let level54 = v(q54)[$&last]
+let level55 = v(q55)[$&last]
+let level56 = v(q56)[$&last]
+let level57 = v(q57)[$&last]
+let level58 = v(q58)[$&last]
+let level59 = v(q59)[$&last]
+let level60 = v(q60)[$&last]
+let level61 = v(q61)[$&last]
+let level62 = v(q62)[$&last]
+let level63 = v(q63)[$&last]
+let level64 = v(q64)[$&last]
+let level65 = v(q65)[$&last]
+let level66 = v(q66)[$&last]
+let level67 = v(q67)[$&last]
+let level68 = v(q68)[$&last]
+let level69 = v(q69)[$&last]
+let level70 = v(q70)[$&last]
+let level71 = v(q71)[$&last]
+let level72 = v(q72)[$&last]
+let level73 = v(q73)[$&last]
+let level74 = v(q74)[$&last]
+let level75 = v(q75)[$&last]
+let level76 = v(q76)[$&last]
+let level77 = v(q77)[$&last]
+let level78 = v(q78)[$&last]
+let level79 = v(q79)[$&last]
 
 if ok = 1
   let span_ps = span*1e12
   let stage_ps = span_ps/79
   let power_uw = -iavg*v(vdrv)[0]*1e6
   let nt = 80
-  print span_ps stage_ps power_uw nt bubbles
+  let period_ps = (tc2 - tc1)*1e11
+  print span_ps stage_ps power_uw nt
+  print half period_ps span_ps stage_ps nt > tdc_word.txt
+  print level0 level1 level2 level3 level4 level5 level6 level7 level8 level9 level10 level11 level12 level13 level14 level15 level16 level17 level18 level19 level20 level21 level22 level23 level24 level25 level26 level27 level28 level29 level30 level31 level32 level33 level34 level35 level36 level37 level38 level39 level40 level41 level42 level43 level44 level45 level46 level47 level48 level49 level50 level51 level52 level53 level54 level55 level56 level57 level58 level59 level60 level61 level62 level63 level64 level65 level66 level67 level68 level69 level70 level71 level72 level73 level74 level75 level76 level77 level78 level79 >> tdc_word.txt
 else
   echo tdc bench: a measurement failed, no figures
 end
