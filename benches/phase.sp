@@ -2,13 +2,15 @@ phase-domain sweep of the fref phase through the retimer, the vpa and the first 
 
 * a tiny shunt on every node lets the operating point settle the latches and the dynamic nodes
 .option rshunt=1e12
+* both kinds of gmin stepping fail here before source stepping finds the point, so go to it at once
+.option gminsteps=0
 
 .param freq=900e6
 .param tedge=60p
 .param trel=2n
 .param fhigh=3n
 .param sb=8n sl=10n
-.param dt1=0 dt2=0 dt3=0 dt4=0 dt5=0 dt6=0 dt7=0 dt8=0 dt9=0 dt10=0 dt11=0 dt12=0 dt13=0 dt14=0 dt15=0 dt16=0
+.param dt1=0 dt2=0 dt3=0 dt4=0 dt5=0 dt6=0 dt7=0 dt8=0 dt9=0 dt10=0
 
 * vddd through the package, with on-die decoupling
 vsup sup 0 {vdd}
@@ -33,13 +35,7 @@ vfr frs 0 pwl(0 {vdd}
 + {sb+6*sl+dt7} {vdd} {sb+6*sl+dt7+tedge} 0 {sb+6*sl+dt7+fhigh} 0 {sb+6*sl+dt7+fhigh+tedge} {vdd}
 + {sb+7*sl+dt8} {vdd} {sb+7*sl+dt8+tedge} 0 {sb+7*sl+dt8+fhigh} 0 {sb+7*sl+dt8+fhigh+tedge} {vdd}
 + {sb+8*sl+dt9} {vdd} {sb+8*sl+dt9+tedge} 0 {sb+8*sl+dt9+fhigh} 0 {sb+8*sl+dt9+fhigh+tedge} {vdd}
-+ {sb+9*sl+dt10} {vdd} {sb+9*sl+dt10+tedge} 0 {sb+9*sl+dt10+fhigh} 0 {sb+9*sl+dt10+fhigh+tedge} {vdd}
-+ {sb+10*sl+dt11} {vdd} {sb+10*sl+dt11+tedge} 0 {sb+10*sl+dt11+fhigh} 0 {sb+10*sl+dt11+fhigh+tedge} {vdd}
-+ {sb+11*sl+dt12} {vdd} {sb+11*sl+dt12+tedge} 0 {sb+11*sl+dt12+fhigh} 0 {sb+11*sl+dt12+fhigh+tedge} {vdd}
-+ {sb+12*sl+dt13} {vdd} {sb+12*sl+dt13+tedge} 0 {sb+12*sl+dt13+fhigh} 0 {sb+12*sl+dt13+fhigh+tedge} {vdd}
-+ {sb+13*sl+dt14} {vdd} {sb+13*sl+dt14+tedge} 0 {sb+13*sl+dt14+fhigh} 0 {sb+13*sl+dt14+fhigh+tedge} {vdd}
-+ {sb+14*sl+dt15} {vdd} {sb+14*sl+dt15+tedge} 0 {sb+14*sl+dt15+fhigh} 0 {sb+14*sl+dt15+fhigh+tedge} {vdd}
-+ {sb+15*sl+dt16} {vdd} {sb+15*sl+dt16+tedge} 0 {sb+15*sl+dt16+fhigh} 0 {sb+15*sl+dt16+fhigh+tedge} {vdd})
++ {sb+9*sl+dt10} {vdd} {sb+9*sl+dt10+tedge} 0 {sb+9*sl+dt10+fhigh} 0 {sb+9*sl+dt10+fhigh+tedge} {vdd})
 rfr frs fri 100
 xpfr fref fri vdrv vdrv sg13_lv_pmos w=1u l=0.13u ng=2
 xnfr fref fri 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=2
@@ -79,112 +75,122 @@ set wr_vecnames
 let ok = 1
 
 * calibration: one fref edge at 900 mhz gives the delays that place the sweep points
-let tfc = 6e-9
+let tfc = 4.5e-9
 let dtc = tfc - 8e-9
 alterparam dt1 = $&dtc
 reset
-tran 10p 16n
+tran 10p 9.5n
 let half = 0.5*v(vdrv)[0]
 let tfr = -1
 let tpc = -1
 let tck = -1
+let tckf = -1
 let tn0 = -1
+let tn0r = -1
 let tn1 = -1
+let tn4 = -1
+let tn4r = -1
 let tn5 = -1
 meas tran tfr when v(fref)=$&half rise=1
 let tfr1 = tfr + 0.3e-9
 meas tran tpc when v(xtdc.p)=$&half fall=1 td=$&tfr1
-let tg = tfr + 0.5e-9
+let tg = tfr + 0.3e-9
 meas tran tck when v(ckv)=$&half rise=1 td=$&tg
+meas tran tckf when v(ckv)=$&half fall=1 td=$&tg
 meas tran tn0 when v(xtdc.n0)=$&half fall=1 td=$&tck
 meas tran tn1 when v(xtdc.n1)=$&half rise=1 td=$&tck
+meas tran tn4 when v(xtdc.n4)=$&half fall=1 td=$&tck
 meas tran tn5 when v(xtdc.n5)=$&half rise=1 td=$&tck
-if tfr < 0 | tpc < 0 | tck < 0 | tn0 < 0 | tn1 < 0 | tn5 < 0
+meas tran tn0r when v(xtdc.n0)=$&half rise=1 td=$&tckf
+meas tran tn4r when v(xtdc.n4)=$&half rise=1 td=$&tckf
+if tfr < 0 | tpc < 0 | tck < 0 | tckf < 0 | tn0 < 0 | tn1 < 0 | tn4 < 0 | tn5 < 0 | tn0r < 0 | tn4r < 0
   let ok = 0
 end
 let period = 1/900e6
 let dfdrv = tfr - tfc - 30e-12
 let dclose = tpc - tfr
 let din = tn0 - tck
+let dinf = tn0r - tckf
 let tau = (tn5 - tn1)/4
 let dck = tck - floor(tck/period)*period
-if tau <= 0 | dclose <= 0 | din <= 0
+let high900 = tckf - tck - floor((tckf - tck)/period)*period
+if tau <= 0 | dclose <= 0 | din <= 0 | dinf <= 0 | tn4 <= tn0 | tn4r <= tn0r
   let ok = 0
 end
 
-* a slot holds one fref pulse; fref stays high until the bank has sampled and ckr has come, since
-* the gate also closes when fref falls, and low until the delay line has settled
-let slotbase = 8e-9
-
-* sweep points in ps from the rising edge, near both edges, at the retimer switch and two in between
-* fref edges go in as offsets from their slot, because a substituted number keeps six digits
-let offs = 0*vector(16)
-let anchor = 0*vector(16)
-let useswitch = 0*vector(16)
-let offs[0] = -30
-let offs[1] = -10
-let offs[2] = -3
-let offs[3] = 3
-let offs[4] = 10
-let offs[5] = 30
-let offs[6] = -30
-let offs[7] = -10
-let offs[8] = 10
-let offs[9] = 30
-let offs[10] = -12
-let offs[11] = 12
-let offs[12] = -12
-let offs[13] = 12
-let offs[14] = 0
-let offs[15] = 0
-let anchor[6] = 0.5
-let anchor[7] = 0.5
-let anchor[8] = 0.5
-let anchor[9] = 0.5
-let anchor[12] = 0.5
-let anchor[13] = 0.5
-let anchor[14] = 0.3
-let anchor[15] = 0.8
-let useswitch[10] = 1
-let useswitch[11] = 1
-let useswitch[12] = 1
-let useswitch[13] = 1
-let slots = 16
+* sweep points as delays from the ckv rise to the sampling instant, where ckv's edges cross tap 0 and
+* tap 4: both sides of the rising edge, which wraps the count, of the falling edge, and of the two
+* points where tap 4 changes the retimer's edge kind
+let slots = 10
+let offs = 0*vector(10)
+let edge = 0*vector(10)
+let offs[0] = -12
+let offs[1] = -4
+let offs[2] = 4
+let offs[3] = 12
+let edge[4] = 1
+let offs[4] = -8
+let edge[5] = 1
+let offs[5] = 8
+let edge[6] = 2
+let offs[6] = -10
+let edge[7] = 2
+let offs[7] = 10
+let edge[8] = 3
+let offs[8] = -10
+let edge[9] = 3
+let offs[9] = 10
 let taps = 6
 let seltap = 4
 let nt = 80
 set calplot = $curplot
 
+* pulses follow each other as closely as the circuit allows: fref stays high until the bank has
+* sampled and ckr has come, since the gate also closes when fref falls, and low until the delay line
+* has settled; each pulse then waits for the ckv rise that puts its sampling instant on its point
+let slotbase = 4.5e-9
+let lowest = dclose + 0.5e-9
+
 if ok = 1
   foreach f 450e6 900e6
     setplot $calplot
     let period = 1/$f
+    let highck = high900 + 0.5*period - 0.5/900e6
+    let anchor = vector(4)
+    let anchor[0] = 0
+    let anchor[1] = highck + dinf - din
+    let anchor[2] = tn4 - tn0
+    let anchor[3] = highck + tn4r - tckf - din
     let high = period + 0.5e-9
     if high < dclose + 0.7e-9
       let high = dclose + 0.7e-9
     end
-    let slotlen = high + dclose + period + 0.5e-9
-    let tstop = slotbase + 16*slotlen + 1e-9
+    let slotlen = high + lowest + 0.5*period
     alterparam freq = $f
     alterparam fhigh = $&high
+    alterparam sb = $&slotbase
     alterparam sl = $&slotlen
+    let earliest = slotbase
+    let pclose = 0
     let kk = 0
-    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-      let base = slotbase + slotlen*kk
-      let theta = anchor[$&kk]*period + offs[$&kk]*1e-12 + useswitch[$&kk]*4*tau
-      if theta < 0
-        let theta = theta + period
-      end
-      let rise = ceil((base - theta)/period)*period + dck
+    foreach k 1 2 3 4 5 6 7 8 9 10
+      let which = edge[$&kk]
+      let theta = anchor[$&which] + offs[$&kk]*1e-12
+      let rise = ceil((earliest + dclose - theta - din - 2*tau - dck)/period)*period + dck
       let pclose = rise + theta + din + 2*tau
-      let dtk = pclose - dclose - dfdrv - 30e-12 - base
+      * fref edges go in as offsets from a nominal slot, because a substituted number keeps six digits
+      let dtk = pclose - dclose - dfdrv - 30e-12 - slotbase - slotlen*kk
       alterparam dt$k = $&dtk
+      let earliest = pclose - dclose + high + lowest
       let kk = kk + 1
     end
+    let tstop = pclose + period + 2e-9
     let rel = (ceil(2e-9/period) + 0.75)*period
     alterparam trel = $&rel
+    * between edges the step sits at this cap, so it scales with the period and keeps 55 steps a cycle
+    let tstep = period/55
     reset
-    tran 20p $&tstop
+    tran $&tstep $&tstop
     set tranplot = $curplot
     setplot $calplot
     print tau din dclose slotbase slotlen slots taps seltap nt half > phase_params_{$f}.txt

@@ -7,6 +7,7 @@ from phase_decode import decode, wrap_count  # noqa: E402
 
 FREQUENCIES = ("450e6", "900e6")
 SLIP_LIMIT = 0.1
+READ_BEFORE = 0.6e-9
 PARAMS = ("tau", "din", "dclose", "slotbase", "slotlen", "slots", "taps", "seltap", "nt", "half")
 COLUMNS = ["v(ckv)", "v(fref)", "v(fref_d)", "v(xtdc.n0)", "v(xtdc.n1)", "v(xtdc.n5)", "v(xtdc.p)", "v(sel)", "v(ckr)",
            "v(rst_n)", "v(xret.ckd)", "v(xret.ckb)", "v(xret.db)", "v(xvpa.p)", "v(xvpa.b0)"]
@@ -187,15 +188,17 @@ def analyze(waves, params):
     count_edges = sorted(crossings(time, waves["v(xvpa.b0)"], half, True)
                          + crossings(time, waves["v(xvpa.b0)"], half, False))
 
+    # one sampling pulse a point; the buses are read just before the next pulse opens the latches
+    closes = [t for t in closes if t > release[0]]
+    slots = int(params["slots"])
+    if len(closes) != slots:
+        raise BenchError(f"{len(closes)} sampling pulses for {slots} points")
+    reads = [t - READ_BEFORE for t in closes[1:]] + [time[-1] - 0.1e-9]
+
     results = []
-    for slot in range(int(params["slots"])):
-        base = params["slotbase"] + slot * params["slotlen"]
-        start, stop = base - 0.5 * params["slotlen"], base + params["slotlen"] - 0.8e-9
-        read = base + params["slotlen"] - 0.8e-9
-        close = in_window(closes, start, stop)
-        if len(close) != 1:
-            raise BenchError(f"slot {slot}: {len(close)} sampling pulses")
-        close = close[0]
+    for slot, (close, read) in enumerate(zip(closes, reads)):
+        if read <= close:
+            raise BenchError(f"slot {slot}: no time to read the buses")
 
         simulated = [level_at(waves, f"v(q{i})", read, half) for i in range(taps)]
         sel = level_at(waves, "v(sel)", read, half)

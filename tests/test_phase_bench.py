@@ -302,3 +302,24 @@ def test_worst_error_is_the_largest_magnitude_in_either_order(first, second):
 def test_unmeasured_error_fails():
     with pytest.raises(BenchError):
         summarize({"900e6": errors([0.0, float("nan")])})
+
+
+def test_points_follow_the_sampling_pulses_not_a_slot_grid(clean):
+    moved = dict(params(len(PHASES)), slotbase=3e-9, slotlen=4.1e-9)
+    run = analyze(clean, moved)
+    assert [row["slot"] for row in run["results"]] == list(range(len(PHASES)))
+    assert max(abs(row["error"]) for row in run["results"]) < 0.05
+
+
+def test_extra_sampling_pulse_fails():
+    time, waves = build(1 / 900e6, PHASES)
+    extra = SLOTBASE + 2 * SLOTLEN + 7e-9
+    edges = sorted(waves["v(xtdc.p)"].edges + [(extra - 0.3e-9, 1), (extra, 0)])
+    waves["v(xtdc.p)"].edges = edges
+    with pytest.raises(BenchError):
+        analyze(sample(time, waves), params(len(PHASES)))
+
+
+def test_missing_sampling_pulse_fails(clean):
+    with pytest.raises(BenchError):
+        analyze(clean, params(len(PHASES) + 1))
