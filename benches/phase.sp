@@ -118,9 +118,47 @@ if tau <= 0 | dclose <= 0 | din <= 0 | dinf <= 0 | tn4 <= tn0 | tn4r <= tn0r
   let ok = 0
 end
 
+* the chain slows while the sampling pulse switches, so the tap 0 to tap 4 delays are measured again
+* on an edge that reaches tap 4 near the close, one run for each edge direction
+let d04 = vector(2)
+let d04[0] = tn4 - tn0
+let d04[1] = tn4r - tn0r
+let pass = 0
+let fhighc = dclose + 0.7e-9
+alterparam fhigh = $&fhighc
+set calplot = $curplot
+set halfv = $&half
+foreach kind fall rise
+  setplot $calplot
+  let theta = d04[$&pass] + pass*(high900 + dinf - din)
+  let rise = ceil((tfc + dclose - theta - din - 2*tau - dck)/period)*period + dck
+  let pclose = rise + theta + din + 2*tau
+  let dtc = pclose - dclose - dfdrv - 30e-12 - 8e-9
+  alterparam dt1 = $&dtc
+  let tend = pclose + 0.1e-9
+  set tendv = $&tend
+  let tedge0 = pclose - theta - 2*tau + pass*(high900 + dinf - din)
+  set tedge0v = $&tedge0
+  reset
+  tran 10p $&tend
+  let tlate0 = -1
+  let tlate4 = -1
+  meas tran tlate0 when v(xtdc.n0)=$halfv $kind=LAST
+  meas tran tlate4 when v(xtdc.n4)=$halfv $kind=LAST
+  let late = (tlate4 - tlate0)*(abs(tlate0 - $tedge0v) lt 20e-12)*(tlate4 lt $tendv)
+  set latev = $&late
+  setplot $calplot
+  if $latev <= 0
+    let ok = 0
+  end
+  let d04[$&pass] = $latev
+  let pass = pass + 1
+end
+
 * sweep points as delays from the ckv rise to the sampling instant, where ckv's edges cross tap 0 and
 * tap 4: both sides of the rising edge, which wraps the count, of the falling edge, and of the two
-* points where tap 4 changes the retimer's edge kind
+* points where tap 4 changes the retimer's edge kind; at ss tap 4 still switched 10 to 20 ps after its
+* measured delay, so those points sit 20 ps out
 let slots = 10
 let offs = 0*vector(10)
 let edge = 0*vector(10)
@@ -133,17 +171,27 @@ let offs[4] = -8
 let edge[5] = 1
 let offs[5] = 8
 let edge[6] = 2
-let offs[6] = -10
+let offs[6] = -20
 let edge[7] = 2
-let offs[7] = 10
+let offs[7] = 20
 let edge[8] = 3
-let offs[8] = -10
+let offs[8] = -20
 let edge[9] = 3
-let offs[9] = 10
+let offs[9] = 20
+* edge numbers the crossing: 0 and 1 are ckv's rising and falling edges at tap 0, 2 and 3 the same at tap 4
+let edge0 = edge[0]
+let edge1 = edge[1]
+let edge2 = edge[2]
+let edge3 = edge[3]
+let edge4 = edge[4]
+let edge5 = edge[5]
+let edge6 = edge[6]
+let edge7 = edge[7]
+let edge8 = edge[8]
+let edge9 = edge[9]
 let taps = 6
 let seltap = 4
 let nt = 80
-set calplot = $curplot
 
 * pulses follow each other as closely as the circuit allows: fref stays high until the bank has
 * sampled and ckr has come, since the gate also closes when fref falls, and low until the delay line
@@ -159,8 +207,8 @@ if ok = 1
     let anchor = vector(4)
     let anchor[0] = 0
     let anchor[1] = highck + dinf - din
-    let anchor[2] = tn4 - tn0
-    let anchor[3] = highck + tn4r - tckf - din
+    let anchor[2] = d04[0]
+    let anchor[3] = highck + dinf + d04[1] - din
     let high = period + 0.5e-9
     if high < dclose + 0.7e-9
       let high = dclose + 0.7e-9
@@ -194,6 +242,7 @@ if ok = 1
     set tranplot = $curplot
     setplot $calplot
     print tau din dclose slotbase slotlen slots taps seltap nt half > phase_params_{$f}.txt
+    print edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 edge8 edge9 >> phase_params_{$f}.txt
     setplot $tranplot
     wrdata phase_{$f}.txt v(ckv) v(fref) v(fref_d) v(xtdc.n0) v(xtdc.n1) v(xtdc.n5) v(xtdc.p) v(sel) v(ckr) v(rst_n) v(xret.ckd) v(xret.ckb) v(xret.db) v(xvpa.p) v(xvpa.b0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(vq0) v(vq1) v(vq2) v(vq3) v(vq4) v(vq5) v(vq6) v(vq7)
   end

@@ -8,6 +8,9 @@ from phase_decode import decode, wrap_count  # noqa: E402
 FREQUENCIES = ("450e6", "900e6")
 SLIP_LIMIT = 0.1
 READ_BEFORE = 0.6e-9
+
+# crossings the sweep straddles, by the deck's number: the bus that must change and its levels before and after
+CROSSINGS = {0: ("tap0", 0, 1), 1: ("tap0", 1, 0), 2: ("sel", 0, 1), 3: ("sel", 1, 0)}
 PARAMS = ("tau", "din", "dclose", "slotbase", "slotlen", "slots", "taps", "seltap", "nt", "half")
 COLUMNS = ["v(ckv)", "v(fref)", "v(fref_d)", "v(xtdc.n0)", "v(xtdc.n1)", "v(xtdc.n5)", "v(xtdc.p)", "v(sel)", "v(ckr)",
            "v(rst_n)", "v(xret.ckd)", "v(xret.ckb)", "v(xret.db)", "v(xvpa.p)", "v(xvpa.b0)"]
@@ -36,6 +39,9 @@ def read_params(path):
             raise BenchError(f"{path} lacks {name}")
     if params["tau"] <= 0 or params["slots"] < 1 or params["taps"] < 1 or params["nt"] <= params["taps"]:
         raise BenchError(f"{path} holds impossible values")
+    for slot in range(int(params["slots"])):
+        if params.get(f"edge{slot}") not in CROSSINGS:
+            raise BenchError(f"{path} names no crossing for point {slot}")
     return params
 
 
@@ -224,10 +230,20 @@ def analyze(waves, params):
         sample = in_window(sample_closes, close - 0.5 * period, read)
         vpa_margin = nearest_margin(count_edges, sample[0]) if len(sample) == 1 else float("nan")
 
-        results.append(dict(slot=slot, error=error, eps=eps, sel=sel, tap0=word[0], seltap=word[seltap],
+        results.append(dict(slot=slot, edge=int(params[f"edge{slot}"]), error=error, eps=eps, sel=sel, tap0=word[0], seltap=word[seltap],
                             matched=bool(matches), ckr_pulses=len(ckr), retimer_margin=retimer_margin,
                             vpa_margin=vpa_margin))
     return dict(results=results, duty_ckv=duty_ckv, duty_tap=duty_tap, period=period)
+
+
+def missed_crossings(results):
+    """Crossings whose first point does not hold the level before it and whose last the level after."""
+    missed = 0
+    for edge, (bus, before, after) in CROSSINGS.items():
+        rows = [row for row in results if row["edge"] == edge]
+        if len(rows) < 2 or rows[0][bus] != before or rows[-1][bus] != after:
+            missed += 1
+    return missed
 
 
 def summarize(runs):
@@ -252,7 +268,8 @@ def summarize(runs):
                 vpa.append(row["vpa_margin"])
     if not retimer or not vpa:
         raise BenchError("no margins measured")
-    return dict(slips=slips, points=points, unmatched=unmatched, bad_ckr=bad_ckr,
+    missed = sum(missed_crossings(run["results"]) for run in runs.values())
+    return dict(slips=slips, points=points, unmatched=unmatched, bad_ckr=bad_ckr, missed=missed,
                 retimer_margin_ps=min(retimer) * 1e12, vpa_margin_ps=min(vpa) * 1e12,
                 worst_error_ui=max(abs(row["error"]) for run in runs.values() for row in run["results"]))
 
@@ -279,10 +296,16 @@ def main():
     print(f"retimer_margin_ps = {summary['retimer_margin_ps']:.1f}")
     print(f"vpa_margin_ps = {summary['vpa_margin_ps']:.1f}")
     print(f"tap_mismatches = {summary['unmatched']}")
+    print(f"missed_crossings = {summary['missed']}")
     for frequency, run in runs.items():
         mhz = int(float(frequency) / 1e6)
         print(f"duty_ckv_{mhz}_pct = {100 * run['duty_ckv']:.2f}")
         print(f"duty_tap0_{mhz}_pct = {100 * run['duty_tap']:.2f}")
+
+    # a sweep that stays on one side of a crossing has not tested it
+    if summary["missed"]:
+        print(f"phase_bench: {summary['missed']} crossings have no point on one side", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -139,12 +139,19 @@ def sample(time, waves):
     return out
 
 
-def params(slots):
-    return dict(tau=TAU, din=DIN, dclose=2e-9, slotbase=SLOTBASE, slotlen=SLOTLEN, slots=slots,
-                taps=TAPS, seltap=SELECT_TAP, nt=NT, half=HALF)
+def params(slots, edges=None):
+    edges = edges or [0] * slots
+    out = dict(tau=TAU, din=DIN, dclose=2e-9, slotbase=SLOTBASE, slotlen=SLOTLEN, slots=slots,
+               taps=TAPS, seltap=SELECT_TAP, nt=NT, half=HALF)
+    out.update({f"edge{k}": edge for k, edge in enumerate(edges)})
+    return out
 
 
 PHASES = [0.99, 0.01, 0.49, 0.51, 0.1, 0.62]
+
+# tap 4 sees an edge 4 TAU = 0.072 of a 900 MHz period after tap 0
+CROSS_PHASES = [0.99, 0.01, 0.49, 0.51, 0.06, 0.085, 0.56, 0.585]
+CROSS_EDGES = [0, 0, 1, 1, 2, 2, 3, 3]
 
 
 @pytest.fixture(scope="module")
@@ -181,8 +188,8 @@ def test_retimer_margin_is_the_distance_to_the_nearer_clock_edge():
 
 
 def rows(margins):
-    return {"results": [dict(error=0.0, matched=True, ckr_pulses=1, retimer_margin=m, vpa_margin=2 * m)
-                        for m in margins]}
+    return {"results": [dict(edge=0, tap0=0, sel=0, error=0.0, matched=True, ckr_pulses=1, retimer_margin=m,
+                             vpa_margin=2 * m) for m in margins]}
 
 
 @pytest.mark.parametrize("first, second", [([3e-12, 1e-12], [2e-12]), ([2e-12], [1e-12, 3e-12])])
@@ -200,10 +207,10 @@ def test_missing_ckr_is_a_slip():
     assert summarize({"900e6": run})["slips"] == 1
 
 
-def write_folder(folder, time, waves, slots):
+def write_folder(folder, time, waves, slots, edges=None):
     for frequency in phase_bench.FREQUENCIES:
         with open(os.path.join(folder, f"phase_params_{frequency}.txt"), "w") as handle:
-            for name, value in params(slots).items():
+            for name, value in params(slots, edges).items():
                 handle.write(f"{name}                 =  {value:e}\n")
         with open(os.path.join(folder, f"phase_{frequency}.txt"), "w") as handle:
             handle.write(" ".join(["time"] + COLUMNS) + "\n")
@@ -218,9 +225,15 @@ def run_main(folder):
 
 
 @pytest.fixture(scope="module")
-def folder(tmp_path_factory, clean):
+def crossing():
+    time, waves = build(1 / 900e6, CROSS_PHASES)
+    return sample(time, waves)
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory, crossing):
     path = tmp_path_factory.mktemp("phase")
-    write_folder(str(path), clean["time"], clean, len(PHASES))
+    write_folder(str(path), crossing["time"], crossing, len(CROSS_PHASES), CROSS_EDGES)
     return path
 
 
@@ -229,8 +242,57 @@ def test_script_prints_figures(folder):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert figures["slips"] == "0"
-    assert figures["points"] == str(2 * len(PHASES))
+    assert figures["points"] == str(2 * len(CROSS_PHASES))
+    assert figures["missed_crossings"] == "0"
     assert math.isclose(float(figures["duty_ckv_900_pct"]), 50, abs_tol=1)
+
+
+def test_every_crossing_is_straddled(crossing):
+    run = analyze(crossing, params(len(CROSS_PHASES), CROSS_EDGES))
+    assert [row["tap0"] for row in run["results"][:4]] == [0, 1, 1, 0]
+    assert [row["sel"] for row in run["results"][4:]] == [0, 1, 1, 0]
+    assert phase_bench.missed_crossings(run["results"]) == 0
+    assert summarize({"900e6": run})["missed"] == 0
+
+
+@pytest.mark.parametrize("phases, missed", [
+    ([0.99, 0.01, 0.49, 0.51, 0.04, 0.06, 0.56, 0.585], 1),
+    ([0.99, 0.01, 0.49, 0.51, 0.085, 0.06, 0.56, 0.585], 1),
+    ([0.01, 0.99, 0.51, 0.49, 0.06, 0.085, 0.585, 0.56], 3),
+    ([0.99, 0.01, 0.49, 0.51, 0.06, 0.085, 0.585, 0.6], 1),
+])
+def test_a_crossing_with_points_on_one_side_or_swapped_is_missed(phases, missed):
+    time, waves = build(1 / 900e6, phases)
+    run = analyze(sample(time, waves), params(len(phases), CROSS_EDGES))
+    assert phase_bench.missed_crossings(run["results"]) == missed
+
+
+def test_a_crossing_without_points_is_missed():
+    rows = [dict(edge=0, tap0=0, sel=0), dict(edge=0, tap0=1, sel=0), dict(edge=1, tap0=1, sel=1),
+            dict(edge=1, tap0=0, sel=1), dict(edge=2, tap0=1, sel=0), dict(edge=2, tap0=1, sel=1)]
+    assert phase_bench.missed_crossings(rows) == 1
+
+
+def test_script_fails_on_a_missed_crossing(tmp_path):
+    phases = [0.99, 0.01, 0.49, 0.51, 0.04, 0.06, 0.56, 0.585]
+    time, waves = build(1 / 900e6, phases)
+    waves = sample(time, waves)
+    write_folder(str(tmp_path), waves["time"], waves, len(phases), CROSS_EDGES)
+    result = run_main(tmp_path)
+    assert result.returncode != 0
+    assert "missed_crossings = 2" in result.stdout
+
+
+def test_params_without_a_crossing_fail(tmp_path):
+    entries = params(2, [0, 0])
+    del entries["edge1"]
+    (tmp_path / "phase_params.txt").write_text("".join(f"{k} = {v}\n" for k, v in entries.items()))
+    with pytest.raises(BenchError):
+        read_params(str(tmp_path / "phase_params.txt"))
+    entries["edge1"] = 5
+    (tmp_path / "phase_params.txt").write_text("".join(f"{k} = {v}\n" for k, v in entries.items()))
+    with pytest.raises(BenchError):
+        read_params(str(tmp_path / "phase_params.txt"))
 
 
 def test_garbled_row_fails(folder, tmp_path):
@@ -276,8 +338,8 @@ def test_stuck_tap_gives_slips():
 
 
 def errors(values):
-    return {"results": [dict(error=e, matched=True, ckr_pulses=1, retimer_margin=1e-12, vpa_margin=1e-12)
-                        for e in values]}
+    return {"results": [dict(edge=0, tap0=0, sel=0, error=e, matched=True, ckr_pulses=1, retimer_margin=1e-12,
+                             vpa_margin=1e-12) for e in values]}
 
 
 @pytest.mark.parametrize("error, slips", [(0.06, 0), (-0.06, 0), (0.12, 1), (-0.12, 1)])
