@@ -157,8 +157,8 @@ end
 
 * sweep points as delays from the ckv rise to the sampling instant, where ckv's edges cross tap 0 and
 * tap 4: both sides of the rising edge, which wraps the count, of the falling edge, and of the two
-* points where tap 4 changes the retimer's edge kind; at ss tap 4 still switched 10 to 20 ps after its
-* measured delay, so those points sit 20 ps out
+* points where tap 4 changes the retimer's edge kind; in an ss run placed from the early-edge delays tap 4
+* switched more than 10 ps after them, so those points sit 20 ps out
 let slots = 10
 let offs = 0*vector(10)
 let edge = 0*vector(10)

@@ -1,0 +1,47 @@
+Phase and TDC benches that passed faults or ran out of time
+===========================================================
+
+The phase bench (``benches/phase.sp`` with ``model/phase_bench.py``) sweeps the FREF phase through the TDC
+front end, the first six taps, the retimer and the VPA, and counts slips. The TDC bench (``benches/tdc.sp``
+with ``model/tdc_bench.py``) runs the whole chain for one reference period. Three failures of these benches
+are kept here. All figures are from the schematic with the wire-load estimates.
+
+A stuck tap passed the phase bench
+----------------------------------
+With tap 3 held low in the synthetic waveforms of ``tests/test_phase_bench.py``, the errors reached
+0.456 UI, three points had no tap word that matched the simulated taps, and the bench still printed
+``slips = 0``. A slip was judged only above 0.5 UI, and a point without a matching word was counted but
+never judged. A slip is now an error above 0.1 UI, a point whose word matches no offset, a missing CKR or
+a missing VPA sample. The stuck-tap case gives three slips.
+
+The TDC bench printed bubbles that nothing judged
+-------------------------------------------------
+``benches/tdc.sp`` counted bubbles in the deck and printed the count, but no row reads it, so a bubbled word
+passed. The deck now writes the sampled word with the CKV period and the stage delay, and
+``model/tdc_bench.py`` judges it after the run. It counts as bubbles the fewest taps that must flip so that
+every inner run lasts at least a quarter of a CKV period. The bench fails on any bubble, on a word with
+fewer CKV edges than its span must hold, and on an inner run longer than three quarters of a period. A
+level in the middle third of the swing fails it as undecided.
+
+The phase sweep at ss ran past its time limit
+---------------------------------------------
+``doc/phase_domain.md`` records the earlier sweep at 19 CPU minutes at tt and past the 30-minute limit of a
+deck at ss, during its 900 MHz half. Three things made it slow. It ran 16 points a frequency on a fixed
+slot grid, where every slot kept a whole CKV period in reserve to place its FREF edge. Each of its three
+operating points failed both kinds of gmin stepping before source stepping found the point (seen in the
+run log at tt). The step was held at 20 ps at both frequencies, and at tt four steps in five sat at that cap.
+
+The sweep now runs 10 points a frequency, on both sides of the four crossings that decide the result.
+Those are CKV's rising and falling edges at tap 0 and the two crossings of tap 4, where the retimer
+changes its edge kind. The deck places them from delays measured in the calibration run for each edge
+direction. The tap 4 delays are measured again on an edge that reaches tap 4 near the close of the
+sampling pulse, because the chain runs slower while the pulse switches. At ss that edge took 150.6 ps
+from tap 0 to tap 4 on a CKV rise against 141.3 ps for an early edge. An ss run placed from the early-edge
+delays at ±10 ps left both tap 4 crossings at 450 MHz with no point on their far side, so the tap 4 points
+now sit ±20 ps from the measured delay. Each pulse follows the last as soon as the delay line and the gate
+allow, and waits only for the CKV rise that puts its sampling instant on its point. The operating point
+goes straight to source stepping, and the step cap is a 55th of the CKV period.
+
+``model/phase_bench.py`` takes one point for each sampling pulse and reads the buses 0.6 ns before the next
+one. It prints ``missed_crossings`` and fails the bench when a crossing's first point is not on the side
+before it or its last point not on the side after it, since such a sweep has not tested that crossing.
