@@ -158,7 +158,8 @@ end
 * sweep points as delays from the ckv rise to the sampling instant, where ckv's edges cross tap 0 and
 * tap 4: both sides of the rising edge, which wraps the count, of the falling edge, and of the two
 * points where tap 4 changes the retimer's edge kind; in an ss run placed from the early-edge delays tap 4
-* switched more than 10 ps after them, so those points sit 20 ps out
+* switched more than 10 ps after them, and at ff the falling edge reached tap 0 more than 8 ps early, so
+* those points sit 20 ps out
 let slots = 10
 let offs = 0*vector(10)
 let edge = 0*vector(10)
@@ -167,9 +168,9 @@ let offs[1] = -4
 let offs[2] = 4
 let offs[3] = 12
 let edge[4] = 1
-let offs[4] = -8
+let offs[4] = -20
 let edge[5] = 1
-let offs[5] = 8
+let offs[5] = 20
 let edge[6] = 2
 let offs[6] = -20
 let edge[7] = 2
