@@ -29,7 +29,7 @@ The phase sweep at ss ran past its time limit
 deck at ss, during its 900 MHz half. Three things made it slow. It ran 16 points a frequency on a fixed
 slot grid, where every slot kept a whole CKV period in reserve to place its FREF edge. Each of its three
 operating points failed both kinds of gmin stepping before source stepping found the point (seen in the
-run log at tt). The step was held at 20 ps at both frequencies, and at tt four steps in five sat at that cap.
+run log at tt). The step was held at 20 ps at both frequencies, and most steps sat at that cap.
 
 The sweep now runs 10 points a frequency, on both sides of the four crossings that decide the result.
 Those are CKV's rising and falling edges at tap 0 and the two crossings of tap 4, where the retimer
@@ -38,10 +38,66 @@ direction. The tap 4 delays are measured again on an edge that reaches tap 4 nea
 sampling pulse, because the chain runs slower while the pulse switches. At ss that edge took 150.6 ps
 from tap 0 to tap 4 on a CKV rise against 141.3 ps for an early edge. An ss run placed from the early-edge
 delays at ±10 ps left both tap 4 crossings at 450 MHz with no point on their far side, so the tap 4 points
-now sit ±20 ps from the measured delay. Each pulse follows the last as soon as the delay line and the gate
+now sit ±20 ps from the measured delay. At ff the falling edge reached tap 0 more than 8 ps before its
+predicted place, so the falling-edge points sit ±20 ps out as well. Each pulse follows the last as soon as the delay line and the gate
 allow, and waits only for the CKV rise that puts its sampling instant on its point. The operating point
-goes straight to source stepping, and the step cap is a 55th of the CKV period.
+goes straight to source stepping, and the step cap is a 55th of the CKV period. The cap still holds half
+to two thirds of the steps.
 
 ``model/phase_bench.py`` takes one point for each sampling pulse and reads the buses 0.6 ns before the next
 one. It prints ``missed_crossings`` and fails the bench when a crossing's first point is not on the side
 before it or its last point not on the side after it, since such a sweep has not tested that crossing.
+
+Runs
+----
+Each figure comes from one ``signoff sim signoff/catch_step.toml BENCH --corner CORNER`` run on the
+schematic, with CPU time from ``/usr/bin/time`` (user seconds, including the kit's model parsing) on a
+shared machine. The tt and ss phase runs used the deck before the falling-edge points moved from ±8 ps
+to ±20 ps, and the ff column is from the deck with ±20 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_25C_1v20
+     - ss_125C_1v14
+     - ff_m40C_1v26
+   * - phase.slips (20 points)
+     - 0
+     - 0
+     - 0
+   * - phase.worst_error_ui
+     - 0.0183
+     - 0.0267
+     - 0.0086
+   * - phase.retimer_margin_ps
+     - 107.3
+     - 157.4
+     - 91.0
+   * - phase.vpa_margin_ps
+     - 123.9
+     - 164.5
+     - 87.9
+   * - phase.missed_crossings
+     - 0
+     - 0
+     - 0
+   * - phase CPU time
+     - 848 s
+     - 1167 s (21 min wall)
+     - 876 s
+   * - tdc.span_ps
+     - 1890.9
+     - 2662.8
+     - 1428.3
+   * - tdc.bubbles
+     - 0
+     - 0
+     - 0
+   * - tdc CPU time
+     - 67 s
+     - 75 s
+     - 71 s
+
+With the falling-edge points at ±8 ps, the ff run (838 s) decoded all 20 points within 0.0086 UI without a
+slip, but both falling-edge points lay after the edge at both frequencies, so the post script failed it.
