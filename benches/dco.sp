@@ -1,10 +1,5 @@
 dco bench: trim, tilt, coarse sweep and bank spans
 
-.param coarse=0 trim=32 tilt=8 fast=0
-.param tcs=1 tcs2=1.5 ts1=2 ts2=3 ts3=4 ts4=5
-.param ma=32 mb=0 mc=63 fa=64 fd=0 fe=127
-.func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k + 1))}
-
 * supplies through the package, with on-die decoupling
 vsup sup 0 {vdd}
 lpk sup vpk 1n
@@ -16,90 +11,119 @@ rpr vpr vddr 0.5
 xdecr vddr 0 cap_cmim w=40u l=40u
 
 * static codes through 1 kohm
+* The control block sets every code source with alter, before a run or while a run is stopped.
+* Medium and fine start at mid-scale, so a reset leaves them there.
 ven ens 0 {vdd}
 ren ens en 1k
-vt0 t0s 0 {vdd*bit(trim, 0)}
+vt0 t0s 0 0
 rt0 t0s t0 1k
-vt1 t1s 0 {vdd*bit(trim, 1)}
+vt1 t1s 0 0
 rt1 t1s t1 1k
-vt2 t2s 0 {vdd*bit(trim, 2)}
+vt2 t2s 0 0
 rt2 t2s t2 1k
-vt3 t3s 0 {vdd*bit(trim, 3)}
+vt3 t3s 0 0
 rt3 t3s t3 1k
-vt4 t4s 0 {vdd*bit(trim, 4)}
+vt4 t4s 0 0
 rt4 t4s t4 1k
-vt5 t5s 0 {vdd*bit(trim, 5)}
+vt5 t5s 0 0
 rt5 t5s t5 1k
-vl0 l0s 0 {vdd*bit(tilt, 0)}
+vl0 l0s 0 0
 rl0 l0s l0 1k
-vl1 l1s 0 {vdd*bit(tilt, 1)}
+vl1 l1s 0 0
 rl1 l1s l1 1k
-vl2 l2s 0 {vdd*bit(tilt, 2)}
+vl2 l2s 0 0
 rl2 l2s l2 1k
-vl3 l3s 0 {vdd*bit(tilt, 3)}
+vl3 l3s 0 0
 rl3 l3s l3 1k
 
-* coarse code, one step up at tcs and another at tcs2, 80 ps edges
-vc0 c0s 0 pwl(0 {vdd*(coarse > 0)} {tcs} {vdd*(coarse > 0)} {tcs + 80p} {vdd*(coarse + 1 > 0)} {tcs2} {vdd*(coarse + 1 > 0)} {tcs2 + 80p} {vdd*(coarse + 2 > 0)})
+* switched codes through 1 kohm and 40 fF of wire, about 40 ps edges
+vc0 c0s 0 0
 rc0 c0s c0 1k
-vc1 c1s 0 pwl(0 {vdd*(coarse > 1)} {tcs} {vdd*(coarse > 1)} {tcs + 80p} {vdd*(coarse + 1 > 1)} {tcs2} {vdd*(coarse + 1 > 1)} {tcs2 + 80p} {vdd*(coarse + 2 > 1)})
+cc0 c0 0 40f
+vc1 c1s 0 0
 rc1 c1s c1 1k
-vc2 c2s 0 pwl(0 {vdd*(coarse > 2)} {tcs} {vdd*(coarse > 2)} {tcs + 80p} {vdd*(coarse + 1 > 2)} {tcs2} {vdd*(coarse + 1 > 2)} {tcs2 + 80p} {vdd*(coarse + 2 > 2)})
+cc1 c1 0 40f
+vc2 c2s 0 0
 rc2 c2s c2 1k
-vc3 c3s 0 pwl(0 {vdd*(coarse > 3)} {tcs} {vdd*(coarse > 3)} {tcs + 80p} {vdd*(coarse + 1 > 3)} {tcs2} {vdd*(coarse + 1 > 3)} {tcs2 + 80p} {vdd*(coarse + 2 > 3)})
+cc2 c2 0 40f
+vc3 c3s 0 0
 rc3 c3s c3 1k
-vc4 c4s 0 pwl(0 {vdd*(coarse > 4)} {tcs} {vdd*(coarse > 4)} {tcs + 80p} {vdd*(coarse + 1 > 4)} {tcs2} {vdd*(coarse + 1 > 4)} {tcs2 + 80p} {vdd*(coarse + 2 > 4)})
+cc3 c3 0 40f
+vc4 c4s 0 0
 rc4 c4s c4 1k
-vc5 c5s 0 pwl(0 {vdd*(coarse > 5)} {tcs} {vdd*(coarse > 5)} {tcs + 80p} {vdd*(coarse + 1 > 5)} {tcs2} {vdd*(coarse + 1 > 5)} {tcs2 + 80p} {vdd*(coarse + 2 > 5)})
+cc4 c4 0 40f
+vc5 c5s 0 0
 rc5 c5s c5 1k
-vc6 c6s 0 pwl(0 {vdd*(coarse > 6)} {tcs} {vdd*(coarse > 6)} {tcs + 80p} {vdd*(coarse + 1 > 6)} {tcs2} {vdd*(coarse + 1 > 6)} {tcs2 + 80p} {vdd*(coarse + 2 > 6)})
+cc5 c5 0 40f
+vc6 c6s 0 0
 rc6 c6s c6 1k
-vc7 c7s 0 pwl(0 {vdd*(coarse > 7)} {tcs} {vdd*(coarse > 7)} {tcs + 80p} {vdd*(coarse + 1 > 7)} {tcs2} {vdd*(coarse + 1 > 7)} {tcs2 + 80p} {vdd*(coarse + 2 > 7)})
+cc6 c6 0 40f
+vc7 c7s 0 0
 rc7 c7s c7 1k
-vc8 c8s 0 pwl(0 {vdd*(coarse > 8)} {tcs} {vdd*(coarse > 8)} {tcs + 80p} {vdd*(coarse + 1 > 8)} {tcs2} {vdd*(coarse + 1 > 8)} {tcs2 + 80p} {vdd*(coarse + 2 > 8)})
+cc7 c7 0 40f
+vc8 c8s 0 0
 rc8 c8s c8 1k
-vc9 c9s 0 pwl(0 {vdd*(coarse > 9)} {tcs} {vdd*(coarse > 9)} {tcs + 80p} {vdd*(coarse + 1 > 9)} {tcs2} {vdd*(coarse + 1 > 9)} {tcs2 + 80p} {vdd*(coarse + 2 > 9)})
+cc8 c8 0 40f
+vc9 c9s 0 0
 rc9 c9s c9 1k
-vc10 c10s 0 pwl(0 {vdd*(coarse > 10)} {tcs} {vdd*(coarse > 10)} {tcs + 80p} {vdd*(coarse + 1 > 10)} {tcs2} {vdd*(coarse + 1 > 10)} {tcs2 + 80p} {vdd*(coarse + 2 > 10)})
+cc9 c9 0 40f
+vc10 c10s 0 0
 rc10 c10s c10 1k
-vc11 c11s 0 pwl(0 {vdd*(coarse > 11)} {tcs} {vdd*(coarse > 11)} {tcs + 80p} {vdd*(coarse + 1 > 11)} {tcs2} {vdd*(coarse + 1 > 11)} {tcs2 + 80p} {vdd*(coarse + 2 > 11)})
+cc10 c10 0 40f
+vc11 c11s 0 0
 rc11 c11s c11 1k
-vc12 c12s 0 pwl(0 {vdd*(coarse > 12)} {tcs} {vdd*(coarse > 12)} {tcs + 80p} {vdd*(coarse + 1 > 12)} {tcs2} {vdd*(coarse + 1 > 12)} {tcs2 + 80p} {vdd*(coarse + 2 > 12)})
+cc11 c11 0 40f
+vc12 c12s 0 0
 rc12 c12s c12 1k
-vc13 c13s 0 pwl(0 {vdd*(coarse > 13)} {tcs} {vdd*(coarse > 13)} {tcs + 80p} {vdd*(coarse + 1 > 13)} {tcs2} {vdd*(coarse + 1 > 13)} {tcs2 + 80p} {vdd*(coarse + 2 > 13)})
+cc12 c12 0 40f
+vc13 c13s 0 0
 rc13 c13s c13 1k
-vc14 c14s 0 pwl(0 {vdd*(coarse > 14)} {tcs} {vdd*(coarse > 14)} {tcs + 80p} {vdd*(coarse + 1 > 14)} {tcs2} {vdd*(coarse + 1 > 14)} {tcs2 + 80p} {vdd*(coarse + 2 > 14)})
+cc13 c13 0 40f
+vc14 c14s 0 0
 rc14 c14s c14 1k
-vc15 c15s 0 pwl(0 {vdd*(coarse > 15)} {tcs} {vdd*(coarse > 15)} {tcs + 80p} {vdd*(coarse + 1 > 15)} {tcs2} {vdd*(coarse + 1 > 15)} {tcs2 + 80p} {vdd*(coarse + 2 > 15)})
+cc14 c14 0 40f
+vc15 c15s 0 0
 rc15 c15s c15 1k
-
-* medium and fine codes by segment: mid, medium 0, medium 63, fine 0, fine 127
-vm0 m0s 0 pwl(0 {vdd*bit(ma, 0)} {ts1} {vdd*bit(ma, 0)} {ts1 + 80p} {vdd*bit(mb, 0)} {ts2} {vdd*bit(mb, 0)} {ts2 + 80p} {vdd*bit(mc, 0)} {ts3} {vdd*bit(mc, 0)} {ts3 + 80p} {vdd*bit(ma, 0)} {ts4} {vdd*bit(ma, 0)} {ts4 + 80p} {vdd*bit(ma, 0)})
+cc15 c15 0 40f
+vm0 m0s 0 0
 rm0 m0s m0 1k
-vm1 m1s 0 pwl(0 {vdd*bit(ma, 1)} {ts1} {vdd*bit(ma, 1)} {ts1 + 80p} {vdd*bit(mb, 1)} {ts2} {vdd*bit(mb, 1)} {ts2 + 80p} {vdd*bit(mc, 1)} {ts3} {vdd*bit(mc, 1)} {ts3 + 80p} {vdd*bit(ma, 1)} {ts4} {vdd*bit(ma, 1)} {ts4 + 80p} {vdd*bit(ma, 1)})
+cm0 m0 0 40f
+vm1 m1s 0 0
 rm1 m1s m1 1k
-vm2 m2s 0 pwl(0 {vdd*bit(ma, 2)} {ts1} {vdd*bit(ma, 2)} {ts1 + 80p} {vdd*bit(mb, 2)} {ts2} {vdd*bit(mb, 2)} {ts2 + 80p} {vdd*bit(mc, 2)} {ts3} {vdd*bit(mc, 2)} {ts3 + 80p} {vdd*bit(ma, 2)} {ts4} {vdd*bit(ma, 2)} {ts4 + 80p} {vdd*bit(ma, 2)})
+cm1 m1 0 40f
+vm2 m2s 0 0
 rm2 m2s m2 1k
-vm3 m3s 0 pwl(0 {vdd*bit(ma, 3)} {ts1} {vdd*bit(ma, 3)} {ts1 + 80p} {vdd*bit(mb, 3)} {ts2} {vdd*bit(mb, 3)} {ts2 + 80p} {vdd*bit(mc, 3)} {ts3} {vdd*bit(mc, 3)} {ts3 + 80p} {vdd*bit(ma, 3)} {ts4} {vdd*bit(ma, 3)} {ts4 + 80p} {vdd*bit(ma, 3)})
+cm2 m2 0 40f
+vm3 m3s 0 0
 rm3 m3s m3 1k
-vm4 m4s 0 pwl(0 {vdd*bit(ma, 4)} {ts1} {vdd*bit(ma, 4)} {ts1 + 80p} {vdd*bit(mb, 4)} {ts2} {vdd*bit(mb, 4)} {ts2 + 80p} {vdd*bit(mc, 4)} {ts3} {vdd*bit(mc, 4)} {ts3 + 80p} {vdd*bit(ma, 4)} {ts4} {vdd*bit(ma, 4)} {ts4 + 80p} {vdd*bit(ma, 4)})
+cm3 m3 0 40f
+vm4 m4s 0 0
 rm4 m4s m4 1k
-vm5 m5s 0 pwl(0 {vdd*bit(ma, 5)} {ts1} {vdd*bit(ma, 5)} {ts1 + 80p} {vdd*bit(mb, 5)} {ts2} {vdd*bit(mb, 5)} {ts2 + 80p} {vdd*bit(mc, 5)} {ts3} {vdd*bit(mc, 5)} {ts3 + 80p} {vdd*bit(ma, 5)} {ts4} {vdd*bit(ma, 5)} {ts4 + 80p} {vdd*bit(ma, 5)})
+cm4 m4 0 40f
+vm5 m5s 0 {vdd}
 rm5 m5s m5 1k
-vf0 f0s 0 pwl(0 {vdd*bit(fa, 0)} {ts1} {vdd*bit(fa, 0)} {ts1 + 80p} {vdd*bit(fa, 0)} {ts2} {vdd*bit(fa, 0)} {ts2 + 80p} {vdd*bit(fa, 0)} {ts3} {vdd*bit(fa, 0)} {ts3 + 80p} {vdd*bit(fd, 0)} {ts4} {vdd*bit(fd, 0)} {ts4 + 80p} {vdd*bit(fe, 0)})
+cm5 m5 0 40f
+vf0 f0s 0 0
 rf0 f0s f0 1k
-vf1 f1s 0 pwl(0 {vdd*bit(fa, 1)} {ts1} {vdd*bit(fa, 1)} {ts1 + 80p} {vdd*bit(fa, 1)} {ts2} {vdd*bit(fa, 1)} {ts2 + 80p} {vdd*bit(fa, 1)} {ts3} {vdd*bit(fa, 1)} {ts3 + 80p} {vdd*bit(fd, 1)} {ts4} {vdd*bit(fd, 1)} {ts4 + 80p} {vdd*bit(fe, 1)})
+cf0 f0 0 40f
+vf1 f1s 0 0
 rf1 f1s f1 1k
-vf2 f2s 0 pwl(0 {vdd*bit(fa, 2)} {ts1} {vdd*bit(fa, 2)} {ts1 + 80p} {vdd*bit(fa, 2)} {ts2} {vdd*bit(fa, 2)} {ts2 + 80p} {vdd*bit(fa, 2)} {ts3} {vdd*bit(fa, 2)} {ts3 + 80p} {vdd*bit(fd, 2)} {ts4} {vdd*bit(fd, 2)} {ts4 + 80p} {vdd*bit(fe, 2)})
+cf1 f1 0 40f
+vf2 f2s 0 0
 rf2 f2s f2 1k
-vf3 f3s 0 pwl(0 {vdd*bit(fa, 3)} {ts1} {vdd*bit(fa, 3)} {ts1 + 80p} {vdd*bit(fa, 3)} {ts2} {vdd*bit(fa, 3)} {ts2 + 80p} {vdd*bit(fa, 3)} {ts3} {vdd*bit(fa, 3)} {ts3 + 80p} {vdd*bit(fd, 3)} {ts4} {vdd*bit(fd, 3)} {ts4 + 80p} {vdd*bit(fe, 3)})
+cf2 f2 0 40f
+vf3 f3s 0 0
 rf3 f3s f3 1k
-vf4 f4s 0 pwl(0 {vdd*bit(fa, 4)} {ts1} {vdd*bit(fa, 4)} {ts1 + 80p} {vdd*bit(fa, 4)} {ts2} {vdd*bit(fa, 4)} {ts2 + 80p} {vdd*bit(fa, 4)} {ts3} {vdd*bit(fa, 4)} {ts3 + 80p} {vdd*bit(fd, 4)} {ts4} {vdd*bit(fd, 4)} {ts4 + 80p} {vdd*bit(fe, 4)})
+cf3 f3 0 40f
+vf4 f4s 0 0
 rf4 f4s f4 1k
-vf5 f5s 0 pwl(0 {vdd*bit(fa, 5)} {ts1} {vdd*bit(fa, 5)} {ts1 + 80p} {vdd*bit(fa, 5)} {ts2} {vdd*bit(fa, 5)} {ts2 + 80p} {vdd*bit(fa, 5)} {ts3} {vdd*bit(fa, 5)} {ts3 + 80p} {vdd*bit(fd, 5)} {ts4} {vdd*bit(fd, 5)} {ts4 + 80p} {vdd*bit(fe, 5)})
+cf4 f4 0 40f
+vf5 f5s 0 0
 rf5 f5s f5 1k
-vf6 f6s 0 pwl(0 {vdd*bit(fa, 6)} {ts1} {vdd*bit(fa, 6)} {ts1 + 80p} {vdd*bit(fa, 6)} {ts2} {vdd*bit(fa, 6)} {ts2 + 80p} {vdd*bit(fa, 6)} {ts3} {vdd*bit(fa, 6)} {ts3 + 80p} {vdd*bit(fd, 6)} {ts4} {vdd*bit(fd, 6)} {ts4 + 80p} {vdd*bit(fe, 6)})
+cf5 f5 0 40f
+vf6 f6s 0 {vdd}
 rf6 f6s f6 1k
+cf6 f6 0 40f
 
 * dco
 xbias vdda 0 en t0 t1 t2 t3 t4 t5 iref bias
@@ -110,19 +134,25 @@ xring vddr 0 ictl ckv dco_ring
 cckv ckv 0 40f $ retimer, vpa, tdc gate and output buffer inputs with their wires
 
 * probe that pulls ictl to vdda for the unstarved run only
-vprobe probes 0 {vdd*(1 - fast)}
+vprobe probes 0 {vdd}
 rprobe probes probe 1k
 xprobe ictl probe vdda vdda sg13_lv_pmos w=200u l=0.13u
 
-.ic v(xring.a1)=0.5
+.param ring_ic=0.8 buffer_ic=0.55
+.ic v(xring.a1)=0.5 v(xring.a3)={ring_ic} v(xring.bin)={buffer_ic}
+.options klu
 
 .control
 set num_threads=1
 setplot const
 
 * Results go into vectors of the const plot by index, and every run plot is destroyed after its measures.
+* A run saves only the nodes it measures. delete all also drops the save list, so each run sets it again.
 * Frequencies are read on the ring node a3, because the ac-coupled ckv buffer needs about 30 ns to settle
 * its duty. ckv is only checked to toggle.
+* A run is stopped at each code change, the code sources are altered and the run resumes, so codes change
+* without a new operating point. Trim and tilt change only between runs, because their gate lines hold
+* 2 to 4 pF and would take far longer than a code step to settle.
 let vdd_v = @vsup[dc]
 let c_lo = 3
 let c_mid = 6
@@ -138,41 +168,94 @@ let f_m63 = vector(17)
 let f_f0 = vector(17)
 let f_f127 = vector(17)
 let p_ring = vector(17)
+let ring_level = 0
+let buffer_level = 0
 
-* trim at c_lo, then tilt at c_hi, by successive approximation
+* trim at c_lo, then tilt at c_hi
+* Successive approximation, as in the product, keeps the largest code whose step is at most the target.
+* The bench finds the same code with fewer runs: it starts near the codes that the corners need, predicts
+* the code from each step it measures, and tries codes until one passes and the code above it fails.
 * Each run starts one code below c and steps up twice, so c and c + 1 are both measured
 * three periods after an equal step.
+* The ckv buffer's input is ac coupled with a time constant near 30 ns. From an operating point its
+* bias starts about 0.3 V off and pulls the ring by about 1 % while it settles, which would bias every
+* step read early in a run. So each run starts the ring node a3 and the buffer input at the mean levels
+* that the run before measured in its last window.
 let trim_code = 0
 let tilt_code = 0
 let f_ref = 510e6
 let trim_ref = 21
+let f_hi_ref = 0
+let tilt_ref = 8
+let ok_code = -1
+let bad_code = 64
+let trial = 18
+let stage = 0
 let pass = 0
-while pass lt 10
-  if pass lt 6
-    let trial_trim = trim_code + 2^(5 - pass)
+while stage lt 2
+  * the lowest frequency expected at c, for the windows and the check
+  if stage eq 0
+    let trial_trim = trial
     let trial_tilt = 8
     let code = c_lo
-    let f_low = 0.75*f_ref*((21 + trial_trim)/(21 + trim_ref))^0.7
+    let f_low = 0.9*f_ref*((21 + trial_trim)/(21 + trim_ref))^0.7
+    if pass eq 0
+      let f_low = 0.75*f_ref*((21 + trial_trim)/(21 + trim_ref))^0.7
+    end
   else
     let trial_trim = trim_code
-    let trial_tilt = tilt_code + 2^(9 - pass)
+    let trial_tilt = trial
     let code = c_hi
-    let f_low = 0.8*(f_ref*((21 + trim_code)/(21 + trim_ref))^0.7 + 35e6*(c_hi - c_lo))
+    let f_low = 0.9*f_hi_ref*(1 - 0.006*abs(trial - tilt_ref))
+    if f_hi_ref eq 0
+      let f_low = 0.8*(f_ref*((21 + trim_code)/(21 + trim_ref))^0.7 + 35e6*(c_hi - c_lo))
+    end
   end
-  let t_up = 5/(0.85*f_low)
-  let t_a = t_up + 1e-9 + 5/f_low
+  let t_settle = 0.5e-9 + 1.5/f_low
+  let t_up = 6/f_low
+  let t_a = t_up + t_settle
   let t_up2 = t_a + 4.2/f_low
-  let t_b = t_up2 + 1e-9 + 5/f_low
+  let t_b = t_up2 + t_settle
   let t_end = t_b + 4.2/f_low
   let t_max = 1/(20*f_low)
-  let start = code - 1
-  alterparam coarse = $&start
-  alterparam trim = $&trial_trim
-  alterparam tilt = $&trial_tilt
-  alterparam tcs = $&t_up
-  alterparam tcs2 = $&t_up2
-  reset
+
+  if pass gt 0
+    alterparam ring_ic = $&ring_level
+    alterparam buffer_ic = $&buffer_level
+    reset
+  end
+  let k = 0
+  while k lt 6
+    let v = vdd_v*(floor(trial_trim/2^k) - 2*floor(trial_trim/2^(k + 1)))
+    alter vt$&k dc = $&v
+    let k = k + 1
+  end
+  let k = 0
+  while k lt 4
+    let v = vdd_v*(floor(trial_tilt/2^k) - 2*floor(trial_tilt/2^(k + 1)))
+    alter vl$&k dc = $&v
+    let k = k + 1
+  end
+  let k = 0
+  while k lt 16
+    let v = vdd_v*(code - 1 gt k)
+    alter vc$&k dc = $&v
+    let k = k + 1
+  end
+
+  delete all
+  save v(xring.a3) v(xring.bin) v(ckv)
+  stop when time > $&t_up
   tran 10p $&t_end 0 $&t_max
+  let k = code - 1
+  alter vc$&k dc = $&vdd_v
+  delete all
+  stop when time > $&t_up2
+  resume
+  alter vc$&code dc = $&vdd_v
+  delete all
+  resume
+
   meas tran swing_hi max v(xring.a3) from=$&t_a to=$&t_up2
   meas tran swing_lo min v(xring.a3) from=$&t_a to=$&t_up2
   let v_mid = (swing_hi + swing_lo)/2
@@ -181,84 +264,139 @@ while pass lt 10
   meas tran e3 when v(xring.a3)=$&v_mid rise=1 from=$&t_b
   meas tran e4 when v(xring.a3)=$&v_mid rise=4 from=$&t_b
   meas tran e5 when v(ckv)=$&vdd_v/2 rise=3 from=$&t_a
+  meas tran ring_mean avg v(xring.a3) from=$&e3 to=$&e4
+  meas tran buffer_mean avg v(xring.bin) from=$&e3 to=$&e4
   let f_one[0] = 3/(e2 - e1)
   let f_two[0] = 3/(e4 - e3)
   let late[0] = (e2 gt t_up2) + (e4 gt t_end) + (e5 gt t_end)
+  let ring_level[0] = ring_mean
+  let buffer_level[0] = buffer_mean
   destroy all
   let step = f_two - f_one
   if late gt 0 or f_one lt f_low or step le 0
     let bad = bad + 1
     echo "check failed in search pass $&pass"
+    let stage = 2
   end
-  if pass lt 6
+
+  * bracket, then the next trial from the measured step
+  * The step grows about in proportion to the unit current, 21 + trim, and to 85 + 2 tilt.
+  if step le target
+    let ok_code = trial
+  else
+    let bad_code = trial
+  end
+  if stage eq 0
     let f_ref = f_one
     let trim_ref = trial_trim
-    if step le target
-      let trim_code = trial_trim
-    end
+    let guess = floor((21 + trial)*target/step - 21)
   else
-    if step le target
-      let tilt_code = trial_tilt
+    let f_hi_ref = f_one
+    let tilt_ref = trial
+    let guess = floor(((85 + 2*trial)*target/step - 85)/2)
+  end
+  if guess le ok_code
+    let guess = ok_code + 1
+  end
+  if guess ge bad_code
+    let guess = bad_code - 1
+  end
+  let trial = guess
+  let last = 63 - 48*stage
+  if bad_code - ok_code eq 1 or ok_code eq last or bad_code eq 0
+    let found = ok_code*(ok_code gt 0)
+    if stage eq 0
+      let trim_code = found
+      let ok_code = -1
+      let bad_code = 16
+      let trial = 6
+    else
+      let tilt_code = found
     end
+    let stage = stage + 1
   end
   let pass = pass + 1
+  if pass ge 14
+    let bad = bad + 1
+    echo "search did not settle in $&pass runs"
+    let stage = 2
+  end
 end
 let f_ref = f_ref*((21 + trim_code)/(21 + trim_ref))^0.7
+alterparam ring_ic = $&ring_level
+alterparam buffer_ic = $&buffer_level
+reset
 
-* sweep at mid-scale
+* sweep at mid-scale, in one run
 * Each code from 1 up is measured after a step up from the code below, as in the search.
-* At codes 0, c_lo, c_mid, c_hi and 16 the run goes on through medium 0, medium 63, fine 0 and fine 127.
-alterparam trim = $&trim_code
-alterparam tilt = $&tilt_code
-alterparam tcs2 = 1.5
+* At codes 0, c_lo, c_mid, c_hi and 16 the run goes on through medium 0, medium 63, fine 0 and fine 127,
+* each read over two periods, and returns to mid-scale with the next coarse step.
+let k = 0
+while k lt 6
+  let v = vdd_v*(floor(trim_code/2^k) - 2*floor(trim_code/2^(k + 1)))
+  alter vt$&k dc = $&v
+  let k = k + 1
+end
+let k = 0
+while k lt 4
+  let v = vdd_v*(floor(tilt_code/2^k) - 2*floor(tilt_code/2^(k + 1)))
+  alter vl$&k dc = $&v
+  let k = k + 1
+end
+let k = 0
+while k lt 16
+  alter vc$&k dc = 0
+  let k = k + 1
+end
 let span_code = vector(17)
 let span_code[0] = 1
 let span_code[c_lo] = 1
 let span_code[c_mid] = 1
 let span_code[c_hi] = 1
 let span_code[16] = 1
+
+* The run's length is bounded from the lowest frequency expected at each code, and it stops
+* at the end of the last window. The step limit is a twentieth of the top code's period.
 let f_low = 0.8*(f_ref - 60e6*c_lo)
+let t_max = 40e-12
+let t_bound = 8/f_low + 17*(0.5e-9 + 5.7/f_low) + 20*(0.5e-9 + 4.7/(0.4*f_low))
+let t_now = 0
 let code = 0
+delete all
+save v(xring.a3) v(ckv) i(vring)
 while code lt 17
   let f_b = f_low - 140e6
   if f_b lt 0.4*f_low
     let f_b = 0.4*f_low
   end
   let f_d = f_low - 15e6
+  let t_settle = 0.5e-9 + 1.5/f_low
   if code eq 0
-    let t_up = 1
     let t_a = 8/f_low
+    stop when time > $&t_a
+    tran 10p $&t_bound 0 $&t_max
   else
-    let t_up = 5/(0.85*f_low)
-    let t_a = t_up + 1e-9 + 5/f_low
+    let k = code - 1
+    alter vc$&k dc = $&vdd_v
+    if span_code[code - 1] eq 1
+      alter vm5 dc = $&vdd_v
+      alter vf6 dc = $&vdd_v
+      let k = 0
+      while k lt 6
+        alter vf$&k dc = 0
+        let k = k + 1
+      end
+    end
+    let t_a = t_now + t_settle
+    delete all
+    stop when time > $&t_a
+    resume
   end
   let t_s1 = t_a + 4.2/f_low
-  let t_m1 = t_s1 + 1e-9 + 5/f_b
-  let t_s2 = t_m1 + 4.2/f_b
-  let t_m2 = t_s2 + 1e-9 + 5/f_low
-  let t_s3 = t_m2 + 4.2/f_low
-  let t_m3 = t_s3 + 1e-9 + 5/f_d
-  let t_s4 = t_m3 + 4.2/f_d
-  let t_m4 = t_s4 + 1e-9 + 5/f_low
-  let t_end = t_m4 + 4.2/f_low
-  let t_max = 1/(20*f_low)
-  let start = code - (code gt 0)
-  alterparam coarse = $&start
-  alterparam tcs = $&t_up
-  if span_code[code] eq 1
-    alterparam ts1 = $&t_s1
-    alterparam ts2 = $&t_s2
-    alterparam ts3 = $&t_s3
-    alterparam ts4 = $&t_s4
-  else
-    let t_end = t_s1
-    alterparam ts1 = 2
-    alterparam ts2 = 3
-    alterparam ts3 = 4
-    alterparam ts4 = 5
-  end
-  reset
-  tran 10p $&t_end 0 $&t_max
+  delete all
+  stop when time > $&t_s1
+  resume
+  let t_now = t_s1
   meas tran swing_hi max v(xring.a3) from=$&t_a to=$&t_s1
   meas tran swing_lo min v(xring.a3) from=$&t_a to=$&t_s1
   let v_mid = (swing_hi + swing_lo)/2
@@ -269,22 +407,72 @@ while code lt 17
   let f_mid[code] = 3/(e2 - e1)
   let p_ring[code] = -i_ring*vdd_v
   let late[0] = (e2 gt t_s1) + (e11 gt t_s1)
+
   if span_code[code] eq 1
+    * medium 0
+    let k = 0
+    while k lt 6
+      alter vm$&k dc = 0
+      let k = k + 1
+    end
+    let t_m1 = t_now + 0.5e-9 + 1.5/f_b
+    let t_s2 = t_m1 + 3.2/f_b
+    delete all
+    stop when time > $&t_s2
+    resume
     meas tran e3 when v(xring.a3)=$&v_mid rise=1 from=$&t_m1
-    meas tran e4 when v(xring.a3)=$&v_mid rise=4 from=$&t_m1
+    meas tran e4 when v(xring.a3)=$&v_mid rise=3 from=$&t_m1
+
+    * medium 63
+    let k = 0
+    while k lt 6
+      alter vm$&k dc = $&vdd_v
+      let k = k + 1
+    end
+    let t_m2 = t_s2 + t_settle
+    let t_s3 = t_m2 + 3.2/f_low
+    delete all
+    stop when time > $&t_s3
+    resume
     meas tran e5 when v(xring.a3)=$&v_mid rise=1 from=$&t_m2
-    meas tran e6 when v(xring.a3)=$&v_mid rise=4 from=$&t_m2
+    meas tran e6 when v(xring.a3)=$&v_mid rise=3 from=$&t_m2
+
+    * medium 32, fine 0
+    let k = 0
+    while k lt 5
+      alter vm$&k dc = 0
+      let k = k + 1
+    end
+    alter vf6 dc = 0
+    let t_m3 = t_s3 + 0.5e-9 + 1.5/f_d
+    let t_s4 = t_m3 + 3.2/f_d
+    delete all
+    stop when time > $&t_s4
+    resume
     meas tran e7 when v(xring.a3)=$&v_mid rise=1 from=$&t_m3
-    meas tran e8 when v(xring.a3)=$&v_mid rise=4 from=$&t_m3
+    meas tran e8 when v(xring.a3)=$&v_mid rise=3 from=$&t_m3
+
+    * fine 127
+    let k = 0
+    while k lt 7
+      alter vf$&k dc = $&vdd_v
+      let k = k + 1
+    end
+    let t_m4 = t_s4 + t_settle
+    let t_s5 = t_m4 + 3.2/f_low
+    delete all
+    stop when time > $&t_s5
+    resume
     meas tran e9 when v(xring.a3)=$&v_mid rise=1 from=$&t_m4
-    meas tran e10 when v(xring.a3)=$&v_mid rise=4 from=$&t_m4
-    let f_m0[code] = 3/(e4 - e3)
-    let f_m63[code] = 3/(e6 - e5)
-    let f_f0[code] = 3/(e8 - e7)
-    let f_f127[code] = 3/(e10 - e9)
-    let late[0] = late + (e4 gt t_s2) + (e6 gt t_s3) + (e8 gt t_s4) + (e10 gt t_end)
+    meas tran e10 when v(xring.a3)=$&v_mid rise=3 from=$&t_m4
+    let t_now = t_s5
+
+    let f_m0[code] = 2/(e4 - e3)
+    let f_m63[code] = 2/(e6 - e5)
+    let f_f0[code] = 2/(e8 - e7)
+    let f_f127[code] = 2/(e10 - e9)
+    let late[0] = late + (e4 gt t_s2) + (e6 gt t_s3) + (e8 gt t_s4) + (e10 gt t_s5)
   end
-  destroy all
   if late gt 0 or f_mid[code] lt f_low
     let bad = bad + 1
     echo "check failed at code $&code"
@@ -298,12 +486,21 @@ while code lt 17
   let f_low = f_mid[code]
   let code = code + 1
 end
+if t_now gt t_bound
+  let bad = bad + 1
+  echo "sweep ran past its bound"
+end
+delete all
+destroy all
 
 * unstarved ring
-alterparam coarse = 0
-alterparam tcs = 1
-alterparam fast = 1
-reset
+let k = 0
+while k lt 16
+  alter vc$&k dc = 0
+  let k = k + 1
+end
+alter vprobe dc = 0
+save v(xring.a3) v(ictl)
 tran 1p 4n 0 5p
 meas tran swing_hi max v(xring.a3) from=2n to=4n
 meas tran swing_lo min v(xring.a3) from=2n to=4n
