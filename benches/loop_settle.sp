@@ -25,7 +25,9 @@ xdco vdda 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 m0 m1 m2 m3 m4
 xload ckv ckv_load vddd 0 beh_inv wn=2u wp=4u
 
 * register set-up clock for the logic, before the first reference edge
-vsetup setup_clk 0 pulse(0 {vdd} 10p 5p 5p 15p 40p 80)
+* the set-up clock starts high, so the logic sees an event at the operating point and drives its start
+* words one output delay after the first time point instead of after the first set-up edge
+vsetup setup_clk 0 pulse({vdd} 0 10p 5p 5p 25p 40p 80)
 
 * phase-domain pins of the logic are unused here
 rtq tqbus 0 1k

@@ -148,3 +148,14 @@ In the transistor run of the loop bench (ss, schematic), CKV started near 1.45 G
 fine word ran to its rails, and the run stopped before its checks. That run started under ``uic`` as described above under
 "Loop run starting under uic". From the operating point of the whole deck the tt run held CKV within 0.75 %
 of its settled frequency from 10 ns on; ss is judged again by the loop bench of the next sign-off run.
+
+Logic outputs low at the first time point
+-----------------------------------------
+With the logic's output delay raised to 50 ps against the time reversal, a transistor run at tt saw CKV
+3 MHz slow in its first FINE cycles, and the fine word ran to its rail. The output bridges drive low from
+the first time point until the logic's first outputs arrive one delay after its first input event, which
+was the first set-up clock edge at 12 ps. The code lines and bias enable fell to 0 V for about 60 ps, and
+the kick left CKV 0.45 % slow and drifting over the next 60 ns (60 ns runs at tt: 900.95 MHz with a 1 ps
+delay, 896.5 MHz with 50 ps). The set-up clock now starts high, so the logic sees an event at the
+operating point, the delay is 21 ps, just above the deck's largest step, and each word's route to its bank
+is modelled as 50 fF, which holds the start level through the gap.

@@ -55,8 +55,8 @@ is not built yet; that part and its case stand in ``signoff/pending`` until it i
      - lock, spur and agree time out
      - The chain is gated to a window around FREF. loop.sp holds gear 0 and judges lock, spur and power on
        ten settled cycles before the medium step.
-     - CPU times of tdc.sp, phase.sp and loop.sp are recorded in the README. Agreement with a planted
-       30 % fine-DAC gain error: *planned*.
+     - CPU times of every bench at each corner are recorded in the README. Agreement with a planted
+       30 % fine-DAC gain error: *planned* with ``loop.agree_pct``.
    * - R6
      - Medium and fine at mid-scale add about 106 MHz, so a die with code 0 near 390 MHz presets code −1
        for FCW 9.0.
@@ -80,7 +80,8 @@ is not built yet; that part and its case stand in ``signoff/pending`` until it i
      - Step tolerance, count resolution, trim LSB and a high-time period stacked to a loop gain of 0.75.
      - costs bandwidth margin
      - R1, R3 and R8 remove the duty, tilt and count terms. The normaliser budget is ±15 %.
-     - Model bench printing the loop gain beside bandwidth: *planned*.
+     - The model bench prints the loop gain beside bandwidth at each corner (0.95 at tt and ss, 1.05 to
+       1.14 at ff).
    * - C1
      - The sampled count changed where the retimer switched edges while ε wrapped at the CKV rising edge,
        so φ_V was one period off over part of each phase rotation at FCW 9.37.
@@ -108,9 +109,11 @@ is not built yet; that part and its case stand in ``signoff/pending`` until it i
    * - C4
      - The plan had no layout for the DCO core and coarse DAC, so every row could pass with nothing drawn.
      - a required part missing
-     - The klayout.db script, extraction and a configuration of kind analog for both: *planned*, listed in
-       ``signoff/pending``.
-     - *planned*.
+     - ``layout/dco_ring.py`` and ``layout/dco_coarse_dac.py`` draw both cells, and
+       ``signoff/dco_core.toml`` checks them (``doc/layout.rst``).
+     - ``signoff run signoff/dco_core.toml``: DRC, PEX, ``ring.unstarved_mhz`` and
+       ``coarse_dac.settle_ns`` on the extracted cells at three corners. LVS waits on the schematics'
+       wire-load capacitors (``signoff/pending``).
    * - C5
      - The normaliser took the fine step from tilted coarse cells while the fine bank is not tilted,
        a loop gain of 0.87 at a tilt of 1.15.
@@ -124,3 +127,85 @@ is not built yet; that part and its case stand in ``signoff/pending`` until it i
      - At the end of calibration ``cs_cal`` checks the presets for FCW 9.0 and 18.0 and raises cal_fail.
      - ``tb_catch_step`` requires cal_fail for a DCO whose range misses the preset
        (``cal_fail_range_miss``).
+
+The first loop was reviewed block by block, with runs at tt, and faults F1 to F11 were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The transistor run started under ``uic``, so the cap_cmim inner nodes and the PSP internal nodes
+       started at 0 V. VDDA fell to 0.12 V, the ring started near 2.8 GHz and drifted for hundreds of
+       nanoseconds.
+     - blocks lock_typical
+     - No ``uic``. The .ic lines hold the code nodes and one ring node only while the operating point of the
+       whole deck is found. The logic sees an event at the operating point, so its outputs return after
+       its 21 ps delay, and the 50 fF route of each word holds the start level through that gap.
+     - ``loop.start_error_pct`` at each corner, within 1 % for ``loop.locked``; ``tests/test_loop_judge.py``.
+   * - F2
+     - ``correction()`` read the fine word's kick one trace row late, and refused a loop that corrects.
+     - blocks lock_typical
+     - The kick is the change into the row before the realignment shows. ``judge_trace()`` and
+       ``check_correction()`` work on a trace and edge times.
+     - ``tests/test_loop_judge.py`` on the recorded tt settling trace and its sign-flipped twin.
+   * - F3
+     - The phase bench passed a stuck tap, counted an unmatched word as no slip, and nothing judged TDC
+       bubbles. The ss sweep ran past its limit.
+     - hides a phase-domain fault
+     - An unmatched word is a slip, slips are judged at 0.1 UI, and ``model/tdc_bench.py`` fails the tdc
+       bench on a bubble. The sweep places 20 points beside the crossings that decide it.
+     - ``tests/test_phase_bench.py``, ``tests/test_tdc_bench.py``; phase and tdc benches at three corners
+       (``doc/failure_phase_sweep.rst``).
+   * - F4
+     - The README claimed lock at ff where the run had stopped, and quoted the ss drift as a tt reason.
+     - misleads the reader
+     - Every figure names its corner, bench and source.
+     - README results table.
+   * - F5
+     - Four of twelve register writes were tested, so half the loop gain left the tests green.
+     - hides a gain error
+     - Every write is asserted with literal words, and a second test follows the measured steps.
+     - ``tests/test_corner.py``.
+   * - F6
+     - ``tb_pd`` compared the case file with itself and passed a file cut to 5 rows.
+     - hides a decode fault
+     - The bench checks the DUT against generated cases and requires every row.
+     - ``tb_pd`` with ``tests/cases/phase_decode_cases.py``.
+   * - F7
+     - The logic benches, lint and synthesis ran with 96 taps against the product's 80.
+     - tests a different design
+     - NT = 80 everywhere.
+     - ``make rtl-test``, ``rtl-lint``, ``rtl-synth``.
+   * - F8
+     - ``read_wrdata`` dropped a garbled first row, and four measurement functions were unused and untested.
+     - hides a broken waveform
+     - A names line is accepted only when it starts with ``time`` and holds no number. The unused functions
+       were removed.
+     - ``tests/test_measure.py``.
+   * - F9
+     - Three of eight mismatch samples at ff gave a coarse step under 44 MHz.
+     - blocks step_min
+     - The dco bench read each code from a fresh start, where the buffer's ac coupling pulls the ring by
+       about 1.4 %. The sweep now runs as one transient from the ring's running levels. No device was
+       resized (``doc/failure_coarse_mismatch.rst``).
+     - dco bench with mismatch: ff seeds 1 to 5 hold 44 MHz. step_max at ff stays open in
+       ``signoff/pending``.
+   * - F10
+     - The settling run at ff stopped on a time-reversal message from the Icarus shim.
+     - blocks the ff rows
+     - The logic's output delay exceeds the deck's largest step, so d_cosim never cuts a step back
+       (``doc/failure_cosim_ff.rst``). ``write_params()`` refuses a deck whose step exceeds it.
+     - Settling runs at tt and ff; ``tests/test_corner.py``.
+   * - F11
+     - The transistor run costs about 8 to 19 s of CPU a nanosecond, and the sign-off run's time was not
+       known per bench.
+     - CI time
+     - The dco bench was halved (about 3 minutes a corner) and the phase sweep cut to 20 points. CPU times
+       per bench and corner are in the README.
+     - README, section Closed-loop runs.

@@ -4,8 +4,10 @@ from pathlib import Path
 
 NT = 80
 
-# the logic's clock-to-output, in ps, which no deck's largest time step may exceed (model/corner.py checks)
-DELAY_PS = 50
+# the logic's clock-to-output, in ps, which no deck's largest time step may exceed (model/corner.py checks);
+# the bridges hold every output low for this long after the first time point, so it is kept just above the
+# transistor deck's 20 ps step
+DELAY_PS = 21
 
 
 def names(prefix, count):
@@ -37,8 +39,12 @@ def main():
         f"aout [{' '.join('q_' + n for n in outputs)}] [{' '.join('o_' + n for n in outputs)}] logic_out",
         ".model logic_out dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2} t_rise=40p t_fall=40p",
     ]
+    # each word runs about 250 um from the logic to its bank, 50 fF as the flow's constraints assume; the
+    # wire also holds the start words through the bridges' first output delay, when they drive low
+    lines += ["", "* outputs into their routes to the banks"]
     for name in outputs:
         lines.append(f"rout_{name} o_{name} {name} 2k")
+        lines.append(f"cwire_{name} {name} vss 50f")
     lines += [".ends loop_logic", ""]
     Path(__file__).resolve().parent.parent.joinpath("benches", "loop_logic.sp").write_text("\n".join(lines))
 

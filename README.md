@@ -19,28 +19,42 @@ FREF ─┬─► retimer ─CKR─► VPA sample                     ▼
 
 ## Results
 
-Figures at the typical corner (tt, 1.20 V, 25 °C) unless a corner is named. "Schematic" means the
-transistor netlists in `spice/` with estimated wire loads; no block is drawn yet. Each figure names the run
-that made it; `signoff run signoff/catch_step.toml` makes all of them again.
+Each figure names its corner (tt 1.20 V 25 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C), the bench that made it
+and its source. "Schematic" means the transistor netlists in `spice/` with estimated wire loads, "extracted"
+the drawn cells with their extracted capacitance, and "model" the loop model or the logic around the fitted
+real-number models. The figures come from `signoff sim signoff/catch_step.toml BENCH --corner X` runs of
+the blocks as committed; `signoff run` on each configuration makes all of them again.
 
-| figure | value | limit | source |
-|---|---|---|---|
-| lowest frequency, code 0, medium and fine at mid-scale (MHz) | 357.0 / 369.7 / 376.2 | ≤ 450 | dco bench, tt / ss / ff, schematic |
-| highest frequency, code 16 (MHz) | 1147.8 / 1146.6 / 1180.1 | ≥ 900 | dco bench, tt / ss / ff, schematic |
-| coarse step within 450 to 900 MHz, nominal (MHz) | 46.9–50.7 / 47.6–49.5 / 47.8–54.6 | 44 to 56 | dco bench, tt / ss / ff, schematic |
-| coarse step with 8 mismatch samples at ff (MHz) | 40.9–55.6 | 44 to 56 | dco bench, ff, fixed seeds, schematic |
-| medium span (coarse steps) | 2.76 / 2.75 / 3.20 | ≥ 2 | dco bench, schematic |
-| fine span (medium steps) | 3.08 / 3.18 / 3.01 | ≥ 2 | dco bench, schematic |
-| unstarved ring (GHz) | 4.31 / 2.97 / 6.07 | ≥ 2.7 at ss | dco bench, schematic |
-| ring power at 900 MHz (mW) | 0.455 | ≤ 2.5 (plan) | dco bench, tt, schematic |
-| TDC span (ps) | 1891 / 2663 / 1428 | ≥ 1111 | tdc bench, tt / ss / ff, schematic |
-| TDC stage (ps) | 23.9 / 33.7 / 18.1 | ≤ 35 at ss (plan) | tdc bench, schematic |
-| TDC power with its gate (µW) | 250 | ≤ 1000 (plan) | tdc bench, tt, schematic |
-| count slips over a FREF phase sweep, 32 points | 0 / none (time limit) / 0 | 0 | phase bench, tt / ss / ff, schematic |
-| output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | 45 to 55 (plan) | outbuf bench, tt, schematic |
-| unknown logic outputs after reset | 0 | 0 | logic bench (Icarus) |
-| settling run: lock from a 0.25 UI error in gear 0 | locked at tt, ss and ff, 120 ns after realignment | ten cycles under 0.1 UI, within 300 kHz | loop bench, settling run: behavioural oscillator and phase domain fitted at the corner, real logic |
-| closed loop with every block as transistors | not locked: CKV starts near 1.45 GHz and drifts to 685 MHz over 200 ns (ss) | right count and sign | loop bench, transistor run, tt and ss, schematic |
+| figure | tt | ss | ff | limit | bench, source |
+|---|---|---|---|---|---|
+| lowest frequency, code 0, medium and fine at mid-scale (MHz) | 356.8 | 375.6 | 376.3 | ≤ 450 | dco, schematic |
+| highest frequency, code 16 (MHz) | 1152.1 | 1176.6 | 1194.1 | ≥ 900 | dco, schematic |
+| coarse step within 450 to 900 MHz, nominal (MHz) | 47.9–50.6 | 48.3–51.1 | 47.9–55.9 | 44 to 56 | dco, schematic |
+| coarse step with mismatch (MHz) | 46.7–50.3, seed 1 | not run | 46.6–56.8, seeds 1 to 5 | 44 to 56 | dco, schematic, fixed seeds |
+| medium span (coarse steps) | 2.74 | 2.70 | 3.06 | ≥ 2 | dco, schematic |
+| fine span (medium steps) | 2.70 | 3.38 | 3.05 | ≥ 2 | dco, schematic |
+| unstarved ring, CKV loaded (MHz) | 4141 | 2831 | 5891 | ≥ 2700 | ring, extracted |
+| coarse DAC settling, nine codes up and down (ns) | 38 | 42 | 30 | ≤ 80 | coarse_dac, extracted |
+| TDC span (ps) | 1891 | 2663 | 1428 | ≥ 1111 | tdc, schematic |
+| TDC word bubbles | 0 | 0 | 0 | 0 | tdc, schematic |
+| count slips over a FREF phase sweep | 0 | 0 | 0 | 0 | phase, schematic |
+| fine-gear bandwidth, 450 / 900 MHz (MHz) | 0.94 / 0.94 | 0.94 / 0.94 | 1.15 / 1.04 | 0.75 to 1.25 | model |
+| fine-gear peaking, 450 / 900 MHz (dB) | 0.78 / 0.78 | 0.78 / 0.78 | 0.68 / 0.72 | ≤ 2 | model |
+| hop 450 to 900 MHz, within 300 kHz (µs) | 0.24 | 0.64 | 1.08 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| hop 900 to 450 MHz, within 300 kHz (µs) | 0.68 | 0.68 | 0.96 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 100.7 | | | ≤ 15 | model, noise budget from ring ISF and .noise |
+| settling run: lock from 0.25 UI in gear 0 | locked, 120 ns | | locked, 120 ns | ten cycles under 0.1 UI, within 300 kHz | loop, behavioural DCO around the real logic |
+| logic testbench failures, 79 cases | 0 | | | 0 | logic, model |
+| logic outputs unknown after reset | 0 | | | 0 | logic (Icarus) |
+| output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | | | 45 to 55 (plan) | outbuf, schematic |
+| drawn area, ring / coarse DAC (µm²) | 3002 / 22792 | | | reported | layout |
+
+The transistor loop run (every analog block as transistors, the real logic) is judged by `loop.locked`,
+`loop.spur_dbc`, `loop.power_mw` and `loop.start_error_pct`; its figures are in the section Closed-loop
+runs. The ss figures of the phase bench come from the sweep before its falling-edge points moved from ±8 to
+±20 ps; ff was run after the move. The jitter estimate misses its row by a factor of seven, and the ring's
+flicker noise sets it (see `doc/phase_noise.png`). The logic through the stock OpenROAD flow has not yet
+finished detailed routing (`doc/flow.rst`).
 
 Rows not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 The sign-off command `signoff` is a tool this project needs; only a last line of `SIGNOFF PASS` from
@@ -53,8 +67,10 @@ make sim     # the closed loop at the typical corner, with its figures
 make test    # unit tests, logic benches, then signoff run on each configuration
 ```
 
-Both need ngspice with the kit's OSDI models, Icarus Verilog, Verilator, Yosys, the kit under `$PDK_ROOT`
-and the `signoff` command. `.ci/run` installs the Python packages (numpy, pytest) and runs `make test`.
+Both need ngspice with the kit's OSDI models, Icarus Verilog, Verilator, Yosys, KLayout with its Python
+module, the kit under `$PDK_ROOT` and the `signoff` command. `.ci/run` installs the Python packages (numpy,
+pytest, and klayout when `$PYTHON_EXE` has none) and runs `make test`, which builds the layouts and runs
+`signoff run` on `signoff/catch_step.toml` and `signoff/dco_core.toml` side by side.
 
 ## Changes from the LC original
 
@@ -70,27 +86,60 @@ presetting" (sections 2.1 to 2.3). Three things changed, each for the tile clock
 ## Closed-loop runs
 
 The whole loop on transistors (ring, DACs, bias, TDC, retimer, VPA, output buffer and stub, with the real
-logic in ngspice's d_cosim under Icarus) runs at about 10 s of CPU time per nanosecond on a shared machine (about 3.5 minutes a reference cycle), so the
-run that the specification describes (preset codes and node voltages, 0.25 UI phase error, gear 0, ten
-settled cycles) takes over 30 minutes a corner. The loop bench therefore uses the two-run form:
+logic in ngspice's d_cosim under Icarus) costs about 8 s of CPU time a nanosecond at tt, so the run that the
+specification describes takes over 30 minutes a corner. The loop bench therefore uses the two-run form:
 - the settling run, with the behavioural oscillator (`benches/beh_dco.sp`, its code table, medium and fine
   steps measured by `benches/dco.sp` at the corner) and the behavioural phase domain (`tb/beh_phase.sv`, its
   stage delay measured by `benches/tdc.sp`) around the real logic, from the preset with a 0.25 UI phase
   error in gear 0 until ten cycles are settled;
-- a transistor run of 12 reference cycles started from the settled words and the
-  oscillator's operating point at them, with a 0.1 UI offset, which shows the count (every phase advance
-  equal to FCW) and the sign of the correction, and gives spur and power.
-`loop.locked` is 1 only when the settling run locks and the transistor run shows the right count and sign.
+- a transistor run of 18 reference cycles started from the settled words, with a 0.1 UI offset. It starts
+  from the operating point of the whole deck, with only the code nodes and one ring node held while ngspice
+  finds it. It shows the count (every phase advance equal to FCW within a tenth of a cycle), the sign of the
+  correction (the fine word's kick and the fall of the phase error), and gives spur, power and CKV's
+  frequency error from 10 to 20 ns against the last ten cycles.
 
-The transistor run does not lock yet. The oscillator does not hold the operating point that the run starts
-from: at ss its CKV starts near 1.45 GHz and drifts down through 900 MHz to 685 MHz over 200 ns, so the
-logic reads phase advances far from FCW, the fine word runs to its rails, and the run stops before the
-count, correction, spur and power are judged. The behavioural settling runs lock at tt, ss and ff, and the
-phase bench decodes every point correctly at tt and ff, so the fault lies in how the transistor oscillator
-starts inside the loop deck. `lock_typical` and `power` stay in `signoff/pending` with that reason.
+`loop.locked` is 1 only when the settling run locks, the transistor run realigns with ten or more cycles
+after it, counts right, corrects with the right sign and starts within 1 % of its settled frequency.
+`doc/lock_transient.png` shows both runs at tt (`model/plot_lock.py` on the run folder).
 
-CPU time at tt, one thread, on a machine shared with other runs: `tdc.sp` 52 s, `phase.sp` 19 minutes,
-`dco.sp` about 7 minutes, the settling run about 1 minute, and the 12-cycle transistor run about 45 minutes.
+Two transistor runs at tt on the schematic show what the start needs. The first, with the logic's output
+delay at 1 ps, counted right, kicked the fine word by 11 codes for a realigned error of 0.078 UI and settled
+its phase error, with −41.3 dBc of reference spur, 1.74 mW and a start error of −0.75 %; its log held one
+time-reversal message from the cosimulation, which the bench counts as a failed run. With the delay at
+50 ps, which removes that message, the bridges held every logic output low for the first 60 ps, the bias
+and banks took a kick that left CKV 0.45 % slow and still drifting, and the fine word ran to its rail.
+The delay is now 21 ps, just above the deck's 20 ps step, the logic sees an event at the operating point,
+so its outputs return 21 ps after the first time point, and each word's route to its bank carries an
+estimated 50 fF, which holds the start words through that gap.
+
+The settling run locks at tt and ff within 120 ns of the realignment. The ff transistor run needs about an
+hour of CPU for its 18 cycles, which sets how long the sign-off run takes.
+
+CPU time of one run, one thread, on a machine shared with other runs:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `dco.sp`, one sample | 173 s | 173 s | 183 s |
+| `tdc.sp` | 67 s | 75 s | 71 s |
+| `phase.sp` | 848 s | 1167 s | 876 s |
+| model bench (dco, tdc, hops, noise at tt) | 8.7 min | 8.6 min | 9.2 min |
+| loop settling run | about 70 s | | about 70 s |
+| loop transistor run, 18 cycles | about 45 min | | about 60 min (estimate from 110 ns) |
+| logic bench (79 cases) | 3.3 min | | |
+| coarse DAC bench, extracted | 2.9 min | | 3.1 min |
+
+## Start-up, calibration and the controller
+
+After `bias_en` and 64 reference cycles of bias settling, `cs_cal` searches the trim at c_lo and the tilt
+at c_hi by counting CKV edges over 256 reference cycles, measures the steps at c_lo, c_mid and c_hi for the
+normaliser (the upper two divided by the tilt factor), takes P_ref and the duty register from high and low
+times, and sets CFW at c_mid. It raises `cal_fail` when a trim ends on a rail more than 2 % off, or when the
+presets for FCW 9.0 and 18.0 leave the coarse codes. `cs_seq` then presets the words from FCW and CFW and
+starts acquisition. `cs_aluc` walks COARSE and MEDIUM on the frequency error with threshold-and-hold counts
+and FINE with three gears, rescaling the integrator at each gear shift. A loss of lock returns to COARSE with
+a fresh preset, four fall backs raise `lock_fail`, and an FCW outside 9.0 to 18.0 or a word at its rail while
+the error pushes outward raises `range_fail`. Every FCW write is a hop through the same sequence from a new
+preset. The registers and the sequences are in `doc/registers.md`.
 
 ## Layout of the project
 
@@ -102,5 +151,8 @@ CPU time at tt, one thread, on a machine shared with other runs: `tdc.sp` 52 s, 
 | `tb/` | logic testbenches and the cosimulation wrapper |
 | `model/` | the command bench `corner.py`, measurement code, the gear model |
 | `tests/` | pytest suites and their cases |
-| `doc/` | design review, design failures, registers, phase domain |
+| `doc/` | design review, design failures, registers, phase domain, layout, flow, plots |
+| `layout/` | klayout.db scripts of the drawn ring and coarse DAC |
+| `models/` | real-number models of the DCO, TDC and VPA with their fits per corner |
+| `flow/` | the logic through the stock OpenROAD flow (`make flow`) |
 | `signoff/` | the configuration, the locked limits and the pending list |

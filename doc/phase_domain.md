@@ -50,24 +50,24 @@ H is the CKV high time in stages and is passed separately from P. A word that ho
 
 ## Testbenches
 
-`benches/tdc.sp` runs one reference period at 900 MHz on the whole `tdc` and prints the span from the first two edges that cross the chain, the mean stage, the supply power over the period and the count of bubbles in the sampled word.
+`benches/tdc.sp` runs one reference period at 900 MHz on the whole `tdc` and prints the span from the first two edges that cross the chain, the mean stage and the supply power over the period. It writes the sampled word, and `model/tdc_bench.py` fails the bench on a bubble (the fewest taps that must flip so that every inner run lasts a quarter of a CKV period or more), on a word with too few CKV edges for the span, on an inner run longer than three quarters of a period, and on a level in the middle third of the swing.
 
-`benches/phase.sp` drives the delay line, gate, pulse and the first six taps of the TDC, with the retimer and the VPA, and loads `p`/`pb` with the clock pins of the other 74 latches as capacitors. A short calibration run measures the delays that place the sweep points. Each frequency then runs 16 FREF pulses in one transient: within 30 ps of the rising and the falling edge, on both sides of the two retimer switch points, and at 0.3 and 0.8 of the period. `model/phase_bench.py` reads the waveforms, takes the deeper taps from the tap 0 record, decodes each point and compares φ_V with the CKV phase from edge times. A point more than 0.5 UI off, a missing CKR or a missing sample is a slip.
+`benches/phase.sp` drives the delay line, gate, pulse and the first six taps of the TDC, with the retimer and the VPA, and loads `p`/`pb` with the clock pins of the other 74 latches as capacitors. A short calibration run measures, for each edge direction, the delays that place the sweep points. Each frequency then runs 10 chained FREF pulses, each just before or just after one of the four crossings that decide the result: CKV's rising and falling edges at tap 0, and the two tap 4 crossings where the retimer changes edge kind. `model/phase_bench.py` reads the waveforms, takes the deeper taps from the tap 0 record, decodes each point and compares φ_V with the CKV phase from edge times. A point more than 0.1 UI off, a tap word that matches no decode, a missing CKR or a missing sample is a slip, and a crossing without a point on each side fails the bench (`missed_crossings`).
 
 ## Results
 
 Figures from `signoff sim signoff/catch_step.toml tdc` and `... phase` on the schematic (with the wire-load estimates), one run per corner. Device counts are transistors: `tdc` 940 (with 10 MIM capacitors), `retimer` 40, `vpa` 258.
 
-| figure | tt_25C_1v20 | ss_125C_1v14 | ff_m40C_1v26 | ss at −40 °C | ff at 1.14 V, 125 °C |
-|---|---|---|---|---|---|
-| tdc.span_ps | 1891 | 2663 | 1428 | 2582 | 1711 |
-| tdc.stage_ps | 23.9 | 33.7 | 18.1 | 32.7 | 21.7 |
-| tdc.power_uw (900 MHz, one 20 ns period) | 250 | 286 | 246 | 259 | 221 |
-| tdc.bubbles | 0 | 0 | 0 | 0 | 0 |
-| phase.slips (32 points) | 0 | no figure (timed out) | 0 | not run | not run |
-| phase.worst_error_ui | 0.019 |  | 0.013 | | |
-| phase.retimer_margin_ps | 84 |  | 72 | | |
-| phase.vpa_margin_ps | 121 |  | 84 | | |
-| phase.duty_ckv_450_pct, 900 | 50.0, 50.0 |  | 50.0, 50.1 | | |
+| figure | tt_25C_1v20 | ss_125C_1v14 | ff_m40C_1v26 |
+|---|---|---|---|
+| tdc.span_ps | 1891 | 2663 | 1428 |
+| tdc.stage_ps | 23.9 | 33.7 | 18.1 |
+| tdc bubbles | 0 | 0 | 0 |
+| phase.slips (20 points) | 0 | 0 | 0 |
+| phase.worst_error_ui | 0.0183 | 0.0267 | 0.0086 |
+| phase.retimer_margin_ps | 107.3 | 157.4 | 91.0 |
+| phase.vpa_margin_ps | 123.9 | 164.5 | 87.9 |
+| phase.missed_crossings | 0 | 0 | 0 |
+| CPU of phase.sp | 848 s | 1167 s | 876 s |
 
-The duty is that of the testbench's inverter-driven CKV at the TDC input; the ring's own duty is not in these runs. The smallest retimer margin falls at a switch point, where the chosen edge lies L before the retimer's data edge. `tdc` takes 52 s of CPU at tt. The phase testbench took 19 CPU minutes at tt on a shared machine, well over its plan of 5, because each FREF pulse must stay high until the bank has sampled. At ss it passed the 30-minute limit of a deck during its 900 MHz half, so the row has no figure there. Its 450 MHz half had finished and decoded all 16 points within 0.015 UI, but its switch-point sweep points did not straddle the switch at ss.
+The tt and ss phase runs placed the falling-edge points at ±8 ps, and ff at ±20 ps, where the ±8 ps points had both landed after the edge. The tdc span and stage of the deck with the bubble check match those of the earlier deck at every corner. The smallest retimer margin falls at a switch point, where the chosen edge lies L before the retimer's data edge.
