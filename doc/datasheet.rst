@@ -1,0 +1,251 @@
+catch-step datasheet
+====================
+
+Description
+-----------
+
+catch-step is a divider-less all-digital fractional-N PLL for 450 to 900 MHz that clocks one tile of an
+accelerator and hops between voltage-frequency points in microseconds. It runs from a 50 MHz reference on
+IHP SG13G2 at 1.2 V ±5 % from −40 to 125 °C. A three-stage current-starved ring DCO is tuned by a 16-cell
+coarse bank, a 6-bit medium bank and a 7-bit fine bank. The coarse step is trimmed equal to the reference,
+so the integer part of the frequency command word (FCW) presets the coarse word directly. A time-to-digital
+converter (TDC) of 80 stages and an 8-bit variable-phase accumulator (VPA) measure CKV's phase against the
+reference, and on-die logic clocked by FREF calibrates the DCO, presets the words and walks COARSE, MEDIUM and
+FINE with three filter gears.
+
+.. code-block:: text
+
+               reg bus --> catch_step_ctrl (FREF domain): RPA, PD and TDC decode, calibration,
+                           sequencer, lock controller, type-II filter, normaliser, registers
+           vpa_q, vpa_sel, tdc_q ^                  | bias_en, trim, tilt, coarse, medium, fine
+   FREF --+--> retimer --> CKR --> VPA sample       v
+          +--> TDC flop bank <-- TDC chain <-- gate    bias + trim --> coarse, medium, fine DACs
+          +--> delay line --> FREF_D                                   --> ring DCO --> CKV
+                      VPA counter <---------------------------------------------------+
+                      output buffer --> CKOUT --> tile clock tree                      |
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - VDDA, VDDD, VSS
+     - supply
+     - analog and digital supplies, 1.2 V ±5 %, with on-die decoupling
+   * - FREF
+     - input
+     - 50 MHz reference, CMOS levels
+   * - CKOUT
+     - output
+     - tile clock, 450 to 900 MHz, CMOS levels, drives the tile clock-tree stub
+   * - rst_n
+     - input
+     - asynchronous reset of the logic, active low
+   * - reg_we, reg_addr[5:0], reg_wdata[31:0], reg_rdata[31:0]
+     - input, output
+     - register bus, synchronous to FREF
+   * - status[9:0]
+     - output
+     - mode, gear, locked, range_fail, lock_fail, tdc_no_edge, division busy, cal_fail
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+   * - supply (V)
+     - 1.14
+     - 1.20
+     - 1.26
+   * - junction temperature (°C)
+     - −40
+     - 25
+     - 125
+   * - reference frequency (MHz)
+     -
+     - 50
+     -
+   * - FCW
+     - 9.0
+     -
+     - 18.0
+
+Registers
+---------
+
+The register map, formats and status bits are given in ``doc/registers.md``. The registers used in normal
+operation are CTRL (0x00), FCW (0x01), STATUS (0x10) and WORDS (0x11). Calibration writes TRIM, TILT, P_REF,
+DUTY, CFW, C_MID and the three STEP registers, which can also be written by hand with CTRL's manual preset.
+
+Start-up, calibration and hops
+------------------------------
+
+Setting CTRL bit 5 hands start-up to the sequencer. It raises ``bias_en`` and waits 64 reference cycles, then
+calibrates. The trim of the unit current is searched at c_lo (code 3) and the tilt of the upper cells at c_hi
+(code 10), each by counting CKV edges over 256 reference cycles, so that one coarse step equals the reference.
+The steps at c_lo, c_mid and c_hi are measured for the normaliser, with the tilt factor divided out above
+c_mid. P_REF comes from the sum of high and low times in TDC stages, DUTY from their ratio, and CFW from the
+count at c_mid. Calibration raises cal_fail when a trim ends on a rail more than 2 % off, or when the presets
+for FCW 9.0 and 18.0 leave the coarse codes.
+
+The sequencer then presets the coarse word from FCW and CFW, with medium and fine from the fractional part,
+and starts acquisition. COARSE and MEDIUM settle on the frequency error with threshold-and-hold counts, and
+FINE realigns the reference phase and tracks the phase error through three gears of the type-II filter,
+rescaling the integrator at each shift. Locked is set when FINE reaches its last gear with the phase error
+under 0.1 UI for the gear hold count. A loss of lock returns to COARSE with a fresh preset, and four fall
+backs raise lock_fail. An FCW write outside 9.0 to 18.0 is refused and raises range_fail.
+
+Every accepted FCW write is a hop. The sequencer presets the new words at once and runs acquisition again,
+so a hop takes the same path as the end of start-up.
+
+Results
+-------
+
+Figures by corner (tt 1.20 V 25 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C), with the bench that made them and
+their source. The README's results table lists the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+     - source
+   * - lowest frequency, code 0 (MHz)
+     - 356.8
+     - 375.6
+     - 376.3
+     - ≤ 450
+     - dco bench, schematic
+   * - highest frequency, code 16 (MHz)
+     - 1152.1
+     - 1176.6
+     - 1194.1
+     - ≥ 900
+     - dco bench, schematic
+   * - coarse step, nominal (MHz)
+     - 47.9–50.6
+     - 48.3–51.1
+     - 47.9–55.9
+     - 44 to 56
+     - dco bench, schematic
+   * - unstarved ring (MHz)
+     - 4141
+     - 2831
+     - 5891
+     - ≥ 2700
+     - ring bench, extracted
+   * - coarse DAC settling (ns)
+     - 38
+     - 42
+     - 30
+     - ≤ 80
+     - coarse_dac bench, extracted
+   * - TDC span (ps)
+     - 1891
+     - 2663
+     - 1428
+     - ≥ 1111
+     - tdc bench, schematic
+   * - count slips
+     - 0
+     - 0
+     - 0
+     - 0
+     - phase bench, schematic
+   * - fine-gear bandwidth, 450 / 900 MHz (MHz)
+     - 0.94 / 0.94
+     - 0.94 / 0.94
+     - 1.15 / 1.04
+     - 0.75 to 1.25
+     - model bench
+   * - fine-gear peaking, 450 / 900 MHz (dB)
+     - 0.78 / 0.78
+     - 0.78 / 0.78
+     - 0.68 / 0.72
+     - ≤ 2
+     - model bench
+   * - integrated jitter, 900 MHz, estimate (ps)
+     - 100.7
+     -
+     -
+     - ≤ 15
+     - model bench, noise budget
+
+The closed-loop figures on transistors (lock, reference spur, power) are given in the README, section
+Closed-loop runs, with the run that made each. The jitter estimate misses its row. It is set by the flicker
+noise of the ring's nodes (``doc/phase_noise.png``), so the ring's devices, not the loop, must change.
+
+Hop table
+---------
+
+Settling time to within 300 kHz of the new frequency, from the FCW write, through the logic around the
+DCO model fitted at each corner (model bench, ``tb/tb_hop.sv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - hop
+     - tt (µs)
+     - ss (µs)
+     - ff (µs)
+   * - FCW 9 to 18 (450 to 900 MHz)
+     - 0.24
+     - 0.64
+     - 1.08
+   * - FCW 18 to 9 (900 to 450 MHz)
+     - 0.68
+     - 0.68
+     - 0.96
+
+The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and 18 to 9.37 around the fitted
+models, and every hop settles within 300 kHz in 0.22 to 1.12 µs. The hop from 13 to 13.37 and back has not
+been run yet.
+
+Plots
+-----
+
+.. image:: lock_transient.png
+
+Lock from a phase offset at FCW 18 and tt (settling run and transistor run, loop bench).
+
+.. image:: phase_noise.png
+
+Phase noise by source at 900 MHz and tt, an estimate (model bench).
+
+.. image:: layout_dco_ring.png
+
+.. image:: layout_dco_coarse_dac.png
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area
+     - source
+   * - dco_ring
+     - 3002 µm²
+     - layout
+   * - dco_coarse_dac
+     - 22792 µm²
+     - layout
+   * - catch_step_ctrl
+     - 330,698 µm² of cells, 28,582 instances
+     - stock OpenROAD flow after placement, not yet routed (``doc/flow.rst``)
+
+The logic's setup slack after global routing is −0.036 ns at the slow corner and its hold slack 0.105 ns at
+the fast corner. Detailed routing has not finished, so these are not sign-off figures.
