@@ -32,7 +32,10 @@ pending:
 flow:
 	flow/run.sh
 
-layout: build/layout/dco_ring.gds build/layout/dco_coarse_dac.gds
+layout: build/layout/dco_ring.gds build/layout/dco_coarse_dac.gds build/layout/dco_ring.sp build/layout/dco_coarse_dac.sp
+
+build/layout/%.sp: spice/%.sp layout/schematic.py
+	$(PYTHON) layout/schematic.py $*
 
 build/layout/%.gds: layout/%.py
 	$${PYTHON_EXE:?PYTHON_EXE must name the python with the klayout module} $<

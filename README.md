@@ -92,7 +92,7 @@ specification describes takes over 30 minutes a corner. The loop bench therefore
   steps measured by `benches/dco.sp` at the corner) and the behavioural phase domain (`tb/beh_phase.sv`, its
   stage delay measured by `benches/tdc.sp`) around the real logic, from the preset with a 0.25 UI phase
   error in gear 0 until ten cycles are settled;
-- a transistor run of 18 reference cycles started from the settled words, with a 0.1 UI offset. It starts
+- a transistor run of 18 reference cycles started from the settled words, with a 0.25 UI offset. It starts
   from the operating point of the whole deck, with only the code nodes and one ring node held while ngspice
   finds it. It shows the count (every phase advance equal to FCW within a tenth of a cycle), the sign of the
   correction (the fine word's kick and the fall of the phase error), and gives spur, power and CKV's
@@ -111,6 +111,11 @@ and banks took a kick that left CKV 0.45 % slow and still drifting, and the fine
 The delay is now 21 ps, just above the deck's 20 ps step, the logic sees an event at the operating point,
 so its outputs return 21 ps after the first time point, and each word's route to its bank carries an
 estimated 50 fF, which holds the start words through that gap.
+
+The transistor run's offset was raised from 0.1 to 0.25 UI, the same as the settling run's. After the
+first changes the ring ran 0.2 % fast at the settled words in a 60 ns run at tt, which shifts the realigned
+phase error by about 0.06 UI before the first correction, enough to bring a 0.1 UI offset near the sign
+check's threshold of half the offset.
 
 The settling run locks at tt and ff within 120 ns of the realignment. The ff transistor run needs about an
 hour of CPU for its 18 cycles, which sets how long the sign-off run takes.
