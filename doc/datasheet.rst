@@ -140,6 +140,12 @@ their source. The README's results table lists the same figures.
      - 47.9–55.9
      - 44 to 56
      - dco bench, schematic
+   * - coarse step, 8 mismatch seeds (MHz)
+     - 45.8–51.9
+     - 45.0–52.9
+     - 47.0–56.8
+     - 44 to 56
+     - dco bench, schematic
    * - unstarved ring (MHz)
      - 4141
      - 2831
@@ -215,6 +221,10 @@ been run yet.
 
 Plots
 -----
+
+.. image:: tuning_curves.png
+
+Coarse tuning after trim at each corner, medium and fine at mid-scale (dco bench, schematic).
 
 .. image:: lock_transient.png
 

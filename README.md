@@ -30,7 +30,7 @@ the blocks as committed; `signoff run` on each configuration makes all of them a
 | lowest frequency, code 0, medium and fine at mid-scale (MHz) | 356.8 | 375.6 | 376.3 | ≤ 450 | dco, schematic |
 | highest frequency, code 16 (MHz) | 1152.1 | 1176.6 | 1194.1 | ≥ 900 | dco, schematic |
 | coarse step within 450 to 900 MHz, nominal (MHz) | 47.9–50.6 | 48.3–51.1 | 47.9–55.9 | 44 to 56 | dco, schematic |
-| coarse step with mismatch (MHz) | 46.7–50.3, seed 1 | not run | 46.6–56.8, seeds 1 to 5 | 44 to 56 | dco, schematic, fixed seeds |
+| coarse step with mismatch, 8 seeds (MHz) | 45.8–51.9 | 45.0–52.9 | 47.0–56.8 | 44 to 56 | dco, schematic, fixed seeds |
 | medium span (coarse steps) | 2.74 | 2.70 | 3.06 | ≥ 2 | dco, schematic |
 | fine span (medium steps) | 2.70 | 3.38 | 3.05 | ≥ 2 | dco, schematic |
 | unstarved ring, CKV loaded (MHz) | 4141 | 2831 | 5891 | ≥ 2700 | ring, extracted |
@@ -49,6 +49,7 @@ the blocks as committed; `signoff run` on each configuration makes all of them a
 | output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | | | 45 to 55 (plan) | outbuf, schematic |
 | drawn area, ring / coarse DAC (µm²) | 3002 / 22792 | | | reported | layout |
 
+`doc/tuning_curves.png` shows the coarse tuning curves of the same dco runs (`model/plot_tuning.py`).
 The transistor loop run (every analog block as transistors, the real logic) is judged by `loop.locked`,
 `loop.spur_dbc`, `loop.power_mw` and `loop.start_error_pct`; its figures are in the section Closed-loop
 runs. The ss figures of the phase bench come from the sweep before its falling-edge points moved from ±8 to
