@@ -123,7 +123,7 @@ Power is reported at the typical corner (1.20 V, 25 °C) at 50 MHz. The activity
 comes from the VCD of the whole ``tb_loop`` run (1,224 reference cycles of acquisitions at FCW 9.0, 9.37,
 13.37 and 18.0, hops, a refused write, loss of lock and a range failure, around ``cs_ckv_model``), read with
 ``read_vcd``. OpenSTA carries it from the ports and registers through the netlist, and the clock toggles
-twice a period. The testbench drives a 96-tap word, so the activities of its lowest 80 bits are used. The
+twice a period. The testbench drives the 80-tap word of the product. The
 figure is an estimate from the flow's timer, not a simulation of the layout.
 
 Results
