@@ -8,6 +8,8 @@ from pathlib import Path
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+STOPPED = re.compile(r"^(tran )?simulation interrupted$")
+CONDITION = re.compile(r"condition met: stop\s+when")
 ERROR = re.compile(r"^(Error|ERROR)\b|simulation interrupted|no such|doAnalyses: TRAN:|Timestep too small", re.I)
 
 
@@ -32,6 +34,20 @@ def figures(text):
     return found
 
 
+def errors(log):
+    """Lines that show a failed run. A transient interrupted by the deck's own `stop when` condition, as
+    the dco bench does at each code change, is not a failure."""
+    lines = log.splitlines()
+    bad = []
+    for index, line in enumerate(lines):
+        if not ERROR.search(line):
+            continue
+        if STOPPED.search(line) and any(CONDITION.search(before) for before in lines[max(0, index - 4):index]):
+            continue
+        bad.append(line)
+    return bad
+
+
 def run(body, folder, name, header, netlist, extra=(), minutes=30):
     """Runs one deck (title line first) after the corner header and cells; returns its figures."""
     folder = Path(folder)
@@ -50,7 +66,7 @@ def run(body, folder, name, header, netlist, extra=(), minutes=30):
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if ERROR.search(line)]
+    bad = errors(log)
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}")
     return figures(log)

@@ -84,3 +84,14 @@ def test_write_params_keeps_the_step_within_the_logic_delay(tmp_path):
         corner.write_params(tmp_path, dict(t_stop="370n", t_max="60p"))
     with pytest.raises(SystemExit):
         corner.write_params(tmp_path, dict(t_stop="370n"))
+
+
+def test_a_stop_condition_is_no_failure_but_a_bare_interruption_is():
+    stopped = ("4 : condition met: stop  when time > 1.65e-08\ndoAnalyses: Too many iterations without convergence\n"
+               "\ntran simulation interrupted\nf_min_mhz = 356.8\n")
+    assert ngspice.errors(stopped) == []
+    bare = "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+    assert ngspice.errors(bare) == ["tran simulation interrupted"]
+    assert ngspice.errors("Error: time reversal in Icarus Shim VPI!\n") == ["Error: time reversal in Icarus Shim VPI!"]
+    late = "5 : condition met: stop  when time > 3.2e-08\n" + "note\n" * 5 + "simulation interrupted\n"
+    assert ngspice.errors(late) == ["simulation interrupted"]
