@@ -171,19 +171,19 @@ their source. The README's results table lists the same figures.
      - 0
      - phase bench, schematic
    * - fine-gear bandwidth, 450 / 900 MHz (MHz)
-     - 0.94 / 0.94
-     - 0.94 / 0.94
-     - 1.15 / 1.04
+     - 1.04 / 1.04
+     - 0.98 / 1.00
+     - 1.24 / 1.13
      - 0.75 to 1.25
      - model bench
    * - fine-gear peaking, 450 / 900 MHz (dB)
-     - 0.78 / 0.78
-     - 0.78 / 0.78
-     - 0.68 / 0.72
+     - 0.72 / 0.72
+     - 0.76 / 0.74
+     - 0.65 / 0.69
      - ≤ 2
      - model bench
    * - integrated jitter, 900 MHz, estimate (ps)
-     - 100.7
+     - 97.7
      -
      -
      - ≤ 15
@@ -207,12 +207,12 @@ DCO model fitted at each corner (model bench, ``tb/tb_hop.sv``).
      - ss (µs)
      - ff (µs)
    * - FCW 9 to 18 (450 to 900 MHz)
-     - 0.24
-     - 0.64
-     - 1.08
+     - 0.98
+     - 0.50
+     - 0.94
    * - FCW 18 to 9 (900 to 450 MHz)
-     - 0.68
-     - 0.68
+     - 0.50
+     - 0.72
      - 0.96
 
 The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and 18 to 9.37 around the fitted

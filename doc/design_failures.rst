@@ -159,3 +159,10 @@ the kick left CKV 0.45 % slow and drifting over the next 60 ns (60 ns runs at tt
 delay, 896.5 MHz with 50 ps). The set-up clock now starts high, so the logic sees an event at the
 operating point, the delay is 21 ps, just above the deck's largest step, and each word's route to its bank
 is modelled as 50 fF, which holds the start level through the gap.
+
+Operating point of the whole loop deck at ss
+--------------------------------------------
+In the sign-off run at ss the transistor loop deck stopped before its first time point: the transient
+operating point failed with a timestep too small, after gmin stepping. The same deck found its operating
+point at tt and ff. The cause has not been found yet, and the ss lock and spur rows stay open. Source
+stepping first, as the phase bench does at every corner, is the next thing to try.

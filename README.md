@@ -37,13 +37,17 @@ the blocks as committed; `signoff run` on each configuration makes all of them a
 | coarse DAC settling, nine codes up and down (ns) | 38 | 42 | 30 | ≤ 80 | coarse_dac, extracted |
 | TDC span (ps) | 1891 | 2663 | 1428 | ≥ 1111 | tdc, schematic |
 | TDC word bubbles | 0 | 0 | 0 | 0 | tdc, schematic |
-| count slips over a FREF phase sweep | 0 | 0 | 0 | 0 | phase, schematic |
-| fine-gear bandwidth, 450 / 900 MHz (MHz) | 0.94 / 0.94 | 0.94 / 0.94 | 1.15 / 1.04 | 0.75 to 1.25 | model |
-| fine-gear peaking, 450 / 900 MHz (dB) | 0.78 / 0.78 | 0.78 / 0.78 | 0.68 / 0.72 | ≤ 2 | model |
-| hop 450 to 900 MHz, within 300 kHz (µs) | 0.24 | 0.64 | 1.08 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| hop 900 to 450 MHz, within 300 kHz (µs) | 0.68 | 0.68 | 0.96 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 100.7 | | | ≤ 15 | model, noise budget from ring ISF and .noise |
-| settling run: lock from 0.25 UI in gear 0 | locked, 120 ns | | locked, 120 ns | ten cycles under 0.1 UI, within 300 kHz | loop, behavioural DCO around the real logic |
+| count slips over a FREF phase sweep, 20 points | 0 | 0 | 0 | 0 | phase, schematic |
+| fine-gear bandwidth, 450 / 900 MHz (MHz) | 1.04 / 1.04 | 0.98 / 1.00 | 1.24 / 1.13 | 0.75 to 1.25 | model |
+| fine-gear peaking, 450 / 900 MHz (dB) | 0.72 / 0.72 | 0.76 / 0.74 | 0.65 / 0.69 | ≤ 2 | model |
+| hop 450 to 900 MHz, within 300 kHz (µs) | 0.98 | 0.50 | 0.94 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| hop 900 to 450 MHz, within 300 kHz (µs) | 0.50 | 0.72 | 0.96 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 97.7 | | | ≤ 15 | model, noise budget from ring ISF and .noise |
+| settling run: lock from 0.25 UI in gear 0 | locked, 120 ns | locked, 120 ns | locked, 120 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
+| transistor run: count, sign, start (`loop.locked`) | 1 | operating point fails | over its time limit | 1 | loop, transistor run, schematic |
+| reference spur at 900 MHz, last ten cycles (dBc) | −41.3 | | | ≤ −35 | loop, transistor run, schematic |
+| power at 900 MHz, both supplies (mW) | 1.74 | | | ≤ 20 (12 stretch) | loop, transistor run, schematic |
+| CKV 10 to 20 ns against the last ten cycles (%) | −0.96 | | | within ±1 | loop, transistor run, schematic |
 | logic testbench failures, 79 cases | 0 | | | 0 | logic, model |
 | logic outputs unknown after reset | 0 | | | 0 | logic (Icarus) |
 | output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | | | 45 to 55 (plan) | outbuf, schematic |
@@ -52,8 +56,8 @@ the blocks as committed; `signoff run` on each configuration makes all of them a
 `doc/tuning_curves.png` shows the coarse tuning curves of the same dco runs (`model/plot_tuning.py`).
 The transistor loop run (every analog block as transistors, the real logic) is judged by `loop.locked`,
 `loop.spur_dbc`, `loop.power_mw` and `loop.start_error_pct`; its figures are in the section Closed-loop
-runs. The ss figures of the phase bench come from the sweep before its falling-edge points moved from ±8 to
-±20 ps; ff was run after the move. The jitter estimate misses its row by a factor of seven, and the ring's
+runs. The model, phase, dco and tdc figures are those of the sign-off run of this commit. The bandwidth at
+ff and 450 MHz (1.24 MHz) lies close to its 1.25 MHz limit. The jitter estimate misses its row by a factor of six, and the ring's
 flicker noise sets it (see `doc/phase_noise.png`). The logic through the stock OpenROAD flow has not yet
 finished detailed routing (`doc/flow.rst`).
 
@@ -101,25 +105,27 @@ specification describes takes over 30 minutes a corner. The loop bench therefore
 
 `loop.locked` is 1 only when the settling run locks, the transistor run realigns with ten or more cycles
 after it, counts right, corrects with the right sign and starts within 1 % of its settled frequency.
-`doc/lock_transient.png` shows both runs at tt (`model/plot_lock.py` on the run folder).
+`doc/lock_transient.png` shows both runs at tt from the sign-off run (`model/plot_lock.py` on its run folder).
 
-Two transistor runs at tt on the schematic show what the start needs. The first, with the logic's output
-delay at 1 ps, counted right, kicked the fine word by 11 codes for a realigned error of 0.078 UI and settled
-its phase error, with −41.3 dBc of reference spur, 1.74 mW and a start error of −0.75 %; its log held one
-time-reversal message from the cosimulation, which the bench counts as a failed run. With the delay at
-50 ps, which removes that message, the bridges held every logic output low for the first 60 ps, the bias
-and banks took a kick that left CKV 0.45 % slow and still drifting, and the fine word ran to its rail.
-The delay is now 21 ps, just above the deck's 20 ps step, the logic sees an event at the operating point,
-so its outputs return 21 ps after the first time point, and each word's route to its bank carries an
-estimated 50 fF, which holds the start words through that gap.
+In the sign-off run at tt the transistor run realigned at its seventh cycle with a phase error of 0.27 UI,
+kicked the fine word up by 36 codes, and brought the error down to −0.01 UI by its last cycle, with every
+phase advance equal to FCW within one TDC stage. Over its last ten cycles CKV ran at 900.84 MHz, the
+reference spur was −41.3 dBc and the two supplies drew 1.74 mW. CKV from 10 to 20 ns ran 0.96 % below that,
+inside the 1 % that the start allows but close to it, because the ring and its ac-coupled buffer take a few
+nanoseconds to settle after the operating point. At ss the operating point of the whole deck did not converge
+(timestep too small), and the ff run does not finish its 18 cycles within its 70-minute limit, so lock and
+spur at those corners stay in `signoff/pending`. The settling runs lock at all three corners within 120 ns
+of the realignment.
 
-The transistor run's offset was raised from 0.1 to 0.25 UI, the same as the settling run's. After the
-first changes the ring ran 0.2 % fast at the settled words in a 60 ns run at tt, which shifts the realigned
-phase error by about 0.06 UI before the first correction, enough to bring a 0.1 UI offset near the sign
-check's threshold of half the offset.
-
-The settling run locks at tt and ff within 120 ns of the realignment. The ff transistor run needs about an
-hour of CPU for its 18 cycles, which sets how long the sign-off run takes.
+The start took three changes. Under `uic` every node that the .ic lines could not name started at 0 V, and
+the ring ran near 2.8 GHz and drifted for hundreds of nanoseconds. Without `uic`, a run with the logic's
+output delay at 1 ps locked but logged a time-reversal message from the cosimulation, and with the delay at
+50 ps the bridges held every output low for the first 60 ps, which left CKV 0.45 % slow and drifting. The
+delay is now 21 ps, just above the deck's 20 ps step, the logic sees an event at the operating point, and
+each word's route to its bank carries an estimated 50 fF, which holds the start words through that gap.
+The transistor run's offset was raised from 0.1 to 0.25 UI, the same as the settling run's, because a ring
+running 0.2 % fast at the settled words shifts the realigned error by about 0.06 UI before the first
+correction, which brought a 0.1 UI offset near the sign check's threshold of half the offset.
 
 CPU time of one run, one thread, on a machine shared with other runs:
 
@@ -129,8 +135,8 @@ CPU time of one run, one thread, on a machine shared with other runs:
 | `tdc.sp` | 67 s | 75 s | 71 s |
 | `phase.sp` | 848 s | 1167 s | 876 s |
 | model bench (dco, tdc, hops, noise at tt) | 8.7 min | 8.6 min | 9.2 min |
-| loop settling run | about 70 s | | about 70 s |
-| loop transistor run, 18 cycles | about 45 min | | about 60 min (estimate from 110 ns) |
+| loop settling run | about 70 s | about 70 s | about 70 s |
+| loop transistor run, 18 cycles | about 40 min | operating point fails | over 70 min |
 | logic bench (79 cases) | 3.3 min | | |
 | coarse DAC bench, extracted | 2.9 min | | 3.1 min |
 
