@@ -61,6 +61,12 @@ ff and 450 MHz (1.24 MHz) lies close to its 1.25 MHz limit. The jitter estimate 
 flicker noise sets it (see `doc/phase_noise.png`). The logic through the stock OpenROAD flow has not yet
 finished detailed routing (`doc/flow.rst`).
 
+The sign-off run of this commit ended SIGNOFF PASS for `dco_core`. For `catch_step` every failing row was
+on the pending list, and of its three faults the logic fault and the fine-DAC fault were caught, while the
+medium-mirror fault made the tt dco run stop on its own order check instead of printing a figure, which
+does not count as a catch; it is listed in `signoff/pending`. The whole `.ci/run` took 95 minutes on 8
+cores, with the ff transistor run at its 70-minute limit setting the time.
+
 Rows not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 The sign-off command `signoff` is a tool this project needs; only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off, and `SIGNOFF OPEN` means that every failing row is on the pending list.
