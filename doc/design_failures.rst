@@ -166,3 +166,11 @@ In the sign-off run at ss the transistor loop deck stopped before its first time
 operating point failed with a timestep too small, after gmin stepping. The same deck found its operating
 point at tt and ff. The cause has not been found yet, and the ss lock and spur rows stay open. Source
 stepping first, as the phase bench does at every corner, is the next thing to try.
+
+Stop conditions read as failed runs
+-----------------------------------
+The cheaper dco bench stops its transient at each code change with ``stop when`` and resumes it, and
+ngspice then prints "simulation interrupted". The loop and model benches run ``dco.sp`` through
+``model/ngspice.py``, which counted that line as a failure, so both benches stopped at every corner in a
+sign-off run while the dco bench itself passed. An interruption now counts as a failure only when no
+``condition met: stop`` line stands in the four lines before it (``tests/test_corner.py``).
