@@ -22,6 +22,10 @@ cckv ckv 0 40f $ retimer, vpa, tdc gate and output buffer inputs with their wire
 * The spacing is not a whole number of periods, so successive kicks land at phases spread over the cycle.
 ikick 0 xring.a1 pulse(0 {kick_charge/10p} {kick_first} 10p 10p 1f {kick_spacing})
 
+* small extra control current for the tuning check, off during the kicks
+.param tune_current=0
+itune 0 ictl {tune_current}
+
 .ic v(xring.a1)=0
 
 .control
@@ -30,6 +34,20 @@ tran 1p $&t_stop_isf 0 $&t_max_isf
 wrdata isf_wave.txt v(xring.a1) v(xring.a2) v(xring.a3)
 let kicks_run = floor((t_stop_isf - kick_first_isf)/kick_spacing_isf) + 1
 echo "isf_kicks = $&kicks_run"
+destroy all
+
+* the ring's frequency with the control current raised and lowered, without kicks
+alterparam kick_charge = 0
+alterparam tune_current = $&tune_step_isf
+reset
+tran 1p $&t_stop_tune 0 $&t_max_isf
+wrdata tune_up.txt v(xring.a1)
+destroy all
+alterparam tune_current = -$&tune_step_isf
+reset
+tran 1p $&t_stop_tune 0 $&t_max_isf
+wrdata tune_down.txt v(xring.a1)
+echo "isf_tune_runs = 2"
 .endc
 
 .end

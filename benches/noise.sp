@@ -30,6 +30,10 @@ vh2 xring.a2 0 dc {hold_a2} ac 1
 vh3 xring.a3 0 {hold_a3}
 hsense sense 0 vh1 1
 
+* small extra control current, for the sign and size of a slow control change at a1
+.param tune_current=0
+itune 0 ictl {tune_current}
+
 .control
 set num_threads=1
 setplot const
@@ -46,6 +50,19 @@ while point lt bias_points
   setplot noise1
   wrdata noise_$&point onoise_spectrum
   destroy all
+
+  * current into a1, then again with the control current raised by one step
+  op
+  let held = i(vh1)
+  echo "noise_held_$&point = $&held"
+  destroy all
+  alterparam tune_current = $&tune_step_noise
+  reset
+  op
+  let held = i(vh1)
+  echo "noise_raised_$&point = $&held"
+  destroy all
+  alterparam tune_current = 0
   let point = point + 1
 end
 echo "noise_points = $&point"

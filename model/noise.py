@@ -23,6 +23,10 @@ BIAS_POINTS = 12
 HARMONICS = 4
 BAND_HZ = (10e3, 25e6)
 RING_NODES = 3
+TUNE_STEP_A = 1e-6
+# the tuning runs read the ring's frequency over these periods after the settling time
+TUNE_WINDOW_PERIODS = (4, 34)
+TUNE_AGREEMENT = 0.2
 
 
 class NoiseError(RuntimeError):
@@ -50,7 +54,9 @@ def kick_plan(f_nominal):
     spacing = KICK_SPACING_PERIODS * period
     first = SETTLE_S + 6 * period
     stop = first + (KICKS - 0.3) * spacing
-    return dict(period=period, spacing=spacing, first=first, stop=stop, t_max=period / STEPS_PER_PERIOD)
+    window = tuple(SETTLE_S + n * period for n in TUNE_WINDOW_PERIODS)
+    return dict(period=period, spacing=spacing, first=first, stop=stop, t_max=period / STEPS_PER_PERIOD,
+                tune_window=window, tune_stop=window[1] + 2 * period)
 
 
 def isf_inputs(dco, codes, plan):
@@ -59,6 +65,7 @@ def isf_inputs(dco, codes, plan):
              f"kick_spacing={plan['spacing']:.6g}\n")
     text += (f".csparam t_stop_isf={plan['stop']:.6g} t_max_isf={plan['t_max']:.4g} "
              f"kick_first_isf={plan['first']:.6g} kick_spacing_isf={plan['spacing']:.6g}\n")
+    text += f".csparam t_stop_tune={plan['tune_stop']:.6g} tune_step_isf={TUNE_STEP_A:.4g}\n"
     return text
 
 
@@ -127,9 +134,57 @@ def bias_levels(t, waves, start, period, points=BIAS_POINTS):
     return np.array([np.interp(times, t, wave) for wave in waves]).T, np.arange(points) / points
 
 
+def tuning_gain(up, down, plan, step=TUNE_STEP_A):
+    """The ring's gain (Hz/A) from two runs with the control current raised and lowered by step.
+
+    Each run is (t, a1). The frequency is read from rising crossings of a1 at its mid level over the same
+    window in both runs, so the slow settling of the supply after start-up cancels in the difference.
+    """
+    start, end = plan["tune_window"]
+    frequencies = []
+    for t, a1 in (up, down):
+        t, a1 = np.asarray(t, dtype=float), np.asarray(a1, dtype=float)
+        if t.size < 2 or t[-1] < end:
+            raise NoiseError("a tuning run ends before its window")
+        inside = (t > start) & (t < end)
+        level = (np.max(a1[inside]) + np.min(a1[inside])) / 2
+        edges = np.asarray(measure.crossings(t, a1, level, "rise"))
+        edges = edges[(edges > start) & (edges < end)]
+        if edges.size < 10:
+            raise NoiseError("a tuning run gave fewer than ten periods in its window")
+        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+    return (frequencies[0] - frequencies[1]) / (2 * step)
+
+
+def isf_tuning(f0, sensitivity, transfer):
+    """The ring's gain (Hz/A) that the sensitivity predicts for a slow change of the control current.
+
+    A current i into a node delays the edges at h·i seconds a second, so the three nodes together move
+    the frequency by -f0·3·mean(h·transfer) for each ampere of control current.
+    """
+    return -f0 * RING_NODES * float(np.mean(np.asarray(sensitivity) * np.asarray(transfer)))
+
+
+def check_tuning(predicted, measured):
+    """Fails unless the gain that the sensitivity predicts lies within TUNE_AGREEMENT of the measured one."""
+    if not (np.isfinite(predicted) and np.isfinite(measured) and measured != 0
+            and abs(predicted / measured - 1) <= TUNE_AGREEMENT):
+        raise NoiseError(f"the sensitivity predicts {predicted / 1e12:.3f} MHz/uA against "
+                         f"{measured / 1e12:.3f} MHz/uA from the tuning runs")
+
+
+def read_transfers(found, points, step=TUNE_STEP_A):
+    """Change of the current into a1 for each ampere of extra control current, at each bias point."""
+    names = [f"noise_{kind}_{n}" for n in range(points) for kind in ("held", "raised")]
+    missing = [name for name in names if name not in found or not np.isfinite(found[name])]
+    if missing:
+        raise NoiseError(f"noise.sp printed no {', '.join(missing[:3])}")
+    return np.array([(found[f"noise_raised_{n}"] - found[f"noise_held_{n}"]) / step for n in range(points)])
+
+
 def noise_inputs(dco, codes, levels):
     text = code_levels(dco, *codes)
-    text += f".csparam bias_points={len(levels)}\n"
+    text += f".csparam bias_points={len(levels)} tune_step_noise={TUNE_STEP_A:.4g}\n"
     for n, (a1, a2, a3) in enumerate(levels):
         text += f".csparam a1_{n}={a1:.6g} a2_{n}={a2:.6g} a3_{n}={a3:.6g}\n"
     return text
@@ -161,25 +216,28 @@ def density_at(grid, spectra, frequency):
     return np.array([np.exp(np.interp(np.log(frequency), np.log(grid), np.log(row))) for row in spectra])
 
 
-def ring_phase_noise(offsets, f0, sensitivity, grid, spectra, flicker_correlated=True):
+def ring_phase_noise(offsets, f0, sensitivity, grid, spectra, transfer, flicker_correlated=True):
     """Free-running ring L(f) in dBc/Hz (as a power ratio) from ISF and cyclostationary node noise.
 
-    White part: the mean of h^2 S over the cycle at the carrier frequency. Flicker part: the excess
-    density over the white floor, weighted by h over the cycle; the halves of the cycle where h is
-    positive and negative (pull-up and pull-down devices) add as power. The three nodes have the same
-    waveform shifted by a third of a period, so node a1 stands for all of them; the white noise of the
-    nodes adds as power, and the flicker, which the shared starving sources and the control mirror
-    carry into every node, adds in amplitude (or as power, with flicker_correlated false, the bound
-    for flicker from each node's own devices).
+    White part: the mean of h^2 S over the cycle at the carrier frequency. Slow part: the excess density
+    over the white floor, which is flicker and the white noise of the bias and the DACs that the gate
+    lines pass at the offset. Its amplitude at each bias point takes the sign of the control current's
+    transfer to a1 there, positive where a pull-up carries the starving current and negative where a
+    pull-down does, so one source that feeds both (the bias, a DAC, the control mirror) adds in
+    amplitude over the whole cycle. The three nodes have the same waveform shifted by a third of a
+    period, so node a1 stands for all of them. The white noise of the nodes adds as power, and the slow
+    noise, which the shared sources carry into every node, adds in amplitude (or as power, with
+    flicker_correlated false, the bound for noise from each node's own devices).
     """
+    transfer = np.asarray(transfer, dtype=float)
+    if transfer.shape != np.shape(sensitivity) or not np.all(np.isfinite(transfer)):
+        raise NoiseError("the control transfer does not match the bias points")
     white = density_at(grid, spectra, np.array([f0]))[:, 0]
     white_term = RING_NODES * np.mean(sensitivity ** 2 * white)
     excess = np.sqrt(np.clip(density_at(grid, spectra, offsets) - white[:, None], 0.0, None))
-    positive = np.clip(sensitivity, 0.0, None)[:, None]
-    negative = np.clip(sensitivity, None, 0.0)[:, None]
+    signed = (sensitivity * np.sign(transfer))[:, None]
     nodes = RING_NODES ** 2 if flicker_correlated else RING_NODES
-    flicker_term = nodes * (np.mean(positive * excess, axis=0) ** 2
-                                      + np.mean(negative * excess, axis=0) ** 2)
+    flicker_term = nodes * np.mean(signed * excess, axis=0) ** 2
     return f0 ** 2 / (2 * offsets ** 2) * (white_term + flicker_term)
 
 
@@ -234,6 +292,13 @@ def estimate(corner, dco, codes, f_target, stage_ps, gain, loop):
     t, waves = np.asarray(t), np.asarray(waves)
     phases, delays, period = kick_shifts(t, waves[0], plan)
     isf = fourier_fit(phases, delays)
+    if found.get("isf_tune_runs") != 2:
+        raise NoiseError("isf.sp did not finish its two tuning runs")
+    try:
+        runs = [measure.read_wrdata(folder / name, 1) for name in ("tune_up.txt", "tune_down.txt")]
+    except (OSError, measure.MeasureError) as error:
+        raise NoiseError(f"tuning run: {error}") from error
+    ring_gain = tuning_gain(*[(t_run, wave) for t_run, (wave,) in runs], plan)
 
     clean = (t > SETTLE_S) & (t < plan["first"])
     level = (np.max(waves[0][clean]) + np.min(waves[0][clean])) / 2
@@ -247,14 +312,19 @@ def estimate(corner, dco, codes, f_target, stage_ps, gain, loop):
     if found.get("noise_points") != len(levels):
         raise NoiseError("noise.sp did not finish every bias point")
     grid, spectra = read_spectra(folder, len(levels))
+    transfer = read_transfers(found, len(levels))
 
+    # the sensitivity and the held-point transfer must predict the ring's measured gain before the
+    # estimate built on them is given
     f0 = 1.0 / period
+    predicted = isf_tuning(f0, isf(points), transfer)
+    check_tuning(predicted, ring_gain)
     offsets = np.logspace(np.log10(BAND_HZ[0]), np.log10(BAND_HZ[1]), 400)
-    ring = ring_phase_noise(offsets, f0, isf(points), grid, spectra)
+    ring = ring_phase_noise(offsets, f0, isf(points), grid, spectra, transfer)
     sources = budget(offsets, f0, ring, stage_ps * 1e-12, fine_step_hz(dco, f0), gain, loop)
     write_spectra(corner.folder / "phase_noise.csv", offsets, sources, ring)
-    independent = budget(offsets, f0, ring_phase_noise(offsets, f0, isf(points), grid, spectra, False),
-                         stage_ps * 1e-12, fine_step_hz(dco, f0), gain, loop)
+    own = ring_phase_noise(offsets, f0, isf(points), grid, spectra, transfer, False)
+    independent = budget(offsets, f0, own, stage_ps * 1e-12, fine_step_hz(dco, f0), gain, loop)
     figures = dict(jitter_ps=jitter_s(offsets, sources["total"], f0) * 1e12,
                    jitter_flicker_independent_ps=jitter_s(offsets, independent["total"], f0) * 1e12,
                    jitter_ring_ps=jitter_s(offsets, sources["ring"], f0) * 1e12,
@@ -262,6 +332,7 @@ def estimate(corner, dco, codes, f_target, stage_ps, gain, loop):
                    jitter_fine_dac_ps=jitter_s(offsets, sources["fine_dac"], f0) * 1e12,
                    ring_1mhz_dbc=float(10 * np.log10(np.interp(1e6, offsets, ring))),
                    isf_kicks=len(phases), isf_peak_ps_per_fc=float(np.max(np.abs(delays))) * 1e-3,
+                   tuning_mhz_per_ua=ring_gain / 1e12, isf_tuning_mhz_per_ua=predicted / 1e12,
                    noise_f0_mhz=f0 / 1e6)
     return figures
 

@@ -162,16 +162,20 @@ module tb_hop;
 
   real up_us;
   real down_us;
+  real low_fcw = 9.0;
+  real high_fcw = 18.0;
 
   initial begin
     int locked_at;
 
     read_fit();
+    if ($value$plusargs("low=%f", low_fcw)) $display("low FCW %0.4f", low_fcw);
+    if ($value$plusargs("high=%f", high_fcw)) $display("high FCW %0.4f", high_fcw);
     model.open_loop = 1'b1;
     model.stage_s = stage_s;
     fitted = 1'b1;
 
-    // calibration results as the registers hold them, then acquisition at 450 MHz
+    // calibration results as the registers hold them, then acquisition at the low FCW
     repeat (4) @(posedge clk);
     rst_n <= 1'b1;
     @(posedge clk);
@@ -180,28 +184,28 @@ module tb_hop;
     write_register(ADDR_CFW, fixed(cfw, FCW_FRAC));
     write_register(ADDR_C_MID, 32'(c_mid));
     wait_idle_divider();
-    write_register(ADDR_FCW, fixed(9.0, FCW_FRAC));
+    write_register(ADDR_FCW, fixed(low_fcw, FCW_FRAC));
     wait_idle_divider();
     write_register(ADDR_CTRL, 32'b0_01_1_1);
     locked_at = -1;
     for (int cycle = 0; cycle < START_LIMIT; cycle++) begin
       @(posedge clk);
-      if (status[4] && status[3:2] == 2'd2 && near(9.0)) begin
+      if (status[4] && status[3:2] == 2'd2 && near(low_fcw)) begin
         locked_at = cycle;
         break;
       end
     end
     if (locked_at < 0) begin
-      $display("start: status %h, %0.3f MHz, no lock at 450 MHz within %0d cycles", status,
-               recent_frequency() / 1.0e6, START_LIMIT);
+      $display("start: status %h, %0.3f MHz, no lock at %0.1f MHz within %0d cycles", status,
+               recent_frequency() / 1.0e6, low_fcw * FREF_HZ / 1.0e6, START_LIMIT);
       failures++;
     end else begin
-      $display("start: locked at 450 MHz after %0d cycles", locked_at);
+      $display("start: locked at %0.1f MHz after %0d cycles", low_fcw * FREF_HZ / 1.0e6, locked_at);
     end
     repeat (50) @(posedge clk);
 
-    hop("hop_up", 18.0, up_us);
-    hop("hop_down", 9.0, down_us);
+    hop("hop_up", high_fcw, up_us);
+    hop("hop_down", low_fcw, down_us);
 
     $display("hop_up_us = %0.4f", up_us);
     $display("hop_down_us = %0.4f", down_us);

@@ -38,28 +38,100 @@ def test_tdc_and_dac_quantisation():
     assert noise.dac_phase_noise(offsets, 200e3)[0] == pytest.approx(4 * dac, rel=1e-9)
 
 
+PULL_DOWN = -np.ones(12)
+
+
 def test_ring_white_and_flicker_terms():
     grid = np.logspace(3, 9.3, 64)
     sensitivity = np.full(12, 2e3)
     white = np.full((12, grid.size), 1e-22)
     offsets = np.array([1e5, 1e6])
-    ring = noise.ring_phase_noise(offsets, F0, sensitivity, grid, white)
+    ring = noise.ring_phase_noise(offsets, F0, sensitivity, grid, white, PULL_DOWN)
     assert ring == pytest.approx(F0 ** 2 / (2 * offsets ** 2) * 3 * 4e6 * 1e-22, rel=1e-6)
     flicker = white + 1e-16 / grid
-    ring = noise.ring_phase_noise(offsets, F0, sensitivity, grid, flicker)
+    ring = noise.ring_phase_noise(offsets, F0, sensitivity, grid, flicker, PULL_DOWN)
     excess = 1e-16 / offsets
     assert ring == pytest.approx(F0 ** 2 / (2 * offsets ** 2) * (3 * 4e6 * 1e-22 + 9 * 4e6 * excess), rel=1e-3)
 
 
-def test_flicker_of_opposite_halves_adds_as_power():
+def test_shared_source_over_both_halves_adds_in_amplitude():
+    # one control current feeds the pull-ups where h < 0 and the pull-downs where h > 0, and both speed
+    # the ring, so the two halves add in amplitude: four times the power of one half, not twice
     grid = np.logspace(3, 9.3, 64)
     flicker = np.full((12, grid.size), 1e-22) + 1e-16 / grid
     offsets = np.array([1e5])
-    one_sign = noise.ring_phase_noise(offsets, F0, np.full(12, 2e3), grid, flicker)
-    both = noise.ring_phase_noise(offsets, F0, np.array([2e3, -2e3] * 6), grid, flicker)
-    # each half carries half the amplitude, so the sum of their powers is half
+    sensitivity = np.array([2e3, -2e3] * 6)
     white = F0 ** 2 / (2 * offsets ** 2) * 3 * 4e6 * 1e-22
-    assert (both - white) == pytest.approx((one_sign - white) / 2, rel=1e-3)
+    both = noise.ring_phase_noise(offsets, F0, sensitivity, grid, flicker, np.array([-1.0, 1.0] * 6))
+    assert (both - white) == pytest.approx(F0 ** 2 / (2 * offsets ** 2) * 9 * 4e6 * 1e-16 / offsets, rel=1e-3)
+    half = noise.ring_phase_noise(offsets, F0, sensitivity, grid, flicker, np.array([-1.0, 0.0] * 6))
+    assert (both - white) == pytest.approx(4 * (half - white), rel=1e-3)
+
+
+def test_source_whose_halves_cancel_leaves_the_white_part():
+    grid = np.logspace(3, 9.3, 64)
+    flicker = np.full((12, grid.size), 1e-22) + 1e-16 / grid
+    offsets = np.array([1e5])
+    ring = noise.ring_phase_noise(offsets, F0, np.array([2e3, -2e3] * 6), grid, flicker, np.ones(12))
+    # the white floor read at the carrier holds 1e-25 of flicker, hence the tolerance
+    assert ring == pytest.approx(F0 ** 2 / (2 * offsets ** 2) * 3 * 4e6 * 1e-22, rel=3e-3)
+
+
+def test_transfer_must_match_the_bias_points():
+    grid = np.logspace(3, 9.3, 64)
+    spectra = np.full((12, grid.size), 1e-22)
+    with pytest.raises(NoiseError):
+        noise.ring_phase_noise(np.array([1e5]), F0, np.full(12, 2e3), grid, spectra, np.ones(11))
+    with pytest.raises(NoiseError):
+        noise.ring_phase_noise(np.array([1e5]), F0, np.full(12, 2e3), grid, spectra, np.full(12, np.nan))
+
+
+def test_sensitivity_predicts_tuning_gain():
+    # h of 1 ps/fC with half the extra current pulled out of a1 over the whole cycle: each node's edges
+    # come 0.5 ps earlier for each femtocoulomb, so the ring speeds up by 3 x 0.5e3 x f0 Hz/A
+    gain = noise.isf_tuning(F0, np.full(12, 1e3), np.full(12, -0.5))
+    assert gain == pytest.approx(1.5e3 * F0, rel=1e-9)
+    assert noise.isf_tuning(F0, np.full(12, 1e3), np.full(12, 0.5)) == pytest.approx(-gain, rel=1e-9)
+
+
+def ring_run(frequency, plan):
+    t = np.arange(0, plan["tune_stop"], 2e-12)
+    return t, 0.75 + 0.4 * np.sin(2 * np.pi * frequency * t)
+
+
+def test_tuning_gain_from_two_runs():
+    plan = noise.kick_plan(F0)
+    up, down = ring_run(905e6, plan), ring_run(895e6, plan)
+    assert noise.tuning_gain(up, down, plan) == pytest.approx(5e12, rel=2e-3)
+    assert noise.tuning_gain(down, up, plan) == pytest.approx(-5e12, rel=2e-3)
+    assert noise.tuning_gain(up, down, plan, step=2e-6) == pytest.approx(2.5e12, rel=2e-3)
+
+
+def test_tuning_run_cut_short_or_still_fails():
+    plan = noise.kick_plan(F0)
+    up, down = ring_run(905e6, plan), ring_run(895e6, plan)
+    short = (up[0][: up[0].size // 2], up[1][: up[0].size // 2])
+    with pytest.raises(NoiseError):
+        noise.tuning_gain(short, down, plan)
+    with pytest.raises(NoiseError):
+        noise.tuning_gain(up, (down[0], np.full_like(down[1], 0.6)), plan)
+
+
+def test_tuning_check_catches_a_factor_of_two_and_a_sign():
+    noise.check_tuning(4.1e12, 4.06e12)
+    noise.check_tuning(4.06e12, 4.1e12)
+    for predicted, measured in ((8e12, 4e12), (4e12, 8e12), (-4e12, 4e12), (4e12, 0.0), (np.nan, 4e12)):
+        with pytest.raises(NoiseError):
+            noise.check_tuning(predicted, measured)
+
+
+def test_transfers_are_read_and_checked():
+    found = {"noise_held_0": 2.0e-4, "noise_raised_0": 2.007e-4, "noise_held_1": -1.6e-4, "noise_raised_1": -1.61e-4}
+    assert noise.read_transfers(found, 2) == pytest.approx([0.7, -1.0], rel=1e-6)
+    with pytest.raises(NoiseError):
+        noise.read_transfers(found, 3)
+    with pytest.raises(NoiseError):
+        noise.read_transfers(dict(found, noise_raised_1=math.nan), 2)
 
 
 def test_loop_shapes_each_source():
@@ -135,6 +207,7 @@ def test_flicker_of_independent_nodes_adds_as_power():
     offsets = np.array([1e5])
     sensitivity = np.full(12, 2e3)
     white = F0 ** 2 / (2 * offsets ** 2) * 3 * 4e6 * 1e-22
-    correlated = noise.ring_phase_noise(offsets, F0, sensitivity, grid, flicker)
-    independent = noise.ring_phase_noise(offsets, F0, sensitivity, grid, flicker, flicker_correlated=False)
+    correlated = noise.ring_phase_noise(offsets, F0, sensitivity, grid, flicker, PULL_DOWN)
+    independent = noise.ring_phase_noise(offsets, F0, sensitivity, grid, flicker, PULL_DOWN,
+                                         flicker_correlated=False)
     assert (independent - white) == pytest.approx((correlated - white) / 3, rel=1e-3)
