@@ -17,6 +17,7 @@ KICKS_NEEDED = 20
 KICK_CHARGE = 1e-15
 # 3 + 7/24 periods: 7 and 24 share no factor, so the kicks fall on 22 of 24 evenly spaced phases
 KICK_SPACING_PERIODS = 3 + 7 / 24
+KICK_GAP_MAX = 0.15
 SETTLE_S = 10e-9
 STEPS_PER_PERIOD = 64
 BIAS_POINTS = 12
@@ -108,6 +109,12 @@ def kick_shifts(t, a1, plan, charge=KICK_CHARGE):
         phases.append(((start + 10e-12 - pre[-1]) / period_before) % 1.0)
     if len(phases) < KICKS_NEEDED:
         raise NoiseError(f"only {len(phases)} kicks could be read, {KICKS_NEEDED} are needed")
+    # a ring far enough from the planned frequency puts the kicks on a few phases, and the fit between
+    # them means nothing
+    ordered = np.sort(phases)
+    gap = max(np.max(np.diff(ordered)), 1 - ordered[-1] + ordered[0])
+    if gap > KICK_GAP_MAX:
+        raise NoiseError(f"the kicks leave {gap:.2f} of the cycle without a reading")
     return np.array(phases), np.array(delays), period
 
 

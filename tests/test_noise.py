@@ -147,8 +147,8 @@ def test_loop_shapes_each_source():
     assert sources["total"] == pytest.approx(sources["ring"] + sources["tdc"] + sources["fine_dac"])
 
 
-def synthetic_kicks(sign=1.0):
-    period = 1 / F0
+def synthetic_kicks(sign=1.0, frequency=F0):
+    period = 1 / frequency
     plan = noise.kick_plan(F0)
     t = np.arange(0, plan["stop"], 1e-12)
     cycles = t / period
@@ -176,6 +176,13 @@ def test_kick_shifts_recover_a_known_sensitivity(sign):
     assert delays == pytest.approx(isf(phases), abs=60.0)
     fitted = noise.fourier_fit(phases, delays)
     assert fitted(np.array([0.25]))[0] == pytest.approx(sign * (3e3 - 1e3), abs=100.0)
+
+
+def test_kicks_bunched_on_few_phases_fail():
+    # 1.3 % fast, the spacing is close to 3 1/3 periods and the kicks fall on three phases
+    t, a1, plan, _ = synthetic_kicks(frequency=F0 * 1.0127)
+    with pytest.raises(NoiseError, match="without a reading"):
+        noise.kick_shifts(t, a1, plan)
 
 
 def test_kick_run_without_clean_stretch_fails():

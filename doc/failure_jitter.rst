@@ -1,0 +1,135 @@
+Integrated jitter above its row
+================================
+
+Failure
+-------
+The sign-off run gave an integrated jitter of 97.7 ps rms at 900 MHz and tt, 10 kHz to 25 MHz, against the
+15 ps of ``jitter`` (model bench, schematic, an estimate). The free-running ring gave −72.5 dBc/Hz at 1 MHz
+against the plan's −92 dBc/Hz.
+
+How the estimate works
+----------------------
+``model/noise.py`` runs ``benches/isf.sp`` and ``benches/noise.sp`` at the coarse, medium and fine words that
+the preset gives for 900 MHz. The kick run gives the delay of the ring's edges for each femtocoulomb put into
+node a1 at 21 or 22 phases of the cycle, and a Fourier fit gives the sensitivity h at twelve bias points.
+At each bias point, ``.noise`` gives the current noise into a1 with the three ring nodes held at their levels
+of that phase. Noise near the carrier's harmonics adds as power over the cycle and over the three nodes. Slow
+noise, which is flicker and any noise of the bias and the DACs that their gate lines pass at the offset,
+moves every edge the same way, so it adds in amplitude over the cycle and over the three nodes.
+
+Checks of the estimate
+----------------------
+Each check below used the data of the model bench at tt (``signoff sim signoff/catch_step.toml model --corner
+tt_25C_1v20``, schematic) or runs of the same decks in a private run folder at the same words.
+
+Units and sizes. ``.noise`` gives one-sided densities, and L(f) is half the one-sided phase spectrum, which
+``ring_phase_noise`` takes as f0²/(2f²) times the summed terms. The TDC and fine-DAC terms and the
+integration were already under test.
+
+Sensitivity against the ring itself. An extra 1 µA into the control node, then into vn and then into vp,
+moved the free-running ring by 4.063, 3.766 and 0.370 MHz/µA in transient runs at the preset words of an
+earlier model bench run. The sensitivity times the change of the held-point current into a1, summed in
+amplitude over the three nodes, predicted 4.098, 3.716 and 0.550 MHz/µA. The sensitivity and the held points are therefore right in size and
+sign for slow currents, and the ring is starved from the nmos side.
+
+Combination over the cycle. The estimate added the half cycle where h is positive and the half where it is
+negative as power, taking them for pull-down and pull-up devices. A slow change of the control current
+feeds both halves, and both speed the ring, so they add in amplitude. The halves now take the sign of the
+control current's transfer to a1 at each bias point, which ``noise.sp`` measures with a 1 µA step. On the
+same data the jitter rises from 97.7 ps to 108.0 ps. ``isf.sp`` now also runs the ring with the control
+current raised and lowered by 1 µA, and the estimate stops unless the sensitivity predicts that gain within
+20 % (4.00 against 4.05 MHz/µA in the run below).
+
+Phases of the kicks. The kick spacing follows the planned 900 MHz. A ring 1.3 % off puts the kicks on three
+phases, and the fit between them predicted −133 MHz/µA against 4.19 MHz/µA measured, which the tuning check
+stopped. ``kick_shifts`` now also refuses kicks that leave more than 0.15 of the cycle unread.
+
+Sources by device
+-----------------
+Each device's noise at 1 MHz was read at every bias point with ``.noise`` and weighted as above (slow part,
+amplitude over three nodes for shared devices, power over three for each stage's own devices), on the data of
+the model bench at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - share of the free ring's L(1 MHz), dBc/Hz
+   * - bias, beta multiplier (xm1, xm3, xm4, xr1), mostly channel and resistor thermal noise
+     - −78.0, −78.0, −78.1, −81.1
+   * - bias, iref diode and trim mirror (xmu, xmt)
+     - −85.4, −87.9
+   * - coarse DAC, tilt line (xmtp, xmti, xmtd)
+     - −96.1, −96.1, −97.6
+   * - ring, control mirror diode and nmos starving source (xmdn, xmns)
+     - −92.8, −95.3
+   * - ring, stage devices (xmp1, xmn1)
+     - −102.8, −105.5
+   * - white part, all devices
+     - −94.0
+
+The bias cell sets the ring's noise. Every DAC cell mirrors the unit current, so the noise of the beta
+multiplier moves the whole control current of about 15 units at 900 MHz in proportion. The 4 pF on iref does
+not remove it at 1 MHz. Flicker of the ring's own nodes is not what dominates.
+
+Attempts
+--------
+Every figure is an estimate at tt on the schematic, from ``benches/isf.sp`` and ``benches/noise.sp`` through
+``model/noise.py`` at the words of the model bench run (coarse 11, medium 31, fine 70), with the loop gain of
+that run. Where a change moved the ring, the medium code was set to bring it back near 900 MHz, so that the
+kicks cover the cycle. Changes to cells owned elsewhere were made on copies in the run folder only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - jitter (ps)
+     - ring L(1 MHz) (dBc/Hz)
+     - outcome
+   * - 0
+     - none, with the combination fixed (model bench)
+     - 108.0
+     - −71.6
+     - reference
+   * - 1
+     - copy of ``bias``: 400 kΩ of rhigh between the iref diode and the DAC gate line, with the 4 pF, a pole
+       near 100 kHz
+     - 46.3
+     - −83.0
+     - proposed for ``spice/bias.sp``
+   * - 2
+     - 1, and a copy of ``dco_coarse_dac``: 400 kΩ of rhigh between the tilt diode xmtp and the tilt line,
+       with its 2 pF
+     - 39.7
+     - −84.6
+     - proposed for ``spice/dco_coarse_dac.sp``
+   * - 3
+     - ring control mirror and nmos starving source at l = 1 µm (xmdn, xmnb, xmns), medium code 39 for
+       896 MHz
+     - 112.1 alone, 37.2 with 2
+     - −71.3 alone, −85.4 with 2
+     - not kept, see below
+   * - 4
+     - the same three at l = 2 µm
+     - not read
+     - not read
+     - not kept, the ring ran 5 % slow at the same words
+   * - 5
+     - the same three at w = 8 µm, l = 1 µm, four times the gate area at the same w/l
+     - 37.6 with 2 (medium code 27 for 901 MHz)
+     - −85.3 with 2
+     - not kept, see below
+
+Attempts 3 and 5 move the ring's gain curve under the coarse cells, which were sized one by one for the
+present mirror. On ``benches/dco.sp`` without mismatch (``signoff sim ... dco --samples 0``), attempt 3 gave
+a coarse step of 58.5 MHz at ff_m40C_1v26 with the tilt search on its rail at 0, and attempt 5 gave
+58.2 MHz, both at cell 2, against the 56 MHz of ``step_max`` and 55.9 MHz today. Attempt 3 kept the range at
+tt and ss_125C_1v14 (335 to 1103 MHz at ss) and both overlaps. A mirror change therefore needs the coarse
+cells resized with it, and the ring's sizes stay as they were.
+
+After attempt 2 the largest shares are the control mirror (−92.8 dBc/Hz), the coarse and medium DACs
+(−95.9 and −96.2) and the resistors of the filters themselves (−96.8 for the bias). The white part is
+−94.0 dBc/Hz and gives 8.2 ps in the loop by itself, so the slow part must fall by about 10 dB more. The row
+needs the filters of attempts 1 and 2 with larger time constants, a quieter mirror with the coarse cells
+resized to it, and quieter medium and coarse gate lines.
