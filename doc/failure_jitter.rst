@@ -93,14 +93,14 @@ kicks cover the cycle. Changes to cells owned elsewhere were made on copies in t
      - −71.6
      - reference
    * - 1
-     - copy of ``bias``: 400 kΩ of rhigh between the iref diode and the DAC gate line, with the 4 pF, a pole
-       near 100 kHz
+     - copy of ``bias``: about 440 kΩ of rhigh (0.5 µm by 150 µm) between the iref diode and the DAC gate
+       line, with the 4 pF a pole near 90 kHz
      - 46.3
      - −83.0
      - proposed for ``spice/bias.sp``
    * - 2
-     - 1, and a copy of ``dco_coarse_dac``: 400 kΩ of rhigh between the tilt diode xmtp and the tilt line,
-       with its 2 pF
+     - 1, and a copy of ``dco_coarse_dac``: the same resistor between the tilt diode xmtp and the tilt line,
+       with its 2 pF a pole near 180 kHz
      - 39.7
      - −84.6
      - proposed for ``spice/dco_coarse_dac.sp``
@@ -120,16 +120,37 @@ kicks cover the cycle. Changes to cells owned elsewhere were made on copies in t
      - 37.6 with 2 (medium code 27 for 901 MHz)
      - −85.3 with 2
      - not kept, see below
+   * - 6
+     - 1 and 2 with about 1.8 MΩ each (rhigh 600 µm long), poles near 22 kHz and 45 kHz
+     - 30.2
+     - −85.1
+     - proposed in place of 1 and 2
+   * - 7
+     - 6 with the ring of attempt 5 (medium code 27 for 897 MHz)
+     - 28.4
+     - −85.6
+     - shows what a resized mirror would add
 
 Attempts 3 and 5 move the ring's gain curve under the coarse cells, which were sized one by one for the
 present mirror. On ``benches/dco.sp`` without mismatch (``signoff sim ... dco --samples 0``), attempt 3 gave
 a coarse step of 58.5 MHz at ff_m40C_1v26 with the tilt search on its rail at 0, and attempt 5 gave
-58.2 MHz, both at cell 2, against the 56 MHz of ``step_max`` and 55.9 MHz today. Attempt 3 kept the range at
-tt and ss_125C_1v14 (335 to 1103 MHz at ss) and both overlaps. A mirror change therefore needs the coarse
+58.2 MHz, both at cell 2, against the 56 MHz of ``step_max`` and the 55.9 MHz of the present mirror in the
+sign-off run. Attempt 3 kept the range at every corner (335 to 1103 MHz at ss_125C_1v14) and both overlaps. A mirror change therefore needs the coarse
 cells resized with it, and the ring's sizes stay as they were.
 
-After attempt 2 the largest shares are the control mirror (−92.8 dBc/Hz), the coarse and medium DACs
-(−95.9 and −96.2) and the resistors of the filters themselves (−96.8 for the bias). The white part is
-−94.0 dBc/Hz and gives 8.2 ps in the loop by itself, so the slow part must fall by about 10 dB more. The row
-needs the filters of attempts 1 and 2 with larger time constants, a quieter mirror with the coarse cells
-resized to it, and quieter medium and coarse gate lines.
+After attempt 6 the largest shares are the control mirror diode xmdn (−92.9 dBc/Hz), the nmos starving
+source xmns (−95.3), the medium DAC (−96.2) and the coarse DAC (−97.5), and the bias has fallen to −104.6.
+The white part is −94.0 dBc/Hz and gives 8.2 ps in the loop by itself (model bench data with the slow part
+set to zero). The slow part must therefore fall by about 7 dB more than in attempt 6. The row needs the
+filters of attempt 6, a quieter control mirror with the coarse cells resized to it, and a filtered medium
+gate line.
+
+Per node against per device
+---------------------------
+The estimate takes the noise at node a1 as one source at each bias point. Where the devices that feed a1
+differ from phase to phase, such as the pmos and the nmos starving paths, it adds independent devices in
+amplitude and errs high. Summed device by device at 1 MHz, the slow part is −71.8 dBc/Hz against the
+estimate's −71.7 on the model bench data, where the bias dominates, but −87.8 against −85.1 after
+attempt 2, −88.6 against −85.8 after attempt 6 and −89.7 against −86.1 after attempt 7. The per-device sum
+is not yet part of the bench, so the figures above are the estimate's, on the high side once the bias is
+filtered.
