@@ -144,9 +144,10 @@ def read_hops(text):
     return dict(hop_up_us=found["hop_up_us"], hop_down_us=found["hop_down_us"], hop_failures=found["failures"])
 
 
-def hops(folder, dco, stage_ps):
-    """Hops from 450 to 900 MHz and back through the RTL and the fitted oscillator (Icarus)."""
-    folder = Path(folder)
+def hops(folder, dco, stage_ps, low=HOP_LOW, high=HOP_HIGH):
+    """Hops from FCW low to high and back (450 to 900 MHz unless given) through the RTL and the fitted
+    oscillator (Icarus)."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     write_fit(folder / "dco_fit.txt", dco, stage_ps)
     program = folder / "tb_hop.vvp"
@@ -154,7 +155,7 @@ def hops(folder, dco, stage_ps):
                            + [str(ROOT / name) for name in HOP_SOURCES], capture_output=True, text=True)
     if build.returncode != 0:
         raise ModelError(f"iverilog failed: {build.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", str(program), f"+fit={folder / 'dco_fit.txt'}"],
+    done = subprocess.run(["vvp", "-n", str(program), f"+fit={folder / 'dco_fit.txt'}", f"+low={low}", f"+high={high}"],
                           capture_output=True, text=True, cwd=folder, timeout=600)
     (folder / "tb_hop.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:

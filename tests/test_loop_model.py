@@ -129,6 +129,21 @@ def test_hop_beyond_the_top_code_misses(tmp_path):
     assert figures["hop_up_us"] >= 8
 
 
+def test_hop_between_near_words_settles(tmp_path):
+    figures = loop_model.hops(tmp_path, fit(), 20.0, low=13.0, high=13.37)
+    assert figures["hop_failures"] == 0
+    assert 0 < figures["hop_up_us"] < 3
+    assert 0 < figures["hop_down_us"] < 3
+    assert "locked at 650.0 MHz" in (tmp_path / "tb_hop.log").read_text()
+
+
+def test_hop_words_are_passed_to_the_logic(tmp_path):
+    # with 30 MHz codes the top lies near 737 MHz: 650 MHz is reached, 800 MHz is not
+    slow = fit(step_mhz=30.0, fine_mhz=30.0 / 512)
+    assert loop_model.hops(tmp_path / "reached", slow, 20.0, high=13.0)["hop_failures"] == 0
+    assert loop_model.hops(tmp_path / "missed", slow, 20.0, high=16.0)["hop_failures"] >= 1
+
+
 def test_garbled_fit_stops_the_hops(tmp_path, monkeypatch):
     dco = fit()
     dco["c_mid"] = 40
