@@ -130,6 +130,12 @@ kicks cover the cycle. Changes to cells owned elsewhere were made on copies in t
      - 28.4
      - −85.6
      - shows what a resized mirror would add
+   * - 8
+     - 6, and a copy of ``dco_medium_dac``: about 1.8 MΩ of rhigh between the line diode xmpd and the medium
+       gate line, with 2 pF of cap_cmim on the line
+     - 29.5
+     - −85.5
+     - proposed for ``spice/dco_medium_dac.sp``, with its kick recovery still to be checked
 
 Attempts 3 and 5 move the ring's gain curve under the coarse cells, which were sized one by one for the
 present mirror. On ``benches/dco.sp`` without mismatch (``signoff sim ... dco --samples 0``), attempt 3 gave
@@ -138,12 +144,12 @@ a coarse step of 58.5 MHz at ff_m40C_1v26 with the tilt search on its rail at 0,
 sign-off run. Attempt 3 kept the range at every corner (335 to 1103 MHz at ss_125C_1v14) and both overlaps. A mirror change therefore needs the coarse
 cells resized with it, and the ring's sizes stay as they were.
 
-After attempt 6 the largest shares are the control mirror diode xmdn (−92.9 dBc/Hz), the nmos starving
-source xmns (−95.3), the medium DAC (−96.2) and the coarse DAC (−97.5), and the bias has fallen to −104.6.
-The white part is −94.0 dBc/Hz and gives 8.2 ps in the loop by itself (model bench data with the slow part
-set to zero). The slow part must therefore fall by about 7 dB more than in attempt 6. The row needs the
-filters of attempt 6, a quieter control mirror with the coarse cells resized to it, and a filtered medium
-gate line.
+After attempt 8 the largest shares are the control mirror diode xmdn (−92.9 dBc/Hz) and the nmos starving
+source xmns (−95.4), then the coarse DAC (−97.5), and the bias and the medium DAC have fallen to −106.5 and
+−105.1. The white part is −94.0 dBc/Hz and gives 8.2 ps in the loop by itself (model bench data with the slow
+part set to zero). The slow part must therefore fall by about 7 dB more than in attempt 8. The control mirror
+carries the fine word, so a filter there would slow the loop, and the row needs a quieter mirror with the
+coarse cells resized to it on top of the filters of attempt 8.
 
 Per node against per device
 ---------------------------
@@ -151,6 +157,7 @@ The estimate takes the noise at node a1 as one source at each bias point. Where 
 differ from phase to phase, such as the pmos and the nmos starving paths, it adds independent devices in
 amplitude and errs high. Summed device by device at 1 MHz, the slow part is −71.8 dBc/Hz against the
 estimate's −71.7 on the model bench data, where the bias dominates, but −87.8 against −85.1 after
-attempt 2, −88.6 against −85.8 after attempt 6 and −89.7 against −86.1 after attempt 7. The per-device sum
+attempt 2, −88.6 against −85.8 after attempt 6, −89.7 against −86.1 after attempt 7 and −89.3 against
+−86.1 after attempt 8. The per-device sum
 is not yet part of the bench, so the figures above are the estimate's, on the high side once the bias is
 filtered.
