@@ -4,8 +4,9 @@ Integrated jitter above its row
 Failure
 -------
 The sign-off run gave an integrated jitter of 97.7 ps rms at 900 MHz and tt, 10 kHz to 25 MHz, against the
-15 ps of ``jitter`` (model bench, schematic, an estimate). The free-running ring gave −72.5 dBc/Hz at 1 MHz
-against the plan's −92 dBc/Hz.
+15 ps of ``jitter`` (model bench, schematic, an estimate). On the data of the model bench run at tt named
+below, that estimate gives the same 97.7 ps and −72.5 dBc/Hz at 1 MHz for the free-running ring, against
+the plan's −92 dBc/Hz.
 
 How the estimate works
 ----------------------
@@ -29,8 +30,8 @@ integration were already under test.
 Sensitivity against the ring itself. An extra 1 µA into the control node, then into vn and then into vp,
 moved the free-running ring by 4.063, 3.766 and 0.370 MHz/µA in transient runs at the preset words of an
 earlier model bench run. The sensitivity times the change of the held-point current into a1, summed in
-amplitude over the three nodes, predicted 4.098, 3.716 and 0.550 MHz/µA. The sensitivity and the held points are therefore right in size and
-sign for slow currents, and the ring is starved from the nmos side.
+amplitude over the three nodes, predicted 4.098, 3.716 and 0.550 MHz/µA. The sensitivity and the held
+points are therefore right in size and sign for slow currents, and the ring is starved from the nmos side.
 
 Combination over the cycle. The estimate added the half cycle where h is positive and the half where it is
 negative as power, taking them for pull-down and pull-up devices. A slow change of the control current
@@ -38,7 +39,7 @@ feeds both halves, and both speed the ring, so they add in amplitude. The halves
 control current's transfer to a1 at each bias point, which ``noise.sp`` measures with a 1 µA step. On the
 same data the jitter rises from 97.7 ps to 108.0 ps. ``isf.sp`` now also runs the ring with the control
 current raised and lowered by 1 µA, and the estimate stops unless the sensitivity predicts that gain within
-20 % (4.00 against 4.05 MHz/µA in the run below).
+20 % (4.00 against 4.05 MHz/µA in the model bench run at tt).
 
 Phases of the kicks. The kick spacing follows the planned 900 MHz. A ring 1.3 % off puts the kicks on three
 phases, and the fit between them predicted −133 MHz/µA against 4.19 MHz/µA measured, which the tuning check
