@@ -142,8 +142,9 @@ Attempts 3 and 5 move the ring's gain curve under the coarse cells, which were s
 present mirror. On ``benches/dco.sp`` without mismatch (``signoff sim ... dco --samples 0``), attempt 3 gave
 a coarse step of 58.5 MHz at ff_m40C_1v26 with the tilt search on its rail at 0, and attempt 5 gave
 58.2 MHz, both at cell 2, against the 56 MHz of ``step_max`` and the 55.9 MHz of the present mirror in the
-sign-off run. Attempt 3 kept the range at every corner (335 to 1103 MHz at ss_125C_1v14) and both overlaps. A mirror change therefore needs the coarse
-cells resized with it, and the ring's sizes stay as they were.
+sign-off run. Attempt 3 kept the range at every corner (335 to 1103 MHz at ss_125C_1v14) and both
+overlaps. A mirror change therefore needs the coarse cells resized with it, and the ring's sizes stay as they
+were.
 
 After attempt 8 the largest shares are the control mirror diode xmdn (−92.9 dBc/Hz) and the nmos starving
 source xmns (−95.4), then the coarse DAC (−97.5), and the bias and the medium DAC have fallen to −106.5 and
@@ -159,6 +160,5 @@ differ from phase to phase, such as the pmos and the nmos starving paths, it add
 amplitude and errs high. Summed device by device at 1 MHz, the slow part is −71.8 dBc/Hz against the
 estimate's −71.7 on the model bench data, where the bias dominates, but −87.8 against −85.1 after
 attempt 2, −88.6 against −85.8 after attempt 6, −89.7 against −86.1 after attempt 7 and −89.3 against
-−86.1 after attempt 8. The per-device sum
-is not yet part of the bench, so the figures above are the estimate's, on the high side once the bias is
-filtered.
+−86.1 after attempt 8. The per-device sum is not yet part of the bench, so the figures above are the
+estimate's, on the high side once the bias is filtered.
