@@ -183,15 +183,17 @@ their source. The README's results table lists the same figures.
      - ≤ 2
      - model bench
    * - integrated jitter, 900 MHz, estimate (ps)
-     - 97.7
+     - 108.0
      -
      -
      - ≤ 15
      - model bench, noise budget
 
 The closed-loop figures on transistors (lock, reference spur, power) are given in the README, section
-Closed-loop runs, with the run that made each. The jitter estimate misses its row. It is set by the flicker
-noise of the ring's nodes (``doc/phase_noise.png``), so the ring's devices, not the loop, must change.
+Closed-loop runs, with the run that made each. The jitter estimate misses its row. Its largest part is the
+thermal noise of the bias cell's beta multiplier, which every DAC cell mirrors into the ring's control current
+(``doc/phase_noise.png``). Filters on the bias, tilt and medium gate lines, tried on copies of the cells, bring
+the estimate to about 30 ps, and ``doc/failure_jitter.rst`` records each attempt.
 
 Hop table
 ---------
@@ -214,10 +216,18 @@ DCO model fitted at each corner (model bench, ``tb/tb_hop.sv``).
      - 0.50
      - 0.72
      - 0.96
+   * - FCW 13 to 13.37
+     - 1.08
+     -
+     -
+   * - FCW 13.37 to 13
+     - 0.96
+     -
+     -
 
-The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and 18 to 9.37 around the fitted
-models, and every hop settles within 300 kHz in 0.22 to 1.12 µs. The hop from 13 to 13.37 and back has not
-been run yet.
+The hop from 13 to 13.37 and back was run at tt only, through the same harness with the low and high FCW set
+by plusargs (``loop_model.hops``). The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and 18 to 9.37 around the fitted
+models, and every hop settles within 300 kHz in 0.22 to 1.12 µs.
 
 Plots
 -----

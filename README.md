@@ -42,7 +42,7 @@ the blocks as committed; `signoff run` on each configuration makes all of them a
 | fine-gear peaking, 450 / 900 MHz (dB) | 0.72 / 0.72 | 0.76 / 0.74 | 0.65 / 0.69 | ≤ 2 | model |
 | hop 450 to 900 MHz, within 300 kHz (µs) | 0.98 | 0.50 | 0.94 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
 | hop 900 to 450 MHz, within 300 kHz (µs) | 0.50 | 0.72 | 0.96 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 97.7 | | | ≤ 15 | model, noise budget from ring ISF and .noise |
+| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 108.0 | | | ≤ 15 | model, noise budget from ring ISF and .noise |
 | settling run: lock from 0.25 UI in gear 0 | locked, 120 ns | locked, 120 ns | locked, 120 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
 | transistor run: count, sign, start (`loop.locked`) | 1 | operating point fails | over its time limit | 1 | loop, transistor run, schematic |
 | reference spur at 900 MHz, last ten cycles (dBc) | −41.3 | | | ≤ −35 | loop, transistor run, schematic |
@@ -57,8 +57,9 @@ the blocks as committed; `signoff run` on each configuration makes all of them a
 The transistor loop run (every analog block as transistors, the real logic) is judged by `loop.locked`,
 `loop.spur_dbc`, `loop.power_mw` and `loop.start_error_pct`; its figures are in the section Closed-loop
 runs. The model, phase, dco and tdc figures are those of the sign-off run of this commit. The bandwidth at
-ff and 450 MHz (1.24 MHz) lies close to its 1.25 MHz limit. The jitter estimate misses its row by a factor of six, and the ring's
-flicker noise sets it (see `doc/phase_noise.png`). The logic through the stock OpenROAD flow has not yet
+ff and 450 MHz (1.24 MHz) lies close to its 1.25 MHz limit. The jitter estimate misses its row by a factor of seven. The thermal
+noise of the bias cell, which every DAC cell mirrors into the ring's control current, sets most of it (see
+`doc/phase_noise.png` and `doc/failure_jitter.rst`). The logic through the stock OpenROAD flow has not yet
 finished detailed routing (`doc/flow.rst`).
 
 The sign-off run of this commit ended SIGNOFF PASS for `dco_core`. For `catch_step` every failing row was
