@@ -3,6 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bench_file import BenchError, read_named_values  # noqa: E402
 from phase_decode import decode, wrap_count  # noqa: E402
 
 FREQUENCIES = ("450e6", "900e6")
@@ -17,23 +18,8 @@ COLUMNS = ["v(ckv)", "v(fref)", "v(fref_d)", "v(xtdc.n0)", "v(xtdc.n1)", "v(xtdc
 COLUMNS += [f"v(q{i})" for i in range(6)] + [f"v(vq{i})" for i in range(8)]
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_params(path):
-    if not os.path.isfile(path):
-        raise BenchError(f"missing {path}")
-    params = {}
-    with open(path) as handle:
-        for line in handle:
-            if "=" not in line:
-                continue
-            name, value = line.split("=", 1)
-            try:
-                params[name.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                raise BenchError(f"unreadable line in {path}: {line.strip()}")
+    params = read_named_values(path, skip_bare=True)
     for name in PARAMS:
         if name not in params or not math.isfinite(params[name]):
             raise BenchError(f"{path} lacks {name}")

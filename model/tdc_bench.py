@@ -2,32 +2,15 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bench_file import BenchError, read_named_values  # noqa: E402
+
 TAPS = 80
 FIGURES = ("half", "period_ps", "span_ps", "stage_ps", "nt")
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_word_file(path):
-    if not os.path.isfile(path):
-        raise BenchError(f"missing {path}")
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            if not line.strip():
-                continue
-            if "=" not in line:
-                raise BenchError(f"unreadable line in {path}: {line.strip()}")
-            name, value = line.split("=", 1)
-            name = name.strip()
-            if name in values:
-                raise BenchError(f"{path} holds {name} twice")
-            try:
-                values[name] = float(value.split()[0])
-            except (ValueError, IndexError):
-                raise BenchError(f"unreadable line in {path}: {line.strip()}")
+    values = read_named_values(path)
     for name in FIGURES + tuple(f"level{k}" for k in range(TAPS)):
         if name not in values or not math.isfinite(values[name]):
             raise BenchError(f"{path} lacks {name}")
