@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff pending flow layout
+.PHONY: sim test unit signoff pending flow layout crossings
 
 sim:
 	signoff sim signoff/catch_step.toml loop --corner tt_25C_1v20
@@ -31,6 +31,11 @@ pending:
 
 flow:
 	flow/run.sh
+
+# outside CI: one run at a time, about two hours with the phase bench
+crossings: layout | build
+	rm -rf build/crossings
+	OMP_NUM_THREADS=1 $(PYTHON) crossings/run.py
 
 layout: build/layout/dco_ring.gds build/layout/dco_coarse_dac.gds build/layout/dco_ring.sp build/layout/dco_coarse_dac.sp
 
