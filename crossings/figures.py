@@ -48,6 +48,22 @@ def read_figures(text, bench, corner):
     return figures
 
 
+def read_deck_figures(text, names):
+    """Named figures that a deck echoed as 'name = value' in its own run log, for those the summary left out."""
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals or name not in names:
+            continue
+        match = VALUE.match(value.strip())
+        if not match or match.group(2) or not math.isfinite(float(match.group(1))):
+            raise FigureError(f"garbled figure line {line!r} in the deck's log")
+        if name in figures:
+            raise FigureError(f"figure {name} printed twice in the deck's log")
+        figures[name] = (float(match.group(1)), float(match.group(1)))
+    return figures
+
+
 def read_rows(text, corner):
     """signoff's verdict on each row at one corner, as name: dict(status, value, unit, limit, source)."""
     rows = {}

@@ -8,7 +8,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from crossings.figures import FigureError, judge, read_figures, read_rows  # noqa: E402
+from crossings.figures import FigureError, judge, read_deck_figures, read_figures, read_rows  # noqa: E402
 
 OUT = "build/crossings"
 
@@ -25,10 +25,14 @@ RUNS = [
 LIMIT_FILES = ["signoff/catch_step.limits.toml", "signoff/dco_core.limits.toml"]
 
 # The duty window is the plan's and the bubble count is the tdc bench's own check; neither is a locked row.
+# The step rows are judged on mismatch samples, which a single run leaves out, so the nominal steps are
+# judged here against the same limits. signoff's summary line omits them, so they come from the deck's log.
 EXTRA_LIMITS = [
-    ("outbuf_duty_450", "outbuf.duty_450_pct", 45, 55, "plan"),
-    ("outbuf_duty_900", "outbuf.duty_900_pct", 45, 55, "plan"),
-    ("tdc_bubbles", "tdc.bubbles", None, 0, "bench"),
+    ("step_min", "dco.step_min_mhz", 44, None, "nominal", "MHz"),
+    ("step_max", "dco.step_max_mhz", None, 56, "nominal", "MHz"),
+    ("outbuf_duty_450", "outbuf.duty_450_pct", 45, 55, "plan", "%"),
+    ("outbuf_duty_900", "outbuf.duty_900_pct", 45, 55, "plan", "%"),
+    ("tdc_bubbles", "tdc.bubbles", None, 0, "bench", "bubbles"),
 ]
 
 
@@ -69,7 +73,11 @@ def run_one(config, bench, extra, corner):
         json.dump(status, handle)
 
 
-def judge_run(bench, corner, source, status, text):
+def deck_log(corner, bench):
+    return f"{OUT}/runs/{corner}-{bench}/spec/{bench}/{corner}/run.log"
+
+
+def judge_run(bench, corner, source, status, text, deck_text=""):
     """Table lines of one run, and whether anything failed."""
     cpu = f"{status['cpu_s']:.0f}"
     lines = []
@@ -101,12 +109,21 @@ def judge_run(bench, corner, source, status, text):
         failed = failed or row["status"] != "met"
         lines.append((bench, corner, row["source"], name, shown, row["limit"], cpu, verdict))
 
-    for name, figure, least, greatest, origin in EXTRA_LIMITS:
+    extra = [figure.split(".", 1)[1] for _, figure, *_ in EXTRA_LIMITS if figure.split(".")[0] == bench]
+    try:
+        from_deck = read_deck_figures(deck_text, [name for name in extra if name not in figures])
+    except FigureError as error:
+        from_deck = {}
+        failed = True
+        lines.append((bench, corner, source, "-", "-", "-", cpu, f"GARBLED ({error})"))
+    figures = {**figures, **from_deck}
+
+    for name, figure, least, greatest, origin, unit in EXTRA_LIMITS:
         if figure.split(".")[0] != bench:
             continue
         worst, holds = judge(figures, figure.split(".", 1)[1], least, greatest)
         failed = failed or not holds
-        shown = "-" if worst is None else f"{worst:.4g}"
+        shown = "-" if worst is None else f"{worst:.4g} {unit}"
         verdict = "MISSING" if worst is None else ("holds" if holds else "MISSED")
         lines.append((bench, corner, source, f"{name} ({origin})", shown, limit_text(least, greatest), cpu, verdict))
 
@@ -134,7 +151,11 @@ def report(corners, benches):
                 table.append((bench, corner, source, "-", "-", "-", "-", "NOT RUN"))
                 failed = True
                 continue
-            lines, run_failed = judge_run(bench, corner, source, status, text)
+            deck_text = ""
+            if os.path.exists(deck_log(corner, bench)):
+                with open(deck_log(corner, bench)) as handle:
+                    deck_text = handle.read()
+            lines, run_failed = judge_run(bench, corner, source, status, text, deck_text)
             table.extend(lines)
             failed = failed or run_failed
 

@@ -4,7 +4,7 @@ import os
 import pytest
 
 from crossings import run
-from crossings.figures import FigureError, judge, read_figures, read_rows
+from crossings.figures import FigureError, judge, read_deck_figures, read_figures, read_rows
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -108,6 +108,33 @@ def test_missing_figure_fails():
         judge(figures, "f_code0")
 
 
+DECK = """f_code16 = 1253.76
+f_min_mhz = 458.713
+step_min_mhz = 46.131
+step_max_mhz = 58.6082
+step_lo_mhz = 53.7233
+"""
+
+
+def test_deck_figures_of_a_known_log():
+    figures = read_deck_figures(DECK, ["step_min_mhz", "step_max_mhz"])
+    assert figures == {"step_min_mhz": (46.131, 46.131), "step_max_mhz": (58.6082, 58.6082)}
+    assert judge(figures, "step_max_mhz", greatest=56) == (58.6082, False)
+    assert judge(figures, "step_min_mhz", least=44) == (46.131, True)
+
+
+def test_deck_figure_left_out_is_missing():
+    figures = read_deck_figures(DECK.replace("step_min_mhz", "step_least_mhz"), ["step_min_mhz"])
+    assert judge(figures, "step_min_mhz", least=44) == (None, False)
+
+
+@pytest.mark.parametrize("text", ["step_min_mhz = nan\n", "step_min_mhz = 46 MHz\n", "step_min_mhz = \n",
+                                  "step_min_mhz = 46\nstep_min_mhz = 47\n"])
+def test_garbled_deck_figure_fails(text):
+    with pytest.raises(FigureError):
+        read_deck_figures(text, ["step_min_mhz"])
+
+
 def write_run(folder, corner, bench, text, returncode=0):
     base = os.path.join(folder, "logs", f"{corner}-{bench}")
     with open(base + ".log", "w") as handle:
@@ -165,7 +192,7 @@ def test_report_fails_a_run_that_gave_no_figures(out, capsys):
     write_run(out, "ss_m40C_1v14", "dco", case("crossings_failed.log"), returncode=1)
     assert run.report(["ss_m40C_1v14"], ["dco"]) is True
     printed = capsys.readouterr().out
-    assert "NO FIGURES" in printed and printed.count("MISSING") == 4
+    assert "NO FIGURES" in printed and printed.count("MISSING") == 6
 
 
 def test_report_fails_a_garbled_log(out, capsys):
@@ -180,6 +207,18 @@ def test_report_judges_the_duty_window(out, capsys):
     assert run.report(["ss_m40C_1v14"], ["outbuf"]) is True
     printed = capsys.readouterr().out
     assert "55.5" in printed and "44.5" in printed and printed.count("MISSED") == 2
+
+
+def test_report_reads_the_steps_from_the_deck_log(out, capsys):
+    write_run(out, "ff_125C_1v14", "dco", case("crossings_sim.log"), returncode=1)
+    folder = os.path.join(out, "runs", "ff_125C_1v14-dco", "spec", "dco", "ff_125C_1v14")
+    os.makedirs(folder)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(DECK)
+    assert run.report(["ff_125C_1v14"], ["dco"]) is True
+    printed = capsys.readouterr().out
+    assert results(printed) == ["MISSED", "holds", "holds", "holds", "holds", "MISSED"]
+    assert "58.61 MHz" in printed and "46.13 MHz" in printed and "RUN FAILED" not in printed
 
 
 def test_every_crossing_and_bench_is_run(monkeypatch):
