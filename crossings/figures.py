@@ -5,7 +5,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^({NUMBER})(?:\.\.({NUMBER}))?$")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 MORE = re.compile(r" and \d+ more$")
-ROW = re.compile(rf"^row (\w+), (met|missed) on the ([a-z ]+): ({NUMBER})(?: (\S+))? \(([^()]+)\) at (\S+)$")
+ROW = re.compile(rf"^row (\w+), (met|missed)(?: on the [a-z ]+)?: ({NUMBER})(?: (\S+))? \(([^()]+)\) at (\S+)$")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.+)$")
 
 
@@ -73,20 +73,32 @@ def read_rows(text, corner):
         found = ROW.match(line)
         unmeasured = UNMEASURED.match(line)
         if found:
-            name, status, source, value, unit, limit, where = found.groups()
+            name, status, value, unit, limit, where = found.groups()
             if where != corner or not math.isfinite(float(value)):
                 raise FigureError(f"garbled row line {line!r}")
-            entry = dict(status=status, value=float(value), unit=unit or "", limit=limit, source=source)
+            entry = dict(status=status, value=float(value), unit=unit or "", limit=limit)
         elif unmeasured:
             name = unmeasured.group(1)
-            entry = dict(status="not measured", value=None, unit="", limit="", source="",
-                         reason=unmeasured.group(2))
+            entry = dict(status="not measured", value=None, unit="", limit="", reason=unmeasured.group(2))
         else:
             raise FigureError(f"garbled row line {line!r}")
         if name in rows:
             raise FigureError(f"row {name} printed twice")
         rows[name] = entry
     return rows
+
+
+def read_source(text):
+    """Whether signoff simulated the schematics or the extracted netlists, from its closing line."""
+    closing = [line for line in text.splitlines() if line.startswith("Not a sign-off. ")]
+    if len(closing) != 1:
+        raise FigureError("no closing line from signoff sim")
+    words = closing[0][len("Not a sign-off. "):]
+    if words.startswith("Schematic of "):
+        return "schematic"
+    if words.startswith("Extracted netlists"):
+        return "extracted"
+    raise FigureError(f"an unknown source in {closing[0]!r}")
 
 
 def judge(figures, name, least=None, greatest=None):

@@ -8,7 +8,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from crossings.figures import FigureError, judge, read_deck_figures, read_figures, read_rows  # noqa: E402
+from crossings.figures import FigureError, judge, read_deck_figures, read_figures, read_rows, read_source  # noqa: E402
 
 OUT = "build/crossings"
 
@@ -90,6 +90,15 @@ def judge_run(bench, corner, source, status, text, deck_text=""):
         failed = True
         lines.append((bench, corner, source, "-", "-", "-", cpu, f"NO FIGURES ({error})"))
     try:
+        simulated = read_source(text)
+    except FigureError as error:
+        simulated = None
+        lines.append((bench, corner, source, "-", "-", "-", cpu, f"NO SOURCE ({error})"))
+    if simulated is not None and simulated != source:
+        lines.append((bench, corner, simulated, "-", "-", "-", cpu, f"WRONG SOURCE (not {source})"))
+    failed = failed or simulated != source
+
+    try:
         rows = read_rows(text, corner)
     except FigureError as error:
         rows = {}
@@ -107,7 +116,7 @@ def judge_run(bench, corner, source, status, text, deck_text=""):
         shown = f"{row['value']:.4g} {row['unit']}".strip()
         verdict = "holds" if row["status"] == "met" else "MISSED"
         failed = failed or row["status"] != "met"
-        lines.append((bench, corner, row["source"], name, shown, row["limit"], cpu, verdict))
+        lines.append((bench, corner, source, name, shown, row["limit"], cpu, verdict))
 
     extra = [figure.split(".", 1)[1] for _, figure, *_ in EXTRA_LIMITS if figure.split(".")[0] == bench]
     try:

@@ -4,7 +4,7 @@ import os
 import pytest
 
 from crossings import run
-from crossings.figures import FigureError, judge, read_deck_figures, read_figures, read_rows
+from crossings.figures import FigureError, judge, read_deck_figures, read_figures, read_rows, read_source
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -26,8 +26,7 @@ def test_figures_of_a_known_log():
 
 def test_rows_of_a_known_log():
     rows = read_rows(case("crossings_sim.log"), "ff_125C_1v14")
-    assert rows["range_low"] == dict(status="missed", value=455.5, unit="MHz", limit="at most 450",
-                                     source="schematic")
+    assert rows["range_low"] == dict(status="missed", value=455.5, unit="MHz", limit="at most 450")
     assert rows["range_high"]["value"] == 1210.75 and rows["range_high"]["status"] == "met"
     assert rows["overlap_fine"]["value"] == 1.75 and rows["overlap_fine"]["status"] == "met"
     assert rows["overlap_medium"]["limit"] == "at least 2"
@@ -151,8 +150,9 @@ def out(tmp_path, monkeypatch):
     return str(tmp_path)
 
 
-RING = ("ring ff_125C_1v14: unstarved_mhz={0}, ckv_swing_v=1.1\n"
-        "row ring_unstarved, {1} on the extracted layout: {0} MHz (at least 2700) at ff_125C_1v14\n")
+RING = ("ring ff_125C_1v14: unstarved_mhz={0}, ckv_swing_v=0.025\n"
+        "row ring_unstarved, {1}: {0} MHz (at least 2700) at ff_125C_1v14\n"
+        "Not a sign-off. Extracted netlists; runs in build/crossings/runs/ff_125C_1v14-ring/spec\n")
 
 
 def results(printed):
@@ -181,6 +181,28 @@ def test_report_fails_a_failed_run_whose_rows_hold(out, capsys):
     write_run(out, "ff_125C_1v14", "ring", RING.format(3100.5, "met"), returncode=1)
     assert run.report(["ff_125C_1v14"], ["ring"]) is True
     assert "RUN FAILED (exit 1)" in capsys.readouterr().out
+
+
+def test_report_fails_a_ring_run_on_the_schematic(out, capsys):
+    text = RING.format(3100.5, "met").replace("Extracted netlists", "Schematic of dco_ring")
+    write_run(out, "ff_125C_1v14", "ring", text)
+    assert run.report(["ff_125C_1v14"], ["ring"]) is True
+    assert "WRONG SOURCE" in capsys.readouterr().out
+
+
+def test_report_fails_a_log_without_its_closing_line(out, capsys):
+    write_run(out, "ff_125C_1v14", "ring", RING.format(3100.5, "met").rsplit("Not a", 1)[0])
+    assert run.report(["ff_125C_1v14"], ["ring"]) is True
+    assert "NO SOURCE" in capsys.readouterr().out
+
+
+def test_source_of_each_run():
+    assert read_source(case("crossings_sim.log")) == "schematic"
+    assert read_source(RING) == "extracted"
+    with pytest.raises(FigureError):
+        read_source("dco tt: a=1\n")
+    with pytest.raises(FigureError):
+        read_source("Not a sign-off. Something else\n")
 
 
 def test_report_fails_a_run_without_its_log(out, capsys):
