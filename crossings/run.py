@@ -48,7 +48,7 @@ def limits():
         with open(path, "rb") as handle:
             for spec in tomllib.load(handle).get("spec", []):
                 if not spec.get("stretch") and not spec.get("samples"):
-                    rows.append((spec["name"], spec["figure"]))
+                    rows.append((spec["name"], spec["figure"], limit_text(spec.get("min"), spec.get("max"))))
     return rows
 
 
@@ -105,13 +105,13 @@ def judge_run(bench, corner, source, status, text, deck_text=""):
         failed = True
         lines.append((bench, corner, source, "-", "-", "-", cpu, f"GARBLED ({error})"))
 
-    for name, figure in limits():
+    for name, figure, limit in limits():
         if figure.split(".")[0] != bench:
             continue
         row = rows.get(name)
         if row is None or row["value"] is None:
             failed = True
-            lines.append((bench, corner, source, name, "-", "-", cpu, "MISSING"))
+            lines.append((bench, corner, source, name, "-", limit, cpu, "MISSING"))
             continue
         shown = f"{row['value']:.4g} {row['unit']}".strip()
         verdict = "holds" if row["status"] == "met" else "MISSED"

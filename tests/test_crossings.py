@@ -247,6 +247,8 @@ def test_every_crossing_and_bench_is_run(monkeypatch):
     monkeypatch.chdir(ROOT)
     assert run.crossings() == ["ss_m40C_1v14", "ff_125C_1v14", "ss_125C_1v14_bcs", "ff_m40C_1v26_wcs"]
     assert [bench for _, bench, _, _ in run.RUNS] == ["dco", "tdc", "outbuf", "ring", "coarse_dac", "phase"]
-    figures = {figure for _, figure in run.limits()}
+    figures = {figure for _, figure, _ in run.limits()}
+    assert ("range_low", "dco.f_min_mhz", "at most 450") in run.limits()
+    assert ("tdc_span", "tdc.span_ps", "at least 1111") in run.limits()
     assert {"dco.f_min_mhz", "tdc.span_ps", "phase.slips", "ring.unstarved_mhz", "coarse_dac.settle_ns"} <= figures
     assert "dco.step_min_mhz" not in figures
