@@ -1,0 +1,315 @@
+Crossings
+=========
+
+The three sign-off corners pair slow transistors with a hot die, low supply and worst-case passives, and fast
+transistors with a cold die, high supply and best-case passives. The specification's ranges (1.2 V ±5 %,
+−40 to 125 °C, every process and passive corner of the kit) also allow other combinations, so the shortest
+bench of each block is run once at four crossings of them, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - transistors
+     - supply (V)
+     - temperature (°C)
+     - res, cap, hbt
+   * - ``ss_m40C_1v14``, slow and cold
+     - ss
+     - 1.14
+     - −40
+     - wcs
+   * - ``ff_125C_1v14``, fast and hot at low supply
+     - ff
+     - 1.14
+     - 125
+     - bcs
+   * - ``ss_125C_1v14_bcs``, passives against transistors
+     - ss
+     - 1.14
+     - 125
+     - bcs
+   * - ``ff_m40C_1v26_wcs``, passives against transistors
+     - ff
+     - 1.26
+     - −40
+     - wcs
+
+The first two crossings keep the passives of their transistors' sign-off corner. The last two take the
+supply and temperature of that corner and swap its passives.
+
+Running
+-------
+
+``make crossings`` runs each bench once at each crossing, one run at a time, and prints a table of every
+figure against its limit. It exits non-zero when a run fails, when a figure is missing or unreadable, and when
+a figure misses its limit. ``python3 crossings/run.py --report`` prints the table again from the logs in
+``build/crossings/logs`` without running anything, and ``--corner`` and ``--bench`` narrow either form.
+
+The crossings are ``[[corner]]`` entries in ``crossings/corners.toml``. ``crossings/catch_step.toml`` and
+``crossings/dco_core.toml`` include the sign-off configuration of the same name, which includes its locked
+limits, and add those corners, so the limits, benches and cells are exactly the sign-off ones. The Makefile's
+``signoff`` target reads only ``signoff/*.toml`` and never picks these configurations up. Each run is
+one ``signoff sim`` of one bench at one crossing, for example::
+
+   signoff sim crossings/catch_step.toml dco --corner ff_125C_1v14 --samples 0 --out build/crossings/runs/ff_125C_1v14-dco
+   signoff sim crossings/dco_core.toml ring --corner ff_125C_1v14 --out build/crossings/runs/ff_125C_1v14-ring
+
+``--at vdd=1.14,temp=-40`` on a sign-off corner gives the first two crossings as well, but it sets no
+passive corner, so the corners file serves all four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - bench
+     - configuration
+     - source
+   * - ring with its coarse, medium and fine DACs and the bias
+     - ``dco`` (``benches/dco.sp``, ``--samples 0``)
+     - ``crossings/catch_step.toml``
+     - schematic
+   * - TDC
+     - ``tdc`` (``benches/tdc.sp`` with ``model/tdc_bench.py``)
+     - ``crossings/catch_step.toml``
+     - schematic
+   * - output buffer and tile stub
+     - ``outbuf`` (``benches/outbuf.sp``)
+     - ``crossings/catch_step.toml``
+     - schematic
+   * - drawn ring
+     - ``ring`` (``benches/ring.sp``)
+     - ``crossings/dco_core.toml``
+     - extracted
+   * - drawn coarse DAC
+     - ``coarse_dac`` (``benches/coarse_dac.sp``)
+     - ``crossings/dco_core.toml``
+     - extracted
+   * - retimer and VPA, with the TDC front end
+     - ``phase`` (``benches/phase.sp`` with ``model/phase_bench.py``)
+     - ``crossings/catch_step.toml``
+     - schematic
+
+A row is judged by signoff on its own figure and limit. ``--samples 0`` leaves out the two coarse-step rows,
+whose limits hold on eight mismatch samples, so the script judges the nominal ``step_min_mhz`` and
+``step_max_mhz`` of the same run against those limits. It reads them from the deck's own log, because
+signoff shortens the dco bench's summary line before them. The duty at the stub end is judged against the
+plan's 45 to 55 % and the TDC word's bubbles against the tdc bench's own zero, and neither of these is a
+locked row.
+No file under ``signoff/``, ``spice/`` or ``benches/`` was changed for these runs.
+
+Results
+-------
+
+The figures come from one ``make crossings`` run of the blocks as committed, one run at a time. The table
+was printed again by ``python3 crossings/run.py --report`` from that run's logs, after the reader of
+signoff's summary line had been corrected for the dco bench, whose line signoff shortens. "Schematic" is
+the transistor netlists in ``spice/`` with their wire-load estimates, and "extracted" the drawn cells with
+their extracted capacitance. A missed figure is marked, and a missing one gives the reason, which the notes
+below explain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bench, source
+     - limit
+     - ``ss_m40C_1v14``
+     - ``ff_125C_1v14``
+     - ``ss_125C_1v14_bcs``
+     - ``ff_m40C_1v26_wcs``
+   * - range_low
+     - dco, schematic
+     - at most 450
+     - missing, bench stopped
+     - 458.7 MHz, missed
+     - 361.6 MHz
+     - 362.8 MHz
+   * - range_high
+     - dco, schematic
+     - at least 900
+     - missing, bench stopped
+     - 1254 MHz
+     - 1143 MHz
+     - 1161 MHz
+   * - overlap_medium
+     - dco, schematic
+     - at least 2
+     - missing, bench stopped
+     - 3.144 steps
+     - 2.616 steps
+     - 3.066 steps
+   * - overlap_fine
+     - dco, schematic
+     - at least 2
+     - missing, bench stopped
+     - 4.456 steps
+     - 3.683 steps
+     - 3.633 steps
+   * - step_min, nominal
+     - dco, schematic
+     - at least 44
+     - missing, bench stopped
+     - 46.13 MHz
+     - 47.35 MHz
+     - 48.32 MHz
+   * - step_max, nominal
+     - dco, schematic
+     - at most 56
+     - missing, bench stopped
+     - 58.61 MHz, missed
+     - 50.03 MHz
+     - 53.5 MHz
+   * - tdc_span
+     - tdc, schematic
+     - at least 1111
+     - 2582 ps
+     - 1711 ps
+     - 2663 ps
+     - 1419 ps
+   * - tdc_bubbles, bench
+     - tdc, schematic
+     - at most 0
+     - 0 bubbles
+     - 0 bubbles
+     - 0 bubbles
+     - 0 bubbles
+   * - outbuf_duty_450, plan
+     - outbuf, schematic
+     - 45 to 55
+     - 49.89 %
+     - 49.99 %
+     - 49.84 %
+     - 49.98 %
+   * - outbuf_duty_900, plan
+     - outbuf, schematic
+     - 45 to 55
+     - 49.7 %
+     - 49.97 %
+     - 49.6 %
+     - 49.96 %
+   * - ring_unstarved
+     - ring, extracted
+     - at least 2700
+     - 2989 MHz
+     - 4496 MHz
+     - 2902 MHz
+     - 5751 MHz
+   * - coarse_settle
+     - coarse_dac, extracted
+     - at most 80
+     - 46 ns
+     - 38 ns
+     - 32 ns
+     - 42 ns
+   * - phase_slips
+     - phase, schematic
+     - at most 0
+     - missing, sweep refused
+     - missing, sweep refused
+     - 0 slips
+     - 0 slips
+
+Every row held at both passive crossings. The ring, the coarse DAC, the TDC and the output buffer held at all
+four. The dco bench missed two of its limits when fast and hot, stopped when slow and cold, and the phase
+sweep was refused at both of those crossings. Across the crossings the TDC span fell to 1419 ps at
+``ff_m40C_1v26_wcs`` against 1428 ps at the ff sign-off corner, and the phase sweep's retimer margin fell to
+79.8 ps there, its least of the four.
+
+CPU time of each run in seconds, one thread, including signoff's own work:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ``ss_m40C_1v14``
+     - ``ff_125C_1v14``
+     - ``ss_125C_1v14_bcs``
+     - ``ff_m40C_1v26_wcs``
+   * - dco
+     - 224
+     - 127
+     - 168
+     - 177
+   * - tdc
+     - 58
+     - 58
+     - 66
+     - 60
+   * - outbuf
+     - 22
+     - 19
+     - 21
+     - 20
+   * - ring
+     - 6
+     - 6
+     - 6
+     - 7
+   * - coarse_dac
+     - 157
+     - 153
+     - 152
+     - 166
+   * - phase
+     - 1004
+     - 643
+     - 778
+     - 605
+
+Failures
+--------
+
+Trim on its lower rail when fast and hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ``ff_125C_1v14`` the dco bench's trim search ended at trim 0, its lower rail, with the step at c_lo still
+at 53.7 MHz against the 50 MHz target, and the tilt search ended at 1. Code 0 then ran at 458.7 MHz against
+the 450 MHz of ``range_low``, and the first coarse cell (code 0 to 1) stepped 58.6 MHz against the 56 MHz of
+``step_max``, before any mismatch. The calibration in the logic would end this start with ``cal_fail``,
+because its trim sits on a rail with the step more than 2 % off.
+
+The cause is the bias. The beta multiplier's current goes as one over the mobility and the square of the
+rppd resistance, so it rises as the die heats and again with bcs resistors, while the trim only spans
+21 to 84 units (half to twice the nominal unit current). The sign-off corners never put fast transistors, a
+hot die and bcs resistors together, and this crossing needs about 19.5 units.
+
+The fix would lower the fixed part of the trim (``xmt`` in ``spice/bias.sp``) from 21 to 16 units, so the
+trim spans 16 to 79 units and this crossing sits near trim 3. A seventh trim bit with a half-unit step would
+keep the present resolution at the fast end as well. With 16 fixed units the top of the range falls to 79 units, and the slow and
+cold crossing's estimate below (73 units) would leave it 8 % of headroom, so the fixed part and the width of
+the trim must be chosen together. The calibration's trim word and rails follow either change.
+
+dco bench stopped at slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ``ss_m40C_1v14`` the dco bench stopped in the first pass of its trim search and printed no figures. At
+the search's first trim (18) the ring ran at 266.7 MHz at code 3 and 293.4 MHz at code 4, a step of
+26.7 MHz. The pass expects at least 0.75 of the 510 MHz that its fixed start assumes (382.5 MHz), and its
+fourth edge came after the window, so the check failed. The trim then stayed at 0, no coarse code reached
+900 MHz, and the bench reported three failed checks. Every row of the dco bench is missing at this crossing.
+
+The ring is slow here for the same reason as above, turned round: the bias current falls at −40 °C with the
+mobility's rise, and wcs resistors lower it further. If the step grows in proportion to the unit current, the
+50 MHz step needs about 73 units (trim 52 of 63), which is inside the present range but close to its top.
+
+The fix in the bench would start the trim search from a measurement of the ring at the first trial instead of
+the fixed 510 MHz, and take the first window and floor from it, so the search can walk to either rail. Until
+the bench reaches this crossing, whether the trim holds the step there is not known from these runs.
+
+Phase sweep points on one side of a crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ``ss_m40C_1v14`` and ``ff_125C_1v14`` the phase bench's judge (``model/phase_bench.py``) refused the
+sweep, so ``phase_slips`` is missing there. It counted no slip in 20 points at either crossing (worst error
+0.026 UI and 0.014 UI), but the four points around CKV's rising edge at tap 0 all read the level on one side
+of it, at both frequencies: all before the edge at slow and cold, all after it at fast and hot. At slow and
+cold both points around tap 4's falling crossing at 450 MHz also read the level before it. Those
+crossings decide the result, so a sweep that does not straddle them proves nothing, and the judge fails it.
+The circuits did not slip; the placement missed.
+
+The deck places the tap 0 points at −12, −4, +4 and +12 ps from delays measured in its calibration run, and
+at these two crossings the true edge lies further out. The fix in the bench would place those four points from
+a tap 0 delay measured on an edge near the sampling close, as it already does for tap 4, or spread them to
+±20 ps like the other crossings' points. The sweep at the passive crossings straddled every crossing and
+held.
