@@ -269,19 +269,19 @@ the 450 MHz of ``range_low``, and the first coarse cell (code 0 to 1) stepped 58
 ``step_max``, before any mismatch. The calibration in the logic would end this start with ``cal_fail``,
 because its trim sits on a rail with the step more than 2 % off.
 
-The cause is the bias. The beta multiplier's current goes as one over the mobility and the square of the
-rppd resistance, so it rises as the die heats and again with bcs resistors, while the trim only spans
-21 to 84 units (half to twice the nominal unit current). The sign-off corners never put fast transistors, a
+The bias is the likely cause, although no run isolated it. The beta multiplier's current goes as one over
+the mobility and the square of the rppd resistance, so it rises as the die heats and again with bcs
+resistors, while the trim spans only 21 to 84 units (half to twice the nominal unit current). The sign-off corners never put fast transistors, a
 hot die and bcs resistors together, and this crossing needs about 19.5 units.
 
-The fix would lower the fixed part of the trim (``xmt`` in ``spice/bias.sp``) from 21 to 16 units, so the
-trim spans 16 to 79 units and this crossing sits near trim 3. A seventh trim bit with a half-unit step would
-keep the present resolution at the fast end as well. With 16 fixed units the top of the range falls to 79 units, and the slow and
-cold crossing's estimate below (73 units) would leave it 8 % of headroom, so the fixed part and the width of
-the trim must be chosen together. The calibration's trim word and rails follow either change.
+The slow and cold crossing needs more than the top of the trim (below), so the trim's span must widen at both
+ends rather than move. The fix would add a seventh trim bit of 64 units and lower the fixed part
+(``xmt`` in ``spice/bias.sp``) from 21 to 16 units, so the trim spans 16 to 143 units in steps of one unit,
+and this crossing sits near trim 3. The calibration's trim word, its rails and the TRIM register would
+grow to seven bits with it. A bias current that varies less with temperature would be the other way.
 
-dco bench stopped at slow and cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Trim search stopped when slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ``ss_m40C_1v14`` the dco bench stopped in the first pass of its trim search and printed no figures. At
 the search's first trim (18) the ring ran at 266.7 MHz at code 3 and 293.4 MHz at code 4, a step of
@@ -290,12 +290,27 @@ fourth edge came after the window, so the check failed. The trim then stayed at 
 900 MHz, and the bench reported three failed checks. Every row of the dco bench is missing at this crossing.
 
 The ring is slow here for the same reason as above, turned round: the bias current falls at −40 °C with the
-mobility's rise, and wcs resistors lower it further. If the step grows in proportion to the unit current, the
-50 MHz step needs about 73 units (trim 52 of 63), which is inside the present range but close to its top.
+mobility's rise, and wcs resistors lower it further.
+
+To see past the stop, a copy of ``benches/dco.sp`` was run once at this crossing with only the search's
+start changed (first trial at trim 52, and 267 MHz expected at trim 18). The copy lives in ``build/`` and is
+not committed, and its figures are a diagnosis, not a row's result. A configuration beside it includes
+``crossings/catch_step.toml`` and adds the copy as the bench ``dco_cold``::
+
+   signoff sim build/crossings-diag/catch_step.toml dco_cold --corner ss_m40C_1v14 --out build/crossings-diag/run
+
+Its search ended with both trims on their upper rails (trim 63, tilt 15) and the step at c_lo at 48.0 MHz,
+so the calibration would raise ``cal_fail`` here too. The range held (314.8 to 967.5 MHz, medium span 3.51
+and fine span 3.76 steps), but the upper codes compress. The step falls from 48 MHz between codes 7 and 8
+to 24 MHz between codes 15 and 16, and the least step within 450 to 900 MHz was 27.9 MHz against the
+44 MHz of ``step_min``. So at slow and cold the trim lacks range, and the tilt
+at its rail cannot hold the upper cells. That run does not show which device loses its headroom as the
+current grows, and the control mirror and the coarse cells at 1.14 V and −40 °C are the first to check.
 
 The fix in the bench would start the trim search from a measurement of the ring at the first trial instead of
-the fixed 510 MHz, and take the first window and floor from it, so the search can walk to either rail. Until
-the bench reaches this crossing, whether the trim holds the step there is not known from these runs.
+the fixed 510 MHz, and take the first window and floor from it, so the search can walk to either rail. The
+design needs the wider trim above and a fix for the compression of the upper codes, which the dco bench at
+this crossing must then show.
 
 Phase sweep points on one side of a crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -305,8 +320,8 @@ sweep, so ``phase_slips`` is missing there. It counted no slip in 20 points at e
 0.026 UI and 0.014 UI), but the four points around CKV's rising edge at tap 0 all read the level on one side
 of it, at both frequencies: all before the edge at slow and cold, all after it at fast and hot. At slow and
 cold both points around tap 4's falling crossing at 450 MHz also read the level before it. Those
-crossings decide the result, so a sweep that does not straddle them proves nothing, and the judge fails it.
-The circuits did not slip; the placement missed.
+crossings decide the result, so the judge fails a sweep that does not straddle them. No point slipped, but
+the result at these two crossings is undecided because the placement missed.
 
 The deck places the tap 0 points at −12, −4, +4 and +12 ps from delays measured in its calibration run, and
 at these two crossings the true edge lies further out. The fix in the bench would place those four points from
