@@ -32,7 +32,7 @@ pending:
 flow:
 	flow/run.sh
 
-# outside CI: one run at a time, about two hours with the phase bench
+# outside CI: one run at a time, about 80 minutes, most of it the phase bench
 crossings: layout | build
 	rm -rf build/crossings
 	OMP_NUM_THREADS=1 $(PYTHON) crossings/run.py

@@ -106,7 +106,8 @@ was printed again by ``python3 crossings/run.py --report`` from that run's logs,
 signoff's summary line had been corrected for the dco bench, whose line signoff shortens. "Schematic" is
 the transistor netlists in ``spice/`` with their wire-load estimates, and "extracted" the drawn cells with
 their extracted capacitance. A missed figure is marked, and a missing one gives the reason, which the notes
-below explain.
+below explain. The whole run took 79 minutes. The outbuf and ring runs at ``ff_125C_1v14`` were made once
+more with the corrected script and gave the same figures.
 
 .. list-table::
    :header-rows: 1
