@@ -55,8 +55,8 @@ one ``signoff sim`` of one bench at one crossing, for example::
    signoff sim crossings/catch_step.toml dco --corner ff_125C_1v14 --samples 0 --out build/crossings/runs/ff_125C_1v14-dco
    signoff sim crossings/dco_core.toml ring --corner ff_125C_1v14 --out build/crossings/runs/ff_125C_1v14-ring
 
-``--at vdd=1.14,temp=-40`` on a sign-off corner gives the first two crossings as well, but it sets no
-passive corner, so the corners file serves all four.
+signoff's ``--at`` sets the supply and temperature on a sign-off corner but no passive corner, so it cannot
+give the passive crossings, and the corners file serves all four. ``--at`` was not tried here.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +95,7 @@ whose limits hold on eight mismatch samples, so the script judges the nominal ``
 ``step_max_mhz`` of the same run against those limits. It reads them from the deck's own log, because
 signoff shortens the dco bench's summary line before them. The duty at the stub end is judged against the
 plan's 45 to 55 % and the TDC word's bubbles against the tdc bench's own zero, and neither of these is a
-locked row.
-No file under ``signoff/``, ``spice/`` or ``benches/`` was changed for these runs.
+locked row. No file under ``signoff/``, ``spice/`` or ``benches/`` was changed for these runs.
 
 Results
 -------
