@@ -8,9 +8,10 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_TOP_PARAMS = NT 80
 
 # 50 MHz leaves ample slack, so map for area. Yosys's generic ABC pass before mapping is skipped, because
-# its SAT sweep stalls on the filter's and normaliser's multipliers for over ten minutes.
+# its SAT sweep stalls on the filter's and normaliser's multipliers for over ten minutes. Booth encoding
+# takes about a tenth off the cell count of the multipliers.
 export ABC_AREA = 1
-export SYNTH_ARGS = -noabc
+export SYNTH_ARGS = -noabc -booth
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # slow and fast corners, both repaired
@@ -27,6 +28,10 @@ export GPL_ROUTABILITY_DRIVEN = 0
 
 # flow/report.tcl reports the routed design, so the per-stage reports are skipped to save time
 export SKIP_REPORT_METRICS = 1
+
+# the bank word registers get a short clock branch after the tree is built, and timing is repaired after it
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/word_clock.tcl
 
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8

@@ -19,8 +19,10 @@ foreach corner {slow fast} {
   report_checks -path_delay min -corner $corner -group_path_count 1 -digits 4 -format full_clock_expanded
 }
 
-# Activity of every port comes from the loop testbench's run, and OpenSTA carries it through the netlist.
-read_vcd -scope tb_loop/dut $::env(ACTIVITY_VCD)
+# every cell pin's activity from the simulation of this netlist over a lock and two hops
+read_vcd -scope tb_activity/dut $::env(ACTIVITY_VCD)
+puts "== activity"
+report_activity_annotation
 puts "== power typ"
 report_power -corner typ -digits 6
 

@@ -22,16 +22,20 @@ make -f "$FLOW_HOME/Makefile" -C "$FLOW_HOME" \
 
 results=$work/results/ihp-sg13g2/catch_step_ctrl/base
 
-# switching activity from the loop testbench
+# switching activity of the routed netlist, simulated around the fitted models over a lock and two hops
 activity=$work/activity
+platform=$FLOW_HOME/platforms/ihp-sg13g2
 mkdir -p "$activity"
-iverilog -g2012 -I"$root/tb" -o "$activity/tb_loop.vvp" $rtl "$root/tb/cs_ckv_model.sv" "$root/tb/tb_loop.sv" \
-  "$root/flow/activity.sv"
-(cd "$activity" && vvp -n tb_loop.vvp +cases="$root/tests/cases/phase_decode_cases.csv" > tb_loop.log)
-grep -qx 'failures = 0' "$activity/tb_loop.log" || { cat "$activity/tb_loop.log" >&2; echo "flow: the loop testbench failed" >&2; exit 1; }
+iverilog -g2012 -I"$root/tb" -I"$root/models" -o "$activity/tb_activity.vvp" "$root/rtl/cs_pkg.sv" \
+  "$platform/verilog/sg13g2_stdcell.v" "$results/6_final.v" "$root/models/cs_dco_model.sv" \
+  "$root/models/cs_tdc_model.sv" "$root/models/cs_vpa_model.sv" "$root/tb/tb_activity.sv" > "$activity/compile.log" 2>&1 \
+  || { tail -n 20 "$activity/compile.log" >&2; echo "flow: the activity bench does not compile" >&2; exit 1; }
+(cd "$activity" && vvp -n tb_activity.vvp +vcd=activity.vcd > tb_activity.log) \
+  || { cat "$activity/tb_activity.log" >&2; echo "flow: the activity bench failed" >&2; exit 1; }
+grep -qx 'failures = 0' "$activity/tb_activity.log" || { cat "$activity/tb_activity.log" >&2; echo "flow: the activity bench failed" >&2; exit 1; }
 
 # timing at each corner, power and area
-RESULTS_DIR=$results PLATFORM_DIR=$FLOW_HOME/platforms/ihp-sg13g2 ACTIVITY_VCD=$activity/activity.vcd \
+RESULTS_DIR=$results PLATFORM_DIR=$platform ACTIVITY_VCD=$activity/activity.vcd \
   openroad -no_init -exit "$root/flow/report.tcl" > "$work/report.txt" 2>&1 \
   || { tail -n 20 "$work/report.txt" >&2; echo "flow: the report session failed" >&2; exit 1; }
 

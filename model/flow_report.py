@@ -17,6 +17,10 @@ DRC_COUNT = re.compile(r"Number of violations = (\d+)\.?\s*$")
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.IGNORECASE)
 ANTENNA_COUNT = re.compile(r"Found (\d+) net violations\.?\s*$")
 ANTENNA_PINS = re.compile(r"Found (\d+) pin violations\.?\s*$")
+ANNOTATION = re.compile(r"^\s*([a-z_]+)\s+(\d+)\s*$")
+# A pin the simulation did not reach gets its activity by propagation, which overstates power; a
+# netlist simulated as routed leaves only the tie cells' pins.
+MIN_ANNOTATED = 0.95
 
 
 def _text(path):
@@ -99,6 +103,29 @@ def total_power_mw(lines):
     return total * 1e3
 
 
+def activity_annotation(lines):
+    """(pins annotated from the VCD, all pins) from report_activity_annotation."""
+    counts = {}
+    for line in lines:
+        if not line.strip():
+            continue
+        match = ANNOTATION.match(line)
+        if not match:
+            raise FlowReportError(f"activity: unread line '{line.strip()}'")
+        if match.group(1) in counts:
+            raise FlowReportError(f"activity: '{match.group(1)}' appears twice")
+        counts[match.group(1)] = int(match.group(2))
+    if "vcd" not in counts or "unannotated" not in counts:
+        raise FlowReportError("activity: no 'vcd' or 'unannotated' count")
+    total = sum(counts.values())
+    if total == 0:
+        raise FlowReportError("activity: no pins counted")
+    if counts["vcd"] < MIN_ANNOTATED * total:
+        raise FlowReportError(f"activity: {counts['vcd']} of {total} pins from the VCD, "
+                              f"under {MIN_ANNOTATED:.0%}")
+    return counts["vcd"], total
+
+
 def design_area(lines):
     """(area in um^2, utilisation in %) from report_design_area."""
     matches = [AREA.match(line) for line in lines]
@@ -116,6 +143,7 @@ def read_report(path):
             slack = worst_slack(_section(found, check, corner), f"{check} {corner}")
             figures[f"{check}_slack_{corner}_ns"] = slack
         figures[name] = min(figures[f"{check}_slack_{corner}_ns"] for corner in CORNERS)
+    figures["activity_pins"], figures["pins"] = activity_annotation(_section(found, "activity"))
     figures["power_mw"] = total_power_mw(_section(found, "power", "typ"))
     figures["area_um2"], figures["utilization_pct"] = design_area(_section(found, "area"))
     return figures
@@ -166,6 +194,7 @@ def main(argv=None):
     print(f"route_drc = {drc}")
     print(f"antenna_violations = {antenna}")
     print(f"violations = {drc + antenna}")
+    print(f"activity_annotated_pct = {100.0 * figures['activity_pins'] / figures['pins']:.1f}")
     print(f"power_mw = {figures['power_mw']:.4f}")
     print(f"area_um2 = {figures['area_um2']:.1f}")
     print(f"utilization_pct = {figures['utilization_pct']:.1f}")

@@ -24,7 +24,8 @@ $(RTL_LOGS): $(RTL_BUILD)/%.log: tb/%.sv $(RTL_SOURCES) $(RTL_MODELS) tb/cs_bus.
 	grep -qx 'failures = 0' $@.partial || { cat $@.partial; exit 1; }
 	mv $@.partial $@
 
-$(RTL_BUILD)/tb_catch_step.log: tb/tb_catch_step.sv $(RTL_SOURCES) $(LOGIC_MODELS) $(LOGIC_FITS) tb/cs_bus.svh | $(RTL_BUILD)
+$(RTL_BUILD)/tb_catch_step.log: tb/tb_catch_step.sv $(RTL_SOURCES) $(LOGIC_MODELS) $(LOGIC_FITS) tb/cs_bus.svh tb/cs_fitted.svh \
+                                | $(RTL_BUILD)
 	iverilog -g2012 -Wall -Itb -Imodels -Ptb_catch_step.NT=$(NT) -o $(RTL_BUILD)/tb_catch_step.vvp \
 	  $(RTL_SOURCES) $(LOGIC_MODELS) $<
 	vvp -n $(RTL_BUILD)/tb_catch_step.vvp > $@.partial || { cat $@.partial; exit 1; }

@@ -26,11 +26,8 @@ module catch_step_ctrl
 
   logic                      run;
   logic                      register_run;
-  logic                      register_bias;
   logic                      auto_start;
   logic                      busy;
-  logic [5:0]                register_trim;
-  logic [3:0]                register_tilt;
   logic                      register_hop;
   logic [1:0]                start_mode;
   logic                      manual_preset;
@@ -90,6 +87,12 @@ module catch_step_ctrl
 
   logic                      cal_start;
   logic                      cal_active;
+  logic                      cal_active_next;
+  logic [5:0]                cal_trim_next;
+  logic [3:0]                cal_tilt_next;
+  logic                      register_bias_next;
+  logic [5:0]                register_trim_next;
+  logic [3:0]                register_tilt_next;
   logic                      cal_done;
   logic                      cal_fail;
   logic                      cal_load;
@@ -104,7 +107,6 @@ module catch_step_ctrl
   logic [STEP_W-1:0]         cal_step_high;
   logic [FCW_W-1:0]          cal_cfw;
 
-  logic                      sequence_bias;
   logic                      sequence_run;
   logic                      sequence_hop;
   logic [2:0]                sequence_state;
@@ -143,7 +145,7 @@ module catch_step_ctrl
     .cal_step_middle,
     .cal_step_high,
     .sequence_state,
-    .bias_en(register_bias),
+    .bias_next(register_bias_next),
     .run(register_run),
     .auto_start,
     .busy,
@@ -157,8 +159,8 @@ module catch_step_ctrl
     .recip,
     .duty,
     .gain,
-    .trim(register_trim),
-    .tilt(register_tilt),
+    .trim_next(register_trim_next),
+    .tilt_next(register_tilt_next),
     .preset_coarse,
     .preset_medium,
     .preset_fine,
@@ -206,10 +208,13 @@ module catch_step_ctrl
     .rising_index,
     .falling_index,
     .active(cal_active),
+    .active_next(cal_active_next),
     .done(cal_done),
     .fail(cal_fail),
     .trim(cal_trim),
     .tilt(cal_tilt),
+    .trim_next(cal_trim_next),
+    .tilt_next(cal_tilt_next),
     .coarse(cal_coarse),
     .medium_code(cal_medium),
     .p_ref(cal_p_ref),
@@ -228,7 +233,6 @@ module catch_step_ctrl
     .cal_done,
     .cal_fail,
     .busy,
-    .bias_en(sequence_bias),
     .cal_start,
     .cal_load,
     .run(sequence_run),
@@ -236,13 +240,24 @@ module catch_step_ctrl
     .state(sequence_state)
   );
 
-  assign bias_en = register_bias || sequence_bias;
   assign run = register_run || sequence_run;
   assign hop = auto_start ? sequence_hop : register_hop;
 
+  // Bias and the trim and tilt words leave straight from registers loaded with the next selection, because
+  // the banks need them within 2 ns of the falling edge. The sequencer leaves OFF on the edge after auto_start.
+  always_ff @(negedge clk) begin
+    if (!rst_n) begin
+      bias_en <= 1'b0;
+      trim <= TRIM_RESET;
+      tilt <= TILT_RESET;
+    end else begin
+      bias_en <= register_bias_next || auto_start;
+      trim <= cal_active_next ? cal_trim_next : register_trim_next;
+      tilt <= cal_active_next ? cal_tilt_next : register_tilt_next;
+    end
+  end
+
   // calibration drives the banks through the preset path while it runs
-  assign trim = cal_active ? cal_trim : register_trim;
-  assign tilt = cal_active ? cal_tilt : register_tilt;
   assign preset_manual = manual_preset || cal_active;
   assign words_coarse = cal_active ? cal_coarse : preset_coarse;
   assign words_medium = cal_active ? cal_medium : preset_medium;

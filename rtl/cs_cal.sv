@@ -13,10 +13,13 @@ module cs_cal
   input  logic [$clog2(NT+1)-1:0]   rising_index,
   input  logic [$clog2(NT+1)-1:0]   falling_index,
   output logic                      active,
+  output logic                      active_next,
   output logic                      done,
   output logic                      fail,
   output logic [5:0]                trim,
   output logic [3:0]                tilt,
+  output logic [5:0]                trim_next,
+  output logic [3:0]                tilt_next,
   output logic [4:0]                coarse,
   output logic [5:0]                medium_code,
   output logic [P_REF_W-1:0]        p_ref,
@@ -129,6 +132,8 @@ module cs_cal
 
   // duty = high / (high + low)
   localparam int DUTY_NUMERATOR_W = SUM_W + DUTY_W;
+  logic [SUM_W:0] divide_sum;
+  assign divide_sum = {1'b0, high_sum} + {1'b0, low_sum};
   logic divide_start;   // registered, high on the first DIVIDE cycle
   logic divide_busy;
   logic [DUTY_W-1:0] duty_quotient;
@@ -143,21 +148,60 @@ module cs_cal
     .rst_n,
     .start(divide_start),
     .numerator({high_sum, {DUTY_W{1'b0}}}),
-    .denominator({1'b0, high_sum} + {1'b0, low_sum}),
+    .denominator(divide_sum),
     .busy(divide_busy),
     .quotient(duty_quotient)
   );
 
   // P_ref = (mean high + mean low) * count / 256, in UQ12.4
-  localparam int PERIOD_PRODUCT_W = SUM_W + 1 + CAL_COUNT_W;
+  // Both products are formed a bit a cycle while the duty divider runs, which takes longer than either.
   localparam int PERIOD_SHIFT = 6 + 8 - P_REF_FRAC;
-  logic [PERIOD_PRODUCT_W-1:0] period_product;
-  assign period_product = PERIOD_PRODUCT_W'({1'b0, high_sum} + {1'b0, low_sum}) * PERIOD_PRODUCT_W'(period_total);
+  localparam int PERIOD_SUM_W = SUM_W + 1;
+  logic [PERIOD_SUM_W:0]          period_upper;
+  logic [CAL_COUNT_W:0]           period_lower;
+  logic [PERIOD_SUM_W:0]          period_partial;
+  logic [PERIOD_SUM_W+CAL_COUNT_W+1:0] period_product;
+
+  assign period_partial = period_upper + (period_lower[0] ? {1'b0, divide_sum} : '0);
+  assign period_product = {period_upper, period_lower};
 
   // steps in UQ2.14 FCW units, the upper cells' tilt divided out
   localparam int STEP_SHIFT = STEP_FRAC - 8;
-  logic [STEP_W+16:0] high_product;
-  assign high_product = ((STEP_W+17)'(raw_high) << STEP_SHIFT) * (STEP_W+17)'(tilt_inverse(tilt_code));
+  localparam int TILT_INVERSE_W = 17;
+  localparam int HIGH_SHIFT = 15 - STEP_SHIFT;
+  logic [TILT_INVERSE_W:0]                high_upper;
+  logic [DIFFERENCE_W-1:0]                high_lower;
+  logic [TILT_INVERSE_W:0]                high_partial;
+  logic [TILT_INVERSE_W+DIFFERENCE_W:0]   high_product;
+  logic [TILT_INVERSE_W-1:0]              tilt_factor;
+
+  assign tilt_factor = tilt_inverse(tilt_code);
+  assign high_partial = high_upper + (high_lower[0] ? {1'b0, tilt_factor} : '0);
+  assign high_product = {high_upper, high_lower};
+
+  // shift and add, lowest multiplier bit first, starting on the divider's start cycle
+  localparam int MULTIPLY_STEPS = DIFFERENCE_W;
+  logic [$clog2(MULTIPLY_STEPS+1)-1:0] multiply_count;
+
+  always_ff @(negedge clk) begin
+    if (!rst_n) begin
+      multiply_count <= '0;
+      period_upper <= '0;
+      period_lower <= '0;
+      high_upper <= '0;
+      high_lower <= '0;
+    end else if (state == DIVIDE && divide_start) begin
+      multiply_count <= ($clog2(MULTIPLY_STEPS+1))'(MULTIPLY_STEPS);
+      period_upper <= '0;
+      period_lower <= {1'b0, period_total};
+      high_upper <= '0;
+      high_lower <= raw_high;
+    end else if (multiply_count != 0) begin
+      multiply_count <= multiply_count - 1'b1;
+      {period_upper, period_lower} <= {1'b0, period_partial, period_lower[CAL_COUNT_W:1]};
+      {high_upper, high_lower} <= {1'b0, high_partial, high_lower[DIFFERENCE_W-1:1]};
+    end
+  end
 
   // presets c_mid + round(FCW - CFW) of FCW 9.0 and 18.0 against the codes
   function automatic logic preset_inside(input logic [FCW_W-1:0] word, input logic [FCW_W-1:0] centre);
@@ -185,6 +229,18 @@ module cs_cal
                         && (high_error > TOLERANCE || high_error < -TOLERANCE);
 
   assign active = state != IDLE;
+
+  // bank words after this edge, for the logic's output registers
+  always_comb begin
+    case (state)
+      IDLE: active_next = start && !stop;
+      SETTLE, MEASURE, EVALUATE, DIVIDE, CHECK: active_next = !stop;
+      default: active_next = 1'b0;
+    endcase
+  end
+
+  assign trim_next = stop ? trim : state == SETTLE ? trial_trim : state == CHECK ? trim_code : trim;
+  assign tilt_next = stop ? tilt : state == SETTLE ? trial_tilt : state == CHECK ? tilt_code : tilt;
 
   always_ff @(negedge clk) begin
     if (!rst_n) begin
@@ -220,6 +276,8 @@ module cs_cal
       cfw <= CFW_RESET;
     end else begin
       count_previous <= count;
+      trim <= trim_next;
+      tilt <= tilt_next;
       done <= 1'b0;
       divide_start <= 1'b0;
 
@@ -241,8 +299,6 @@ module cs_cal
 
         // the words reach the banks a cycle later and the count two cycles after that
         SETTLE: begin
-          trim <= trial_trim;
-          tilt <= trial_tilt;
           coarse <= pass_code + 5'(upper);
           medium_code <= pass == PASS_PERIOD ? PERIOD_MEDIUM : 6'(MEDIUM_MID);
           settle <= settle - 1'b1;
@@ -322,16 +378,15 @@ module cs_cal
         end
 
         DIVIDE: begin
-          if (!divide_busy && !divide_start)
+          if (!divide_busy && !divide_start) begin
             state <= CHECK;
-          p_ref <= P_REF_W'(period_product >> PERIOD_SHIFT);
-          step_high <= STEP_W'(high_product >> 15);
+            p_ref <= P_REF_W'(period_product >> PERIOD_SHIFT);
+            step_high <= STEP_W'(high_product >> HIGH_SHIFT);
+          end
         end
 
         CHECK: begin
           duty <= duty_quotient;
-          trim <= trim_code;
-          tilt <= tilt_code;
           coarse <= CAL_C_MID;
           medium_code <= 6'(MEDIUM_MID);
           if (trim_on_rail || tilt_on_rail || !preset_inside(FCW_MIN, cfw) || !preset_inside(FCW_MAX, cfw))

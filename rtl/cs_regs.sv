@@ -33,7 +33,7 @@ module cs_regs
   input  logic [STEP_W-1:0]         cal_step_high,
   input  logic [2:0]                sequence_state,
 
-  output logic                      bias_en,
+  output logic                      bias_next,
   output logic                      run,
   output logic                      auto_start,
   output logic                      busy,
@@ -47,8 +47,8 @@ module cs_regs
   output logic [RECIP_W-1:0]        recip,
   output logic [DUTY_W-1:0]         duty,
   output logic [GAIN_W-1:0]         gain,
-  output logic [5:0]                trim,
-  output logic [3:0]                tilt,
+  output logic [5:0]                trim_next,
+  output logic [3:0]                tilt_next,
   output logic [4:0]                preset_coarse,
   output logic [5:0]                preset_medium,
   output logic [6:0]                preset_fine,
@@ -63,6 +63,9 @@ module cs_regs
   output logic [9:0]                status
 );
 
+  logic                 bias_en;
+  logic [5:0]           trim;
+  logic [3:0]           tilt;
   logic [P_REF_W-1:0]   p_ref;
   logic [STEP_W-1:0]    coarse_step;
   logic [FCW_W-1:0]     cfw;
@@ -165,6 +168,13 @@ module cs_regs
                       * $signed((STEP_W+10)'(step_weight));
   assign step_interpolated = step_from + STEP_W'(step_blend >>> 8);
 
+  // bank settings, also loaded ahead into the logic's output registers
+  assign bias_next = write_ctrl ? write_data[0] : bias_en;
+  assign trim_next = cal_load ? cal_trim
+                   : write_enable && write_address == ADDR_TRIM ? write_data[5:0] : trim;
+  assign tilt_next = cal_load ? cal_tilt
+                   : write_enable && write_address == ADDR_TILT ? write_data[3:0] : tilt;
+
   // 1/P_ref and fine codes per FCW unit, recomputed on each write
   logic [INVERSE_W-1:0] inverse;
   logic                 inverse_busy;
@@ -259,8 +269,10 @@ module cs_regs
     end else begin
       hop <= fcw_accepted;
 
+      bias_en <= bias_next;
+      trim <= trim_next;
+      tilt <= tilt_next;
       if (write_ctrl) begin
-        bias_en <= write_data[0];
         run <= write_data[1];
         start_mode <= write_data[3:2];
         manual_preset <= write_data[4];
@@ -287,8 +299,6 @@ module cs_regs
           ADDR_STEP_HI: step_high <= write_data[STEP_W-1:0];
           ADDR_CFW: cfw <= write_data[FCW_W-1:0];
           ADDR_C_MID: c_mid <= write_data[4:0];
-          ADDR_TRIM: trim <= write_data[5:0];
-          ADDR_TILT: tilt <= write_data[3:0];
           ADDR_DUTY: duty <= write_data[DUTY_W-1:0];
           ADDR_FE_LIMIT: begin
             fe_coarse_limit <= write_data[LIMIT_W-1:0];
@@ -313,8 +323,6 @@ module cs_regs
         duty <= cal_duty;
         cfw <= cal_cfw;
         c_mid <= CAL_C_MID;
-        trim <= cal_trim;
-        tilt <= cal_tilt;
         step_low <= cal_step_low;
         step_middle <= cal_step_middle;
         step_high <= cal_step_high;

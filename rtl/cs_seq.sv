@@ -10,7 +10,6 @@ module cs_seq
   input  logic       cal_done,
   input  logic       cal_fail,
   input  logic       busy,
-  output logic       bias_en,
   output logic       cal_start,
   output logic       cal_load,
   output logic       run,
@@ -30,7 +29,6 @@ module cs_seq
 
   logic [7:0] wait_count;
 
-  assign bias_en = state != OFF;
   assign run = state == ACQUIRE;
 
   // a hop restarts acquisition from the new preset, and a write before acquisition only moves the preset

@@ -36,6 +36,8 @@ def test_report_known_answer():
     assert figures["power_mw"] == pytest.approx(1.2345, rel=1e-6)
     assert figures["area_um2"] == pytest.approx(61235.0)
     assert figures["utilization_pct"] == pytest.approx(38.0)
+    assert figures["activity_pins"] == 52000
+    assert figures["pins"] == 52040
 
 
 def test_violations_known_answer():
@@ -51,6 +53,7 @@ def test_main_prints_figures(capsys):
     assert float(printed["hold_slack_ns"]) == pytest.approx(0.1846)
     assert int(printed["violations"]) == 5
     assert float(printed["power_mw"]) == pytest.approx(1.2345, abs=1e-4)
+    assert float(printed["activity_annotated_pct"]) == pytest.approx(99.9, abs=0.05)
 
 
 # worst of slow and fast, in either order
@@ -86,7 +89,7 @@ def test_missing_report_fails(tmp_path):
         flow_report.read_report(tmp_path / "absent.txt")
 
 
-@pytest.mark.parametrize("section", ["== setup slow", "== hold fast", "== power typ", "== area"])
+@pytest.mark.parametrize("section", ["== setup slow", "== hold fast", "== activity", "== power typ", "== area"])
 def test_missing_section_fails(tmp_path, section):
     text = REPORT.read_text().replace(section + "\n", "== other\n")
     with pytest.raises(FlowReportError):
@@ -153,3 +156,39 @@ def test_route_log_without_antenna_check_fails(tmp_path):
     log = write(tmp_path, "route.log", "[INFO DRT-0199]   Number of violations = 0.\n")
     with pytest.raises(FlowReportError):
         flow_report.antenna_violations(log)
+
+
+# switching activity from the simulation, not from propagation
+
+def test_activity_known_answer():
+    assert flow_report.activity_annotation(["vcd          52000", "unannotated     40"]) == (52000, 52040)
+    assert flow_report.activity_annotation(["unannotated     40", "vcd          52000"]) == (52000, 52040)
+
+
+def test_activity_counts_every_source():
+    lines = ["vcd           9600", "constant       300", "unannotated    100"]
+    assert flow_report.activity_annotation(lines) == (9600, 10000)
+
+
+def test_ports_only_activity_fails():
+    with pytest.raises(FlowReportError):
+        flow_report.activity_annotation(["vcd           213", "unannotated 119035"])
+
+
+def test_activity_just_under_the_share_fails():
+    with pytest.raises(FlowReportError):
+        flow_report.activity_annotation(["vcd            949", "unannotated     51"])
+    assert flow_report.activity_annotation(["vcd            950", "unannotated     50"]) == (950, 1000)
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["vcd          52000"],
+    ["unannotated     40"],
+    ["vcd          52O00", "unannotated     40"],
+    ["vcd          52000", "vcd          52000", "unannotated     40"],
+    ["vcd 0", "unannotated 0"],
+])
+def test_garbled_activity_fails(lines):
+    with pytest.raises(FlowReportError):
+        flow_report.activity_annotation(lines)

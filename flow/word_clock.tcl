@@ -1,0 +1,82 @@
+# The bank words must settle at the banks within 2 ns of the falling FREF edge at the pin. The balanced tree
+# takes about 1.5 ns of that at the slow corner, so the clock inverters of the word registers are fed from
+# buffers on the clock port's own net instead, and hold repair pads what those registers launch into the tree.
+set word_ports [get_ports {coarse[*] medium_code[*] fine[*] trim[*] tilt[*] bias_en vpa_rst_n}]
+set block [ord::get_db_block]
+
+# the inverter on each word register's clock
+set inverters {}
+foreach port $word_ports {
+  set registers [get_fanin -to $port -startpoints_only -only_cells -flat]
+  if { [llength $registers] != 1 } {
+    error "word_clock: [get_full_name $port] is not driven by exactly one register"
+  }
+  set clock_net [get_nets -of_objects [get_pins [get_full_name [lindex $registers 0]]/CLK]]
+  set drivers [get_pins -of_objects $clock_net -filter "direction == output"]
+  if { [llength $drivers] != 1 } {
+    error "word_clock: the clock of [get_full_name $port] has no single driver"
+  }
+  set inverter [get_full_name [get_cells -of_objects [lindex $drivers 0]]]
+  if { [get_property [get_cells $inverter] ref_name] ni {sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4} } {
+    error "word_clock: [get_full_name $port] is clocked through $inverter, not an inverter"
+  }
+  if { $inverter ni $inverters } {
+    lappend inverters $inverter
+  }
+}
+
+# nearest-neighbour order, so each buffer serves registers that lie together
+proc location { name } {
+  set box [[[ord::get_db_block] findInst $name] getBBox]
+  return [list [expr { ([$box xMin] + [$box xMax]) / 2 }] [expr { ([$box yMin] + [$box yMax]) / 2 }]]
+}
+
+set remaining [lsort -command { apply { { a b } {
+  expr { [lindex [location $a] 0] - [lindex [location $b] 0] }
+} } } $inverters]
+set ordered [list [lindex $remaining 0]]
+set remaining [lrange $remaining 1 end]
+while { [llength $remaining] > 0 } {
+  lassign [location [lindex $ordered end]] x0 y0
+  set best 0
+  set best_distance inf
+  for { set i 0 } { $i < [llength $remaining] } { incr i } {
+    lassign [location [lindex $remaining $i]] x y
+    set distance [expr { abs($x - $x0) + abs($y - $y0) }]
+    if { $distance < $best_distance } {
+      set best $i
+      set best_distance $distance
+    }
+  }
+  lappend ordered [lindex $remaining $best]
+  set remaining [lreplace $remaining $best $best]
+}
+
+# one buffer on the port's net for every seven inverters, at their centre
+set units [expr { [$block getDbUnitsPerMicron] }]
+set group 0
+for { set first 0 } { $first < [llength $ordered] } { incr first 7 } {
+  set members [lrange $ordered $first [expr { $first + 6 }]]
+  set x 0
+  set y 0
+  set pins {}
+  foreach inverter $members {
+    lassign [location $inverter] mx my
+    set x [expr { $x + $mx }]
+    set y [expr { $y + $my }]
+    lappend pins [get_pins $inverter/A]
+  }
+  set x [expr { $x / double([llength $members]) / $units }]
+  set y [expr { $y / double([llength $members]) / $units }]
+  insert_buffer -buffer_cell sg13g2_buf_8 -net clk -load_pins $pins -load_pins_on_diff_nets \
+    -location [list $x $y] -buffer_name word_clock_$group -net_name word_clock_$group
+  incr group
+}
+puts "word_clock: $group buffers for [llength $inverters] word registers"
+
+# legalise, then repair setup and hold with the new latencies
+detailed_placement
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
