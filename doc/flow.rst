@@ -4,25 +4,25 @@ Logic through the stock flow
 The loop logic, ``catch_step_ctrl``, goes from RTL to a routed and filled layout through the kit's stock
 OpenROAD flow (``$FLOW_HOME``, platform ihp-sg13g2) at 50 MHz. It is built with ``NT = 80``, the width of the
 TDC word that the analog TDC delivers. Every register of the logic runs on the falling FREF edge, and the
-kit has no falling-edge flip-flop, so synthesis maps each one to ``sg13g2_dfrbpq`` behind an inverter on its
-clock.
+kit has no falling-edge flip-flop, so each one is an ``sg13g2_dfrbpq`` behind its own inverter on the clock.
 
 Running the flow
 ----------------
 
-``make flow`` runs ``flow/run.sh``. One run takes over 46 minutes on two cores, more than the sign-off
-run can hold beside the transistor loop, so it is not yet a bench in ``signoff/catch_step.toml`` and its
-rows stand in ``signoff/pending``. The script takes the source list from ``rtl/Makefile.inc``, so modules added there are picked up, and then:
+``make flow`` runs ``flow/run.sh``. Detailed routing has not yet finished in a time that the sign-off run can
+hold (below), so the flow is not a bench in ``signoff/catch_step.toml`` and its rows stand in
+``signoff/pending``. The script takes the source list from ``rtl/Makefile.inc`` and then:
 
 #. runs ``$FLOW_HOME/Makefile`` with ``DESIGN_CONFIG=flow/config.mk`` up to ``finish``, with its work folder
    in ``build/flow`` and ``NUM_CORES=2``;
-#. runs ``tb_loop`` in Icarus with ``flow/activity.sv`` added, which dumps the logic's ports to a VCD, and
-   stops if the testbench reports a failure;
-#. reads the routed database, the flow's parasitics and the SDC in one OpenROAD session
-   (``flow/report.tcl``), with the slow, fast and typical Liberty views as three corners;
+#. simulates the routed netlist (``6_final.v``) with the kit's cell models in Icarus under
+   ``tb/tb_activity.sv``, around the fitted DCO, TDC and VPA models, and stops if the testbench reports a
+   failure;
+#. reads the routed database, the flow's extracted parasitics, the SDC and the simulation's VCD in one
+   OpenROAD session (``flow/report.tcl``), with the slow, fast and typical Liberty views as three corners;
 #. reads that report, the detailed router's DRC report and its log with ``model/flow_report.py``, which
-   prints the figures. A missing report, section or count, or a line it can't read, ends the bench with an
-   error.
+   prints the figures. A missing report, section or count, a line it can't read, or an activity that does
+   not come from the simulation ends the bench with an error.
 
 Nothing of the flow itself is copied into the project. The flow's ``make lvs`` fails as installed and is not
 run. No GDS, DEF or ODB is committed.
@@ -43,6 +43,9 @@ Flow settings
    * - ``HOLD_SLACK_MARGIN``, ``SETUP_SLACK_MARGIN``
      - 0.1 ns
      - repair ends with some margin at both corners
+   * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
+     - 1, ``flow/word_clock.tcl``
+     - the bank word registers get their short clock branch before timing is repaired (below)
    * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
      - 8, 100 µm
      - the Liberty fanout limit of 8 binds the clock tree too
@@ -56,8 +59,8 @@ Flow settings
      - fill cells only
      - no decap cells
    * - ``ABC_AREA``, ``SYNTH_ARGS``
-     - 1, ``-noabc``
-     - the generic ABC pass before mapping stalls on the multipliers (below)
+     - 1, ``-noabc -booth``
+     - the generic ABC pass before mapping stalls on the multipliers, and Booth encoding maps them smaller
    * - ``REMOVE_ABC_BUFFERS``
      - 1
      - ABC's buffers are removed, and the resizer buffers what needs it
@@ -67,6 +70,20 @@ Flow settings
    * - ``SKIP_REPORT_METRICS``
      - 1
      - ``flow/report.tcl`` reports the routed design
+
+Clock of the bank words
+-----------------------
+
+The balanced tree that the flow builds for the 1,419 registers is nine to ten buffers deep and reaches them
+about 1.58 ns after the FREF pin at the slow corner, which leaves the bank words no room in their 2 ns window.
+``flow/word_clock.tcl`` runs after the tree is built. It finds the register behind each of the 41 bank word
+outputs, and feeds their clock inverters from six ``sg13g2_buf_8`` on the clock port's own net, each placed at
+the centre of the seven or fewer inverters it drives. The flow's repair then fixes setup and hold with these
+latencies, which mostly means hold buffers on the paths from the word registers into the rest of the logic.
+
+Every bank word leaves straight from a register. Bias, trim and tilt used to pass a select between the
+calibration's and the registers' values after their registers, so the logic now loads each of them into its
+own output register with the value that the select would show after the edge.
 
 Constraints
 -----------
@@ -119,23 +136,29 @@ replace the scaling.
 Switching activity
 ------------------
 
-Power is reported at the typical corner (1.20 V, 25 °C) at 50 MHz. The activity of every port of the logic
-comes from the VCD of the whole ``tb_loop`` run (1,224 reference cycles of acquisitions at FCW 9.0, 9.37,
-13.37 and 18.0, hops, a refused write, loss of lock and a range failure, around ``cs_ckv_model``), read with
-``read_vcd``. OpenSTA carries it from the ports and registers through the netlist, and the clock toggles
-twice a period. The testbench drives the 80-tap word of the product. The
-figure is an estimate from the flow's timer, not a simulation of the layout.
+Power is reported at the typical corner (1.20 V, 25 °C) at 50 MHz, from the activity of every pin of the
+routed netlist. ``tb/tb_activity.sv`` drives the netlist that the flow wrote, with the kit's Verilog cell
+models and no delays, around the DCO, TDC and VPA models with the typical fit. It starts cold at FCW 13.0
+(bias, calibration, preset and acquisition) and waits for lock in gear 2. The VCD then covers 250 locked
+cycles, a hop to FCW 13.37 with its acquisition and 250 locked cycles, and the hop back with the same, which
+is 874 reference cycles in all. ``read_vcd`` annotates each pin from it, and ``model/flow_report.py`` refuses a
+report in which fewer than 95 % of the pins take their activity from the VCD, since OpenSTA would otherwise
+propagate a default activity through the multipliers, which is how an earlier estimate from the ports alone
+reached 320 mW.
+
+The figure is an estimate. The simulation has no delays, so glitches are not counted, and the VCD covers
+locked operation and two small hops, not calibration or a hop across the whole range.
 
 Results
 -------
 
-No run has reached the routed layout yet. One run of ``flow/run.sh`` on the RTL of this commit (eight
-modules, from ``cs_pkg`` to ``catch_step_ctrl``) was stopped during detailed routing, after 19 minutes of
-it, with the first of the router's passes 30 % done and 1,603 violations still open. The figures below come
-from ``flow/report.tcl`` on that run's global-routed database (``5_1_grt.odb``), with the flow's
-global-route parasitic estimate (``estimate_parasitics -global_routing``) in place of the extracted SPEF and
-the same activity. They are layout figures before detailed routing, not sign-off figures. Each slack is taken
-with the 5 % derate.
+No run has reached the routed layout yet. The last run of ``flow/run.sh`` on the RTL of this commit
+(38,060 cells in synthesis, 31,615 instances in placement) was stopped during detailed routing, after the
+router's second pass. The slacks below come from ``flow/report.tcl``'s checks on that run's global-routed
+database (``5_1_grt.odb`` with its route guides), with the flow's global-route parasitic estimate
+(``estimate_parasitics -global_routing``) in place of the extracted SPEF, and the 5 % derate. They are layout
+figures before detailed routing, not sign-off figures. The flow's own repair after global routing, on its own
+estimate, ended with 0.064 ns of setup slack (``reg_rdata[9]``) and 0.103 ns of hold slack.
 
 .. list-table::
    :header-rows: 1
@@ -146,13 +169,18 @@ with the 5 % derate.
      - fast (1.32 V, −40 °C)
      - limit
    * - setup slack (ns)
-     - −0.036
-     - 0.982
+     - 0.107
+     - 0.771
      - ≥ 0
    * - hold slack (ns)
-     - 0.399
-     - 0.105
+     - 0.290
+     - −0.012
      - ≥ 0
+
+The hold miss at fast runs from ``medium_code[3]``, whose register sits on the word clock branch 0.73 ns
+behind the pin, to ``words_previous[10]`` on the tree, 1.30 ns behind it. The flow's repair padded such paths
+but, on its own estimate, saw this one 0.103 ns clear. At the slow corner the branch reaches its registers in
+about 1.1 ns against the tree's 1.6 ns.
 
 .. list-table::
    :header-rows: 1
@@ -161,37 +189,55 @@ with the 5 % derate.
    * - figure
      - value
      - limit
-   * - routing DRC violations after detailed route
-     - none yet, the router did not finish
+   * - routing violations after the router's first pass
+     - 10,699
+     - 0
+   * - routing violations after its second pass
+     - 5,255
      - 0
    * - antenna violations after global routing (nets)
      - 0
      - 0
-   * - logic power at 50 MHz, typical corner (mW), estimate
-     - 320 (not credible, see below)
-     - stretch, printed only
-   * - standard-cell area (µm²) and core utilisation
-     - 330,698 and 35 %
+   * - standard-cell area (µm²) and core utilisation after global routing and repair
+     - 401,920 and 36 %
      -
    * - core area (µm²)
-     - 947,523
-     -
-   * - instances after placement
-     - 28,582
+     - 1,105,147
      -
 
-The worst setup path is a bank word (``fine[5]``) at the slow corner. The clock tree takes 1.36 ns to the
-register, the register 0.38 ns and its output buffer 0.19 ns, so the word reaches the pin 1.94 ns after the
-falling edge against the 1.9 ns left by the 2 ns budget less the uncertainty. The words' paths hold 41
-endpoints within 0.1 ns of their limit, and the resizer's repair after global routing did not close them.
+Power comes from the same session and database, with the activity of ``tb/tb_activity.sv`` run on the
+netlist written from ``5_1_grt.odb`` (35,500 cells with the clock tree and the repair's buffers). Every one of
+its 107,842 pins took its activity from the VCD, and the netlist locked and hopped on the same cycles as the
+RTL. It is an estimate at the typical corner, 50 MHz, with global-route parasitics.
 
-The power figure is not credible. OpenSTA annotates the 212 ports from the VCD, but no register, and it
-carries the activity through the multipliers as a transition density, which adds up at each exclusive-OR. It
-gives 311 mW to combinational logic alone, far above what 28,582 cells can switch at 50 MHz. Register outputs
-need their activities from the testbench too, before ``flow.power_mw`` can stand as an estimate.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - group
+     - power (mW)
+   * - registers
+     - 4.25
+   * - combinational
+     - 1.29
+   * - clock tree and clock inverters
+     - 5.06
+   * - total, estimate
+     - 10.6
+
+The first pass left 10,699 violations: 4,299 shorts and 3,126 spacing violations on Metal2, and 1,873 to be
+checked again on Metal2. After the second pass, 5,141 of the 5,255 were still on Metal2. After the first pass,
+Metal2 and Metal3 carried 469 and 463 mm of the 995 mm of wire, Metal4 and Metal5 only 52 and 11 mm. Every pin
+of the cells is on Metal1, which does not route, so each of the 108,427 vias up from Metal1 lands on Metal2. A
+global route of the clock-tree database with the flow's settings puts Metal2's demand at only 29 % of its
+capacity, so the violations are crowding around the pins rather than a lack of tracks. The same global route
+with an adjustment of 0.6 on Metal2 and 0.05 on Metal4 and Metal5 moved about a third of Metal2's demand to
+Metal4 (61,487 to 41,946, and 5,760 to 24,836 on Metal4). Detailed routing with that setting has not been run.
 
 Runtime
 -------
+
+The last run, on two cores of a machine that other runs kept at a load of about 9 on 8 cores:
 
 .. list-table::
    :header-rows: 1
@@ -200,28 +246,87 @@ Runtime
    * - step
      - wall time (min)
    * - synthesis
-     - 1.6
+     - 1.8
    * - floorplan
-     - 0.3
-   * - placement (global placement 3.9)
-     - 5.7
-   * - clock tree
-     - 1.0
-   * - global routing (pin access 14.9)
-     - 18.7
-   * - detailed routing, stopped
-     - over 19
+     - 0.2
+   * - placement (global placement 3.0)
+     - 4.5
+   * - clock tree, with the word clock branch and repair
+     - 1.1
+   * - global routing (pin access 7.4)
+     - 9.8
+   * - detailed routing, pin access
+     - about 7
+   * - detailed routing, first pass
+     - 21.7
+   * - detailed routing, second pass
+     - 18.4, stopped after it
 
-The run took over 46 minutes on two cores against an aim of 20, on a machine shared with other runs. Pin
-access for the 28,582 instances took 892 s in global routing, and about as long again ahead of detailed
-routing. The platform's own tracks were not tried against the ones set here.
+The first pass took 40.8 minutes of CPU and the second 36.3. With 5,255 violations left, the passes that
+follow would each take several more minutes, so the whole flow needs well over an hour against the 45 minutes
+that the sign-off run can give it.
 
-Multipliers and the synthesis time
-----------------------------------
+Logic size
+----------
 
-The logic holds several wide multipliers (gain by α in ``cs_filter``, the gain by 1/P and by the duty, the
-reference term, the edge index by 1/P in ``cs_pd`` and ``cs_filter``, the normaliser's product, and FCW by the
-inverse of P_ref in ``cs_regs``). They make up most of its area. With the stock settings, Yosys's generic ABC
-pass before technology mapping was stopped after running for eight minutes with the speed script and ten with
-the area script, on a machine shared with other runs. The flow now skips the generic pass (``-noabc``) and
-maps for area, and synthesis takes about 1.5 minutes.
+The multipliers set the size of the logic. Yosys's ``stat`` after a generic synthesis of each module (cells of
+Yosys's own library, before mapping) gives the split below, and the flow's own synthesis the totals.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - module
+     - before (cells)
+     - now (cells)
+   * - ``cs_filter`` (gain by α, by 1/P, by the duty and by the reference fraction, edge index by 1/P)
+     - 12,394
+     - 12,394
+   * - ``cs_regs`` (FCW by 1/P_ref, the step interpolation, two dividers)
+     - 7,160
+     - 7,169
+   * - ``cs_cal`` (P_ref and the high step, the duty divider)
+     - 4,732
+     - 2,613
+   * - ``cs_pd`` (edge search, elapsed time by 1/P)
+     - 4,540
+     - 4,540
+   * - ``cs_norm`` (error by the gain)
+     - 2,501
+     - 2,501
+   * - ``cs_aluc``
+     - 2,078
+     - 2,078
+   * - ``catch_step_ctrl`` in the flow's synthesis, mapped to the kit's cells
+     - 42,477
+     - 38,060
+
+Calibration now forms P_ref and the step at c_hi by shift and add, a bit a cycle while the duty divider runs,
+which takes longer than either product, and loads them when the divider ends, so the results reach the
+registers on the same cycle as before. Booth encoding in synthesis takes the rest. Every product left in the
+filter, the normaliser, the PD and the registers is needed on the cycle after its operands change, because
+a gear shift, a hop or a divider's result can move them while the loop tracks. The traces of ``tb_catch_step`` and
+``tb_loop`` (every output, the read bus and the filter's output, each reference edge) were compared before and
+after these changes and are identical.
+
+Failures met in the flow
+------------------------
+
+Detailed routing too slow. Three runs have not finished detailed routing. The first, on an earlier RTL of
+eight modules without the calibration and the sequencer (28,582 instances), was stopped during detailed
+routing after 19 minutes of it, with the first of the router's passes 30 % done. Its pin access took 892 s in
+global routing and about as long again ahead of detailed routing, on a busier machine than the later runs.
+The second, with the calibration's products formed by shift and add and Booth encoding (37,618 cells in
+synthesis), was stopped in global routing once the bank words were found late (below). The third is the run
+of the results above, stopped after two passes of the router with 5,255 violations left, nearly all on
+Metal2 around the cells' pins. The next step is a larger global-route adjustment on Metal2 than on the upper
+layers, which the analysis above supports but no detailed route has tested.
+
+Bank words late at the slow corner. With the words taken from the balanced tree, the slow corner missed by
+1.07 ns on ``trim[5]`` after the tree was built, since trim passed the calibration's select after its register,
+and by 0.19 ns on words straight from a register. The tree's latency of 1.58 ns was the cause. The words now
+leave from registers on their own short clock branch (above).
+
+Power from port activity. An estimate of 320 mW came from the ports' activity alone, carried through the
+multipliers by OpenSTA as a transition density. The activity of every pin now comes from the simulation of the
+routed netlist.
