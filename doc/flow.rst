@@ -262,9 +262,9 @@ The last run, on two cores of a machine that other runs kept at a load of about 
    * - detailed routing, second pass
      - 18.4, stopped after it
 
-The first pass took 40.8 minutes of CPU and the second 36.3. With 5,255 violations left, the passes that
-follow would each take several more minutes, so the whole flow needs well over an hour against the 45 minutes
-that the sign-off run can give it.
+The run was stopped after 66 minutes and about 120 minutes of CPU, of which the router's two passes took 40.8
+and 36.3. With 5,255 violations left, the passes that follow would each take several more minutes, so the
+whole flow needs well over an hour against the 45 minutes that the sign-off run can give it.
 
 Logic size
 ----------
