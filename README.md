@@ -60,7 +60,14 @@ runs. The model, phase, dco and tdc figures are those of the sign-off run of thi
 ff and 450 MHz (1.24 MHz) lies close to its 1.25 MHz limit. The jitter estimate misses its row by a factor of seven. The thermal
 noise of the bias cell, which every DAC cell mirrors into the ring's control current, sets most of it (see
 `doc/phase_noise.png` and `doc/failure_jitter.rst`). The logic through the stock OpenROAD flow has not yet
-finished detailed routing (`doc/flow.rst`).
+finished detailed routing in three recorded attempts (`doc/flow.rst`). On the global-routed layout of the last
+attempt its setup slack is 0.107 ns at the slow corner, its hold slack −0.012 ns at the fast corner, and it takes
+10.6 mW at tt from a gate-level simulation over a lock and two hops (an estimate).
+
+`make crossings` runs each block's shortest bench once at four crossings outside the sign-off run: slow and
+cold, fast and hot at 1.14 V, and ss and ff transistors with the other extreme of the passives. The results,
+failures too, are in `doc/crossings.rst`. The trim's span is short at both temperature crossings, and at slow
+and cold the top coarse codes compress to 24 MHz steps; both are on the pending list.
 
 The sign-off run of this commit ended SIGNOFF PASS for `dco_core`. For `catch_step` every failing row was
 on the pending list, and of its three faults the logic fault and the fine-DAC fault were caught, while the
@@ -174,4 +181,5 @@ preset. The registers and the sequences are in `doc/registers.md`.
 | `layout/` | klayout.db scripts of the drawn ring and coarse DAC |
 | `models/` | real-number models of the DCO, TDC and VPA with their fits per corner |
 | `flow/` | the logic through the stock OpenROAD flow (`make flow`) |
+| `crossings/` | the crossing corners and their runner (`make crossings`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
