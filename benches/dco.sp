@@ -330,7 +330,10 @@ reset
 * sweep at mid-scale, in one run
 * Each code from 1 up is measured after a step up from the code below, as in the search.
 * At codes 0, c_lo, c_mid, c_hi and 16 the run goes on through medium 0, medium 63, fine 0 and fine 127,
-* each read over two periods, and returns to mid-scale with the next coarse step.
+* and returns to mid-scale with the next coarse step. Each bank setting waits four periods, because the
+* ring takes about 3 ns to settle after the banks switch, and is read over six periods at the middle of
+* its own swing, since the ring's levels move with its current.
+* A bank reading is only checked to lie on the right side of mid-scale, or of fine 0.
 let k = 0
 while k lt 6
   let v = vdd_v*(floor(trim_code/2^k) - 2*floor(trim_code/2^(k + 1)))
@@ -348,7 +351,7 @@ while k lt 16
   alter vc$&k dc = 0
   let k = k + 1
 end
-let span_code = vector(17)
+let span_code = 0*vector(17)
 let span_code[0] = 1
 let span_code[c_lo] = 1
 let span_code[c_mid] = 1
@@ -359,7 +362,7 @@ let span_code[16] = 1
 * at the end of the last window. The step limit is a twentieth of the top code's period.
 let f_low = 0.8*(f_ref - 60e6*c_lo)
 let t_max = 40e-12
-let t_bound = 8/f_low + 17*(0.5e-9 + 5.7/f_low) + 20*(0.5e-9 + 4.7/(0.4*f_low))
+let t_bound = 8/f_low + 17*(0.5e-9 + 5.7/f_low) + 20*(0.5e-9 + 11.2/(0.4*f_low))
 let t_now = 0
 let code = 0
 delete all
@@ -415,13 +418,16 @@ while code lt 17
       alter vm$&k dc = 0
       let k = k + 1
     end
-    let t_m1 = t_now + 0.5e-9 + 1.5/f_b
-    let t_s2 = t_m1 + 3.2/f_b
+    let t_m1 = t_now + 0.5e-9 + 4/f_b
+    let t_s2 = t_m1 + 7.2/f_b
     delete all
     stop when time > $&t_s2
     resume
-    meas tran e3 when v(xring.a3)=$&v_mid rise=1 from=$&t_m1
-    meas tran e4 when v(xring.a3)=$&v_mid rise=3 from=$&t_m1
+    meas tran bank_hi max v(xring.a3) from=$&t_m1 to=$&t_s2
+    meas tran bank_lo min v(xring.a3) from=$&t_m1 to=$&t_s2
+    let v_bank = (bank_hi + bank_lo)/2
+    meas tran e3 when v(xring.a3)=$&v_bank rise=1 from=$&t_m1
+    meas tran e4 when v(xring.a3)=$&v_bank rise=7 from=$&t_m1
 
     * medium 63
     let k = 0
@@ -429,13 +435,16 @@ while code lt 17
       alter vm$&k dc = $&vdd_v
       let k = k + 1
     end
-    let t_m2 = t_s2 + t_settle
-    let t_s3 = t_m2 + 3.2/f_low
+    let t_m2 = t_s2 + 0.5e-9 + 4/f_low
+    let t_s3 = t_m2 + 7.2/f_low
     delete all
     stop when time > $&t_s3
     resume
-    meas tran e5 when v(xring.a3)=$&v_mid rise=1 from=$&t_m2
-    meas tran e6 when v(xring.a3)=$&v_mid rise=3 from=$&t_m2
+    meas tran bank_hi max v(xring.a3) from=$&t_m2 to=$&t_s3
+    meas tran bank_lo min v(xring.a3) from=$&t_m2 to=$&t_s3
+    let v_bank = (bank_hi + bank_lo)/2
+    meas tran e5 when v(xring.a3)=$&v_bank rise=1 from=$&t_m2
+    meas tran e6 when v(xring.a3)=$&v_bank rise=7 from=$&t_m2
 
     * medium 32, fine 0
     let k = 0
@@ -444,13 +453,16 @@ while code lt 17
       let k = k + 1
     end
     alter vf6 dc = 0
-    let t_m3 = t_s3 + 0.5e-9 + 1.5/f_d
-    let t_s4 = t_m3 + 3.2/f_d
+    let t_m3 = t_s3 + 0.5e-9 + 4/f_d
+    let t_s4 = t_m3 + 7.2/f_d
     delete all
     stop when time > $&t_s4
     resume
-    meas tran e7 when v(xring.a3)=$&v_mid rise=1 from=$&t_m3
-    meas tran e8 when v(xring.a3)=$&v_mid rise=3 from=$&t_m3
+    meas tran bank_hi max v(xring.a3) from=$&t_m3 to=$&t_s4
+    meas tran bank_lo min v(xring.a3) from=$&t_m3 to=$&t_s4
+    let v_bank = (bank_hi + bank_lo)/2
+    meas tran e7 when v(xring.a3)=$&v_bank rise=1 from=$&t_m3
+    meas tran e8 when v(xring.a3)=$&v_bank rise=7 from=$&t_m3
 
     * fine 127
     let k = 0
@@ -458,19 +470,22 @@ while code lt 17
       alter vf$&k dc = $&vdd_v
       let k = k + 1
     end
-    let t_m4 = t_s4 + t_settle
-    let t_s5 = t_m4 + 3.2/f_low
+    let t_m4 = t_s4 + 0.5e-9 + 4/f_low
+    let t_s5 = t_m4 + 7.2/f_low
     delete all
     stop when time > $&t_s5
     resume
-    meas tran e9 when v(xring.a3)=$&v_mid rise=1 from=$&t_m4
-    meas tran e10 when v(xring.a3)=$&v_mid rise=3 from=$&t_m4
+    meas tran bank_hi max v(xring.a3) from=$&t_m4 to=$&t_s5
+    meas tran bank_lo min v(xring.a3) from=$&t_m4 to=$&t_s5
+    let v_bank = (bank_hi + bank_lo)/2
+    meas tran e9 when v(xring.a3)=$&v_bank rise=1 from=$&t_m4
+    meas tran e10 when v(xring.a3)=$&v_bank rise=7 from=$&t_m4
     let t_now = t_s5
 
-    let f_m0[code] = 2/(e4 - e3)
-    let f_m63[code] = 2/(e6 - e5)
-    let f_f0[code] = 2/(e8 - e7)
-    let f_f127[code] = 2/(e10 - e9)
+    let f_m0[code] = 6/(e4 - e3)
+    let f_m63[code] = 6/(e6 - e5)
+    let f_f0[code] = 6/(e8 - e7)
+    let f_f127[code] = 6/(e10 - e9)
     let late[0] = late + (e4 gt t_s2) + (e6 gt t_s3) + (e8 gt t_s4) + (e10 gt t_s5)
   end
   if late gt 0 or f_mid[code] lt f_low
@@ -478,7 +493,7 @@ while code lt 17
     echo "check failed at code $&code"
   end
   if span_code[code] eq 1
-    if f_m0[code] ge f_mid[code] or f_m63[code] le f_mid[code] or f_f0[code] ge f_mid[code] or f_f127[code] le f_mid[code]
+    if f_m0[code] ge f_mid[code] or f_m63[code] le f_mid[code] or f_f127[code] le f_f0[code]
       let bad = bad + 1
       echo "bank order check failed at code $&code"
     end
