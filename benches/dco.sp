@@ -175,8 +175,9 @@ let buffer_level = 0
 * Successive approximation, as in the product, keeps the largest code whose step is at most the target.
 * The bench finds the same code with fewer runs: it starts near the codes that the corners need, predicts
 * the code from each step it measures, and tries codes until one passes and the code above it fails.
-* Each run starts one code below c and steps up twice, so c and c + 1 are both measured
-* three periods after an equal step.
+* Each run starts one code below c, runs 20 ns to settle from its start, and steps up twice, so c and c + 1
+* are both measured over three periods, four periods after an equal step. After a step the ring reads about
+* 1.5 MHz fast for some 5 ns at 1.1 GHz while the gate lines recover from the switching kick.
 * The ckv buffer's input is ac coupled with a time constant near 30 ns. From an operating point its
 * bias starts about 0.3 V off and pulls the ring by about 1 % while it settles, which would bias every
 * step read early in a run. So each run starts the ring node a3 and the buffer input at the mean levels
@@ -211,8 +212,8 @@ while stage lt 2
       let f_low = 0.8*(f_ref*((21 + trim_code)/(21 + trim_ref))^0.7 + 35e6*(c_hi - c_lo))
     end
   end
-  let t_settle = 0.5e-9 + 1.5/f_low
-  let t_up = 6/f_low
+  let t_settle = 0.5e-9 + 4/f_low
+  let t_up = 20e-9 + 4/f_low
   let t_a = t_up + t_settle
   let t_up2 = t_a + 4.2/f_low
   let t_b = t_up2 + t_settle
@@ -362,7 +363,7 @@ let span_code[16] = 1
 * at the end of the last window. The step limit is a twentieth of the top code's period.
 let f_low = 0.8*(f_ref - 60e6*c_lo)
 let t_max = 40e-12
-let t_bound = 8/f_low + 17*(0.5e-9 + 5.7/f_low) + 20*(0.5e-9 + 11.2/(0.4*f_low))
+let t_bound = 20e-9 + 8/f_low + 17*(0.5e-9 + 8.2/f_low) + 20*(0.5e-9 + 11.2/(0.4*f_low))
 let t_now = 0
 let code = 0
 delete all
@@ -373,9 +374,9 @@ while code lt 17
     let f_b = 0.4*f_low
   end
   let f_d = f_low - 15e6
-  let t_settle = 0.5e-9 + 1.5/f_low
+  let t_settle = 0.5e-9 + 4/f_low
   if code eq 0
-    let t_a = 8/f_low
+    let t_a = 20e-9 + 8/f_low
     stop when time > $&t_a
     tran 10p $&t_bound 0 $&t_max
   else

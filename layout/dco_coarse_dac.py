@@ -134,7 +134,7 @@ def row(devices, kind, base, flip, start):
 
 
 # cells interleaved across the row with dummies at both ends, mirrors in the middle
-widths = [6.96, 7.22, 7.50, 7.79, 8.10, 8.42, 8.18, 8.50, 8.82, 9.14, 9.45, 9.74, 9.99, 10.19, 10.34, 10.42]
+widths = [6.96, 7.08, 7.20, 7.79, 8.10, 8.42, 8.18, 8.50, 8.82, 9.14, 9.45, 9.74, 9.99, 10.19, 10.34, 10.42]
 order = [0, 15, 2, 13, 4, 11, 6, 9, "xmb", "xmti", "xmtp", 8, 7, 10, 5, 12, 3, 14, 1]
 dummy = ("dummy", ("vdda", "vdda", "vdda"), 8, 2, 1)
 mirrors = {"xmb": ("xmb", ("iout", "iref", "vdda"), 17.6, 2, 2),

@@ -24,10 +24,10 @@ xmtp nt nt vdda vdda sg13_lv_pmos w=8u l=2u m=2 $ two units out, so the tilt lin
 xmc0 d0 iref vdda vdda sg13_lv_pmos w=6.96u l=2u $ l=2u for flicker and matching, 8u is one unit
 xsc0 d0 c0 iout vss sg13_lv_nmos w=1u l=0.13u
 xdc0 d0 c0 vss vdda sg13_lv_pmos w=1u l=0.13u
-xmc1 d1 iref vdda vdda sg13_lv_pmos w=7.22u l=2u
+xmc1 d1 iref vdda vdda sg13_lv_pmos w=7.08u l=2u $ 2 % under the tt sizing, which gives 54 MHz at ff
 xsc1 d1 c1 iout vss sg13_lv_nmos w=1u l=0.13u
 xdc1 d1 c1 vss vdda sg13_lv_pmos w=1u l=0.13u
-xmc2 d2 iref vdda vdda sg13_lv_pmos w=7.50u l=2u
+xmc2 d2 iref vdda vdda sg13_lv_pmos w=7.20u l=2u $ 4 % under the tt sizing, which gives 55.8 MHz at ff against 48.4 at tt
 xsc2 d2 c2 iout vss sg13_lv_nmos w=1u l=0.13u
 xdc2 d2 c2 vss vdda sg13_lv_pmos w=1u l=0.13u
 xmc3 d3 iref vdda vdda sg13_lv_pmos w=7.79u l=2u
