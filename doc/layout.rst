@@ -55,9 +55,8 @@ corners of the locked limits.
    * - PEX
      - passes; 211 fF of wiring in ``dco_ring``, 1521 fF in ``dco_coarse_dac``
    * - LVS
-     - fails on both cells, because their schematics still hold the ideal wire-load capacitors (cw...),
-       which LVS refuses. With those lines removed from a scratch copy of the schematics, both cells match and
-       the layout fault is caught.
+     - both cells match their schematics less the wire-load estimates (cw...), which
+       ``layout/schematic.py`` drops into ``build/layout/CELL.sp``
 
 .. list-table:: Rows on the extracted layouts
    :header-rows: 1
@@ -113,6 +112,63 @@ Layout fault
 
 ``tests/faults/layout_ring_top_via.patch`` leaves out the TopVia1 of every capacitor in the ring script, so the
 node capacitors and the coupling capacitor to the ckv buffer hang on floating top plates. It is a
-``[[fault]]`` of ``signoff/dco_core.toml`` that LVS must catch. On the scratch schematics without the wire-load
-capacitors, LVS fails on the patched copy as it should. With the committed schematics LVS already fails on the
-clean copy, so the fault check fails too.
+``[[fault]]`` of ``signoff/dco_core.toml`` that LVS must catch. On schematics without the wire-load capacitors,
+LVS fails on the patched copy as it should.
+
+Simulating the extracted core
+-----------------------------
+
+The dco, model and loop benches of ``signoff/catch_step.toml`` still simulate the schematics of both cells
+with their wire-load estimates. On the extracted cells, an earlier run of ``benches/dco.sp`` took 16.3 minutes
+of CPU time at ss and 20.6 at ff, against about 3 on the schematic. To find why, the two netlists that
+``signoff extract signoff/dco_core.toml`` writes were put in place of the schematic cells in a 40 ns transient
+of the dco deck at tt_25C_1v20, at coarse code 10 with trim 18 and tilt 8, before coarse cells 1 and 2 were narrowed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - schematic
+     - extracted (capacitance only)
+   * - transistors in the dco deck
+     - 178
+     - 471
+   * - transistors in ``dco_ring``
+     - 17
+     - 95
+   * - transistors in ``dco_coarse_dac``
+     - 61
+     - 276
+   * - wiring capacitors in ``dco_coarse_dac``
+     - none
+     - 426, 219 of them under 0.1 fF
+   * - accepted and rejected time points
+     - 1036 and 45
+     - 1058 and 129
+   * - iterations of the operating point
+     - 1316
+     - 3387, with dynamic gmin stepping
+   * - CPU time of the operating point (s)
+     - 4.1
+     - 20.7
+   * - CPU time of the 40 ns transient (s)
+     - 8.9
+     - 24.4
+   * - frequency at code 10 (MHz)
+     - 850.6
+     - 798.4
+
+The accepted time points hardly change, so the small capacitors do not shrink the time step. The cost is
+device evaluation. Matrix loading takes 87 % of the time on the schematic and 93 % on the extraction, 2.2 ms
+and 5.6 ms an iteration, about in the ratio of the transistor counts. Magic writes one device for each finger. The
+215 tilt legs of ``dco_coarse_dac`` are six devices with a multiplier in the schematic, and the
+multi-finger devices of ``dco_ring`` (the control mirror at m=16 and the 16 µm inverters) become 95. The
+operating point, which the dco bench solves before each of its runs (nine at tt), also needs 2.6 times as
+many iterations.
+
+Drawing each of those devices as one wide finger would bring the counts back to the schematic's, but it
+changes the devices. The legs were chosen as equal 0.5 µm by 8 µm units so that their ratios hold, and
+narrow devices carry more current than their width says, so a single wide leg would set other tilt ratios
+than the schematic. The ring's devices belong to the ring's own sizing. Neither was redrawn, and the benches
+of ``signoff/catch_step.toml`` stay on the schematics. With the same codes the extracted core runs 6 % slower at code 10.
+The trim search was not run on the extraction.
