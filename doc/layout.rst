@@ -5,7 +5,8 @@ The ring oscillator ``dco_ring`` and the coarse current DAC ``dco_coarse_dac`` a
 script each, ``layout/dco_ring.py`` and ``layout/dco_coarse_dac.py``. ``make layout`` runs both with
 ``$PYTHON_EXE`` and writes ``build/layout/dco_ring.gds`` and ``build/layout/dco_coarse_dac.gds``, which are
 not committed. Every transistor, tie and cap_cmim is a PCell of the kit's SG13_dev library, and the scripts
-draw the wiring. ``layout/picture.py CELL`` writes the pictures below from the built GDS.
+draw the wiring. Both take their PCell placement, shape and column helpers from ``layout/drawing.py``.
+``layout/picture.py CELL`` writes the pictures below from the built GDS.
 
 Floorplan
 ---------
