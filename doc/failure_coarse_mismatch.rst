@@ -195,3 +195,42 @@ signoff/dco_core.toml --only drc,lvs``), and its area is unchanged.
 
 Every sample holds 44 to 56 MHz at ff. The largest step is still that of cell 2 in every sample, and seed 6
 leaves 0.25 MHz to the ceiling. Each run took about 4.7 minutes of CPU time.
+
+The same command at the other two corners, with the same bench and sizes, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - no mismatch, least and largest step (MHz)
+     - least step over seeds 1 to 8 (MHz)
+     - largest step over seeds 1 to 8 (MHz)
+     - CPU time a run (minutes)
+   * - tt_25C_1v20
+     - 46.94, 50.55
+     - 44.81 (seed 2, cell 3)
+     - 50.98 (seed 3, cell 9)
+     - 2.9
+   * - ss_125C_1v14
+     - 47.12, 49.55
+     - 46.04 (seed 1, cell 6)
+     - 51.33 (seed 5, cell 9)
+     - 2.7
+
+Every sample holds at every corner. The least step at tt is now the tighter margin, 0.81 MHz above the
+floor, in cell 3, the one the trim sets.
+
+Open
+----
+The searches still read the step at c_lo about 1.4 MHz above the sweep. At tt with trim 18 and tilt 8 the
+first search run read 49.43 MHz for cell 3, the sweep 47.7 MHz, and a run that held each code for 40 ns
+48.04 MHz. The same held run with the searches' step limit, a twentieth of the lowest period expected
+(132 ps), read 49.47 MHz, because code 3 came out 1.8 MHz slow at that limit. The sweep runs at 40 ps.
+The trim therefore ends about one code low, and the steps of the iref cells come out 2 to 3 % under the
+target. A 40 ps limit in the searches would remove this, at a CPU cost not yet measured. The samples in
+this note were run with the twentieth, so the bench keeps it until all three corners are rerun.
+
+The steps read right after a set of bank readings, those of cells 3 and 6 in the range, also come out 1 to
+2 MHz under their neighbours at every corner, and cell 3 sets the least step at tt. Whether the medium line
+is still settling from medium 63 when the next code is read was not checked, and a pause at mid-scale after
+the bank readings was not tried.
