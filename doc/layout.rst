@@ -74,8 +74,8 @@ corners of the locked limits.
      - 5891
    * - ``coarse_dac.settle_ns``
      - at most 80 ns
+     - 34
      - 38
-     - 42
      - 30
 
 ``benches/ring.sp`` holds the control line at the supply through a 200 µm pmos, so both starving sources are
@@ -85,7 +85,9 @@ only printed (``ckv_swing_v``). ``benches/coarse_dac.sp`` feeds the DAC from the
 tilt code 8, steps the code from c_mid (6) to 15 and back, and loads it with the extracted ring. iout is read
 through a zero-volt source as 2 ns averages, so the settling figure has 2 ns steps. The up step is the worse
 of the two at every corner (the down step settles within 2 ns). The DAC bench took 2.9 minutes of CPU time at
-tt and 3.1 minutes at ff, and the ring bench a few seconds.
+tt and 3.1 minutes at ff, and the ring bench a few seconds. The settling figures are from a rerun
+(``signoff sim signoff/dco_core.toml coarse_dac``) after coarse cells 1 and 2 were narrowed, which took
+4.7 minutes of CPU time for the three corners, and the ring figures are from the run before.
 
 Area
 ----
