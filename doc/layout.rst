@@ -174,4 +174,45 @@ changes the devices. The legs were chosen as equal 0.5 µm by 8 µm units so tha
 narrow devices carry more current than their width says, so a single wide leg would set other tilt ratios
 than the schematic. The ring's devices belong to the ring's own sizing. Neither was redrawn, and the benches
 of ``signoff/catch_step.toml`` stay on the schematics. With the same codes the extracted core runs 6 % slower at code 10.
-The trim search was not run on the extraction.
+
+The whole dco bench was then run on the extracted cells, without mismatch, from a scratch copy of the
+project whose ``signoff/catch_step.toml`` gave both cells their ``layout`` keys (``signoff sim
+signoff/catch_step.toml dco --samples 0``). The schematic figures are from the runs without mismatch of
+``doc/failure_coarse_mismatch.rst``, with the same bench and cell sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt_25C_1v20
+     - schematic
+     - extracted (capacitance only)
+   * - trim and tilt codes
+     - 18, 8
+     - 20, 8
+   * - code 0 and code 16 (MHz)
+     - 356.8, 1148.4
+     - 348.0, 1115.9
+   * - coarse step within 450 to 900 MHz (MHz)
+     - 46.9 to 50.6
+     - 45.8 to 49.8
+   * - medium span (coarse steps)
+     - 2.81
+     - 2.83
+   * - fine span (medium steps)
+     - 2.64
+     - 3.50
+   * - unstarved ring (GHz)
+     - 4.33
+     - 4.18
+   * - ring power at 900 MHz (mW)
+     - 0.454
+     - 0.491
+   * - CPU time (minutes)
+     - 2.9
+     - 9.1
+
+The trim takes up the slower extracted ring with two codes, and every row of the bench holds at tt without
+mismatch. At 9.1 minutes a run, the 27 dco runs of a sign-off run alone would take about four hours of CPU
+time. The loop bench, whose transistor run already needs over an hour at ff on the schematics, carries the
+same extra devices and was not run on the extraction. So the configuration stays on the schematics, and the
+extracted runs are kept to this check.
