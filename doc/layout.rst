@@ -211,8 +211,43 @@ signoff/catch_step.toml dco --samples 0``). The schematic figures are from the r
      - 2.9
      - 9.1
 
-The trim takes up the slower extracted ring with two codes, and every row of the bench holds at tt without
-mismatch. At 9.1 minutes a run, the 27 dco runs of a sign-off run alone would take about four hours of CPU
+The same run at the other corners gave these figures on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted)
+     - ss_125C_1v14
+     - ff_m40C_1v26
+   * - trim and tilt codes
+     - 26, 6
+     - 18, 3
+   * - code 0 and code 16 (MHz)
+     - 388.8, 1184.5
+     - 371.8, 1164.7
+   * - coarse step within 450 to 900 MHz (MHz)
+     - 46.9 to 52.3
+     - 47.0 to 52.6
+   * - medium span (coarse steps)
+     - 2.92
+     - 3.20
+   * - fine span (medium steps)
+     - 3.64
+     - 2.88
+   * - unstarved ring (GHz)
+     - 2.85
+     - 5.96
+   * - ring power at 900 MHz (mW)
+     - 0.464
+     - 0.515
+   * - CPU time (minutes)
+     - 10.3
+     - 8.2
+
+The trim takes up the slower extracted ring with two codes at tt and ff and seven at ss, and every row of the
+bench holds at the three corners without mismatch. The largest step at ff, 52.6 MHz, is that of cell 5 on
+the extraction, where the schematic gives cell 2 at 54.6 MHz. No samples with mismatch were run on the
+extraction. At 9.1 minutes a run, the 27 dco runs of a sign-off run alone would take about four hours of CPU
 time. The loop bench, whose transistor run already needs over an hour at ff on the schematics, carries the
 same extra devices and was not run on the extraction. So the configuration stays on the schematics, and the
 extracted runs are kept to this check.
