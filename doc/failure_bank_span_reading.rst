@@ -58,3 +58,9 @@ Result
      - 4.0
 
 The bench took 2.1 minutes of CPU time at tt before the change. The faulty copy was run at tt only.
+
+After the search and cell changes of ``doc/failure_coarse_mismatch.rst``, the copy with the medium mirror at
+half width was run again at all three corners. It printed a medium span of 1.29 steps at tt_25C_1v20, 1.34
+at ss_125C_1v14 and 1.36 at ff_m40C_1v26, against the floor of 2, in 3.9, 3.2 and 4.1 minutes of CPU time.
+The healthy circuit gave 2.81, 2.84 and 3.09 steps for the medium span and 2.64, 3.75 and 2.71 for the fine
+span in the runs without mismatch of that note.
