@@ -5,7 +5,8 @@ The ring oscillator ``dco_ring`` and the coarse current DAC ``dco_coarse_dac`` a
 script each, ``layout/dco_ring.py`` and ``layout/dco_coarse_dac.py``. ``make layout`` runs both with
 ``$PYTHON_EXE`` and writes ``build/layout/dco_ring.gds`` and ``build/layout/dco_coarse_dac.gds``, which are
 not committed. Every transistor, tie and cap_cmim is a PCell of the kit's SG13_dev library, and the scripts
-draw the wiring. ``layout/picture.py CELL`` writes the pictures below from the built GDS.
+draw the wiring. Both take their PCell placement, shape and column helpers from ``layout/drawing.py``.
+``layout/picture.py CELL`` writes the pictures below from the built GDS.
 
 Floorplan
 ---------
@@ -55,9 +56,8 @@ corners of the locked limits.
    * - PEX
      - passes; 211 fF of wiring in ``dco_ring``, 1521 fF in ``dco_coarse_dac``
    * - LVS
-     - fails on both cells, because their schematics still hold the ideal wire-load capacitors (cw...),
-       which LVS refuses. With those lines removed from a scratch copy of the schematics, both cells match and
-       the layout fault is caught.
+     - both cells match their schematics less the wire-load estimates (cw...), which
+       ``layout/schematic.py`` drops into ``build/layout/CELL.sp``
 
 .. list-table:: Rows on the extracted layouts
    :header-rows: 1
@@ -74,8 +74,8 @@ corners of the locked limits.
      - 5891
    * - ``coarse_dac.settle_ns``
      - at most 80 ns
+     - 34
      - 38
-     - 42
      - 30
 
 ``benches/ring.sp`` holds the control line at the supply through a 200 µm pmos, so both starving sources are
@@ -85,7 +85,9 @@ only printed (``ckv_swing_v``). ``benches/coarse_dac.sp`` feeds the DAC from the
 tilt code 8, steps the code from c_mid (6) to 15 and back, and loads it with the extracted ring. iout is read
 through a zero-volt source as 2 ns averages, so the settling figure has 2 ns steps. The up step is the worse
 of the two at every corner (the down step settles within 2 ns). The DAC bench took 2.9 minutes of CPU time at
-tt and 3.1 minutes at ff, and the ring bench a few seconds.
+tt and 3.1 minutes at ff, and the ring bench a few seconds. The settling figures are from a rerun
+(``signoff sim signoff/dco_core.toml coarse_dac``) after coarse cells 1 and 2 were narrowed, which took
+4.7 minutes of CPU time for the three corners, and the ring figures are from the run before.
 
 Area
 ----
@@ -113,6 +115,139 @@ Layout fault
 
 ``tests/faults/layout_ring_top_via.patch`` leaves out the TopVia1 of every capacitor in the ring script, so the
 node capacitors and the coupling capacitor to the ckv buffer hang on floating top plates. It is a
-``[[fault]]`` of ``signoff/dco_core.toml`` that LVS must catch. On the scratch schematics without the wire-load
-capacitors, LVS fails on the patched copy as it should. With the committed schematics LVS already fails on the
-clean copy, so the fault check fails too.
+``[[fault]]`` of ``signoff/dco_core.toml`` that LVS must catch. On schematics without the wire-load capacitors,
+LVS fails on the patched copy as it should.
+
+Simulating the extracted core
+-----------------------------
+
+The dco, model and loop benches of ``signoff/catch_step.toml`` still simulate the schematics of both cells
+with their wire-load estimates. On the extracted cells, an earlier run of ``benches/dco.sp`` took 16.3 minutes
+of CPU time at ss and 20.6 at ff, against about 3 on the schematic. To find why, the two netlists that
+``signoff extract signoff/dco_core.toml`` writes were put in place of the schematic cells in a 40 ns transient
+of the dco deck at tt_25C_1v20, at coarse code 10 with trim 18 and tilt 8, before coarse cells 1 and 2 were narrowed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - schematic
+     - extracted (capacitance only)
+   * - transistors in the dco deck
+     - 178
+     - 471
+   * - transistors in ``dco_ring``
+     - 17
+     - 95
+   * - transistors in ``dco_coarse_dac``
+     - 61
+     - 276
+   * - wiring capacitors in ``dco_coarse_dac``
+     - none
+     - 426, 219 of them under 0.1 fF
+   * - accepted and rejected time points
+     - 1036 and 45
+     - 1058 and 129
+   * - iterations of the operating point
+     - 1316
+     - 3387, with dynamic gmin stepping
+   * - CPU time of the operating point (s)
+     - 4.1
+     - 20.7
+   * - CPU time of the 40 ns transient (s)
+     - 8.9
+     - 24.4
+   * - frequency at code 10 (MHz)
+     - 850.6
+     - 798.4
+
+The accepted time points hardly change, so the small capacitors do not shrink the time step. The cost is
+device evaluation. Matrix loading takes 87 % of the time on the schematic and 93 % on the extraction, 2.2 ms
+and 5.6 ms an iteration, about in the ratio of the transistor counts. Magic writes one device for each finger. The
+215 tilt legs of ``dco_coarse_dac`` are six devices with a multiplier in the schematic, and the
+multi-finger devices of ``dco_ring`` (the control mirror at m=16 and the 16 µm inverters) become 95. The
+operating point, which the dco bench solves before each of its runs (nine at tt), also needs 2.6 times as
+many iterations.
+
+Drawing each of those devices as one wide finger would bring the counts back to the schematic's, but it
+changes the devices. The legs were chosen as equal 0.5 µm by 8 µm units so that their ratios hold, and
+narrow devices carry more current than their width says, so a single wide leg would set other tilt ratios
+than the schematic. The ring's devices belong to the ring's own sizing. Neither was redrawn, and the benches
+of ``signoff/catch_step.toml`` stay on the schematics. With the same codes the extracted core runs 6 % slower at code 10.
+
+The whole dco bench was then run on the extracted cells, without mismatch, from a scratch copy of the
+project whose ``signoff/catch_step.toml`` gave both cells their ``layout`` keys (``signoff sim
+signoff/catch_step.toml dco --samples 0``). The schematic figures are from the runs without mismatch of
+``doc/failure_coarse_mismatch.rst``, with the same bench and cell sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt_25C_1v20
+     - schematic
+     - extracted (capacitance only)
+   * - trim and tilt codes
+     - 18, 8
+     - 20, 8
+   * - code 0 and code 16 (MHz)
+     - 356.8, 1148.4
+     - 348.0, 1115.9
+   * - coarse step within 450 to 900 MHz (MHz)
+     - 46.9 to 50.6
+     - 45.8 to 49.8
+   * - medium span (coarse steps)
+     - 2.81
+     - 2.83
+   * - fine span (medium steps)
+     - 2.64
+     - 3.50
+   * - unstarved ring (GHz)
+     - 4.33
+     - 4.18
+   * - ring power at 900 MHz (mW)
+     - 0.454
+     - 0.491
+   * - CPU time (minutes)
+     - 2.9
+     - 9.1
+
+The same run at the other corners gave these figures on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted)
+     - ss_125C_1v14
+     - ff_m40C_1v26
+   * - trim and tilt codes
+     - 26, 6
+     - 18, 3
+   * - code 0 and code 16 (MHz)
+     - 388.8, 1184.5
+     - 371.8, 1164.7
+   * - coarse step within 450 to 900 MHz (MHz)
+     - 46.9 to 52.3
+     - 47.0 to 52.6
+   * - medium span (coarse steps)
+     - 2.92
+     - 3.20
+   * - fine span (medium steps)
+     - 3.64
+     - 2.88
+   * - unstarved ring (GHz)
+     - 2.85
+     - 5.96
+   * - ring power at 900 MHz (mW)
+     - 0.464
+     - 0.515
+   * - CPU time (minutes)
+     - 10.3
+     - 8.2
+
+The trim takes up the slower extracted ring with two codes at tt and ff and seven at ss, and every row of the
+bench holds at the three corners without mismatch. The largest step at ff, 52.6 MHz, is that of cell 5 on
+the extraction, where the schematic gives cell 2 at 54.6 MHz. No samples with mismatch were run on the
+extraction. At 9.1 minutes a run, the 27 dco runs of a sign-off run alone would take about four hours of CPU
+time. The loop bench, whose transistor run already needs over an hour at ff on the schematics, carries the
+same extra devices and was not run on the extraction. So the configuration stays on the schematics, and the
+extracted runs are kept to this check.
