@@ -42,7 +42,7 @@ layout: build/layout/dco_ring.gds build/layout/dco_coarse_dac.gds build/layout/d
 build/layout/%.sp: spice/%.sp layout/schematic.py
 	$(PYTHON) layout/schematic.py $*
 
-build/layout/%.gds: layout/%.py
+build/layout/%.gds: layout/%.py layout/drawing.py
 	$${PYTHON_EXE:?PYTHON_EXE must name the python with the klayout module} $<
 
 -include rtl/Makefile.inc
