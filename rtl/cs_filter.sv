@@ -23,47 +23,49 @@ module cs_filter
   output logic signed [FAST_W-1:0]   y
 );
 
-  function automatic logic [COEF_FRAC:0] alpha(input logic [1:0] selected);
-    case (selected)
-      2'd0: alpha = (COEF_FRAC+1)'(ALPHA_GEAR0);
-      2'd1: alpha = (COEF_FRAC+1)'(ALPHA_GEAR1);
-      default: alpha = (COEF_FRAC+1)'(ALPHA_GEAR2);
-    endcase
-  endfunction
+  localparam int SUM_W = INTEGRAL_W + 4;
 
-  function automatic logic [COEF_FRAC:0] rho(input logic [1:0] selected);
-    case (selected)
-      2'd0: rho = (COEF_FRAC+1)'(RHO_GEAR0);
-      2'd1: rho = (COEF_FRAC+1)'(RHO_GEAR1);
-      default: rho = (COEF_FRAC+1)'(RHO_GEAR2);
-    endcase
+  // a gear coefficient times a value as a sum of shifts, one per set bit of the coefficient
+  function automatic logic signed [SUM_W-1:0] scaled(input logic signed [SUM_W-1:0] value, input int coefficient);
+    scaled = '0;
+    for (int shift = 0; shift <= COEF_FRAC; shift++)
+      if (((coefficient >> shift) & 1) == 1)
+        scaled = scaled + (value <<< shift);
   endfunction
 
   // proportional gains in fine codes, prepared one cycle ahead of the sample
-  localparam int GAIN_PRODUCT_W = GAIN_W + COEF_FRAC + 1;
   localparam int GAIN_SHIFT = GAIN_FRAC + COEF_FRAC - FAST_FRAC;
+  localparam int ALPHA_MAX = ALPHA_GEAR0 > ALPHA_GEAR1 ? (ALPHA_GEAR0 > ALPHA_GEAR2 ? ALPHA_GEAR0 : ALPHA_GEAR2)
+                           : (ALPHA_GEAR1 > ALPHA_GEAR2 ? ALPHA_GEAR1 : ALPHA_GEAR2);
+  localparam int NEXT_W = $clog2((((2 ** GAIN_USED_W) - 1) * ALPHA_MAX >> GAIN_SHIFT) + 1);
+  localparam int RECIP_SCALED_W = NEXT_W + RECIP_USED_W - RECIP_W;
 
   logic [1:0]                gear_applied;
-  logic [SCALED_W-1:0]       gain_scaled;
-  logic [SCALED_W-1:0]       recip_scaled;
-  logic [SCALED_W-1:0]       duty_scaled;
-  logic [GAIN_PRODUCT_W-1:0] gain_product;
-  logic [SCALED_W-1:0]       gain_next;
-  logic [SCALED_W+RECIP_W-1:0]    recip_product;
-  logic [SCALED_W+DUTY_W-1:0]     duty_product;
-  logic [SCALED_W+PHASE_FRAC-1:0] reference_product;
+  logic [GAIN_USED_W-1:0]    gain_used;
+  logic [RECIP_USED_W-1:0]   recip_used;
+  logic [SUM_W-1:0]          gain_product;
+  logic [NEXT_W-1:0]         gain_next;
+  logic [NEXT_W-1:0]         gain_scaled;
+  logic [RECIP_SCALED_W-1:0] recip_scaled;
+  logic [NEXT_W-1:0]         duty_scaled;
+  logic [NEXT_W+RECIP_USED_W-1:0] recip_product;
+  logic [NEXT_W+DUTY_W-1:0]       duty_product;
+  logic [NEXT_W+PHASE_FRAC-1:0]   reference_product;
+
+  assign gain_used = gain >= GAIN_W'(2 ** GAIN_USED_W) ? '1 : GAIN_USED_W'(gain);
+  assign recip_used = recip >= RECIP_W'(2 ** RECIP_USED_W) ? '1 : RECIP_USED_W'(recip);
 
   always_comb begin
     case (gear)
-      2'd0: gain_product = GAIN_PRODUCT_W'(gain) * GAIN_PRODUCT_W'(ALPHA_GEAR0);
-      2'd1: gain_product = GAIN_PRODUCT_W'(gain) * GAIN_PRODUCT_W'(ALPHA_GEAR1);
-      default: gain_product = GAIN_PRODUCT_W'(gain) * GAIN_PRODUCT_W'(ALPHA_GEAR2);
+      2'd0: gain_product = scaled(SUM_W'(gain_used), ALPHA_GEAR0);
+      2'd1: gain_product = scaled(SUM_W'(gain_used), ALPHA_GEAR1);
+      default: gain_product = scaled(SUM_W'(gain_used), ALPHA_GEAR2);
     endcase
   end
 
-  assign gain_next = SCALED_W'(gain_product >> GAIN_SHIFT);
-  assign recip_product = (SCALED_W+RECIP_W)'(gain_next) * (SCALED_W+RECIP_W)'(recip);
-  assign duty_product = (SCALED_W+DUTY_W)'(gain_next) * (SCALED_W+DUTY_W)'(duty);
+  assign gain_next = NEXT_W'(gain_product >> GAIN_SHIFT);
+  assign recip_product = (NEXT_W+RECIP_USED_W)'(gain_next) * (NEXT_W+RECIP_USED_W)'(recip_used);
+  assign duty_product = (NEXT_W+DUTY_W)'(gain_next) * (NEXT_W+DUTY_W)'(duty);
 
   always_ff @(negedge clk) begin
     if (!rst_n) begin
@@ -74,30 +76,26 @@ module cs_filter
     end else begin
       gear_applied <= gear;
       gain_scaled <= gain_next;
-      recip_scaled <= SCALED_W'(recip_product >> RECIP_W);
-      duty_scaled <= SCALED_W'(duty_product >> DUTY_W);
+      recip_scaled <= RECIP_SCALED_W'(recip_product >> RECIP_W);
+      duty_scaled <= NEXT_W'(duty_product >> DUTY_W);
     end
   end
 
   // integral path, fed by the registered exact phase error
-  localparam int SUM_W = INTEGRAL_W + 4;
   localparam logic signed [SUM_W-1:0] LIMIT = SUM_W'(64'sd1 <<< (13 + INTEGRAL_FRAC));
 
-  function automatic logic signed [SUM_W-1:0] times(input logic signed [CODES_W-1:0] value,
-                                                    input logic [COEF_FRAC:0] coefficient);
-    times = SUM_W'(value) * $signed(SUM_W'(coefficient));
-  endfunction
-
-  // products with every constant first, so no multiplier takes a gear-selected operand
+  // z times each gear's alpha and rho
+  logic signed [SUM_W-1:0] z_wide;
   logic signed [SUM_W-1:0] z_alpha [3];
   logic signed [SUM_W-1:0] z_rho [3];
 
-  always_comb begin
-    for (int g = 0; g < 3; g++) begin
-      z_alpha[g] = times(z, alpha(2'(g)));
-      z_rho[g] = times(z, rho(2'(g)));
-    end
-  end
+  assign z_wide = SUM_W'(z);
+  assign z_alpha[0] = scaled(z_wide, ALPHA_GEAR0);
+  assign z_alpha[1] = scaled(z_wide, ALPHA_GEAR1);
+  assign z_alpha[2] = scaled(z_wide, ALPHA_GEAR2);
+  assign z_rho[0] = scaled(z_wide, RHO_GEAR0);
+  assign z_rho[1] = scaled(z_wide, RHO_GEAR1);
+  assign z_rho[2] = scaled(z_wide, RHO_GEAR2);
 
   logic signed [INTEGRAL_W-1:0] integral;
   logic signed [SUM_W-1:0]      integral_sum;
@@ -124,16 +122,19 @@ module cs_filter
 
   // everything known before the sample is summed first, so the capture-to-word path is one sum
   logic signed [FAST_W-1:0] settled;
-  assign reference_product = (SCALED_W+PHASE_FRAC)'(gain_scaled) * (SCALED_W+PHASE_FRAC)'(fraction);
+  assign reference_product = (NEXT_W+PHASE_FRAC)'(gain_scaled) * (NEXT_W+PHASE_FRAC)'(fraction);
   assign settled = $signed(FAST_W'(reference_product >> PHASE_FRAC))
                  + FAST_W'(integral >>> (INTEGRAL_FRAC - FAST_FRAC))
                  + (FAST_W'(word_base) <<< FAST_FRAC)
                  + FAST_W'(1 << (FAST_FRAC - 1));
 
   // proportional path from the sample captured on the last falling edge
+  logic signed [4:0] whole_periods;
+
+  // the carry joins the count difference, so one product covers both
+  assign whole_periods = 5'(count_difference) - 5'(carry);
   assign y = settled
-           + FAST_W'(count_difference) * $signed(FAST_W'(gain_scaled))
-           - (carry ? $signed(FAST_W'(gain_scaled)) : '0)
+           + FAST_W'(whole_periods) * $signed(FAST_W'(gain_scaled))
            - (high_term ? $signed(FAST_W'(duty_scaled)) : '0)
            - $signed(FAST_W'(edge_index)) * $signed(FAST_W'(recip_scaled));
 

@@ -24,7 +24,7 @@ module cs_norm
 
   // phase error (UI) or frequency error (FCW units) in fine codes, clamped to 32 units
   localparam int INPUT_W = PHE_FRAC + 5 + 1;
-  localparam int PRODUCT_W = INPUT_W + GAIN_W + 1;
+  localparam int PRODUCT_W = INPUT_W + GAIN_USED_W + 1;
   localparam int PRODUCT_SHIFT = PHE_FRAC + GAIN_FRAC - CODES_FRAC;
   localparam int LIMIT = (1 << (INPUT_W - 1)) - 1;
 
@@ -35,7 +35,10 @@ module cs_norm
   assign selected = use_phase ? FE_W'(phe) : fe;
   assign clamped = selected > FE_W'(LIMIT) ? INPUT_W'(LIMIT)
                  : selected < -FE_W'(LIMIT) ? -INPUT_W'(LIMIT) : INPUT_W'(selected);
-  assign product = PRODUCT_W'(clamped) * $signed({1'b0, gain});
+  logic [GAIN_USED_W-1:0]      gain_used;
+
+  assign gain_used = gain >= GAIN_W'(2 ** GAIN_USED_W) ? '1 : GAIN_USED_W'(gain);
+  assign product = PRODUCT_W'(clamped) * $signed({1'b0, gain_used});
   assign codes = CODES_W'(product >>> PRODUCT_SHIFT);
 
   // fine word around its base, with a medium code moved in after it passes 96 or drops under 32

@@ -29,7 +29,7 @@ module cs_pd
 );
 
   localparam int INDEX_W = $clog2(NT + 1);
-  localparam int PRODUCT_W = INDEX_W + RECIP_W;
+  localparam int PRODUCT_W = INDEX_W + RECIP_USED_W;
   localparam int EPSILON_W = PRODUCT_W + 1;
 
   logic [NT-1:0] tdc_sample;
@@ -129,7 +129,10 @@ module cs_pd
   logic [PHASE_W-1:0]          epsilon_phase;
   localparam int EPSILON_SHIFT = RECIP_W - PHASE_FRAC;
 
-  assign elapsed_fraction = PRODUCT_W'(index_held) * PRODUCT_W'(recip);
+  logic [RECIP_USED_W-1:0]     recip_used;
+
+  assign recip_used = recip >= RECIP_W'(2 ** RECIP_USED_W) ? '1 : RECIP_USED_W'(recip);
+  assign elapsed_fraction = PRODUCT_W'(index_held) * PRODUCT_W'(recip_used);
   assign epsilon = (EPSILON_W'(1) <<< RECIP_W)
                    - $signed(EPSILON_W'(elapsed_fraction))
                    - (high_held ? $signed(EPSILON_W'(duty) <<< (RECIP_W - DUTY_W)) : '0);

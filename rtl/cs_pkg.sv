@@ -26,10 +26,14 @@ package cs_pkg;
   localparam int CODES_FRAC = 8;
   localparam int FAST_W = 28;         // signed 15.12 fine codes
   localparam int FAST_FRAC = 12;
-  localparam int SCALED_W = 22;       // UQ10.12 fine codes
   localparam int INTEGRAL_W = 36;     // signed 15.20 fine codes
   localparam int INTEGRAL_FRAC = 20;
   localparam int INTEGRAL_WORD_W = INTEGRAL_W - INTEGRAL_FRAC;
+
+  // datapath widths from the ranges of the words, each word saturated at the top of its range
+  localparam int GAIN_USED_W = 18;    // at most 1024 fine codes per FCW unit, a step of 0.5 or more
+  localparam int RECIP_USED_W = 20;   // 1/P under 1/16, a CKV period of 16 stages or more
+  localparam int INVERSE_USED_W = 20; // 1/P_ref under 1/256, a reference period of 256 stages or more
 
   // loop filter alpha + rho z^-INTEGRAL_DELAY / (1 - z^-1), coefficients in units of 2^-12
   /* verilator lint_off UNUSEDPARAM */

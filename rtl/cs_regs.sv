@@ -218,12 +218,13 @@ module cs_regs
   // 1/P = FCW / P_ref, taken from the written value so it changes with the FCW
   localparam int RECIP_SHIFT = FCW_FRAC + INVERSE_FRAC - RECIP_W;
   logic [FCW_W-1:0]               fcw_operand;
-  logic [FCW_W+INVERSE_W-1:0]     recip_product;
-  logic [FCW_W+INVERSE_W-1:0]     recip_limit;
+  logic [INVERSE_USED_W-1:0]      inverse_used;
+  logic [FCW_W+INVERSE_USED_W-1:0] recip_product;
 
   assign fcw_operand = fcw_accepted ? write_data[FCW_W-1:0] : fcw;
-  assign recip_product = (FCW_W+INVERSE_W)'(fcw_operand) * (FCW_W+INVERSE_W)'(inverse);
-  assign recip_limit = (FCW_W+INVERSE_W)'(1) << (RECIP_SHIFT + RECIP_W);
+  // with 1/P_ref saturated the product stays under the top of RECIP, so RECIP needs no saturation of its own
+  assign inverse_used = inverse >= INVERSE_W'(2 ** INVERSE_USED_W) ? '1 : INVERSE_USED_W'(inverse);
+  assign recip_product = (FCW_W+INVERSE_USED_W)'(fcw_operand) * (FCW_W+INVERSE_USED_W)'(inverse_used);
 
   always_ff @(negedge clk) begin
     if (!rst_n) begin
@@ -348,7 +349,7 @@ module cs_regs
       no_edge <= no_edge_event || (no_edge && !(write_status && write_data[7]));
       cal_fail <= cal_fail_event || (cal_fail && !(write_status && write_data[9]));
 
-      recip <= recip_product >= recip_limit ? '1 : RECIP_W'(recip_product >> RECIP_SHIFT);
+      recip <= RECIP_W'(recip_product >> RECIP_SHIFT);
     end
   end
 

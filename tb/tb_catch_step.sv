@@ -26,6 +26,8 @@ module tb_catch_step;
 
   catch_step_ctrl #(.NT(NT)) dut (.*);
 
+  `include "cs_trace.svh"
+
   `include "cs_bus.svh"
 
   // corner fits

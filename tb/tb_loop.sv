@@ -30,6 +30,8 @@ module tb_loop;
 
   catch_step_ctrl #(.NT(NT)) dut (.*);
 
+  `include "cs_trace.svh"
+
   cs_ckv_model #(.NT(NT)) model (
     .fref(clk),
     .coarse,
