@@ -49,22 +49,21 @@ module cs_pd
     end
   end
 
-  // lowest set bit by a parallel prefix, then its index
-  function automatic logic [NT-1:0] lowest(input logic [NT-1:0] bits);
-    logic [NT-1:0] below;
-    below = bits << 1;
-    for (int span = 1; span < NT; span = span * 2)
-      below = below | (below << span);
-    lowest = bits & ~below;
-  endfunction
+  // index of the lowest set bit by a tree of pairs, NT when none is set
+  localparam int LEAVES = 2 ** $clog2(NT);
 
-  function automatic logic [INDEX_W-1:0] encode(input logic [NT-1:0] one_hot);
-    logic [NT-1:0] mask;
-    for (int bit_index = 0; bit_index < INDEX_W; bit_index++) begin
-      for (int i = 0; i < NT; i++)
-        mask[i] = ((i >> bit_index) & 1) == 1;
-      encode[bit_index] = |(one_hot & mask);
-    end
+  function automatic logic [INDEX_W-1:0] first_set(input logic [NT-1:0] bits);
+    logic [LEAVES-1:0]  found;
+    logic [INDEX_W-1:0] index [LEAVES];
+    found = LEAVES'(bits);
+    for (int leaf = 0; leaf < LEAVES; leaf++)
+      index[leaf] = '0;
+    for (int level = 0; level < $clog2(LEAVES); level++)
+      for (int node = 0; node < (LEAVES >> (level + 1)); node++) begin
+        index[node] = found[2 * node] ? index[2 * node] : index[2 * node + 1] | INDEX_W'(1 << level);
+        found[node] = found[2 * node] | found[2 * node + 1];
+      end
+    first_set = found[0] ? index[0] : INDEX_W'(NT);
   endfunction
 
   // a rising CKV edge shows as a high tap followed by an older low tap
@@ -81,8 +80,8 @@ module cs_pd
   assign falling_found = |falling;
 
   // first transition of each kind, NT when absent
-  assign rising_index = rising_found ? encode(lowest(rising)) : INDEX_W'(NT);
-  assign falling_index = falling_found ? encode(lowest(falling)) : INDEX_W'(NT);
+  assign rising_index = first_set(rising);
+  assign falling_index = first_set(falling);
 
   // stages since the last rising edge, plus the high time when only a falling edge is in the chain
   assign edge_index = rising_found ? rising_index : falling_index;
