@@ -164,8 +164,28 @@ module cs_regs
     end
   end
 
-  assign step_blend = ($signed((STEP_W+10)'(step_to)) - $signed((STEP_W+10)'(step_from)))
-                      * $signed((STEP_W+10)'(step_weight));
+  // the weights take six values, so the blend is a choice of sums of shifts (85 is 5 times 17, 171 twice 85 plus 1)
+  logic signed [STEP_W+9:0] step_difference;
+  logic signed [STEP_W+9:0] step_three;
+  logic signed [STEP_W+9:0] step_five;
+  logic signed [STEP_W+9:0] step_85;
+
+  assign step_difference = $signed((STEP_W+10)'(step_to)) - $signed((STEP_W+10)'(step_from));
+  assign step_three = (step_difference <<< 1) + step_difference;
+  assign step_five = (step_difference <<< 2) + step_difference;
+  assign step_85 = (step_five <<< 4) + step_five;
+
+  always_comb begin
+    case (step_weight)
+      9'd64: step_blend = step_difference <<< 6;
+      9'd128: step_blend = step_difference <<< 7;
+      9'd192: step_blend = step_three <<< 6;
+      9'd85: step_blend = step_85;
+      9'd171: step_blend = (step_85 <<< 1) + step_difference;
+      default: step_blend = '0;
+    endcase
+  end
+
   assign step_interpolated = step_from + STEP_W'(step_blend >>> 8);
 
   // bank settings, also loaded ahead into the logic's output registers
