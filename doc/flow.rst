@@ -309,6 +309,61 @@ a gear shift, a hop or a divider's result can move them while the loop tracks. T
 ``tb_loop`` (every output, the read bus and the filter's output, each reference edge) were compared before and
 after these changes and are identical.
 
+The datapaths were then narrowed to the ranges of their words. The filter forms gain by α and the phase error
+by α and ρ as sums of shifts, one for each set bit of the coefficients in ``rtl/cs_pkg.sv``, and the carry
+joins the count difference in a single product. The step interpolation picks one of its six weights as a sum
+of shifts. The PD finds the first rising and falling transitions with a tree of pairs in place of a prefix and
+an encoder. The gain enters the filter and the normaliser saturated at 1,024 fine codes per FCW unit (a coarse
+step of 0.5 FCW units or more), 1/P enters the filter and the PD saturated under 1/16 per stage (a CKV period
+of 16 stages or more), and 1/P_ref enters the product for RECIP saturated under 1/256 per stage (a reference
+period of 256 stages or more). The words on the bus keep their widths. The counts below come from Yosys 0.69
+with ``read_slang -G NT=80 --top MODULE``, ``synth -flatten -top MODULE`` and ``stat`` on each module, which
+counts fewer cells than the table above, and from the flow's synthesis step alone (``make ... synth`` with
+``flow/config.mk``). No placement or routing was run on the narrowed logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - module
+     - before narrowing (cells)
+     - after narrowing (cells)
+   * - ``cs_filter``
+     - 11,157
+     - 9,969
+   * - ``cs_regs``
+     - 6,051
+     - 5,468
+   * - ``cs_pd``
+     - 3,379
+     - 2,674
+   * - ``cs_norm``
+     - 2,136
+     - 2,055
+   * - ``cs_cal``
+     - 1,794
+     - 1,794
+   * - ``cs_aluc``
+     - 1,295
+     - 1,295
+   * - ``cs_seq``
+     - 75
+     - 75
+   * - ``catch_step_ctrl``, generic and flattened
+     - 25,744
+     - 23,227
+   * - ``catch_step_ctrl`` in the flow's synthesis, mapped to the kit's cells
+     - 38,060 (442,903 µm²)
+     - 33,901 (399,968 µm²)
+
+Before and after, ``tb_catch_step`` (79,933 clock edges) and ``tb_loop`` (2,451) give identical traces of
+every output, the read bus and the filter's output on both clock edges, and ``make rtl-test``,
+``make logic-bench`` and ``make logic-reset`` pass. The logic stays far above a few thousand cells. Seven
+products of two variable words remain at the full width of their operands, namely gain by 1/P, by the duty
+and by the reference fraction, the error by the gain, the FCW by 1/P_ref, and the edge index by 1/P in the PD
+and again by the scaled 1/P in the filter. Each is needed on the cycle after its operands change, and any
+narrower operand would change a trace within the ranges above.
+
 Failures met in the flow
 ------------------------
 

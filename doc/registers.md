@@ -20,7 +20,7 @@ These figures come from the z-domain model in model/gears.py, not from a simulat
 | 0x01 | FCW | 20:0 | rw | 13.0 | Frequency command word. A write outside 9.0 to 18.0, or whose preset leaves 0 to 16, is refused and sets range_fail. An accepted write while running restarts from the preset (hop). |
 | 0x02 | GEAR_HOLD | 1:0 gear, 2 enable | rw | 0 | Pins the FINE gear (3 acts as 2). |
 | 0x03 | PHASE_OFFSET | 17:0 | rw | 0 | Added to R_R when FINE realigns it (test offset, signed UI). |
-| 0x04 | P_REF | 15:0 | rw | 800.0 | TDC stages per reference period. A write starts a 33-cycle division for 1/P_ref. |
+| 0x04 | P_REF | 15:0 | rw | 800.0 | TDC stages per reference period. A write starts a 33-cycle division for 1/P_ref. RECIP is formed from 1/P_ref saturated under 1/256 per stage, so a P_REF under 256 stages gives a RECIP that is too small. |
 | 0x05 | COARSE_STEP | 15:0 | rw | 1.0 | Calibrated coarse step in FCW units. A write starts a 32-cycle division for the normaliser gain 512 / step. |
 | 0x06 | CFW | 20:0 | rw | 13.0 | Central frequency word at c_mid with medium and fine at mid-scale. |
 | 0x07 | C_MID | 4:0 | rw | 8 | Coarse code of CFW. |
@@ -35,8 +35,8 @@ These figures come from the z-domain model in model/gears.py, not from a simulat
 | 0x11 | WORDS | 4:0 coarse, 13:8 medium, 22:16 fine | r | 8, 32, 64 | Current bank words (coarse as a code). |
 | 0x12 | PHE | 17:0, sign-extended | r | 0 | Exact phase error of the sample two cycles back. |
 | 0x13 | FE | 19:0, sign-extended | r | 0 | Exact frequency error of the same sample. |
-| 0x14 | RECIP | 23:0 | r | 0.01625 | 1/P = FCW / P_ref per stage. |
-| 0x15 | GAIN | 18:0 | r | 512.0 | Fine codes per FCW unit. |
+| 0x14 | RECIP | 23:0 | r | 0.01625 | 1/P = FCW / P_ref per stage. The PD and the filter use it saturated under 1/16 per stage (a CKV period of 16 stages or more). |
+| 0x15 | GAIN | 18:0 | r | 512.0 | Fine codes per FCW unit. The filter and the normaliser use it saturated at 1,024 (a coarse step of 0.5 FCW units or more). |
 | 0x16 | AUTO_PRESET | 4:0 | r | 8 | Coarse preset of the last accepted FCW, c_mid + round(FCW - CFW). |
 | 0x17 | SEQUENCE | 2:0 | r | 0 | Sequencer state: 0 off, 1 bias settle, 2 calibration, 3 preset, 4 acquisition, 5 failed. |
 | 0x18 | STEP_LO | 15:0 | rw | 1.0 | Coarse step at c_lo in FCW units, as calibrated. |
