@@ -164,8 +164,28 @@ module cs_regs
     end
   end
 
-  assign step_blend = ($signed((STEP_W+10)'(step_to)) - $signed((STEP_W+10)'(step_from)))
-                      * $signed((STEP_W+10)'(step_weight));
+  // the weights take six values, so the blend is a choice of sums of shifts (85 is 5 times 17, 171 twice 85 plus 1)
+  logic signed [STEP_W+9:0] step_difference;
+  logic signed [STEP_W+9:0] step_three;
+  logic signed [STEP_W+9:0] step_five;
+  logic signed [STEP_W+9:0] step_85;
+
+  assign step_difference = $signed((STEP_W+10)'(step_to)) - $signed((STEP_W+10)'(step_from));
+  assign step_three = (step_difference <<< 1) + step_difference;
+  assign step_five = (step_difference <<< 2) + step_difference;
+  assign step_85 = (step_five <<< 4) + step_five;
+
+  always_comb begin
+    case (step_weight)
+      9'd64: step_blend = step_difference <<< 6;
+      9'd128: step_blend = step_difference <<< 7;
+      9'd192: step_blend = step_three <<< 6;
+      9'd85: step_blend = step_85;
+      9'd171: step_blend = (step_85 <<< 1) + step_difference;
+      default: step_blend = '0;
+    endcase
+  end
+
   assign step_interpolated = step_from + STEP_W'(step_blend >>> 8);
 
   // bank settings, also loaded ahead into the logic's output registers
@@ -218,12 +238,13 @@ module cs_regs
   // 1/P = FCW / P_ref, taken from the written value so it changes with the FCW
   localparam int RECIP_SHIFT = FCW_FRAC + INVERSE_FRAC - RECIP_W;
   logic [FCW_W-1:0]               fcw_operand;
-  logic [FCW_W+INVERSE_W-1:0]     recip_product;
-  logic [FCW_W+INVERSE_W-1:0]     recip_limit;
+  logic [INVERSE_USED_W-1:0]      inverse_used;
+  logic [FCW_W+INVERSE_USED_W-1:0] recip_product;
 
   assign fcw_operand = fcw_accepted ? write_data[FCW_W-1:0] : fcw;
-  assign recip_product = (FCW_W+INVERSE_W)'(fcw_operand) * (FCW_W+INVERSE_W)'(inverse);
-  assign recip_limit = (FCW_W+INVERSE_W)'(1) << (RECIP_SHIFT + RECIP_W);
+  // with 1/P_ref saturated the product stays under the top of RECIP, so RECIP needs no saturation of its own
+  assign inverse_used = inverse >= INVERSE_W'(2 ** INVERSE_USED_W) ? '1 : INVERSE_USED_W'(inverse);
+  assign recip_product = (FCW_W+INVERSE_USED_W)'(fcw_operand) * (FCW_W+INVERSE_USED_W)'(inverse_used);
 
   always_ff @(negedge clk) begin
     if (!rst_n) begin
@@ -348,7 +369,7 @@ module cs_regs
       no_edge <= no_edge_event || (no_edge && !(write_status && write_data[7]));
       cal_fail <= cal_fail_event || (cal_fail && !(write_status && write_data[9]));
 
-      recip <= recip_product >= recip_limit ? '1 : RECIP_W'(recip_product >> RECIP_SHIFT);
+      recip <= RECIP_W'(recip_product >> RECIP_SHIFT);
     end
   end
 
