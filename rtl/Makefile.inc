@@ -18,13 +18,13 @@ $(RTL_BUILD):
 	mkdir -p $@
 
 # a bench passes only on a zero exit and its own "failures = 0" line
-$(RTL_LOGS): $(RTL_BUILD)/%.log: tb/%.sv $(RTL_SOURCES) $(RTL_MODELS) tb/cs_bus.svh $(RTL_CASES) | $(RTL_BUILD)
+$(RTL_LOGS): $(RTL_BUILD)/%.log: tb/%.sv $(RTL_SOURCES) $(RTL_MODELS) tb/cs_bus.svh tb/cs_trace.svh $(RTL_CASES) | $(RTL_BUILD)
 	iverilog -g2012 -Wall -Itb -P$*.NT=$(NT) -o $(RTL_BUILD)/$*.vvp $(RTL_SOURCES) $(RTL_MODELS) $<
 	vvp -n $(RTL_BUILD)/$*.vvp +cases=$(RTL_CASES) > $@.partial || { cat $@.partial; exit 1; }
 	grep -qx 'failures = 0' $@.partial || { cat $@.partial; exit 1; }
 	mv $@.partial $@
 
-$(RTL_BUILD)/tb_catch_step.log: tb/tb_catch_step.sv $(RTL_SOURCES) $(LOGIC_MODELS) $(LOGIC_FITS) tb/cs_bus.svh tb/cs_fitted.svh \
+$(RTL_BUILD)/tb_catch_step.log: tb/tb_catch_step.sv $(RTL_SOURCES) $(LOGIC_MODELS) $(LOGIC_FITS) tb/cs_bus.svh tb/cs_fitted.svh tb/cs_trace.svh \
                                 | $(RTL_BUILD)
 	iverilog -g2012 -Wall -Itb -Imodels -Ptb_catch_step.NT=$(NT) -o $(RTL_BUILD)/tb_catch_step.vvp \
 	  $(RTL_SOURCES) $(LOGIC_MODELS) $<
