@@ -4,6 +4,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +23,10 @@ TRANSISTOR_OFFSET_UI = 0.25
 LOCK_CYCLES = 10
 START_ERROR_PCT = 1.0
 PHE_LATENCY = 2  # a logged PHE belongs to the sample two reference cycles back
+AGREE_STEP_CYCLE = 7
+AGREE_STEP_MEDIUM = 1
+AGREE_CYCLES = 12
+AGREE_MIN_PEAK = 8
 
 # register map, as in rtl/cs_pkg.sv
 ADDR = dict(ctrl=0x00, fcw=0x01, gear_hold=0x02, phase_offset=0x03, p_ref=0x04, coarse_step=0x05,
@@ -104,13 +109,15 @@ def registers(dco, stage_ps, coarse, medium, fine, fcw=FCW_LOOP, offset_ui=PHASE
     return "\n".join(lines) + "\n"
 
 
-def compile_logic(folder, behavioural, tau_ps):
-    """Icarus build of the controller inside its cosimulation wrapper."""
+def compile_logic(folder, behavioural, tau_ps, step_cycle=0):
+    """Icarus build of the controller inside its cosimulation wrapper, with the bench's medium step from
+    step_cycle on when it is not 0."""
     sources = [ROOT / "rtl" / "cs_pkg.sv"] + sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "cs_pkg.sv")
     sources += [ROOT / "tb" / "beh_phase.sv", ROOT / "tb" / "loop_cosim.sv"]
     command = ["iverilog", "-g2012", "-o", str(folder / "ctl.vvp"), "-s", "loop_cosim",
                f"-Ploop_cosim.NT={NT}", f"-Ploop_cosim.BEHAVIOURAL_PHASE={int(behavioural)}",
-               f"-Ploop_cosim.TAU_PS={tau_ps}"] + [str(p) for p in sources]
+               f"-Ploop_cosim.TAU_PS={tau_ps}", f"-Ploop_cosim.STEP_CYCLE={step_cycle}",
+               f"-Ploop_cosim.STEP_MEDIUM={AGREE_STEP_MEDIUM}"] + [str(p) for p in sources]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise SystemExit(f"iverilog failed: {done.stderr.strip()}")
@@ -118,6 +125,8 @@ def compile_logic(folder, behavioural, tau_ps):
 
 def read_trace(path):
     """Reference cycles as logged by the wrapper: cycle, time, PHE (UI), FE, mode, gear, words."""
+    if not Path(path).is_file():
+        raise SystemExit(f"{path}: the run left no trace")
     rows = []
     for line in Path(path).read_text().splitlines():
         if line.startswith("#"):
@@ -220,19 +229,69 @@ def start_conditions(dco, vdd, coarse, medium, fine):
     return "\n".join(lines) + "\n"
 
 
-def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui):
+def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, name="loop", step_cycle=0):
     """The closed loop with every analog block as transistors and the real logic."""
-    folder = corner.folder / "loop"
+    folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    compile_logic(folder, behavioural=False, tau_ps=stage_ps)
+    compile_logic(folder, behavioural=False, tau_ps=stage_ps, step_cycle=step_cycle)
     (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine, offset_ui=offset_ui))
     write_params(folder, dict(fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n", t_max="20p"))
     (folder / "loop_ic.sp").write_text(start_conditions(dco, corner.vdd, coarse, medium, fine))
     for name in ("loop_logic.sp", "stub.sp"):
         (folder / name).write_text((ROOT / "benches" / name).read_text())
     (folder / "catch_step_analog.sp").write_text((ROOT / "spice" / "catch_step_analog.sp").read_text())
-    corner.run("loop.sp", "loop", minutes=TRANSISTOR_MINUTES)
+    corner.run("loop.sp", name, minutes=TRANSISTOR_MINUTES)
     return folder
+
+
+def behavioural(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, name, step_cycle=0):
+    """The transistor run's twin on the settling run's behavioural oscillator and phase domain."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    compile_logic(folder, behavioural=True, tau_ps=stage_ps, step_cycle=step_cycle)
+    (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine, offset_ui=offset_ui))
+    values = {f"beh_fc{n:02d}": f"{dco[f'f_code{n}'] * 1e6:.6g}" for n in range(17)}
+    values.update(beh_km=f"{dco['medium_step_mhz'] * 1e6:.6g}", beh_kf=f"{dco['fine_step_mhz'] * 1e6:.6g}",
+                  fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n", t_max="5p")
+    write_params(folder, values)
+    for deck in ("loop_logic.sp", "beh_dco.sp"):
+        (folder / deck).write_text((ROOT / "benches" / deck).read_text())
+    corner.run("loop_settle.sp", name, minutes=30)
+    return folder
+
+
+def step_response(stepped, plain, step_cycle=AGREE_STEP_CYCLE, cycles=AGREE_CYCLES, step=AGREE_STEP_MEDIUM):
+    """The fine word's response to the medium step over the cycles after it: the stepped run's fine word less
+    that of its twin without the step, so the response to the offset and any start error cancel."""
+    stepped = {row["cycle"]: row for row in stepped}
+    plain = {row["cycle"]: row for row in plain}
+    span = range(step_cycle - 1, step_cycle + cycles + 1)
+    missing = [n for n in span if n not in stepped or n not in plain]
+    if missing:
+        raise ValueError(f"the step response lacks reference cycles {missing}")
+    for n in span:
+        expected = plain[n]["medium"] + (step if n >= step_cycle else 0)
+        if stepped[n]["medium"] != expected:
+            raise ValueError(f"cycle {n}: medium word {stepped[n]['medium']} where the step gives {expected}")
+    for rows in (stepped, plain):
+        aligned = realigned(list(rows.values()))
+        if not aligned or aligned[0]["cycle"] > step_cycle:
+            raise ValueError("the loop had not realigned by the medium step")
+    return [stepped[n]["fine"] - plain[n]["fine"] for n in range(step_cycle + 1, step_cycle + cycles + 1)]
+
+
+def agree_pct(transistor, model, cycles=AGREE_CYCLES):
+    """Largest difference between the transistor and model responses over the cycles after the step, as a
+    percentage of the model's peak response."""
+    if len(transistor) != cycles or len(model) != cycles:
+        raise ValueError(f"a step response needs {cycles} cycles, got {len(transistor)} and {len(model)}")
+    values = [float(v) for v in list(transistor) + list(model)]
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError("a step response holds a value that is not a number")
+    peak = max(abs(float(v)) for v in model)
+    if peak < AGREE_MIN_PEAK:
+        raise ValueError(f"the model's response peaks at {peak:g} codes, under {AGREE_MIN_PEAK}")
+    return 100 * max(abs(float(a) - float(b)) for a, b in zip(transistor, model)) / peak
 
 
 def start_error_pct(ckv_edges, f_settled):
@@ -310,9 +369,22 @@ def main(argv):
     # two-run form: the whole transistor loop takes over 30 minutes a corner, so the settling run uses
     # the behavioural oscillator and phase domain fitted here, and a short transistor run started from
     # the settled words shows the count, the sign of the correction, spur and power
-    settled = settle(corner, dco, tdc["stage_ps"], coarse, medium, fine)
+    stage_ps = tdc["stage_ps"]
+    settled = settle(corner, dco, stage_ps, coarse, medium, fine)
     words = settled.pop("words")
-    folder = transistors(corner, dco, tdc["stage_ps"], *words, TRANSISTOR_CYCLES, TRANSISTOR_OFFSET_UI)
+    run = (TRANSISTOR_CYCLES, TRANSISTOR_OFFSET_UI)
+
+    # agreement: the transistor run's twin with a medium step, against the same pair on the fitted models,
+    # each pair side by side on one thread each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        model_runs = [pool.submit(behavioural, corner, dco, stage_ps, *words, *run, name, step)
+                      for name, step in (("model_plain", 0), ("model_step", AGREE_STEP_CYCLE))]
+        model_plain, model_step = [future.result() for future in model_runs]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        transistor_runs = [pool.submit(transistors, corner, dco, stage_ps, *words, *run, name, step)
+                           for name, step in (("loop", 0), ("agree", AGREE_STEP_CYCLE))]
+        folder, agree_folder = [future.result() for future in transistor_runs]
+
     checked = correction(folder, corner.vdd, TRANSISTOR_OFFSET_UI)
     figures = {"settle_locked": settled["locked"], "settle_ns": settled.get("settle_ns", math.nan),
                "settle_f_mhz": settled.get("f_mhz", math.nan)}
@@ -323,9 +395,22 @@ def main(argv):
         if name in checked:
             figures[name] = checked[name]
     figures["stage_ps"] = tdc["stage_ps"]
+    failure = None
+    try:
+        transistor = step_response(read_trace(agree_folder / "trace.txt"), read_trace(folder / "trace.txt"))
+        model = step_response(read_trace(model_step / "trace.txt"), read_trace(model_plain / "trace.txt"))
+        figures["agree_pct"] = agree_pct(transistor, model)
+        figures["agree_model_peak_codes"] = max(model, key=abs)
+        figures["agree_transistor_peak_codes"] = max(transistor, key=abs)
+        (corner.folder / "agree.txt").write_text(
+            "# fine word's response to the medium step, cycles after the step: transistors, model\n"
+            + "".join(f"{n + 1} {a} {b}\n" for n, (a, b) in enumerate(zip(transistor, model))))
+    except (ValueError, SystemExit) as error:
+        failure = f"loop bench: no agreement figure: {error}"
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-
+    if failure:
+        raise SystemExit(failure)
 
 if __name__ == "__main__":
     main(sys.argv)

@@ -5,7 +5,9 @@ module loop_cosim #(
   parameter int  NT = 80,
   parameter bit  BEHAVIOURAL_PHASE = 1'b0,
   parameter real TAU_PS = 20.0,
-  parameter int  RUN_CYCLE = 1
+  parameter int  RUN_CYCLE = 1,
+  parameter int  STEP_CYCLE = 0,
+  parameter int  STEP_MEDIUM = 0
 ) (
   input  logic [0:31]    din_a,   // din: fref, ckv, tdc_q[0..NT-1], vpa_q[0..7], vpa_sel, set-up clock
   input  logic [0:31]    din_b,
@@ -76,6 +78,13 @@ module loop_cosim #(
   logic vpa_rst_n;
   logic [9:0] status;
 
+  // the bench's medium step reaches the bank alone, so the controller sees it only as a frequency error
+  logic stepped;
+  logic [5:0] medium_bank;
+  logic [5:0] stepped_medium;
+
+  assign medium_bank = stepped ? 6'(int'(medium_code) + STEP_MEDIUM) : medium_code;
+
   catch_step_ctrl #(.NT(NT)) ctrl (
     .clk, .rst_n, .tdc_q, .vpa_q, .vpa_sel,
     .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
@@ -90,7 +99,7 @@ module loop_cosim #(
     if (!init_done) dout = early;
     else begin
       for (int i = 0; i < 16; i++) dout[i] = coarse[i];
-      for (int i = 0; i < 6; i++) dout[16 + i] = medium_code[i];
+      for (int i = 0; i < 6; i++) dout[16 + i] = medium_bank[i];
       for (int i = 0; i < 7; i++) dout[22 + i] = fine[i];
       for (int i = 0; i < 6; i++) dout[29 + i] = trim[i];
       for (int i = 0; i < 4; i++) dout[35 + i] = tilt[i];
@@ -124,6 +133,7 @@ module loop_cosim #(
     run_pending = 1'b0;
     run_word = '0;
     cycle = 0;
+    stepped = 1'b0;
     early = '0;
     regs = $fopen("regs.txt", "r");
     if (regs == 0) $fatal(1, "regs.txt is missing");
@@ -182,8 +192,10 @@ module loop_cosim #(
       end else begin
         reg_we <= 1'b0;
       end
+      if (STEP_CYCLE > 0 && cycle == STEP_CYCLE) stepped = 1'b1;
+      stepped_medium = stepped ? 6'(int'(medium_code) + STEP_MEDIUM) : medium_code;
       $fwrite(trace, "%0d %0.1f %0d %0d %0d %0d %0d %0d %0d %0d\n", cycle, $realtime,
-              ctrl.phe, ctrl.fe, ctrl.mode, ctrl.gear, ctrl.coarse_code, medium_code, fine, status);
+              ctrl.phe, ctrl.fe, ctrl.mode, ctrl.gear, ctrl.coarse_code, stepped_medium, fine, status);
       $fflush(trace);
     end
   end

@@ -1,0 +1,138 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from model import corner
+
+CASES = Path(__file__).parent / "cases"
+STEP = corner.AGREE_STEP_CYCLE
+
+
+def model_response(peak=-40.0):
+    return [peak * (1 - math.exp(-k / 4)) for k in range(1, corner.AGREE_CYCLES + 1)]
+
+
+def recorded():
+    return corner.read_trace(CASES / "loop_trace_settle_tt.txt")
+
+
+def with_step(rows, response, step_cycle=STEP, step=corner.AGREE_STEP_MEDIUM):
+    """The recorded run as its stepped twin would log it: the bank's medium word stepped from step_cycle on
+    and the fine word moved by the given response over the following cycles."""
+    stepped = []
+    for row in rows:
+        n = row["cycle"]
+        move = response[n - step_cycle - 1] if step_cycle < n <= step_cycle + len(response) else 0
+        stepped.append(dict(row, medium=row["medium"] + (step if n >= step_cycle else 0), fine=row["fine"] + move))
+    return stepped
+
+
+def test_equal_responses_agree_exactly():
+    assert corner.agree_pct(model_response(), model_response()) == pytest.approx(0)
+
+
+def test_a_constant_offset_shows_as_its_share_of_the_peak():
+    model = model_response()
+    transistor = [value + 4 for value in model]
+    assert corner.agree_pct(transistor, model) == pytest.approx(100 * 4 / max(abs(v) for v in model))
+
+
+def test_a_factor_of_two_shows():
+    model = model_response()
+    assert corner.agree_pct([2 * v for v in model], model) == pytest.approx(100)
+    assert corner.agree_pct([v / 2 for v in model], model) == pytest.approx(50)
+
+
+def test_a_swapped_sign_shows():
+    model = model_response()
+    assert corner.agree_pct([-v for v in model], model) == pytest.approx(200)
+
+
+def test_the_largest_difference_wins_wherever_it_lies():
+    model = model_response()
+    early = list(model)
+    early[1] += 9
+    early[10] -= 3
+    late = list(model)
+    late[1] += 3
+    late[10] -= 9
+    peak = max(abs(v) for v in model)
+    assert corner.agree_pct(early, model) == pytest.approx(100 * 9 / peak)
+    assert corner.agree_pct(late, model) == pytest.approx(100 * 9 / peak)
+
+
+def test_the_model_peak_is_the_reference():
+    small, large = model_response(-20.0), model_response(-40.0)
+    assert corner.agree_pct(large, small) == pytest.approx(100)
+    assert corner.agree_pct(small, large) == pytest.approx(50)
+
+
+@pytest.mark.parametrize("transistor, model", [
+    (model_response()[:-1], model_response()),
+    (model_response(), model_response()[1:]),
+    ([], []),
+    (model_response()[:-1] + [math.nan], model_response()),
+    (model_response(), model_response()[:-1] + [math.inf]),
+])
+def test_a_short_or_garbled_response_fails(transistor, model):
+    with pytest.raises(ValueError):
+        corner.agree_pct(transistor, model)
+
+
+def test_a_flat_model_response_fails():
+    with pytest.raises(ValueError):
+        corner.agree_pct(model_response(), [0.0] * corner.AGREE_CYCLES)
+
+
+def test_step_response_is_the_stepped_run_less_its_twin():
+    plain = recorded()
+    response = [-3, -8, -14, -19, -23, -27, -30, -32, -34, -35, -36, -37]
+    stepped = with_step(plain, response)
+    assert corner.step_response(stepped, plain) == response
+    with pytest.raises(ValueError, match="medium word"):
+        corner.step_response(plain, stepped)
+
+
+def test_step_response_refuses_a_run_without_the_step():
+    plain = recorded()
+    unstepped = with_step(plain, [-5] * 12, step=0)
+    with pytest.raises(ValueError, match="medium word"):
+        corner.step_response(unstepped, plain)
+
+
+def test_step_response_refuses_a_step_a_cycle_late():
+    plain = recorded()
+    with pytest.raises(ValueError, match="medium word"):
+        corner.step_response(with_step(plain, [-5] * 12, step_cycle=STEP + 1), plain)
+
+
+def test_step_response_refuses_a_step_down_for_a_step_up():
+    plain = recorded()
+    with pytest.raises(ValueError, match="medium word"):
+        corner.step_response(with_step(plain, [-5] * 12, step=-1), plain)
+
+
+def test_step_response_needs_every_cycle_of_the_window():
+    plain = recorded()
+    stepped = with_step(plain, [-5] * 12)
+    short = [row for row in stepped if row["cycle"] <= STEP + 11]
+    with pytest.raises(ValueError, match="lacks"):
+        corner.step_response(short, plain)
+    gap = [row for row in stepped if row["cycle"] != STEP + 4]
+    with pytest.raises(ValueError, match="lacks"):
+        corner.step_response(gap, plain)
+
+
+def test_step_response_needs_the_loop_realigned_before_the_step():
+    plain = [dict(row, phe=19.4) if row["cycle"] <= STEP else row for row in recorded()]
+    with pytest.raises(ValueError, match="realigned"):
+        corner.step_response(with_step(plain, [-5] * 12), plain)
+
+
+def test_a_missing_or_garbled_trace_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        corner.read_trace(tmp_path / "trace.txt")
+    (tmp_path / "trace.txt").write_text("7 125088.5 256 0 3 0 11 33\n")
+    with pytest.raises(SystemExit):
+        corner.read_trace(tmp_path / "trace.txt")
