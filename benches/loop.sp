@@ -47,11 +47,20 @@ xmn out in vss vss sg13_lv_nmos w={wn} l=0.13u
 * (loop_ic.sp) are held only while ngspice finds it, so every decoupling capacitor and device starts settled
 .include loop_ic.sp
 
+* at ss the operating point failed, and so did source stepping alone; a tiny shunt on every node lets it
+* converge at once, as in phase.sp
+.option rshunt=1e12
+.option gminsteps=0
+
+* ngspice cuts trtol from 7 to 1 for a deck with XSPICE devices. Back at 7, the first 45 ns of this deck took
+* 21 to 25 % less CPU at tt and ff, with CKV within 0.03 % and supply power within 0.4 % of the run at 1.
+.option xtrtol=7
 .options method=trap
 .tran 5p {t_stop} 0 {t_max}
 .control
 run
 wrdata ckv.txt v(ckv) v(fref)
 wrdata supply.txt i(vsupa) i(vsupd)
+rusage all
 .endc
 .end
