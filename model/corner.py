@@ -237,8 +237,8 @@ def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, 
     (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine, offset_ui=offset_ui))
     write_params(folder, dict(fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n", t_max="20p"))
     (folder / "loop_ic.sp").write_text(start_conditions(dco, corner.vdd, coarse, medium, fine))
-    for name in ("loop_logic.sp", "stub.sp"):
-        (folder / name).write_text((ROOT / "benches" / name).read_text())
+    for deck in ("loop_logic.sp", "stub.sp"):
+        (folder / deck).write_text((ROOT / "benches" / deck).read_text())
     (folder / "catch_step_analog.sp").write_text((ROOT / "spice" / "catch_step_analog.sp").read_text())
     corner.run("loop.sp", name, minutes=TRANSISTOR_MINUTES)
     return folder
@@ -278,6 +278,18 @@ def step_response(stepped, plain, step_cycle=AGREE_STEP_CYCLE, cycles=AGREE_CYCL
         if not aligned or aligned[0]["cycle"] > step_cycle:
             raise ValueError("the loop had not realigned by the medium step")
     return [stepped[n]["fine"] - plain[n]["fine"] for n in range(step_cycle + 1, step_cycle + cycles + 1)]
+
+
+def agreement(stepped, plain, model_stepped, model_plain):
+    """agree_pct and both peaks from the four run folders, and the two responses as a table."""
+    transistor = step_response(read_trace(Path(stepped) / "trace.txt"), read_trace(Path(plain) / "trace.txt"))
+    model = step_response(read_trace(Path(model_stepped) / "trace.txt"),
+                          read_trace(Path(model_plain) / "trace.txt"))
+    figures = dict(agree_pct=agree_pct(transistor, model), agree_model_peak_codes=max(model, key=abs),
+                   agree_transistor_peak_codes=max(transistor, key=abs))
+    table = "# cycles after the medium step, the fine word's response on transistors and on the models\n"
+    table += "".join(f"{n} {a} {b}\n" for n, (a, b) in enumerate(zip(transistor, model), start=1))
+    return figures, table
 
 
 def agree_pct(transistor, model, cycles=AGREE_CYCLES):
@@ -383,7 +395,11 @@ def main(argv):
     with ThreadPoolExecutor(max_workers=2) as pool:
         transistor_runs = [pool.submit(transistors, corner, dco, stage_ps, *words, *run, name, step)
                            for name, step in (("loop", 0), ("agree", AGREE_STEP_CYCLE))]
-        folder, agree_folder = [future.result() for future in transistor_runs]
+        folder = transistor_runs[0].result()
+        try:
+            agree_folder = transistor_runs[1].result()
+        except ngspice.SimulationError as error:
+            agree_folder = error
 
     checked = correction(folder, corner.vdd, TRANSISTOR_OFFSET_UI)
     figures = {"settle_locked": settled["locked"], "settle_ns": settled.get("settle_ns", math.nan),
@@ -395,22 +411,22 @@ def main(argv):
         if name in checked:
             figures[name] = checked[name]
     figures["stage_ps"] = tdc["stage_ps"]
+
+    # the lock figures stand even when the agreement can't be had, and the bench still fails after them
     failure = None
     try:
-        transistor = step_response(read_trace(agree_folder / "trace.txt"), read_trace(folder / "trace.txt"))
-        model = step_response(read_trace(model_step / "trace.txt"), read_trace(model_plain / "trace.txt"))
-        figures["agree_pct"] = agree_pct(transistor, model)
-        figures["agree_model_peak_codes"] = max(model, key=abs)
-        figures["agree_transistor_peak_codes"] = max(transistor, key=abs)
-        (corner.folder / "agree.txt").write_text(
-            "# fine word's response to the medium step, cycles after the step: transistors, model\n"
-            + "".join(f"{n + 1} {a} {b}\n" for n, (a, b) in enumerate(zip(transistor, model))))
+        if isinstance(agree_folder, Exception):
+            raise ValueError(f"the stepped transistor run failed: {agree_folder}")
+        agreed, table = agreement(agree_folder, folder, model_step, model_plain)
+        figures.update(agreed)
+        (corner.folder / "agree.txt").write_text(table)
     except (ValueError, SystemExit) as error:
         failure = f"loop bench: no agreement figure: {error}"
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if failure:
         raise SystemExit(failure)
+
 
 if __name__ == "__main__":
     main(sys.argv)

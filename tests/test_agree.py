@@ -136,3 +136,32 @@ def test_a_missing_or_garbled_trace_fails(tmp_path):
     (tmp_path / "trace.txt").write_text("7 125088.5 256 0 3 0 11 33\n")
     with pytest.raises(SystemExit):
         corner.read_trace(tmp_path / "trace.txt")
+
+
+def write_trace(folder, rows):
+    folder.mkdir()
+    lines = [f"{r['cycle']} {r['t'] * 1e12:.1f} {round(r['phe'] * 1024)} {round(r['fe'] * 1024)} {r['mode']} {r['gear']} "
+             f"{r['coarse']} {r['medium']} {r['fine']} 131" for r in rows]
+    (folder / "trace.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_agreement_reads_the_four_runs(tmp_path):
+    plain = recorded()
+    response = [0, 0, -8, -17, -23, -26, -29, -35, -38, -37, -36, -39]
+    folders = [write_trace(tmp_path / "loop", plain), write_trace(tmp_path / "agree", with_step(plain, response))]
+    near = [value + (2 if n == 5 else 0) for n, value in enumerate(response)]
+    folders += [write_trace(tmp_path / "model_plain", plain), write_trace(tmp_path / "model_step", with_step(plain, near))]
+    figures, table = corner.agreement(folders[1], folders[0], folders[3], folders[2])
+    assert figures["agree_pct"] == pytest.approx(100 * 2 / 39)
+    assert figures["agree_model_peak_codes"] == -39
+    assert figures["agree_transistor_peak_codes"] == -39
+    assert table.splitlines()[6] == "6 -26 -24"
+
+
+def test_agreement_fails_without_a_trace(tmp_path):
+    plain = recorded()
+    folders = [write_trace(tmp_path / name, plain) for name in ("loop", "model_plain", "model_step")]
+    (tmp_path / "agree").mkdir()
+    with pytest.raises(SystemExit):
+        corner.agreement(tmp_path / "agree", *folders)
