@@ -95,3 +95,12 @@ def test_a_stop_condition_is_no_failure_but_a_bare_interruption_is():
     assert ngspice.errors("Error: time reversal in Icarus Shim VPI!\n") == ["Error: time reversal in Icarus Shim VPI!"]
     late = "5 : condition met: stop  when time > 3.2e-08\n" + "note\n" * 5 + "simulation interrupted\n"
     assert ngspice.errors(late) == ["simulation interrupted"]
+
+
+def test_start_conditions_hold_the_ring_output_at_mid_supply():
+    dco = dict(trim=16, tilt=2)
+    lines = corner.start_conditions(dco, 1.14, 11, 31, 69).splitlines()
+    assert ".ic v(xana.xring.a1)=0" in lines
+    assert ".ic v(xana.xring.a3)=0.57" in lines
+    assert ".ic v(f0)=1.14 v(xlogic.o_f0)=1.14" in lines
+    assert ".ic v(c11)=0 v(xlogic.o_c11)=0" in lines
