@@ -272,8 +272,13 @@ def step_response(stepped, plain, step_cycle=AGREE_STEP_CYCLE, cycles=AGREE_CYCL
     missing = [n for n in span if n not in stepped or n not in plain]
     if missing:
         raise ValueError(f"the step response lacks reference cycles {missing}")
+    base = plain[span[0]]["medium"]
+    moved = [n for n in span if plain[n]["medium"] != base]
+    if moved:
+        raise ValueError(f"the controller moved the medium word itself at cycle {moved[0]}, so the fine word's "
+                         "response is not the step's alone")
     for n in span:
-        expected = plain[n]["medium"] + (step if n >= step_cycle else 0)
+        expected = base + (step if n >= step_cycle else 0)
         if stepped[n]["medium"] != expected:
             raise ValueError(f"cycle {n}: medium word {stepped[n]['medium']} where the step gives {expected}")
     for rows in (stepped, plain):

@@ -113,6 +113,16 @@ def test_step_response_refuses_a_step_down_for_a_step_up():
         corner.step_response(with_step(plain, [-5] * 12, step=-1), plain)
 
 
+def test_step_response_refuses_a_medium_word_that_the_controller_moved():
+    # at ss the fine word sat on its rail in both runs and the controller raised the medium word itself
+    plain = [dict(row, medium=row["medium"] + (1 if row["cycle"] >= 14 else 0)) for row in recorded()]
+    stepped = [dict(row, medium=row["medium"] + (1 if row["cycle"] >= STEP else 0)) for row in recorded()]
+    with pytest.raises(ValueError, match="controller moved"):
+        corner.step_response(stepped, plain)
+    with pytest.raises(ValueError, match="medium word"):
+        corner.step_response(with_step(recorded(), [-5] * 12, step=2), recorded())
+
+
 def test_step_response_needs_every_cycle_of_the_window():
     plain = recorded()
     stepped = with_step(plain, [-5] * 12)
