@@ -420,16 +420,18 @@ def main(argv):
             figures[name] = checked[name]
     figures["stage_ps"] = tdc["stage_ps"]
 
-    # the lock figures stand even when the agreement can't be had, and the bench still fails after them
+    # an agreement that can't be had leaves loop.agree_pct unprinted, which fails its row, while the lock
+    # figures stand; a failed simulation still fails the whole bench after them
     failure = None
-    try:
-        if isinstance(agree_folder, Exception):
-            raise ValueError(f"the stepped transistor run failed: {agree_folder}")
-        agreed, table = agreement(agree_folder, folder, model_step, model_plain)
-        figures.update(agreed)
-        (corner.folder / "agree.txt").write_text(table)
-    except (ValueError, SystemExit) as error:
-        failure = f"loop bench: no agreement figure: {error}"
+    if isinstance(agree_folder, ngspice.SimulationError):
+        failure = f"loop bench: the stepped transistor run failed: {agree_folder}"
+    else:
+        try:
+            agreed, table = agreement(agree_folder, folder, model_step, model_plain)
+            figures.update(agreed)
+            (corner.folder / "agree.txt").write_text(table)
+        except (ValueError, SystemExit) as error:
+            print(f"loop bench: no agreement figure: {error}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if failure:
