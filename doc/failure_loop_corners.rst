@@ -115,13 +115,11 @@ peak response (``step_response()``, ``agree_pct()`` and ``agreement()`` in ``mod
 
 Results
 -------
-The tt and ff figures are those of ``signoff sim signoff/catch_step.toml loop --corner X`` on this deck. The ff
-bench printed every figure below and then exited with 1 for the missing agreement, so signoff read none of
-them; the bench now leaves ``loop.agree_pct`` out and keeps the rest.
-At ss the loop bench's dco, tdc and settling runs came from the same command before the start change, and
-the four runs that follow them (transistor run, stepped twin, model pair) were then started by hand with the
-bench's own functions from that folder, because the machine had no third pair of threads left before the
-deadline. All figures are schematic, one thread a run, on the shared machine.
+Every figure below comes from ``signoff sim signoff/catch_step.toml loop --corner X`` on this deck,
+schematic, one thread a run, on the shared machine. The ff bench printed every figure below and then exited
+with 1 for the missing agreement, so signoff read none of them; the bench now leaves ``loop.agree_pct`` out
+and keeps the rest, as the ss run shows. The ss runs were first made by hand with the bench's own functions,
+and the bench then gave the same trace and figures.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +166,7 @@ deadline. All figures are schematic, one thread a run, on the shared machine.
      - none
    * - CPU, transistor run and stepped twin (s)
      - 1516 and 1536
-     - 1615 and 1267
+     - 1315 and 1329
      - 1527 and 1518
 
 At tt the figures before this change were a kick of 36 codes, a last phase error of −0.01 UI, −41.3 dBc,
