@@ -155,18 +155,51 @@ foreach kind fall rise
   let pass = pass + 1
 end
 
+* tap 0's latch samples earlier than the close less two stage delays at ss 1.14 v -40 c and later at
+* ff 1.14 v 125 c, by more than 12 ps, so the rising-edge points are centred on the delay at which q0
+* changes in runs of one pulse, found by halving a 120 ps span five times
+setplot $calplot
+let lo0 = -60e-12
+let hi0 = 60e-12
+repeat 5
+  setplot $calplot
+  let theta = 0.5*(lo0 + hi0)
+  let rise = ceil((tfc + dclose - theta - din - 2*tau - dck)/period)*period + dck
+  let pclose = rise + theta + din + 2*tau
+  let dtc = pclose - dclose - dfdrv - 30e-12 - 8e-9
+  alterparam dt1 = $&dtc
+  let tend = pclose + 0.35e-9
+  let tread = pclose + 0.3e-9
+  set treadv = $&tread
+  reset
+  tran 10p $&tend
+  let q0v = -1
+  meas tran q0v find v(q0) at=$treadv
+  set q0s = $&q0v
+  setplot $calplot
+  if $q0s < -0.5
+    let ok = 0
+  end
+  if $q0s > $halfv
+    let hi0 = theta
+  else
+    let lo0 = theta
+  end
+end
+let shift0 = 0.5*(lo0 + hi0)
+
 * sweep points as delays from the ckv rise to the sampling instant, where ckv's edges cross tap 0 and
 * tap 4: both sides of the rising edge, which wraps the count, of the falling edge, and of the two
 * points where tap 4 changes the retimer's edge kind; in an ss run placed from the early-edge delays tap 4
 * switched more than 10 ps after them, and at ff the falling edge reached tap 0 more than 8 ps early, so
-* those points sit 20 ps out
+* those points sit 20 ps out; the rising-edge points sit 4 and 16 ps either side of the delay found above
 let slots = 10
 let offs = 0*vector(10)
 let edge = 0*vector(10)
-let offs[0] = -12
+let offs[0] = -16
 let offs[1] = -4
 let offs[2] = 4
-let offs[3] = 12
+let offs[3] = 16
 let edge[4] = 1
 let offs[4] = -20
 let edge[5] = 1
@@ -206,7 +239,7 @@ if ok = 1
     let period = 1/$f
     let highck = high900 + 0.5*period - 0.5/900e6
     let anchor = vector(4)
-    let anchor[0] = 0
+    let anchor[0] = shift0
     let anchor[1] = highck + dinf - din
     let anchor[2] = d04[0]
     let anchor[3] = highck + dinf + d04[1] - din
@@ -244,6 +277,7 @@ if ok = 1
     setplot $calplot
     print tau din dclose slotbase slotlen slots taps seltap nt half > phase_params_{$f}.txt
     print edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 edge8 edge9 >> phase_params_{$f}.txt
+    print shift0 >> phase_params_{$f}.txt
     setplot $tranplot
     wrdata phase_{$f}.txt v(ckv) v(fref) v(fref_d) v(xtdc.n0) v(xtdc.n1) v(xtdc.n5) v(xtdc.p) v(sel) v(ckr) v(rst_n) v(xret.ckd) v(xret.ckb) v(xret.db) v(xvpa.p) v(xvpa.b0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(vq0) v(vq1) v(vq2) v(vq3) v(vq4) v(vq5) v(vq6) v(vq7)
   end
