@@ -206,13 +206,14 @@ more with the corrected script and gave the same figures.
      - phase, schematic
      - at most 0
      - missing, sweep refused
-     - missing, sweep refused
+     - 0 slips
      - 0 slips
      - 0 slips
 
 Every row held at both passive crossings. The ring, the coarse DAC, the TDC and the output buffer held at all
 four. The dco bench missed two of its limits when fast and hot, stopped when slow and cold, and the phase
-sweep was refused at both of those crossings. Across the crossings the TDC span fell to 1419 ps at
+sweep was refused at slow and cold. The phase row at ``ss_m40C_1v14`` and ``ff_125C_1v14`` comes from a later
+run of the phase bench alone, after its tap 0 points were moved (see the note below). Across the crossings the TDC span fell to 1419 ps at
 ``ff_m40C_1v26_wcs`` against 1428 ps at the ff sign-off corner, and the phase sweep's retimer margin fell to
 79.8 ps there, its least of the four.
 
@@ -252,8 +253,8 @@ CPU time of each run in seconds, one thread, including signoff's own work:
      - 152
      - 166
    * - phase
-     - 1004
-     - 643
+     - 1004, later 1062
+     - 643, later 802
      - 778
      - 605
 
@@ -315,16 +316,26 @@ this crossing must then show.
 Phase sweep points on one side of a crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ``ss_m40C_1v14`` and ``ff_125C_1v14`` the phase bench's judge (``model/phase_bench.py``) refused the
-sweep, so ``phase_slips`` is missing there. It counted no slip in 20 points at either crossing (worst error
-0.026 UI and 0.014 UI), but the four points around CKV's rising edge at tap 0 all read the level on one side
+In the ``make crossings`` run the phase bench's judge (``model/phase_bench.py``) refused the sweep at
+``ss_m40C_1v14`` and ``ff_125C_1v14``, although it counted no slip in 20 points at either crossing (worst
+error 0.026 UI and 0.014 UI). The four points around CKV's rising edge at tap 0 all read the level on one side
 of it, at both frequencies: all before the edge at slow and cold, all after it at fast and hot. At slow and
-cold both points around tap 4's falling crossing at 450 MHz also read the level before it. Those
-crossings decide the result, so the judge fails a sweep that does not straddle them. No point slipped, but
-the result at these two crossings is undecided because the placement missed.
+cold both points around tap 4's falling crossing at 450 MHz also read the level before it. Those crossings
+decide the result, so the judge fails a sweep that does not straddle them.
 
-The deck places the tap 0 points at −12, −4, +4 and +12 ps from delays measured in its calibration run, and
-at these two crossings the true edge lies further out. The fix in the bench would place those four points from
-a tap 0 delay measured on an edge near the sampling close, as it already does for tap 4, or spread them to
-±20 ps like the other crossings' points. The sweep at the passive crossings straddled every crossing and
-held.
+The deck had placed the tap 0 points at −12, −4, +4 and +12 ps from the instant two stage delays before the
+close, and the tap 0 latch samples away from that instant by more than 12 ps at these two crossings. The deck
+now finds the instant from the latch in single-pulse runs before the sweep and places the points at −16, −4,
++4 and +16 ps from it (``doc/failure_phase_sweep.rst``). The judge was not changed. The phase bench was then
+run again at both crossings, one ``signoff sim crossings/catch_step.toml phase --corner CORNER`` each.
+
+At ``ff_125C_1v14`` the sweep straddled every crossing and held, with 0 slips in 20 points, worst error
+0.0143 UI, retimer margin 110.4 ps and VPA margin 110.9 ps. The tap 0 delay came out at −13.1 ps.
+
+At ``ss_m40C_1v14`` the tap 0 points now straddle the rising edge at both frequencies, with the delay at
++20.6 ps, and no point slipped (worst error 0.0244 UI, retimer margin 150.7 ps, VPA margin 165.7 ps). Both
+points around tap 4's falling crossing at 450 MHz still read the level before it, so the judge refused the
+sweep again and ``phase_slips`` stays missing there. Those points sit ±20 ps from the delay measured on an
+edge near the close at 900 MHz. Placing them from the select latch the way the tap 0 points are now placed
+from the tap 0 latch is the next step, and it was not run here. The passive crossings were not run again
+with the new placement.

@@ -48,6 +48,30 @@ to two thirds of the steps.
 one. It prints ``missed_crossings`` and fails the bench when a crossing's first point is not on the side
 before it or its last point not on the side after it, since such a sweep has not tested that crossing.
 
+Tap 0 points on one side of the rising edge at two crossings
+-------------------------------------------------------------
+At ``ss_m40C_1v14`` and ``ff_125C_1v14`` (``doc/crossings.rst``) the judge refused the sweep although no
+point slipped. The four points around CKV's rising edge at tap 0 sat at −12, −4, +4 and +12 ps from the
+instant two stage delays before the close, and all four read the level before the edge at slow and cold
+and after it at fast and hot. One calibration run at ``ff_125C_1v14`` with the tap 0 edge placed at that
+instant measured the edge 1.9 ps from its predicted place against the close of the same pulse, so the
+delays were right and the miss lies in where the tap 0 latch takes its sample.
+
+The deck now finds that instant from the latch itself. Before the sweep it runs single pulses at 900 MHz
+with the tap 0 edge at a trial delay from the predicted instant and reads ``q0`` 0.3 ns after the close.
+Each run halves a span of −60 to +60 ps, and after five runs the rising-edge points sit at −16, −4, +4 and
++16 ps from the middle of the last 3.75 ps span. The deck prints that delay as ``shift0`` beside the
+sweep's parameters. A ``q0`` that was not read stops the sweep, and the judge then fails the bench on the
+missing files. The judge is unchanged, and its tests now also hold tap 0 rising-edge points that both lie
+before or both after the edge, which it must refuse.
+
+The delay came out at −13.1 ps at ``ff_125C_1v14`` and +20.6 ps at ``ss_m40C_1v14``, and the tap 0 points
+straddled the rising edge at both frequencies at both crossings. The sweep at ``ff_125C_1v14`` was accepted
+with 0 slips. At ``ss_m40C_1v14`` both points around tap 4's falling crossing at 450 MHz still read the level
+before it, as they had before this change, so the judge refused that sweep. Those points are placed from the
+chain delay and not from the select latch, and the same search on the select latch was not tried. The five
+runs raised the deck's CPU time at ``ff_125C_1v14`` from 643 s to 802 s.
+
 Runs
 ----
 Each figure comes from one ``signoff sim signoff/catch_step.toml BENCH --corner CORNER`` run on the
