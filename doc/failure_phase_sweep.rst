@@ -125,3 +125,27 @@ to ±20 ps, and the ff column is from the deck with ±20 ps.
 
 With the falling-edge points at ±8 ps, the ff run (838 s) decoded all 20 points within 0.0086 UI without a
 slip, but both falling-edge points lay after the edge at both frequencies, so the post script failed it.
+
+With the tap 0 points placed from the tap 0 latch, the phase bench was run again on the schematic, one
+``signoff sim signoff/catch_step.toml phase --corner CORNER`` run per corner, with CPU time measured the
+same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_25C_1v20
+   * - phase.slips (20 points)
+     - 0
+   * - phase.worst_error_ui
+     - 0.0156
+   * - phase.retimer_margin_ps
+     - 107.3
+   * - phase.vpa_margin_ps
+     - 123.9
+   * - phase.missed_crossings
+     - 0
+   * - tap 0 delay found
+     - −1.9 ps
+   * - phase CPU time
+     - 938 s
