@@ -128,7 +128,7 @@ slip, but both falling-edge points lay after the edge at both frequencies, so th
 
 With the tap 0 points placed from the tap 0 latch, the phase bench was run again on the schematic, one
 ``signoff sim signoff/catch_step.toml phase --corner CORNER`` run per corner, with CPU time measured the
-same way. The ff_m40C_1v26 corner was not run again with this placement.
+same way.
 
 .. list-table::
    :header-rows: 1
@@ -136,24 +136,32 @@ same way. The ff_m40C_1v26 corner was not run again with this placement.
    * - figure
      - tt_25C_1v20
      - ss_125C_1v14
+     - ff_m40C_1v26
    * - phase.slips (20 points)
+     - 0
      - 0
      - 0
    * - phase.worst_error_ui
      - 0.0156
      - 0.0265
+     - 0.0086
    * - phase.retimer_margin_ps
      - 107.3
      - 157.4
+     - 91.0
    * - phase.vpa_margin_ps
      - 123.9
      - 164.5
+     - 87.9
    * - phase.missed_crossings
+     - 0
      - 0
      - 0
    * - tap 0 delay found
      - −1.9 ps
      - +1.9 ps
+     - −5.6 ps
    * - phase CPU time
      - 938 s
      - 1268 s (21 min wall)
+     - 931 s
