@@ -52,7 +52,7 @@ H is the CKV high time in stages and is passed separately from P. A word that ho
 
 `benches/tdc.sp` runs one reference period at 900 MHz on the whole `tdc` and prints the span from the first two edges that cross the chain, the mean stage and the supply power over the period. It writes the sampled word, and `model/tdc_bench.py` fails the bench on a bubble (the fewest taps that must flip so that every inner run lasts a quarter of a CKV period or more), on a word with too few CKV edges for the span, on an inner run longer than three quarters of a period, and on a level in the middle third of the swing.
 
-`benches/phase.sp` drives the delay line, gate, pulse and the first six taps of the TDC, with the retimer and the VPA, and loads `p`/`pb` with the clock pins of the other 74 latches as capacitors. A short calibration run measures, for each edge direction, the delays that place the sweep points. Each frequency then runs 10 chained FREF pulses, each just before or just after one of the four crossings that decide the result: CKV's rising and falling edges at tap 0, and the two tap 4 crossings where the retimer changes edge kind. `model/phase_bench.py` reads the waveforms, takes the deeper taps from the tap 0 record, decodes each point and compares φ_V with the CKV phase from edge times. A point more than 0.1 UI off, a tap word that matches no decode, a missing CKR or a missing sample is a slip, and a crossing without a point on each side fails the bench (`missed_crossings`).
+`benches/phase.sp` drives the delay line, gate, pulse and the first six taps of the TDC, with the retimer and the VPA, and loads `p`/`pb` with the clock pins of the other 74 latches as capacitors. A short calibration run measures, for each edge direction, the delays that place the sweep points, and five single pulses at 900 MHz then find by halving where the tap 0 latch actually samples CKV's rising edge, so the points around that edge sit 4 and 16 ps either side of it (`shift0` in the parameter file). Each frequency then runs 10 chained FREF pulses, each just before or just after one of the four crossings that decide the result: CKV's rising and falling edges at tap 0, and the two tap 4 crossings where the retimer changes edge kind. `model/phase_bench.py` reads the waveforms, takes the deeper taps from the tap 0 record, decodes each point and compares φ_V with the CKV phase from edge times. A point more than 0.1 UI off, a tap word that matches no decode, a missing CKR or a missing sample is a slip, and a crossing without a point on each side fails the bench (`missed_crossings`).
 
 ## Results
 
