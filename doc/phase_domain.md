@@ -64,7 +64,7 @@ Figures from `signoff sim signoff/catch_step.toml tdc` and `... phase` on the sc
 | tdc.stage_ps | 23.9 | 33.7 | 18.1 |
 | tdc bubbles | 0 | 0 | 0 |
 | phase.slips (20 points) | 0 | 0 | 0 |
-| phase.worst_error_ui | 0.0183 | 0.0267 | 0.0086 |
+| phase.worst_error_ui | 0.0156 | 0.0265 | 0.0086 |
 | phase.retimer_margin_ps | 107.3 | 157.4 | 91.0 |
 | phase.vpa_margin_ps | 123.9 | 164.5 | 87.9 |
 | phase.missed_crossings | 0 | 0 | 0 |
