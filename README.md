@@ -44,10 +44,11 @@ the blocks as committed; `signoff run` on each configuration makes all of them a
 | hop 900 to 450 MHz, within 300 kHz (µs) | 0.50 | 0.72 | 0.96 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
 | integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 108.0 | | | ≤ 15 | model, noise budget from ring ISF and .noise |
 | settling run: lock from 0.25 UI in gear 0 | locked, 120 ns | locked, 120 ns | locked, 120 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
-| transistor run: count, sign, start (`loop.locked`) | 1 | operating point fails | over its time limit | 1 | loop, transistor run, schematic |
-| reference spur at 900 MHz, last ten cycles (dBc) | −41.3 | | | ≤ −35 | loop, transistor run, schematic |
-| power at 900 MHz, both supplies (mW) | 1.74 | | | ≤ 20 (12 stretch) | loop, transistor run, schematic |
-| CKV 10 to 20 ns against the last ten cycles (%) | −0.96 | | | within ±1 | loop, transistor run, schematic |
+| transistor run: count, sign, start (`loop.locked`) | 1 | 1 | 1 | 1 | loop, transistor run, schematic |
+| reference spur at 900 MHz, last ten cycles (dBc) | −47.5 | −43.6 | −43.9 | ≤ −35 | loop, transistor run, schematic |
+| power at 900 MHz, both supplies (mW) | 1.74 | 1.68 | 1.85 | ≤ 20 (12 stretch) | loop, transistor run, schematic |
+| CKV 10 to 20 ns against the last ten cycles (%) | −0.30 | −0.09 | −0.32 | within ±1 | loop, transistor run, schematic |
+| fine word's answer to a one-code medium step, transistors against model (%) | 37.2 | 39.5 | 36.4 | ≤ 20 | loop, stepped transistor run against the fitted models |
 | logic testbench failures, 79 cases | 0 | | | 0 | logic, model |
 | logic outputs unknown after reset | 0 | | | 0 | logic (Icarus) |
 | output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | | | 45 to 55 (plan) | outbuf, schematic |
@@ -150,7 +151,7 @@ CPU time of one run, one thread, on a machine shared with other runs:
 | `phase.sp` | 848 s | 1167 s | 876 s |
 | model bench (dco, tdc, hops, noise at tt) | 8.7 min | 8.6 min | 9.2 min |
 | loop settling run | about 70 s | about 70 s | about 70 s |
-| loop transistor run, 18 cycles | about 40 min | operating point fails | over 70 min |
+| loop transistor run and its stepped twin, 18 cycles each, side by side | about 25 min each | about 22 min each | about 25 min each |
 | logic bench (79 cases) | 3.3 min | | |
 | coarse DAC bench, extracted | 2.9 min | | 3.1 min |
 
