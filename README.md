@@ -113,24 +113,31 @@ specification describes takes over 30 minutes a corner. The loop bench therefore
   stage delay measured by `benches/tdc.sp`) around the real logic, from the preset with a 0.25 UI phase
   error in gear 0 until ten cycles are settled;
 - a transistor run of 18 reference cycles started from the settled words, with a 0.25 UI offset. It starts
-  from the operating point of the whole deck, with only the code nodes and one ring node held while ngspice
-  finds it. It shows the count (every phase advance equal to FCW within a tenth of a cycle), the sign of the
-  correction (the fine word's kick and the fall of the phase error), and gives spur, power and CKV's
-  frequency error from 10 to 20 ns against the last ten cycles.
+  from the operating point of the whole deck, with only the code nodes, one ring node and the ring's output
+  held while ngspice finds it. It shows the count (every phase advance equal to FCW within a tenth of a
+  cycle), the sign of the correction (the fine word's kick and the fall of the phase error), and gives spur,
+  power and CKV's frequency error from 10 to 20 ns against the last ten cycles;
+- beside it on a second thread, its twin with the medium bank's word raised by one code at the realignment
+  cycle, behind the controller's back. The fine word's answer (the twin's fine word less the first run's)
+  over the next twelve cycles is compared with the same pair on the behavioural oscillator, and
+  `loop.agree_pct` is the largest difference as a percentage of the model's peak answer.
 
 `loop.locked` is 1 only when the settling run locks, the transistor run realigns with ten or more cycles
 after it, counts right, corrects with the right sign and starts within 1 % of its settled frequency.
-`doc/lock_transient.png` shows both runs at tt from the sign-off run (`model/plot_lock.py` on its run folder).
+`doc/lock_transient.png` shows both runs at tt (`model/plot_lock.py` on a loop run folder).
 
-In the sign-off run at tt the transistor run realigned at its seventh cycle with a phase error of 0.27 UI,
-kicked the fine word up by 36 codes, and brought the error down to −0.01 UI by its last cycle, with every
-phase advance equal to FCW within one TDC stage. Over its last ten cycles CKV ran at 900.84 MHz, the
-reference spur was −41.3 dBc and the two supplies drew 1.74 mW. CKV from 10 to 20 ns ran 0.96 % below that,
-inside the 1 % that the start allows but close to it, because the ring and its ac-coupled buffer take a few
-nanoseconds to settle after the operating point. At ss the operating point of the whole deck did not converge
-(timestep too small), and the ff run does not finish its 18 cycles within its 70-minute limit, so lock and
-spur at those corners stay in `signoff/pending`. The settling runs lock at all three corners within 120 ns
-of the realignment.
+In the `signoff sim signoff/catch_step.toml loop` runs of this commit the transistor run locked at all three
+corners. At tt it realigned with a phase error of 0.25 UI, kicked the fine word up by 37 codes and brought
+the error to −0.05 UI by its last cycle. At ss the kick was 28 codes and the error went from 0.19 to
+−0.14 UI, and at ff 38 codes from 0.28 to 0.02 UI. Over the last ten cycles CKV ran within 0.1 % of 900 MHz,
+the reference spur was −47.5, −43.6 and −43.9 dBc and the supplies drew 1.74, 1.68 and 1.85 mW at tt, ss
+and ff. The settling runs lock at all three corners within 120 ns of the realignment.
+
+The agreement misses its 20 % at every corner (37.2, 39.5 and 36.4 %). The settled medium word is 31, so the
+one-code step is the medium bank's major carry, and on transistors the fine word answers it with 33 to 34
+codes against the model's 43 to 44, with a switching kick that the model lacks. The model takes the mean
+medium step, so the carry's own step must enter the fit, or the step must be taken from another word
+(`doc/failure_loop_corners.rst`).
 
 The start took three changes. Under `uic` every node that the .ic lines could not name started at 0 V, and
 the ring ran near 2.8 GHz and drifted for hundreds of nanoseconds. Without `uic`, a run with the logic's
@@ -141,6 +148,11 @@ each word's route to its bank carries an estimated 50 fF, which holds the start 
 The transistor run's offset was raised from 0.1 to 0.25 UI, the same as the settling run's, because a ring
 running 0.2 % fast at the settled words shifts the realigned error by about 0.06 UI before the first
 correction, which brought a 0.1 UI offset near the sign check's threshold of half the offset.
+At ss the operating point did not converge until every node got a 1e12 ohm shunt (`.option rshunt=1e12`,
+as in the phase bench), and the ring's output then sat at its low rail, which charged the ckv buffer's
+coupling capacitor wrongly and held CKV still for 15 ns; the output is now held at mid-supply while the
+operating point is found. ngspice cuts the truncation tolerance to 1 in a deck with XSPICE devices, and
+`.option xtrtol=7` restores it, which saved a fifth of the CPU time with CKV within 0.03 %.
 
 CPU time of one run, one thread, on a machine shared with other runs:
 
