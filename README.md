@@ -124,7 +124,8 @@ specification describes takes over 30 minutes a corner. The loop bench therefore
 
 `loop.locked` is 1 only when the settling run locks, the transistor run realigns with ten or more cycles
 after it, counts right, corrects with the right sign and starts within 1 % of its settled frequency.
-`doc/lock_transient.png` shows both runs at tt (`model/plot_lock.py` on a loop run folder).
+`doc/lock_transient.png` shows both runs at tt from the `signoff sim` loop run of this commit (`model/plot_lock.py`
+on its run folder).
 
 In the `signoff sim signoff/catch_step.toml loop` runs of this commit the transistor run locked at all three
 corners. At tt it realigned with a phase error of 0.25 UI, kicked the fine word up by 37 codes and brought
