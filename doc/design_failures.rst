@@ -164,8 +164,10 @@ Operating point of the whole loop deck at ss
 --------------------------------------------
 In the sign-off run at ss the transistor loop deck stopped before its first time point: the transient
 operating point failed with a timestep too small, after gmin stepping. The same deck found its operating
-point at tt and ff. The cause has not been found yet, and the ss lock and spur rows stay open. Source
-stepping first, as the phase bench does at every corner, is the next thing to try.
+point at tt and ff. Source stepping alone also failed, with every node at nan. A 1e12 ohm shunt on every
+node (``.option rshunt=1e12``) lets the point converge at once, and holding the ring's output at mid-supply
+while it is found gives the ckv buffer's coupling capacitor the right charge. The run now locks at ss
+(``doc/failure_loop_corners.rst``).
 
 Stop conditions read as failed runs
 -----------------------------------
@@ -174,3 +176,11 @@ ngspice then prints "simulation interrupted". The loop and model benches run ``d
 ``model/ngspice.py``, which counted that line as a failure, so both benches stopped at every corner in a
 sign-off run while the dco bench itself passed. An interruption now counts as a failure only when no
 ``condition met: stop`` line stands in the four lines before it (``tests/test_corner.py``).
+
+Notes of their own
+------------------
+Longer failures have their own notes: the bank span readings of the dco bench
+(``doc/failure_bank_span_reading.rst``), the coarse step under mismatch (``doc/failure_coarse_mismatch.rst``),
+the transistor loop at ss and ff and the agreement (``doc/failure_loop_corners.rst``), the jitter estimate and
+its attempts (``doc/failure_jitter.rst``), the phase sweep (``doc/failure_phase_sweep.rst``), the crossings
+(``doc/crossings.rst``) and the flow (``doc/flow.rst``).
