@@ -207,6 +207,8 @@ The first loop was reviewed block by block, with runs at tt, and faults F1 to F1
      - The transistor run costs about 8 to 19 s of CPU a nanosecond, and the sign-off run's time was not
        known per bench.
      - CI time
-     - The dco bench was halved (about 3 minutes a corner) and the phase sweep cut to 20 points. CPU times
-       per bench and corner are in the README.
+     - The dco bench was halved (about 3 minutes a corner) and the phase sweep cut to 20 points. The loop
+       deck restores ngspice's truncation tolerance (``xtrtol=7``), which saved a fifth, and its transistor
+       run now takes about 25 minutes of CPU at each corner. CPU times per bench and corner are in the
+       README.
      - README, section Closed-loop runs.
