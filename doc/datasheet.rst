@@ -125,25 +125,25 @@ their source. The README's results table lists the same figures.
    * - lowest frequency, code 0 (MHz)
      - 356.8
      - 375.6
-     - 376.3
+     - 376.2
      - ≤ 450
      - dco bench, schematic
    * - highest frequency, code 16 (MHz)
-     - 1152.1
-     - 1176.6
-     - 1194.1
+     - 1148.4
+     - 1157.2
+     - 1190.2
      - ≥ 900
      - dco bench, schematic
    * - coarse step, nominal (MHz)
-     - 47.9–50.6
-     - 48.3–51.1
-     - 47.9–55.9
+     - 46.9–50.6
+     - 47.1–49.5
+     - 47.3–54.6
      - 44 to 56
      - dco bench, schematic
    * - coarse step, 8 mismatch seeds (MHz)
-     - 45.8–51.9
-     - 45.0–52.9
-     - 47.0–56.8
+     - 44.8–51.0
+     - 46.0–51.3
+     - 46.5–55.7
      - 44 to 56
      - dco bench, schematic
    * - unstarved ring (MHz)
@@ -153,8 +153,8 @@ their source. The README's results table lists the same figures.
      - ≥ 2700
      - ring bench, extracted
    * - coarse DAC settling (ns)
+     - 34
      - 38
-     - 42
      - 30
      - ≤ 80
      - coarse_dac bench, extracted
@@ -171,19 +171,19 @@ their source. The README's results table lists the same figures.
      - 0
      - phase bench, schematic
    * - fine-gear bandwidth, 450 / 900 MHz (MHz)
-     - 1.04 / 1.04
-     - 0.98 / 1.00
-     - 1.24 / 1.13
+     - 0.91 / 0.93
+     - 0.93 / 0.94
+     - 1.08 / 1.00
      - 0.75 to 1.25
      - model bench
    * - fine-gear peaking, 450 / 900 MHz (dB)
-     - 0.72 / 0.72
-     - 0.76 / 0.74
-     - 0.65 / 0.69
+     - 0.79 / 0.78
+     - 0.78 / 0.78
+     - 0.71 / 0.75
      - ≤ 2
      - model bench
    * - integrated jitter, 900 MHz, estimate (ps)
-     - 108.0
+     - 114.8
      -
      -
      - ≤ 15
@@ -209,13 +209,13 @@ DCO model fitted at each corner (model bench, ``tb/tb_hop.sv``).
      - ss (µs)
      - ff (µs)
    * - FCW 9 to 18 (450 to 900 MHz)
-     - 0.98
-     - 0.50
+     - 0.62
+     - 0.62
      - 0.94
    * - FCW 18 to 9 (900 to 450 MHz)
+     - 0.66
      - 0.50
-     - 0.72
-     - 0.96
+     - 1.02
    * - FCW 13 to 13.37
      - 1.08
      -
@@ -225,8 +225,10 @@ DCO model fitted at each corner (model bench, ``tb/tb_hop.sv``).
      -
      -
 
-The hop from 13 to 13.37 and back was run at tt only, through the same harness with the low and high FCW set
-by plusargs (``loop_model.hops``). The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and 18 to 9.37 around the fitted
+The hops from 9 to 18 and back come from the sign-off run. The hop from 13 to 13.37 and back was run at tt
+only, through the same harness with the low and high FCW set by plusargs (``loop_model.hops``), on the fit
+of a dco bench run made before the bench's bank readings were steadied, in which the hops from 9 to 18 and
+back took 0.98 and 0.50 µs. The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and 18 to 9.37 around the fitted
 models, and every hop settles within 300 kHz in 0.22 to 1.12 µs.
 
 Plots

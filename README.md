@@ -27,22 +27,22 @@ the blocks as committed; `signoff run` on each configuration makes all of them a
 
 | figure | tt | ss | ff | limit | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency, code 0, medium and fine at mid-scale (MHz) | 356.8 | 375.6 | 376.3 | ≤ 450 | dco, schematic |
-| highest frequency, code 16 (MHz) | 1152.1 | 1176.6 | 1194.1 | ≥ 900 | dco, schematic |
-| coarse step within 450 to 900 MHz, nominal (MHz) | 47.9–50.6 | 48.3–51.1 | 47.9–55.9 | 44 to 56 | dco, schematic |
-| coarse step with mismatch, 8 seeds (MHz) | 45.8–51.9 | 45.0–52.9 | 47.0–56.8 | 44 to 56 | dco, schematic, fixed seeds |
-| medium span (coarse steps) | 2.74 | 2.70 | 3.06 | ≥ 2 | dco, schematic |
-| fine span (medium steps) | 2.70 | 3.38 | 3.05 | ≥ 2 | dco, schematic |
+| lowest frequency, code 0, medium and fine at mid-scale (MHz) | 356.8 | 375.6 | 376.2 | ≤ 450 | dco, schematic |
+| highest frequency, code 16 (MHz) | 1148.4 | 1157.2 | 1190.2 | ≥ 900 | dco, schematic |
+| coarse step within 450 to 900 MHz, nominal (MHz) | 46.9–50.6 | 47.1–49.5 | 47.3–54.6 | 44 to 56 | dco, schematic |
+| coarse step with mismatch, 8 seeds (MHz) | 44.8–51.0 | 46.0–51.3 | 46.5–55.7 | 44 to 56 | dco, schematic, fixed seeds |
+| medium span (coarse steps) | 2.81 | 2.84 | 3.09 | ≥ 2 | dco, schematic |
+| fine span (medium steps) | 2.64 | 3.75 | 2.71 | ≥ 2 | dco, schematic |
 | unstarved ring, CKV loaded (MHz) | 4141 | 2831 | 5891 | ≥ 2700 | ring, extracted |
-| coarse DAC settling, nine codes up and down (ns) | 38 | 42 | 30 | ≤ 80 | coarse_dac, extracted |
+| coarse DAC settling, nine codes up and down (ns) | 34 | 38 | 30 | ≤ 80 | coarse_dac, extracted |
 | TDC span (ps) | 1891 | 2663 | 1428 | ≥ 1111 | tdc, schematic |
 | TDC word bubbles | 0 | 0 | 0 | 0 | tdc, schematic |
 | count slips over a FREF phase sweep, 20 points | 0 | 0 | 0 | 0 | phase, schematic |
-| fine-gear bandwidth, 450 / 900 MHz (MHz) | 1.04 / 1.04 | 0.98 / 1.00 | 1.24 / 1.13 | 0.75 to 1.25 | model |
-| fine-gear peaking, 450 / 900 MHz (dB) | 0.72 / 0.72 | 0.76 / 0.74 | 0.65 / 0.69 | ≤ 2 | model |
-| hop 450 to 900 MHz, within 300 kHz (µs) | 0.98 | 0.50 | 0.94 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| hop 900 to 450 MHz, within 300 kHz (µs) | 0.50 | 0.72 | 0.96 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 108.0 | | | ≤ 15 | model, noise budget from ring ISF and .noise |
+| fine-gear bandwidth, 450 / 900 MHz (MHz) | 0.91 / 0.93 | 0.93 / 0.94 | 1.08 / 1.00 | 0.75 to 1.25 | model |
+| fine-gear peaking, 450 / 900 MHz (dB) | 0.79 / 0.78 | 0.78 / 0.78 | 0.71 / 0.75 | ≤ 2 | model |
+| hop 450 to 900 MHz, within 300 kHz (µs) | 0.62 | 0.62 | 0.94 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| hop 900 to 450 MHz, within 300 kHz (µs) | 0.66 | 0.50 | 1.02 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 114.8 | | | ≤ 15 | model, noise budget from ring ISF and .noise |
 | settling run: lock from 0.25 UI in gear 0 | locked, 120 ns | locked, 120 ns | locked, 120 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
 | transistor run: count, sign, start (`loop.locked`) | 1 | 1 | 1 | 1 | loop, transistor run, schematic |
 | reference spur at 900 MHz, last ten cycles (dBc) | −47.5 | −43.6 | −43.9 | ≤ −35 | loop, transistor run, schematic |
@@ -57,8 +57,7 @@ the blocks as committed; `signoff run` on each configuration makes all of them a
 `doc/tuning_curves.png` shows the coarse tuning curves of the same dco runs (`model/plot_tuning.py`).
 The transistor loop run (every analog block as transistors, the real logic) is judged by `loop.locked`,
 `loop.spur_dbc`, `loop.power_mw` and `loop.start_error_pct`; its figures are in the section Closed-loop
-runs. The model, phase, dco and tdc figures are those of the sign-off run of this commit. The bandwidth at
-ff and 450 MHz (1.24 MHz) lies close to its 1.25 MHz limit. The jitter estimate misses its row by a factor of seven. The thermal
+runs. The model, phase, dco and tdc figures are those of the sign-off run of this commit. The jitter estimate misses its row by a factor of seven. The thermal
 noise of the bias cell, which every DAC cell mirrors into the ring's control current, sets most of it (see
 `doc/phase_noise.png` and `doc/failure_jitter.rst`). The logic through the stock OpenROAD flow has not yet
 finished detailed routing in three recorded attempts (`doc/flow.rst`). On the global-routed layout of the last
@@ -159,9 +158,9 @@ CPU time of one run, one thread, on a machine shared with other runs:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `dco.sp`, one sample | 173 s | 173 s | 183 s |
+| `dco.sp`, one sample | 174 s | 162 s | 282 s |
 | `tdc.sp` | 67 s | 75 s | 71 s |
-| `phase.sp` | 848 s | 1167 s | 876 s |
+| `phase.sp` | 938 s | 1268 s | 931 s |
 | model bench (dco, tdc, hops, noise at tt) | 8.7 min | 8.6 min | 9.2 min |
 | loop settling run | about 70 s | about 70 s | about 70 s |
 | loop transistor run and its stepped twin, 18 cycles each, side by side | about 25 min each | about 22 min each | about 25 min each |
