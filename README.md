@@ -54,12 +54,12 @@ the blocks as committed; `signoff run` on each configuration makes all of them a
 | output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | | | 45 to 55 (plan) | outbuf, schematic |
 | drawn area, ring / coarse DAC (µm²) | 3002 / 22792 | | | reported | layout |
 
-`doc/tuning_curves.png` shows the coarse tuning curves of the same dco runs (`model/plot_tuning.py`).
+`doc/tuning_curves.png` shows the coarse tuning curves of that run's nominal dco runs (`model/plot_tuning.py`).
 The transistor loop run (every analog block as transistors, the real logic) is judged by `loop.locked`,
 `loop.spur_dbc`, `loop.power_mw` and `loop.start_error_pct`; its figures are in the section Closed-loop
-runs. The model, phase, dco and tdc figures are those of the sign-off run of this commit. The jitter estimate misses its row by a factor of seven. The thermal
-noise of the bias cell, which every DAC cell mirrors into the ring's control current, sets most of it (see
-`doc/phase_noise.png` and `doc/failure_jitter.rst`). The logic through the stock OpenROAD flow has not yet
+runs. The model, phase, dco and tdc figures are those of the last whole sign-off run, described below.
+The jitter estimate misses its row by a factor of eight. The thermal noise of the bias cell, which every DAC
+cell mirrors into the ring's control current, sets most of it (see `doc/phase_noise.png` and `doc/failure_jitter.rst`). The logic through the stock OpenROAD flow has not yet
 finished detailed routing in three recorded attempts (`doc/flow.rst`). On the global-routed layout of the last
 attempt its setup slack is 0.107 ns at the slow corner, its hold slack −0.012 ns at the fast corner, and it takes
 10.6 mW at tt from a gate-level simulation over a lock and two hops (an estimate).
@@ -69,11 +69,12 @@ cold, fast and hot at 1.14 V, and ss and ff transistors with the other extreme o
 failures too, are in `doc/crossings.rst`. The trim's span is short at both temperature crossings, and at slow
 and cold the top coarse codes compress to 24 MHz steps; both are on the pending list.
 
-The sign-off run of this commit ended SIGNOFF PASS for `dco_core`. For `catch_step` every failing row was
-on the pending list, and of its three faults the logic fault and the fine-DAC fault were caught, while the
-medium-mirror fault made the tt dco run stop on its own order check instead of printing a figure, which
-does not count as a catch; it is listed in `signoff/pending`. The whole `.ci/run` took 95 minutes on 8
-cores, with the ff transistor run at its 70-minute limit setting the time.
+The whole `.ci/run` on a clean clone took 62 minutes on 8 cores, with the transistor loop runs setting the
+time. It ended SIGNOFF PASS for `dco_core`. For `catch_step` every failing row was on the pending list, and
+the medium-mirror and fine-DAC faults were caught. The logic fault's patch no longer applied to the duty
+divider's lines, which the smaller logic had moved, so that run ended SIGNOFF FAIL on the faults group. The
+patch was rebased with the same slip; on the patched copy the logic bench reports eight failures, and the
+faults group was then run again on its own (`signoff run signoff/catch_step.toml --only faults`).
 
 Rows not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 The sign-off command `signoff` is a tool this project needs; only a last line of `SIGNOFF PASS` from
