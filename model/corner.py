@@ -201,17 +201,7 @@ def write_params(folder, values):
 
 def settle(corner, dco, stage_ps, coarse, medium, fine, cycles=SETTLE_CYCLES):
     """The fallback settling run: behavioural oscillator and phase domain around the real logic."""
-    folder = corner.folder / "settle"
-    folder.mkdir(parents=True, exist_ok=True)
-    compile_logic(folder, behavioural=True, tau_ps=stage_ps)
-    (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine))
-    values = {f"beh_fc{n:02d}": f"{dco[f'f_code{n}'] * 1e6:.6g}" for n in range(17)}
-    values.update(beh_km=f"{dco['medium_step_mhz'] * 1e6:.6g}", beh_kf=f"{dco['fine_step_mhz'] * 1e6:.6g}",
-                  fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n", t_max="5p")
-    write_params(folder, values)
-    for name in ("loop_logic.sp", "beh_dco.sp"):
-        (folder / name).write_text((ROOT / "benches" / name).read_text())
-    corner.run("loop_settle.sp", "settle", minutes=30)
+    folder = behavioural(corner, dco, stage_ps, coarse, medium, fine, cycles, PHASE_OFFSET_UI, "settle")
     return judge(folder, FCW_LOOP, corner.vdd)
 
 
