@@ -73,8 +73,10 @@ The whole `.ci/run` on a clean clone took 62 minutes on 8 cores, with the transi
 time. It ended SIGNOFF PASS for `dco_core`. For `catch_step` every failing row was on the pending list, and
 the medium-mirror and fine-DAC faults were caught. The logic fault's patch no longer applied to the duty
 divider's lines, which the smaller logic had moved, so that run ended SIGNOFF FAIL on the faults group. The
-patch was rebased with the same slip; on the patched copy the logic bench reports eight failures, and the
-faults group was then run again on its own (`signoff run signoff/catch_step.toml --only faults`).
+patch was rebased with the same slip. A run of the faults group alone on a clean clone
+(`signoff run signoff/catch_step.toml --only faults`) showed `logic_bench` failing with eight failures on the
+patched copy, but its clean baseline, which repeats the dco bench's 27 runs, had not finished when this
+was written, so the group's verdict at this commit is not yet on record.
 
 Rows not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 The sign-off command `signoff` is a tool this project needs; only a last line of `SIGNOFF PASS` from
