@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff pending flow layout crossings
+.PHONY: sim test unit signoff pending flow layout extracted crossings
 
 sim:
 	signoff sim signoff/catch_step.toml loop --corner tt_25C_1v20
@@ -44,6 +44,16 @@ build/layout/%.sp: spice/%.sp layout/schematic.py
 
 build/layout/%.gds: layout/%.py layout/drawing.py
 	$${PYTHON_EXE:?PYTHON_EXE must name the python with the klayout module} $<
+
+# the drawn cells as signoff/catch_step.toml simulates them, with Magic's parallel fingers merged
+extracted: build/reduced/dco_ring.spice build/reduced/dco_coarse_dac.spice
+
+.PRECIOUS: build/extracted/%.spice
+build/extracted/%.spice: build/layout/%.gds build/layout/%.sp signoff/dco_core.toml
+	signoff extract signoff/dco_core.toml $*
+
+build/reduced/%.spice: build/extracted/%.spice layout/reduce_netlist.py
+	$(PYTHON) layout/reduce_netlist.py $< $@
 
 -include rtl/Makefile.inc
 
