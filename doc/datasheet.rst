@@ -199,7 +199,8 @@ Hop table
 ---------
 
 Settling time to within 300 kHz of the new frequency, from the FCW write, through the logic around the
-DCO model fitted at each corner (model bench, ``tb/tb_hop.sv``).
+DCO model fitted at each corner (model bench, ``tb/tb_hop.sv``). Each pair starts locked at the lower word,
+hops up and then back.
 
 .. list-table::
    :header-rows: 1
@@ -216,20 +217,29 @@ DCO model fitted at each corner (model bench, ``tb/tb_hop.sv``).
      - 0.66
      - 0.50
      - 1.02
+   * - FCW 18 to 9.37
+     - 0.98
+     - 0.72
+     - 0.96
+   * - FCW 9.37 to 18
+     - 0.62
+     - 0.64
+     - 0.94
    * - FCW 13 to 13.37
      - 1.08
-     -
-     -
+     - 0.70
+     - 0.70
    * - FCW 13.37 to 13
-     - 0.96
-     -
-     -
+     - 1.00
+     - 0.68
+     - 0.72
 
-The hops from 9 to 18 and back come from the sign-off run. The hop from 13 to 13.37 and back was run at tt
-only, through the same harness with the low and high FCW set by plusargs (``loop_model.hops``), on the fit
-of a dco bench run made before the bench's bank readings were steadied, in which the hops from 9 to 18 and
-back took 0.98 and 0.50 µs. The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and 18 to 9.37 around the fitted
-models, and every hop settles within 300 kHz in 0.22 to 1.12 µs.
+The hops from 9 to 18 and back are the model bench's rows in the sign-off run on 49e3415. The other four were
+run through the same harness (``tb_hop`` with the low and high FCW as plusargs) on the oscillator fits that
+the model bench of that run wrote at each corner, and the model bench now prints them as
+``model.hop_18_to_9p37_us`` and the like. Every hop settled, and the 9 to 18 pair gave the sign-off run's
+figures again. The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and 18 to 9.37 around
+the fitted models, and every hop settles within 300 kHz in 0.22 to 1.12 µs.
 
 Plots
 -----
@@ -266,8 +276,10 @@ Area
      - 22792 µm²
      - layout
    * - catch_step_ctrl
-     - 330,698 µm² of cells, 28,582 instances
-     - stock OpenROAD flow after placement, not yet routed (``doc/flow.rst``)
+     - 401,920 µm² of cells, 31,615 instances
+     - stock OpenROAD flow after global routing and repair, not yet detail-routed (``doc/flow.rst``)
 
-The logic's setup slack after global routing is −0.036 ns at the slow corner and its hold slack 0.105 ns at
-the fast corner. Detailed routing has not finished, so these are not sign-off figures.
+That run was made before the datapaths were narrowed, and the flow's synthesis of the present logic gives
+33,901 cells (399,968 µm²), not yet placed. On that run's global-routed layout, with the global router's parasitic estimate, the logic's setup slack is
+0.107 ns at the slow corner and its hold slack −0.012 ns at the fast corner. Detailed routing has not
+finished, so these are not sign-off figures.

@@ -13,6 +13,8 @@ FINE_PER_COARSE = 512
 FINE_GEAR = 2
 HOP_LOW = 9.0
 HOP_HIGH = 18.0
+# the datasheet's other hops, each pair run low to high and back
+TABLE_HOPS = ((9.37, 18.0), (13.0, 13.37))
 # the new word holds from the falling FREF edge to the next sample at FREF_D
 WORD_FRACTION = 0.5 + gears.FREF_D_S * FREF_HZ
 
@@ -163,10 +165,20 @@ def hops(folder, dco, stage_ps, low=HOP_LOW, high=HOP_HIGH):
     return read_hops(done.stdout)
 
 
+def hop_name(fcw):
+    """An FCW as it stands in a figure's name: 9.37 becomes 9p37, 18.0 becomes 18."""
+    return f"{fcw:g}".replace(".", "p")
+
+
 def bench(corner, dco, tdc, preset, process):
     """The model bench's figures at one corner; the jitter estimate only at the typical process."""
     figures = loop_figures(dco)
     figures.update(hops(corner.folder / "hop", dco, tdc["stage_ps"]))
+    for low, high in TABLE_HOPS:
+        pair = hops(corner.folder / f"hop_{hop_name(low)}_{hop_name(high)}", dco, tdc["stage_ps"], low, high)
+        figures[f"hop_{hop_name(low)}_to_{hop_name(high)}_us"] = pair["hop_up_us"]
+        figures[f"hop_{hop_name(high)}_to_{hop_name(low)}_us"] = pair["hop_down_us"]
+        figures["hop_failures"] += pair["hop_failures"]
     figures["stage_ps"] = tdc["stage_ps"]
     figures["fine_step_khz"] = dco["fine_step_mhz"] * 1e3
     if process == "tt":

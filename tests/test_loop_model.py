@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -155,3 +156,21 @@ def test_garbled_fit_stops_the_hops(tmp_path, monkeypatch):
     monkeypatch.setattr(loop_model, "write_fit", short_fit)
     with pytest.raises(ModelError, match="tb_hop stopped"):
         loop_model.hops(tmp_path, fit(), 20.0)
+
+
+def test_hop_names_keep_the_fraction():
+    assert loop_model.hop_name(9.37) == "9p37"
+    assert loop_model.hop_name(18.0) == "18"
+    assert loop_model.hop_name(13.0) == "13"
+
+
+def test_bench_prints_each_table_hop_in_its_direction(tmp_path):
+    corner = SimpleNamespace(folder=tmp_path)
+    figures = loop_model.bench(corner, fit(), {"stage_ps": 20.0}, None, "ss")
+    pair = loop_model.hops(tmp_path / "check", fit(), 20.0, low=9.37, high=18.0)
+    assert figures["hop_9p37_to_18_us"] == pair["hop_up_us"]
+    assert figures["hop_18_to_9p37_us"] == pair["hop_down_us"]
+    assert figures["hop_18_to_9p37_us"] != figures["hop_9p37_to_18_us"]
+    for name in ("hop_13_to_13p37_us", "hop_13p37_to_13_us"):
+        assert 0 < figures[name] < 3
+    assert figures["hop_failures"] == 0
