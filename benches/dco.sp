@@ -218,7 +218,9 @@ while stage lt 2
   let t_up2 = t_a + 4.2/f_low
   let t_b = t_up2 + t_settle
   let t_end = t_b + 4.2/f_low
-  let t_max = 1/(20*f_low)
+  * The search keeps the sweep's step limit. At a twentieth of the period it read code c_lo 0.4 % slow
+  * and the step 2 MHz above the sweep's at tt, so a model fitted to the sweep trimmed a code higher.
+  let t_max = 40e-12
 
   if pass gt 0
     alterparam ring_ic = $&ring_level
@@ -274,6 +276,7 @@ while stage lt 2
   let buffer_level[0] = buffer_mean
   destroy all
   let step = f_two - f_one
+  echo "search pass $&pass stage $&stage trim $&trial_trim tilt $&trial_tilt step $&step"
   if late gt 0 or f_one lt f_low or step le 0
     let bad = bad + 1
     echo "check failed in search pass $&pass"

@@ -184,3 +184,15 @@ Longer failures have their own notes: the bank span readings of the dco bench
 the transistor loop at ss and ff and the agreement (``doc/failure_loop_corners.rst``), the jitter estimate and
 its attempts (``doc/failure_jitter.rst``), the phase sweep (``doc/failure_phase_sweep.rst``), the crossings
 (``doc/crossings.rst``) and the flow (``doc/flow.rst``).
+
+Trim search read with a coarser step than the sweep
+---------------------------------------------------
+The dco bench's trim and tilt search ran each pass with a step limit of a twentieth of the expected period
+(about 100 ps at c_lo), while its coarse sweep uses 40 ps. At tt the search read code 3 at 503.7 MHz against
+the sweep's 505.8 MHz, and the step at trim 18 as 48.9 MHz against the sweep's 46.9 MHz. A model fitted to the
+sweep then put the logic's calibration on trim 19 where the bench had chosen 18. A longer settling time before
+the first reading (60 and 100 ns) moved neither figure, so the cause was the step limit, not the ring's start.
+The search now keeps the sweep's 40 ps limit. In scratch runs of the dco bench (``signoff sim ... dco
+--samples 0``) the search then read the step at trim 18 as 47.3 MHz at tt against the sweep's 46.8 MHz, the
+trims stayed 18, 19 and 16 at tt, ss and ff, and the tilt moved from 8 to 7 at tt and from 3 to 2 at ff.
+With the eight mismatch samples at ff the largest step was 55.8 MHz (sample 6), under the 56 MHz row.

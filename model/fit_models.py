@@ -1,6 +1,6 @@
 """Fit the real-number DCO and TDC models from the dco and tdc bench figures of one corner.
 
-    python3 model/fit_models.py CORNER FOLDER [FOLDER ...] [--out models/fit_CORNER.svh]
+    python3 model/fit_models.py CORNER FOLDER [FOLDER ...] [--out models/fit_CORNER.svh] [--netlist extracted]
 
 Each FOLDER is a signoff run folder (build/signoff/...). The figures are read from
 FOLDER/spec/dco/CORNER/run.log and FOLDER/spec/tdc/CORNER/run.log, whichever folder holds them.
@@ -21,11 +21,8 @@ TDC_NAMES = ["stage_ps", "span_ps"]
 # the decode's worst CKV duty, not a fitted figure
 TEST_DUTY = 0.45
 
-# benches/dco.sp: six trim passes at c_lo, then four tilt passes, each timing three periods at c and c + 1
-TRIM_PASSES = 6
-SEARCH_PASSES = 10
-SEARCH_TARGET_HZ = 50e6
-EDGE_NAMES = ("e1", "e2", "e3", "e4")
+# benches/dco.sp prints a line for each run of its trim and tilt search
+SEARCH_PASS = re.compile(r"^search pass (\S+) stage (\S+) trim (\S+) tilt (\S+) step (\S+)\s*$")
 
 
 class FitError(Exception):
@@ -49,58 +46,53 @@ def read_figures(path, names):
     return values
 
 
-def search_steps(path):
-    return search_steps_from_text(path.read_text(), path)
+def trim_steps(path):
+    return trim_steps_from_text(path.read_text(), path)
 
 
-def search_steps_from_text(text, path="dco log"):
-    """The step that each search pass of dco.sp measured, from its first ten sets of edge times."""
-    edges = {name: [] for name in EDGE_NAMES}
+def trim_steps_from_text(text, path="dco log"):
+    """The step that each trim pass of dco.sp measured, by trim code, from the bench's search lines."""
+    steps = {}
     for line in text.splitlines():
-        match = FIGURE.match(line.split(" at=")[0])
-        if match and match.group(1) in edges:
-            try:
-                edges[match.group(1)].append(float(match.group(2)))
-            except ValueError as error:
-                raise FitError(f"{path}: {match.group(1)} is not a number: {match.group(2)}") from error
-    if any(len(times) < SEARCH_PASSES for times in edges.values()):
-        raise FitError(f"{path}: fewer than {SEARCH_PASSES} search passes")
-    steps = []
-    for index in range(SEARCH_PASSES):
-        e1, e2, e3, e4 = (edges[name][index] for name in EDGE_NAMES)
-        if e2 <= e1 or e4 <= e3:
-            raise FitError(f"{path}: edge times out of order in search pass {index}")
-        steps.append(3 / (e4 - e3) - 3 / (e2 - e1))
+        if not line.startswith("search pass"):
+            continue
+        match = SEARCH_PASS.match(line)
+        if not match:
+            raise FitError(f"{path}: unreadable search line {line!r}")
+        try:
+            stage, trim, step = (float(match.group(index)) for index in (2, 3, 5))
+        except ValueError as error:
+            raise FitError(f"{path}: unreadable search line {line!r}") from error
+        if stage != 0:
+            continue
+        if step <= 0:
+            raise FitError(f"{path}: the trim pass at {trim:g} measured a step of {step:g} Hz")
+        steps[int(trim)] = step
+    if len(steps) < 2:
+        raise FitError(f"{path}: fewer than two trim codes measured")
     return steps
 
 
-def trim_scale(steps, final_trim):
-    """Replay the trim search, then scale every trim code by its step against the final code's pass.
+def trim_scale(measured, final_trim):
+    """Each trim code's step against the final code's, from the codes that the search measured.
 
-    The passes' steps are joined by power laws in the unit current (21 + trim) and extended from the end
-    segments, so the model repeats the bench's own decisions at the codes that the search tried.
+    Between measured codes the steps are joined by power laws in the unit current (21 + trim). The search
+    measures only a few codes near the answer, so beyond them the step follows the unit current itself, the
+    law by which the bench predicts its next code.
     """
-    code = 0
-    measured = {}
-    for index in range(TRIM_PASSES):
-        trial = code + 2 ** (TRIM_PASSES - 1 - index)
-        if steps[index] <= 0:
-            raise FitError(f"search pass {index} measured a step of {steps[index]:g} Hz")
-        measured[trial] = steps[index]
-        if steps[index] <= SEARCH_TARGET_HZ:
-            code = trial
-    if code != final_trim:
-        raise FitError(f"the replayed trim search ends at {code}, the bench printed {final_trim}")
     if final_trim not in measured:
         raise FitError(f"no search pass measured the final trim {final_trim}")
     codes = sorted(measured)
     scale = []
     for trim in range(64):
-        right = next((index for index, value in enumerate(codes) if value >= trim), len(codes) - 1)
-        right = max(right, 1)
-        low, high = codes[right - 1], codes[right]
-        exponent = math.log(measured[high] / measured[low]) / math.log((21 + high) / (21 + low))
-        step = measured[low] * ((21 + trim) / (21 + low)) ** exponent
+        if trim <= codes[0] or trim >= codes[-1]:
+            end = codes[0] if trim <= codes[0] else codes[-1]
+            step = measured[end] * (21 + trim) / (21 + end)
+        else:
+            right = next(index for index, value in enumerate(codes) if value >= trim)
+            low, high = codes[right - 1], codes[right]
+            exponent = math.log(measured[high] / measured[low]) / math.log((21 + high) / (21 + low))
+            step = measured[low] * ((21 + trim) / (21 + low)) ** exponent
         scale.append(step / measured[final_trim])
     return scale
 
@@ -137,12 +129,13 @@ def fit(dco, tdc, steps):
     }
 
 
-def render(corner, parameters, sources):
+def render(corner, parameters, sources, netlist="schematic"):
     lines = [
         f"// Generated by model/fit_models.py from the dco and tdc bench figures at {corner}",
-        f"// ({', '.join(sources)}), schematic runs. Not edited by hand.",
-        "// The trim scale follows the bench's six trim passes. The duty is the decode's worst case,",
-        "// not a figure of the bench. The statements expect a DCO model named dco and a TDC model named tdc.",
+        f"// ({', '.join(sources)}), {netlist} runs. Not edited by hand.",
+        "// The trim scale joins the steps that the bench's trim search measured. The duty is the decode's",
+        "// worst case, not a figure of the bench. The statements expect a DCO model named dco and a TDC model",
+        "// named tdc.",
     ]
     for code, frequency in enumerate(parameters["codes"]):
         lines.append(f"dco.f_code[{code}] = {frequency:.6e};")
@@ -167,18 +160,20 @@ def main(argv=None):
     parser.add_argument("corner")
     parser.add_argument("folders", nargs="+")
     parser.add_argument("--out")
+    parser.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic",
+                        help="what the ring and coarse DAC were simulated from")
     args = parser.parse_args(argv)
     try:
         dco_log = find_log(args.folders, "dco", args.corner)
         tdc_log = find_log(args.folders, "tdc", args.corner)
-        parameters = fit(read_figures(dco_log, DCO_NAMES), read_figures(tdc_log, TDC_NAMES), search_steps(dco_log))
+        parameters = fit(read_figures(dco_log, DCO_NAMES), read_figures(tdc_log, TDC_NAMES), trim_steps(dco_log))
     except FitError as error:
         print(f"fit_models: {error}", file=sys.stderr)
         return 1
     sources = [str(path.parent.parent.parent.parent.relative_to(ROOT)) if path.is_relative_to(ROOT)
                else str(path.parent.parent.parent.parent) for path in (dco_log, tdc_log)]
     out = Path(args.out) if args.out else ROOT / "models" / f"fit_{args.corner}.svh"
-    out.write_text(render(args.corner, parameters, sources))
+    out.write_text(render(args.corner, parameters, sources, args.netlist))
     print(f"fit_models: wrote {out}")
     return 0
 

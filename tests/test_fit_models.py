@@ -1,3 +1,4 @@
+import math
 import re
 
 import pytest
@@ -13,31 +14,19 @@ def step_at(trim, final):
     return TRIM_TARGET * ((21 + trim) / (21 + final)) ** EXPONENT
 
 
-def search(final_guess=17):
-    """Trim passes of a ring whose step follows a known power law, then four tilt passes."""
-    code = 0
-    passes = []
-    for index in range(6):
-        trial = code + 2 ** (5 - index)
-        step = step_at(trial, final_guess) * 0.99
-        passes.append(step)
-        if step <= TRIM_TARGET:
-            code = trial
-    passes += [50e6, 51e6, 49e6, 50.5e6]
-    return code, passes
+def search(final=17):
+    """Trim passes of a ring whose step follows a known power law, bracketing the final code, then tilt passes."""
+    passes = [(0, trim, 8, step_at(trim, final) * 0.99) for trim in (20, 15, final, final + 1)]
+    passes += [(1, final, tilt, step) for tilt, step in ((6, 50e6), (7, 51e6), (5, 49e6))]
+    return final, passes
 
 
-def dco_log(final, passes, drop=None, garble=None, swap=False):
+def dco_log(final, passes, drop=None, garble=None, garble_pass=False):
     lines = []
-    for index, step in enumerate(passes):
-        f_one = 500e6 + 10e6 * index
-        f_two = f_one + step
-        e1, e3 = 20e-9, 40e-9
-        e2, e4 = e1 + 3 / f_one, e3 + 3 / f_two
-        if swap and index == 0:
-            e1, e2 = e2, e1
-        lines += [f"swing_hi = 1.17 at= 3e-08", f"e1 = {e1:.9e}", f"e2 = {e2:.9e}", f"e3 = {e3:.9e}",
-                  f"e4 = {e4:.9e}"]
+    for index, (stage, trim, tilt, step) in enumerate(passes):
+        lines += ["swing_hi = 1.17 at= 3e-08", "e1 = 2.000000000e-08"]
+        trim_text = f"x{trim}" if garble_pass and index == 1 else f"{trim}"
+        lines.append(f"search pass {index} stage {stage} trim {trim_text} tilt {tilt} step {step:.6e}")
     figures = {"trim": final, "tilt": 8, "c_lo": 3, "c_mid": 6, "c_hi": 10, "medium_step_mhz": 3.1,
                "fine_step_mhz": 0.098, "step_lo_mhz": 49.5, "step_hi_mhz": 50.2}
     figures.update({f"f_code{code}": 350 + 50 * code for code in range(17)})
@@ -79,16 +68,32 @@ def test_known_ring(tmp_path):
     assert value(text, "dco.medium_step_hz") == pytest.approx(3.1e6)
     assert value(text, "dco.fine_step_hz") == pytest.approx(98e3)
     assert value(text, "tdc.stage_s") == pytest.approx(20e-12)
-    # the power law of the passes comes back at every code, below, between and above them
-    for trim in (0, 9, final, final + 1, 63):
+    # the power law of the passes comes back between the measured codes 15 and 20
+    for trim in (15, 16, final, final + 1, 20):
         expected = ((21 + trim) / (21 + final)) ** EXPONENT
         assert value(text, f"dco.trim_scale[{trim}]") == pytest.approx(expected, rel=1e-4)
+    # and beyond them the step follows the unit current from the nearest measured code
+    below = ((21 + 15) / (21 + final)) ** EXPONENT * (21 + 0) / (21 + 15)
+    above = ((21 + 20) / (21 + final)) ** EXPONENT * (21 + 63) / (21 + 20)
+    assert value(text, "dco.trim_scale[0]") == pytest.approx(below, rel=1e-4)
+    assert value(text, "dco.trim_scale[63]") == pytest.approx(above, rel=1e-4)
 
 
-def test_search_steps_read_in_order():
+def test_trim_steps_read_by_code():
     final, passes = search()
-    steps = fit_models.search_steps_from_text(dco_log(final, passes))
-    assert steps == pytest.approx(passes, rel=1e-6)
+    steps = fit_models.trim_steps_from_text(dco_log(final, passes))
+    assert sorted(steps) == [15, final, final + 1, 20]
+    assert steps[15] == pytest.approx(step_at(15, final) * 0.99, rel=1e-6)
+    assert steps[20] == pytest.approx(step_at(20, final) * 0.99, rel=1e-6)
+
+
+def test_trim_scale_picks_neighbours_in_either_order():
+    low_first = fit_models.trim_scale({10: 40e6, 30: 60e6}, 10)
+    high_first = fit_models.trim_scale({30: 60e6, 10: 40e6}, 10)
+    assert low_first == high_first
+    assert low_first[30] == pytest.approx(1.5)
+    assert low_first[10] == pytest.approx(1.0)
+    assert low_first[20] == pytest.approx(1.5 ** (math.log(41 / 31) / math.log(51 / 31)), rel=1e-6)
 
 
 @pytest.mark.parametrize("drop", ["fine_step_mhz", "f_code16", "trim"])
@@ -104,21 +109,28 @@ def test_garbled_figure_fails(tmp_path):
     assert code == 1
 
 
-def test_swapped_edges_fail(tmp_path):
+def test_garbled_search_line_fails(tmp_path):
     final, passes = search()
-    code, _ = run(tmp_path, write_run(tmp_path, dco_log(final, passes, swap=True)))
+    code, _ = run(tmp_path, write_run(tmp_path, dco_log(final, passes, garble_pass=True)))
     assert code == 1
 
 
 def test_short_search_fails(tmp_path):
     final, passes = search()
-    code, _ = run(tmp_path, write_run(tmp_path, dco_log(final, passes[:8])))
+    code, _ = run(tmp_path, write_run(tmp_path, dco_log(final, [passes[2]] + passes[4:])))
+    assert code == 1
+
+
+def test_negative_step_fails(tmp_path):
+    final, passes = search()
+    passes[1] = (0, 15, 8, -1e6)
+    code, _ = run(tmp_path, write_run(tmp_path, dco_log(final, passes)))
     assert code == 1
 
 
 def test_other_final_trim_fails(tmp_path):
     final, passes = search()
-    code, _ = run(tmp_path, write_run(tmp_path, dco_log(final + 1, passes)))
+    code, _ = run(tmp_path, write_run(tmp_path, dco_log(final + 2, passes)))
     assert code == 1
 
 

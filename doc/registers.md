@@ -99,7 +99,7 @@ cal_fail is raised when the trim ends at 0 or 63, or the tilt at 0 or 15, with i
 
 ## Closed-loop bench
 
-tb/tb_catch_step.sv closes the loop around the real-number models in models/ (cs_dco_model, cs_tdc_model and cs_vpa_model) with the fit of each corner, models/fit_CORNER.svh. model/fit_models.py writes those fits from the dco and tdc bench figures of a run folder. The DCO model sums per-code steps from the coarse sweep of dco.sp, the medium and fine steps at c_mid, and a trim table that follows the six trim passes of dco.sp. The TDC model takes its stage from tdc.sp, and the VPA counts every rising CKV edge up to CKR and drops every other edge above its rated 1.3 GHz. The models report a coarse word that is no thermometer code, an unknown bank bit, a chain shorter than half a period and a count rate over the rating.
+tb/tb_catch_step.sv closes the loop around the real-number models in models/ (cs_dco_model, cs_tdc_model and cs_vpa_model) with the fit of each corner, models/fit_CORNER.svh. model/fit_models.py writes those fits from the dco and tdc bench figures of a run folder. The DCO model sums per-code steps from the coarse sweep of dco.sp, the medium and fine steps at c_mid, and a trim table from the steps that the trim search of dco.sp measured. The committed fits come from an earlier version of the bench, whose six fixed trim passes spanned more of the trim range than its present search does (signoff/pending, fit-models-search). The TDC model takes its stage from tdc.sp, and the VPA counts every rising CKV edge up to CKR and drops every other edge above its rated 1.3 GHz. The models report a coarse word that is no thermometer code, an unknown bank bit, a chain shorter than half a period and a count rate over the rating.
 
 The bench runs at each corner a cold start with calibration at FCW 9.0, checks the trim, P_ref, DUTY, CFW and STEP_HI against the model and the bench, locks at FCW 9.0, 9.37, 13.37 and 18.0, and times the hops from 18 to 9, 9 to 18 and 18 to 9.37. On the typical fit it then runs a phase kick that shows the loop delay, FCW writes of 24.0 and 31.0, loss of lock up and down, both buses at their true times with the capture clock moved 1 ns either way, a VPA rated at 700 MHz at FCW 18, a fine bank of the wrong sign that ends in lock_fail, a die whose code 0 runs at 440 MHz, and a DCO 300 MHz above its fit, whose calibration is stopped once by clearing the start-up bit and must then raise cal_fail. It prints `failures = N`, and `make logic-bench` prints it beside the reset test's `unknown_outputs`.
 
