@@ -200,8 +200,10 @@ while stage lt 2
     let trial_tilt = 8
     let code = c_lo
     let f_low = 0.9*f_ref*((21 + trial_trim)/(21 + trim_ref))^0.7
+    * The first pass allows a ring at half the start's guess. At ss, 1.14 V and -40 C the ring ran at
+    * 267 MHz at trim 18 against the 510 MHz assumed here, and a floor of three quarters stopped the search.
     if pass eq 0
-      let f_low = 0.75*f_ref*((21 + trial_trim)/(21 + trim_ref))^0.7
+      let f_low = 0.45*f_ref*((21 + trial_trim)/(21 + trim_ref))^0.7
     end
   else
     let trial_trim = trim_code

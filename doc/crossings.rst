@@ -308,10 +308,14 @@ to 24 MHz between codes 15 and 16, and the least step within 450 to 900 MHz was 
 at its rail cannot hold the upper cells. That run does not show which device loses its headroom as the
 current grows, and the control mirror and the coarse cells at 1.14 V and −40 °C are the first to check.
 
-The fix in the bench would start the trim search from a measurement of the ring at the first trial instead of
-the fixed 510 MHz, and take the first window and floor from it, so the search can walk to either rail. The
-design needs the wider trim above and a fix for the compression of the upper codes, which the dco bench at
-this crossing must then show.
+The bench's first pass now allows a ring at 0.45 of the start's guess instead of 0.75, so its window and floor
+hold a ring down to about 230 MHz at trim 18. The committed dco bench was then run at this crossing
+(``signoff sim crossings/catch_step.toml dco --corner ss_m40C_1v14 --samples 0``, schematic). Its search
+measured 28.5 MHz at trim 18, walked through trims 47 and 59 to 63 and ended on both upper rails (trim 63,
+tilt 15), with the step at c_lo 47.4 MHz. The range held (314.7 to 967.9 MHz, medium span 3.49 and fine span
+3.73 steps), and the least step within 450 to 900 MHz was 27.7 MHz, as in the diagnosis copy. At tt the first
+pass with the lower floor gave the same trim and tilt as before it (18 and 7). The design still needs the
+wider trim above and a fix for the compression of the upper codes, which are listed.
 
 Phase sweep points on one side of a crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
