@@ -1,4 +1,4 @@
-// ports of the logic and the fitted models around it, with NT and model_fref from the testbench
+// ports of the logic and the fitted models around it, with NT, COLD_START_LIMIT and model_fref from the testbench
   logic          rst_n = 1'b0;
   logic [NT-1:0] tdc_q;
   logic [7:0]    vpa_q;
@@ -31,3 +31,17 @@
   cs_vpa_model vpa (
     .ckr, .rst_n(vpa_rst_n), .frequency_bits, .anchor_phase_bits, .anchor_time_bits, .vpa_q
   );
+
+  // set the start-up bit and wait for the sequencer to reach acquisition (4) or calibration failure (5)
+  task automatic start_up(output int taken, output logic [31:0] state);
+    write_register(cs_pkg::ADDR_CTRL, 32'h20);
+    taken = -1;
+    for (int cycle = 0; cycle < COLD_START_LIMIT; cycle++) begin
+      @(posedge clk);
+      read_register(cs_pkg::ADDR_SEQUENCE, state);
+      if (state == 32'd4 || state == 32'd5) begin
+        taken = cycle;
+        break;
+      end
+    end
+  endtask

@@ -79,16 +79,7 @@ module tb_activity;
     rst_n <= 1'b1;
     cycles(2);
     write_register(ADDR_FCW, fixed(13.0, FCW_FRAC));
-    write_register(ADDR_CTRL, 32'h20);
-    taken = -1;
-    for (int cycle = 0; cycle < COLD_START_LIMIT; cycle++) begin
-      @(posedge clk);
-      read_register(ADDR_SEQUENCE, value);
-      if (value == 32'd4 || value == 32'd5) begin
-        taken = cycle;
-        break;
-      end
-    end
+    start_up(taken, value);
     if (taken < 0 || value != 32'd4)
       failures++;
     $display("cold_start: sequencer state %0d after %0d cycles", value, taken);

@@ -148,16 +148,7 @@ module tb_catch_step;
     logic [31:0] value;
     reset_all();
     write_register(ADDR_FCW, fixed(fcw, FCW_FRAC));
-    write_register(ADDR_CTRL, 32'h20);
-    taken = -1;
-    for (int cycle = 0; cycle < COLD_START_LIMIT; cycle++) begin
-      @(posedge clk);
-      read_register(ADDR_SEQUENCE, value);
-      if (value == 32'd4 || value == 32'd5) begin
-        taken = cycle;
-        break;
-      end
-    end
+    start_up(taken, value);
     calibrated = taken >= 0 && value == 32'd4 && !status[9];
     report({name, "_calibration"}, calibrated,
            $sformatf("sequencer state %0d after %0d cycles, cal_fail %0d", value, taken, status[9]));
@@ -291,16 +282,7 @@ module tb_catch_step;
     report("start_up_cleared", !dut.cal_active && dut.sequence_state == 3'd0 && !bias_en && !status[9],
            $sformatf("calibration active %0d, sequencer state %0d, bias_en %0d", dut.cal_active,
                      dut.sequence_state, bias_en));
-    write_register(ADDR_CTRL, 32'h20);
-    taken = -1;
-    for (int cycle = 0; cycle < COLD_START_LIMIT; cycle++) begin
-      @(posedge clk);
-      read_register(ADDR_SEQUENCE, value);
-      if (value == 32'd4 || value == 32'd5) begin
-        taken = cycle;
-        break;
-      end
-    end
+    start_up(taken, value);
     cycles(4);
     report(name, taken >= 0 && value == 32'd5 && status[9] && status[1:0] == MODE_IDLE,
            $sformatf("sequencer state %0d after %0d cycles, cal_fail %0d, mode %0d", value, taken, status[9],
