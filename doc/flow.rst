@@ -9,12 +9,12 @@ kit has no falling-edge flip-flop, so each one is an ``sg13g2_dfrbpq`` behind it
 Running the flow
 ----------------
 
-``make flow`` runs ``flow/run.sh``. Detailed routing has not yet finished in a time that the sign-off run can
-hold (below), so the flow is not a bench in ``signoff/catch_step.toml`` and its rows stand in
-``signoff/pending``. The script takes the source list from ``rtl/Makefile.inc`` and then:
+``make flow`` runs ``flow/run.sh``, and the sign-off run runs it as the command bench ``flow`` in
+``signoff/catch_step.toml``, which takes no process corner and is allowed 45 minutes. The script takes the
+source list from ``rtl/Makefile.inc`` and then:
 
 #. runs ``$FLOW_HOME/Makefile`` with ``DESIGN_CONFIG=flow/config.mk`` up to ``finish``, with its work folder
-   in ``build/flow`` and ``NUM_CORES=2``;
+   in ``build/flow`` and ``NUM_CORES=3`` unless ``NUM_CORES`` is set;
 #. simulates the routed netlist (``6_final.v``) with the kit's cell models in Icarus under
    ``tb/tb_activity.sv``, around the fitted DCO, TDC and VPA models, and stops if the testbench reports a
    failure;
@@ -53,8 +53,9 @@ Flow settings
      - 0.48 µm in x, 0.42 µm in y on Metal1 to Metal5
      - the platform's tracks miss the cells' grid
    * - ``FASTROUTE_TCL``
-     - layer adjustment 0.3
-     - shorter routing
+     - layer adjustment 0.6 on Metal2, 0.3 on Metal3, 0.05 on Metal4 and Metal5
+     - Metal2 takes every via up from the pins, so global routing holds more of it back and sends the longer
+       wires up
    * - ``FILL_CELLS``
      - fill cells only
      - no decap cells
@@ -66,7 +67,13 @@ Flow settings
      - ABC's buffers are removed, and the resizer buffers what needs it
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
      - 40 %, 0.6
-     -
+     - with the padding, the cells take 59 % of the core in global placement
+   * - ``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT``, ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``
+     - 2 and 1 sites on each side
+     - every pin is on Metal1, so the router needs room beside each cell for the vias up to Metal2
+   * - ``GPL_ROUTABILITY_DRIVEN``
+     - 1
+     - global placement spreads the cells where its route estimate is crowded
    * - ``SKIP_REPORT_METRICS``
      - 1
      - ``flow/report.tcl`` reports the routed design
@@ -152,13 +159,11 @@ locked operation and two small hops, not calibration or a hop across the whole r
 Results
 -------
 
-No run has reached the routed layout yet. The last run of ``flow/run.sh`` on the RTL of this commit
-(38,060 cells in synthesis, 31,615 instances in placement) was stopped during detailed routing, after the
-router's second pass. The slacks below come from ``flow/report.tcl``'s checks on that run's global-routed
-database (``5_1_grt.odb`` with its route guides), with the flow's global-route parasitic estimate
-(``estimate_parasitics -global_routing``) in place of the extracted SPEF, and the 5 % derate. They are layout
-figures before detailed routing, not sign-off figures. The flow's own repair after global routing, on its own
-estimate, ended with 0.064 ns of setup slack (``reg_rdata[9]``) and 0.103 ns of hold slack.
+The figures below come from ``make flow`` on the RTL of this commit, on three cores (33,901 cells in
+synthesis, 28,311 instances in global placement, 32,046 in the routed layout without its fill). They are
+extracted-layout figures. ``flow/report.tcl`` reads ``6_final.odb`` with the flow's OpenRCX parasitics
+(``6_final.spef``) and the SDC with its 5 % derate. A second run of the same commit through
+``signoff sim signoff/catch_step.toml flow`` gave RUN2_SAME.
 
 .. list-table::
    :header-rows: 1
@@ -169,18 +174,19 @@ estimate, ended with 0.064 ns of setup slack (``reg_rdata[9]``) and 0.103 ns of 
      - fast (1.32 V, −40 °C)
      - limit
    * - setup slack (ns)
-     - 0.107
-     - 0.771
+     - 0.924
+     - 1.451
      - ≥ 0
    * - hold slack (ns)
-     - 0.290
-     - −0.012
+     - 0.309
+     - 0.073
      - ≥ 0
 
-The hold miss at fast runs from ``medium_code[3]``, whose register sits on the word clock branch 0.73 ns
-behind the pin, to ``words_previous[10]`` on the tree, 1.30 ns behind it. The flow's repair padded such paths
-but, on its own estimate, saw this one 0.103 ns clear. At the slow corner the branch reaches its registers in
-about 1.1 ns against the tree's 1.6 ns.
+The worst setup path at both corners is a bank word from its register on the word clock branch to its port.
+At the slow corner ``medium_code[4]`` reaches the pin 0.98 ns after the falling FREF edge, against the
+1.9 ns that the output delay and the uncertainty leave it. The worst hold path at the fast corner runs inside
+the calibration, from ``high_lower[9]`` to ``step_high[0]``. The flow's repair after the clock tree left it at
+its margin of 0.100 ns on the placement estimate, and the routed parasitics take 27 ps off it.
 
 .. list-table::
    :header-rows: 1
@@ -189,26 +195,32 @@ about 1.1 ns against the tree's 1.6 ns.
    * - figure
      - value
      - limit
-   * - routing violations after the router's first pass
-     - 10,699
-     - 0
-   * - routing violations after its second pass
-     - 5,255
-     - 0
-   * - antenna violations after global routing (nets)
+   * - routing violations after the router's passes
+     - 4,577, 723, 514, 16, 0
+     -
+   * - routing violations after detailed routing
      - 0
      - 0
-   * - standard-cell area (µm²) and core utilisation after global routing and repair
-     - 401,920 and 36 %
+   * - antenna violations after detailed routing (nets)
+     - 0
+     - 0
+   * - standard-cell area (µm²) and core utilisation
+     - 370,276 and 37 %
      -
    * - core area (µm²)
-     - 1,105,147
+     - 997,281
+     -
+   * - wire (mm) on Metal2, Metal3, Metal4 and Metal5
+     - 367, 521, 159 and 22
      -
 
-Power comes from the same session and database, with the activity of ``tb/tb_activity.sv`` run on the
-netlist written from ``5_1_grt.odb`` (35,500 cells with the clock tree and the repair's buffers). Every one of
-its 107,842 pins took its activity from the VCD, and the netlist locked and hopped on the same cycles as the
-RTL. It is an estimate at the typical corner, 50 MHz, with global-route parasitics.
+The first route left one net over the antenna rule. The flow gave it a diode and routed again, and
+``check_antennas`` then found no net and no pin in violation.
+
+Power comes from the same session, with the activity of ``tb/tb_activity.sv`` run on the routed netlist
+(``6_final.v``). The netlist reached acquisition after 7,026 cycles, locked after 57 and hopped in 58 and 56
+cycles, as the RTL does, and 96,965 of its 96,967 pins took their activity from the VCD. It is an estimate
+at the typical corner and 50 MHz on the extracted parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -217,27 +229,22 @@ RTL. It is an estimate at the typical corner, 50 MHz, with global-route parasiti
    * - group
      - power (mW)
    * - registers
-     - 4.25
+     - 4.21
    * - combinational
-     - 1.29
+     - 1.04
    * - clock tree and clock inverters
-     - 5.06
+     - 5.62
    * - total, estimate
-     - 10.6
+     - 10.87
 
-The first pass left 10,699 violations: 4,299 shorts and 3,126 spacing violations on Metal2, and 1,873 to be
-checked again on Metal2. After the second pass, 5,141 of the 5,255 were still on Metal2. After the first pass,
-Metal2 and Metal3 carried 469 and 463 mm of the 995 mm of wire, Metal4 and Metal5 only 52 and 11 mm. Every pin
-of the cells is on Metal1, which does not route, so each of the 108,427 vias up from Metal1 lands on Metal2. A
-global route of the clock-tree database with the flow's settings puts Metal2's demand at only 29 % of its
-capacity, so the violations are crowding around the pins rather than a lack of tracks. The same global route
-with an adjustment of 0.6 on Metal2 and 0.05 on Metal4 and Metal5 moved about a third of Metal2's demand to
-Metal4 (61,487 to 41,946, and 5,760 to 24,836 on Metal4). Detailed routing with that setting has not been run.
+With the loop's 1.68 to 1.85 mW at its three corners (the sign-off run's transistor loop, in the README),
+the IP takes about 12.7 mW against the goal of 20 mW.
 
 Runtime
 -------
 
-The last run, on two cores of a machine that other runs kept at a load of about 9 on 8 cores:
+The run above, on three cores of a machine that other runs kept at a load of 5 to 7 on 8 cores, took
+30.5 minutes of wall time and 64.4 minutes of CPU. The flow's own steps took 26.8 minutes of it.
 
 .. list-table::
    :header-rows: 1
@@ -246,25 +253,23 @@ The last run, on two cores of a machine that other runs kept at a load of about 
    * - step
      - wall time (min)
    * - synthesis
-     - 1.8
+     - 1.1
    * - floorplan
      - 0.2
-   * - placement (global placement 3.0)
-     - 4.5
+   * - placement (global placement 2.2)
+     - 3.6
    * - clock tree, with the word clock branch and repair
-     - 1.1
-   * - global routing (pin access 7.4)
-     - 9.8
-   * - detailed routing, pin access
-     - about 7
-   * - detailed routing, first pass
-     - 21.7
-   * - detailed routing, second pass
-     - 18.4, stopped after it
+     - 0.8
+   * - global routing (pin access 0.2)
+     - 1.9
+   * - detailed routing (the router's five passes 14.1, then the antenna repair and a second route)
+     - 17.4
+   * - fill, GDS and the flow's final report
+     - 1.9
+   * - activity simulation, ``flow/report.tcl`` and ``model/flow_report.py``
+     - 3.6
 
-The run was stopped after 66 minutes and about 120 minutes of CPU, of which the router's two passes took 40.8
-and 36.3. With 5,255 violations left, the passes that follow would each take several more minutes, so the
-whole flow needs well over an hour against the 45 minutes that the sign-off run can give it.
+The bench is allowed 45 minutes, half as much again as this run took.
 
 Logic size
 ----------
@@ -319,7 +324,7 @@ of 16 stages or more), and 1/P_ref enters the product for RECIP saturated under 
 period of 256 stages or more). The words on the bus keep their widths. The counts below come from Yosys 0.69
 with ``read_slang -G NT=80 --top MODULE``, ``synth -flatten -top MODULE`` and ``stat`` on each module, which
 counts fewer cells than the table above, and from the flow's synthesis step alone (``make ... synth`` with
-``flow/config.mk``). No placement or routing was run on the narrowed logic.
+``flow/config.mk``). The run in Results is on the narrowed logic.
 
 .. list-table::
    :header-rows: 1
@@ -367,15 +372,50 @@ narrower operand would change a trace within the ranges above.
 Failures met in the flow
 ------------------------
 
-Detailed routing too slow. Three runs have not finished detailed routing. The first, on an earlier RTL of
-eight modules without the calibration and the sequencer (28,582 instances), was stopped during detailed
-routing after 19 minutes of it, with the first of the router's passes 30 % done. Its pin access took 892 s in
-global routing and about as long again ahead of detailed routing, on a busier machine than the later runs.
-The second, with the calibration's products formed by shift and add and Booth encoding (37,618 cells in
-synthesis), was stopped in global routing once the bank words were found late (below). The third is the run
-of the results above, stopped after two passes of the router with 5,255 violations left, nearly all on
-Metal2 around the cells' pins. The next step is a larger global-route adjustment on Metal2 than on the upper
-layers, which the analysis above supports but no detailed route has tested.
+Detailed routing too slow. Three runs did not finish detailed routing, and the fourth finished it in 14.1
+minutes with no violation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 27 30 35
+
+   * - run
+     - logic
+     - settings
+     - detailed routing
+   * - 1
+     - an earlier RTL of eight modules without the calibration and the sequencer, 28,582 instances
+     - no padding, placement not routability-driven, layer adjustment 0.3 on Metal2 to Metal5
+     - stopped after 19 minutes, with the first pass 30 % done, and pin access had taken 892 s in global
+       routing on a busier machine
+   * - 2
+     - calibration products by shift and add, Booth encoding, 37,618 cells
+     - as run 1
+     - not reached, since the run was stopped in global routing once the bank words were found late (below)
+   * - 3
+     - 38,060 cells, 31,615 instances
+     - as run 1
+     - 10,699 violations after the first pass (21.7 min) and 5,255 after the second (18.4 min), stopped at 66
+       minutes on two cores
+   * - 4
+     - narrowed datapaths, 33,901 cells, 28,311 instances
+     - padding of 2 sites in global and 1 in detailed placement, routability-driven placement, adjustment 0.6
+       on Metal2, 0.3 on Metal3 and 0.05 on Metal4 and Metal5
+     - 4,577, 723, 514, 16 and 0 violations after passes of 4.8, 4.7, 3.5, 1.1 and under 0.1 minutes, on
+       three cores
+
+In the third run the cells abutted. Every pin of the cells is on Metal1, which does not route, so each of its
+108,427 vias up from Metal1 landed on Metal2 between the cells. After its first pass Metal2 held 4,299 shorts
+and 3,126 spacing violations, with 1,873 places to be checked again, and after the second pass 5,141 of the
+5,255 violations were on Metal2. A global route of its clock-tree database put Metal2's demand at only 29 % of
+its capacity, so the violations came from crowding at the pins rather than from a lack of tracks. Pin access
+alone took about 7 minutes in global routing and as long again ahead of detailed routing.
+
+The fourth run pads each cell apart in placement, places for routability, and holds back more of Metal2 than
+of the layers above it in global routing. Pin access took 13 s in global routing and 14 s ahead of detailed
+routing. After the first pass Metal2 carried 372 mm of wire against the third run's 469 mm, and Metal4 158 mm
+against 52. Its logic is also about a tenth smaller than the third run's, so not all of the gain comes from
+the settings. No run has tried the settings one at a time.
 
 Bank words late at the slow corner. With the words taken from the balanced tree, the slow corner missed by
 1.07 ns on ``trim[5]`` after the tree was built, since trim passed the calibration's select after its register,

@@ -24,7 +24,12 @@ export REMOVE_ABC_BUFFERS = 1
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
-export GPL_ROUTABILITY_DRIVEN = 0
+
+# Every pin is on Metal1 and every via up lands on Metal2, so the cells are padded apart and placed for
+# routability to leave the router room around the pins.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export GPL_ROUTABILITY_DRIVEN = 1
 
 # flow/report.tcl reports the routed design, so the per-stage reports are skipped to save time
 export SKIP_REPORT_METRICS = 1

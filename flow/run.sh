@@ -3,7 +3,7 @@ set -eo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
-cores=${NUM_CORES:-2}
+cores=${NUM_CORES:-3}
 
 # sources from the project's rtl list
 sources=$(make -s --no-print-directory -C "$root" -f rtl/Makefile.inc --eval 'flow-sources: ; @echo $(RTL_SOURCES)' flow-sources)

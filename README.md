@@ -59,10 +59,11 @@ The transistor loop run (every analog block as transistors, the real logic) is j
 `loop.spur_dbc`, `loop.power_mw` and `loop.start_error_pct`; its figures are in the section Closed-loop
 runs. The model, phase, dco and tdc figures are those of the last whole sign-off run, described below.
 The jitter estimate misses its row by a factor of eight. The thermal noise of the bias cell, which every DAC
-cell mirrors into the ring's control current, sets most of it (see `doc/phase_noise.png` and `doc/failure_jitter.rst`). The logic through the stock OpenROAD flow has not yet
-finished detailed routing in three recorded attempts (`doc/flow.rst`). On the global-routed layout of the last
-attempt its setup slack is 0.107 ns at the slow corner, its hold slack −0.012 ns at the fast corner, and it takes
-10.6 mW at tt from a gate-level simulation over a lock and two hops (an estimate).
+cell mirrors into the ring's control current, sets most of it (see `doc/phase_noise.png` and `doc/failure_jitter.rst`). The logic goes through the stock OpenROAD flow
+to a routed layout with no routing or antenna violation in 30.5 minutes (`make flow`, the bench `flow`, see
+`doc/flow.rst`). On its extracted layout the worst setup slack is 0.924 ns at the slow corner and the worst hold
+slack 0.073 ns at the fast corner, and it takes 10.87 mW at tt from a gate-level simulation over a lock and two
+hops (an estimate).
 
 `make crossings` runs each block's shortest bench once at four crossings outside the sign-off run: slow and
 cold, fast and hot at 1.14 V, and ss and ff transistors with the other extreme of the passives. The results,
