@@ -24,6 +24,23 @@ source list from ``rtl/Makefile.inc`` and then:
    prints the figures. A missing report, section or count, a line it can't read, or an activity that does
    not come from the simulation ends the bench with an error.
 
+The sign-off run judges four of the figures that the script prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - row
+   * - ``flow.setup_slack_ns``
+     - ``setup_slack``, the worse of the slow and fast corners, at least 0
+   * - ``flow.hold_slack_ns``
+     - ``hold_slack``, the worse of the slow and fast corners, at least 0
+   * - ``flow.violations``
+     - ``route_violations``, the router's DRC count plus the nets over the antenna rule, at most 0
+   * - ``flow.power_mw``
+     - ``logic_power``, printed only, and with the loop's power the goal ``total_power_mw``, at most 20 mW
+
 Nothing of the flow itself is copied into the project. The flow's ``make lvs`` fails as installed and is not
 run. No GDS, DEF or ODB is committed.
 
@@ -162,8 +179,7 @@ Results
 The figures below come from ``make flow`` on the RTL of this commit, on three cores (33,901 cells in
 synthesis, 28,311 instances in global placement, 32,046 in the routed layout without its fill). They are
 extracted-layout figures. ``flow/report.tcl`` reads ``6_final.odb`` with the flow's OpenRCX parasitics
-(``6_final.spef``) and the SDC with its 5 % derate. A second run of the same commit through
-``signoff sim signoff/catch_step.toml flow`` gave RUN2_SAME.
+(``6_final.spef``) and the SDC with its 5 % derate.
 
 .. list-table::
    :header-rows: 1
