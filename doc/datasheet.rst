@@ -276,10 +276,10 @@ Area
      - 22792 µm²
      - layout
    * - catch_step_ctrl
-     - 401,920 µm² of cells, 31,615 instances
-     - stock OpenROAD flow after global routing and repair, not yet detail-routed (``doc/flow.rst``)
+     - 370,276 µm² of cells in a core of 997,281 µm², 32,046 instances
+     - stock OpenROAD flow, routed (``make flow``, ``doc/flow.rst``)
 
-That run was made before the datapaths were narrowed, and the flow's synthesis of the present logic gives
-33,901 cells (399,968 µm²), not yet placed. On that run's global-routed layout, with the global router's parasitic estimate, the logic's setup slack is
-0.107 ns at the slow corner and its hold slack −0.012 ns at the fast corner. Detailed routing has not
-finished, so these are not sign-off figures.
+On the routed layout, with the flow's extracted parasitics and a 5 % derate, the logic's setup slack is
+0.924 ns at the slow corner and 1.451 ns at the fast corner, and its hold slack 0.309 ns and 0.073 ns. Detailed
+routing left no routing or antenna violation. The logic takes 10.87 mW at tt and 50 MHz, an estimate from a
+simulation of the routed netlist over a lock and two hops, so the IP takes about 12.7 mW with the loop's power.
