@@ -200,8 +200,10 @@ while stage lt 2
     let trial_tilt = 8
     let code = c_lo
     let f_low = 0.9*f_ref*((21 + trial_trim)/(21 + trim_ref))^0.7
+    * The first pass allows a ring at half the start's guess. At ss, 1.14 V and -40 C the ring ran at
+    * 267 MHz at trim 18 against the 510 MHz assumed here, and a floor of three quarters stopped the search.
     if pass eq 0
-      let f_low = 0.75*f_ref*((21 + trial_trim)/(21 + trim_ref))^0.7
+      let f_low = 0.45*f_ref*((21 + trial_trim)/(21 + trim_ref))^0.7
     end
   else
     let trial_trim = trim_code
@@ -218,7 +220,9 @@ while stage lt 2
   let t_up2 = t_a + 4.2/f_low
   let t_b = t_up2 + t_settle
   let t_end = t_b + 4.2/f_low
-  let t_max = 1/(20*f_low)
+  * The search keeps the sweep's step limit. At a twentieth of the period it read code c_lo 0.4 % slow
+  * and the step 2 MHz above the sweep's at tt, so a model fitted to the sweep trimmed a code higher.
+  let t_max = 40e-12
 
   if pass gt 0
     alterparam ring_ic = $&ring_level
@@ -274,6 +278,7 @@ while stage lt 2
   let buffer_level[0] = buffer_mean
   destroy all
   let step = f_two - f_one
+  echo "search pass $&pass stage $&stage trim $&trial_trim tilt $&trial_tilt step $&step"
   if late gt 0 or f_one lt f_low or step le 0
     let bad = bad + 1
     echo "check failed in search pass $&pass"
