@@ -121,18 +121,23 @@ LVS fails on the patched copy as it should.
 Simulating the extracted core
 -----------------------------
 
-The dco, model and loop benches of ``signoff/catch_step.toml`` still simulate the schematics of both cells
-with their wire-load estimates. On the extracted cells, an earlier run of ``benches/dco.sp`` took 16.3 minutes
-of CPU time at ss and 20.6 at ff, against about 3 on the schematic. To find why, the two netlists that
-``signoff extract signoff/dco_core.toml`` writes were put in place of the schematic cells in a 40 ns transient
-of the dco deck at tt_25C_1v20, at coarse code 10 with trim 18 and tilt 8, before coarse cells 1 and 2 were narrowed.
+The dco, model and loop benches of ``signoff/catch_step.toml`` simulate both drawn cells from their
+extraction (capacitance only). ``make extracted`` has ``signoff extract signoff/dco_core.toml`` write
+``build/extracted/CELL.spice`` for each cell, and ``layout/reduce_netlist.py`` then merges its parallel
+fingers into ``build/reduced/CELL.spice``, which the cells' ``extracted`` keys name. Both cells are matched
+against ``build/layout/CELL.sp``, their schematics without the wire-load estimates. The other analog cells
+stay on their schematics.
+
+Magic writes one device for each finger. To see what that costs, the two netlists that ``signoff extract``
+writes were put in place of the schematic cells in a 40 ns transient of the dco deck at tt_25C_1v20, at
+coarse code 10 with trim 18 and tilt 8, before coarse cells 1 and 2 were narrowed.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - schematic
-     - extracted (capacitance only)
+     - extracted, fingers apart
    * - transistors in the dco deck
      - 178
      - 471
@@ -157,97 +162,132 @@ of the dco deck at tt_25C_1v20, at coarse code 10 with trim 18 and tilt 8, befor
    * - CPU time of the 40 ns transient (s)
      - 8.9
      - 24.4
-   * - frequency at code 10 (MHz)
-     - 850.6
-     - 798.4
 
 The accepted time points hardly change, so the small capacitors do not shrink the time step. The cost is
 device evaluation. Matrix loading takes 87 % of the time on the schematic and 93 % on the extraction, 2.2 ms
-and 5.6 ms an iteration, about in the ratio of the transistor counts. Magic writes one device for each finger. The
-215 tilt legs of ``dco_coarse_dac`` are six devices with a multiplier in the schematic, and the
-multi-finger devices of ``dco_ring`` (the control mirror at m=16 and the 16 µm inverters) become 95. The
-operating point, which the dco bench solves before each of its runs (nine at tt), also needs 2.6 times as
-many iterations.
+and 5.6 ms an iteration, about in the ratio of the transistor counts. Whole dco runs on the unreduced
+extraction, without mismatch, took 9.1, 10.3 and 8.2 minutes of CPU time at tt, ss and ff.
 
-Drawing each of those devices as one wide finger would bring the counts back to the schematic's, but it
-changes the devices. The legs were chosen as equal 0.5 µm by 8 µm units so that their ratios hold, and
-narrow devices carry more current than their width says, so a single wide leg would set other tilt ratios
-than the schematic. The ring's devices belong to the ring's own sizing. Neither was redrawn, and the benches
-of ``signoff/catch_step.toml`` stay on the schematics. With the same codes the extracted core runs 6 % slower at code 10.
+``layout/reduce_netlist.py`` merges transistors that are exactly in parallel, with the same model, gate and
+bulk, the same source and drain in either order, and equal sizes and junctions, into one device whose m is
+their count. Capacitors and the other elements are kept as they are. It takes the 91 transistors of
+``dco_ring`` to 25 and the 275 of ``dco_coarse_dac`` to 69, against 17 and 61 in the schematics (the counts
+in the table above also hold the cap_cmim devices). A finger at the end of a row has an unshared outer
+junction, so its areas differ from its neighbours' and it stays a device of its own. The fingers are not
+redrawn as single wide devices. The tilt legs are equal 0.5 µm by 8 µm units so that their ratios hold, and
+a narrow device carries more current than its width says, so one wide leg would set other ratios.
 
-The whole dco bench was then run on the extracted cells, without mismatch, from a scratch copy of the
-project whose ``signoff/catch_step.toml`` gave both cells their ``layout`` keys (``signoff sim
-signoff/catch_step.toml dco --samples 0``). The schematic figures are from the runs without mismatch of
-``doc/failure_coarse_mismatch.rst``, with the same bench and cell sizes.
+Dco bench on the extraction
+---------------------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure at tt_25C_1v20
-     - schematic
-     - extracted (capacitance only)
-   * - trim and tilt codes
-     - 18, 8
-     - 20, 8
-   * - code 0 and code 16 (MHz)
-     - 356.8, 1148.4
-     - 348.0, 1115.9
-   * - coarse step within 450 to 900 MHz (MHz)
-     - 46.9 to 50.6
-     - 45.8 to 49.8
-   * - medium span (coarse steps)
-     - 2.81
-     - 2.83
-   * - fine span (medium steps)
-     - 2.64
-     - 3.50
-   * - unstarved ring (GHz)
-     - 4.33
-     - 4.18
-   * - ring power at 900 MHz (mW)
-     - 0.454
-     - 0.491
-   * - CPU time (minutes)
-     - 2.9
-     - 9.1
-
-The same run at the other corners gave these figures on the extracted cells.
+``signoff sim signoff/catch_step.toml dco --corner CORNER -j 3 --out /work/runs/extract-dco-CORNER`` ran the
+bench as sign-off runs it, nominal and eight mismatch samples, at each corner, on the reduced extraction.
+The step rows take the eight samples, and the other rows the nominal run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (extracted)
+   * - Row or figure (dco bench, extracted)
+     - Limit
+     - tt_25C_1v20
      - ss_125C_1v14
      - ff_m40C_1v26
-   * - trim and tilt codes
-     - 26, 6
-     - 18, 3
-   * - code 0 and code 16 (MHz)
-     - 388.8, 1184.5
-     - 371.8, 1164.7
-   * - coarse step within 450 to 900 MHz (MHz)
-     - 46.9 to 52.3
-     - 47.0 to 52.6
-   * - medium span (coarse steps)
-     - 2.92
-     - 3.20
-   * - fine span (medium steps)
-     - 3.64
-     - 2.88
-   * - unstarved ring (GHz)
-     - 2.85
-     - 5.96
-   * - ring power at 900 MHz (mW)
-     - 0.464
-     - 0.515
-   * - CPU time (minutes)
-     - 10.3
-     - 8.2
+   * - ``range_low``, code 0 (MHz)
+     - at most 450
+     - 353.8
+     - 378.2
+     - 371.8
+   * - ``range_high``, code 16 (MHz)
+     - at least 900
+     - 1133.5
+     - 1160.3
+     - 1164.1
+   * - ``overlap_medium`` (coarse steps)
+     - at least 2
+     - 2.79
+     - 2.90
+     - 3.25
+   * - ``overlap_fine`` (medium steps)
+     - at least 2
+     - 3.14
+     - 3.70
+     - 2.87
+   * - ``step_min``, least of eight samples (MHz)
+     - at least 44
+     - 44.56, sample 2
+     - 46.32, sample 3
+     - 45.57, sample 8
+   * - ``step_max``, largest of eight samples (MHz)
+     - at most 56
+     - 50.63, sample 3
+     - 50.82, sample 2
+     - 53.55, sample 8
+   * - coarse step within 450 to 900 MHz, nominal (MHz)
+     - 
+     - 45.3 to 50.5
+     - 46.6 to 50.1
+     - 47.0 to 52.7
+   * - trim code, nominal and samples
+     - 
+     - 21, 19 to 23
+     - 24, 23 to 26
+     - 18, 16 to 20
+   * - tilt code, nominal and samples
+     - 
+     - 8, 7 to 9
+     - 7, 7 to 8
+     - 3, 3 to 5
+   * - CPU time of the nine runs (minutes)
+     - 
+     - 59.0
+     - 55.9
+     - 53.1
 
-The trim takes up the slower extracted ring with two codes at tt and ff and seven at ss, and every row of the
-bench holds at the three corners without mismatch. The largest step at ff, 52.6 MHz, is that of cell 5 on
-the extraction, where the schematic gives cell 2 at 54.6 MHz. No samples with mismatch were run on the
-extraction. At 9.1 minutes a run, the 27 dco runs of a sign-off run alone would take about four hours of CPU
-time. The loop bench, whose transistor run already needs over an hour at ff on the schematics, carries the
-same extra devices and was not run on the extraction. So the configuration stays on the schematics, and the
-extracted runs are kept to this check.
+Every row of the bench is met at the three corners. A run took 6.6, 6.2 and 5.9 minutes of CPU time at
+tt, ss and ff, against 2.9, 2.7 and 4.7 on the schematics, so the 27 dco runs of a sign-off run take about
+2.8 hours of CPU time against about 1.5. The machine was shared with other runs.
+
+The least step at tt is that of cell 2, from code 2 to code 3, in the nominal run and in every sample, 44.6
+to 46.2 MHz where the other cells give 46.6 to 50.6 MHz. Cell 2 was narrowed by 4 % so that its step at ff
+stays under the ceiling on the schematic, and on the extraction it leaves 0.56 MHz to the floor at tt. At ss
+the least step is that of cell 6, the first tilted cell, 46.3 to 47.8 MHz. At ff the least step is that of
+cell 3 in six samples and of cell 6 in two, 45.6 to 47.5 MHz, and the largest is that of cell 5 in every
+sample, 51.2 to 53.6 MHz. That leaves 2.4 MHz to the ceiling, where cell 2 left 0.25 MHz on the schematic.
+
+The model bench ran once at tt on the extraction (``signoff sim signoff/catch_step.toml model --corner
+tt_25C_1v20 -j 1 --out /work/runs/extract-model-tt_25C_1v20``). It met every row but
+``jitter``, which stays open (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt_25C_1v20 (model bench)
+     - Limit
+     - schematic, last whole sign-off run
+     - extracted
+   * - fine-gear bandwidth, 450 and 900 MHz (MHz)
+     - 0.75 to 1.25
+     - 0.91, 0.93
+     - 0.90, 0.97
+   * - fine-gear peaking, 450 and 900 MHz (dB)
+     - at most 2
+     - 0.79, 0.78
+     - 0.80, 0.76
+   * - hop up and down, within 300 kHz (µs)
+     - at most 3 (1.5 stretch)
+     - 0.62, 0.66
+     - 0.70, 0.96
+   * - integrated jitter at 900 MHz, estimate (ps)
+     - at most 15
+     - 114.8
+     - 99.5
+   * - free ring L(1 MHz) (dBc/Hz)
+     - 
+     - −71.6
+     - −72.8
+   * - CPU time (minutes)
+     - 
+     - 8.7
+     - 9.6
+
+The loop bench was not run on the extraction.

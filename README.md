@@ -57,7 +57,9 @@ the blocks as committed; `signoff run` on each configuration makes all of them a
 `doc/tuning_curves.png` shows the coarse tuning curves of that run's nominal dco runs (`model/plot_tuning.py`).
 The transistor loop run (every analog block as transistors, the real logic) is judged by `loop.locked`,
 `loop.spur_dbc`, `loop.power_mw` and `loop.start_error_pct`; its figures are in the section Closed-loop
-runs. The model, phase, dco and tdc figures are those of the last whole sign-off run, described below.
+runs. The model, phase, dco and tdc figures are those of the last whole sign-off run, described below. The dco,
+model and loop benches now simulate the drawn ring and coarse DAC from their extraction, and the dco rows
+at three corners and the model rows at tt from single runs on the extraction are in `doc/layout.rst`.
 The jitter estimate misses its row by a factor of eight. The thermal noise of the bias cell, which every DAC
 cell mirrors into the ring's control current, sets most of it (see `doc/phase_noise.png` and `doc/failure_jitter.rst`). The logic goes through the stock OpenROAD flow
 to a routed layout with no routing or antenna violation in 30.5 minutes (`make flow`, the bench `flow`, see
@@ -163,6 +165,7 @@ CPU time of one run, one thread, on a machine shared with other runs:
 | bench | tt | ss | ff |
 |---|---|---|---|
 | `dco.sp`, one sample | 174 s | 162 s | 282 s |
+| `dco.sp` on the extracted ring and coarse DAC, one sample | 393 s | 373 s | 354 s |
 | `tdc.sp` | 67 s | 75 s | 71 s |
 | `phase.sp` | 938 s | 1268 s | 931 s |
 | model bench (dco, tdc, hops, noise at tt) | 8.7 min | 8.6 min | 9.2 min |
