@@ -254,40 +254,50 @@ the least step is that of cell 6, the first tilted cell, 46.3 to 47.8 MHz. At ff
 cell 3 in six samples and of cell 6 in two, 45.6 to 47.5 MHz, and the largest is that of cell 5 in every
 sample, 51.2 to 53.6 MHz. That leaves 2.4 MHz to the ceiling, where cell 2 left 0.25 MHz on the schematic.
 
-The model bench ran once at tt on the extraction (``signoff sim signoff/catch_step.toml model --corner
-tt_25C_1v20 -j 1 --out /work/runs/extract-model-tt_25C_1v20``). It met every row but
-``jitter``, which stays open (``signoff/pending``).
+The model bench ran on the extraction at each corner (``signoff sim signoff/catch_step.toml model --corner
+CORNER -j 1 --out /work/runs/extract-model-CORNER``). It met every row but ``jitter``, which is judged at tt
+only and stays open (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at tt_25C_1v20 (model bench)
+   * - Figure (model bench, extracted)
      - Limit
-     - schematic, last whole sign-off run
-     - extracted
+     - tt_25C_1v20
+     - ss_125C_1v14
+     - ff_m40C_1v26
    * - fine-gear bandwidth, 450 and 900 MHz (MHz)
      - 0.75 to 1.25
-     - 0.91, 0.93
      - 0.90, 0.97
+     - 0.94, 0.93
+     - 1.03, 0.99
    * - fine-gear peaking, 450 and 900 MHz (dB)
      - at most 2
-     - 0.79, 0.78
      - 0.80, 0.76
+     - 0.77, 0.78
+     - 0.73, 0.75
    * - hop up and down, within 300 kHz (µs)
      - at most 3 (1.5 stretch)
-     - 0.62, 0.66
      - 0.70, 0.96
+     - 0.90, 0.96
+     - 1.10, 1.08
    * - integrated jitter at 900 MHz, estimate (ps)
      - at most 15
-     - 114.8
      - 99.5
+     - 
+     - 
    * - free ring L(1 MHz) (dBc/Hz)
      - 
-     - −71.6
      - −72.8
+     - 
+     - 
    * - CPU time (minutes)
      - 
-     - 8.7
      - 9.6
+     - 8.0
+     - 6.5
+
+On the schematics the last whole sign-off run gave 0.91 to 1.08 MHz of bandwidth, hops of 0.50 to 1.02 µs,
+and 114.8 ps of jitter with the free ring at −71.6 dBc/Hz at 1 MHz.
 
 The loop bench was not run on the extraction.
