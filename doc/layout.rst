@@ -171,14 +171,15 @@ extraction, without mismatch, took 9.1, 10.3 and 8.2 minutes of CPU time at tt, 
 ``layout/reduce_netlist.py`` merges transistors that are exactly in parallel, with the same model, gate and
 bulk, the same source and drain in either order, and equal sizes and junctions, into one device whose m is
 their count. Capacitors and the other elements are kept as they are. It takes the 91 transistors of
-``dco_ring`` to 25 and the 275 of ``dco_coarse_dac`` to 69, against 17 and 61 in the schematics (the counts
-in the table above also hold the cap_cmim devices). A finger at the end of a row has an unshared outer
-junction, so its areas differ from its neighbours' and it stays a device of its own. The fingers are not
-redrawn as single wide devices. The tilt legs are equal 0.5 µm by 8 µm units so that their ratios hold, and
-a narrow device carries more current than its width says, so one wide leg would set other ratios.
+``dco_ring`` to 25 and the 275 of ``dco_coarse_dac`` to 69, against 17 and 61 in the schematics (in the
+extracted column of the table above, the four cap_cmim devices of the ring and the one of the DAC are counted
+too). A finger at the end of a row has an unshared outer junction, so its areas differ from its neighbours'
+and it stays a device of its own. The fingers are not redrawn as single wide devices. The tilt legs are equal
+0.5 µm by 8 µm units so that their ratios hold, and a narrow device carries more current than its width says,
+so one wide leg would set other ratios.
 
-Dco bench on the extraction
----------------------------
+Benches on the extraction
+-------------------------
 
 ``signoff sim signoff/catch_step.toml dco --corner CORNER -j 3 --out /work/runs/extract-dco-CORNER`` ran the
 bench as sign-off runs it, nominal and eight mismatch samples, at each corner, on the reduced extraction.
