@@ -114,8 +114,8 @@ is not built yet; that part and its case stand in ``signoff/pending`` until it i
      - ``signoff run signoff/dco_core.toml``: DRC, LVS, PEX, ``ring.unstarved_mhz`` and
        ``coarse_dac.settle_ns`` on the extracted cells at three corners. The dco bench of
        ``signoff/catch_step.toml`` on the extraction with its fingers merged, nominal and eight mismatch
-       samples at each of the three corners, and the model bench at each corner (``doc/layout.rst``).
-       The loop bench has not run on the extraction (``signoff/pending``).
+       samples at each of the three corners, the model bench at each corner, and the loop bench at tt
+       (``doc/layout.rst``). The loop bench has not run on the extraction at ss and ff (``signoff/pending``).
    * - C5
      - The normaliser took the fine step from tilted coarse cells while the fine bank is not tilted,
        a loop gain of 0.87 at a tilt of 1.15.

@@ -301,4 +301,42 @@ only and stays open (``signoff/pending``).
 On the schematics the last whole sign-off run gave 0.91 to 1.08 MHz of bandwidth, hops of 0.50 to 1.02 µs,
 and 114.8 ps of jitter with the free ring at −71.6 dBc/Hz at 1 MHz.
 
-The loop bench was not run on the extraction.
+The loop bench ran on the extraction at tt only (``signoff sim signoff/catch_step.toml loop --corner
+tt_25C_1v20 -j 2 --out /work/runs/extract-loop-tt_25C_1v20``). It took 44 minutes of wall time and 74.7 of CPU
+time, most of it the transistor run and its stepped twin side by side, about 35 minutes each. It has not run
+at ss or ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt_25C_1v20 (loop bench)
+     - Limit
+     - schematic, last whole sign-off run
+     - extracted
+   * - ``lock_typical`` and ``lock`` (``loop.locked``)
+     - 1
+     - 1
+     - 1
+   * - settling run, locked after (ns)
+     - 
+     - 120
+     - 120
+   * - start error of the transistor run (%)
+     - within ±1
+     - −0.30
+     - −0.43
+   * - reference spur at 900 MHz (dBc)
+     - at most −35
+     - −47.5
+     - −42.2
+   * - power at 900 MHz, both supplies (mW)
+     - at most 20 (12 stretch)
+     - 1.74
+     - 1.80
+   * - ``agree``, fine word's answer to a medium step against the model (%)
+     - at most 20
+     - 37.2
+     - 44.2
+
+Every row of the loop bench is met at tt on the extraction but ``agree``, which stays open as on the
+schematics (``signoff/pending``).

@@ -59,7 +59,8 @@ The transistor loop run (every analog block as transistors, the real logic) is j
 `loop.spur_dbc`, `loop.power_mw` and `loop.start_error_pct`; its figures are in the section Closed-loop
 runs. The model, phase, dco and tdc figures are those of the last whole sign-off run, described below. The dco,
 model and loop benches now simulate the drawn ring and coarse DAC from their extraction, and the dco and
-model rows at three corners from single runs on the extraction are in `doc/layout.rst`.
+model rows at three corners and the loop rows at tt from single runs on the extraction are in
+`doc/layout.rst`.
 The jitter estimate misses its row by a factor of eight. The thermal noise of the bias cell, which every DAC
 cell mirrors into the ring's control current, sets most of it (see `doc/phase_noise.png` and `doc/failure_jitter.rst`). The logic goes through the stock OpenROAD flow
 to a routed layout with no routing or antenna violation in 30.5 minutes (`make flow`, the bench `flow`, see
