@@ -343,3 +343,10 @@ sweep again and ``phase_slips`` stays missing there. Those points sit ±20 ps fr
 edge near the close at 900 MHz. Placing them from the select latch the way the tap 0 points are now placed
 from the tap 0 latch is the next step, and it was not run here. The passive crossings were not run again
 with the new placement.
+
+Three forms of the deck that place tap 4's points from the select latch were run on copies
+(``doc/failure_phase_sweep.rst``). One that searched every tap 4 crossing with 13 single pulses straddled every
+crossing at ``ss_m40C_1v14`` with 0 slips in 20 points, in 1687 s of CPU and 28.7 minutes on a loaded
+machine, and found ``sel``'s falling crossing at 450 MHz 30 ps after the calibration run's chain delay plus
+8 ps. It ran past the deck's 30 minutes at ``ss_125C_1v14``, and so did the other forms or they came within
+seconds of it, so the committed deck is unchanged and ``phase_slips`` at ``ss_m40C_1v14`` stays listed.

@@ -72,6 +72,41 @@ before it, as they had before this change, so the judge refused that sweep. Thos
 chain delay and not from the select latch, and the same search on the select latch was not tried. The five
 runs raised the deck's CPU time at ``ff_125C_1v14`` from 643 s to 802 s.
 
+Tap 4 points on one side of the falling crossing when slow and cold
+-------------------------------------------------------------------
+After the tap 0 change, both points around tap 4's falling crossing at 450 MHz at ``ss_m40C_1v14`` still
+read the level before it. They sat ±20 ps from the tap 0 to tap 4 delay measured on an edge near the close
+at 900 MHz, and the select latch, which decides the retimer's edge kind, changes later than that delay says.
+Three forms of the deck that place tap 4's points from ``sel`` were run on copies. None was adopted, because
+none left the deck time to spare at ``ss_125C_1v14``.
+
+The first form found every tap 4 crossing from ``sel`` the way the tap 0 crossing is found from ``q0``.
+Single pulses at a trial delay read ``sel`` 0.3 ns after the close, for the rising crossing at 900 MHz and
+for the falling crossing at 450 MHz and at 900 MHz, since the CKV high time moves it. Each search halved a
+112 ps span four times around the calibration run's chain delay plus 8 ps, and the points sat ±10 ps from
+its result. One pulse at ``ss_125C_1v14`` placed on the tap 0 crossing read ``q0`` at 0.26, 0.37 and
+0.73 V with step caps of 10, 20 and 40 ps, so a latch resolves a sample near its crossing differently at
+another cap, and the single pulses took the sweep's own cap, a 55th of the CKV period. With 17 single
+pulses the deck ran past its 30 minutes at ``ss_125C_1v14`` and ``ss_m40C_1v14`` (1776 and 1775 s of CPU)
+during its 900 MHz sweep. Both 450 MHz sweeps were complete and straddled every crossing.
+
+The second form used 13 pulses (tap 0 halving a 60 ps span four times, each tap 4 crossing a 96 ps span
+three times, points ±12 ps out). It decided the sweep at ``ss_m40C_1v14`` with 0 slips in 20 points, worst
+error 0.0244 UI, retimer margin 158.9 ps and VPA margin 165.7 ps, in 1687 s of CPU and 28.7 minutes, and ran
+past 30 minutes again at ``ss_125C_1v14`` (1767 s). Its searches found ``sel``'s rising crossing 18 and 6 ps
+after the calibration delay, and the falling crossing 30 and 18 ps after it at both frequencies, at
+``ss_m40C_1v14`` and ``ss_125C_1v14``.
+
+The third form kept the earlier placement of the other crossings and searched only the falling crossing at
+450 MHz, with three single pulses halving a 96 ps span and the points ±12 ps from the middle of the last
+12 ps span. At the sign-off corners, on a machine with every core busy, it kept 0 slips with worst errors of
+0.0156, 0.0265 and 0.0086 UI, retimer margins of 107.3, 157.4 and 87.2 ps and VPA margins of 123.0, 164.5 and
+87.9 ps at tt, ss and ff, and took 1295, 1767 and 1156 s of CPU. The ss run ended 8 s inside the deck's
+30 minutes, and it was not run at ``ss_m40C_1v14``. The committed deck took 1268 s at ss on a quieter
+machine, and it was not run again beside the third form, so the share of the three pulses and the share of
+the load were not separated. A search cheap enough to leave margin at ss is still open, and the committed
+deck places tap 4's points from the chain delay as before.
+
 Runs
 ----
 Each figure comes from one ``signoff sim signoff/catch_step.toml BENCH --corner CORNER`` run on the
