@@ -39,7 +39,9 @@ xmd5 d5 mb5 dump vss sg13_lv_nmos w=0.5u l=0.13u m=32
 xip5 mb5 m5 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xin5 mb5 m5 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-xmr dump dump vss vss sg13_lv_nmos w=8u l=1u m=4 $ sits within about 50 mV of ictl over the dumped range
+* A dump below ictl makes each cell that turns on draw its node's charge from iout. The former w=8u l=1u m=4
+* diode sat 80 mV low at 900 MHz, and the major carry cost the ring 0.10 UI of phase.
+xmr dump dump vss vss sg13_lv_nmos w=4u l=0.5u m=2 $ the ring's control diode at an eighth of its size, level with ictl at 900 MHz for 20 uA dumped at mid-scale
 
 cwo iout vss 20f $ wire-load estimate to the ring
 cwl nl vss 5f $ wire-load estimate
