@@ -1,5 +1,5 @@
 * behavioural dco for the fallback settling run and for closing the loop before the transistor swap
-* frequency from the per-code table measured by dco.sp at the corner, medium and fine from their measured steps
+* frequency from the per-code table measured by dco.sp at the corner, medium and fine from their steps at its coarse word
 .subckt beh_dco vdda vss cb00 cb01 cb02 cb03 cb04 cb05 cb06 cb07 cb08 cb09 cb10 cb11 cb12 cb13 cb14 cb15 mb0 mb1 mb2 mb3 mb4 mb5 fb0 fb1 fb2 fb3 fb4 fb5 fb6 ckv
 + fc00=300000000 fc01=350000000 fc02=400000000 fc03=450000000 fc04=500000000 fc05=550000000 fc06=600000000 fc07=650000000 fc08=700000000 fc09=750000000 fc10=800000000 fc11=850000000 fc12=900000000 fc13=950000000 fc14=1000000000 fc15=1050000000 fc16=1100000000 km=3.125e6 kf=97.66e3 vbit=1.2
 

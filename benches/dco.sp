@@ -625,6 +625,20 @@ else
   echo "ring_power_mw = $&ring_power_mw"
   echo "f_unstarved_ghz = $&f_unstarved_ghz"
   echo "ictl_unstarved_v = $&v_unstarved"
+
+  * bank steps at each coarse code with bank readings
+  * The ring's frequency per unit of current falls as its current rises, so the medium and fine steps
+  * in MHz shrink towards the top codes. The behavioural oscillator takes them at its own coarse word.
+  let code = 0
+  while code lt 17
+    if span_code[code] eq 1
+      let medium_here = (f_m63[code] - f_m0[code])/63e6
+      let fine_here = (f_f127[code] - f_f0[code])/127e6
+      echo "medium_step_mhz_code$&code = $&medium_here"
+      echo "fine_step_mhz_code$&code = $&fine_here"
+    end
+    let code = code + 1
+  end
 end
 .endc
 

@@ -237,6 +237,30 @@ def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, 
     return folder
 
 
+def bank_steps(dco, coarse):
+    """Medium and fine steps in MHz at a coarse code, interpolated between the coarse codes at which dco.sp
+    read both banks."""
+    read = {}
+    for code in range(17):
+        names = (f"medium_step_mhz_code{code}", f"fine_step_mhz_code{code}")
+        if all(name in dco for name in names):
+            steps = tuple(float(dco[name]) for name in names)
+            if not all(math.isfinite(step) and step > 0 for step in steps):
+                raise ValueError(f"dco.sp's bank steps at coarse code {code} are {steps}")
+            read[code] = steps
+    if len(read) < 2:
+        raise ValueError("dco.sp gave bank steps at fewer than two coarse codes")
+    codes = sorted(read)
+    if not codes[0] <= coarse <= codes[-1]:
+        raise ValueError(f"coarse code {coarse} lies outside the codes {codes[0]} to {codes[-1]} with bank steps")
+    upper = next(code for code in codes if code >= coarse)
+    lower = max(code for code in codes if code <= coarse)
+    if upper == lower:
+        return read[lower]
+    share = (coarse - lower) / (upper - lower)
+    return tuple(a + share * (b - a) for a, b in zip(read[lower], read[upper]))
+
+
 def behavioural(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, name, step_cycle=0):
     """The transistor run's twin on the settling run's behavioural oscillator and phase domain."""
     folder = corner.folder / name
@@ -244,7 +268,13 @@ def behavioural(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, 
     compile_logic(folder, behavioural=True, tau_ps=stage_ps, step_cycle=step_cycle)
     (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine, offset_ui=offset_ui))
     values = {f"beh_fc{n:02d}": f"{dco[f'f_code{n}'] * 1e6:.6g}" for n in range(17)}
-    values.update(beh_km=f"{dco['medium_step_mhz'] * 1e6:.6g}", beh_kf=f"{dco['fine_step_mhz'] * 1e6:.6g}",
+
+    # the bank steps at the run's own coarse word, which these runs keep, instead of those at c_mid
+    try:
+        medium_step, fine_step = bank_steps(dco, coarse)
+    except ValueError as error:
+        raise SystemExit(f"behavioural oscillator: {error}")
+    values.update(beh_km=f"{medium_step * 1e6:.6g}", beh_kf=f"{fine_step * 1e6:.6g}",
                   fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n", t_max="5p")
     write_params(folder, values)
     for deck in ("loop_logic.sp", "beh_dco.sp"):

@@ -175,3 +175,46 @@ def test_agreement_fails_without_a_trace(tmp_path):
     (tmp_path / "agree").mkdir()
     with pytest.raises(SystemExit):
         corner.agreement(tmp_path / "agree", *folders)
+
+
+def bank_table(**steps):
+    """dco.sp's bank steps as it prints them, from code=(medium, fine) pairs."""
+    table = {}
+    for name, (medium, fine) in steps.items():
+        code = int(name[1:])
+        table[f"medium_step_mhz_code{code}"] = medium
+        table[f"fine_step_mhz_code{code}"] = fine
+    return table
+
+
+def test_bank_steps_at_a_read_code_are_its_own():
+    table = bank_table(c6=(2.96, 0.0875), c10=(2.6, 0.078), c16=(2.1, 0.06))
+    assert corner.bank_steps(table, 10) == pytest.approx((2.6, 0.078))
+    assert corner.bank_steps(table, 16) == pytest.approx((2.1, 0.06))
+
+
+def test_bank_steps_between_codes_are_interpolated_in_either_direction():
+    falling = bank_table(c10=(2.0, 0.06), c16=(1.0, 0.03))
+    rising = bank_table(c10=(1.0, 0.03), c16=(2.0, 0.06))
+    assert corner.bank_steps(falling, 13) == pytest.approx((1.5, 0.045))
+    assert corner.bank_steps(falling, 11) == pytest.approx((2.0 - 1 / 6, 0.06 - 0.005))
+    assert corner.bank_steps(rising, 11) == pytest.approx((1.0 + 1 / 6, 0.03 + 0.005))
+
+
+def test_bank_steps_use_the_nearest_codes_on_either_side():
+    table = bank_table(c0=(9.0, 0.9), c6=(3.0, 0.09), c10=(2.6, 0.08), c16=(2.0, 0.06))
+    assert corner.bank_steps(table, 8) == pytest.approx((2.8, 0.085))
+
+
+@pytest.mark.parametrize("table, coarse", [
+    (bank_table(c6=(3.0, 0.09)), 6),
+    ({}, 6),
+    (bank_table(c6=(3.0, 0.09), c10=(2.6, 0.08)), 11),
+    (bank_table(c6=(3.0, 0.09), c10=(2.6, 0.08)), 5),
+    (bank_table(c6=(3.0, math.nan), c10=(2.6, 0.08)), 8),
+    (bank_table(c6=(3.0, 0.09), c10=(-2.6, 0.08)), 8),
+    ({"medium_step_mhz_code6": 3.0, "medium_step_mhz_code10": 2.6, "fine_step_mhz_code10": 0.08}, 8),
+])
+def test_missing_or_garbled_bank_steps_fail(table, coarse):
+    with pytest.raises(ValueError):
+        corner.bank_steps(table, coarse)
