@@ -177,6 +177,22 @@ ngspice then prints "simulation interrupted". The loop and model benches run ``d
 sign-off run while the dco bench itself passed. An interruption now counts as a failure only when no
 ``condition met: stop`` line stands in the four lines before it (``tests/test_corner.py``).
 
+Medium bank kick at each update
+-------------------------------
+The medium DAC's dump diode held each dumped cell's node 81 mV under ictl at 900 MHz, so every cell that
+turned on charged its node from the ring's control line. Across the carry 31 to 32 the ring lost 0.10 UI of
+phase, and the transistor loop answered a one-code step with a kick the model lacked (short decks at tt,
+schematic). The dump is now an eighth of the ring's control diode, level with ictl at 900 MHz, and the same
+carry loses 0.03 UI. The rest comes from the switches' gate edges (``doc/failure_loop_corners.rst``).
+
+Fine bank kick at its major carry
+---------------------------------
+An update of the fine word that crosses 64 turns about 64 units on and 63 off, and the ring loses 0.05 to 0.11
+UI across it on transistors (schematic, at the coarse code nearest 900 MHz). A behavioural oscillator given
+these kicks predicted the transistor loop's answer to a medium step within 9 % at tt, but its settling run no
+longer held 300 kHz near the carry at ss and ff. The fix, switches driven make-before-break with dummies on
+``iout``, is not yet made, and the fault is on the pending list (``doc/failure_loop_corners.rst``).
+
 Notes of their own
 ------------------
 Longer failures have their own notes: the bank span readings of the dco bench

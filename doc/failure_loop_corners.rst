@@ -184,12 +184,13 @@ the realigned 0.432 UI, to under 0.369 UI, so ``loop.locked`` is 0 by 0.002 UI. 
 every cycle and started within 0.87 %. A longer run, or a transistor run started from words fitted to the
 transistor ring, would show the correction; neither was run.
 
-The agreement misses at tt. The settled medium word there is 31, so the step is the medium bank's major
-carry, 31 to 32, where all six bits switch. On transistors the fine word first rose by 11 codes while the
+The agreement missed at tt in the run above. The settled medium word there was 31, so the step was the
+medium bank's major carry, 31 to 32, where all six bits switch. On transistors the fine word first rose by 11 codes while the
 model's stayed put, and the phase error of the sample one cycle after the step lay 0.086 UI behind the
 unstepped run's, the opposite way to a faster ring. The fine word then settled at about 30 codes down against
 the model's 39, so this step on transistors is about three quarters of the average medium step that the
-model takes from ``dco.sp``. The model has neither the carry's switching kick nor its short step.
+model takes from ``dco.sp``. The model had neither the carry's switching kick nor the ring's smaller step at
+900 MHz. The section below finds both causes and records the attempts that followed.
 
 At ss and ff the agreement has no figure. The fine word sat on its rail in both runs, and the controller raised the
 medium word itself, in the unstepped run at cycle 14, so the difference of the two fine words is not the
@@ -201,3 +202,184 @@ model's 35, but that span is nine cycles, not twelve, and is no figure of the ro
 The ff transistor run now takes about 25 minutes of CPU against more than its 70-minute limit before, and
 each corner's two transistor runs run side by side, so the loop bench takes about 6 minutes of block runs
 and settling plus the longer of the two.
+
+Agreement attempts
+------------------
+In the last sign-off run (schematic) ``loop.agree_pct`` read 37.2, 39.5 and 36.4 % at tt, ss and ff. The
+settled medium words of that run were 32 at tt, 27 at ss and 36 at ff, so its steps were 32 to 33, 27 to 28 and
+36 to 37, and none was the major carry. At every corner the transistor response reached about 34 codes by the
+twelfth cycle against the model's 43, with dips of 5 to 6 codes that the model lacked.
+
+The causes were found on transistors with short decks of their own, not committed. Each deck holds the bias,
+the three DACs and the ring at tt with trim 18 and tilt 8 from the run's ``dco.sp``, and coarse code 11, the
+settled coarse word. Frequencies are read over five periods on the ring node a3, and the medium bank's current
+through a 0 V source in its output.
+
+Static bank at 900 MHz
+~~~~~~~~~~~~~~~~~~~~~~
+With fine at 100, medium codes 29 to 34 read 893.80, 896.31, 898.95, 901.48, 903.91 and 906.37 MHz, and
+the bank's current rose by 0.623, 0.624, 0.629, 0.622 and 0.624 µA a code. The carry 31 to 32 is neither short
+nor long in current, and its 2.53 MHz lies within the spread of its neighbours (2.43 to 2.64 MHz). The bank's
+mean step at this code is 2.52 MHz and the fine bank's 0.0766 MHz, against the 2.96 and 0.0875 MHz that the
+model took from c_mid at 652 MHz. The ring's frequency per unit of current falls as its current rises. The
+ratio of the two steps barely moves (32.9 against 33.8 fine codes a medium code), so the fine word's final
+answer is about the same, but the loop's gain at 900 MHz is lower than the model's.
+
+Switching kicks
+~~~~~~~~~~~~~~~
+The same deck, with the codes driven as the logic drives them (40 ps edges, 2 kΩ and 50 fF), gives the phase
+that the ring loses across one bank update, against the settled frequencies before and after it. A positive
+figure is phase lost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - update
+     - units on
+     - units off
+     - lost, dump as drawn (UI)
+     - lost, dump level with ictl (UI)
+   * - medium 31 to 32
+     - 32
+     - 31
+     - 0.101
+     - 0.028
+   * - medium 32 to 31
+     - 31
+     - 32
+     - 0.098
+     - 0.051
+   * - medium 31 to 32, coarse code 2 (458 MHz)
+     - 32
+     - 31
+     - none
+     - −0.003
+   * - fine 72 to 109
+     - 37
+     - 0
+     - −0.010
+     -
+   * - fine 109 to 72
+     - 0
+     - 37
+     - 0.045
+     -
+   * - fine 99 to 95
+     - 28
+     - 32
+     - 0.035
+     -
+   * - fine 64 to 63
+     - 63
+     - 64
+     - 0.059
+     -
+   * - fine 69 to 63
+     - 58
+     - 64
+     - 0.061
+     -
+
+The medium bank's kick came from its dump. The dump diode (w=8u l=1u m=4) held each dumped cell's node at
+0.259 V while ictl sat at 0.340 V, so every cell that turned on first charged its node from iout. Across the
+carry 24 fC left ictl in the first nanosecond and the ring ran at 848 to 874 MHz for about 1.5 ns. The local
+line nl moved by 1.5 mV only. This is the kick that the first tt run showed, 0.086 UI one cycle after the step.
+With the dump level with ictl, 6.6 fC remains, nearly all within the first 100 ps of the edges, from the gate
+edges of the switches.
+
+In the fine bank a unit turning off costs about 0.0012 UI and a unit turning on gains about 0.0003 UI. These two
+figures give every fine update in the table within 0.005 UI. The fine bank's dump (w=1u l=1u) sits 25 to 60 mV
+under ictl, but a copy with a w=0.5u l=0.5u dump, 12 mV above ictl, still lost 0.048 UI on 69 to 63, so the fine
+kick comes mostly from the gate edges of its switches. An update that crosses fine 64 costs about 0.06 UI,
+near three TDC steps, and the loop's twins cross it in one run and not in the other.
+
+Attempt 1
+~~~~~~~~~
+The bench as first written, above: 41.0 % at tt, and 37.2, 39.5 and 36.4 % at tt, ss and ff in the sign-off
+run.
+
+Attempt 2
+~~~~~~~~~
+Circuit and model. The medium bank's dump is now the ring's control diode at an eighth of its size
+(w=4u l=0.5u m=2), level with ictl at 900 MHz for the 20 µA dumped at mid-scale and up to about 50 mV above it
+at 458 MHz, which the table shows costs nothing. ``dco.sp`` now also prints both banks' steps at each coarse
+code where it reads them (``medium_step_mhz_codeN``, ``fine_step_mhz_codeN`` at 0, c_lo, c_mid, c_hi and 16),
+and the behavioural oscillator takes the steps at the run's coarse word, interpolated between those codes
+(``bank_steps()`` in ``model/corner.py``). At tt that gives 2.543 and 0.0757 MHz at code 11.
+
+``signoff sim signoff/catch_step.toml loop --corner tt_25C_1v20`` (schematic) then read 25.6 %, with the
+transistor response peaking at 33 codes and the model's at 43. The largest difference, 11 codes at the tenth
+cycle, follows the stepped run's fine word crossing 64 (64 to 57 at cycle 14), the fine bank's major carry.
+The settled words were 11, 32 and 76, so the medium step was 32 to 33 again. The transistor run and its twin
+took 1741 and 1733 s of analysis time. The run kept every other loop row: lock 1, −40.3 dBc, 1.74 mW and a start
+error of −0.26 %.
+
+The same bench at ss and ff read 19.5 and 40.5 %, with transistor and model peaks of 45 and 41 codes at ss
+and 30 and 42 at ff. At ff the transistor run started from fine word 55 and answered the step with less than
+the model, as at tt. At ss the settling run did not lock within its 30 reference cycles. With the steps
+taken at the run's coarse word the loop's gain at 900 MHz is lower than the normaliser assumes, and the
+phase error crept from −0.14 UI toward zero over the last 20 cycles. A copy of that run's deck continued to
+60 cycles locked at 420 ns with the fine word at 57. The settling run is meant to run until the loop has
+settled, so it now runs 60 cycles (``SETTLE_CYCLES`` in ``model/corner.py``), which costs about a minute of
+CPU at each corner. The transistor runs at ss and ff counted right and corrected with the right sign, with
+spurs of −39.8 and −45.7 dBc, and ff kept ``loop.locked`` at 1.
+
+Attempt 3
+~~~~~~~~~
+Model. A copy of ``dco.sp`` measured the switching kicks at the coarse code nearest 900 MHz. From medium 32
+and fine 64 it turned fine bits 0 to 5 on and then off, and medium bits 0 to 4 on and then off, and printed
+the phase that the ring lost across each update against its settled frequencies before and after it. The
+behavioural oscillator divided each figure by the units that switched and took a kick of that many cycles for
+every unit of either bank that turned on or off. The kicks read, in UI for the whole update:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - coarse code
+     - fine on
+     - fine off
+     - medium on
+     - medium off
+   * - tt_25C_1v20
+     - 11
+     - −0.018
+     - 0.072
+     - 0.037
+     - 0.008
+   * - ss_125C_1v14
+     - 11
+     - −0.016
+     - 0.052
+     - 0.049
+     - −0.018
+   * - ff_m40C_1v26
+     - 10
+     - −0.021
+     - 0.110
+     - 0.031
+     - 0.031
+
+The loop bench with that copy (``signoff sim signoff/catch_step.toml loop``, schematic) read 8.8, 23.1 and
+31.3 % at tt, ss and ff. At tt the settled words were 11, 32 and 76, as in attempt 2. From the step's cycle
+the transistor pair's difference ran 0, 0, 0, −7, −13, −18, −25, −29, −31, −29, −27, −32 and −33 codes, and
+the model pair's 0, 0, 0, −6, −16, −18, −22, −29, −34, −32, −27, −29 and −34, so the largest difference is 3
+codes of the model's peak of 34. The transistor and model peaks were 39 and 39 codes at ss and 30 and 32 at
+ff.
+
+The kicks cost the settling run its lock at ss and ff. At ss the fine word settled near 64, the fine bank's
+major carry, where each update that crosses it turns about 64 units on and 63 off, and the word dithered from
+61 to 71 for the last 20 cycles. At ff the fine word crept from 104 to 78 over 25 cycles, because a unit that
+turns off costs five times the phase that one turning on gains, and the loop had not settled within the run's
+30 cycles. A kick of 0.006 UI in one reference cycle is already 300 kHz of average frequency over that cycle.
+The transistor runs themselves counted right and corrected with the right sign at every corner, and ended at
+−0.07, −0.11 and −0.06 UI at tt, ss and ff.
+
+The kick model was therefore not kept. It shows that the fine bank's switches, not the loop model, now set
+the agreement, and that the same kicks would keep the transistor loop from settling within 300 kHz near the
+major carry. The fine cell's two switches are driven by ``f`` and by its local inverter's ``fb``, so on
+turn-off both are likely to be partly off for one inverter delay while the cell's node rises, and their gate
+edges couple into ``iout``. No run has yet separated the two. Switches driven make-before-break from matched complementary edges, with half-size dummies on
+``iout``, are the next step. The bench and the model stay those of attempt 2, and the row stays on the
+pending list with these three attempts. Attempt 2 gives the best figures, 25.6, 19.5 and 40.5 % at tt, ss and
+ff, and attempt 3 the best at tt alone.
