@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: sim test unit signoff pending flow layout extracted crossings
 
-sim:
+sim: extracted
 	signoff sim signoff/catch_step.toml loop --corner tt_25C_1v20
 
 test: unit signoff pending
@@ -16,7 +16,7 @@ unit:
 	$(MAKE) -s rtl-test
 
 # the configurations run side by side, since the transistor loop sets the time of the whole run
-signoff: layout | build
+signoff: layout extracted | build
 	for config in $(CONFIGS); do \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
 	done; wait
@@ -33,7 +33,7 @@ flow:
 	flow/run.sh
 
 # outside CI: one run at a time, about 80 minutes, most of it the phase bench
-crossings: layout | build
+crossings: layout extracted | build
 	rm -rf build/crossings
 	OMP_NUM_THREADS=1 $(PYTHON) crossings/run.py
 

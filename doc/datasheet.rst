@@ -111,7 +111,9 @@ Results
 -------
 
 Figures by corner (tt 1.20 V 25 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C), with the bench that made them and
-their source. The README's results table lists the same figures.
+their source, from the sign-off run of the CI run that the README describes. "Extracted core" means the drawn
+ring and coarse DAC from their extracted layouts (capacitance only) with every other block as its schematic.
+The README's results table lists the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -123,29 +125,29 @@ their source. The README's results table lists the same figures.
      - limit
      - source
    * - lowest frequency, code 0 (MHz)
-     - 356.8
-     - 375.6
-     - 376.2
+     - 353.8
+     - 378.2
+     - 371.8
      - ≤ 450
-     - dco bench, schematic
+     - dco bench, extracted core
    * - highest frequency, code 16 (MHz)
-     - 1148.4
-     - 1157.2
-     - 1190.2
+     - 1133.2
+     - 1159.9
+     - 1164.7
      - ≥ 900
-     - dco bench, schematic
+     - dco bench, extracted core
    * - coarse step, nominal (MHz)
-     - 46.9–50.6
-     - 47.1–49.5
-     - 47.3–54.6
+     - 45.3–50.5
+     - 46.6–50.1
+     - 46.9–52.7
      - 44 to 56
-     - dco bench, schematic
+     - dco bench, extracted core
    * - coarse step, 8 mismatch seeds (MHz)
-     - 44.8–51.0
-     - 46.0–51.3
-     - 46.5–55.7
+     - 44.5–50.4
+     - 46.4–50.8
+     - 46.2–53.7
      - 44 to 56
-     - dco bench, schematic
+     - dco bench, extracted core
    * - unstarved ring (MHz)
      - 4141
      - 2831
@@ -171,23 +173,23 @@ their source. The README's results table lists the same figures.
      - 0
      - phase bench, schematic
    * - fine-gear bandwidth, 450 / 900 MHz (MHz)
-     - 0.91 / 0.93
-     - 0.93 / 0.94
-     - 1.08 / 1.00
+     - 0.91 / 0.98
+     - 0.96 / 0.95
+     - 1.05 / 1.01
      - 0.75 to 1.25
-     - model bench
+     - model bench, fitted to the extracted core
    * - fine-gear peaking, 450 / 900 MHz (dB)
-     - 0.79 / 0.78
-     - 0.78 / 0.78
-     - 0.71 / 0.75
+     - 0.79 / 0.75
+     - 0.76 / 0.77
+     - 0.72 / 0.74
      - ≤ 2
-     - model bench
+     - model bench, fitted to the extracted core
    * - integrated jitter, 900 MHz, estimate (ps)
-     - 114.8
+     - 96.9
      -
      -
      - ≤ 15
-     - model bench, noise budget
+     - model bench, noise budget on the extracted core
 
 The closed-loop figures on transistors (lock, reference spur, power) are given in the README, section
 Closed-loop runs, with the run that made each. The jitter estimate misses its row. Its largest part is the
@@ -210,51 +212,50 @@ hops up and then back.
      - ss (µs)
      - ff (µs)
    * - FCW 9 to 18 (450 to 900 MHz)
-     - 0.62
-     - 0.62
-     - 0.94
+     - 0.72
+     - 0.70
+     - 1.18
    * - FCW 18 to 9 (900 to 450 MHz)
-     - 0.66
-     - 0.50
-     - 1.02
-   * - FCW 18 to 9.37
-     - 0.98
-     - 0.72
-     - 0.96
-   * - FCW 9.37 to 18
-     - 0.62
-     - 0.64
      - 0.94
-   * - FCW 13 to 13.37
-     - 1.08
-     - 0.70
-     - 0.70
-   * - FCW 13.37 to 13
      - 1.00
+     - 1.12
+   * - FCW 18 to 9.37
      - 0.68
+     - 1.10
+     - 1.10
+   * - FCW 9.37 to 18
      - 0.72
+     - 0.68
+     - 1.18
+   * - FCW 13 to 13.37
+     - 0.72
+     - 0.68
+     - 0.68
+   * - FCW 13.37 to 13
+     - 1.02
+     - 1.10
+     - 1.04
 
-The hops from 9 to 18 and back are the model bench's rows in the sign-off run on 49e3415. The other four were
-run through the same harness (``tb_hop`` with the low and high FCW as plusargs) on the oscillator fits that
-the model bench of that run wrote at each corner, and the model bench now prints them as
-``model.hop_18_to_9p37_us`` and the like. Every hop settled, and the 9 to 18 pair gave the sign-off run's
-figures again. The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and 18 to 9.37 around
-the fitted models, and every hop settles within 300 kHz in 0.22 to 1.12 µs.
+Every hop comes from the model bench of the CI run, on the oscillator fitted to the extracted core at each
+corner (``model.hop_up_us``, ``model.hop_down_us``, ``model.hop_18_to_9p37_us`` and the like), and every hop
+settled. The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and 18 to 9.37 around the
+fitted models in the committed fits, and every hop settles within 300 kHz in 0.22 to 1.12 µs.
 
 Plots
 -----
 
 .. image:: tuning_curves.png
 
-Coarse tuning after trim at each corner, medium and fine at mid-scale (dco bench, schematic).
+Coarse tuning after trim at each corner, medium and fine at mid-scale (dco bench of the CI run, extracted core).
 
 .. image:: lock_transient.png
 
-Lock from a phase offset at FCW 18 and tt (settling run and transistor run, loop bench).
+Lock from a phase offset at FCW 18 and tt (settling run and transistor run, loop bench of the CI run, extracted
+core).
 
 .. image:: phase_noise.png
 
-Phase noise by source at 900 MHz and tt, an estimate (model bench).
+Phase noise by source at 900 MHz and tt, an estimate (model bench of the CI run, extracted core).
 
 .. image:: layout_dco_ring.png
 

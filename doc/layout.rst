@@ -303,8 +303,8 @@ and 114.8 ps of jitter with the free ring at −71.6 dBc/Hz at 1 MHz.
 
 The loop bench ran on the extraction at tt only (``signoff sim signoff/catch_step.toml loop --corner
 tt_25C_1v20 -j 2 --out /work/runs/extract-loop-tt_25C_1v20``). It took 44 minutes of wall time and 74.7 of CPU
-time, most of it the transistor run and its stepped twin side by side, about 35 minutes each. It has not run
-at ss or ff.
+time, most of it the transistor run and its stepped twin side by side, about 35 minutes each. The table
+below is that run, before the medium dump and the settling run's length changed.
 
 .. list-table::
    :header-rows: 1
@@ -340,3 +340,8 @@ at ss or ff.
 
 Every row of the loop bench is met at tt on the extraction but ``agree``, which stays open as on the
 schematics (``signoff/pending``).
+
+The whole sign-off run of the CI run that the README describes then ran every bench of
+``signoff/catch_step.toml`` on the extraction at the three corners. Every row was met there but ``jitter``,
+``agree`` and ``spur`` at ff (−32.3 dBc against −35), where the transistor run's fine word cycled across the
+fine bank's major carry. All three are on the pending list, and the README gives the figures.

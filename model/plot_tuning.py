@@ -29,7 +29,7 @@ def main(target, runs):
         axis.axhline(limit, color="gray", lw=0.5)
     axis.set_xlabel("coarse code (medium and fine at mid-scale)")
     axis.set_ylabel("CKV (MHz)")
-    axis.set_title("coarse tuning after trim, dco bench, schematic", fontsize=9)
+    axis.set_title("coarse tuning after trim, dco bench", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(target, dpi=80)

@@ -20,67 +20,71 @@ FREF ─┬─► retimer ─CKR─► VPA sample                     ▼
 ## Results
 
 Each figure names its corner (tt 1.20 V 25 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C), the bench that made it
-and its source. "Schematic" means the transistor netlists in `spice/` with estimated wire loads, "extracted"
-the drawn cells with their extracted capacitance, and "model" the loop model or the logic around the fitted
-real-number models. The figures come from `signoff sim signoff/catch_step.toml BENCH --corner X` runs of
-the blocks as committed; `signoff run` on each configuration makes all of them again.
+and its source. "Extracted core" means the drawn ring and coarse DAC from their extracted layouts
+(capacitance only) with every other block as its schematic, "schematic" the transistor netlists in `spice/`
+with estimated wire loads, and "model" the loop model or the logic around the fitted real-number models.
+Unless a row says otherwise, the figures come from the whole `.ci/run` on a clean clone described below
+(CI run), whose `signoff run` made every one of them.
 
 | figure | tt | ss | ff | limit | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency, code 0, medium and fine at mid-scale (MHz) | 356.8 | 375.6 | 376.2 | ≤ 450 | dco, schematic |
-| highest frequency, code 16 (MHz) | 1148.4 | 1157.2 | 1190.2 | ≥ 900 | dco, schematic |
-| coarse step within 450 to 900 MHz, nominal (MHz) | 46.9–50.6 | 47.1–49.5 | 47.3–54.6 | 44 to 56 | dco, schematic |
-| coarse step with mismatch, 8 seeds (MHz) | 44.8–51.0 | 46.0–51.3 | 46.5–55.7 | 44 to 56 | dco, schematic, fixed seeds |
-| medium span (coarse steps) | 2.81 | 2.84 | 3.09 | ≥ 2 | dco, schematic |
-| fine span (medium steps) | 2.64 | 3.75 | 2.71 | ≥ 2 | dco, schematic |
+| lowest frequency, code 0, medium and fine at mid-scale (MHz) | 353.8 | 378.2 | 371.8 | ≤ 450 | dco, extracted core |
+| highest frequency, code 16 (MHz) | 1133.2 | 1159.9 | 1164.7 | ≥ 900 | dco, extracted core |
+| coarse step within 450 to 900 MHz, nominal (MHz) | 45.3–50.5 | 46.6–50.1 | 46.9–52.7 | 44 to 56 | dco, extracted core |
+| coarse step with mismatch, 8 seeds (MHz) | 44.5–50.4 | 46.4–50.8 | 46.2–53.7 | 44 to 56 | dco, extracted core, fixed seeds |
+| medium span (coarse steps) | 2.87 | 2.96 | 3.16 | ≥ 2 | dco, extracted core |
+| fine span (medium steps) | 3.20 | 3.74 | 2.93 | ≥ 2 | dco, extracted core |
 | unstarved ring, CKV loaded (MHz) | 4141 | 2831 | 5891 | ≥ 2700 | ring, extracted |
 | coarse DAC settling, nine codes up and down (ns) | 34 | 38 | 30 | ≤ 80 | coarse_dac, extracted |
 | TDC span (ps) | 1891 | 2663 | 1428 | ≥ 1111 | tdc, schematic |
 | TDC word bubbles | 0 | 0 | 0 | 0 | tdc, schematic |
 | count slips over a FREF phase sweep, 20 points | 0 | 0 | 0 | 0 | phase, schematic |
-| fine-gear bandwidth, 450 / 900 MHz (MHz) | 0.91 / 0.93 | 0.93 / 0.94 | 1.08 / 1.00 | 0.75 to 1.25 | model |
-| fine-gear peaking, 450 / 900 MHz (dB) | 0.79 / 0.78 | 0.78 / 0.78 | 0.71 / 0.75 | ≤ 2 | model |
-| hop 450 to 900 MHz, within 300 kHz (µs) | 0.62 | 0.62 | 0.94 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| hop 900 to 450 MHz, within 300 kHz (µs) | 0.66 | 0.50 | 1.02 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 114.8 | | | ≤ 15 | model, noise budget from ring ISF and .noise |
-| settling run: lock from 0.25 UI in gear 0 | locked, 120 ns | locked, 120 ns | locked, 120 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
-| transistor run: count, sign, start (`loop.locked`) | 1 | 1 | 1 | 1 | loop, transistor run, schematic |
-| reference spur at 900 MHz, last ten cycles (dBc) | −47.5 | −43.6 | −43.9 | ≤ −35 | loop, transistor run, schematic |
-| power at 900 MHz, both supplies (mW) | 1.74 | 1.68 | 1.85 | ≤ 20 (12 stretch) | loop, transistor run, schematic |
-| CKV 10 to 20 ns against the last ten cycles (%) | −0.30 | −0.09 | −0.32 | within ±1 | loop, transistor run, schematic |
-| fine word's answer to a one-code medium step, transistors against model (%) | 37.2 | 39.5 | 36.4 | ≤ 20 | loop, stepped transistor run against the fitted models |
+| fine-gear bandwidth, 450 / 900 MHz (MHz) | 0.91 / 0.98 | 0.96 / 0.95 | 1.05 / 1.01 | 0.75 to 1.25 | model, fitted to the extracted core |
+| fine-gear peaking, 450 / 900 MHz (dB) | 0.79 / 0.75 | 0.76 / 0.77 | 0.72 / 0.74 | ≤ 2 | model, fitted to the extracted core |
+| hop 450 to 900 MHz, within 300 kHz (µs) | 0.72 | 0.70 | 1.18 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| hop 900 to 450 MHz, within 300 kHz (µs) | 0.94 | 1.00 | 1.12 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 96.9 | | | ≤ 15 | model, noise budget from ring ISF and .noise on the extracted core |
+| settling run: lock from 0.25 UI in gear 0 | locked, 260 ns | locked, 480 ns | locked, 460 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
+| transistor run: count, sign, start (`loop.locked`) | 1 | 1 | 1 | 1 | loop, transistor run, extracted core |
+| reference spur at 900 MHz, last ten cycles (dBc) | −43.3 | −46.4 | −32.3 (missed) | ≤ −35 | loop, transistor run, extracted core |
+| power at 900 MHz, both supplies (mW) | 1.81 | 1.80 | 1.90 | ≤ 20 (12 stretch) | loop, transistor run, extracted core |
+| CKV 10 to 20 ns against the last ten cycles (%) | −0.20 | −0.41 | −0.01 | within ±1 | loop, transistor run, extracted core |
+| fine word's answer to a one-code medium step, transistors against model (%) | no figure | 14.3 | 35.0 | ≤ 20 | loop, stepped transistor run against the fitted models |
 | logic testbench failures, 79 cases | 0 | | | 0 | logic, model |
 | logic outputs unknown after reset | 0 | | | 0 | logic (Icarus) |
-| output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | | | 45 to 55 (plan) | outbuf, schematic |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | 0.924 | | | ≥ 0 | flow, routed logic |
+| worst hold slack (ns) | 0.073 | | | ≥ 0 | flow, routed logic |
+| routing and antenna violations | 0 | | | 0 | flow, routed logic |
+| logic power at 50 MHz, estimate (mW) | 10.87 | | | reported | flow, gate-level activity of a lock and two hops |
+| output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | | | 45 to 55 (plan) | outbuf, schematic, an earlier `signoff sim` run |
 | drawn area, ring / coarse DAC (µm²) | 3002 / 22792 | | | reported | layout |
 
-`doc/tuning_curves.png` shows the coarse tuning curves of that run's nominal dco runs (`model/plot_tuning.py`).
+`doc/tuning_curves.png` shows the coarse tuning curves of the nominal dco runs (`model/plot_tuning.py`).
 The transistor loop run (every analog block as transistors, the real logic) is judged by `loop.locked`,
-`loop.spur_dbc`, `loop.power_mw` and `loop.start_error_pct`; its figures are in the section Closed-loop
-runs. The model, phase, dco and tdc figures are those of the last whole sign-off run, described below. The dco,
-model and loop benches now simulate the drawn ring and coarse DAC from their extraction, and the dco and
-model rows at three corners and the loop rows at tt from single runs on the extraction are in
-`doc/layout.rst`.
-The jitter estimate misses its row by a factor of eight. The thermal noise of the bias cell, which every DAC
-cell mirrors into the ring's control current, sets most of it (see `doc/phase_noise.png` and `doc/failure_jitter.rst`). The logic goes through the stock OpenROAD flow
-to a routed layout with no routing or antenna violation in 30.5 minutes (`make flow`, the bench `flow`, see
-`doc/flow.rst`). On its extracted layout the worst setup slack is 0.924 ns at the slow corner and the worst hold
-slack 0.073 ns at the fast corner, and it takes 10.87 mW at tt from a gate-level simulation over a lock and two
-hops (an estimate).
+`loop.spur_dbc`, `loop.power_mw` and `loop.start_error_pct`, and the section Closed-loop runs describes it.
+The dco, model and loop benches simulate the drawn ring and coarse DAC from their extraction, with Magic's
+parallel fingers merged by `layout/reduce_netlist.py` (`make extracted`), and `doc/layout.rst` compares them
+with the schematics. The jitter estimate misses its row by a factor of six and a half. The thermal noise of the bias cell,
+which every DAC cell mirrors into the ring's control current, sets most of it (see `doc/phase_noise.png` and
+`doc/failure_jitter.rst`). The logic goes through the stock OpenROAD flow to a routed layout with no routing
+or antenna violation (`make flow`, the bench `flow`, see `doc/flow.rst`). Its setup slack is the worse of the
+slow and fast corners on the flow's extracted parasitics, and its power comes from a gate-level simulation
+over a lock and two hops.
 
 `make crossings` runs each block's shortest bench once at four crossings outside the sign-off run: slow and
 cold, fast and hot at 1.14 V, and ss and ff transistors with the other extreme of the passives. The results,
 failures too, are in `doc/crossings.rst`. The trim's span is short at both temperature crossings, and at slow
 and cold the top coarse codes compress to 24 MHz steps; both are on the pending list.
 
-The whole `.ci/run` on a clean clone took 62 minutes on 8 cores, with the transistor loop runs setting the
-time. It ended SIGNOFF PASS for `dco_core`. For `catch_step` every failing row was on the pending list, and
-the medium-mirror and fine-DAC faults were caught. The logic fault's patch no longer applied to the duty
-divider's lines, which the smaller logic had moved, so that run ended SIGNOFF FAIL on the faults group. The
-patch was rebased with the same slip. A run of the faults group alone on a clean clone
-(`signoff run signoff/catch_step.toml --only faults`) showed `logic_bench` failing with eight failures on the
-patched copy, but its clean baseline, which repeats the dco bench's 27 runs, had not finished when this
-was written, so the group's verdict at this commit is not yet on record.
+The whole `.ci/run` on a clean clone, with an empty HOME, took 83 minutes on 8 cores (556 minutes of CPU
+time), with the transistor loop runs on the extracted core setting the time. It is the CI run that the
+figures above name. `dco_core` ended SIGNOFF PASS. `catch_step` ended SIGNOFF FAIL on one row that was not
+on the pending list when the run started, the reference spur at ff (−32.3 dBc, see the section Closed-loop
+runs), which is now listed. Every other failing row (jitter and agree) was on the pending list, and the
+three faults of `signoff/catch_step.toml` (fine-DAC mirror ratio, medium mirror at half width, the logic's
+duty numerator) were caught. The goal `total_power_mw`, loop power at tt plus logic power, read 12.68 mW
+against 20. signoff's own table labels the catch_step figures "schematic" because the configuration is of
+kind models, and each run's `cells.spice` shows the project's reduced extraction of the two drawn cells.
 
 Rows not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 The sign-off command `signoff` is a tool this project needs; only a last line of `SIGNOFF PASS` from
@@ -95,8 +99,9 @@ make test    # unit tests, logic benches, then signoff run on each configuration
 
 Both need ngspice with the kit's OSDI models, Icarus Verilog, Verilator, Yosys, KLayout with its Python
 module, the kit under `$PDK_ROOT` and the `signoff` command. `.ci/run` installs the Python packages (numpy,
-pytest, and klayout when `$PYTHON_EXE` has none) and runs `make test`, which builds the layouts and runs
-`signoff run` on `signoff/catch_step.toml` and `signoff/dco_core.toml` side by side.
+pytest, and klayout when `$PYTHON_EXE` has none) and runs `make test`, which builds the layouts and the
+reduced extractions of the drawn cells (`make extracted`) and runs `signoff run` on `signoff/catch_step.toml`
+and `signoff/dco_core.toml` side by side. The flow bench needs the stock OpenROAD flow in `$FLOW_HOME`.
 
 ## Changes from the LC original
 
@@ -117,7 +122,7 @@ specification describes takes over 30 minutes a corner. The loop bench therefore
 - the settling run, with the behavioural oscillator (`benches/beh_dco.sp`, its code table, medium and fine
   steps measured by `benches/dco.sp` at the corner) and the behavioural phase domain (`tb/beh_phase.sv`, its
   stage delay measured by `benches/tdc.sp`) around the real logic, from the preset with a 0.25 UI phase
-  error in gear 0 until ten cycles are settled;
+  error in gear 0, for 60 reference cycles, in which ten settled cycles must follow the realignment;
 - a transistor run of 18 reference cycles started from the settled words, with a 0.25 UI offset. It starts
   from the operating point of the whole deck, with only the code nodes, one ring node and the ring's output
   held while ngspice finds it. It shows the count (every phase advance equal to FCW within a tenth of a
@@ -130,21 +135,30 @@ specification describes takes over 30 minutes a corner. The loop bench therefore
 
 `loop.locked` is 1 only when the settling run locks, the transistor run realigns with ten or more cycles
 after it, counts right, corrects with the right sign and starts within 1 % of its settled frequency.
-`doc/lock_transient.png` shows both runs at tt from the `signoff sim` loop run of this commit (`model/plot_lock.py`
-on its run folder).
+`doc/lock_transient.png` shows both runs at tt from the loop bench of the CI run (`model/plot_lock.py` on its
+run folder).
 
-In the `signoff sim signoff/catch_step.toml loop` runs of this commit the transistor run locked at all three
-corners. At tt it realigned with a phase error of 0.25 UI, kicked the fine word up by 37 codes and brought
-the error to −0.05 UI by its last cycle. At ss the kick was 28 codes and the error went from 0.19 to
-−0.14 UI, and at ff 38 codes from 0.28 to 0.02 UI. Over the last ten cycles CKV ran within 0.1 % of 900 MHz,
-the reference spur was −47.5, −43.6 and −43.9 dBc and the supplies drew 1.74, 1.68 and 1.85 mW at tt, ss
-and ff. The settling runs lock at all three corners within 120 ns of the realignment.
+In the loop bench of the CI run (extracted core) the settling runs locked at all three corners, 260, 480
+and 460 ns after the realignment, and the transistor run counted right and corrected with the right sign at
+every corner. At tt it realigned with a phase error of 0.21 UI, kicked the fine word up by 30 codes and
+brought the error to −0.09 UI by its last cycle. At ss the kick was 33 codes and the error went from 0.22 to
+−0.05 UI, and at ff 25 codes from 0.18 to −0.04 UI. The reference spur was −43.3 and −46.4 dBc at tt and ss,
+and the supplies drew 1.81 mW at tt. At ff the spur was −32.3 dBc against −35. There the transistor run
+started from fine word 59, and over its last nine cycles the fine word cycled through 62, 57 or 58, and 66 or
+67, with the phase error at 0.02, −0.01 and −0.04 UI, a three-cycle pattern across the fine bank's major carry at 64. An update
+across that carry costs the ring 0.11 UI at ff (`doc/failure_loop_corners.rst`), which is the likely cause,
+although no run has separated it. The settling run of that corner had settled at fine 57 to 59, and the
+spur row and the carry are both on the pending list. The earlier schematic runs, whose settled fine words lay
+away from 64, gave −43.9 dBc at ff.
 
-The agreement misses its 20 % at every corner (37.2, 39.5 and 36.4 %). The settled medium word is 31, so the
-one-code step is the medium bank's major carry, and on transistors the fine word answers it with 33 to 34
-codes against the model's 43 to 44, with a switching kick that the model lacks. The model takes the mean
-medium step, so the carry's own step must enter the fit, or the step must be taken from another word
-(`doc/failure_loop_corners.rst`).
+The agreement was 14.3 % at ss and 35.0 % at ff. At tt the stepped twin's controller moved the medium word
+itself at cycle 14, so the bench gave no figure there. Three attempts are recorded in
+`doc/failure_loop_corners.rst`. The medium bank's dump was levelled with the ring's control line, which cut
+the kick of a medium update from 0.10 to 0.03 UI, and the behavioural oscillator takes the bank steps at its
+own coarse word, which at 900 MHz are about 15 % under those at c_mid. With those steps the settling run at
+ss needed more than 30 cycles, so it now runs 60. A third attempt gave the behavioural oscillator the banks'
+measured switching kicks and came within 8.8 % at tt, but its settling run then lost lock at ss and ff, and
+it was not kept. The fine bank's carry kick now sets the difference.
 
 The start took three changes. Under `uic` every node that the .ic lines could not name started at 0 V, and
 the ring ran near 2.8 GHz and drifted for hundreds of nanoseconds. Without `uic`, a run with the logic's
@@ -170,8 +184,9 @@ CPU time of one run, one thread, on a machine shared with other runs:
 | `tdc.sp` | 67 s | 75 s | 71 s |
 | `phase.sp` | 938 s | 1268 s | 931 s |
 | model bench (dco, tdc, hops, noise at tt) | 8.7 min | 8.6 min | 9.2 min |
-| loop settling run | about 70 s | about 70 s | about 70 s |
-| loop transistor run and its stepped twin, 18 cycles each, side by side | about 25 min each | about 22 min each | about 25 min each |
+| loop settling run, 60 cycles | | about 2 min | |
+| loop transistor run and its stepped twin, 18 cycles each, side by side, schematic | about 25 min each | about 22 min each | about 25 min each |
+| the same on the extracted core | about 35 min each | | |
 | logic bench (79 cases) | 3.3 min | | |
 | coarse DAC bench, extracted | 2.9 min | | 3.1 min |
 
