@@ -64,16 +64,17 @@ The transistor loop run (every analog block as transistors, the real logic) is j
 `loop.spur_dbc`, `loop.power_mw` and `loop.start_error_pct`, and the section Closed-loop runs describes it.
 The dco, model and loop benches simulate the drawn ring and coarse DAC from their extraction, with Magic's
 parallel fingers merged by `layout/reduce_netlist.py` (`make extracted`), and `doc/layout.rst` compares them
-with the schematics. The jitter estimate misses its row by a factor of six and a half. The thermal noise of the bias cell,
-which every DAC cell mirrors into the ring's control current, sets most of it (see `doc/phase_noise.png` and
-`doc/failure_jitter.rst`). The logic goes through the stock OpenROAD flow to a routed layout with no routing
+with the schematics. The jitter estimate misses its row by a factor of six and a half. The thermal noise of
+the bias cell, which every DAC cell mirrors into the ring's control current, sets most of it (see
+`doc/phase_noise.png` and `doc/failure_jitter.rst`). The logic goes through the stock OpenROAD flow to a routed layout with no routing
 or antenna violation (`make flow`, the bench `flow`, see `doc/flow.rst`). Its setup slack is the worse of the
 slow and fast corners on the flow's extracted parasitics, and its power comes from a gate-level simulation
 over a lock and two hops.
 
 `make crossings` runs each block's shortest bench once at four crossings outside the sign-off run: slow and
 cold, fast and hot at 1.14 V, and ss and ff transistors with the other extreme of the passives. The results,
-failures too, are in `doc/crossings.rst`. The trim's span is short at both temperature crossings, and at slow
+failures too, are in `doc/crossings.rst`, from a run on the schematics before the dco, model and loop benches
+moved to the extracted core. The trim's span is short at both temperature crossings, and at slow
 and cold the top coarse codes compress to 24 MHz steps; both are on the pending list.
 
 The whole `.ci/run` on a clean clone, with an empty HOME, took 83 minutes on 8 cores (556 minutes of CPU
