@@ -191,6 +191,9 @@ CPU time of one run, one thread, on a machine shared with other runs:
 | logic bench (79 cases) | 3.3 min | | |
 | coarse DAC bench, extracted | 2.9 min | | 3.1 min |
 
+In the CI run, with every core busy, the phase bench took 19, 25 and 17 minutes of wall time at tt, ss and
+ff against its 30, and the loop bench on the extracted core 42, 41 and 47 minutes against its 100.
+
 ## Start-up, calibration and the controller
 
 After `bias_en` and 64 reference cycles of bias settling, `cs_cal` searches the trim at c_lo and the tilt
