@@ -379,7 +379,11 @@ The kick model was therefore not kept. It shows that the fine bank's switches, n
 the agreement, and that the same kicks would keep the transistor loop from settling within 300 kHz near the
 major carry. The fine cell's two switches are driven by ``f`` and by its local inverter's ``fb``, so on
 turn-off both are likely to be partly off for one inverter delay while the cell's node rises, and their gate
-edges couple into ``iout``. No run has yet separated the two. Switches driven make-before-break from matched complementary edges, with half-size dummies on
+edges couple into ``iout``. No run has yet separated the two. One copy of the fine DAC scaled each cell's
+local inverter with its bit (m=2 to 16 for bits 3 to 6), so that ``fb`` follows ``f`` as fast in the wide cells
+as in the narrow ones. The kick measurement of ``dco.sp`` at ff_m40C_1v26 (schematic, ``--samples 0``) then
+read 0.110 UI for the fine bits turning off and −0.044 UI for them turning on, against 0.110 and −0.021 UI
+with the cells as drawn, so the late ``fb`` in the wide cells is not the cause of the turn-off kick. Switches driven make-before-break from matched complementary edges, with half-size dummies on
 ``iout``, are the next step. The bench and the model stay those of attempt 2, and the row stays on the
 pending list with these three attempts. Attempt 2 gives the best figures, 25.6, 19.5 and 40.5 % at tt, ss and
 ff, and attempt 3 the best at tt alone.
