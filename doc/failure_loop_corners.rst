@@ -383,7 +383,14 @@ edges couple into ``iout``. No run has yet separated the two. One copy of the fi
 local inverter with its bit (m=2 to 16 for bits 3 to 6), so that ``fb`` follows ``f`` as fast in the wide cells
 as in the narrow ones. The kick measurement of ``dco.sp`` at ff_m40C_1v26 (schematic, ``--samples 0``) then
 read 0.110 UI for the fine bits turning off and −0.044 UI for them turning on, against 0.110 and −0.021 UI
-with the cells as drawn, so the late ``fb`` in the wide cells is not the cause of the turn-off kick. Switches driven make-before-break from matched complementary edges, with half-size dummies on
+with the cells as drawn, so the late ``fb`` in the wide cells is not the cause of the turn-off kick.
+A second copy added to each fine cell a dummy of half the switch's width on ``iout``, drain and source
+joined, gated by ``fb``. The same measurement read 0.022 UI turning off and 0.071 UI turning on. The
+dummies cancel the switches' gate feedthrough, which had hidden a loss on turn-on, but the carry, which turns
+units on and off together, still costs about 0.09 UI as before. With the fine dump narrowed as well
+(w=0.5u l=0.5u, level with ``ictl``), the copy read 0.022 UI turning off and 0.055 UI turning on, about
+0.077 UI for the carry. The dump's level explains a fifth of the turn-on loss, and the rest has not been
+found. These copies were measured at ff alone, and none of them went into the loop. Switches driven make-before-break from matched complementary edges, with half-size dummies on
 ``iout``, are the next step. The bench and the model stay those of attempt 2, and the row stays on the
 pending list with these three attempts. Attempt 2 gives the best figures, 25.6, 19.5 and 40.5 % at tt, ss and
 ff, and attempt 3 the best at tt alone.
