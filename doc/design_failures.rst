@@ -190,8 +190,10 @@ Fine bank kick at its major carry
 An update of the fine word that crosses 64 turns about 64 units on and 63 off, and the ring loses 0.05 to 0.11
 UI across it on transistors (schematic, at the coarse code nearest 900 MHz). A behavioural oscillator given
 these kicks predicted the transistor loop's answer to a medium step within 9 % at tt, but its settling run no
-longer held 300 kHz near the carry at ss and ff. The fix, switches driven make-before-break with dummies on
-``iout``, is not yet made, and the fault is on the pending list (``doc/failure_loop_corners.rst``).
+longer held 300 kHz near the carry at ss and ff, and in the CI run the transistor loop at ff settled into a
+three-cycle pattern across the carry with a −32.3 dBc spur. Copies with half-width dummies on ``iout`` and a
+levelled dump cut the carry's cost only from about 0.09 to 0.077 UI at ff. The fix is not yet found, and the
+fault is on the pending list (``doc/failure_loop_corners.rst``).
 
 Notes of their own
 ------------------
