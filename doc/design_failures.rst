@@ -195,6 +195,15 @@ three-cycle pattern across the carry with a −32.3 dBc spur. Copies with half-w
 levelled dump cut the carry's cost only from about 0.09 to 0.077 UI at ff. The fix is not yet found, and the
 fault is on the pending list (``doc/failure_loop_corners.rst``).
 
+Settling run too short at ss
+----------------------------
+Once the behavioural oscillator took the medium and fine steps at its own coarse word, about 15 % under
+those at c_mid at 900 MHz, the loop's gain fell below the normaliser's, and the settling run at ss_125C_1v14
+(schematic) ended its 30 reference cycles with the phase error still creeping toward zero, so it did not
+lock. A copy of that run continued to 60 cycles locked at 420 ns. The settling run now runs 60 cycles
+(``SETTLE_CYCLES`` in ``model/corner.py``), and in the CI run on the extracted core it locked at 260, 480 and
+460 ns at tt, ss and ff (``doc/failure_loop_corners.rst``).
+
 Notes of their own
 ------------------
 Longer failures have their own notes: the bank span readings of the dco bench
