@@ -12,6 +12,8 @@ xdec vdda 0 cap_cmim w=80u l=80u
 * bias at mid trim and tilt code 8, static through 1 kohm
 ven ens 0 {vdd}
 ren ens en 1k
+vbypass bypasss 0 0
+rbypass bypasss bypass 1k
 vt5 t5s 0 {vdd}
 rt5 t5s t5 1k
 rt0 t0 0 1k
@@ -46,7 +48,7 @@ rc14 steps c14 1k
 rc15 c15 0 1k
 
 * dac into the ring, whose control mirror is its load; vmeas only reads iout
-xbias vdda 0 en t0 t1 t2 t3 t4 t5 iref bias
+xbias vdda 0 en bypass t0 t1 t2 t3 t4 t5 iref bias
 xdut vdda 0 iref l0 l1 l2 l3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 iout dco_coarse_dac
 vmeas iout ictl 0
 xring vdda 0 ictl ckv dco_ring

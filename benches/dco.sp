@@ -15,6 +15,8 @@ xdecr vddr 0 cap_cmim w=40u l=40u
 * Medium and fine start at mid-scale, so a reset leaves them there.
 ven ens 0 {vdd}
 ren ens en 1k
+vbypass bypasss 0 0
+rbypass bypasss bypass 1k
 vt0 t0s 0 0
 rt0 t0s t0 1k
 vt1 t1s 0 0
@@ -126,7 +128,7 @@ rf6 f6s f6 1k
 cf6 f6 0 40f
 
 * dco
-xbias vdda 0 en t0 t1 t2 t3 t4 t5 iref bias
+xbias vdda 0 en bypass t0 t1 t2 t3 t4 t5 iref bias
 xcoarse vdda 0 iref l0 l1 l2 l3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 ictl dco_coarse_dac
 xmedium vdda 0 iref m0 m1 m2 m3 m4 m5 ictl dco_medium_dac
 xfine vdda 0 iref f0 f1 f2 f3 f4 f5 f6 ictl dco_fine_dac

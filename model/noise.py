@@ -36,7 +36,7 @@ class NoiseError(RuntimeError):
 
 def code_levels(dco, coarse, medium, fine):
     """Static code sources, each through 1 kohm, as include lines."""
-    levels = [("bias_en", 1)]
+    levels = [("bias_en", 1), ("bypass", 0)]
     levels += [(f"t{i}", int(dco["trim"]) >> i & 1) for i in range(6)]
     levels += [(f"tilt{i}", int(dco["tilt"]) >> i & 1) for i in range(4)]
     levels += [(f"c{i}", int(i < coarse)) for i in range(16)]
