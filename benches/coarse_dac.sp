@@ -1,7 +1,7 @@
-coarse dac bench: nine codes up and down from c_mid into the ring's control mirror
+coarse dac bench: nine codes up and down from c_mid, sinking from the ring's starving node
 
 .include ../spice/bias.sp
-.param t_up=5n t_down=95n
+.param t_up=15n t_down=105n
 
 * supplies through the package, with on-die decoupling
 vsup sup 0 {vdd}
@@ -47,10 +47,10 @@ rc13 steps c13 1k
 rc14 steps c14 1k
 rc15 c15 0 1k
 
-* dac into the ring, whose control mirror is its load; vmeas only reads iout
+* dac sinking from the ring's starving node, its load; vmeas only reads iout
 xbias vdda 0 en bypass t0 t1 t2 t3 t4 t5 iref bias
 xdut vdda 0 iref l0 l1 l2 l3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 iout dco_coarse_dac
-vmeas iout ictl 0
+vmeas ictl iout 0
 xring vdda 0 ictl ckv dco_ring
 cckv ckv 0 40f $ retimer, vpa, tdc gate and output buffer inputs with their wires, as in dco.sp
 
@@ -58,29 +58,41 @@ cckv ckv 0 40f $ retimer, vpa, tdc gate and output buffer inputs with their wire
 
 .control
 set num_threads=1
-tran 20p 185n 0 20p
+tran 20p 195n 0 20p
 
-* The ring draws the control current as a whole each cycle and its edges kick the mirror, so iout is read
-* as 2 ns averages, over one ring period or more at every code.
+* The ring's falling edges kick its starving node each cycle, and the cells' output conductance carries
+* that ripple into iout, so every average runs over two whole ring periods from the first rising edge
+* of a3 after its window starts.
+meas tran ring_hi max v(xring.a3) from=99n to=105n
+meas tran ring_lo min v(xring.a3) from=99n to=105n
+let ring_mid = (ring_hi + ring_lo)/2
 let window = 2e-9
 let count = 42
 let up = vector(42)
 let down = vector(42)
 let k = 0
 while k lt count
-  let from_up = 5e-9 + k*window
-  let to_up = from_up + window
-  let from_down = 95e-9 + k*window
-  let to_down = from_down + window
-  meas tran i_up avg i(vmeas) from=$&from_up to=$&to_up
-  meas tran i_down avg i(vmeas) from=$&from_down to=$&to_down
+  let from_up = 15e-9 + k*window
+  let from_down = 105e-9 + k*window
+  meas tran up_a when v(xring.a3)=$&ring_mid rise=1 from=$&from_up
+  meas tran up_b when v(xring.a3)=$&ring_mid rise=3 from=$&from_up
+  meas tran down_a when v(xring.a3)=$&ring_mid rise=1 from=$&from_down
+  meas tran down_b when v(xring.a3)=$&ring_mid rise=3 from=$&from_down
+  meas tran i_up avg i(vmeas) from=$&up_a to=$&up_b
+  meas tran i_down avg i(vmeas) from=$&down_a to=$&down_b
   let up[k] = i_up
   let down[k] = i_down
   let k = k + 1
 end
-meas tran i_high avg i(vmeas) from=89n to=95n
-meas tran i_low avg i(vmeas) from=179n to=185n
-meas tran i_start avg i(vmeas) from=1n to=5n
+meas tran high_a when v(xring.a3)=$&ring_mid rise=1 from=97n
+meas tran high_b when v(xring.a3)=$&ring_mid rise=5 from=97n
+meas tran low_a when v(xring.a3)=$&ring_mid rise=1 from=187n
+meas tran low_b when v(xring.a3)=$&ring_mid rise=5 from=187n
+meas tran start_a when v(xring.a3)=$&ring_mid rise=1 from=9n
+meas tran start_b when v(xring.a3)=$&ring_mid rise=3 from=9n
+meas tran i_high avg i(vmeas) from=high_a to=high_b
+meas tran i_low avg i(vmeas) from=low_a to=low_b
+meas tran i_start avg i(vmeas) from=start_a to=start_b
 let unit = (i_high - i_low)/9
 let band = 0.04*unit
 let settle_up = 0

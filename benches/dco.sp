@@ -135,10 +135,10 @@ xfine vdda 0 iref f0 f1 f2 f3 f4 f5 f6 ictl dco_fine_dac
 xring vddr 0 ictl ckv dco_ring
 cckv ckv 0 40f $ retimer, vpa, tdc gate and output buffer inputs with their wires
 
-* probe that pulls ictl to vdda for the unstarved run only
-vprobe probes 0 {vdd}
+* probe that pulls ictl to vss for the unstarved run only
+vprobe probes 0 0
 rprobe probes probe 1k
-xprobe ictl probe vdda vdda sg13_lv_pmos w=200u l=0.13u
+xprobe ictl probe 0 0 sg13_lv_nmos w=400u l=0.13u
 
 .param ring_ic=0.8 buffer_ic=0.55
 .ic v(xring.a1)=0.5 v(xring.a3)={ring_ic} v(xring.bin)={buffer_ic}
@@ -160,6 +160,9 @@ let c_lo = 3
 let c_mid = 6
 let c_hi = 10
 let target = 50e6
+* the unit line holds about 23 pF of cell gates behind 1/gm of its diode, near 200 ohm, so every code
+* step is read five of its time constants later
+let settle_lines = 25e-9
 let bad = 0
 let f_one = 0
 let f_two = 0
@@ -216,7 +219,7 @@ while stage lt 2
       let f_low = 0.8*(f_ref*((21 + trim_code)/(21 + trim_ref))^0.7 + 35e6*(c_hi - c_lo))
     end
   end
-  let t_settle = 0.5e-9 + 4/f_low
+  let t_settle = settle_lines + 4/f_low
   let t_up = 20e-9 + 4/f_low
   let t_a = t_up + t_settle
   let t_up2 = t_a + 4.2/f_low
@@ -370,7 +373,7 @@ let span_code[16] = 1
 * at the end of the last window. The step limit is a twentieth of the top code's period.
 let f_low = 0.8*(f_ref - 60e6*c_lo)
 let t_max = 40e-12
-let t_bound = 20e-9 + 8/f_low + 17*(0.5e-9 + 8.2/f_low) + 20*(0.5e-9 + 11.2/(0.4*f_low))
+let t_bound = 20e-9 + 8/f_low + 17*(settle_lines + 8.2/f_low) + 20*(settle_lines + 11.2/(0.4*f_low))
 let t_now = 0
 let code = 0
 delete all
@@ -381,7 +384,7 @@ while code lt 17
     let f_b = 0.4*f_low
   end
   let f_d = f_low - 15e6
-  let t_settle = 0.5e-9 + 4/f_low
+  let t_settle = settle_lines + 4/f_low
   if code eq 0
     let t_a = 20e-9 + 8/f_low
     stop when time > $&t_a
@@ -426,7 +429,7 @@ while code lt 17
       alter vm$&k dc = 0
       let k = k + 1
     end
-    let t_m1 = t_now + 0.5e-9 + 4/f_b
+    let t_m1 = t_now + settle_lines + 4/f_b
     let t_s2 = t_m1 + 7.2/f_b
     delete all
     stop when time > $&t_s2
@@ -443,7 +446,7 @@ while code lt 17
       alter vm$&k dc = $&vdd_v
       let k = k + 1
     end
-    let t_m2 = t_s2 + 0.5e-9 + 4/f_low
+    let t_m2 = t_s2 + settle_lines + 4/f_low
     let t_s3 = t_m2 + 7.2/f_low
     delete all
     stop when time > $&t_s3
@@ -461,7 +464,7 @@ while code lt 17
       let k = k + 1
     end
     alter vf6 dc = 0
-    let t_m3 = t_s3 + 0.5e-9 + 4/f_d
+    let t_m3 = t_s3 + settle_lines + 4/f_d
     let t_s4 = t_m3 + 7.2/f_d
     delete all
     stop when time > $&t_s4
@@ -478,7 +481,7 @@ while code lt 17
       alter vf$&k dc = $&vdd_v
       let k = k + 1
     end
-    let t_m4 = t_s4 + 0.5e-9 + 4/f_low
+    let t_m4 = t_s4 + settle_lines + 4/f_low
     let t_s5 = t_m4 + 7.2/f_low
     delete all
     stop when time > $&t_s5
@@ -522,7 +525,7 @@ while k lt 16
   alter vc$&k dc = 0
   let k = k + 1
 end
-alter vprobe dc = 0
+alter vprobe dc = $&vdd_v
 save v(xring.a3) v(ictl)
 tran 1p 4n 0 5p
 meas tran swing_hi max v(xring.a3) from=2n to=4n

@@ -1,26 +1,26 @@
 .subckt dco_fine_dac vdda vss iref f0 f1 f2 f3 f4 f5 f6 iout
 
-* binary cells on the unit line, 1/512 of a unit per cell unit
+* binary cells on the unit line, 1/512 of a unit per cell unit, long so the ratio holds at every corner
 * Each cell steers into iout or into vdda, so its current never stops.
-xms0 d0 iref vss vss sg13_lv_nmos w=0.15u l=15.36u m=1
+xms0 d0 iref vss vss sg13_lv_nmos w=0.3u l=36u m=1
 xmo0 d0 f0 iout vss sg13_lv_nmos w=0.3u l=0.13u
 xmd0 d0 f0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xms1 d1 iref vss vss sg13_lv_nmos w=0.15u l=15.36u m=2
+xms1 d1 iref vss vss sg13_lv_nmos w=0.3u l=36u m=2
 xmo1 d1 f1 iout vss sg13_lv_nmos w=0.3u l=0.13u
 xmd1 d1 f1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xms2 d2 iref vss vss sg13_lv_nmos w=0.15u l=15.36u m=4
+xms2 d2 iref vss vss sg13_lv_nmos w=0.3u l=36u m=4
 xmo2 d2 f2 iout vss sg13_lv_nmos w=0.3u l=0.13u
 xmd2 d2 f2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xms3 d3 iref vss vss sg13_lv_nmos w=0.15u l=15.36u m=8
+xms3 d3 iref vss vss sg13_lv_nmos w=0.3u l=36u m=8
 xmo3 d3 f3 iout vss sg13_lv_nmos w=0.3u l=0.13u
 xmd3 d3 f3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xms4 d4 iref vss vss sg13_lv_nmos w=0.15u l=15.36u m=16
+xms4 d4 iref vss vss sg13_lv_nmos w=0.3u l=36u m=16
 xmo4 d4 f4 iout vss sg13_lv_nmos w=0.3u l=0.13u
 xmd4 d4 f4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xms5 d5 iref vss vss sg13_lv_nmos w=0.15u l=15.36u m=32
+xms5 d5 iref vss vss sg13_lv_nmos w=0.3u l=36u m=32
 xmo5 d5 f5 iout vss sg13_lv_nmos w=0.3u l=0.13u
 xmd5 d5 f5 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xms6 d6 iref vss vss sg13_lv_nmos w=0.15u l=15.36u m=64
+xms6 d6 iref vss vss sg13_lv_nmos w=0.3u l=36u m=64
 xmo6 d6 f6 iout vss sg13_lv_nmos w=0.3u l=0.13u
 xmd6 d6 f6 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
