@@ -11,40 +11,48 @@ draw the wiring. Both take their PCell placement, shape and column helpers from 
 Floorplan
 ---------
 
-Both cells use the same plan. The nmos devices sit in a row below a horizontal channel of Metal4 tracks, one
-track for each net, and the pmos devices sit in a row above it in one NWell. Each row keeps its gate bars on
-one line next to the channel. Drain and source straps run on Metal2 along the far side of each device, and
-every gate bar, strap, tie and capacitor plate reaches its net's track by its own Metal3 drop on a 0.6 µm
-column grid. The capacitors sit on MIM above the pmos devices, with their top plates brought down through
-TopMetal1 and TopVia1 beside the plate. A substrate tie runs under the nmos row and a well tie over the pmos
-row. Every port is labelled on its Metal4 track in the top cell.
+Both cells use the same plan. Devices sit in rows, each row with its gate bars on one line next to a channel
+of horizontal Metal4 tracks, and every gate bar, strap, tie and capacitor plate reaches its net's track by its
+own Metal3 drop on a 0.6 µm column grid. Drain and source straps run on Metal2 on the far side of each device.
+Where a row's sources all go to one net, the source straps join a wide Metal2 bus instead of dropping to a
+track. The capacitors are cap_cmim PCells with their top plates brought down through TopMetal1 and TopVia1
+beside the plate. Every port is labelled in the top cell, on its Metal4 track or on its Metal2 bus.
+``layout/drawing.py`` holds the device, row, bus, capacitor and track helpers that both scripts use.
 
 .. image:: layout_dco_ring.png
 
-In ``dco_ring`` the control mirror is on the left, the three stages are identical and equally spaced in the
-middle, and the ckv buffer is on the right. Each node capacitor is placed over its own stage, and the
-coupling capacitor to the buffer sits above them. The tracks of the three ring nodes have equal length. a1
-and a3 each lie between a supply track and vn or vp, and a2 between vn and vp, so that a1 and a2 carry 20.5
-and 20.4 fF of wiring. a3 carries 25.8 fF because it also reaches the coupling capacitor. The tracks of ictl and vbp each lie between
-two supply tracks.
+In ``dco_ring`` the three stages are identical and 9.6 µm apart: a pmos of ten 8 µm fingers over an nmos of
+ten 4 µm fingers, each device with two drain drops to its node's track. The nmos sources sit on ictl, a bus of
+stacked Metal2, Metal3 and Metal4 about 2.5 µm wide under the nmos row, so the ring's current never runs
+through a single via. The pmos sources sit on a Metal2 bus on the well tie. Each 5 µm by 6.6 µm node
+capacitor lies over its own stage, and the coupling capacitor to the ckv buffer lies above the well tie. The
+tracks of the three nodes run the same length, and each lies between one vdda and one vss track. bin lies
+between two vss tracks. The ckv buffer is on the right.
 
 .. image:: layout_dco_coarse_dac.png
 
-In ``dco_coarse_dac`` the sixteen cells are interleaved along the pmos row (0, 15, 2, 13, 4, 11, 6, 9, then
-8, 7, 10, 5, 12, 3, 14, 1), with the base, tilt input and tilt diode pmos in the middle and a shorted dummy
-of the unit geometry at each end. Each cell's pmos dump sits beside it, and its nmos switch below it. The
-gate lines iref and nt and the tilt line ti have their own tracks next to the pmos row, each between two
-supply tracks, apart from the cells' drains and the codes. The tilt legs (0.5 µm by 8 µm fingers) fill an
-array below the switches, one device of up to ten fingers a row. The rows of the diode legs and of the fixed
-legs that set 0.85 of the tilt line alternate, around the binary legs in the middle.
-Their nets rise on Metal3 spines at the array's left edge. The 2 pF tilt hold capacitor sits above the pmos
-row.
+In ``dco_coarse_dac`` the cells sit in one nmos row, one 2 µm finger per device, in the order 0, 15, 2, 13,
+4, 11, 6, 9, then the tilt input, the base device and the nt diode, then 8, 7, 10, 5, 12, 3, 14, 1, so that
+the cells of each code lie around the centre. Each cell's part on the tilt line stands beside its part on the
+unit line; cells 0 to 5 have a shorted dummy there instead, and a shorted dummy ends the row on each side. The
+widths of the cells are one table, ``CELLS``, at the top of the script. Every cell is drawn in a slot
+11.4 µm tall, 15 % over the widest cell, and its straps sit at fixed heights, so a width can change by that
+much without moving anything else.
+
+The gate lines iref, nt and tp run in a channel under the row, each between two vss tracks, and the cells'
+gate bars face that channel. The drains d_k leave on the other side of the row and rise past a vss rail with
+a substrate tie to the switches, so no switching drain crosses or runs beside a gate line. iout is a Metal2
+bus 3 µm wide under the nmos switches, between the vss rail and the switches. The pmos switches sit over the
+nmos switches with their sources on a Metal2 bus on the well tie, and the codes and drains meet between them
+in a packed channel. The tilt generator (the pmos legs and the nmos switches on tilt0 to tilt3) is at the
+right end of the row, away from the cells. The 26 µm tilt line capacitor lies over the left cells, so its vss
+plate covers them.
 
 Checks and results
 ------------------
 
-``signoff run signoff/dco_core.toml`` was run on the extracted layouts (capacitance only) at the three
-corners of the locked limits.
+``signoff run signoff/dco_core.toml --only drc,lvs,pex`` gives the first three rows for the present drawing.
+The bench rows below it are from the first cut's drawing and have not been run on this one.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +62,7 @@ corners of the locked limits.
    * - DRC (kit KLayout deck, without density and antenna rules)
      - zero errors in both cells
    * - PEX
-     - passes; 211 fF of wiring in ``dco_ring``, 1521 fF in ``dco_coarse_dac``
+     - passes; 160.5 fF of wiring in ``dco_ring``, 449.3 fF in ``dco_coarse_dac``
    * - LVS
      - both cells match their schematics less the wire-load estimates (cw...), which
        ``layout/schematic.py`` drops into ``build/layout/CELL.sp``
@@ -101,20 +109,17 @@ The area is reported only.
      - Size (µm)
      - Area (µm²)
    * - ``dco_ring``
-     - 76.3 by 39.4
-     - 3002
+     - 46.3 by 37.9
+     - 1753
    * - ``dco_coarse_dac``
-     - 134.5 by 169.5
-     - 22792
-
-Most of the coarse DAC's area is its tilt-leg array (215 fingers 8 µm long) and the 36 µm tilt hold
-capacitor, which sits above the pmos row rather than over the array.
+     - 195.1 by 37.4
+     - 7293
 
 Layout fault
 ------------
 
-``tests/faults/layout_ring_top_via.patch`` leaves out the TopVia1 of every capacitor in the ring script, so the
-node capacitors and the coupling capacitor to the ckv buffer hang on floating top plates. It is a
+``tests/faults/layout_ring_top_via.patch`` makes the ring script erase every TopVia1 before it writes the
+cell, so the node capacitors and the coupling capacitor to the ckv buffer hang on floating top plates. It is a
 ``[[fault]]`` of ``signoff/dco_core.toml`` that LVS must catch. On schematics without the wire-load capacitors,
 LVS fails on the patched copy as it should.
 
@@ -170,13 +175,12 @@ extraction, without mismatch, took 9.1, 10.3 and 8.2 minutes of CPU time at tt, 
 
 ``layout/reduce_netlist.py`` merges transistors that are exactly in parallel, with the same model, gate and
 bulk, the same source and drain in either order, and equal sizes and junctions, into one device whose m is
-their count. Capacitors and the other elements are kept as they are. It takes the 91 transistors of
-``dco_ring`` to 25 and the 275 of ``dco_coarse_dac`` to 69, against 17 and 61 in the schematics (in the
-extracted column of the table above, the four cap_cmim devices of the ring and the one of the DAC are counted
-too). A finger at the end of a row has an unshared outer junction, so its areas differ from its neighbours'
-and it stays a device of its own. The fingers are not redrawn as single wide devices. The tilt legs are equal
-0.5 µm by 8 µm units so that their ratios hold, and a narrow device carries more current than its width says,
-so one wide leg would set other ratios.
+their count. Capacitors and the other elements are kept as they are. On the first cut's drawing it took the
+91 transistors of ``dco_ring`` to 25 and the 275 of ``dco_coarse_dac`` to 69. On the present drawing it takes
+the 67 transistors of ``dco_ring`` to 18 and the 118 of ``dco_coarse_dac`` (eight of them shorted dummies) to
+81. A finger at the end of a row has an unshared outer junction, so its areas differ from its neighbours'
+and it stays a device of its own. The coarse cells are single fingers of different widths, so they stay
+apart too.
 
 Benches on the extraction
 -------------------------

@@ -118,7 +118,7 @@ def strap(low, high, y):
     rect("m2", low - 0.15, y - 0.15, max(high + 0.15, low + 0.35), y + 0.15)
 
 
-# a device wired by metal3 drops; railed nets end on their strap, which the caller joins to a bus
+# a device wired by metal3 drops; a railed source ends on its strap, which the caller joins to a bus
 def device(kind, x0, base, flip, nets, w, l, ng, levels=STRAPS, railed=(), count=1):
     drain, gate, source = nets
     pins = mos(kind, x0, base, flip, w, l, ng, levels)
@@ -132,7 +132,7 @@ def device(kind, x0, base, flip, nets, w, l, ng, levels=STRAPS, railed=(), count
     far = gate_x
     for net, key in ((drain, "drain"), (source, "source")):
         low, high, y = pins[key]
-        if net in railed:
+        if key == "source" and net in railed:
             strap(low, high, y)
             continue
         xs = [take(x0, right, low + (high - low) * (k + 0.5) / count) for k in range(count)]
@@ -142,13 +142,16 @@ def device(kind, x0, base, flip, nets, w, l, ng, levels=STRAPS, railed=(), count
     return max(right, far + 0.2)
 
 
-# each row keeps its gate bars on one line
-def row(devices, kind, line, flip, start, **options):
+# each row keeps its gate bars on one line, and its straps at fixed heights if given
+def row(devices, kind, line, flip, start, straps=None, **options):
     x = start
     starts = {}
     for name, nets, w, l, ng in devices:
         height = max(w / ng, 0.3) + 0.52
         base = line + height if flip else line - height
+        if straps:
+            sign = -1 if flip else 1
+            options["levels"] = tuple((y - base) * sign for y in straps)
         starts[name] = x
         right = device(kind, x, base, flip, nets, w, l, ng, **options)
         x = GRID * round((right + GAP) / GRID + 0.5)

@@ -19,8 +19,10 @@ while not layer.at_end():
     view.set_layer_properties(layer, props)
     layer.next()
 
+# the picture takes the cell's own proportions
+box = view.active_cellview().cell.dbbox()
+width = 1000
+height = int(width * box.height() / box.width()) + 40
+view.resize(width, height)
 view.zoom_fit()
-box = view.box()
-width = 800
-height = int(width * box.height() / box.width())
 view.save_image(f"doc/layout_{cell}.png", width, height)
