@@ -41,7 +41,7 @@ much without moving anything else.
 
 The gate lines iref, nt and tp run in a channel under the row, each between two vss tracks, and the cells'
 gate bars face that channel. The drains d_k leave on the other side of the row and rise past a vss rail with
-a substrate tie to the switches, so no switching drain crosses or runs beside a gate line. iout is a Metal2
+a substrate tie to the switches, so no drain wire crosses or runs beside a gate line's track. iout is a Metal2
 bus 3 µm wide under the nmos switches, between the vss rail and the switches. The pmos switches sit over the
 nmos switches with their sources on a Metal2 bus on the well tie, and the codes and drains meet between them
 in a packed channel. The tilt generator (the pmos legs and the nmos switches on tilt0 to tilt3) is at the
