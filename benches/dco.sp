@@ -160,9 +160,11 @@ let c_lo = 3
 let c_mid = 6
 let c_hi = 10
 let target = 50e6
-* the unit line holds about 23 pF of cell gates behind 1/gm of its diode, near 200 ohm, so every code
-* step is read five of its time constants later
+* The unit line holds about 23 pF of cell gates behind 1/gm of its diode, near 200 ohm, so a bank's whole
+* span is read five of its time constants later. A coarse cell moves the line by about 10 uV, and a
+* coarse step is read two time constants later.
 let settle_lines = 25e-9
+let settle_codes = 10e-9
 let bad = 0
 let f_one = 0
 let f_two = 0
@@ -219,7 +221,7 @@ while stage lt 2
       let f_low = 0.8*(f_ref*((21 + trim_code)/(21 + trim_ref))^0.7 + 35e6*(c_hi - c_lo))
     end
   end
-  let t_settle = settle_lines + 4/f_low
+  let t_settle = settle_codes + 4/f_low
   let t_up = 20e-9 + 4/f_low
   let t_a = t_up + t_settle
   let t_up2 = t_a + 4.2/f_low
@@ -373,7 +375,7 @@ let span_code[16] = 1
 * at the end of the last window. The step limit is a twentieth of the top code's period.
 let f_low = 0.8*(f_ref - 60e6*c_lo)
 let t_max = 40e-12
-let t_bound = 20e-9 + 8/f_low + 17*(settle_lines + 8.2/f_low) + 20*(settle_lines + 11.2/(0.4*f_low))
+let t_bound = 20e-9 + 8/f_low + 17*(settle_codes + 8.2/f_low) + 20*(settle_lines + 11.2/(0.4*f_low))
 let t_now = 0
 let code = 0
 delete all
@@ -384,7 +386,7 @@ while code lt 17
     let f_b = 0.4*f_low
   end
   let f_d = f_low - 15e6
-  let t_settle = settle_lines + 4/f_low
+  let t_settle = settle_codes + 4/f_low
   if code eq 0
     let t_a = 20e-9 + 8/f_low
     stop when time > $&t_a

@@ -8,10 +8,10 @@ xdecr vddr 0 cap_cmim w=40u l=40u
 vlogic supd 0 {vdd}
 rpd supd vddd 0.5
 
-* starving sources fully on: a wide pmos pulls ictl to the ring's supply
-vprobe probes 0 0
+* starving node pulled to vss by a wide nmos, as if every bank cell were fully on
+vprobe probes 0 {vdd}
 rprobe probes probe 1k
-xprobe ictl probe vddr vddr sg13_lv_pmos w=200u l=0.13u
+xprobe ictl probe 0 0 sg13_lv_nmos w=400u l=0.13u
 
 * ring
 xring vddr 0 ictl ckv dco_ring
