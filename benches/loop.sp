@@ -24,7 +24,7 @@ xref2 refmid fref refbuf 0 beh_inv wn=2u wp=4u
 * the IP, its output into the tile clock-tree stub
 xana vdda vddd 0 fref ckv ckout
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 m0 m1 m2 m3 m4 m5 f0 f1 f2 f3 f4 f5 f6
-+ t0 t1 t2 t3 t4 t5 tilt0 tilt1 tilt2 tilt3 bias_en vpa_rst_n
++ t0 t1 t2 t3 t4 t5 tilt0 tilt1 tilt2 tilt3 bias_en bias_bypass vpa_rst_n
 + tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 tq8 tq9 tq10 tq11 tq12 tq13 tq14 tq15 tq16 tq17 tq18 tq19 tq20 tq21 tq22 tq23 tq24 tq25 tq26 tq27 tq28 tq29 tq30 tq31 tq32 tq33 tq34 tq35 tq36 tq37 tq38 tq39 tq40 tq41 tq42 tq43 tq44 tq45 tq46 tq47 tq48 tq49 tq50 tq51 tq52 tq53 tq54 tq55 tq56 tq57 tq58 tq59 tq60 tq61 tq62 tq63 tq64 tq65 tq66 tq67 tq68 tq69 tq70 tq71 tq72 tq73 tq74 tq75 tq76 tq77 tq78 tq79
 + vq0 vq1 vq2 vq3 vq4 vq5 vq6 vq7 sel catch_step_analog
 xstub ckout vddd 0 tile_stub
@@ -35,7 +35,7 @@ xstub ckout vddd 0 tile_stub
 vsetup setup_clk 0 pulse({vdd} 0 10p 5p 5p 25p 40p 80)
 
 xlogic vddd vdda 0 fref ckv tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 tq8 tq9 tq10 tq11 tq12 tq13 tq14 tq15 tq16 tq17 tq18 tq19 tq20 tq21 tq22 tq23 tq24 tq25 tq26 tq27 tq28 tq29 tq30 tq31 tq32 tq33 tq34 tq35 tq36 tq37 tq38 tq39 tq40 tq41 tq42 tq43 tq44 tq45 tq46 tq47 tq48 tq49 tq50 tq51 tq52 tq53 tq54 tq55 tq56 tq57 tq58 tq59 tq60 tq61 tq62 tq63 tq64 tq65 tq66 tq67 tq68 tq69 tq70 tq71 tq72 tq73 tq74 tq75 tq76 tq77 tq78 tq79 vq0 vq1 vq2 vq3 vq4 vq5 vq6 vq7 sel setup_clk
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 m0 m1 m2 m3 m4 m5 f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 t5 tilt0 tilt1 tilt2 tilt3 bias_en vpa_rst_n loop_logic vlogic={vdd}
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 m0 m1 m2 m3 m4 m5 f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 t5 tilt0 tilt1 tilt2 tilt3 bias_en bias_bypass vpa_rst_n loop_logic vlogic={vdd}
 
 * bench driver cell
 .subckt beh_inv in out vdd vss wn=1u wp=2u

@@ -32,7 +32,7 @@ vsetup setup_clk 0 pulse({vdd} 0 10p 5p 5p 25p 40p 80)
 * phase-domain pins of the logic are unused here
 rtq tqbus 0 1k
 xlogic vddd vdda 0 fref ckv tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus tqbus
-+ setup_clk c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 m0 m1 m2 m3 m4 m5 f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 t5 tilt0 tilt1 tilt2 tilt3 bias_en vpa_rst_n loop_logic vlogic={vdd}
++ setup_clk c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 m0 m1 m2 m3 m4 m5 f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 t5 tilt0 tilt1 tilt2 tilt3 bias_en bias_bypass vpa_rst_n loop_logic vlogic={vdd}
 
 .options method=trap
 .tran 5p {t_stop} 0 {t_max}

@@ -90,12 +90,14 @@ Start-up, calibration and hops
 ------------------------------
 
 Setting CTRL bit 5 hands start-up to the sequencer. It raises ``bias_en`` and waits 64 reference cycles, then
-calibrates. The trim of the unit current is searched at c_lo (code 3) and the tilt of the upper cells at c_hi
-(code 10), each by counting CKV edges over 256 reference cycles, so that one coarse step equals the reference.
-The steps at c_lo, c_mid and c_hi are measured for the normaliser, with the tilt factor divided out above
-c_mid. P_REF comes from the sum of high and low times in TDC stages, DUTY from their ratio, and CFW from the
-count at c_mid. Calibration raises cal_fail when a trim ends on a rail more than 2 % off, or when the presets
-for FCW 9.0 and 18.0 leave the coarse codes.
+calibrates. Through both, ``bias_bypass`` closes the switch across the resistor of the filter on the bias
+cell's trim-leg gate line, so that line follows the bias and each trim step at once, and it opens when
+calibration ends. The trim of the unit current is searched at c_lo (code 3) and the tilt of the upper cells at
+c_hi (code 10), each by counting CKV edges over 256 reference cycles, so that one coarse step equals the
+reference. The steps at c_lo, c_mid and c_hi are measured for the normaliser, with the tilt factor divided out
+above c_mid. P_REF comes from the sum of high and low times in TDC stages, DUTY from their ratio, and CFW from
+the count at c_mid. Calibration raises cal_fail when a trim ends on a rail more than 2 % off, or when the
+presets for FCW 9.0 and 18.0 leave the coarse codes.
 
 The sequencer then presets the coarse word from FCW and CFW, with medium and fine from the fractional part,
 and starts acquisition. COARSE and MEDIUM settle on the frequency error with threshold-and-hold counts, and

@@ -140,7 +140,8 @@ so the logic's own clock tree adds to each capture as it does on silicon.
      - 0.0
      - 4.0
      - launched by the host on the rising FREF edge
-   * - ``coarse``, ``medium_code``, ``fine``, ``trim``, ``tilt``, ``bias_en``, ``vpa_rst_n``
+   * - ``coarse``, ``medium_code``, ``fine``, ``trim``, ``tilt``, ``bias_en``, ``bias_bypass``,
+       ``vpa_rst_n``
      - 0.0
      - 8.0 (output)
      - The words leave on the falling edge and must settle at the banks 2 ns later, so the DCO runs on them

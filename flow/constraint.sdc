@@ -37,7 +37,7 @@ set_input_delay -clock fref -min 0.0 $host_inputs
 # The words leave on the falling edge and must settle at the banks 2 ns later, so the DCO runs on them for
 # nearly all of the half period plus FREF_D that the loop delay counts. Each bit carries the largest binary
 # cell's switches (64 of 0.3/0.13 um and the steering inverter, about 25 fF) and about 25 fF of wire.
-set bank_outputs [get_ports {coarse[*] medium_code[*] fine[*] trim[*] tilt[*] bias_en vpa_rst_n}]
+set bank_outputs [get_ports {coarse[*] medium_code[*] fine[*] trim[*] tilt[*] bias_en bias_bypass vpa_rst_n}]
 set_output_delay -clock fref -max 8.0 $bank_outputs
 set_output_delay -clock fref -min 0.0 $bank_outputs
 set_load 0.05 $bank_outputs

@@ -1,7 +1,7 @@
 # The bank words must settle at the banks within 2 ns of the falling FREF edge at the pin. The balanced tree
 # takes about 1.5 ns of that at the slow corner, so the clock inverters of the word registers are fed from
 # buffers on the clock port's own net instead, and hold repair pads what those registers launch into the tree.
-set word_ports [get_ports {coarse[*] medium_code[*] fine[*] trim[*] tilt[*] bias_en vpa_rst_n}]
+set word_ports [get_ports {coarse[*] medium_code[*] fine[*] trim[*] tilt[*] bias_en bias_bypass vpa_rst_n}]
 set block [ord::get_db_block]
 
 # the inverter on each word register's clock

@@ -212,7 +212,8 @@ def bits(name, value, width):
 def start_conditions(dco, vdd, coarse, medium, fine):
     """.ic lines for the loop run: the code levels on both sides of the logic's output resistors, one ring
     node low so the ring starts at once from its unstable equilibrium, and the ring's output at mid-supply."""
-    levels = [("bias_en", 1)] + bits("t", int(dco["trim"]), 6) + bits("tilt", int(dco["tilt"]), 4)
+    levels = [("bias_en", 1), ("bias_bypass", 0)]
+    levels += bits("t", int(dco["trim"]), 6) + bits("tilt", int(dco["tilt"]), 4)
     levels += [(f"c{i}", int(i < coarse)) for i in range(16)] + bits("m", medium, 6) + bits("f", fine, 7)
     lines = [f".ic v({name})={value * vdd:.6g} v(xlogic.o_{name})={value * vdd:.6g}" for name, value in levels]
     lines.append(".ic v(xana.xring.a1)=0")

@@ -15,6 +15,7 @@ module catch_step_ctrl
   input  logic [31:0]   reg_wdata,
   output logic [31:0]   reg_rdata,
   output logic          bias_en,
+  output logic          bias_bypass,
   output logic [5:0]    trim,
   output logic [3:0]    tilt,
   output logic [15:0]   coarse,
@@ -109,6 +110,7 @@ module catch_step_ctrl
 
   logic                      sequence_run;
   logic                      sequence_hop;
+  logic                      sequence_bypass_next;
   logic [2:0]                sequence_state;
 
   logic                      preset_manual;
@@ -237,21 +239,26 @@ module catch_step_ctrl
     .cal_load,
     .run(sequence_run),
     .hop(sequence_hop),
+    .bypass_next(sequence_bypass_next),
     .state(sequence_state)
   );
 
   assign run = register_run || sequence_run;
   assign hop = auto_start ? sequence_hop : register_hop;
 
-  // Bias and the trim and tilt words leave straight from registers loaded with the next selection, because
-  // the banks need them within 2 ns of the falling edge. The sequencer leaves OFF on the edge after auto_start.
+  // Bias, its filter bypass and the trim and tilt words leave straight from registers loaded with the next
+  // selection, because the banks need them within 2 ns of the falling edge. The sequencer leaves OFF on the
+  // edge after auto_start.
   always_ff @(negedge clk) begin
     if (!rst_n) begin
       bias_en <= 1'b0;
+      bias_bypass <= 1'b1;
       trim <= TRIM_RESET;
       tilt <= TILT_RESET;
     end else begin
       bias_en <= register_bias_next || auto_start;
+      // without the start-up bit the bypass is open while the bias is on, so a manual start gets no fast settle
+      bias_bypass <= auto_start ? sequence_bypass_next : !register_bias_next;
       trim <= cal_active_next ? cal_trim_next : register_trim_next;
       tilt <= cal_active_next ? cal_tilt_next : register_tilt_next;
     end

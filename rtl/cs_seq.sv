@@ -14,6 +14,7 @@ module cs_seq
   output logic       cal_load,
   output logic       run,
   output logic       hop,
+  output logic       bypass_next,
   output logic [2:0] state
 );
 
@@ -33,6 +34,9 @@ module cs_seq
 
   // a hop restarts acquisition from the new preset, and a write before acquisition only moves the preset
   assign hop = state == ACQUIRE && fcw_written;
+
+  // the bias filter's bypass stays closed while the bias settles and calibration runs, and opens as it ends
+  assign bypass_next = enable && (state == OFF || state == SETTLE || (state == CALIBRATE && !cal_done));
 
   always_ff @(negedge clk) begin
     if (!rst_n) begin

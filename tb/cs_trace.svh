@@ -9,5 +9,5 @@
 
   always @(clk)
     if (trace_file != 0)
-      $fstrobe(trace_file, "%0t %b %h %b %h %h %h %h %h %b %h %h", $time, clk, reg_rdata, bias_en, trim, tilt,
-               coarse, medium_code, fine, vpa_rst_n, status, dut.filter_out);
+      $fstrobe(trace_file, "%0t %b %h %b %b %h %h %h %h %h %b %h %h", $time, clk, reg_rdata, bias_en,
+               bias_bypass, trim, tilt, coarse, medium_code, fine, vpa_rst_n, status, dut.filter_out);

@@ -13,15 +13,15 @@ module loop_cosim #(
   input  logic [0:31]    din_b,
   input  logic [0:27]    din_c,
   output logic [0:31]    dout_a,  // dout: coarse[0..15], medium[0..5], fine[0..6], trim[0..5], tilt[0..3],
-  output logic [0:8]     dout_b   // bias_en, vpa_rst_n
+  output logic [0:9]     dout_b   // bias_en, bias_bypass, vpa_rst_n
 );
 
   logic [0:91] din;
-  logic [0:40] dout;
+  logic [0:41] dout;
 
   assign din = {din_a, din_b, din_c};
   assign dout_a = dout[0:31];
-  assign dout_b = dout[32:40];
+  assign dout_b = dout[32:41];
 
   localparam int INIT_IDLE = 48;
 
@@ -70,6 +70,7 @@ module loop_cosim #(
   assign clk = init_done ? fref : init_clk;
 
   logic bias_en;
+  logic bias_bypass;
   logic [5:0] trim;
   logic [3:0] tilt;
   logic [15:0] coarse;
@@ -88,12 +89,13 @@ module loop_cosim #(
   catch_step_ctrl #(.NT(NT)) ctrl (
     .clk, .rst_n, .tdc_q, .vpa_q, .vpa_sel,
     .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .bias_en, .trim, .tilt, .coarse, .medium_code, .fine, .vpa_rst_n, .status
+    .bias_en, .bias_bypass, .trim, .tilt, .coarse, .medium_code, .fine, .vpa_rst_n, .status
   );
 
-  // until the set-up is done the outputs hold the preset words, trims and bias enable from regs.txt,
-  // so the oscillator starts at its operating point instead of taking reset codes for a moment
-  logic [0:40] early;
+  // until the set-up is done the outputs hold the preset words, trims and bias enable from regs.txt, with
+  // the bias filter's bypass open when the bias is on, so the oscillator starts at its operating point
+  // instead of taking reset codes for a moment
+  logic [0:41] early;
 
   always_comb begin
     if (!init_done) dout = early;
@@ -104,7 +106,8 @@ module loop_cosim #(
       for (int i = 0; i < 6; i++) dout[29 + i] = trim[i];
       for (int i = 0; i < 4; i++) dout[35 + i] = tilt[i];
       dout[39] = bias_en;
-      dout[40] = vpa_rst_n;
+      dout[40] = bias_bypass;
+      dout[41] = vpa_rst_n;
     end
   end
 
@@ -135,6 +138,7 @@ module loop_cosim #(
     cycle = 0;
     stepped = 1'b0;
     early = '0;
+    early[40] = 1'b1;
     regs = $fopen("regs.txt", "r");
     if (regs == 0) $fatal(1, "regs.txt is missing");
     while (!$feof(regs)) begin
@@ -149,12 +153,15 @@ module loop_cosim #(
           end
           6'h08: for (int i = 0; i < 6; i++) early[29 + i] = data[i];
           6'h09: for (int i = 0; i < 4; i++) early[35 + i] = data[i];
-          6'h00: early[39] = data[0];
+          6'h00: begin
+            early[39] = data[0];
+            early[40] = !data[0];
+          end
           default: ;
         endcase
       end
     end
-    early[40] = 1'b0;
+    early[41] = 1'b0;
     got = $rewind(regs);
     trace = $fopen("trace.txt", "w");
     tick;

@@ -90,6 +90,42 @@ module tb_catch_step;
     cycles(2);
   endtask
 
+  // the bias filter's bypass, watched on every cycle of the start-up bit: closed through bias settle (1) and
+  // calibration (2), open in the preset (3) and acquisition (4)
+  int bypass_closed_cycles = 0;
+  int bypass_open_cycles = 0;
+  int bypass_wrong_cycles = 0;
+
+  always @(posedge clk)
+    if (rst_n && dut.auto_start)
+      case (dut.sequence_state)
+        3'd1, 3'd2: begin
+          bypass_closed_cycles++;
+          if (bias_bypass !== 1'b1)
+            bypass_wrong_cycles++;
+        end
+        3'd3, 3'd4: begin
+          bypass_open_cycles++;
+          if (bias_bypass !== 1'b0)
+            bypass_wrong_cycles++;
+        end
+        default: ;
+      endcase
+
+  task automatic clear_bypass();
+    bypass_closed_cycles = 0;
+    bypass_open_cycles = 0;
+    bypass_wrong_cycles = 0;
+  endtask
+
+  task automatic check_bypass(input string name, input int closed_least, input int closed_most);
+    report(name, bypass_wrong_cycles == 0 && bypass_closed_cycles >= closed_least
+           && bypass_closed_cycles <= closed_most && bypass_open_cycles > 0,
+           $sformatf("%0d cycles closed, %0d open, %0d wrong, bias_bypass %b", bypass_closed_cycles,
+                     bypass_open_cycles, bypass_wrong_cycles, bias_bypass));
+    clear_bypass();
+  endtask
+
   // locked in gear 2, then the ten-sample mean within 300 kHz of the FCW
   task automatic expect_lock(input string name, input real fcw, input int limit, output int taken);
     real error;
@@ -147,6 +183,10 @@ module tb_catch_step;
     int taken;
     logic [31:0] value;
     reset_all();
+    clear_bypass();
+    // closed out of reset
+    if (bias_bypass !== 1'b1)
+      bypass_wrong_cycles++;
     write_register(ADDR_FCW, fixed(fcw, FCW_FRAC));
     start_up(taken, value);
     calibrated = taken >= 0 && value == 32'd4 && !status[9];
@@ -213,12 +253,14 @@ module tb_catch_step;
       return;
     check_calibration(name);
     expect_lock({name, "_lock_9.0"}, 9.0, 600, taken);
+    check_bypass({name, "_bypass_start"}, BIAS_SETTLE, COLD_START_LIMIT);
     hop({name, "_lock_9.37"}, 9.37, 1'b0);
     hop({name, "_lock_13.37"}, 13.37, 1'b0);
     hop({name, "_lock_18.0"}, 18.0, 1'b0);
     hop({name, "_hop_18_to_9"}, 9.0, 1'b1);
     hop({name, "_hop_9_to_18"}, 18.0, 1'b1);
     hop({name, "_hop_18_to_9.37"}, 9.37, 1'b1);
+    check_bypass({name, "_bypass_hops"}, 0, 0);
   endtask
 
   // FCW 24 and 31 are refused and the loop stays on its word
@@ -279,9 +321,9 @@ module tb_catch_step;
     cycles(2000);
     write_register(ADDR_CTRL, 32'h0);
     cycles(4);
-    report("start_up_cleared", !dut.cal_active && dut.sequence_state == 3'd0 && !bias_en && !status[9],
-           $sformatf("calibration active %0d, sequencer state %0d, bias_en %0d", dut.cal_active,
-                     dut.sequence_state, bias_en));
+    report("start_up_cleared", !dut.cal_active && dut.sequence_state == 3'd0 && !bias_en && bias_bypass
+           && !status[9], $sformatf("calibration active %0d, sequencer state %0d, bias_en %0d, bias_bypass %0d",
+                                    dut.cal_active, dut.sequence_state, bias_en, bias_bypass));
     start_up(taken, value);
     cycles(4);
     report(name, taken >= 0 && value == 32'd5 && status[9] && status[1:0] == MODE_IDLE,
@@ -416,6 +458,7 @@ module tb_catch_step;
     fall_backs("lock_fail_fine_sign");
     fast_die("fast_die_440");
     range_miss("cal_fail_range_miss");
+    check_bypass("bypass_special_cases", BIAS_SETTLE, 4 * COLD_START_LIMIT);
 
     // any model assertion outside the dropping-counter case is a failure
     report("model_assertions", dco.assertion_failures + tdc.assertion_failures + vpa.assertion_failures == 0,

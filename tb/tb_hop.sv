@@ -20,6 +20,7 @@ module tb_hop;
   logic [31:0]   reg_wdata = '0;
   logic [31:0]   reg_rdata;
   logic          bias_en;
+  logic          bias_bypass;
   logic [5:0]    trim;
   logic [3:0]    tilt;
   logic [15:0]   coarse;

@@ -16,6 +16,7 @@ module tb_loop;
   logic [31:0]   reg_wdata = '0;
   logic [31:0]   reg_rdata;
   logic          bias_en;
+  logic          bias_bypass;
   logic [5:0]    trim;
   logic [3:0]    tilt;
   logic [15:0]   coarse;
@@ -77,6 +78,17 @@ module tb_loop;
     write_register(ADDR_C_MID, 32'd8);
     wait_idle_divider();
   endtask
+
+  // without the start-up bit the bias filter's bypass is open from the first running cycle
+  int running_cycles = 0;
+  int bypass_closed_cycles = 0;
+
+  always @(posedge clk)
+    if (rst_n && dut.run) begin
+      running_cycles++;
+      if (bias_bypass !== 1'b0)
+        bypass_closed_cycles++;
+    end
 
   // |PHE| under 0.1 UI for ten cycles, mean frequency within 300 kHz
   task automatic expect_lock(input string name, input real fcw, input int limit, output int cycles);
@@ -430,6 +442,14 @@ module tb_loop;
     refused_write("refused_24.0", 9.0);
     loss_of_lock("loss_of_lock_9.0", 9.0);
     out_of_range("out_of_range_18.0");
+
+    if (running_cycles == 0 || bypass_closed_cycles != 0) begin
+      $display("bypass_open_running: bypass closed on %0d of %0d running cycles", bypass_closed_cycles,
+               running_cycles);
+      failures++;
+    end else begin
+      $display("bypass_open_running: open on all %0d running cycles", running_cycles);
+    end
 
     $display("failures = %0d", failures);
     if (failures != 0)

@@ -15,6 +15,7 @@ module tb_reset;
   logic [31:0]   reg_wdata = 'x;
   logic [31:0]   reg_rdata;
   logic          bias_en;
+  logic          bias_bypass;
   logic [5:0]    trim;
   logic [3:0]    tilt;
   logic [15:0]   coarse;
@@ -32,12 +33,12 @@ module tb_reset;
   catch_step_ctrl #(.NT(NT)) dut (.*);
 
   // every output bit, with the read data of the address on the bus
-  localparam int OUTPUT_BITS = 32 + 1 + 6 + 4 + 16 + 6 + 7 + 1 + 10;
+  localparam int OUTPUT_BITS = 32 + 1 + 1 + 6 + 4 + 16 + 6 + 7 + 1 + 10;
 
   function automatic int unknown_bits();
     logic [OUTPUT_BITS-1:0] outputs;
     int count;
-    outputs = {reg_rdata, bias_en, trim, tilt, coarse, medium_code, fine, vpa_rst_n, status};
+    outputs = {reg_rdata, bias_en, bias_bypass, trim, tilt, coarse, medium_code, fine, vpa_rst_n, status};
     count = 0;
     for (int b = 0; b < OUTPUT_BITS; b++)
       if (outputs[b] === 1'bx || outputs[b] === 1'bz)

@@ -61,6 +61,12 @@ def test_registers_follow_the_measured_steps():
     assert int(words["03"], 16) == 2 ** 32 - 102
 
 
+
+def test_start_conditions_hold_the_bias_on_with_its_filter_bypass_open():
+    lines = corner.start_conditions(table(), 1.2, 12, 33, 70).splitlines()
+    assert ".ic v(bias_en)=1.2 v(xlogic.o_bias_en)=1.2" in lines
+    assert ".ic v(bias_bypass)=0 v(xlogic.o_bias_bypass)=0" in lines
+
 def test_trace_rejects_garbled_and_empty(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text("3 45000.0 -256 0 3 0 12 32 64 0\n")

@@ -83,6 +83,8 @@ In gear 0 a start with a 0.25 UI phase error is pulled in within about six cycle
 
 Setting the start-up bit of CTRL starts the sequencer (cs_seq). It enables the bias and waits 64 reference cycles for it to settle, then runs the calibration (cs_cal). While calibration runs it drives the trim and tilt ports and the bank words, with medium and fine at mid-scale. On success the sequencer loads the results into the registers, presets the coarse word for the FCW held in its register, waits for the divisions of 1/P_ref and the normaliser gain, and sets run with the start mode of CTRL. From then on every accepted FCW write is a hop from its own preset. On cal_fail the sequencer stops in its failed state with run clear. Clearing the start-up bit stops a calibration in progress and hands the banks back to the controller.
 
+Through the bias settling and the calibration the bias_bypass output holds the switch across the filter resistor on the bias cell's trim-leg gate line closed, so that line follows each trim step at once. It opens when calibration ends, whether it passed or failed, before the preset, and stays open through acquisition and hops. Without the start-up bit bias_bypass is open while the bias is on, as in the transistor loop run, which starts on a settled bias. It is closed out of reset and whenever the bias is off, so the next start settles at once.
+
 Each measurement waits 8 cycles after the words change, then sums the count increments of 256 reference cycles, so a step that counts one CKV period per reference period reads 256 and one count is 0.4 %.
 
 | stage | codes | result |
@@ -103,7 +105,7 @@ tb/tb_catch_step.sv closes the loop around the real-number models in models/ (cs
 
 The bench runs at each corner a cold start with calibration at FCW 9.0, checks the trim, P_ref, DUTY, CFW and STEP_HI against the model and the bench, locks at FCW 9.0, 9.37, 13.37 and 18.0, and times the hops from 18 to 9, 9 to 18 and 18 to 9.37. On the typical fit it then runs a phase kick that shows the loop delay, FCW writes of 24.0 and 31.0, loss of lock up and down, both buses at their true times with the capture clock moved 1 ns either way, a VPA rated at 700 MHz at FCW 18, a fine bank of the wrong sign that ends in lock_fail, a die whose code 0 runs at 440 MHz, and a DCO 300 MHz above its fit, whose calibration is stopped once by clearing the start-up bit and must then raise cal_fail. It prints `failures = N`, and `make logic-bench` prints it beside the reset test's `unknown_outputs`.
 
-Each timed hop also checks 1/P a cycle after the write against the model, within 2 %.
+Each timed hop also checks 1/P a cycle after the write against the model, within 2 %. On every cycle with the start-up bit set the bench also checks bias_bypass against the sequencer state, closed in bias settle and calibration and open in the preset and acquisition, and reports it after each corner's first lock, after its hops and over the special cases.
 
 Run with `signoff sim signoff/catch_step.toml logic` and the fits of the schematic dco and tdc runs (model, not transistors): 79 cases, 0 failures, 3.3 minutes of CPU for the reset test and this bench together. The trim matched dco.sp's at tt and ff, and at ss it was one code higher with a step 0.9 % above dco.sp's. The hops settled within 300 kHz in 0.22 to 1.12 us. With the logic fault applied to a copy the bench gave 8 failures, among them the duty at every corner and the hop from 18 to 9.37 at tt and ff.
 
