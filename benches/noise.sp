@@ -1,6 +1,6 @@
 catch-step oscillator device noise at bias points of the cycle
-* noise_inputs.sp, written by model/noise.py, holds the code levels and, for each bias point, the ring
-* node levels read from the kick run at that phase
+* noise_inputs.sp, written by model/noise.py, holds the code levels, the ring node levels read from the
+* kick run at each bias point, and one probe source into each net of the ring cell
 .include noise_inputs.sp
 
 * KLU breaks .noise, so the noise runs use the sparse solver
@@ -36,6 +36,7 @@ itune 0 ictl {tune_current}
 
 .control
 set num_threads=1
+set filetype=binary
 setplot const
 let point = 0
 while point lt bias_points
@@ -46,9 +47,11 @@ while point lt bias_points
   alterparam hold_a2 = $&level2
   alterparam hold_a3 = $&level3
   reset
-  noise v(sense) vh2 dec 10 1e3 2e9
+  * one point per summary makes .noise keep each instance's contribution in the plot
+  noise v(sense) vh2 dec 10 1e3 2e9 1
   setplot noise1
   wrdata noise_$&point onoise_spectrum
+  write noise_devices_$&point
   destroy all
 
   * current into a1, then again with the control current raised by one step
@@ -56,6 +59,20 @@ while point lt bias_points
   let held = i(vh1)
   echo "noise_held_$&point = $&held"
   destroy all
+
+  * signed transfer to a1 from a unit current into each net of the ring cell, at the probe frequency
+  alter @vh2[acmag] = 0
+  let probe = 0
+  while probe lt probes
+    alter iprobe$&probe acmag = 1
+    ac lin 1 $&probe_hz $&probe_hz
+    let into = real(i(vh1))
+    let slot = point * probes + probe
+    echo "noise_probe_$&slot = $&into"
+    alter iprobe$&probe acmag = 0
+    destroy all
+    let probe = probe + 1
+  end
   alterparam tune_current = $&tune_step_noise
   reset
   op

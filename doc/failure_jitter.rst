@@ -155,10 +155,22 @@ coarse cells resized to it on top of the filters of attempt 8.
 
 Per node against per device
 ---------------------------
-The estimate takes the noise at node a1 as one source at each bias point. Where the devices that feed a1
-differ from phase to phase, such as the pmos and the nmos starving paths, it adds independent devices in
-amplitude and errs high. Summed device by device at 1 MHz, the slow part is −71.8 dBc/Hz against the
+The estimate took the noise at node a1 as one source at each bias point. Where the devices that feed a1
+differ from phase to phase, such as the pmos and the nmos starving paths, it added independent devices in
+amplitude and erred high. Summed device by device at 1 MHz, the slow part was −71.8 dBc/Hz against the
 estimate's −71.7 on the model bench data, where the bias dominates, but −87.8 against −85.1 after
 attempt 2, −88.6 against −85.8 after attempt 6, −89.7 against −86.1 after attempt 7 and −89.3 against
-−86.1 after attempt 8. The per-device sum is not yet part of the bench, so the figures above are the
-estimate's, on the high side once the bias is filtered.
+−86.1 after attempt 8. The figures in the sections above are that estimate's.
+
+The model bench now sums the slow part device by device. ``noise.sp`` keeps each instance's contribution
+of ``.noise`` (one point per summary) and puts a unit current into each net of the ring cell at 1 MHz, which
+gives every device of the ring its signed transfer to a1 from its drain and source; every other instance
+reaches the ring only at its control port and takes that port's transfer. A device's own noise adds in
+amplitude over the cycle and over the three nodes, a stage device through its images at the other two
+stages, and independent devices add in power. The instances must add up to the node's total, so a lost
+device stops the bench. The slow part is now each device's whole density at the offset rather than its
+excess over the density at the carrier: the banks' cells of the quiet chain reach a1 at 900 MHz almost as
+much as at 1 MHz, and the old split left their noise near zero frequency in the white part, in power over
+the three nodes. The white part keeps the mean of h² S at the carrier less each device's own share at zero
+frequency. ``noise_devices.csv`` in the bench folder lists each device's share. The bench gives the
+estimate at every corner; the limits judge it at tt alone.

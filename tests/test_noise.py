@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,6 +7,7 @@ import pytest
 from model import loop_model, noise
 from model.noise import NoiseError
 
+ROOT = Path(__file__).resolve().parent.parent
 F0 = 900e6
 LOOP = loop_model.coefficients()
 
@@ -218,3 +220,200 @@ def test_flicker_of_independent_nodes_adds_as_power():
     independent = noise.ring_phase_noise(offsets, F0, sensitivity, grid, flicker, PULL_DOWN,
                                          flicker_correlated=False)
     assert (independent - white) == pytest.approx((correlated - white) / 3, rel=1e-3)
+
+
+ROTATION = [[0, 1, 2], [1, 2, 0], [2, 0, 1]]
+SHARED = [[0, 0, 0]]
+
+
+def test_one_device_into_two_nodes_adds_in_amplitude():
+    # device 0 feeds a1, and its image, device 1, shows that it feeds a2 as much: its share is the square
+    # of twice the amplitude, four times that of one node, not twice
+    h = np.full(12, 2e3)
+    one = h[0] * 1e-10
+    amplitudes = np.array([np.full(12, 1e-10), np.full(12, 1e-10), np.zeros(12)])
+    shares = noise.slow_by_device(h, amplitudes, ROTATION)
+    assert shares[0] == pytest.approx(4 * one ** 2, rel=1e-9)
+    assert shares.sum() == pytest.approx(12 * one ** 2, rel=1e-9)
+    # a device that no other stands for reaches all three nodes alike
+    assert noise.slow_by_device(h, amplitudes[:1], SHARED)[0] == pytest.approx(9 * one ** 2, rel=1e-9)
+
+
+def test_independent_devices_add_in_power():
+    h = np.full(12, 2e3)
+    single = noise.slow_by_device(h, np.full((1, 12), 1e-10), SHARED).sum()
+    two = noise.slow_by_device(h, np.full((2, 12), 1e-10), [[0, 0, 0], [1, 1, 1]]).sum()
+    coherent = noise.slow_by_device(h, np.full((1, 12), 2e-10), SHARED).sum()
+    assert two == pytest.approx(2 * single, rel=1e-9)
+    assert coherent == pytest.approx(4 * single, rel=1e-9)
+
+
+def device_case(transfers):
+    grid = np.logspace(3, 9.3, 64)
+    flicker = np.full(grid.size, 1e-22) + 1e-16 / grid
+    # a device with no transfer to a1 gives .noise nothing there either
+    devices = np.array([np.tile(flicker, (12, 1)) * np.max(np.abs(transfer)) for transfer in transfers])
+    spectra = devices.sum(axis=0)
+    return grid, spectra, devices
+
+
+def test_device_sum_takes_the_sign_of_each_transfer():
+    offsets = np.array([1e5])
+    h = np.full(12, 2e3)
+    scale = F0 ** 2 / (2 * offsets[0] ** 2)
+    density = 1e-22 + 1e-16 / offsets[0]
+    # device 0 and its image device 1 push a1 the same way: amplitude 2, share 4 each
+    same = np.array([np.ones(12), np.ones(12), np.zeros(12)])
+    grid, spectra, devices = device_case(same)
+    white, slow, shares = noise.ring_phase_noise_by_device(offsets, F0, h, grid, spectra, devices, same, ROTATION)
+    # a sensitivity without harmonics leaves nothing near them
+    assert white[0] == pytest.approx(0.0, abs=1e-9 * slow[0])
+    assert shares[:, 0] == pytest.approx(scale * 4 * 4e6 * density * np.ones(3), rel=1e-3)
+    assert slow[0] == pytest.approx(scale * 3 * 4 * 4e6 * density, rel=1e-3)
+    # the image's transfer flipped: the two cancel
+    flipped = same * np.array([[1.0], [-1.0], [1.0]])
+    _, slow_flipped, _ = noise.ring_phase_noise_by_device(offsets, F0, h, grid, spectra, devices, flipped, ROTATION)
+    assert slow_flipped[0] == pytest.approx(0.0, abs=1e-6 * slow[0])
+    # a transfer that changes sign over half the cycle cancels against a sensitivity of one sign
+    halves = np.array([[1.0, -1.0] * 6])
+    grid, spectra, devices = device_case(halves)
+    _, slow_halves, _ = noise.ring_phase_noise_by_device(offsets, F0, h, grid, spectra, devices, halves, SHARED)
+    assert slow_halves[0] == pytest.approx(0.0, abs=1e-6 * slow[0])
+    _, slow_one, _ = noise.ring_phase_noise_by_device(offsets, F0, h, grid, spectra, devices, np.abs(halves), SHARED)
+    assert slow_one[0] == pytest.approx(scale * 9 * 4e6 * density, rel=1e-3)
+
+
+def white_case(transfers):
+    grid = np.logspace(3, 9.3, 64)
+    devices = np.array([np.full((12, grid.size), 1e-22) * np.max(np.abs(transfer)) for transfer in transfers])
+    return grid, devices.sum(axis=0), devices
+
+
+def test_white_noise_at_zero_frequency_goes_to_the_slow_part():
+    offsets = np.array([1e5, 1e6])
+    scale = F0 ** 2 / (2 * offsets ** 2)
+    h = np.array([2e3, -2e3] * 6)
+    transfer = np.array([-1.0, 1.0] * 6)
+    # one node's own device: its images feed a2 and a3 alone, and the whole keeps the node estimate
+    own = np.array([transfer, np.zeros(12), np.zeros(12)])
+    grid, spectra, devices = white_case(own)
+    white, slow, _ = noise.ring_phase_noise_by_device(offsets, F0, h, grid, spectra, devices, own, ROTATION)
+    node = noise.ring_phase_noise(offsets, F0, h, grid, spectra, transfer)
+    assert white + slow == pytest.approx(node, rel=1e-9)
+    assert node == pytest.approx(scale * 3 * 4e6 * 1e-22, rel=1e-9)
+    # a device shared by the three nodes: h·a has no harmonics here, and its white noise adds in amplitude
+    grid, spectra, devices = white_case([transfer])
+    white, slow, _ = noise.ring_phase_noise_by_device(offsets, F0, h, grid, spectra, devices, [transfer], SHARED)
+    assert white == pytest.approx(np.zeros(2), abs=1e-12 * slow[0])
+    assert slow == pytest.approx(scale * 9 * 4e6 * 1e-22, rel=1e-9)
+
+
+def test_device_transfers_must_match_the_spectra():
+    grid, spectra, devices = device_case([np.ones(12)])
+    with pytest.raises(NoiseError):
+        noise.ring_phase_noise_by_device(np.array([1e5]), F0, np.full(12, 2e3), grid, spectra, devices,
+                                         np.ones((1, 11)), SHARED)
+    with pytest.raises(NoiseError):
+        noise.ring_phase_noise_by_device(np.array([1e5]), F0, np.full(12, 2e3), grid, spectra, devices,
+                                         np.full((1, 12), np.nan), SHARED)
+
+
+def write_raw(path, names, table, points=None, cut=0):
+    """A binary raw file as ngspice writes a noise plot; table[vector, point]."""
+    table = np.asarray(table, dtype="<f8")
+    header = ["Title: test", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points or table.shape[1]}", "Variables:"]
+    header += [f"\t{n}\t{name}\tvoltage-density" for n, name in enumerate(names)]
+    body = table.T.tobytes()
+    Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body[:len(body) - cut])
+
+
+def device_files(folder, points=2, drop=False):
+    grid = np.logspace(3, 9, 5)
+    names = ["frequency", "inoise_spectrum", "onoise_n.xring.xmn1.nsg13_lv_nmos",
+             "onoise_n.xring.xmn1.nsg13_lv_nmos_flicker", "onoise_n.xbias.xr1.nr1",
+             "onoise_n.xbias.xr1.nr1_body 1/f noise", "onoise_spectrum"]
+    for n in range(points):
+        (folder / f"noise_{n}").write_text("".join(f"{f:.6e} {5e-11:.6e}\n" for f in grid))
+        amplitude = 0.0 if drop and n == 1 else 4e-11
+        table = [grid, np.ones(5), np.full(5, 3e-11), np.full(5, 2e-11), np.full(5, amplitude),
+                 np.full(5, 1e-11), np.full(5, 5e-11)]
+        write_raw(folder / f"noise_devices_{n}", names, table)
+    return noise.read_spectra(folder, points)
+
+
+def test_device_files_are_read(tmp_path):
+    grid, spectra = device_files(tmp_path)
+    keys, densities = noise.read_device_spectra(tmp_path, 2, grid, spectra)
+    assert keys == ["xbias.xr1.nr1", "xring.xmn1.nsg13_lv_nmos"]
+    assert densities.shape == (2, 2, 5)
+    assert densities[0] == pytest.approx(np.full((2, 5), 16e-22))
+    assert densities[1] == pytest.approx(np.full((2, 5), 9e-22))
+
+
+def test_device_files_missing_or_garbled_fail(tmp_path):
+    grid, spectra = device_files(tmp_path)
+    with pytest.raises(NoiseError, match="no such file"):
+        noise.read_device_spectra(tmp_path, 3, grid, spectra)
+    # a device that reads as zero no longer adds up to the total
+    grid, spectra = device_files(tmp_path, drop=True)
+    with pytest.raises(NoiseError, match="add up"):
+        noise.read_device_spectra(tmp_path, 2, grid, spectra)
+    grid, spectra = device_files(tmp_path)
+    raw = (tmp_path / "noise_devices_1").read_bytes()
+    (tmp_path / "noise_devices_1").write_bytes(raw[:-8])
+    with pytest.raises(NoiseError, match="truncated or garbled"):
+        noise.read_device_spectra(tmp_path, 2, grid, spectra)
+    (tmp_path / "noise_devices_1").write_bytes(raw.replace(b"Binary:\n", b"Values:\n"))
+    with pytest.raises(NoiseError, match="no binary data"):
+        noise.read_device_spectra(tmp_path, 2, grid, spectra)
+    (tmp_path / "noise_devices_1").write_bytes(raw[:raw.index(b"Binary:")] + b"Binary:\n" + b"\xff" * 280)
+    with pytest.raises(NoiseError):
+        noise.read_device_spectra(tmp_path, 2, grid, spectra)
+
+
+RING = (ROOT / "spice" / "dco_ring.sp").read_text()
+DECK = (ROOT / "benches" / "noise.sp").read_text()
+
+
+def test_ring_devices_and_their_images():
+    devices, names = noise.ring_nets(RING, DECK)
+    assert devices["xmn1"][0] == ("a1", "a3", "ictl", "vss")
+    assert names["ictl"] == "ictl" and names["vss"] == "0" and names["a2"] == "xring.a2"
+    orbits = noise.image_orbits(devices)
+    assert orbits["xmn1"] == ["xmn1", "xmn2", "xmn3"]
+    assert orbits["xmp3"] == ["xmp3", "xmp1", "xmp2"]
+    assert orbits["xmb2n"] == ["xmb2n"] * 3
+    assert "0" not in noise.probe_nets(names) and "xring.a1" in noise.probe_nets(names)
+
+
+def ring_probes(names, ictl):
+    nets = noise.probe_nets(names)
+    probes = np.zeros((len(ictl), len(nets)))
+    probes[:, nets.index("xring.a1")] = 1.0
+    probes[:, nets.index("ictl")] = ictl
+    return probes
+
+
+def test_ring_device_transfers_come_from_their_nets():
+    devices, names = noise.ring_nets(RING, DECK)
+    ictl = np.linspace(0.0, 0.9, 12)
+    keys = ["xbias.xr1.nr1", "xring.xmn1.nsg13_lv_nmos", "xring.xmn2.nsg13_lv_nmos", "xring.xmn3.nsg13_lv_nmos"]
+    transfers, images = noise.device_transfers(keys, devices, names, ring_probes(names, ictl), ictl)
+    # the bias follows the control port; xmn1 pulls from a1 into ictl, xmn2 only pushes into ictl
+    assert transfers[0] == pytest.approx(ictl)
+    assert transfers[1] == pytest.approx(ictl - 1.0)
+    assert transfers[2] == pytest.approx(ictl)
+    assert images == [[0, 0, 0], [1, 2, 3], [2, 3, 1], [3, 1, 2]]
+    with pytest.raises(NoiseError, match="no noise was read"):
+        noise.device_transfers(keys[:2], devices, names, ring_probes(names, ictl), ictl)
+
+
+def test_probe_of_a1_must_read_its_unit_current():
+    devices, names = noise.ring_nets(RING, DECK)
+    probes = ring_probes(names, np.full(12, 0.5))
+    probes[3, noise.probe_nets(names).index("xring.a1")] = 0.0
+    with pytest.raises(NoiseError, match="a1"):
+        noise.device_transfers(["xbias.xr1.nr1"], devices, names, probes, np.ones(12))
+    with pytest.raises(NoiseError):
+        noise.read_probes({"noise_probe_0": 1.0}, 1, 2)
