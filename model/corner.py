@@ -395,12 +395,16 @@ def main(argv):
     if argv[1] == "model":
         from model import loop_model, noise
         try:
-            figures = loop_model.bench(corner, measure_dco(corner), measure_tdc(corner), preset,
-                                       os.environ["SIGNOFF_PROCESS"])
+            figures = loop_model.bench(corner, measure_dco(corner), measure_tdc(corner), preset)
         except (KeyError, loop_model.ModelError, noise.NoiseError) as error:
             raise SystemExit(f"model bench: {error}")
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
+        if "jitter_ps" in figures:
+            print(f"model bench: at {corner.name}, jitter_ps ({figures['jitter_ps']:.3g} ps rms) and "
+                  f"ring_1mhz_estimate_dbc ({figures['ring_1mhz_estimate_dbc']:.4g} dBc/Hz) are estimates from "
+                  "the ring's impulse sensitivity and .noise at bias points; the limits judge jitter_ps at tt alone",
+                  file=sys.stderr)
         return
     dco = measure_dco(corner)
     tdc = measure_tdc(corner)

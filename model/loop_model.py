@@ -1,6 +1,7 @@
 """Fine-gear loop in the z-domain at one corner, and the hops through the logic around the fitted oscillator."""
 
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -170,8 +171,9 @@ def hop_name(fcw):
     return f"{fcw:g}".replace(".", "p")
 
 
-def bench(corner, dco, tdc, preset, process):
-    """The model bench's figures at one corner; the jitter estimate only at the typical process."""
+def bench(corner, dco, tdc, preset):
+    """The model bench's figures at one corner, with the jitter estimate at every process (the sign-off
+    limits judge it at the typical corner alone)."""
     figures = loop_figures(dco)
     figures.update(hops(corner.folder / "hop", dco, tdc["stage_ps"]))
     for low, high in TABLE_HOPS:
@@ -181,10 +183,13 @@ def bench(corner, dco, tdc, preset, process):
         figures["hop_failures"] += pair["hop_failures"]
     figures["stage_ps"] = tdc["stage_ps"]
     figures["fine_step_khz"] = dco["fine_step_mhz"] * 1e3
-    if process == "tt":
-        # imported here because the noise estimate itself uses this module's loop
-        from model import noise
-        codes = preset(dco, HOP_HIGH)
+    # imported here because the noise estimate itself uses this module's loop
+    from model import noise
+    codes = preset(dco, HOP_HIGH)
+    try:
         figures.update(noise.estimate(corner, dco, codes, HOP_HIGH * FREF_HZ, tdc["stage_ps"],
                                       figures["loop_gain_900"], coefficients()))
+    except noise.NoiseError as error:
+        # the jitter row then fails for want of its figure, and the loop's figures still stand
+        print(f"model bench: no noise estimate: {error}", file=sys.stderr)
     return figures

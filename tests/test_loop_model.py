@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from model import loop_model
+from model import loop_model, noise
 from model.loop_model import ModelError
 
 # type I, two cycles of delay, word held the whole interval: 1 - x + g x^2 has a known peak and -3 dB point
@@ -164,9 +164,10 @@ def test_hop_names_keep_the_fraction():
     assert loop_model.hop_name(13.0) == "13"
 
 
-def test_bench_prints_each_table_hop_in_its_direction(tmp_path):
+def test_bench_prints_each_table_hop_in_its_direction(tmp_path, monkeypatch):
     corner = SimpleNamespace(folder=tmp_path)
-    figures = loop_model.bench(corner, fit(), {"stage_ps": 20.0}, None, "ss")
+    monkeypatch.setattr(noise, "estimate", lambda *args: {"jitter_ps": 10.0})
+    figures = loop_model.bench(corner, fit(), {"stage_ps": 20.0}, lambda dco, fcw: (8, 32, 64))
     pair = loop_model.hops(tmp_path / "check", fit(), 20.0, low=9.37, high=18.0)
     assert figures["hop_9p37_to_18_us"] == pair["hop_up_us"]
     assert figures["hop_18_to_9p37_us"] == pair["hop_down_us"]
@@ -174,3 +175,15 @@ def test_bench_prints_each_table_hop_in_its_direction(tmp_path):
     for name in ("hop_13_to_13p37_us", "hop_13p37_to_13_us"):
         assert 0 < figures[name] < 3
     assert figures["hop_failures"] == 0
+    # the jitter estimate is given at every corner, not only at tt
+    assert figures["jitter_ps"] == 10.0
+
+
+def test_failed_noise_estimate_leaves_the_loop_figures(tmp_path, monkeypatch, capsys):
+    def fail(*args):
+        raise noise.NoiseError("the kicks leave 0.30 of the cycle without a reading")
+    monkeypatch.setattr(noise, "estimate", fail)
+    figures = loop_model.bench(SimpleNamespace(folder=tmp_path), fit(), {"stage_ps": 20.0},
+                               lambda dco, fcw: (8, 32, 64))
+    assert "jitter_ps" not in figures and "bw_900_mhz" in figures
+    assert "no noise estimate" in capsys.readouterr().err
