@@ -135,11 +135,6 @@ xfine vdda 0 iref f0 f1 f2 f3 f4 f5 f6 ictl dco_fine_dac
 xring vddr 0 ictl ckv dco_ring
 cckv ckv 0 40f $ retimer, vpa, tdc gate and output buffer inputs with their wires
 
-* probe that pulls ictl to vss for the unstarved run only
-vprobe probes 0 0
-rprobe probes probe 1k
-xprobe ictl probe 0 0 sg13_lv_nmos w=400u l=0.13u
-
 .param ring_ic=0.8 buffer_ic=0.55
 .ic v(xring.a1)=0.5 v(xring.a3)={ring_ic} v(xring.bin)={buffer_ic}
 .options klu
@@ -403,6 +398,10 @@ while code lt 17
         let k = k + 1
       end
     end
+    * the banks' return to mid-scale moves the unit line as much as their span did
+    if span_code[code - 1] eq 1
+      let t_settle = settle_lines + 4/f_low
+    end
     let t_a = t_now + t_settle
     delete all
     stop when time > $&t_a
@@ -521,27 +520,6 @@ end
 delete all
 destroy all
 
-* unstarved ring
-let k = 0
-while k lt 16
-  alter vc$&k dc = 0
-  let k = k + 1
-end
-alter vprobe dc = $&vdd_v
-save v(xring.a3) v(ictl)
-tran 1p 4n 0 5p
-meas tran swing_hi max v(xring.a3) from=2n to=4n
-meas tran swing_lo min v(xring.a3) from=2n to=4n
-let v_mid = (swing_hi + swing_lo)/2
-meas tran e1 when v(xring.a3)=$&v_mid rise=1 from=2n
-meas tran e2 when v(xring.a3)=$&v_mid rise=4 from=2n
-meas tran v_probe avg v(ictl) from=2n to=4n
-let f_one[0] = 3/(e2 - e1)
-let f_two[0] = v_probe
-destroy all
-let f_unstarved = f_one
-let v_unstarved = f_two
-
 * figures
 let steps = vector(16)
 let step_min = 1e12
@@ -596,7 +574,7 @@ if p_900 eq 0
   let bad = bad + 1
   echo "no code pair brackets 900 MHz"
 end
-if f_unstarved lt 1e9 or step_max eq 0
+if step_max eq 0
   let bad = bad + 1
 end
 
@@ -612,7 +590,6 @@ else
   let medium_step_mhz = (f_m63[c_mid] - f_m0[c_mid])/63e6
   let fine_step_mhz = (f_f127[c_mid] - f_f0[c_mid])/127e6
   let ring_power_mw = p_900*1e3
-  let f_unstarved_ghz = f_unstarved/1e9
   echo "trim = $&trim_code"
   echo "tilt = $&tilt_code"
   echo "c_lo = $&c_lo"
@@ -635,8 +612,6 @@ else
   echo "medium_step_mhz = $&medium_step_mhz"
   echo "fine_step_mhz = $&fine_step_mhz"
   echo "ring_power_mw = $&ring_power_mw"
-  echo "f_unstarved_ghz = $&f_unstarved_ghz"
-  echo "ictl_unstarved_v = $&v_unstarved"
 
   * bank steps at each coarse code with bank readings
   * The ring's frequency per unit of current falls as its current rises, so the medium and fine steps

@@ -89,7 +89,7 @@ DUTY, CFW, C_MID and the three STEP registers, which can also be written by hand
 Start-up, calibration and hops
 ------------------------------
 
-Setting CTRL bit 5 hands start-up to the sequencer. It raises ``bias_en`` and waits 64 reference cycles, then
+Setting CTRL bit 5 hands start-up to the sequencer. It raises ``bias_en`` and waits 1024 reference cycles (20.5 µs), then
 calibrates. Through both, ``bias_bypass`` closes the switch across the resistor of the filter on the bias
 cell's trim-leg gate line, so that line follows the bias and each trim step at once, and it opens when
 calibration ends. The trim of the unit current is searched at c_lo (code 3) and the tilt of the upper cells at

@@ -174,3 +174,60 @@ much as at 1 MHz, and the old split left their noise near zero frequency in the 
 the three nodes. The white part keeps the mean of h² S at the carrier less each device's own share at zero
 frequency. ``noise_devices.csv`` in the bench folder lists each device's share. The bench gives the
 estimate at every corner; the limits judge it at tt alone.
+
+The quiet chain
+---------------
+The row is met by a new control chain, not by a ninth filter. The ring is starved from its nmos side alone:
+ictl is the common source of the three nmos devices, the pmos devices go straight to vdda, and the banks
+sink their currents from ictl with no control mirror between them. The ring's devices and current are five
+times the first cut's (about 0.8 mA at 900 MHz and tt), which takes about 5 dB off every thermal term.
+Every bank cell is an nmos device in moderate inversion whose gate sits on one unit line, iref, and whose
+drain is steered to ictl or to vdda, so its current never stops. iref is a twelve-unit diode carrying about
+0.6 mA, so its own noise is a small share and a switching drain that reaches it through a cell's Cgd is
+absorbed within nanoseconds. The diode is fed by the binary trim legs, whose common gate pf is the one
+filtered node: 1 Mohm of rppd and 40 pF of cap_cmim put its pole near 4 kHz, and no switched drain reaches
+it. A bypass across the resistor, closed by the logic during start-up and calibration, lets pf follow each
+trim step at once.
+
+The budget, in picoseconds through the loop at 900 MHz and tt, and the estimate that meets it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - devices
+     - budget (ps)
+     - share at 1 MHz, free ring (dBc/Hz)
+   * - ring, white part
+     - stage devices and bank cells at the carrier
+     - 4.7
+     - see the model bench's ``ring_white_1mhz_estimate_dbc``
+   * - slow part, bias cell
+     - trim legs, unit diode, filter resistor, beta multiplier behind the filter
+     - 10.8 with the banks
+     - legs −102.8, unit diode −103.1, resistor −109.5 (with 10 pF)
+   * - slow part, banks
+     - coarse, medium and fine cells, tilt line
+     - (in the line above)
+     - coarse −103.6, medium −114.7
+   * - slow part, ring
+     - stage devices' flicker
+     - (in the line above)
+     - −115.8
+   * - TDC, fine DAC
+     - quantisation
+     - 1 to 3 each
+     - printed by the model bench
+
+The shares above come from the noise bench at tt on the schematic with the filter at 10 pF, codes 12, 29
+and 64 (a scratch run of ``model/noise.py`` outside sign-off). With 10 pF the estimate gave 13.3 ps, and the
+filtered bias (beta multiplier and resistor) led below 300 kHz. With 40 pF the same run gave 10.2 ps, and
+with the trim legs at four times their gate area as well 8.7 ps. The legs were kept at their size, because
+their gate leakage across the resistor shifts the unit current by about 0.6 % when the bypass opens, and
+four times the area would make that 2.4 %.
+
+A control mirror in strong inversion was compared on the same bench: the banks sink from a pmos diode,
+an equal pmos mirror feeds an nmos diode (l = 4 um, gm/I near 6), and an equal nmos device starves the ring.
+At the same codes and 900 MHz it gave 14.8 ps against 13.3 ps without it (both with the 10 pF filter), the
+four mirror devices taking 35 % of its slow part. At ss, −40 °C and 1.14 V its pmos diode needs 0.9 V at the
+top code's current, which leaves the bank cells 0.25 V. The chain without a mirror was taken.

@@ -71,7 +71,8 @@ package cs_pkg;
   localparam int CAL_DUTY_SAMPLES = 64;
   localparam int CAL_COUNT_W = 14;            // 256 cycles at the top code's 1.3 GHz
   localparam int TILT_DEFAULT = 8;
-  localparam int BIAS_SETTLE = 64;            // reference cycles after bias_en
+  // the trim legs' filtered gate line slews and settles to 0.1 % in under 14 us at every corner
+  localparam int BIAS_SETTLE = 1024;          // reference cycles after bias_en
 
   // modes
   localparam logic [1:0] MODE_IDLE = 2'd0;

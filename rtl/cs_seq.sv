@@ -28,7 +28,7 @@ module cs_seq
   // the divisions start one cycle after the load and may not show busy before then
   localparam int PRESET_WAIT = 3;
 
-  logic [7:0] wait_count;
+  logic [10:0] wait_count;
 
   assign run = state == ACQUIRE;
 
@@ -53,12 +53,12 @@ module cs_seq
         case (state)
           OFF: begin
             state <= SETTLE;
-            wait_count <= 8'(BIAS_SETTLE);
+            wait_count <= 11'(BIAS_SETTLE);
           end
 
           SETTLE: begin
             wait_count <= wait_count - 1'b1;
-            if (wait_count == 8'd1) begin
+            if (wait_count == 11'd1) begin
               state <= CALIBRATE;
               cal_start <= 1'b1;
             end
@@ -68,7 +68,7 @@ module cs_seq
             if (cal_done) begin
               state <= cal_fail ? FAILED : PRESET;
               cal_load <= !cal_fail;
-              wait_count <= 8'(PRESET_WAIT);
+              wait_count <= 11'(PRESET_WAIT);
             end
           end
 

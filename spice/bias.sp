@@ -22,10 +22,10 @@ xme3 pd en vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xmr pd nb vss vss sg13_lv_nmos w=1u l=4u m=60 $ 14 uA
 xmd pd pd vdda vdda sg13_lv_pmos w=1.5u l=1u $ gm/I near 4, so the legs add little noise
 
-* filter, pole near 16 kHz
+* filter, pole near 4 kHz
 * No switched drain reaches pf: the legs' drains sit on the low-impedance unit line.
 xrf pd pf vss rppd w=0.5u l=1923u $ 1 Mohm
-xcf pf vdda cap_cmim w=81.6u l=81.6u $ 10 pF
+xcf pf vdda cap_cmim w=163.2u l=163.2u $ 40 pF, so the beta multiplier and the resistor are quiet from 30 kHz up
 
 * bypass, closed during start-up and calibration so that pf follows each trim step at once
 xbi bypass_n bypass vdda vdda sg13_lv_pmos w=0.3u l=0.13u
@@ -34,19 +34,34 @@ xbn pd bypass pf vss sg13_lv_nmos w=0.5u l=0.13u
 xbp pd bypass_n pf vdda sg13_lv_pmos w=0.5u l=0.13u
 
 * trim legs, iu = (21 + t) / 42 of the nominal unit
-xml iref pf vdda vdda sg13_lv_pmos w=1.5u l=1u m=21 $ 0.5 of nominal
-xml0 n0 pf vdda vdda sg13_lv_pmos w=1.5u l=1u m=1
-xst0 n0 t0 iref vss sg13_lv_nmos w=1u l=0.13u m=1
-xml1 n1 pf vdda vdda sg13_lv_pmos w=1.5u l=1u m=2
-xst1 n1 t1 iref vss sg13_lv_nmos w=1u l=0.13u m=2
-xml2 n2 pf vdda vdda sg13_lv_pmos w=1.5u l=1u m=4
-xst2 n2 t2 iref vss sg13_lv_nmos w=1u l=0.13u m=4
-xml3 n3 pf vdda vdda sg13_lv_pmos w=1.5u l=1u m=8
-xst3 n3 t3 iref vss sg13_lv_nmos w=1u l=0.13u m=8
-xml4 n4 pf vdda vdda sg13_lv_pmos w=1.5u l=1u m=16
-xst4 n4 t4 iref vss sg13_lv_nmos w=1u l=0.13u m=16
-xml5 n5 pf vdda vdda sg13_lv_pmos w=1.5u l=1u m=32
-xst5 n5 t5 iref vss sg13_lv_nmos w=1u l=0.13u m=32
+* Every leg unit has its own pmos switch at its source, held on for the 21 fixed units, so no leg loses
+* its drive to a switch as iref rises and every leg sees the same drop.
+xsl sl vss vdda vdda sg13_lv_pmos w=4u l=0.13u m=21
+xml iref pf sl vdda sg13_lv_pmos w=1.5u l=1u m=21 $ 0.5 of nominal
+xti0 tb0 t0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xtn0 tb0 t0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xs0 s0 tb0 vdda vdda sg13_lv_pmos w=4u l=0.13u m=1
+xml0 iref pf s0 vdda sg13_lv_pmos w=1.5u l=1u m=1
+xti1 tb1 t1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xtn1 tb1 t1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xs1 s1 tb1 vdda vdda sg13_lv_pmos w=4u l=0.13u m=2
+xml1 iref pf s1 vdda sg13_lv_pmos w=1.5u l=1u m=2
+xti2 tb2 t2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xtn2 tb2 t2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xs2 s2 tb2 vdda vdda sg13_lv_pmos w=4u l=0.13u m=4
+xml2 iref pf s2 vdda sg13_lv_pmos w=1.5u l=1u m=4
+xti3 tb3 t3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xtn3 tb3 t3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xs3 s3 tb3 vdda vdda sg13_lv_pmos w=4u l=0.13u m=8
+xml3 iref pf s3 vdda sg13_lv_pmos w=1.5u l=1u m=8
+xti4 tb4 t4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xtn4 tb4 t4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xs4 s4 tb4 vdda vdda sg13_lv_pmos w=4u l=0.13u m=16
+xml4 iref pf s4 vdda sg13_lv_pmos w=1.5u l=1u m=16
+xti5 tb5 t5 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xtn5 tb5 t5 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xs5 s5 tb5 vdda vdda sg13_lv_pmos w=4u l=0.13u m=32
+xml5 iref pf s5 vdda sg13_lv_pmos w=1.5u l=1u m=32
 
 * unit line, 12 cell units at nominal trim
 * It carries as much current as the cells at 900 MHz, because its thermal noise reaches every cell.

@@ -196,7 +196,7 @@ ff against its 30, and the loop bench on the extracted core 42, 41 and 47 minute
 
 ## Start-up, calibration and the controller
 
-After `bias_en` and 64 reference cycles of bias settling, `cs_cal` searches the trim at c_lo and the tilt
+After `bias_en` and 1024 reference cycles of bias settling, `cs_cal` searches the trim at c_lo and the tilt
 at c_hi by counting CKV edges over 256 reference cycles, measures the steps at c_lo, c_mid and c_hi for the
 normaliser (the upper two divided by the tilt factor), takes P_ref and the duty register from high and low
 times, and sets CFW at c_mid. It raises `cal_fail` when a trim ends on a rail more than 2 % off, or when the

@@ -81,7 +81,7 @@ In gear 0 a start with a 0.25 UI phase error is pulled in within about six cycle
 
 ## Start-up and calibration
 
-Setting the start-up bit of CTRL starts the sequencer (cs_seq). It enables the bias and waits 64 reference cycles for it to settle, then runs the calibration (cs_cal). While calibration runs it drives the trim and tilt ports and the bank words, with medium and fine at mid-scale. On success the sequencer loads the results into the registers, presets the coarse word for the FCW held in its register, waits for the divisions of 1/P_ref and the normaliser gain, and sets run with the start mode of CTRL. From then on every accepted FCW write is a hop from its own preset. On cal_fail the sequencer stops in its failed state with run clear. Clearing the start-up bit stops a calibration in progress and hands the banks back to the controller.
+Setting the start-up bit of CTRL starts the sequencer (cs_seq). It enables the bias and waits 1024 reference cycles (20.5 µs) for it to settle, then runs the calibration (cs_cal). While calibration runs it drives the trim and tilt ports and the bank words, with medium and fine at mid-scale. On success the sequencer loads the results into the registers, presets the coarse word for the FCW held in its register, waits for the divisions of 1/P_ref and the normaliser gain, and sets run with the start mode of CTRL. From then on every accepted FCW write is a hop from its own preset. On cal_fail the sequencer stops in its failed state with run clear. Clearing the start-up bit stops a calibration in progress and hands the banks back to the controller.
 
 Through the bias settling and the calibration the bias_bypass output holds the switch across the filter resistor on the bias cell's trim-leg gate line closed, so that line follows each trim step at once. It opens when calibration ends, whether it passed or failed, before the preset, and stays open through acquisition and hops. Without the start-up bit bias_bypass is open while the bias is on, as in the transistor loop run, which starts on a settled bias. It is closed out of reset and whenever the bias is off, so the next start settles at once.
 
