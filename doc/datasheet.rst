@@ -17,10 +17,10 @@ FINE with three filter gears.
 
                reg bus --> catch_step_ctrl (FREF domain): RPA, PD and TDC decode, calibration,
                            sequencer, lock controller, type-II filter, normaliser, registers
-           vpa_q, vpa_sel, tdc_q ^                  | bias_en, trim, tilt, coarse, medium, fine
+           vpa_q, vpa_sel, tdc_q ^                  | bias_en, bias_bypass, trim, tilt, coarse, medium, fine
    FREF --+--> retimer --> CKR --> VPA sample       v
-          +--> TDC flop bank <-- TDC chain <-- gate    bias + trim --> coarse, medium, fine DACs
-          +--> delay line --> FREF_D                                   --> ring DCO --> CKV
+          +--> TDC flop bank <-- TDC chain <-- gate    bias, filter, trim legs --> unit line --> cells
+          +--> delay line --> FREF_D                   sinking from the ring's starving node --> ring DCO --> CKV
                       VPA counter <---------------------------------------------------+
                       output buffer --> CKOUT --> tile clock tree                      |
 

@@ -215,3 +215,83 @@ The first loop was reviewed block by block, with runs at tt, and faults F1 to F1
        run now takes about 25 minutes of CPU at each corner. CPU times per bench and corner are in the
        README.
      - README, section Closed-loop runs.
+
+The landed loop and its drawn core were then read again as a design review, with the whole sign-off run on
+a clean clone. Cases G1, G6 and G10 of that review concern the DCO's control chain, which was redesigned
+for them. The new chain got the same review as a change of architecture: one reviewer who had no part in
+it read the specification, the plan and a one-page description of the chain, worked the cases Q1 to Q6 by
+arithmetic and by small ngspice runs of the schematics, and reported only what it could show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The jitter estimate gave 96.9 ps at tt against 15 ps. The bias cell's beta multiplier, which every
+       bank cell mirrored, and the near-weak-inversion control mirror set the slow part, and at the first
+       cut's ring current the white part alone used 8.2 ps.
+     - blocks jitter
+     - The quiet chain (``doc/failure_jitter.rst``): no control mirror, five times the ring's current, the
+       banks on a quiet low-impedance unit line, and one filtered node behind the trim legs.
+     - Model bench, ``model.jitter_ps`` at tt (an estimate).
+   * - G6
+     - Jitter and the ring's phase noise were printed at tt alone.
+     - hides the worst corner
+     - The model bench prints both at every corner, labelled as estimates. The limits judge jitter at tt.
+     - Model bench at tt, ss and ff.
+   * - G10
+     - A charge Q that reaches a filtered line of source resistance R costs the ring K·gm·R·Q of phase,
+       whatever the line's capacitance, and the filters tried on copies sat on the cells' gate lines.
+     - costs spur and settling
+     - The one filtered node, pf, carries only the trim legs' gates, whose drains sit on the unit line iref
+       (about 200 ohm), so no switching drain reaches it. Bank updates are read five time constants of iref
+       after each step.
+     - ``benches/dco.sp`` (bank spans 25 ns after each step), ``benches/coarse_dac.sp`` (settling read over
+       whole ring periods); Q5.
+   * - Q1
+     - The trim legs' drain switches lost their gate drive as iref rose: at ss, −40 °C, 1.14 V and trim 63
+       each switched leg carried 6.4 µA against 8.7 µA, and the trim spanned 0.5 to 1.6.
+     - blocks step_min at the crossing
+     - Each leg unit has its own pmos switch at its source, held on for the fixed legs.
+     - DC sweep of the trim at tt, ss, ff and ss −40 °C 1.14 V: 1.00, 2.00, 3.00 and 4.00 times the
+       trim-0 current at 0, 21, 42 and 63. The crossing run of the dco bench.
+   * - Q2
+     - With the bypass closed the filtered line still needs 2 to 4 µs to slew and settle, against the
+       sequencer's 64-cycle wait, so the first calibration window read a moving current.
+     - costs calibration accuracy
+     - With 40 pF on the line the unit current settles to 0.1 % in 6.7 to 13.7 µs after enable; the
+       sequencer waits 1024 reference cycles (20.5 µs).
+     - A start-up transient of the bias at four corners; ``tb_catch_step`` cold starts with the new wait.
+   * - Q3
+     - A bank update puts its drain node's charge into ictl: fine 63→64 −0.008 UI, 64→63 −0.012 UI and
+       medium 31↔32 −0.021 UI at 900 MHz, because the off cells sit at vdda.
+     - costs spur margin
+     - None yet. A dump held near ictl's level would cut each by about five. Listed in ``signoff/pending``
+       as fine-carry-kick.
+     - Loop bench, ``loop.spur_dbc``.
+   * - Q4
+     - Medium and fine cells of narrow width missed their ratios to the unit by up to 46 %, so the loop
+       gain at ff left the bandwidth rows.
+     - blocks bw rows
+     - Medium cells 2.5 µm by 8 µm and fine cells 0.3 µm by 36 µm, which hold their ratios within about
+       4 % at tt, ss and ff.
+     - dco bench bank steps at every corner; model bench ``bw_*`` rows.
+   * - Q5
+     - Opening the bypass moves pf by the trim legs' gate leakage across 1 Mohm: the unit current shifts
+       by −0.6 % at tt and −2.2 % at ff, 125 °C, 1.14 V, with the filter's time constant.
+     - costs margin
+     - None yet. Calibration through the open filter is listed in ``signoff/pending`` as
+       bypass-opening-shift.
+     - Not covered by a bench yet.
+   * - Q6
+     - The first budget took the trim legs' noise as thermal, and .noise shows them flicker-dominated:
+       −149.5 dB/Hz of relative current noise at 1 MHz in all, against −153.4 in the budget.
+     - costs jitter margin
+     - The filter grew from 10 pF to 40 pF, which takes the filtered bias and the resistor out of the band
+       above 30 kHz. The noise bench sums device by device.
+     - Model bench, ``model.jitter_ps`` at tt.

@@ -9,11 +9,11 @@ directly, and a lock controller then walks Coarse, Medium and Fine with filter g
 ```
             reg bus ─► catch_step_ctrl (SystemVerilog, clocked by FREF)
                         RPA, PD, TDC decode, controller, filter, normaliser, registers
-                 vpa_q[7:0] ▲   ▲ tdc_q[79:0], sel     │ trim, tilt, coarse[15:0], medium[5:0], fine[6:0]
+                 vpa_q[7:0] ▲   ▲ tdc_q[79:0], sel     │ bypass, trim, tilt, coarse[15:0], medium[5:0], fine[6:0]
 FREF ─┬─► retimer ─CKR─► VPA sample                     ▼
-      ├─► TDC flop bank ◄─ TDC chain ◄─ gate ◄─┐   bias+trim ─► coarse, medium, fine DACs ─► control mirror
-      └─► delay line ─► FREF_D                 │                                                  │
-              VPA counter ◄─────────────────── CKV ◄──────────────── ring DCO ◄───────────────────┘
+      ├─► TDC flop bank ◄─ TDC chain ◄─ gate ◄─┐   bias, filter, trim legs ─► unit line ─► coarse, medium, fine cells
+      └─► delay line ─► FREF_D                 │                                         sinking from the starving node │
+              VPA counter ◄─────────────────── CKV ◄──────────────── ring DCO ◄──────────────────────────────────┘
               output buffer ◄─────────────────┘─► CKOUT ─► tile clock-tree stub
 ```
 
