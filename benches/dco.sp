@@ -1,14 +1,15 @@
 dco bench: trim, tilt, coarse sweep and bank spans
 
-* supplies through the package, with on-die decoupling
+* supply through the package, with the IP's damped decoupling of vdda as in catch_step_analog
+* The ring draws about 1 mA in pulses at three times its frequency, and an undamped decoupling capacitor
+* against the package lead rang near 3 GHz and pulled the codes near 1 GHz by up to 5 %.
 vsup sup 0 {vdd}
 lpk sup vpk 1n
 rpk vpk vdda 0.5
-xdec vdda 0 cap_cmim w=80u l=80u
-vring supr 0 {vdd}
-lpr supr vpr 1n
-rpr vpr vddr 0.5
-xdecr vddr 0 cap_cmim w=40u l=40u
+xdeca vdda 0 cap_cmim w=50u l=50u m=2
+xdampa vdda dampa 0 rppd w=20u l=0.5u
+xdeca_damped dampa 0 cap_cmim w=50u l=50u m=4
+vring vdda vddr 0
 
 * static codes through 1 kohm
 * The control block sets every code source with alter, before a run or while a run is stopped.
@@ -420,7 +421,7 @@ while code lt 17
   meas tran e11 when v(ckv)=$&vdd_v/2 rise=3 from=$&t_a
   meas tran i_ring avg i(vring) from=$&e1 to=$&e2
   let f_mid[code] = 3/(e2 - e1)
-  let p_ring[code] = -i_ring*vdd_v
+  let p_ring[code] = i_ring*vdd_v
   let late[0] = (e2 gt t_s1) + (e11 gt t_s1)
 
   if span_code[code] eq 1
