@@ -3,11 +3,13 @@ coarse dac bench: nine codes up and down from c_mid, sinking from the ring's sta
 .include ../spice/bias.sp
 .param t_up=15n t_down=105n
 
-* supplies through the package, with on-die decoupling
+* supply through the package, with the IP's damped decoupling of vdda as in catch_step_analog
 vsup sup 0 {vdd}
 lpk sup vpk 1n
 rpk vpk vdda 0.5
-xdec vdda 0 cap_cmim w=80u l=80u
+xdeca vdda 0 cap_cmim w=50u l=50u m=2
+xdampa vdda dampa 0 rppd w=20u l=0.5u
+xdeca_damped dampa 0 cap_cmim w=50u l=50u m=4
 
 * bias at mid trim and tilt code 8, static through 1 kohm
 ven ens 0 {vdd}

@@ -1,10 +1,12 @@
 ring bench: unstarved frequency with ckv loaded by its next stages
 
-* supply through the package, with on-die decoupling
+* supply through the package, with the IP's damped decoupling of vdda as in catch_step_analog
 vring supr 0 {vdd}
 lpr supr vpr 1n
 rpr vpr vddr 0.5
-xdecr vddr 0 cap_cmim w=40u l=40u
+xdecr vddr 0 cap_cmim w=50u l=50u m=2
+xdampr vddr dampr 0 rppd w=20u l=0.5u
+xdecr_damped dampr 0 cap_cmim w=50u l=50u m=4
 vlogic supd 0 {vdd}
 rpd supd vddd 0.5
 
