@@ -350,3 +350,33 @@ crossing at ``ss_m40C_1v14`` with 0 slips in 20 points, in 1687 s of CPU and 28.
 machine, and found ``sel``'s falling crossing at 450 MHz 30 ps after the calibration run's chain delay plus
 8 ps. It ran past the deck's 30 minutes at ``ss_125C_1v14``, and so did the other forms or they came within
 seconds of it, so the committed deck is unchanged and ``phase_slips`` at ``ss_m40C_1v14`` stays listed.
+
+The quiet chain at the temperature crossings
+--------------------------------------------
+After the DCO's control chain was redesigned, the dco bench alone was run again at both temperature
+crossings on the extracted ring and coarse DAC, without mismatch (``signoff sim crossings/catch_step.toml
+dco --corner CORNER --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - trim, tilt
+     - code 0 / code 16 (MHz)
+     - coarse steps (MHz)
+     - medium / fine span
+   * - ss_m40C_1v14
+     - 48, 13
+     - 338.8 / 1140.3
+     - 49.6 to 51.3
+     - 3.64 / 3.51
+   * - ff_125C_1v14
+     - 0, 6
+     - 403.3 / 1231.5
+     - 49.1 to 56.6
+     - 3.51 / 4.35
+
+At slow and cold the trim now ends inside its span and every step holds, where the first chain compressed
+the top codes to 24 MHz with its trim on the upper rail. At fast and hot the trim ends on its lower rail and
+the lowest six cells step 54 to 56.6 MHz, over step_max's 56 MHz at the two lowest. The trim's span must move
+down for that crossing, and it stays listed as crossings-trim-range.

@@ -223,3 +223,36 @@ The search now keeps the sweep's 40 ps limit. In scratch runs of the dco bench (
 --samples 0``) the search then read the step at trim 18 as 47.3 MHz at tt against the sweep's 46.8 MHz, the
 trims stayed 18, 19 and 16 at tt, ss and ff, and the tilt moved from 8 to 7 at tt and from 3 to 2 at ff.
 With the eight mismatch samples at ff the largest step was 55.8 MHz (sample 6), under the 56 MHz row.
+
+Ring supply resonance in the dco bench
+--------------------------------------
+The quiet chain's ring draws about 1 mA in pulses at three times its frequency. The dco bench fed it through
+the 1 nH package lead onto one undamped 2.4 pF cap_cmim, which rang near 3 GHz, and the continuous sweep on
+the extracted core read the codes near 1 GHz up to 5 % low against separate runs of each code. The steps
+around code 13 then read 38 to 42 MHz and their neighbours 54 to 58 MHz at every corner, so step_max failed
+at ff with mismatch (``signoff sim signoff/catch_step.toml dco``, extracted core). The bench now feeds one
+supply through the package onto the IP's own damped decoupling, as ``catch_step_analog`` has it, and the
+same run reads every step between 48.7 and 51.9 MHz at tt. The ring and coarse DAC benches got the same
+network.
+
+A probe on the ring's starving node
+-----------------------------------
+The dco bench pulled the control node to its rail through a 400 µm probe for an unstarved reading. With no
+control mirror that node is the ring's own starving node, and the probe's junctions loaded it when off. The
+unstarved frequency is the ring bench's row alone, and the dco bench lost its probe.
+
+Trim switches that set the current
+-----------------------------------
+The trim legs of the quiet chain were first switched at their drains by nmos devices whose sources sat on
+iref. At ss, −40 °C and 1.14 V the switches ran out of gate drive as iref rose, each switched leg carried
+6.4 µA against 8.7 µA, and the trim spanned 0.5 to 1.6 (design review Q1, schematic runs). Each leg unit
+now has its own pmos switch at its source, and the trim currents at codes 0, 21, 42 and 63 are 1.00, 2.00,
+3.00 and 4.00 times the first at tt, ss, ff and that crossing. The tilt generator's nmos switches, first
+0.5 µm wide, likewise set their legs' current until they were widened to 1 µm a leg unit.
+
+Coarse DAC settling read through the ring's ripple
+--------------------------------------------------
+With the cells sinking from the ring's starving node, their output conductance carries the ring's ripple
+into iout, and 2 ns averages that hold no whole number of periods moved by ±4.5 µA, twice the 4 % band of
+a unit step. The bench read 84 ns, the whole window. Every average now runs over two whole ring periods,
+and the settling reads 4 ns at tt (schematic).
