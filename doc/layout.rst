@@ -52,7 +52,8 @@ Checks and results
 ------------------
 
 ``signoff run signoff/dco_core.toml --only drc,lvs,pex`` gives the first three rows for the present drawing.
-The bench rows below it are from the first cut's drawing and have not been run on this one.
+The bench rows below it are from ``signoff sim signoff/dco_core.toml ring coarse_dac --corner CORNER`` on
+the present drawing, one run a corner.
 
 .. list-table::
    :header-rows: 1
@@ -77,25 +78,25 @@ The bench rows below it are from the first cut's drawing and have not been run o
      - ff_m40C_1v26
    * - ``ring.unstarved_mhz``
      - at least 2700 MHz
-     - 4141
-     - 2831
-     - 5891
+     - 6850
+     - 4753
+     - 9581
    * - ``coarse_dac.settle_ns``
      - at most 80 ns
-     - 34
-     - 38
-     - 30
+     - 4
+     - 52
+     - 4
 
-``benches/ring.sp`` holds the control line at the supply through a 200 µm pmos, so both starving sources are
-fully on, and loads ckv with the first gates of the retimer, accumulator, TDC and output buffer. The ring is
-read on its node a3. The ac-coupled ckv buffer is not meant to follow the ring at these frequencies and is
-only printed (``ckv_swing_v``). ``benches/coarse_dac.sp`` feeds the DAC from the bias block at mid trim and
-tilt code 8, steps the code from c_mid (6) to 15 and back, and loads it with the extracted ring. iout is read
-through a zero-volt source as 2 ns averages, so the settling figure has 2 ns steps. The up step is the worse
-of the two at every corner (the down step settles within 2 ns). The DAC bench took 2.9 minutes of CPU time at
-tt and 3.1 minutes at ff, and the ring bench a few seconds. The settling figures are from a rerun
-(``signoff sim signoff/dco_core.toml coarse_dac``) after coarse cells 1 and 2 were narrowed, which took
-4.7 minutes of CPU time for the three corners, and the ring figures are from the run before.
+``benches/ring.sp`` pulls the ring's starving node ictl to vss through a 400 µm nmos, as if every bank cell
+were fully on, and loads ckv with the first gates of the retimer, accumulator, TDC and output buffer. The
+ring is read on its node a3. The ac-coupled ckv buffer is not meant to follow the ring at these frequencies
+and is only printed (``ckv_swing_v``). The extracted ring runs faster than its schematic (3990 MHz at ss in a
+schematic run), because its drawn diffusions are shared and the schematic's junction estimate is not.
+``benches/coarse_dac.sp`` feeds the DAC from the bias block at mid trim and tilt code 8, steps the code from
+c_mid (6) to 15 and back, and loads it with the extracted ring, whose starving node it sinks from. iout is read
+through a zero-volt source over two whole ring periods every 2 ns, so the settling figure has 2 ns steps.
+The up step is the worse of the two at every corner (the down step settles within 2 ns). At ss the up step
+leaves a tail of about 4 % of a unit step for about 50 ns, not yet traced to its cause.
 
 Area
 ----
