@@ -18,7 +18,8 @@ KICK_CHARGE = 1e-15
 # 3 + 7/24 periods: 7 and 24 share no factor, so the kicks fall on 22 of 24 evenly spaced phases
 KICK_SPACING_PERIODS = 3 + 7 / 24
 KICK_GAP_MAX = 0.15
-SETTLE_S = 10e-9
+# the ring's starving node and the unit line settle from the operating point within about 40 ns
+SETTLE_S = 40e-9
 STEPS_PER_PERIOD = 64
 BIAS_POINTS = 12
 HARMONICS = 4
