@@ -28,22 +28,23 @@ Unless a row says otherwise, the figures come from the whole `.ci/run` on a clea
 
 | figure | tt | ss | ff | limit | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency, code 0, medium and fine at mid-scale (MHz) | 353.8 | 378.2 | 371.8 | ≤ 450 | dco, extracted core |
-| highest frequency, code 16 (MHz) | 1133.2 | 1159.9 | 1164.7 | ≥ 900 | dco, extracted core |
-| coarse step within 450 to 900 MHz, nominal (MHz) | 45.3–50.5 | 46.6–50.1 | 46.9–52.7 | 44 to 56 | dco, extracted core |
-| coarse step with mismatch, 8 seeds (MHz) | 44.5–50.4 | 46.4–50.8 | 46.2–53.7 | 44 to 56 | dco, extracted core, fixed seeds |
-| medium span (coarse steps) | 2.87 | 2.96 | 3.16 | ≥ 2 | dco, extracted core |
-| fine span (medium steps) | 3.20 | 3.74 | 2.93 | ≥ 2 | dco, extracted core |
-| unstarved ring, CKV loaded (MHz) | 4141 | 2831 | 5891 | ≥ 2700 | ring, extracted |
-| coarse DAC settling, nine codes up and down (ns) | 34 | 38 | 30 | ≤ 80 | coarse_dac, extracted |
+| lowest frequency, code 0, medium and fine at mid-scale (MHz) | 337.7 | 348.5 | 324.9 | ≤ 450 | dco, extracted core |
+| highest frequency, code 16 (MHz) | 1130.4 | 1139.8 | 1111.9 | ≥ 900 | dco, extracted core |
+| coarse step within 450 to 900 MHz, nominal (MHz) | 49.0–49.7 | 48.9–49.7 | 48.9–49.6 | 44 to 56 | dco, extracted core |
+| coarse step with mismatch, 8 seeds (MHz) | 48.1–51.1 | 48.4–51.0 | 47.6–51.9 | 44 to 56 | dco, extracted core, fixed seeds |
+| medium span (coarse steps) | 3.42 | 3.45 | 3.13 | ≥ 2 | dco, extracted core |
+| fine span (medium steps) | 4.06 | 3.77 | 4.55 | ≥ 2 | dco, extracted core |
+| unstarved ring, CKV loaded (MHz) | 6850 | 4753 | 9581 | ≥ 2700 | ring, extracted |
+| coarse DAC settling, nine codes up and down (ns) | 4 | 52 | 4 | ≤ 80 | coarse_dac, extracted |
 | TDC span (ps) | 1891 | 2663 | 1428 | ≥ 1111 | tdc, schematic |
 | TDC word bubbles | 0 | 0 | 0 | 0 | tdc, schematic |
 | count slips over a FREF phase sweep, 20 points | 0 | 0 | 0 | 0 | phase, schematic |
-| fine-gear bandwidth, 450 / 900 MHz (MHz) | 0.91 / 0.98 | 0.96 / 0.95 | 1.05 / 1.01 | 0.75 to 1.25 | model, fitted to the extracted core |
-| fine-gear peaking, 450 / 900 MHz (dB) | 0.79 / 0.75 | 0.76 / 0.77 | 0.72 / 0.74 | ≤ 2 | model, fitted to the extracted core |
-| hop 450 to 900 MHz, within 300 kHz (µs) | 0.72 | 0.70 | 1.18 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| hop 900 to 450 MHz, within 300 kHz (µs) | 0.94 | 1.00 | 1.12 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 96.9 | | | ≤ 15 | model, noise budget from ring ISF and .noise on the extracted core |
+| fine-gear bandwidth, 450 / 900 MHz (MHz) | 1.05 / 1.04 | 0.99 / 0.98 | 1.13 / 1.14 | 0.75 to 1.25 | model, fitted to the extracted core |
+| fine-gear peaking, 450 / 900 MHz (dB) | 0.72 / 0.72 | 0.75 / 0.75 | 0.68 / 0.68 | ≤ 2 | model, fitted to the extracted core |
+| hop 450 to 900 MHz, within 300 kHz (µs) | 0.70 | 0.50 | 0.68 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| hop 900 to 450 MHz, within 300 kHz (µs) | 0.64 | 0.80 | 1.02 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 10.1 | 14.8 | 9.9 | ≤ 15 at tt | model, noise budget from ring ISF and .noise on the extracted core |
+| free ring's L(1 MHz) at 900 MHz, estimate (dBc/Hz) | −94.1 | −90.2 | −94.0 | reported | model, as the line above |
 | settling run: lock from 0.25 UI in gear 0 | locked, 260 ns | locked, 480 ns | locked, 460 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
 | transistor run: count, sign, start (`loop.locked`) | 1 | 1 | 1 | 1 | loop, transistor run, extracted core |
 | reference spur at 900 MHz, last ten cycles (dBc) | −43.3 | −46.4 | −32.3 (missed) | ≤ −35 | loop, transistor run, extracted core |
@@ -57,16 +58,17 @@ Unless a row says otherwise, the figures come from the whole `.ci/run` on a clea
 | routing and antenna violations | 0 | | | 0 | flow, routed logic |
 | logic power at 50 MHz, estimate (mW) | 10.87 | | | reported | flow, gate-level activity of a lock and two hops |
 | output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | | | 45 to 55 (plan) | outbuf, schematic, an earlier `signoff sim` run |
-| drawn area, ring / coarse DAC (µm²) | 3002 / 22792 | | | reported | layout |
+| drawn area, ring / coarse DAC (µm²) | 1753 / 7293 | | | reported | layout |
 
 `doc/tuning_curves.png` shows the coarse tuning curves of the nominal dco runs (`model/plot_tuning.py`).
 The transistor loop run (every analog block as transistors, the real logic) is judged by `loop.locked`,
 `loop.spur_dbc`, `loop.power_mw` and `loop.start_error_pct`, and the section Closed-loop runs describes it.
 The dco, model and loop benches simulate the drawn ring and coarse DAC from their extraction, with Magic's
 parallel fingers merged by `layout/reduce_netlist.py` (`make extracted`), and `doc/layout.rst` compares them
-with the schematics. The jitter estimate misses its row by a factor of six and a half. The thermal noise of
-the bias cell, which every DAC cell mirrors into the ring's control current, sets most of it (see
-`doc/phase_noise.png` and `doc/failure_jitter.rst`). The logic goes through the stock OpenROAD flow to a routed layout with no routing
+with the schematics. The jitter estimate meets its row at tt with the quiet control chain: the ring is
+starved from its nmos side by bank cells that sink from it directly, with no control mirror, on one quiet
+unit line fed by trim legs behind a filtered gate line (`doc/failure_jitter.rst`, `doc/phase_noise.png`).
+The logic goes through the stock OpenROAD flow to a routed layout with no routing
 or antenna violation (`make flow`, the bench `flow`, see `doc/flow.rst`). Its setup slack is the worse of the
 slow and fast corners on the flow's extracted parasitics, and its power comes from a gate-level simulation
 over a lock and two hops.
@@ -74,8 +76,9 @@ over a lock and two hops.
 `make crossings` runs each block's shortest bench once at four crossings outside the sign-off run: slow and
 cold, fast and hot at 1.14 V, and ss and ff transistors with the other extreme of the passives. The results,
 failures too, are in `doc/crossings.rst`, from a run on the schematics before the dco, model and loop benches
-moved to the extracted core. The trim's span is short at both temperature crossings, and at slow
-and cold the top coarse codes compress to 24 MHz steps; both are on the pending list.
+moved to the extracted core. With the quiet chain the dco bench was run again at both temperature crossings:
+at slow and cold the trim ends at 48 of 63 with every step 49.6 to 51.3 MHz, and at fast and hot the trim
+ends on its lower rail with the lowest steps at up to 56.6 MHz, which stays on the pending list.
 
 The whole `.ci/run` on a clean clone, with an empty HOME, took 83 minutes on 8 cores (556 minutes of CPU
 time), with the transistor loop runs on the extracted core setting the time. It is the CI run that the
