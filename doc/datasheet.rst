@@ -113,7 +113,8 @@ Results
 -------
 
 Figures by corner (tt 1.20 V 25 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C), with the bench that made them and
-their source, from the sign-off run of the CI run that the README describes. "Extracted core" means the drawn
+their source, from ``signoff sim`` runs of the sign-off benches (dco, ring, coarse_dac, model, loop) on the
+design as committed, which the CI run repeats with the same netlists and seeds. "Extracted core" means the drawn
 ring and coarse DAC from their extracted layouts (capacitance only) with every other block as its schematic.
 The README's results table lists the same figures.
 
@@ -127,39 +128,39 @@ The README's results table lists the same figures.
      - limit
      - source
    * - lowest frequency, code 0 (MHz)
-     - 353.8
-     - 378.2
-     - 371.8
+     - 337.7
+     - 348.5
+     - 324.9
      - ≤ 450
      - dco bench, extracted core
    * - highest frequency, code 16 (MHz)
-     - 1133.2
-     - 1159.9
-     - 1164.7
+     - 1130.4
+     - 1139.8
+     - 1111.9
      - ≥ 900
      - dco bench, extracted core
    * - coarse step, nominal (MHz)
-     - 45.3–50.5
-     - 46.6–50.1
-     - 46.9–52.7
+     - 49.0–49.7
+     - 48.9–49.7
+     - 48.9–49.6
      - 44 to 56
      - dco bench, extracted core
    * - coarse step, 8 mismatch seeds (MHz)
-     - 44.5–50.4
-     - 46.4–50.8
-     - 46.2–53.7
+     - 48.1–51.1
+     - 48.4–51.0
+     - 47.6–51.9
      - 44 to 56
      - dco bench, extracted core
    * - unstarved ring (MHz)
-     - 4141
-     - 2831
-     - 5891
+     - 6850
+     - 4753
+     - 9581
      - ≥ 2700
      - ring bench, extracted
    * - coarse DAC settling (ns)
-     - 34
-     - 38
-     - 30
+     - 4
+     - 52
+     - 4
      - ≤ 80
      - coarse_dac bench, extracted
    * - TDC span (ps)
@@ -175,29 +176,29 @@ The README's results table lists the same figures.
      - 0
      - phase bench, schematic
    * - fine-gear bandwidth, 450 / 900 MHz (MHz)
-     - 0.91 / 0.98
-     - 0.96 / 0.95
-     - 1.05 / 1.01
+     - 1.05 / 1.04
+     - 0.99 / 0.98
+     - 1.13 / 1.14
      - 0.75 to 1.25
      - model bench, fitted to the extracted core
    * - fine-gear peaking, 450 / 900 MHz (dB)
-     - 0.79 / 0.75
-     - 0.76 / 0.77
-     - 0.72 / 0.74
+     - 0.72 / 0.72
+     - 0.75 / 0.75
+     - 0.68 / 0.68
      - ≤ 2
      - model bench, fitted to the extracted core
    * - integrated jitter, 900 MHz, estimate (ps)
-     - 96.9
-     -
-     -
-     - ≤ 15
+     - 10.1
+     - 14.8
+     - 9.9
+     - ≤ 15 at tt
      - model bench, noise budget on the extracted core
 
 The closed-loop figures on transistors (lock, reference spur, power) are given in the README, section
-Closed-loop runs, with the run that made each. The jitter estimate misses its row. Its largest part is the
-thermal noise of the bias cell's beta multiplier, which every DAC cell mirrors into the ring's control current
-(``doc/phase_noise.png``). Filters on the bias, tilt and medium gate lines, tried on copies of the cells, bring
-the estimate to about 30 ps, and ``doc/failure_jitter.rst`` records each attempt.
+Closed-loop runs, with the run that made each. The jitter estimate meets its row at tt. The DCO's control
+chain has no control mirror: the bank cells sink from the ring's starving node on one quiet unit line, whose
+trim legs sit behind the one filtered node of the bias cell (``doc/failure_jitter.rst``). The largest shares
+left are the trim legs' and the unit diode's flicker noise (``doc/phase_noise.png``).
 
 Hop table
 ---------
@@ -214,31 +215,31 @@ hops up and then back.
      - ss (µs)
      - ff (µs)
    * - FCW 9 to 18 (450 to 900 MHz)
-     - 0.72
      - 0.70
-     - 1.18
+     - 0.50
+     - 0.68
    * - FCW 18 to 9 (900 to 450 MHz)
-     - 0.94
-     - 1.00
-     - 1.12
-   * - FCW 18 to 9.37
-     - 0.68
-     - 1.10
-     - 1.10
-   * - FCW 9.37 to 18
-     - 0.72
-     - 0.68
-     - 1.18
-   * - FCW 13 to 13.37
-     - 0.72
-     - 0.68
-     - 0.68
-   * - FCW 13.37 to 13
+     - 0.64
+     - 0.80
      - 1.02
-     - 1.10
+   * - FCW 18 to 9.37
+     - 0.50
+     - 0.50
+     - 0.96
+   * - FCW 9.37 to 18
      - 1.04
+     - 0.50
+     - 0.68
+   * - FCW 13 to 13.37
+     - 1.00
+     - 0.66
+     - 0.24
+   * - FCW 13.37 to 13
+     - 1.00
+     - 1.10
+     - 0.70
 
-Every hop comes from the model bench of the CI run, on the oscillator fitted to the extracted core at each
+Every hop comes from the model bench's ``signoff sim`` run, on the oscillator fitted to the extracted core at each
 corner (``model.hop_up_us``, ``model.hop_down_us``, ``model.hop_18_to_9p37_us`` and the like), and every hop
 settled. The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and 18 to 9.37 around the
 fitted models in the committed fits, and every hop settles within 300 kHz in 0.22 to 1.12 µs.
@@ -248,7 +249,7 @@ Plots
 
 .. image:: tuning_curves.png
 
-Coarse tuning after trim at each corner, medium and fine at mid-scale (dco bench of the CI run, extracted core).
+Coarse tuning after trim at each corner, medium and fine at mid-scale (dco bench, ``signoff sim`` run, extracted core).
 
 .. image:: lock_transient.png
 
@@ -257,7 +258,8 @@ core).
 
 .. image:: phase_noise.png
 
-Phase noise by source at 900 MHz and tt, an estimate (model bench of the CI run, extracted core).
+Phase noise by source at 900 MHz and tt, an estimate (the model bench's noise estimate at tt on the extracted core,
+codes 11, 38 and 55).
 
 .. image:: layout_dco_ring.png
 

@@ -23,8 +23,10 @@ Each figure names its corner (tt 1.20 V 25 °C, ss 1.14 V 125 °C, ff 1.26 V −
 and its source. "Extracted core" means the drawn ring and coarse DAC from their extracted layouts
 (capacitance only) with every other block as its schematic, "schematic" the transistor netlists in `spice/`
 with estimated wire loads, and "model" the loop model or the logic around the fitted real-number models.
-Unless a row says otherwise, the figures come from the whole `.ci/run` on a clean clone described below
-(CI run), whose `signoff run` made every one of them.
+The dco, ring, coarse DAC, tdc, model and loop rows come from `signoff sim` runs of those sign-off benches
+on the committed design (the jitter rows from the model bench's noise estimate run on the same netlists),
+which `signoff run` repeats with the same netlists and seeds. The phase, logic, flow and output buffer rows
+come from the CI run described below unless a row says otherwise.
 
 | figure | tt | ss | ff | limit | bench, source |
 |---|---|---|---|---|---|
@@ -45,13 +47,13 @@ Unless a row says otherwise, the figures come from the whole `.ci/run` on a clea
 | hop 900 to 450 MHz, within 300 kHz (µs) | 0.64 | 0.80 | 1.02 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
 | integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 10.1 | 14.8 | 9.9 | ≤ 15 at tt | model, noise budget from ring ISF and .noise on the extracted core |
 | free ring's L(1 MHz) at 900 MHz, estimate (dBc/Hz) | −94.1 | −90.2 | −94.0 | reported | model, as the line above |
-| settling run: lock from 0.25 UI in gear 0 | locked, 260 ns | locked, 480 ns | locked, 460 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
+| settling run: lock from 0.25 UI in gear 0 | locked, 200 ns | locked, 160 ns | locked, 400 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
 | transistor run: count, sign, start (`loop.locked`) | 1 | 1 | 1 | 1 | loop, transistor run, extracted core |
-| reference spur at 900 MHz, last ten cycles (dBc) | −43.3 | −46.4 | −32.3 (missed) | ≤ −35 | loop, transistor run, extracted core |
-| power at 900 MHz, both supplies (mW) | 1.81 | 1.80 | 1.90 | ≤ 20 (12 stretch) | loop, transistor run, extracted core |
-| CKV 10 to 20 ns against the last ten cycles (%) | −0.20 | −0.41 | −0.01 | within ±1 | loop, transistor run, extracted core |
-| fine word's answer to a one-code medium step, transistors against model (%) | no figure | 14.3 | 35.0 | ≤ 20 | loop, stepped transistor run against the fitted models |
-| logic testbench failures, 79 cases | 0 | | | 0 | logic, model |
+| reference spur at 900 MHz, last ten cycles (dBc) | −51.9 | −50.2 | −52.8 | ≤ −35 | loop, transistor run, extracted core |
+| power at 900 MHz, both supplies (mW) | 2.92 | 2.84 | 3.00 | ≤ 20 (12 stretch) | loop, transistor run, extracted core |
+| CKV 10 to 20 ns against the last ten cycles (%) | −0.25 | −0.71 | −0.23 | within ±1 | loop, transistor run, extracted core |
+| fine word's answer to a one-code medium step, transistors against model (%) | 9.8 | 16.3 | 11.4 | ≤ 20 | loop, stepped transistor run against the fitted models |
+| logic testbench failures, 86 cases | 0 | | | 0 | logic, model |
 | logic outputs unknown after reset | 0 | | | 0 | logic (Icarus) |
 | worst setup slack, slow and fast corners, 5 % derate (ns) | 0.924 | | | ≥ 0 | flow, routed logic |
 | worst hold slack (ns) | 0.073 | | | ≥ 0 | flow, routed logic |
@@ -139,30 +141,19 @@ specification describes takes over 30 minutes a corner. The loop bench therefore
 
 `loop.locked` is 1 only when the settling run locks, the transistor run realigns with ten or more cycles
 after it, counts right, corrects with the right sign and starts within 1 % of its settled frequency.
-`doc/lock_transient.png` shows both runs at tt from the loop bench of the CI run (`model/plot_lock.py` on its
-run folder).
+`doc/lock_transient.png` shows both runs at tt from the loop bench's `signoff sim` run (`model/plot_lock.py` on
+its run folder).
 
-In the loop bench of the CI run (extracted core) the settling runs locked at all three corners, 260, 480
-and 460 ns after the realignment, and the transistor run counted right and corrected with the right sign at
-every corner. At tt it realigned with a phase error of 0.21 UI, kicked the fine word up by 30 codes and
-brought the error to −0.09 UI by its last cycle. At ss the kick was 33 codes and the error went from 0.22 to
-−0.05 UI, and at ff 25 codes from 0.18 to −0.04 UI. The reference spur was −43.3 and −46.4 dBc at tt and ss,
-and the supplies drew 1.81 mW at tt. At ff the spur was −32.3 dBc against −35. There the transistor run
-started from fine word 59, and over its last nine cycles the fine word cycled through 62, 57 or 58, and 66 or
-67, with the phase error at 0.02, −0.01 and −0.04 UI, a three-cycle pattern across the fine bank's major carry at 64. An update
-across that carry costs the ring 0.11 UI at ff (`doc/failure_loop_corners.rst`), which is the likely cause,
-although no run has separated it. The settling run of that corner had settled at fine 57 to 59, and the
-spur row and the carry are both on the pending list. The earlier schematic runs, whose settled fine words lay
-away from 64, gave −43.9 dBc at ff.
-
-The agreement was 14.3 % at ss and 35.0 % at ff. At tt the stepped twin's controller moved the medium word
-itself at cycle 14, so the bench gave no figure there. Three attempts are recorded in
-`doc/failure_loop_corners.rst`. The medium bank's dump was levelled with the ring's control line, which cut
-the kick of a medium update from 0.10 to 0.03 UI, and the behavioural oscillator takes the bank steps at its
-own coarse word, which at 900 MHz are about 15 % under those at c_mid. With those steps the settling run at
-ss needed more than 30 cycles, so it now runs 60. A third attempt gave the behavioural oscillator the banks'
-measured switching kicks and came within 8.8 % at tt, but its settling run then lost lock at ss and ff, and
-it was not kept. The fine bank's carry kick now sets the difference.
+With the quiet control chain, in `signoff sim` runs of the loop bench on the extracted core (the runs
+that the table's loop rows name), the settling runs locked at all three corners, 200, 160 and 400 ns after
+the realignment at tt, ss and ff, and the transistor run counted right and corrected with the right sign at
+every corner. At tt it realigned with a phase error of 0.21 UI, kicked the fine word by 27 codes and brought
+the error to −0.14 UI by its last cycle; at ss 29 codes from 0.22 to −0.11 UI, and at ff 30 codes from
+0.25 to −0.06 UI. The reference spur was −51.9, −50.2 and −52.8 dBc, and the supplies drew 2.92 mW at tt.
+The stepped twin's fine word followed the model's within 9.8, 16.3 and 11.4 %. With the first chain the spur
+was −32.3 dBc at ff and the agreement 35.0 %, because an update across the fine bank's major carry cost the
+ring up to 0.11 UI; the quiet chain's cells never stop their current and sit on a low-impedance line, and
+the same carry now costs about 0.01 UI (`doc/failure_loop_corners.rst` keeps the attempts on the first chain).
 
 The start took three changes. Under `uic` every node that the .ic lines could not name started at 0 V, and
 the ring ran near 2.8 GHz and drifted for hundreds of nanoseconds. Without `uic`, a run with the logic's
