@@ -231,3 +231,13 @@ an equal pmos mirror feeds an nmos diode (l = 4 um, gm/I near 6), and an equal n
 At the same codes and 900 MHz it gave 14.8 ps against 13.3 ps without it (both with the 10 pF filter), the
 four mirror devices taking 35 % of its slow part. At ss, −40 °C and 1.14 V its pmos diode needs 0.9 V at the
 top code's current, which leaves the bank cells 0.25 V. The chain without a mirror was taken.
+
+On the extracted ring and coarse DAC, with the codes that the model bench presets for 900 MHz at each corner
+and the loop gain it measures there, the estimate gives 10.1 ps at tt, 14.8 ps at ss and 9.9 ps at ff, with
+the free ring's L(1 MHz) at −94.1, −90.2 and −94.0 dBc/Hz (runs of ``model/noise.py``'s estimate on the
+netlists and codes of the model bench's ``signoff sim`` run, all estimates). The limits judge the figure at
+tt alone. The largest shares left at tt are the trim legs' flicker (−100.2 dBc/Hz for the 21 fixed legs at
+1 MHz) and the unit diode's (−100.9), and four times the legs' gate area would take about 1.5 ps more off
+at the cost of the bypass shift above. The estimate's kicks start 40 ns after the operating point, because the
+ring's starving node and the unit line take about that long to settle from it, and with 10 ns only 14 to 18
+of the 22 kicks could be read.

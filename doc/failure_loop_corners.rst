@@ -394,3 +394,15 @@ found. These copies were measured at ff alone, and none of them went into the lo
 ``iout``, are the next step. The bench and the model stay those of attempt 2, and the row stays on the
 pending list with these three attempts. Attempt 2 gives the best figures, 25.6, 19.5 and 40.5 % at tt, ss and
 ff, and attempt 3 the best at tt alone.
+
+The quiet chain
+---------------
+The redesign of the DCO's control chain for the jitter row (``doc/failure_jitter.rst``) changed the banks
+under the agreement and the spur. Every bank cell now sinks its current from the ring's starving node with no
+control mirror, never stops its current, and sits on a unit line of about 200 ohm. In ``signoff sim`` runs of
+the loop bench on the extracted core the agreement read 9.8, 16.3 and 11.4 % at tt, ss and ff, and the
+reference spur −51.9, −50.2 and −52.8 dBc. The stepped twin's controller held the medium word through the
+window at every corner, so tt gives a figure again. The design review of the chain measured a bank update's
+cost on the schematic at about 0.008 UI across fine 63 to 64, 0.012 UI back and 0.021 UI across medium 31 to
+32, against 0.05 to 0.11 UI for the first chain's fine carry. Those costs are still above the 0.005 UI that
+the settling criterion tolerates, and fine-carry-kick stays listed.
