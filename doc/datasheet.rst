@@ -278,13 +278,13 @@ Area
      - 3002 µm²
      - layout
    * - dco_coarse_dac
-     - 22792 µm²
+     - 7293 µm²
      - layout
    * - catch_step_ctrl
-     - 370,276 µm² of cells in a core of 997,281 µm², 32,046 instances
+     - 372,306 µm² of cells, 38 % of its core
      - stock OpenROAD flow, routed (``make flow``, ``doc/flow.rst``)
 
 On the routed layout, with the flow's extracted parasitics and a 5 % derate, the logic's setup slack is
-0.924 ns at the slow corner and 1.451 ns at the fast corner, and its hold slack 0.309 ns and 0.073 ns. Detailed
-routing left no routing or antenna violation. The logic takes 10.87 mW at tt and 50 MHz, an estimate from a
-simulation of the routed netlist over a lock and two hops, so the IP takes about 12.7 mW with the loop's power.
+0.762 ns at the slow corner and 1.409 ns at the fast corner, and its hold slack 0.336 ns and 0.084 ns. Detailed
+routing left no routing or antenna violation. The logic takes 10.90 mW at tt and 50 MHz, an estimate from a
+simulation of the routed netlist over a lock and two hops, so the IP takes about 13.8 mW with the loop's power.

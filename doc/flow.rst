@@ -6,6 +6,11 @@ OpenROAD flow (``$FLOW_HOME``, platform ihp-sg13g2) at 50 MHz. It is built with 
 TDC word that the analog TDC delivers. Every register of the logic runs on the falling FREF edge, and the
 kit has no falling-edge flip-flop, so each one is an ``sg13g2_dfrbpq`` behind its own inverter on the clock.
 
+The figures below are from an earlier sign-off run. In the CI run after the logic gained its filter bypass
+output and the sequencer's longer bias wait, the flow bench gave a setup slack of 0.762 ns (slow) and
+1.409 ns (fast), a hold slack of 0.336 ns and 0.084 ns, no routing or antenna violation, 372,306 µm² of cells
+at 38 % utilisation, and 10.90 mW of logic power (an estimate).
+
 Running the flow
 ----------------
 

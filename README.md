@@ -55,10 +55,10 @@ come from the CI run described below unless a row says otherwise.
 | fine word's answer to a one-code medium step, transistors against model (%) | 9.8 | 16.3 | 11.4 | ≤ 20 | loop, stepped transistor run against the fitted models |
 | logic testbench failures, 86 cases | 0 | | | 0 | logic, model |
 | logic outputs unknown after reset | 0 | | | 0 | logic (Icarus) |
-| worst setup slack, slow and fast corners, 5 % derate (ns) | 0.924 | | | ≥ 0 | flow, routed logic |
-| worst hold slack (ns) | 0.073 | | | ≥ 0 | flow, routed logic |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | 0.762 | | | ≥ 0 | flow, routed logic |
+| worst hold slack (ns) | 0.084 | | | ≥ 0 | flow, routed logic |
 | routing and antenna violations | 0 | | | 0 | flow, routed logic |
-| logic power at 50 MHz, estimate (mW) | 10.87 | | | reported | flow, gate-level activity of a lock and two hops |
+| logic power at 50 MHz, estimate (mW) | 10.90 | | | reported | flow, gate-level activity of a lock and two hops |
 | output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | | | 45 to 55 (plan) | outbuf, schematic, an earlier `signoff sim` run |
 | drawn area, ring / coarse DAC (µm²) | 1753 / 7293 | | | reported | layout |
 
