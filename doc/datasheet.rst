@@ -275,7 +275,7 @@ Area
      - area
      - source
    * - dco_ring
-     - 3002 µm²
+     - 1753 µm²
      - layout
    * - dco_coarse_dac
      - 7293 µm²
