@@ -82,15 +82,15 @@ moved to the extracted core. With the quiet chain the dco bench was run again at
 at slow and cold the trim ends at 48 of 63 with every step 49.6 to 51.3 MHz, and at fast and hot the trim
 ends on its lower rail with the lowest steps at up to 56.6 MHz, which stays on the pending list.
 
-The whole `.ci/run` on a clean clone, with an empty HOME, took 83 minutes on 8 cores (556 minutes of CPU
-time), with the transistor loop runs on the extracted core setting the time. It is the CI run that the
-figures above name. `dco_core` ended SIGNOFF PASS. `catch_step` ended SIGNOFF FAIL on one row that was not
-on the pending list when the run started, the reference spur at ff (−32.3 dBc, see the section Closed-loop
-runs), which is now listed. Every other failing row (jitter and agree) was on the pending list, and the
-three faults of `signoff/catch_step.toml` (fine-DAC mirror ratio, medium mirror at half width, the logic's
-duty numerator) were caught. The goal `total_power_mw`, loop power at tt plus logic power, read 12.68 mW
-against 20. signoff's own table labels the catch_step figures "schematic" because the configuration is of
-kind models, and each run's `cells.spice` shows the project's reduced extraction of the two drawn cells.
+The whole `.ci/run` on a clean clone of commit 7e1ce21, with an empty HOME, took 75 minutes on 8 cores
+(473 minutes of CPU time), with the transistor loop runs on the extracted core setting the time. It is the CI
+run that the phase, logic and flow rows name. `dco_core` and `catch_step` both ended SIGNOFF PASS: every row
+of the specification met at every corner, the goal `total_power_mw` at 13.82 mW against 20, and the three
+faults of `signoff/catch_step.toml` (fine cells at half length, medium cells at half width, the logic's duty
+numerator) and the layout fault of `signoff/dco_core.toml` caught. The dco, model and loop figures of that run
+are the same as the `signoff sim` runs' in the table. signoff's own table labels the catch_step figures
+"schematic" because the configuration is of kind models, and each run's `cells.spice` shows the project's
+reduced extraction of the two drawn cells.
 
 Rows not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 The sign-off command `signoff` is a tool this project needs; only a last line of `SIGNOFF PASS` from
