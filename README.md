@@ -170,7 +170,8 @@ coupling capacitor wrongly and held CKV still for 15 ns; the output is now held 
 operating point is found. ngspice cuts the truncation tolerance to 1 in a deck with XSPICE devices, and
 `.option xtrtol=7` restores it, which saved a fifth of the CPU time with CKV within 0.03 %.
 
-CPU time of one run, one thread, on a machine shared with other runs:
+CPU time of one run, one thread, on a machine shared with other runs, measured on the first control chain
+and not measured again on the quiet chain, whose whole CI run took 75 minutes:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
