@@ -32,6 +32,7 @@ module catch_step_ctrl
   logic                      register_hop;
   logic [1:0]                start_mode;
   logic                      manual_preset;
+  logic                      hold_fine;
   logic [FCW_W-1:0]          fcw;
   logic                      hop;
   logic                      gear_pinned;
@@ -153,6 +154,7 @@ module catch_step_ctrl
     .busy,
     .start_mode,
     .manual_preset,
+    .hold_fine,
     .fcw,
     .hop(register_hop),
     .gear_pinned,
@@ -304,6 +306,7 @@ module catch_step_ctrl
     .load,
     .load_fine,
     .track,
+    .hold_fine,
     .medium_code,
     .codes,
     .medium_up,
@@ -337,6 +340,7 @@ module catch_step_ctrl
     .loss_hold,
     .gear_pinned,
     .gear_pin,
+    .hold_fine,
     .mode,
     .gear,
     .locked,

@@ -28,6 +28,7 @@ module cs_aluc
   input  logic [7:0]                loss_hold,
   input  logic                      gear_pinned,
   input  logic [1:0]                gear_pin,
+  input  logic                      hold_fine,
   output logic [1:0]                mode,
   output logic [1:0]                gear,
   output logic                      locked,
@@ -270,7 +271,10 @@ module cs_aluc
               lock_count_next = '0;
             end
 
-            if (!inside_limit(phe_wide, phe_loss_limit) || rail) begin
+            // held in FINE the loss count stays at zero, so a loss after the release takes the full count
+            if (hold_fine) begin
+              loss_count_next = '0;
+            end else if (!inside_limit(phe_wide, phe_loss_limit) || rail) begin
               loss_count_next = loss_count + 1'b1;
               if (loss_count_next >= loss_hold) begin
                 // loss of lock, fresh preset

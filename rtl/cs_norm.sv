@@ -15,6 +15,7 @@ module cs_norm
   input  logic                      load,
   input  logic [6:0]                load_fine,
   input  logic                      track,
+  input  logic                      hold_fine,
   input  logic [5:0]                medium_code,
   output logic signed [CODES_W-1:0] codes,
   output logic                      medium_up,
@@ -54,8 +55,9 @@ module cs_norm
   // the transfer follows the integral path alone, so a proportional kick never moves the medium word
   assign slow_word = SLOW_W'($signed({1'b0, base})) - SLOW_W'(transfers) * SLOW_W'(FINE_PER_MEDIUM)
                    + SLOW_W'(integral_word);
-  assign medium_up = track && slow_word > SLOW_W'(FINE_TRANSFER_HIGH) && medium_code != 6'(MEDIUM_MAX);
-  assign medium_down = track && slow_word < SLOW_W'(FINE_TRANSFER_LOW) && medium_code != 6'd0;
+  assign medium_up = track && !hold_fine && slow_word > SLOW_W'(FINE_TRANSFER_HIGH)
+                     && medium_code != 6'(MEDIUM_MAX);
+  assign medium_down = track && !hold_fine && slow_word < SLOW_W'(FINE_TRANSFER_LOW) && medium_code != 6'd0;
   assign transfers_next = transfers + (medium_up ? 8'sd1 : medium_down ? -8'sd1 : 8'sd0);
   assign word_base = $signed({5'b0, base}) - 12'(transfers_next) * 12'(FINE_PER_MEDIUM);
   assign raw = WORD_W'(y >>> FAST_FRAC);

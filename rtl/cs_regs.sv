@@ -39,6 +39,7 @@ module cs_regs
   output logic                      busy,
   output logic [1:0]                start_mode,
   output logic                      manual_preset,
+  output logic                      hold_fine,
   output logic [FCW_W-1:0]          fcw,
   output logic                      hop,
   output logic                      gear_pinned,
@@ -253,6 +254,7 @@ module cs_regs
       auto_start <= 1'b0;
       start_mode <= MODE_COARSE;
       manual_preset <= 1'b0;
+      hold_fine <= 1'b0;
       fcw <= FCW_RESET;
       hop <= 1'b0;
       gear_pinned <= 1'b0;
@@ -298,6 +300,7 @@ module cs_regs
         start_mode <= write_data[3:2];
         manual_preset <= write_data[4];
         auto_start <= write_data[5];
+        hold_fine <= write_data[6];
       end
       if (fcw_accepted) begin
         fcw <= write_data[FCW_W-1:0];
@@ -379,7 +382,7 @@ module cs_regs
   // read back
   always_comb begin
     case (reg_addr)
-      ADDR_CTRL: reg_rdata = {26'd0, auto_start, manual_preset, start_mode, run, bias_en};
+      ADDR_CTRL: reg_rdata = {25'd0, hold_fine, auto_start, manual_preset, start_mode, run, bias_en};
       ADDR_FCW: reg_rdata = 32'(fcw);
       ADDR_GEAR_HOLD: reg_rdata = {29'd0, gear_pinned, gear_pin};
       ADDR_PHASE_OFFSET: reg_rdata = 32'(phase_offset);

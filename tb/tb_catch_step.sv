@@ -332,11 +332,8 @@ module tb_catch_step;
     dco.set_offset(0.0);
   endtask
 
-  // a frequency jump in FINE sends the loop back to COARSE, and it locks again
-  task automatic loss_of_lock(input string name, input real fcw, input real offset);
-    int taken;
-    int left;
-    dco.set_offset(offset);
+  // cycles until the controller is back in COARSE, -1 when it stays out for 100
+  task automatic until_coarse(output int left);
     left = -1;
     for (int cycle = 0; cycle < 100; cycle++) begin
       @(posedge clk);
@@ -345,8 +342,100 @@ module tb_catch_step;
         break;
       end
     end
+  endtask
+
+  // a frequency jump in FINE sends the loop back to COARSE, and it locks again
+  task automatic loss_of_lock(input string name, input real fcw, input real offset);
+    int taken;
+    int left;
+    dco.set_offset(offset);
+    until_coarse(left);
     report({name, "_fall_back"}, left >= 0, $sformatf("COARSE after %0d cycles", left));
     expect_lock({name, "_relock"}, fcw, 600, taken);
+  endtask
+
+  // CTRL's FINE hold: a drift past the normaliser's threshold and a loss of lock leave the medium word and
+  // the mode alone, and clearing the bit lets both act again
+  task automatic fine_hold(input string name, input real fcw);
+    logic [31:0] held_ctrl;
+    logic [31:0] released_ctrl;
+    logic [5:0]  medium_held;
+    real offset;
+    real fine_step;
+    real drift;
+    int  moved;
+    int  slow_word;
+    int  phe_value;
+    int  lost;
+    int  lost_longest;
+    int  left;
+    int  taken;
+
+    // drift the fine word down to about 16 codes, so the integral-path word ends under 32
+    offset = dco.offset_hz;
+    write_register(ADDR_CTRL, 32'h60);
+    medium_held = medium_code;
+    fine_step = dco.word_frequency(dco.thermometer_code(coarse), int'(medium_code), 65, int'(trim), int'(tilt))
+                - dco.word_frequency(dco.thermometer_code(coarse), int'(medium_code), 64, int'(trim), int'(tilt));
+    drift = (int'(fine) - 16) * fine_step;
+    moved = 0;
+    for (int cycle = 1; cycle <= 400; cycle++) begin
+      @(posedge clk);
+      if (cycle <= 100)
+        dco.set_offset(offset + drift * cycle / 100.0);
+      if (medium_code != medium_held || status[1:0] != MODE_FINE)
+        moved++;
+    end
+    read_register(ADDR_CTRL, held_ctrl);
+    slow_word = int'(dut.normaliser.slow_word);
+    report({name, "_drift"}, held_ctrl == 32'h60 && moved == 0 && slow_word < FINE_TRANSFER_LOW && status[4],
+           $sformatf("CTRL %h, medium word or mode moved on %0d cycles, integral-path word %0d, fine %0d, status %h",
+                     held_ctrl, moved, slow_word, fine, status));
+
+    // released, the normaliser moves one medium code into the fine word
+    write_register(ADDR_CTRL, 32'h20);
+    moved = -1;
+    for (int cycle = 0; cycle < 20; cycle++) begin
+      @(posedge clk);
+      if (moved < 0 && medium_code != medium_held)
+        moved = cycle;
+    end
+    read_register(ADDR_CTRL, released_ctrl);
+    report({name, "_release"}, released_ctrl == 32'h20 && moved >= 0 && moved <= 4
+           && medium_code == medium_held - 1'b1 && status[1:0] == MODE_FINE,
+           $sformatf("CTRL %h, medium %0d to %0d after %0d cycles, fine %0d, mode %0d", released_ctrl, medium_held,
+                     medium_code, moved, fine, status[1:0]));
+    expect_lock({name, "_release_relock"}, fcw, 600, taken);
+
+    // held through a frequency jump that keeps abs(PHE) over the loss limit or a word on its rail
+    write_register(ADDR_CTRL, 32'h60);
+    medium_held = medium_code;
+    dco.set_offset(offset + drift + 80.0e6);
+    moved = 0;
+    lost = 0;
+    lost_longest = 0;
+    for (int cycle = 0; cycle < 100; cycle++) begin
+      @(posedge clk);
+      if (medium_code != medium_held || status[1:0] != MODE_FINE)
+        moved++;
+      phe_value = int'(dut.phe);
+      lost = phe_value > int'(dut.phe_loss_limit) || -phe_value > int'(dut.phe_loss_limit) || dut.controller.rail
+             ? lost + 1 : 0;
+      lost_longest = lost > lost_longest ? lost : lost_longest;
+    end
+    report({name, "_loss"}, moved == 0 && lost_longest >= int'(dut.loss_hold),
+           $sformatf("medium word or mode moved on %0d cycles, loss condition %0d cycles in a row, mode %0d",
+                     moved, lost_longest, status[1:0]));
+
+    // released, the loss count starts from zero
+    write_register(ADDR_CTRL, 32'h20);
+    until_coarse(left);
+    report({name, "_loss_release"}, left >= int'(dut.loss_hold) - 1 && left <= int'(dut.loss_hold) + 2,
+           $sformatf("COARSE %0d cycles after the release, loss count %0d", left, dut.loss_hold));
+    expect_lock({name, "_loss_relock"}, fcw, 600, taken);
+
+    dco.set_offset(offset);
+    hop({name, "_restore"}, fcw, 1'b0);
   endtask
 
   // a fine bank of the wrong sign never holds FINE, so four fall backs end in lock_fail
@@ -450,6 +539,7 @@ module tb_catch_step;
     refused("refused_31.0", 31.0, 13.37);
     loss_of_lock("loss_of_lock_up_13.37", 13.37, 80.0e6);
     loss_of_lock("loss_of_lock_down_13.37", 13.37, 0.0);
+    fine_hold("fine_hold_13.37", 13.37);
     capture_skew("capture_late_1ns", 0.0, 1.0);
     capture_skew("capture_early_1ns", 1.0, 0.0);
     launch_ns = 0.0;

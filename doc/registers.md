@@ -16,7 +16,7 @@ These figures come from the z-domain model in model/gears.py, not from a simulat
 
 | address | name | bits | access | reset | function |
 |---|---|---|---|---|---|
-| 0x00 | CTRL | 0 bias_en, 1 run, 3:2 start mode, 4 manual preset, 5 start-up | rw | 0 | A rising run loads the preset words and starts in the start mode (1 COARSE, 2 MEDIUM, 3 FINE; 0 acts as 1). With manual preset set, PRESET supplies the words, and while run is clear the bank outputs follow PRESET two cycles after each write. Setting start-up hands bias, calibration and acquisition to the sequencer, and clearing it stops the loop. |
+| 0x00 | CTRL | 0 bias_en, 1 run, 3:2 start mode, 4 manual preset, 5 start-up, 6 FINE hold | rw | 0 | A rising run loads the preset words and starts in the start mode (1 COARSE, 2 MEDIUM, 3 FINE; 0 acts as 1). With manual preset set, PRESET supplies the words, and while run is clear the bank outputs follow PRESET two cycles after each write. Setting start-up hands bias, calibration and acquisition to the sequencer, and clearing it stops the loop. FINE hold is a test bit that keeps the controller in FINE (see Controller). |
 | 0x01 | FCW | 20:0 | rw | 13.0 | Frequency command word. A write outside 9.0 to 18.0, or whose preset leaves 0 to 16, is refused and sets range_fail. An accepted write while running restarts from the preset (hop). |
 | 0x02 | GEAR_HOLD | 1:0 gear, 2 enable | rw | 0 | Pins the FINE gear (3 acts as 2). |
 | 0x03 | PHASE_OFFSET | 17:0 | rw | 0 | Added to R_R when FINE realigns it (test offset, signed UI). |
@@ -79,6 +79,8 @@ COARSE steps the coarse word by the rounded normalised FE (at least one code) an
 
 In gear 0 a start with a 0.25 UI phase error is pulled in within about six cycles. The PHE then undershoots to about -0.056 UI and comes back to zero over some twenty cycles. This tail is the integral giving back what it gathered during the pull-in, because the PHE samples of a type-II loop sum to zero over a phase step. It is not a bias of the decode. The decode reads each edge up to one stage late, which moves phi_V by a constant and is taken up by the realignment. In the RTL testbench (tb/tb_loop.sv, case fine_entry_manual, real-number DCO exactly on FCW 18, 20 ps TDC stages) lock is declared 20 cycles after the run write. From cycle 60 to 100 after it the mean PHE is -0.0006 UI, and every ten-cycle mean frequency lies within 75 kHz of FCW times FREF. A frequency error left by the preset lengthens the tail, so the settling run should preset the fine word as well as the medium word.
 
+FINE hold (CTRL bit 6) is a test bit for measurements that must not be cut short by the controller. While it is set, the normaliser moves no medium code into the fine word and a loss of lock in FINE does not return to COARSE, so the medium word and the mode stay as they are. The filter, the fine word, the gears and the locked flag work as usual, and a drift larger than the fine bank leaves the fine word on its rail. The loss count is held at zero, so after the bit is cleared a loss of lock acts after the full loss count, and an integral-path word already past 96 or under 32 moves a medium code on the next cycle. The bit has no effect outside FINE, and a rising run or a hop still restarts from the preset. A write of CTRL sets every field, so the bit is set by writing CTRL again with the other fields unchanged. The loop bench's agreement runs write it on reference cycle 4, and the controller obeys it from cycle 6, the cycle before their medium step.
+
 ## Start-up and calibration
 
 Setting the start-up bit of CTRL starts the sequencer (cs_seq). It enables the bias and waits 1024 reference cycles (20.5 µs) for it to settle, then runs the calibration (cs_cal). While calibration runs it drives the trim and tilt ports and the bank words, with medium and fine at mid-scale. On success the sequencer loads the results into the registers, presets the coarse word for the FCW held in its register, waits for the divisions of 1/P_ref and the normaliser gain, and sets run with the start mode of CTRL. From then on every accepted FCW write is a hop from its own preset. On cal_fail the sequencer stops in its failed state with run clear. Clearing the start-up bit stops a calibration in progress and hands the banks back to the controller.
@@ -103,7 +105,7 @@ cal_fail is raised when the trim ends at 0 or 63, or the tilt at 0 or 15, with i
 
 tb/tb_catch_step.sv closes the loop around the real-number models in models/ (cs_dco_model, cs_tdc_model and cs_vpa_model) with the fit of each corner, models/fit_CORNER.svh. model/fit_models.py writes those fits from the dco and tdc bench figures of a run folder. The DCO model sums per-code steps from the coarse sweep of dco.sp, the medium and fine steps at c_mid, and a trim table from the steps that the trim search of dco.sp measured. The committed fits come from an earlier version of the bench, whose six fixed trim passes spanned more of the trim range than its present search does (signoff/pending, fit-models-search). The TDC model takes its stage from tdc.sp, and the VPA counts every rising CKV edge up to CKR and drops every other edge above its rated 1.3 GHz. The models report a coarse word that is no thermometer code, an unknown bank bit, a chain shorter than half a period and a count rate over the rating.
 
-The bench runs at each corner a cold start with calibration at FCW 9.0, checks the trim, P_ref, DUTY, CFW and STEP_HI against the model and the bench, locks at FCW 9.0, 9.37, 13.37 and 18.0, and times the hops from 18 to 9, 9 to 18 and 18 to 9.37. On the typical fit it then runs a phase kick that shows the loop delay, FCW writes of 24.0 and 31.0, loss of lock up and down, both buses at their true times with the capture clock moved 1 ns either way, a VPA rated at 700 MHz at FCW 18, a fine bank of the wrong sign that ends in lock_fail, a die whose code 0 runs at 440 MHz, and a DCO 300 MHz above its fit, whose calibration is stopped once by clearing the start-up bit and must then raise cal_fail. It prints `failures = N`, and `make logic-bench` prints it beside the reset test's `unknown_outputs`.
+The bench runs at each corner a cold start with calibration at FCW 9.0, checks the trim, P_ref, DUTY, CFW and STEP_HI against the model and the bench, locks at FCW 9.0, 9.37, 13.37 and 18.0, and times the hops from 18 to 9, 9 to 18 and 18 to 9.37. On the typical fit it then runs a phase kick that shows the loop delay, FCW writes of 24.0 and 31.0, loss of lock up and down, the FINE hold through a drift past the normaliser's threshold and through a loss of lock, each released again, both buses at their true times with the capture clock moved 1 ns either way, a VPA rated at 700 MHz at FCW 18, a fine bank of the wrong sign that ends in lock_fail, a die whose code 0 runs at 440 MHz, and a DCO 300 MHz above its fit, whose calibration is stopped once by clearing the start-up bit and must then raise cal_fail. It prints `failures = N`, and `make logic-bench` prints it beside the reset test's `unknown_outputs`.
 
 Each timed hop also checks 1/P a cycle after the write against the model, within 2 %. On every cycle with the start-up bit set the bench also checks bias_bypass against the sequencer state, closed in bias settle and calibration and open in the preset and acquisition, and reports it after each corner's first lock, after its hops and over the special cases.
 
