@@ -31,7 +31,11 @@ AGREE_MIN_PEAK = 8
 # register map, as in rtl/cs_pkg.sv
 ADDR = dict(ctrl=0x00, fcw=0x01, gear_hold=0x02, phase_offset=0x03, p_ref=0x04, coarse_step=0x05,
             cfw=0x06, c_mid=0x07, trim=0x08, tilt=0x09, duty=0x0A, preset=0x0B)
-CTRL_BIAS, CTRL_RUN, CTRL_FINE, CTRL_MANUAL = 1, 2, 3 << 2, 1 << 4
+CTRL_BIAS, CTRL_RUN, CTRL_FINE, CTRL_MANUAL, CTRL_HOLD = 1, 2, 3 << 2, 1 << 4, 1 << 6
+
+# reference cycles of the cosimulation wrapper's timed CTRL writes (tb/loop_cosim.sv)
+RUN_CYCLE = 1
+HOLD_LATENCY = 2
 
 
 class Corner:
@@ -84,8 +88,9 @@ def preset(dco, fcw):
     return coarse, medium, fine
 
 
-def registers(dco, stage_ps, coarse, medium, fine, fcw=FCW_LOOP, offset_ui=PHASE_OFFSET_UI):
-    """Register writes for the loop run, in order; the last line starts FINE."""
+def registers(dco, stage_ps, coarse, medium, fine, fcw=FCW_LOOP, offset_ui=PHASE_OFFSET_UI, hold=False):
+    """Register writes for the loop run, in order, then the run line that starts FINE and, with hold, the
+    later CTRL word that holds the controller in FINE."""
     p_ref = FREF ** -1 / (stage_ps * 1e-12)
     step = dco["fine_step_mhz"] * 1e6 * 512 / FREF
     c_mid = int(dco["c_mid"])
@@ -105,18 +110,33 @@ def registers(dco, stage_ps, coarse, medium, fine, fcw=FCW_LOOP, offset_ui=PHASE
         ("fcw", round(fcw * 2 ** 16)),
     ]
     lines = [f"{ADDR[name]:02x} {value & 0xFFFFFFFF:08x}" for name, value in writes]
-    lines.append(f"run {CTRL_BIAS | CTRL_MANUAL | CTRL_FINE | CTRL_RUN:08x}")
+    run = CTRL_BIAS | CTRL_MANUAL | CTRL_FINE | CTRL_RUN
+    lines.append(f"run {run:08x}")
+    if hold:
+        lines.append(f"hold {run | CTRL_HOLD:08x}")
     return "\n".join(lines) + "\n"
 
 
-def compile_logic(folder, behavioural, tau_ps, step_cycle=0):
+def hold_write_cycle(step_cycle=AGREE_STEP_CYCLE):
+    """The cycle on which the wrapper writes the FINE hold, so that the controller obeys it from the cycle
+    before the medium step on. The write is sampled on its cycle's falling edge, reaches CTRL on the next
+    one and steers the controller from the one after."""
+    cycle = step_cycle - 1 - HOLD_LATENCY
+    if cycle <= RUN_CYCLE:
+        raise ValueError(f"a medium step at cycle {step_cycle} leaves no cycle for the hold write after the "
+                         "run write")
+    return cycle
+
+
+def compile_logic(folder, behavioural, tau_ps, step_cycle=0, hold_cycle=0):
     """Icarus build of the controller inside its cosimulation wrapper, with the bench's medium step from
-    step_cycle on when it is not 0."""
+    step_cycle on and the hold line of regs.txt written on hold_cycle, each when it is not 0."""
     sources = [ROOT / "rtl" / "cs_pkg.sv"] + sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "cs_pkg.sv")
     sources += [ROOT / "tb" / "beh_phase.sv", ROOT / "tb" / "loop_cosim.sv"]
     command = ["iverilog", "-g2012", "-o", str(folder / "ctl.vvp"), "-s", "loop_cosim",
                f"-Ploop_cosim.NT={NT}", f"-Ploop_cosim.BEHAVIOURAL_PHASE={int(behavioural)}",
                f"-Ploop_cosim.TAU_PS={tau_ps}", f"-Ploop_cosim.STEP_CYCLE={step_cycle}",
+               f"-Ploop_cosim.RUN_CYCLE={RUN_CYCLE}", f"-Ploop_cosim.HOLD_CYCLE={hold_cycle}",
                f"-Ploop_cosim.STEP_MEDIUM={AGREE_STEP_MEDIUM}"] + [str(p) for p in sources]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
@@ -223,12 +243,15 @@ def start_conditions(dco, vdd, coarse, medium, fine):
     return "\n".join(lines) + "\n"
 
 
-def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, name="loop", step_cycle=0):
-    """The closed loop with every analog block as transistors and the real logic."""
+def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, name="loop", step_cycle=0,
+                hold=0):
+    """The closed loop with every analog block as transistors and the real logic, with the FINE hold
+    written on cycle hold when it is not 0."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    compile_logic(folder, behavioural=False, tau_ps=stage_ps, step_cycle=step_cycle)
-    (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine, offset_ui=offset_ui))
+    compile_logic(folder, behavioural=False, tau_ps=stage_ps, step_cycle=step_cycle, hold_cycle=hold)
+    (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine, offset_ui=offset_ui,
+                                               hold=hold > 0))
     write_params(folder, dict(fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n", t_max="20p"))
     (folder / "loop_ic.sp").write_text(start_conditions(dco, corner.vdd, coarse, medium, fine))
     for deck in ("loop_logic.sp", "stub.sp"):
@@ -262,12 +285,13 @@ def bank_steps(dco, coarse):
     return tuple(a + share * (b - a) for a, b in zip(read[lower], read[upper]))
 
 
-def behavioural(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, name, step_cycle=0):
+def behavioural(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, name, step_cycle=0, hold=0):
     """The transistor run's twin on the settling run's behavioural oscillator and phase domain."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    compile_logic(folder, behavioural=True, tau_ps=stage_ps, step_cycle=step_cycle)
-    (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine, offset_ui=offset_ui))
+    compile_logic(folder, behavioural=True, tau_ps=stage_ps, step_cycle=step_cycle, hold_cycle=hold)
+    (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine, offset_ui=offset_ui,
+                                               hold=hold > 0))
     values = {f"beh_fc{n:02d}": f"{dco[f'f_code{n}'] * 1e6:.6g}" for n in range(17)}
 
     # the bank steps at the run's own coarse word, which these runs keep, instead of those at c_mid
@@ -420,13 +444,14 @@ def main(argv):
     run = (TRANSISTOR_CYCLES, TRANSISTOR_OFFSET_UI)
 
     # agreement: the transistor run's twin with a medium step, against the same pair on the fitted models,
-    # each pair side by side on one thread each
+    # each pair side by side on one thread each, all four held in FINE through the step's window
+    hold = hold_write_cycle()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        model_runs = [pool.submit(behavioural, corner, dco, stage_ps, *words, *run, name, step)
+        model_runs = [pool.submit(behavioural, corner, dco, stage_ps, *words, *run, name, step, hold)
                       for name, step in (("model_plain", 0), ("model_step", AGREE_STEP_CYCLE))]
         model_plain, model_step = [future.result() for future in model_runs]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        transistor_runs = [pool.submit(transistors, corner, dco, stage_ps, *words, *run, name, step)
+        transistor_runs = [pool.submit(transistors, corner, dco, stage_ps, *words, *run, name, step, hold)
                            for name, step in (("loop", 0), ("agree", AGREE_STEP_CYCLE))]
         folder = transistor_runs[0].result()
         try:

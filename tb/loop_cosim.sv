@@ -6,6 +6,7 @@ module loop_cosim #(
   parameter bit  BEHAVIOURAL_PHASE = 1'b0,
   parameter real TAU_PS = 20.0,
   parameter int  RUN_CYCLE = 1,
+  parameter int  HOLD_CYCLE = 0,
   parameter int  STEP_CYCLE = 0,
   parameter int  STEP_MEDIUM = 0
 ) (
@@ -66,6 +67,8 @@ module loop_cosim #(
   logic [31:0] reg_rdata;
   logic [31:0] run_word;
   logic run_pending;
+  logic [31:0] hold_word;
+  logic hold_pending;
 
   assign clk = init_done ? fref : init_clk;
 
@@ -118,7 +121,8 @@ module loop_cosim #(
   endtask
 
   // regs.txt: one "address data" pair of hex words a line; a line "run data" is written
-  // on reference cycle RUN_CYCLE, so FINE entry realigns on real TDC and VPA data
+  // on reference cycle RUN_CYCLE, so FINE entry realigns on real TDC and VPA data, and a line
+  // "hold data" on reference cycle HOLD_CYCLE
   integer regs;
   integer trace;
   integer got;
@@ -135,6 +139,8 @@ module loop_cosim #(
     reg_wdata = '0;
     run_pending = 1'b0;
     run_word = '0;
+    hold_pending = 1'b0;
+    hold_word = '0;
     cycle = 0;
     stepped = 1'b0;
     early = '0;
@@ -143,7 +149,7 @@ module loop_cosim #(
     if (regs == 0) $fatal(1, "regs.txt is missing");
     while (!$feof(regs)) begin
       got = $fscanf(regs, "%s %h\n", word, data);
-      if (got == 2 && word != "run") begin
+      if (got == 2 && word != "run" && word != "hold") begin
         got = $sscanf(word, "%h", address);
         case (address[5:0])
           6'h0B: begin
@@ -172,6 +178,9 @@ module loop_cosim #(
       if (got == 2 && word == "run") begin
         run_word = data;
         run_pending = 1'b1;
+      end else if (got == 2 && word == "hold") begin
+        hold_word = data;
+        hold_pending = 1'b1;
       end else if (got == 2) begin
         got = $sscanf(word, "%h", address);
         reg_we = 1'b1;
@@ -186,6 +195,8 @@ module loop_cosim #(
     repeat (INIT_IDLE) tick;
     init_done = 1'b1;
     if (!run_pending) $fatal(1, "regs.txt has no run line");
+    if (hold_pending != (HOLD_CYCLE > 0)) $fatal(1, "regs.txt and HOLD_CYCLE disagree on the hold write");
+    if (HOLD_CYCLE > 0 && HOLD_CYCLE <= RUN_CYCLE) $fatal(1, "the hold write must follow the run write");
   end
 
   // reference cycles: the run write, then one trace line a cycle
@@ -196,6 +207,10 @@ module loop_cosim #(
         reg_we <= 1'b1;
         reg_addr <= 6'h00;
         reg_wdata <= run_word;
+      end else if (HOLD_CYCLE > 0 && cycle == HOLD_CYCLE) begin
+        reg_we <= 1'b1;
+        reg_addr <= 6'h00;
+        reg_wdata <= hold_word;
       end else begin
         reg_we <= 1'b0;
       end

@@ -1,6 +1,12 @@
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from model import corner, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
 
 
 def table(step=50.0, base=300.0):
@@ -60,6 +66,94 @@ def test_registers_follow_the_measured_steps():
     assert words["01"] == "00098000"
     assert int(words["03"], 16) == 2 ** 32 - 102
 
+
+def test_registers_add_the_hold_word_after_the_run_line():
+    plain = corner.registers(table(), 20.0, 12, 33, 70).splitlines()
+    held = corner.registers(table(), 20.0, 12, 33, 70, hold=True).splitlines()
+    assert held[:-1] == plain
+    assert held[-1] == "hold 0000005f"                 # the run word with CTRL bit 6
+    assert not any(line.startswith("hold") for line in plain)
+
+
+def test_hold_write_leaves_two_edges_before_the_cycle_ahead_of_the_step():
+    assert corner.hold_write_cycle() == corner.AGREE_STEP_CYCLE - 3
+    assert corner.hold_write_cycle(7) == 4
+    assert corner.hold_write_cycle(12) == 9
+    assert corner.hold_write_cycle(5) == 2
+    with pytest.raises(ValueError):
+        corner.hold_write_cycle(4)                      # would share cycle 1 with the run write
+
+
+def test_compile_logic_passes_the_step_and_hold_cycles(tmp_path, monkeypatch):
+    commands = []
+
+    def fake_run(command, **options):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(corner.subprocess, "run", fake_run)
+    corner.compile_logic(tmp_path, behavioural=True, tau_ps=20.0, step_cycle=7, hold_cycle=4)
+    corner.compile_logic(tmp_path, behavioural=False, tau_ps=20.0)
+    assert {"-Ploop_cosim.STEP_CYCLE=7", "-Ploop_cosim.HOLD_CYCLE=4", "-Ploop_cosim.RUN_CYCLE=1"} <= set(commands[0])
+    assert {"-Ploop_cosim.STEP_CYCLE=0", "-Ploop_cosim.HOLD_CYCLE=0"} <= set(commands[1])
+
+
+# the wrapper and the logic under Icarus alone, 40 reference cycles on a CKV that ignores the words: the
+# integral follows the 0.25 UI offset, so the fine word climbs until the normaliser moves a medium code or,
+# held, until the fine word sits on its rail
+def wrapper_build(folder, hold_cycle):
+    sources = [ROOT / "rtl" / "cs_pkg.sv"] + sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "cs_pkg.sv")
+    sources += [ROOT / "tb" / "beh_phase.sv", ROOT / "tb" / "loop_cosim.sv", CASES / "loop_cosim_clocks.sv"]
+    build = folder / f"clocks_{hold_cycle}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), "-s", "loop_cosim_clocks",
+                    f"-Ploop_cosim_clocks.HOLD_CYCLE={hold_cycle}", "-Ploop_cosim_clocks.CYCLES=40"]
+                   + [str(p) for p in sources], check=True, capture_output=True)
+    return build
+
+
+@pytest.fixture(scope="module")
+def wrapper_builds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("wrapper")
+    return {cycle: wrapper_build(folder, cycle) for cycle in (0, corner.hold_write_cycle())}
+
+
+def wrapper_run(build, folder, hold):
+    folder.mkdir()
+    (folder / "regs.txt").write_text(corner.registers(table(), 20.0, 12, 33, 70, hold=hold))
+    done = subprocess.run(["vvp", "-n", str(build)], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0:
+        return done, None, None
+    held = {int(n): (int(hold_bit), int(mode)) for n, hold_bit, mode in
+            (line.split() for line in (folder / "hold.txt").read_text().splitlines())}
+    return done, held, corner.read_trace(folder / "trace.txt")
+
+
+def test_the_hold_steers_the_controller_from_the_cycle_before_the_step(wrapper_builds, tmp_path):
+    done, held, rows = wrapper_run(wrapper_builds[corner.hold_write_cycle()], tmp_path / "held", hold=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert sorted(held) == list(range(1, 41))
+    first = corner.AGREE_STEP_CYCLE - 1
+    assert all(held[n][0] == 0 for n in range(1, first))
+    assert all(held[n][0] == 1 for n in range(first, 41))
+    fine_from = min(n for n in held if held[n][1] == 3)
+    assert fine_from < first and all(held[n][1] == 3 for n in range(fine_from, 41))
+    assert [row["medium"] for row in rows] == [33] * 40
+    assert rows[-1]["fine"] == 127
+
+
+def test_without_the_hold_the_normaliser_moves_the_medium_word(wrapper_builds, tmp_path):
+    done, held, rows = wrapper_run(wrapper_builds[0], tmp_path / "plain", hold=False)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert all(hold_bit == 0 for hold_bit, _ in held.values())
+    medium = [row["medium"] for row in rows]
+    assert medium[0] == 33 and max(medium) > 33 and medium == sorted(medium)
+
+
+def test_a_hold_line_and_the_hold_cycle_must_agree(wrapper_builds, tmp_path):
+    done, _, _ = wrapper_run(wrapper_builds[0], tmp_path / "line_only", hold=True)
+    assert done.returncode != 0 and "disagree" in done.stdout
+    done, _, _ = wrapper_run(wrapper_builds[corner.hold_write_cycle()], tmp_path / "cycle_only", hold=False)
+    assert done.returncode != 0 and "disagree" in done.stdout
 
 
 def test_start_conditions_hold_the_bias_on_with_its_filter_bypass_open():

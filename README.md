@@ -137,7 +137,10 @@ specification describes takes over 30 minutes a corner. The loop bench therefore
 - beside it on a second thread, its twin with the medium bank's word raised by one code at the realignment
   cycle, behind the controller's back. The fine word's answer (the twin's fine word less the first run's)
   over the next twelve cycles is compared with the same pair on the behavioural oscillator, and
-  `loop.agree_pct` is the largest difference as a percentage of the model's peak answer.
+  `loop.agree_pct` is the largest difference as a percentage of the model's peak answer. Both transistor
+  runs and both model runs set the FINE hold bit of CTRL (`doc/registers.md`) from the cycle before the
+  step, so the controller can't move the medium word itself inside the twelve cycles. The loop figures
+  below and in the Results table come from runs made before the bit was added.
 
 `loop.locked` is 1 only when the settling run locks, the transistor run realigns with ten or more cycles
 after it, counts right, corrects with the right sign and starts within 1 % of its settled frequency.
