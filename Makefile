@@ -6,8 +6,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: sim test unit signoff pending flow layout extracted crossings
 
+# signoff sim shows a command bench's output only when it ends, so sim_progress.py prints the reference cycles
+# of the loop runs from their run folders meanwhile, and exits with signoff's status
 sim: extracted
-	signoff sim signoff/catch_step.toml loop --corner tt_25C_1v20
+	$(PYTHON) model/sim_progress.py signoff sim signoff/catch_step.toml loop --corner tt_25C_1v20 \
+	  --out build/signoff/catch_step
 
 test: unit signoff pending
 

@@ -27,6 +27,8 @@ AGREE_STEP_CYCLE = 7
 AGREE_STEP_MEDIUM = 1
 AGREE_CYCLES = 12
 AGREE_MIN_PEAK = 8
+UNPREFIXED = ("spur_dbc", "spur_any_dbc", "spur_any_offset_mhz", "deterministic_jitter_ps", "power_mw",
+              "start_error_pct")
 
 # register map, as in rtl/cs_pkg.sv
 ADDR = dict(ctrl=0x00, fcw=0x01, gear_hold=0x02, phase_offset=0x03, p_ref=0x04, coarse_step=0x05,
@@ -363,12 +365,16 @@ def check_correction(rows, ckv_edges, fref_edges, offset_ui, fcw=FCW_LOOP):
     # the last ten reference cycles, all after the realignment
     window = (fref_edges[-LOCK_CYCLES - 1], fref_edges[-1])
     f_settled = measure.frequency(ckv_edges, *window)
+    spur_any_dbc, spur_any_offset = measure.spur_any(ckv_edges, window, f_ref=FREF, f_expected=fcw * FREF)
     return dict(
         realigned=1, count_ok=int(count_ok), sign_ok=int(sign_ok), kick_codes=kick,
         cycles_after=len(after) - 1, phe_start_ui=after[0]["phe"], phe_end_ui=after[-1]["phe"],
         f_mhz=f_settled / 1e6, f_error_ppm=1e6 * (f_settled / (fcw * FREF) - 1),
         start_error_pct=start_error_pct(ckv_edges, f_settled),
-        spur_dbc=measure.spur_dbc(ckv_edges, FREF, window), window=window)
+        spur_dbc=measure.spur_dbc(ckv_edges, FREF, window), spur_any_dbc=spur_any_dbc,
+        spur_any_offset_mhz=spur_any_offset / 1e6,
+        deterministic_jitter_ps=measure.deterministic_jitter_ps(ckv_edges, window, f_expected=fcw * FREF),
+        window=window)
 
 
 def correction(folder, vdd, offset_ui):
@@ -437,10 +443,9 @@ def main(argv):
     checked = correction(folder, corner.vdd, TRANSISTOR_OFFSET_UI)
     figures = {"settle_locked": settled["locked"], "settle_ns": settled.get("settle_ns", math.nan),
                "settle_f_mhz": settled.get("f_mhz", math.nan)}
-    figures.update({f"transistor_{name}": value for name, value in checked.items()
-                    if name not in ("spur_dbc", "power_mw", "start_error_pct")})
+    figures.update({f"transistor_{name}": value for name, value in checked.items() if name not in UNPREFIXED})
     figures["locked"] = verdict(settled, checked)
-    for name in ("spur_dbc", "power_mw", "start_error_pct"):
+    for name in UNPREFIXED:
         if name in checked:
             figures[name] = checked[name]
     figures["stage_ps"] = tdc["stage_ps"]
@@ -459,6 +464,13 @@ def main(argv):
             print(f"loop bench: no agreement figure: {error}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if "deterministic_jitter_ps" in figures:
+        print(f"loop bench: at {corner.name}, deterministic_jitter_ps "
+              f"({figures['deterministic_jitter_ps']:.3g} ps rms) is the CKV edges' deviation from a quadratic "
+              "trend over the last ten reference cycles of a noiseless transient run, so it holds no random "
+              "jitter; spur_any_dbc is the largest phase-modulation sideband from "
+              f"1.5 cycles of that window up to 25 MHz, here at {figures['spur_any_offset_mhz']:.4g} MHz",
+              file=sys.stderr)
     if failure:
         raise SystemExit(failure)
 

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -171,6 +172,81 @@ def spur_dbc(ckv_edges, f_ref=50e6, window=None, harmonics=3, f_expected=None):
     amplitude = np.hypot(fit[2::2], fit[3::2])
     beta = 2 * np.pi * amplitude / period
     return 20 * np.log10(np.max(beta) / 2)
+
+
+def _detrended(ckv_edges, window, f_expected):
+    """Edges inside the window, and their deviation from a quadratic in the edge index with its basis."""
+    edges = _edges(ckv_edges)
+    if window is not None:
+        t0, t1 = (float(t) for t in window)
+        if not (np.isfinite(t0) and np.isfinite(t1) and t0 < t1):
+            raise MeasureError(f"window {t0:g} to {t1:g} s is not a time span")
+        if t0 < edges[0] or t1 > edges[-1]:
+            raise MeasureError(f"window {t0:g} to {t1:g} s lies outside the edges, {edges[0]:g} to {edges[-1]:g} s")
+        edges = edges[(edges >= t0) & (edges <= t1)]
+    if len(edges) < 12:
+        raise MeasureError(f"{len(edges)} edges are too few for the fit")
+
+    # merged rising and falling edges, or a skipped edge, would look like another clock
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    if np.max(np.abs(np.diff(edges) / period - 1)) > 0.25:
+        raise MeasureError("edge spacing varies by more than a quarter period; edges of one kind are needed")
+    if f_expected is not None and abs(1 / (period * f_expected) - 1) > 0.05:
+        raise MeasureError(f"edges run at {1 / period:g} Hz, not near {f_expected:g} Hz")
+
+    # the index scaled to -1..1 keeps the quadratic well conditioned
+    scaled = np.linspace(-1.0, 1.0, len(edges))
+    trend = np.column_stack((np.ones_like(scaled), scaled, scaled ** 2))
+    return edges, edges - edges[0], trend, period
+
+
+def spur_any(ckv_edges, window=None, f_max=25e6, f_ref=50e6, harmonics=3, step_hz=100e3, f_expected=None):
+    """Largest phase-modulation sideband at any offset up to f_max, as (dBc, offset in Hz).
+
+    The search starts at 1.5 cycles of the window, the lowest offset that a quadratic trend leaves
+    apart, and its grid holds every f_ref / k in range as well.
+    """
+    edges, deviation, trend, period = _detrended(ckv_edges, window, f_expected)
+    span = edges[-1] - edges[0]
+    f_low = 1.5 / span
+    if f_low > f_max:
+        raise MeasureError(f"a window of {span:g} s resolves no offset up to {f_max:g} Hz")
+    if not step_hz > 0:
+        raise MeasureError(f"grid step {step_hz:g} Hz must be positive")
+    divisors = np.arange(1, math.floor(f_ref / f_low) + 1)
+    subharmonics = f_ref / divisors
+    grid = np.concatenate((np.arange(f_low, f_max, step_hz), [f_max], subharmonics[subharmonics <= f_max]))
+    grid = np.unique(grid)
+
+    # the reference spur and its harmonics are fitted beside each offset, so a larger reference spur
+    # can't pull the search off the tone
+    reference = [np.cos(2 * np.pi * h * f_ref * edges) for h in range(1, harmonics + 1)]
+    reference += [np.sin(2 * np.pi * h * f_ref * edges) for h in range(1, harmonics + 1)]
+    fixed = np.column_stack([trend] + reference)
+
+    # the offset that leaves the least residual is the largest tone, because over a short window the
+    # fitted amplitude alone stays high well off the tone
+    residual = np.empty_like(grid)
+    amplitude = np.empty_like(grid)
+    for k, f in enumerate(grid):
+        angle = 2 * np.pi * f * edges
+        basis = np.column_stack((np.cos(angle), np.sin(angle), fixed))
+        fit, *_ = np.linalg.lstsq(basis, deviation, rcond=None)
+        residual[k] = np.sum((deviation - basis @ fit) ** 2)
+        amplitude[k] = np.hypot(fit[0], fit[1])
+
+    # peak phase deviation beta in rad; a sideband is beta / 2 of the carrier
+    best = int(np.argmin(residual))
+    beta = 2 * np.pi * amplitude[best] / period
+    return 20 * np.log10(beta / 2), float(grid[best])
+
+
+def deterministic_jitter_ps(ckv_edges, window=None, f_expected=None):
+    """Rms deviation of the edges from their fitted quadratic trend, in ps."""
+    edges, deviation, trend, _ = _detrended(ckv_edges, window, f_expected)
+    fit, *_ = np.linalg.lstsq(trend, deviation, rcond=None)
+    residual = deviation - trend @ fit
+    return float(np.sqrt(np.mean(residual ** 2)) * 1e12)
 
 
 def power_mw(t, i_supply, v_supply, t0, t1):

@@ -90,6 +90,19 @@ def test_correction_measures_start_error_frequency_and_spur():
     assert slow["start_error_pct"] == pytest.approx(-0.5, abs=0.03)
 
 
+def test_correction_reports_a_sub_harmonic_spur_and_deterministic_jitter():
+    beta = 2 * 10 ** (-30 / 20)
+    edges = ckv_edges(spur_dbc=-40)
+    amplitude = beta / (2 * np.pi * 900e6)
+    edges = edges + amplitude * np.sin(2 * np.pi * corner.FREF / 3 * edges + 0.5)
+    checked = corner.check_correction(trace(), edges, fref_edges(), 0.25)
+    assert checked["spur_dbc"] == pytest.approx(-40, abs=0.5)
+    assert checked["spur_any_dbc"] == pytest.approx(-30, abs=0.5)
+    assert checked["spur_any_offset_mhz"] == pytest.approx(50 / 3, abs=0.1)
+    expected = np.hypot(amplitude, amplitude * 10 ** (-10 / 20)) / np.sqrt(2) * 1e12
+    assert checked["deterministic_jitter_ps"] == pytest.approx(expected, rel=0.05)
+
+
 @pytest.mark.parametrize("change", [dict(settle=0), dict(count_ok=0), dict(sign_ok=0), dict(start_error_pct=1.2),
                                     dict(start_error_pct=-1.2), dict(start_error_pct=None)])
 def test_verdict_needs_every_part(change):

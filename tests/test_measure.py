@@ -178,6 +178,111 @@ def test_spur_rejects_mixed_or_wrong_edges():
         measure.spur_dbc(edges, FREF, (100e-9, 110e-9))
 
 
+# spurs at any offset and deterministic jitter
+
+F_CKV = 899.7e6
+WINDOW = (100e-9, 300e-9)
+STEP = 100e3
+
+
+def level(dbc_value):
+    return 2 * 10 ** (dbc_value / 20)
+
+
+def time_amplitude(beta, f0=F_CKV):
+    return beta / (2 * np.pi * f0)
+
+
+@pytest.mark.parametrize("window", [WINDOW, (103e-9, 287e-9)])
+@pytest.mark.parametrize("sub, reference", [(-30.0, -36.0), (-36.0, -30.0)])
+def test_spur_any_finds_the_sub_harmonic_beside_the_reference_spur(window, sub, reference):
+    edges = modulated_edges(F_CKV, 400e-9, [(level(sub), FREF / 3, 0.4), (level(reference), FREF, 1.3)])
+    found, offset = measure.spur_any(edges, window, step_hz=STEP)
+    assert found == pytest.approx(sub, abs=0.5)
+    assert offset == pytest.approx(FREF / 3, abs=STEP)
+    assert measure.spur_dbc(edges, FREF, window) == pytest.approx(reference, abs=0.5)
+
+
+@pytest.mark.parametrize("high, low", [(25e6, 10e6), (10e6, 25e6)])
+def test_spur_any_reports_the_larger_of_two_offsets(high, low):
+    edges = modulated_edges(F_CKV, 400e-9, [(level(-30.0), high, 0.4), (level(-36.0), low, 2.3)])
+    found, offset = measure.spur_any(edges, WINDOW, step_hz=STEP)
+    assert found == pytest.approx(-30.0, abs=0.5)
+    # the other tone's sidelobe moves a single-tone estimate by up to a few steps in a 200 ns window
+    assert offset == pytest.approx(high, abs=0.5e6)
+
+
+def test_spur_any_between_grid_points_and_its_scale():
+    edges = modulated_edges(F_CKV, 400e-9, [(level(-30.0), 11.33e6, 2.0)])
+    found, offset = measure.spur_any(edges, WINDOW, step_hz=STEP)
+    assert found == pytest.approx(-30.0, abs=0.5)
+    assert offset == pytest.approx(11.33e6, abs=STEP)
+    double = modulated_edges(F_CKV, 400e-9, [(2 * level(-30.0), 11.33e6, 2.0)])
+    assert measure.spur_any(double, WINDOW, step_hz=STEP)[0] - found == pytest.approx(6.02, abs=0.1)
+
+
+def test_deterministic_jitter_of_known_modulation():
+    beta = level(-30.0)
+    edges = modulated_edges(F_CKV, 400e-9, [(beta, FREF / 3, 0.4)])
+    expected = time_amplitude(beta) / np.sqrt(2) * 1e12
+    assert measure.deterministic_jitter_ps(edges, WINDOW) == pytest.approx(expected, rel=0.05)
+    falls = edges + 0.45 / F_CKV
+    assert measure.deterministic_jitter_ps(falls, WINDOW) == pytest.approx(expected, rel=0.05)
+
+    # two tones add in power
+    both = modulated_edges(F_CKV, 400e-9, [(beta, FREF / 3, 0.4), (beta / 2, FREF, 1.3)])
+    expected = np.hypot(time_amplitude(beta), time_amplitude(beta / 2)) / np.sqrt(2) * 1e12
+    assert measure.deterministic_jitter_ps(both, WINDOW) == pytest.approx(expected, rel=0.05)
+
+
+def test_clean_and_drifting_clocks_have_no_spur_or_jitter():
+    clean = np.arange(1, 360) / 900e6
+    assert measure.spur_any(clean, WINDOW)[0] < -100
+    assert measure.deterministic_jitter_ps(clean, WINDOW) < 0.01
+
+    # a frequency that ramps by 200 kHz over the record is the trend, not a spur
+    drift = piecewise_edges(np.linspace(0, 400e-9, 401), np.linspace(900e6, 900.2e6, 401), 400e-9)
+    assert measure.spur_any(drift, WINDOW)[0] < -80
+    assert measure.deterministic_jitter_ps(drift, WINDOW) < 0.01
+
+
+@pytest.mark.parametrize("figure", [
+    lambda edges, window: measure.spur_any(edges, window)[0],
+    lambda edges, window: measure.deterministic_jitter_ps(edges, window),
+])
+def test_spur_any_and_jitter_reject_garbled_edges(figure):
+    edges = modulated_edges(F_CKV, 400e-9, [(level(-30.0), FREF / 3, 0.4)])
+    assert np.isfinite(figure(edges, WINDOW))
+    with pytest.raises(MeasureError):
+        figure(edges, (100e-9, 110e-9))
+    with pytest.raises(MeasureError):
+        figure(edges[:8], None)
+    with pytest.raises(MeasureError):
+        figure(np.sort(np.concatenate((edges, edges + 0.3 / F_CKV))), WINDOW)
+    with pytest.raises(MeasureError):
+        figure(edges, (300e-9, 500e-9))
+    with pytest.raises(MeasureError):
+        figure(edges, (300e-9, 100e-9))
+    nan = edges.copy()
+    nan[200] = np.nan
+    with pytest.raises(MeasureError):
+        figure(nan, WINDOW)
+    with pytest.raises(MeasureError):
+        figure(edges, (100e-9, float("nan")))
+
+
+def test_spur_any_needs_the_expected_clock_and_a_long_enough_window():
+    edges = modulated_edges(F_CKV, 400e-9, [(level(-30.0), FREF / 3, 0.4)])
+    even = np.sort(np.concatenate((edges, edges + 0.5 / F_CKV)))
+    with pytest.raises(MeasureError):
+        measure.spur_any(even, WINDOW, f_expected=900e6)
+    with pytest.raises(MeasureError):
+        measure.deterministic_jitter_ps(even, WINDOW, f_expected=900e6)
+    # 50 ns resolves nothing below 30 MHz
+    with pytest.raises(MeasureError):
+        measure.spur_any(edges, (100e-9, 150e-9))
+
+
 # power
 
 def test_power_of_a_known_supply():
