@@ -465,12 +465,16 @@ def main(argv):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if "deterministic_jitter_ps" in figures:
+        lowest_mhz = 1.5 * FREF / LOCK_CYCLES / 1e6
+        offset_mhz = figures["spur_any_offset_mhz"]
         print(f"loop bench: at {corner.name}, deterministic_jitter_ps "
               f"({figures['deterministic_jitter_ps']:.3g} ps rms) is the CKV edges' deviation from a quadratic "
               "trend over the last ten reference cycles of a noiseless transient run, so it holds no random "
-              "jitter; spur_any_dbc is the largest phase-modulation sideband from "
-              f"1.5 cycles of that window up to 25 MHz, here at {figures['spur_any_offset_mhz']:.4g} MHz",
-              file=sys.stderr)
+              f"jitter; spur_any_dbc is the largest phase-modulation sideband from {lowest_mhz:.3g} to 25 MHz "
+              f"over the same window, here at {offset_mhz:.4g} MHz", file=sys.stderr)
+        if offset_mhz < 1.1 * lowest_mhz:
+            print("loop bench: spur_any_dbc lies at the bottom of its search, where the loop's own correction "
+                  "over the window, if it is still under way, reads as a sideband", file=sys.stderr)
     if failure:
         raise SystemExit(failure)
 

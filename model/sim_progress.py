@@ -142,11 +142,16 @@ class Watcher:
         return sorted(found)
 
     def poll(self, now):
+        known = list(self.runs.values())
         for folder in self.folders():
             if folder not in self.runs:
                 self.runs[folder] = Run(folder, now)
-                self.say(now, f"{self.runs[folder].label}: started")
-        for run in self.runs.values():
+
+        # runs already known first, so a run's last cycles come before the start of the runs after it
+        fresh = [run for run in self.runs.values() if run not in known]
+        for run in known + fresh:
+            if run in fresh:
+                self.say(now, f"{run.label}: started")
             if not run.broken:
                 try:
                     self.follow(run, now)

@@ -185,3 +185,17 @@ def test_the_exit_status_is_signoffs_unless_no_run_was_seen(tmp_path, monkeypatc
 def test_a_command_without_out_is_refused(tmp_path):
     with pytest.raises(SystemExit):
         sim_progress.main(["main", sys.executable, "-c", "pass"])
+
+
+def test_a_runs_last_cycles_come_before_the_next_runs_start(tmp_path):
+    settle = run_folder(tmp_path)
+    follow, stream = watcher(tmp_path)
+    (settle / "trace.txt").write_text(trace_line(1))
+    follow.poll(follow.since)
+    (settle / "trace.txt").write_text("".join(trace_line(n) for n in range(1, 62)))
+    (settle / "settle.log").write_text("done\n")
+    run_folder(tmp_path, "model_plain", "370n")
+    follow.poll(follow.since + 60)
+    assert lines(stream)[2:] == ["settling run: reference cycle 61 of 61",
+                                 "settling run: finished after 1.0 min, 61 reference cycles",
+                                 "model run: started"]

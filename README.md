@@ -50,6 +50,8 @@ come from the CI run described below unless a row says otherwise.
 | settling run: lock from 0.25 UI in gear 0 | locked, 200 ns | locked, 160 ns | locked, 400 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
 | transistor run: count, sign, start (`loop.locked`) | 1 | 1 | 1 | 1 | loop, transistor run, extracted core |
 | reference spur at 900 MHz, last ten cycles (dBc) | −51.9 | −50.2 | −52.8 | ≤ −35 | loop, transistor run, extracted core |
+| largest spur up to 25 MHz at 900 MHz, last ten cycles (dBc, offset) | −30.8 at 7.5 MHz | not run | not run | reported | loop, transistor run, extracted core, `make sim` |
+| deterministic jitter of the noiseless transistor run, last ten cycles (ps rms) | 7.0 | not run | not run | reported | loop, transistor run, extracted core, `make sim` |
 | power at 900 MHz, both supplies (mW) | 2.92 | 2.84 | 3.00 | ≤ 20 (12 stretch) | loop, transistor run, extracted core |
 | CKV 10 to 20 ns against the last ten cycles (%) | −0.25 | −0.71 | −0.23 | within ±1 | loop, transistor run, extracted core |
 | fine word's answer to a one-code medium step, transistors against model (%) | 9.8 | 16.3 | 11.4 | ≤ 20 | loop, stepped transistor run against the fitted models |
@@ -109,6 +111,13 @@ pytest, and klayout when `$PYTHON_EXE` has none) and runs `make test`, which bui
 reduced extractions of the drawn cells (`make extracted`) and runs `signoff run` on `signoff/catch_step.toml`
 and `signoff/dco_core.toml` side by side. The flow bench needs the stock OpenROAD flow in `$FLOW_HOME`.
 
+`make sim` took 27 minutes of wall time on a shared machine (commit f4d01b1), most of it the two transistor
+runs side by side. signoff sim prints a command bench's figures only when the bench ends, so
+`model/sim_progress.py` runs it and prints on stderr when each run of the loop bench starts and ends, and the
+reference cycle that each loop run has logged in its `trace.txt`, on every tenth new cycle or after a minute
+without a line, with an estimate of the time left. It exits with signoff's status, or with 1 when signoff
+exits 0 but no run logged a reference cycle or a trace line could not be read.
+
 ## Changes from the LC original
 
 The loop follows "3.2-to-4.6 GHz fast-settling all-digital fractional-N PLL with feed-forward tuning-word
@@ -143,6 +152,22 @@ specification describes takes over 30 minutes a corner. The loop bench therefore
 after it, counts right, corrects with the right sign and starts within 1 % of its settled frequency.
 `doc/lock_transient.png` shows both runs at tt from the loop bench's `signoff sim` run (`model/plot_lock.py` on
 its run folder).
+
+Over the same last ten cycles as `loop.spur_dbc`, the loop bench reports two figures that no row judges.
+`loop.spur_any_dbc` is the largest phase-modulation sideband at any offset from 1.5 cycles of the window
+(7.5 MHz) up to 25 MHz, at `loop.spur_any_offset_mhz`. At each offset of a 100 kHz grid that also holds every
+50/k MHz, a quadratic trend in the edge index, the reference spur's first three harmonics and one sinusoid are
+fitted together to the CKV edge times, and the offset that leaves the least residual is taken. In a 200 ns
+window two tones in the band closer than about 5 MHz can't be told apart, and a second tone further off can
+move the offset by a few grid steps.
+`loop.deterministic_jitter_ps` is the edges' rms deviation from the same quadratic trend. The transient has no
+noise source, so this is deterministic jitter alone and never a measure of random jitter.
+
+In the `make sim` run at tt on commit f4d01b1 (extracted core), the spur search peaked at −30.8 dBc at
+7.5 MHz, the bottom of the search, and the edges deviated from the trend by 7.0 ps rms. Both figures come
+mostly from the loop's own correction, which was still under way in the last ten cycles: the fine word fell
+from 82 to 53 while the logged phase error went from 0.14 to −0.14 UI, and the deviation from the trend was a
+slow swing of about ±10 ps across the window, not a tone. The run's `loop.spur_dbc` was −51.9 dBc.
 
 With the quiet control chain, in `signoff sim` runs of the loop bench on the extracted core (the runs
 that the table's loop rows name), the settling runs locked at all three corners, 200, 160 and 400 ns after
