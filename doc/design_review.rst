@@ -216,11 +216,12 @@ The first loop was reviewed block by block, with runs at tt, and faults F1 to F1
        README.
      - README, section Closed-loop runs.
 
-The landed loop and its drawn core were then read again as a design review, with the whole sign-off run on
-a clean clone. Cases G1, G6 and G10 of that review concern the DCO's control chain, which was redesigned
-for them. The new chain got the same review as a change of architecture: one reviewer who had no part in
-it read the specification, the plan and a one-page description of the chain, worked the cases Q1 to Q6 by
-arithmetic and by small ngspice runs of the schematics, and reported only what it could show.
+The landed loop and its drawn core were then read again as a design review, with the whole sign-off run on a
+clean clone. Cases G1, G6 and G10 of that review concern the DCO's control chain, which was redesigned for
+them, and G2, G5, G9 and G13 the bank updates and the loop bench that they upset. The new chain got the same
+review as a change of architecture: one reviewer who had no part in it read the specification, the plan and
+a one-page description of the chain, worked the cases Q1 to Q6 by arithmetic and by small ngspice runs of
+the schematics, and reported only what it could show.
 
 .. list-table::
    :header-rows: 1
@@ -244,6 +245,27 @@ arithmetic and by small ngspice runs of the schematics, and reported only what i
      - hides the worst corner
      - The model bench prints both at every corner, labelled as estimates. The limits judge jitter at tt.
      - Model bench at tt, ss and ff.
+   * - G2
+     - A fine update across 64 cost the ring 0.05 to 0.11 UI, which set the spur at ff and the agreement.
+     - blocks spur and agree
+     - The bank cells dump into a node held near ictl's level by an nmos replica with a bleed, through nmos
+       switches driven on matched paths, and the medium cells are cascoded (``doc/failure_bank_carry.rst``).
+       Every carry costs at most 0.005 UI at 450 and 900 MHz at every corner.
+     - dco bench, ``dco.kick_fine_ui`` and ``dco.kick_medium_ui`` (rows ``carry_fine`` and ``carry_medium``);
+       loop bench, ``loop.spur_dbc``.
+   * - G5
+     - The controller moved the medium word itself inside the agreement window, so tt gave no figure.
+     - blocks agree
+     - A test bit of CTRL (bit 6) holds the controller in FINE with no normaliser transfer and no fall back.
+       The four agreement runs set it two cycles before the medium step.
+     - Logic bench case ``fine_hold_13.37``; loop bench ``loop.agree_pct`` at every corner.
+   * - G9
+     - At ff the loop settled into a three-cycle pattern across the fine carry that the spur figure, which
+       looks at 50 MHz and its harmonics only, did not see.
+     - hides a spur
+     - G2's carries. The loop bench also prints the largest spur at any offset up to 25 MHz and the CKV edges'
+       rms deviation from a quadratic trend, as the deterministic jitter of a noiseless run.
+     - Loop bench, ``loop.spur_any_dbc`` and ``loop.deterministic_jitter_ps`` (``tests/test_measure.py``).
    * - G10
      - A charge Q that reaches a filtered line of source resistance R costs the ring K·gm·R·Q of phase,
        whatever the line's capacitance, and the filters tried on copies sat on the cells' gate lines.
@@ -251,8 +273,14 @@ arithmetic and by small ngspice runs of the schematics, and reported only what i
      - The one filtered node, pf, carries only the trim legs' gates, whose drains sit on the unit line iref
        (about 200 ohm), so no switching drain reaches it. Bank updates are read five time constants of iref
        after each step.
-     - ``benches/dco.sp`` (bank spans 25 ns after each step), ``benches/coarse_dac.sp`` (settling read over
-       whole ring periods); Q5.
+     - ``benches/dco.sp`` (bank spans 25 ns after each step, each carry's cost from fits 25 ns after it and
+       the shift of pf across it), ``benches/coarse_dac.sp`` (settling read over whole ring periods); Q5.
+   * - G13
+     - ``make sim`` ran 40 minutes with no output after the extraction and ended with make's Error 1.
+     - blocks the first use
+     - ``make sim`` runs signoff through ``model/sim_progress.py``, which prints each run's reference cycles
+       from its trace as it grows and passes signoff's status through. G5 gives the agreement at tt.
+     - ``tests/test_sim_progress.py``; a whole ``make sim`` on a fresh clone.
    * - Q1
      - The trim legs' drain switches lost their gate drive as iref rose: at ss, −40 °C, 1.14 V and trim 63
        each switched leg carried 6.4 µA against 8.7 µA, and the trim spanned 0.5 to 1.6.
@@ -271,9 +299,9 @@ arithmetic and by small ngspice runs of the schematics, and reported only what i
      - A bank update puts its drain node's charge into ictl: fine 63→64 −0.008 UI, 64→63 −0.012 UI and
        medium 31↔32 −0.021 UI at 900 MHz, because the off cells sit at vdda.
      - costs spur margin
-     - None yet. A dump held near ictl's level would cut each by about five. Listed in ``signoff/pending``
-       as fine-carry-kick.
-     - Loop bench, ``loop.spur_dbc``.
+     - As G2. The scratch bench of ``doc/failure_bank_carry.rst`` read these carries two to three times
+       larger before the fix.
+     - As G2.
    * - Q4
      - Medium and fine cells of narrow width missed their ratios to the unit by up to 46 %, so the loop
        gain at ff left the bandwidth rows.

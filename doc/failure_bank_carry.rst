@@ -1,0 +1,142 @@
+Bank carries
+============
+
+The medium and fine cells steer their currents into the ring's starving node ictl or into a dump node.
+The dump is held near ictl's level by an nmos replica of a conducting ring device (gate and drain at vdda,
+8 µm by 0.13 µm) with a bleed of three coarse cells, so it tracks ictl over process, supply and temperature
+and moves little with the dumped current. Both switches of a cell are nmos devices. Each bit drives them
+through two matched paths (an inverter pair for the output switch, a pass gate and an inverter for the dump
+switch) with a weak cross-coupled pair across the two gates, so the gates cross together and neither
+switch lags the other. The medium cells have cascodes biased near 0.8 V, so what moves at a switch node is
+a few femtofarads of diffusion instead of the cells' large drains. A bank update therefore brings almost no
+charge into ictl.
+
+The first cells of the quiet chain dumped into vdda through pmos switches. A cell that turned on brought its
+drain from vdda down to ictl, about 0.67 V at tt, and that charge went into the ring's node.
+
+Causes
+------
+
+Scratch runs separated the causes. Each run held the schematics of the bias, medium and fine banks with
+the extracted ring and coarse DAC of the last clean-clone sign-off run, at trim and tilt from that run's dco
+bench, with code sources through 1 kohm and 40 fF. The kick is the phase of a straight-line fit to the ring's
+edges over 25 to 55 ns after the update, less that of a fit over the 30 ns before it, both taken at the
+update instant. The runs marked *diagnostic* replace a part by an ideal source to take it out of the
+question, and are not designs.
+
+.. list-table:: Kicks in UI at tt, coarse code 11 (879 MHz)
+   :header-rows: 1
+
+   * - run
+     - fine 63→64
+     - fine 64→63
+     - medium 31→32
+     - medium 32→31
+   * - first cells, dump into vdda
+     - −0.0168
+     - −0.0205
+     - −0.0711
+     - −0.0684
+   * - no junction area on the cells' drains (diagnostic)
+     - −0.0117
+     - −0.0155
+     - −0.0529
+     - −0.0503
+   * - code edges of 1 ns
+     - −0.0157
+     - −0.0187
+     - −0.0778
+     - −0.0748
+   * - nmos dump into a source at ictl's mean, 0.533 V (diagnostic)
+     - +0.0018
+     - −0.0017
+     - −0.0012
+     - +0.0009
+   * - the same at 0.45 V (diagnostic)
+     - +0.0030
+     - +0.0009
+     - +0.0043
+     - +0.0057
+   * - the same at 0.62 V (diagnostic)
+     - +0.0015
+     - −0.0038
+     - −0.0060
+     - −0.0019
+
+The dump's level sets the carry. The switches' edges do not, and the cells' junctions carry about a
+third of the drain charge. The earlier figures of the design review (Q3: −0.008, −0.012 and −0.021 UI)
+came from a shorter window and an earlier code, and read the carries two to three times low. A pmos dump
+into a node near ictl does not work: a pmos switch cannot pass 0.53 V, the cells' drains fell to a few
+millivolts and the carries cost 0.3 to 1.2 UI.
+
+With the dump at ictl's level and ideal complementary gate drive the carries cost under 0.002 UI. A
+level within about 60 mV of ictl keeps them under 0.005 UI. ictl's mean moves from 0.595 V at coarse code 3 to
+0.533 V at code 11 at tt (0.528 to 0.457 V at ss, 0.681 to 0.625 V at ff), and the replica sits near the
+middle of each corner's span (0.560, 0.496 and 0.642 V).
+
+Attempts on the medium carry
+----------------------------
+
+The fine carries met 0.005 UI with the first working dump. The medium carry took four designs. Every
+figure below is from the same scratch bench.
+
+1. nmos dump at the replica's level, with one local inverter a bit: medium 31→32 −0.0091 UI and 32→31
+   −0.0050 UI at tt code 11. With the switches sized by the cell's current (0.3 to 2 µm) −0.0055 and
+   −0.0061 UI, and −0.0054 and −0.0043 UI at ss code 3. The phase is lost within one ring period of the
+   update, with no tail.
+2. Drivers skewed so that each switch turns on before the other turns off: +0.0012 and +0.0092 UI at tt
+   code 11, and +0.0103 and +0.0220 UI at ss code 3. The sign followed the drivers' timing.
+3. Cascoded medium cells with one inverter a bit: −0.0040 and −0.0039 UI at tt code 11, but −0.0067 and
+   −0.0075 UI at ss code 11. An ammeter in the medium bank's output showed 5 to 6 fC entering ictl within
+   200 ps of either carry, and the node voltages showed a gap of about 50 ps in which both switches of a
+   turning-off cell were open, because the inverter's output rose after the bit fell.
+4. Matched drive paths (committed). With equal delays the gap went, and what was left changed sign with the
+   carry's direction (−0.0051 and +0.0058 UI at the worst corner): bit 5 lagged the other bits by about
+   40 ps, because one first-stage size drove a second stage six times larger. Scaling bit 5's and bit 4's
+   first stages to their loads removed it:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner, code
+        - fine 63→64
+        - fine 64→63
+        - medium 31→32
+        - medium 32→31
+      * - tt, 3
+        - +0.0021
+        - −0.0007
+        - +0.0004
+        - +0.0026
+      * - tt, 11
+        - +0.0014
+        - −0.0013
+        - +0.0003
+        - +0.0017
+      * - ss, 3
+        - +0.0021
+        - −0.0003
+        - +0.0018
+        - +0.0041
+      * - ss, 11
+        - +0.0002
+        - −0.0021
+        - −0.0031
+        - −0.0010
+      * - ff, 3
+        - +0.0022
+        - −0.0001
+        - +0.0002
+        - +0.0024
+      * - ff, 11
+        - +0.0018
+        - −0.0018
+        - +0.0005
+        - +0.0013
+
+Narrower switches for bits 4 and 5 do not help. At ss and code 11 a 1.2 µm switch for bit 5 dropped the
+cell's drain out of saturation and the carry's step fell from 2.85 MHz to 0.19 MHz.
+
+The dco bench prints the carries at every corner on the extracted ring and coarse DAC (``kick_fine_ui`` and
+``kick_medium_ui``), and the rows ``carry_fine`` and ``carry_medium`` of ``signoff/catch_step.toml`` hold
+them to 0.005 UI.
