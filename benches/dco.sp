@@ -1,4 +1,4 @@
-dco bench: trim, tilt, coarse sweep and bank spans
+dco bench: trim, tilt, coarse sweep, bank spans and carry kicks
 
 * supply through the package, with the IP's damped decoupling of vdda as in catch_step_analog
 * The ring draws about 1 mA in pulses at three times its frequency, and an undamped decoupling capacitor
@@ -367,15 +367,26 @@ let span_code[c_mid] = 1
 let span_code[c_hi] = 1
 let span_code[16] = 1
 
+* carry records for model/bank_kick.py
+* At the lowest code at or above 450 MHz and at the code nearest 900 MHz the run sets medium 31 and fine 63,
+* then crosses fine 63 to 64 and back and medium 31 to 32 and back, reading about 20 periods after each.
+* The code nearest 900 MHz is picked from the last step, because the code above is not read yet.
+let carry_next = 0
+let carry_done = 0*vector(17)
+let kick_code = vector(2)
+let kick_at = vector(8)
+
 * The run's length is bounded from the lowest frequency expected at each code, and it stops
 * at the end of the last window. The step limit is a twentieth of the top code's period.
 let f_low = 0.8*(f_ref - 60e6*c_lo)
 let t_max = 40e-12
 let t_bound = 20e-9 + 8/f_low + 17*(settle_codes + 8.2/f_low) + 20*(settle_lines + 11.2/(0.4*f_low))
+* two carry records of five windows, and their returns to mid-scale
+let t_bound = t_bound + 2*(6*settle_lines + 5*20.2/f_low)
 let t_now = 0
 let code = 0
 delete all
-save v(xring.a3) v(ckv) i(vring)
+save v(xring.a3) v(ckv) i(vring) v(xbias.pf) v(vdda)
 while code lt 17
   let f_b = f_low - 140e6
   if f_b lt 0.4*f_low
@@ -390,7 +401,7 @@ while code lt 17
   else
     let k = code - 1
     alter vc$&k dc = $&vdd_v
-    if span_code[code - 1] eq 1
+    if span_code[code - 1] eq 1 or carry_done[code - 1] eq 1
       alter vm5 dc = $&vdd_v
       alter vf6 dc = $&vdd_v
       let k = 0
@@ -399,8 +410,15 @@ while code lt 17
         let k = k + 1
       end
     end
+    if carry_done[code - 1] eq 1
+      let k = 0
+      while k lt 5
+        alter vm$&k dc = 0
+        let k = k + 1
+      end
+    end
     * the banks' return to mid-scale moves the unit line as much as their span did
-    if span_code[code - 1] eq 1
+    if span_code[code - 1] eq 1 or carry_done[code - 1] eq 1
       let t_settle = settle_lines + 4/f_low
     end
     let t_a = t_now + t_settle
@@ -501,6 +519,123 @@ while code lt 17
     let f_f127[code] = 6/(e10 - e9)
     let late[0] = late + (e4 gt t_s2) + (e6 gt t_s3) + (e8 gt t_s4) + (e10 gt t_s5)
   end
+
+  * carry record
+  let carry_here = 0
+  if carry_next eq 0
+    if f_mid[code] ge 450e6
+      let carry_here = 1
+    end
+  else
+    if carry_next eq 1
+      if code eq 16
+        let carry_here = 1
+      else
+        let f_above = 2*f_mid[code] - f_mid[code - 1]
+        if 900e6 - f_mid[code] le f_above - 900e6
+          let carry_here = 1
+        end
+      end
+    end
+  end
+  if carry_here eq 1
+    let record = carry_next
+    let kick_code[record] = code
+    let carry_done[code] = 1
+    let t_window = 20/f_mid[code]
+
+    * medium 31, fine 63
+    alter vm5 dc = 0
+    alter vf6 dc = 0
+    let k = 0
+    while k lt 6
+      alter vf$&k dc = $&vdd_v
+      if k lt 5
+        alter vm$&k dc = $&vdd_v
+      end
+      let k = k + 1
+    end
+    let n_first = length(time) - 1
+    let t_c = time[n_first] + settle_lines + t_window
+    delete all
+    stop when time > $&t_c
+    resume
+
+    * fine 64
+    let n_last = length(time) - 1
+    let kick_at[4*record] = time[n_last]
+    alter vf6 dc = $&vdd_v
+    let k = 0
+    while k lt 6
+      alter vf$&k dc = 0
+      let k = k + 1
+    end
+    let t_c = time[n_last] + settle_lines + t_window
+    delete all
+    stop when time > $&t_c
+    resume
+
+    * fine 63
+    let n_last = length(time) - 1
+    let kick_at[4*record + 1] = time[n_last]
+    alter vf6 dc = 0
+    let k = 0
+    while k lt 6
+      alter vf$&k dc = $&vdd_v
+      let k = k + 1
+    end
+    let t_c = time[n_last] + settle_lines + t_window
+    delete all
+    stop when time > $&t_c
+    resume
+
+    * medium 32
+    let n_last = length(time) - 1
+    let kick_at[4*record + 2] = time[n_last]
+    alter vm5 dc = $&vdd_v
+    let k = 0
+    while k lt 5
+      alter vm$&k dc = 0
+      let k = k + 1
+    end
+    let t_c = time[n_last] + settle_lines + t_window
+    delete all
+    stop when time > $&t_c
+    resume
+
+    * medium 31
+    let n_last = length(time) - 1
+    let kick_at[4*record + 3] = time[n_last]
+    alter vm5 dc = 0
+    let k = 0
+    while k lt 5
+      alter vm$&k dc = $&vdd_v
+      let k = k + 1
+    end
+    let t_c = time[n_last] + settle_lines + t_window
+    delete all
+    stop when time > $&t_c
+    resume
+
+    * the record from the first setting on, with its own time scale
+    * setscale lets wrdata write the slice against its own times, and the run's scale is put back at once.
+    let n_last = length(time) - 1
+    let t_now = time[n_last]
+    let kick_time = time[n_first, n_last]
+    let ring_a3 = v(xring.a3)[n_first, n_last]
+    let bias_pf = v(xbias.pf)[n_first, n_last]
+    let supply = v(vdda)[n_first, n_last]
+    setscale kick_time
+    set wr_vecnames
+    set wr_singlescale
+    set kick_file = "kick_code{$&code}.txt"
+    wrdata $kick_file ring_a3 bias_pf supply
+    unset wr_singlescale
+    unset wr_vecnames
+    setscale time
+    unlet kick_time ring_a3 bias_pf supply
+    let carry_next = carry_next + 1
+  end
   if late gt 0 or f_mid[code] lt f_low
     let bad = bad + 1
     echo "check failed at code $&code"
@@ -518,8 +653,27 @@ if t_now gt t_bound
   let bad = bad + 1
   echo "sweep ran past its bound"
 end
+if carry_next lt 2
+  let bad = bad + 1
+  echo "carry records at $&carry_next codes, not 2"
+end
 delete all
 destroy all
+
+* update instants of the carry records, in their order
+let carry_codes = carry_next
+print settle_lines carry_codes > kick_updates.txt
+let record = 0
+while record lt carry_next
+  let code = kick_code[record]
+  let carry_code$&record = code
+  let fine_up_code$&code = kick_at[4*record]
+  let fine_down_code$&code = kick_at[4*record + 1]
+  let medium_up_code$&code = kick_at[4*record + 2]
+  let medium_down_code$&code = kick_at[4*record + 3]
+  print carry_code$&record fine_up_code$&code fine_down_code$&code medium_up_code$&code medium_down_code$&code >> kick_updates.txt
+  let record = record + 1
+end
 
 * figures
 let steps = vector(16)
