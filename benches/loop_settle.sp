@@ -22,6 +22,7 @@ xref2 refmid fref vddd 0 beh_inv wn=2u wp=4u
 
 * oscillator and its load
 xdco vdda 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 m0 m1 m2 m3 m4 m5 f0 f1 f2 f3 f4 f5 f6 ckv beh_dco fc00={beh_fc00} fc01={beh_fc01} fc02={beh_fc02} fc03={beh_fc03} fc04={beh_fc04} fc05={beh_fc05} fc06={beh_fc06} fc07={beh_fc07} fc08={beh_fc08} fc09={beh_fc09} fc10={beh_fc10} fc11={beh_fc11} fc12={beh_fc12} fc13={beh_fc13} fc14={beh_fc14} fc15={beh_fc15} fc16={beh_fc16} km={beh_km} kf={beh_kf} vbit={vdd}
++ kick_fine_up={beh_kick_fine_up} kick_fine_down={beh_kick_fine_down} kick_medium_up={beh_kick_medium_up} kick_medium_down={beh_kick_medium_down}
 xload ckv ckv_load vddd 0 beh_inv wn=2u wp=4u
 
 * register set-up clock for the logic, before the first reference edge

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import make_bridges, measure, ngspice  # noqa: E402
+from model import bank_kick, make_bridges, measure, ngspice  # noqa: E402
 
 FREF = 50e6
 FCW_LOOP = 18.0
@@ -63,6 +63,14 @@ def measure_dco(corner):
     """Trim search and code table, by the product's order, from benches/dco.sp."""
     names = ["trim", "tilt", "c_mid", "medium_step_mhz", "fine_step_mhz"] + [f"f_code{n}" for n in range(17)]
     return require(corner.run("dco.sp", "dco"), names, "dco.sp")
+
+
+def measure_kicks(corner):
+    """The carry kicks from the records that dco.sp leaves in its run folder, as its post script reads them."""
+    try:
+        return bank_kick.figures(corner.folder / "dco")
+    except bank_kick.KickError as error:
+        raise SystemExit(f"dco.sp's carry records: {error}")
 
 
 def measure_tdc(corner):
@@ -262,6 +270,23 @@ def bank_steps(dco, coarse):
     return tuple(a + share * (b - a) for a, b in zip(read[lower], read[upper]))
 
 
+def kick_parameters(dco, target_mhz=FCW_LOOP * FREF / 1e6):
+    """The behavioural oscillator's carry kicks: the signed kicks that dco.sp read at the coarse code nearest
+    the loop's frequency, among the codes with carry records."""
+    codes = [code for code in range(17)
+             if all(f"kick_{carry}_ui_code{code}" in dco for carry in bank_kick.CARRIES)]
+    if not codes:
+        raise ValueError("dco.sp gave no carry record")
+    code = min(codes, key=lambda n: abs(dco[f"f_code{n}"] - target_mhz))
+    values = {}
+    for carry in bank_kick.CARRIES:
+        kick = float(dco[f"kick_{carry}_ui_code{code}"])
+        if not math.isfinite(kick) or abs(kick) >= 0.5:
+            raise ValueError(f"dco.sp's {carry} kick at coarse code {code} is {kick} UI")
+        values[f"beh_kick_{carry}"] = f"{kick:.6g}"
+    return values
+
+
 def behavioural(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, name, step_cycle=0):
     """The transistor run's twin on the settling run's behavioural oscillator and phase domain."""
     folder = corner.folder / name
@@ -273,6 +298,7 @@ def behavioural(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, 
     # the bank steps at the run's own coarse word, which these runs keep, instead of those at c_mid
     try:
         medium_step, fine_step = bank_steps(dco, coarse)
+        values.update(kick_parameters(dco))
     except ValueError as error:
         raise SystemExit(f"behavioural oscillator: {error}")
     values.update(beh_km=f"{medium_step * 1e6:.6g}", beh_kf=f"{fine_step * 1e6:.6g}",
@@ -408,6 +434,7 @@ def main(argv):
                   file=sys.stderr)
         return
     dco = measure_dco(corner)
+    dco.update(measure_kicks(corner))
     tdc = measure_tdc(corner)
     coarse, medium, fine = preset(dco, FCW_LOOP)
 

@@ -218,3 +218,48 @@ def test_bank_steps_use_the_nearest_codes_on_either_side():
 def test_missing_or_garbled_bank_steps_fail(table, coarse):
     with pytest.raises(ValueError):
         corner.bank_steps(table, coarse)
+
+
+def kick_table(frequencies, **records):
+    """The code table and dco.sp's carry kicks, from code=(fine up, fine down, medium up, medium down)."""
+    table = {f"f_code{code}": frequency for code, frequency in enumerate(frequencies)}
+    for name, kicks in records.items():
+        for carry, kick in zip(("fine_up", "fine_down", "medium_up", "medium_down"), kicks):
+            table[f"kick_{carry}_ui_code{name[1:]}"] = kick
+    return table
+
+
+LOW = (-0.004, -0.006, -0.011, 0.002)
+HIGH = (-0.008, -0.012, -0.021, 0.015)
+
+
+@pytest.mark.parametrize("frequencies", [[350 + 50 * n for n in range(17)], [352 + 49.5 * n for n in range(17)]])
+def test_kick_parameters_come_from_the_code_nearest_900_mhz(frequencies):
+    # code 11 is 900 and 896.5 MHz in the two tables, code 3 far below
+    for records in (dict(c3=LOW, c11=HIGH), dict(c11=HIGH, c3=LOW)):
+        values = corner.kick_parameters(kick_table(frequencies, **records))
+        assert {name: float(value) for name, value in values.items()} == {
+            "beh_kick_fine_up": -0.008, "beh_kick_fine_down": -0.012,
+            "beh_kick_medium_up": -0.021, "beh_kick_medium_down": 0.015}
+
+
+def test_kick_parameters_take_the_nearer_of_two_codes_either_side():
+    frequencies = [350 + 50 * n for n in range(17)]
+    frequencies[12] = 948.0
+    values = corner.kick_parameters(kick_table(frequencies, c10=LOW, c12=HIGH))
+    assert float(values["beh_kick_medium_up"]) == -0.021
+    frequencies[10] = 853.0
+    values = corner.kick_parameters(kick_table(frequencies, c10=LOW, c12=HIGH))
+    assert float(values["beh_kick_medium_up"]) == -0.011
+
+
+@pytest.mark.parametrize("table", [
+    kick_table([350 + 50 * n for n in range(17)]),
+    {name: value for name, value in kick_table([350 + 50 * n for n in range(17)], c11=HIGH).items()
+     if name != "kick_medium_down_ui_code11"},
+    kick_table([350 + 50 * n for n in range(17)], c11=(-0.008, math.nan, -0.021, 0.015)),
+    kick_table([350 + 50 * n for n in range(17)], c11=(-0.008, -0.012, 1.5, 0.015)),
+])
+def test_missing_or_garbled_kicks_fail(table):
+    with pytest.raises(ValueError):
+        corner.kick_parameters(table)
