@@ -256,3 +256,18 @@ With the cells sinking from the ring's starving node, their output conductance c
 into iout, and 2 ns averages that hold no whole number of periods moved by ±4.5 µA, twice the 4 % band of
 a unit step. The bench read 84 ns, the whole window. Every average now runs over two whole ring periods,
 and the settling reads 4 ns at tt (schematic).
+
+Sweep readings that move with the run's history
+-----------------------------------------------
+The dco bench's carry records add about 330 ns at two coarse codes to its one transient, and the sweep's
+other figures then moved against the previous deck (``signoff sim signoff/catch_step.toml dco --samples 0``,
+extracted core). At tt and ss every figure moved by less than 1.1 %. At ff ``medium_span_steps`` rose from
+3.13 to 3.22 and the medium step at code 16 by 4.4 %. In the schematic run at tt ``fine_span_steps`` fell
+from 3.97 to 2.79 steps, because the deck's measure of the first edge at fine 127 and code 16 came 14 ps
+before the crossing in the waveform that a scratch copy of the run saved, while every other edge that the
+deck measured in that run agreed with the saved waveform within 0.5 ps. The bias lines did not move (pf less
+vdda and iref within 0.3 µV between the two runs at the same readings), so the change lies in the ring's
+readings of three and six periods. Those start just after a stop and resume of the run, which alone moved
+the ring's period by up to 0.1 % for the next few periods (code 14, the same two schematic runs). The
+Results table keeps the figures of the previous deck. Readings over more periods, or fitted lines as in ``model/bank_kick.py``,
+would make the sweep's figures independent of the history.

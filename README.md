@@ -126,9 +126,10 @@ The whole loop on transistors (ring, DACs, bias, TDC, retimer, VPA, output buffe
 logic in ngspice's d_cosim under Icarus) costs about 8 s of CPU time a nanosecond at tt, so the run that the
 specification describes takes over 30 minutes a corner. The loop bench therefore uses the two-run form:
 - the settling run, with the behavioural oscillator (`benches/beh_dco.sp`, its code table, medium and fine
-  steps measured by `benches/dco.sp` at the corner) and the behavioural phase domain (`tb/beh_phase.sv`, its
-  stage delay measured by `benches/tdc.sp`) around the real logic, from the preset with a 0.25 UI phase
-  error in gear 0, for 60 reference cycles, in which ten settled cycles must follow the realignment;
+  steps and carry kicks measured by `benches/dco.sp` at the corner) and the behavioural phase domain
+  (`tb/beh_phase.sv`, its stage delay measured by `benches/tdc.sp`) around the real logic, from the preset
+  with a 0.25 UI phase error in gear 0, for 60 reference cycles, in which ten settled cycles must follow
+  the realignment;
 - a transistor run of 18 reference cycles started from the settled words, with a 0.25 UI offset. It starts
   from the operating point of the whole deck, with only the code nodes, one ring node and the ring's output
   held while ngspice finds it. It shows the count (every phase advance equal to FCW within a tenth of a
@@ -188,6 +189,70 @@ and not measured again on the quiet chain, whose whole CI run took 75 minutes:
 
 In the CI run, with every core busy, the phase bench took 19, 25 and 17 minutes of wall time at tt, ss and
 ff against its 30, and the loop bench on the extracted core 42, 41 and 47 minutes against its 100.
+
+## Carry kicks
+
+The ring loses phase when a bank word crosses its major carry, and the dco bench measures it. At two coarse
+codes, the lowest at or above 450 MHz and the one nearest 900 MHz, the sweep sets medium 31 and fine 63 and
+then steps fine 63 to 64, fine 64 to 63, medium 31 to 32 and medium 32 to 31. Each setting waits
+`settle_lines` (25 ns, five time constants of the unit line) and is then read for about 20 ring periods.
+The code nearest 900 MHz is chosen from the last coarse step, because the code above has not been read
+when the sweep reaches it. The run writes each record (`kick_codeN.txt`, the ring node a3, pf and vdda from
+the first setting to the last window) and the update instants (`kick_updates.txt`) into its folder, and the
+banks return to mid-scale with the next coarse step, which then waits `settle_lines` as after a bank span.
+
+`model/bank_kick.py` is the bench's post script. Around each update it finds the rising crossings of a3 at
+mid-swing, fits a straight line of edge index against time to the edges of the window before the update and
+to those of the window after it, and extrapolates both lines to the update instant. The kick is the second
+line less the first there, in UI, and is positive when the ring gains phase. pf's 40 pF filter capacitor is
+returned to vdda, so pf follows the supply, and a charge that reached the filter shows as a shift of pf less
+vdda, which the filter would pay out over tens of microseconds.
+
+| figure | unit | meaning |
+|---|---|---|
+| `kick_CARRY_ui_codeN` | UI | signed kick of one update at coarse code N |
+| `f_before_CARRY_mhz_codeN`, `f_after_CARRY_mhz_codeN` | MHz | settled frequency in the windows before and after it |
+| `pf_shift_CARRY_uv_codeN` | µV | shift of pf between the two windows' means |
+| `pf_vdda_shift_CARRY_uv_codeN` | µV | the same for pf less vdda |
+| `kick_fine_ui`, `kick_medium_ui` | UI | largest magnitude over both directions and both codes |
+
+CARRY is `fine_up` (63 to 64), `fine_down` (64 to 63), `medium_up` (31 to 32) or `medium_down` (32 to 31).
+The carry records add about 20 % to the bench's CPU time (5.0 against 4.2 minutes for the schematic run at
+tt). The bench changes its codes while the transient is stopped, and a stop and resume with no code change
+moved the ring's phase by at most 0.0005 UI at 895 MHz and 0.0001 UI at 495 MHz (a scratch copy of the
+schematic tt run with the updates' `alter` lines removed), which bounds the reading's own error. The records
+moved the sweep's other figures by up to 4.4 % against the previous deck (`doc/design_failures.rst`), and
+the Results table keeps the figures of the previous deck.
+
+The behavioural oscillator takes the four signed kicks at the code nearest 900 MHz (`kick_parameters()` in
+`model/corner.py`) as `kick_fine_up`, `kick_fine_down`, `kick_medium_up` and `kick_medium_down`, the phase
+in UI for each rise or fall of fb6 and mb5, applied as a frequency impulse. `tests/test_beh_dco.py` runs it
+alone in ngspice across both carries in both directions and reads each kick back within 10 %.
+
+Kicks from `signoff sim signoff/catch_step.toml dco --samples 0`, schematic at tt and on the extracted core at
+every corner, with the code's frequency at mid-scale:
+
+| corner, source | code (MHz) | fine up | fine down | medium up | medium down |
+|---|---|---|---|---|---|
+| tt, schematic | 3 (498.2) | −0.0160 | −0.0200 | −0.0656 | −0.0673 |
+| tt, schematic | 11 (897.9) | −0.0152 | −0.0183 | −0.0609 | −0.0583 |
+| tt, extracted core | 3 (487.5) | −0.0188 | −0.0230 | −0.0782 | −0.0797 |
+| tt, extracted core | 11 (882.4) | −0.0168 | −0.0207 | −0.0704 | −0.0686 |
+| ss, extracted core | 3 (498.4) | −0.0206 | −0.0239 | −0.0790 | −0.0807 |
+| ss, extracted core | 11 (893.4) | −0.0200 | −0.0211 | −0.0688 | −0.0702 |
+| ff, extracted core | 3 (472.7) | −0.0180 | −0.0226 | −0.0746 | −0.0766 |
+| ff, extracted core | 12 (914.4) | −0.0174 | −0.0204 | −0.0708 | −0.0686 |
+
+Every kick is a loss. `kick_fine_ui` is 0.020 to 0.024 UI and `kick_medium_ui` 0.067 to 0.081 UI, against
+the target of 0.005 UI per carry. pf less vdda moved by at most 0.12 µV across any update, so the carries leave
+no charge on the filter that these windows can see. On the extracted core at ss the fine carry at code 11 is
+not monotonic: fine 63 to 64 lowered the frequency by 10 kHz and fine 64 to 63 raised it by 2 kHz, where one
+fine step at code 10 is 89 kHz.
+
+The loop rows in Results predate the kick terms. Settling runs with them, from `settle()` in `model/corner.py`
+on the extracted-core dco runs above and the tdc bench's stage delay (scratch runs outside the loop bench),
+locked at tt, ss and ff 200, 160 and 360 ns after the realignment. The fine word crossed 64 once at tt (53 to
+93, the realignment's kick) and once at ff (67 to 63), and stayed above it at ss.
 
 ## Start-up, calibration and the controller
 
