@@ -140,3 +140,148 @@ cell's drain out of saturation and the carry's step fell from 2.85 MHz to 0.19 M
 The dco bench prints the carries at every corner on the extracted ring and coarse DAC (``kick_fine_ui`` and
 ``kick_medium_ui``), and the rows ``carry_fine`` and ``carry_medium`` of ``signoff/catch_step.toml`` hold
 them to 0.005 UI.
+
+Measurement
+-----------
+
+The dco bench reads every carry at two coarse codes, the lowest at or above 450 MHz and the one nearest
+900 MHz (chosen from the last coarse step, because the code above has not been read when the sweep reaches
+it). There the sweep sets medium 31 and fine 63 and then steps fine 63 to 64, fine 64 to 63, medium 31 to
+32 and medium 32 to 31. Each setting waits ``settle_lines`` (25 ns, five time constants of the unit line)
+and is read for about 20 ring periods. The run writes each record (``kick_codeN.txt``: the ring node a3, pf
+and vdda) and the update instants (``kick_updates.txt``) into its folder, and the banks return to mid-scale
+with the next coarse step.
+
+``model/bank_kick.py`` is the bench's post script. Around each update it finds the rising crossings of a3 at
+mid-swing, fits a straight line of edge index against time to the edges before the update and to those of
+the window after it, and takes the second line less the first at the update instant, in UI, positive when
+the ring gains phase. pf's 40 pF capacitor returns to vdda, so pf follows the supply, and a charge that
+reached the filter would show as a shift of pf less vdda, which the filter would pay out over tens of
+microseconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - meaning
+   * - ``kick_CARRY_ui_codeN``
+     - UI
+     - signed cost of one update at coarse code N
+   * - ``f_before_CARRY_mhz_codeN``, ``f_after_CARRY_mhz_codeN``
+     - MHz
+     - settled frequency in the windows before and after it
+   * - ``pf_shift_CARRY_uv_codeN``, ``pf_vdda_shift_CARRY_uv_codeN``
+     - µV
+     - shift of pf, and of pf less vdda, between the two windows' means
+   * - ``kick_fine_ui``, ``kick_medium_ui``
+     - UI
+     - largest magnitude over both directions and both codes
+
+CARRY is ``fine_up`` (63 to 64), ``fine_down``, ``medium_up`` (31 to 32) or ``medium_down``. The records add
+about 20 % to the bench's CPU time. The bench changes codes while the transient is stopped, and a stop and
+resume with no code change moved the ring's phase by at most 0.0005 UI at 895 MHz (a scratch copy of the
+schematic tt run with the updates' ``alter`` lines removed), which bounds the reading's own error.
+
+The behavioural oscillator of the loop bench takes the four signed kicks at the code nearest 900 MHz
+(``kick_parameters()`` in ``model/corner.py``) as the phase for each rise or fall of fb6 and mb5, applied as
+a frequency impulse. ``tests/test_beh_dco.py`` runs it alone in ngspice across both carries in both
+directions and reads each kick back within 10 %.
+
+With the first cells, the bench read these kicks (``signoff sim signoff/catch_step.toml dco --samples 0``,
+schematic at tt and extracted core at every corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, source
+     - code (MHz)
+     - fine up
+     - fine down
+     - medium up
+     - medium down
+   * - tt, schematic
+     - 3 (498.2)
+     - −0.0160
+     - −0.0200
+     - −0.0656
+     - −0.0673
+   * - tt, schematic
+     - 11 (897.9)
+     - −0.0152
+     - −0.0183
+     - −0.0609
+     - −0.0583
+   * - tt, extracted core
+     - 11 (882.4)
+     - −0.0168
+     - −0.0207
+     - −0.0704
+     - −0.0686
+   * - ss, extracted core
+     - 3 (498.4)
+     - −0.0206
+     - −0.0239
+     - −0.0790
+     - −0.0807
+   * - ff, extracted core
+     - 12 (914.4)
+     - −0.0174
+     - −0.0204
+     - −0.0708
+     - −0.0686
+
+pf less vdda moved by at most 0.12 µV across any update, so no carry reaches the filter.
+
+With the committed cells (same command, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code (MHz)
+     - fine up
+     - fine down
+     - medium up
+     - medium down
+   * - tt
+     - 3 (476.3)
+     - +0.0018
+     - −0.0006
+     - +0.0011
+     - +0.0035
+   * - tt
+     - 12 (922.2)
+     - +0.0009
+     - −0.0022
+     - −0.0010
+     - +0.0016
+   * - ss
+     - 3 (481.5)
+     - +0.0020
+     - −0.0002
+     - +0.0011
+     - +0.0041
+   * - ss
+     - 11 (878.5)
+     - −0.0000
+     - −0.0018
+     - −0.0031
+     - −0.0011
+   * - ff
+     - 3 (461.2)
+     - +0.0021
+     - −0.0004
+     - −0.0003
+     - +0.0024
+   * - ff
+     - 12 (909.5)
+     - +0.0006
+     - −0.0018
+     - −0.0005
+     - +0.0015
+
+At ss and code 11 the fine carry is not monotonic, with the first cells as with these: fine 63 to 64 lowers
+the frequency by 16 kHz where one fine step is about 90 kHz there. The cause is not traced yet; a candidate
+is the drop across the fine bank's switches, all 0.3 µm wide whatever their cell's current, which leaves the
+64-unit cell's drain lowest.
