@@ -4,9 +4,9 @@
 * Each cell steers into iout or into the medium bank's dump, near ictl's level, with the medium cells' drivers.
 
 xms0 d0 iref vss vss sg13_lv_nmos w=0.3u l=36u m=1
-xmo0 d0 g0 iout vss sg13_lv_nmos w=0.3u l=0.13u $ switches sized to the cell's current; a carry turns on and off about equal widths
+xmo0 d0 g0 iout vss sg13_lv_nmos w=0.3u l=0.13u $ bits 5 and 6 wider, or the 64-unit cell's drain sits lowest at ss
 xmd0 d0 b0 dump vss sg13_lv_nmos w=0.3u l=0.13u
-xa0p a0 f0 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ first stage and pass gate of equal delay, so g and b cross together
+xa0p a0 f0 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ drivers as in the medium bank
 xa0n a0 f0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xt0n f0 vdda t0 vss sg13_lv_nmos w=0.3u l=0.13u
 xt0p f0 vss t0 vdda sg13_lv_pmos w=0.6u l=0.13u
@@ -14,7 +14,7 @@ xg0p g0 a0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xg0n g0 a0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xc0p b0 t0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xc0n b0 t0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xk0p b0 g0 vdda vdda sg13_lv_pmos w=0.15u l=0.5u $ weak cross-coupled pair holds g and b complementary through the crossing
+xk0p b0 g0 vdda vdda sg13_lv_pmos w=0.15u l=0.5u
 xk0n b0 g0 vss vss sg13_lv_nmos w=0.15u l=0.5u
 xl0p g0 b0 vdda vdda sg13_lv_pmos w=0.15u l=0.5u
 xl0n g0 b0 vss vss sg13_lv_nmos w=0.15u l=0.5u
@@ -84,32 +84,32 @@ xl4p g4 b4 vdda vdda sg13_lv_pmos w=0.15u l=0.5u
 xl4n g4 b4 vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 xms5 d5 iref vss vss sg13_lv_nmos w=0.3u l=36u m=32
-xmo5 d5 g5 iout vss sg13_lv_nmos w=0.3u l=0.13u
-xmd5 d5 b5 dump vss sg13_lv_nmos w=0.3u l=0.13u
-xa5p a5 f5 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ first stage scaled to its load, or bit 5 lags the others by about 40 ps
+xmo5 d5 g5 iout vss sg13_lv_nmos w=0.5u l=0.13u
+xmd5 d5 b5 dump vss sg13_lv_nmos w=0.5u l=0.13u
+xa5p a5 f5 vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xa5n a5 f5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xt5n f5 vdda t5 vss sg13_lv_nmos w=0.3u l=0.13u
 xt5p f5 vss t5 vdda sg13_lv_pmos w=0.6u l=0.13u
-xg5p g5 a5 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xg5n g5 a5 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xc5p b5 t5 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xc5n b5 t5 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xg5p g5 a5 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xg5n g5 a5 vss vss sg13_lv_nmos w=0.25u l=0.13u
+xc5p b5 t5 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xc5n b5 t5 vss vss sg13_lv_nmos w=0.25u l=0.13u
 xk5p b5 g5 vdda vdda sg13_lv_pmos w=0.15u l=0.5u
 xk5n b5 g5 vss vss sg13_lv_nmos w=0.15u l=0.5u
 xl5p g5 b5 vdda vdda sg13_lv_pmos w=0.15u l=0.5u
 xl5n g5 b5 vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 xms6 d6 iref vss vss sg13_lv_nmos w=0.3u l=36u m=64
-xmo6 d6 g6 iout vss sg13_lv_nmos w=0.3u l=0.13u
-xmd6 d6 b6 dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmo6 d6 g6 iout vss sg13_lv_nmos w=1u l=0.13u
+xmd6 d6 b6 dump vss sg13_lv_nmos w=1u l=0.13u
 xa6p a6 f6 vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xa6n a6 f6 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xt6n f6 vdda t6 vss sg13_lv_nmos w=0.3u l=0.13u
 xt6p f6 vss t6 vdda sg13_lv_pmos w=0.6u l=0.13u
-xg6p g6 a6 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xg6n g6 a6 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xc6p b6 t6 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xc6n b6 t6 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xg6p g6 a6 vdda vdda sg13_lv_pmos w=1u l=0.13u
+xg6n g6 a6 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xc6p b6 t6 vdda vdda sg13_lv_pmos w=1u l=0.13u
+xc6n b6 t6 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xk6p b6 g6 vdda vdda sg13_lv_pmos w=0.15u l=0.5u
 xk6n b6 g6 vss vss sg13_lv_nmos w=0.15u l=0.5u
 xl6p g6 b6 vdda vdda sg13_lv_pmos w=0.15u l=0.5u
