@@ -268,6 +268,6 @@ before the crossing in the waveform that a scratch copy of the run saved, while 
 deck measured in that run agreed with the saved waveform within 0.5 ps. The bias lines did not move (pf less
 vdda and iref within 0.3 µV between the two runs at the same readings), so the change lies in the ring's
 readings of three and six periods. Those start just after a stop and resume of the run, which alone moved
-the ring's period by up to 0.1 % for the next few periods (code 14, the same two schematic runs). The
-Results table keeps the figures of the previous deck. Readings over more periods, or fitted lines as in ``model/bank_kick.py``,
-would make the sweep's figures independent of the history.
+the ring's period by up to 0.1 % for the next few periods (code 14, the same two schematic runs). Readings
+over more periods, or fitted lines as in ``model/bank_kick.py``, would make the sweep's figures independent
+of the history.

@@ -77,8 +77,8 @@ middle of each corner's span (0.560, 0.496 and 0.642 V).
 Attempts on the medium carry
 ----------------------------
 
-The fine carries met 0.005 UI with the first working dump. The medium carry took four designs. Every
-figure below is from the same scratch bench.
+The fine carries met 0.005 UI with the first working dump. The medium carry took four designs, and the
+switches' widths a fifth change. Every figure below is from the same scratch bench.
 
 1. nmos dump at the replica's level, with one local inverter a bit: medium 31→32 −0.0091 UI and 32→31
    −0.0050 UI at tt code 11. With the switches sized by the cell's current (0.3 to 2 µm) −0.0055 and
@@ -90,49 +90,61 @@ figure below is from the same scratch bench.
    −0.0075 UI at ss code 11. An ammeter in the medium bank's output showed 5 to 6 fC entering ictl within
    200 ps of either carry, and the node voltages showed a gap of about 50 ps in which both switches of a
    turning-off cell were open, because the inverter's output rose after the bit fell.
-4. Matched drive paths (committed). With equal delays the gap went, and what was left changed sign with the
-   carry's direction (−0.0051 and +0.0058 UI at the worst corner): bit 5 lagged the other bits by about
-   40 ps, because one first-stage size drove a second stage six times larger. Scaling bit 5's and bit 4's
-   first stages to their loads removed it:
+4. Matched drive paths. With equal delays the gap went, and what was left changed sign with the carry's
+   direction (−0.0051 and +0.0058 UI at the worst corner): bit 5 lagged the other bits by about 40 ps,
+   because one first-stage size drove a second stage six times larger. Scaling the first stages to their
+   loads removed it, and every carry read under 0.0041 UI in magnitude at the six points.
 
-   .. list-table::
-      :header-rows: 1
+The switches of that design were 0.3 to 2 µm, narrower than the cells' currents asked at ss near 900 MHz,
+where ictl is lowest. Reading the medium bank's average step (medium 0 to 63) against single steps at ss and
+code 11 showed 39 to 40 at 2.29 MHz against 2.56 MHz, 10 % low, which made the loop's answer to a medium step
+smaller on transistors than on the model. The fine bank's switches were all 0.3 µm wide, and its carry at ss
+went backwards (63 to 64 at −10 kHz against a 90 kHz average step) because the 64-unit cell's drain sat
+lowest. The committed cells take switches sized to the cells' currents (0.3 to 4 µm in the medium bank,
+0.5 and 1 µm for fine bits 5 and 6) with the drivers scaled to them. At ss and code 11 the medium step 39 to
+40 then reads 2.58 MHz against a 2.60 MHz average, and fine 63 to 64 reads 72 kHz against 90 kHz (85 against
+95 kHz at tt). The carries on the same scratch bench:
 
-      * - corner, code
-        - fine 63→64
-        - fine 64→63
-        - medium 31→32
-        - medium 32→31
-      * - tt, 3
-        - +0.0021
-        - −0.0007
-        - +0.0004
-        - +0.0026
-      * - tt, 11
-        - +0.0014
-        - −0.0013
-        - +0.0003
-        - +0.0017
-      * - ss, 3
-        - +0.0021
-        - −0.0003
-        - +0.0018
-        - +0.0041
-      * - ss, 11
-        - +0.0002
-        - −0.0021
-        - −0.0031
-        - −0.0010
-      * - ff, 3
-        - +0.0022
-        - −0.0001
-        - +0.0002
-        - +0.0024
-      * - ff, 11
-        - +0.0018
-        - −0.0018
-        - +0.0005
-        - +0.0013
+.. list-table::
+   :header-rows: 1
+
+   * - corner, code
+     - fine 63→64
+     - fine 64→63
+     - medium 31→32
+     - medium 32→31
+   * - tt, 3
+     - +0.0020
+     - −0.0009
+     - +0.0009
+     - +0.0032
+   * - tt, 11
+     - +0.0003
+     - −0.0014
+     - −0.0016
+     - +0.0012
+   * - ss, 3
+     - +0.0014
+     - +0.0005
+     - +0.0012
+     - +0.0046
+   * - ss, 11
+     - +0.0004
+     - −0.0016
+     - −0.0036
+     - +0.0002
+   * - ff, 3
+     - +0.0023
+     - −0.0003
+     - −0.0005
+     - +0.0027
+   * - ff, 11
+     - +0.0024
+     - −0.0015
+     - −0.0003
+     - +0.0012
+
+The tt 3 and ff rows are from the same medium bank with the fine bank's upper switches still at 0.3 µm.
 
 Narrower switches for bits 4 and 5 do not help. At ss and code 11 a 1.2 µm switch for bit 5 dropped the
 cell's drain out of saturation and the carry's step fell from 2.85 MHz to 0.19 MHz.
@@ -245,43 +257,41 @@ With the committed cells (same command, extracted core):
      - medium up
      - medium down
    * - tt
-     - 3 (476.3)
+     - 3 (476.6)
      - +0.0018
-     - −0.0006
-     - +0.0011
-     - +0.0035
+     - +0.0000
+     - +0.0007
+     - +0.0044
    * - tt
-     - 12 (922.2)
+     - 11 (872.9)
+     - +0.0005
+     - −0.0013
+     - −0.0012
      - +0.0009
-     - −0.0022
-     - −0.0010
-     - +0.0016
    * - ss
-     - 3 (481.5)
+     - 3 (482.9)
      - +0.0020
-     - −0.0002
-     - +0.0011
-     - +0.0041
+     - +0.0003
+     - +0.0015
+     - +0.0035
    * - ss
-     - 11 (878.5)
-     - −0.0000
-     - −0.0018
-     - −0.0031
-     - −0.0011
+     - 11 (879.8)
+     - −0.0003
+     - −0.0016
+     - −0.0037
+     - −0.0005
    * - ff
      - 3 (461.2)
-     - +0.0021
-     - −0.0004
-     - −0.0003
-     - +0.0024
+     - +0.0020
+     - −0.0001
+     - −0.0001
+     - +0.0026
    * - ff
-     - 12 (909.5)
-     - +0.0006
-     - −0.0018
-     - −0.0005
-     - +0.0015
+     - 12 (909.6)
+     - +0.0008
+     - −0.0012
+     - −0.0006
+     - +0.0002
 
-At ss and code 11 the fine carry is not monotonic, with the first cells as with these: fine 63 to 64 lowers
-the frequency by 16 kHz where one fine step is about 90 kHz there. The cause is not traced yet; a candidate
-is the drop across the fine bank's switches, all 0.3 µm wide whatever their cell's current, which leaves the
-64-unit cell's drain lowest.
+Every fine carry steps the right way: fine 63 to 64 raises the frequency by 86, 68 and 98 kHz at the code
+nearest 900 MHz at tt, ss and ff, against average fine steps of about 95, 90 and 100 kHz there.

@@ -182,7 +182,8 @@ ictl is the common source of the three nmos devices, the pmos devices go straigh
 sink their currents from ictl with no control mirror between them. The ring's devices and current are five
 times the first cut's (about 0.8 mA at 900 MHz and tt), which takes about 5 dB off every thermal term.
 Every bank cell is an nmos device in moderate inversion whose gate sits on one unit line, iref, and whose
-drain is steered to ictl or to vdda, so its current never stops. iref is a twelve-unit diode carrying about
+drain is steered to ictl or to a dump node, so its current never stops (the dump first sat at vdda, and now
+near ictl's level, ``doc/failure_bank_carry.rst``). iref is a twelve-unit diode carrying about
 0.6 mA, so its own noise is a small share and a switching drain that reaches it through a cell's Cgd is
 absorbed within nanoseconds. The diode is fed by the binary trim legs, whose common gate pf is the one
 filtered node: 1 Mohm of rppd and 40 pF of cap_cmim put its pole near 4 kHz, and no switched drain reaches

@@ -30,12 +30,13 @@ come from the CI run described below unless a row says otherwise.
 
 | figure | tt | ss | ff | limit | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency, code 0, medium and fine at mid-scale (MHz) | 337.7 | 348.5 | 324.9 | ≤ 450 | dco, extracted core |
-| highest frequency, code 16 (MHz) | 1130.4 | 1139.8 | 1111.9 | ≥ 900 | dco, extracted core |
-| coarse step within 450 to 900 MHz, nominal (MHz) | 49.0–49.7 | 48.9–49.7 | 48.9–49.6 | 44 to 56 | dco, extracted core |
+| lowest frequency, code 0, medium and fine at mid-scale (MHz) | 329.4 | 335.5 | 315.7 | ≤ 450 | dco, extracted core |
+| highest frequency, code 16 (MHz) | 1124.4 | 1130.4 | 1114.0 | ≥ 900 | dco, extracted core |
+| coarse step within 450 to 900 MHz, nominal (MHz) | 49.2–49.9 | 49.1–50.0 | 49.1–50.4 | 44 to 56 | dco, extracted core |
 | coarse step with mismatch, 8 seeds (MHz) | 48.1–51.1 | 48.4–51.0 | 47.6–51.9 | 44 to 56 | dco, extracted core, fixed seeds |
-| medium span (coarse steps) | 3.42 | 3.45 | 3.13 | ≥ 2 | dco, extracted core |
-| fine span (medium steps) | 4.06 | 3.77 | 4.55 | ≥ 2 | dco, extracted core |
+| medium span (coarse steps) | 3.18 | 3.02 | 2.92 | ≥ 2 | dco, extracted core |
+| fine span (medium steps) | 4.35 | 4.32 | 4.97 | ≥ 2 | dco, extracted core |
+| phase cost of a fine / medium carry, worst of both directions at 450 and 900 MHz (UI) | 0.0018 / 0.0044 | 0.0020 / 0.0037 | 0.0020 / 0.0026 | ≤ 0.005 (project row) | dco, extracted core |
 | unstarved ring, CKV loaded (MHz) | 6850 | 4753 | 9581 | ≥ 2700 | ring, extracted |
 | coarse DAC settling, nine codes up and down (ns) | 4 | 52 | 4 | ≤ 80 | coarse_dac, extracted |
 | TDC span (ps) | 1891 | 2663 | 1428 | ≥ 1111 | tdc, schematic |
