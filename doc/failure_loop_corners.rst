@@ -406,3 +406,20 @@ window at every corner, so tt gives a figure again. The design review of the cha
 cost on the schematic at about 0.008 UI across fine 63 to 64, 0.012 UI back and 0.021 UI across medium 31 to
 32, against 0.05 to 0.11 UI for the first chain's fine carry. Those costs are still above the 0.005 UI that
 the settling criterion tolerates, and fine-carry-kick stays listed.
+
+Clean bank updates
+------------------
+The bank cells now dump into a node held near ictl's level and every carry costs at most 0.005 UI
+(``doc/failure_bank_carry.rst``), and the four agreement runs set the FINE hold bit of CTRL two cycles before
+the step, so the controller can no longer move the medium word inside the window. With the first cells of
+this design, whose medium switches were narrower than the cells' currents asked at ss, the loop bench
+(``signoff sim signoff/catch_step.toml loop --samples 0``, extracted core) read 8.3, 23.5 and 9.1 % at tt, ss
+and ff. At ss the medium step 39 to 40 that the window takes was 10 % under the bank's average step, which
+the behavioural oscillator uses, so the transistor pair's answer peaked at −32 codes against the model's
+−37. A scratch copy of the pair started in lock (no phase offset, the lock run left alone) read 21.6 % at ss
+and 15.4 % at tt, so the offset's correction in the window was not the cause. With switches sized to the
+cells' currents the same step reads 2.58 MHz against a 2.60 MHz average, and the bench read 2.7 % at tt and
+16.7 % at ss (ff was not run again before the clean-clone run). The transistor runs counted right and
+corrected with the right sign at both corners, with the reference spur at −51.0 and −52.0 dBc, the largest
+spur up to 25 MHz at −37.0 and −38.0 dBc (at 7.5 MHz, the bottom of the search, which the loop's own
+correction sets) and a deterministic jitter of 4.0 and 3.3 ps rms.

@@ -182,8 +182,9 @@ the error to −0.14 UI by its last cycle; at ss 29 codes from 0.22 to −0.11 U
 0.25 to −0.06 UI. The reference spur was −51.9, −50.2 and −52.8 dBc, and the supplies drew 2.92 mW at tt.
 The stepped twin's fine word followed the model's within 9.8, 16.3 and 11.4 %. With the first chain the spur
 was −32.3 dBc at ff and the agreement 35.0 %, because an update across the fine bank's major carry cost the
-ring up to 0.11 UI; the quiet chain's cells never stop their current and sit on a low-impedance line, and
-the same carry now costs about 0.01 UI (`doc/failure_loop_corners.rst` keeps the attempts on the first chain).
+ring up to 0.11 UI. The bank cells now dump into a node held near ictl's level, and every carry costs at
+most 0.005 UI (`doc/failure_bank_carry.rst`); the four agreement runs hold the controller in FINE through
+the step's window with a test bit of CTRL (`doc/failure_loop_corners.rst` keeps every attempt).
 
 The start took three changes. Under `uic` every node that the .ic lines could not name started at 0 V, and
 the ring ran near 2.8 GHz and drifted for hundreds of nanoseconds. Without `uic`, a run with the logic's
