@@ -113,8 +113,8 @@ Results
 -------
 
 Figures by corner (tt 1.20 V 25 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C), with the bench that made them and
-their source, from ``signoff sim`` runs of the sign-off benches (dco, ring, coarse_dac, model, loop) on the
-design as committed, which the CI run repeats with the same netlists and seeds. "Extracted core" means the drawn
+their source, from the clean-clone CI run of commit 0640ba6 (the ring and coarse DAC rows from the same run
+of ``signoff/dco_core.toml``). "Extracted core" means the drawn
 ring and coarse DAC from their extracted layouts (capacitance only) with every other block as its schematic.
 The README's results table lists the same figures.
 
@@ -128,28 +128,34 @@ The README's results table lists the same figures.
      - limit
      - source
    * - lowest frequency, code 0 (MHz)
-     - 337.7
-     - 348.5
-     - 324.9
+     - 329.4
+     - 335.5
+     - 315.7
      - ≤ 450
      - dco bench, extracted core
    * - highest frequency, code 16 (MHz)
+     - 1124.4
      - 1130.4
-     - 1139.8
-     - 1111.9
+     - 1114.0
      - ≥ 900
      - dco bench, extracted core
    * - coarse step, nominal (MHz)
-     - 49.0–49.7
-     - 48.9–49.7
-     - 48.9–49.6
+     - 49.2–49.9
+     - 49.1–50.0
+     - 49.1–50.4
      - 44 to 56
      - dco bench, extracted core
    * - coarse step, 8 mismatch seeds (MHz)
-     - 48.1–51.1
-     - 48.4–51.0
-     - 47.6–51.9
+     - 47.3–51.3
+     - 48.3–51.4
+     - 48.1–52.1
      - 44 to 56
+     - dco bench, extracted core
+   * - phase cost of a fine / medium carry, worst at 450 and 900 MHz (UI)
+     - 0.0018 / 0.0044
+     - 0.0020 / 0.0037
+     - 0.0020 / 0.0026
+     - ≤ 0.005 (project row)
      - dco bench, extracted core
    * - unstarved ring (MHz)
      - 6850
@@ -176,20 +182,20 @@ The README's results table lists the same figures.
      - 0
      - phase bench, schematic
    * - fine-gear bandwidth, 450 / 900 MHz (MHz)
-     - 1.05 / 1.04
-     - 0.99 / 0.98
-     - 1.13 / 1.14
+     - 1.06 / 1.05
+     - 1.02 / 1.00
+     - 1.10 / 1.12
      - 0.75 to 1.25
      - model bench, fitted to the extracted core
    * - fine-gear peaking, 450 / 900 MHz (dB)
      - 0.72 / 0.72
-     - 0.75 / 0.75
-     - 0.68 / 0.68
+     - 0.74 / 0.74
+     - 0.70 / 0.69
      - ≤ 2
      - model bench, fitted to the extracted core
    * - integrated jitter, 900 MHz, estimate (ps)
-     - 10.1
-     - 14.8
+     - 9.8
+     - 10.6
      - 9.9
      - ≤ 15 at tt
      - model bench, noise budget on the extracted core
@@ -215,29 +221,29 @@ hops up and then back.
      - ss (µs)
      - ff (µs)
    * - FCW 9 to 18 (450 to 900 MHz)
-     - 0.70
-     - 0.50
-     - 0.68
+     - 0.72
+     - 1.16
+     - 0.72
    * - FCW 18 to 9 (900 to 450 MHz)
-     - 0.64
-     - 0.80
-     - 1.02
-   * - FCW 18 to 9.37
-     - 0.50
-     - 0.50
-     - 0.96
-   * - FCW 9.37 to 18
-     - 1.04
-     - 0.50
      - 0.68
-   * - FCW 13 to 13.37
-     - 1.00
-     - 0.66
-     - 0.24
-   * - FCW 13.37 to 13
-     - 1.00
-     - 1.10
+     - 1.06
      - 0.70
+   * - FCW 18 to 9.37
+     - 0.64
+     - 0.70
+     - 0.92
+   * - FCW 9.37 to 18
+     - 0.90
+     - 0.50
+     - 0.84
+   * - FCW 13 to 13.37
+     - 0.72
+     - 0.96
+     - 0.90
+   * - FCW 13.37 to 13
+     - 0.68
+     - 1.00
+     - 0.68
 
 Every hop comes from the model bench's ``signoff sim`` run, on the oscillator fitted to the extracted core at each
 corner (``model.hop_up_us``, ``model.hop_down_us``, ``model.hop_18_to_9p37_us`` and the like), and every hop
@@ -281,10 +287,10 @@ Area
      - 7293 µm²
      - layout
    * - catch_step_ctrl
-     - 372,306 µm² of cells, 38 % of its core
+     - 377,950 µm² of cells
      - stock OpenROAD flow, routed (``make flow``, ``doc/flow.rst``)
 
 On the routed layout, with the flow's extracted parasitics and a 5 % derate, the logic's setup slack is
-0.762 ns at the slow corner and 1.409 ns at the fast corner, and its hold slack 0.336 ns and 0.084 ns. Detailed
-routing left no routing or antenna violation. The logic takes 10.90 mW at tt and 50 MHz, an estimate from a
-simulation of the routed netlist over a lock and two hops, so the IP takes about 13.8 mW with the loop's power.
+0.728 ns at the slow corner and 1.340 ns at the fast corner, and its hold slack 0.343 ns and 0.078 ns. Detailed
+routing left no routing or antenna violation. The logic takes 11.02 mW at tt and 50 MHz, an estimate from a
+simulation of the routed netlist over a lock and two hops, so the IP takes about 14.1 mW with the loop's power.

@@ -419,7 +419,7 @@ the behavioural oscillator uses, so the transistor pair's answer peaked at −32
 −37. A scratch copy of the pair started in lock (no phase offset, the lock run left alone) read 21.6 % at ss
 and 15.4 % at tt, so the offset's correction in the window was not the cause. With switches sized to the
 cells' currents the same step reads 2.58 MHz against a 2.60 MHz average, and the bench read 2.7 % at tt and
-16.7 % at ss (ff was not run again before the clean-clone run). The transistor runs counted right and
+16.7 % at ss, and the clean-clone CI run (commit 0640ba6) read 2.7, 16.7 and 6.3 % at tt, ss and ff. The transistor runs counted right and
 corrected with the right sign at both corners, with the reference spur at −51.0 and −52.0 dBc, the largest
 spur up to 25 MHz at −37.0 and −38.0 dBc (at 7.5 MHz, the bottom of the search, which the loop's own
 correction sets) and a deterministic jitter of 4.0 and 3.3 ps rms.

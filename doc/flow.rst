@@ -9,7 +9,9 @@ kit has no falling-edge flip-flop, so each one is an ``sg13g2_dfrbpq`` behind it
 The figures below are from an earlier sign-off run. In the CI run after the logic gained its filter bypass
 output and the sequencer's longer bias wait, the flow bench gave a setup slack of 0.762 ns (slow) and
 1.409 ns (fast), a hold slack of 0.336 ns and 0.084 ns, no routing or antenna violation, 372,306 µm² of cells
-at 38 % utilisation, and 10.90 mW of logic power (an estimate).
+at 38 % utilisation, and 10.90 mW of logic power (an estimate). After CTRL gained its FINE hold bit (34 more
+cells in synthesis, 23,316 against 23,282), the clean-clone CI run of commit 0640ba6 gave 0.728 and
+1.340 ns of setup slack, 0.343 and 0.078 ns of hold slack, no violation, 377,950 µm² of cells and 11.02 mW.
 
 Running the flow
 ----------------

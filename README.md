@@ -23,17 +23,15 @@ Each figure names its corner (tt 1.20 V 25 °C, ss 1.14 V 125 °C, ff 1.26 V −
 and its source. "Extracted core" means the drawn ring and coarse DAC from their extracted layouts
 (capacitance only) with every other block as its schematic, "schematic" the transistor netlists in `spice/`
 with estimated wire loads, and "model" the loop model or the logic around the fitted real-number models.
-The dco, ring, coarse DAC, tdc, model and loop rows come from `signoff sim` runs of those sign-off benches
-on the committed design (the jitter rows from the model bench's noise estimate run on the same netlists),
-which `signoff run` repeats with the same netlists and seeds. The phase, logic, flow and output buffer rows
-come from the CI run described below unless a row says otherwise.
+Every row comes from the CI run described below (the jitter rows from the model bench's noise estimate run on
+the same netlists) unless it says otherwise.
 
 | figure | tt | ss | ff | limit | bench, source |
 |---|---|---|---|---|---|
 | lowest frequency, code 0, medium and fine at mid-scale (MHz) | 329.4 | 335.5 | 315.7 | ≤ 450 | dco, extracted core |
 | highest frequency, code 16 (MHz) | 1124.4 | 1130.4 | 1114.0 | ≥ 900 | dco, extracted core |
 | coarse step within 450 to 900 MHz, nominal (MHz) | 49.2–49.9 | 49.1–50.0 | 49.1–50.4 | 44 to 56 | dco, extracted core |
-| coarse step with mismatch, 8 seeds (MHz) | 48.1–51.1 | 48.4–51.0 | 47.6–51.9 | 44 to 56 | dco, extracted core, fixed seeds |
+| coarse step with mismatch, 8 seeds (MHz) | 47.3–51.3 | 48.3–51.4 | 48.1–52.1 | 44 to 56 | dco, extracted core, fixed seeds |
 | medium span (coarse steps) | 3.18 | 3.02 | 2.92 | ≥ 2 | dco, extracted core |
 | fine span (medium steps) | 4.35 | 4.32 | 4.97 | ≥ 2 | dco, extracted core |
 | phase cost of a fine / medium carry, worst of both directions at 450 and 900 MHz (UI) | 0.0018 / 0.0044 | 0.0020 / 0.0037 | 0.0020 / 0.0026 | ≤ 0.005 (project row) | dco, extracted core |
@@ -42,26 +40,26 @@ come from the CI run described below unless a row says otherwise.
 | TDC span (ps) | 1891 | 2663 | 1428 | ≥ 1111 | tdc, schematic |
 | TDC word bubbles | 0 | 0 | 0 | 0 | tdc, schematic |
 | count slips over a FREF phase sweep, 20 points | 0 | 0 | 0 | 0 | phase, schematic |
-| fine-gear bandwidth, 450 / 900 MHz (MHz) | 1.05 / 1.04 | 0.99 / 0.98 | 1.13 / 1.14 | 0.75 to 1.25 | model, fitted to the extracted core |
-| fine-gear peaking, 450 / 900 MHz (dB) | 0.72 / 0.72 | 0.75 / 0.75 | 0.68 / 0.68 | ≤ 2 | model, fitted to the extracted core |
-| hop 450 to 900 MHz, within 300 kHz (µs) | 0.70 | 0.50 | 0.68 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| hop 900 to 450 MHz, within 300 kHz (µs) | 0.64 | 0.80 | 1.02 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 10.1 | 14.8 | 9.9 | ≤ 15 at tt | model, noise budget from ring ISF and .noise on the extracted core |
-| free ring's L(1 MHz) at 900 MHz, estimate (dBc/Hz) | −94.1 | −90.2 | −94.0 | reported | model, as the line above |
-| settling run: lock from 0.25 UI in gear 0 | locked, 200 ns | locked, 160 ns | locked, 400 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
+| fine-gear bandwidth, 450 / 900 MHz (MHz) | 1.06 / 1.05 | 1.02 / 1.00 | 1.10 / 1.12 | 0.75 to 1.25 | model, fitted to the extracted core |
+| fine-gear peaking, 450 / 900 MHz (dB) | 0.72 / 0.72 | 0.74 / 0.74 | 0.70 / 0.69 | ≤ 2 | model, fitted to the extracted core |
+| hop 450 to 900 MHz, within 300 kHz (µs) | 0.72 | 1.16 | 0.72 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| hop 900 to 450 MHz, within 300 kHz (µs) | 0.68 | 1.06 | 0.70 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 9.8 | 10.6 | 9.9 | ≤ 15 at tt | model, noise budget from ring ISF and .noise on the extracted core |
+| free ring's L(1 MHz) at 900 MHz, estimate (dBc/Hz) | −94.3 | −93.7 | −94.0 | reported | model, as the line above |
+| settling run: lock from 0.25 UI in gear 0 | locked, 240 ns | locked, 220 ns | locked, 340 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
 | transistor run: count, sign, start (`loop.locked`) | 1 | 1 | 1 | 1 | loop, transistor run, extracted core |
-| reference spur at 900 MHz, last ten cycles (dBc) | −51.9 | −50.2 | −52.8 | ≤ −35 | loop, transistor run, extracted core |
-| largest spur up to 25 MHz at 900 MHz, last ten cycles (dBc, offset) | −30.8 at 7.5 MHz | not run | not run | reported | loop, transistor run, extracted core, `make sim` |
-| deterministic jitter of the noiseless transistor run, last ten cycles (ps rms) | 7.0 | not run | not run | reported | loop, transistor run, extracted core, `make sim` |
-| power at 900 MHz, both supplies (mW) | 2.92 | 2.84 | 3.00 | ≤ 20 (12 stretch) | loop, transistor run, extracted core |
-| CKV 10 to 20 ns against the last ten cycles (%) | −0.25 | −0.71 | −0.23 | within ±1 | loop, transistor run, extracted core |
-| fine word's answer to a one-code medium step, transistors against model (%) | 9.8 | 16.3 | 11.4 | ≤ 20 | loop, stepped transistor run against the fitted models |
-| logic testbench failures, 86 cases | 0 | | | 0 | logic, model |
+| reference spur at 900 MHz, last ten cycles (dBc) | −51.0 | −52.0 | −51.6 | ≤ −35 | loop, transistor run, extracted core |
+| largest spur up to 25 MHz at 900 MHz, last ten cycles (dBc, offset) | −37.0 at 7.5 MHz | −38.0 at 7.5 MHz | −36.7 at 7.5 MHz | reported | loop, transistor run, extracted core |
+| deterministic jitter of the noiseless transistor run, last ten cycles (ps rms) | 4.0 | 3.3 | 4.1 | reported | loop, transistor run, extracted core |
+| power at 900 MHz, both supplies (mW) | 3.06 | 2.97 | 3.12 | ≤ 20 (12 stretch) | loop, transistor run, extracted core |
+| CKV 10 to 20 ns against the last ten cycles (%) | −0.22 | −0.73 | −0.15 | within ±1 | loop, transistor run, extracted core |
+| fine word's answer to a one-code medium step, transistors against model (%) | 2.7 | 16.7 | 6.3 | ≤ 20 | loop, stepped transistor run against the fitted models |
+| logic testbench failures, 93 cases | 0 | | | 0 | logic, model |
 | logic outputs unknown after reset | 0 | | | 0 | logic (Icarus) |
-| worst setup slack, slow and fast corners, 5 % derate (ns) | 0.762 | | | ≥ 0 | flow, routed logic |
-| worst hold slack (ns) | 0.084 | | | ≥ 0 | flow, routed logic |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | 0.728 |  |  | ≥ 0 | flow, routed logic |
+| worst hold slack (ns) | 0.078 |  |  | ≥ 0 | flow, routed logic |
 | routing and antenna violations | 0 | | | 0 | flow, routed logic |
-| logic power at 50 MHz, estimate (mW) | 10.90 | | | reported | flow, gate-level activity of a lock and two hops |
+| logic power at 50 MHz, estimate (mW) | 11.02 |  |  | reported | flow, gate-level activity of a lock and two hops |
 | output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | | | 45 to 55 (plan) | outbuf, schematic, an earlier `signoff sim` run |
 | drawn area, ring / coarse DAC (µm²) | 1753 / 7293 | | | reported | layout |
 
@@ -85,15 +83,14 @@ moved to the extracted core. With the quiet chain the dco bench was run again at
 at slow and cold the trim ends at 48 of 63 with every step 49.6 to 51.3 MHz, and at fast and hot the trim
 ends on its lower rail with the lowest steps at up to 56.6 MHz, which stays on the pending list.
 
-The whole `.ci/run` on a clean clone of commit 7e1ce21, with an empty HOME, took 75 minutes on 8 cores
-(473 minutes of CPU time), with the transistor loop runs on the extracted core setting the time. It is the CI
-run that the phase, logic and flow rows name. `dco_core` and `catch_step` both ended SIGNOFF PASS: every row
-of the specification met at every corner, the goal `total_power_mw` at 13.82 mW against 20, and the three
-faults of `signoff/catch_step.toml` (fine cells at half length, medium cells at half width, the logic's duty
-numerator) and the layout fault of `signoff/dco_core.toml` caught. The dco, model and loop figures of that run
-are the same as the `signoff sim` runs' in the table. signoff's own table labels the catch_step figures
-"schematic" because the configuration is of kind models, and each run's `cells.spice` shows the project's
-reduced extraction of the two drawn cells.
+The whole `.ci/run` on a clean clone of commit 0640ba6, with an empty HOME, took 76 minutes of wall time on
+8 cores, with the transistor loop runs on the extracted core setting the time. It is the CI run that the
+table's rows name. `dco_core` and `catch_step` both ended SIGNOFF PASS: every row of the specification and
+the two carry rows of the project met at every corner, the goal `total_power_mw` at 14.08 mW against 20, and
+the three faults of `signoff/catch_step.toml` (fine cells at half length, medium cells at half width, the
+logic's duty numerator) and the layout fault of `signoff/dco_core.toml` caught. signoff's own table labels
+the catch_step figures "schematic" because the configuration is of kind models, and each run's
+`cells.spice` shows the project's reduced extraction of the two drawn cells.
 
 Rows not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 The sign-off command `signoff` is a tool this project needs; only a last line of `SIGNOFF PASS` from
@@ -168,20 +165,19 @@ move the offset by a few grid steps.
 `loop.deterministic_jitter_ps` is the edges' rms deviation from the same quadratic trend. The transient has no
 noise source, so this is deterministic jitter alone and never a measure of random jitter.
 
-In the `make sim` run at tt on commit f4d01b1 (extracted core), the spur search peaked at −30.8 dBc at
-7.5 MHz, the bottom of the search, and the edges deviated from the trend by 7.0 ps rms. Both figures come
-mostly from the loop's own correction, which was still under way in the last ten cycles: the fine word fell
-from 82 to 53 while the logged phase error went from 0.14 to −0.14 UI, and the deviation from the trend was a
-slow swing of about ±10 ps across the window, not a tone. The run's `loop.spur_dbc` was −51.9 dBc.
+In the CI run the spur search peaked at −37.0, −38.0 and −36.7 dBc at tt, ss and ff, each at 7.5 MHz, the
+bottom of the search, and the edges deviated from the trend by 4.0, 3.3 and 4.1 ps rms. Both figures come
+mostly from the loop's own correction, which is still under way in the last ten cycles (at tt in an earlier
+`make sim` run the fine word fell from 82 to 53 while the logged phase error went from 0.14 to −0.14 UI, a
+slow swing of about ±10 ps across the window, not a tone).
 
-With the quiet control chain, in `signoff sim` runs of the loop bench on the extracted core (the runs
-that the table's loop rows name), the settling runs locked at all three corners, 200, 160 and 400 ns after
-the realignment at tt, ss and ff, and the transistor run counted right and corrected with the right sign at
-every corner. At tt it realigned with a phase error of 0.21 UI, kicked the fine word by 27 codes and brought
-the error to −0.14 UI by its last cycle; at ss 29 codes from 0.22 to −0.11 UI, and at ff 30 codes from
-0.25 to −0.06 UI. The reference spur was −51.9, −50.2 and −52.8 dBc, and the supplies drew 2.92 mW at tt.
-The stepped twin's fine word followed the model's within 9.8, 16.3 and 11.4 %. With the first chain the spur
-was −32.3 dBc at ff and the agreement 35.0 %, because an update across the fine bank's major carry cost the
+In the CI run the settling runs locked at all three corners, 240, 220 and 340 ns after the realignment at
+tt, ss and ff, and the transistor run counted right and corrected with the right sign at every corner. At tt
+it realigned with a phase error of 0.21 UI, kicked the fine word by 26 codes and brought the error to
+−0.16 UI by its last cycle; at ss 32 codes from 0.25 to −0.14 UI, and at ff 28 codes from 0.23 to −0.09 UI.
+The reference spur was −51.0, −52.0 and −51.6 dBc, and the supplies drew 3.06 mW at tt. The stepped twin's
+fine word followed the model's within 2.7, 16.7 and 6.3 %. With the first chain the spur was −32.3 dBc at ff
+and the agreement 35.0 %, because an update across the fine bank's major carry cost the
 ring up to 0.11 UI. The bank cells now dump into a node held near ictl's level, and every carry costs at
 most 0.005 UI (`doc/failure_bank_carry.rst`); the four agreement runs hold the controller in FINE through
 the step's window with a test bit of CTRL (`doc/failure_loop_corners.rst` keeps every attempt).
@@ -202,7 +198,7 @@ operating point is found. ngspice cuts the truncation tolerance to 1 in a deck w
 `.option xtrtol=7` restores it, which saved a fifth of the CPU time with CKV within 0.03 %.
 
 CPU time of one run, one thread, on a machine shared with other runs, measured on the first control chain
-and not measured again on the quiet chain, whose whole CI run took 75 minutes:
+and not measured again on the quiet chain, whose whole CI run took 76 minutes:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
@@ -217,7 +213,7 @@ and not measured again on the quiet chain, whose whole CI run took 75 minutes:
 | logic bench (79 cases) | 3.3 min | | |
 | coarse DAC bench, extracted | 2.9 min | | 3.1 min |
 
-In the CI run, with every core busy, the phase bench took 19, 25 and 17 minutes of wall time at tt, ss and
+In the CI run of commit 7e1ce21, with every core busy, the phase bench took 19, 25 and 17 minutes of wall time at tt, ss and
 ff against its 30, and the loop bench on the extracted core 42, 41 and 47 minutes against its 100.
 
 ## Start-up, calibration and the controller
