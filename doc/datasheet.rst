@@ -255,17 +255,17 @@ Plots
 
 .. image:: tuning_curves.png
 
-Coarse tuning after trim at each corner, medium and fine at mid-scale (dco bench, ``signoff sim`` run, extracted core).
+Coarse tuning after trim at each corner, medium and fine at mid-scale (dco bench, CI run of commit 0640ba6, extracted core).
 
 .. image:: lock_transient.png
 
-Lock from a phase offset at FCW 18 and tt (settling run and transistor run, loop bench of the CI run, extracted
-core).
+Lock from a phase offset at FCW 18 and tt (settling run and transistor run, loop bench of the CI run of commit
+0640ba6, extracted core).
 
 .. image:: phase_noise.png
 
-Phase noise by source at 900 MHz and tt, an estimate (the model bench's noise estimate at tt on the extracted core,
-codes 11, 38 and 55).
+Phase noise by source at 900 MHz and tt, an estimate (the model bench's noise estimate at tt on the extracted core
+in the CI run of commit 0640ba6, codes 11, 40 and 74).
 
 .. image:: layout_dco_ring.png
 

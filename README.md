@@ -63,7 +63,8 @@ the same netlists) unless it says otherwise.
 | output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | | | 45 to 55 (plan) | outbuf, schematic, an earlier `signoff sim` run |
 | drawn area, ring / coarse DAC (µm²) | 1753 / 7293 | | | reported | layout |
 
-`doc/tuning_curves.png` shows the coarse tuning curves of the nominal dco runs (`model/plot_tuning.py`).
+`doc/tuning_curves.png` shows the coarse tuning curves of the nominal dco runs of the CI run of commit 0640ba6
+(`model/plot_tuning.py`).
 The transistor loop run (every analog block as transistors, the real logic) is judged by `loop.locked`,
 `loop.spur_dbc`, `loop.power_mw` and `loop.start_error_pct`, and the section Closed-loop runs describes it.
 The dco, model and loop benches simulate the drawn ring and coarse DAC from their extraction, with Magic's
