@@ -153,8 +153,8 @@ specification describes takes over 30 minutes a corner. The loop bench therefore
 
 `loop.locked` is 1 only when the settling run locks, the transistor run realigns with ten or more cycles
 after it, counts right, corrects with the right sign and starts within 1 % of its settled frequency.
-`doc/lock_transient.png` shows both runs at tt from the loop bench's `signoff sim` run (`model/plot_lock.py` on
-its run folder).
+`doc/lock_transient.png` shows both runs at tt from the loop bench of the CI run of commit 0640ba6
+(`model/plot_lock.py` on its run folder).
 
 Over the same last ten cycles as `loop.spur_dbc`, the loop bench reports two figures that no row judges.
 `loop.spur_any_dbc` is the largest phase-modulation sideband at any offset from 1.5 cycles of the window
