@@ -280,8 +280,8 @@ the schematics, and reported only what it could show.
      - blocks the first use
      - ``make sim`` runs signoff through ``model/sim_progress.py``, which prints each run's reference cycles
        from its trace as it grows and passes signoff's status through. G5 gives the agreement at tt.
-     - ``tests/test_sim_progress.py``; a whole ``make sim`` at tt (27 minutes, exit 0) on a worktree of the
-       change before the bank cells were redesigned.
+     - ``tests/test_sim_progress.py``; a whole ``make sim`` on a fresh clone of commit 6872ddc (24 minutes,
+       progress printed, exit 0).
    * - Q1
      - The trim legs' drain switches lost their gate drive as iref rose: at ss, −40 °C, 1.14 V and trim 63
        each switched leg carried 6.4 µA against 8.7 µA, and the trim spanned 0.5 to 1.6.

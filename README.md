@@ -110,8 +110,8 @@ pytest, and klayout when `$PYTHON_EXE` has none) and runs `make test`, which bui
 reduced extractions of the drawn cells (`make extracted`) and runs `signoff run` on `signoff/catch_step.toml`
 and `signoff/dco_core.toml` side by side. The flow bench needs the stock OpenROAD flow in `$FLOW_HOME`.
 
-`make sim` took 27 minutes of wall time on a shared machine (commit f4d01b1), most of it the two transistor
-runs side by side. signoff sim prints a command bench's figures only when the bench ends, so
+`make sim` took 24 minutes of wall time on a fresh clone of commit 6872ddc with an empty HOME (exit 0), most
+of it the two transistor runs side by side. signoff sim prints a command bench's figures only when the bench ends, so
 `model/sim_progress.py` runs it and prints on stderr when each run of the loop bench starts and ends, and the
 reference cycle that each loop run has logged in its `trace.txt`, on every tenth new cycle or after a minute
 without a line, with an estimate of the time left. It exits with signoff's status, or with 1 when signoff
