@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.bench_file import BenchError, read_named_values  # noqa: E402
-from model.measure import MeasureError, crossings  # noqa: E402
+from model.measure import MeasureError, crossings, time_average  # noqa: E402
 
 # the deck's order of updates in each carry record
 CARRIES = ("fine_up", "fine_down", "medium_up", "medium_down")
@@ -86,12 +86,10 @@ def read_record(path):
 
 def window_mean(t, v, start, stop):
     """Time average of a sampled waveform over [start, stop], linear between samples."""
-    if not t[0] <= start < stop <= t[-1]:
-        raise KickError(f"window {start:.6g} to {stop:.6g} s lies outside the record")
-    inner = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inner], [stop]))
-    samples = np.interp(times, t, v)
-    return np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times)) / (stop - start)
+    try:
+        return time_average(t, v, start, stop)
+    except MeasureError as error:
+        raise KickError(str(error)) from None
 
 
 def line_at(edges, index, start, stop, instant):
@@ -152,6 +150,7 @@ def record_kicks(t, ring, pf, vdda, instants, settle):
         if not t[0] < instant < t[-1]:
             raise KickError(f"update at {instant:.6g} s lies outside the record {t[0]:.6g} to {t[-1]:.6g} s")
     results = {}
+    held = pf - vdda
     for number, carry in enumerate(CARRIES):
         previous, update, following = bounds[number:number + 3]
         before = (previous + settle, update)
@@ -160,7 +159,6 @@ def record_kicks(t, ring, pf, vdda, instants, settle):
             raise KickError(f"the {carry} update at {update:.6g} s leaves no settled window")
         kick, f_before, f_after = carry_kick(t, ring, before, update, after)
         shift = window_mean(t, pf, *after) - window_mean(t, pf, *before)
-        held = pf - vdda
         held_shift = window_mean(t, held, *after) - window_mean(t, held, *before)
         results[carry] = dict(kick=kick, f_before=f_before, f_after=f_after, pf_shift=shift,
                               pf_vdda_shift=held_shift)

@@ -142,6 +142,15 @@ def lock_window(phe, ckv_edges, fref_edges, fcw, fref=50e6, phe_max=0.1, n=10, f
     return False, None
 
 
+def _check_clock(edges, period, f_expected):
+    """Edges of one kind of one clock, near f_expected when it is given."""
+    # merged rising and falling edges, or a skipped edge, would look like another clock
+    if np.max(np.abs(np.diff(edges) / period - 1)) > 0.25:
+        raise MeasureError("edge spacing varies by more than a quarter period; edges of one kind are needed")
+    if f_expected is not None and abs(1 / (period * f_expected) - 1) > 0.05:
+        raise MeasureError(f"edges run at {1 / period:g} Hz, not near {f_expected:g} Hz")
+
+
 def spur_dbc(ckv_edges, f_ref=50e6, window=None, harmonics=3, f_expected=None):
     """Largest sideband in dBc at f_ref and its harmonics, from the edges' phase modulation."""
     edges = _edges(ckv_edges)
@@ -162,11 +171,7 @@ def spur_dbc(ckv_edges, f_ref=50e6, window=None, harmonics=3, f_expected=None):
     fit, *_ = np.linalg.lstsq(np.array(basis).T, edges - edges[0], rcond=None)
     period = fit[1]
 
-    # merged rising and falling edges, or a skipped edge, would look like another clock
-    if np.max(np.abs(np.diff(edges) / period - 1)) > 0.25:
-        raise MeasureError("edge spacing varies by more than a quarter period; edges of one kind are needed")
-    if f_expected is not None and abs(1 / (period * f_expected) - 1) > 0.05:
-        raise MeasureError(f"edges run at {1 / period:g} Hz, not near {f_expected:g} Hz")
+    _check_clock(edges, period, f_expected)
 
     # peak phase deviation beta in rad; a sideband is beta / 2 of the carrier
     amplitude = np.hypot(fit[2::2], fit[3::2])
@@ -187,12 +192,8 @@ def _detrended(ckv_edges, window, f_expected):
     if len(edges) < 12:
         raise MeasureError(f"{len(edges)} edges are too few for the fit")
 
-    # merged rising and falling edges, or a skipped edge, would look like another clock
     period = (edges[-1] - edges[0]) / (len(edges) - 1)
-    if np.max(np.abs(np.diff(edges) / period - 1)) > 0.25:
-        raise MeasureError("edge spacing varies by more than a quarter period; edges of one kind are needed")
-    if f_expected is not None and abs(1 / (period * f_expected) - 1) > 0.05:
-        raise MeasureError(f"edges run at {1 / period:g} Hz, not near {f_expected:g} Hz")
+    _check_clock(edges, period, f_expected)
 
     # the index scaled to -1..1 keeps the quadratic well conditioned
     scaled = np.linspace(-1.0, 1.0, len(edges))
@@ -249,6 +250,16 @@ def deterministic_jitter_ps(ckv_edges, window=None, f_expected=None):
     return float(np.sqrt(np.mean(residual ** 2)) * 1e12)
 
 
+def time_average(t, v, t0, t1):
+    """Mean of a sampled waveform over [t0, t1], linear between samples."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window {t0:g} to {t1:g} s lies outside the record")
+    inner = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inner], [t1]))
+    samples = np.interp(times, t, v)
+    return np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times)) / (t1 - t0)
+
+
 def power_mw(t, i_supply, v_supply, t0, t1):
     """Mean power in mW that a supply source delivers over [t0, t1], from its v and i waveforms."""
     t = np.asarray(t, dtype=float)
@@ -256,18 +267,11 @@ def power_mw(t, i_supply, v_supply, t0, t1):
     voltage = np.asarray(v_supply, dtype=float)
     if t.ndim != 1 or current.shape != t.shape or voltage.shape not in ((), t.shape):
         raise MeasureError("t, i_supply and v_supply must be equal 1-d arrays (v_supply may be a number)")
-    if not (t[0] <= t0 < t1 <= t[-1]):
-        raise MeasureError(f"window {t0:g} to {t1:g} s lies outside the record")
     if not np.all(np.isfinite(current)) or not np.all(np.isfinite(voltage)):
         raise MeasureError("nan or inf in the supply waveforms")
 
     # ngspice gives a source's current as negative when the source delivers power
-    inner = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inner], [t1]))
-    delivered = -voltage * current
-    samples = np.interp(times, t, delivered)
-    energy = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times))
-    power = energy / (t1 - t0)
+    power = time_average(t, -voltage * current, t0, t1)
     if power < 0:
         raise MeasureError(f"the supply absorbs {-power * 1e3:.4g} mW, so the current's sign is swapped")
     return power * 1e3
