@@ -209,8 +209,9 @@ Notes of their own
 Longer failures have their own notes: the bank span readings of the dco bench
 (``doc/failure_bank_span_reading.rst``), the coarse step under mismatch (``doc/failure_coarse_mismatch.rst``),
 the transistor loop at ss and ff and the agreement (``doc/failure_loop_corners.rst``), the jitter estimate and
-its attempts (``doc/failure_jitter.rst``), the phase sweep (``doc/failure_phase_sweep.rst``), the crossings
-(``doc/crossings.rst``) and the flow (``doc/flow.rst``).
+its attempts (``doc/failure_jitter.rst``), the bank carries, with the dump into vdda, the medium carry's four
+designs and the switches that starved their cells at ss (``doc/failure_bank_carry.rst``), the phase sweep
+(``doc/failure_phase_sweep.rst``), the crossings (``doc/crossings.rst``) and the flow (``doc/flow.rst``).
 
 Trim search read with a coarser step than the sweep
 ---------------------------------------------------
