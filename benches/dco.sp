@@ -375,6 +375,10 @@ let carry_next = 0
 let carry_done = 0*vector(17)
 let kick_code = vector(2)
 let kick_at = vector(8)
+let carry_medium = 31 + 0*vector(5)
+let carry_medium[3] = 32
+let carry_fine = 63 + 0*vector(5)
+let carry_fine[1] = 64
 
 * The run's length is bounded from the lowest frequency expected at each code, and it stops
 * at the end of the last window. The step limit is a twentieth of the top code's period.
@@ -544,78 +548,34 @@ while code lt 17
     let carry_done[code] = 1
     let t_window = 20/f_mid[code]
 
-    * medium 31, fine 63
-    alter vm5 dc = 0
-    alter vf6 dc = 0
-    let k = 0
-    while k lt 6
-      alter vf$&k dc = $&vdd_v
-      if k lt 5
-        alter vm$&k dc = $&vdd_v
+    * medium 31 and fine 63, then fine 64, fine 63, medium 32 and medium 31, each read after settle_lines
+    let step = 0
+    while step lt 5
+      if step gt 0
+        let n_last = length(time) - 1
+        let kick_at[4*record + step - 1] = time[n_last]
       end
-      let k = k + 1
+      let k = 0
+      while k lt 7
+        let v = vdd_v*(floor(carry_fine[step]/2^k) - 2*floor(carry_fine[step]/2^(k + 1)))
+        alter vf$&k dc = $&v
+        if k lt 6
+          let v = vdd_v*(floor(carry_medium[step]/2^k) - 2*floor(carry_medium[step]/2^(k + 1)))
+          alter vm$&k dc = $&v
+        end
+        let k = k + 1
+      end
+      if step eq 0
+        let n_first = length(time) - 1
+        let t_c = time[n_first] + settle_lines + t_window
+      else
+        let t_c = time[n_last] + settle_lines + t_window
+      end
+      delete all
+      stop when time > $&t_c
+      resume
+      let step = step + 1
     end
-    let n_first = length(time) - 1
-    let t_c = time[n_first] + settle_lines + t_window
-    delete all
-    stop when time > $&t_c
-    resume
-
-    * fine 64
-    let n_last = length(time) - 1
-    let kick_at[4*record] = time[n_last]
-    alter vf6 dc = $&vdd_v
-    let k = 0
-    while k lt 6
-      alter vf$&k dc = 0
-      let k = k + 1
-    end
-    let t_c = time[n_last] + settle_lines + t_window
-    delete all
-    stop when time > $&t_c
-    resume
-
-    * fine 63
-    let n_last = length(time) - 1
-    let kick_at[4*record + 1] = time[n_last]
-    alter vf6 dc = 0
-    let k = 0
-    while k lt 6
-      alter vf$&k dc = $&vdd_v
-      let k = k + 1
-    end
-    let t_c = time[n_last] + settle_lines + t_window
-    delete all
-    stop when time > $&t_c
-    resume
-
-    * medium 32
-    let n_last = length(time) - 1
-    let kick_at[4*record + 2] = time[n_last]
-    alter vm5 dc = $&vdd_v
-    let k = 0
-    while k lt 5
-      alter vm$&k dc = 0
-      let k = k + 1
-    end
-    let t_c = time[n_last] + settle_lines + t_window
-    delete all
-    stop when time > $&t_c
-    resume
-
-    * medium 31
-    let n_last = length(time) - 1
-    let kick_at[4*record + 3] = time[n_last]
-    alter vm5 dc = 0
-    let k = 0
-    while k lt 5
-      alter vm$&k dc = $&vdd_v
-      let k = k + 1
-    end
-    let t_c = time[n_last] + settle_lines + t_window
-    delete all
-    stop when time > $&t_c
-    resume
 
     * the record from the first setting on, with its own time scale
     * setscale lets wrdata write the slice against its own times, and the run's scale is put back at once.
