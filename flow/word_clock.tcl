@@ -1,27 +1,30 @@
 # The bank words must settle at the banks within 2 ns of the falling FREF edge at the pin. The balanced tree
-# takes about 1.5 ns of that at the slow corner, so the clock inverters of the word registers are fed from
-# buffers on the clock port's own net instead, and hold repair pads what those registers launch into the tree.
+# takes most of that at the slow corner, so the word registers are fed from buffers on the root inverter's own
+# net instead, and hold repair pads what those registers launch into the tree.
 set word_ports [get_ports {coarse[*] medium_code[*] fine[*] trim[*] tilt[*] bias_en bias_bypass vpa_rst_n}]
 set block [ord::get_db_block]
 
-# the inverter on each word register's clock
-set inverters {}
+# the inverter at the root of the logic's clock, the only load of the clock port
+set port_loads [get_pins -of_objects [get_nets -of_objects [get_ports clk]] -filter "direction == input"]
+if { [llength $port_loads] != 1 } {
+  error "word_clock: the clock port drives [llength $port_loads] pins, not the root inverter alone"
+}
+set root [get_cells -of_objects [lindex $port_loads 0]]
+if { [get_property $root ref_name] ni {sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8} } {
+  error "word_clock: the clock port drives [get_full_name $root], not an inverter"
+}
+set root_net [get_full_name [get_nets -of_objects [get_pins [get_full_name $root]/Y]]]
+
+# the clock pin of each word register
+set registers {}
 foreach port $word_ports {
-  set registers [get_fanin -to $port -startpoints_only -only_cells -flat]
-  if { [llength $registers] != 1 } {
+  set drivers [get_fanin -to $port -startpoints_only -only_cells -flat]
+  if { [llength $drivers] != 1 } {
     error "word_clock: [get_full_name $port] is not driven by exactly one register"
   }
-  set clock_net [get_nets -of_objects [get_pins [get_full_name [lindex $registers 0]]/CLK]]
-  set drivers [get_pins -of_objects $clock_net -filter "direction == output"]
-  if { [llength $drivers] != 1 } {
-    error "word_clock: the clock of [get_full_name $port] has no single driver"
-  }
-  set inverter [get_full_name [get_cells -of_objects [lindex $drivers 0]]]
-  if { [get_property [get_cells $inverter] ref_name] ni {sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4} } {
-    error "word_clock: [get_full_name $port] is clocked through $inverter, not an inverter"
-  }
-  if { $inverter ni $inverters } {
-    lappend inverters $inverter
+  set register [get_full_name [lindex $drivers 0]]
+  if { $register ni $registers } {
+    lappend registers $register
   }
 }
 
@@ -33,7 +36,7 @@ proc location { name } {
 
 set remaining [lsort -command { apply { { a b } {
   expr { [lindex [location $a] 0] - [lindex [location $b] 0] }
-} } } $inverters]
+} } } $registers]
 set ordered [list [lindex $remaining 0]]
 set remaining [lrange $remaining 1 end]
 while { [llength $remaining] > 0 } {
@@ -52,7 +55,7 @@ while { [llength $remaining] > 0 } {
   set remaining [lreplace $remaining $best $best]
 }
 
-# one buffer on the port's net for every seven inverters, at their centre
+# one buffer on the root net for every seven registers, at their centre
 set units [expr { [$block getDbUnitsPerMicron] }]
 set group 0
 for { set first 0 } { $first < [llength $ordered] } { incr first 7 } {
@@ -60,19 +63,19 @@ for { set first 0 } { $first < [llength $ordered] } { incr first 7 } {
   set x 0
   set y 0
   set pins {}
-  foreach inverter $members {
-    lassign [location $inverter] mx my
+  foreach register $members {
+    lassign [location $register] mx my
     set x [expr { $x + $mx }]
     set y [expr { $y + $my }]
-    lappend pins [get_pins $inverter/A]
+    lappend pins [get_pins $register/CLK]
   }
   set x [expr { $x / double([llength $members]) / $units }]
   set y [expr { $y / double([llength $members]) / $units }]
-  insert_buffer -buffer_cell sg13g2_buf_8 -net clk -load_pins $pins -load_pins_on_diff_nets \
+  insert_buffer -buffer_cell sg13g2_buf_8 -net $root_net -load_pins $pins -load_pins_on_diff_nets \
     -location [list $x $y] -buffer_name word_clock_$group -net_name word_clock_$group
   incr group
 }
-puts "word_clock: $group buffers for [llength $inverters] word registers"
+puts "word_clock: $group buffers for [llength $registers] word registers"
 
 # legalise, then repair setup and hold with the new latencies
 detailed_placement

@@ -1,7 +1,7 @@
 RTL_BUILD := build/rtl
 # TDC taps of the product
 NT := 80
-RTL_SOURCES := rtl/cs_pkg.sv rtl/cs_divider.sv rtl/cs_pd.sv rtl/cs_filter.sv rtl/cs_norm.sv \
+RTL_SOURCES := rtl/cs_pkg.sv rtl/cs_clock_root.sv rtl/cs_clock_gate.sv rtl/cs_serial.sv rtl/cs_pd.sv rtl/cs_filter.sv rtl/cs_norm.sv \
                rtl/cs_aluc.sv rtl/cs_cal.sv rtl/cs_seq.sv rtl/cs_regs.sv rtl/catch_step_ctrl.sv
 RTL_BENCHES := tb_pd tb_filter tb_loop tb_reset
 RTL_MODELS := tb/cs_ckv_model.sv

@@ -25,6 +25,14 @@ module catch_step_ctrl
   output logic [9:0]    status
 );
 
+  // every register runs on the falling FREF edge, through one inversion at the root of the clock
+  logic                      logic_clock;
+
+  cs_clock_root root (
+    .fref(clk),
+    .clk(logic_clock)
+  );
+
   logic                      run;
   logic                      register_run;
   logic                      auto_start;
@@ -62,13 +70,31 @@ module catch_step_ctrl
   logic                      high_term;
   logic                      carry;
   logic signed [3:0]         count_difference;
-  logic [PHASE_FRAC-1:0]     fraction;
   logic signed [FAST_W-1:0]  filter_out;
   logic signed [11:0]        word_base;
   logic signed [INTEGRAL_WORD_W-1:0] integral_word;
   logic signed [CODES_W-1:0] codes;
   logic                      medium_up;
   logic                      medium_down;
+  logic [PHASE_FRAC-1:0]     fraction_next;
+  logic                      fraction_wrap;
+  logic                      prepare;
+  logic [1:0]                prepare_step;
+  logic                      filter_request;
+  logic [PRODUCT_X_W-1:0]    filter_x;
+  logic                      register_request;
+  logic [PRODUCT_X_W-1:0]    register_x;
+  logic [PRODUCT_G_W-1:0]    register_g;
+  logic [PRODUCT_X_W+PRODUCT_G_W-1:0] product;
+  logic                      cal_request;
+  logic                      cal_divide;
+  logic [23:0]               cal_a;
+  logic [23:0]               cal_b;
+  logic [23:0]               cal_c;
+  logic                      cal_taken;
+  logic                      cal_answer;
+  logic [47:0]               serial_product;
+  logic [DUTY_W-1:0]         cal_quotient;
 
   logic [1:0]                mode;
   logic [1:0]                gear;
@@ -120,7 +146,7 @@ module catch_step_ctrl
   logic [6:0]                words_fine;
 
   cs_regs registers (
-    .clk,
+    .clk(logic_clock),
     .rst_n,
     .reg_we,
     .reg_addr,
@@ -148,6 +174,19 @@ module catch_step_ctrl
     .cal_step_middle,
     .cal_step_high,
     .sequence_state,
+    .cal_request,
+    .cal_divide,
+    .cal_a,
+    .cal_b,
+    .cal_c,
+    .cal_taken,
+    .cal_answer,
+    .serial_product,
+    .cal_quotient,
+    .gain_request(register_request),
+    .operand_x(register_x),
+    .operand_g(register_g),
+    .product,
     .bias_next(register_bias_next),
     .run(register_run),
     .auto_start,
@@ -180,7 +219,7 @@ module catch_step_ctrl
   );
 
   cs_pd #(.NT(NT)) phase_detector (
-    .clk,
+    .clk(logic_clock),
     .rst_n,
     .tdc_q,
     .vpa_q,
@@ -197,14 +236,15 @@ module catch_step_ctrl
     .high_term,
     .carry,
     .count_difference,
-    .fraction,
+    .fraction_next,
+    .fraction_wrap,
     .phe,
     .fe,
     .no_edge
   );
 
   cs_cal #(.NT(NT)) calibration (
-    .clk,
+    .clk(logic_clock),
     .rst_n,
     .start(cal_start),
     .stop(!auto_start),
@@ -226,11 +266,20 @@ module catch_step_ctrl
     .step_low(cal_step_low),
     .step_middle(cal_step_middle),
     .step_high(cal_step_high),
-    .cfw(cal_cfw)
+    .cfw(cal_cfw),
+    .request(cal_request),
+    .request_divide(cal_divide),
+    .request_a(cal_a),
+    .request_b(cal_b),
+    .request_c(cal_c),
+    .taken(cal_taken),
+    .answer(cal_answer),
+    .product(serial_product),
+    .quotient(cal_quotient)
   );
 
   cs_seq sequencer (
-    .clk,
+    .clk(logic_clock),
     .rst_n,
     .enable(auto_start),
     .fcw_written(register_hop),
@@ -251,7 +300,7 @@ module catch_step_ctrl
   // Bias, its filter bypass and the trim and tilt words leave straight from registers loaded with the next
   // selection, because the banks need them within 2 ns of the falling edge. The sequencer leaves OFF on the
   // edge after auto_start.
-  always_ff @(negedge clk) begin
+  always_ff @(posedge logic_clock or negedge rst_n) begin
     if (!rst_n) begin
       bias_en <= 1'b0;
       bias_bypass <= 1'b1;
@@ -273,20 +322,28 @@ module catch_step_ctrl
   assign words_fine = cal_active ? 7'(FINE_MID) : preset_fine;
 
   cs_filter #(.NT(NT)) loop_filter (
-    .clk,
+    .clk(logic_clock),
     .rst_n,
     .integrate,
     .gear,
+    .prepare,
+    .prepare_step,
+    .realign,
     .gain,
     .recip,
     .duty,
-    .fraction,
+    .fcw_fraction(fcw[PHASE_FRAC-1:0]),
+    .fraction_next,
+    .fraction_wrap,
     .edge_index,
     .high_term,
     .carry,
     .count_difference,
     .z(codes),
     .word_base,
+    .product_request(filter_request),
+    .product_x(filter_x),
+    .product,
     .integral_word,
     .y(filter_out)
   );
@@ -294,12 +351,17 @@ module catch_step_ctrl
   assign fine_mode = mode == MODE_FINE;
 
   cs_norm normaliser (
-    .clk,
+    .clk(logic_clock),
     .rst_n,
     .phe,
     .fe,
     .use_phase(fine_mode),
     .gain,
+    .operand_request(filter_request),
+    .gain_request(register_request),
+    .operand_x(register_request ? register_x : filter_x),
+    .operand_g(register_g),
+    .product,
     .y(filter_out),
     .integral_word,
     .word_base,
@@ -315,7 +377,7 @@ module catch_step_ctrl
   );
 
   cs_aluc controller (
-    .clk,
+    .clk(logic_clock),
     .rst_n,
     .run,
     .start_mode,
@@ -345,6 +407,8 @@ module catch_step_ctrl
     .gear,
     .locked,
     .realign,
+    .prepare,
+    .prepare_step,
     .track,
     .integrate,
     .coarse(coarse_code),
@@ -357,7 +421,7 @@ module catch_step_ctrl
   );
 
   // VPA reset
-  always_ff @(negedge clk) begin
+  always_ff @(posedge logic_clock or negedge rst_n) begin
     if (!rst_n) begin
       vpa_rst_n <= 1'b0;
     end else begin

@@ -33,6 +33,8 @@ module cs_aluc
   output logic [1:0]                gear,
   output logic                      locked,
   output logic                      realign,
+  output logic                      prepare,
+  output logic [1:0]                prepare_step,
   output logic                      track,
   output logic                      integrate,
   output logic [4:0]                coarse,
@@ -108,6 +110,7 @@ module cs_aluc
   logic [7:0] gear_count;
   logic [2:0] fallbacks;
   logic       run_previous;
+  logic [1:0] prepared;
 
   logic [1:0] mode_next;
   logic [1:0] gear_next;
@@ -126,9 +129,13 @@ module cs_aluc
 
   assign final_gear = gear_pinned || gear == 2'd2;
 
+  // the filter's products take three cycles of the shared multiplier as FINE begins
+  assign prepare = mode == MODE_FINE && entry && prepared != 2'd3;
+  assign prepare_step = prepared;
+
   // realign on a sample whose next two reference periods ran on the current words
   assign words_moved = {coarse, medium_code, fine} != words_previous;
-  assign realign = mode == MODE_FINE && entry && !words_moved && words_steady;
+  assign realign = mode == MODE_FINE && entry && !words_moved && words_steady && prepared == 2'd3;
   assign track = mode == MODE_FINE && !entry;
   // the registered PHE still carries unaligned samples for two cycles after the realignment
   assign integrate = mode == MODE_FINE && !entry && settle == 2'b00;
@@ -306,7 +313,7 @@ module cs_aluc
     end
   end
 
-  always_ff @(negedge clk) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode <= MODE_IDLE;
       gear <= 2'd0;
@@ -325,7 +332,10 @@ module cs_aluc
       gear_count <= '0;
       fallbacks <= '0;
       run_previous <= 1'b0;
+      prepared <= 2'd0;
     end else begin
+      // a start, hop or fresh preset prepares again, since the gain and 1/P may have moved
+      prepared <= load || mode_next != MODE_FINE ? 2'd0 : prepare ? prepared + 1'b1 : prepared;
       mode <= mode_next;
       gear <= gear_next;
       locked <= locked_next;

@@ -27,7 +27,18 @@ module cs_cal
   output logic [STEP_W-1:0]         step_low,
   output logic [STEP_W-1:0]         step_middle,
   output logic [STEP_W-1:0]         step_high,
-  output logic [FCW_W-1:0]          cfw
+  output logic [FCW_W-1:0]          cfw,
+
+  // the shared serial unit
+  output logic                      request,
+  output logic                      request_divide,
+  output logic [23:0]               request_a,
+  output logic [23:0]               request_b,
+  output logic [23:0]               request_c,
+  input  logic                      taken,
+  input  logic                      answer,
+  input  logic [47:0]               product,
+  input  logic [DUTY_W-1:0]         quotient
 );
 
   localparam int INDEX_W = $clog2(NT + 1);
@@ -130,76 +141,29 @@ module cs_cal
   logic enough_samples;
   assign enough_samples = high_samples >= 7'(CAL_DUTY_SAMPLES) && low_samples >= 7'(CAL_DUTY_SAMPLES);
 
-  // duty = high / (high + low)
-  localparam int DUTY_NUMERATOR_W = SUM_W + DUTY_W;
-  logic [SUM_W:0] divide_sum;
-  assign divide_sum = {1'b0, high_sum} + {1'b0, low_sum};
-  logic divide_start;   // registered, high on the first DIVIDE cycle
-  logic divide_busy;
-  logic [DUTY_W-1:0] duty_quotient;
-
-  cs_divider #(
-    .NUMERATOR_W(DUTY_NUMERATOR_W),
-    .DENOMINATOR_W(SUM_W + 1),
-    .QUOTIENT_W(DUTY_W),
-    .QUOTIENT_RESET(DUTY_RESET)
-  ) duty_divider (
-    .clk,
-    .rst_n,
-    .start(divide_start),
-    .numerator({high_sum, {DUTY_W{1'b0}}}),
-    .denominator(divide_sum),
-    .busy(divide_busy),
-    .quotient(duty_quotient)
-  );
-
-  // P_ref = (mean high + mean low) * count / 256, in UQ12.4
-  // Both products are formed a bit a cycle while the duty divider runs, which takes longer than either.
+  // duty = high / (high + low), P_ref = (mean high + mean low) * count / 256 in UQ12.4, and the step at c_hi
+  // with the upper cells' tilt divided out, one after another on the shared serial unit
   localparam int PERIOD_SHIFT = 6 + 8 - P_REF_FRAC;
-  localparam int PERIOD_SUM_W = SUM_W + 1;
-  logic [PERIOD_SUM_W:0]          period_upper;
-  logic [CAL_COUNT_W:0]           period_lower;
-  logic [PERIOD_SUM_W:0]          period_partial;
-  logic [PERIOD_SUM_W+CAL_COUNT_W+1:0] period_product;
-
-  assign period_partial = period_upper + (period_lower[0] ? {1'b0, divide_sum} : '0);
-  assign period_product = {period_upper, period_lower};
-
-  // steps in UQ2.14 FCW units, the upper cells' tilt divided out
   localparam int STEP_SHIFT = STEP_FRAC - 8;
-  localparam int TILT_INVERSE_W = 17;
   localparam int HIGH_SHIFT = 15 - STEP_SHIFT;
-  logic [TILT_INVERSE_W:0]                high_upper;
-  logic [DIFFERENCE_W-1:0]                high_lower;
-  logic [TILT_INVERSE_W:0]                high_partial;
-  logic [TILT_INVERSE_W+DIFFERENCE_W:0]   high_product;
-  logic [TILT_INVERSE_W-1:0]              tilt_factor;
 
-  assign tilt_factor = tilt_inverse(tilt_code);
-  assign high_partial = high_upper + (high_lower[0] ? {1'b0, tilt_factor} : '0);
-  assign high_product = {high_upper, high_lower};
+  logic [SUM_W:0] divide_sum;
+  logic [1:0]     operation;
+  logic           asked;
 
-  // shift and add, lowest multiplier bit first, starting on the divider's start cycle
-  localparam int MULTIPLY_STEPS = DIFFERENCE_W;
-  logic [$clog2(MULTIPLY_STEPS+1)-1:0] multiply_count;
+  assign divide_sum = {1'b0, high_sum} + {1'b0, low_sum};
 
-  always_ff @(negedge clk) begin
-    if (!rst_n) begin
-      multiply_count <= '0;
-      period_upper <= '0;
-      period_lower <= '0;
-      high_upper <= '0;
-      high_lower <= '0;
-    end else if (state == DIVIDE && divide_start) begin
-      multiply_count <= ($clog2(MULTIPLY_STEPS+1))'(MULTIPLY_STEPS);
-      period_upper <= '0;
-      period_lower <= {1'b0, period_total};
-      high_upper <= '0;
-      high_lower <= raw_high;
-    end else if (multiply_count != 0) begin
-      multiply_count <= multiply_count - 1'b1;
-      {period_upper, period_lower} <= {1'b0, period_partial, period_lower[CAL_COUNT_W:1]};
-      {high_upper, high_lower} <= {1'b0, high_partial, high_lower[DIFFERENCE_W-1:1]};
+  assign request = state == DIVIDE && !asked;
+  assign request_divide = operation == 2'd0;
+  always_comb begin
+    request_a = 24'(divide_sum);
+    request_b = '0;
+    request_c = 24'(high_sum);
+    if (operation == 2'd1)
+      request_b = 24'(period_total);
+    if (operation == 2'd2) begin
+      request_a = 24'(tilt_inverse(tilt_code));
+      request_b = 24'(raw_high);
     end
   end
 
@@ -242,7 +206,7 @@ module cs_cal
   assign trim_next = stop ? trim : state == SETTLE ? trial_trim : state == CHECK ? trim_code : trim;
   assign tilt_next = stop ? tilt : state == SETTLE ? trial_tilt : state == CHECK ? tilt_code : tilt;
 
-  always_ff @(negedge clk) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= IDLE;
       pass <= '0;
@@ -263,7 +227,8 @@ module cs_cal
       low_samples <= '0;
       done <= 1'b0;
       fail <= 1'b0;
-      divide_start <= 1'b0;
+      operation <= '0;
+      asked <= 1'b0;
       trim <= TRIM_RESET;
       tilt <= TILT_RESET;
       coarse <= CAL_C_MID;
@@ -279,7 +244,6 @@ module cs_cal
       trim <= trim_next;
       tilt <= tilt_next;
       done <= 1'b0;
-      divide_start <= 1'b0;
 
       // a stop leaves the result registers as they were and hands the banks back
       if (stop)
@@ -343,7 +307,8 @@ module cs_cal
               state <= DIVIDE;
             else
               state <= CHECK;
-            divide_start <= enough_samples;
+            operation <= '0;
+            asked <= 1'b0;
             fail <= !enough_samples;
           end else if (!upper) begin
             first_total <= total;
@@ -371,22 +336,31 @@ module cs_cal
               if (enough_samples) begin
                 pass <= PASS_PERIOD + 1'b1;
                 state <= DIVIDE;
-                divide_start <= 1'b1;
+                operation <= '0;
+                asked <= 1'b0;
               end
             end
           end
         end
 
         DIVIDE: begin
-          if (!divide_busy && !divide_start) begin
-            state <= CHECK;
-            p_ref <= P_REF_W'(period_product >> PERIOD_SHIFT);
-            step_high <= STEP_W'(high_product >> HIGH_SHIFT);
+          if (taken)
+            asked <= 1'b1;
+          if (answer) begin
+            asked <= 1'b0;
+            operation <= operation + 1'b1;
+            case (operation)
+              2'd0: duty <= quotient;
+              2'd1: p_ref <= P_REF_W'(product >> PERIOD_SHIFT);
+              default: begin
+                step_high <= STEP_W'(product >> HIGH_SHIFT);
+                state <= CHECK;
+              end
+            endcase
           end
         end
 
         CHECK: begin
-          duty <= duty_quotient;
           coarse <= CAL_C_MID;
           medium_code <= 6'(MEDIUM_MID);
           if (trim_on_rail || tilt_on_rail || !preset_inside(FCW_MIN, cfw) || !preset_inside(FCW_MAX, cfw))

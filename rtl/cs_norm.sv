@@ -9,6 +9,11 @@ module cs_norm
   input  logic signed [FE_W-1:0]    fe,
   input  logic                      use_phase,
   input  logic [GAIN_W-1:0]         gain,
+  input  logic                      operand_request,
+  input  logic                      gain_request,
+  input  logic [PRODUCT_X_W-1:0]    operand_x,
+  input  logic [PRODUCT_G_W-1:0]    operand_g,
+  output logic [PRODUCT_X_W+PRODUCT_G_W-1:0] product,
   input  logic signed [FAST_W-1:0]  y,
   input  logic signed [INTEGRAL_WORD_W-1:0] integral_word,
   output logic signed [11:0]        word_base,
@@ -25,22 +30,30 @@ module cs_norm
 
   // phase error (UI) or frequency error (FCW units) in fine codes, clamped to 32 units
   localparam int INPUT_W = PHE_FRAC + 5 + 1;
-  localparam int PRODUCT_W = INPUT_W + GAIN_USED_W + 1;
+  localparam int PRODUCT_W = PRODUCT_X_W + PRODUCT_G_W;
   localparam int PRODUCT_SHIFT = PHE_FRAC + GAIN_FRAC - CODES_FRAC;
   localparam int LIMIT = (1 << (INPUT_W - 1)) - 1;
 
   logic signed [FE_W-1:0]      selected;
   logic signed [INPUT_W-1:0]   clamped;
-  logic signed [PRODUCT_W-1:0] product;
 
   assign selected = use_phase ? FE_W'(phe) : fe;
   assign clamped = selected > FE_W'(LIMIT) ? INPUT_W'(LIMIT)
                  : selected < -FE_W'(LIMIT) ? -INPUT_W'(LIMIT) : INPUT_W'(selected);
-  logic [GAIN_USED_W-1:0]      gain_used;
+  logic [GAIN_USED_W-1:0]      gain_loop;
+  logic signed [PRODUCT_X_W-1:0] x;
+  logic [PRODUCT_G_W-1:0]      g;
+  logic signed [PRODUCT_W-1:0] signed_product;
 
-  assign gain_used = gain >= GAIN_W'(2 ** GAIN_USED_W) ? '1 : GAIN_USED_W'(gain);
-  assign product = PRODUCT_W'(clamped) * $signed({1'b0, gain_used});
-  assign codes = CODES_W'(product >>> PRODUCT_SHIFT);
+  // the gain in steps of 1/16 code, as the filter's products use it
+  assign gain_loop = {gain >= GAIN_W'(2 ** GAIN_USED_W) ? {(GAIN_USED_W-4){1'b1}} : gain[GAIN_USED_W-1:4], 4'b0};
+
+  // one multiplier, lent for a cycle at an FCW write and while FINE begins, when the codes are not read
+  assign x = operand_request || gain_request ? $signed(operand_x) : PRODUCT_X_W'(clamped);
+  assign g = gain_request ? operand_g : PRODUCT_G_W'(gain_loop);
+  assign signed_product = x * $signed({1'b0, g});
+  assign product = signed_product;
+  assign codes = CODES_W'(signed_product >>> PRODUCT_SHIFT);
 
   // fine word around its base, with a medium code moved in after it passes 96 or drops under 32
   localparam int WORD_W = FAST_W - FAST_FRAC;
@@ -62,7 +75,7 @@ module cs_norm
   assign word_base = $signed({5'b0, base}) - 12'(transfers_next) * 12'(FINE_PER_MEDIUM);
   assign raw = WORD_W'(y >>> FAST_FRAC);
 
-  always_ff @(negedge clk) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       base <= 7'(FINE_MID);
       transfers <= '0;

@@ -22,7 +22,8 @@ module cs_pd
   output logic                         high_term,
   output logic                         carry,
   output logic signed [3:0]            count_difference,
-  output logic [PHASE_FRAC-1:0]        fraction,
+  output logic [PHASE_FRAC-1:0]        fraction_next,
+  output logic                         fraction_wrap,
   output logic signed [PHE_W-1:0]      phe,
   output logic signed [FE_W-1:0]       fe,
   output logic                         no_edge
@@ -31,23 +32,6 @@ module cs_pd
   localparam int INDEX_W = $clog2(NT + 1);
   localparam int PRODUCT_W = INDEX_W + RECIP_USED_W;
   localparam int EPSILON_W = PRODUCT_W + 1;
-
-  logic [NT-1:0] tdc_sample;
-  logic [7:0]    vpa_sample;
-  logic          sel_sample;
-
-  // capture on the falling edge, after CKR and the flop bank have settled
-  always_ff @(negedge clk) begin
-    if (!rst_n) begin
-      tdc_sample <= '0;
-      vpa_sample <= '0;
-      sel_sample <= 1'b0;
-    end else begin
-      tdc_sample <= tdc_q;
-      vpa_sample <= vpa_q;
-      sel_sample <= vpa_sel;
-    end
-  end
 
   // index of the lowest set bit by a tree of pairs, NT when none is set
   localparam int LEAVES = 2 ** $clog2(NT);
@@ -66,27 +50,42 @@ module cs_pd
     first_set = found[0] ? index[0] : INDEX_W'(NT);
   endfunction
 
-  // a rising CKV edge shows as a high tap followed by an older low tap
+  // the chain is decoded before the falling edge captures it, so only the indices are held
   logic          level;
   logic [NT-1:0] rising;
   logic [NT-1:0] falling;
   logic          rising_found;
   logic          falling_found;
 
-  assign level = tdc_sample[0];
-  assign rising = {tdc_sample[NT-2:0] & ~tdc_sample[NT-1:1], 1'b0};
-  assign falling = {~tdc_sample[NT-2:0] & tdc_sample[NT-1:1], 1'b0};
+  assign level = tdc_q[0];
+  assign rising = {tdc_q[NT-2:0] & ~tdc_q[NT-1:1], 1'b0};
+  assign falling = {~tdc_q[NT-2:0] & tdc_q[NT-1:1], 1'b0};
   assign rising_found = |rising;
   assign falling_found = |falling;
 
-  // first transition of each kind, NT when absent
-  assign rising_index = first_set(rising);
-  assign falling_index = first_set(falling);
+  logic [7:0] vpa_sample;
+  logic       no_edge_sample;
 
   // stages since the last rising edge, plus the high time when only a falling edge is in the chain
-  assign edge_index = rising_found ? rising_index : falling_index;
-  assign high_term = !rising_found && !level;
-  assign carry = !sel_sample && level;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rising_index <= INDEX_W'(NT);
+      falling_index <= INDEX_W'(NT);
+      edge_index <= INDEX_W'(NT);
+      high_term <= 1'b1;
+      carry <= 1'b0;
+      vpa_sample <= '0;
+      no_edge_sample <= 1'b1;
+    end else begin
+      rising_index <= first_set(rising);
+      falling_index <= first_set(falling);
+      edge_index <= rising_found ? first_set(rising) : first_set(falling);
+      high_term <= !rising_found && !level;
+      carry <= !vpa_sel && level;
+      vpa_sample <= vpa_q;
+      no_edge_sample <= !rising_found && !falling_found;
+    end
+  end
 
   logic [PHASE_W-1:0] r_r;
   logic [PHASE_W-1:0] r_r_next;
@@ -104,7 +103,7 @@ module cs_pd
   logic [7:0]         vpa_held;
   logic [PHASE_W-1:0] reference_held;
 
-  always_ff @(negedge clk) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       index_held <= '0;
       high_held <= 1'b0;
@@ -118,7 +117,7 @@ module cs_pd
       carry_held <= carry;
       vpa_held <= vpa_sample;
       reference_held <= r_r;
-      no_edge <= !rising_found && !falling_found;
+      no_edge <= no_edge_sample;
     end
   end
 
@@ -160,9 +159,10 @@ module cs_pd
 
   assign offset_phase = PHASE_W'({{(PHASE_W - PHE_W){phase_offset[PHE_W-1]}}, phase_offset}) << PHE_SHIFT;
   assign r_r_next = realign ? phi_v + offset_phase + PHASE_W'({fcw, 1'b0}) : r_r + PHASE_W'(fcw);
-  assign fraction = r_r[PHASE_FRAC-1:0];
+  assign fraction_next = r_r_next[PHASE_FRAC-1:0];
+  assign fraction_wrap = {1'b0, r_r[PHASE_FRAC-1:0]} + {1'b0, fcw[PHASE_FRAC-1:0]} > (PHASE_FRAC+1)'(2 ** PHASE_FRAC - 1);
 
-  always_ff @(negedge clk) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       r_r <= '0;
       phi_previous <= '0;

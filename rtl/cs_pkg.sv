@@ -35,6 +35,10 @@ package cs_pkg;
   localparam int RECIP_USED_W = 20;   // 1/P under 1/16, a CKV period of 16 stages or more
   localparam int INVERSE_USED_W = 20; // 1/P_ref under 1/256, a reference period of 256 stages or more
 
+  // the shared multiplier: a signed operand times an unsigned gain
+  localparam int PRODUCT_X_W = 19;
+  localparam int PRODUCT_G_W = 18;
+
   // loop filter alpha + rho z^-INTEGRAL_DELAY / (1 - z^-1), coefficients in units of 2^-12
   /* verilator lint_off UNUSEDPARAM */
   // read by the loop model and the testbenches, not by the logic

@@ -33,6 +33,23 @@ module cs_regs
   input  logic [STEP_W-1:0]         cal_step_high,
   input  logic [2:0]                sequence_state,
 
+  // the shared serial unit, lent to calibration on request
+  input  logic                      cal_request,
+  input  logic                      cal_divide,
+  input  logic [23:0]               cal_a,
+  input  logic [23:0]               cal_b,
+  input  logic [23:0]               cal_c,
+  output logic                      cal_taken,
+  output logic                      cal_answer,
+  output logic [47:0]               serial_product,
+  output logic [DUTY_W-1:0]         cal_quotient,
+
+  // the shared multiplier forms 1/P in the cycle of an FCW write
+  output logic                      gain_request,
+  output logic [PRODUCT_X_W-1:0]    operand_x,
+  output logic [PRODUCT_G_W-1:0]    operand_g,
+  input  logic [PRODUCT_X_W+PRODUCT_G_W-1:0] product,
+
   output logic                      bias_next,
   output logic                      run,
   output logic                      auto_start,
@@ -83,13 +100,10 @@ module cs_regs
   logic [STEP_W-1:0]    step_low;
   logic [STEP_W-1:0]    step_middle;
   logic [STEP_W-1:0]    step_high;
-  logic                 step_update;
 
   logic write_ctrl;
   logic write_fcw;
   logic write_preset;
-  logic write_p_ref;
-  logic write_step;
   logic write_status;
 
   // writes take effect one cycle after the bus is sampled
@@ -97,7 +111,7 @@ module cs_regs
   logic [5:0]  write_address;
   logic [31:0] write_data;
 
-  always_ff @(negedge clk) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       write_enable <= 1'b0;
       write_address <= '0;
@@ -112,8 +126,6 @@ module cs_regs
   assign write_ctrl = write_enable && write_address == ADDR_CTRL;
   assign write_fcw = write_enable && write_address == ADDR_FCW;
   assign write_preset = write_enable && write_address == ADDR_PRESET;
-  assign write_p_ref = write_enable && write_address == ADDR_P_REF;
-  assign write_step = write_enable && write_address == ADDR_COARSE_STEP;
   assign write_status = write_enable && write_address == ADDR_STATUS;
 
   // preset of a new FCW: c_mid + round(FCW - CFW)
@@ -141,53 +153,59 @@ module cs_regs
   assign preset_medium = manual_preset ? manual_medium : 6'(MEDIUM_MID);
   assign preset_fine = manual_preset ? manual_fine : 7'(FINE_MID);
 
-  // calibrated step at the preset code, between c_lo, c_mid and c_hi, with weights in 1/256
-  logic [STEP_W-1:0]        step_from;
-  logic [STEP_W-1:0]        step_to;
-  logic [8:0]               step_weight;
-  logic signed [STEP_W+9:0] step_blend;
-  logic [STEP_W-1:0]        step_interpolated;
+  // gain at the preset code, between the gains at c_lo, c_mid and c_hi, with weights in 1/256
+  logic [GAIN_W-1:0]        gain_low;
+  logic [GAIN_W-1:0]        gain_middle;
+  logic [GAIN_W-1:0]        gain_high;
+  logic [4:0]               blend_code;
+  logic [GAIN_W-1:0]        blend_from;
+  logic [GAIN_W-1:0]        blend_to;
+  logic [8:0]               blend_weight;
+  logic signed [GAIN_W+9:0] blend;
+  logic [GAIN_W-1:0]        gain_interpolated;
+
+  assign blend_code = fcw_accepted ? 5'(preset_wide) : auto_coarse;
 
   always_comb begin
-    step_from = step_low;
-    step_to = step_low;
-    step_weight = '0;
-    if (auto_coarse >= CAL_C_HI) begin
-      step_from = step_high;
-      step_to = step_high;
-    end else if (auto_coarse >= CAL_C_MID) begin
-      step_from = step_middle;
-      step_to = step_high;
-      step_weight = 9'(auto_coarse - CAL_C_MID) << 6;
-    end else if (auto_coarse > CAL_C_LO) begin
-      step_to = step_middle;
-      step_weight = auto_coarse - CAL_C_LO == 5'd1 ? 9'd85 : 9'd171;
+    blend_from = gain_low;
+    blend_to = gain_low;
+    blend_weight = '0;
+    if (blend_code >= CAL_C_HI) begin
+      blend_from = gain_high;
+      blend_to = gain_high;
+    end else if (blend_code >= CAL_C_MID) begin
+      blend_from = gain_middle;
+      blend_to = gain_high;
+      blend_weight = 9'(blend_code - CAL_C_MID) << 6;
+    end else if (blend_code > CAL_C_LO) begin
+      blend_to = gain_middle;
+      blend_weight = blend_code - CAL_C_LO == 5'd1 ? 9'd85 : 9'd171;
     end
   end
 
   // the weights take six values, so the blend is a choice of sums of shifts (85 is 5 times 17, 171 twice 85 plus 1)
-  logic signed [STEP_W+9:0] step_difference;
-  logic signed [STEP_W+9:0] step_three;
-  logic signed [STEP_W+9:0] step_five;
-  logic signed [STEP_W+9:0] step_85;
+  logic signed [GAIN_W+9:0] blend_difference;
+  logic signed [GAIN_W+9:0] blend_three;
+  logic signed [GAIN_W+9:0] blend_five;
+  logic signed [GAIN_W+9:0] blend_85;
 
-  assign step_difference = $signed((STEP_W+10)'(step_to)) - $signed((STEP_W+10)'(step_from));
-  assign step_three = (step_difference <<< 1) + step_difference;
-  assign step_five = (step_difference <<< 2) + step_difference;
-  assign step_85 = (step_five <<< 4) + step_five;
+  assign blend_difference = $signed((GAIN_W+10)'(blend_to)) - $signed((GAIN_W+10)'(blend_from));
+  assign blend_three = (blend_difference <<< 1) + blend_difference;
+  assign blend_five = (blend_difference <<< 2) + blend_difference;
+  assign blend_85 = (blend_five <<< 4) + blend_five;
 
   always_comb begin
-    case (step_weight)
-      9'd64: step_blend = step_difference <<< 6;
-      9'd128: step_blend = step_difference <<< 7;
-      9'd192: step_blend = step_three <<< 6;
-      9'd85: step_blend = step_85;
-      9'd171: step_blend = (step_85 <<< 1) + step_difference;
-      default: step_blend = '0;
+    case (blend_weight)
+      9'd64: blend = blend_difference <<< 6;
+      9'd128: blend = blend_difference <<< 7;
+      9'd192: blend = blend_three <<< 6;
+      9'd85: blend = blend_85;
+      9'd171: blend = (blend_85 <<< 1) + blend_difference;
+      default: blend = '0;
     endcase
   end
 
-  assign step_interpolated = step_from + STEP_W'(step_blend >>> 8);
+  assign gain_interpolated = blend_from + GAIN_W'(blend >>> 8);
 
   // bank settings, also loaded ahead into the logic's output registers
   assign bias_next = write_ctrl ? write_data[0] : bias_en;
@@ -196,58 +214,108 @@ module cs_regs
   assign tilt_next = cal_load ? cal_tilt
                    : write_enable && write_address == ADDR_TILT ? write_data[3:0] : tilt;
 
-  // 1/P_ref and fine codes per FCW unit, recomputed on each write
+  // 1/P_ref, 1/P and the gains on the shared serial unit, one job at a time, calibration first
+  typedef enum logic [2:0] {JOB_NONE, JOB_INVERSE, JOB_RECIP, JOB_GAIN, JOB_LOW, JOB_MIDDLE, JOB_HIGH, JOB_CAL} job_t;
+
+  localparam logic [23:0] INVERSE_HIGH = 24'(1 << (INVERSE_FRAC + P_REF_FRAC - 24));
+  localparam logic [23:0] GAIN_HIGH = 24'((64'(FINE_PER_COARSE) << (STEP_FRAC + GAIN_FRAC)) >> 24);
+  localparam int RECIP_SHIFT = FCW_FRAC - 3 + INVERSE_FRAC - 2 - RECIP_W;
+
   logic [INVERSE_W-1:0] inverse;
-  logic                 inverse_busy;
-  logic                 gain_busy;
+  logic                 inverse_pending;
+  logic                 recip_pending;
+  logic                 gain_pending;
+  logic                 low_pending;
+  logic                 middle_pending;
+  logic                 high_pending;
+  logic                 blend_pending;
+  logic                 recip_stale;
+  job_t                 job;
+  job_t                 job_next;
+  logic                 serial_start;
+  logic                 serial_divide;
+  logic [23:0]          serial_a;
+  logic [23:0]          serial_b;
+  logic [23:0]          serial_c;
+  logic                 serial_busy;
+  logic                 serial_done;
+  logic [23:0]          serial_quotient;
 
-  localparam int INVERSE_NUMERATOR_W = INVERSE_FRAC + P_REF_FRAC + 1;
-  localparam int GAIN_NUMERATOR_W = STEP_FRAC + GAIN_FRAC + 10;
-  localparam logic [INVERSE_NUMERATOR_W-1:0] INVERSE_NUMERATOR = INVERSE_NUMERATOR_W'(1) << (INVERSE_FRAC + P_REF_FRAC);
-  localparam logic [GAIN_NUMERATOR_W-1:0] GAIN_NUMERATOR = GAIN_NUMERATOR_W'(FINE_PER_COARSE) << (STEP_FRAC + GAIN_FRAC);
-
-  cs_divider #(
-    .NUMERATOR_W(INVERSE_NUMERATOR_W),
-    .DENOMINATOR_W(P_REF_W),
-    .QUOTIENT_W(INVERSE_W),
-    .QUOTIENT_RESET(INVERSE_RESET)
-  ) inverse_divider (
-    .clk,
-    .rst_n,
-    .start(write_p_ref || cal_load),
-    .numerator(INVERSE_NUMERATOR),
-    .denominator(cal_load ? cal_p_ref : write_data[P_REF_W-1:0]),
-    .busy(inverse_busy),
-    .quotient(inverse)
-  );
-
-  cs_divider #(
-    .NUMERATOR_W(GAIN_NUMERATOR_W),
-    .DENOMINATOR_W(STEP_W),
-    .QUOTIENT_W(GAIN_W),
-    .QUOTIENT_RESET(GAIN_RESET)
-  ) gain_divider (
-    .clk,
-    .rst_n,
-    .start(write_step || step_update),
-    .numerator(GAIN_NUMERATOR),
-    .denominator(step_update ? step_interpolated : write_data[STEP_W-1:0]),
-    .busy(gain_busy),
-    .quotient(gain)
-  );
-
-  // 1/P = FCW / P_ref, taken from the written value so it changes with the FCW
-  localparam int RECIP_SHIFT = FCW_FRAC + INVERSE_FRAC - RECIP_W;
-  logic [FCW_W-1:0]               fcw_operand;
-  logic [INVERSE_USED_W-1:0]      inverse_used;
-  logic [FCW_W+INVERSE_USED_W-1:0] recip_product;
-
-  assign fcw_operand = fcw_accepted ? write_data[FCW_W-1:0] : fcw;
-  // with 1/P_ref saturated the product stays under the top of RECIP, so RECIP needs no saturation of its own
+  logic [INVERSE_USED_W-1:0] inverse_used;
   assign inverse_used = inverse >= INVERSE_W'(2 ** INVERSE_USED_W) ? '1 : INVERSE_USED_W'(inverse);
-  assign recip_product = (FCW_W+INVERSE_USED_W)'(fcw_operand) * (FCW_W+INVERSE_USED_W)'(inverse_used);
 
-  always_ff @(negedge clk) begin
+  always_comb begin
+    job_next = JOB_NONE;
+    if (cal_request)
+      job_next = JOB_CAL;
+    else if (inverse_pending)
+      job_next = JOB_INVERSE;
+    else if (recip_pending)
+      job_next = JOB_RECIP;
+    else if (gain_pending)
+      job_next = JOB_GAIN;
+    else if (low_pending)
+      job_next = JOB_LOW;
+    else if (middle_pending)
+      job_next = JOB_MIDDLE;
+    else if (high_pending)
+      job_next = JOB_HIGH;
+  end
+
+  assign serial_start = !serial_busy && !serial_done && job_next != JOB_NONE;
+
+  always_comb begin
+    serial_divide = 1'b1;
+    serial_a = 24'(step_low);
+    serial_b = '0;
+    serial_c = GAIN_HIGH;
+    case (job_next)
+      JOB_CAL: begin
+        serial_divide = cal_divide;
+        serial_a = cal_a;
+        serial_b = cal_b;
+        serial_c = cal_c;
+      end
+      JOB_INVERSE: begin
+        serial_a = 24'(p_ref);
+        serial_c = INVERSE_HIGH;
+      end
+      JOB_RECIP: begin
+        serial_divide = 1'b0;
+        serial_a = 24'(inverse_used >> 2);
+        serial_b = 24'(fcw >> 3);
+      end
+      JOB_GAIN: serial_a = 24'(coarse_step);
+      JOB_MIDDLE: serial_a = 24'(step_middle);
+      JOB_HIGH: serial_a = 24'(step_high);
+      default: ;
+    endcase
+  end
+
+  cs_serial #(.W(24)) serial (
+    .clk,
+    .rst_n,
+    .start(serial_start),
+    .divide(serial_divide),
+    .a(serial_a),
+    .b(serial_b),
+    .c(serial_c),
+    .busy(serial_busy),
+    .done(serial_done),
+    .product(serial_product),
+    .quotient(serial_quotient)
+  );
+
+  assign cal_quotient = serial_quotient[23:24-DUTY_W];
+  assign cal_taken = serial_start && job_next == JOB_CAL;
+  assign cal_answer = serial_done && job == JOB_CAL;
+
+  // 1/P = FCW / P_ref, formed on the shared multiplier in the cycle the new FCW is accepted
+  assign gain_request = fcw_accepted;
+  assign operand_x = PRODUCT_X_W'(write_data[FCW_W-1:3]);
+  assign operand_g = PRODUCT_G_W'(inverse_used >> 2);
+
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       bias_en <= 1'b0;
       run <= 1'b0;
@@ -287,8 +355,21 @@ module cs_regs
       step_low <= STEP_RESET;
       step_middle <= STEP_RESET;
       step_high <= STEP_RESET;
-      step_update <= 1'b0;
       recip <= RECIP_RESET;
+      inverse <= INVERSE_RESET;
+      gain <= GAIN_RESET;
+      gain_low <= GAIN_RESET;
+      gain_middle <= GAIN_RESET;
+      gain_high <= GAIN_RESET;
+      inverse_pending <= 1'b0;
+      recip_pending <= 1'b0;
+      gain_pending <= 1'b0;
+      low_pending <= 1'b0;
+      middle_pending <= 1'b0;
+      high_pending <= 1'b0;
+      blend_pending <= 1'b0;
+      recip_stale <= 1'b0;
+      job <= JOB_NONE;
     end else begin
       hop <= fcw_accepted;
 
@@ -305,6 +386,12 @@ module cs_regs
       if (fcw_accepted) begin
         fcw <= write_data[FCW_W-1:0];
         auto_coarse <= 5'(preset_wide);
+        recip <= RECIP_W'(product >> RECIP_SHIFT);
+        recip_pending <= 1'b0;
+        // a serial 1/P still running belongs to the old FCW
+        recip_stale <= job == JOB_RECIP;
+        if (calibrated)
+          gain <= gain_interpolated;
       end
       if (write_enable) begin
         case (write_address)
@@ -313,14 +400,27 @@ module cs_regs
             gear_pinned <= write_data[2];
           end
           ADDR_PHASE_OFFSET: phase_offset <= write_data[PHE_W-1:0];
-          ADDR_P_REF: p_ref <= write_data[P_REF_W-1:0];
+          ADDR_P_REF: begin
+            p_ref <= write_data[P_REF_W-1:0];
+            inverse_pending <= 1'b1;
+          end
           ADDR_COARSE_STEP: begin
             coarse_step <= write_data[STEP_W-1:0];
             calibrated <= 1'b0;
+            gain_pending <= 1'b1;
           end
-          ADDR_STEP_LO: step_low <= write_data[STEP_W-1:0];
-          ADDR_STEP_MID: step_middle <= write_data[STEP_W-1:0];
-          ADDR_STEP_HI: step_high <= write_data[STEP_W-1:0];
+          ADDR_STEP_LO: begin
+            step_low <= write_data[STEP_W-1:0];
+            low_pending <= 1'b1;
+          end
+          ADDR_STEP_MID: begin
+            step_middle <= write_data[STEP_W-1:0];
+            middle_pending <= 1'b1;
+          end
+          ADDR_STEP_HI: begin
+            step_high <= write_data[STEP_W-1:0];
+            high_pending <= 1'b1;
+          end
           ADDR_CFW: cfw <= write_data[FCW_W-1:0];
           ADDR_C_MID: c_mid <= write_data[4:0];
           ADDR_DUTY: duty <= write_data[DUTY_W-1:0];
@@ -352,12 +452,52 @@ module cs_regs
         step_high <= cal_step_high;
         auto_coarse <= 5'(preset_wide);
         calibrated <= 1'b1;
+        inverse_pending <= 1'b1;
+        low_pending <= 1'b1;
+        middle_pending <= 1'b1;
+        high_pending <= 1'b1;
       end
 
-      // the normaliser's step follows the preset code once calibrated
-      step_update <= (cal_load || (fcw_accepted && calibrated)) && !write_step;
-      if (step_update)
-        coarse_step <= step_interpolated;
+      // serial jobs, each result stored as it finishes
+      if (serial_start) begin
+        job <= job_next;
+        case (job_next)
+          JOB_INVERSE: inverse_pending <= 1'b0;
+          JOB_RECIP: recip_pending <= 1'b0;
+          JOB_GAIN: gain_pending <= 1'b0;
+          JOB_LOW: low_pending <= 1'b0;
+          JOB_MIDDLE: middle_pending <= 1'b0;
+          JOB_HIGH: high_pending <= 1'b0;
+          default: ;
+        endcase
+      end
+      if (serial_done) begin
+        job <= JOB_NONE;
+        case (job)
+          JOB_INVERSE: begin
+            inverse <= serial_quotient;
+            recip_pending <= 1'b1;
+          end
+          JOB_RECIP: begin
+            if (!recip_stale && !fcw_accepted)
+              recip <= RECIP_W'(serial_product >> RECIP_SHIFT);
+            recip_stale <= 1'b0;
+          end
+          JOB_GAIN: gain <= GAIN_W'(serial_quotient > 24'(2 ** GAIN_W - 1) ? 24'(2 ** GAIN_W - 1) : serial_quotient);
+          JOB_LOW: gain_low <= GAIN_W'(serial_quotient > 24'(2 ** GAIN_W - 1) ? 24'(2 ** GAIN_W - 1) : serial_quotient);
+          JOB_MIDDLE: gain_middle <= GAIN_W'(serial_quotient > 24'(2 ** GAIN_W - 1) ? 24'(2 ** GAIN_W - 1) : serial_quotient);
+          JOB_HIGH: gain_high <= GAIN_W'(serial_quotient > 24'(2 ** GAIN_W - 1) ? 24'(2 ** GAIN_W - 1) : serial_quotient);
+          default: ;
+        endcase
+        blend_pending <= job == JOB_LOW || job == JOB_MIDDLE || job == JOB_HIGH || blend_pending;
+      end
+
+      // once calibrated, the gain follows the preset code
+      if (blend_pending && !serial_busy && !serial_done && job_next == JOB_NONE) begin
+        blend_pending <= 1'b0;
+        if (calibrated)
+          gain <= gain_interpolated;
+      end
 
       if (write_preset && !preset_refused) begin
         manual_coarse <= write_data[4:0];
@@ -372,11 +512,11 @@ module cs_regs
       no_edge <= no_edge_event || (no_edge && !(write_status && write_data[7]));
       cal_fail <= cal_fail_event || (cal_fail && !(write_status && write_data[9]));
 
-      recip <= RECIP_W'(recip_product >> RECIP_SHIFT);
     end
   end
 
-  assign busy = inverse_busy || gain_busy || step_update;
+  assign busy = serial_busy || serial_done || inverse_pending || recip_pending || gain_pending || low_pending
+                || middle_pending || high_pending || blend_pending;
   assign status = {cal_fail, busy, no_edge, lock_fail, range_fail, locked, gear, mode};
 
   // read back

@@ -38,7 +38,7 @@ module cs_seq
   // the bias filter's bypass stays closed while the bias settles and calibration runs, and opens as it ends
   assign bypass_next = enable && (state == OFF || state == SETTLE || (state == CALIBRATE && !cal_done));
 
-  always_ff @(negedge clk) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= OFF;
       wait_count <= '0;

@@ -432,9 +432,10 @@ module tb_loop;
 
   initial begin
     idle_preset("idle_preset");
-    fine_entry("fine_entry_manual", 1'b1, 0);
+    // the filter's products take the first three FINE cycles, which also covers the auto preset's settling
+    fine_entry("fine_entry_manual", 1'b1, 3);
     drift("drift_18.0");
-    fine_entry("fine_entry_auto", 1'b0, 2);
+    fine_entry("fine_entry_auto", 1'b0, 3);
     fine_start("fine_start_18.0", 18.0, 13, 30);
     fine_start("fine_start_9.37", 9.37, 4, 36);
     acquisition("acquisition_13.37", 13.37, -1.6);

@@ -100,7 +100,9 @@ module tb_pd;
     // the index that carries delta_r
     uses_high = v == 0 && k2 < 0;
     index = v == 1 ? k1 : (k2 >= 0 ? k2 : k1);
-    check_int(name, "v", int'(dut.phase_detector.tdc_sample[0]), v);
+    // the level is held only through the carry, which shows it while the count is not selected
+    if (!sel[0])
+      check_int(name, "v", int'(dut.phase_detector.carry_held), v);
     check_int(name, "index", int'(dut.phase_detector.index_held), index);
     check_int(name, "high term", int'(dut.phase_detector.high_held), int'(uses_high));
     check_real(name, "delta_r", real'(dut.phase_detector.index_held)
