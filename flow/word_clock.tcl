@@ -5,7 +5,7 @@ set word_ports [get_ports {coarse[*] medium_code[*] fine[*] trim[*] tilt[*] bias
 set block [ord::get_db_block]
 
 # the inverter at the root of the logic's clock, the only load of the clock port
-set port_loads [get_pins -of_objects [get_nets -of_objects [get_ports clk]] -filter "direction == input"]
+set port_loads [get_pins -of_objects [get_nets clk] -filter "direction == input"]
 if { [llength $port_loads] != 1 } {
   error "word_clock: the clock port drives [llength $port_loads] pins, not the root inverter alone"
 }

@@ -128,12 +128,10 @@ module catch_step_ctrl
   logic [3:0]                cal_tilt;
   logic [4:0]                cal_coarse;
   logic [5:0]                cal_medium;
-  logic [P_REF_W-1:0]        cal_p_ref;
-  logic [DUTY_W-1:0]         cal_duty;
-  logic [STEP_W-1:0]         cal_step_low;
-  logic [STEP_W-1:0]         cal_step_middle;
-  logic [STEP_W-1:0]         cal_step_high;
-  logic [FCW_W-1:0]          cal_cfw;
+  logic [2:0]                cal_store;
+  logic [FCW_W-1:0]          cal_value;
+  logic [FCW_W-1:0]          cfw;
+  logic                      pause;
 
   logic                      sequence_run;
   logic                      sequence_hop;
@@ -165,14 +163,10 @@ module catch_step_ctrl
     .no_edge_event(no_edge),
     .cal_fail_event(cal_done && cal_fail),
     .cal_load,
-    .cal_p_ref,
-    .cal_duty,
-    .cal_cfw,
+    .cal_store,
+    .cal_value,
     .cal_trim,
     .cal_tilt,
-    .cal_step_low,
-    .cal_step_middle,
-    .cal_step_high,
     .sequence_state,
     .cal_request,
     .cal_divide,
@@ -195,7 +189,9 @@ module catch_step_ctrl
     .manual_preset,
     .hold_fine,
     .fcw,
+    .cfw,
     .hop(register_hop),
+    .pause,
     .gear_pinned,
     .gear_pin,
     .phase_offset,
@@ -255,18 +251,17 @@ module catch_step_ctrl
     .active_next(cal_active_next),
     .done(cal_done),
     .fail(cal_fail),
-    .trim(cal_trim),
-    .tilt(cal_tilt),
+    .trim,
+    .tilt,
+    .trim_code(cal_trim),
+    .tilt_code(cal_tilt),
     .trim_next(cal_trim_next),
     .tilt_next(cal_tilt_next),
     .coarse(cal_coarse),
     .medium_code(cal_medium),
-    .p_ref(cal_p_ref),
-    .duty(cal_duty),
-    .step_low(cal_step_low),
-    .step_middle(cal_step_middle),
-    .step_high(cal_step_high),
-    .cfw(cal_cfw),
+    .cfw,
+    .store(cal_store),
+    .value(cal_value),
     .request(cal_request),
     .request_divide(cal_divide),
     .request_a(cal_a),
@@ -380,6 +375,7 @@ module catch_step_ctrl
     .clk(logic_clock),
     .rst_n,
     .run,
+    .pause,
     .start_mode,
     .manual_preset(preset_manual),
     .hop,

@@ -6,6 +6,7 @@ module cs_aluc
   input  logic                      clk,
   input  logic                      rst_n,
   input  logic                      run,
+  input  logic                      pause,
   input  logic [1:0]                start_mode,
   input  logic                      manual_preset,
   input  logic                      hop,
@@ -178,7 +179,8 @@ module cs_aluc
       hold_count_next = '0;
       loss_count_next = '0;
       fallbacks_next = '0;
-    end else begin
+    end else if (!pause || mode == MODE_FINE) begin
+      // the shared multiplier forms 1/P in the cycle after an FCW write, so COARSE and MEDIUM skip its codes
       case (mode)
         MODE_COARSE: begin
           if (blank == 0) begin

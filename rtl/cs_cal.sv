@@ -16,18 +16,19 @@ module cs_cal
   output logic                      active_next,
   output logic                      done,
   output logic                      fail,
-  output logic [5:0]                trim,
-  output logic [3:0]                tilt,
+  input  logic [5:0]                trim,
+  input  logic [3:0]                tilt,
+  output logic [5:0]                trim_code,
+  output logic [3:0]                tilt_code,
   output logic [5:0]                trim_next,
   output logic [3:0]                tilt_next,
   output logic [4:0]                coarse,
   output logic [5:0]                medium_code,
-  output logic [P_REF_W-1:0]        p_ref,
-  output logic [DUTY_W-1:0]         duty,
-  output logic [STEP_W-1:0]         step_low,
-  output logic [STEP_W-1:0]         step_middle,
-  output logic [STEP_W-1:0]         step_high,
-  output logic [FCW_W-1:0]          cfw,
+  // results go straight to their registers as they are measured: 1 CFW, 2, 3 and 6 the steps at c_lo,
+  // c_mid and c_hi, 4 the duty, 5 P_ref
+  input  logic [FCW_W-1:0]          cfw,
+  output logic [2:0]                store,
+  output logic [FCW_W-1:0]          value,
 
   // the shared serial unit
   output logic                      request,
@@ -66,8 +67,6 @@ module cs_cal
   logic [CAL_COUNT_W-1:0]   first_total;
   logic [CAL_COUNT_W-1:0]   period_total;
   logic [7:0]               count_previous;
-  logic [5:0]               trim_code;
-  logic [3:0]               tilt_code;
   logic [DIFFERENCE_W-1:0]  raw_low;
   logic [DIFFERENCE_W-1:0]  raw_high;
   logic [SUM_W-1:0]         high_sum;
@@ -206,7 +205,17 @@ module cs_cal
   assign trim_next = stop ? trim : state == SETTLE ? trial_trim : state == CHECK ? trim_code : trim;
   assign tilt_next = stop ? tilt : state == SETTLE ? trial_tilt : state == CHECK ? tilt_code : tilt;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // calibration's registers stand still between runs
+  logic clock_active;
+
+  cs_clock_gate gate (
+    .clk,
+    .rst_n,
+    .enable(state != IDLE || start || done),
+    .gated(clock_active)
+  );
+
+  always_ff @(posedge clock_active or negedge rst_n) begin
     if (!rst_n) begin
       state <= IDLE;
       pass <= '0;
@@ -229,20 +238,13 @@ module cs_cal
       fail <= 1'b0;
       operation <= '0;
       asked <= 1'b0;
-      trim <= TRIM_RESET;
-      tilt <= TILT_RESET;
+      store <= '0;
+      value <= '0;
       coarse <= CAL_C_MID;
       medium_code <= 6'(MEDIUM_MID);
-      p_ref <= P_REF_RESET;
-      duty <= DUTY_RESET;
-      step_low <= STEP_RESET;
-      step_middle <= STEP_RESET;
-      step_high <= STEP_RESET;
-      cfw <= CFW_RESET;
     end else begin
       count_previous <= count;
-      trim <= trim_next;
-      tilt <= tilt_next;
+      store <= '0;
       done <= 1'b0;
 
       // a stop leaves the result registers as they were and hands the banks back
@@ -314,7 +316,8 @@ module cs_cal
             first_total <= total;
             upper <= 1'b1;
             if (pass == PASS_MIDDLE) begin
-              cfw <= FCW_W'(total) << (FCW_FRAC - 8);
+              store <= 3'd1;
+              value <= FCW_W'(total) << (FCW_FRAC - 8);
               period_total <= total;
             end
           end else begin
@@ -326,10 +329,13 @@ module cs_cal
               tilt_code <= trial_tilt;
             if (pass == PASS_LOW) begin
               raw_low <= DIFFERENCE_W'(difference);
-              step_low <= STEP_W'(DIFFERENCE_W'(difference)) << STEP_SHIFT;
+              store <= 3'd2;
+              value <= FCW_W'(STEP_W'(DIFFERENCE_W'(difference)) << STEP_SHIFT);
             end
-            if (pass == PASS_MIDDLE)
-              step_middle <= STEP_W'(DIFFERENCE_W'(difference)) << STEP_SHIFT;
+            if (pass == PASS_MIDDLE) begin
+              store <= 3'd3;
+              value <= FCW_W'(STEP_W'(DIFFERENCE_W'(difference)) << STEP_SHIFT);
+            end
             if (pass == PASS_HIGH) begin
               raw_high <= DIFFERENCE_W'(difference);
               // the middle pass's samples serve unless they were too few
@@ -350,10 +356,17 @@ module cs_cal
             asked <= 1'b0;
             operation <= operation + 1'b1;
             case (operation)
-              2'd0: duty <= quotient;
-              2'd1: p_ref <= P_REF_W'(product >> PERIOD_SHIFT);
+              2'd0: begin
+                store <= 3'd4;
+                value <= FCW_W'(quotient);
+              end
+              2'd1: begin
+                store <= 3'd5;
+                value <= FCW_W'(P_REF_W'(product >> PERIOD_SHIFT));
+              end
               default: begin
-                step_high <= STEP_W'(product >> HIGH_SHIFT);
+                store <= 3'd6;
+                value <= FCW_W'(STEP_W'(product >> HIGH_SHIFT));
                 state <= CHECK;
               end
             endcase

@@ -23,14 +23,10 @@ module cs_regs
   input  logic                      no_edge_event,
   input  logic                      cal_fail_event,
   input  logic                      cal_load,
-  input  logic [P_REF_W-1:0]        cal_p_ref,
-  input  logic [DUTY_W-1:0]         cal_duty,
-  input  logic [FCW_W-1:0]          cal_cfw,
+  input  logic [2:0]                cal_store,
+  input  logic [FCW_W-1:0]          cal_value,
   input  logic [5:0]                cal_trim,
   input  logic [3:0]                cal_tilt,
-  input  logic [STEP_W-1:0]         cal_step_low,
-  input  logic [STEP_W-1:0]         cal_step_middle,
-  input  logic [STEP_W-1:0]         cal_step_high,
   input  logic [2:0]                sequence_state,
 
   // the shared serial unit, lent to calibration on request
@@ -58,7 +54,9 @@ module cs_regs
   output logic                      manual_preset,
   output logic                      hold_fine,
   output logic [FCW_W-1:0]          fcw,
+  output logic [FCW_W-1:0]          cfw,
   output logic                      hop,
+  output logic                      pause,
   output logic                      gear_pinned,
   output logic [1:0]                gear_pin,
   output logic signed [PHE_W-1:0]   phase_offset,
@@ -86,7 +84,6 @@ module cs_regs
   logic [3:0]           tilt;
   logic [P_REF_W-1:0]   p_ref;
   logic [STEP_W-1:0]    coarse_step;
-  logic [FCW_W-1:0]     cfw;
   logic [4:0]           c_mid;
   logic [4:0]           auto_coarse;
   logic [4:0]           manual_coarse;
@@ -101,32 +98,17 @@ module cs_regs
   logic [STEP_W-1:0]    step_middle;
   logic [STEP_W-1:0]    step_high;
 
-  logic write_ctrl;
+  // writes are decoded from the bus and taken on the falling edge
+  logic [63:0] written;
+  assign written = reg_we ? 64'd1 << reg_addr : '0;
+
   logic write_fcw;
   logic write_preset;
   logic write_status;
 
-  // writes take effect one cycle after the bus is sampled
-  logic        write_enable;
-  logic [5:0]  write_address;
-  logic [31:0] write_data;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      write_enable <= 1'b0;
-      write_address <= '0;
-      write_data <= '0;
-    end else begin
-      write_enable <= reg_we;
-      write_address <= reg_addr;
-      write_data <= reg_wdata;
-    end
-  end
-
-  assign write_ctrl = write_enable && write_address == ADDR_CTRL;
-  assign write_fcw = write_enable && write_address == ADDR_FCW;
-  assign write_preset = write_enable && write_address == ADDR_PRESET;
-  assign write_status = write_enable && write_address == ADDR_STATUS;
+  assign write_fcw = written[ADDR_FCW];
+  assign write_preset = written[ADDR_PRESET];
+  assign write_status = written[ADDR_STATUS];
 
   // preset of a new FCW: c_mid + round(FCW - CFW)
   logic signed [FCW_W+1:0] fcw_offset;
@@ -139,15 +121,14 @@ module cs_regs
 
   // after calibration the held FCW gets its preset from the new CFW
   logic [FCW_W-1:0]        preset_word;
-  assign preset_word = cal_load ? fcw : write_data[FCW_W-1:0];
-  assign fcw_offset = $signed({2'b0, preset_word}) - $signed({2'b0, cal_load ? cal_cfw : cfw})
-                      + (FCW_W+2)'(1 << (FCW_FRAC - 1));
+  assign preset_word = cal_load ? fcw : reg_wdata[FCW_W-1:0];
+  assign fcw_offset = $signed({2'b0, preset_word}) - $signed({2'b0, cfw}) + (FCW_W+2)'(1 << (FCW_FRAC - 1));
   assign preset_wide = 7'(fcw_offset >>> FCW_FRAC) + $signed({2'b0, cal_load ? CAL_C_MID : c_mid});
-  assign fcw_in_range = write_data >= 32'(FCW_MIN) && write_data <= 32'(FCW_MAX);
+  assign fcw_in_range = reg_wdata >= 32'(FCW_MIN) && reg_wdata <= 32'(FCW_MAX);
   assign preset_in_range = preset_wide >= 0 && preset_wide <= 7'(NC);
   assign fcw_accepted = write_fcw && fcw_in_range && (manual_preset || preset_in_range);
   assign fcw_refused = write_fcw && !fcw_accepted;
-  assign preset_refused = write_preset && (write_data[4:0] > 5'(NC) || |write_data[7:5]);
+  assign preset_refused = write_preset && (reg_wdata[4:0] > 5'(NC) || |reg_wdata[7:5]);
 
   assign preset_coarse = manual_preset ? manual_coarse : auto_coarse;
   assign preset_medium = manual_preset ? manual_medium : 6'(MEDIUM_MID);
@@ -157,29 +138,26 @@ module cs_regs
   logic [GAIN_W-1:0]        gain_low;
   logic [GAIN_W-1:0]        gain_middle;
   logic [GAIN_W-1:0]        gain_high;
-  logic [4:0]               blend_code;
   logic [GAIN_W-1:0]        blend_from;
   logic [GAIN_W-1:0]        blend_to;
   logic [8:0]               blend_weight;
   logic signed [GAIN_W+9:0] blend;
   logic [GAIN_W-1:0]        gain_interpolated;
 
-  assign blend_code = fcw_accepted ? 5'(preset_wide) : auto_coarse;
-
   always_comb begin
     blend_from = gain_low;
     blend_to = gain_low;
     blend_weight = '0;
-    if (blend_code >= CAL_C_HI) begin
+    if (auto_coarse >= CAL_C_HI) begin
       blend_from = gain_high;
       blend_to = gain_high;
-    end else if (blend_code >= CAL_C_MID) begin
+    end else if (auto_coarse >= CAL_C_MID) begin
       blend_from = gain_middle;
       blend_to = gain_high;
-      blend_weight = 9'(blend_code - CAL_C_MID) << 6;
-    end else if (blend_code > CAL_C_LO) begin
+      blend_weight = 9'(auto_coarse - CAL_C_MID) << 6;
+    end else if (auto_coarse > CAL_C_LO) begin
       blend_to = gain_middle;
-      blend_weight = blend_code - CAL_C_LO == 5'd1 ? 9'd85 : 9'd171;
+      blend_weight = auto_coarse - CAL_C_LO == 5'd1 ? 9'd85 : 9'd171;
     end
   end
 
@@ -208,11 +186,9 @@ module cs_regs
   assign gain_interpolated = blend_from + GAIN_W'(blend >>> 8);
 
   // bank settings, also loaded ahead into the logic's output registers
-  assign bias_next = write_ctrl ? write_data[0] : bias_en;
-  assign trim_next = cal_load ? cal_trim
-                   : write_enable && write_address == ADDR_TRIM ? write_data[5:0] : trim;
-  assign tilt_next = cal_load ? cal_tilt
-                   : write_enable && write_address == ADDR_TILT ? write_data[3:0] : tilt;
+  assign bias_next = written[ADDR_CTRL] ? reg_wdata[0] : bias_en;
+  assign trim_next = cal_load ? cal_trim : written[ADDR_TRIM] ? reg_wdata[5:0] : trim;
+  assign tilt_next = cal_load ? cal_tilt : written[ADDR_TILT] ? reg_wdata[3:0] : tilt;
 
   // 1/P_ref, 1/P and the gains on the shared serial unit, one job at a time, calibration first
   typedef enum logic [2:0] {JOB_NONE, JOB_INVERSE, JOB_RECIP, JOB_GAIN, JOB_LOW, JOB_MIDDLE, JOB_HIGH, JOB_CAL} job_t;
@@ -240,6 +216,7 @@ module cs_regs
   logic                 serial_busy;
   logic                 serial_done;
   logic [23:0]          serial_quotient;
+  logic [GAIN_W-1:0]    serial_gain;
 
   logic [INVERSE_USED_W-1:0] inverse_used;
   assign inverse_used = inverse >= INVERSE_W'(2 ** INVERSE_USED_W) ? '1 : INVERSE_USED_W'(inverse);
@@ -306,61 +283,290 @@ module cs_regs
     .quotient(serial_quotient)
   );
 
+  assign serial_gain = serial_quotient > 24'(2 ** GAIN_W - 1) ? '1 : GAIN_W'(serial_quotient);
   assign cal_quotient = serial_quotient[23:24-DUTY_W];
   assign cal_taken = serial_start && job_next == JOB_CAL;
   assign cal_answer = serial_done && job == JOB_CAL;
 
-  // 1/P = FCW / P_ref, formed on the shared multiplier in the cycle the new FCW is accepted
-  assign gain_request = fcw_accepted;
-  assign operand_x = PRODUCT_X_W'(write_data[FCW_W-1:3]);
+  // 1/P = FCW / P_ref, formed on the shared multiplier in the cycle after the new FCW is taken, before the
+  // controller sees the hop
+  assign gain_request = pause;
+  assign operand_x = PRODUCT_X_W'(fcw >> 3);
   assign operand_g = PRODUCT_G_W'(inverse_used >> 2);
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // every register written by the bus, calibration or the serial unit runs on a gated clock
+  logic clock_ctrl;
+  logic clock_fcw;
+  logic clock_auto;
+  logic clock_gear;
+  logic clock_offset;
+  logic clock_p_ref;
+  logic clock_step;
+  logic clock_cfw;
+  logic clock_c_mid;
+  logic clock_trim;
+  logic clock_tilt;
+  logic clock_duty;
+  logic clock_preset;
+  logic clock_fe_limit;
+  logic clock_phe_limit;
+  logic clock_hold;
+  logic clock_low;
+  logic clock_middle;
+  logic clock_high;
+  logic clock_inverse;
+  logic clock_gain;
+  logic clock_gains;
+  logic clock_recip;
+
+  logic load_gain;
+  logic store_low;
+  logic store_middle;
+  logic store_high;
+  logic store_recip;
+
+  assign load_gain = pause && calibrated || serial_done && job == JOB_GAIN
+                     || blend_pending && !serial_busy && !serial_done && job_next == JOB_NONE && calibrated;
+  assign store_low = written[ADDR_STEP_LO] || cal_store == 3'd2;
+  assign store_middle = written[ADDR_STEP_MID] || cal_store == 3'd3;
+  assign store_high = written[ADDR_STEP_HI] || cal_store == 3'd6;
+  assign store_recip = pause || serial_done && job == JOB_RECIP && !recip_stale;
+
+  cs_clock_gate gate_ctrl (.clk, .rst_n, .enable(written[ADDR_CTRL]), .gated(clock_ctrl));
+  cs_clock_gate gate_fcw (.clk, .rst_n, .enable(fcw_accepted), .gated(clock_fcw));
+  cs_clock_gate gate_auto (.clk, .rst_n, .enable(fcw_accepted || cal_load), .gated(clock_auto));
+  cs_clock_gate gate_gear (.clk, .rst_n, .enable(written[ADDR_GEAR_HOLD]), .gated(clock_gear));
+  cs_clock_gate gate_offset (.clk, .rst_n, .enable(written[ADDR_PHASE_OFFSET]), .gated(clock_offset));
+  cs_clock_gate gate_p_ref (.clk, .rst_n, .enable(written[ADDR_P_REF] || cal_store == 3'd5), .gated(clock_p_ref));
+  cs_clock_gate gate_step (.clk, .rst_n, .enable(written[ADDR_COARSE_STEP]), .gated(clock_step));
+  cs_clock_gate gate_cfw (.clk, .rst_n, .enable(written[ADDR_CFW] || cal_store == 3'd1), .gated(clock_cfw));
+  cs_clock_gate gate_c_mid (.clk, .rst_n, .enable(written[ADDR_C_MID] || cal_load), .gated(clock_c_mid));
+  cs_clock_gate gate_trim (.clk, .rst_n, .enable(written[ADDR_TRIM] || cal_load), .gated(clock_trim));
+  cs_clock_gate gate_tilt (.clk, .rst_n, .enable(written[ADDR_TILT] || cal_load), .gated(clock_tilt));
+  cs_clock_gate gate_duty (.clk, .rst_n, .enable(written[ADDR_DUTY] || cal_store == 3'd4), .gated(clock_duty));
+  cs_clock_gate gate_preset (.clk, .rst_n, .enable(write_preset && !preset_refused), .gated(clock_preset));
+  cs_clock_gate gate_fe_limit (.clk, .rst_n, .enable(written[ADDR_FE_LIMIT]), .gated(clock_fe_limit));
+  cs_clock_gate gate_phe_limit (.clk, .rst_n, .enable(written[ADDR_PHE_LIMIT]), .gated(clock_phe_limit));
+  cs_clock_gate gate_hold (.clk, .rst_n, .enable(written[ADDR_HOLD]), .gated(clock_hold));
+  cs_clock_gate gate_low (.clk, .rst_n, .enable(store_low), .gated(clock_low));
+  cs_clock_gate gate_middle (.clk, .rst_n, .enable(store_middle), .gated(clock_middle));
+  cs_clock_gate gate_high (.clk, .rst_n, .enable(store_high), .gated(clock_high));
+  cs_clock_gate gate_inverse (.clk, .rst_n, .enable(serial_done && job == JOB_INVERSE), .gated(clock_inverse));
+  cs_clock_gate gate_gain (.clk, .rst_n, .enable(load_gain), .gated(clock_gain));
+  cs_clock_gate gate_gains (.clk, .rst_n, .enable(serial_done), .gated(clock_gains));
+  cs_clock_gate gate_recip (.clk, .rst_n, .enable(store_recip), .gated(clock_recip));
+
+  always_ff @(posedge clock_ctrl or negedge rst_n) begin
     if (!rst_n) begin
       bias_en <= 1'b0;
       run <= 1'b0;
-      auto_start <= 1'b0;
       start_mode <= MODE_COARSE;
       manual_preset <= 1'b0;
+      auto_start <= 1'b0;
       hold_fine <= 1'b0;
+    end else begin
+      bias_en <= reg_wdata[0];
+      run <= reg_wdata[1];
+      start_mode <= reg_wdata[3:2];
+      manual_preset <= reg_wdata[4];
+      auto_start <= reg_wdata[5];
+      hold_fine <= reg_wdata[6];
+    end
+  end
+
+  always_ff @(posedge clock_fcw or negedge rst_n) begin
+    if (!rst_n)
       fcw <= FCW_RESET;
-      hop <= 1'b0;
-      gear_pinned <= 1'b0;
-      gear_pin <= 2'd0;
-      phase_offset <= '0;
-      p_ref <= P_REF_RESET;
-      coarse_step <= STEP_RESET;
-      cfw <= CFW_RESET;
-      c_mid <= C_MID_RESET;
-      trim <= TRIM_RESET;
-      tilt <= TILT_RESET;
-      duty <= DUTY_RESET;
+    else
+      fcw <= reg_wdata[FCW_W-1:0];
+  end
+
+  always_ff @(posedge clock_auto or negedge rst_n) begin
+    if (!rst_n)
       auto_coarse <= COARSE_RESET;
+    else
+      auto_coarse <= 5'(preset_wide);
+  end
+
+  always_ff @(posedge clock_gear or negedge rst_n) begin
+    if (!rst_n) begin
+      gear_pin <= 2'd0;
+      gear_pinned <= 1'b0;
+    end else begin
+      gear_pin <= reg_wdata[1:0];
+      gear_pinned <= reg_wdata[2];
+    end
+  end
+
+  always_ff @(posedge clock_offset or negedge rst_n) begin
+    if (!rst_n)
+      phase_offset <= '0;
+    else
+      phase_offset <= reg_wdata[PHE_W-1:0];
+  end
+
+  always_ff @(posedge clock_p_ref or negedge rst_n) begin
+    if (!rst_n)
+      p_ref <= P_REF_RESET;
+    else
+      p_ref <= written[ADDR_P_REF] ? reg_wdata[P_REF_W-1:0] : P_REF_W'(cal_value);
+  end
+
+  always_ff @(posedge clock_step or negedge rst_n) begin
+    if (!rst_n)
+      coarse_step <= STEP_RESET;
+    else
+      coarse_step <= reg_wdata[STEP_W-1:0];
+  end
+
+  always_ff @(posedge clock_cfw or negedge rst_n) begin
+    if (!rst_n)
+      cfw <= CFW_RESET;
+    else
+      cfw <= written[ADDR_CFW] ? reg_wdata[FCW_W-1:0] : cal_value;
+  end
+
+  always_ff @(posedge clock_c_mid or negedge rst_n) begin
+    if (!rst_n)
+      c_mid <= C_MID_RESET;
+    else
+      c_mid <= cal_load ? CAL_C_MID : reg_wdata[4:0];
+  end
+
+  always_ff @(posedge clock_trim or negedge rst_n) begin
+    if (!rst_n)
+      trim <= TRIM_RESET;
+    else
+      trim <= trim_next;
+  end
+
+  always_ff @(posedge clock_tilt or negedge rst_n) begin
+    if (!rst_n)
+      tilt <= TILT_RESET;
+    else
+      tilt <= tilt_next;
+  end
+
+  always_ff @(posedge clock_duty or negedge rst_n) begin
+    if (!rst_n)
+      duty <= DUTY_RESET;
+    else
+      duty <= written[ADDR_DUTY] ? reg_wdata[DUTY_W-1:0] : DUTY_W'(cal_value);
+  end
+
+  always_ff @(posedge clock_preset or negedge rst_n) begin
+    if (!rst_n) begin
       manual_coarse <= COARSE_RESET;
       manual_medium <= 6'(MEDIUM_MID);
       manual_fine <= 7'(FINE_MID);
+    end else begin
+      manual_coarse <= reg_wdata[4:0];
+      manual_medium <= reg_wdata[13:8];
+      manual_fine <= reg_wdata[22:16];
+    end
+  end
+
+  always_ff @(posedge clock_fe_limit or negedge rst_n) begin
+    if (!rst_n) begin
       fe_coarse_limit <= FE_COARSE_LIMIT_RESET;
       fe_medium_limit <= FE_MEDIUM_LIMIT_RESET;
+    end else begin
+      fe_coarse_limit <= reg_wdata[LIMIT_W-1:0];
+      fe_medium_limit <= reg_wdata[16+LIMIT_W-1:16];
+    end
+  end
+
+  always_ff @(posedge clock_phe_limit or negedge rst_n) begin
+    if (!rst_n) begin
       phe_loss_limit <= PHE_LOSS_LIMIT_RESET;
       phe_lock_limit <= PHE_LOCK_LIMIT_RESET;
+    end else begin
+      phe_loss_limit <= reg_wdata[LIMIT_W-1:0];
+      phe_lock_limit <= reg_wdata[16+LIMIT_W-1:16];
+    end
+  end
+
+  always_ff @(posedge clock_hold or negedge rst_n) begin
+    if (!rst_n) begin
       coarse_hold <= COARSE_HOLD_RESET;
       medium_hold <= MEDIUM_HOLD_RESET;
       gear_hold <= GEAR_HOLD_RESET;
       loss_hold <= LOSS_HOLD_RESET;
+    end else begin
+      coarse_hold <= reg_wdata[7:0];
+      medium_hold <= reg_wdata[15:8];
+      gear_hold <= reg_wdata[23:16];
+      loss_hold <= reg_wdata[31:24];
+    end
+  end
+
+  always_ff @(posedge clock_low or negedge rst_n) begin
+    if (!rst_n)
+      step_low <= STEP_RESET;
+    else
+      step_low <= written[ADDR_STEP_LO] ? reg_wdata[STEP_W-1:0] : STEP_W'(cal_value);
+  end
+
+  always_ff @(posedge clock_middle or negedge rst_n) begin
+    if (!rst_n)
+      step_middle <= STEP_RESET;
+    else
+      step_middle <= written[ADDR_STEP_MID] ? reg_wdata[STEP_W-1:0] : STEP_W'(cal_value);
+  end
+
+  always_ff @(posedge clock_high or negedge rst_n) begin
+    if (!rst_n)
+      step_high <= STEP_RESET;
+    else
+      step_high <= written[ADDR_STEP_HI] ? reg_wdata[STEP_W-1:0] : STEP_W'(cal_value);
+  end
+
+  always_ff @(posedge clock_inverse or negedge rst_n) begin
+    if (!rst_n)
+      inverse <= INVERSE_RESET;
+    else
+      inverse <= INVERSE_W'(serial_quotient);
+  end
+
+  always_ff @(posedge clock_gain or negedge rst_n) begin
+    if (!rst_n)
+      gain <= GAIN_RESET;
+    else
+      gain <= serial_done && job == JOB_GAIN ? serial_gain : gain_interpolated;
+  end
+
+  always_ff @(posedge clock_gains or negedge rst_n) begin
+    if (!rst_n) begin
+      gain_low <= GAIN_RESET;
+      gain_middle <= GAIN_RESET;
+      gain_high <= GAIN_RESET;
+    end else begin
+      if (job == JOB_LOW)
+        gain_low <= serial_gain;
+      if (job == JOB_MIDDLE)
+        gain_middle <= serial_gain;
+      if (job == JOB_HIGH)
+        gain_high <= serial_gain;
+    end
+  end
+
+  always_ff @(posedge clock_recip or negedge rst_n) begin
+    if (!rst_n)
+      recip <= RECIP_RESET;
+    else
+      recip <= pause ? RECIP_W'(product >> RECIP_SHIFT) : RECIP_W'(serial_product >> RECIP_SHIFT);
+  end
+
+  // flags, job state and the hop, every cycle
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pause <= 1'b0;
+      hop <= 1'b0;
       range_fail <= 1'b0;
       lock_fail <= 1'b0;
       no_edge <= 1'b0;
       cal_fail <= 1'b0;
       calibrated <= 1'b0;
-      step_low <= STEP_RESET;
-      step_middle <= STEP_RESET;
-      step_high <= STEP_RESET;
-      recip <= RECIP_RESET;
-      inverse <= INVERSE_RESET;
-      gain <= GAIN_RESET;
-      gain_low <= GAIN_RESET;
-      gain_middle <= GAIN_RESET;
-      gain_high <= GAIN_RESET;
       inverse_pending <= 1'b0;
       recip_pending <= 1'b0;
       gain_pending <= 1'b0;
@@ -371,94 +577,31 @@ module cs_regs
       recip_stale <= 1'b0;
       job <= JOB_NONE;
     end else begin
-      hop <= fcw_accepted;
+      pause <= fcw_accepted;
+      hop <= pause;
 
-      bias_en <= bias_next;
-      trim <= trim_next;
-      tilt <= tilt_next;
-      if (write_ctrl) begin
-        run <= write_data[1];
-        start_mode <= write_data[3:2];
-        manual_preset <= write_data[4];
-        auto_start <= write_data[5];
-        hold_fine <= write_data[6];
+      if (written[ADDR_P_REF])
+        inverse_pending <= 1'b1;
+      if (written[ADDR_COARSE_STEP]) begin
+        calibrated <= 1'b0;
+        gain_pending <= 1'b1;
       end
-      if (fcw_accepted) begin
-        fcw <= write_data[FCW_W-1:0];
-        auto_coarse <= 5'(preset_wide);
-        recip <= RECIP_W'(product >> RECIP_SHIFT);
-        recip_pending <= 1'b0;
-        // a serial 1/P still running belongs to the old FCW
-        recip_stale <= job == JOB_RECIP;
-        if (calibrated)
-          gain <= gain_interpolated;
-      end
-      if (write_enable) begin
-        case (write_address)
-          ADDR_GEAR_HOLD: begin
-            gear_pin <= write_data[1:0];
-            gear_pinned <= write_data[2];
-          end
-          ADDR_PHASE_OFFSET: phase_offset <= write_data[PHE_W-1:0];
-          ADDR_P_REF: begin
-            p_ref <= write_data[P_REF_W-1:0];
-            inverse_pending <= 1'b1;
-          end
-          ADDR_COARSE_STEP: begin
-            coarse_step <= write_data[STEP_W-1:0];
-            calibrated <= 1'b0;
-            gain_pending <= 1'b1;
-          end
-          ADDR_STEP_LO: begin
-            step_low <= write_data[STEP_W-1:0];
-            low_pending <= 1'b1;
-          end
-          ADDR_STEP_MID: begin
-            step_middle <= write_data[STEP_W-1:0];
-            middle_pending <= 1'b1;
-          end
-          ADDR_STEP_HI: begin
-            step_high <= write_data[STEP_W-1:0];
-            high_pending <= 1'b1;
-          end
-          ADDR_CFW: cfw <= write_data[FCW_W-1:0];
-          ADDR_C_MID: c_mid <= write_data[4:0];
-          ADDR_DUTY: duty <= write_data[DUTY_W-1:0];
-          ADDR_FE_LIMIT: begin
-            fe_coarse_limit <= write_data[LIMIT_W-1:0];
-            fe_medium_limit <= write_data[16+LIMIT_W-1:16];
-          end
-          ADDR_PHE_LIMIT: begin
-            phe_loss_limit <= write_data[LIMIT_W-1:0];
-            phe_lock_limit <= write_data[16+LIMIT_W-1:16];
-          end
-          ADDR_HOLD: begin
-            coarse_hold <= write_data[7:0];
-            medium_hold <= write_data[15:8];
-            gear_hold <= write_data[23:16];
-            loss_hold <= write_data[31:24];
-          end
-          default: ;
-        endcase
-      end
-      // calibration results, and the preset of the held FCW from them
+      if (store_low)
+        low_pending <= 1'b1;
+      if (store_middle)
+        middle_pending <= 1'b1;
+      if (store_high)
+        high_pending <= 1'b1;
       if (cal_load) begin
-        p_ref <= cal_p_ref;
-        duty <= cal_duty;
-        cfw <= cal_cfw;
-        c_mid <= CAL_C_MID;
-        step_low <= cal_step_low;
-        step_middle <= cal_step_middle;
-        step_high <= cal_step_high;
-        auto_coarse <= 5'(preset_wide);
         calibrated <= 1'b1;
         inverse_pending <= 1'b1;
-        low_pending <= 1'b1;
-        middle_pending <= 1'b1;
-        high_pending <= 1'b1;
+        blend_pending <= 1'b1;
       end
 
-      // serial jobs, each result stored as it finishes
+      // a serial 1/P still running belongs to the old FCW
+      if (fcw_accepted)
+        recip_stale <= job == JOB_RECIP || recip_stale;
+
       if (serial_start) begin
         job <= job_next;
         case (job_next)
@@ -473,50 +616,27 @@ module cs_regs
       end
       if (serial_done) begin
         job <= JOB_NONE;
-        case (job)
-          JOB_INVERSE: begin
-            inverse <= serial_quotient;
-            recip_pending <= 1'b1;
-          end
-          JOB_RECIP: begin
-            if (!recip_stale && !fcw_accepted)
-              recip <= RECIP_W'(serial_product >> RECIP_SHIFT);
-            recip_stale <= 1'b0;
-          end
-          JOB_GAIN: gain <= GAIN_W'(serial_quotient > 24'(2 ** GAIN_W - 1) ? 24'(2 ** GAIN_W - 1) : serial_quotient);
-          JOB_LOW: gain_low <= GAIN_W'(serial_quotient > 24'(2 ** GAIN_W - 1) ? 24'(2 ** GAIN_W - 1) : serial_quotient);
-          JOB_MIDDLE: gain_middle <= GAIN_W'(serial_quotient > 24'(2 ** GAIN_W - 1) ? 24'(2 ** GAIN_W - 1) : serial_quotient);
-          JOB_HIGH: gain_high <= GAIN_W'(serial_quotient > 24'(2 ** GAIN_W - 1) ? 24'(2 ** GAIN_W - 1) : serial_quotient);
-          default: ;
-        endcase
-        blend_pending <= job == JOB_LOW || job == JOB_MIDDLE || job == JOB_HIGH || blend_pending;
+        if (job == JOB_INVERSE)
+          recip_pending <= 1'b1;
+        if (job == JOB_RECIP)
+          recip_stale <= 1'b0;
+        if (job == JOB_LOW || job == JOB_MIDDLE || job == JOB_HIGH)
+          blend_pending <= 1'b1;
       end
-
-      // once calibrated, the gain follows the preset code
-      if (blend_pending && !serial_busy && !serial_done && job_next == JOB_NONE) begin
+      if (blend_pending && !serial_busy && !serial_done && job_next == JOB_NONE)
         blend_pending <= 1'b0;
-        if (calibrated)
-          gain <= gain_interpolated;
-      end
-
-      if (write_preset && !preset_refused) begin
-        manual_coarse <= write_data[4:0];
-        manual_medium <= write_data[13:8];
-        manual_fine <= write_data[22:16];
-      end
 
       // sticky flags, cleared by writing ones
       range_fail <= range_fail_event || fcw_refused || preset_refused
-                    || (range_fail && !(write_status && write_data[5]));
-      lock_fail <= lock_fail_event || (lock_fail && !(write_status && write_data[6]));
-      no_edge <= no_edge_event || (no_edge && !(write_status && write_data[7]));
-      cal_fail <= cal_fail_event || (cal_fail && !(write_status && write_data[9]));
-
+                    || (range_fail && !(write_status && reg_wdata[5]));
+      lock_fail <= lock_fail_event || (lock_fail && !(write_status && reg_wdata[6]));
+      no_edge <= no_edge_event || (no_edge && !(write_status && reg_wdata[7]));
+      cal_fail <= cal_fail_event || (cal_fail && !(write_status && reg_wdata[9]));
     end
   end
 
   assign busy = serial_busy || serial_done || inverse_pending || recip_pending || gain_pending || low_pending
-                || middle_pending || high_pending || blend_pending;
+                || middle_pending || high_pending || blend_pending || pause;
   assign status = {cal_fail, busy, no_edge, lock_fail, range_fail, locked, gear, mode};
 
   // read back
