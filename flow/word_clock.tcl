@@ -4,14 +4,10 @@
 set word_ports [get_ports {coarse[*] medium_code[*] fine[*] trim[*] tilt[*] bias_en bias_bypass vpa_rst_n}]
 set block [ord::get_db_block]
 
-# the inverter at the root of the logic's clock, the only load of the clock port
-set port_loads [get_pins -of_objects [get_nets clk] -filter "direction == input"]
-if { [llength $port_loads] != 1 } {
-  error "word_clock: the clock port drives [llength $port_loads] pins, not the root inverter alone"
-}
-set root [get_cells -of_objects [lindex $port_loads 0]]
-if { [get_property $root ref_name] ni {sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8} } {
-  error "word_clock: the clock port drives [get_full_name $root], not an inverter"
+# the inverter at the root of the logic's clock (cs_clock_root), which the tree hangs from
+set root [get_cells -quiet {root.root}]
+if { [llength $root] != 1 || [get_property $root ref_name] ni {sg13g2_inv_4} } {
+  error "word_clock: no root inverter root.root in the design"
 }
 set root_net [get_full_name [get_nets -of_objects [get_pins [get_full_name $root]/Y]]]
 

@@ -91,9 +91,9 @@ module cs_filter
   localparam int R_W = 21;
   localparam int D_FRAC = 12;
   localparam int D_W = GAIN_USED_W - GAIN_FRAC + D_FRAC;
-  localparam int F_W = GAIN_USED_W - GAIN_FRAC + 20 + 1;
+  localparam int F_W = GAIN_USED_W - GAIN_FRAC + 20;
 
-  logic [GAIN_USED_W-1:0]    gain_loop;
+  logic [PRODUCT_G_W-1:0]    gain_loop;
   logic [R_W-1:0]            r_product;
   logic [D_W-1:0]            d_product;
   logic [F_W-1:0]            gf_product;
@@ -101,7 +101,7 @@ module cs_filter
   logic [F_W-1:0]            f_next;
   logic [F_W-1:0]            whole_turn;
 
-  assign gain_loop = {gain >= GAIN_W'(2 ** GAIN_USED_W) ? {(GAIN_USED_W-4){1'b1}} : gain[GAIN_USED_W-1:4], 4'b0};
+  assign gain_loop = gain >= GAIN_W'(2 ** GAIN_USED_W) ? '1 : gain[GAIN_USED_W-1:GAIN_USED_W-PRODUCT_G_W];
 
   logic [RECIP_USED_W-1:0] recip_used;
   assign recip_used = recip >= RECIP_W'(2 ** RECIP_USED_W) ? '1 : RECIP_USED_W'(recip);
@@ -110,7 +110,7 @@ module cs_filter
   assign product_request = prepare || realign;
   always_comb begin
     case (prepare_step)
-      2'd0: product_x = PRODUCT_X_W'(recip_used >> 2);
+      2'd0: product_x = PRODUCT_X_W'(recip_used >> 4);
       2'd1: product_x = PRODUCT_X_W'(duty);
       default: product_x = PRODUCT_X_W'(fcw_fraction);
     endcase
@@ -119,7 +119,7 @@ module cs_filter
   end
 
   // the reference fraction's product is kept as a running sum, G times the fraction in 2^-20
-  assign whole_turn = F_W'(gain_loop) << 12;
+  assign whole_turn = F_W'(gain_loop) << 16;
   assign f_next = f + gf_product - (fraction_wrap ? whole_turn : '0);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -130,12 +130,12 @@ module cs_filter
       f <= '0;
     end else begin
       if (prepare && prepare_step == 2'd0)
-        r_product <= R_W'(product >> 14);
+        r_product <= R_W'(product >> 8);
       if (prepare && prepare_step == 2'd1)
-        d_product <= D_W'(product >> 12);
+        d_product <= D_W'(product >> 8);
       if (prepare && prepare_step == 2'd2)
-        gf_product <= F_W'(product >> 4);
-      f <= realign ? F_W'(product >> 4) : f_next;
+        gf_product <= F_W'(product);
+      f <= realign ? F_W'(product) : f_next;
     end
   end
 
@@ -153,7 +153,7 @@ module cs_filter
       duty_scaled <= '0;
     end else begin
       gear_applied <= gear;
-      gain_scaled <= NEXT_W'(alpha(SUM_W'(gain_loop[GAIN_USED_W-1:4]), gear) >> (GAIN_SHIFT - 4));
+      gain_scaled <= NEXT_W'(alpha(SUM_W'(gain_loop), gear) >> (GAIN_SHIFT - 4));
       recip_scaled <= RECIP_SCALED_W'(alpha(SUM_W'(r_product), gear) >> R_FRAC);
       duty_scaled <= NEXT_W'(alpha(SUM_W'(d_product), gear) >> D_FRAC);
     end

@@ -31,7 +31,7 @@ module cs_norm
   // phase error (UI) or frequency error (FCW units) in fine codes, clamped to 32 units
   localparam int INPUT_W = PHE_FRAC + 5 + 1;
   localparam int PRODUCT_W = PRODUCT_X_W + PRODUCT_G_W;
-  localparam int PRODUCT_SHIFT = PHE_FRAC + GAIN_FRAC - CODES_FRAC;
+  localparam int PRODUCT_SHIFT = PHE_FRAC + GAIN_FRAC - 4 - CODES_FRAC;
   localparam int LIMIT = (1 << (INPUT_W - 1)) - 1;
 
   logic signed [FE_W-1:0]      selected;
@@ -40,17 +40,17 @@ module cs_norm
   assign selected = use_phase ? FE_W'(phe) : fe;
   assign clamped = selected > FE_W'(LIMIT) ? INPUT_W'(LIMIT)
                  : selected < -FE_W'(LIMIT) ? -INPUT_W'(LIMIT) : INPUT_W'(selected);
-  logic [GAIN_USED_W-1:0]      gain_loop;
+  logic [PRODUCT_G_W-1:0]      gain_loop;
   logic signed [PRODUCT_X_W-1:0] x;
   logic [PRODUCT_G_W-1:0]      g;
   logic signed [PRODUCT_W-1:0] signed_product;
 
   // the gain in steps of 1/16 code, as the filter's products use it
-  assign gain_loop = {gain >= GAIN_W'(2 ** GAIN_USED_W) ? {(GAIN_USED_W-4){1'b1}} : gain[GAIN_USED_W-1:4], 4'b0};
+  assign gain_loop = gain >= GAIN_W'(2 ** GAIN_USED_W) ? '1 : gain[GAIN_USED_W-1:GAIN_USED_W-PRODUCT_G_W];
 
   // one multiplier, lent for a cycle at an FCW write and while FINE begins, when the codes are not read
   assign x = operand_request || gain_request ? $signed(operand_x) : PRODUCT_X_W'(clamped);
-  assign g = gain_request ? operand_g : PRODUCT_G_W'(gain_loop);
+  assign g = gain_request ? operand_g : gain_loop;
   assign signed_product = x * $signed({1'b0, g});
   assign product = signed_product;
   assign codes = CODES_W'(signed_product >>> PRODUCT_SHIFT);

@@ -33,11 +33,10 @@ package cs_pkg;
   // datapath widths from the ranges of the words, each word saturated at the top of its range
   localparam int GAIN_USED_W = 18;    // at most 1024 fine codes per FCW unit, a step of 0.5 or more
   localparam int RECIP_USED_W = 20;   // 1/P under 1/16, a CKV period of 16 stages or more
-  localparam int INVERSE_USED_W = 20; // 1/P_ref under 1/256, a reference period of 256 stages or more
 
   // the shared multiplier: a signed operand times an unsigned gain
-  localparam int PRODUCT_X_W = 19;
-  localparam int PRODUCT_G_W = 18;
+  localparam int PRODUCT_X_W = 17;
+  localparam int PRODUCT_G_W = 14;
 
   // loop filter alpha + rho z^-INTEGRAL_DELAY / (1 - z^-1), coefficients in units of 2^-12
   /* verilator lint_off UNUSEDPARAM */

@@ -195,7 +195,7 @@ module cs_regs
 
   localparam logic [23:0] INVERSE_HIGH = 24'(1 << (INVERSE_FRAC + P_REF_FRAC - 24));
   localparam logic [23:0] GAIN_HIGH = 24'((64'(FINE_PER_COARSE) << (STEP_FRAC + GAIN_FRAC)) >> 24);
-  localparam int RECIP_SHIFT = FCW_FRAC - 3 + INVERSE_FRAC - 2 - RECIP_W;
+  localparam int RECIP_SHIFT = FCW_FRAC - 5 + INVERSE_FRAC - 5 - RECIP_W;
 
   logic [INVERSE_W-1:0] inverse;
   logic                 inverse_pending;
@@ -218,8 +218,9 @@ module cs_regs
   logic [23:0]          serial_quotient;
   logic [GAIN_W-1:0]    serial_gain;
 
-  logic [INVERSE_USED_W-1:0] inverse_used;
-  assign inverse_used = inverse >= INVERSE_W'(2 ** INVERSE_USED_W) ? '1 : INVERSE_USED_W'(inverse);
+  // 1/P_ref to 14 bits for the multipliers, a reference period of 512 stages or more
+  logic [PRODUCT_G_W-1:0] inverse_operand;
+  assign inverse_operand = inverse >= INVERSE_W'(2 ** (PRODUCT_G_W + 5)) ? '1 : PRODUCT_G_W'(inverse >> 5);
 
   always_comb begin
     job_next = JOB_NONE;
@@ -259,8 +260,8 @@ module cs_regs
       end
       JOB_RECIP: begin
         serial_divide = 1'b0;
-        serial_a = 24'(inverse_used >> 2);
-        serial_b = 24'(fcw >> 3);
+        serial_a = 24'(inverse_operand);
+        serial_b = 24'(fcw >> 5);
       end
       JOB_GAIN: serial_a = 24'(coarse_step);
       JOB_MIDDLE: serial_a = 24'(step_middle);
@@ -291,8 +292,8 @@ module cs_regs
   // 1/P = FCW / P_ref, formed on the shared multiplier in the cycle after the new FCW is taken, before the
   // controller sees the hop
   assign gain_request = pause;
-  assign operand_x = PRODUCT_X_W'(fcw >> 3);
-  assign operand_g = PRODUCT_G_W'(inverse_used >> 2);
+  assign operand_x = PRODUCT_X_W'(fcw >> 5);
+  assign operand_g = inverse_operand;
 
   // every register written by the bus, calibration or the serial unit runs on a gated clock
   logic clock_ctrl;
