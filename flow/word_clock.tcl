@@ -5,11 +5,11 @@ set word_ports [get_ports {coarse[*] medium_code[*] fine[*] trim[*] tilt[*] bias
 set block [ord::get_db_block]
 
 # the inverter at the root of the logic's clock (cs_clock_root), which the tree hangs from
-set root [get_cells -quiet {root.root}]
-if { [llength $root] != 1 || [get_property $root ref_name] ni {sg13g2_inv_4} } {
+set root [$block findInst root.root]
+if { $root == "NULL" || [[$root getMaster] getName] ni {sg13g2_inv_4} } {
   error "word_clock: no root inverter root.root in the design"
 }
-set root_net [get_full_name [get_nets -of_objects [get_pins [get_full_name $root]/Y]]]
+set root_net [[[$root findITerm Y] getNet] getName]
 
 # the clock pin of each word register
 set registers {}
