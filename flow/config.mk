@@ -34,7 +34,9 @@ export GPL_ROUTABILITY_DRIVEN = 1
 # flow/report.tcl reports the routed design, so the per-stage reports are skipped to save time
 export SKIP_REPORT_METRICS = 1
 
-# the bank word registers get a short clock branch after the tree is built, and timing is repaired after it
+# the root inverter is kept single through CTS, and the bank word registers get a short clock branch after the
+# tree is built, with timing repaired after it
+export PRE_CTS_TCL = $(FLOW_DIR)/root_clock.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/word_clock.tcl
 

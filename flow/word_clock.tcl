@@ -6,27 +6,32 @@ set block [ord::get_db_block]
 
 # the inverter at the root of the logic's clock (cs_clock_root), which the tree hangs from
 set root [$block findInst root.root]
-if { $root == "NULL" || [[$root getMaster] getName] ni {sg13g2_inv_4} } {
+if { $root == "NULL" } {
   error "word_clock: no root inverter root.root in the design"
+}
+if { ![string match sg13g2_inv_* [[$root getMaster] getName]] } {
+  error "word_clock: root.root is a [[$root getMaster] getName], not an inverter"
 }
 set root_net [[[$root findITerm Y] getNet] getName]
 
-# the clock pin of each word register
+# the register behind each word output
 set registers {}
+set names {}
 foreach port $word_ports {
   set drivers [get_fanin -to $port -startpoints_only -only_cells -flat]
   if { [llength $drivers] != 1 } {
     error "word_clock: [get_full_name $port] is not driven by exactly one register"
   }
-  set register [get_full_name [lindex $drivers 0]]
-  if { $register ni $registers } {
+  set register [lindex $drivers 0]
+  if { [get_full_name $register] ni $names } {
+    lappend names [get_full_name $register]
     lappend registers $register
   }
 }
 
 # nearest-neighbour order, so each buffer serves registers that lie together
-proc location { name } {
-  set box [[[ord::get_db_block] findInst $name] getBBox]
+proc location { register } {
+  set box [[sta::sta_to_db_inst $register] getBBox]
   return [list [expr { ([$box xMin] + [$box xMax]) / 2 }] [expr { ([$box yMin] + [$box yMax]) / 2 }]]
 }
 
@@ -63,7 +68,11 @@ for { set first 0 } { $first < [llength $ordered] } { incr first 7 } {
     lassign [location $register] mx my
     set x [expr { $x + $mx }]
     set y [expr { $y + $my }]
-    lappend pins [get_pins $register/CLK]
+    set clock_pin [get_pins -of_objects $register -filter "lib_pin_name == CLK"]
+    if { [llength $clock_pin] != 1 } {
+      error "word_clock: [get_full_name $register] has no CLK pin"
+    }
+    lappend pins $clock_pin
   }
   set x [expr { $x / double([llength $members]) / $units }]
   set y [expr { $y / double([llength $members]) / $units }]
@@ -71,6 +80,7 @@ for { set first 0 } { $first < [llength $ordered] } { incr first 7 } {
     -location [list $x $y] -buffer_name word_clock_$group -net_name word_clock_$group
   incr group
 }
+$root setDoNotTouch 0
 puts "word_clock: $group buffers for [llength $registers] word registers"
 
 # legalise, then repair setup and hold with the new latencies
