@@ -61,27 +61,16 @@ module catch_step_ctrl
   logic [7:0]                gear_hold;
   logic [7:0]                loss_hold;
 
-  localparam int INDEX_W = $clog2(NT + 1);
 
   logic signed [PHE_W-1:0]   phe;
   logic signed [FE_W-1:0]    fe;
   logic                      no_edge;
-  logic [INDEX_W-1:0]        edge_index;
-  logic                      high_term;
-  logic                      carry;
-  logic signed [3:0]         count_difference;
   logic signed [FAST_W-1:0]  filter_out;
   logic signed [11:0]        word_base;
   logic signed [INTEGRAL_WORD_W-1:0] integral_word;
   logic signed [CODES_W-1:0] codes;
   logic                      medium_up;
   logic                      medium_down;
-  logic [PHASE_FRAC-1:0]     fraction_next;
-  logic                      fraction_wrap;
-  logic                      prepare;
-  logic [1:0]                prepare_step;
-  logic                      filter_request;
-  logic [PRODUCT_X_W-1:0]    filter_x;
   logic                      register_request;
   logic [PRODUCT_X_W-1:0]    register_x;
   logic [PRODUCT_G_W-1:0]    register_g;
@@ -225,15 +214,9 @@ module catch_step_ctrl
     .duty,
     .phase_offset,
     .realign,
-    .edge_index,
     .rising_index,
     .falling_index,
     .r_v,
-    .high_term,
-    .carry,
-    .count_difference,
-    .fraction_next,
-    .fraction_wrap,
     .phe,
     .fe,
     .no_edge
@@ -316,29 +299,13 @@ module catch_step_ctrl
   assign words_medium = cal_active ? cal_medium : preset_medium;
   assign words_fine = cal_active ? 7'(FINE_MID) : preset_fine;
 
-  cs_filter #(.NT(NT)) loop_filter (
+  cs_filter loop_filter (
     .clk(logic_clock),
     .rst_n,
     .integrate,
     .gear,
-    .prepare,
-    .prepare_step,
-    .realign,
-    .gain,
-    .recip,
-    .duty,
-    .fcw_fraction(fcw[PHASE_FRAC-1:0]),
-    .fraction_next,
-    .fraction_wrap,
-    .edge_index,
-    .high_term,
-    .carry,
-    .count_difference,
     .z(codes),
     .word_base,
-    .product_request(filter_request),
-    .product_x(filter_x),
-    .product,
     .integral_word,
     .y(filter_out)
   );
@@ -352,9 +319,8 @@ module catch_step_ctrl
     .fe,
     .use_phase(fine_mode),
     .gain,
-    .operand_request(filter_request),
     .gain_request(register_request),
-    .operand_x(register_request ? register_x : filter_x),
+    .operand_x(register_x),
     .operand_g(register_g),
     .product,
     .y(filter_out),
@@ -403,8 +369,6 @@ module catch_step_ctrl
     .gear,
     .locked,
     .realign,
-    .prepare,
-    .prepare_step,
     .track,
     .integrate,
     .coarse(coarse_code),

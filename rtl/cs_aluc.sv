@@ -34,8 +34,6 @@ module cs_aluc
   output logic [1:0]                gear,
   output logic                      locked,
   output logic                      realign,
-  output logic                      prepare,
-  output logic [1:0]                prepare_step,
   output logic                      track,
   output logic                      integrate,
   output logic [4:0]                coarse,
@@ -47,8 +45,8 @@ module cs_aluc
   output logic                      lock_fail
 );
 
-  // a new word shows fully in FE_reg four cycles later
-  localparam int BLANK = 4;
+  // a new word shows fully in FE_reg three cycles later
+  localparam int BLANK = 3;
 
   // magnitudes against the UQ2.10 limits
   function automatic logic inside_limit(input logic signed [FE_W-1:0] value, input logic [LIMIT_W-1:0] limit);
@@ -101,7 +99,7 @@ module cs_aluc
   // state
   logic [2:0] blank;
   logic       entry;
-  logic [1:0] settle;
+  logic       settle;
   logic       words_steady;
   logic [17:0] words_previous;
   logic       words_moved;
@@ -111,7 +109,6 @@ module cs_aluc
   logic [7:0] gear_count;
   logic [2:0] fallbacks;
   logic       run_previous;
-  logic [1:0] prepared;
 
   logic [1:0] mode_next;
   logic [1:0] gear_next;
@@ -130,16 +127,12 @@ module cs_aluc
 
   assign final_gear = gear_pinned || gear == 2'd2;
 
-  // the filter's products take three cycles of the shared multiplier as FINE begins
-  assign prepare = mode == MODE_FINE && entry && prepared != 2'd3;
-  assign prepare_step = prepared;
-
   // realign on a sample whose next two reference periods ran on the current words
   assign words_moved = {coarse, medium_code, fine} != words_previous;
-  assign realign = mode == MODE_FINE && entry && !words_moved && words_steady && prepared == 2'd3;
-  assign track = mode == MODE_FINE && !entry;
-  // the registered PHE still carries unaligned samples for two cycles after the realignment
-  assign integrate = mode == MODE_FINE && !entry && settle == 2'b00;
+  assign realign = mode == MODE_FINE && entry && !words_moved && words_steady;
+  // the registered PHE of the sample before the realignment is not aligned, so tracking waits a cycle
+  assign track = mode == MODE_FINE && !entry && !settle;
+  assign integrate = track;
   assign rail = fine == 7'd0 || fine == 7'(FINE_MAX) || medium_code == 6'd0 || medium_code == 6'(MEDIUM_MAX);
   assign load_fine = preset_fine;
 
@@ -321,7 +314,7 @@ module cs_aluc
       gear <= 2'd0;
       locked <= 1'b0;
       entry <= 1'b0;
-      settle <= 2'b00;
+      settle <= 1'b0;
       words_steady <= 1'b0;
       words_previous <= {COARSE_RESET, 6'(MEDIUM_MID), 7'(FINE_MID)};
       coarse <= COARSE_RESET;
@@ -334,15 +327,12 @@ module cs_aluc
       gear_count <= '0;
       fallbacks <= '0;
       run_previous <= 1'b0;
-      prepared <= 2'd0;
     end else begin
-      // a start, hop or fresh preset prepares again, since the gain and 1/P may have moved
-      prepared <= load || mode_next != MODE_FINE ? 2'd0 : prepare ? prepared + 1'b1 : prepared;
       mode <= mode_next;
       gear <= gear_next;
       locked <= locked_next;
       entry <= entry_next;
-      settle <= {settle[0], realign};
+      settle <= realign;
       words_steady <= !words_moved;
       words_previous <= {coarse, medium_code, fine};
       coarse <= coarse_next;

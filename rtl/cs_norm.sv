@@ -9,7 +9,6 @@ module cs_norm
   input  logic signed [FE_W-1:0]    fe,
   input  logic                      use_phase,
   input  logic [GAIN_W-1:0]         gain,
-  input  logic                      operand_request,
   input  logic                      gain_request,
   input  logic [PRODUCT_X_W-1:0]    operand_x,
   input  logic [PRODUCT_G_W-1:0]    operand_g,
@@ -48,8 +47,8 @@ module cs_norm
   // the gain in steps of 1/16 code, as the filter's products use it
   assign gain_loop = gain >= GAIN_W'(2 ** GAIN_USED_W) ? '1 : gain[GAIN_USED_W-1:GAIN_USED_W-PRODUCT_G_W];
 
-  // one multiplier, lent for a cycle at an FCW write and while FINE begins, when the codes are not read
-  assign x = operand_request || gain_request ? $signed(operand_x) : PRODUCT_X_W'(clamped);
+  // one multiplier, lent for a cycle after an FCW write to form 1/P, when the codes are not read
+  assign x = gain_request ? $signed(operand_x) : PRODUCT_X_W'(clamped);
   assign g = gain_request ? operand_g : gain_loop;
   assign signed_product = x * $signed({1'b0, g});
   assign product = signed_product;

@@ -15,15 +15,9 @@ module cs_pd
   input  logic [DUTY_W-1:0]            duty,
   input  logic signed [PHE_W-1:0]      phase_offset,
   input  logic                         realign,
-  output logic [$clog2(NT+1)-1:0]      edge_index,
   output logic [$clog2(NT+1)-1:0]      rising_index,
   output logic [$clog2(NT+1)-1:0]      falling_index,
   output logic [7:0]                   r_v,
-  output logic                         high_term,
-  output logic                         carry,
-  output logic signed [3:0]            count_difference,
-  output logic [PHASE_FRAC-1:0]        fraction_next,
-  output logic                         fraction_wrap,
   output logic signed [PHE_W-1:0]      phe,
   output logic signed [FE_W-1:0]       fe,
   output logic                         no_edge
@@ -63,8 +57,11 @@ module cs_pd
   assign rising_found = |rising;
   assign falling_found = |falling;
 
-  logic [7:0] vpa_sample;
-  logic       no_edge_sample;
+  logic [INDEX_W-1:0] edge_index;
+  logic               high_term;
+  logic               carry;
+  logic [7:0]         vpa_sample;
+  logic               no_edge_sample;
 
   // stages since the last rising edge, plus the high time when only a falling edge is in the chain
   always_ff @(posedge clk or negedge rst_n) begin
@@ -90,37 +87,6 @@ module cs_pd
   logic [PHASE_W-1:0] r_r;
   logic [PHASE_W-1:0] r_r_next;
 
-  // integer phase error for the fast path, clamped to -8..7
-  logic [7:0] whole;
-  assign whole = r_r[PHASE_W-1:PHASE_FRAC] - vpa_sample + 8'd1;
-  assign count_difference = $signed(whole) > 8'sd7 ? 4'sd7
-                          : $signed(whole) < -8'sd8 ? -4'sd8 : 4'(whole);
-
-  // decoded sample, held for one cycle
-  logic [INDEX_W-1:0] index_held;
-  logic               high_held;
-  logic               carry_held;
-  logic [7:0]         vpa_held;
-  logic [PHASE_W-1:0] reference_held;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      index_held <= '0;
-      high_held <= 1'b0;
-      carry_held <= 1'b0;
-      vpa_held <= '0;
-      reference_held <= '0;
-      no_edge <= 1'b0;
-    end else begin
-      index_held <= edge_index;
-      high_held <= high_term;
-      carry_held <= carry;
-      vpa_held <= vpa_sample;
-      reference_held <= r_r;
-      no_edge <= no_edge_sample;
-    end
-  end
-
   // epsilon = 1 - elapsed / P
   logic [PRODUCT_W-1:0]        elapsed_fraction;
   logic signed [EPSILON_W-1:0] epsilon;
@@ -130,10 +96,10 @@ module cs_pd
   logic [RECIP_USED_W-1:0]     recip_used;
 
   assign recip_used = recip >= RECIP_W'(2 ** RECIP_USED_W) ? '1 : RECIP_USED_W'(recip);
-  assign elapsed_fraction = PRODUCT_W'(index_held) * PRODUCT_W'(recip_used);
+  assign elapsed_fraction = PRODUCT_W'(edge_index) * PRODUCT_W'(recip_used);
   assign epsilon = (EPSILON_W'(1) <<< RECIP_W)
                    - $signed(EPSILON_W'(elapsed_fraction))
-                   - (high_held ? $signed(EPSILON_W'(duty) <<< (RECIP_W - DUTY_W)) : '0);
+                   - (high_term ? $signed(EPSILON_W'(duty) <<< (RECIP_W - DUTY_W)) : '0);
   assign epsilon_phase = PHASE_W'((epsilon + EPSILON_W'(1 << (EPSILON_SHIFT - 1))) >>> EPSILON_SHIFT);
 
   // variable phase, phase error modulo 256 UI, frequency error without wrap
@@ -146,21 +112,19 @@ module cs_pd
   logic [PHASE_W-1:0]       phase_step;
   logic signed [WIDE_W-1:0] frequency_difference;
 
-  assign count = vpa_held + {7'd0, carry_held};
+  assign count = vpa_sample + {7'd0, carry};
   assign r_v = count;
   assign phi_v = {count, {PHASE_FRAC{1'b0}}} - epsilon_phase;
-  assign phe_exact = $signed(PHE_W'((reference_held - phi_v + PHASE_W'(1 << (PHE_SHIFT - 1))) >> PHE_SHIFT));
+  assign phe_exact = $signed(PHE_W'((r_r - phi_v + PHASE_W'(1 << (PHE_SHIFT - 1))) >> PHE_SHIFT));
   assign phase_step = phi_v - phi_previous;
   assign frequency_difference = $signed(WIDE_W'(fcw)) - $signed(WIDE_W'(phase_step))
                                 + WIDE_W'(1 << (PHE_SHIFT - 1));
 
-  // reference phase, realigned two cycles after the sample it is aligned to
+  // reference phase, realigned a cycle after the sample it is aligned to
   logic [PHASE_W-1:0] offset_phase;
 
   assign offset_phase = PHASE_W'({{(PHASE_W - PHE_W){phase_offset[PHE_W-1]}}, phase_offset}) << PHE_SHIFT;
-  assign r_r_next = realign ? phi_v + offset_phase + PHASE_W'({fcw, 1'b0}) : r_r + PHASE_W'(fcw);
-  assign fraction_next = r_r_next[PHASE_FRAC-1:0];
-  assign fraction_wrap = {1'b0, r_r[PHASE_FRAC-1:0]} + {1'b0, fcw[PHASE_FRAC-1:0]} > (PHASE_FRAC+1)'(2 ** PHASE_FRAC - 1);
+  assign r_r_next = realign ? phi_v + offset_phase + PHASE_W'(fcw) : r_r + PHASE_W'(fcw);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -168,7 +132,9 @@ module cs_pd
       phi_previous <= '0;
       phe <= '0;
       fe <= '0;
+      no_edge <= 1'b0;
     end else begin
+      no_edge <= no_edge_sample;
       r_r <= r_r_next;
       phi_previous <= phi_v;
       phe <= phe_exact;

@@ -41,16 +41,17 @@ package cs_pkg;
   // loop filter alpha + rho z^-INTEGRAL_DELAY / (1 - z^-1), coefficients in units of 2^-12
   /* verilator lint_off UNUSEDPARAM */
   // read by the loop model and the testbenches, not by the logic
-  // the words change on the falling FREF edge, so sample k + LOOP_DELAY sees them for half a period plus FREF_D
-  localparam int LOOP_DELAY = 2;
-  localparam int INTEGRAL_DELAY = 3;
+  // the fine word follows the registered phase error, so it changes on the second falling edge after the
+  // capture and sample k + LOOP_DELAY sees it for half a period plus FREF_D
+  localparam int LOOP_DELAY = 3;
+  localparam int INTEGRAL_DELAY = 1;
   /* verilator lint_on UNUSEDPARAM */
-  localparam int ALPHA_GEAR0 = 1056;  // 1/4 + 1/128
-  localparam int RHO_GEAR0 = 64;      // 1/64
-  localparam int ALPHA_GEAR1 = 640;   // 1/8 + 1/32
-  localparam int RHO_GEAR1 = 24;      // 1/256 + 1/512
-  localparam int ALPHA_GEAR2 = 384;   // 1/16 + 1/32
-  localparam int RHO_GEAR2 = 4;       // 1/1024
+  localparam int ALPHA_GEAR0 = 768;   // 1/8 + 1/16
+  localparam int RHO_GEAR0 = 32;      // 1/128
+  localparam int ALPHA_GEAR1 = 528;   // 1/8 + 1/256
+  localparam int RHO_GEAR1 = 20;      // 1/256 + 1/1024
+  localparam int ALPHA_GEAR2 = 320;   // 1/16 + 1/64
+  localparam int RHO_GEAR2 = 5;       // 1/1024 + 1/4096
 
   // banks
   localparam int NC = 16;

@@ -113,7 +113,8 @@ module tb_filter;
       failures++;
     end
 
-    // the kick lands on the sample of the next rising edge
+    // the kick lands on the sample of the next rising edge; its PHE is registered a cycle later, and the word
+    // and the integral follow that register on the next falling edge
     @(negedge clk);
     #1;
     model.kick = 0.375;
@@ -122,28 +123,29 @@ module tb_filter;
       @(posedge clk);
       #1;
       words[i] = word();
-      if (i == 3)
+      if (i == LOOP_DELAY - 1) begin
         phe = phe_raw();
-      if (i == INTEGRAL_DELAY)
         integral_before = dut.loop_filter.integral;
-      if (i == INTEGRAL_DELAY + 1)
+      end
+      if (i == LOOP_DELAY)
         integral_after = dut.loop_filter.integral;
     end
 
-    expect_near({name, " word before the falling edge"}, words[1], base, 0.0);
-    expect_near({name, " proportional step"}, words[2] - base,
-                real'(alpha_of(gear)) / 4096.0 * GAIN * real'(phe) / 1024.0, 1.0);
-    for (int i = 3; i <= INTEGRAL_DELAY + 1; i++)
+    for (int i = 1; i < LOOP_DELAY; i++)
       expect_near($sformatf("%s word %0d cycles after the impulse", name, i), words[i], base, 0.0);
+    expect_near({name, " proportional step"}, words[LOOP_DELAY] - base,
+                real'(alpha_of(gear)) / 4096.0 * GAIN * real'(phe) / 1024.0, 1.0);
+    expect_near({name, " word after the step"}, words[LOOP_DELAY + 1],
+                base + $floor(real'(integral_after) / real'(64'd1 << INTEGRAL_FRAC) + 0.5), 0.0);
     expect_near({name, " integral before"}, real'(integral_before), 0.0, 0.0);
     expect_near({name, " integral step"}, real'(integral_after),
                 real'(codes_of(phe) * longint'(rho_of(gear))), 0.0);
     expect_near({name, " PHE of the impulse"}, real'(phe) / 1024.0, 0.375, 2.0 / 55.0);
     $display("%s: alpha %0d/4096 rho %0d/4096 step %0d codes", name, alpha_of(gear), rho_of(gear),
-             words[2] - base);
+             words[LOOP_DELAY] - base);
   endtask
 
-  // the impulse reaches the DCO phase two samples after it
+  // the impulse reaches the DCO phase LOOP_DELAY samples after it
   task automatic delay();
     real free[8];
     real kicked[8];

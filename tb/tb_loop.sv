@@ -245,11 +245,14 @@ module tb_loop;
       failures++;
     end
 
-    // the first word answers 0.25 UI, less up to one TDC step of decode
-    @(posedge clk);
-    if (fine != 7'd64) begin
-      $display("%s: fine %0d on the realignment cycle", name, fine);
-      failures++;
+    // the first word answers 0.25 UI, less up to one TDC step of decode, LOOP_DELAY - 1 cycles after the
+    // realignment, since it follows the registered phase error of the first aligned sample
+    for (int cycle = 0; cycle < LOOP_DELAY - 1; cycle++) begin
+      @(posedge clk);
+      if (fine != 7'd64) begin
+        $display("%s: fine %0d %0d cycles after the realignment", name, fine, cycle);
+        failures++;
+      end
     end
     @(posedge clk);
     kick = real'(ALPHA_GEAR0) / 4096.0 * 512.0 * 0.25;
@@ -432,10 +435,9 @@ module tb_loop;
 
   initial begin
     idle_preset("idle_preset");
-    // the filter's products take the first three FINE cycles, which also covers the auto preset's settling
-    fine_entry("fine_entry_manual", 1'b1, 3);
+    fine_entry("fine_entry_manual", 1'b1, 0);
     drift("drift_18.0");
-    fine_entry("fine_entry_auto", 1'b0, 3);
+    fine_entry("fine_entry_auto", 1'b0, 2);
     fine_start("fine_start_18.0", 18.0, 13, 30);
     fine_start("fine_start_9.37", 9.37, 4, 36);
     acquisition("acquisition_13.37", 13.37, -1.6);

@@ -102,11 +102,11 @@ module tb_pd;
     index = v == 1 ? k1 : (k2 >= 0 ? k2 : k1);
     // the level is held only through the carry, which shows it while the count is not selected
     if (!sel[0])
-      check_int(name, "v", int'(dut.phase_detector.carry_held), v);
-    check_int(name, "index", int'(dut.phase_detector.index_held), index);
-    check_int(name, "high term", int'(dut.phase_detector.high_held), int'(uses_high));
-    check_real(name, "delta_r", real'(dut.phase_detector.index_held)
-                                + (dut.phase_detector.high_held ? high : 0.0), delta_r);
+      check_int(name, "v", int'(dut.phase_detector.carry), v);
+    check_int(name, "index", int'(dut.phase_detector.edge_index), index);
+    check_int(name, "high term", int'(dut.phase_detector.high_term), int'(uses_high));
+    check_real(name, "delta_r", real'(dut.phase_detector.edge_index)
+                                + (dut.phase_detector.high_term ? high : 0.0), delta_r);
     check_int(name, "r_v", int'(dut.phase_detector.count), r_v);
     check_real(name, "epsilon", epsilon_ui(dut.phase_detector.epsilon_phase), epsilon);
     check_real(name, "phi_v", wrapped(phase_ui(dut.phase_detector.phi_v) - phi_v), 0.0);
@@ -220,7 +220,7 @@ module tb_pd;
     #1;
     read_register(ADDR_STATUS, value);
     check_int("no_edge", "flag", int'(value[7]), 1);
-    check_int("no_edge", "index", int'(dut.phase_detector.index_held), NT);
+    check_int("no_edge", "index", int'(dut.phase_detector.edge_index), NT);
     checked++;
   endtask
 
