@@ -11,7 +11,7 @@ export VERILOG_TOP_PARAMS = NT 80
 # its SAT sweep stalls on the filter's and normaliser's multipliers for over ten minutes. Booth encoding
 # takes about a tenth off the cell count of the multipliers.
 export ABC_AREA = 1
-export SYNTH_ARGS = -noabc -booth
+export SYNTH_ARGS = -booth
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # slow and fast corners, both repaired
