@@ -16,7 +16,7 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # slow and fast corners, both repaired
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.1
 
 # ABC's buffers are removed at the floorplan, and the resizer buffers what needs it

@@ -22,7 +22,7 @@ TRANSISTOR_MINUTES = 70
 TRANSISTOR_OFFSET_UI = 0.25
 LOCK_CYCLES = 10
 START_ERROR_PCT = 1.0
-PHE_LATENCY = 2  # a logged PHE belongs to the sample two reference cycles back
+PHE_LATENCY = 1  # a logged PHE belongs to the sample one reference cycle back
 AGREE_STEP_CYCLE = 7
 AGREE_STEP_MEDIUM = 1
 AGREE_CYCLES = 12
@@ -37,7 +37,7 @@ CTRL_BIAS, CTRL_RUN, CTRL_FINE, CTRL_MANUAL, CTRL_HOLD = 1, 2, 3 << 2, 1 << 4, 1
 
 # reference cycles of the cosimulation wrapper's timed CTRL writes (tb/loop_cosim.sv)
 RUN_CYCLE = 1
-HOLD_LATENCY = 2
+HOLD_LATENCY = 1
 
 
 class Corner:
@@ -129,8 +129,8 @@ def registers(dco, stage_ps, coarse, medium, fine, fcw=FCW_LOOP, offset_ui=PHASE
 
 def hold_write_cycle(step_cycle=AGREE_STEP_CYCLE):
     """The cycle on which the wrapper writes the FINE hold, so that the controller obeys it from the cycle
-    before the medium step on. The write is sampled on its cycle's falling edge, reaches CTRL on the next
-    one and steers the controller from the one after."""
+    before the medium step on. The write is taken into CTRL on its cycle's falling edge and steers the
+    controller from the next one."""
     cycle = step_cycle - 1 - HOLD_LATENCY
     if cycle <= RUN_CYCLE:
         raise ValueError(f"a medium step at cycle {step_cycle} leaves no cycle for the hold write after the "

@@ -172,6 +172,8 @@ module loop_cosim #(
     trace = $fopen("trace.txt", "w");
     tick;
     tick;
+    // released on the rising set-up edge, as the host launches it on the rising FREF edge
+    @(posedge init_clk);
     rst_n = 1'b1;
     while (!$feof(regs)) begin
       got = $fscanf(regs, "%s %h\n", word, data);
@@ -183,10 +185,12 @@ module loop_cosim #(
         hold_pending = 1'b1;
       end else if (got == 2) begin
         got = $sscanf(word, "%h", address);
+        // driven on the rising set-up edge and taken by the logic on the falling one, as from the host
+        @(posedge init_clk);
         reg_we = 1'b1;
         reg_addr = address[5:0];
         reg_wdata = data;
-        tick;
+        @(posedge init_clk);
         reg_we = 1'b0;
       end else if (got != -1) begin
         $fatal(1, "regs.txt: unreadable line");

@@ -75,13 +75,13 @@ def test_registers_add_the_hold_word_after_the_run_line():
     assert not any(line.startswith("hold") for line in plain)
 
 
-def test_hold_write_leaves_two_edges_before_the_cycle_ahead_of_the_step():
-    assert corner.hold_write_cycle() == corner.AGREE_STEP_CYCLE - 3
-    assert corner.hold_write_cycle(7) == 4
-    assert corner.hold_write_cycle(12) == 9
-    assert corner.hold_write_cycle(5) == 2
+def test_hold_write_leaves_one_edge_before_the_cycle_ahead_of_the_step():
+    assert corner.hold_write_cycle() == corner.AGREE_STEP_CYCLE - 2
+    assert corner.hold_write_cycle(7) == 5
+    assert corner.hold_write_cycle(12) == 10
+    assert corner.hold_write_cycle(4) == 2
     with pytest.raises(ValueError):
-        corner.hold_write_cycle(4)                      # would share cycle 1 with the run write
+        corner.hold_write_cycle(3)                      # would share cycle 1 with the run write
 
 
 def test_compile_logic_passes_the_step_and_hold_cycles(tmp_path, monkeypatch):

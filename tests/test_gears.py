@@ -33,9 +33,9 @@ def test_gear_two_at_unit_gain():
 
 def test_gear_two_reads_the_package():
     values = gears.read_package(gears.PACKAGE)
-    assert values["LOOP_DELAY"] == 2
-    assert values["ALPHA_GEAR2"] / 2 ** values["COEF_FRAC"] == pytest.approx(3 / 32)
-    assert values["RHO_GEAR2"] / 2 ** values["COEF_FRAC"] == pytest.approx(1 / 1024)
+    assert values["LOOP_DELAY"] == 3
+    assert values["ALPHA_GEAR2"] / 2 ** values["COEF_FRAC"] == pytest.approx(5 / 64)
+    assert values["RHO_GEAR2"] / 2 ** values["COEF_FRAC"] == pytest.approx(5 / 4096)
 
 
 def test_doubled_alpha_doubles_bandwidth():
@@ -66,9 +66,9 @@ def test_missing_package(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("localparam int ALPHA_GEAR2 = 384;", ""),
-    ("localparam int RHO_GEAR2 = 4;", "localparam int RHO_GEAR2 = 1/1024;"),
-    ("localparam int LOOP_DELAY = 2;", "localparam int LOOP_DELAY = 2;\n  localparam int LOOP_DELAY = 3;"),
+    ("localparam int ALPHA_GEAR2 = 320;", ""),
+    ("localparam int RHO_GEAR2 = 5;", "localparam int RHO_GEAR2 = 5/4096;"),
+    ("localparam int LOOP_DELAY = 3;", "localparam int LOOP_DELAY = 3;\n  localparam int LOOP_DELAY = 2;"),
 ])
 def test_garbled_package(tmp_path, old, new):
     text = gears.PACKAGE.read_text()

@@ -76,9 +76,9 @@ def test_gain_follows_the_local_step_in_both_orders():
 
 def test_package_coefficients_are_read():
     loop = loop_model.coefficients()
-    assert loop["alpha"] == pytest.approx(3 / 32)
-    assert loop["rho"] == pytest.approx(1 / 1024)
-    assert loop["delay"] == 2
+    assert loop["alpha"] == pytest.approx(5 / 64)
+    assert loop["rho"] == pytest.approx(5 / 4096)
+    assert loop["delay"] == 3
 
 
 def test_package_without_a_coefficient_fails(tmp_path):
@@ -171,12 +171,25 @@ def test_bench_prints_each_table_hop_in_its_direction(tmp_path, monkeypatch):
     pair = loop_model.hops(tmp_path / "check", fit(), 20.0, low=9.37, high=18.0)
     assert figures["hop_9p37_to_18_us"] == pair["hop_up_us"]
     assert figures["hop_18_to_9p37_us"] == pair["hop_down_us"]
-    assert figures["hop_18_to_9p37_us"] != figures["hop_9p37_to_18_us"]
     for name in ("hop_13_to_13p37_us", "hop_13p37_to_13_us"):
         assert 0 < figures[name] < 3
     assert figures["hop_failures"] == 0
     # the jitter estimate is given at every corner, not only at tt
     assert figures["jitter_ps"] == 10.0
+
+
+def test_table_hops_keep_their_direction(tmp_path, monkeypatch):
+    # each pair's up and down settling times are told apart by known values, so a swap shows
+    def known(folder, dco, stage_ps, low=loop_model.HOP_LOW, high=loop_model.HOP_HIGH):
+        return dict(hop_up_us=1.0 + low / 100, hop_down_us=2.0 + high / 100, hop_failures=0)
+    monkeypatch.setattr(loop_model, "hops", known)
+    monkeypatch.setattr(noise, "estimate", lambda *args: {"jitter_ps": 10.0})
+    figures = loop_model.bench(SimpleNamespace(folder=tmp_path), fit(), {"stage_ps": 20.0},
+                               lambda dco, fcw: (8, 32, 64))
+    assert figures["hop_9p37_to_18_us"] == pytest.approx(1.0937)
+    assert figures["hop_18_to_9p37_us"] == pytest.approx(2.18)
+    assert figures["hop_13_to_13p37_us"] == pytest.approx(1.13)
+    assert figures["hop_13p37_to_13_us"] == pytest.approx(2.1337)
 
 
 def test_failed_noise_estimate_leaves_the_loop_figures(tmp_path, monkeypatch, capsys):
