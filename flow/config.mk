@@ -7,14 +7,13 @@ export VERILOG_FILES = $(FLOW_RTL)
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_TOP_PARAMS = NT 80
 
-# 50 MHz leaves ample slack, so map for area. Yosys's generic ABC pass before mapping is skipped, because
-# its SAT sweep stalls on the filter's and normaliser's multipliers for over ten minutes. Booth encoding
-# takes about a tenth off the cell count of the multipliers.
+# 50 MHz leaves ample slack, so map for area, with Booth encoding of the two multipliers
 export ABC_AREA = 1
 export SYNTH_ARGS = -booth
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
-# slow and fast corners, both repaired
+# slow and fast corners, both repaired; the word registers clock early, so hold repair keeps a wider margin
+# into the paths they launch
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.1
