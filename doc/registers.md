@@ -1,27 +1,27 @@
 # Loop logic registers
 
-The loop logic (catch_step_ctrl) runs on the falling edge of FREF. On that edge it captures tdc_q, vpa_q and vpa_sel, which have settled by then, and on the next falling edge it updates the coarse, medium and fine words. The DCO therefore runs on a new word from half a reference period after a rising FREF edge, and a sample taken at FREF_D first sees it two samples later (60 % of that interval at a 2 ns FREF_D delay). The register bus is sampled on the falling edge too, and a write takes effect one cycle after it is sampled. Read data is combinational from reg_addr.
+The loop logic (catch_step_ctrl) runs on the falling edge of FREF, through one inversion at the root of its clock. Before that edge it decodes tdc_q into the first rising and falling transitions, and on the edge it captures the decoded sample with vpa_q and vpa_sel, which have settled by then. In the next cycle it forms phi_V, the exact PHE and FE, and registers them. The one multiplier of the loop then scales the registered PHE (in FINE) or FE (in COARSE and MEDIUM) by the normaliser gain, and the coarse, medium and fine words change on the following falling edge. The DCO therefore runs on a new word from half a reference period after a rising FREF edge, and a sample taken at FREF_D first sees it three samples later (60 % of that interval at a 2 ns FREF_D delay). The register bus is taken on the falling edge of the cycle it is driven in. Read data is combinational from reg_addr.
 
-The fine word is computed from the capture in one cycle. The proportional term uses gains prepared a cycle ahead (alpha times the normaliser gain, and its products with 1/P, the duty and the fraction of R_R), so that path holds only the edge search and one sum. The exact PHE and FE are computed a cycle later from the decoded sample and registered. The registered PHE feeds the integral, the controller and the readback. The loop filter is therefore alpha + rho z^-3 / (1 - z^-1) in fine codes, with the words landing as described above. The package cs_pkg holds alpha, rho, LOOP_DELAY and INTEGRAL_DELAY, and model/gears.py evaluates them.
+The fine word is alpha times the codes of the registered PHE, plus the integral and the word's base. The integral adds rho times the same codes on the same edge, and is used from the next cycle, so the loop filter is alpha + rho z^-1 / (1 - z^-1) in fine codes with the loop delay LOOP_DELAY = 3. Every alpha and rho is a sum of at most two powers of two, so a gear scales the product with one adder and no product waits on a gear shift. A gear shift moves the change of the proportional term into the integral on the same edge, so the fine word does not jump. The package cs_pkg holds alpha, rho, LOOP_DELAY and INTEGRAL_DELAY, and model/gears.py evaluates them.
 
 | gear | alpha | rho | bandwidth at loop gain 0.78 / 1.0 / 1.25 (MHz) | peaking (dB) | largest pole radius |
 |---|---|---|---|---|---|
-| 0 | 1/4 + 1/128 | 1/64 | 2.66 / 3.73 / 5.20 | 2.67 / 2.38 / 2.21 | 0.901 |
-| 1 | 1/8 + 1/32 | 1/256 + 1/512 | 1.48 / 1.95 / 2.61 | 2.11 / 1.81 / 1.59 | 0.942 |
-| 2 | 1/16 + 1/32 | 1/1024 | 0.754 / 0.989 / 1.292 | 0.91 / 0.75 / 0.63 | 0.988 |
+| 0 | 1/4 | 1/128 | 3.59 / 4.57 / 5.35 | 1.76 / 3.28 / 6.17 | 0.965 |
+| 1 | 1/8 + 1/256 | 1/256 + 1/1024 | 1.51 / 2.08 / 2.83 | 2.46 / 2.19 / 2.03 | 0.947 |
+| 2 | 1/16 + 1/64 | 1/1024 + 1/4096 | 0.735 / 0.971 / 1.29 | 1.50 / 1.27 / 1.09 | 0.981 |
 
-These figures come from the z-domain model in model/gears.py, not from a simulation. At a loop gain of 1.25, gear 2 exceeds the 1.25 MHz limit of the specification (1.292 MHz), so the normaliser must hold the loop gain between 0.78 and 1.21 at every corner.
+These figures come from the z-domain model in model/gears.py, not from a simulation. At a loop gain of 1.25, gear 2 exceeds the 1.25 MHz limit of the specification (1.29 MHz), and at 0.78 it falls under its 0.75 MHz (0.735 MHz), so the normaliser must hold the loop gain between 0.80 and 1.21 at every corner. Gear 0 keeps a pole at 0.965, above the 0.95 of the other acquisition gear, because its integral must also pull in a frequency error of up to one medium code that MEDIUM leaves at a hop; it lasts the gear hold count (16 cycles) before gear 1 takes over.
 
 ## Register map
 
 | address | name | bits | access | reset | function |
 |---|---|---|---|---|---|
-| 0x00 | CTRL | 0 bias_en, 1 run, 3:2 start mode, 4 manual preset, 5 start-up, 6 FINE hold | rw | 0 | A rising run loads the preset words and starts in the start mode (1 COARSE, 2 MEDIUM, 3 FINE; 0 acts as 1). With manual preset set, PRESET supplies the words, and while run is clear the bank outputs follow PRESET two cycles after each write. Setting start-up hands bias, calibration and acquisition to the sequencer, and clearing it stops the loop. FINE hold is a test bit that keeps the controller in FINE (see Controller). |
-| 0x01 | FCW | 20:0 | rw | 13.0 | Frequency command word. A write outside 9.0 to 18.0, or whose preset leaves 0 to 16, is refused and sets range_fail. An accepted write while running restarts from the preset (hop). |
+| 0x00 | CTRL | 0 bias_en, 1 run, 3:2 start mode, 4 manual preset, 5 start-up, 6 FINE hold | rw | 0 | A rising run loads the preset words and starts in the start mode (1 COARSE, 2 MEDIUM, 3 FINE; 0 acts as 1). With manual preset set, PRESET supplies the words, and while run is clear the bank outputs follow PRESET one cycle after each write. Setting start-up hands bias, calibration and acquisition to the sequencer, and clearing it stops the loop. FINE hold is a test bit that keeps the controller in FINE (see Controller). |
+| 0x01 | FCW | 20:0 | rw | 13.0 | Frequency command word. A write outside 9.0 to 18.0, or whose preset leaves 0 to 16, is refused and sets range_fail. In the cycle after an accepted write the loop's multiplier forms 1/P for the new word, and, once calibrated, the gain at its preset code is loaded; a write while running then restarts from the preset (hop). |
 | 0x02 | GEAR_HOLD | 1:0 gear, 2 enable | rw | 0 | Pins the FINE gear (3 acts as 2). |
 | 0x03 | PHASE_OFFSET | 17:0 | rw | 0 | Added to R_R when FINE realigns it (test offset, signed UI). |
-| 0x04 | P_REF | 15:0 | rw | 800.0 | TDC stages per reference period. A write starts a 33-cycle division for 1/P_ref. RECIP is formed from 1/P_ref saturated under 1/256 per stage, so a P_REF under 256 stages gives a RECIP that is too small. |
-| 0x05 | COARSE_STEP | 15:0 | rw | 1.0 | Calibrated coarse step in FCW units. A write starts a 32-cycle division for the normaliser gain 512 / step. |
+| 0x04 | P_REF | 15:0 | rw | 800.0 | TDC stages per reference period. A write queues 1/P_ref and then 1/P on the serial unit (25 cycles each). RECIP is formed from 1/P_ref rounded to 14 bits and saturated under 1/512 per stage, so a P_REF under 512 stages gives a RECIP that is too small. |
+| 0x05 | COARSE_STEP | 15:0 | rw | 1.0 | Coarse step in FCW units as written. A write queues the normaliser gain 512 / step on the serial unit (25 cycles) and ends the calibrated gain's interpolation. |
 | 0x06 | CFW | 20:0 | rw | 13.0 | Central frequency word at c_mid with medium and fine at mid-scale. |
 | 0x07 | C_MID | 4:0 | rw | 8 | Coarse code of CFW. |
 | 0x08 | TRIM | 5:0 | rw | 32 | Unit-current trim, driven to the trim port. |
@@ -33,10 +33,10 @@ These figures come from the z-domain model in model/gears.py, not from a simulat
 | 0x0E | HOLD | 7:0 COARSE, 15:8 MEDIUM, 23:16 gear, 31:24 loss | rw | 4, 8, 16, 16 | Hold counts in reference cycles. The gear count also sets how long abs(PHE) must stay under the lock limit. |
 | 0x10 | STATUS | see below | r, w1c 7:5 | 0 | Mode, gear, lock and sticky flags. Writing a one clears a flag. |
 | 0x11 | WORDS | 4:0 coarse, 13:8 medium, 22:16 fine | r | 8, 32, 64 | Current bank words (coarse as a code). |
-| 0x12 | PHE | 17:0, sign-extended | r | 0 | Exact phase error of the sample two cycles back. |
+| 0x12 | PHE | 17:0, sign-extended | r | 0 | Exact phase error of the sample one cycle back. |
 | 0x13 | FE | 19:0, sign-extended | r | 0 | Exact frequency error of the same sample. |
 | 0x14 | RECIP | 23:0 | r | 0.01625 | 1/P = FCW / P_ref per stage. The PD and the filter use it saturated under 1/16 per stage (a CKV period of 16 stages or more). |
-| 0x15 | GAIN | 18:0 | r | 512.0 | Fine codes per FCW unit. The filter and the normaliser use it saturated at 1,024 (a coarse step of 0.5 FCW units or more). |
+| 0x15 | GAIN | 18:0 | r | 512.0 | Fine codes per FCW unit. The loop uses it in steps of 1/16 and saturated at 1,024 (a coarse step of 0.5 FCW units or more). |
 | 0x16 | AUTO_PRESET | 4:0 | r | 8 | Coarse preset of the last accepted FCW, c_mid + round(FCW - CFW). |
 | 0x17 | SEQUENCE | 2:0 | r | 0 | Sequencer state: 0 off, 1 bias settle, 2 calibration, 3 preset, 4 acquisition, 5 failed. |
 | 0x18 | STEP_LO | 15:0 | rw | 1.0 | Coarse step at c_lo in FCW units, as calibrated. |
@@ -53,7 +53,7 @@ Unlisted addresses read as zero and ignore writes. The status port carries the s
 | 5 | range_fail: a refused FCW or PRESET write, or the coarse word held at a rail for the loss count |
 | 6 | lock_fail: four fall backs without reaching gear 2 |
 | 7 | tdc_no_edge: a sample with no transition in the chain |
-| 8 | a division for P_REF or COARSE_STEP is in progress |
+| 8 | busy: the serial unit has 1/P_ref, 1/P or a gain queued or running, or the multiplier is forming 1/P after an FCW write |
 | 9 | cal_fail: calibration ended with a trim or tilt on a rail more than 2 % off, too few high and low times, or a preset for FCW 9.0 or 18.0 outside the codes |
 
 ## Fixed-point formats
@@ -65,7 +65,7 @@ Unlisted addresses read as zero and ignore writes. The status port carries the s
 | FE | signed 10.10 FCW units, not wrapped |
 | P_REF | UQ12.4 stages |
 | 1/P (RECIP) | UQ0.24 per stage |
-| 1/P_ref | UQ0.28 per stage, held in 24 bits |
+| 1/P_ref | UQ0.28 per stage, held in 24 bits, used to 14 bits (UQ0.23) |
 | DUTY | UQ0.16 |
 | COARSE_STEP, STEP_LO, STEP_MID, STEP_HI | UQ2.14 FCW units per code |
 | GAIN | UQ11.8 fine codes per FCW unit |
@@ -75,15 +75,15 @@ Unlisted addresses read as zero and ignore writes. The status port carries the s
 
 ## Controller
 
-COARSE steps the coarse word by the rounded normalised FE (at least one code) and then waits four cycles for the new word to reach FE. It moves to MEDIUM after abs(FE) stays under its limit for the COARSE hold count. MEDIUM does the same with medium codes. On entry to FINE the filter integral is cleared, the words keep their preset, and R_R is realigned to phi_V plus the phase offset. The realignment needs a sample whose next two reference periods ran on the current words, so it waits until the words have been unchanged for two cycles. A manual preset is already on the banks before run, so the realignment happens in the first FINE cycle. An automatic preset or a hop moves the words at entry, and the realignment then comes in the third FINE cycle (one cycle earlier gives a wrong phi_V). The fine word first moves on the cycle after the realignment, with the proportional answer to the realigned PHE, and the integral starts two cycles later. When the integral-path word (the base plus the integral, without the proportional term) passes 96 or drops under 32, the next cycle moves one medium code into the fine word (medium +1 and fine -32, or the reverse). A proportional kick therefore never moves the medium word, and only drift does. Loss of lock in FINE (abs(PHE) over the loss limit, or a fine or medium word at its rail, for the loss count) returns to COARSE with a fresh preset. A medium word pushed against its rail for the loss count returns to COARSE from the coarse word reached. Without the start-up bit, TRIM, TILT, P_REF, DUTY, CFW, C_MID and COARSE_STEP are written from outside, as the transistor loop run does.
+COARSE steps the coarse word by the rounded normalised FE (at least one code) and then waits three cycles for the new word to reach FE. In the cycle after an FCW write COARSE and MEDIUM make no step, since the multiplier then forms 1/P. It moves to MEDIUM after abs(FE) stays under its limit for the COARSE hold count. MEDIUM does the same with medium codes. On entry to FINE the filter integral is cleared, the words keep their preset, and R_R is realigned to phi_V plus the phase offset. The realignment needs a sample whose next two reference periods ran on the current words, so it waits until the words have been unchanged for two cycles. A manual preset is already on the banks before run, so the realignment happens in the first FINE cycle. An automatic preset or a hop moves the words at entry, and the realignment then comes in the third FINE cycle (one cycle earlier gives a wrong phi_V). The registered PHE of the sample before the realignment is not aligned, so the fine word and the integral follow from the cycle after, and the fine word first moves two cycles after the realignment, with the proportional answer to the realigned PHE. When the integral-path word (the base plus the integral, without the proportional term) passes 96 or drops under 32, the next cycle moves one medium code into the fine word (medium +1 and fine -32, or the reverse). A proportional kick therefore never moves the medium word, and only drift does. Loss of lock in FINE (abs(PHE) over the loss limit, or a fine or medium word at its rail, for the loss count) returns to COARSE with a fresh preset. A medium word pushed against its rail for the loss count returns to COARSE from the coarse word reached. Without the start-up bit, TRIM, TILT, P_REF, DUTY, CFW, C_MID and COARSE_STEP are written from outside, as the transistor loop run does.
 
-In gear 0 a start with a 0.25 UI phase error is pulled in within about six cycles. The PHE then undershoots to about -0.056 UI and comes back to zero over some twenty cycles. This tail is the integral giving back what it gathered during the pull-in, because the PHE samples of a type-II loop sum to zero over a phase step. It is not a bias of the decode. The decode reads each edge up to one stage late, which moves phi_V by a constant and is taken up by the realignment. In the RTL testbench (tb/tb_loop.sv, case fine_entry_manual, real-number DCO exactly on FCW 18, 20 ps TDC stages) lock is declared 20 cycles after the run write. From cycle 60 to 100 after it the mean PHE is -0.0006 UI, and every ten-cycle mean frequency lies within 75 kHz of FCW times FREF. A frequency error left by the preset lengthens the tail, so the settling run should preset the fine word as well as the medium word.
+In gear 0 a start with a 0.25 UI phase error comes within the lock limit in about ten cycles, and the PHE then comes back to zero through a small undershoot over some twenty cycles. This tail is the integral giving back what it gathered during the pull-in, because the PHE samples of a type-II loop sum to zero over a phase step. It is not a bias of the decode. The decode reads each edge up to one stage late, which moves phi_V by a constant and is taken up by the realignment. In the RTL testbench (tb/tb_loop.sv, case fine_entry_manual, real-number DCO exactly on FCW 18, 20 ps TDC stages) lock is declared 19 cycles after the run write (20 with the earlier logic), and from cycle 60 to 100 after it the mean PHE is -0.002 UI, with every ten-cycle mean frequency within 75 kHz of FCW times FREF. A frequency error left by the preset lengthens the tail, so the settling run should preset the fine word as well as the medium word.
 
-FINE hold (CTRL bit 6) is a test bit for measurements that must not be cut short by the controller. While it is set, the normaliser moves no medium code into the fine word and a loss of lock in FINE does not return to COARSE, so the medium word and the mode stay as they are. The filter, the fine word, the gears and the locked flag work as usual, and a drift larger than the fine bank leaves the fine word on its rail. The loss count is held at zero, so after the bit is cleared a loss of lock acts after the full loss count, and an integral-path word already past 96 or under 32 moves a medium code on the next cycle. The bit has no effect outside FINE, and a rising run or a hop still restarts from the preset. A write of CTRL sets every field, so the bit is set by writing CTRL again with the other fields unchanged. The loop bench's agreement runs write it on reference cycle 4, and the controller obeys it from cycle 6, the cycle before their medium step.
+FINE hold (CTRL bit 6) is a test bit for measurements that must not be cut short by the controller. While it is set, the normaliser moves no medium code into the fine word and a loss of lock in FINE does not return to COARSE, so the medium word and the mode stay as they are. The filter, the fine word, the gears and the locked flag work as usual, and a drift larger than the fine bank leaves the fine word on its rail. The loss count is held at zero, so after the bit is cleared a loss of lock acts after the full loss count, and an integral-path word already past 96 or under 32 moves a medium code on the next cycle. The bit has no effect outside FINE, and a rising run or a hop still restarts from the preset. A write of CTRL sets every field, so the bit is set by writing CTRL again with the other fields unchanged. The loop bench's agreement runs write it on reference cycle 5, and the controller obeys it from cycle 6, the cycle before their medium step.
 
 ## Start-up and calibration
 
-Setting the start-up bit of CTRL starts the sequencer (cs_seq). It enables the bias and waits 1024 reference cycles (20.5 µs) for it to settle, then runs the calibration (cs_cal). While calibration runs it drives the trim and tilt ports and the bank words, with medium and fine at mid-scale. On success the sequencer loads the results into the registers, presets the coarse word for the FCW held in its register, waits for the divisions of 1/P_ref and the normaliser gain, and sets run with the start mode of CTRL. From then on every accepted FCW write is a hop from its own preset. On cal_fail the sequencer stops in its failed state with run clear. Clearing the start-up bit stops a calibration in progress and hands the banks back to the controller.
+Setting the start-up bit of CTRL starts the sequencer (cs_seq). It enables the bias and waits 1024 reference cycles (20.5 µs) for it to settle, then runs the calibration (cs_cal). While calibration runs it drives the trim and tilt ports and the bank words, with medium and fine at mid-scale. Calibration writes each result into its register as it is measured (CFW, STEP_LO, STEP_MID, DUTY, P_REF, STEP_HI), and the serial unit forms the gain at each calibrated code as its step arrives. On success the sequencer loads the trim, tilt and C_MID, presets the coarse word for the FCW held in its register, waits for 1/P_ref, 1/P and the gain at the preset code on the serial unit, and sets run with the start mode of CTRL. On cal_fail the registers keep what was measured. From then on every accepted FCW write is a hop from its own preset. On cal_fail the sequencer stops in its failed state with run clear. Clearing the start-up bit stops a calibration in progress and hands the banks back to the controller.
 
 Through the bias settling and the calibration the bias_bypass output holds the switch across the filter resistor on the bias cell's trim-leg gate line closed, so that line follows each trim step at once. It opens when calibration ends, whether it passed or failed, before the preset, and stays open through acquisition and hops. Without the start-up bit bias_bypass is open while the bias is on, as in the transistor loop run, which starts on a settled bias. It is closed out of reset and whenever the bias is off, so the next start settles at once.
 
@@ -97,7 +97,7 @@ Each measurement waits 8 cycles after the words change, then sums the count incr
 | CFW | c_mid | the count at c_mid over 256 |
 | P_ref and duty | c_mid, or c_mid with medium 37 when the FREF phase did not rotate | 64 high and 64 low times from the first two transitions of each sample; P_ref is their mean sum times the count over 256, and DUTY is high over high plus low |
 
-The codes c_lo, c_mid and c_hi are 3, 6 and 10, as in benches/dco.sp, and the tilted cells start at c_mid. After calibration the normaliser's step follows the preset code of each FCW, interpolated between the three calibrated steps and held at the end values outside c_lo to c_hi. A write to COARSE_STEP returns the normaliser to the written step. Calibration takes about 7,000 reference cycles (140 us).
+The codes c_lo, c_mid and c_hi are 3, 6 and 10, as in benches/dco.sp, and the tilted cells start at c_mid. After calibration the normaliser's gain follows the preset code of each FCW, interpolated between the gains 512 / step at the three calibrated codes and held at the end values outside c_lo to c_hi, and it is loaded in the cycle after the FCW write, before the hop reaches the controller. COARSE_STEP keeps the value written. A write to COARSE_STEP returns the normaliser to the gain of the written step. Calibration takes about 7,000 reference cycles (140 us).
 
 cal_fail is raised when the trim ends at 0 or 63, or the tilt at 0 or 15, with its step more than 5 counts (2 %) from 256, when fewer than 64 high or low times were seen at both settings, or when c_mid + round(FCW - CFW) leaves 0 to 16 for FCW 9.0 or 18.0.
 
