@@ -200,11 +200,12 @@ The README's results table lists the same figures.
      - ≤ 15 at tt
      - model bench, noise budget on the extracted core
 
-The closed-loop figures on transistors (lock, reference spur, power) are given in the README, section
-Closed-loop runs, with the run that made each. The jitter estimate meets its row at tt. The DCO's control
-chain has no control mirror: the bank cells sink from the ring's starving node on one quiet unit line, whose
-trim legs sit behind the one filtered node of the bias cell (``doc/failure_jitter.rst``). The largest shares
-left are the trim legs' and the unit diode's flicker noise (``doc/phase_noise.png``).
+The closed-loop figures on transistors (lock, reference spur, power) are given in the README's results table,
+with the run that made each, and the loop bench is described in ``doc/failure_loop_corners.rst``. The jitter
+estimate meets its row at tt. The DCO's control chain has no control mirror: the bank cells sink from the
+ring's starving node on one quiet unit line, whose trim legs sit behind the one filtered node of the bias cell
+(``doc/failure_jitter.rst``). The largest shares left are the trim legs' and the unit diode's flicker noise
+(``doc/phase_noise.png``).
 
 Hop table
 ---------
@@ -255,7 +256,8 @@ Plots
 
 .. image:: tuning_curves.png
 
-Coarse tuning after trim at each corner, medium and fine at mid-scale (dco bench, CI run of commit 0640ba6, extracted core).
+Coarse tuning after trim at each corner, medium and fine at mid-scale (dco bench, CI run of commit 0640ba6, extracted core,
+drawn by ``model/plot_tuning.py``).
 
 .. image:: lock_transient.png
 

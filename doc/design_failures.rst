@@ -151,14 +151,22 @@ of its settled frequency from 10 ns on; ss is judged again by the loop bench of 
 
 Logic outputs low at the first time point
 -----------------------------------------
-With the logic's output delay raised to 50 ps against the time reversal, a transistor run at tt saw CKV
-3 MHz slow in its first FINE cycles, and the fine word ran to its rail. The output bridges drive low from
-the first time point until the logic's first outputs arrive one delay after its first input event, which
-was the first set-up clock edge at 12 ps. The code lines and bias enable fell to 0 V for about 60 ps, and
-the kick left CKV 0.45 % slow and drifting over the next 60 ns (60 ns runs at tt: 900.95 MHz with a 1 ps
-delay, 896.5 MHz with 50 ps). The set-up clock now starts high, so the logic sees an event at the
-operating point, the delay is 21 ps, just above the deck's largest step, and each word's route to its bank
-is modelled as 50 fF, which holds the start level through the gap.
+With the logic's output delay raised to 50 ps against the time reversal, a transistor run at tt saw CKV 3 MHz
+slow in its first FINE cycles, and the fine word ran to its rail. The output bridges drive low from the first
+time point until the logic's first outputs arrive one delay after its first input event, which was the first
+set-up clock edge at 12 ps. The code lines and bias enable fell to 0 V for about 60 ps, and the kick left CKV
+0.45 % slow and drifting over the next 60 ns (60 ns runs at tt: 900.95 MHz with a 1 ps delay, 896.5 MHz with
+50 ps). The run with the 1 ps delay locked but logged a time-reversal message from the cosimulation, so the
+delay could not simply go back. The set-up clock now starts high, so the logic sees an event at the operating
+point, the delay is 21 ps, just above the deck's largest step, and each word's route to its bank is modelled
+as 50 fF, which holds the start level through the gap.
+
+Transistor run's offset near the sign check
+-------------------------------------------
+The transistor run first started from the settled words with a 0.1 UI offset. A ring running 0.2 % fast at
+those words shifts the realigned error by about 0.06 UI before the first correction, which brought the 0.1 UI
+offset near the sign check's threshold of half the offset. The offset is now 0.25 UI, the same as the
+settling run's.
 
 Operating point of the whole loop deck at ss
 --------------------------------------------
@@ -272,3 +280,62 @@ readings of three and six periods. Those start just after a stop and resume of t
 the ring's period by up to 0.1 % for the next few periods (code 14, the same two schematic runs). Readings
 over more periods, or fitted lines as in ``model/bank_kick.py``, would make the sweep's figures independent
 of the history.
+
+Run time of the benches
+-----------------------
+The transistor loop run costs about 8 s of CPU time a nanosecond at tt, and the sign-off run's time was at
+first not known bench by bench (design review F11). CPU time of one run on one thread, on a machine shared
+with other runs, measured on the first control chain and not measured again on the quiet chain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ff
+   * - ``dco.sp``, one sample
+     - 174 s
+     - 162 s
+     - 282 s
+   * - ``dco.sp`` on the extracted ring and coarse DAC, one sample
+     - 393 s
+     - 373 s
+     - 354 s
+   * - ``tdc.sp``
+     - 67 s
+     - 75 s
+     - 71 s
+   * - ``phase.sp``
+     - 938 s
+     - 1268 s
+     - 931 s
+   * - model bench (dco, tdc, hops, noise at tt)
+     - 8.7 min
+     - 8.6 min
+     - 9.2 min
+   * - loop settling run, 60 cycles
+     -
+     - about 2 min
+     -
+   * - loop transistor run and its stepped twin, 18 cycles each, side by side, schematic
+     - about 25 min each
+     - about 22 min each
+     - about 25 min each
+   * - the same on the extracted core
+     - about 35 min each
+     -
+     -
+   * - logic bench (79 cases)
+     - 3.3 min
+     -
+     -
+   * - coarse DAC bench, extracted
+     - 2.9 min
+     -
+     - 3.1 min
+
+In the CI run of commit 7e1ce21, with every core busy, the phase bench took 19, 25 and 17 minutes of wall time
+at tt, ss and ff against its 30, and the loop bench on the extracted core 42, 41 and 47 minutes against its
+100. The quiet chain's clean-clone CI run of commit 0640ba6 took 76 minutes of wall time on 8 cores, with the
+transistor loop runs on the extracted core setting the time.

@@ -55,8 +55,8 @@ is not built yet; that part and its case stand in ``signoff/pending`` until it i
      - lock, spur and agree time out
      - The chain is gated to a window around FREF. loop.sp holds gear 0 and judges lock, spur and power on
        ten settled cycles before the medium step.
-     - CPU times of every bench at each corner are recorded in the README. Agreement with a planted
-       30 % fine-DAC gain error: *planned* with ``loop.agree_pct``.
+     - CPU times of every bench at each corner are recorded in ``doc/design_failures.rst``. Agreement
+       with a planted 30 % fine-DAC gain error: *planned* with ``loop.agree_pct``.
    * - R6
      - Medium and fine at mid-scale add about 106 MHz, so a die with code 0 near 390 MHz presets code −1
        for FCW 9.0.
@@ -212,9 +212,9 @@ The first loop was reviewed block by block, with runs at tt, and faults F1 to F1
      - CI time
      - The dco bench was halved (about 3 minutes a corner) and the phase sweep cut to 20 points. The loop
        deck restores ngspice's truncation tolerance (``xtrtol=7``), which saved a fifth, and its transistor
-       run now takes about 25 minutes of CPU at each corner. CPU times per bench and corner are in the
-       README.
-     - README, section Closed-loop runs.
+       run now takes about 25 minutes of CPU at each corner. CPU times per bench and corner are in
+       ``doc/design_failures.rst``.
+     - ``doc/design_failures.rst``, section Run time of the benches.
 
 The landed loop and its drawn core were then read again as a design review, with the whole sign-off run on a
 clean clone. Cases G1, G6 and G10 of that review concern the DCO's control chain, which was redesigned for
@@ -257,7 +257,8 @@ the schematics, and reported only what it could show.
      - The controller moved the medium word itself inside the agreement window, so tt gave no figure.
      - blocks agree
      - A test bit of CTRL (bit 6) holds the controller in FINE with no normaliser transfer and no fall back.
-       The four agreement runs set it two cycles before the medium step.
+       The four agreement runs write it three cycles before the medium step, and the controller obeys it
+       from the cycle before.
      - Logic bench case ``fine_hold_13.37``; loop bench ``loop.agree_pct`` at every corner.
    * - G9
      - At ff the loop settled into a three-cycle pattern across the fine carry that the spur figure, which
@@ -278,8 +279,11 @@ the schematics, and reported only what it could show.
    * - G13
      - ``make sim`` ran 40 minutes with no output after the extraction and ended with make's Error 1.
      - blocks the first use
-     - ``make sim`` runs signoff through ``model/sim_progress.py``, which prints each run's reference cycles
-       from its trace as it grows and passes signoff's status through. G5 gives the agreement at tt.
+     - ``make sim`` runs signoff through ``model/sim_progress.py``, which prints on stderr when each loop run
+       starts and ends and the reference cycle that its trace has reached, on every tenth new cycle or after
+       a minute without a line, with an estimate of the time left. It passes signoff's status through, or
+       exits with 1 when signoff exits 0 but no run logged a reference cycle or a trace line could not be
+       read. G5 gives the agreement at tt.
      - ``tests/test_sim_progress.py``; a whole ``make sim`` on a fresh clone of commit 6872ddc (24 minutes,
        progress printed, exit 0).
    * - Q1

@@ -3,11 +3,29 @@ The transistor loop run at ss and ff
 
 How the run works
 -----------------
-The loop bench (``python3 model/corner.py loop``) follows its settling run on the behavioural oscillator with a
-transistor run of 18 reference cycles, ``benches/loop.sp``, started from the settled words with a 0.25 UI
-offset. Every analog block is a transistor netlist and the logic runs in Icarus through d_cosim. Since this
-change the bench also runs the transistor run's twin with a medium step, side by side on a second thread, for
-``loop.agree_pct``.
+The whole loop on transistors (ring, DACs, bias, TDC, retimer, VPA, output buffer and stub, with the real
+logic in ngspice's d_cosim under Icarus) costs about 8 s of CPU time a nanosecond at tt, so the run that the
+specification describes would take over 30 minutes a corner. The loop bench (``python3 model/corner.py
+loop``) therefore runs the loop in two parts.
+
+The settling run puts the behavioural oscillator (``benches/beh_dco.sp``, with its code table, medium and fine
+steps and carry kicks measured by ``benches/dco.sp`` at the corner) and the behavioural phase domain
+(``tb/beh_phase.sv``, with its stage delay measured by ``benches/tdc.sp``) around the real logic. It starts
+from the preset with a 0.25 UI phase error in gear 0 and runs 60 reference cycles, in which ten settled
+cycles must follow the realignment.
+
+The transistor run, ``benches/loop.sp``, runs 18 reference cycles from the settled words with a 0.25 UI
+offset, with every analog block as a transistor netlist. It starts from the operating point of the whole
+deck, with only the code nodes, one ring node and the ring's output held while ngspice finds it. It shows the
+count (every phase advance equal to FCW within a tenth of a cycle) and the sign of the correction (the fine
+word's kick and the fall of the phase error), and gives the spur, the power and CKV's frequency error from 10
+to 20 ns against the last ten cycles. Since this change the bench also runs the transistor run's twin with a
+medium step, side by side on a second thread, for ``loop.agree_pct`` (below).
+
+``loop.locked`` is 1 only when the settling run locks and the transistor run realigns with ten or more cycles
+after it, counts right, corrects with the right sign and starts within 1 % of its settled frequency.
+``doc/lock_transient.png`` shows both runs at tt from the loop bench of the CI run of commit 0640ba6
+(``model/plot_lock.py`` on its run folder).
 
 Operating point at ss
 ---------------------
@@ -112,6 +130,22 @@ oscillator and phase domain at the corner (``model_plain``, ``model_step``). The
 difference between the two responses over the twelve cycles after the step, as a percentage of the model's
 peak response (``step_response()``, ``agree_pct()`` and ``agreement()`` in ``model/corner.py``, tests in
 ``tests/test_agree.py``).
+
+Both transistor runs and both model runs set the FINE hold bit of CTRL (``doc/registers.md``), which the
+controller obeys from the cycle before the step, so it can't move the medium word itself inside the twelve
+cycles. The bit came after the runs of the sections Results, Agreement attempts and The quiet chain below.
+
+Spur at any offset and deterministic jitter
+-------------------------------------------
+Over the same last ten cycles as ``loop.spur_dbc``, the loop bench reports two figures that no row judges.
+``loop.spur_any_dbc`` is the largest phase-modulation sideband at any offset from 1.5 cycles of the window
+(7.5 MHz) up to 25 MHz, at ``loop.spur_any_offset_mhz``. At each offset of a 100 kHz grid that also holds
+every 50/k MHz, a quadratic trend in the edge index, the reference spur's first three harmonics and one
+sinusoid are fitted together to the CKV edge times, and the offset that leaves the least residual is taken.
+In a 200 ns window two tones in the band closer than about 5 MHz can't be told apart, and a second tone
+further off can move the offset by a few grid steps. ``loop.deterministic_jitter_ps`` is the edges' rms
+deviation from the same quadratic trend. The transient has no noise source, so this is deterministic jitter
+alone and never a measure of random jitter.
 
 Results
 -------
@@ -397,29 +431,43 @@ ff, and attempt 3 the best at tt alone.
 
 The quiet chain
 ---------------
-The redesign of the DCO's control chain for the jitter row (``doc/failure_jitter.rst``) changed the banks
-under the agreement and the spur. Every bank cell now sinks its current from the ring's starving node with no
-control mirror, never stops its current, and sits on a unit line of about 200 ohm. In ``signoff sim`` runs of
-the loop bench on the extracted core the agreement read 9.8, 16.3 and 11.4 % at tt, ss and ff, and the
-reference spur −51.9, −50.2 and −52.8 dBc. The stepped twin's controller held the medium word through the
-window at every corner, so tt gives a figure again. The design review of the chain measured a bank update's
-cost on the schematic at about 0.008 UI across fine 63 to 64, 0.012 UI back and 0.021 UI across medium 31 to
-32, against 0.05 to 0.11 UI for the first chain's fine carry. Those costs are still above the 0.005 UI that
-the settling criterion tolerates, and fine-carry-kick stays listed.
+In the clean-clone CI run of the first chain the reference spur at ff read −32.3 dBc and the agreement 35.0 %,
+because an update across the fine bank's major carry cost the ring up to 0.11 UI. The redesign of the DCO's
+control chain for the jitter row (``doc/failure_jitter.rst``) changed the banks under the agreement and the
+spur. Every bank cell now sinks its current from the ring's starving node with no control mirror, never stops
+its current, and sits on a unit line of about 200 ohm. In ``signoff sim`` runs of the loop bench on the
+extracted core the agreement read 9.8, 16.3 and 11.4 % at tt, ss and ff, and the reference spur −51.9,
+−50.2 and −52.8 dBc. The stepped twin's controller held the medium word through the window at every corner, so
+tt gives a figure again. The design review of the chain measured a bank update's cost on the schematic at
+about 0.008 UI across fine 63 to 64, 0.012 UI back and 0.021 UI across medium 31 to 32, against 0.05 to
+0.11 UI for the first chain's fine carry. Those costs are still above the 0.005 UI that the settling criterion
+tolerates, and fine-carry-kick stays listed.
 
 Clean bank updates
 ------------------
 The bank cells now dump into a node held near ictl's level and every carry costs at most 0.005 UI
-(``doc/failure_bank_carry.rst``), and the four agreement runs set the FINE hold bit of CTRL two cycles before
-the step, so the controller can no longer move the medium word inside the window. With the first cells of
-this design, whose medium switches were narrower than the cells' currents asked at ss, the loop bench
-(``signoff sim signoff/catch_step.toml loop --samples 0``, extracted core) read 8.3, 23.5 and 9.1 % at tt, ss
-and ff. At ss the medium step 39 to 40 that the window takes was 10 % under the bank's average step, which
-the behavioural oscillator uses, so the transistor pair's answer peaked at −32 codes against the model's
-−37. A scratch copy of the pair started in lock (no phase offset, the lock run left alone) read 21.6 % at ss
-and 15.4 % at tt, so the offset's correction in the window was not the cause. With switches sized to the
-cells' currents the same step reads 2.58 MHz against a 2.60 MHz average, and the bench read 2.7 % at tt and
-16.7 % at ss, and the clean-clone CI run (commit 0640ba6) read 2.7, 16.7 and 6.3 % at tt, ss and ff. The transistor runs counted right and
-corrected with the right sign at both corners, with the reference spur at −51.0 and −52.0 dBc, the largest
-spur up to 25 MHz at −37.0 and −38.0 dBc (at 7.5 MHz, the bottom of the search, which the loop's own
-correction sets) and a deterministic jitter of 4.0 and 3.3 ps rms.
+(``doc/failure_bank_carry.rst``), and the four agreement runs write the FINE hold bit of CTRL three cycles
+before the step, which the controller obeys from the cycle before it, so the controller can no longer move the
+medium word inside the window. With the first cells of this design, whose medium switches were narrower than
+the cells' currents asked at ss, the loop bench (``signoff sim signoff/catch_step.toml loop --samples 0``,
+extracted core) read 8.3, 23.5 and 9.1 % at tt, ss and ff. At ss the medium step 39 to 40 that the window
+takes was 10 % under the bank's average step, which the behavioural oscillator uses, so the transistor pair's
+answer peaked at −32 codes against the model's −37. A scratch copy of the pair started in lock (no phase
+offset, the lock run left alone) read 21.6 % at ss and 15.4 % at tt, so the offset's correction in the window
+was not the cause. With switches sized to the cells' currents the same step reads 2.58 MHz against a 2.60 MHz
+average, and the bench read 2.7 % at tt and 16.7 % at ss, and the clean-clone CI run (commit 0640ba6) read
+2.7, 16.7 and 6.3 % at tt, ss and ff. The transistor runs counted right and corrected with the right sign at
+both corners, with the reference spur at −51.0 and −52.0 dBc, the largest spur up to 25 MHz at −37.0 and
+−38.0 dBc (at 7.5 MHz, the bottom of the search, which the loop's own correction sets) and a deterministic
+jitter of 4.0 and 3.3 ps rms.
+
+In the clean-clone CI run of commit 0640ba6 the settling runs locked 240, 220 and 340 ns after the realignment
+at tt, ss and ff, and the transistor run counted right and corrected with the right sign at every corner. At
+tt it realigned with a phase error of 0.21 UI, kicked the fine word by 26 codes and brought the error to
+−0.16 UI by its last cycle. At ss the kick was 32 codes from 0.25 to −0.14 UI, and at ff 28 codes from 0.23 to
+−0.09 UI. The reference spur was −51.0, −52.0 and −51.6 dBc, and the supplies drew 3.06 mW at tt. The spur
+search peaked at −37.0, −38.0 and −36.7 dBc, each at 7.5 MHz, the bottom of the search, and the edges deviated
+from the quadratic trend by 4.0, 3.3 and 4.1 ps rms. Both figures come mostly from the loop's own correction,
+which is still under way in the last ten cycles. At tt in an earlier ``make sim`` run the fine word fell from
+82 to 53 while the logged phase error went from 0.14 to −0.14 UI, a slow swing of about ±10 ps across the
+window, not a tone.

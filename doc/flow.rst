@@ -263,7 +263,8 @@ at the typical corner and 50 MHz on the extracted parasitics.
    * - total, estimate
      - 10.87
 
-With the loop's 1.68 to 1.85 mW at its three corners (the sign-off run's transistor loop, in the README),
+With the loop's 1.68 to 1.85 mW at its three corners (the transistor loop of the first control chain on the
+schematics),
 the IP takes about 12.7 mW against the goal of 20 mW.
 
 Runtime

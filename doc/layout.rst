@@ -132,7 +132,9 @@ extraction (capacitance only). ``make extracted`` has ``signoff extract signoff/
 ``build/extracted/CELL.spice`` for each cell, and ``layout/reduce_netlist.py`` then merges its parallel
 fingers into ``build/reduced/CELL.spice``, which the cells' ``extracted`` keys name. Both cells are matched
 against ``build/layout/CELL.sp``, their schematics without the wire-load estimates. The other analog cells
-stay on their schematics.
+stay on their schematics. Each bench run's ``cells.spice`` shows the reduced extraction of the two drawn cells,
+while signoff's own table labels the catch_step figures "schematic" because that configuration is of kind
+models.
 
 Magic writes one device for each finger. To see what that costs, the two netlists that ``signoff extract``
 writes were put in place of the schematic cells in a 40 ns transient of the dco deck at tt_25C_1v20, at
@@ -346,7 +348,8 @@ below is that run, before the medium dump and the settling run's length changed.
 Every row of the loop bench is met at tt on the extraction but ``agree``, which stays open as on the
 schematics (``signoff/pending``).
 
-The whole sign-off run of the CI run that the README describes then ran every bench of
+The whole sign-off run of the first chain's clean-clone CI run then ran every bench of
 ``signoff/catch_step.toml`` on the extraction at the three corners. Every row was met there but ``jitter``,
 ``agree`` and ``spur`` at ff (−32.3 dBc against −35), where the transistor run's fine word cycled across the
-fine bank's major carry. All three are on the pending list, and the README gives the figures.
+fine bank's major carry. All three went on the pending list, and the quiet chain with its clean bank updates
+met them in the CI run of commit 0640ba6 (``doc/failure_loop_corners.rst``).
