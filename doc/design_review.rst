@@ -257,7 +257,7 @@ the schematics, and reported only what it could show.
      - The controller moved the medium word itself inside the agreement window, so tt gave no figure.
      - blocks agree
      - A test bit of CTRL (bit 6) holds the controller in FINE with no normaliser transfer and no fall back.
-       The four agreement runs write it three cycles before the medium step, and the controller obeys it
+       The four agreement runs write it two cycles before the medium step, and the controller obeys it
        from the cycle before.
      - Logic bench case ``fine_hold_13.37``; loop bench ``loop.agree_pct`` at every corner.
    * - G9

@@ -270,8 +270,13 @@ module cs_regs
     endcase
   end
 
+  // the serial unit's clock runs only while it has a job
+  logic clock_serial;
+
+  cs_clock_gate gate_serial (.clk, .rst_n, .enable(serial_start || serial_busy || serial_done), .gated(clock_serial));
+
   cs_serial #(.W(24)) serial (
-    .clk,
+    .clk(clock_serial),
     .rst_n,
     .start(serial_start),
     .divide(serial_divide),

@@ -144,34 +144,94 @@ module tb_catch_step;
                      error / 1.0e3, status));
   endtask
 
+  // gain at a preset code from the calibrated steps, as the registers interpolate it (weights in 1/256)
+  function automatic longint expected_gain(input int code, input longint low, input longint middle,
+                                           input longint high);
+    longint from;
+    longint to;
+    longint weight;
+    from = low;
+    to = low;
+    weight = 0;
+    if (code >= int'(CAL_C_HI)) begin
+      from = high;
+      to = high;
+    end else if (code >= int'(CAL_C_MID)) begin
+      from = middle;
+      to = high;
+      weight = longint'(code - int'(CAL_C_MID)) * 64;
+    end else if (code > int'(CAL_C_LO)) begin
+      to = middle;
+      weight = code - int'(CAL_C_LO) == 1 ? 85 : 171;
+    end
+    return from + (((to - from) * weight) >>> 8);
+  endfunction
+
+  function automatic longint gain_of_step(input logic [31:0] step);
+    return (longint'(FINE_PER_COARSE) <<< (STEP_FRAC + GAIN_FRAC)) / longint'(step[15:0]);
+  endfunction
+
   // FCW write while locked, timed until the ten-sample mean stays within 300 kHz for 20 cycles
   task automatic hop(input string name, input real fcw, input bit timed);
     int settled;
     int within_count;
     int taken;
+    int previous_gear;
+    int previous_fine;
+    int shifts;
+    int shift_jump;
     real error;
     real truth;
+    longint gain_truth;
     logic [31:0] value;
+    logic [31:0] steps[3];
+    logic [31:0] code;
     write_register(ADDR_FCW, fixed(fcw, FCW_FRAC));
 
-    // the TDC period follows the write at once (R1)
+    // the TDC period and, once calibrated, the gain at the new preset follow the write a cycle later,
+    // before the hop reaches the controller (R1)
     if (timed) begin
       @(posedge clk);
       read_register(ADDR_RECIP, value);
       truth = fcw * FREF_HZ * tdc.stage_s;
       report({name, "_period"}, real'(value) / 16777216.0 > 0.98 * truth && real'(value) / 16777216.0 < 1.02 * truth,
              $sformatf("1/P %0.5f a cycle after the write, model %0.5f", real'(value) / 16777216.0, truth));
+      read_register(ADDR_STEP_LO, steps[0]);
+      read_register(ADDR_STEP_MID, steps[1]);
+      read_register(ADDR_STEP_HI, steps[2]);
+      read_register(ADDR_AUTO_PRESET, code);
+      read_register(ADDR_GAIN, value);
+      gain_truth = expected_gain(int'(code), gain_of_step(steps[0]), gain_of_step(steps[1]),
+                                 gain_of_step(steps[2]));
+      report({name, "_gain"}, longint'(value) >= gain_truth - 2 && longint'(value) <= gain_truth + 2,
+             $sformatf("gain %0.3f a cycle after the write at preset %0d, from the calibrated steps %0.3f",
+                       real'(value) / 256.0, code, real'(gain_truth) / 256.0));
     end
 
+    // every gear shift of the acquisition keeps the fine word within a few codes of the cycle before
     settled = -1;
     within_count = 0;
-    for (int cycle = 0; cycle < 400 && settled < 0; cycle++) begin
+    previous_gear = int'(status[3:2]);
+    previous_fine = int'(fine);
+    shifts = 0;
+    shift_jump = 0;
+    for (int cycle = 0; cycle < 400 && (settled < 0 || status[3:2] != 2'd2); cycle++) begin
       @(posedge clk);
       error = recent_frequency() - fcw * FREF_HZ;
       within_count = error < 300.0e3 && error > -300.0e3 ? within_count + 1 : 0;
-      if (within_count >= 20)
+      if (within_count >= 20 && settled < 0)
         settled = cycle - 19;
+      if (status[1:0] == MODE_FINE && int'(status[3:2]) == previous_gear + 1) begin
+        shifts++;
+        shift_jump = int'(fine) - previous_fine > shift_jump ? int'(fine) - previous_fine : shift_jump;
+        shift_jump = previous_fine - int'(fine) > shift_jump ? previous_fine - int'(fine) : shift_jump;
+      end
+      previous_gear = int'(status[3:2]);
+      previous_fine = int'(fine);
     end
+    if (timed)
+      report({name, "_shifts"}, shifts == 2 && shift_jump <= 4,
+             $sformatf("%0d gear shifts, fine word moved at most %0d codes across them", shifts, shift_jump));
     if (timed)
       report(name, settled >= 0 && settled <= HOP_LIMIT,
              $sformatf("within 300 kHz after %0d cycles (%0.2f us)", settled, settled / 50.0));
