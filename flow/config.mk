@@ -39,9 +39,10 @@ export PRE_CTS_TCL = $(FLOW_DIR)/root_clock.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/word_clock.tcl
 
-# Liberty's fanout limit of 8 binds the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Liberty's fanout limit of 8 binds the clock tree too. The tree is built of the kit's smaller buffers and
+# without dummy loads, since at 50 MHz its power counts for more than a few tens of picoseconds of skew.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -buf_list {sg13g2_buf_4 sg13g2_buf_8} -dont_use_dummy_load
 
 # tracks on the cells' grid, and a lighter layer adjustment
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
