@@ -328,3 +328,46 @@ the schematics, and reported only what it could show.
      - The filter grew from 10 pF to 40 pF, which takes the filtered bias and the resistor out of the band
        above 30 kHz. The noise bench sums device by device.
      - Model bench, ``model.jitter_ps`` at tt.
+
+The same review's cases G3, G8 and G12 concern the loop logic and the README. The lean logic answers them
+(``doc/failure_lean_logic.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G3
+     - The routed logic held 32,046 instances and 1,419 registers on 370,276 µm² and drew 10.87 mW at
+       50 MHz, six times the analog loop and fourteen times the drawn core, and its flow took 30 to 37
+       minutes of each CI run.
+     - costs power, area and CI time
+     - One inversion of FREF at the root of the clock, kept single through the stock CTS step. The fine word
+       follows the registered phase error through one multiplier, so every per-cycle product of values
+       that change only at a write, a shift or a calibration step is gone. One shared serial unit forms
+       1/P_ref, 1/P, the gains and calibration's products. Clock gates (``sg13g2_lgcp_1``) hold every
+       register written by the bus, calibration or the serial unit, and calibration itself, still. The TDC
+       word is decoded before its capture, and calibration's results go straight to their registers.
+     - Flow bench (``flow.*``), logic bench and reset test; model bench hops at tt, ss and ff.
+   * - G8
+     - The README read as a log of attempts.
+     - hides the IP's front page
+     - The README gives what the IP is, its diagram, its results, set-up and operation, each figure with
+       its run, and the history moved to ``doc/design_failures.rst`` and the failure notes.
+     - README.
+   * - G12
+     - A serial multiplier would be late at a gear shift: FINE needs gain·α·(1/P) and gain·α·duty on the
+       first cycle of each gear, about 36 cycles of a radix-2 unit against a gear hold of 16.
+     - blocks the hop figures
+     - No product waits on a gear shift, since α and ρ scale the one product with an adder each. At a hop
+       1/P for the new FCW is formed on the loop's multiplier, and the gain at the new preset is interpolated
+       between the three calibrated gains, both in the cycle after the write and before the hop reaches
+       the controller, so the hop waits one cycle. The serial unit forms only what changes at a P_REF,
+       COARSE_STEP or STEP write and at calibration.
+     - Logic bench: each timed hop reads 1/P and the gain a cycle after the write against the model and
+       the calibrated steps, and the fine word across both gear shifts of its acquisition; model bench
+       ``hop_up_us`` and ``hop_down_us`` at tt, ss and ff.

@@ -399,15 +399,15 @@ def check_correction(rows, ckv_edges, fref_edges, offset_ui, fcw=FCW_LOOP):
         return dict(realigned=0, count_ok=0, sign_ok=0)
     first = rows.index(aligned[0])
     after = rows[first:]
-    if first < 2 or len(after) < LOCK_CYCLES + 1 or len(fref_edges) < LOCK_CYCLES + 1:
+    if first < 1 or len(after) < LOCK_CYCLES + 1 or len(fref_edges) < LOCK_CYCLES + 1:
         return dict(realigned=0, count_ok=0, sign_ok=0, cycles_after=len(after) - 1)
 
     # right count: once realigned, every cycle's phase advance is FCW within a tenth of a cycle
     count_ok = all(abs(row["fe"]) < 0.1 for row in after[1:])
 
-    # right sign: the logic moves the fine word one trace row before the realigned error shows, and a
-    # positive offset must raise it and then see the phase error fall
-    kick = rows[first - 1]["fine"] - rows[first - 2]["fine"]
+    # right sign: the fine word answers the registered error, so it first moves on the trace row after the
+    # realigned error shows, and a positive offset must raise it and then see the phase error fall
+    kick = after[1]["fine"] - after[0]["fine"]
     sign = 1 if offset_ui >= 0 else -1
     start, end = sign * after[0]["phe"], sign * after[-1]["phe"]
     sign_ok = start > abs(offset_ui) / 2 and sign * kick > 0 and end < start - abs(offset_ui) / 4

@@ -32,16 +32,17 @@ def ckv_edges(f=900e6, stop=620e-9, start_f=None, spur_dbc=None):
 
 def test_realigned_starts_at_the_first_fine_row_within_half_a_ui():
     rows = trace()
-    assert corner.realigned(rows)[0]["cycle"] == 7
-    assert corner.realigned(rows)[0]["phe"] == pytest.approx(0.25)
+    assert corner.realigned(rows)[0]["cycle"] == 5
+    # the offset plus one cycle of the preset's frequency error
+    assert corner.realigned(rows)[0]["phe"] == pytest.approx(0.25 + 44 / 1024)
 
 
 def test_judge_locks_the_recorded_settling_run():
     figures = corner.judge_trace(trace(), ckv_edges(), fref_edges(), 18.0)
     assert figures["locked"] == 1
-    # cycle 11 is the first of ten under 0.1 UI, four reference periods after the realignment
-    assert figures["settle_ns"] == pytest.approx(80, abs=1)
-    assert figures["words"] == (11, 32, 62)
+    # cycle 14 is the first of ten under 0.1 UI, nine reference periods after the realignment
+    assert figures["settle_ns"] == pytest.approx(180, abs=1)
+    assert figures["words"] == (11, 40, 95)
 
 
 def test_judge_refuses_a_clock_off_by_half_a_megahertz():
@@ -53,17 +54,17 @@ def test_judge_needs_ten_cycles_after_realignment():
     assert corner.judge_trace(rows, ckv_edges(), fref_edges(), 18.0)["locked"] == 0
 
 
-def test_correction_reads_the_kick_before_the_realigned_row():
+def test_correction_reads_the_kick_after_the_realigned_row():
     checked = corner.check_correction(trace(), ckv_edges(), fref_edges(), 0.25)
-    assert checked["kick_codes"] == 36
+    assert checked["kick_codes"] == 38
     assert (checked["count_ok"], checked["sign_ok"]) == (1, 1)
-    assert checked["cycles_after"] == 24
+    assert checked["cycles_after"] == 26
 
 
 def test_correction_refuses_the_sign_flipped_twin():
     flipped = trace("loop_trace_settle_tt_flipped.txt")
     checked = corner.check_correction(flipped, ckv_edges(), fref_edges(), 0.25)
-    assert checked["kick_codes"] == -36
+    assert checked["kick_codes"] == -38
     assert checked["sign_ok"] == 0
     assert corner.check_correction(flipped, ckv_edges(), fref_edges(), -0.25)["sign_ok"] == 1
     assert corner.check_correction(trace(), ckv_edges(), fref_edges(), -0.25)["sign_ok"] == 0
@@ -76,7 +77,7 @@ def test_correction_refuses_a_wrong_count():
 
 
 def test_correction_needs_ten_cycles_after_realignment():
-    rows = [row for row in trace() if row["cycle"] <= 16]
+    rows = [row for row in trace() if row["cycle"] <= 14]
     checked = corner.check_correction(rows, ckv_edges(), fref_edges(), 0.25)
     assert (checked["realigned"], checked["count_ok"], checked["sign_ok"]) == (0, 0, 0)
 

@@ -1,0 +1,95 @@
+Lean loop logic
+===============
+
+The loop logic first went through the stock flow at 32,046 routed instances without fill, 1,419 registers on
+370,276 µm² of cells, and an estimated 10.87 mW at 50 MHz, 5.62 mW of it in the clock tree and in a clock
+inverter beside each register (``doc/flow.rst``, clean-clone CI run of commit 0640ba6: 377,950 µm² and
+11.02 mW after CTRL's FINE hold bit). Its flow took 30 to 37 minutes of each CI run. Three choices set it:
+the stock CTS step cloned the root inversion of FREF next to every register, the filter, the registers and the
+PD multiplied every cycle by values that change only at a write, a gear shift or a calibration step, and three
+serial dividers and two serial multipliers each kept their own registers.
+
+First cut: the fast path kept
+-----------------------------
+The first cut kept the filter's structure, in which the fine word follows the capture in one cycle through
+gains prepared a cycle ahead, and made the rest lean:
+
+- one inversion of FREF (``cs_clock_root``), kept single through the stock CTS step by ``flow/root_clock.tcl``,
+  which marks it do-not-touch before ``repair_clock_inverters`` runs;
+- the TDC word decoded before its capture, so 17 flops hold the sample in place of 80;
+- one shared serial unit (``cs_serial``, 24 bits, one bit a cycle) for 1/P_ref, 1/P after a P_REF write, the
+  gains 512/step, and calibration's duty, P_ref and step at c_hi;
+- the gain at a hop interpolated between the gains at the three calibrated codes, in the cycle after the
+  write, and 1/P for the new FCW formed in that cycle on the normaliser's multiplier;
+- the filter's per-gear products of 1/P and the duty formed on that multiplier in the first three FINE
+  cycles, and the reference fraction's product kept as a running sum, set on the same multiplier at the
+  realignment;
+- a clock gate (``sg13g2_lgcp_1``) for each register written by the bus, calibration or the serial unit, and
+  one for calibration, with asynchronous reset throughout;
+- calibration's results written straight to their registers, and the bus taken on the falling edge of its
+  own cycle without a copy.
+
+Every logic test passed, but the flow's run on three cores (scratch, not committed) took 21.8 minutes, missed
+setup by 0.559 ns at the slow corner, from 1/P through the multiplier that the filter borrows at FINE entry
+into the coarse word, and gave 5.38 mW, 277,113 µm² of cells and 23,723 instances. The fast path's three
+products, its running sum and the muxes that lend the one multiplier kept the filter at about a third of the
+logic.
+
+Second cut: the word follows the registered phase error
+-------------------------------------------------------
+The PD now forms φ_V, the exact PHE and FE in the cycle after the capture and registers them, and one
+multiplier scales the registered PHE (in FINE) or FE (in COARSE and MEDIUM) by the normaliser gain. The fine
+word is α times that product plus the integral, and the integral adds ρ times it on the same edge. α and ρ
+are sums of at most two powers of two, so a gear applies them with one adder each, and no product waits on a
+gear shift. The PD's second product, the filter's per-gear products, their FINE-entry sequence and the
+reference fraction's product are gone. The loop delay grew from 2 to 3 and the integral's delay fell from 3 to
+1 (``rtl/cs_pkg.sv``), so the gears were chosen again in the z-domain (``model/gears.py``): gear 2 at 1/16 +
+1/64 and 1/1024 + 1/4096 gives 0.971 MHz and 1.27 dB at unit gain.
+
+The flow's run on two cores (scratch) took 11.6 minutes, with 0.440 ns of setup slack, 3.68 mW, 186,847 µm²
+and 15,098 instances, and missed hold by 6 ps at the fast corner, from ``fine[6]`` on the early word clock
+into ``r_r[14]`` through the realignment's test of the words. Hold repair now keeps a margin of 0.2 ns.
+
+Gears for the longer loop
+-------------------------
+With gear 0 and gear 1 chosen for the same bandwidths as before (3/16 and 1/128, 1/8 + 1/256 and 1/256 +
+1/1024, poles within 0.95), the model bench at tt (``signoff sim ... model --corner tt_25C_1v20``, scratch)
+gave a hop from 450 to 900 MHz of 1.122 µs against 0.72 µs before. MEDIUM had stopped on medium code 39,
+within its 0.094 FCW limit, and FINE had to pull in about 50 fine codes, which gear 0's integral did slowly.
+The hops of ``tb/tb_hop.sv`` around the fitted oscillators of the CI run of commit 0640ba6 were then run for a
+grid of gear 0 and gear 1 pairs, each with the FINE entry of ``tb/tb_loop.sv``, whose lock must be declared
+within 24 cycles of the run write.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 20 20 20
+
+   * - gear 0 / gear 1 (α, ρ in 2^-12)
+     - FINE entry lock (cycles)
+     - 9 to 18 / 18 to 9, tt (µs)
+     - ss (µs)
+     - ff (µs)
+   * - before, at loop delay 2 (1056, 64 / 640, 24)
+     - 20
+     - 0.72 / 0.68
+     - 1.16 / 1.06
+     - 0.72 / 0.70
+   * - 768, 32 / 528, 20
+     - 21
+     - 1.12 / 0.66
+     - 0.46 / 0.70
+     - 0.70 / 0.68
+   * - 1152, 64 / 512, 24
+     - 27, over the budget
+     - 0.90 / 0.64
+     - 0.46 / 0.66
+     - 0.82 / 0.66
+   * - 1024, 32 / 528, 20 (chosen)
+     - 19
+     - 0.92 / 0.66
+     - 0.46 / 0.66
+     - 0.82 / 0.66
+
+The hops move in steps of a medium code's pull-in, so each figure depends on where MEDIUM stops. The chosen
+gear 0 (1/4 and 1/128) has a pole at 0.965, above the 0.95 of the plan, for the 16 cycles of its gear hold.
+Its bandwidth is 4.57 MHz and its peaking 3.28 dB at unit gain.
