@@ -3,15 +3,12 @@ Logic through the stock flow
 
 The loop logic, ``catch_step_ctrl``, goes from RTL to a routed and filled layout through the kit's stock
 OpenROAD flow (``$FLOW_HOME``, platform ihp-sg13g2) at 50 MHz. It is built with ``NT = 80``, the width of the
-TDC word that the analog TDC delivers. Every register of the logic runs on the falling FREF edge, and the
-kit has no falling-edge flip-flop, so each one is an ``sg13g2_dfrbpq`` behind its own inverter on the clock.
-
-The figures below are from an earlier sign-off run. In the CI run after the logic gained its filter bypass
-output and the sequencer's longer bias wait, the flow bench gave a setup slack of 0.762 ns (slow) and
-1.409 ns (fast), a hold slack of 0.336 ns and 0.084 ns, no routing or antenna violation, 372,306 µm² of cells
-at 38 % utilisation, and 10.90 mW of logic power (an estimate). After CTRL gained its FINE hold bit (34 more
-cells in synthesis, 23,316 against 23,282), the clean-clone CI run of commit 0640ba6 gave 0.728 and
-1.340 ns of setup slack, 0.343 and 0.078 ns of hold slack, no violation, 377,950 µm² of cells and 11.02 mW.
+TDC word that the analog TDC delivers. Every register of the logic runs on the falling FREF edge. The kit has
+no falling-edge flip-flop, so FREF is inverted once, at the root of the logic's clock (``cs_clock_root``,
+an ``sg13g2_inv_4``), and the tree is built after that inverter. Every register that the bus, calibration or
+the serial unit writes, and calibration as a whole, runs behind a clock gate (``cs_clock_gate``, an
+``sg13g2_lgcp_1``), so those registers see no clock edge while they hold. Both cells are instantiated under
+``SYNTHESIS`` and modelled in RTL for simulation.
 
 Running the flow
 ----------------
@@ -65,14 +62,20 @@ Flow settings
      - slow fast
      - the stock flow repairs one corner unless both are named
    * - ``HOLD_SLACK_MARGIN``, ``SETUP_SLACK_MARGIN``
-     - 0.1 ns
-     - repair ends with some margin at both corners
+     - 0.2 ns, 0.1 ns
+     - repair ends with some margin at both corners, and more for hold, since the word registers clock early
+       into paths that the tree clocks late
+   * - ``PRE_CTS_TCL``
+     - ``flow/root_clock.tcl``
+     - marks the root inverter do-not-touch, so the stock step ``repair_clock_inverters`` does not clone it
+       next to every register
    * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
      - 1, ``flow/word_clock.tcl``
      - the bank word registers get their short clock branch before timing is repaired (below)
-   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
-     - 8, 100 µm
-     - the Liberty fanout limit of 8 binds the clock tree too
+   * - ``CTS_ARGS``
+     - sink clusters of 8, buffers 100 µm apart, ``sg13g2_buf_4`` and ``sg13g2_buf_8``, no dummy loads
+     - the Liberty fanout limit of 8 binds the clock tree too, and at 50 MHz the tree's power counts for more
+       than tens of picoseconds of skew
    * - ``MAKE_TRACKS``
      - 0.48 µm in x, 0.42 µm in y on Metal1 to Metal5
      - the platform's tracks miss the cells' grid
@@ -84,8 +87,8 @@ Flow settings
      - fill cells only
      - no decap cells
    * - ``ABC_AREA``, ``SYNTH_ARGS``
-     - 1, ``-noabc -booth``
-     - the generic ABC pass before mapping stalls on the multipliers, and Booth encoding maps them smaller
+     - 1, ``-booth``
+     - map for area, with Booth encoding of the two multipliers
    * - ``REMOVE_ABC_BUFFERS``
      - 1
      - ABC's buffers are removed, and the resizer buffers what needs it
@@ -105,16 +108,16 @@ Flow settings
 Clock of the bank words
 -----------------------
 
-The balanced tree that the flow builds for the 1,419 registers is nine to ten buffers deep and reaches them
-about 1.58 ns after the FREF pin at the slow corner, which leaves the bank words no room in their 2 ns window.
-``flow/word_clock.tcl`` runs after the tree is built. It finds the register behind each of the 41 bank word
-outputs, and feeds their clock inverters from six ``sg13g2_buf_8`` on the clock port's own net, each placed at
-the centre of the seven or fewer inverters it drives. The flow's repair then fixes setup and hold with these
-latencies, which mostly means hold buffers on the paths from the word registers into the rest of the logic.
+The balanced tree from the root inverter reaches the registers about 0.8 ns after the FREF pin at the slow
+corner, which would leave the bank words little of their 2 ns window. ``flow/word_clock.tcl`` runs after the
+tree is built. It finds the register behind each of the 42 bank word outputs and feeds their clock pins from
+six ``sg13g2_buf_8`` on the root inverter's own net, each placed at the centre of the seven or fewer registers
+it drives. The flow's repair then fixes setup and hold with these latencies, which mostly means hold buffers on
+the paths from the word registers into the rest of the logic.
 
 Every bank word leaves straight from a register. Bias, trim and tilt used to pass a select between the
-calibration's and the registers' values after their registers, so the logic now loads each of them into its
-own output register with the value that the select would show after the edge.
+calibration's and the registers' values after their registers, so the logic loads each of them into its own
+output register with the value that the select would show after the edge.
 
 Constraints
 -----------

@@ -21,7 +21,7 @@ export SETUP_SLACK_MARGIN = 0.1
 # ABC's buffers are removed at the floorplan, and the resizer buffers what needs it
 export REMOVE_ABC_BUFFERS = 1
 
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
 # Every pin is on Metal1 and every via up lands on Metal2, so the cells are padded apart and placed for
