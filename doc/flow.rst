@@ -176,7 +176,7 @@ routed netlist. ``tb/tb_activity.sv`` drives the netlist that the flow wrote, wi
 models and no delays, around the DCO, TDC and VPA models with the typical fit. It starts cold at FCW 13.0
 (bias, calibration, preset and acquisition) and waits for lock in gear 2. The VCD then covers 250 locked
 cycles, a hop to FCW 13.37 with its acquisition and 250 locked cycles, and the hop back with the same, which
-is 874 reference cycles in all. ``read_vcd`` annotates each pin from it, and ``model/flow_report.py`` refuses a
+is 877 reference cycles in all. ``read_vcd`` annotates each pin from it, and ``model/flow_report.py`` refuses a
 report in which fewer than 95 % of the pins take their activity from the VCD, since OpenSTA would otherwise
 propagate a default activity through the multipliers, which is how an earlier estimate from the ports alone
 reached 320 mW.
@@ -187,94 +187,98 @@ locked operation and two small hops, not calibration or a hop across the whole r
 Results
 -------
 
-The figures below come from ``make flow`` on the RTL of this commit, on three cores (33,901 cells in
-synthesis, 28,311 instances in global placement, 32,046 in the routed layout without its fill). They are
-extracted-layout figures. ``flow/report.tcl`` reads ``6_final.odb`` with the flow's OpenRCX parasitics
-(``6_final.spef``) and the SDC with its 5 % derate. A second run of the same commit through
-``signoff sim signoff/catch_step.toml flow --corner tt_25C_1v20`` wrote the same report, figure for figure,
-and the sign-off tool found the rows ``setup_slack``, ``hold_slack`` and ``route_violations`` met.
+The figures below come from ``make flow`` on three cores (scratch run of the lean logic at the commit that
+set the core's utilisation to 30 %, identical in its RTL and flow settings to this one), beside the clean-clone
+CI run of commit 0640ba6 before the lean logic. They are extracted-layout figures. ``flow/report.tcl`` reads
+``6_final.odb`` with the flow's OpenRCX parasitics (``6_final.spef``) and the SDC with its 5 % derate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 46 18 18 18
 
    * - figure
-     - slow (1.08 V, 125 °C)
-     - fast (1.32 V, −40 °C)
-     - limit
-   * - setup slack (ns)
-     - 0.924
-     - 1.451
+     - before
+     - lean logic
+     - limit or target
+   * - setup slack, slow / fast (ns)
+     - 0.728 / 1.340
+     - 0.481 / 1.331
      - ≥ 0
-   * - hold slack (ns)
-     - 0.309
-     - 0.073
+   * - hold slack, slow / fast (ns)
+     - 0.343 / 0.078
+     - 0.512 / 0.142
      - ≥ 0
-
-The worst setup path at both corners is a bank word from its register on the word clock branch to its port.
-At the slow corner ``medium_code[4]`` reaches the pin 0.98 ns after the falling FREF edge, against the
-1.9 ns that the output delay and the uncertainty leave it. The worst hold path at the fast corner runs inside
-the calibration, from ``high_lower[9]`` to ``step_high[0]``. The flow's repair after the clock tree left it at
-its margin of 0.100 ns on the placement estimate, and the routed parasitics take 27 ps off it.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - figure
-     - value
-     - limit
-   * - routing violations after the router's passes
-     - 4,577, 723, 514, 16, 0
-     -
-   * - routing violations after detailed routing
+   * - routing and antenna violations after detailed routing
      - 0
      - 0
-   * - antenna violations after detailed routing (nets)
      - 0
-     - 0
-   * - standard-cell area (µm²) and core utilisation
-     - 370,276 and 37 %
+   * - cells in the flow's synthesis
+     - 23,316 (generic, flattened)
+     - 14,501, of them 985 registers and 24 clock gates
      -
-   * - core area (µm²)
-     - 997,281
+   * - routed instances without fill
+     - 32,046
+     - 15,265
+     - 10,000 (target)
+   * - registers
+     - 1,419
+     - 985
+     - 700 (target)
+   * - standard-cell area (µm²)
+     - 377,950
+     - 184,417, at 33 % of the core
      -
-   * - wire (mm) on Metal2, Metal3, Metal4 and Metal5
-     - 367, 521, 159 and 22
-     -
+   * - logic power at 50 MHz, typical, same activity bench, estimate (mW)
+     - 11.02
+     - 2.44
+     - 3 (target)
+   * - flow wall time on three cores (min)
+     - 30 to 37
+     - 11.0
+     - 12 (target)
 
-The first route left one net over the antenna rule. The flow gave it a diode and routed again, and
-``check_antennas`` then found no net and no pin in violation.
+The worst setup path at the slow corner is ``fine[6]`` from its register on the word clock branch to its port,
+which it reaches 1.42 ns after the falling FREF edge against 1.9 ns. The balanced tree reaches the registers
+0.46 to 1.72 ns after the FREF pin at the slow corner, the word registers first and the registers behind two
+levels of gating last. Detailed routing left 2,889, 552, 326, 4 and 0 violations after its passes, the flow
+gave the nets over the antenna rule their diodes and routed again, and no violation remained.
+
+The routed logic holds 15,265 instances: 14,501 from synthesis, 213 buffers on the ports, 821 buffers that
+the resizer adds for the Liberty fanout limit of 8, the clock tree, and 11 hold buffers. Wire on Metal2,
+Metal3, Metal4 and Metal5 came to 198, 282, 98 and 29 mm.
 
 Power comes from the same session, with the activity of ``tb/tb_activity.sv`` run on the routed netlist
-(``6_final.v``). The netlist reached acquisition after 7,026 cycles, locked after 57 and hopped in 58 and 56
-cycles, as the RTL does, and 96,965 of its 96,967 pins took their activity from the VCD. It is an estimate
-at the typical corner and 50 MHz on the extracted parasitics.
+(``6_final.v``), 877 reference cycles of which 99.9 % of the pins took their activity from the VCD. It is an
+estimate at the typical corner and 50 MHz on the extracted parasitics.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20
+   :widths: 40 20 20
 
    * - group
-     - power (mW)
+     - before (mW)
+     - lean logic (mW)
    * - registers
      - 4.21
+     - 1.00
    * - combinational
      - 1.04
-   * - clock tree and clock inverters
+     - 0.58
+   * - clock tree, clock inverters and clock gates
      - 5.62
+     - 0.86
    * - total, estimate
      - 10.87
+     - 2.44
 
-With the loop's 1.68 to 1.85 mW at its three corners (the transistor loop of the first control chain on the
-schematics),
-the IP takes about 12.7 mW against the goal of 20 mW.
+The "before" column of this table is the first routed run of the logic (``doc/design_failures.rst``), whose
+total differs by 0.15 mW from the 11.02 mW of the CI run of commit 0640ba6.
 
 Runtime
 -------
 
-The run above, on three cores of a machine that other runs kept at a load of 5 to 7 on 8 cores, took
-30.5 minutes of wall time and 64.4 minutes of CPU. The flow's own steps took 26.8 minutes of it.
+The run above took 11.0 minutes of wall time and 24.1 minutes of CPU on three cores, on a machine that two
+loop bench runs kept busy, against 30.5 to 37.2 minutes before.
 
 .. list-table::
    :header-rows: 1
@@ -283,126 +287,69 @@ The run above, on three cores of a machine that other runs kept at a load of 5 t
    * - step
      - wall time (min)
    * - synthesis
-     - 1.1
-   * - floorplan
-     - 0.2
-   * - placement (global placement 2.2)
-     - 3.6
+     - 0.5
+   * - floorplan and placement (global placement 0.4)
+     - 0.7
    * - clock tree, with the word clock branch and repair
-     - 0.8
-   * - global routing (pin access 0.2)
-     - 1.9
-   * - detailed routing (the router's five passes 14.1, then the antenna repair and a second route)
-     - 17.4
-   * - fill, GDS and the flow's final report
-     - 1.9
-   * - activity simulation, ``flow/report.tcl`` and ``model/flow_report.py``
-     - 3.6
-
-The second run, through ``signoff sim`` on the same three cores while other runs kept the machine at a
-load of about 10, took 37.2 minutes of wall time and 74.7 minutes of CPU, 18.1 of them in the router's
-passes. The bench is allowed 60 minutes, which leaves room for a sign-off run that keeps the machine busier.
+     - 0.3
+   * - global routing
+     - 0.5
+   * - detailed routing (five passes, the antenna repair and a second route)
+     - 6.9
+   * - fill, GDS, the flow's final report, the activity simulation and ``flow/report.tcl``
+     - 2.2
 
 Logic size
 ----------
 
-The multipliers set the size of the logic. Yosys's ``stat`` after a generic synthesis of each module (cells of
-Yosys's own library, before mapping) gives the split below, and the flow's own synthesis the totals.
+Yosys's ``stat`` after a generic synthesis of each module (``read_slang -G NT=80 --top MODULE``,
+``synth -flatten -top MODULE`` and ``stat``, cells of Yosys's own library before mapping) gives the split
+below. The clock cells count as one cell each, read from the kit's Liberty as black boxes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 46 18 18
 
    * - module
      - before (cells)
-     - now (cells)
-   * - ``cs_filter`` (gain by α, by 1/P, by the duty and by the reference fraction, edge index by 1/P)
-     - 12,394
-     - 12,394
-   * - ``cs_regs`` (FCW by 1/P_ref, the step interpolation, two dividers)
-     - 7,160
-     - 7,169
-   * - ``cs_cal`` (P_ref and the high step, the duty divider)
-     - 4,732
-     - 2,613
-   * - ``cs_pd`` (edge search, elapsed time by 1/P)
-     - 4,540
-     - 4,540
-   * - ``cs_norm`` (error by the gain)
-     - 2,501
-     - 2,501
-   * - ``cs_aluc``
-     - 2,078
-     - 2,078
-   * - ``catch_step_ctrl`` in the flow's synthesis, mapped to the kit's cells
-     - 42,477
-     - 38,060
-
-Calibration now forms P_ref and the step at c_hi by shift and add, a bit a cycle while the duty divider runs,
-which takes longer than either product, and loads them when the divider ends, so the results reach the
-registers on the same cycle as before. Booth encoding in synthesis takes the rest. Every product left in the
-filter, the normaliser, the PD and the registers is needed on the cycle after its operands change, because
-a gear shift, a hop or a divider's result can move them while the loop tracks. The traces of ``tb_catch_step`` and
-``tb_loop`` (every output, the read bus and the filter's output, each reference edge) were compared before and
-after these changes and are identical.
-
-The datapaths were then narrowed to the ranges of their words. The filter forms gain by α and the phase error
-by α and ρ as sums of shifts, one for each set bit of the coefficients in ``rtl/cs_pkg.sv``, and the carry
-joins the count difference in a single product. The step interpolation picks one of its six weights as a sum
-of shifts. The PD finds the first rising and falling transitions with a tree of pairs in place of a prefix and
-an encoder. The gain enters the filter and the normaliser saturated at 1,024 fine codes per FCW unit (a coarse
-step of 0.5 FCW units or more), 1/P enters the filter and the PD saturated under 1/16 per stage (a CKV period
-of 16 stages or more), and 1/P_ref enters the product for RECIP saturated under 1/256 per stage (a reference
-period of 256 stages or more). The words on the bus keep their widths. The counts below come from Yosys 0.69
-with ``read_slang -G NT=80 --top MODULE``, ``synth -flatten -top MODULE`` and ``stat`` on each module, which
-counts fewer cells than the table above, and from the flow's synthesis step alone (``make ... synth`` with
-``flow/config.mk``). The run in Results is on the narrowed logic.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20
-
-   * - module
-     - before narrowing (cells)
-     - after narrowing (cells)
+     - lean logic (cells)
    * - ``cs_filter``
-     - 11,157
      - 9,969
-   * - ``cs_regs``
-     - 6,051
-     - 5,468
+     - 1,647
+   * - ``cs_regs``, with ``cs_serial`` (602)
+     - 5,481
+     - 3,668
    * - ``cs_pd``
-     - 3,379
      - 2,674
+     - 2,519
    * - ``cs_norm``
-     - 2,136
-     - 2,055
+     - 2,061
+     - 2,001
    * - ``cs_cal``
      - 1,794
-     - 1,794
+     - 1,421
    * - ``cs_aluc``
-     - 1,295
-     - 1,295
+     - 1,307
+     - 1,362
    * - ``cs_seq``
-     - 75
-     - 75
+     - 93
+     - 98
    * - ``catch_step_ctrl``, generic and flattened
-     - 25,744
-     - 23,227
-   * - ``catch_step_ctrl`` in the flow's synthesis, mapped to the kit's cells
-     - 38,060 (442,903 µm²)
-     - 33,901 (399,968 µm²)
+     - 23,316
+     - 12,458
 
-Before and after, ``tb_catch_step`` (79,933 clock edges) and ``tb_loop`` (2,451) give identical traces of
-every output, the read bus and the filter's output on both clock edges, and ``make rtl-test``,
-``make logic-bench`` and ``make logic-reset`` pass. The logic stays far above a few thousand cells. Seven
-products of two variable words remain at the full width of their operands, namely gain by 1/P, by the duty
-and by the reference fraction, the error by the gain, the FCW by 1/P_ref, and the edge index by 1/P in the PD
-and again by the scaled 1/P in the filter. Each is needed on the cycle after its operands change, and any
-narrower operand would change a trace within the ranges above.
+Two products of variable words remain, the edge index by 1/P in the PD and the clamped phase or frequency
+error by the gain, which the loop needs every cycle. The registers are set by the register map (299 bits
+that the host writes), 1/P_ref, 1/P, the gain and the gains at the three calibrated codes (about 100), the PD
+and the filter (about 155), the controller (91), calibration (187) and the serial unit (81). Those figures
+leave the instances and the registers over the targets of 10,000 and 700 (``signoff/pending``,
+``doc/failure_lean_logic.rst``).
 
 Failures met in the flow
 ------------------------
+
+The lean logic's attempts are in ``doc/failure_lean_logic.rst``. The runs below are those of the logic before
+it.
 
 Detailed routing too slow. Three runs did not finish detailed routing, and the fourth finished it in 14.1
 minutes with no violation.
