@@ -12,6 +12,14 @@ that some harmonic of 450 to 900 MHz always hits. A 15 pF branch in series with 
 and the ripple is now about 29 mV from 450 to 900 MHz at tt. The IP's own decoupling of both supplies in
 ``spice/catch_step_analog.sp`` uses the same damped branch.
 
+Loop logic fourteen times the drawn core
+----------------------------------------
+The logic routed at 32,046 instances and drew 10.87 mW, most of it in a clock inverter beside each register
+and in products of values that change only at a write or a gear shift. Three designs of a lean logic and their
+figures are in ``doc/failure_lean_logic.rst``: the fine word now follows the registered phase error through
+one multiplier, one shared serial unit forms what changes at a write or a calibration step, and FREF is
+inverted once at the root of the clock, with gated clocks for the registers.
+
 Logic paths longer than half a reference period
 -----------------------------------------------
 With the buses captured on the falling FREF edge and the words updated on the next rising edge, the edge

@@ -93,3 +93,50 @@ within 24 cycles of the run write.
 The hops move in steps of a medium code's pull-in, so each figure depends on where MEDIUM stops. The chosen
 gear 0 (1/4 and 1/128) has a pole at 0.965, above the 0.95 of the plan, for the 16 cycles of its gear hold.
 Its bandwidth is 4.57 MHz and its peaking 3.28 dB at unit gain.
+
+Third cut: the clock tree and the core
+--------------------------------------
+With those gears, a hold margin of 0.2 ns and the serial unit behind its own clock gate, the flow's run on two
+cores of a busy machine (scratch) took 16.2 minutes, with 0.326 and 0.159 ns of setup and hold slack,
+15,492 instances and 3.86 mW, 2.06 mW of it in the clock tree. The tree was built of 339 ``sg13g2_buf_16`` and
+72 dummy loads. Built of ``sg13g2_buf_4`` and ``sg13g2_buf_8`` without dummy loads, it took 0.87 mW, and the
+logic 2.46 mW, with 0.453 and 0.072 ns of slack (three cores, 12.2 minutes on a busy machine, 8.2 of them in
+detailed routing). A core at 30 % utilisation in place of 40 % brought detailed routing down to 6.9 minutes
+and the flow to 11.0, with 2.44 mW, 0.481 and 0.142 ns of slack and 15,265 instances (``doc/flow.rst``).
+
+What is left over the targets
+-----------------------------
+The targets for the lean logic were at most 10,000 routed instances, 700 registers, 3 mW and 12 minutes of
+flow on three cores. Power and flow time are met. The registers follow from what the logic must hold:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - part
+     - registers
+   * - register map, bits the host writes (CTRL, FCW, gear pin, offset, P_REF, COARSE_STEP, CFW, C_MID, TRIM,
+       TILT, DUTY, PRESET, both limits, HOLD, the three STEP registers)
+     - 299
+   * - 1/P_ref, 1/P, the gain and the gains at c_lo, c_mid and c_hi, the preset code, flags
+     - about 130
+   * - PD: decoded sample, VPA count, R_R, φ_V of the last sample, PHE, FE
+     - 118
+   * - filter: integral and applied gear
+     - 38
+   * - controller and normaliser
+     - 113
+   * - calibration, sequencer and the serial unit
+     - 284
+   * - output registers of bias, trim, tilt and the VPA reset
+     - 13
+
+The register map alone takes 43 % of the target, and calibration's counters and results with the serial unit
+another 40 %, so 700 would need a smaller register map or calibration sharing the loop's registers. In the
+generic synthesis of ``doc/flow.rst`` the instances come from the registers and the register map's decode and
+readback with the serial unit (``cs_regs``, 3,668 cells), the PD with its edge search, its product and its
+24-bit phase arithmetic (2,519), the normaliser with the loop's other product (2,001), the filter (1,647),
+the controller (1,362) and calibration (1,421). The flow adds 821 buffers for the Liberty fanout limit of 8,
+213 on the ports and the clock tree. Each of
+the three designs above is recorded with its figures, and both targets stay in ``signoff/pending`` with the
+last design's figures.
