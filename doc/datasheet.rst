@@ -44,13 +44,13 @@ Pins
      - tile clock, 450 to 900 MHz, CMOS levels, drives the tile clock-tree stub
    * - rst_n
      - input
-     - asynchronous reset of the logic, active low
+     - asynchronous reset of the logic, active low, released on the rising FREF edge
    * - reg_we, reg_addr[5:0], reg_wdata[31:0], reg_rdata[31:0]
      - input, output
      - register bus, synchronous to FREF
    * - status[9:0]
      - output
-     - mode, gear, locked, range_fail, lock_fail, tdc_no_edge, division busy, cal_fail
+     - mode, gear, locked, range_fail, lock_fail, tdc_no_edge, busy, cal_fail
 
 Operating conditions
 --------------------
@@ -106,8 +106,16 @@ rescaling the integrator at each shift. Locked is set when FINE reaches its last
 under 0.1 UI for the gear hold count. A loss of lock returns to COARSE with a fresh preset, and four fall
 backs raise lock_fail. An FCW write outside 9.0 to 18.0 is refused and raises range_fail.
 
-Every accepted FCW write is a hop. The sequencer presets the new words at once and runs acquisition again,
-so a hop takes the same path as the end of start-up.
+Every accepted FCW write is a hop. In the cycle after the write the logic's multiplier forms 1/P for the new
+word and the gain at its preset code is interpolated between the calibrated gains. The controller then
+presets the new words and runs acquisition again, so a hop takes the same path as the end of start-up.
+
+The logic runs on the falling FREF edge through one inversion at the root of its clock. The fine word follows
+the registered phase error through one multiplier (the normaliser gain times the phase or frequency error),
+and each gear scales that product by α and ρ, sums of at most two powers of two, with an adder. One serial
+unit, a bit a cycle, forms what changes only at a write or a calibration step (1/P_ref, 1/P, the gains and
+calibration's products). Every register that the bus, calibration or the serial unit writes, and calibration
+as a whole, runs behind a clock gate.
 
 Results
 -------

@@ -366,7 +366,8 @@ The same review's cases G3, G8 and G12 concern the loop logic and the README. Th
      - No product waits on a gear shift, since α and ρ scale the one product with an adder each. At a hop
        1/P for the new FCW is formed on the loop's multiplier, and the gain at the new preset is interpolated
        between the three calibrated gains, both in the cycle after the write and before the hop reaches
-       the controller, so the hop waits one cycle. The serial unit forms only what changes at a P_REF,
+       the controller. The bus is now taken on the falling edge of its own cycle, so the controller sees
+       the hop on the same cycle as before. The serial unit forms only what changes at a P_REF,
        COARSE_STEP or STEP write and at calibration.
      - Logic bench: each timed hop reads 1/P and the gain a cycle after the write against the model and
        the calibrated steps, and the fine word across both gear shifts of its acquisition; model bench
