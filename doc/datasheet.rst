@@ -257,7 +257,7 @@ hops up and then back.
 Every hop comes from the model bench's ``signoff sim`` run, on the oscillator fitted to the extracted core at each
 corner (``model.hop_up_us``, ``model.hop_down_us``, ``model.hop_18_to_9p37_us`` and the like), and every hop
 settled. The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and 18 to 9.37 around the
-fitted models in the committed fits, and every hop settles within 300 kHz in 0.22 to 1.12 µs.
+fitted models in the committed fits, and every hop settles within 300 kHz in 0.22 to 0.72 µs.
 
 Plots
 -----

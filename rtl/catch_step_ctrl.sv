@@ -303,6 +303,7 @@ module catch_step_ctrl
     .clk(logic_clock),
     .rst_n,
     .integrate,
+    .hold(register_request),
     .gear,
     .z(codes),
     .word_base,

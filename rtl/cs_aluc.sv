@@ -80,6 +80,7 @@ module cs_aluc
   logic signed [BANK_STEP_W-1:0] medium_target;
   logic [4:0] coarse_clamped;
   logic [5:0] medium_clamped;
+  logic       refine;
 
   assign coarse_step = bank_step(codes, COARSE_SHIFT, fe[FE_W-1]);
   assign medium_step = bank_step(codes, MEDIUM_SHIFT, fe[FE_W-1]);
@@ -87,6 +88,10 @@ module cs_aluc
   assign medium_target = $signed(BANK_STEP_W'(medium_code)) + medium_step;
   assign coarse_clamped = coarse_target < 0 ? 5'd0
                         : coarse_target > BANK_STEP_W'(NC) ? 5'(NC) : 5'(coarse_target);
+  // within its limit MEDIUM still takes a code while the error is three quarters of a medium code or more,
+  // so that FINE starts within one and a hop's pull-in does not hang on where MEDIUM stopped
+  localparam logic signed [CODES_W-1:0] REFINE = CODES_W'((FINE_PER_MEDIUM * 3 / 4) << CODES_FRAC);
+  assign refine = (codes >= REFINE || codes <= -REFINE) && medium_clamped != medium_code;
   assign medium_clamped = medium_target < 0 ? 6'd0
                         : medium_target > BANK_STEP_W'(MEDIUM_MAX) ? 6'(MEDIUM_MAX) : 6'(medium_target);
 
@@ -206,7 +211,7 @@ module cs_aluc
 
         MODE_MEDIUM: begin
           if (blank == 0) begin
-            if (inside_limit(fe, fe_medium_limit)) begin
+            if (inside_limit(fe, fe_medium_limit) && !refine) begin
               hold_count_next = hold_count + 1'b1;
               loss_count_next = '0;
               if (hold_count_next >= medium_hold) begin

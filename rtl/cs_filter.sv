@@ -6,6 +6,7 @@ module cs_filter
   input  logic                       clk,
   input  logic                       rst_n,
   input  logic                       integrate,
+  input  logic                       hold,
   input  logic [1:0]                 gear,
   input  logic signed [CODES_W-1:0]  z,
   input  logic signed [11:0]         word_base,
@@ -90,8 +91,11 @@ module cs_filter
       integral <= '0;
     end else begin
       gear_applied <= gear;
+      // the multiplier is lent for a cycle after an FCW write, and the hop follows
       if (!integrate)
         integral <= '0;
+      else if (hold)
+        integral <= integral;
       else
         integral <= integral_sum > LIMIT ? INTEGRAL_W'(LIMIT)
                   : integral_sum < -LIMIT ? INTEGRAL_W'(-LIMIT) : INTEGRAL_W'(integral_sum);

@@ -67,9 +67,9 @@ module cs_norm
   // the transfer follows the integral path alone, so a proportional kick never moves the medium word
   assign slow_word = SLOW_W'($signed({1'b0, base})) - SLOW_W'(transfers) * SLOW_W'(FINE_PER_MEDIUM)
                    + SLOW_W'(integral_word);
-  assign medium_up = track && !hold_fine && slow_word > SLOW_W'(FINE_TRANSFER_HIGH)
+  assign medium_up = track && !gain_request && !hold_fine && slow_word > SLOW_W'(FINE_TRANSFER_HIGH)
                      && medium_code != 6'(MEDIUM_MAX);
-  assign medium_down = track && !hold_fine && slow_word < SLOW_W'(FINE_TRANSFER_LOW) && medium_code != 6'd0;
+  assign medium_down = track && !gain_request && !hold_fine && slow_word < SLOW_W'(FINE_TRANSFER_LOW) && medium_code != 6'd0;
   assign transfers_next = transfers + (medium_up ? 8'sd1 : medium_down ? -8'sd1 : 8'sd0);
   assign word_base = $signed({5'b0, base}) - 12'(transfers_next) * 12'(FINE_PER_MEDIUM);
   assign raw = WORD_W'(y >>> FAST_FRAC);
@@ -83,7 +83,7 @@ module cs_norm
       base <= load_fine;
       transfers <= '0;
       fine <= load_fine;
-    end else if (track) begin
+    end else if (track && !gain_request) begin
       transfers <= transfers_next;
       fine <= raw < 0 ? 7'd0 : raw > WORD_W'(FINE_MAX) ? 7'(FINE_MAX) : 7'(raw);
     end

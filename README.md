@@ -73,9 +73,8 @@ The extracted core has Magic's parallel fingers merged by `layout/reduce_netlist
 `doc/layout.rst` compares it with the schematics. The loop bench locks a behavioural DCO around the real logic,
 then runs 18 reference cycles on transistors from the settled words, with a twin stepped by one medium code for
 the agreement (`doc/failure_loop_corners.rst`). Its spur search and deterministic jitter come from a noiseless
-transient and never measure random jitter. `doc/tuning_curves.png` and `doc/lock_transient.png` come from the
-same CI run. The jitter budget is in `doc/failure_jitter.rst`, the routed logic in `doc/flow.rst`, the
-crossings in `doc/crossings.rst`, and the failures on the way in `doc/design_failures.rst`.
+transient and never measure random jitter. The plots come from the same CI run. The jitter budget is in
+`doc/failure_jitter.rst`, the routed logic in `doc/flow.rst`, and the failures in `doc/design_failures.rst`.
 
 ## Set-up
 
@@ -110,7 +109,9 @@ signoff's table labels the catch_step figures "schematic" because that configura
 - `crossings-trim-range`, the trim on its lower rail when fast and hot (ff_125C_1v14);
 - `crossings-phase-placement`, phase slips undecided at tap 4's falling crossing when slow and cold;
 - `fit-models-search`, a fitted trim scale extrapolated far from the searched codes;
-- `bypass-opening-shift`, the unit current's shift when the bias filter's bypass opens.
+- `bypass-opening-shift`, the unit current's shift when the bias filter's bypass opens;
+- `lean-logic-instances` and `lean-logic-registers`, the routed logic over its targets of 10,000 instances and
+  700 registers.
 
 ## Layout of the project
 

@@ -75,7 +75,7 @@ Unlisted addresses read as zero and ignore writes. The status port carries the s
 
 ## Controller
 
-COARSE steps the coarse word by the rounded normalised FE (at least one code) and then waits three cycles for the new word to reach FE. In the cycle after an FCW write COARSE and MEDIUM make no step, since the multiplier then forms 1/P. It moves to MEDIUM after abs(FE) stays under its limit for the COARSE hold count. MEDIUM does the same with medium codes. On entry to FINE the filter integral is cleared, the words keep their preset, and R_R is realigned to phi_V plus the phase offset. The realignment needs a sample whose next two reference periods ran on the current words, so it waits until the words have been unchanged for two cycles. A manual preset is already on the banks before run, so the realignment happens in the first FINE cycle. An automatic preset or a hop moves the words at entry, and the realignment then comes in the third FINE cycle (one cycle earlier gives a wrong phi_V). The registered PHE of the sample before the realignment is not aligned, so the fine word and the integral follow from the cycle after, and the fine word first moves two cycles after the realignment, with the proportional answer to the realigned PHE. When the integral-path word (the base plus the integral, without the proportional term) passes 96 or drops under 32, the next cycle moves one medium code into the fine word (medium +1 and fine -32, or the reverse). A proportional kick therefore never moves the medium word, and only drift does. Loss of lock in FINE (abs(PHE) over the loss limit, or a fine or medium word at its rail, for the loss count) returns to COARSE with a fresh preset. A medium word pushed against its rail for the loss count returns to COARSE from the coarse word reached. Without the start-up bit, TRIM, TILT, P_REF, DUTY, CFW, C_MID and COARSE_STEP are written from outside, as the transistor loop run does.
+COARSE steps the coarse word by the rounded normalised FE (at least one code) and then waits three cycles for the new word to reach FE. In the cycle after an FCW write COARSE and MEDIUM make no step, and FINE holds its word and integral, since the multiplier then forms 1/P. It moves to MEDIUM after abs(FE) stays under its limit for the COARSE hold count. MEDIUM does the same with medium codes, and while abs(FE) is under its limit it still takes a code whenever the normalised error is three quarters of a medium code (24 fine codes) or more, so that FINE starts within one medium code. On entry to FINE the filter integral is cleared, the words keep their preset, and R_R is realigned to phi_V plus the phase offset. The realignment needs a sample whose next two reference periods ran on the current words, so it waits until the words have been unchanged for two cycles. A manual preset is already on the banks before run, so the realignment happens in the first FINE cycle. An automatic preset or a hop moves the words at entry, and the realignment then comes in the third FINE cycle (one cycle earlier gives a wrong phi_V). The registered PHE of the sample before the realignment is not aligned, so the fine word and the integral follow from the cycle after, and the fine word first moves two cycles after the realignment, with the proportional answer to the realigned PHE. When the integral-path word (the base plus the integral, without the proportional term) passes 96 or drops under 32, the next cycle moves one medium code into the fine word (medium +1 and fine -32, or the reverse). A proportional kick therefore never moves the medium word, and only drift does. Loss of lock in FINE (abs(PHE) over the loss limit, or a fine or medium word at its rail, for the loss count) returns to COARSE with a fresh preset. A medium word pushed against its rail for the loss count returns to COARSE from the coarse word reached. Without the start-up bit, TRIM, TILT, P_REF, DUTY, CFW, C_MID and COARSE_STEP are written from outside, as the transistor loop run does.
 
 In gear 0 a start with a 0.25 UI phase error comes within the lock limit in about ten cycles, and the PHE then comes back to zero through a small undershoot over some twenty cycles. This tail is the integral giving back what it gathered during the pull-in, because the PHE samples of a type-II loop sum to zero over a phase step. It is not a bias of the decode. The decode reads each edge up to one stage late, which moves phi_V by a constant and is taken up by the realignment. In the RTL testbench (tb/tb_loop.sv, case fine_entry_manual, real-number DCO exactly on FCW 18, 20 ps TDC stages) lock is declared 19 cycles after the run write (20 with the earlier logic), and from cycle 60 to 100 after it the mean PHE is -0.002 UI, with every ten-cycle mean frequency within 75 kHz of FCW times FREF. A frequency error left by the preset lengthens the tail, so the settling run should preset the fine word as well as the medium word.
 
