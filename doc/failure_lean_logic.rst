@@ -96,7 +96,7 @@ cycle ahead of the hop, moved the DCO's phase at the hop by a fraction of a UI, 
 900 to 450 MHz at tt went from 0.66 to 0.90 µs. MEDIUM now takes one more code while its error is within its
 limit but three quarters of a medium code or more, so FINE starts within one medium code whatever the phase
 at the hop. With it the hops above read 0.68 / 0.72 µs at tt, 0.54 / 0.90 µs at ss and 0.84 / 0.74 µs at
-ff, and the table pairs 0.62 to 0.86 µs, on the same fits. The chosen
+ff, and the table pairs 0.54 to 0.86 µs, on the same fits. The chosen
 gear 0 (1/4 and 1/128) has a pole at 0.965, above the 0.95 of the plan, for the 16 cycles of its gear hold.
 Its bandwidth is 4.57 MHz and its peaking 3.28 dB at unit gain.
 
