@@ -46,7 +46,7 @@ package cs_pkg;
   localparam int LOOP_DELAY = 3;
   localparam int INTEGRAL_DELAY = 1;
   /* verilator lint_on UNUSEDPARAM */
-  localparam int ALPHA_GEAR0 = 1024;  // 1/4
+  localparam int ALPHA_GEAR0 = 768;   // 1/8 + 1/16
   localparam int RHO_GEAR0 = 32;      // 1/128
   localparam int ALPHA_GEAR1 = 528;   // 1/8 + 1/256
   localparam int RHO_GEAR1 = 20;      // 1/256 + 1/1024
