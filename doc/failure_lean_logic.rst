@@ -84,7 +84,7 @@ within 24 cycles of the run write.
      - 0.90 / 0.64
      - 0.46 / 0.66
      - 0.82 / 0.66
-   * - 1024, 32 / 528, 20 (chosen)
+   * - 1024, 32 / 528, 20
      - 19
      - 0.92 / 0.66
      - 0.46 / 0.66
@@ -92,17 +92,23 @@ within 24 cycles of the run write.
 
 The hops move in steps of a medium code's pull-in, so each figure depends on where MEDIUM stops. Holding the
 fine word in the cycle that lends the multiplier, which before wrote a word from the borrowed product for one
-cycle ahead of the hop, moved the DCO's phase at the hop by a fraction of a UI, and the chosen gears' hop from
-900 to 450 MHz at tt went from 0.66 to 0.90 µs. MEDIUM now takes one more code while its error is within its
-limit but three quarters of a medium code or more, so FINE starts within one medium code whatever the phase
-at the hop. With it the hops above read 0.68 / 0.72 µs at tt, 0.54 / 0.90 µs at ss and 0.84 / 0.74 µs at
-ff, and the table pairs 0.54 to 0.86 µs, on the same fits. The chosen
-gear 0 (1/4 and 1/128) has a pole at 0.965, above the 0.95 of the plan, for the 16 cycles of its gear hold.
-Its bandwidth is 4.57 MHz and its peaking 3.28 dB at unit gain.
+cycle ahead of the hop, moved the DCO's phase at the hop by a fraction of a UI, and with gear 0 at 1/4 and
+1/128 the hop from 900 to 450 MHz at tt went from 0.66 to 0.90 µs. MEDIUM now takes one more code while its
+error is within its limit but three quarters of a medium code or more, so FINE starts within one medium code
+whatever the phase at the hop.
+
+The transistor loop of the loop bench at ss (``signoff sim ... loop --corner ss_125C_1v14``, scratch) with
+gear 0 at 1/4 and 1/128 locked, with a reference spur of −45.4 dBc, but its fine word answered the medium
+step 22.2 % away from the models' answer, against 20 %: at the fifth cycle after the step the transistors
+read −20 codes and the models −12, a difference in one sample's phase error that α scales. With MEDIUM's
+last code the hops no longer need gear 0's larger α, so gear 0 is back at 3/16 and 1/128, with every pole
+within 0.95. Its hops read 0.80 / 0.66 µs at tt, 0.54 / 0.70 µs at ss and 0.70 / 0.76 µs at ff, the table
+pairs 0.54 to 0.98 µs, and the FINE entry of ``tb/tb_loop.sv`` declares lock 21 cycles after the run write,
+on the same fits.
 
 Third cut: the clock tree and the core
 --------------------------------------
-With those gears, a hold margin of 0.2 ns and the serial unit behind its own clock gate, the flow's run on two
+With gear 0 at 1/4 and 1/128, a hold margin of 0.2 ns and the serial unit behind its own clock gate, the flow's run on two
 cores of a busy machine (scratch) took 16.2 minutes, with 0.326 and 0.159 ns of setup and hold slack,
 15,492 instances and 3.86 mW, 2.06 mW of it in the clock tree. The tree was built of 339 ``sg13g2_buf_16`` and
 72 dummy loads. Built of ``sg13g2_buf_4`` and ``sg13g2_buf_8`` without dummy loads, it took 0.87 mW, and the

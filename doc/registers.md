@@ -6,11 +6,11 @@ The fine word is alpha times the codes of the registered PHE, plus the integral 
 
 | gear | alpha | rho | bandwidth at loop gain 0.78 / 1.0 / 1.25 (MHz) | peaking (dB) | largest pole radius |
 |---|---|---|---|---|---|
-| 0 | 1/4 | 1/128 | 3.59 / 4.57 / 5.35 | 1.76 / 3.28 / 6.17 | 0.965 |
+| 0 | 1/8 + 1/16 | 1/128 | 2.49 / 3.43 / 4.31 | 2.30 / 2.28 / 3.18 | 0.948 |
 | 1 | 1/8 + 1/256 | 1/256 + 1/1024 | 1.51 / 2.08 / 2.83 | 2.46 / 2.19 / 2.03 | 0.947 |
 | 2 | 1/16 + 1/64 | 1/1024 + 1/4096 | 0.735 / 0.971 / 1.29 | 1.50 / 1.27 / 1.09 | 0.981 |
 
-These figures come from the z-domain model in model/gears.py, not from a simulation. At a loop gain of 1.25, gear 2 exceeds the 1.25 MHz limit of the specification (1.29 MHz), and at 0.78 it falls under its 0.75 MHz (0.735 MHz), so the normaliser must hold the loop gain between 0.80 and 1.21 at every corner. Gear 0 keeps a pole at 0.965, above the 0.95 of the other acquisition gear, because its integral must also pull in a frequency error of up to one medium code that MEDIUM leaves at a hop; it lasts the gear hold count (16 cycles) before gear 1 takes over.
+These figures come from the z-domain model in model/gears.py, not from a simulation. At a loop gain of 1.25, gear 2 exceeds the 1.25 MHz limit of the specification (1.29 MHz), and at 0.78 it falls under its 0.75 MHz (0.735 MHz), so the normaliser must hold the loop gain between 0.80 and 1.21 at every corner. Gears 0 and 1 keep every pole within 0.95.
 
 ## Register map
 
