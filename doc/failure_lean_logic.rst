@@ -108,13 +108,14 @@ on the same fits.
 
 Third cut: the clock tree and the core
 --------------------------------------
-With gear 0 at 1/4 and 1/128, a hold margin of 0.2 ns and the serial unit behind its own clock gate, the flow's run on two
-cores of a busy machine (scratch) took 16.2 minutes, with 0.326 and 0.159 ns of setup and hold slack,
-15,492 instances and 3.86 mW, 2.06 mW of it in the clock tree. The tree was built of 339 ``sg13g2_buf_16`` and
-72 dummy loads. Built of ``sg13g2_buf_4`` and ``sg13g2_buf_8`` without dummy loads, it took 0.87 mW, and the
-logic 2.46 mW, with 0.453 and 0.072 ns of slack (three cores, 12.2 minutes on a busy machine, 8.2 of them in
-detailed routing). A core at 30 % utilisation in place of 40 % brought detailed routing down to 6.9 minutes
-and the flow to 11.0, with 2.44 mW, 0.481 and 0.142 ns of slack and 15,265 instances (``doc/flow.rst``).
+With gear 0 at 1/4 and 1/128, a hold margin of 0.2 ns and the serial unit behind its own clock gate, the
+flow's run on two cores of a busy machine (scratch) took 16.2 minutes, with 0.326 and 0.159 ns of setup and
+hold slack, 15,492 instances and 3.86 mW, 2.06 mW of it in the clock tree. The tree was built of 339
+``sg13g2_buf_16`` and 72 dummy loads. Built of ``sg13g2_buf_4`` and ``sg13g2_buf_8`` without dummy loads, it
+took 0.87 mW, and the logic 2.46 mW, with 0.453 and 0.072 ns of slack (three cores, 12.2 minutes on a busy
+machine, 8.2 of them in detailed routing). A core at 30 % utilisation in place of 40 % brought detailed
+routing down to 6.9 minutes and the flow to 11.0, with 2.44 mW, 0.481 and 0.142 ns of slack and 15,265
+instances (``doc/flow.rst``).
 
 What is left over the targets
 -----------------------------
