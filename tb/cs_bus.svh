@@ -14,7 +14,7 @@ task automatic read_register(input logic [5:0] address, output logic [31:0] data
   data = reg_rdata;
 endtask
 
-task automatic wait_idle_divider();
+task automatic wait_not_busy();
   logic [31:0] value;
   for (int i = 0; i < 100; i++) begin
     @(posedge clk);
@@ -22,7 +22,7 @@ task automatic wait_idle_divider();
     if (!value[8])
       return;
   end
-  $display("divider still busy after 100 cycles");
+  $display("still busy after 100 cycles");
   failures++;
 endtask
 

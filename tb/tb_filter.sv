@@ -91,7 +91,7 @@ module tb_filter;
     write_register(ADDR_PRESET, 32'd13 | (32'd32 << 8) | (32'd64 << 16));
     write_register(ADDR_HOLD, {8'd16, 8'(gear_hold), 8'd8, 8'd4});
     write_register(ADDR_GEAR_HOLD, pinned_gear >= 0 ? 32'(4 | pinned_gear) : 32'd0);
-    wait_idle_divider();
+    wait_not_busy();
     write_register(ADDR_CTRL, 32'b1_11_1_1);
     repeat (12) @(posedge clk);
   endtask

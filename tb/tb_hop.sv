@@ -184,9 +184,9 @@ module tb_hop;
     write_register(ADDR_COARSE_STEP, fixed(step_fcw, STEP_FRAC));
     write_register(ADDR_CFW, fixed(cfw, FCW_FRAC));
     write_register(ADDR_C_MID, 32'(c_mid));
-    wait_idle_divider();
+    wait_not_busy();
     write_register(ADDR_FCW, fixed(low_fcw, FCW_FRAC));
-    wait_idle_divider();
+    wait_not_busy();
     write_register(ADDR_CTRL, 32'b0_01_1_1);
     locked_at = -1;
     for (int cycle = 0; cycle < START_LIMIT; cycle++) begin

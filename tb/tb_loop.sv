@@ -76,7 +76,7 @@ module tb_loop;
     write_register(ADDR_COARSE_STEP, fixed(calibrated_step, STEP_FRAC));
     write_register(ADDR_CFW, fixed(cfw, FCW_FRAC));
     write_register(ADDR_C_MID, 32'd8);
-    wait_idle_divider();
+    wait_not_busy();
   endtask
 
   // without the start-up bit the bias filter's bypass is open from the first running cycle
@@ -129,7 +129,7 @@ module tb_loop;
     write_register(ADDR_PRESET, 32'(preset_coarse) | (32'(preset_medium) << 8) | (32'd64 << 16));
     write_register(ADDR_GEAR_HOLD, 32'b100);
     write_register(ADDR_PHASE_OFFSET, fixed(0.25, PHE_FRAC) & 32'h3FFFF);
-    wait_idle_divider();
+    wait_not_busy();
     write_register(ADDR_CTRL, 32'b1_11_1_1);
 
     // the first aligned sample shows the offset, three cycles after the realignment
@@ -218,7 +218,7 @@ module tb_loop;
       write_register(ADDR_PRESET, 32'd13 | (32'd32 << 8) | (32'd64 << 16));
       write_register(ADDR_CTRL, 32'b1_11_0_1);
     end
-    wait_idle_divider();
+    wait_not_busy();
     write_register(ADDR_CTRL, manual ? 32'b1_11_1_1 : 32'b0_11_1_1);
     #1;
     run_written = cycle_count - 1;
@@ -335,7 +335,7 @@ module tb_loop;
 
     start(253.0e6, 52.0e6, 1.04, (253.0e6 + 8.0 * 52.0e6) / FREF_HZ + cfw_error);
     write_register(ADDR_FCW, fixed(fcw, FCW_FRAC));
-    wait_idle_divider();
+    wait_not_busy();
     write_register(ADDR_CTRL, 32'b0_01_1_1);
     locked_at = -1;
     for (int cycle = 0; cycle < 150; cycle++) begin

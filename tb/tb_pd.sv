@@ -84,7 +84,7 @@ module tb_pd;
       end
     period = p_ref / fcw;
     write_register(ADDR_P_REF, fixed(p_ref, P_REF_FRAC));
-    wait_idle_divider();
+    wait_not_busy();
     write_register(ADDR_FCW, fixed(fcw, FCW_FRAC));
     write_register(ADDR_DUTY, fixed(high / period, 16));
 
@@ -177,7 +177,7 @@ module tb_pd;
 
     period = 1000.0 / 18.0;
     write_register(ADDR_P_REF, fixed(1000.0, P_REF_FRAC));
-    wait_idle_divider();
+    wait_not_busy();
     write_register(ADDR_FCW, fixed(18.0, FCW_FRAC));
     write_register(ADDR_DUTY, fixed(0.5, 16));
     theta = 20.3;
