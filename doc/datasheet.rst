@@ -190,21 +190,21 @@ The README's results table lists the same figures.
      - 0
      - phase bench, schematic
    * - fine-gear bandwidth, 450 / 900 MHz (MHz)
-     - 1.06 / 1.05
-     - 1.02 / 1.00
-     - 1.10 / 1.12
+     - 1.04 / 1.04
+     - 1.00 / 0.99
+     - 1.08 / 1.11
      - 0.75 to 1.25
      - model bench, fitted to the extracted core
    * - fine-gear peaking, 450 / 900 MHz (dB)
-     - 0.72 / 0.72
-     - 0.74 / 0.74
-     - 0.70 / 0.69
+     - 1.22 / 1.22
+     - 1.25 / 1.26
+     - 1.19 / 1.18
      - ≤ 2
      - model bench, fitted to the extracted core
    * - integrated jitter, 900 MHz, estimate (ps)
-     - 9.8
-     - 10.6
-     - 9.9
+     - 10.8
+     - 11.7
+     - 10.9
      - ≤ 15 at tt
      - model bench, noise budget on the extracted core
 
@@ -230,28 +230,28 @@ hops up and then back.
      - ss (µs)
      - ff (µs)
    * - FCW 9 to 18 (450 to 900 MHz)
-     - 0.72
-     - 1.16
-     - 0.72
+     - 0.80
+     - 0.54
+     - 0.70
    * - FCW 18 to 9 (900 to 450 MHz)
-     - 0.68
-     - 1.06
+     - 0.66
      - 0.70
+     - 0.76
    * - FCW 18 to 9.37
-     - 0.64
-     - 0.70
-     - 0.92
-   * - FCW 9.37 to 18
-     - 0.90
-     - 0.50
-     - 0.84
-   * - FCW 13 to 13.37
-     - 0.72
+     - 0.62
+     - 0.74
      - 0.96
+   * - FCW 9.37 to 18
+     - 0.70
+     - 0.54
+     - 0.70
+   * - FCW 13 to 13.37
+     - 0.70
+     - 0.98
      - 0.90
    * - FCW 13.37 to 13
      - 0.68
-     - 1.00
+     - 0.98
      - 0.68
 
 Every hop comes from the model bench's ``signoff sim`` run, on the oscillator fitted to the extracted core at each
@@ -270,12 +270,12 @@ drawn by ``model/plot_tuning.py``).
 .. image:: lock_transient.png
 
 Lock from a phase offset at FCW 18 and tt (settling run and transistor run, loop bench of the CI run of commit
-0640ba6, extracted core).
+ad10ed0, extracted core).
 
 .. image:: phase_noise.png
 
 Phase noise by source at 900 MHz and tt, an estimate (the model bench's noise estimate at tt on the extracted core
-in the CI run of commit 0640ba6, codes 11, 40 and 74).
+in the CI run of commit ad10ed0, codes 11, 40 and 74).
 
 .. image:: layout_dco_ring.png
 
@@ -297,10 +297,10 @@ Area
      - 7293 µm²
      - layout
    * - catch_step_ctrl
-     - 377,950 µm² of cells
+     - 186,226 µm² of cells, 15,494 instances
      - stock OpenROAD flow, routed (``make flow``, ``doc/flow.rst``)
 
 On the routed layout, with the flow's extracted parasitics and a 5 % derate, the logic's setup slack is
-0.728 ns at the slow corner and 1.340 ns at the fast corner, and its hold slack 0.343 ns and 0.078 ns. Detailed
-routing left no routing or antenna violation. The logic takes 11.02 mW at tt and 50 MHz, an estimate from a
+0.451 ns at the slow corner and 1.299 ns at the fast corner, and its hold slack 0.554 ns and 0.158 ns. Detailed
+routing left no routing or antenna violation. The logic takes 2.48 mW at tt and 50 MHz, an estimate from a
 simulation of the routed netlist over a lock and two hops, so the IP takes about 14.1 mW with the loop's power.

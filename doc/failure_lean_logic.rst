@@ -115,7 +115,9 @@ hold slack, 15,492 instances and 3.86 mW, 2.06 mW of it in the clock tree. The t
 took 0.87 mW, and the logic 2.46 mW, with 0.453 and 0.072 ns of slack (three cores, 12.2 minutes on a busy
 machine, 8.2 of them in detailed routing). A core at 30 % utilisation in place of 40 % brought detailed
 routing down to 6.9 minutes and the flow to 11.0, with 2.44 mW, 0.481 and 0.142 ns of slack and 15,265
-instances (``doc/flow.rst``).
+instances. With gear 0 at 3/16 and 1/128 and MEDIUM's last code, the CI run of commit ad10ed0 gave 2.48 mW,
+0.451 and 0.158 ns of slack, 15,494 instances and 186,226 µm² of cells, in 10.5 minutes of the flow bench
+(``doc/flow.rst``).
 
 What is left over the targets
 -----------------------------

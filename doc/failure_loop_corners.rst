@@ -471,3 +471,19 @@ from the quadratic trend by 4.0, 3.3 and 4.1 ps rms. Both figures come mostly fr
 which is still under way in the last ten cycles. At tt in an earlier ``make sim`` run the fine word fell from
 82 to 53 while the logged phase error went from 0.14 to −0.14 UI, a slow swing of about ±10 ps across the
 window, not a tone.
+The registered loop
+-------------------
+With the lean logic the fine word follows the registered phase error, so the loop delay grew from 2 to 3,
+the integral's fell from 3 to 1, and the gears were chosen again (``doc/failure_lean_logic.rst``). The
+transistor run's fine word now first moves on the trace row after the realigned error shows, and the loop
+judge reads the kick there. In the clean-clone CI run of commit ad10ed0 the settling runs locked 260, 240 and
+460 ns after the realignment at tt, ss and ff, and the transistor runs counted right and corrected with the
+right sign at every corner: a kick of 22, 24 and 22 codes from 0.23, 0.25 and 0.23 UI, with the error at
+−0.18, −0.20 and −0.11 UI by the last cycle. The reference spur was −50.1, −51.3 and −50.6 dBc, and the fine
+word answered the medium step 5.7, 14.7 and 10.0 % away from the models. The spur search peaked at −35.7 dBc
+(7.5 MHz), −41.3 dBc (13.3 MHz) and −34.0 dBc (7.5 MHz), and the edges deviated from the quadratic trend by
+4.7, 3.0 and 5.4 ps rms. As before, both come mostly from the loop's correction of the offset, which in gear 0
+with the longer delay swings further below zero and is still under way in the last ten cycles.
+
+With gear 0 at 1/4 and 1/128 a scratch run at ss missed the agreement at 22.2 %, and gear 0 went back to 3/16
+and 1/128 (``doc/failure_lean_logic.rst``).

@@ -108,8 +108,8 @@ Flow settings
 Clock of the bank words
 -----------------------
 
-The balanced tree from the root inverter reaches the registers about 0.8 ns after the FREF pin at the slow
-corner, which would leave the bank words little of their 2 ns window. ``flow/word_clock.tcl`` runs after the
+The balanced tree from the root inverter reaches the registers up to 1.87 ns after the FREF pin at the slow
+corner (the gated ones last), which would leave the bank words little of their 2 ns window. ``flow/word_clock.tcl`` runs after the
 tree is built. It finds the register behind each of the 42 bank word outputs and feeds their clock pins from
 six ``sg13g2_buf_8`` on the root inverter's own net, each placed at the centre of the seven or fewer registers
 it drives. The flow's repair then fixes setup and hold with these latencies, which mostly means hold buffers on
@@ -176,7 +176,7 @@ routed netlist. ``tb/tb_activity.sv`` drives the netlist that the flow wrote, wi
 models and no delays, around the DCO, TDC and VPA models with the typical fit. It starts cold at FCW 13.0
 (bias, calibration, preset and acquisition) and waits for lock in gear 2. The VCD then covers 250 locked
 cycles, a hop to FCW 13.37 with its acquisition and 250 locked cycles, and the hop back with the same, which
-is 877 reference cycles in all. ``read_vcd`` annotates each pin from it, and ``model/flow_report.py`` refuses a
+is 870 reference cycles in all. ``read_vcd`` annotates each pin from it, and ``model/flow_report.py`` refuses a
 report in which fewer than 95 % of the pins take their activity from the VCD, since OpenSTA would otherwise
 propagate a default activity through the multipliers, which is how an earlier estimate from the ports alone
 reached 320 mW.
@@ -187,9 +187,8 @@ locked operation and two small hops, not calibration or a hop across the whole r
 Results
 -------
 
-The figures below come from ``make flow`` on three cores (scratch run of the lean logic at the commit that
-set the core's utilisation to 30 %, identical in its RTL and flow settings to this one), beside the clean-clone
-CI run of commit 0640ba6 before the lean logic. They are extracted-layout figures. ``flow/report.tcl`` reads
+The figures below come from the flow bench of the clean-clone CI run of commit ad10ed0 (``make flow`` on
+three cores), beside the clean-clone CI run of commit 0640ba6 before the lean logic. They are extracted-layout figures. ``flow/report.tcl`` reads
 ``6_final.odb`` with the flow's OpenRCX parasitics (``6_final.spef``) and the SDC with its 5 % derate.
 
 .. list-table::
@@ -202,11 +201,11 @@ CI run of commit 0640ba6 before the lean logic. They are extracted-layout figure
      - limit or target
    * - setup slack, slow / fast (ns)
      - 0.728 / 1.340
-     - 0.481 / 1.331
+     - 0.451 / 1.299
      - ≥ 0
    * - hold slack, slow / fast (ns)
      - 0.343 / 0.078
-     - 0.512 / 0.142
+     - 0.554 / 0.158
      - ≥ 0
    * - routing and antenna violations after detailed routing
      - 0
@@ -214,11 +213,11 @@ CI run of commit 0640ba6 before the lean logic. They are extracted-layout figure
      - 0
    * - cells in the flow's synthesis
      - 23,316 (generic, flattened)
-     - 14,501, of them 985 registers and 24 clock gates
+     - 14,638, of them 985 registers and 25 clock gates
      -
    * - routed instances without fill
      - 32,046
-     - 15,265
+     - 15,494
      - 10,000 (target)
    * - registers
      - 1,419
@@ -226,29 +225,29 @@ CI run of commit 0640ba6 before the lean logic. They are extracted-layout figure
      - 700 (target)
    * - standard-cell area (µm²)
      - 377,950
-     - 184,417, at 33 % of the core
+     - 186,226, at 32 % of the core
      -
    * - logic power at 50 MHz, typical, same activity bench, estimate (mW)
      - 11.02
-     - 2.44
+     - 2.48
      - 3 (target)
    * - flow wall time on three cores (min)
      - 30 to 37
-     - 11.0
+     - 10.5
      - 12 (target)
 
 The worst setup path at the slow corner is ``fine[6]`` from its register on the word clock branch to its port,
-which it reaches 1.42 ns after the falling FREF edge against 1.9 ns. The balanced tree reaches the registers
-0.46 to 1.72 ns after the FREF pin at the slow corner, the word registers first and the registers behind two
-levels of gating last. Detailed routing left 2,889, 552, 326, 4 and 0 violations after its passes, the flow
-gave the nets over the antenna rule their diodes and routed again, and no violation remained.
+which it reaches 1.45 ns after the falling FREF edge against 1.9 ns. The balanced tree reaches the registers
+0.46 to 1.87 ns after the FREF pin at the slow corner, the word registers first and the gated registers last.
+Detailed routing left 2,860, 550, 318 and 0 violations after its passes, the flow gave the nets over the
+antenna rule their diodes and routed again (58, 11, 7 and 0), and no violation remained.
 
-The routed logic holds 15,265 instances: 14,501 from synthesis, 213 buffers on the ports, 821 buffers that
-the resizer adds for the Liberty fanout limit of 8, the clock tree, and 11 hold buffers. Wire on Metal2,
-Metal3, Metal4 and Metal5 came to 198, 282, 98 and 29 mm.
+The routed logic holds 15,494 instances: 14,638 from synthesis, 213 buffers on the ports, 844 buffers that
+the resizer adds for the Liberty fanout limit of 8, the clock tree, and 38 hold buffers. Wire on Metal2,
+Metal3, Metal4 and Metal5 came to 205, 280, 102 and 29 mm.
 
 Power comes from the same session, with the activity of ``tb/tb_activity.sv`` run on the routed netlist
-(``6_final.v``), 877 reference cycles of which 99.9 % of the pins took their activity from the VCD. It is an
+(``6_final.v``), 870 reference cycles in which every pin took its activity from the VCD. It is an
 estimate at the typical corner and 50 MHz on the extracted parasitics.
 
 .. list-table::
@@ -260,16 +259,16 @@ estimate at the typical corner and 50 MHz on the extracted parasitics.
      - lean logic (mW)
    * - registers
      - 4.21
-     - 1.00
+     - 1.01
    * - combinational
      - 1.04
      - 0.58
    * - clock tree, clock inverters and clock gates
      - 5.62
-     - 0.86
+     - 0.89
    * - total, estimate
      - 10.87
-     - 2.44
+     - 2.48
 
 The "before" column of this table is the first routed run of the logic (``doc/design_failures.rst``), whose
 total differs by 0.15 mW from the 11.02 mW of the CI run of commit 0640ba6.
@@ -277,8 +276,8 @@ total differs by 0.15 mW from the 11.02 mW of the CI run of commit 0640ba6.
 Runtime
 -------
 
-The run above took 11.0 minutes of wall time and 24.1 minutes of CPU on three cores, on a machine that two
-loop bench runs kept busy, against 30.5 to 37.2 minutes before.
+The flow's steps in the run above took 9.4 minutes and the bench 10.5 minutes of wall time on three cores,
+while the CI run's loop bench kept the other cores busy, against 30.5 to 37.2 minutes before.
 
 .. list-table::
    :header-rows: 1
@@ -288,16 +287,16 @@ loop bench runs kept busy, against 30.5 to 37.2 minutes before.
      - wall time (min)
    * - synthesis
      - 0.5
-   * - floorplan and placement (global placement 0.4)
-     - 0.7
+   * - floorplan and placement
+     - 0.8
    * - clock tree, with the word clock branch and repair
      - 0.3
    * - global routing
-     - 0.5
-   * - detailed routing (five passes, the antenna repair and a second route)
-     - 6.9
+     - 0.4
+   * - detailed routing (four passes, the antenna repair and a second route)
+     - 6.7
    * - fill, GDS, the flow's final report, the activity simulation and ``flow/report.tcl``
-     - 2.2
+     - 1.8
 
 Logic size
 ----------

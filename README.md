@@ -46,26 +46,26 @@ netlists) unless it says otherwise.
 | TDC span (ps) | 1891 | 2663 | 1428 | ≥ 1111 | tdc, schematic |
 | TDC word bubbles | 0 | 0 | 0 | 0 | tdc, schematic |
 | count slips over a FREF phase sweep, 20 points | 0 | 0 | 0 | 0 | phase, schematic |
-| fine-gear bandwidth, 450 / 900 MHz (MHz) | 1.06 / 1.05 | 1.02 / 1.00 | 1.10 / 1.12 | 0.75 to 1.25 | model, fitted to the extracted core |
-| fine-gear peaking, 450 / 900 MHz (dB) | 0.72 / 0.72 | 0.74 / 0.74 | 0.70 / 0.69 | ≤ 2 | model, fitted to the extracted core |
-| hop 450 to 900 MHz, within 300 kHz (µs) | 0.72 | 1.16 | 0.72 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| hop 900 to 450 MHz, within 300 kHz (µs) | 0.68 | 1.06 | 0.70 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 9.8 | 10.6 | 9.9 | ≤ 15 at tt | model, noise budget from ring ISF and .noise on the extracted core |
+| fine-gear bandwidth, 450 / 900 MHz (MHz) | 1.04 / 1.04 | 1.00 / 0.99 | 1.08 / 1.11 | 0.75 to 1.25 | model, fitted to the extracted core |
+| fine-gear peaking, 450 / 900 MHz (dB) | 1.22 / 1.22 | 1.25 / 1.26 | 1.19 / 1.18 | ≤ 2 | model, fitted to the extracted core |
+| hop 450 to 900 MHz, within 300 kHz (µs) | 0.80 | 0.54 | 0.70 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| hop 900 to 450 MHz, within 300 kHz (µs) | 0.66 | 0.70 | 0.76 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 10.8 | 11.7 | 10.9 | ≤ 15 at tt | model, noise budget from ring ISF and .noise on the extracted core |
 | free ring's L(1 MHz) at 900 MHz, estimate (dBc/Hz) | −94.3 | −93.7 | −94.0 | reported | model, as the line above |
-| settling run: lock from 0.25 UI in gear 0 | locked, 240 ns | locked, 220 ns | locked, 340 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
+| settling run: lock from 0.25 UI in gear 0 | locked, 260 ns | locked, 240 ns | locked, 460 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
 | transistor run: count, sign, start (`loop.locked`) | 1 | 1 | 1 | 1 | loop, transistor run, extracted core |
-| reference spur at 900 MHz, last ten cycles (dBc) | −51.0 | −52.0 | −51.6 | ≤ −35 | loop, transistor run, extracted core |
-| largest spur up to 25 MHz at 900 MHz, last ten cycles (dBc, offset) | −37.0 at 7.5 MHz | −38.0 at 7.5 MHz | −36.7 at 7.5 MHz | reported | loop, transistor run, extracted core |
-| deterministic jitter of the noiseless transistor run, last ten cycles (ps rms) | 4.0 | 3.3 | 4.1 | reported | loop, transistor run, extracted core |
-| power at 900 MHz, both supplies (mW) | 3.06 | 2.97 | 3.12 | ≤ 20 (12 stretch) | loop, transistor run, extracted core |
-| CKV 10 to 20 ns against the last ten cycles (%) | −0.22 | −0.73 | −0.15 | within ±1 | loop, transistor run, extracted core |
-| fine word's answer to a one-code medium step, transistors against model (%) | 2.7 | 16.7 | 6.3 | ≤ 20 | loop, stepped transistor run against the fitted models |
-| logic testbench failures, 93 cases | 0 | | | 0 | logic, model |
+| reference spur at 900 MHz, last ten cycles (dBc) | −50.1 | −51.3 | −50.6 | ≤ −35 | loop, transistor run, extracted core |
+| largest spur up to 25 MHz at 900 MHz, last ten cycles (dBc, offset) | −35.7 at 7.5 MHz | −41.3 at 13.3 MHz | −34.0 at 7.5 MHz | reported | loop, transistor run, extracted core |
+| deterministic jitter of the noiseless transistor run, last ten cycles (ps rms) | 4.7 | 3.0 | 5.4 | reported | loop, transistor run, extracted core |
+| power at 900 MHz, both supplies (mW) | 3.06 | 2.96 | 3.12 | ≤ 20 (12 stretch) | loop, transistor run, extracted core |
+| CKV 10 to 20 ns against the last ten cycles (%) | −0.26 | −0.72 | −0.19 | within ±1 | loop, transistor run, extracted core |
+| fine word's answer to a one-code medium step, transistors against model (%) | 5.7 | 14.7 | 10.0 | ≤ 20 | loop, stepped transistor run against the fitted models |
+| logic testbench failures, 111 cases | 0 | | | 0 | logic, model |
 | logic outputs unknown after reset | 0 | | | 0 | logic (Icarus) |
-| worst setup slack, slow and fast corners, 5 % derate (ns) | 0.728 |  |  | ≥ 0 | flow, routed logic |
-| worst hold slack (ns) | 0.078 |  |  | ≥ 0 | flow, routed logic |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | 0.451 |  |  | ≥ 0 | flow, routed logic |
+| worst hold slack (ns) | 0.158 |  |  | ≥ 0 | flow, routed logic |
 | routing and antenna violations | 0 | | | 0 | flow, routed logic |
-| logic power at 50 MHz, estimate (mW) | 11.02 |  |  | reported | flow, gate-level activity of a lock and two hops |
+| logic power at 50 MHz, estimate (mW) | 2.48 |  |  | reported | flow, gate-level activity of a lock and two hops |
 | output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | | | 45 to 55 (plan) | outbuf, schematic, an earlier `signoff sim` run |
 | drawn area, ring / coarse DAC (µm²) | 1753 / 7293 | | | reported | layout |
 
@@ -111,7 +111,7 @@ signoff's table labels the catch_step figures "schematic" because that configura
 - `fit-models-search`, a fitted trim scale extrapolated far from the searched codes;
 - `bypass-opening-shift`, the unit current's shift when the bias filter's bypass opens;
 - `lean-logic-instances` and `lean-logic-registers`, the routed logic over its targets of 10,000 instances and
-  700 registers.
+  700 registers (15,494 and 985).
 
 ## Layout of the project
 
