@@ -121,7 +121,7 @@ Results
 -------
 
 Figures by corner (tt 1.20 V 25 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C), with the bench that made them and
-their source, from the clean-clone CI run of commit 0640ba6 (the ring and coarse DAC rows from the same run
+their source, from the clean-clone CI run of commit ad10ed0 (the ring and coarse DAC rows from the same run
 of ``signoff/dco_core.toml``). "Extracted core" means the drawn
 ring and coarse DAC from their extracted layouts (capacitance only) with every other block as its schematic.
 The README's results table lists the same figures.
@@ -264,7 +264,7 @@ Plots
 
 .. image:: tuning_curves.png
 
-Coarse tuning after trim at each corner, medium and fine at mid-scale (dco bench, CI run of commit 0640ba6, extracted core,
+Coarse tuning after trim at each corner, medium and fine at mid-scale (dco bench, CI run of commit 0640ba6, whose figures the CI run of ad10ed0 repeated, extracted core,
 drawn by ``model/plot_tuning.py``).
 
 .. image:: lock_transient.png
@@ -303,4 +303,5 @@ Area
 On the routed layout, with the flow's extracted parasitics and a 5 % derate, the logic's setup slack is
 0.451 ns at the slow corner and 1.299 ns at the fast corner, and its hold slack 0.554 ns and 0.158 ns. Detailed
 routing left no routing or antenna violation. The logic takes 2.48 mW at tt and 50 MHz, an estimate from a
-simulation of the routed netlist over a lock and two hops, so the IP takes about 14.1 mW with the loop's power.
+simulation of the routed netlist over a lock and two hops, so the IP takes about 5.5 mW with the loop's power
+(``total_power_mw`` 5.54 mW in that run).

@@ -346,4 +346,6 @@ with other runs, measured on the first control chain and not measured again on t
 In the CI run of commit 7e1ce21, with every core busy, the phase bench took 19, 25 and 17 minutes of wall time
 at tt, ss and ff against its 30, and the loop bench on the extracted core 42, 41 and 47 minutes against its
 100. The quiet chain's clean-clone CI run of commit 0640ba6 took 76 minutes of wall time on 8 cores, with the
-transistor loop runs on the extracted core setting the time.
+transistor loop runs on the extracted core setting the time. With the lean logic the clean-clone CI run of
+commit ad10ed0 took 84 minutes of wall time and 474 minutes of CPU: the flow bench 10.5 minutes, the loop
+bench at ff about 60, and the faults group 22 minutes after the rows.

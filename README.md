@@ -29,7 +29,7 @@ Each figure names its corner (tt 1.20 V 25 °C, ss 1.14 V 125 °C, ff 1.26 V −
 its source. "Extracted core" means the drawn ring and coarse DAC from their extracted layouts (capacitance
 only) with every other block as its schematic, "schematic" the transistor netlists in `spice/` with estimated
 wire loads, and "model" the loop model or the logic around the fitted real-number models. Every row comes from
-the clean-clone CI run of commit 0640ba6 (the jitter rows from the model bench's noise estimate on the same
+the clean-clone CI run of commit ad10ed0 (the jitter rows from the model bench's noise estimate on the same
 netlists) unless it says otherwise.
 
 | figure | tt | ss | ff | limit | bench, source |
@@ -101,17 +101,17 @@ Every FCW write is a hop from a new preset. Details are in `doc/datasheet.rst` a
 The sign-off command `signoff` is a tool this project needs. Only a last line of `SIGNOFF PASS` from `signoff
 run` is signed off, and `SIGNOFF OPEN` means that every failing row is on the pending list. `.ci/run` installs
 numpy and pytest (and klayout when `$PYTHON_EXE` lacks it), checks for the tools and runs `make test`. The last
-CI run, on a clean clone of commit 0640ba6 with an empty HOME, took 76 minutes of wall time on 8 cores, and
-both configurations ended SIGNOFF PASS with every fault caught and `total_power_mw` at 14.08 mW against 20.
-signoff's table labels the catch_step figures "schematic" because that configuration is of kind models.
+CI run, on a clean clone of commit ad10ed0 with an empty HOME, took 84 minutes of wall time and 474 minutes of
+CPU on 8 cores (the flow 10.5 of them, the loop bench at ff about 60, the faults 22 after it), and both
+configurations ended SIGNOFF PASS with every fault caught and `total_power_mw` at 5.54 mW against 20. signoff's
+table labels the catch_step figures "schematic" because that configuration is of kind models.
 
 `signoff/pending` is the one list of what is still open, with each reason, and CI prints it:
 - `crossings-trim-range`, the trim on its lower rail when fast and hot (ff_125C_1v14);
 - `crossings-phase-placement`, phase slips undecided at tap 4's falling crossing when slow and cold;
 - `fit-models-search`, a fitted trim scale extrapolated far from the searched codes;
 - `bypass-opening-shift`, the unit current's shift when the bias filter's bypass opens;
-- `lean-logic-instances` and `lean-logic-registers`, the routed logic over its targets of 10,000 instances and
-  700 registers (15,494 and 985).
+- `lean-logic-instances` and `lean-logic-registers`, 15,494 instances and 985 registers against 10,000 and 700.
 
 ## Layout of the project
 
