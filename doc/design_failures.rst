@@ -20,6 +20,15 @@ figures are in ``doc/failure_lean_logic.rst``: the fine word now follows the reg
 one multiplier, one shared serial unit forms what changes at a write or a calibration step, and FREF is
 inverted once at the root of the clock, with gated clocks for the registers.
 
+Set-up writes on the logic's own edge
+-------------------------------------
+The cosimulation wrapper (``tb/loop_cosim.sv``) drove its set-up writes and released reset on the falling
+edge of its set-up clock, which is the logic's capturing edge. With the bus taken straight from its pins and
+the registers behind clock gates, the release raced the gated registers: the gate opened for the reset and
+its flops took the bus on the same edge, so HOLD read zero and the wrapper test fell back to COARSE after three
+FINE cycles (``tests/test_corner.py``). The wrapper now drives writes and releases reset on the rising set-up
+edge, as the host does on the rising FREF edge.
+
 Logic paths longer than half a reference period
 -----------------------------------------------
 With the buses captured on the falling FREF edge and the words updated on the next rising edge, the edge
