@@ -68,6 +68,46 @@ foreach f 450e6 900e6
     let k = k + 1
   end
 
+  * 20 % to 80 % edges at the stub end over the same four cycles, the slowest of each kind
+  let level_low = 0.2*v(sup)[0]
+  let level_high = 0.8*v(sup)[0]
+  let rise = 0
+  let fall = 0
+  let tcycle = r0
+  repeat 4
+    let fall_start = -1
+    meas tran fall_start when v(xstub.end)=$&level_high fall=1 td=$&tcycle
+    let fall_end = -1
+    meas tran fall_end when v(xstub.end)=$&level_low fall=1 td=$&fall_start
+    let rise_start = -1
+    meas tran rise_start when v(xstub.end)=$&level_low rise=1 td=$&fall_end
+    let rise_end = -1
+    meas tran rise_end when v(xstub.end)=$&level_high rise=1 td=$&rise_start
+    if fall_start <= tcycle
+      let ok = 0
+    end
+    if fall_end <= fall_start
+      let ok = 0
+    end
+    if rise_start <= fall_end
+      let ok = 0
+    end
+    if rise_end <= rise_start
+      let ok = 0
+    end
+    if fall_end - fall_start > fall
+      let fall = fall_end - fall_start
+    end
+    if rise_end - rise_start > rise
+      let rise = rise_end - rise_start
+    end
+    let tcycle = rise_end
+  end
+  let edge = rise
+  if fall > rise
+    let edge = fall
+  end
+
   * buffer and stub power over the same four cycles
   let iavg = 1
   meas tran iavg avg i(vsup) from=$&r0 to=$&tnext
@@ -83,6 +123,12 @@ foreach f 450e6 900e6
     let duty_end = duty[1]
     echo "duty_in_{$&mhz}_pct = $&duty_in"
     echo "duty_{$&mhz}_pct = $&duty_end"
+    let rise_ps = 1e12*rise
+    let fall_ps = 1e12*fall
+    let edge_ps = 1e12*edge
+    echo "edge_rise_{$&mhz}_ps = $&rise_ps"
+    echo "edge_fall_{$&mhz}_ps = $&fall_ps"
+    echo "edge_{$&mhz}_ps = $&edge_ps"
     if mhz > 500
       echo "power_mw = $&power"
     end
