@@ -207,6 +207,18 @@ The README's results table lists the same figures.
      - 10.9
      - ≤ 15 at tt
      - model bench, noise budget on the extracted core
+   * - CKOUT duty at the stub end, 450 / 900 MHz (%)
+     - 49.9 / 49.8
+     - 49.8 / 49.6
+     - 50.0 / 50.0
+     - 45 to 55 (project rows)
+     - outbuf bench, schematic, ``signoff sim`` of commit 45c9aaf
+   * - slower 20 % to 80 % edge at the stub end, 900 MHz (ps)
+     - 84.4
+     - 102.4
+     - 72.3
+     - ≤ 111 (project row)
+     - outbuf bench, schematic, ``signoff sim`` of commit 45c9aaf
 
 The closed-loop figures on transistors (lock, reference spur, power) are given in the README's results table,
 with the run that made each, and the loop bench is described in ``doc/failure_loop_corners.rst``. The jitter
@@ -284,21 +296,72 @@ in the CI run of commit ad10ed0, codes 11, 40 and 74).
 Area
 ----
 
+The drawn blocks take the bounding box of their layouts. Every other block is an estimate from its devices
+in ``spice/``, made by ``model/area.py``. Each device's footprint follows the kit's layout rules as its
+KLayout DRC deck reads them (``libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json``):
+
+- MOS: the fingers at the contacted pitch (Cnt.a, Cnt.f, Cnt.c) with the end caps (Gat.c), half the
+  activ and poly spaces (Act.b, Gat.b) for nmos, and the well's enclosure (NW.c) and half its space to N+
+  activ (NW.d) for pmos;
+- rppd: the body with a contact head at each end (Rppd.c, Cnt.a, Cnt.d) inside its pSD enclosure (Rppd.b);
+- cap_cmim: the plate with its Metal5 enclosure (MIM.c), a plate over the largest of one device (MIM.g,
+  5625 µm²) split into equal parts.
+
+The footprints are divided by a fill factor. MOS and rppd take 0.15, the lower of the drawn blocks' own
+shares (0.35 for the ring and 0.15 for the coarse DAC, ``model/area.py --calibrate``). MIM takes 0.9,
+because its parts tile at their margins. MIM is counted beside the devices, although it can be placed over
+them, so the estimates err large. Wire-load estimates and nets between the blocks take no area here.
+
 .. list-table::
    :header-rows: 1
 
    * - block
-     - area
+     - area (µm²)
      - source
-   * - dco_ring
-     - 1753 µm²
+   * - ``dco_ring``
+     - 1,753
      - layout
-   * - dco_coarse_dac
-     - 7293 µm²
+   * - ``dco_coarse_dac``
+     - 7,293
      - layout
-   * - catch_step_ctrl
-     - 186,226 µm² of cells, 15,494 instances
-     - stock OpenROAD flow, routed (``make flow``, ``doc/flow.rst``)
+   * - ``bias`` (its 40 pF filter capacitor alone 30,600)
+     - 61,300
+     - estimate from devices, fill 0.15 and 0.9
+   * - ``dco_medium_dac``
+     - 14,200
+     - estimate from devices, fill 0.15 and 0.9
+   * - ``dco_fine_dac``
+     - 27,300
+     - estimate from devices, fill 0.15
+   * - ``tdc``
+     - 16,300
+     - estimate from devices, fill 0.15 and 0.9
+   * - ``retimer``
+     - 800
+     - estimate from devices, fill 0.15
+   * - ``vpa``
+     - 4,900
+     - estimate from devices, fill 0.15
+   * - ``outbuf`` (its 18.75 pF of decoupling alone 14,600)
+     - 15,200
+     - estimate from devices, fill 0.15 and 0.9
+   * - decoupling of VDDA and VDDD in ``catch_step_analog``, 45 pF
+     - 35,400
+     - estimate from devices, fill 0.15 and 0.9
+   * - analog blocks
+     - 184,400
+     -
+   * - ``catch_step_ctrl``, 15,494 instances
+     - 186,226 of cells
+     - stock OpenROAD flow, routed, clean-clone CI run of commit ad10ed0 (``doc/flow.rst``)
+   * - IP
+     - 370,700
+     - analog blocks and the logic's cells
+
+The logic's routed core is set for 30 % utilisation (32 % after repair), so as routed it spans about
+580,000 µm², and the IP about 0.77 mm². The bias filter's capacitor (163.2 µm square) is over MIM.g and must
+be drawn as at least five plates. The IP's MIM comes to about 70,000 µm², which is 40 % of the kit's
+recommended 174,800 µm² for a whole chip (MIM.gR).
 
 On the routed layout, with the flow's extracted parasitics and a 5 % derate, the logic's setup slack is
 0.451 ns at the slow corner and 1.299 ns at the fast corner, and its hold slack 0.554 ns and 0.158 ns. Detailed
