@@ -1,92 +1,99 @@
 Design failures
 ===============
 
-Failures met while the blocks and benches were built, each with its cause and fix. Figures name their run.
+Failures met while the blocks and benches were built, each with its cause and fix. Figures name their run. Longer
+failures have their own notes: the bank span readings of the dco bench (``doc/failure_bank_span_reading.rst``),
+the coarse step under mismatch (``doc/failure_coarse_mismatch.rst``), the transistor loop at ss and ff and the
+agreement (``doc/failure_loop_corners.rst``), the jitter estimate and the quiet chain
+(``doc/failure_jitter.rst``), the bank carries (``doc/failure_bank_carry.rst``), the phase and TDC benches
+(``doc/failure_phase_sweep.rst``), the cosimulation at ff (``doc/failure_cosim_ff.rst``), the lean logic
+(``doc/failure_lean_logic.rst``), the crossings (``doc/crossings.rst``) and the flow (``doc/flow.rst``).
 
 Output buffer supply resonance
 ------------------------------
-With one undamped 3.75 pF cap_cmim on VDDD, the 1 nH package lead rang near 2.6 GHz. At 650 MHz and tt
-the supply rippled by 223 mV peak to peak and the duty at the stub end fell to 49.0 % (``benches/outbuf.sp``,
-schematic). Doubling the capacitor only moved the resonance to twice 900 MHz. The cause is an LC of Q near 30
-that some harmonic of 450 to 900 MHz always hits. A 15 pF branch in series with about 10 Ω of rppd damps it,
-and the ripple is now about 29 mV from 450 to 900 MHz at tt. The IP's own decoupling of both supplies in
+With one undamped 3.75 pF cap_cmim on VDDD, the 1 nH package lead rang near 2.6 GHz. At 650 MHz and tt the supply
+rippled by 223 mV peak to peak and the duty at the stub end fell to 49.0 % (``benches/outbuf.sp``, schematic).
+Doubling the capacitor only moved the resonance to twice 900 MHz. The cause is an LC of Q near 30 that some
+harmonic of 450 to 900 MHz always hits. A 15 pF branch in series with about 10 Ω of rppd damps it, and the ripple
+is now about 29 mV from 450 to 900 MHz at tt. The IP's own decoupling of both supplies in
 ``spice/catch_step_analog.sp`` uses the same damped branch.
 
 Loop logic fourteen times the drawn core
 ----------------------------------------
-The logic routed at 32,046 instances and drew 10.87 mW, most of it in a clock inverter beside each register
-and in products of values that change only at a write or a gear shift. Three designs of a lean logic and their
-figures are in ``doc/failure_lean_logic.rst``: the fine word now follows the registered phase error through
-one multiplier, one shared serial unit forms what changes at a write or a calibration step, and FREF is
-inverted once at the root of the clock, with gated clocks for the registers.
+The logic routed at 32,046 instances and drew 10.87 mW, most of it in a clock inverter beside each register and
+in products of values that change only at a write or a gear shift. Three designs of a lean logic and their
+figures are in ``doc/failure_lean_logic.rst``: the fine word now follows the registered phase error through one
+multiplier, one shared serial unit forms what changes at a write or a calibration step, and FREF is inverted once
+at the root of the clock, with gated clocks for the registers.
 
 Set-up writes on the logic's own edge
 -------------------------------------
-The cosimulation wrapper (``tb/loop_cosim.sv``) drove its set-up writes and released reset on the falling
-edge of its set-up clock, which is the logic's capturing edge. With the bus taken straight from its pins and
-the registers behind clock gates, the release raced the gated registers: the gate opened for the reset and
-its flops took the bus on the same edge, so HOLD read zero and the wrapper test fell back to COARSE after three
-FINE cycles (``tests/test_corner.py``). The wrapper now drives writes and releases reset on the rising set-up
-edge, as the host does on the rising FREF edge.
+The cosimulation wrapper (``tb/loop_cosim.sv``) drove its set-up writes and released reset on the falling edge of
+its set-up clock, the logic's capturing edge. With the bus taken straight from its pins and the registers behind
+clock gates, the gate opened for the reset and its flops took the bus on the same edge, so HOLD read zero and the
+wrapper test fell back to COARSE after three FINE cycles (``tests/test_corner.py``). The wrapper now writes and
+releases reset on the rising set-up edge, as the host does on the rising FREF edge.
 
 Logic paths longer than half a reference period
 -----------------------------------------------
-With the buses captured on the falling FREF edge and the words updated on the next rising edge, the edge
-search, the ε multiply, the filter and the gain multiply needed about 16 to 17 ns against 10 ns at the slow
-corner (Yosys synthesis and OpenSTA on the kit's slow Liberty, before layout, without derate). The logic now
-runs on the falling edge throughout, with the proportional gains prepared a cycle ahead, and the integral
-takes the registered PHE. The loop delay in ``cs_pkg`` and ``model/gears.py`` describes this timing.
+With the buses captured on the falling FREF edge and the words updated on the next rising edge, the edge search,
+the ε multiply, the filter and the gain multiply needed about 16 to 17 ns against 10 ns at the slow corner (Yosys
+synthesis and OpenSTA on the kit's slow Liberty, before layout, without derate). The logic then moved to the
+falling edge throughout, with the proportional gains prepared a cycle ahead, and the lean logic now registers the
+phase error before its one multiplier (``doc/failure_lean_logic.rst``). The loop delay in ``cs_pkg`` and
+``model/gears.py`` describes this timing.
 
 Early realignment on entry to FINE
 ----------------------------------
-R_R was realigned on the edge that applied the preset words, so φ_V still carried the old frequency. PHE sat
-at 7 to 22 UI, the fine word reached its rail and lock was lost (``tb_loop``). The realignment now waits until
-φ_V reflects the preset words, and the integral is masked until its two inputs are aligned.
+R_R was realigned on the edge that applied the preset words, so φ_V still carried the old frequency. PHE sat at 7
+to 22 UI, the fine word reached its rail and lock was lost (``tb_loop``). The realignment now waits until φ_V
+reflects the preset words, and the integral is masked until its two inputs are aligned.
 
 Cosimulation hang on wide ports
 -------------------------------
-The first loop wrapper had one 92-bit input and one 41-bit output port. ngspice stopped at the first logic
-event and spun in the Icarus shim. The shim keeps each port's bits in one 32-bit word, so a wider port is
-never fully updated. The wrapper ``tb/loop_cosim.sv`` splits its vectors into ports of 32 bits or fewer.
+The first loop wrapper had one 92-bit input and one 41-bit output port. ngspice stopped at the first logic event
+and spun in the Icarus shim. The shim keeps each port's bits in one 32-bit word, so a wider port is never fully
+updated. The wrapper ``tb/loop_cosim.sv`` splits its vectors into ports of 32 bits or fewer.
 
 Parameters in behavioural sources
 ---------------------------------
-The behavioural oscillator read its per-code table through brace expressions of subcircuit parameters, and
-the coarse frequency came out at 3.07 GHz instead of 900 MHz. Brace expressions in a B-source were
-substituted wrongly, and node names that were prefixes of parameter names made it worse. The expressions now
-use the parameters by name, without braces, and no port or node name is a prefix of a parameter.
+The behavioural oscillator read its per-code table through brace expressions of subcircuit parameters, and the
+coarse frequency came out at 3.07 GHz instead of 900 MHz. Brace expressions in a B-source were substituted
+wrongly, and node names that were prefixes of parameter names made it worse. The expressions now use the
+parameters by name, without braces, and no port or node name is a prefix of a parameter.
 
 Ring stalls at low current
 --------------------------
-With a starving pair for each stage, the ring stopped, or fell into a small fast oscillation, at low
-current, worst at ff and −40 °C. Both switch paths conducted their limited current together, so a stage had
-no gain at its DC point. The ring now has one shared pmos source and nmos sink for all three stages, and
-plain minimum-length inverters between those rails always have gain.
+With a starving pair for each stage, the ring stopped, or fell into a small fast oscillation, at low current,
+worst at ff and −40 °C. Both switch paths conducted their limited current together, so a stage had no gain at its
+DC point. The first ring then took one shared pmos source and nmos sink for all three stages, and plain
+minimum-length inverters between those rails always have gain. The quiet chain's ring is starved from its nmos
+side alone (``doc/failure_jitter.rst``).
 
 Ring rails drift and duty moves with code
 -----------------------------------------
-The shared top source sat at the edge of saturation, so the ring's rails drifted for about 30 ns; the pmos
-side is now mirrored at 1.25 times with shorter sources. With a plain buffer the duty of CKV moved from 45 to
-73 % with code and corner, because the ring swings between rails whose level moves. The first buffer
-inverter is now ac-coupled and biased at its own threshold.
+The shared top source sat at the edge of saturation, so the ring's rails drifted for about 30 ns. Its pmos side
+was then mirrored at 1.25 times with shorter sources. With a plain buffer the duty of CKV moved from 45 to 73 %
+with code and corner, because the ring swings between rails whose level moves. The first buffer inverter is now
+ac-coupled and biased at its own threshold.
 
 Bank cells kick their bias lines
 --------------------------------
-Series-switched coarse cells swung their drains by 0.9 V and kicked iref, leaving a 2 % frequency tail for
-75 ns after a code step. The coarse cells steer into a pmos dump, and iref has 4 pF. The medium and fine
-pmos-dump cells kicked their lines for 0.4 to 1.4 µs; they now steer complementarily into a replica of the
-control diode and settle in 15 to 20 ns.
+Series-switched coarse cells swung their drains by 0.9 V and kicked iref, leaving a 2 % frequency tail for 75 ns
+after a code step. The coarse cells steer into a pmos dump, and iref has 4 pF. The medium and fine pmos-dump
+cells kicked their lines for 0.4 to 1.4 µs. In the first control chain they then steered complementarily into a
+replica of the control diode and settled in 15 to 20 ns.
 
 Narrow and short devices in the banks
 -------------------------------------
-Narrow pmos cells carried 25 to 30 % more than their ratio (medium +25 %, fine +45 %, tilt at 1.3 in place
-of 0.85), and short nmos in weak inversion gained 30 % from drain voltage. The banks now use unit-geometry
-pmos with local divider chains, and the tilt legs and the fine chain use 8 µm lengths.
+Narrow pmos cells carried 25 to 30 % more than their ratio (medium +25 %, fine +45 %, tilt at 1.3 in place of
+0.85), and short nmos in weak inversion gained 30 % from drain voltage. The first control chain's banks then took
+unit-geometry pmos with local divider chains, and its tilt legs and fine chain 8 µm lengths.
 
 Manual preset not on the banks before run
 -----------------------------------------
-The DCO ran on the reset words until the controller started, so FE was still settling when FINE began. The
-preset words now reach the banks as soon as they are written.
+The DCO ran on the reset words until the controller started, so FE was still settling when FINE began. The preset
+words now reach the banks as soon as they are written.
 
 Medium transfer set off by the first correction
 -----------------------------------------------
@@ -95,171 +102,151 @@ moved a medium code that was later moved back. The transfer is now judged on the
 
 Loop run starting from reset levels
 -----------------------------------
-The first transistor loop runs started from a DC solution that did not converge, and with initial
-conditions the oscillator ran at 2.4 GHz for tens of nanoseconds, because the logic's outputs sat at reset
-codes and the bias enable was low for the first set-up cycles, which discharged iref. The cosimulation
-wrapper now drives the preset words, trims and bias enable from the first time point.
+The first transistor loop runs started from a DC solution that did not converge, and with initial conditions the
+oscillator ran at 2.4 GHz for tens of nanoseconds, because the logic's outputs sat at reset codes and the bias
+enable was low for the first set-up cycles, which discharged iref. The cosimulation wrapper now drives the preset
+words, trims and bias enable from the first time point.
 
 Loop run starting under uic
 ---------------------------
-The next transistor runs took the oscillator's operating point from a separate deck and started with
-``uic``. Every node the .ic list could not name started at 0 V, among them the inner node of each
-cap_cmim and the internal nodes of the PSP devices. VDDA fell to 0.12 V and iref to −0.64 V at the first
-step, the ring started near 2.8 GHz and drifted for hundreds of nanoseconds, and the fine word ran to its
-rail (tt and ss). ``benches/loop.sp`` now runs without ``uic``. The .ic lines hold only the code nodes that
-the logic drives and one ring node while ngspice finds the operating point of the whole deck, and release
-them at the first time point. The loop bench prints the error of CKV's frequency from 10 to 20 ns against
-its settled value (``loop.start_error_pct``) and counts the run as locked only within 1 %.
+The next transistor runs took the oscillator's operating point from a separate deck and started with ``uic``, so
+every node that the .ic list could not name started at 0 V, among them the inner node of each cap_cmim and the
+internal nodes of the PSP devices. VDDA fell to 0.12 V at the first step, the ring started near 2.8 GHz and
+drifted for hundreds of nanoseconds, and the fine word ran to its rail (tt and ss). ``benches/loop.sp`` now runs
+without ``uic`` and holds only the logic's code nodes and one ring node while ngspice finds the whole deck's
+operating point. The loop bench counts the run as locked only when CKV from 10 to 20 ns lies within 1 % of its
+settled frequency (``loop.start_error_pct``).
 
 Late reading of the fine-word kick
 ----------------------------------
-The transistor run's sign check took the fine word's kick as the change from the realigned trace row to the
-next one. The logic moves the fine word one trace row before the realigned phase error shows, so the check
-read the tail of the kick. On the tt settling trace, whose loop corrects a 0.25 UI offset with a kick of 36
-codes, it read −6 codes and refused the run. The kick is now the change into the row before realignment, and
-``tests/test_loop_judge.py`` checks it on that recorded trace and on its sign-flipped twin.
+The sign check first took the fine word's kick as the change from the realigned trace row to the next, while the
+logic then moved the fine word one row before the realigned error showed, so on the tt settling trace it read −6
+codes of a 36-code kick and refused the run. The kick was moved to the row before realignment, with
+``tests/test_loop_judge.py`` checking it on that trace and on its sign-flipped twin. With the lean logic the word
+moves on the row after the realigned error, and the judge reads it there (``doc/failure_loop_corners.rst``).
 
 VPA port mismatch at the top level
 ----------------------------------
-A loop run showed a constant phase (FE equal to FCW on every cycle). The VPA had gained an ``fref_d`` port
-that ``catch_step_analog`` did not pass, so its ports were shifted. The instance now follows the
-subcircuit's port list.
+A loop run showed a constant phase (FE equal to FCW on every cycle). The VPA had gained an ``fref_d`` port that
+``catch_step_analog`` did not pass, so its ports were shifted. The instance now follows the subcircuit's port
+list.
 
 TDC word with bubbles at ff
 ---------------------------
-The sampled TDC word had alternating bits near CKV edges at ff. The clock edges reached the flops 160 ps
-late and the flop's pull-up was weak. The input devices now sit next to the written node, the keeper is
-weaker (L = 1 µm), and the two clock phases run through matched pass-gate and inverter paths with a
-cross-coupled pair. ``benches/tdc.sp`` shows no bubble at the three corners and both crossings.
+The sampled TDC word had alternating bits near CKV edges at ff. The clock edges reached the flops 160 ps late and
+the flop's pull-up was weak. The input devices now sit next to the written node, the keeper is weaker (L = 1 µm),
+and the two clock phases run through matched pass-gate and inverter paths with a cross-coupled pair.
+``benches/tdc.sp`` shows no bubble at the three corners and both crossings.
 
 Sampling pulse, delay line and chain gate
 -----------------------------------------
-A 60 ps sampling pulse never reached the flops; capacitor-loaded pulse stages widen it to about 230 ps at
-tt. The FREF delay line had an odd number of inversions, so the chain gate opened at FREF_D instead of FREF.
-The gate closed only 34 ps after the pulse at ff, and capacitor loading on the closing path now gives at
-least 100 ps. A chain stage of 37 ps at ss was brought to 33.7 ps with 0.6/1.2 µm inverters in four fingers.
+A 60 ps sampling pulse never reached the flops, and capacitor-loaded pulse stages now widen it to about 230 ps at
+tt. The FREF delay line had an odd number of inversions, so the chain gate opened at FREF_D instead of FREF. The
+gate closed only 34 ps after the pulse at ff, and capacitor loading on the closing path now gives at least 100
+ps. A chain stage of 37 ps at ss was brought to 33.7 ps with 0.6/1.2 µm inverters in four fingers.
 
 VPA sample pulse
 ----------------
-The VPA's sample pulse was a runt (0.8 V, 70 ps), so no count was written, and widening it pushed the sample
-past the 1.3 GHz window at ss. The sample register is now a latch that opens at FREF_D and closes a few
-gates after CKR, and it holds the count until the next FREF_D.
+The VPA's sample pulse was a runt (0.8 V, 70 ps), so no count was written, and widening it pushed the sample past
+the 1.3 GHz window at ss. The sample register is now a latch that opens at FREF_D and closes a few gates after
+CKR, and it holds the count until the next FREF_D.
 
 Phase bench reference pulse
 ---------------------------
 In ``benches/phase.sp`` a short FREF pulse closed the chain gate before sampling and made every 900 MHz point
-wrong. The bench's FREF now stays high for the FREF-to-sample delay plus 0.7 ns. The phase sweep at ss runs
-past the deck's 30-minute limit, so the ``phase_slips`` row waits on a cheaper sweep.
+wrong. The bench's FREF now stays high for the FREF-to-sample delay plus 0.7 ns. The sweep's later judges and run
+time are in ``doc/failure_phase_sweep.rst``.
 
 Cosimulation time reversal at ff
 --------------------------------
-The settling run at ff stopped with "time reversal in Icarus Shim VPI" after the loop had settled: d_cosim
-cut back a time step that Icarus had already passed. The logic's output delay is now 50 ps, longer than
-either loop deck's largest step, and the settling run at ff finishes cleanly and locks. The full account is in
-``doc/failure_cosim_ff.rst``.
+The settling run at ff stopped with "time reversal in Icarus Shim VPI" after the loop had settled, because
+d_cosim cut back a time step that Icarus had already passed. The logic's output delay is now longer than either
+loop deck's largest step, first 50 ps and now 21 ps, and the settling run at ff finishes cleanly and locks
+(``doc/failure_cosim_ff.rst``).
 
 Oscillator drifts in the transistor loop run
 --------------------------------------------
-In the transistor run of the loop bench (ss, schematic), CKV started near 1.45 GHz and drifted down through
-900 MHz to 685 MHz over 200 ns. The logic then read phase advances of 26 to 33 cycles a reference period, the
-fine word ran to its rails, and the run stopped before its checks. That run started under ``uic`` as described above under
-"Loop run starting under uic". From the operating point of the whole deck the tt run held CKV within 0.75 %
-of its settled frequency from 10 ns on; ss is judged again by the loop bench of the next sign-off run.
+In the transistor run of the loop bench (ss, schematic) CKV started near 1.45 GHz and drifted through 900 MHz to
+685 MHz over 200 ns, the fine word ran to its rails and the run stopped before its checks. That run started under
+``uic`` (above). From the operating point of the whole deck the tt run held CKV within 0.75 % of its settled
+frequency from 10 ns on, and the ss start is in ``doc/failure_loop_corners.rst``.
 
 Logic outputs low at the first time point
 -----------------------------------------
-With the logic's output delay raised to 50 ps against the time reversal, a transistor run at tt saw CKV 3 MHz
-slow in its first FINE cycles, and the fine word ran to its rail. The output bridges drive low from the first
-time point until the logic's first outputs arrive one delay after its first input event, which was the first
-set-up clock edge at 12 ps. The code lines and bias enable fell to 0 V for about 60 ps, and the kick left CKV
-0.45 % slow and drifting over the next 60 ns (60 ns runs at tt: 900.95 MHz with a 1 ps delay, 896.5 MHz with
-50 ps). The run with the 1 ps delay locked but logged a time-reversal message from the cosimulation, so the
-delay could not simply go back. The set-up clock now starts high, so the logic sees an event at the operating
-point, the delay is 21 ps, just above the deck's largest step, and each word's route to its bank is modelled
-as 50 fF, which holds the start level through the gap.
+With the logic's output delay at 50 ps, a transistor run at tt saw CKV 0.45 % slow and drifting over its first 60
+ns, and the fine word ran to its rail. The output bridges drive low until the logic's first outputs arrive one
+delay after its first input event, the first set-up clock edge at 12 ps, so the code lines and bias enable fell
+to 0 V for about 60 ps. A 1 ps delay avoided the kick but brought back the time reversal. The set-up clock now
+starts high, so the logic sees an event at the operating point, the delay is 21 ps, just above the transistor
+deck's largest step, and each word's route to its bank is modelled as 50 fF, which holds the start level through
+the gap.
 
 Transistor run's offset near the sign check
 -------------------------------------------
-The transistor run first started from the settled words with a 0.1 UI offset. A ring running 0.2 % fast at
-those words shifts the realigned error by about 0.06 UI before the first correction, which brought the 0.1 UI
-offset near the sign check's threshold of half the offset. The offset is now 0.25 UI, the same as the
-settling run's.
+The transistor run first started from the settled words with a 0.1 UI offset. A ring running 0.2 % fast at those
+words shifts the realigned error by about 0.06 UI before the first correction, which brought the 0.1 UI offset
+near the sign check's threshold of half the offset. The offset is now 0.25 UI, the same as the settling run's.
 
 Operating point of the whole loop deck at ss
 --------------------------------------------
-In the sign-off run at ss the transistor loop deck stopped before its first time point: the transient
-operating point failed with a timestep too small, after gmin stepping. The same deck found its operating
-point at tt and ff. Source stepping alone also failed, with every node at nan. A 1e12 ohm shunt on every
-node (``.option rshunt=1e12``) lets the point converge at once, and holding the ring's output at mid-supply
-while it is found gives the ckv buffer's coupling capacitor the right charge. The run now locks at ss
+In the sign-off run at ss the transistor loop deck stopped before its first time point: the transient operating
+point failed with a timestep too small, after gmin stepping. The same deck found its operating point at tt and
+ff. Source stepping alone also failed, with every node at nan. A 1e12 ohm shunt on every node (``.option
+rshunt=1e12``) lets the point converge at once, and holding the ring's output at mid-supply while it is found
+gives the ckv buffer's coupling capacitor the right charge. The run now locks at ss
 (``doc/failure_loop_corners.rst``).
 
 Stop conditions read as failed runs
 -----------------------------------
-The cheaper dco bench stops its transient at each code change with ``stop when`` and resumes it, and
-ngspice then prints "simulation interrupted". The loop and model benches run ``dco.sp`` through
-``model/ngspice.py``, which counted that line as a failure, so both benches stopped at every corner in a
-sign-off run while the dco bench itself passed. An interruption now counts as a failure only when no
-``condition met: stop`` line stands in the four lines before it (``tests/test_corner.py``).
+The cheaper dco bench stops its transient at each code change with ``stop when`` and resumes it, and ngspice then
+prints "simulation interrupted". The loop and model benches run ``dco.sp`` through ``model/ngspice.py``, which
+counted that line as a failure, so both benches stopped at every corner in a sign-off run while the dco bench
+itself passed. An interruption now counts as a failure only when no ``condition met: stop`` line stands in the
+four lines before it (``tests/test_corner.py``).
 
 Medium bank kick at each update
 -------------------------------
-The medium DAC's dump diode held each dumped cell's node 81 mV under ictl at 900 MHz, so every cell that
-turned on charged its node from the ring's control line. Across the carry 31 to 32 the ring lost 0.10 UI of
-phase, and the transistor loop answered a one-code step with a kick the model lacked (short decks at tt,
-schematic). The dump is now an eighth of the ring's control diode, level with ictl at 900 MHz, and the same
-carry loses 0.03 UI. The rest comes from the switches' gate edges (``doc/failure_loop_corners.rst``).
+On the first control chain the medium DAC's dump diode held each dumped cell's node 81 mV under ictl at 900 MHz,
+so every cell that turned on charged its node from the ring's control line. Across the carry 31 to 32 the ring
+lost 0.10 UI, and the transistor loop answered a one-code step with a kick that the model lacked (short decks at
+tt, schematic). A dump of an eighth of the ring's control diode, level with ictl at 900 MHz, brought the carry to
+0.03 UI, the rest coming from the switches' gate edges. The quiet chain's cells replaced this bank
+(``doc/failure_bank_carry.rst``).
 
 Fine bank kick at its major carry
 ---------------------------------
-An update of the fine word that crosses 64 turns about 64 units on and 63 off, and the ring loses 0.05 to 0.11
-UI across it on transistors (schematic, at the coarse code nearest 900 MHz). A behavioural oscillator given
-these kicks predicted the transistor loop's answer to a medium step within 9 % at tt, but its settling run no
-longer held 300 kHz near the carry at ss and ff, and in the CI run the transistor loop at ff settled into a
-three-cycle pattern across the carry with a −32.3 dBc spur. Copies with half-width dummies on ``iout`` and a
-levelled dump cut the carry's cost only from about 0.09 to 0.077 UI at ff. The fix is not yet found, and the
-fault is on the pending list (``doc/failure_loop_corners.rst``).
+On the first control chain an update of the fine word across 64 turns about 64 units on and 63 off, and the ring
+lost 0.05 to 0.11 UI across it (schematic, at the coarse code nearest 900 MHz). In that chain's CI run the
+transistor loop at ff settled into a three-cycle pattern across the carry with a −32.3 dBc spur, and dummies and
+a levelled dump on copies cut the carry only from about 0.09 to 0.077 UI at ff. The quiet chain's cells, whose
+dump is held near ictl's level, keep every carry within 0.005 UI (``doc/failure_bank_carry.rst``).
 
 Settling run too short at ss
 ----------------------------
-Once the behavioural oscillator took the medium and fine steps at its own coarse word, about 15 % under
-those at c_mid at 900 MHz, the loop's gain fell below the normaliser's, and the settling run at ss_125C_1v14
-(schematic) ended its 30 reference cycles with the phase error still creeping toward zero, so it did not
-lock. A copy of that run continued to 60 cycles locked at 420 ns. The settling run now runs 60 cycles
-(``SETTLE_CYCLES`` in ``model/corner.py``), and in the CI run on the extracted core it locked at 260, 480 and
-460 ns at tt, ss and ff (``doc/failure_loop_corners.rst``).
-
-Notes of their own
-------------------
-Longer failures have their own notes: the bank span readings of the dco bench
-(``doc/failure_bank_span_reading.rst``), the coarse step under mismatch (``doc/failure_coarse_mismatch.rst``),
-the transistor loop at ss and ff and the agreement (``doc/failure_loop_corners.rst``), the jitter estimate and
-its attempts (``doc/failure_jitter.rst``), the bank carries, with the dump into vdda, the medium carry's four
-designs and the switches that starved their cells at ss (``doc/failure_bank_carry.rst``), the phase sweep
-(``doc/failure_phase_sweep.rst``), the crossings (``doc/crossings.rst``) and the flow (``doc/flow.rst``).
+Once the behavioural oscillator took the medium and fine steps at its own coarse word, about 15 % under those at
+c_mid at 900 MHz, the loop's gain fell below the normaliser's, and the settling run at ss_125C_1v14 (schematic)
+ended its 30 reference cycles with the phase error still creeping toward zero. A copy of that run locked at 420
+ns when continued to 60 cycles. The settling run now runs 60 cycles (``SETTLE_CYCLES`` in ``model/corner.py``),
+and in the first control chain's CI run on the extracted core it locked at 260, 480 and 460 ns at tt, ss and ff.
 
 Trim search read with a coarser step than the sweep
 ---------------------------------------------------
-The dco bench's trim and tilt search ran each pass with a step limit of a twentieth of the expected period
-(about 100 ps at c_lo), while its coarse sweep uses 40 ps. At tt the search read code 3 at 503.7 MHz against
-the sweep's 505.8 MHz, and the step at trim 18 as 48.9 MHz against the sweep's 46.9 MHz. A model fitted to the
-sweep then put the logic's calibration on trim 19 where the bench had chosen 18. A longer settling time before
-the first reading (60 and 100 ns) moved neither figure, so the cause was the step limit, not the ring's start.
-The search now keeps the sweep's 40 ps limit. In scratch runs of the dco bench (``signoff sim ... dco
---samples 0``) the search then read the step at trim 18 as 47.3 MHz at tt against the sweep's 46.8 MHz, the
-trims stayed 18, 19 and 16 at tt, ss and ff, and the tilt moved from 8 to 7 at tt and from 3 to 2 at ff.
-With the eight mismatch samples at ff the largest step was 55.8 MHz (sample 6), under the 56 MHz row.
+The dco bench's trim and tilt search ran each pass with a step limit of a twentieth of the expected period (about
+100 ps at c_lo), while its coarse sweep uses 40 ps. At tt the search read the step at trim 18 as 48.9 MHz against
+the sweep's 46.9 MHz, and a model fitted to the sweep put the logic's calibration on trim 19 where the bench had
+chosen 18. Longer settling before the first reading moved neither figure. The search now keeps the sweep's 40 ps,
+and in scratch runs of the dco bench (``--samples 0``, schematic) it read 47.3 MHz against the sweep's 46.8 MHz,
+with the trims still 18, 19 and 16 at tt, ss and ff.
 
 Ring supply resonance in the dco bench
 --------------------------------------
-The quiet chain's ring draws about 1 mA in pulses at three times its frequency. The dco bench fed it through
-the 1 nH package lead onto one undamped 2.4 pF cap_cmim, which rang near 3 GHz, and the continuous sweep on
-the extracted core read the codes near 1 GHz up to 5 % low against separate runs of each code. The steps
-around code 13 then read 38 to 42 MHz and their neighbours 54 to 58 MHz at every corner, so step_max failed
-at ff with mismatch (``signoff sim signoff/catch_step.toml dco``, extracted core). The bench now feeds one
-supply through the package onto the IP's own damped decoupling, as ``catch_step_analog`` has it, and the
-same run reads every step between 48.7 and 51.9 MHz at tt. The ring and coarse DAC benches got the same
-network.
+The quiet chain's ring draws about 1 mA in pulses at three times its frequency. The dco bench fed it through the
+1 nH package lead onto one undamped 2.4 pF cap_cmim, which rang near 3 GHz, and the continuous sweep on the
+extracted core read the codes near 1 GHz up to 5 % low against separate runs of each code. The steps around code
+13 then read 38 to 42 MHz and their neighbours 54 to 58 MHz at every corner, so step_max failed at ff with
+mismatch (``signoff sim signoff/catch_step.toml dco``, extracted core). The bench now feeds one supply through
+the package onto the IP's own damped decoupling, as ``catch_step_analog`` has it, and the same run reads every
+step between 48.7 and 51.9 MHz at tt. The ring and coarse DAC benches got the same network.
 
 A probe on the ring's starving node
 -----------------------------------
@@ -269,92 +256,57 @@ unstarved frequency is the ring bench's row alone, and the dco bench lost its pr
 
 Trim switches that set the current
 -----------------------------------
-The trim legs of the quiet chain were first switched at their drains by nmos devices whose sources sat on
-iref. At ss, −40 °C and 1.14 V the switches ran out of gate drive as iref rose, each switched leg carried
-6.4 µA against 8.7 µA, and the trim spanned 0.5 to 1.6 (design review Q1, schematic runs). Each leg unit
-now has its own pmos switch at its source, and the trim currents at codes 0, 21, 42 and 63 are 1.00, 2.00,
-3.00 and 4.00 times the first at tt, ss, ff and that crossing. The tilt generator's nmos switches, first
-0.5 µm wide, likewise set their legs' current until they were widened to 1 µm a leg unit.
+The trim legs of the quiet chain were first switched at their drains by nmos devices whose sources sat on iref.
+At ss, −40 °C and 1.14 V the switches ran out of gate drive as iref rose, each switched leg carried 6.4 µA
+against 8.7 µA, and the trim spanned 0.5 to 1.6 (design review Q1, schematic runs). Each leg unit now has its own
+pmos switch at its source, and the trim currents at codes 0, 21, 42 and 63 are 1.00, 2.00, 3.00 and 4.00 times
+the first at tt, ss, ff and that crossing. The tilt generator's nmos switches, first 0.5 µm wide, likewise set
+their legs' current until they were widened to 1 µm a leg unit.
 
 Coarse DAC settling read through the ring's ripple
 --------------------------------------------------
-With the cells sinking from the ring's starving node, their output conductance carries the ring's ripple
-into iout, and 2 ns averages that hold no whole number of periods moved by ±4.5 µA, twice the 4 % band of
-a unit step. The bench read 84 ns, the whole window. Every average now runs over two whole ring periods,
-and the settling reads 4 ns at tt (schematic).
+With the cells sinking from the ring's starving node, their output conductance carries the ring's ripple into
+iout, and 2 ns averages that hold no whole number of periods moved by ±4.5 µA, twice the 4 % band of a unit step.
+The bench read 84 ns, the whole window. Every average now runs over two whole ring periods, and the settling
+reads 4 ns at tt (schematic).
 
 Sweep readings that move with the run's history
 -----------------------------------------------
-The dco bench's carry records add about 330 ns at two coarse codes to its one transient, and the sweep's
-other figures then moved against the previous deck (``signoff sim signoff/catch_step.toml dco --samples 0``,
-extracted core). At tt and ss every figure moved by less than 1.1 %. At ff ``medium_span_steps`` rose from
-3.13 to 3.22 and the medium step at code 16 by 4.4 %. In the schematic run at tt ``fine_span_steps`` fell
-from 3.97 to 2.79 steps, because the deck's measure of the first edge at fine 127 and code 16 came 14 ps
-before the crossing in the waveform that a scratch copy of the run saved, while every other edge that the
-deck measured in that run agreed with the saved waveform within 0.5 ps. The bias lines did not move (pf less
-vdda and iref within 0.3 µV between the two runs at the same readings), so the change lies in the ring's
-readings of three and six periods. Those start just after a stop and resume of the run, which alone moved
-the ring's period by up to 0.1 % for the next few periods (code 14, the same two schematic runs). Readings
-over more periods, or fitted lines as in ``model/bank_kick.py``, would make the sweep's figures independent
-of the history.
+The dco bench's carry records add about 330 ns at two coarse codes to its one transient, and the sweep's other
+figures then moved against the previous deck (``signoff sim signoff/catch_step.toml dco --samples 0``). On the
+extracted core every figure moved by less than 1.1 % at tt and ss, and at ff ``medium_span_steps`` rose from 3.13
+to 3.22. In the schematic run at tt ``fine_span_steps`` fell from 3.97 to 2.79, because one edge at fine 127 and
+code 16 was measured 14 ps before its crossing in the saved waveform. The readings of three and six periods start
+just after a stop and resume of the run, which alone moved the ring's period by up to 0.1 % for the next few
+periods. Readings over more periods, or fitted lines as in ``model/bank_kick.py``, would make the sweep's figures
+independent of the history.
 
 Run time of the benches
 -----------------------
-The transistor loop run costs about 8 s of CPU time a nanosecond at tt, and the sign-off run's time was at
-first not known bench by bench (design review F11). CPU time of one run on one thread, on a machine shared
-with other runs, measured on the first control chain and not measured again on the quiet chain:
+The transistor loop run costs about 8 s of CPU time a nanosecond at tt, and the sign-off run's time was at first
+not known bench by bench (design review F11). CPU time of one run on one thread, on a machine shared with other
+runs, measured on the first control chain and not measured again on the quiet chain:
 
-.. list-table::
-   :header-rows: 1
+.. table:: CPU time of one run, first control chain
 
-   * - bench
-     - tt
-     - ss
-     - ff
-   * - ``dco.sp``, one sample
-     - 174 s
-     - 162 s
-     - 282 s
-   * - ``dco.sp`` on the extracted ring and coarse DAC, one sample
-     - 393 s
-     - 373 s
-     - 354 s
-   * - ``tdc.sp``
-     - 67 s
-     - 75 s
-     - 71 s
-   * - ``phase.sp``
-     - 938 s
-     - 1268 s
-     - 931 s
-   * - model bench (dco, tdc, hops, noise at tt)
-     - 8.7 min
-     - 8.6 min
-     - 9.2 min
-   * - loop settling run, 60 cycles
-     -
-     - about 2 min
-     -
-   * - loop transistor run and its stepped twin, 18 cycles each, side by side, schematic
-     - about 25 min each
-     - about 22 min each
-     - about 25 min each
-   * - the same on the extracted core
-     - about 35 min each
-     -
-     -
-   * - logic bench (79 cases)
-     - 3.3 min
-     -
-     -
-   * - coarse DAC bench, extracted
-     - 2.9 min
-     -
-     - 3.1 min
+   ===========================================================  ============  ============  ============
+   bench                                                        tt            ss            ff
+   ===========================================================  ============  ============  ============
+   ``dco.sp``, one sample                                       174 s         162 s         282 s
+   ``dco.sp`` on the extracted ring and coarse DAC, one sample  393 s         373 s         354 s
+   ``tdc.sp``                                                   67 s          75 s          71 s
+   ``phase.sp``                                                 938 s         1268 s        931 s
+   model bench (dco, tdc, hops, noise at tt)                    8.7 min       8.6 min       9.2 min
+   loop settling run, 60 cycles                                               about 2 min
+   loop transistor run and its stepped twin, 18 cycles, each    about 25 min  about 22 min  about 25 min
+   the same on the extracted core, each                         about 35 min
+   logic bench (79 cases)                                       3.3 min
+   coarse DAC bench, extracted                                  2.9 min                     3.1 min
+   ===========================================================  ============  ============  ============
 
-In the CI run of commit 7e1ce21, with every core busy, the phase bench took 19, 25 and 17 minutes of wall time
-at tt, ss and ff against its 30, and the loop bench on the extracted core 42, 41 and 47 minutes against its
-100. The quiet chain's clean-clone CI run of commit 0640ba6 took 76 minutes of wall time on 8 cores, with the
-transistor loop runs on the extracted core setting the time. With the lean logic the clean-clone CI run of
-commit ad10ed0 took 84 minutes of wall time and 474 minutes of CPU: the flow bench 10.5 minutes, the loop
-bench at ff about 60, and the faults group 22 minutes after the rows.
+In the CI run of commit 7e1ce21, with every core busy, the phase bench took 19, 25 and 17 minutes of wall time at
+tt, ss and ff against its 30, and the loop bench on the extracted core 42, 41 and 47 minutes against its 100. The
+quiet chain's clean-clone CI run of commit 0640ba6 took 76 minutes of wall time on 8 cores, with the transistor
+loop runs on the extracted core setting the time. With the lean logic the clean-clone CI run of commit ad10ed0
+took 84 minutes of wall time and 474 minutes of CPU: the flow bench 10.5 minutes, the loop bench at ff about 60,
+and the faults group 22 minutes after the rows.
