@@ -727,6 +727,8 @@ else
   echo "medium_step_mhz = $&medium_step_mhz"
   echo "fine_step_mhz = $&fine_step_mhz"
   echo "ring_power_mw = $&ring_power_mw"
+  echo "ring_mean_v = $&ring_level"
+  echo "buffer_mean_v = $&buffer_level"
 
   * bank steps at each coarse code with bank readings
   * The ring's frequency per unit of current falls as its current rises, so the medium and fine steps

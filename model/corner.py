@@ -17,15 +17,19 @@ FCW_LOOP = 18.0
 NT = 80
 PHASE_OFFSET_UI = 0.25
 SETTLE_CYCLES = 60
-TRANSISTOR_CYCLES = 18
+TRANSISTOR_CYCLES = 15
 TRANSISTOR_MINUTES = 70
-TRANSISTOR_OFFSET_UI = 0.25
+TRANSISTOR_T_MAX = "20p"
 LOCK_CYCLES = 10
+LOCK_PHE_UI = 0.1
+LOCK_F_TOLERANCE = 300e3
+LOCK_FINE_CODES = 2
 START_ERROR_PCT = 1.0
+START_SHIFT_LIMIT = 40
 PHE_LATENCY = 1  # a logged PHE belongs to the sample one reference cycle back
-AGREE_STEP_CYCLE = 7
+AGREE_STEP_CYCLE = 5
 AGREE_STEP_MEDIUM = 1
-AGREE_CYCLES = 12
+AGREE_CYCLES = 10
 AGREE_MIN_PEAK = 8
 UNPREFIXED = ("spur_dbc", "spur_any_dbc", "spur_any_offset_mhz", "deterministic_jitter_ps", "power_mw",
               "start_error_pct")
@@ -202,6 +206,7 @@ def judge_trace(rows, ckv_edges, fref_edges, fcw):
     figures["locked"] = int(locked)
     if locked:
         window = (edges[first], edges[first + LOCK_CYCLES])
+        figures["window"] = window
         figures["settle_ns"] = (window[0] - edges[0]) * 1e9
         figures["spur_dbc"] = measure.spur_dbc(ckv_edges, FREF, window)
         figures["f_mhz"] = measure.frequency(ckv_edges, *window) / 1e6
@@ -247,10 +252,49 @@ def start_conditions(dco, vdd, coarse, medium, fine):
     levels += [(f"c{i}", int(i < coarse)) for i in range(16)] + bits("m", medium, 6) + bits("f", fine, 7)
     lines = [f".ic v({name})={value * vdd:.6g} v(xlogic.o_{name})={value * vdd:.6g}" for name, value in levels]
     lines.append(".ic v(xana.xring.a1)=0")
-    # the ckv buffer's coupling capacitor takes its charge from the operating point; with a3 at the low
-    # rail there, the buffer's input sat above its threshold and passed no edge for the first 15 ns at ss
-    lines.append(f".ic v(xana.xring.a3)={vdd / 2:.6g}")
+    # the ckv buffer's coupling capacitor takes its charge from the operating point, so a3 and the buffer's
+    # input start at the means that dco.sp read on the running ring; from a3 at mid-supply the ring ran
+    # 0.4 % slow for its first 20 ns at tt while the buffer's input settled
+    ring, buffer = start_levels(dco)
+    lines.append(f".ic v(xana.xring.a3)={ring:.6g} v(xana.xring.bin)={buffer:.6g}")
     return "\n".join(lines) + "\n"
+
+
+def start_levels(dco):
+    """The ring node a3's and the ckv buffer input's mean levels on the running ring, from dco.sp."""
+    levels = [float(dco[name]) for name in ("ring_mean_v", "buffer_mean_v")]
+    if not all(0 < level < 1.5 for level in levels):
+        raise SystemExit(f"dco.sp's running levels {levels} V lie outside the supply")
+    return levels
+
+
+def start_frequency(corner, dco, coarse, medium, fine):
+    """CKV's frequency on transistors at the loop's words, from benches/start.sp at the loop deck's step."""
+    folder = corner.folder / "start"
+    folder.mkdir(parents=True, exist_ok=True)
+    values = dict(bits("b_t", int(dco["trim"]), 6) + bits("b_l", int(dco["tilt"]), 4) + bits("b_m", medium, 6)
+                  + bits("b_f", fine, 7) + [(f"b_c{i}", int(i < coarse)) for i in range(16)])
+    ring, buffer = start_levels(dco)
+    values.update(ring_ic=f"{ring:.6g}", buffer_ic=f"{buffer:.6g}", t_max=TRANSISTOR_T_MAX)
+    (folder / "start_params.sp").write_text("".join(f".param {k}={v}\n" for k, v in values.items()))
+    return require(corner.run("start.sp", "start"), ["f_start_mhz"], "start.sp")["f_start_mhz"]
+
+
+def model_frequency(dco, coarse, medium, fine):
+    """The behavioural oscillator's frequency in MHz at a set of words, without carry kicks."""
+    medium_step, fine_step = bank_steps(dco, coarse)
+    return dco[f"f_code{coarse}"] + (medium - 32) * medium_step + (fine - 64) * fine_step
+
+
+def start_words(dco, coarse, medium, fine, f_start_mhz, fcw=FCW_LOOP):
+    """Words that start the loop in lock, from their frequency on transistors, and the scale that brings the
+    behavioural oscillator to the same frequency at the same words."""
+    _, fine_step = bank_steps(dco, coarse)
+    shift = round((fcw * FREF / 1e6 - f_start_mhz) / fine_step)
+    if abs(shift) > START_SHIFT_LIMIT or not 16 <= fine + shift <= 112:
+        raise ValueError(f"the words ({coarse}, {medium}, {fine}) run at {f_start_mhz:.3f} MHz on transistors, "
+                         f"{shift} fine codes from FCW")
+    return (coarse, medium, fine + shift), f_start_mhz / model_frequency(dco, coarse, medium, fine)
 
 
 def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, name="loop", step_cycle=0,
@@ -262,7 +306,7 @@ def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, 
     compile_logic(folder, behavioural=False, tau_ps=stage_ps, step_cycle=step_cycle, hold_cycle=hold)
     (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine, offset_ui=offset_ui,
                                                hold=hold > 0))
-    write_params(folder, dict(fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n", t_max="20p"))
+    write_params(folder, dict(fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n", t_max=TRANSISTOR_T_MAX))
     (folder / "loop_ic.sp").write_text(start_conditions(dco, corner.vdd, coarse, medium, fine))
     for deck in ("loop_logic.sp", "stub.sp"):
         (folder / deck).write_text((ROOT / "benches" / deck).read_text())
@@ -312,14 +356,16 @@ def kick_parameters(dco, target_mhz=FCW_LOOP * FREF / 1e6):
     return values
 
 
-def behavioural(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, name, step_cycle=0, hold=0):
-    """The transistor run's twin on the settling run's behavioural oscillator and phase domain."""
+def behavioural(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, name, step_cycle=0, hold=0,
+                 scale=1.0):
+    """The transistor run's twin on the settling run's behavioural oscillator and phase domain, with every
+    frequency of the oscillator scaled by scale."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     compile_logic(folder, behavioural=True, tau_ps=stage_ps, step_cycle=step_cycle, hold_cycle=hold)
     (folder / "regs.txt").write_text(registers(dco, stage_ps, coarse, medium, fine, offset_ui=offset_ui,
                                                hold=hold > 0))
-    values = {f"beh_fc{n:02d}": f"{dco[f'f_code{n}'] * 1e6:.6g}" for n in range(17)}
+    values = {f"beh_fc{n:02d}": f"{dco[f'f_code{n}'] * 1e6 * scale:.8g}" for n in range(17)}
 
     # the bank steps at the run's own coarse word, which these runs keep, instead of those at c_mid
     try:
@@ -327,7 +373,7 @@ def behavioural(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, 
         values.update(kick_parameters(dco))
     except ValueError as error:
         raise SystemExit(f"behavioural oscillator: {error}")
-    values.update(beh_km=f"{medium_step * 1e6:.6g}", beh_kf=f"{fine_step * 1e6:.6g}",
+    values.update(beh_km=f"{medium_step * 1e6 * scale:.6g}", beh_kf=f"{fine_step * 1e6 * scale:.6g}",
                   fref_first="5n", t_stop=f"{(cycles + 0.5) * 20}n", t_max="5p")
     write_params(folder, values)
     for deck in ("loop_logic.sp", "beh_dco.sp"):
@@ -362,7 +408,8 @@ def step_response(stepped, plain, step_cycle=AGREE_STEP_CYCLE, cycles=AGREE_CYCL
 
 
 def agreement(stepped, plain, model_stepped, model_plain):
-    """agree_pct and both peaks from the four run folders, and the two responses as a table."""
+    """agree_pct and both peaks from the four run folders, the two responses as a table, and the transistors'
+    response."""
     transistor = step_response(read_trace(Path(stepped) / "trace.txt"), read_trace(Path(plain) / "trace.txt"))
     model = step_response(read_trace(Path(model_stepped) / "trace.txt"),
                           read_trace(Path(model_plain) / "trace.txt"))
@@ -370,7 +417,7 @@ def agreement(stepped, plain, model_stepped, model_plain):
                    agree_transistor_peak_codes=max(transistor, key=abs))
     table = "# cycles after the medium step, the fine word's response on transistors and on the models\n"
     table += "".join(f"{n} {a} {b}\n" for n, (a, b) in enumerate(zip(transistor, model), start=1))
-    return figures, table
+    return figures, table, transistor
 
 
 def agree_pct(transistor, model, cycles=AGREE_CYCLES):
@@ -392,33 +439,36 @@ def start_error_pct(ckv_edges, f_settled):
     return 100 * (measure.frequency(ckv_edges, 10e-9, 20e-9) / f_settled - 1)
 
 
-def check_correction(rows, ckv_edges, fref_edges, offset_ui, fcw=FCW_LOOP):
-    """Count, sign and start of a transistor run that begins in lock with a phase offset."""
+def check_lock(rows, ckv_edges, fref_edges, fcw=FCW_LOOP):
+    """Count and lock of a transistor run started in lock, and the figures of its last ten reference cycles."""
     aligned = realigned(rows)
-    if not aligned:
-        return dict(realigned=0, count_ok=0, sign_ok=0)
+    if not aligned or len(fref_edges) < LOCK_CYCLES + 1:
+        return dict(realigned=0, count_ok=0, lock_ok=0)
     first = rows.index(aligned[0])
     after = rows[first:]
-    if first < 1 or len(after) < LOCK_CYCLES + 1 or len(fref_edges) < LOCK_CYCLES + 1:
-        return dict(realigned=0, count_ok=0, sign_ok=0, cycles_after=len(after) - 1)
+
+    # the window's phase errors are those logged one reference cycle after each of its intervals starts
+    window = (fref_edges[-LOCK_CYCLES - 1], fref_edges[-1])
+    margin = 0.5 / FREF
+    inside = [row for row in rows if window[0] - margin <= row["t"] <= window[1] + margin]
+    judged = [row for row in inside if row["t"] > window[0] + margin]
+    if first < 1 or inside[0]["cycle"] < aligned[0]["cycle"] or len(judged) != LOCK_CYCLES:
+        return dict(realigned=0, count_ok=0, lock_ok=0, cycles_after=len(after) - 1)
 
     # right count: once realigned, every cycle's phase advance is FCW within a tenth of a cycle
     count_ok = all(abs(row["fe"]) < 0.1 for row in after[1:])
 
-    # right sign: the fine word answers the registered error, so it first moves on the trace row after the
-    # realigned error shows, and a positive offset must raise it and then see the phase error fall
-    kick = after[1]["fine"] - after[0]["fine"]
-    sign = 1 if offset_ui >= 0 else -1
-    start, end = sign * after[0]["phe"], sign * after[-1]["phe"]
-    sign_ok = start > abs(offset_ui) / 2 and sign * kick > 0 and end < start - abs(offset_ui) / 4
-
-    # the last ten reference cycles, all after the realignment
-    window = (fref_edges[-LOCK_CYCLES - 1], fref_edges[-1])
+    # in lock: every phase error of the window small, the mean frequency on FCW, the fine word still
     f_settled = measure.frequency(ckv_edges, *window)
+    fine = [row["fine"] for row in inside]
+    fine_range = max(fine) - min(fine)
+    phe_max = max(abs(row["phe"]) for row in judged)
+    lock_ok = (phe_max < LOCK_PHE_UI and abs(f_settled - fcw * FREF) <= LOCK_F_TOLERANCE
+               and fine_range <= 2 * LOCK_FINE_CODES)
     spur_any_dbc, spur_any_offset = measure.spur_any(ckv_edges, window, f_ref=FREF, f_expected=fcw * FREF)
     return dict(
-        realigned=1, count_ok=int(count_ok), sign_ok=int(sign_ok), kick_codes=kick,
-        cycles_after=len(after) - 1, phe_start_ui=after[0]["phe"], phe_end_ui=after[-1]["phe"],
+        realigned=1, count_ok=int(count_ok), lock_ok=int(lock_ok), cycles_after=len(after) - 1,
+        phe_max_ui=phe_max, fine_range_codes=fine_range, fine_low=min(fine), fine_high=max(fine),
         f_mhz=f_settled / 1e6, f_error_ppm=1e6 * (f_settled / (fcw * FREF) - 1),
         start_error_pct=start_error_pct(ckv_edges, f_settled),
         spur_dbc=measure.spur_dbc(ckv_edges, FREF, window), spur_any_dbc=spur_any_dbc,
@@ -427,10 +477,10 @@ def check_correction(rows, ckv_edges, fref_edges, offset_ui, fcw=FCW_LOOP):
         window=window)
 
 
-def correction(folder, vdd, offset_ui):
-    """The transistor run's checks from its trace and waveforms, with the power over the same window."""
+def locked_run(folder, vdd):
+    """The plain transistor run's checks from its trace and waveforms, with the power over the same window."""
     ckv_edges, fref_edges = clock_edges(folder, vdd)
-    checked = check_correction(read_trace(folder / "trace.txt"), ckv_edges, fref_edges, offset_ui)
+    checked = check_lock(read_trace(folder / "trace.txt"), ckv_edges, fref_edges)
     if "window" in checked:
         ts, (i_vdda, i_vddd) = measure.read_wrdata(folder / "supply.txt", 2)
         window = checked.pop("window")
@@ -439,10 +489,31 @@ def correction(folder, vdd, offset_ui):
     return checked
 
 
+def step_count(folder):
+    """Right count in the stepped run: once realigned, every cycle's phase advance within a tenth of FCW."""
+    rows = read_trace(Path(folder) / "trace.txt")
+    aligned = realigned(rows)
+    return int(bool(aligned) and all(abs(row["fe"]) < 0.1 for row in rows[rows.index(aligned[0]) + 1:]))
+
+
+def correction_sign(response, step=AGREE_STEP_MEDIUM):
+    """A correction of the right sign: the fine word's first move after a medium step and its largest move
+    both oppose the step, and the largest is at least AGREE_MIN_PEAK codes."""
+    moves = [value for value in response if value != 0]
+    if not moves:
+        return 0
+    peak = max(response, key=abs)
+    against = -1 if step > 0 else 1
+    return int(moves[0] * against > 0 and peak * against >= AGREE_MIN_PEAK)
+
+
 def verdict(settled, checked):
-    """Locked when the settling run locks and the transistor run starts true, counts right and corrects."""
+    """Locked when the settling run locks and the transistor runs start true, count right, hold lock and
+    correct a frequency step with the right sign."""
     start_ok = abs(checked.get("start_error_pct", math.inf)) <= START_ERROR_PCT
-    return int(bool(settled["locked"] and checked["count_ok"] and checked["sign_ok"] and start_ok))
+    parts = [settled["locked"], checked["count_ok"], checked["lock_ok"], checked.get("step_count_ok", 0),
+             checked.get("sign_ok", 0), start_ok]
+    return int(all(parts))
 
 
 def main(argv):
@@ -469,22 +540,32 @@ def main(argv):
     coarse, medium, fine = preset(dco, FCW_LOOP)
 
     # two-run form: the whole transistor loop takes over 30 minutes a corner, so the settling run uses
-    # the behavioural oscillator and phase domain fitted here, and a short transistor run started from
-    # the settled words shows the count, the sign of the correction, spur and power
+    # the behavioural oscillator and phase domain fitted here, and short transistor runs started in lock
+    # from the settled words show the count, the correction of a frequency step, spur and power
     stage_ps = tdc["stage_ps"]
     settled = settle(corner, dco, stage_ps, coarse, medium, fine)
     words = settled.pop("words")
-    run = (TRANSISTOR_CYCLES, TRANSISTOR_OFFSET_UI)
+    settled.pop("window", None)
 
-    # agreement: the transistor run's twin with a medium step, against the same pair on the fitted models,
-    # each pair side by side on one thread each, all four held in FINE through the step's window
+    # start in lock: the settled words' frequency on transistors at the loop deck's step moves the fine word
+    # onto FCW, and scales the behavioural oscillator to the transistors at those words
+    f_start = start_frequency(corner, dco, *words)
+    try:
+        start, scale = start_words(dco, *words, f_start)
+    except ValueError as error:
+        raise SystemExit(f"loop bench: {error}")
+    run = (TRANSISTOR_CYCLES, 0.0)
+
+    # the plain run is the lock run and the agreement's twin; the stepped run takes a one-code medium step
+    # once the loop has realigned, on transistors and on the fitted models, each pair side by side on one
+    # thread each, all four held in FINE through the step's window
     hold = hold_write_cycle()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        model_runs = [pool.submit(behavioural, corner, dco, stage_ps, *words, *run, name, step, hold)
+        model_runs = [pool.submit(behavioural, corner, dco, stage_ps, *start, *run, name, step, hold, scale)
                       for name, step in (("model_plain", 0), ("model_step", AGREE_STEP_CYCLE))]
         model_plain, model_step = [future.result() for future in model_runs]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        transistor_runs = [pool.submit(transistors, corner, dco, stage_ps, *words, *run, name, step, hold)
+        transistor_runs = [pool.submit(transistors, corner, dco, stage_ps, *start, *run, name, step, hold)
                            for name, step in (("loop", 0), ("agree", AGREE_STEP_CYCLE))]
         folder = transistor_runs[0].result()
         try:
@@ -492,28 +573,30 @@ def main(argv):
         except ngspice.SimulationError as error:
             agree_folder = error
 
-    checked = correction(folder, corner.vdd, TRANSISTOR_OFFSET_UI)
+    checked = locked_run(folder, corner.vdd)
     figures = {"settle_locked": settled["locked"], "settle_ns": settled.get("settle_ns", math.nan),
-               "settle_f_mhz": settled.get("f_mhz", math.nan)}
+               "settle_f_mhz": settled.get("f_mhz", math.nan), "start_f_mhz": f_start,
+               "start_fine_shift_codes": start[2] - words[2], "model_scale": scale}
+    # an agreement that can't be had leaves loop.agree_pct unprinted, which fails its row, and the correction's
+    # sign unproven, which fails lock; a failed simulation still fails the whole bench after them
+    failure = None
+    if isinstance(agree_folder, ngspice.SimulationError):
+        failure = f"loop bench: the stepped transistor run failed: {agree_folder}"
+    else:
+        checked["step_count_ok"] = step_count(agree_folder)
+        try:
+            agreed, table, response = agreement(agree_folder, folder, model_step, model_plain)
+            figures.update(agreed)
+            checked["sign_ok"] = correction_sign(response)
+            (corner.folder / "agree.txt").write_text(table)
+        except (ValueError, SystemExit) as error:
+            print(f"loop bench: no agreement figure: {error}", file=sys.stderr)
     figures.update({f"transistor_{name}": value for name, value in checked.items() if name not in UNPREFIXED})
     figures["locked"] = verdict(settled, checked)
     for name in UNPREFIXED:
         if name in checked:
             figures[name] = checked[name]
     figures["stage_ps"] = tdc["stage_ps"]
-
-    # an agreement that can't be had leaves loop.agree_pct unprinted, which fails its row, while the lock
-    # figures stand; a failed simulation still fails the whole bench after them
-    failure = None
-    if isinstance(agree_folder, ngspice.SimulationError):
-        failure = f"loop bench: the stepped transistor run failed: {agree_folder}"
-    else:
-        try:
-            agreed, table = agreement(agree_folder, folder, model_step, model_plain)
-            figures.update(agreed)
-            (corner.folder / "agree.txt").write_text(table)
-        except (ValueError, SystemExit) as error:
-            print(f"loop bench: no agreement figure: {error}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if "deterministic_jitter_ps" in figures:
@@ -521,8 +604,9 @@ def main(argv):
         offset_mhz = figures["spur_any_offset_mhz"]
         print(f"loop bench: at {corner.name}, deterministic_jitter_ps "
               f"({figures['deterministic_jitter_ps']:.3g} ps rms) is the CKV edges' deviation from a quadratic "
-              "trend over the last ten reference cycles of a noiseless transient run, so it holds no random "
-              f"jitter; spur_any_dbc is the largest phase-modulation sideband from {lowest_mhz:.3g} to 25 MHz "
+              "trend over the last ten reference cycles of a noiseless transient run started in lock, so it holds "
+              f"no random jitter; the fine word spanned {figures['transistor_fine_range_codes']:.0f} codes there; "
+              "spur_any_dbc is the largest phase-modulation sideband from {lowest_mhz:.3g} to 25 MHz "
               f"over the same window, here at {offset_mhz:.4g} MHz", file=sys.stderr)
         if offset_mhz < 1.1 * lowest_mhz:
             print("loop bench: spur_any_dbc lies at the bottom of its search, where the loop's own correction "

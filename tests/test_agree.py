@@ -53,10 +53,10 @@ def test_the_largest_difference_wins_wherever_it_lies():
     model = model_response()
     early = list(model)
     early[1] += 9
-    early[10] -= 3
+    early[-1] -= 3
     late = list(model)
     late[1] += 3
-    late[10] -= 9
+    late[-1] -= 9
     peak = max(abs(v) for v in model)
     assert corner.agree_pct(early, model) == pytest.approx(100 * 9 / peak)
     assert corner.agree_pct(late, model) == pytest.approx(100 * 9 / peak)
@@ -87,7 +87,7 @@ def test_a_flat_model_response_fails():
 
 def test_step_response_is_the_stepped_run_less_its_twin():
     plain = recorded()
-    response = [-3, -8, -14, -19, -23, -27, -30, -32, -34, -35, -36, -37]
+    response = [-3, -8, -14, -19, -23, -27, -30, -32, -34, -35]
     stepped = with_step(plain, response)
     assert corner.step_response(stepped, plain) == response
     with pytest.raises(ValueError, match="medium word"):
@@ -96,7 +96,7 @@ def test_step_response_is_the_stepped_run_less_its_twin():
 
 def test_step_response_refuses_a_run_without_the_step():
     plain = recorded()
-    unstepped = with_step(plain, [-5] * 12, step=0)
+    unstepped = with_step(plain, [-5] * corner.AGREE_CYCLES, step=0)
     with pytest.raises(ValueError, match="medium word"):
         corner.step_response(unstepped, plain)
 
@@ -104,13 +104,13 @@ def test_step_response_refuses_a_run_without_the_step():
 def test_step_response_refuses_a_step_a_cycle_late():
     plain = recorded()
     with pytest.raises(ValueError, match="medium word"):
-        corner.step_response(with_step(plain, [-5] * 12, step_cycle=STEP + 1), plain)
+        corner.step_response(with_step(plain, [-5] * corner.AGREE_CYCLES, step_cycle=STEP + 1), plain)
 
 
 def test_step_response_refuses_a_step_down_for_a_step_up():
     plain = recorded()
     with pytest.raises(ValueError, match="medium word"):
-        corner.step_response(with_step(plain, [-5] * 12, step=-1), plain)
+        corner.step_response(with_step(plain, [-5] * corner.AGREE_CYCLES, step=-1), plain)
 
 
 def test_step_response_refuses_a_medium_word_that_the_controller_moved():
@@ -120,13 +120,13 @@ def test_step_response_refuses_a_medium_word_that_the_controller_moved():
     with pytest.raises(ValueError, match="controller moved"):
         corner.step_response(stepped, plain)
     with pytest.raises(ValueError, match="medium word"):
-        corner.step_response(with_step(recorded(), [-5] * 12, step=2), recorded())
+        corner.step_response(with_step(recorded(), [-5] * corner.AGREE_CYCLES, step=2), recorded())
 
 
 def test_step_response_needs_every_cycle_of_the_window():
     plain = recorded()
-    stepped = with_step(plain, [-5] * 12)
-    short = [row for row in stepped if row["cycle"] <= STEP + 11]
+    stepped = with_step(plain, [-5] * corner.AGREE_CYCLES)
+    short = [row for row in stepped if row["cycle"] <= STEP + corner.AGREE_CYCLES - 1]
     with pytest.raises(ValueError, match="lacks"):
         corner.step_response(short, plain)
     gap = [row for row in stepped if row["cycle"] != STEP + 4]
@@ -137,7 +137,7 @@ def test_step_response_needs_every_cycle_of_the_window():
 def test_step_response_needs_the_loop_realigned_before_the_step():
     plain = [dict(row, phe=19.4) if row["cycle"] <= STEP else row for row in recorded()]
     with pytest.raises(ValueError, match="realigned"):
-        corner.step_response(with_step(plain, [-5] * 12), plain)
+        corner.step_response(with_step(plain, [-5] * corner.AGREE_CYCLES), plain)
 
 
 def test_a_missing_or_garbled_trace_fails(tmp_path):
@@ -158,11 +158,12 @@ def write_trace(folder, rows):
 
 def test_agreement_reads_the_four_runs(tmp_path):
     plain = recorded()
-    response = [0, 0, -8, -17, -23, -26, -29, -35, -38, -37, -36, -39]
+    response = [0, 0, -8, -17, -23, -26, -29, -35, -38, -39]
     folders = [write_trace(tmp_path / "loop", plain), write_trace(tmp_path / "agree", with_step(plain, response))]
     near = [value + (2 if n == 5 else 0) for n, value in enumerate(response)]
     folders += [write_trace(tmp_path / "model_plain", plain), write_trace(tmp_path / "model_step", with_step(plain, near))]
-    figures, table = corner.agreement(folders[1], folders[0], folders[3], folders[2])
+    figures, table, transistor = corner.agreement(folders[1], folders[0], folders[3], folders[2])
+    assert transistor == response
     assert figures["agree_pct"] == pytest.approx(100 * 2 / 39)
     assert figures["agree_model_peak_codes"] == -39
     assert figures["agree_transistor_peak_codes"] == -39

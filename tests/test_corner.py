@@ -11,7 +11,8 @@ CASES = Path(__file__).parent / "cases"
 
 def table(step=50.0, base=300.0):
     dco = {f"f_code{n}": base + step * n for n in range(17)}
-    dco.update(trim=32, tilt=8, c_mid=6, medium_step_mhz=3.125, fine_step_mhz=0.1)
+    dco.update(trim=32, tilt=8, c_mid=6, medium_step_mhz=3.125, fine_step_mhz=0.1, ring_mean_v=0.87,
+               buffer_mean_v=0.58)
     return dco
 
 
@@ -197,10 +198,42 @@ def test_a_stop_condition_is_no_failure_but_a_bare_interruption_is():
     assert ngspice.errors(late) == ["simulation interrupted"]
 
 
-def test_start_conditions_hold_the_ring_output_at_mid_supply():
-    dco = dict(trim=16, tilt=2)
+def test_start_conditions_start_the_ring_and_its_buffer_at_their_running_levels():
+    dco = dict(trim=16, tilt=2, ring_mean_v=0.9, buffer_mean_v=0.55)
     lines = corner.start_conditions(dco, 1.14, 11, 31, 69).splitlines()
     assert ".ic v(xana.xring.a1)=0" in lines
-    assert ".ic v(xana.xring.a3)=0.57" in lines
+    assert ".ic v(xana.xring.a3)=0.9 v(xana.xring.bin)=0.55" in lines
     assert ".ic v(f0)=1.14 v(xlogic.o_f0)=1.14" in lines
     assert ".ic v(c11)=0 v(xlogic.o_c11)=0" in lines
+
+
+@pytest.mark.parametrize("levels", [dict(ring_mean_v=0.9), dict(ring_mean_v=0.9, buffer_mean_v=-0.1),
+                                    dict(ring_mean_v=1.6, buffer_mean_v=0.5)])
+def test_start_conditions_need_both_running_levels_within_the_supply(levels):
+    with pytest.raises((SystemExit, KeyError)):
+        corner.start_conditions(dict(trim=16, tilt=2, **levels), 1.2, 11, 31, 69)
+
+
+def bank_table():
+    dco = table()
+    for code in (6, 16):
+        dco[f"medium_step_mhz_code{code}"] = 3.0
+        dco[f"fine_step_mhz_code{code}"] = 0.1
+    return dco
+
+
+def test_start_words_move_the_fine_word_onto_fcw_and_scale_the_model():
+    dco = bank_table()
+    # the model gives 850 + 8 * 3 + 31 * 0.1 = 877.1 MHz at (11, 40, 95)
+    (coarse, medium, fine), scale = corner.start_words(dco, 11, 40, 95, 901.3, fcw=18.0)
+    assert (coarse, medium) == (11, 40)
+    assert fine == 95 - 13
+    assert scale == pytest.approx(901.3 / 877.1)
+    slow, _ = corner.start_words(dco, 11, 40, 95, 899.0, fcw=18.0)
+    assert slow[2] == 95 + 10
+
+
+@pytest.mark.parametrize("f_start", [895.0, 905.0])
+def test_start_words_refuse_a_start_far_off_fcw(f_start):
+    with pytest.raises(ValueError):
+        corner.start_words(bank_table(), 11, 40, 95, f_start, fcw=18.0)
