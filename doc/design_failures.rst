@@ -4,7 +4,8 @@ Design failures
 Failures met while the blocks and benches were built, each with its cause and fix. Figures name their run. Longer
 failures have their own notes: the bank span readings of the dco bench (``doc/failure_bank_span_reading.rst``),
 the coarse step under mismatch (``doc/failure_coarse_mismatch.rst``), the transistor loop at ss and ff and the
-agreement (``doc/failure_loop_corners.rst``), the jitter estimate and the quiet chain
+agreement (``doc/failure_loop_corners.rst``), the transistor run's start in lock (``doc/failure_loop_start.rst``),
+the jitter estimate and the quiet chain
 (``doc/failure_jitter.rst``), the bank carries (``doc/failure_bank_carry.rst``), the phase and TDC benches
 (``doc/failure_phase_sweep.rst``), the cosimulation at ff (``doc/failure_cosim_ff.rst``), the lean logic
 (``doc/failure_lean_logic.rst``), the crossings (``doc/crossings.rst``) and the flow (``doc/flow.rst``).

@@ -372,3 +372,65 @@ The same review's cases G3, G8 and G12 concern the loop logic and the README. Th
      - Logic bench: each timed hop reads 1/P and the gain a cycle after the write against the model and
        the calibrated steps, and the fine word across both gear shifts of its acquisition; model bench
        ``hop_up_us`` and ``hop_down_us`` at tt, ss and ff.
+
+The third review read the quiet loop with a whole clean-clone sign-off run (cases H1 to H6). H3 is the open
+calibration through the filtered lines and stands in ``signoff/pending`` as ``fit-models-search`` and
+``bypass-opening-shift``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - A clean-clone CI run took 150.5 minutes of wall time and 851 CPU-minutes on 8 cores on a slower host
+       (84 and 474 here). Each dco bench run took 12 to 15 minutes and ran 25 times, the loop bench 44 to 50
+       minutes a corner, and the faults 36.5 minutes after the rows.
+     - CI past its limit, nothing lands
+     - The dco bench reads fewer periods a code and needs fewer trim passes, and mismatch samples skip the
+       bank spans and carry records, which no row judges with samples. The transistor runs start in lock
+       and run 15 reference cycles (ten after the realignment) instead of 18. The faults stay on the
+       shortest benches that show them.
+     - Wall and CPU time of the last clean-clone CI run in the README, bench times in
+       ``doc/design_failures.rst``.
+   * - H2
+     - The transistor run's last ten cycles held its correction of the 0.25 UI start offset (fine word 117
+       to 78, PHE +0.23 to −0.18 UI), so the largest spur lay at 7.5 MHz, the bottom of the search, and the
+       deterministic jitter was that correction.
+     - spur figures not those of a locked loop
+     - The transistor runs start in lock at zero offset from words read on transistors at the loop deck's
+       step (``doc/failure_loop_start.rst``). Spur, largest spur and deterministic jitter come from the
+       plain run's last ten cycles, which lock requires to hold every PHE under 0.1 UI and the fine word
+       within ±2 codes. The stepped twin shows the count and the correction's sign.
+     - Loop bench (``loop.locked``, ``loop.transistor_fine_range_codes``, ``loop.spur_dbc``);
+       ``tests/test_loop_judge.py``, whose synthetic clock settles from 0.25 UI beside a −40 dBc tone at
+       12.5 MHz, and the locked window reports the tone.
+   * - H3
+     - The logic closes its loops around the first chain's fitted DCO, and calibration through the open
+       filter is not built.
+     - costs calibration accuracy
+     - Open, with the calibration work.
+     - ``signoff/pending``: ``fit-models-search``, ``bypass-opening-shift``.
+   * - H4
+     - No row used the output buffer's bench, so CI never ran it.
+     - figure not checked in CI
+     - Project rows for the duty at the stub end at 450 and 900 MHz (45 to 55 %) and the slower 20 % to
+       80 % edge at 900 MHz (at most 111 ps, a tenth of the period) at every corner.
+     - outbuf bench (``outbuf.duty_450_pct``, ``outbuf.duty_900_pct``, ``outbuf.edge_900_ps``);
+       ``tests/test_outbuf_bench.py``.
+   * - H5
+     - The area table left out most of the analog area, among it the bias filter's 40 pF.
+     - area misreported
+     - ``model/area.py`` takes the drawn blocks from their layouts and estimates the others from their
+       devices under the kit's layout rules, with a stated fill factor. The datasheet gives every block and
+       the IP's total.
+     - ``tests/test_area.py``; datasheet, section Area.
+   * - H6
+     - The failure notes read as logs (up to 489 lines) and the README scrolled past its results.
+     - hides the design
+     - Each failure note is at most 40 lines (symptom, cause, fix, run), and the README at most 110.
+     - ``doc/``, README.

@@ -5,14 +5,16 @@ The whole loop on transistors costs about 8 s of CPU a nanosecond at tt, so the 
 model/corner.py loop``) runs it in two parts. The settling run puts the behavioural oscillator
 (``benches/beh_dco.sp``, with the code table, bank steps and carry kicks that ``benches/dco.sp`` reads at the
 corner) and the behavioural phase domain around the real logic, and runs 60 reference cycles from the preset with
-a 0.25 UI phase error in gear 0. The transistor run (``benches/loop.sp``) then runs 18 reference cycles from the
-settled words with a 0.25 UI offset, every analog block as transistors and the logic in d_cosim under Icarus.
-``loop.locked`` is 1 only when the settling run locks and the transistor run realigns with ten or more cycles
-after it, counts right, corrects with the right sign and starts within 1 % of its settled frequency. For
-``loop.agree_pct`` the transistor run and a run on the behavioural blocks each get a twin whose medium word rises
-by one code at reference cycle 7 (``tb/loop_cosim.sv``). The figure is the largest difference between the two
-answers of the fine word over the next twelve cycles, as a percentage of the model's peak. All four runs write
-the FINE hold bit of CTRL three cycles before the step, so the medium word can't move inside the window.
+a 0.25 UI phase error in gear 0. The transistor runs (``benches/loop.sp``) start in lock from the settled words
+(section Start in lock), every analog block as transistors and the logic in d_cosim under Icarus, and run 15
+reference cycles: the run write, FINE entry, the realignment on cycle 4 and ten cycles after it. ``loop.locked``
+is 1 only when the settling run locks, the plain run counts right and holds lock over its last ten cycles
+(every PHE under 0.1 UI, CKV within 300 kHz of FCW·FREF, the fine word within ±2 codes), its twin counts right
+and corrects a one-code medium step with the right sign, and CKV starts within 1 % of its settled frequency. The
+twin's medium word rises by one code at reference cycle 5 (``tb/loop_cosim.sv``), and so does that of a twin on
+the behavioural blocks. ``loop.agree_pct`` is the largest difference between the two answers of the fine word
+over the next ten cycles, as a percentage of the model's peak. All four runs write the FINE hold bit of CTRL two
+cycles before the step, so the medium word can't move inside the window.
 
 Operating point and start at ss
 -------------------------------
@@ -20,7 +22,8 @@ At ss_125C_1v14 the deck stopped with "Transient op failed, timestep too small",
 every node at nan. A shunt of 1e12 ohm on every node (``.option rshunt=1e12``) lets the point converge at once,
 and KLU failed it again, so the deck keeps the default solver. The point then held ring node a3 at the low rail,
 where the ckv buffer's coupling capacitor took its charge, and CKV switched once and then not until 15 ns. Ring
-node a3 is now also held at mid-supply while the point is found (``start_conditions()`` in ``model/corner.py``).
+node a3 and the buffer's input are now also held while the point is found, at the means that ``dco.sp`` reads
+on the running ring (``start_conditions()`` in ``model/corner.py``).
 
 Run time at ff
 --------------
@@ -29,12 +32,7 @@ rejected a fifth of the points, and ``.option xtrtol=7`` keeps it at 7, saving a
 
 Agreement and spur
 ------------------
-On the first control chain an update across the fine bank's major carry cost the ring up to 0.11 UI, and that
-chain's clean-clone CI run read an agreement of 35.0 % and a reference spur at ff of −32.3 dBc. The quiet chain
-(``doc/failure_jitter.rst``) with clean bank updates (``doc/failure_bank_carry.rst``) met both in the CI run of
-commit 0640ba6 (extracted core), at 2.7, 16.7 and 6.3 % and −51.0, −52.0 and −51.6 dBc at tt, ss and ff, and the
-CI run of commit ad10ed0 read 5.7, 14.7 and 10.0 % and −50.1, −51.3 and −50.6 dBc. With the lean logic the fine
-word moves on the trace row after the realigned error shows, where the judge reads its kick
-(``doc/failure_lean_logic.rst``). The spur search (``loop.spur_any_dbc``) and the deterministic jitter
-(``loop.deterministic_jitter_ps``) come from a noiseless transient, and mostly from the loop's own correction of
-the offset, still under way in the last ten cycles.
+On the first control chain a fine-bank carry cost the ring up to 0.11 UI, and that chain's CI run read an
+agreement of 35.0 % and a spur at ff of −32.3 dBc. The quiet chain with clean bank updates
+(``doc/failure_jitter.rst``, ``doc/failure_bank_carry.rst``) met both. The spur figures of runs started with a
+phase offset were read while the loop still corrected it (``doc/failure_loop_start.rst``).

@@ -268,16 +268,16 @@ def start_levels(dco):
     return levels
 
 
-def start_frequency(corner, dco, coarse, medium, fine):
+def start_frequency(corner, dco, coarse, medium, fine, name="start"):
     """CKV's frequency on transistors at the loop's words, from benches/start.sp at the loop deck's step."""
-    folder = corner.folder / "start"
+    folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     values = dict(bits("b_t", int(dco["trim"]), 6) + bits("b_l", int(dco["tilt"]), 4) + bits("b_m", medium, 6)
                   + bits("b_f", fine, 7) + [(f"b_c{i}", int(i < coarse)) for i in range(16)])
     ring, buffer = start_levels(dco)
     values.update(ring_ic=f"{ring:.6g}", buffer_ic=f"{buffer:.6g}", t_max=TRANSISTOR_T_MAX)
     (folder / "start_params.sp").write_text("".join(f".param {k}={v}\n" for k, v in values.items()))
-    return require(corner.run("start.sp", "start"), ["f_start_mhz"], "start.sp")["f_start_mhz"]
+    return require(corner.run("start.sp", name), ["f_start_mhz"], "start.sp")["f_start_mhz"]
 
 
 def model_frequency(dco, coarse, medium, fine):
@@ -286,15 +286,32 @@ def model_frequency(dco, coarse, medium, fine):
     return dco[f"f_code{coarse}"] + (medium - 32) * medium_step + (fine - 64) * fine_step
 
 
-def start_words(dco, coarse, medium, fine, f_start_mhz, fcw=FCW_LOOP):
-    """Words that start the loop in lock, from their frequency on transistors, and the scale that brings the
-    behavioural oscillator to the same frequency at the same words."""
-    _, fine_step = bank_steps(dco, coarse)
+def start_words(dco, coarse, medium, fine, f_start_mhz, fcw=FCW_LOOP, fine_step=None):
+    """The fine word that brings words running at f_start_mhz onto FCW·FREF, by the bank's fine step at the
+    coarse word or by a step measured there."""
+    if fine_step is None:
+        _, fine_step = bank_steps(dco, coarse)
+    if not fine_step > 0:
+        raise ValueError(f"a fine step of {fine_step:g} MHz can't move the words onto FCW")
     shift = round((fcw * FREF / 1e6 - f_start_mhz) / fine_step)
     if abs(shift) > START_SHIFT_LIMIT or not 16 <= fine + shift <= 112:
         raise ValueError(f"the words ({coarse}, {medium}, {fine}) run at {f_start_mhz:.3f} MHz on transistors, "
                          f"{shift} fine codes from FCW")
-    return (coarse, medium, fine + shift), f_start_mhz / model_frequency(dco, coarse, medium, fine)
+    return coarse, medium, fine + shift
+
+
+def start_in_lock(corner, dco, words):
+    """Start words read on transistors twice: once at the settled words, and again where the bank's fine step
+    puts FCW, whose reading gives the fine step across the fine bank's own carries. Returns the words, the
+    frequency that the local step predicts there, and the first two readings."""
+    f_first = start_frequency(corner, dco, *words)
+    first = start_words(dco, *words, f_first)
+    if first == words:
+        return words, f_first, (f_first, f_first)
+    f_second = start_frequency(corner, dco, *first, name="start_check")
+    step = (f_second - f_first) / (first[2] - words[2])
+    start = start_words(dco, *first, f_second, fine_step=step)
+    return start, f_second + (start[2] - first[2]) * step, (f_first, f_second)
 
 
 def transistors(corner, dco, stage_ps, coarse, medium, fine, cycles, offset_ui, name="loop", step_cycle=0,
@@ -549,11 +566,11 @@ def main(argv):
 
     # start in lock: the settled words' frequency on transistors at the loop deck's step moves the fine word
     # onto FCW, and scales the behavioural oscillator to the transistors at those words
-    f_start = start_frequency(corner, dco, *words)
     try:
-        start, scale = start_words(dco, *words, f_start)
+        start, f_start, readings = start_in_lock(corner, dco, words)
     except ValueError as error:
         raise SystemExit(f"loop bench: {error}")
+    scale = f_start / model_frequency(dco, *start)
     run = (TRANSISTOR_CYCLES, 0.0)
 
     # the plain run is the lock run and the agreement's twin; the stepped run takes a one-code medium step
@@ -575,8 +592,9 @@ def main(argv):
 
     checked = locked_run(folder, corner.vdd)
     figures = {"settle_locked": settled["locked"], "settle_ns": settled.get("settle_ns", math.nan),
-               "settle_f_mhz": settled.get("f_mhz", math.nan), "start_f_mhz": f_start,
-               "start_fine_shift_codes": start[2] - words[2], "model_scale": scale}
+               "settle_f_mhz": settled.get("f_mhz", math.nan), "start_settled_words_mhz": readings[0],
+               "start_check_mhz": readings[1], "start_f_mhz": f_start, "start_fine_shift_codes": start[2] - words[2],
+               "model_scale": scale}
     # an agreement that can't be had leaves loop.agree_pct unprinted, which fails its row, and the correction's
     # sign unproven, which fails lock; a failed simulation still fails the whole bench after them
     failure = None

@@ -22,7 +22,9 @@ def cycle_frequency(ckv_edges, fref_edges):
 
 def main(folder, vdd, target):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    for run, label in (("settle", "settling run, behavioural DCO"), ("loop", "transistor run")):
+    runs = (("settle", "settling run from 0.25 UI, behavioural DCO"), ("loop", "transistor run started in lock"),
+            ("agree", f"its twin, medium step at cycle {corner.AGREE_STEP_CYCLE}"))
+    for run, label in runs:
         path = Path(folder) / run
         if not (path / "ckv.txt").exists():
             continue
@@ -40,7 +42,7 @@ def main(folder, vdd, target):
     bottom.set_ylim(-0.5, 0.5)
     bottom.set_xlabel("time (ns)")
     top.legend(fontsize=8)
-    top.set_title(f"lock from a phase offset at FCW {corner.FCW_LOOP:g}, {Path(folder).name}", fontsize=9)
+    top.set_title(f"lock at FCW {corner.FCW_LOOP:g}, {Path(folder).name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

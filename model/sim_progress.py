@@ -16,7 +16,8 @@ QUIET_SECONDS = 60
 CYCLE_STRIDE = 10
 TRACE_FIELDS = 10
 LABELS = dict(settle="settling run", loop="transistor run", agree="stepped transistor run",
-              model_plain="model run", model_step="stepped model run", dco="dco bench", tdc="tdc bench")
+              model_plain="model run", model_step="stepped model run", dco="dco bench", tdc="tdc bench",
+              start="start words on transistors")
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$")
 SCALE = dict(f=1e-15, p=1e-12, n=1e-9, u=1e-6)
 

@@ -222,18 +222,48 @@ def bank_table():
     return dco
 
 
-def test_start_words_move_the_fine_word_onto_fcw_and_scale_the_model():
+def test_start_words_move_the_fine_word_onto_fcw():
     dco = bank_table()
+    assert corner.start_words(dco, 11, 40, 95, 901.3, fcw=18.0) == (11, 40, 95 - 13)
+    assert corner.start_words(dco, 11, 40, 95, 899.0, fcw=18.0) == (11, 40, 95 + 10)
+    # a measured step twice the bank's halves the move
+    assert corner.start_words(dco, 11, 40, 95, 901.3, fcw=18.0, fine_step=0.2) == (11, 40, 95 - 6)
     # the model gives 850 + 8 * 3 + 31 * 0.1 = 877.1 MHz at (11, 40, 95)
-    (coarse, medium, fine), scale = corner.start_words(dco, 11, 40, 95, 901.3, fcw=18.0)
-    assert (coarse, medium) == (11, 40)
-    assert fine == 95 - 13
-    assert scale == pytest.approx(901.3 / 877.1)
-    slow, _ = corner.start_words(dco, 11, 40, 95, 899.0, fcw=18.0)
-    assert slow[2] == 95 + 10
+    assert corner.model_frequency(dco, 11, 40, 95) == pytest.approx(877.1)
 
 
-@pytest.mark.parametrize("f_start", [895.0, 905.0])
-def test_start_words_refuse_a_start_far_off_fcw(f_start):
+@pytest.mark.parametrize("f_start, step", [(895.0, None), (905.0, None), (901.0, 0.0), (901.0, -0.1)])
+def test_start_words_refuse_a_start_far_off_fcw_or_a_step_that_is_no_step(f_start, step):
     with pytest.raises(ValueError):
-        corner.start_words(bank_table(), 11, 40, 95, f_start, fcw=18.0)
+        corner.start_words(bank_table(), 11, 40, 95, f_start, fcw=18.0, fine_step=step)
+
+
+class Readings:
+    """start_frequency's stand-in: a ring whose fine step is 0.12 MHz against the bank table's 0.1."""
+
+    def __init__(self, f_at_95=901.3):
+        self.f_at_95 = f_at_95
+        self.calls = []
+
+    def __call__(self, corner_, dco, coarse, medium, fine, name="start"):
+        self.calls.append((name, fine))
+        return self.f_at_95 + (fine - 95) * 0.12
+
+
+def test_start_in_lock_reads_twice_and_moves_by_the_measured_step(monkeypatch):
+    readings = Readings()
+    monkeypatch.setattr(corner, "start_frequency", readings)
+    words, f_start, (first, second) = corner.start_in_lock(None, bank_table(), (11, 40, 95))
+    assert readings.calls == [("start", 95), ("start_check", 82)]
+    assert first == pytest.approx(901.3)
+    assert second == pytest.approx(901.3 - 13 * 0.12)
+    # 899.74 MHz at 82 and 0.12 MHz a code take it two codes up
+    assert words == (11, 40, 84)
+    assert f_start == pytest.approx(901.3 - 11 * 0.12)
+
+
+def test_start_in_lock_reads_once_when_the_settled_words_are_on_fcw(monkeypatch):
+    readings = Readings(f_at_95=900.02)
+    monkeypatch.setattr(corner, "start_frequency", readings)
+    assert corner.start_in_lock(None, bank_table(), (11, 40, 95)) == ((11, 40, 95), 900.02, (900.02, 900.02))
+    assert readings.calls == [("start", 95)]
