@@ -108,15 +108,15 @@ cckv ckv 0 40f $ retimer, vpa, tdc gate and output buffer inputs with their wire
 .options klu
 
 * The ring's period shortens by about 0.2 % as the time step falls from 40 ps to 20 ps, so the words are
-* read at the loop deck's own step. CKV is read over 30 periods from 20 ns on, after the buffer's input
-* has settled.
+* read at the loop deck's own step. CKV is read over 30 periods from 100 ns on: at ss the ring still
+* slowed by 0.03 % from 20 to 80 ns, in this deck and in the loop's.
 .csparam half = {vdd/2}
-.tran 5p 60n 0 {t_max}
+.tran 5p 140n 0 {t_max}
 .control
 set num_threads=1
 run
-meas tran e1 when v(ckv)=$&half rise=1 from=20n
-meas tran e2 when v(ckv)=$&half rise=31 from=20n
+meas tran e1 when v(ckv)=$&half rise=1 from=100n
+meas tran e2 when v(ckv)=$&half rise=31 from=100n
 let f_start_mhz = 30/(e2 - e1)/1e6
 echo "f_start_mhz = $&f_start_mhz"
 .endc

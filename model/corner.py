@@ -303,7 +303,7 @@ def start_words(dco, coarse, medium, fine, f_start_mhz, fcw=FCW_LOOP, fine_step=
 def start_in_lock(corner, dco, words):
     """Start words read on transistors twice: once at the settled words, and again where the bank's fine step
     puts FCW, whose reading gives the fine step across the fine bank's own carries. Returns the words, the
-    frequency that the local step predicts there, and the first two readings."""
+    frequency that the local step predicts there, and the two readings."""
     f_first = start_frequency(corner, dco, *words)
     first = start_words(dco, *words, f_first)
     if first == words:

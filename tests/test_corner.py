@@ -255,8 +255,7 @@ def test_start_in_lock_reads_twice_and_moves_by_the_measured_step(monkeypatch):
     monkeypatch.setattr(corner, "start_frequency", readings)
     words, f_start, (first, second) = corner.start_in_lock(None, bank_table(), (11, 40, 95))
     assert readings.calls == [("start", 95), ("start_check", 82)]
-    assert first == pytest.approx(901.3)
-    assert second == pytest.approx(901.3 - 13 * 0.12)
+    assert (first, second) == pytest.approx((901.3, 901.3 - 13 * 0.12))
     # 899.74 MHz at 82 and 0.12 MHz a code take it two codes up
     assert words == (11, 40, 84)
     assert f_start == pytest.approx(901.3 - 11 * 0.12)
