@@ -23,14 +23,19 @@ the frequency by less than 0.02 %.
 Fix
 ---
 The loop bench reads the settled words' frequency on transistors at the loop deck's own step
-(``benches/start.sp``, CKV over 30 periods from 20 ns), moves the fine word onto FCW·FREF and scales the
-behavioural oscillator of the agreement's twins by the same ratio. Ring node a3 and the buffer's input start at
-the means that ``dco.sp`` reads on the running ring. The plain run starts at zero offset and is the lock run and
-the agreement's twin, and the stepped twin shows the correction's sign.
+(``benches/start.sp``, CKV over 30 periods from 100 ns), moves the fine word onto FCW·FREF by the bank's fine
+step, reads the new words again, and moves the fine word by the step that the two readings give. The
+behavioural oscillator of the agreement's twins is scaled to the same frequency. Ring node a3 and the buffer's
+input start at the means that ``dco.sp`` reads on the running ring. The plain run starts at zero offset and is
+the lock run and the agreement's twin, and the stepped twin shows the correction's sign. At ss the ring still
+slowed by 0.03 % from 20 to 80 ns, and a first form that read from 20 ns left the fine word moving by 7 codes
+over the window (loop bench at ss_125C_1v14 of commit f665ac1); read from 100 ns, start.sp gave 899.57 MHz at
+the words where the loop settled at 899.60 MHz.
 
 Run
 ---
-``signoff sim signoff/catch_step.toml loop --corner tt_25C_1v20`` of commit f665ac1 (extracted core): start
-words read at 901.65 MHz, fine word moved by −18 codes, realigned PHE 0, the fine word within 77 to 79 over the
-last ten cycles, largest PHE 0.021 UI, CKV 67 ppm under FCW·FREF, reference spur −67.6 dBc, largest spur up to
-25 MHz −71.3 dBc, deterministic jitter 0.22 ps rms of the noiseless run, agreement 6.5 %, start error +0.09 %.
+``signoff sim signoff/catch_step.toml loop`` of commit 4522490 (extracted core). At tt the settled words read
+901.59 MHz and the moved ones 900.00 MHz, the realigned PHE stayed at 0 and the fine word at 78 over the last ten
+cycles, CKV 34 ppm over FCW·FREF, reference spur −70.8 dBc, deterministic jitter 0.15 ps rms of the noiseless
+run. At ss the fine word moved by three codes with one TDC step of the phase error (66 to 69), the largest PHE
+was 0.030 UI, and the spur read −59.3 dBc. The agreement read 6.5 % at tt and 10.0 % at ss.
