@@ -17,8 +17,7 @@ limit, while the loop deck runs at 20 ps, which d_cosim's output delay sets. At 
 and tt the ring read 900.30, 901.07, 901.60, 901.90 and 901.94 MHz at 40, 30, 20, 10 and 5 ps (scratch runs of
 the dco environment), so the table reads the ring about 0.15 % slow at the loop's step, 15 fine codes. The ckv
 buffer's coupling capacitor also took its charge with ring node a3 at mid-supply, and CKV ran 0.3 % slow for the
-first 20 ns while the buffer's input settled. A 25 fF change of the CKV load or 10 fF on the starving node moved
-the frequency by less than 0.02 %.
+first 20 ns while the buffer's input settled.
 
 Fix
 ---
