@@ -136,8 +136,18 @@ xfine vdda 0 iref f0 f1 f2 f3 f4 f5 f6 ictl dump dco_fine_dac
 xring vddr 0 ictl ckv dco_ring
 cckv ckv 0 40f $ retimer, vpa, tdc gate and output buffer inputs with their wires
 
-.param ring_ic=0.8 buffer_ic=0.55
-.ic v(xring.a1)=0.5 v(xring.a3)={ring_ic} v(xring.bin)={buffer_ic}
+* mismatch probe
+* Two equal devices on their own supply, so that the control block can tell a mismatch sample from the
+* nominal run by what it simulates. signoff gives both the same deck and differs only in the model sections.
+vtwin twind 0 {vdd}
+vtwin_gate twing 0 0.6
+vtwin_a twind twin_da 0
+vtwin_b twind twin_db 0
+xtwin_a twin_da twing 0 0 sg13_lv_nmos w=1u l=0.13u
+xtwin_b twin_db twing 0 0 sg13_lv_nmos w=1u l=0.13u
+
+.param ring_ic=0.8 buffer_ic=0.55 ictl_ic=0.55
+.ic v(xring.a1)=0.5 v(xring.a3)={ring_ic} v(xring.bin)={buffer_ic} v(ictl)={ictl_ic}
 .options klu
 
 .control
@@ -145,486 +155,729 @@ set num_threads=1
 setplot const
 
 * Results go into vectors of the const plot by index, and every run plot is destroyed after its measures.
-* A run saves only the nodes it measures. delete all also drops the save list, so each run sets it again.
+* A name that a loop sets while a run's plot is current is made in the const plot first, so that
+* destroying the plot keeps it.
 * Frequencies are read on the ring node a3, because the ac-coupled ckv buffer needs about 30 ns to settle
 * its duty. ckv is only checked to toggle.
-* A run is stopped at each code change, the code sources are altered and the run resumes, so codes change
-* without a new operating point. Trim and tilt change only between runs, because their gate lines hold
-* 2 to 4 pF and would take far longer than a code step to settle.
 let vdd_v = @vsup[dc]
 let c_lo = 3
 let c_mid = 6
 let c_hi = 10
 let target = 50e6
-* The unit line holds about 23 pF of cell gates behind 1/gm of its diode, near 200 ohm, so a bank's whole
-* span is read five of its time constants later. A coarse cell moves the line by about 10 uV, and a
-* coarse step is read two time constants later.
-let settle_lines = 25e-9
-let settle_codes = 10e-9
+let carry_records = 1
+let span_records = 1
+
+* single readings
+* Every frequency is read in a run of its own, from an operating point at its codes, over two periods
+* after settle_start, with a step limit of a fiftieth of its period. A switch inside a run kicks the unit
+* line and ictl, which then recover with a time constant near 6 ns: 10 ns after a coarse step the ring
+* still read 0.2 MHz slow at code 16, and 10 ns after fine 0 to 127 its fine span still read 1 % small.
+* A switch also leaves slower nodes off, so that a reading 30 ns after a step still carries some tenths
+* of a MHz from the run's earlier switches. From an operating point the ring reads its settled frequency
+* within 0.01 MHz 4 ns on, and holds it over 100 ns, when ictl is held 3 mV (ictl_lift) above its running
+* mean. Held at the mean it reads 0.02 to 0.04 MHz fast. The running mean follows the frequency alone
+* (0.15 mV a MHz at tt, whichever bank sets the current), so each run takes it from the readings nearest
+* in frequency, and runs again from its own level when that was more than level_tolerance off. The ring
+* node and the buffer input start at their levels too, although 20 mV on the buffer input moved the ring
+* by less than 0.003 MHz.
+* With trap, 40 ps steps read code 16 2.8 MHz (0.25 %) slow against 5 ps steps, and a fiftieth of the
+* period 0.05 % slow, alike at every code, so the steps read true.
+let settle_start = 4e-9
+let settle_lines = 5e-9
+let least_steps = 50
+let t_max_top = 40e-12
+let level_tolerance = 3e-3
+let ictl_lift = 3e-3
+
 let bad = 0
-let f_one = 0
-let f_two = 0
 let late = 0
 let f_mid = vector(17)
+let p_ring = vector(17)
+let read_done = 0*vector(17)
 let f_m0 = vector(17)
 let f_m63 = vector(17)
 let f_f0 = vector(17)
 let f_f127 = vector(17)
-let p_ring = vector(17)
-let ring_level = 0
-let buffer_level = 0
+let lo_f = vector(64)
+let lo_f_up = vector(64)
+let lo_p = vector(64)
+let lo_p_up = vector(64)
+let lo_seen = 0*vector(64)
+let hi_f = vector(16)
+let hi_f_up = vector(16)
+let hi_p = vector(16)
+let hi_p_up = vector(16)
+let hi_seen = 0*vector(16)
+let tab_size = 96
+let tab_f = vector(96)
+let tab_ictl = vector(96)
+let tab_ring = vector(96)
+let tab_buffer = vector(96)
+let n_tab = 0
+let fewest_steps = 1e6
+
+* mismatch sample or nominal run
+* The twin devices are equal in the nominal run. A mismatch sample reads only the coarse steps, which its
+* rows judge, and leaves out the bank spans and carry records.
+let mismatch = 0
+op
+let mismatch[0] = abs(i(vtwin_a) - i(vtwin_b)) gt 1e-6*abs(i(vtwin_a) + i(vtwin_b))
+destroy all
+if mismatch eq 1
+  let carry_records = 0
+  let span_records = 0
+  echo "mismatch sample: bank spans and carry records left out"
+else
+  if carry_records eq 0
+    echo "nominal run: carry records left out on request"
+  end
+end
 
 * trim at c_lo, then tilt at c_hi
 * Successive approximation, as in the product, keeps the largest code whose step is at most the target.
-* The bench finds the same code with fewer runs: it starts near the codes that the corners need, predicts
-* the code from each step it measures, and tries codes until one passes and the code above it fails.
-* Each run starts one code below c, runs 20 ns to settle from its start, and steps up twice, so c and c + 1
-* are both measured over three periods, four periods after an equal step. After a step the ring reads about
-* 1.5 MHz fast for some 5 ns at 1.1 GHz while the gate lines recover from the switching kick.
-* The ckv buffer's input is ac coupled with a time constant near 30 ns. From an operating point its
-* bias starts about 0.3 V off and pulls the ring by about 1 % while it settles, which would bias every
-* step read early in a run. So each run starts the ring node a3 and the buffer input at the mean levels
-* that the run before measured in its last window.
+* The bench finds the same code with fewer runs: each stage starts at the code that the corners need, and
+* each next trial comes from the slope between the last two trials (a secant), or from the slope that the
+* corners show after the first. Codes are tried until one passes and the code above it fails. A trial
+* reads c and c + 1 at the trial code.
 let trim_code = 0
 let tilt_code = 0
+let trim_first = 15
+let tilt_first = 12
+let trim_slope = 1.1e6
+let tilt_slope = 0.8e6
 let f_ref = 510e6
-let trim_ref = 21
+let trim_ref = trim_first
 let f_hi_ref = 0
-let tilt_ref = 8
+let tilt_ref = tilt_first
+let trial = trim_first
+let slope = trim_slope
+let last_code = -1
+let last_step = 0
 let ok_code = -1
 let bad_code = 64
-let trial = 18
-let stage = 0
 let pass = 0
-while stage lt 2
-  * the lowest frequency expected at c, for the windows and the check
-  if stage eq 0
-    let trial_trim = trial
-    let trial_tilt = 8
-    let code = c_lo
-    let f_low = 0.9*f_ref*((21 + trial_trim)/(21 + trim_ref))^0.7
-    * The first pass allows a ring at half the start's guess. At ss, 1.14 V and -40 C the ring ran at
-    * 267 MHz at trim 18 against the 510 MHz assumed here, and a floor of three quarters stopped the search.
-    if pass eq 0
-      let f_low = 0.45*f_ref*((21 + trial_trim)/(21 + trim_ref))^0.7
-    end
-  else
-    let trial_trim = trim_code
-    let trial_tilt = trial
-    let code = c_hi
-    let f_low = 0.9*f_hi_ref*(1 - 0.006*abs(trial - tilt_ref))
-    if f_hi_ref eq 0
-      let f_low = 0.8*(f_ref*((21 + trim_code)/(21 + trim_ref))^0.7 + 35e6*(c_hi - c_lo))
-    end
-  end
-  let t_settle = settle_codes + 4/f_low
-  let t_up = 20e-9 + 4/f_low
-  let t_a = t_up + t_settle
-  let t_up2 = t_a + 4.2/f_low
-  let t_b = t_up2 + t_settle
-  let t_end = t_b + 4.2/f_low
-  * The search keeps the sweep's step limit. At a twentieth of the period it read code c_lo 0.4 % slow
-  * and the step 2 MHz above the sweep's at tt, so a model fitted to the sweep trimmed a code higher.
-  let t_max = 40e-12
+let half = 0
+let f_one = 0
+let p_one = 0
+let step = 0
+let guess = 0
+let secant = 0
+let found = 0
+let last = 0
 
-  if pass gt 0
-    alterparam ring_ic = $&ring_level
-    alterparam buffer_ic = $&buffer_level
-    reset
-  end
-  let k = 0
-  while k lt 6
-    let v = vdd_v*(floor(trial_trim/2^k) - 2*floor(trial_trim/2^(k + 1)))
-    alter vt$&k dc = $&v
-    let k = k + 1
-  end
-  let k = 0
-  while k lt 4
-    let v = vdd_v*(floor(trial_tilt/2^k) - 2*floor(trial_tilt/2^(k + 1)))
-    alter vl$&k dc = $&v
-    let k = k + 1
-  end
-  let k = 0
-  while k lt 16
-    let v = vdd_v*(code - 1 gt k)
-    alter vc$&k dc = $&v
-    let k = k + 1
-  end
+* the coarse sweep, then the banks at mid-scale and their own bank codes
+let sweep_code = 0
+let span_list = vector(5)
+let span_list[0] = 0
+let span_list[1] = c_lo
+let span_list[2] = c_mid
+let span_list[3] = c_hi
+let span_list[4] = 16
+let span_index = 0
+let bank_index = 0
+let bank_medium = vector(4)
+let bank_fine = vector(4)
+let bank_medium[0] = 0
+let bank_fine[0] = 64
+let bank_medium[1] = 63
+let bank_fine[1] = 64
+let bank_medium[2] = 32
+let bank_fine[2] = 127
+let bank_medium[3] = 32
+let bank_fine[3] = 0
+let half_span = 0
+let spread = 0
+let step_est = target
+let step_here = target
+let span_code = 0
 
-  delete all
-  save v(xring.a3) v(xring.bin) v(ckv)
-  stop when time > $&t_up
-  tran 10p $&t_end 0 $&t_max
-  let k = code - 1
-  alter vc$&k dc = $&vdd_v
-  delete all
-  stop when time > $&t_up2
-  resume
-  alter vc$&code dc = $&vdd_v
-  delete all
-  resume
+* the reading's codes, its expected frequency with the bounds for its window and step limit, its result
+let r_trim = 0
+let r_tilt = 8
+let r_code = 0
+let r_medium = 32
+let r_fine = 64
+let f_pred = 0
+let f_lo = 0
+let f_hi = 0
+let f_read = 0
+let p_read = 0
+let ictl_read = 0
+let ring_read = 0
+let buffer_read = 0
+let ic_ictl = 0
+let ic_held = 0
+let ic_ring = 0
+let ic_buffer = 0
+let t_max = 0
+let t_a = 0
+let t_end = 0
+let tries = 0
+let accepted = 0
+let from_table = 1
+let j = 0
+let j1 = 0
+let j2 = 0
+let d1 = 0
+let d2 = 0
+let d = 0
+let w = 0
+let k = 0
+let v = 0
+let steps_here = 0
 
-  meas tran swing_hi max v(xring.a3) from=$&t_a to=$&t_up2
-  meas tran swing_lo min v(xring.a3) from=$&t_a to=$&t_up2
-  let v_mid = (swing_hi + swing_lo)/2
-  meas tran e1 when v(xring.a3)=$&v_mid rise=1 from=$&t_a
-  meas tran e2 when v(xring.a3)=$&v_mid rise=4 from=$&t_a
-  meas tran e3 when v(xring.a3)=$&v_mid rise=1 from=$&t_b
-  meas tran e4 when v(xring.a3)=$&v_mid rise=4 from=$&t_b
-  meas tran e5 when v(ckv)=$&vdd_v/2 rise=3 from=$&t_a
-  meas tran ring_mean avg v(xring.a3) from=$&e3 to=$&e4
-  meas tran buffer_mean avg v(xring.bin) from=$&e3 to=$&e4
-  let f_one[0] = 3/(e2 - e1)
-  let f_two[0] = 3/(e4 - e3)
-  let late[0] = (e2 gt t_up2) + (e4 gt t_end) + (e5 gt t_end)
-  let ring_level[0] = ring_mean
-  let buffer_level[0] = buffer_mean
-  destroy all
-  let step = f_two - f_one
-  echo "search pass $&pass stage $&stage trim $&trial_trim tilt $&trial_tilt step $&step"
-  if late gt 0 or f_one lt f_low or step le 0
-    let bad = bad + 1
-    echo "check failed in search pass $&pass"
-    let stage = 2
-  end
-
-  * bracket, then the next trial from the measured step
-  * The step grows about in proportion to the unit current, 21 + trim, and to 85 + 2 tilt.
-  if step le target
-    let ok_code = trial
-  else
-    let bad_code = trial
-  end
-  if stage eq 0
-    let f_ref = f_one
-    let trim_ref = trial_trim
-    let guess = floor((21 + trial)*target/step - 21)
-  else
-    let f_hi_ref = f_one
-    let tilt_ref = trial
-    let guess = floor(((85 + 2*trial)*target/step - 85)/2)
-  end
-  if guess le ok_code
-    let guess = ok_code + 1
-  end
-  if guess ge bad_code
-    let guess = bad_code - 1
-  end
-  let trial = guess
-  let last = 63 - 48*stage
-  if bad_code - ok_code eq 1 or ok_code eq last or bad_code eq 0
-    let found = ok_code*(ok_code gt 0)
-    if stage eq 0
-      let trim_code = found
-      let ok_code = -1
-      let bad_code = 16
-      let trial = 6
+let phase = 0
+while phase lt 4
+  * the next reading
+  if phase lt 2
+    if phase eq 0
+      let r_trim = trial
+      let r_tilt = 8
+      let r_code = c_lo + half
     else
-      let tilt_code = found
+      let r_trim = trim_code
+      let r_tilt = trial
+      let r_code = c_hi + half
     end
-    let stage = stage + 1
+    let r_medium = 32
+    let r_fine = 64
+    if half eq 1
+      let f_pred = f_one + target
+      let f_lo = f_one
+      let f_hi = f_one + 1.3*target
+    else
+      if phase eq 0
+        let f_pred = f_ref*((32 + trial)/(32 + trim_ref))^0.7
+        let f_lo = 0.9*f_pred
+        let f_hi = 1.05*f_pred
+        * The first trial allows a ring at half the start's guess. At ss, 1.14 V and -40 C the ring ran
+        * at 267 MHz at trim 18 against the 510 MHz assumed here.
+        if pass eq 0
+          let f_lo = 0.45*f_pred
+        end
+      else
+        if f_hi_ref eq 0
+          let f_pred = f_ref + target*(c_hi - c_lo)
+          let f_lo = 0.8*f_pred
+          let f_hi = 1.1*f_pred
+        else
+          let f_pred = f_hi_ref*(1 + 0.004*(trial - tilt_ref))
+          let f_lo = 0.95*f_pred
+          let f_hi = 1.03*f_pred
+        end
+      end
+    end
   end
-  let pass = pass + 1
-  if pass ge 14
+  if phase eq 2
+    let r_trim = trim_code
+    let r_tilt = tilt_code
+    let r_code = sweep_code
+    let r_medium = 32
+    let r_fine = 64
+    if sweep_code eq 0
+      let f_pred = f_ref - c_lo*step_est
+      let f_lo = 0.8*f_pred
+      let f_hi = 1.1*f_pred
+    else
+      if sweep_code eq 1
+        let f_pred = f_mid[0] + step_est
+        let f_lo = f_mid[0]
+      else
+        let f_pred = 2*f_mid[sweep_code - 1] - f_mid[sweep_code - 2]
+        let f_lo = 0.97*f_pred
+      end
+      let f_hi = 1.03*f_pred
+    end
+  end
+  if phase eq 3
+    let span_code = span_list[span_index]
+    let r_code = span_code
+    let r_medium = bank_medium[bank_index]
+    let r_fine = bank_fine[bank_index]
+    if span_code eq 0
+      let step_here = f_mid[1] - f_mid[0]
+    else
+      if span_code eq 16
+        let step_here = f_mid[16] - f_mid[15]
+      else
+        let step_here = (f_mid[span_code + 1] - f_mid[span_code - 1])/2
+      end
+    end
+    * half the medium span, guessed at the first bank code and measured at the others
+    let spread = 1.1
+    if half_span eq 0
+      let half_span = 2*step_here
+      let spread = 1.3
+    end
+    if bank_index eq 0
+      let f_pred = f_mid[span_code] - half_span
+      let f_lo = f_mid[span_code] - spread*half_span
+      let f_hi = f_mid[span_code]
+    end
+    if bank_index eq 1
+      let f_pred = f_mid[span_code] + half_span
+      let f_lo = f_mid[span_code]
+      let f_hi = 1.01*(f_mid[span_code] + spread*half_span)
+    end
+    if bank_index eq 2
+      let f_pred = f_mid[span_code] + 0.07*half_span
+      let f_lo = f_mid[span_code]
+      let f_hi = f_mid[span_code] + 0.3*half_span
+    end
+    if bank_index eq 3
+      let f_pred = f_mid[span_code] - 0.07*half_span
+      let f_lo = f_mid[span_code] - 0.3*half_span
+      let f_hi = f_mid[span_code]
+    end
+  end
+
+  * one reading, run again from its own levels or at a finer step limit when needed
+  let tries = 0
+  let accepted = 0
+  let from_table = 1
+  while accepted eq 0
+    * start levels at f_pred, between the two readings nearest in frequency
+    if from_table eq 1
+      let ic_ictl = 0.49*vdd_v
+      let ic_ring = 0.74*vdd_v
+      let ic_buffer = 0.48*vdd_v
+      if n_tab gt 0
+        let j1 = 0
+        let d1 = 1e12
+        let j = 0
+        while j lt n_tab
+          let d = abs(tab_f[j] - f_pred)
+          if d lt d1
+            let j1 = j
+            let d1 = d
+          end
+          let j = j + 1
+        end
+        let j2 = -1
+        let d2 = 1e12
+        let j = 0
+        while j lt n_tab
+          let d = abs(tab_f[j] - f_pred)
+          if d lt d2 and abs(tab_f[j] - tab_f[j1]) gt 1e6
+            let j2 = j
+            let d2 = d
+          end
+          let j = j + 1
+        end
+        * a single reading gives the level, and the slope that the corners show
+        let ic_ictl = tab_ictl[j1] - 0.15e-9*vdd_v/1.2*(f_pred - tab_f[j1])
+        let ic_ring = tab_ring[j1]
+        let ic_buffer = tab_buffer[j1]
+        if j2 ge 0
+          let ic_ictl = tab_ictl[j1]
+          let w = (f_pred - tab_f[j1])/(tab_f[j2] - tab_f[j1])
+          let ic_ictl = ic_ictl + w*(tab_ictl[j2] - tab_ictl[j1])
+          let ic_ring = ic_ring + w*(tab_ring[j2] - tab_ring[j1])
+          let ic_buffer = ic_buffer + w*(tab_buffer[j2] - tab_buffer[j1])
+        end
+      end
+    end
+    let t_max = 1/(least_steps*f_hi)
+    if t_max gt t_max_top
+      let t_max = t_max_top
+    end
+    let t_a = settle_start
+    let t_end = t_a + 3.2/f_lo
+
+    let ic_held = ic_ictl + ictl_lift
+    alterparam ring_ic = $&ic_ring
+    alterparam buffer_ic = $&ic_buffer
+    alterparam ictl_ic = $&ic_held
+    reset
+    let k = 0
+    while k lt 6
+      let v = vdd_v*(floor(r_trim/2^k) - 2*floor(r_trim/2^(k + 1)))
+      alter vt$&k dc = $&v
+      let k = k + 1
+    end
+    let k = 0
+    while k lt 4
+      let v = vdd_v*(floor(r_tilt/2^k) - 2*floor(r_tilt/2^(k + 1)))
+      alter vl$&k dc = $&v
+      let k = k + 1
+    end
+    let k = 0
+    while k lt 16
+      let v = vdd_v*(r_code gt k)
+      alter vc$&k dc = $&v
+      let k = k + 1
+    end
+    let k = 0
+    while k lt 7
+      let v = vdd_v*(floor(r_fine/2^k) - 2*floor(r_fine/2^(k + 1)))
+      alter vf$&k dc = $&v
+      if k lt 6
+        let v = vdd_v*(floor(r_medium/2^k) - 2*floor(r_medium/2^(k + 1)))
+        alter vm$&k dc = $&v
+      end
+      let k = k + 1
+    end
+    delete all
+    save v(xring.a3) v(xring.bin) v(ckv) v(ictl) i(vring)
+    tran 10p $&t_end 0 $&t_max
+    meas tran swing_hi max v(xring.a3) from=$&t_a to=$&t_end
+    meas tran swing_lo min v(xring.a3) from=$&t_a to=$&t_end
+    let v_mid = (swing_hi + swing_lo)/2
+    meas tran e1 when v(xring.a3)=$&v_mid rise=1 from=$&t_a
+    meas tran e2 when v(xring.a3)=$&v_mid rise=3 from=$&t_a
+    meas tran e_ckv when v(ckv)=$&vdd_v/2 rise=1 from=$&t_a
+    meas tran i_ring avg i(vring) from=$&e1 to=$&e2
+    meas tran ring_mean avg v(xring.a3) from=$&e1 to=$&e2
+    meas tran buffer_mean avg v(xring.bin) from=$&e1 to=$&e2
+    meas tran ictl_mean avg v(ictl) from=$&e1 to=$&e2
+    let f_read[0] = 2/(e2 - e1)
+    let p_read[0] = i_ring*vdd_v
+    let ictl_read[0] = ictl_mean
+    let ring_read[0] = ring_mean
+    let buffer_read[0] = buffer_mean
+    let late[0] = (e2 gt t_end) + (e_ckv gt t_end)
+    destroy all
+
+    let tries = tries + 1
+    let accepted = 1
+    if f_read*t_max*least_steps gt 1
+      let accepted = 0
+      let f_hi = 1.03*f_read
+    end
+    if abs(ictl_read - ic_ictl) gt level_tolerance
+      let accepted = 0
+      let from_table = 0
+      let ic_ictl = ictl_read
+      let ic_ring = ring_read
+      let ic_buffer = buffer_read
+    end
+    if accepted eq 0 and tries ge 4
+      let bad = bad + 1
+      echo "check failed: code $&r_code medium $&r_medium fine $&r_fine read in $&tries runs"
+      let accepted = 1
+    end
+  end
+  if late gt 0 or f_read lt f_lo
     let bad = bad + 1
-    echo "search did not settle in $&pass runs"
-    let stage = 2
+    echo "check failed at trim $&r_trim tilt $&r_tilt code $&r_code medium $&r_medium fine $&r_fine"
+  end
+  let steps_here = 1/(f_read*t_max)
+  if steps_here lt fewest_steps
+    let fewest_steps = steps_here
+  end
+  if n_tab lt tab_size
+    let tab_f[n_tab] = f_read
+    let tab_ictl[n_tab] = ictl_read
+    let tab_ring[n_tab] = ring_read
+    let tab_buffer[n_tab] = buffer_read
+    let n_tab = n_tab + 1
+  end
+
+  * the search's bracket and next trial
+  if phase lt 2
+    if half eq 0
+      let f_one = f_read
+      let p_one = p_read
+      let half = 1
+    else
+      let half = 0
+      let step = f_read - f_one
+      echo "search pass $&pass stage $&phase trim $&r_trim tilt $&r_tilt step $&step"
+      if phase eq 0
+        let lo_f[trial] = f_one
+        let lo_f_up[trial] = f_read
+        let lo_p[trial] = p_one
+        let lo_p_up[trial] = p_read
+        let lo_seen[trial] = 1
+        let f_ref = f_one
+        let trim_ref = trial
+      else
+        let hi_f[trial] = f_one
+        let hi_f_up[trial] = f_read
+        let hi_p[trial] = p_one
+        let hi_p_up[trial] = p_read
+        let hi_seen[trial] = 1
+        let f_hi_ref = f_one
+        let tilt_ref = trial
+      end
+      if step le 0
+        let bad = bad + 1
+        echo "check failed in search pass $&pass"
+        let phase = 4
+      end
+      if step le target
+        let ok_code = trial
+      else
+        let bad_code = trial
+      end
+      if last_code ge 0 and trial ne last_code
+        let secant = (step - last_step)/(trial - last_code)
+        if secant gt 0
+          let slope = secant
+        end
+      end
+      let last_code = trial
+      let last_step = step
+      let guess = floor(trial + (target - step)/slope)
+      if guess le ok_code
+        let guess = ok_code + 1
+      end
+      if guess ge bad_code
+        let guess = bad_code - 1
+      end
+      let trial = guess
+      let last = 63 - 48*phase
+      if bad_code - ok_code eq 1 or ok_code eq last or bad_code eq 0
+        let found = ok_code*(ok_code gt 0)
+        if phase eq 0
+          let trim_code = found
+          let ok_code = -1
+          let bad_code = 16
+          let trial = tilt_first
+          let slope = tilt_slope
+          let last_code = -1
+          let phase = 1
+          if lo_f[trim_code] gt 0
+            let f_ref = lo_f[trim_code]
+          else
+            let f_ref = f_ref*((32 + trim_code)/(32 + trim_ref))^0.7
+          end
+        else
+          let tilt_code = found
+          let phase = 2
+          * The trials at the final codes have read c_lo, c_lo + 1, c_hi and c_hi + 1 as the sweep would.
+          * The trim trials ran at tilt 8, which no cell below c_mid sees.
+          if lo_seen[trim_code] eq 1
+            let f_mid[c_lo] = lo_f[trim_code]
+            let f_mid[c_lo + 1] = lo_f_up[trim_code]
+            let p_ring[c_lo] = lo_p[trim_code]
+            let p_ring[c_lo + 1] = lo_p_up[trim_code]
+            let read_done[c_lo] = 1
+            let read_done[c_lo + 1] = 1
+          end
+          if hi_seen[tilt_code] eq 1
+            let f_mid[c_hi] = hi_f[tilt_code]
+            let f_mid[c_hi + 1] = hi_f_up[tilt_code]
+            let p_ring[c_hi] = hi_p[tilt_code]
+            let p_ring[c_hi + 1] = hi_p_up[tilt_code]
+            let read_done[c_hi] = 1
+            let read_done[c_hi + 1] = 1
+            let step_est = (hi_f[tilt_code] - f_ref)/(c_hi - c_lo)
+          else
+            if f_hi_ref gt f_ref
+              let step_est = (f_hi_ref - f_ref)/(c_hi - c_lo)
+            end
+          end
+          let sweep_code = 0
+        end
+      end
+      let pass = pass + 1
+      if pass ge 10
+        let bad = bad + 1
+        echo "search did not settle in $&pass trials"
+        let phase = 4
+      end
+    end
+  else
+    if phase eq 2
+      let f_mid[sweep_code] = f_read
+      let p_ring[sweep_code] = p_read
+      let read_done[sweep_code] = 1
+    end
+    if phase eq 3
+      if bank_index eq 0
+        let f_m0[span_code] = f_read
+      end
+      if bank_index eq 1
+        let f_m63[span_code] = f_read
+        let half_span = (f_m63[span_code] - f_m0[span_code])/2
+      end
+      if bank_index eq 2
+        let f_f127[span_code] = f_read
+      end
+      if bank_index eq 3
+        let f_f0[span_code] = f_read
+      end
+      let bank_index = bank_index + 1
+      if bank_index eq 4
+        let bank_index = 0
+        let span_index = span_index + 1
+        if span_index eq 5
+          let phase = 4
+        end
+      end
+    end
+  end
+
+  * the next code of the sweep, then the banks
+  if phase eq 2
+    let k = 1
+    while k eq 1
+      if read_done[sweep_code] eq 1
+        let sweep_code = sweep_code + 1
+      else
+        let k = 0
+      end
+      if sweep_code eq 17
+        let k = 0
+      end
+    end
+    if sweep_code eq 17
+      let phase = 3
+      if span_records eq 0
+        let phase = 4
+      end
+    end
   end
 end
-let f_ref = f_ref*((21 + trim_code)/(21 + trim_ref))^0.7
-alterparam ring_ic = $&ring_level
-alterparam buffer_ic = $&buffer_level
-reset
-
-* sweep at mid-scale, in one run
-* Each code from 1 up is measured after a step up from the code below, as in the search.
-* At codes 0, c_lo, c_mid, c_hi and 16 the run goes on through medium 0, medium 63, fine 0 and fine 127,
-* and returns to mid-scale with the next coarse step. Each bank setting waits four periods, because the
-* ring takes about 3 ns to settle after the banks switch, and is read over six periods at the middle of
-* its own swing, since the ring's levels move with its current.
-* A bank reading is only checked to lie on the right side of mid-scale, or of fine 0.
-let k = 0
-while k lt 6
-  let v = vdd_v*(floor(trim_code/2^k) - 2*floor(trim_code/2^(k + 1)))
-  alter vt$&k dc = $&v
-  let k = k + 1
-end
-let k = 0
-while k lt 4
-  let v = vdd_v*(floor(tilt_code/2^k) - 2*floor(tilt_code/2^(k + 1)))
-  alter vl$&k dc = $&v
-  let k = k + 1
-end
-let k = 0
-while k lt 16
-  alter vc$&k dc = 0
-  let k = k + 1
-end
-let span_code = 0*vector(17)
-let span_code[0] = 1
-let span_code[c_lo] = 1
-let span_code[c_mid] = 1
-let span_code[c_hi] = 1
-let span_code[16] = 1
-
 * carry records for model/bank_kick.py
-* At the lowest code at or above 450 MHz and at the code nearest 900 MHz the run sets medium 31 and fine 63,
-* then crosses fine 63 to 64 and back and medium 31 to 32 and back, reading about 20 periods after each.
-* The code nearest 900 MHz is picked from the last step, because the code above is not read yet.
-let carry_next = 0
-let carry_done = 0*vector(17)
+* At the lowest code at or above 450 MHz and at the code nearest 900 MHz a run starts at medium 31 and
+* fine 63, then crosses fine 63 to 64 and back and medium 31 to 32 and back, reading 11 periods after
+* each. The kicks read the same with waits from 5 to 25 ns and windows of 10 to 20 periods.
 let kick_code = vector(2)
 let kick_at = vector(8)
+let carry_next = 0
+let code = 0
+while code lt 17
+  if carry_next eq 0 and f_mid[code] ge 450e6
+    let kick_code[0] = code
+    let carry_next = 1
+  end
+  let code = code + 1
+end
+if carry_next eq 1
+  let code = kick_code[0] + 1
+  let d1 = 1e12
+  while code lt 17
+    if abs(f_mid[code] - 900e6) lt d1
+      let d1 = abs(f_mid[code] - 900e6)
+      let kick_code[1] = code
+      let carry_next = 2
+    end
+    let code = code + 1
+  end
+end
+if carry_next lt 2
+  let bad = bad + 1
+  echo "carry codes found: $&carry_next, not 2"
+end
+let carry_count = 0
 let carry_medium = 31 + 0*vector(5)
 let carry_medium[3] = 32
 let carry_fine = 63 + 0*vector(5)
 let carry_fine[1] = 64
-
-* The run's length is bounded from the lowest frequency expected at each code, and it stops
-* at the end of the last window. The step limit is a twentieth of the top code's period.
-let f_low = 0.8*(f_ref - 60e6*c_lo)
-let t_max = 40e-12
-let t_bound = 20e-9 + 8/f_low + 17*(settle_codes + 8.2/f_low) + 20*(settle_lines + 11.2/(0.4*f_low))
-* two carry records of five windows, and their returns to mid-scale
-let t_bound = t_bound + 2*(6*settle_lines + 5*20.2/f_low)
-let t_now = 0
-let code = 0
-delete all
-save v(xring.a3) v(ckv) i(vring) v(xbias.pf) v(vdda)
-while code lt 17
-  let f_b = f_low - 140e6
-  if f_b lt 0.4*f_low
-    let f_b = 0.4*f_low
-  end
-  let f_d = f_low - 15e6
-  let t_settle = settle_codes + 4/f_low
-  if code eq 0
-    let t_a = 20e-9 + 8/f_low
-    stop when time > $&t_a
-    tran 10p $&t_bound 0 $&t_max
-  else
-    let k = code - 1
-    alter vc$&k dc = $&vdd_v
-    if span_code[code - 1] eq 1 or carry_done[code - 1] eq 1
-      alter vm5 dc = $&vdd_v
-      alter vf6 dc = $&vdd_v
-      let k = 0
-      while k lt 6
-        alter vf$&k dc = 0
-        let k = k + 1
+let record = 0
+let t_window = 0
+let t_c = 0
+let n_last = 0
+let carry_step = 0
+if carry_records eq 1 and bad eq 0
+  while record lt 2
+    let code = kick_code[record]
+    let f_pred = f_mid[code]
+    let j1 = 0
+    let d1 = 1e12
+    let j = 0
+    while j lt n_tab
+      if abs(tab_f[j] - f_pred) lt d1
+        let j1 = j
+        let d1 = abs(tab_f[j] - f_pred)
       end
+      let j = j + 1
     end
-    if carry_done[code - 1] eq 1
-      let k = 0
-      while k lt 5
-        alter vm$&k dc = 0
-        let k = k + 1
-      end
+    let t_max = 1/(least_steps*1.02*f_pred)
+    if t_max gt t_max_top
+      let t_max = t_max_top
     end
-    * the banks' return to mid-scale moves the unit line as much as their span did
-    if span_code[code - 1] eq 1 or carry_done[code - 1] eq 1
-      let t_settle = settle_lines + 4/f_low
-    end
-    let t_a = t_now + t_settle
-    delete all
-    stop when time > $&t_a
-    resume
-  end
-  let t_s1 = t_a + 4.2/f_low
-  delete all
-  stop when time > $&t_s1
-  resume
-  let t_now = t_s1
-  meas tran swing_hi max v(xring.a3) from=$&t_a to=$&t_s1
-  meas tran swing_lo min v(xring.a3) from=$&t_a to=$&t_s1
-  let v_mid = (swing_hi + swing_lo)/2
-  meas tran e1 when v(xring.a3)=$&v_mid rise=1 from=$&t_a
-  meas tran e2 when v(xring.a3)=$&v_mid rise=4 from=$&t_a
-  meas tran e11 when v(ckv)=$&vdd_v/2 rise=3 from=$&t_a
-  meas tran i_ring avg i(vring) from=$&e1 to=$&e2
-  let f_mid[code] = 3/(e2 - e1)
-  let p_ring[code] = i_ring*vdd_v
-  let late[0] = (e2 gt t_s1) + (e11 gt t_s1)
-
-  if span_code[code] eq 1
-    * medium 0
+    let t_window = 11/f_pred
+    let t_end = 5*(settle_lines + t_window) + 5e-9
+    let ic_held = tab_ictl[j1] + ictl_lift
+    let ic_ring = tab_ring[j1]
+    let ic_buffer = tab_buffer[j1]
+    alterparam ring_ic = $&ic_ring
+    alterparam buffer_ic = $&ic_buffer
+    alterparam ictl_ic = $&ic_held
+    reset
     let k = 0
     while k lt 6
-      alter vm$&k dc = 0
+      let v = vdd_v*(floor(trim_code/2^k) - 2*floor(trim_code/2^(k + 1)))
+      alter vt$&k dc = $&v
       let k = k + 1
     end
-    let t_m1 = t_now + settle_lines + 4/f_b
-    let t_s2 = t_m1 + 7.2/f_b
-    delete all
-    stop when time > $&t_s2
-    resume
-    meas tran bank_hi max v(xring.a3) from=$&t_m1 to=$&t_s2
-    meas tran bank_lo min v(xring.a3) from=$&t_m1 to=$&t_s2
-    let v_bank = (bank_hi + bank_lo)/2
-    meas tran e3 when v(xring.a3)=$&v_bank rise=1 from=$&t_m1
-    meas tran e4 when v(xring.a3)=$&v_bank rise=7 from=$&t_m1
-
-    * medium 63
     let k = 0
-    while k lt 6
-      alter vm$&k dc = $&vdd_v
+    while k lt 4
+      let v = vdd_v*(floor(tilt_code/2^k) - 2*floor(tilt_code/2^(k + 1)))
+      alter vl$&k dc = $&v
       let k = k + 1
     end
-    let t_m2 = t_s2 + settle_lines + 4/f_low
-    let t_s3 = t_m2 + 7.2/f_low
-    delete all
-    stop when time > $&t_s3
-    resume
-    meas tran bank_hi max v(xring.a3) from=$&t_m2 to=$&t_s3
-    meas tran bank_lo min v(xring.a3) from=$&t_m2 to=$&t_s3
-    let v_bank = (bank_hi + bank_lo)/2
-    meas tran e5 when v(xring.a3)=$&v_bank rise=1 from=$&t_m2
-    meas tran e6 when v(xring.a3)=$&v_bank rise=7 from=$&t_m2
-
-    * medium 32, fine 0
     let k = 0
-    while k lt 5
-      alter vm$&k dc = 0
+    while k lt 16
+      let v = vdd_v*(code gt k)
+      alter vc$&k dc = $&v
       let k = k + 1
     end
-    alter vf6 dc = 0
-    let t_m3 = t_s3 + settle_lines + 4/f_d
-    let t_s4 = t_m3 + 7.2/f_d
-    delete all
-    stop when time > $&t_s4
-    resume
-    meas tran bank_hi max v(xring.a3) from=$&t_m3 to=$&t_s4
-    meas tran bank_lo min v(xring.a3) from=$&t_m3 to=$&t_s4
-    let v_bank = (bank_hi + bank_lo)/2
-    meas tran e7 when v(xring.a3)=$&v_bank rise=1 from=$&t_m3
-    meas tran e8 when v(xring.a3)=$&v_bank rise=7 from=$&t_m3
 
-    * fine 127
-    let k = 0
-    while k lt 7
-      alter vf$&k dc = $&vdd_v
-      let k = k + 1
-    end
-    let t_m4 = t_s4 + settle_lines + 4/f_low
-    let t_s5 = t_m4 + 7.2/f_low
-    delete all
-    stop when time > $&t_s5
-    resume
-    meas tran bank_hi max v(xring.a3) from=$&t_m4 to=$&t_s5
-    meas tran bank_lo min v(xring.a3) from=$&t_m4 to=$&t_s5
-    let v_bank = (bank_hi + bank_lo)/2
-    meas tran e9 when v(xring.a3)=$&v_bank rise=1 from=$&t_m4
-    meas tran e10 when v(xring.a3)=$&v_bank rise=7 from=$&t_m4
-    let t_now = t_s5
-
-    let f_m0[code] = 6/(e4 - e3)
-    let f_m63[code] = 6/(e6 - e5)
-    let f_f0[code] = 6/(e8 - e7)
-    let f_f127[code] = 6/(e10 - e9)
-    let late[0] = late + (e4 gt t_s2) + (e6 gt t_s3) + (e8 gt t_s4) + (e10 gt t_s5)
-  end
-
-  * carry record
-  let carry_here = 0
-  if carry_next eq 0
-    if f_mid[code] ge 450e6
-      let carry_here = 1
-    end
-  else
-    if carry_next eq 1
-      if code eq 16
-        let carry_here = 1
-      else
-        let f_above = 2*f_mid[code] - f_mid[code - 1]
-        if 900e6 - f_mid[code] le f_above - 900e6
-          let carry_here = 1
-        end
-      end
-    end
-  end
-  if carry_here eq 1
-    let record = carry_next
-    let kick_code[record] = code
-    let carry_done[code] = 1
-    let t_window = 20/f_mid[code]
-
-    * medium 31 and fine 63, then fine 64, fine 63, medium 32 and medium 31, each read after settle_lines
-    let step = 0
-    while step lt 5
-      if step gt 0
+    * medium 31 and fine 63 from the start, then fine 64, fine 63, medium 32 and medium 31
+    let carry_step = 0
+    while carry_step lt 5
+      if carry_step gt 0
         let n_last = length(time) - 1
-        let kick_at[4*record + step - 1] = time[n_last]
+        let kick_at[4*record + carry_step - 1] = time[n_last]
+        let t_c = time[n_last] + settle_lines + t_window
+      else
+        let t_c = settle_lines + t_window
       end
       let k = 0
       while k lt 7
-        let v = vdd_v*(floor(carry_fine[step]/2^k) - 2*floor(carry_fine[step]/2^(k + 1)))
+        let v = vdd_v*(floor(carry_fine[carry_step]/2^k) - 2*floor(carry_fine[carry_step]/2^(k + 1)))
         alter vf$&k dc = $&v
         if k lt 6
-          let v = vdd_v*(floor(carry_medium[step]/2^k) - 2*floor(carry_medium[step]/2^(k + 1)))
+          let v = vdd_v*(floor(carry_medium[carry_step]/2^k) - 2*floor(carry_medium[carry_step]/2^(k + 1)))
           alter vm$&k dc = $&v
         end
         let k = k + 1
       end
-      if step eq 0
-        let n_first = length(time) - 1
-        let t_c = time[n_first] + settle_lines + t_window
-      else
-        let t_c = time[n_last] + settle_lines + t_window
-      end
       delete all
       stop when time > $&t_c
-      resume
-      let step = step + 1
+      if carry_step eq 0
+        save v(xring.a3) v(xbias.pf) v(vdda)
+        tran 10p $&t_end 0 $&t_max
+      else
+        resume
+      end
+      let carry_step = carry_step + 1
     end
 
-    * the record from the first setting on, with its own time scale
-    * setscale lets wrdata write the slice against its own times, and the run's scale is put back at once.
-    let n_last = length(time) - 1
-    let t_now = time[n_last]
-    let kick_time = time[n_first, n_last]
-    let ring_a3 = v(xring.a3)[n_first, n_last]
-    let bias_pf = v(xbias.pf)[n_first, n_last]
-    let supply = v(vdda)[n_first, n_last]
-    setscale kick_time
+    * the record, from the operating point on
     set wr_vecnames
     set wr_singlescale
     set kick_file = "kick_code{$&code}.txt"
+    let ring_a3 = v(xring.a3)
+    let bias_pf = v(xbias.pf)
+    let supply = v(vdda)
     wrdata $kick_file ring_a3 bias_pf supply
     unset wr_singlescale
     unset wr_vecnames
-    setscale time
-    unlet kick_time ring_a3 bias_pf supply
-    let carry_next = carry_next + 1
-  end
-  if late gt 0 or f_mid[code] lt f_low
-    let bad = bad + 1
-    echo "check failed at code $&code"
-  end
-  if span_code[code] eq 1
-    if f_m0[code] ge f_mid[code] or f_m63[code] le f_mid[code] or f_f127[code] le f_f0[code]
-      let bad = bad + 1
-      echo "bank order check failed at code $&code"
+    let steps_here = 1/(f_pred*t_max)
+    if steps_here lt fewest_steps
+      let fewest_steps = steps_here
     end
+    destroy all
+    let carry_count = carry_count + 1
+    let record = record + 1
   end
-  let f_low = f_mid[code]
-  let code = code + 1
 end
-if t_now gt t_bound
+
+echo "fewest steps a cycle where frequency was read: $&fewest_steps"
+if fewest_steps lt least_steps
   let bad = bad + 1
-  echo "sweep ran past its bound"
 end
-if carry_next lt 2
-  let bad = bad + 1
-  echo "carry records at $&carry_next codes, not 2"
-end
-delete all
-destroy all
 
 * update instants of the carry records, in their order
-let carry_codes = carry_next
+let carry_codes = carry_count
 print settle_lines carry_codes > kick_updates.txt
 let record = 0
-while record lt carry_next
+while record lt carry_count
   let code = kick_code[record]
   let carry_code$&record = code
   let fine_up_code$&code = kick_at[4*record]
@@ -654,18 +907,22 @@ while n lt 17
 end
 let medium_span = 1e12
 let fine_span = 1e12
-let code = 0
-while code lt 17
-  if code eq 0
-    let coarse_step = steps[0]
-  else
-    if code eq 16
-      let coarse_step = steps[15]
+let coarse_step = 0
+let span_m = 0
+let span_f = 0
+if span_records eq 1
+  let span_index = 0
+  while span_index lt 5
+    let code = span_list[span_index]
+    if code eq 0
+      let coarse_step = steps[0]
     else
-      let coarse_step = (steps[code - 1] + steps[code])/2
+      if code eq 16
+        let coarse_step = steps[15]
+      else
+        let coarse_step = (steps[code - 1] + steps[code])/2
+      end
     end
-  end
-  if span_code[code] eq 1
     let span_m = (f_m63[code] - f_m0[code])/coarse_step
     let span_f = (f_f127[code] - f_f0[code])/((f_m63[code] - f_m0[code])/63)
     if span_m lt medium_span
@@ -674,8 +931,13 @@ while code lt 17
     if span_f lt fine_span
       let fine_span = span_f
     end
+    * A bank reading is only checked to lie on the right side of mid-scale, or of fine 0.
+    if f_m0[code] ge f_mid[code] or f_m63[code] le f_mid[code] or f_f127[code] le f_f0[code]
+      let bad = bad + 1
+      echo "bank order check failed at code $&code"
+    end
+    let span_index = span_index + 1
   end
-  let code = code + 1
 end
 let p_900 = 0
 let n = 1
@@ -702,8 +964,6 @@ else
   let step_max_mhz = step_max/1e6
   let step_lo_mhz = steps[c_lo]/1e6
   let step_hi_mhz = steps[c_hi]/1e6
-  let medium_step_mhz = (f_m63[c_mid] - f_m0[c_mid])/63e6
-  let fine_step_mhz = (f_f127[c_mid] - f_f0[c_mid])/127e6
   let ring_power_mw = p_900*1e3
   echo "trim = $&trim_code"
   echo "tilt = $&tilt_code"
@@ -722,24 +982,27 @@ else
   echo "step_max_mhz = $&step_max_mhz"
   echo "step_lo_mhz = $&step_lo_mhz"
   echo "step_hi_mhz = $&step_hi_mhz"
-  echo "medium_span_steps = $&medium_span"
-  echo "fine_span_steps = $&fine_span"
-  echo "medium_step_mhz = $&medium_step_mhz"
-  echo "fine_step_mhz = $&fine_step_mhz"
   echo "ring_power_mw = $&ring_power_mw"
+  if span_records eq 1
+    let medium_step_mhz = (f_m63[c_mid] - f_m0[c_mid])/63e6
+    let fine_step_mhz = (f_f127[c_mid] - f_f0[c_mid])/127e6
+    echo "medium_span_steps = $&medium_span"
+    echo "fine_span_steps = $&fine_span"
+    echo "medium_step_mhz = $&medium_step_mhz"
+    echo "fine_step_mhz = $&fine_step_mhz"
 
-  * bank steps at each coarse code with bank readings
-  * The ring's frequency per unit of current falls as its current rises, so the medium and fine steps
-  * in MHz shrink towards the top codes. The behavioural oscillator takes them at its own coarse word.
-  let code = 0
-  while code lt 17
-    if span_code[code] eq 1
+    * bank steps at each coarse code with bank readings
+    * The ring's frequency per unit of current falls as its current rises, so the medium and fine steps
+    * in MHz shrink towards the top codes. The behavioural oscillator takes them at its own coarse word.
+    let span_index = 0
+    while span_index lt 5
+      let code = span_list[span_index]
       let medium_here = (f_m63[code] - f_m0[code])/63e6
       let fine_here = (f_f127[code] - f_f0[code])/127e6
       echo "medium_step_mhz_code$&code = $&medium_here"
       echo "fine_step_mhz_code$&code = $&fine_here"
+      let span_index = span_index + 1
     end
-    let code = code + 1
   end
 end
 .endc

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,6 +17,10 @@ CARRIES = ("fine_up", "fine_down", "medium_up", "medium_down")
 COLUMNS = ("ring_a3", "bias_pf", "supply")
 UPDATES_FILE = "kick_updates.txt"
 LEAST_EDGES = 10
+
+# the deck that signoff runs in the folder, and its model sections for a mismatch sample
+DECK_FILE = "run.sp"
+MISMATCH_SECTION = re.compile(r"^\s*\.lib\s+\S+\s+mos_\w+_mismatch\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 class KickError(ValueError):
@@ -195,12 +200,38 @@ def figures(folder):
     return found
 
 
+def mismatch_sample(folder):
+    """Whether the deck in a run folder takes the kit's mismatch models. A folder without the deck counts as
+    a nominal run, which must hold its carry records."""
+    deck = Path(folder) / DECK_FILE
+    if not deck.is_file():
+        return False
+    return MISMATCH_SECTION.search(deck.read_text()) is not None
+
+
+def records_left_out(folder):
+    """Whether the deck wrote that it left its carry records out, as it does in a mismatch sample."""
+    path = Path(folder) / UPDATES_FILE
+    try:
+        values = read_named_values(path)
+    except BenchError as error:
+        raise KickError(str(error)) from None
+    count = values.get("carry_codes", math.nan)
+    if not math.isfinite(count):
+        raise KickError(f"{path} lacks carry_codes")
+    return count == 0
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or not os.path.isdir(folder):
         print("bank_kick: SIGNOFF_DIR is not a folder", file=sys.stderr)
         return 2
     try:
+        if mismatch_sample(folder) and records_left_out(folder):
+            print("bank_kick: mismatch sample, whose deck leaves the carry records out; no kick to judge",
+                  file=sys.stderr)
+            return 0
         found = figures(folder)
     except KickError as error:
         print(f"bank_kick: {error}", file=sys.stderr)

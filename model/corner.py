@@ -65,10 +65,22 @@ def require(found, names, bench):
     return found
 
 
-def measure_dco(corner):
-    """Trim search and code table, by the product's order, from benches/dco.sp."""
+def measure_dco(corner, carry_records=None):
+    """Trim search and code table, by the product's order, from benches/dco.sp.
+
+    The model bench reads no carry kick, so unless told otherwise its run of the deck leaves the carry
+    records out, through the deck's own switch.
+    """
+    if carry_records is None:
+        carry_records = sys.argv[1:2] != ["model"]
+    body = ngspice.deck_body(ROOT / "benches" / "dco.sp")
+    if not carry_records:
+        switch = "let carry_records = 1"
+        if body.count(switch) != 1:
+            raise SystemExit(f"dco.sp holds {body.count(switch)} lines '{switch}', not one")
+        body = body.replace(switch, "let carry_records = 0")
     names = ["trim", "tilt", "c_mid", "medium_step_mhz", "fine_step_mhz"] + [f"f_code{n}" for n in range(17)]
-    return require(corner.run("dco.sp", "dco"), names, "dco.sp")
+    return require(corner.run("dco.sp", "dco", body=body), names, "dco.sp")
 
 
 def measure_kicks(corner):

@@ -1,3 +1,6 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -250,3 +253,60 @@ def test_main_fails_without_figures(tmp_path, monkeypatch, capsys):
     assert "fewer than" in captured.err
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
     assert bank_kick.main() == 2
+
+
+# mismatch samples, whose deck leaves the carry records out
+
+CASES = Path(__file__).parent / "cases"
+
+
+def left_out(folder, deck):
+    (folder / bank_kick.UPDATES_FILE).write_text(f"settle_lines = {SETTLE:.10e}\ncarry_codes = 0\n")
+    if deck:
+        shutil.copy(CASES / deck, folder / bank_kick.DECK_FILE)
+
+
+def test_the_deck_tells_a_sample_from_the_nominal_run(tmp_path):
+    assert not bank_kick.mismatch_sample(tmp_path)
+    shutil.copy(CASES / "dco_deck_nominal.sp", tmp_path / bank_kick.DECK_FILE)
+    assert not bank_kick.mismatch_sample(tmp_path)
+    shutil.copy(CASES / "dco_deck_mismatch.sp", tmp_path / bank_kick.DECK_FILE)
+    assert bank_kick.mismatch_sample(tmp_path)
+
+
+def test_a_sample_without_records_prints_no_figure(tmp_path, monkeypatch, capsys):
+    left_out(tmp_path, "dco_deck_mismatch.sp")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bank_kick.main() == 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "mismatch sample" in captured.err
+
+
+@pytest.mark.parametrize("deck", ["dco_deck_nominal.sp", None])
+def test_a_nominal_run_without_records_fails(tmp_path, monkeypatch, capsys, deck):
+    left_out(tmp_path, deck)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bank_kick.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "0 carry records" in captured.err
+
+
+def test_a_sample_without_its_update_file_fails(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "dco_deck_mismatch.sp", tmp_path / bank_kick.DECK_FILE)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bank_kick.main() == 1
+    assert "missing" in capsys.readouterr().err
+    (tmp_path / bank_kick.UPDATES_FILE).write_text(f"settle_lines = {SETTLE:.10e}\n")
+    assert bank_kick.main() == 1
+    assert "carry_codes" in capsys.readouterr().err
+
+
+def test_a_sample_with_records_is_judged(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, {11: RECORD_B})
+    shutil.copy(CASES / "dco_deck_mismatch.sp", tmp_path / bank_kick.DECK_FILE)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bank_kick.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["kick_medium_ui"]) == pytest.approx(0.025, abs=5e-5)
