@@ -172,16 +172,14 @@ let span_records = 1
 * after settle_start, with a step limit of a fiftieth of its period. A switch inside a run kicks the unit
 * line and ictl, which then recover with a time constant near 6 ns: 10 ns after a coarse step the ring
 * still read 0.2 MHz slow at code 16, and 10 ns after fine 0 to 127 its fine span still read 1 % small.
-* A switch also leaves slower nodes off, so that a reading 30 ns after a step still carries some tenths
-* of a MHz from the run's earlier switches. From an operating point the ring reads its settled frequency
-* within 0.01 MHz 4 ns on, and holds it over 100 ns, when ictl is held 3 mV (ictl_lift) above its running
-* mean. Held at the mean it reads 0.02 to 0.04 MHz fast. The running mean follows the frequency alone
-* (0.15 mV a MHz at tt, whichever bank sets the current), so each run takes it from the readings nearest
-* in frequency, and runs again from its own level when that was more than level_tolerance off. The ring
-* node and the buffer input start at their levels too, although 20 mV on the buffer input moved the ring
-* by less than 0.003 MHz.
-* With trap, 40 ps steps read code 16 2.8 MHz (0.25 %) slow against 5 ps steps, and a fiftieth of the
-* period 0.05 % slow, alike at every code, so the steps read true.
+* From an operating point the ring reads its settled frequency within 0.01 MHz 4 ns on, and holds it over
+* 100 ns, when ictl is held 3 mV (ictl_lift) above its running mean. Held at the mean it reads 0.02 to
+* 0.04 MHz fast. The running mean follows the frequency alone (0.15 mV a MHz at tt, whichever bank sets
+* the current), so each run takes it from the readings nearest in frequency, and runs again from its own
+* level when that was more than level_tolerance off. The buffer input starts at its level too, although
+* 20 mV on it moved the ring by less than 0.003 MHz.
+* With trap, 40 ps steps read code 16 2.8 MHz (0.25 %) slow against 5 ps steps, and in tt sample 7 they
+* read the step at c_hi 2 MHz large. A fiftieth of the period reads 0.05 % slow at every code.
 let settle_start = 4e-9
 let settle_lines = 5e-9
 let least_steps = 50
