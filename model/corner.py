@@ -69,10 +69,17 @@ def require(found, names, bench):
     return found
 
 
-def measure_dco(corner):
-    """Trim search and code table, by the product's order, from benches/dco.sp."""
+def measure_dco(corner, carry_records=True):
+    """Trim search and code table, by the product's order, from benches/dco.sp, with the carry records
+    left out through the deck's own switch when carry_records is false."""
+    body = ngspice.deck_body(ROOT / "benches" / "dco.sp")
+    if not carry_records:
+        switch = "let carry_records = 1"
+        if body.count(switch) != 1:
+            raise SystemExit(f"dco.sp holds {body.count(switch)} lines '{switch}', not one")
+        body = body.replace(switch, "let carry_records = 0")
     names = ["trim", "tilt", "c_mid", "medium_step_mhz", "fine_step_mhz"] + [f"f_code{n}" for n in range(17)]
-    return require(corner.run("dco.sp", "dco"), names, "dco.sp")
+    return require(corner.run("dco.sp", "dco", body=body), names, "dco.sp")
 
 
 def measure_kicks(corner):
@@ -540,7 +547,9 @@ def main(argv):
     if argv[1] == "model":
         from model import loop_model, noise
         try:
-            figures = loop_model.bench(corner, measure_dco(corner), measure_tdc(corner), preset)
+            # the model reads no carry kick
+            figures = loop_model.bench(corner, measure_dco(corner, carry_records=False), measure_tdc(corner),
+                                       preset)
         except (KeyError, loop_model.ModelError, noise.NoiseError) as error:
             raise SystemExit(f"model bench: {error}")
         for name, value in figures.items():
