@@ -45,12 +45,11 @@ def test_a_deck_without_a_single_switch_fails(monkeypatch, text):
         corner.measure_dco(FakeCorner(), carry_records=False)
 
 
-def test_missing_figures_fail(monkeypatch):
+def test_missing_figures_fail():
     class Short(FakeCorner):
         def run(self, *args, **kwargs):
             return {"trim": 15.0}
 
-    monkeypatch.setattr(sys, "argv", ["model/corner.py", "loop"])
     with pytest.raises(SystemExit, match="tilt"):
         corner.measure_dco(Short())
 
