@@ -281,8 +281,9 @@ drawn by ``model/plot_tuning.py``).
 
 .. image:: lock_transient.png
 
-Lock from a phase offset at FCW 18 and tt (settling run and transistor run, loop bench of the CI run of commit
-ad10ed0, extracted core).
+Lock at FCW 18 and tt: the settling run from a 0.25 UI phase error on the behavioural DCO, the transistor run
+started in lock and its twin stepped by one medium code (loop bench, ``signoff sim`` of commit 4522490,
+extracted core, drawn by ``model/plot_lock.py``).
 
 .. image:: phase_noise.png
 
