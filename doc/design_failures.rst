@@ -232,7 +232,8 @@ lock. A copy of that run continued to 60 cycles locked at 420 ns. The settling r
 Notes of their own
 ------------------
 Longer failures have their own notes: the bank span readings of the dco bench
-(``doc/failure_bank_span_reading.rst``), the coarse step under mismatch (``doc/failure_coarse_mismatch.rst``),
+(``doc/failure_bank_span_reading.rst``) and its run time and step count (``doc/failure_dco_bench_time.rst``),
+the coarse step under mismatch (``doc/failure_coarse_mismatch.rst``),
 the transistor loop at ss and ff and the agreement (``doc/failure_loop_corners.rst``), the jitter estimate and
 its attempts (``doc/failure_jitter.rst``), the bank carries, with the dump into vdda, the medium carry's four
 designs and the switches that starved their cells at ss (``doc/failure_bank_carry.rst``), the phase sweep

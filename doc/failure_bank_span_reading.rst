@@ -64,3 +64,5 @@ half width was run again at all three corners. It printed a medium span of 1.29 
 at ss_125C_1v14 and 1.36 at ff_m40C_1v26, against the floor of 2, in 3.9, 3.2 and 4.1 minutes of CPU time.
 The healthy circuit gave 2.81, 2.84 and 3.09 steps for the medium span and 2.64, 3.75 and 2.71 for the fine
 span in the runs without mismatch of that note.
+
+The bank readings now run from operating points of their own (``doc/failure_dco_bench_time.rst``).
