@@ -263,7 +263,8 @@ let secant = 0
 let found = 0
 let last = 0
 
-* the coarse sweep, then the banks at mid-scale and their own bank codes
+* the coarse sweep at mid-scale, then medium 0 and 63 at fine mid-scale and fine 127 and 0 at medium 32
+* at each bank code
 let sweep_code = 0
 let span_list = vector(5)
 let span_list[0] = 0
