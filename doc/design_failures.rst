@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Failures met while the blocks and benches were built, each with its cause and fix. Figures name their run. Longer
-failures have their own notes: the bank span readings of the dco bench (``doc/failure_bank_span_reading.rst``),
+failures have their own notes: the bank span readings of the dco bench (``doc/failure_bank_span_reading.rst``)
+and its run time and step count (``doc/failure_dco_bench_time.rst``),
 the coarse step under mismatch (``doc/failure_coarse_mismatch.rst``), the transistor loop at ss and ff and the
 agreement (``doc/failure_loop_corners.rst``), the transistor run's start in lock (``doc/failure_loop_start.rst``),
 the jitter estimate and the quiet chain
