@@ -30,4 +30,5 @@ After the search and cell changes of ``doc/failure_coarse_mismatch.rst``, ``sign
 dco --samples 0`` on the schematic, with the medium mirror at half width, printed a medium span of 1.29, 1.34 and
 1.36 steps at tt, ss and ff against the floor of 2, in 3.9, 3.2 and 4.1 minutes of CPU. The healthy circuit gave
 2.81, 2.84 and 3.09 steps for the medium span and 2.64, 3.75 and 2.71 for the fine span.
+
 Each reading is now a run of its own from an operating point (``doc/failure_dco_bench_time.rst``).

@@ -12,10 +12,10 @@ and the fine word by 18 codes (scratch run of the same deck at tt, schematic ban
 
 Cause
 -----
-Two things put the transistors off the settled words. The dco bench reads its code table with a 40 ps step
-limit, while the loop deck runs at 20 ps, which d_cosim's output delay sets. At the settled words (11, 40, 95)
+Two things put the transistors off the settled words. The dco bench read its code table with a 40 ps step
+limit (``doc/failure_dco_bench_time.rst``), while the loop deck runs at 20 ps, which d_cosim's output delay sets. At the settled words (11, 40, 95)
 and tt the ring read 900.30, 901.07, 901.60, 901.90 and 901.94 MHz at 40, 30, 20, 10 and 5 ps (scratch runs of
-the dco environment), so the table reads the ring about 0.15 % slow at the loop's step, 15 fine codes. The ckv
+the dco environment), so the table read the ring about 0.15 % slow at the loop's step, 15 fine codes. The ckv
 buffer's coupling capacitor also took its charge with ring node a3 at mid-supply, and CKV ran 0.3 % slow for the
 first 20 ns while the buffer's input settled.
 
