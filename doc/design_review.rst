@@ -391,9 +391,12 @@ calibration through the filtered lines and stands in ``signoff/pending`` as ``fi
        (84 and 474 here). Each dco bench run took 12 to 15 minutes and ran 25 times, the loop bench 44 to 50
        minutes a corner, and the faults 36.5 minutes after the rows.
      - CI past its limit, nothing lands
-     - The dco bench reads fewer periods a code and needs fewer trim passes, and mismatch samples skip the
-       bank spans and carry records, which no row judges with samples. The transistor runs start in lock
-       and run 15 reference cycles (ten after the realignment) instead of 18. The faults stay on the
+     - The dco bench reads each frequency over two periods in a run of its own, from an operating point at
+       the running levels and at 50 steps a cycle, and its searches start at the corners' codes and follow
+       the slope of their last two trials (``doc/failure_dco_bench_time.rst``). A mismatch sample, told
+       apart by two equal devices that differ only under the mismatch models, skips the bank spans and
+       carry records, which no row judges with samples, and the model bench skips the carry records. The
+       transistor runs start in lock and run 15 reference cycles instead of 18. The faults stay on the
        shortest benches that show them.
      - Wall and CPU time of the last clean-clone CI run in the README, bench times in
        ``doc/design_failures.rst``.
