@@ -121,7 +121,7 @@ Results
 -------
 
 Figures by corner (tt 1.20 V 25 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C), with the bench that made them and
-their source, from the clean-clone CI run of commit ad10ed0 (the ring and coarse DAC rows from the same run
+their source, from the clean-clone CI run of commit 1f9d0ba (the ring and coarse DAC rows from the same run
 of ``signoff/dco_core.toml``). "Extracted core" means the drawn
 ring and coarse DAC from their extracted layouts (capacitance only) with every other block as its schematic.
 The README's results table lists the same figures.
@@ -136,33 +136,33 @@ The README's results table lists the same figures.
      - limit
      - source
    * - lowest frequency, code 0 (MHz)
-     - 329.4
-     - 335.5
-     - 315.7
+     - 329.6
+     - 335.6
+     - 316.0
      - ≤ 450
      - dco bench, extracted core
    * - highest frequency, code 16 (MHz)
-     - 1124.4
-     - 1130.4
-     - 1114.0
+     - 1127.3
+     - 1132.6
+     - 1108.8
      - ≥ 900
      - dco bench, extracted core
    * - coarse step, nominal (MHz)
-     - 49.2–49.9
-     - 49.1–50.0
-     - 49.1–50.4
+     - 49.5–49.9
+     - 49.2–50.0
+     - 49.1–49.7
      - 44 to 56
      - dco bench, extracted core
    * - coarse step, 8 mismatch seeds (MHz)
-     - 47.3–51.3
-     - 48.3–51.4
-     - 48.1–52.1
+     - 48.4–51.4
+     - 48.4–51.4
+     - 48.1–52.4
      - 44 to 56
      - dco bench, extracted core
    * - phase cost of a fine / medium carry, worst at 450 and 900 MHz (UI)
-     - 0.0018 / 0.0044
-     - 0.0020 / 0.0037
-     - 0.0020 / 0.0026
+     - 0.0016 / 0.0026
+     - 0.0020 / 0.0040
+     - 0.0020 / 0.0012
      - ≤ 0.005 (project row)
      - dco bench, extracted core
    * - unstarved ring (MHz)
@@ -190,20 +190,20 @@ The README's results table lists the same figures.
      - 0
      - phase bench, schematic
    * - fine-gear bandwidth, 450 / 900 MHz (MHz)
-     - 1.04 / 1.04
-     - 1.00 / 0.99
-     - 1.08 / 1.11
+     - 1.05 / 1.04
+     - 0.99 / 0.99
+     - 1.12 / 1.13
      - 0.75 to 1.25
      - model bench, fitted to the extracted core
    * - fine-gear peaking, 450 / 900 MHz (dB)
      - 1.22 / 1.22
      - 1.25 / 1.26
-     - 1.19 / 1.18
+     - 1.17 / 1.17
      - ≤ 2
      - model bench, fitted to the extracted core
    * - integrated jitter, 900 MHz, estimate (ps)
-     - 10.8
-     - 11.7
+     - 11.0
+     - 11.0
      - 10.9
      - ≤ 15 at tt
      - model bench, noise budget on the extracted core
@@ -212,13 +212,13 @@ The README's results table lists the same figures.
      - 49.8 / 49.6
      - 50.0 / 50.0
      - 45 to 55 (project rows)
-     - outbuf bench, schematic, ``signoff sim`` of commit 45c9aaf
+     - outbuf bench, schematic
    * - slower 20 % to 80 % edge at the stub end, 900 MHz (ps)
      - 84.4
      - 102.4
      - 72.3
      - ≤ 111 (project row)
-     - outbuf bench, schematic, ``signoff sim`` of commit 45c9aaf
+     - outbuf bench, schematic
 
 The closed-loop figures on transistors (lock, reference spur, power) are given in the README's results table,
 with the run that made each, and the loop bench is described in ``doc/failure_loop_corners.rst``. The jitter
@@ -242,34 +242,35 @@ hops up and then back.
      - ss (µs)
      - ff (µs)
    * - FCW 9 to 18 (450 to 900 MHz)
-     - 0.80
-     - 0.54
-     - 0.70
+     - 0.78
+     - 0.86
+     - 0.46
    * - FCW 18 to 9 (900 to 450 MHz)
-     - 0.66
-     - 0.70
-     - 0.76
+     - 0.78
+     - 1.06
+     - 0.68
    * - FCW 18 to 9.37
-     - 0.62
-     - 0.74
-     - 0.96
+     - 0.44
+     - 0.68
+     - 0.92
    * - FCW 9.37 to 18
-     - 0.70
-     - 0.54
-     - 0.70
+     - 0.78
+     - 0.82
+     - 0.46
    * - FCW 13 to 13.37
+     - 1.00
+     - 1.04
      - 0.70
-     - 0.98
-     - 0.90
    * - FCW 13.37 to 13
-     - 0.68
-     - 0.98
-     - 0.68
+     - 0.46
+     - 0.72
+     - 0.62
 
-Every hop comes from the model bench's ``signoff sim`` run, on the oscillator fitted to the extracted core at each
-corner (``model.hop_up_us``, ``model.hop_down_us``, ``model.hop_18_to_9p37_us`` and the like), and every hop
-settled. The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and 18 to 9.37 around the
-fitted models in the committed fits, and every hop settles within 300 kHz in 0.22 to 0.72 µs.
+Every hop comes from the model bench of the clean-clone CI run of commit 1f9d0ba, on the oscillator fitted to
+the extracted core at each corner (``model.hop_up_us``, ``model.hop_down_us``, ``model.hop_18_to_9p37_us`` and
+the like), and every hop settled. The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and
+18 to 9.37 around the fitted models in the committed fits, and every hop settles within 300 kHz in 0.22 to 0.72
+µs.
 
 Plots
 -----

@@ -285,30 +285,30 @@ independent of the history.
 
 Run time of the benches
 -----------------------
-The transistor loop run costs about 8 s of CPU time a nanosecond at tt, and the sign-off run's time was at first
-not known bench by bench (design review F11). CPU time of one run on one thread, on a machine shared with other
-runs, measured on the first control chain and not measured again on the quiet chain:
+The clean-clone CI run of commit ad10ed0 took 84 minutes of wall time and 474 CPU-minutes on 8 cores, and one
+on a slower host 150.5 minutes and 851 CPU-minutes: each dco bench run took 6 to 15 minutes and ran about 31
+times, the loop bench 44 to 60 minutes a corner, and the faults 22 to 36.5 minutes after the rows. The dco bench
+now reads each frequency in a run of its own (``doc/failure_dco_bench_time.rst``), mismatch samples skip the
+bank spans and carry records, and the transistor runs start in lock and run 15 reference cycles
+(``doc/failure_loop_start.rst``). The clean-clone CI run of commit 1f9d0ba took 43.5 minutes of wall time and
+236 CPU-minutes, the rows 32 minutes and the faults 10.6 after them. Wall time of each bench in that run, with
+every core busy for most of it (from its run folder's files):
 
-.. table:: CPU time of one run, first control chain
+.. table:: Wall time of each bench, clean-clone CI run of commit 1f9d0ba
 
-   ===========================================================  ============  ============  ============
-   bench                                                        tt            ss            ff
-   ===========================================================  ============  ============  ============
-   ``dco.sp``, one sample                                       174 s         162 s         282 s
-   ``dco.sp`` on the extracted ring and coarse DAC, one sample  393 s         373 s         354 s
-   ``tdc.sp``                                                   67 s          75 s          71 s
-   ``phase.sp``                                                 938 s         1268 s        931 s
-   model bench (dco, tdc, hops, noise at tt)                    8.7 min       8.6 min       9.2 min
-   loop settling run, 60 cycles                                               about 2 min
-   loop transistor run and its stepped twin, 18 cycles, each    about 25 min  about 22 min  about 25 min
-   the same on the extracted core, each                         about 35 min
-   logic bench (79 cases)                                       3.3 min
-   coarse DAC bench, extracted                                  2.9 min                     3.1 min
-   ===========================================================  ============  ============  ============
-
-In the CI run of commit 7e1ce21, with every core busy, the phase bench took 19, 25 and 17 minutes of wall time at
-tt, ss and ff against its 30, and the loop bench on the extracted core 42, 41 and 47 minutes against its 100. The
-quiet chain's clean-clone CI run of commit 0640ba6 took 76 minutes of wall time on 8 cores, with the transistor
-loop runs on the extracted core setting the time. With the lean logic the clean-clone CI run of commit ad10ed0
-took 84 minutes of wall time and 474 minutes of CPU: the flow bench 10.5 minutes, the loop bench at ff about 60,
-and the faults group 22 minutes after the rows.
+   ========================================  ========  ========  ========
+   bench                                     tt        ss        ff
+   ========================================  ========  ========  ========
+   dco, nominal                              3.4 min   3.4 min   3.6 min
+   dco, mismatch sample (mean of 24)         1.4 min
+   tdc                                       0.5 min   0.5 min   0.4 min
+   phase                                     9.1 min   12.3 min  8.8 min
+   outbuf                                    0.1 min   0.2 min   0.1 min
+   model (dco, tdc, hops, noise)             5.8 min   5.8 min   5.7 min
+   loop (dco to the transistor pair)         19.9 min  19.8 min  20.6 min
+   logic (111 cases, reset test)             1.5 min
+   flow                                      11.5 min
+   fault fine_dac_ratio, three corners       10.6 min
+   fault medium_mirror_half, three corners   5.6 min
+   fault logic_duty_numerator                1.2 min
+   ========================================  ========  ========  ========

@@ -25,56 +25,47 @@ FREF ─┬─► retimer ─CKR─► VPA sample                     ▼
 
 ## Results
 
-Each figure names its corner (tt 1.20 V 25 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C), the bench that made it and
-its source. "Extracted core" means the drawn ring and coarse DAC from their extracted layouts (capacitance
-only) with every other block as its schematic, "schematic" the transistor netlists in `spice/` with estimated
-wire loads, and "model" the loop model or the logic around the fitted real-number models. Every row comes from
-the clean-clone CI run of commit ad10ed0 (the jitter rows from the model bench's noise estimate on the same
-netlists) unless it says otherwise.
+Corners are tt 1.20 V 25 °C, ss 1.14 V 125 °C and ff 1.26 V −40 °C, and every row but the area comes from the
+clean-clone CI run of commit 1f9d0ba. "Extracted core" means the drawn ring and coarse DAC from their extracted layouts
+(capacitance only) with every other block as its schematic, "schematic" the netlists in `spice/` with estimated
+wire loads, and "model" the loop model or the logic around the fitted real-number models.
 
 | figure | tt | ss | ff | limit | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency, code 0, medium and fine at mid-scale (MHz) | 329.4 | 335.5 | 315.7 | ≤ 450 | dco, extracted core |
-| highest frequency, code 16 (MHz) | 1124.4 | 1130.4 | 1114.0 | ≥ 900 | dco, extracted core |
-| coarse step within 450 to 900 MHz, nominal (MHz) | 49.2–49.9 | 49.1–50.0 | 49.1–50.4 | 44 to 56 | dco, extracted core |
-| coarse step with mismatch, 8 seeds (MHz) | 47.3–51.3 | 48.3–51.4 | 48.1–52.1 | 44 to 56 | dco, extracted core, fixed seeds |
-| medium span (coarse steps) | 3.18 | 3.02 | 2.92 | ≥ 2 | dco, extracted core |
-| fine span (medium steps) | 4.35 | 4.32 | 4.97 | ≥ 2 | dco, extracted core |
-| phase cost of a fine / medium carry, worst of both directions at 450 and 900 MHz (UI) | 0.0018 / 0.0044 | 0.0020 / 0.0037 | 0.0020 / 0.0026 | ≤ 0.005 (project row) | dco, extracted core |
+| frequency at code 0 / code 16, medium and fine at mid-scale (MHz) | 329.6 / 1127.3 | 335.6 / 1132.6 | 316.0 / 1108.8 | ≤ 450 / ≥ 900 | dco, extracted core |
+| coarse step within 450 to 900 MHz, nominal; with mismatch, 8 seeds (MHz) | 49.5–49.9; 48.4–51.4 | 49.2–50.0; 48.4–51.4 | 49.1–49.7; 48.1–52.4 | 44 to 56 | dco, extracted core, fixed seeds |
+| medium span (coarse steps) / fine span (medium steps) | 3.17 / 4.39 | 3.06 / 4.32 | 2.98 / 4.99 | ≥ 2 / ≥ 2 | dco, extracted core |
+| phase cost of a fine / medium carry, worst at 450 and 900 MHz (UI) | 0.0016 / 0.0026 | 0.0020 / 0.0040 | 0.0020 / 0.0012 | ≤ 0.005 (project row) | dco, extracted core |
 | unstarved ring, CKV loaded (MHz) | 6850 | 4753 | 9581 | ≥ 2700 | ring, extracted |
 | coarse DAC settling, nine codes up and down (ns) | 4 | 52 | 4 | ≤ 80 | coarse_dac, extracted |
-| TDC span (ps) | 1891 | 2663 | 1428 | ≥ 1111 | tdc, schematic |
-| TDC word bubbles | 0 | 0 | 0 | 0 | tdc, schematic |
+| TDC span (ps), word bubbles | 1891, 0 | 2663, 0 | 1428, 0 | ≥ 1111, 0 | tdc, schematic |
 | count slips over a FREF phase sweep, 20 points | 0 | 0 | 0 | 0 | phase, schematic |
-| fine-gear bandwidth, 450 / 900 MHz (MHz) | 1.04 / 1.04 | 1.00 / 0.99 | 1.08 / 1.11 | 0.75 to 1.25 | model, fitted to the extracted core |
-| fine-gear peaking, 450 / 900 MHz (dB) | 1.22 / 1.22 | 1.25 / 1.26 | 1.19 / 1.18 | ≤ 2 | model, fitted to the extracted core |
-| hop 450 to 900 MHz, within 300 kHz (µs) | 0.80 | 0.54 | 0.70 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| hop 900 to 450 MHz, within 300 kHz (µs) | 0.66 | 0.70 | 0.76 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
-| integrated jitter at 900 MHz, 10 kHz to 25 MHz, estimate (ps) | 10.8 | 11.7 | 10.9 | ≤ 15 at tt | model, noise budget from ring ISF and .noise on the extracted core |
-| free ring's L(1 MHz) at 900 MHz, estimate (dBc/Hz) | −94.3 | −93.7 | −94.0 | reported | model, as the line above |
-| settling run: lock from 0.25 UI in gear 0 | locked, 260 ns | locked, 240 ns | locked, 460 ns | ten cycles under 0.1 UI, within 300 kHz | loop, settling run: behavioural DCO around the real logic |
-| transistor run: count, sign, start (`loop.locked`) | 1 | 1 | 1 | 1 | loop, transistor run, extracted core |
-| reference spur at 900 MHz, last ten cycles (dBc) | −50.1 | −51.3 | −50.6 | ≤ −35 | loop, transistor run, extracted core |
-| largest spur up to 25 MHz at 900 MHz, last ten cycles (dBc, offset) | −35.7 at 7.5 MHz | −41.3 at 13.3 MHz | −34.0 at 7.5 MHz | reported | loop, transistor run, extracted core |
-| deterministic jitter of the noiseless transistor run, last ten cycles (ps rms) | 4.7 | 3.0 | 5.4 | reported | loop, transistor run, extracted core |
-| power at 900 MHz, both supplies (mW) | 3.06 | 2.96 | 3.12 | ≤ 20 (12 stretch) | loop, transistor run, extracted core |
-| CKV 10 to 20 ns against the last ten cycles (%) | −0.26 | −0.72 | −0.19 | within ±1 | loop, transistor run, extracted core |
-| fine word's answer to a one-code medium step, transistors against model (%) | 5.7 | 14.7 | 10.0 | ≤ 20 | loop, stepped transistor run against the fitted models |
-| logic testbench failures, 111 cases | 0 | | | 0 | logic, model |
-| logic outputs unknown after reset | 0 | | | 0 | logic (Icarus) |
-| worst setup slack, slow and fast corners, 5 % derate (ns) | 0.451 |  |  | ≥ 0 | flow, routed logic |
-| worst hold slack (ns) | 0.158 |  |  | ≥ 0 | flow, routed logic |
-| routing and antenna violations | 0 | | | 0 | flow, routed logic |
-| logic power at 50 MHz, estimate (mW) | 2.48 |  |  | reported | flow, gate-level activity of a lock and two hops |
-| output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | | | 45 to 55 (plan) | outbuf, schematic, an earlier `signoff sim` run |
-| drawn area, ring / coarse DAC (µm²) | 1753 / 7293 | | | reported | layout |
+| fine-gear bandwidth, 450 / 900 MHz (MHz) | 1.05 / 1.04 | 0.99 / 0.99 | 1.12 / 1.13 | 0.75 to 1.25 | model, fitted to the extracted core |
+| fine-gear peaking, 450 / 900 MHz (dB) | 1.22 / 1.22 | 1.25 / 1.26 | 1.17 / 1.17 | ≤ 2 | model, fitted to the extracted core |
+| hop 450 to 900 / 900 to 450 MHz, within 300 kHz (µs) | 0.78 / 0.78 | 0.86 / 1.06 | 0.46 / 0.68 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| integrated jitter at 900 MHz, 10 kHz to 25 MHz (ps) / free ring's L(1 MHz) (dBc/Hz), estimates | 11.0 / −94.2 | 11.0 / −94.3 | 10.9 / −94.0 | ≤ 15 at tt / reported | model, ring ISF and .noise on the extracted core |
+| settling run: lock from 0.25 UI in gear 0 (ns) | locked, 240 | locked, 220 | locked, 380 | ten cycles under 0.1 UI, within 300 kHz | loop, behavioural DCO around the real logic |
+| transistor runs started in lock: count, lock, step correction, start (`loop.locked`) | 1 | 1 | 1 | 1 | loop, transistor runs, extracted core |
+| fine word over the locked window (codes) | 78 (span 0) | 66 to 69 (span 3) | 56 (span 0) | within ±2 | loop, transistor run, extracted core |
+| reference spur at 900 MHz, locked window (dBc) | −70.8 | −59.3 | −78.4 | ≤ −35 | loop, transistor run, extracted core |
+| largest spur up to 25 MHz, locked window (dBc at MHz) | −100.0 at 11.0 | −38.7 at 7.5 | −82.0 at 13.6 | reported | loop, transistor run, extracted core |
+| deterministic jitter of the noiseless run, locked window (ps rms) | 0.15 | 2.90 | 0.09 | reported | loop, transistor run, extracted core |
+| power at 900 MHz, both supplies (mW) | 3.08 | 3.01 | 3.15 | ≤ 20 (12 stretch) | loop, transistor run, extracted core |
+| CKV 10 to 20 ns against the locked window (%) | 0.07 | 0.30 | 0.06 | within ±1 | loop, transistor run, extracted core |
+| fine word's answer to a one-code medium step, transistors against model (%) | 6.5 | 10.0 | 6.5 | ≤ 20 | loop, stepped twins |
+| logic testbench failures, 111 cases / outputs unknown after reset | 0 / 0 | | | 0 / 0 | logic, model and Icarus |
+| worst setup / hold slack, slow and fast corners, 5 % derate (ns); routing and antenna violations | 0.451 / 0.158; 0 | | | ≥ 0; 0 | flow, routed logic |
+| logic power at 50 MHz, estimate (mW) | 2.48 | | | reported | flow, gate-level activity of a lock and two hops |
+| output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | 49.8 / 49.6 | 50.0 / 50.0 | 45 to 55 (project row) | outbuf, schematic |
+| slower 20 % to 80 % stub-end edge at 900 MHz (ps) | 84.3 | 102.4 | 72.3 | ≤ 111 (project row) | outbuf, schematic |
+| area: analog blocks / logic cells / IP, estimate (µm²) | 184,400 / 186,226 / 370,700 | | | reported | `model/area.py` of commit 4e9a2e7: drawn blocks from layout, the rest from devices |
 
-The extracted core has Magic's parallel fingers merged by `layout/reduce_netlist.py` (`make extracted`), and
-`doc/layout.rst` compares it with the schematics. The loop bench locks a behavioural DCO around the real logic,
-then runs 18 reference cycles on transistors from the settled words, with a twin stepped by one medium code for
-the agreement (`doc/failure_loop_corners.rst`). Its spur search and deterministic jitter come from a noiseless
-transient and never measure random jitter. The plots come from the same CI run. The jitter budget is in
-`doc/failure_jitter.rst`, the routed logic in `doc/flow.rst`, and the failures in `doc/design_failures.rst`.
+The loop bench locks a behavioural DCO around the real logic, reads the settled words on transistors, and runs
+15 reference cycles on transistors started in lock at zero offset, with a twin stepped by one medium code for the
+agreement (`doc/failure_loop_corners.rst`). Spurs and deterministic jitter come from the last ten cycles of a
+noiseless transient and hold no random jitter. At ss one TDC step of the phase error moved the fine word by three
+codes there, which the spur search reads at 7.5 MHz. The area, jitter budget, routed logic and failures are in
+`doc/datasheet.rst`, `doc/failure_jitter.rst`, `doc/flow.rst` and `doc/design_failures.rst`.
 
 ## Set-up
 
@@ -84,27 +75,24 @@ make test    # unit tests, logic benches, then signoff run on each configuration
 ```
 
 Both need ngspice with the kit's OSDI models, Icarus Verilog, Verilator, Yosys, KLayout with its Python module,
-the kit under `$PDK_ROOT` and the `signoff` command, and the flow bench the stock OpenROAD flow in
-`$FLOW_HOME`. `make test` builds the layouts and their reduced extractions and runs `signoff run` on both
-configurations side by side. `make sim` prints each loop run's progress on stderr (`model/sim_progress.py`) and
-exits with signoff's status. On a fresh clone of commit 6872ddc it took 24 minutes of wall time and exited 0.
+the kit under `$PDK_ROOT`, the `signoff` command, and for the flow bench the stock OpenROAD flow in `$FLOW_HOME`.
+`make test` builds the layouts and their extractions and runs `signoff run` on both configurations side by side.
 
 ## Operation
 
-Setting the start-up bit of CTRL raises `bias_en`, waits 1024 reference cycles and calibrates (`cs_cal`) the
-trim, tilt, steps and CFW from counts of CKV and P_REF and DUTY from the TDC. The sequencer (`cs_seq`) presets
-the words from FCW and CFW, and the controller (`cs_aluc`) walks COARSE, MEDIUM and FINE with three gears.
-Every FCW write is a hop from a new preset. Details are in `doc/datasheet.rst` and `doc/registers.md`.
+The start-up bit of CTRL raises `bias_en`, waits 1024 reference cycles and calibrates (`cs_cal`) trim, tilt,
+steps and CFW from counts of CKV, and P_REF and DUTY from the TDC. The sequencer (`cs_seq`) presets the words
+from FCW and CFW, the controller (`cs_aluc`) walks COARSE, MEDIUM and FINE with three gears, and every FCW write
+is a hop from a new preset (`doc/datasheet.rst`, `doc/registers.md`).
 
 ## Sign-off and open items
 
 The sign-off command `signoff` is a tool this project needs. Only a last line of `SIGNOFF PASS` from `signoff
 run` is signed off, and `SIGNOFF OPEN` means that every failing row is on the pending list. `.ci/run` installs
-numpy and pytest (and klayout when `$PYTHON_EXE` lacks it), checks for the tools and runs `make test`. The last
-CI run, on a clean clone of commit ad10ed0 with an empty HOME, took 84 minutes of wall time and 474 minutes of
-CPU on 8 cores (the flow 10.5 of them, the loop bench at ff about 60, the faults 22 after it), and both
-configurations ended SIGNOFF PASS with every fault caught and `total_power_mw` at 5.54 mW against 20. signoff's
-table labels the catch_step figures "schematic" because that configuration is of kind models.
+numpy, pytest and klayout's module where missing, checks for the tools and runs `make test`. Its last run, on a
+clean clone of commit 1f9d0ba with an empty HOME, took 43.5 minutes of wall time and 236 CPU-minutes on 8 cores
+(the rows 32 minutes, set by the loop bench at about 20 a corner, then the faults 10.6), and both configurations
+ended SIGNOFF PASS, every fault caught and `total_power_mw` at 5.56 mW against 20.
 
 `signoff/pending` is the one list of what is still open, with each reason, and CI prints it:
 - `crossings-trim-range`, the trim on its lower rail when fast and hot (ff_125C_1v14);
@@ -115,9 +103,8 @@ table labels the catch_step figures "schematic" because that configuration is of
 
 ## Layout of the project
 
-`spice/` holds one subcircuit a block and `catch_step_analog` joining them, `benches/` the ngspice decks and
-their behavioural models, `rtl/` the loop logic, `tb/` the logic testbenches and the cosimulation wrapper,
-`model/` the command bench `corner.py`, the measurements and the gear model, `models/` the real-number models
-with their fits per corner, `layout/` the klayout.db scripts of the drawn cells, `flow/` the stock OpenROAD
-flow (`make flow`), `crossings/` the crossing corners (`make crossings`), `tests/` the pytest suites, `doc/`
-the datasheet, design review, notes and plots, and `signoff/` the configurations, limits and pending list.
+`spice/` holds one subcircuit a block and `catch_step_analog` joining them, `benches/` the ngspice decks, `rtl/`
+the logic, `tb/` its testbenches and the cosimulation wrapper, `model/` the command benches, measurements and
+gear model, `models/` the fitted real-number models, `layout/` the drawn cells, `flow/` the stock OpenROAD flow,
+`crossings/` the crossing corners, `tests/` the pytest suites, `doc/` the datasheet, notes and plots, and
+`signoff/` the configurations, limits and pending list.
