@@ -104,7 +104,8 @@ is not built yet; that part and its case stand in ``signoff/pending`` until it i
        the lock window could pass with no correction at all.
      - hides a loop that does not correct
      - A phase-offset register is added to R_R after realignment. The loop bench sets 0.25 UI, and lock is
-       judged only after some |PHE| above 0.2 UI.
+       judged only after some PHE magnitude above 0.2 UI. The settling run keeps that offset, while the
+       transistor runs now start in lock at zero offset (H2).
      - ``model/measure.lock_window`` and its tests; the loop bench's settling run.
    * - C4
      - The plan had no layout for the DCO core and coarse DAC, so every row could pass with nothing drawn.
