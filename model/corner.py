@@ -476,7 +476,7 @@ def check_lock(rows, ckv_edges, fref_edges, fcw=FCW_LOOP):
     margin = 0.5 / FREF
     inside = [row for row in rows if window[0] - margin <= row["t"] <= window[1] + margin]
     judged = [row for row in inside if row["t"] > window[0] + margin]
-    if first < 1 or inside[0]["cycle"] < aligned[0]["cycle"] or len(judged) != LOCK_CYCLES:
+    if first < 1 or not inside or inside[0]["cycle"] < aligned[0]["cycle"] or len(judged) != LOCK_CYCLES:
         return dict(realigned=0, count_ok=0, lock_ok=0, cycles_after=len(after) - 1)
 
     # right count: once realigned, every cycle's phase advance is FCW within a tenth of a cycle

@@ -99,6 +99,12 @@ def test_lock_needs_ten_cycles_after_realignment():
     assert (checked["realigned"], checked["count_ok"], checked["lock_ok"]) == (0, 0, 0)
 
 
+def test_lock_needs_trace_rows_inside_its_window():
+    rows = [row for row in locked_trace(cycles=15) if row["cycle"] <= 5]
+    checked = corner.check_lock(rows, ckv_edges(stop=330e-9), fref_edges(15))
+    assert (checked["realigned"], checked["count_ok"], checked["lock_ok"]) == (0, 0, 0)
+
+
 def test_lock_measures_start_error_frequency_and_spur():
     checked = corner.check_lock(locked_trace(), ckv_edges(start_f=904.5e6, spur_dbc=-40, stop=330e-9),
                                 fref_edges(15))
