@@ -100,7 +100,7 @@ def test_lock_needs_ten_cycles_after_realignment():
 
 
 def test_lock_needs_trace_rows_inside_its_window():
-    rows = [row for row in locked_trace(cycles=15) if row["cycle"] <= 5]
+    rows = [row for row in locked_trace(cycles=15, realign=3) if row["cycle"] <= 4]
     checked = corner.check_lock(rows, ckv_edges(stop=330e-9), fref_edges(15))
     assert (checked["realigned"], checked["count_ok"], checked["lock_ok"]) == (0, 0, 0)
 
