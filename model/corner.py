@@ -479,8 +479,7 @@ def check_lock(rows, ckv_edges, fref_edges, fcw=FCW_LOOP):
     if first < 1 or not inside or inside[0]["cycle"] < aligned[0]["cycle"] or len(judged) != LOCK_CYCLES:
         return dict(realigned=0, count_ok=0, lock_ok=0, cycles_after=len(after) - 1)
 
-    # right count: once realigned, every cycle's phase advance is FCW within a tenth of a cycle
-    count_ok = all(abs(row["fe"]) < 0.1 for row in after[1:])
+    count_ok = counts_right(rows)
 
     # in lock: every phase error of the window small, the mean frequency on FCW, the fine word still
     f_settled = measure.frequency(ckv_edges, *window)
@@ -513,11 +512,15 @@ def locked_run(folder, vdd):
     return checked
 
 
-def step_count(folder):
-    """Right count in the stepped run: once realigned, every cycle's phase advance within a tenth of FCW."""
-    rows = read_trace(Path(folder) / "trace.txt")
+def counts_right(rows):
+    """Right count: once realigned, every cycle's phase advance is FCW within a tenth of a cycle."""
     aligned = realigned(rows)
-    return int(bool(aligned) and all(abs(row["fe"]) < 0.1 for row in rows[rows.index(aligned[0]) + 1:]))
+    return bool(aligned) and all(abs(row["fe"]) < 0.1 for row in rows[rows.index(aligned[0]) + 1:])
+
+
+def step_count(folder):
+    """Right count in the stepped run."""
+    return int(counts_right(read_trace(Path(folder) / "trace.txt")))
 
 
 def correction_sign(response, step=AGREE_STEP_MEDIUM):
