@@ -239,7 +239,7 @@ end
 * reads c and c + 1 at the trial code.
 let trim_code = 0
 let tilt_code = 0
-let trim_first = 15
+let trim_first = 21
 let tilt_first = 12
 let trim_slope = 1.1e6
 let tilt_slope = 0.8e6
@@ -346,11 +346,11 @@ while phase lt 4
       let f_hi = f_one + 1.3*target
     else
       if phase eq 0
-        let f_pred = f_ref*((32 + trial)/(32 + trim_ref))^0.7
+        let f_pred = f_ref*((26 + trial)/(26 + trim_ref))^0.7
         let f_lo = 0.9*f_pred
         let f_hi = 1.05*f_pred
         * The first trial allows a ring at half the start's guess. At ss, 1.14 V and -40 C the ring ran
-        * at 267 MHz at trim 18 against the 510 MHz assumed here.
+        * at 267 MHz at trim 18 (of a trim then fixed at 21 units) against the 510 MHz assumed here.
         if pass eq 0
           let f_lo = 0.45*f_pred
         end
@@ -639,7 +639,7 @@ while phase lt 4
           if lo_f[trim_code] gt 0
             let f_ref = lo_f[trim_code]
           else
-            let f_ref = f_ref*((32 + trim_code)/(32 + trim_ref))^0.7
+            let f_ref = f_ref*((26 + trim_code)/(26 + trim_ref))^0.7
           end
         else
           let tilt_code = found

@@ -33,11 +33,12 @@ xbin bypass_n bypass vss vss sg13_lv_nmos w=0.15u l=0.13u
 xbn pd bypass pf vss sg13_lv_nmos w=0.5u l=0.13u
 xbp pd bypass_n pf vdda sg13_lv_pmos w=0.5u l=0.13u
 
-* trim legs, iu = (21 + t) / 42 of the nominal unit
-* Every leg unit has its own pmos switch at its source, held on for the 21 fixed units, so no leg loses
+* trim legs, iu = (15 + t) / 42 of the nominal unit, so the trim spans 0.36 to 1.86 of it: the fast, hot
+* die with bcs resistors needs about 19.5 units and the slow, cold die with wcs resistors about 69
+* Every leg unit has its own pmos switch at its source, held on for the 15 fixed units, so no leg loses
 * its drive to a switch as iref rises and every leg sees the same drop.
-xsl sl vss vdda vdda sg13_lv_pmos w=4u l=0.13u m=21
-xml iref pf sl vdda sg13_lv_pmos w=1.5u l=1u m=21 $ 0.5 of nominal
+xsl sl vss vdda vdda sg13_lv_pmos w=4u l=0.13u m=15
+xml iref pf sl vdda sg13_lv_pmos w=1.5u l=1u m=15 $ 0.36 of nominal
 xti0 tb0 t0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xtn0 tb0 t0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xs0 s0 tb0 vdda vdda sg13_lv_pmos w=4u l=0.13u m=1
