@@ -346,7 +346,8 @@ while phase lt 4
       let f_hi = f_one + 1.3*target
     else
       if phase eq 0
-        let f_pred = f_ref*((26 + trial)/(26 + trim_ref))^0.7
+        * c_lo's frequency went as the unit current (15 + trim) to the power 0.73 to 0.78 at the crossings
+        let f_pred = f_ref*((15 + trial)/(15 + trim_ref))^0.75
         let f_lo = 0.9*f_pred
         let f_hi = 1.05*f_pred
         * The first trial allows a ring at half the start's guess. At ss, 1.14 V and -40 C the ring ran
@@ -639,7 +640,7 @@ while phase lt 4
           if lo_f[trim_code] gt 0
             let f_ref = lo_f[trim_code]
           else
-            let f_ref = f_ref*((26 + trim_code)/(26 + trim_ref))^0.7
+            let f_ref = f_ref*((15 + trim_code)/(15 + trim_ref))^0.75
           end
         else
           let tilt_code = found
