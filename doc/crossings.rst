@@ -351,11 +351,24 @@ machine, and found ``sel``'s falling crossing at 450 MHz 30 ps after the calibra
 8 ps. It ran past the deck's 30 minutes at ``ss_125C_1v14``, and so did the other forms or they came within
 seconds of it, so the committed deck is unchanged and ``phase_slips`` at ``ss_m40C_1v14`` stays listed.
 
-The quiet chain at the temperature crossings
---------------------------------------------
-After the DCO's control chain was redesigned, the dco bench alone was run again at both temperature
-crossings on the extracted ring and coarse DAC, without mismatch (``signoff sim crossings/catch_step.toml
-dco --corner CORNER --samples 0``).
+The quiet chain and the trim span
+--------------------------------
+
+After the DCO's control chain was redesigned, the dco bench alone was run again at both temperature crossings on
+the extracted ring and coarse DAC, without mismatch. At slow and cold the trim ended inside its span (48 of 63,
+steps 49.6 to 51.3 MHz), where the first chain had compressed the top codes to 24 MHz with its trim on the upper
+rail. At fast and hot it ended on its lower rail (trim 0 of a span of 21 to 84 units), and the lowest cells
+stepped 54 to 56.6 MHz, over step_max's 56 MHz.
+
+The trim's span was then moved down, since neither end needed the old width: fast and hot needs about 18 unit
+currents and slow and cold about 68. ``spice/bias.sp`` now has 15 fixed leg units and the same 63 switched
+ones, so the trim spans 15 to 78 units of 1/42 of the nominal unit current. The margins then come out about
+equal in ratio at both ends (18 against 15, 78 against 68). The calibration's six-bit word, its search and its
+registers did not change. The dco bench's trim search predicts c_lo's frequency from ``15 + trim`` to the
+power 0.75, which the crossing runs gave as 0.73 to 0.78.
+
+All four crossings were run again with the committed bench (``python3 crossings/run.py --bench dco``, one run
+at a time, schematic bias and banks, extracted ring and coarse DAC, no mismatch). Every row held.
 
 .. list-table::
    :header-rows: 1
@@ -363,20 +376,34 @@ dco --corner CORNER --samples 0``).
    * - crossing
      - trim, tilt
      - code 0 / code 16 (MHz)
-     - coarse steps (MHz)
-     - medium / fine span
-   * - ss_m40C_1v14
-     - 48, 13
-     - 338.8 / 1140.3
-     - 49.6 to 51.3
-     - 3.64 / 3.51
-   * - ff_125C_1v14
-     - 0, 6
-     - 403.3 / 1231.5
-     - 49.1 to 56.6
-     - 3.51 / 4.35
+     - coarse steps, 450 to 900 MHz (MHz)
+     - medium / fine span (steps)
+     - CPU (s)
+   * - ``ss_m40C_1v14``
+     - 53, 12
+     - 294.5 / 1090.8
+     - 48.97 to 49.94
+     - 2.44 / 5.38
+     - 202
+   * - ``ff_125C_1v14``
+     - 3, 12
+     - 355.5 / 1151.3
+     - 48.75 to 50.45
+     - 3.04 / 4.72
+     - 158
+   * - ``ss_125C_1v14_bcs``
+     - 13, 12
+     - 340.7 / 1140.2
+     - 49.36 to 50.18
+     - 3.20 / 4.15
+     - 155
+   * - ``ff_m40C_1v26_wcs``
+     - 26, 11
+     - 319.3 / 1119.2
+     - 49.58 to 50.11
+     - 2.99 / 4.99
+     - 160
 
-At slow and cold the trim now ends inside its span and every step holds, where the first chain compressed
-the top codes to 24 MHz with its trim on the upper rail. At fast and hot the trim ends on its lower rail and
-the lowest six cells step 54 to 56.6 MHz, over step_max's 56 MHz at the two lowest. The trim's span must move
-down for that crossing, and it stays listed as crossings-trim-range.
+At the sign-off corners the same bench (``signoff sim signoff/catch_step.toml dco --samples 0``) ended at trim 21
+and tilt 11 at tt, 20 and 12 at ss and 17 and 11 at ff, with every nominal step between 49.1 and 50.1 MHz. The
+other benches of the crossing run do not use the bias and were not run again.

@@ -95,7 +95,6 @@ clean clone of commit 1f9d0ba with an empty HOME, took 43.5 minutes of wall time
 ended SIGNOFF PASS, every fault caught and `total_power_mw` at 5.56 mW against 20.
 
 `signoff/pending` is the one list of what is still open, with each reason, and CI prints it:
-- `crossings-trim-range`, the trim on its lower rail when fast and hot (ff_125C_1v14);
 - `crossings-phase-placement`, phase slips undecided at tap 4's falling crossing when slow and cold;
 - `fit-models-search`, a fitted trim scale extrapolated far from the searched codes;
 - `bypass-opening-shift`, the unit current's shift when the bias filter's bypass opens;
