@@ -374,6 +374,29 @@ The same review's cases G3, G8 and G12 concern the loop logic and the README. Th
        the calibrated steps, and the fine word across both gear shifts of its acquisition; model bench
        ``hop_up_us`` and ``hop_down_us`` at tt, ss and ff.
 
+The same review's cases G4, G7 and G11 concern the DCO at the crossings of the specification's ranges and the
+calibration that trims it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G4
+     - At ss, −40 °C and 1.14 V the coarse step fell to 24 MHz at the top codes with the tilt on its rail, and
+       the trim ended on a rail at both temperature crossings. With the quiet chain the slow, cold crossing
+       held, but at ff, 125 °C, 1.14 V and bcs passives the trim sat on its lower rail and the lowest cells
+       stepped up to 56.6 MHz against 56.
+     - blocks step rows inside the operating range
+     - The quiet chain's headroom stack holds the upper codes. The trim's fixed part went from 21 to 15 leg
+       units, so the trim spans 15 to 78 units and every crossing ends inside it (trim 3 to 53).
+     - ``python3 crossings/run.py --bench dco`` at the four crossings, every nominal step 48.7 to 50.5 MHz
+       (``doc/crossings.rst``); dco bench at tt, ss and ff.
+
 The third review read the quiet loop with a whole clean-clone sign-off run (cases H1 to H6). H3 is the open
 calibration through the filtered lines and stands in ``signoff/pending`` as ``fit-models-search`` and
 ``bypass-opening-shift``.
