@@ -80,6 +80,50 @@ module cs_dco_model (
     end
   endtask
 
+  // Unit current after a trim or tilt step, first order: the line lags, so a residue of settle_kick of the
+  // unit current is left on the side of the old word and decays with settle_tau_s. Residues of successive
+  // steps add. The frequency follows it in 10 ns steps until it falls under 1e-7.
+  real  settle_tau_s = 2.0e-6;
+  real  settle_kick = 0.005;
+  real  residue = 0.0;
+  real  residue_time = 0.0;
+  int   trim_held = -1;
+  int   tilt_held = -1;
+  event kicked;
+
+  function automatic real residue_at(input real at);
+    return residue * $exp(-(at - residue_time) / settle_tau_s);
+  endfunction
+
+  function automatic real kick_of(input int word, input int held);
+    if (held < 0 || word == held)
+      return 0.0;
+    return word > held ? -settle_kick : settle_kick;
+  endfunction
+
+  task automatic settle_words(input int trim_code, input int tilt_code, input real at);
+    real step;
+    step = kick_of(trim_code, trim_held) + kick_of(tilt_code, tilt_held);
+    residue = residue_at(at) + step;
+    residue_time = at;
+    trim_held = trim_code;
+    tilt_held = tilt_code;
+    if (step != 0.0)
+      -> kicked;
+  endtask
+
+  task automatic settle_off();
+    residue = 0.0;
+    trim_held = -1;
+    tilt_held = -1;
+  endtask
+
+  always @(kicked)
+    while (residue_at($realtime * 1.0e-9) > 1.0e-7 || residue_at($realtime * 1.0e-9) < -1.0e-7) begin
+      #10;
+      update();
+    end
+
   real now;
   int  code;
 
@@ -106,8 +150,10 @@ module cs_dco_model (
       check("coarse word not a thermometer code", coarse === 16'((32'd1 << code) - 1));
       check($sformatf("unknown bank or trim bit (trim %b tilt %b medium %b fine %b)", trim, tilt, medium_code, fine),
             !$isunknown({trim, tilt, medium_code, fine}));
-      frequency = word_frequency(code, int'(medium_code), int'(fine), int'(trim), int'(tilt));
+      settle_words(int'(trim), int'(tilt), now);
+      frequency = word_frequency(code, int'(medium_code), int'(fine), int'(trim), int'(tilt)) * (1.0 + residue);
     end else begin
+      settle_off();
       frequency = 0.0;
     end
     frequency_bits = $realtobits(frequency);

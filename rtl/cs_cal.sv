@@ -45,6 +45,9 @@ module cs_cal
   localparam int INDEX_W = $clog2(NT + 1);
   localparam int SUM_W = INDEX_W + 7;
   localparam int DIFFERENCE_W = CAL_COUNT_W + 1;
+  localparam int SETTLE_W = $clog2(CAL_SETTLE);
+  localparam int POSITION_W = $clog2(CAL_SLOT_CYCLES);
+  localparam int CYCLES_W = POSITION_W + 3;
 
   // six trim passes at c_lo, four tilt passes at c_hi, then the steps at c_lo, c_mid and c_hi
   localparam logic [3:0] PASS_TILT = 4'd6;
@@ -60,11 +63,10 @@ module cs_cal
 
   state_t                   state;
   logic [3:0]               pass;
-  logic                     upper;
-  logic [3:0]               settle;
-  logic [8:0]               cycles;
-  logic [CAL_COUNT_W-1:0]   total;
-  logic [CAL_COUNT_W-1:0]   first_total;
+  logic [SETTLE_W-1:0]      settle;
+  logic [CYCLES_W-1:0]      cycles;
+  logic [CAL_COUNT_W-1:0]   lower_total;
+  logic [CAL_COUNT_W-1:0]   upper_total;
   logic [CAL_COUNT_W-1:0]   period_total;
   logic [7:0]               count_previous;
   logic [DIFFERENCE_W-1:0]  raw_low;
@@ -119,15 +121,27 @@ module cs_cal
     end
   end
 
-  // edges counted over the window, from the held count of each sample
+  // Eight slots of a pass count c, c + 1, c + 1, c, c, c + 1, c + 1, c, so a settling tail common to both codes
+  // cancels to first order. The bank switches between unlike slots and waits CAL_SWITCH_SETTLE uncounted.
+  logic                    upper;
+  logic                    upper_next;
+  logic                    switching;
+  logic [CYCLES_W-1:0]     cycles_next;
+
+  assign upper = cycles[POSITION_W] ^ cycles[POSITION_W + 1];
+  assign cycles_next = cycles + 1'b1;
+  assign upper_next = cycles_next[POSITION_W] ^ cycles_next[POSITION_W + 1];
+  assign switching = upper_next != upper;
+
+  // edges counted over the slots, from the held count of each sample
   logic [7:0]              increment;
   logic [CAL_COUNT_W-1:0]  total_next;
   logic signed [DIFFERENCE_W-1:0] difference;
   logic                    within_target;
 
   assign increment = count - count_previous;
-  assign total_next = total + CAL_COUNT_W'(increment);
-  assign difference = $signed({1'b0, total}) - $signed({1'b0, first_total});
+  assign total_next = (upper ? upper_total : lower_total) + CAL_COUNT_W'(increment);
+  assign difference = $signed({1'b0, upper_total}) - $signed({1'b0, lower_total});
   assign within_target = difference <= $signed(DIFFERENCE_W'(CAL_CYCLES));
 
   // high and low times from the first two transitions of a sample
@@ -219,11 +233,10 @@ module cs_cal
     if (!rst_n) begin
       state <= IDLE;
       pass <= '0;
-      upper <= 1'b0;
       settle <= '0;
       cycles <= '0;
-      total <= '0;
-      first_total <= '0;
+      lower_total <= '0;
+      upper_total <= '0;
       period_total <= '0;
       count_previous <= '0;
       trim_code <= '0;
@@ -255,8 +268,8 @@ module cs_cal
           if (start) begin
             state <= SETTLE;
             pass <= '0;
-            upper <= 1'b0;
-            settle <= 4'(CAL_SETTLE);
+            cycles <= '0;
+            settle <= SETTLE_W'(CAL_SETTLE - 1);
             trim_code <= '0;
             tilt_code <= '0;
             fail <= 1'b0;
@@ -267,12 +280,15 @@ module cs_cal
         SETTLE: begin
           coarse <= pass_code + 5'(upper);
           medium_code <= pass == PASS_PERIOD ? PERIOD_MEDIUM : 6'(MEDIUM_MID);
-          settle <= settle - 1'b1;
-          cycles <= '0;
-          total <= '0;
-          if (settle == 4'd1)
+          if (settle == '0)
             state <= MEASURE;
-          if (!upper && (pass == PASS_MIDDLE || pass == PASS_PERIOD)) begin
+          else
+            settle <= settle - 1'b1;
+          if (cycles == '0) begin
+            lower_total <= '0;
+            upper_total <= '0;
+          end
+          if (cycles == '0 && (pass == PASS_MIDDLE || pass == PASS_PERIOD)) begin
             high_sum <= '0;
             low_sum <= '0;
             high_samples <= '0;
@@ -281,10 +297,17 @@ module cs_cal
         end
 
         MEASURE: begin
-          total <= total_next;
-          cycles <= cycles + 1'b1;
-          if (cycles == 9'(CAL_CYCLES - 1))
+          if (upper)
+            upper_total <= total_next;
+          else
+            lower_total <= total_next;
+          cycles <= cycles_next;
+          if (cycles == '1) begin
             state <= EVALUATE;
+          end else if (switching) begin
+            state <= SETTLE;
+            settle <= SETTLE_W'(CAL_SWITCH_SETTLE - 1);
+          end
           if (accumulate && both_edges) begin
             // a rising edge nearer the chain's start leaves a low interval behind it
             if (rising_index < falling_index) begin
@@ -299,11 +322,15 @@ module cs_cal
           end
         end
 
+        // the middle pass stores CFW on a first cycle here, marked by settle, and its step on the second
         EVALUATE: begin
-          settle <= 4'(CAL_SETTLE);
-          state <= SETTLE;
-          if (pass == PASS_PERIOD) begin
-            period_total <= total;
+          if (pass == PASS_MIDDLE && settle == '0) begin
+            settle <= SETTLE_W'(1);
+            store <= 3'd1;
+            value <= FCW_W'(lower_total) << (FCW_FRAC - 8);
+            period_total <= lower_total;
+          end else if (pass == PASS_PERIOD) begin
+            period_total <= lower_total;
             pass <= pass + 1'b1;
             if (enough_samples)
               state <= DIVIDE;
@@ -312,16 +339,10 @@ module cs_cal
             operation <= '0;
             asked <= 1'b0;
             fail <= !enough_samples;
-          end else if (!upper) begin
-            first_total <= total;
-            upper <= 1'b1;
-            if (pass == PASS_MIDDLE) begin
-              store <= 3'd1;
-              value <= FCW_W'(total) << (FCW_FRAC - 8);
-              period_total <= total;
-            end
           end else begin
-            upper <= 1'b0;
+            settle <= SETTLE_W'(CAL_SETTLE - 1);
+            cycles <= '0;
+            state <= SETTLE;
             pass <= pass + 1'b1;
             if (pass < PASS_TILT && within_target)
               trim_code <= trial_trim;

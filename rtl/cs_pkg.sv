@@ -70,12 +70,22 @@ package cs_pkg;
   localparam logic [4:0] CAL_C_MID = 5'd6;
   localparam logic [4:0] CAL_C_HI = 5'd10;
   localparam int CAL_CYCLES = 256;            // one CKV period per reference period counts 256
-  localparam int CAL_SETTLE = 8;
+  // each code counted in four slots of 64 cycles, as c, c + 1, c + 1, c twice
+  localparam int CAL_SLOT_CYCLES = 64;
+  // A trim or tilt step leaves a residue of about 0.5 % of the unit current on the bias line, settling with
+  // tau = 2 us (ss, wcs passives). In the interleaved slots a residue r at the first count moves the step at
+  // c_hi (900 MHz) by 309 r counts, so 256 cycles (2.56 tau) leave 1.54 e^-2.56 = 0.12 counts, under half a
+  // count. The residue left at 2.56 tau stays under 0.17 counts for any tau from 1 to 4 us.
+  localparam int CAL_SETTLE = 256;
+  // three cycles to the count and the coarse DAC's 80 ns after each coarse switch inside a pass
+  localparam int CAL_SWITCH_SETTLE = 8;
   localparam int CAL_RAIL_TOLERANCE = 5;      // 2 % of 256
   localparam int CAL_DUTY_SAMPLES = 64;
   localparam int CAL_COUNT_W = 14;            // 256 cycles at the top code's 1.3 GHz
   localparam int TILT_DEFAULT = 8;
-  // the trim legs' filtered gate line slews and settles to 0.1 % in under 14 us at every corner
+  // The trim legs' filtered gate line slews and settles to 0.1 % in under 14 us at every corner. 1024 cycles
+  // (20.5 us) and the first pass's CAL_SETTLE then leave under 1e-5 at the first count, 0.003 counts at c_hi,
+  // and a first-order start from zero with tau = 2 us needs only 387 cycles for half a count.
   localparam int BIAS_SETTLE = 1024;          // reference cycles after bias_en
 
   // modes

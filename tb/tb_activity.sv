@@ -4,7 +4,7 @@ module tb_activity;
   import cs_pkg::*;
 
   localparam int NT = 80;
-  localparam int COLD_START_LIMIT = 9000;
+  localparam int COLD_START_LIMIT = 16000;
   localparam int LOCK_LIMIT = 600;
   localparam int LOCKED_CYCLES = 250;
 

@@ -6,7 +6,7 @@ module tb_catch_step;
   parameter int NT = 80;
   localparam real FREF_HZ = 50.0e6;
   localparam int HOP_LIMIT = 150;          // 3 us
-  localparam int COLD_START_LIMIT = 9000;
+  localparam int COLD_START_LIMIT = 16000;
 
   // the models run on FREF moved by launch_ns, the logic on FREF moved by capture_ns
   logic fref = 1'b0;
@@ -124,6 +124,73 @@ module tb_catch_step;
            $sformatf("%0d cycles closed, %0d open, %0d wrong, bias_bypass %b", bypass_closed_cycles,
                      bypass_open_cycles, bypass_wrong_cycles, bias_bypass));
     clear_bypass();
+  endtask
+
+  // Each calibration pass's step in counts against the model's settled step at the pass's words. The error
+  // signed by the trim or tilt step before the pass (up positive) is what a settling tail adds.
+  localparam real COUNT_ERROR_LIMIT = 4.0;
+  localparam real KICK_ERROR_LIMIT = 1.5;
+  int  passes_checked = 0;
+  int  passes_kicked = 0;
+  real count_error_worst = 0.0;
+  real kick_error_sum = 0.0;
+  int  trim_before = -1;
+  int  tilt_before = -1;
+
+  always @(posedge clk)
+    if (rst_n && dut.calibration.state == 3'd3 && dut.calibration.pass <= 4'd12
+        && !(dut.calibration.pass == 4'd11 && dut.calibration.settle == 0)) begin
+      int  code;
+      int  trial_trim;
+      int  trial_tilt;
+      int  direction;
+      real truth;
+      real error;
+      code = int'(dut.calibration.pass_code);
+      trial_trim = int'(dut.calibration.trial_trim);
+      trial_tilt = int'(dut.calibration.trial_tilt);
+      truth = (dco.word_frequency(code + 1, 32, 64, trial_trim, trial_tilt)
+               - dco.word_frequency(code, 32, 64, trial_trim, trial_tilt)) * CAL_CYCLES / FREF_HZ;
+      error = real'(int'(dut.calibration.upper_total) - int'(dut.calibration.lower_total)) - truth;
+      direction = 0;
+      if (trim_before >= 0)
+        direction = (trial_trim > trim_before) - (trial_trim < trim_before) + (trial_tilt > tilt_before)
+                    - (trial_tilt < tilt_before);
+      passes_checked++;
+      count_error_worst = error > count_error_worst ? error : -error > count_error_worst ? -error : count_error_worst;
+      if (direction != 0) begin
+        passes_kicked++;
+        kick_error_sum += direction > 0 ? error : -error;
+      end
+      trim_before = trial_trim;
+      tilt_before = trial_tilt;
+    end
+
+  // reference cycles in calibration (sequencer state 2)
+  int calibration_cycles = 0;
+
+  always @(posedge clk)
+    if (rst_n && dut.sequence_state == 3'd2)
+      calibration_cycles++;
+
+  task automatic clear_counts();
+    calibration_cycles = 0;
+    passes_checked = 0;
+    passes_kicked = 0;
+    count_error_worst = 0.0;
+    kick_error_sum = 0.0;
+    trim_before = -1;
+    tilt_before = -1;
+  endtask
+
+  task automatic check_counts(input string name);
+    real kick_error;
+    kick_error = passes_kicked > 0 ? kick_error_sum / passes_kicked : 0.0;
+    report(name, passes_checked >= 13 && passes_kicked > 0 && count_error_worst <= COUNT_ERROR_LIMIT
+           && kick_error <= KICK_ERROR_LIMIT && kick_error >= -KICK_ERROR_LIMIT,
+           $sformatf("%0d passes, worst step error %0.2f counts, mean %0.2f counts after %0d trim or tilt steps %s",
+                     passes_checked, count_error_worst, kick_error, passes_kicked,
+                     $sformatf("(kick %0.2f %%, tau %0.1f us)", dco.settle_kick * 100.0, dco.settle_tau_s * 1.0e6)));
   endtask
 
   // locked in gear 2, then the ten-sample mean within 300 kHz of the FCW
@@ -244,6 +311,7 @@ module tb_catch_step;
     logic [31:0] value;
     reset_all();
     clear_bypass();
+    clear_counts();
     // closed out of reset
     if (bias_bypass !== 1'b1)
       bypass_wrong_cycles++;
@@ -251,7 +319,8 @@ module tb_catch_step;
     start_up(taken, value);
     calibrated = taken >= 0 && value == 32'd4 && !status[9];
     report({name, "_calibration"}, calibrated,
-           $sformatf("sequencer state %0d after %0d cycles, cal_fail %0d", value, taken, status[9]));
+           $sformatf("sequencer state %0d after %0d cycles, %0d of them in calibration, cal_fail %0d", value, taken,
+                     calibration_cycles, status[9]));
   endtask
 
   real fcw_read;
@@ -312,6 +381,7 @@ module tb_catch_step;
     if (!calibrated)
       return;
     check_calibration(name);
+    check_counts({name, "_cal_counts"});
     expect_lock({name, "_lock_9.0"}, 9.0, 600, taken);
     check_bypass({name, "_bypass_start"}, BIAS_SETTLE, COLD_START_LIMIT);
     hop({name, "_lock_9.37"}, 9.37, 1'b0);
