@@ -330,8 +330,9 @@ the schematics, and reported only what it could show.
        above 30 kHz. The noise bench sums device by device.
      - Model bench, ``model.jitter_ps`` at tt.
 
-The same review's cases G3, G8 and G12 concern the loop logic and the README. The lean logic answers them
-(``doc/failure_lean_logic.rst``).
+The same review's cases G3, G8, G11 and G12 concern the loop logic and the README. The lean logic answers
+G3, G8 and G12 (``doc/failure_lean_logic.rst``), and the interleaved calibration counts answer G11
+(``doc/failure_cal_settling.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -373,6 +374,17 @@ The same review's cases G3, G8 and G12 concern the loop logic and the README. Th
      - Logic bench: each timed hop reads 1/P and the gain a cycle after the write against the model and
        the calibrated steps, and the fine word across both gear shifts of its acquisition; model bench
        ``hop_up_us`` and ``hop_down_us`` at tt, ss and ff.
+   * - G11
+     - Each calibration step was the difference of two 256-cycle counts taken 8 cycles after a trim or tilt
+       step, and the filtered gate line's tail biases a count by about f·r·T. With a residue of 0.5 % of the
+       unit current settling with 2 µs, the step at c_hi read 7 counts off against a count of 0.4 %.
+     - costs calibration accuracy
+     - The bypass holds the line's time constant near 1 to 2 µs (Q2). Each pass waits 256 cycles and counts c
+       and c + 1 in eight interleaved slots of 64 cycles, so a common tail cancels to first order and the
+       step at c_hi reads 0.12 counts off. The constants and their arithmetic are in ``cs_pkg``.
+     - Logic bench: the DCO model settles after each trim or tilt step, and the cases ``*_cal_counts``
+       check every pass's step at tt, ss and ff. The logic fault ``logic_cal_plain_window`` restores the
+       plain windows and must fail them.
 
 The third review read the quiet loop with a whole clean-clone sign-off run (cases H1 to H6). H3 is the open
 calibration through the filtered lines and stands in ``signoff/pending`` as ``fit-models-search`` and

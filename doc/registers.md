@@ -87,17 +87,21 @@ Setting the start-up bit of CTRL starts the sequencer (cs_seq). It enables the b
 
 Through the bias settling and the calibration the bias_bypass output holds the switch across the filter resistor on the bias cell's trim-leg gate line closed, so that line follows each trim step at once. It opens when calibration ends, whether it passed or failed, before the preset, and stays open through acquisition and hops. Without the start-up bit bias_bypass is open while the bias is on, as in the transistor loop run, which starts on a settled bias. It is closed out of reset and whenever the bias is off, so the next start settles at once.
 
-Each measurement waits 8 cycles after the words change, then sums the count increments of 256 reference cycles, so a step that counts one CKV period per reference period reads 256 and one count is 0.4 %.
+Each pass sets its trim and tilt words and waits CAL_SETTLE = 256 reference cycles (5.12 µs), because a trim or tilt step kicks the trim-leg gate line even with the bypass closed. It then counts in eight slots of 64 cycles at c, c + 1, c + 1, c, c, c + 1, c + 1 and c, and sums the count increments of each code's four slots. The step is the difference of the two sums, and a settling tail common to both codes cancels in it to first order. Between slots of unlike codes the bank switches and the count waits CAL_SWITCH_SETTLE = 8 cycles, three for the new word to reach the count and the rest for the coarse DAC, which settles within 80 ns. Each code is still counted over 256 reference cycles, so a step that counts one CKV period per reference period reads 256 and one count is 0.4 %. A pass takes 801 cycles.
+
+The waits are set for a residue of 0.5 % of the unit current after each trim or tilt step, settling with a time constant of 2 µs, the working figure at ss with wcs passives. The interleaved slots then read the step at c_hi (900 MHz) 0.12 counts off, under the half count allowed, where two plain windows of 256 cycles after an 8-cycle wait read it 7 counts off. The same wait keeps the error under 0.17 counts for any time constant from 1 to 4 µs. The 1024 cycles of bias settling are more than the 387 that a first-order start from zero with the same time constant needs. cs_pkg holds the constants and this arithmetic.
 
 | stage | codes | result |
 |---|---|---|
 | trim | c_lo and c_lo + 1, tilt 8, six passes of successive approximation | the largest trim whose step counts at most 256, as benches/dco.sp decides |
 | tilt | c_hi and c_hi + 1, four passes | the largest tilt whose step counts at most 256 |
 | steps | c_lo, c_mid and c_hi, each with the next code | STEP_LO, STEP_MID and STEP_HI, the upper two divided by the tilt factor 0.85 + 0.02 tilt |
-| CFW | c_mid | the count at c_mid over 256 |
-| P_ref and duty | c_mid, or c_mid with medium 37 when the FREF phase did not rotate | 64 high and 64 low times from the first two transitions of each sample; P_ref is their mean sum times the count over 256, and DUTY is high over high plus low |
+| CFW | c_mid | the sum of the four c_mid slots over 256 |
+| P_ref and duty | c_mid, or c_mid with medium 37 when the FREF phase did not rotate | 64 high and 64 low times from the first two transitions of each sample in the c_mid slots; P_ref is their mean sum times the c_mid count over 256, and DUTY is high over high plus low |
 
-The codes c_lo, c_mid and c_hi are 3, 6 and 10, as in benches/dco.sp, and the tilted cells start at c_mid. After calibration the normaliser's gain follows the preset code of each FCW, interpolated between the gains 512 / step at the three calibrated codes and held at the end values outside c_lo to c_hi, and it is loaded in the cycle after the FCW write, before the hop reaches the controller. COARSE_STEP keeps the value written. A write to COARSE_STEP returns the normaliser to the gain of the written step. Calibration takes about 7,000 reference cycles (140 us).
+The codes c_lo, c_mid and c_hi are 3, 6 and 10, as in benches/dco.sp, and the tilted cells start at c_mid. After calibration the normaliser's gain follows the preset code of each FCW, interpolated between the gains 512 / step at the three calibrated codes and held at the end values outside c_lo to c_hi, and it is loaded in the cycle after the FCW write, before the hop reaches the controller. COARSE_STEP keeps the value written. A write to COARSE_STEP returns the normaliser to the gain of the written step.
+
+Calibration runs 13 passes, or 14 when the middle pass saw too few high and low times, and its length does not depend on the corner. In the logic bench's cold starts at the tt, ss and ff fits (model, one run of `signoff sim signoff/catch_step.toml logic`, which runs all three fits) it took 10,496 reference cycles (209.9 µs), and the sequencer reached acquisition 11,598 cycles (232.0 µs) after the start-up bit was set, against 8,074 cycles with the earlier 8-cycle wait and plain windows.
 
 cal_fail is raised when the trim ends at 0 or 63, or the tilt at 0 or 15, with its step more than 5 counts (2 %) from 256, when fewer than 64 high or low times were seen at both settings, or when c_mid + round(FCW - CFW) leaves 0 to 16 for FCW 9.0 or 18.0.
 
@@ -105,11 +109,17 @@ cal_fail is raised when the trim ends at 0 or 63, or the tilt at 0 or 15, with i
 
 tb/tb_catch_step.sv closes the loop around the real-number models in models/ (cs_dco_model, cs_tdc_model and cs_vpa_model) with the fit of each corner, models/fit_CORNER.svh. model/fit_models.py writes those fits from the dco and tdc bench figures of a run folder. The DCO model sums per-code steps from the coarse sweep of dco.sp, the medium and fine steps at c_mid, and a trim table from the steps that the trim search of dco.sp measured. The committed fits come from an earlier version of the bench, whose six fixed trim passes spanned more of the trim range than its present search does (signoff/pending, fit-models-search). The TDC model takes its stage from tdc.sp, and the VPA counts every rising CKV edge up to CKR and drops every other edge above its rated 1.3 GHz. The models report a coarse word that is no thermometer code, an unknown bank bit, a chain shorter than half a period and a count rate over the rating.
 
-The bench runs at each corner a cold start with calibration at FCW 9.0, checks the trim, P_ref, DUTY, CFW and STEP_HI against the model and the bench, locks at FCW 9.0, 9.37, 13.37 and 18.0, and times the hops from 18 to 9, 9 to 18 and 18 to 9.37. On the typical fit it then runs a phase kick that shows the loop delay, FCW writes of 24.0 and 31.0, loss of lock up and down, the FINE hold through a drift past the normaliser's threshold and through a loss of lock, each released again, both buses at their true times with the capture clock moved 1 ns either way, a VPA rated at 700 MHz at FCW 18, a fine bank of the wrong sign that ends in lock_fail, a die whose code 0 runs at 440 MHz, and a DCO 300 MHz above its fit, whose calibration is stopped once by clearing the start-up bit and must then raise cal_fail. It prints `failures = N`, and `make logic-bench` prints it beside the reset test's `unknown_outputs`.
+The DCO model also filters the unit current that it sees. Each trim or tilt step leaves a residue of `settle_kick` (0.005) of the unit current on the side of the old word, which decays with `settle_tau_s` (2 µs), and the residues of successive steps add. The frequency follows the residue in 10 ns steps. Every cold start of the bench therefore calibrates under this settling. The settling after the bias is enabled is not modelled, since the transistor start-up reaches 0.1 % within 13.7 µs (design review Q2).
+
+The bench runs at each corner a cold start with calibration at FCW 9.0, checks the trim, P_ref, DUTY, CFW and STEP_HI against the model and the bench, checks the step that each calibration pass counted against the model's settled step at that pass's words, locks at FCW 9.0, 9.37, 13.37 and 18.0, and times the hops from 18 to 9, 9 to 18 and 18 to 9.37. On the typical fit it then runs a phase kick that shows the loop delay, FCW writes of 24.0 and 31.0, loss of lock up and down, the FINE hold through a drift past the normaliser's threshold and through a loss of lock, each released again, both buses at their true times with the capture clock moved 1 ns either way, a VPA rated at 700 MHz at FCW 18, a fine bank of the wrong sign that ends in lock_fail, a die whose code 0 runs at 440 MHz, and a DCO 300 MHz above its fit, whose calibration is stopped once by clearing the start-up bit and must then raise cal_fail. It prints `failures = N`, and `make logic-bench` prints it beside the reset test's `unknown_outputs`.
+
+The pass check (cases `*_cal_counts`) takes every pass up to the step at c_hi. Each step must lie within 4 counts of the model's, which leaves room for the quantisation of five counted stretches, and the mean error over the passes after a trim or tilt step, signed by the direction of that step, must lie within 1.5 counts. A settling tail that the slots fail to cancel shows in that mean.
 
 Each timed hop also checks 1/P a cycle after the write against the model, within 2 %. On every cycle with the start-up bit set the bench also checks bias_bypass against the sequencer state, closed in bias settle and calibration and open in the preset and acquisition, and reports it after each corner's first lock, after its hops and over the special cases.
 
 Run with `signoff sim signoff/catch_step.toml logic` and the fits of the schematic dco and tdc runs (model, not transistors): 79 cases, 0 failures, 3.3 minutes of CPU for the reset test and this bench together. The trim matched dco.sp's at tt and ff, and at ss it was one code higher with a step 0.9 % above dco.sp's. The hops settled within 300 kHz in 0.22 to 1.12 us. With the logic fault applied to a copy the bench gave 8 failures, among them the duty at every corner and the hop from 18 to 9.37 at tt and ff.
+
+With the interleaved slots and the settling model (one run of `signoff sim signoff/catch_step.toml logic`, model) the bench ran 114 cases with 0 failures in 1.5 minutes of CPU for both benches. The passes read within 1.28, 2.47 and 1.76 counts of the model at tt, ss and ff, and the signed mean after a step was 0.16, 0.11 and −0.14 counts. A copy with the settling switched off (`settle_kick` 0) read within 2.27, 1.77 and 2.52 counts with means of 0.06, −0.19 and 0.46, so what the cases see is the quantisation of the counts. The trims were those of the earlier logic at every corner. With the plain-window fault (`tests/faults/logic_cal_plain_window.patch`) applied to a copy the bench gave 4 failures: the pass check at every corner, with worst errors of 7.5 to 7.7 counts and signed means of 5.4 to 5.6 counts, and the trim at ss, which ended on 20 against the bench's 18. The duty fault, applied the same way, still gave 7 failures, the duty at every corner among them.
 
 ## Phase decode cases
 
