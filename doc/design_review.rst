@@ -386,7 +386,7 @@ G3, G8 and G12 (``doc/failure_lean_logic.rst``), and the interleaved calibration
        check every pass's step at tt, ss and ff. The logic fault ``logic_cal_plain_window`` restores the
        plain windows and must fail them.
 
-The same review's cases G4, G7 and G11 concern the DCO at the crossings of the specification's ranges and the
+The same review's cases G4 and G7 concern the DCO at the crossings of the specification's ranges and the
 calibration that trims it.
 
 .. list-table::
