@@ -166,6 +166,7 @@ let c_hi = 10
 let target = 50e6
 let carry_records = 1
 let span_records = 1
+let pass_records = 1
 
 * single readings
 * Every frequency is read in a run of its own, from an operating point at its codes, over two periods
@@ -216,7 +217,7 @@ let fewest_steps = 1e6
 
 * mismatch sample or nominal run
 * The twin devices are equal in the nominal run. A mismatch sample reads only the coarse steps, which its
-* rows judge, and leaves out the bank spans and carry records.
+* rows judge, and leaves out the bank spans, the carry records and the trim and tilt passes across their spans.
 let mismatch = 0
 op
 let mismatch[0] = abs(i(vtwin_a) - i(vtwin_b)) gt 1e-6*abs(i(vtwin_a) + i(vtwin_b))
@@ -224,7 +225,8 @@ destroy all
 if mismatch eq 1
   let carry_records = 0
   let span_records = 0
-  echo "mismatch sample: bank spans and carry records left out"
+  let pass_records = 0
+  echo "mismatch sample: bank spans, carry records and span passes left out"
 else
   if carry_records eq 0
     echo "nominal run: carry records left out on request"
@@ -290,6 +292,25 @@ let step_est = target
 let step_here = target
 let span_code = 0
 
+* trim passes at c_lo and tilt passes at c_hi across their spans, for the model's fit, at the codes that the
+* search left out
+let trim_span = vector(5)
+let trim_span[0] = 0
+let trim_span[1] = 16
+let trim_span[2] = 32
+let trim_span[3] = 48
+let trim_span[4] = 63
+let tilt_span = vector(3)
+let tilt_span[0] = 0
+let tilt_span[1] = 8
+let tilt_span[2] = 15
+let pass_index = 0
+let pass_code = 0
+let near = 0
+let step_pred = 0
+let f_a = 0
+let f_b = 0
+
 * the reading's codes, its expected frequency with the bounds for its window and step limit, its result
 let r_trim = 0
 let r_tilt = 8
@@ -326,7 +347,9 @@ let v = 0
 let steps_here = 0
 
 let phase = 0
-while phase lt 4
+let read_phase = 0
+while phase lt 6
+  let read_phase = phase
   * the next reading
   if phase lt 2
     if phase eq 0
@@ -430,6 +453,62 @@ while phase lt 4
       let f_hi = f_mid[span_code]
     end
   end
+  if phase eq 4
+    let pass_code = trim_span[pass_index]
+    let r_trim = pass_code
+    let r_tilt = 8
+    let r_code = c_lo + half
+    let r_medium = 32
+    let r_fine = 64
+    if half eq 0
+      let near = -1
+      let j = 0
+      while j lt 64
+        if lo_seen[j] eq 1
+          if near lt 0 or abs(j - pass_code) lt abs(near - pass_code)
+            let near = j
+          end
+        end
+        let j = j + 1
+      end
+      let f_pred = lo_f[near]*((15 + pass_code)/(15 + near))^0.75
+      let step_pred = (lo_f_up[near] - lo_f[near])*(15 + pass_code)/(15 + near)
+      let f_lo = 0.6*f_pred
+      let f_hi = 1.2*f_pred
+    else
+      let f_pred = f_one + step_pred
+      let f_lo = f_one
+      let f_hi = f_one + 1.5*step_pred
+    end
+  end
+  if phase eq 5
+    let pass_code = tilt_span[pass_index]
+    let r_trim = trim_code
+    let r_tilt = pass_code
+    let r_code = c_hi + half
+    let r_medium = 32
+    let r_fine = 64
+    if half eq 0
+      let near = -1
+      let j = 0
+      while j lt 16
+        if hi_seen[j] eq 1
+          if near lt 0 or abs(j - pass_code) lt abs(near - pass_code)
+            let near = j
+          end
+        end
+        let j = j + 1
+      end
+      let f_pred = hi_f[near]*(1 + 0.004*(pass_code - near))
+      let step_pred = (hi_f_up[near] - hi_f[near])*(0.85 + 0.02*pass_code)/(0.85 + 0.02*near)
+      let f_lo = 0.95*f_pred
+      let f_hi = 1.05*f_pred
+    else
+      let f_pred = f_one + step_pred
+      let f_lo = f_one
+      let f_hi = f_one + 1.3*step_pred
+    end
+  end
 
   * one reading, run again from its own levels or at a finer step limit when needed
   let tries = 0
@@ -483,6 +562,11 @@ while phase lt 4
     end
     let t_a = settle_start
     let t_end = t_a + 3.2/f_lo
+
+    * A failed measure keeps its old value, so a reading that fails leaves a frequency of 0 and fails its checks.
+    let f_read[0] = 0
+    let late[0] = 1
+    let ictl_read[0] = ic_ictl
 
     let ic_held = ic_ictl + ictl_lift
     alterparam ring_ic = $&ic_ring
@@ -565,7 +649,7 @@ while phase lt 4
   if steps_here lt fewest_steps
     let fewest_steps = steps_here
   end
-  if n_tab lt tab_size
+  if n_tab lt tab_size and read_phase lt 4
     let tab_f[n_tab] = f_read
     let tab_ictl[n_tab] = ictl_read
     let tab_ring[n_tab] = ring_read
@@ -603,7 +687,7 @@ while phase lt 4
       if step le 0
         let bad = bad + 1
         echo "check failed in search pass $&pass"
-        let phase = 4
+        let phase = 6
       end
       if step le target
         let ok_code = trial
@@ -675,7 +759,7 @@ while phase lt 4
       if pass ge 10
         let bad = bad + 1
         echo "search did not settle in $&pass trials"
-        let phase = 4
+        let phase = 6
       end
     end
   else
@@ -704,7 +788,28 @@ while phase lt 4
         let span_index = span_index + 1
         if span_index eq 5
           let phase = 4
+          if pass_records eq 0
+            let phase = 6
+          end
         end
+      end
+    end
+    if read_phase ge 4
+      if half eq 0
+        let f_one = f_read
+        let half = 1
+      else
+        let half = 0
+        if read_phase eq 4
+          let lo_f[pass_code] = f_one
+          let lo_f_up[pass_code] = f_read
+          let lo_seen[pass_code] = 1
+        else
+          let hi_f[pass_code] = f_one
+          let hi_f_up[pass_code] = f_read
+          let hi_seen[pass_code] = 1
+        end
+        let pass_index = pass_index + 1
       end
     end
   end
@@ -726,6 +831,40 @@ while phase lt 4
       let phase = 3
       if span_records eq 0
         let phase = 4
+        if pass_records eq 0
+          let phase = 6
+        end
+      end
+    end
+  end
+
+  * the next code of the span passes that the search left out
+  if phase eq 4 or phase eq 5
+    let k = 1
+    while k eq 1
+      let k = 0
+      if phase eq 4
+        if pass_index eq 5
+          let phase = 5
+          let pass_index = 0
+          let k = 1
+        else
+          let pass_code = trim_span[pass_index]
+          if lo_seen[pass_code] eq 1
+            let pass_index = pass_index + 1
+            let k = 1
+          end
+        end
+      else
+        if pass_index eq 3
+          let phase = 6
+        else
+          let pass_code = tilt_span[pass_index]
+          if hi_seen[pass_code] eq 1
+            let pass_index = pass_index + 1
+            let k = 1
+          end
+        end
       end
     end
   end
@@ -983,6 +1122,28 @@ else
   echo "step_lo_mhz = $&step_lo_mhz"
   echo "step_hi_mhz = $&step_hi_mhz"
   echo "ring_power_mw = $&ring_power_mw"
+
+  * every trim code read at c_lo (tilt 8) and every tilt code read at c_hi (final trim), for the model's fit
+  let j = 0
+  while j lt 64
+    if lo_seen[j] eq 1
+      let f_a = lo_f[j]
+      let f_b = lo_f_up[j]
+      let step = f_b - f_a
+      echo "trim pass trim $&j f $&f_a f_up $&f_b step $&step"
+    end
+    let j = j + 1
+  end
+  let j = 0
+  while j lt 16
+    if hi_seen[j] eq 1
+      let f_a = hi_f[j]
+      let f_b = hi_f_up[j]
+      let step = f_b - f_a
+      echo "tilt pass tilt $&j trim $&trim_code f $&f_a f_up $&f_b step $&step"
+    end
+    let j = j + 1
+  end
 
   * ring node a3's and the ckv buffer input's running levels at the reading nearest 900 MHz, where the loop
   * bench starts its transistor runs

@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
-// Frequency is the code-0 frequency plus one step per coarse code, the medium and fine codes around
-// mid-scale, and the whole scaled by the trim's table. The phase is kept as an anchor
-// (phase and time of the last change) and the frequency since then, as 64-bit real bit patterns.
+// Frequency is the code-0 frequency plus one step per coarse code, the steps from tilt_first up scaled by
+// the tilt's table, the medium and fine codes around mid-scale, and the whole scaled by the trim's table.
+// The phase is kept as an anchor (phase and time of the last change) and the frequency since then, as 64-bit
+// real bit patterns.
 module cs_dco_model (
   input  logic        bias_en,
   input  logic [5:0]  trim,
@@ -23,6 +24,7 @@ module cs_dco_model (
   int  tilt_fit = 8;
   int  tilt_first = 6;
   real trim_scale [0:63];
+  real tilt_scale [0:15];
   real trimmed_step_hz = 50.0e6;    // the bench's own trimmed step at c_lo, kept for comparison
 
   // offset for test cases, moved by set_offset
@@ -38,12 +40,15 @@ module cs_dco_model (
     for (int i = 0; i <= 16; i++)
       f_code[i] = 250.0e6 + 50.0e6 * i;
     for (int i = 0; i < 64; i++)
-      trim_scale[i] = (21.0 + i) / (21.0 + trim_fit);
+      trim_scale[i] = (15.0 + i) / (15.0 + trim_fit);
+    for (int i = 0; i < 16; i++)
+      tilt_scale[i] = tilt_factor(i);
     frequency_bits = $realtobits(0.0);
     anchor_phase_bits = $realtobits(0.0);
     anchor_time_bits = $realtobits(0.0);
   end
 
+  // the upper cells' current by design, which the logic divides out of the step at c_hi
   function automatic real tilt_factor(input int code);
     return 0.85 + 0.02 * code;
   endfunction
@@ -52,7 +57,7 @@ module cs_dco_model (
     real f;
     f = f_code[0];
     for (int i = 0; i < code; i++)
-      f += (f_code[i + 1] - f_code[i]) * (i >= tilt_first ? tilt_factor(tilt_code) / tilt_factor(tilt_fit) : 1.0);
+      f += (f_code[i + 1] - f_code[i]) * (i >= tilt_first ? tilt_scale[tilt_code] / tilt_scale[tilt_fit] : 1.0);
     return f;
   endfunction
 
