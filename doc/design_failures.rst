@@ -240,6 +240,24 @@ chosen 18. Longer settling before the first reading moved neither figure. The se
 and in scratch runs of the dco bench (``--samples 0``, schematic) it read 47.3 MHz against the sweep's 46.8 MHz,
 with the trims still 18, 19 and 16 at tt, ss and ff.
 
+Trim scale extrapolated from the search's codes
+-----------------------------------------------
+The model's trim scale came from the two to four codes that the dco bench's search read next to its answer and
+was extrapolated along the unit current beyond them. Fits of the quiet chain made that way reached 2.3 at trim
+63, and the logic bench's calibration-failure case drove the VPA model to 1354 MHz against its 1300 MHz rating
+(design review G7). The dco bench's nominal run now also reads the step at c_lo at trims 0, 16, 32, 48 and 63
+and at c_hi at tilts 0, 8 and 15, and ``model/fit_models.py`` joins measured neighbours only. At trim 63 the
+measured scale is 1.81, 1.76 and 1.98 at tt, ss and ff (extracted core), and the failure case peaks at
+1189.9 MHz. The extra readings add about 47 s to the 2.6 minutes of a nominal run at tt.
+
+Failed readings that kept the last frequency
+--------------------------------------------
+The first trim pass at trim 0 started after the bank readings in the same loop turn and took the last bank
+reading, 1121.6 MHz at code 16, as its own. Its second reading then had a window of 2.9 ns against a ring near
+260 MHz, its period measures failed, and each vector kept the value of the reading before, so the deck's own
+checks passed on that frequency and only signoff's report of the failed measure voided the run. The pass now starts on the loop turn after, and every reading first sets its
+frequency to 0 and its lateness to 1, so a failed measure fails the reading's checks.
+
 Ring supply resonance in the dco bench
 --------------------------------------
 The quiet chain's ring draws about 1 mA in pulses at three times its frequency. The dco bench fed it through the

@@ -396,10 +396,25 @@ calibration that trims it.
        units, so the trim spans 15 to 78 units and every crossing ends inside it (trim 3 to 53).
      - ``python3 crossings/run.py --bench dco`` at the four crossings, every nominal step 48.7 to 50.5 MHz
        (``doc/crossings.rst``); dco bench at tt, ss and ff.
+   * - G7
+     - The model's trim scale was extrapolated from the two to four codes next to the trim search's answer
+       (0.17 at trim 0 against 1.0 at trim 18 at tt), which drove the VPA model to 1354 MHz in the
+       calibration-failure case, and the tilt followed the cells' design law, which no code measured.
+     - costs calibration accuracy, VPA rating in the model
+     - In its nominal run the dco bench also reads c_lo and c_lo + 1 at trims 0, 16, 32, 48 and 63 and c_hi
+       and c_hi + 1 at tilts 0, 8 and 15, and prints every trim and tilt code it read. ``model/fit_models.py``
+       joins measured neighbours only, by a power law in 15 + trim and linearly in the tilt, and fails
+       without an end code. Without the passes at 16, 32 and 48 the law missed the step at 48 by 1.8 % at
+       ss, and the measured tilt 0 step was 0.836 of that at tilt 11 at tt against 0.794 by the design law.
+     - Fits from ``signoff sim`` dco and tdc runs at tt, ss and ff, ring and coarse DAC extracted
+       (``build/signoff/fit_dco_CORNER``, ``fit_tdc_CORNER``), trim scale 0.51 to 0.56 at 0 and 1.76 to
+       1.98 at 63. Logic bench (``make logic-bench``): 111 cases, 0 failures, calibration on the bench's
+       trim at every corner (21, 20, 17) with the step at c_lo within 0.01 %, and at most 1189.9 MHz at
+       the VPA model in the calibration-failure case (a copy of the bench that kept the highest frequency).
+       ``tests/test_fit_models.py``.
 
 The third review read the quiet loop with a whole clean-clone sign-off run (cases H1 to H6). H3 is the open
-calibration through the filtered lines and stands in ``signoff/pending`` as ``fit-models-search`` and
-``bypass-opening-shift``.
+calibration through the filtered lines and stands in ``signoff/pending`` as ``bypass-opening-shift``.
 
 .. list-table::
    :header-rows: 1
@@ -440,8 +455,9 @@ calibration through the filtered lines and stands in ``signoff/pending`` as ``fi
      - The logic closes its loops around the first chain's fitted DCO, and calibration through the open
        filter is not built.
      - costs calibration accuracy
-     - Open, with the calibration work.
-     - ``signoff/pending``: ``fit-models-search``, ``bypass-opening-shift``.
+     - The fits are those of the present chain on the extracted core (G7). Calibration through the open
+       filter is open.
+     - ``signoff/pending``: ``bypass-opening-shift``.
    * - H4
      - No row used the output buffer's bench, so CI never ran it.
      - figure not checked in CI

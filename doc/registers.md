@@ -103,13 +103,13 @@ cal_fail is raised when the trim ends at 0 or 63, or the tilt at 0 or 15, with i
 
 ## Closed-loop bench
 
-tb/tb_catch_step.sv closes the loop around the real-number models in models/ (cs_dco_model, cs_tdc_model and cs_vpa_model) with the fit of each corner, models/fit_CORNER.svh. model/fit_models.py writes those fits from the dco and tdc bench figures of a run folder. The DCO model sums per-code steps from the coarse sweep of dco.sp, the medium and fine steps at c_mid, and a trim table from the steps that the trim search of dco.sp measured. The committed fits come from an earlier version of the bench, whose six fixed trim passes spanned more of the trim range than its present search does (signoff/pending, fit-models-search). The TDC model takes its stage from tdc.sp, and the VPA counts every rising CKV edge up to CKR and drops every other edge above its rated 1.3 GHz. The models report a coarse word that is no thermometer code, an unknown bank bit, a chain shorter than half a period and a count rate over the rating.
+tb/tb_catch_step.sv closes the loop around the real-number models in models/ (cs_dco_model, cs_tdc_model and cs_vpa_model) with the fit of each corner, models/fit_CORNER.svh. model/fit_models.py writes those fits from the dco and tdc bench figures of a run folder. The DCO model sums per-code steps from the coarse sweep of dco.sp at the bench's trim and tilt, scales the steps from c_mid up by a tilt table and the whole by a trim table, and adds the medium and fine steps at c_mid. The trim table is the step at c_lo that dco.sp read at trims 0, 16, 32, 48 and 63 and at its search's trials, joined between neighbouring codes by a power law in the unit current 15 + trim. The tilt table is the step at c_hi read at tilts 0, 8 and 15 and at the search's trials, joined by straight lines. Nothing is extrapolated, and a fit whose log lacks an end code fails. The tilt table replaces the cells' design law 0.85 + 0.02 tilt, which the logic still divides out of STEP_HI: at tt the step at tilt 0 read 0.836 of the step at tilt 11, against 0.794 by that law. The fits in models/ come from `signoff sim signoff/catch_step.toml dco` and `tdc` with `--samples 0` at each corner, the ring and coarse DAC extracted, and name their run folders in their first lines. The TDC model takes its stage from tdc.sp, and the VPA counts every rising CKV edge up to CKR and drops every other edge above its rated 1.3 GHz. The models report a coarse word that is no thermometer code, an unknown bank bit, a chain shorter than half a period and a count rate over the rating.
 
 The bench runs at each corner a cold start with calibration at FCW 9.0, checks the trim, P_ref, DUTY, CFW and STEP_HI against the model and the bench, locks at FCW 9.0, 9.37, 13.37 and 18.0, and times the hops from 18 to 9, 9 to 18 and 18 to 9.37. On the typical fit it then runs a phase kick that shows the loop delay, FCW writes of 24.0 and 31.0, loss of lock up and down, the FINE hold through a drift past the normaliser's threshold and through a loss of lock, each released again, both buses at their true times with the capture clock moved 1 ns either way, a VPA rated at 700 MHz at FCW 18, a fine bank of the wrong sign that ends in lock_fail, a die whose code 0 runs at 440 MHz, and a DCO 300 MHz above its fit, whose calibration is stopped once by clearing the start-up bit and must then raise cal_fail. It prints `failures = N`, and `make logic-bench` prints it beside the reset test's `unknown_outputs`.
 
 Each timed hop also checks 1/P a cycle after the write against the model, within 2 %. On every cycle with the start-up bit set the bench also checks bias_bypass against the sequencer state, closed in bias settle and calibration and open in the preset and acquisition, and reports it after each corner's first lock, after its hops and over the special cases.
 
-Run with `signoff sim signoff/catch_step.toml logic` and the fits of the schematic dco and tdc runs (model, not transistors): 79 cases, 0 failures, 3.3 minutes of CPU for the reset test and this bench together. The trim matched dco.sp's at tt and ff, and at ss it was one code higher with a step 0.9 % above dco.sp's. The hops settled within 300 kHz in 0.22 to 1.12 us. With the logic fault applied to a copy the bench gave 8 failures, among them the duty at every corner and the hop from 18 to 9.37 at tt and ff.
+Run with `make logic-bench` and the fits of the extracted-core dco runs (model, not transistors): 111 cases, 0 failures, about one minute of CPU for this bench. Calibration ended on dco.sp's trim at every corner (21 at tt, 20 at ss, 17 at ff), with the step at c_lo within 0.01 % of the bench's. The hops settled within 300 kHz in 0.42 to 1.02 us. No model raised an assertion outside the dropping-counter case. A copy of the bench that kept the VPA model's highest frequency read at most 1189.9 MHz in the calibration-failure case, at the reset words (trim 32, tilt 8, coarse code 8) during bias settle with the 300 MHz offset, against the 1300 MHz rating. With the logic fault applied to a copy the bench gave 7 failures: the duty at every corner, and at ff the lock at 9.37 and the hop from 18 to 9.37.
 
 ## Phase decode cases
 
