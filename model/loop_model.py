@@ -18,6 +18,11 @@ HOP_HIGH = 18.0
 TABLE_HOPS = ((9.37, 18.0), (13.0, 13.37))
 # the new word holds from the falling FREF edge to the next sample at FREF_D
 WORD_FRACTION = 0.5 + gears.FREF_D_S * FREF_HZ
+# the bias filter's opening that the loop must absorb at 900 MHz: the bias bench's rows hold the unit
+# current's shift within 0.5 % and its time constant over 30 us at trim 63
+DRIFT_SHIFT = -0.005
+DRIFT_TAU_US = 30.0
+DRIFT_FIGURES = ("drift_lock_cycle", "drift_phe_max_ui", "drift_out_of_fine_cycles", "drift_unlocked_cycles")
 
 
 class ModelError(RuntimeError):
@@ -147,9 +152,26 @@ def read_hops(text):
     return dict(hop_up_us=found["hop_up_us"], hop_down_us=found["hop_down_us"], hop_failures=found["failures"])
 
 
-def hops(folder, dco, stage_ps, low=HOP_LOW, high=HOP_HIGH):
-    """Hops from FCW low to high and back (450 to 900 MHz unless given) through the RTL and the fitted
-    oscillator (Icarus)."""
+def read_drift(text):
+    """The drift run's figures from tb_hop's output, without those that a run that never locked leaves out."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=":
+            try:
+                found[fields[0]] = float(fields[2])
+            except ValueError:
+                raise ModelError(f"unreadable tb_hop line {line!r}") from None
+    missing = [name for name in ("drift_lock_cycle", "failures") if name not in found]
+    if missing:
+        raise ModelError(f"tb_hop's drift run printed no {', '.join(missing)}")
+    figures = {name: found[name] for name in DRIFT_FIGURES if name in found}
+    figures["drift_failures"] = found["failures"]
+    return figures
+
+
+def run_hop_bench(folder, dco, stage_ps, arguments):
+    """tb_hop through the RTL and the fitted oscillator (Icarus), with its output."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     write_fit(folder / "dco_fit.txt", dco, stage_ps)
@@ -158,12 +180,24 @@ def hops(folder, dco, stage_ps, low=HOP_LOW, high=HOP_HIGH):
                            + [str(ROOT / name) for name in HOP_SOURCES], capture_output=True, text=True)
     if build.returncode != 0:
         raise ModelError(f"iverilog failed: {build.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", str(program), f"+fit={folder / 'dco_fit.txt'}", f"+low={low}", f"+high={high}"],
+    done = subprocess.run(["vvp", "-n", str(program), f"+fit={folder / 'dco_fit.txt'}"] + list(arguments),
                           capture_output=True, text=True, cwd=folder, timeout=600)
     (folder / "tb_hop.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise ModelError(f"tb_hop stopped ({done.returncode}): {done.stdout.strip()[-400:]}")
-    return read_hops(done.stdout)
+    return done.stdout
+
+
+def hops(folder, dco, stage_ps, low=HOP_LOW, high=HOP_HIGH):
+    """Hops from FCW low to high and back (450 to 900 MHz unless given)."""
+    return read_hops(run_hop_bench(folder, dco, stage_ps, [f"+low={low}", f"+high={high}"]))
+
+
+def drift(folder, dco, stage_ps, shift=DRIFT_SHIFT, tau_us=DRIFT_TAU_US, fcw=HOP_HIGH):
+    """Acquisition at FCW while the oscillator drifts by shift with time constant tau_us from the run write,
+    as after the bias filter's bypass opens, judged over five time constants."""
+    return read_drift(run_hop_bench(folder, dco, stage_ps, [f"+high={fcw}", f"+drift={shift}",
+                                                            f"+tau_us={tau_us}"]))
 
 
 def hop_name(fcw):
@@ -181,6 +215,10 @@ def bench(corner, dco, tdc, preset):
         figures[f"hop_{hop_name(low)}_to_{hop_name(high)}_us"] = pair["hop_up_us"]
         figures[f"hop_{hop_name(high)}_to_{hop_name(low)}_us"] = pair["hop_down_us"]
         figures["hop_failures"] += pair["hop_failures"]
+    found = drift(corner.folder / "drift", dco, tdc["stage_ps"])
+    if "drift_phe_max_ui" not in found:
+        print("model bench: the drift run never locked, so its rows have no figure", file=sys.stderr)
+    figures.update(found)
     figures["stage_ps"] = tdc["stage_ps"]
     figures["fine_step_khz"] = dco["fine_step_mhz"] * 1e3
     # imported here because the noise estimate itself uses this module's loop

@@ -106,10 +106,19 @@ module tb_hop;
     return code_hz[code] + scale * (medium_hz * (real'(medium_word) - 32.0) + fine_hz * (real'(fine_word) - 64.0));
   endfunction
 
+  // the bias filter's opening: the unit current drifts by drift_shift with drift_tau_s from drift_start
+  real drift_shift = 0.0;
+  real drift_tau_s = 40.0e-6;
+  real drift_scale = 1.0;
+  realtime drift_start = -1.0;
+  always @(posedge clk)
+    if (drift_start >= 0.0)
+      drift_scale = 1.0 + drift_shift * (1.0 - $exp(-($realtime - drift_start) * 1.0e-9 / drift_tau_s));
+
   bit fitted = 1'b0;
-  always @(coarse or medium_code or fine or fitted)
+  always @(coarse or medium_code or fine or fitted or drift_scale)
     if (fitted)
-      model.open_hz = fitted_hz(thermometer(coarse), int'(medium_code), int'(fine));
+      model.open_hz = fitted_hz(thermometer(coarse), int'(medium_code), int'(fine)) * drift_scale;
 
   // mean frequency over the last ten reference cycles, from the sampled phase
   real history[$];
@@ -161,6 +170,52 @@ module tb_hop;
     end
   endtask
 
+  // acquisition at FCW from the run write while the drift runs, judged from the first lock over five time
+  // constants: the largest phase error, the cycles out of FINE and the cycles without the locked flag
+  task automatic drift_run(input real fcw);
+    int cycles;
+    int locked_at;
+    int out_of_fine;
+    int unlocked;
+    real phe_ui;
+    real phe_max;
+    write_register(ADDR_FCW, fixed(fcw, FCW_FRAC));
+    wait_not_busy();
+    write_register(ADDR_CTRL, 32'b0_01_1_1);
+    drift_start = $realtime;
+    cycles = int'($ceil(5.0 * drift_tau_s * FREF_HZ));
+    locked_at = -1;
+    out_of_fine = 0;
+    unlocked = 0;
+    phe_max = 0.0;
+    for (int cycle = 0; cycle < cycles; cycle++) begin
+      @(posedge clk);
+      if (locked_at < 0 && status[4])
+        locked_at = cycle;
+      if (locked_at >= 0) begin
+        phe_ui = real'(dut.phe) / real'(1 << PHE_FRAC);
+        if (phe_ui > phe_max) phe_max = phe_ui;
+        if (-phe_ui > phe_max) phe_max = -phe_ui;
+        if (status[1:0] != 2'd3) out_of_fine++;
+        if (!status[4]) unlocked++;
+      end
+    end
+    if (locked_at < 0 || locked_at > START_LIMIT) begin
+      $display("drift: no lock at %0.1f MHz within %0d cycles of the run write (locked at %0d)",
+               fcw * FREF_HZ / 1.0e6, START_LIMIT, locked_at);
+      failures++;
+    end
+    $display("drift: %0.3f %% with %0.1f us from the run write, locked at cycle %0d, words %0d %0d %0d at the end",
+             100.0 * drift_shift, drift_tau_s * 1.0e6, locked_at, thermometer(coarse), medium_code, fine);
+    $display("drift_lock_cycle = %0d", locked_at);
+    if (locked_at >= 0) begin
+      $display("drift_phe_max_ui = %0.5f", phe_max);
+      $display("drift_out_of_fine_cycles = %0d", out_of_fine);
+      $display("drift_unlocked_cycles = %0d", unlocked);
+    end
+    $display("failures = %0d", failures);
+  endtask
+
   real up_us;
   real down_us;
   real low_fcw = 9.0;
@@ -185,6 +240,15 @@ module tb_hop;
     write_register(ADDR_CFW, fixed(cfw, FCW_FRAC));
     write_register(ADDR_C_MID, 32'(c_mid));
     wait_not_busy();
+    if ($value$plusargs("drift=%f", drift_shift)) begin
+      if (!$value$plusargs("tau_us=%f", drift_tau_s) || drift_tau_s <= 0.0) begin
+        $display("a drift needs a positive +tau_us");
+        $fatal(1, "tb_hop failed");
+      end
+      drift_tau_s = drift_tau_s * 1.0e-6;
+      drift_run(high_fcw);
+      $finish;
+    end
     write_register(ADDR_FCW, fixed(low_fcw, FCW_FRAC));
     wait_not_busy();
     write_register(ADDR_CTRL, 32'b0_01_1_1);

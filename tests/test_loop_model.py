@@ -176,6 +176,8 @@ def test_bench_prints_each_table_hop_in_its_direction(tmp_path, monkeypatch):
     assert figures["hop_failures"] == 0
     # the jitter estimate is given at every corner, not only at tt
     assert figures["jitter_ps"] == 10.0
+    assert figures["drift_failures"] == 0
+    assert 0 < figures["drift_phe_max_ui"] < 0.1
 
 
 def test_table_hops_keep_their_direction(tmp_path, monkeypatch):
@@ -183,6 +185,7 @@ def test_table_hops_keep_their_direction(tmp_path, monkeypatch):
     def known(folder, dco, stage_ps, low=loop_model.HOP_LOW, high=loop_model.HOP_HIGH):
         return dict(hop_up_us=1.0 + low / 100, hop_down_us=2.0 + high / 100, hop_failures=0)
     monkeypatch.setattr(loop_model, "hops", known)
+    monkeypatch.setattr(loop_model, "drift", lambda *args: {})
     monkeypatch.setattr(noise, "estimate", lambda *args: {"jitter_ps": 10.0})
     figures = loop_model.bench(SimpleNamespace(folder=tmp_path), fit(), {"stage_ps": 20.0},
                                lambda dco, fcw: (8, 32, 64))
@@ -196,7 +199,49 @@ def test_failed_noise_estimate_leaves_the_loop_figures(tmp_path, monkeypatch, ca
     def fail(*args):
         raise noise.NoiseError("the kicks leave 0.30 of the cycle without a reading")
     monkeypatch.setattr(noise, "estimate", fail)
+    monkeypatch.setattr(loop_model, "drift", lambda *args: {})
     figures = loop_model.bench(SimpleNamespace(folder=tmp_path), fit(), {"stage_ps": 20.0},
                                lambda dco, fcw: (8, 32, 64))
     assert "jitter_ps" not in figures and "bw_900_mhz" in figures
     assert "no noise estimate" in capsys.readouterr().err
+
+
+def test_drift_figures_are_read():
+    text = ("drift: -0.500 %\ndrift_lock_cycle = 56\ndrift_phe_max_ui = 0.05371\ndrift_out_of_fine_cycles = 0\n"
+            "drift_unlocked_cycles = 3\nfailures = 0\n")
+    assert loop_model.read_drift(text) == dict(drift_lock_cycle=56, drift_phe_max_ui=0.05371,
+                                               drift_out_of_fine_cycles=0, drift_unlocked_cycles=3,
+                                               drift_failures=0)
+
+
+def test_a_drift_run_that_never_locked_leaves_its_rows_without_figures():
+    found = loop_model.read_drift("drift_lock_cycle = -1\nfailures = 1\n")
+    assert found == dict(drift_lock_cycle=-1, drift_failures=1)
+
+
+@pytest.mark.parametrize("text, message", [("drift_lock_cycle = 56\ndrift_phe_max_ui = 0.05\n", "failures"),
+                                           ("drift_phe_max_ui = 0.05\nfailures = 0\n", "drift_lock_cycle"),
+                                           ("drift_lock_cycle = 5x\nfailures = 0\n", "unreadable")])
+def test_missing_or_garbled_drift_figure_fails(text, message):
+    with pytest.raises(ModelError, match=message):
+        loop_model.read_drift(text)
+
+
+def test_a_drift_costs_the_phase_of_a_type_two_loop(tmp_path):
+    # a frequency ramp s f / tau leaves a type-II loop behind by the ramp over rho, in UI per reference cycle:
+    # -2 % at 900 MHz with 30 us, 1500 cycles, gives 0.02 * 18 / (1500 rho), about 0.2 UI at the ramp's start,
+    # and a little less because the ramp eases while the integral catches up
+    rho = loop_model.coefficients()["rho"]
+    expected = 0.02 * 18.0 / (1500 * rho)
+    found = loop_model.drift(tmp_path, fit(), 20.0, shift=-0.02, tau_us=30.0)
+    assert found["drift_failures"] == 0
+    assert 0.75 * expected < found["drift_phe_max_ui"] < 1.05 * expected
+    # over the lock limit, so the locked flag drops, but the controller stays in FINE
+    assert found["drift_unlocked_cycles"] > 0
+    assert found["drift_out_of_fine_cycles"] == 0
+
+
+def test_a_drift_past_the_banks_never_locks(tmp_path):
+    found = loop_model.drift(tmp_path, fit(), 20.0, shift=-0.3, tau_us=30.0)
+    assert found["drift_failures"] >= 1
+    assert "drift_phe_max_ui" not in found
