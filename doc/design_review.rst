@@ -301,6 +301,8 @@ the schematics, and reported only what it could show.
      - With 40 pF on the line the unit current settles to 0.1 % in 6.7 to 13.7 µs after enable; the
        sequencer waits 1024 reference cycles (20.5 µs).
      - A start-up transient of the bias at four corners; ``tb_catch_step`` cold starts with the new wait.
+       The bias bench's trim steps through the closed bypass, row ``bias_trim_wait``
+       (``doc/bias_settling.rst``).
    * - Q3
      - A bank update puts its drain node's charge into ictl: fine 63→64 −0.008 UI, 64→63 −0.012 UI and
        medium 31↔32 −0.021 UI at 900 MHz, because the off cells sit at vdda.
@@ -319,9 +321,10 @@ the schematics, and reported only what it could show.
      - Opening the bypass moves pf by the trim legs' gate leakage across 1 Mohm: the unit current shifts
        by −0.6 % at tt and −2.2 % at ff, 125 °C, 1.14 V, with the filter's time constant.
      - costs margin
-     - None yet. Calibration through the open filter is listed in ``signoff/pending`` as
-       bypass-opening-shift.
-     - Not covered by a bench yet.
+     - None needed at the sign-off corners: at trim 63 the shift is −0.18 to −0.41 % with 33 to 50 µs, inside
+       the 0.5 % and 30 µs that the loop tracks within 0.05 UI (``doc/bias_settling.rst``).
+     - Bias bench, rows ``bias_open_shift`` and ``bias_open_tau``; model bench drift run, rows
+       ``drift_phase`` and ``drift_fine``.
    * - Q6
      - The first budget took the trim legs' noise as thermal, and .noise shows them flicker-dominated:
        −149.5 dB/Hz of relative current noise at 1 MHz in all, against −153.4 in the budget.
@@ -375,8 +378,7 @@ The same review's cases G3, G8 and G12 concern the loop logic and the README. Th
        ``hop_up_us`` and ``hop_down_us`` at tt, ss and ff.
 
 The third review read the quiet loop with a whole clean-clone sign-off run (cases H1 to H6). H3 is the open
-calibration through the filtered lines and stands in ``signoff/pending`` as ``fit-models-search`` and
-``bypass-opening-shift``.
+calibration through the filtered lines and stands in ``signoff/pending`` as ``fit-models-search``.
 
 .. list-table::
    :header-rows: 1
@@ -418,7 +420,8 @@ calibration through the filtered lines and stands in ``signoff/pending`` as ``fi
        filter is not built.
      - costs calibration accuracy
      - Open, with the calibration work.
-     - ``signoff/pending``: ``fit-models-search``, ``bypass-opening-shift``.
+     - ``signoff/pending``: ``fit-models-search``. The bias bench and the model bench's drift run
+       (``doc/bias_settling.rst``).
    * - H4
      - No row used the output buffer's bench, so CI never ran it.
      - figure not checked in CI

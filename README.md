@@ -98,7 +98,7 @@ ended SIGNOFF PASS, every fault caught and `total_power_mw` at 5.56 mW against 2
 - `crossings-trim-range`, the trim on its lower rail when fast and hot (ff_125C_1v14);
 - `crossings-phase-placement`, phase slips undecided at tap 4's falling crossing when slow and cold;
 - `fit-models-search`, a fitted trim scale extrapolated far from the searched codes;
-- `bypass-opening-shift`, the unit current's shift when the bias filter's bypass opens;
+- `catch_step:spec:drift_phase`, a medium transfer in lock at ff that moves 32 fine codes where a medium step is 25.4;
 - `lean-logic-instances` and `lean-logic-registers`, 15,494 instances and 985 registers against 10,000 and 700.
 
 ## Layout of the project
