@@ -72,11 +72,11 @@ package cs_pkg;
   localparam int CAL_CYCLES = 256;            // one CKV period per reference period counts 256
   // each code counted in four slots of 64 cycles, as c, c + 1, c + 1, c twice
   localparam int CAL_SLOT_CYCLES = 64;
-  // A trim or tilt step leaves a residue of about 0.5 % of the unit current on the bias line, settling with
-  // tau = 2 us (ss, wcs passives). In the interleaved slots a residue r at the first count moves the step at
-  // c_hi (900 MHz) by 309 r counts, so 256 cycles (2.56 tau) leave 1.54 e^-2.56 = 0.12 counts, under half a
-  // count. The residue left at 2.56 tau stays under 0.17 counts for any tau from 1 to 4 us.
-  localparam int CAL_SETTLE = 256;
+  // A trim step leaves a residue on the bias line that the bias bench reads on transistors: 320 cycles leave
+  // at most 0.37 of a count at c_hi (900 MHz) in a plain 256-cycle window at every corner and crossing
+  // (ss_m40C_1v14 needs 298), and the interleaved slots cancel most of what is left. The logic bench's model
+  // (0.5 % with tau = 2 us) moves the step at c_hi by 309 r counts in the slots, 1.54 e^-3.2 = 0.06 counts.
+  localparam int CAL_SETTLE = 320;            // benches/bias.sp cal_settle
   // three cycles to the count and the coarse DAC's 80 ns after each coarse switch inside a pass
   localparam int CAL_SWITCH_SETTLE = 8;
   localparam int CAL_RAIL_TOLERANCE = 5;      // 2 % of 256
