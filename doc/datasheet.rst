@@ -100,11 +100,12 @@ the count at c_mid. Calibration raises cal_fail when a trim ends on a rail more 
 presets for FCW 9.0 and 18.0 leave the coarse codes.
 
 Even with the bypass closed, each trim or tilt step leaves a small tail on the gate line. Every calibration
-pass therefore waits 256 reference cycles (5.12 µs) after setting its words, and then counts the code c and
+pass therefore waits 320 reference cycles (6.4 µs) after setting its words, and then counts the code c and
 c + 1 in eight slots of 64 cycles in the order c, c + 1, c + 1, c, c, c + 1, c + 1, c, with 8 uncounted cycles
-after each switch of the coarse word. A tail common to both codes cancels in the step to first order. For a
-residue of 0.5 % of the unit current settling with 2 µs at ss with wcs passives, the working figure until the
-bias cell's trim-step bench reports, the step at c_hi reads 0.12 counts off, against the half count allowed.
+after each switch of the coarse word. A tail common to both codes cancels in the step to first order. The bias
+bench reads the tail on transistors after the search's trim steps (schematic, ``doc/bias_settling.rst``): 320
+cycles leave at most 0.37 of a count at c_hi in one plain window at every corner and crossing, against the half
+count allowed, and the interleaved slots cancel most of that.
 
 .. list-table:: Start-up time, logic bench around the fitted models (model)
    :header-rows: 1
@@ -118,17 +119,17 @@ bias cell's trim-step bench reports, the step at c_hi reads 0.12 counts off, aga
      - 1,024
      - 1,024
    * - calibration, 13 passes (reference cycles / µs)
-     - 10,496 / 209.9
-     - 10,496 / 209.9
-     - 10,496 / 209.9
+     - 11,328 / 226.6
+     - 11,328 / 226.6
+     - 11,328 / 226.6
    * - start-up bit to acquisition (reference cycles / µs)
-     - 11,598 / 232.0
-     - 11,598 / 232.0
-     - 11,598 / 232.0
+     - 12,430 / 248.6
+     - 12,430 / 248.6
+     - 12,430 / 248.6
 
 The times come from the cold starts at FCW 9.0 of one run of ``signoff sim signoff/catch_step.toml logic``,
 which runs the tt, ss and ff fits in turn. Calibration has a fixed length, so they are equal. A 14th pass,
-taken when the middle pass sees too few high and low times, adds 801 cycles.
+taken when the middle pass sees too few high and low times, adds 865 cycles.
 
 The sequencer then presets the coarse word from FCW and CFW, with medium and fine from the fractional part,
 and starts acquisition. COARSE and MEDIUM settle on the frequency error with threshold-and-hold counts, and

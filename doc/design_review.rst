@@ -382,10 +382,11 @@ G3, G8 and G12 (``doc/failure_lean_logic.rst``), and the interleaved calibration
        step, and the filtered gate line's tail biases a count by about f·r·T. With a residue of 0.5 % of the
        unit current settling with 2 µs, the step at c_hi read 7 counts off against a count of 0.4 %.
      - costs calibration accuracy
-     - The bypass holds the line's time constant near 1 to 2 µs (Q2). Each pass waits 256 cycles and counts c
-       and c + 1 in eight interleaved slots of 64 cycles, so a common tail cancels to first order and the
-       step at c_hi reads 0.12 counts off. The constants and their arithmetic are in ``cs_pkg``.
-     - Logic bench: the DCO model settles after each trim or tilt step, and the cases ``*_cal_counts``
+     - Each pass waits 320 cycles, the wait that the bias bench needs on transistors at every corner and
+       crossing (at most 0.37 of a count in a plain window), and counts c and c + 1 in eight interleaved
+       slots of 64 cycles, so a common tail cancels to first order. The constants are in ``cs_pkg``.
+     - Bias bench (``bias.wait_lsb``, ``doc/bias_settling.rst``). Logic bench: the DCO model settles
+       after each trim or tilt step, and the cases ``*_cal_counts``
        check every pass's step at tt, ss and ff. The logic fault ``logic_cal_plain_window`` restores the
        plain windows and must fail them.
 

@@ -22,7 +22,8 @@ tail starting at the first count, and 0.12 counts after the 256-cycle wait. Each
 cycles, so the steps, CFW, P_REF and the serial unit's products keep their scale. The same bench then read
 every pass within 2.5 counts, 0.16 counts at most on average, which is the counts' own quantisation: a copy of
 the model without the settling read within 2.5 counts as well. Calibration grew from about 7,000 to 10,496
-reference cycles (209.9 µs), and the logic's registers from 985 to 988 after synthesis in the stock flow.
+reference cycles (209.9 µs) with a 256-cycle wait, and the logic's registers from 985 to 988 after synthesis in the stock flow.
 
-The residue and time constant are estimates until the bias cell's trim-step bench reports on transistors,
-and the wait in ``cs_pkg`` is expected to change with them.
+The bias bench then read the tail on transistors (``doc/bias_settling.rst``): 256 cycles would leave 0.93 of a
+count at c_hi at ss_m40C_1v14 in a plain window, so the wait became 320 cycles with a 9-bit counter, and
+calibration 11,328 cycles (226.6 µs).

@@ -87,9 +87,9 @@ Setting the start-up bit of CTRL starts the sequencer (cs_seq). It enables the b
 
 Through the bias settling and the calibration the bias_bypass output holds the switch across the filter resistor on the bias cell's trim-leg gate line closed, so that line follows each trim step at once. It opens when calibration ends, whether it passed or failed, before the preset, and stays open through acquisition and hops. Without the start-up bit bias_bypass is open while the bias is on, as in the transistor loop run, which starts on a settled bias. It is closed out of reset and whenever the bias is off, so the next start settles at once.
 
-Each pass sets its trim and tilt words and waits CAL_SETTLE = 256 reference cycles (5.12 µs), because a trim or tilt step kicks the trim-leg gate line even with the bypass closed. It then counts in eight slots of 64 cycles at c, c + 1, c + 1, c, c, c + 1, c + 1 and c, and sums the count increments of each code's four slots. The step is the difference of the two sums, and a settling tail common to both codes cancels in it to first order. Between slots of unlike codes the bank switches and the count waits CAL_SWITCH_SETTLE = 8 cycles, three for the new word to reach the count and the rest for the coarse DAC, which settles within 80 ns. Each code is still counted over 256 reference cycles, so a step that counts one CKV period per reference period reads 256 and one count is 0.4 %. A pass takes 801 cycles.
+Each pass sets its trim and tilt words and waits CAL_SETTLE = 320 reference cycles (6.4 µs), because a trim or tilt step kicks the trim-leg gate line even with the bypass closed. It then counts in eight slots of 64 cycles at c, c + 1, c + 1, c, c, c + 1, c + 1 and c, and sums the count increments of each code's four slots. The step is the difference of the two sums, and a settling tail common to both codes cancels in it to first order. Between slots of unlike codes the bank switches and the count waits CAL_SWITCH_SETTLE = 8 cycles, three for the new word to reach the count and the rest for the coarse DAC, which settles within 80 ns. Each code is still counted over 256 reference cycles, so a step that counts one CKV period per reference period reads 256 and one count is 0.4 %. A pass takes 865 cycles.
 
-The waits are set for a residue of 0.5 % of the unit current after each trim or tilt step, settling with a time constant of 2 µs, the working figure at ss with wcs passives. The interleaved slots then read the step at c_hi (900 MHz) 0.12 counts off, under the half count allowed, where two plain windows of 256 cycles after an 8-cycle wait read it 7 counts off. The same wait keeps the error under 0.17 counts for any time constant from 1 to 4 µs. The 1024 cycles of bias settling are more than the 387 that a first-order start from zero with the same time constant needs. cs_pkg holds the constants and this arithmetic.
+The wait comes from the bias bench (benches/bias.sp, schematic), which steps the trim through the closed bypass at every corner and reads the unit current's residue: 320 cycles leave at most 0.37 of a count at c_hi (900 MHz) in one plain 256-cycle window, at ss_m40C_1v14, which needs 298, and the interleaved slots cancel most of that. The 1024 cycles of bias settling leave the first count a residue under 1e-5. cs_pkg holds the constants.
 
 | stage | codes | result |
 |---|---|---|
@@ -101,7 +101,7 @@ The waits are set for a residue of 0.5 % of the unit current after each trim or 
 
 The codes c_lo, c_mid and c_hi are 3, 6 and 10, as in benches/dco.sp, and the tilted cells start at c_mid. After calibration the normaliser's gain follows the preset code of each FCW, interpolated between the gains 512 / step at the three calibrated codes and held at the end values outside c_lo to c_hi, and it is loaded in the cycle after the FCW write, before the hop reaches the controller. COARSE_STEP keeps the value written. A write to COARSE_STEP returns the normaliser to the gain of the written step.
 
-Calibration runs 13 passes, or 14 when the middle pass saw too few high and low times, and its length does not depend on the corner. In the logic bench's cold starts at the tt, ss and ff fits (model, one run of `signoff sim signoff/catch_step.toml logic`, which runs all three fits) it took 10,496 reference cycles (209.9 µs), and the sequencer reached acquisition 11,598 cycles (232.0 µs) after the start-up bit was set, against 8,074 cycles with the earlier 8-cycle wait and plain windows.
+Calibration runs 13 passes, or 14 when the middle pass saw too few high and low times, and its length does not depend on the corner. In the logic bench's cold starts at the tt, ss and ff fits (model, one run of `signoff sim signoff/catch_step.toml logic`, which runs all three fits) it took 11,328 reference cycles (226.6 µs), and the sequencer reached acquisition 12,430 cycles (248.6 µs) after the start-up bit was set, against 8,074 cycles with the earlier 8-cycle wait and plain windows.
 
 cal_fail is raised when the trim ends at 0 or 63, or the tilt at 0 or 15, with its step more than 5 counts (2 %) from 256, when fewer than 64 high or low times were seen at both settings, or when c_mid + round(FCW - CFW) leaves 0 to 16 for FCW 9.0 or 18.0.
 
