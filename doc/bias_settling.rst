@@ -24,7 +24,7 @@ ff_125C_1v14  3.23 µs  159 cycles     51.3 / 0.003    3     −0.32 %          
 A trim step kicks pf through the switched legs' gate charge, and the worst step (32 to 0) settles in 3 to 6 µs.
 At the logic's wait of 8 cycles it leaves 45 to 57 LSB, and the search's 32 to 16 about half that. The ss corner
 needs 221 cycles and the slow, cold crossing 298, so the deck waits 320 (6.4 µs), and ``tests/test_bias_bench.py``
-holds that equal to CAL_SETTLE in ``rtl/cs_pkg.sv``, which is still 8. The crossings with swapped passives gave
+holds that equal to CAL_SETTLE in ``rtl/cs_pkg.sv``. The crossings with swapped passives gave
 0.015 and 0.118 LSB at 320 cycles.
 
 With the bypass open the legs' gate leakage flows through 1 MΩ and lowers the unit current with the filter's time
@@ -42,4 +42,4 @@ The model bench (``signoff sim signoff/catch_step.toml model --corner CORNER --s
 0.061 and 0.049 UI (two or three TDC stages). The transfer moves the fine word by 32 codes where a medium step is
 28.7, 28.9 and 25.4 fine codes, a frequency step of −0.34, −0.30 and −0.71 MHz, and at ff it drops the locked
 flag for 56 cycles. ``drift_phase`` stands in ``signoff/pending`` until the transfer follows the calibrated ratio.
-Tilt steps, mismatch samples and the logic with the longer wait were not run.
+Tilt steps and mismatch samples were not run. The logic bench passed with the 320-cycle wait.
