@@ -39,7 +39,8 @@ hot crossing misses 0.5 % only at trims that such a die never reaches. The circu
 
 The model bench (``signoff sim signoff/catch_step.toml model --corner CORNER --samples 0``) read 0.086, 0.091 and
 0.146 UI at tt, ss and ff, always in FINE. Before the one transfer that each run crossed, the drift read 0.043,
-0.061 and 0.049 UI (two or three TDC stages). The transfer moves the fine word by 32 codes where a medium step is
-28.7, 28.9 and 25.4 fine codes, a frequency step of −0.34, −0.30 and −0.71 MHz, and at ff it drops the locked
-flag for 56 cycles. ``drift_phase`` stands in ``signoff/pending`` until the transfer follows the calibrated ratio.
+0.061 and 0.049 UI (two or three TDC stages). The transfer moved the fine word by 32 codes where a medium step is
+28.7, 28.9 and 25.4 fine codes, a frequency step of −0.34, −0.30 and −0.71 MHz, and at ff it dropped the locked
+flag for 56 cycles. With the transfer at the calibrated ratio the same bench read 0.043, 0.061 and 0.049 UI with
+no unlocked cycle (``doc/failure_medium_transfer.rst``).
 Tilt steps, mismatch samples and the logic with the longer wait were not run.

@@ -84,7 +84,7 @@ Registers
 
 The register map, formats and status bits are given in ``doc/registers.md``. The registers used in normal
 operation are CTRL (0x00), FCW (0x01), STATUS (0x10) and WORDS (0x11). Calibration writes TRIM, TILT, P_REF,
-DUTY, CFW, C_MID and the three STEP registers, which can also be written by hand with CTRL's manual preset.
+DUTY, CFW, C_MID, the three STEP registers and MEDIUM_RATIO, which can also be written by hand with CTRL's manual preset.
 
 Start-up, calibration and hops
 ------------------------------
@@ -96,8 +96,10 @@ calibration ends. The trim of the unit current is searched at c_lo (code 3) and 
 c_hi (code 10), each by counting CKV edges over 256 reference cycles, so that one coarse step equals the
 reference. The steps at c_lo, c_mid and c_hi are measured for the normaliser, with the tilt factor divided out
 above c_mid. P_REF comes from the sum of high and low times in TDC stages, DUTY from their ratio, and CFW from
-the count at c_mid. Calibration raises cal_fail when a trim ends on a rail more than 2 % off, or when the
-presets for FCW 9.0 and 18.0 leave the coarse codes.
+the count at c_mid. Two last passes at c_mid count medium 16 against 48 and fine 0 against 127, and their ratio,
+rounded to whole fine codes, is the MEDIUM_RATIO that the normaliser moves into the fine word with each medium code
+it transfers. Calibration raises cal_fail when a trim ends on a rail more than 2 % off, when that ratio leaves 8 to
+63, or when the presets for FCW 9.0 and 18.0 leave the coarse codes.
 
 Even with the bypass closed, each trim or tilt step leaves a small tail on the gate line. Every calibration
 pass therefore waits 320 reference cycles (6.4 µs) after setting its words, and then counts the code c and
@@ -118,17 +120,17 @@ count allowed, and the interleaved slots cancel most of that.
      - 1,024
      - 1,024
      - 1,024
-   * - calibration, 13 passes (reference cycles / µs)
-     - 11,328 / 226.6
-     - 11,328 / 226.6
-     - 11,328 / 226.6
+   * - calibration, 15 passes (reference cycles / µs)
+     - 13,637 / 272.7
+     - 13,637 / 272.7
+     - 13,637 / 272.7
    * - start-up bit to acquisition (reference cycles / µs)
-     - 12,430 / 248.6
-     - 12,430 / 248.6
-     - 12,430 / 248.6
+     - 14,738 / 294.8
+     - 14,738 / 294.8
+     - 14,738 / 294.8
 
-The times come from the cold starts at FCW 9.0 of one run of ``signoff sim signoff/catch_step.toml logic``,
-which runs the tt, ss and ff fits in turn. Calibration has a fixed length, so they are equal. A 14th pass,
+The times come from the cold starts at FCW 9.0 of one run of the logic testbench (``tb/tb_catch_step.sv``),
+which runs the tt, ss and ff fits in turn. Calibration has a fixed length, so they are equal. A 16th pass,
 taken when the middle pass sees too few high and low times, adds 865 cycles.
 
 The sequencer then presets the coarse word from FCW and CFW, with medium and fine from the fractional part,

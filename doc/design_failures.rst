@@ -10,7 +10,7 @@ the jitter estimate and the quiet chain
 (``doc/failure_jitter.rst``), the bank carries (``doc/failure_bank_carry.rst``), the phase and TDC benches
 (``doc/failure_phase_sweep.rst``), the cosimulation at ff (``doc/failure_cosim_ff.rst``), the lean logic
 (``doc/failure_lean_logic.rst``), the calibration counts through the settling bias line
-(``doc/failure_cal_settling.rst``), the crossings (``doc/crossings.rst``) and the flow (``doc/flow.rst``).
+(``doc/failure_cal_settling.rst``), the medium transfer's ratio (``doc/failure_medium_transfer.rst``), the crossings (``doc/crossings.rst``) and the flow (``doc/flow.rst``).
 
 Output buffer supply resonance
 ------------------------------

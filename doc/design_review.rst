@@ -476,7 +476,8 @@ the model bench's drift run judge the filter's settling and its opening (``doc/b
        steps' settling through the closed bypass and the opening's shift, and the model bench acquires
        under the opening's drift.
      - Bias bench (``bias.*``) and model bench (``model.drift_*``), ``doc/bias_settling.rst``; the drift
-       row at ff stands in ``signoff/pending`` as ``catch_step:spec:drift_phase``.
+       row holds at every corner with the transfer at the calibrated ratio
+       (``doc/failure_medium_transfer.rst``).
    * - H4
      - No row used the output buffer's bench, so CI never ran it.
      - figure not checked in CI

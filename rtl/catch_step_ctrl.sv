@@ -117,6 +117,8 @@ module catch_step_ctrl
   logic [3:0]                cal_tilt;
   logic [4:0]                cal_coarse;
   logic [5:0]                cal_medium;
+  logic [6:0]                cal_fine;
+  logic [5:0]                medium_ratio;
   logic [2:0]                cal_store;
   logic [FCW_W-1:0]          cal_value;
   logic [FCW_W-1:0]          cfw;
@@ -200,6 +202,7 @@ module catch_step_ctrl
     .medium_hold,
     .gear_hold,
     .loss_hold,
+    .medium_ratio,
     .status
   );
 
@@ -242,6 +245,7 @@ module catch_step_ctrl
     .tilt_next(cal_tilt_next),
     .coarse(cal_coarse),
     .medium_code(cal_medium),
+    .fine_code(cal_fine),
     .cfw,
     .store(cal_store),
     .value(cal_value),
@@ -297,7 +301,7 @@ module catch_step_ctrl
   assign preset_manual = manual_preset || cal_active;
   assign words_coarse = cal_active ? cal_coarse : preset_coarse;
   assign words_medium = cal_active ? cal_medium : preset_medium;
-  assign words_fine = cal_active ? 7'(FINE_MID) : preset_fine;
+  assign words_fine = cal_active ? cal_fine : preset_fine;
 
   cs_filter loop_filter (
     .clk(logic_clock),
@@ -332,6 +336,7 @@ module catch_step_ctrl
     .track,
     .hold_fine,
     .medium_code,
+    .medium_ratio,
     .codes,
     .medium_up,
     .medium_down,

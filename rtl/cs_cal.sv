@@ -24,8 +24,9 @@ module cs_cal
   output logic [3:0]                tilt_next,
   output logic [4:0]                coarse,
   output logic [5:0]                medium_code,
+  output logic [6:0]                fine_code,
   // results go straight to their registers as they are measured: 1 CFW, 2, 3 and 6 the steps at c_lo,
-  // c_mid and c_hi, 4 the duty, 5 P_ref
+  // c_mid and c_hi, 4 the duty, 5 P_ref, 7 the medium step in fine codes
   input  logic [FCW_W-1:0]          cfw,
   output logic [2:0]                store,
   output logic [FCW_W-1:0]          value,
@@ -48,13 +49,20 @@ module cs_cal
   localparam int SETTLE_W = $clog2(CAL_SETTLE);
   localparam int POSITION_W = $clog2(CAL_SLOT_CYCLES);
   localparam int CYCLES_W = POSITION_W + 3;
+  localparam int MEDIUM_SPAN_W = 10;
+  localparam int MEDIUM_RATIO_FRAC = 10;
+  localparam int RATIO_SHIFT = 4 + DUTY_W - MEDIUM_RATIO_FRAC;
+  localparam int MEDIUM_SPAN_LIMIT = (1 << MEDIUM_SPAN_W) - 1;
 
-  // six trim passes at c_lo, four tilt passes at c_hi, then the steps at c_lo, c_mid and c_hi
+  // six trim passes at c_lo, four tilt passes at c_hi, the steps at c_lo, c_mid and c_hi, then the medium and
+  // fine spans at c_mid
   localparam logic [3:0] PASS_TILT = 4'd6;
   localparam logic [3:0] PASS_LOW = 4'd10;
   localparam logic [3:0] PASS_MIDDLE = 4'd11;
   localparam logic [3:0] PASS_HIGH = 4'd12;
   localparam logic [3:0] PASS_PERIOD = 4'd13;
+  localparam logic [3:0] PASS_MEDIUM = 4'd14;
+  localparam logic [3:0] PASS_FINE = 4'd15;
 
   // a second period pass moves the frequency by about 0.3 reference units, so the FREF phase rotates
   localparam logic [5:0] PERIOD_MEDIUM = 6'(MEDIUM_MID + 5);
@@ -71,6 +79,8 @@ module cs_cal
   logic [7:0]               count_previous;
   logic [DIFFERENCE_W-1:0]  raw_low;
   logic [DIFFERENCE_W-1:0]  raw_high;
+  logic [MEDIUM_SPAN_W-1:0] raw_medium;
+  logic                     fine_again;
   logic [SUM_W-1:0]         high_sum;
   logic [SUM_W-1:0]         low_sum;
   logic [6:0]               high_samples;
@@ -167,7 +177,7 @@ module cs_cal
   assign divide_sum = {1'b0, high_sum} + {1'b0, low_sum};
 
   assign request = state == DIVIDE && !asked;
-  assign request_divide = operation == 2'd0;
+  assign request_divide = operation == 2'd0 || operation == 2'd3;
   always_comb begin
     request_a = 24'(divide_sum);
     request_b = '0;
@@ -178,7 +188,20 @@ module cs_cal
       request_a = 24'(tilt_inverse(tilt_code));
       request_b = 24'(raw_high);
     end
+    if (operation == 2'd3) begin
+      request_a = difference > 0 ? 24'(difference) << RATIO_SHIFT : '0;
+      request_c = (24'(raw_medium) << 7) - 24'(raw_medium);
+    end
   end
+
+  // The fine pass runs twice into the same totals, which then stay in place through the divides, so its
+  // difference is read there. The ratio (medium span * 127) / (fine sum * 16) arrives as UQ6.10 in the
+  // quotient's upper 16 bits, and a divisor of zero saturates it.
+  logic [6:0] ratio_rounded;
+  logic       ratio_inside;
+
+  assign ratio_rounded = 7'(({1'b0, quotient} + 17'(1 << (MEDIUM_RATIO_FRAC - 1))) >> MEDIUM_RATIO_FRAC);
+  assign ratio_inside = ratio_rounded >= 7'(MEDIUM_RATIO_MIN) && ratio_rounded <= 7'(MEDIUM_RATIO_MAX);
 
   // presets c_mid + round(FCW - CFW) of FCW 9.0 and 18.0 against the codes
   function automatic logic preset_inside(input logic [FCW_W-1:0] word, input logic [FCW_W-1:0] centre);
@@ -243,6 +266,8 @@ module cs_cal
       tilt_code <= '0;
       raw_low <= '0;
       raw_high <= '0;
+      raw_medium <= '0;
+      fine_again <= 1'b0;
       high_sum <= '0;
       low_sum <= '0;
       high_samples <= '0;
@@ -255,6 +280,7 @@ module cs_cal
       value <= '0;
       coarse <= CAL_C_MID;
       medium_code <= 6'(MEDIUM_MID);
+      fine_code <= 7'(FINE_MID);
     end else begin
       count_previous <= count;
       store <= '0;
@@ -273,18 +299,21 @@ module cs_cal
             trim_code <= '0;
             tilt_code <= '0;
             fail <= 1'b0;
+            fine_again <= 1'b0;
           end
         end
 
         // the words reach the banks a cycle later and the count two cycles after that
         SETTLE: begin
-          coarse <= pass_code + 5'(upper);
-          medium_code <= pass == PASS_PERIOD ? PERIOD_MEDIUM : 6'(MEDIUM_MID);
+          coarse <= pass_code + 5'(upper && pass < PASS_MEDIUM);
+          medium_code <= pass == PASS_PERIOD ? PERIOD_MEDIUM
+                       : pass == PASS_MEDIUM ? (upper ? 6'(CAL_MEDIUM_HIGH) : 6'(CAL_MEDIUM_LOW)) : 6'(MEDIUM_MID);
+          fine_code <= pass != PASS_FINE ? 7'(FINE_MID) : upper ? 7'(FINE_MAX) : 7'd0;
           if (settle == '0)
             state <= MEASURE;
           else
             settle <= settle - 1'b1;
-          if (cycles == '0) begin
+          if (cycles == '0 && !fine_again) begin
             lower_total <= '0;
             upper_total <= '0;
           end
@@ -329,16 +358,18 @@ module cs_cal
             store <= 3'd1;
             value <= FCW_W'(lower_total) << (FCW_FRAC - 8);
             period_total <= lower_total;
-          end else if (pass == PASS_PERIOD) begin
-            period_total <= lower_total;
-            pass <= pass + 1'b1;
-            if (enough_samples)
-              state <= DIVIDE;
-            else
+          end else if (pass == PASS_FINE && !fine_again) begin
+            fine_again <= 1'b1;
+            settle <= SETTLE_W'(CAL_SWITCH_SETTLE - 1);
+            cycles <= '0;
+            state <= SETTLE;
+          end else if (pass == PASS_FINE) begin
+            if (fail)
               state <= CHECK;
+            else
+              state <= DIVIDE;
             operation <= '0;
             asked <= 1'b0;
-            fail <= !enough_samples;
           end else begin
             settle <= SETTLE_W'(CAL_SETTLE - 1);
             cycles <= '0;
@@ -360,13 +391,16 @@ module cs_cal
             if (pass == PASS_HIGH) begin
               raw_high <= DIFFERENCE_W'(difference);
               // the middle pass's samples serve unless they were too few
-              if (enough_samples) begin
-                pass <= PASS_PERIOD + 1'b1;
-                state <= DIVIDE;
-                operation <= '0;
-                asked <= 1'b0;
-              end
+              if (enough_samples)
+                pass <= PASS_MEDIUM;
             end
+            if (pass == PASS_PERIOD) begin
+              period_total <= lower_total;
+              fail <= !enough_samples;
+            end
+            if (pass == PASS_MEDIUM)
+              raw_medium <= difference < 0 ? '0 : difference > DIFFERENCE_W'(MEDIUM_SPAN_LIMIT)
+                          ? MEDIUM_SPAN_W'(MEDIUM_SPAN_LIMIT) : MEDIUM_SPAN_W'(difference);
           end
         end
 
@@ -385,9 +419,14 @@ module cs_cal
                 store <= 3'd5;
                 value <= FCW_W'(P_REF_W'(product >> PERIOD_SHIFT));
               end
-              default: begin
+              2'd2: begin
                 store <= 3'd6;
                 value <= FCW_W'(STEP_W'(product >> HIGH_SHIFT));
+              end
+              default: begin
+                store <= ratio_inside ? 3'd7 : 3'd0;
+                value <= FCW_W'(ratio_rounded);
+                fail <= !ratio_inside;
                 state <= CHECK;
               end
             endcase
@@ -397,6 +436,7 @@ module cs_cal
         CHECK: begin
           coarse <= CAL_C_MID;
           medium_code <= 6'(MEDIUM_MID);
+          fine_code <= 7'(FINE_MID);
           if (trim_on_rail || tilt_on_rail || !preset_inside(FCW_MIN, cfw) || !preset_inside(FCW_MAX, cfw))
             fail <= 1'b1;
           state <= FINISH;

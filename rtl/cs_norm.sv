@@ -21,6 +21,7 @@ module cs_norm
   input  logic                      track,
   input  logic                      hold_fine,
   input  logic [5:0]                medium_code,
+  input  logic [5:0]                medium_ratio,
   output logic signed [CODES_W-1:0] codes,
   output logic                      medium_up,
   output logic                      medium_down,
@@ -54,7 +55,8 @@ module cs_norm
   assign product = signed_product;
   assign codes = CODES_W'(signed_product >>> PRODUCT_SHIFT);
 
-  // fine word around its base, with a medium code moved in after it passes 96 or drops under 32
+  // fine word around its base, with a medium code moved in after it passes 96 or drops under 32, each worth the
+  // calibrated ratio of fine codes
   localparam int WORD_W = FAST_W - FAST_FRAC;
   localparam int SLOW_W = INTEGRAL_WORD_W + 2;
 
@@ -65,13 +67,13 @@ module cs_norm
   logic signed [SLOW_W-1:0] slow_word;
 
   // the transfer follows the integral path alone, so a proportional kick never moves the medium word
-  assign slow_word = SLOW_W'($signed({1'b0, base})) - SLOW_W'(transfers) * SLOW_W'(FINE_PER_MEDIUM)
+  assign slow_word = SLOW_W'($signed({1'b0, base})) - SLOW_W'(transfers) * SLOW_W'({1'b0, medium_ratio})
                    + SLOW_W'(integral_word);
   assign medium_up = track && !gain_request && !hold_fine && slow_word > SLOW_W'(FINE_TRANSFER_HIGH)
                      && medium_code != 6'(MEDIUM_MAX);
   assign medium_down = track && !gain_request && !hold_fine && slow_word < SLOW_W'(FINE_TRANSFER_LOW) && medium_code != 6'd0;
   assign transfers_next = transfers + (medium_up ? 8'sd1 : medium_down ? -8'sd1 : 8'sd0);
-  assign word_base = $signed({5'b0, base}) - 12'(transfers_next) * 12'(FINE_PER_MEDIUM);
+  assign word_base = $signed({5'b0, base}) - 12'(transfers_next) * 12'({1'b0, medium_ratio});
   assign raw = WORD_W'(y >>> FAST_FRAC);
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -60,7 +60,9 @@ package cs_pkg;
   localparam int MEDIUM_MID = 32;
   localparam int FINE_MID = 64;
   localparam int FINE_PER_COARSE = 512;    // I_u / I_F
-  localparam int FINE_PER_MEDIUM = 32;     // I_M / I_F
+  localparam int FINE_PER_MEDIUM = 32;     // I_M / I_F, the transfer until calibration measures it
+  localparam int MEDIUM_RATIO_MIN = 8;
+  localparam int MEDIUM_RATIO_MAX = 63;
   localparam int FINE_TRANSFER_HIGH = 96;
   localparam int FINE_TRANSFER_LOW = 32;
   localparam int FALLBACK_LIMIT = 4;
@@ -69,6 +71,9 @@ package cs_pkg;
   localparam logic [4:0] CAL_C_LO = 5'd3;
   localparam logic [4:0] CAL_C_MID = 5'd6;
   localparam logic [4:0] CAL_C_HI = 5'd10;
+  // medium codes of the ratio pass, 32 apart around mid-scale
+  localparam logic [5:0] CAL_MEDIUM_LOW = 6'd16;
+  localparam logic [5:0] CAL_MEDIUM_HIGH = 6'd48;
   localparam int CAL_CYCLES = 256;            // one CKV period per reference period counts 256
   // each code counted in four slots of 64 cycles, as c, c + 1, c + 1, c twice
   localparam int CAL_SLOT_CYCLES = 64;
@@ -121,6 +126,7 @@ package cs_pkg;
   localparam logic [5:0] ADDR_STEP_LO = 6'h18;
   localparam logic [5:0] ADDR_STEP_MID = 6'h19;
   localparam logic [5:0] ADDR_STEP_HI = 6'h1A;
+  localparam logic [5:0] ADDR_MEDIUM_RATIO = 6'h1B;
 
   // reset values
   localparam logic [FCW_W-1:0] FCW_RESET = 21'h0D_0000;         // 13.0

@@ -76,6 +76,7 @@ module cs_regs
   output logic [7:0]                medium_hold,
   output logic [7:0]                gear_hold,
   output logic [7:0]                loss_hold,
+  output logic [5:0]                medium_ratio,
   output logic [9:0]                status
 );
 
@@ -320,6 +321,7 @@ module cs_regs
   logic clock_low;
   logic clock_middle;
   logic clock_high;
+  logic clock_ratio;
   logic clock_inverse;
   logic clock_gain;
   logic clock_gains;
@@ -357,6 +359,8 @@ module cs_regs
   cs_clock_gate gate_low (.clk, .rst_n, .enable(store_low), .gated(clock_low));
   cs_clock_gate gate_middle (.clk, .rst_n, .enable(store_middle), .gated(clock_middle));
   cs_clock_gate gate_high (.clk, .rst_n, .enable(store_high), .gated(clock_high));
+  cs_clock_gate gate_ratio (.clk, .rst_n, .enable(written[ADDR_MEDIUM_RATIO] || cal_store == 3'd7),
+                            .gated(clock_ratio));
   cs_clock_gate gate_inverse (.clk, .rst_n, .enable(serial_done && job == JOB_INVERSE), .gated(clock_inverse));
   cs_clock_gate gate_gain (.clk, .rst_n, .enable(load_gain), .gated(clock_gain));
   cs_clock_gate gate_gains (.clk, .rst_n, .enable(serial_done), .gated(clock_gains));
@@ -527,6 +531,13 @@ module cs_regs
       step_high <= written[ADDR_STEP_HI] ? reg_wdata[STEP_W-1:0] : STEP_W'(cal_value);
   end
 
+  always_ff @(posedge clock_ratio or negedge rst_n) begin
+    if (!rst_n)
+      medium_ratio <= 6'(FINE_PER_MEDIUM);
+    else
+      medium_ratio <= written[ADDR_MEDIUM_RATIO] ? reg_wdata[5:0] : 6'(cal_value);
+  end
+
   always_ff @(posedge clock_inverse or negedge rst_n) begin
     if (!rst_n)
       inverse <= INVERSE_RESET;
@@ -674,6 +685,7 @@ module cs_regs
       ADDR_STEP_LO: reg_rdata = 32'(step_low);
       ADDR_STEP_MID: reg_rdata = 32'(step_middle);
       ADDR_STEP_HI: reg_rdata = 32'(step_high);
+      ADDR_MEDIUM_RATIO: reg_rdata = 32'(medium_ratio);
       default: reg_rdata = '0;
     endcase
   end

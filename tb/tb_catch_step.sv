@@ -369,6 +369,69 @@ module tb_catch_step;
              - dco.word_frequency(CAL_C_HI, 32, 64, code_trim, code_tilt)) / FREF_HZ / dco.tilt_factor(code_tilt);
     report({name, "_step_hi"}, measured > 0.98 * truth && measured < 1.02 * truth,
            $sformatf("untilted step at c_hi %0.4f, model %0.4f (tilt %0d)", measured, truth, code_tilt));
+
+    read_register(ADDR_MEDIUM_RATIO, value);
+    truth = dco.medium_step_hz / dco.fine_step_hz;
+    report({name, "_medium_ratio"}, real'(value) > truth - 1.0 && real'(value) < truth + 1.0,
+           $sformatf("medium step %0d fine codes, model %0.2f", value, truth));
+  endtask
+
+  // A slow drift in lock at FCW 18 pushes the fine word past 96, and the transfer that follows must move the
+  // model's frequency by under one fine code and keep the lock. The loop's own move in that cycle is left out of
+  // the figure. The drift of about 0.02 fine codes a cycle costs some 0.02 UI in gear 2.
+  task automatic transfer(input string name);
+    logic [31:0] value;
+    real offset;
+    real fine_step;
+    real drift;
+    real error;
+    real total;
+    int  code;
+    int  medium_before;
+    int  fine_before;
+    int  moved;
+    int  unlocked;
+    int  unlocked_before;
+
+    offset = dco.offset_hz;
+    read_register(ADDR_MEDIUM_RATIO, value);
+    code = dco.thermometer_code(coarse);
+    fine_step = dco.word_frequency(code, int'(medium_code), 65, int'(trim), int'(tilt))
+                - dco.word_frequency(code, int'(medium_code), 64, int'(trim), int'(tilt));
+    drift = -(FINE_TRANSFER_HIGH + 8 - int'(fine)) * fine_step;
+    moved = -1;
+    unlocked = 0;
+    unlocked_before = 0;
+    error = 0.0;
+    total = 0.0;
+    medium_before = int'(medium_code);
+    fine_before = int'(fine);
+    for (int cycle = 1; cycle <= 2400; cycle++) begin
+      @(posedge clk);
+      if (cycle <= 2000)
+        dco.set_offset(offset + drift * cycle / 2000.0);
+      if (moved < 0 && int'(medium_code) != medium_before) begin
+        moved = cycle;
+        error = dco.word_frequency(code, int'(medium_code),
+                                   fine_before - (int'(medium_code) - medium_before) * int'(value), int'(trim),
+                                   int'(tilt))
+                - dco.word_frequency(code, medium_before, fine_before, int'(trim), int'(tilt));
+        total = dco.word_frequency(code, int'(medium_code), int'(fine), int'(trim), int'(tilt))
+                - dco.word_frequency(code, medium_before, fine_before, int'(trim), int'(tilt));
+      end
+      if (moved >= 0 && cycle <= moved + 200 && !status[4])
+        unlocked++;
+      if (moved < 0 && !status[4])
+        unlocked_before++;
+      medium_before = moved < 0 ? int'(medium_code) : medium_before;
+      fine_before = moved < 0 ? int'(fine) : fine_before;
+    end
+    report(name, moved >= 0 && error < fine_step && error > -fine_step && unlocked == 0,
+           $sformatf("medium to %0d after %0d cycles, ratio %0d, transfer %0.2f fine codes (%0.1f kHz), %s",
+                     medium_code, moved, value, error / fine_step, error / 1.0e3,
+                     $sformatf("whole step %0.2f codes, unlocked %0d cycles before and %0d in 200 after it",
+                               total / fine_step, unlocked_before, unlocked)));
+    dco.set_offset(offset);
   endtask
 
   task automatic corner_run(input int corner);
@@ -391,6 +454,9 @@ module tb_catch_step;
     hop({name, "_hop_9_to_18"}, 18.0, 1'b1);
     hop({name, "_hop_18_to_9.37"}, 9.37, 1'b1);
     check_bypass({name, "_bypass_hops"}, 0, 0);
+    hop({name, "_lock_18.0_again"}, 18.0, 1'b0);
+    transfer({name, "_transfer"});
+    hop({name, "_transfer_relock_13.37"}, 13.37, 1'b0);
   endtask
 
   // FCW 24 and 31 are refused and the loop stays on its word

@@ -239,6 +239,7 @@ module tb_hop;
     write_register(ADDR_COARSE_STEP, fixed(step_fcw, STEP_FRAC));
     write_register(ADDR_CFW, fixed(cfw, FCW_FRAC));
     write_register(ADDR_C_MID, 32'(c_mid));
+    write_register(ADDR_MEDIUM_RATIO, 32'($rtoi(medium_hz / fine_hz + 0.5)));
     wait_not_busy();
     if ($value$plusargs("drift=%f", drift_shift)) begin
       if (!$value$plusargs("tau_us=%f", drift_tau_s) || drift_tau_s <= 0.0) begin

@@ -96,7 +96,6 @@ ended SIGNOFF PASS, every fault caught and `total_power_mw` at 5.56 mW against 2
 
 `signoff/pending` is the one list of what is still open, with each reason, and CI prints it:
 - `crossings-phase-placement`, phase slips undecided at tap 4's falling crossing when slow and cold;
-- `catch_step:spec:drift_phase`, a medium transfer in lock at ff that moves 32 fine codes where a medium step is 25.4;
 - `lean-logic-instances` and `lean-logic-registers`, 15,494 instances and 985 registers against 10,000 and 700.
 
 ## Layout of the project

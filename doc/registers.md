@@ -42,6 +42,7 @@ These figures come from the z-domain model in model/gears.py, not from a simulat
 | 0x18 | STEP_LO | 15:0 | rw | 1.0 | Coarse step at c_lo in FCW units, as calibrated. |
 | 0x19 | STEP_MID | 15:0 | rw | 1.0 | Coarse step at c_mid with the tilt divided out. |
 | 0x1A | STEP_HI | 15:0 | rw | 1.0 | Coarse step at c_hi with the tilt divided out. |
+| 0x1B | MEDIUM_RATIO | 5:0 | rw | 32 | Fine codes that the normaliser moves for each medium code it transfers, as calibrated. Calibration stores 8 to 63 only. Write it while run is clear, because a write moves the base of the fine word by the transfers already made. |
 
 Unlisted addresses read as zero and ignore writes. The status port carries the same ten bits as STATUS.
 
@@ -54,7 +55,7 @@ Unlisted addresses read as zero and ignore writes. The status port carries the s
 | 6 | lock_fail: four fall backs without reaching gear 2 |
 | 7 | tdc_no_edge: a sample with no transition in the chain |
 | 8 | busy: the serial unit has 1/P_ref, 1/P or a gain queued or running, or the multiplier is forming 1/P after an FCW write |
-| 9 | cal_fail: calibration ended with a trim or tilt on a rail more than 2 % off, too few high and low times, or a preset for FCW 9.0 or 18.0 outside the codes |
+| 9 | cal_fail: calibration ended with a trim or tilt on a rail more than 2 % off, too few high and low times, a medium ratio outside 8 to 63, or a preset for FCW 9.0 or 18.0 outside the codes |
 
 ## Fixed-point formats
 
@@ -69,13 +70,14 @@ Unlisted addresses read as zero and ignore writes. The status port carries the s
 | DUTY | UQ0.16 |
 | COARSE_STEP, STEP_LO, STEP_MID, STEP_HI | UQ2.14 FCW units per code |
 | GAIN | UQ11.8 fine codes per FCW unit |
+| MEDIUM_RATIO | integer fine codes per medium code |
 | FE_LIMIT, PHE_LIMIT | UQ2.10 |
 | alpha, rho | integers in units of 2^-12 |
 | integral | signed 15.20 fine codes |
 
 ## Controller
 
-COARSE steps the coarse word by the rounded normalised FE (at least one code) and then waits three cycles for the new word to reach FE. In the cycle after an FCW write COARSE and MEDIUM make no step, and FINE holds its word and integral, since the multiplier then forms 1/P. It moves to MEDIUM after abs(FE) stays under its limit for the COARSE hold count. MEDIUM does the same with medium codes, and while abs(FE) is under its limit it still takes a code whenever the normalised error is three quarters of a medium code (24 fine codes) or more, so that FINE starts within one medium code. On entry to FINE the filter integral is cleared, the words keep their preset, and R_R is realigned to phi_V plus the phase offset. The realignment needs a sample whose next two reference periods ran on the current words, so it waits until the words have been unchanged for two cycles. A manual preset is already on the banks before run, so the realignment happens in the first FINE cycle. An automatic preset or a hop moves the words at entry, and the realignment then comes in the third FINE cycle (one cycle earlier gives a wrong phi_V). The registered PHE of the sample before the realignment is not aligned, so the fine word and the integral follow from the cycle after, and the fine word first moves two cycles after the realignment, with the proportional answer to the realigned PHE. When the integral-path word (the base plus the integral, without the proportional term) passes 96 or drops under 32, the next cycle moves one medium code into the fine word (medium +1 and fine -32, or the reverse). A proportional kick therefore never moves the medium word, and only drift does. Loss of lock in FINE (abs(PHE) over the loss limit, or a fine or medium word at its rail, for the loss count) returns to COARSE with a fresh preset. A medium word pushed against its rail for the loss count returns to COARSE from the coarse word reached. Without the start-up bit, TRIM, TILT, P_REF, DUTY, CFW, C_MID and COARSE_STEP are written from outside, as the transistor loop run does.
+COARSE steps the coarse word by the rounded normalised FE (at least one code) and then waits three cycles for the new word to reach FE. In the cycle after an FCW write COARSE and MEDIUM make no step, and FINE holds its word and integral, since the multiplier then forms 1/P. It moves to MEDIUM after abs(FE) stays under its limit for the COARSE hold count. MEDIUM does the same with medium codes, and while abs(FE) is under its limit it still takes a code whenever the normalised error is three quarters of a medium code (24 fine codes) or more, so that FINE starts within one medium code. On entry to FINE the filter integral is cleared, the words keep their preset, and R_R is realigned to phi_V plus the phase offset. The realignment needs a sample whose next two reference periods ran on the current words, so it waits until the words have been unchanged for two cycles. A manual preset is already on the banks before run, so the realignment happens in the first FINE cycle. An automatic preset or a hop moves the words at entry, and the realignment then comes in the third FINE cycle (one cycle earlier gives a wrong phi_V). The registered PHE of the sample before the realignment is not aligned, so the fine word and the integral follow from the cycle after, and the fine word first moves two cycles after the realignment, with the proportional answer to the realigned PHE. When the integral-path word (the base plus the integral, without the proportional term) passes 96 or drops under 32, the next cycle moves one medium code into the fine word (medium +1 and fine less MEDIUM_RATIO, or the reverse). A proportional kick therefore never moves the medium word, and only drift does. Loss of lock in FINE (abs(PHE) over the loss limit, or a fine or medium word at its rail, for the loss count) returns to COARSE with a fresh preset. A medium word pushed against its rail for the loss count returns to COARSE from the coarse word reached. Without the start-up bit, TRIM, TILT, P_REF, DUTY, CFW, C_MID and COARSE_STEP are written from outside, as the transistor loop run does.
 
 In gear 0 a start with a 0.25 UI phase error comes within the lock limit in about ten cycles, and the PHE then comes back to zero through a small undershoot over some twenty cycles. This tail is the integral giving back what it gathered during the pull-in, because the PHE samples of a type-II loop sum to zero over a phase step. It is not a bias of the decode. The decode reads each edge up to one stage late, which moves phi_V by a constant and is taken up by the realignment. In the RTL testbench (tb/tb_loop.sv, case fine_entry_manual, real-number DCO exactly on FCW 18, 20 ps TDC stages) lock is declared 19 cycles after the run write (20 with the earlier logic), and from cycle 60 to 100 after it the mean PHE is -0.002 UI, with every ten-cycle mean frequency within 75 kHz of FCW times FREF. A frequency error left by the preset lengthens the tail, so the settling run should preset the fine word as well as the medium word.
 
@@ -83,7 +85,7 @@ FINE hold (CTRL bit 6) is a test bit for measurements that must not be cut short
 
 ## Start-up and calibration
 
-Setting the start-up bit of CTRL starts the sequencer (cs_seq). It enables the bias and waits 1024 reference cycles (20.5 µs) for it to settle, then runs the calibration (cs_cal). While calibration runs it drives the trim and tilt ports and the bank words, with medium and fine at mid-scale. Calibration writes each result into its register as it is measured (CFW, STEP_LO, STEP_MID, DUTY, P_REF, STEP_HI), and the serial unit forms the gain at each calibrated code as its step arrives. On success the sequencer loads the trim, tilt and C_MID, presets the coarse word for the FCW held in its register, waits for 1/P_ref, 1/P and the gain at the preset code on the serial unit, and sets run with the start mode of CTRL. On cal_fail the registers keep what was measured. From then on every accepted FCW write is a hop from its own preset. On cal_fail the sequencer stops in its failed state with run clear. Clearing the start-up bit stops a calibration in progress and hands the banks back to the controller.
+Setting the start-up bit of CTRL starts the sequencer (cs_seq). It enables the bias and waits 1024 reference cycles (20.5 µs) for it to settle, then runs the calibration (cs_cal). While calibration runs it drives the trim and tilt ports and the bank words, with medium and fine at mid-scale. Calibration writes each result into its register as it is measured (CFW, STEP_LO, STEP_MID, DUTY, P_REF, STEP_HI, MEDIUM_RATIO), and the serial unit forms the gain at each calibrated code as its step arrives. On success the sequencer loads the trim, tilt and C_MID, presets the coarse word for the FCW held in its register, waits for 1/P_ref, 1/P and the gain at the preset code on the serial unit, and sets run with the start mode of CTRL. On cal_fail the registers keep what was measured. From then on every accepted FCW write is a hop from its own preset. On cal_fail the sequencer stops in its failed state with run clear. Clearing the start-up bit stops a calibration in progress and hands the banks back to the controller.
 
 Through the bias settling and the calibration the bias_bypass output holds the switch across the filter resistor on the bias cell's trim-leg gate line closed, so that line follows each trim step at once. It opens when calibration ends, whether it passed or failed, before the preset, and stays open through acquisition and hops. Without the start-up bit bias_bypass is open while the bias is on, as in the transistor loop run, which starts on a settled bias. It is closed out of reset and whenever the bias is off, so the next start settles at once.
 
@@ -98,12 +100,13 @@ The wait comes from the bias bench (benches/bias.sp, schematic), which steps the
 | steps | c_lo, c_mid and c_hi, each with the next code | STEP_LO, STEP_MID and STEP_HI, the upper two divided by the tilt factor 0.85 + 0.02 tilt |
 | CFW | c_mid | the sum of the four c_mid slots over 256 |
 | P_ref and duty | c_mid, or c_mid with medium 37 when the FREF phase did not rotate | 64 high and 64 low times from the first two transitions of each sample in the c_mid slots; P_ref is their mean sum times the c_mid count over 256, and DUTY is high over high plus low |
+| medium ratio | c_mid with medium 16 and 48 (fine 64), then fine 0 and 127 (medium 32) in two passes summed | MEDIUM_RATIO, the medium span times 127 over 32 times the fine span, rounded |
 
 The codes c_lo, c_mid and c_hi are 3, 6 and 10, as in benches/dco.sp, and the tilted cells start at c_mid. After calibration the normaliser's gain follows the preset code of each FCW, interpolated between the gains 512 / step at the three calibrated codes and held at the end values outside c_lo to c_hi, and it is loaded in the cycle after the FCW write, before the hop reaches the controller. COARSE_STEP keeps the value written. A write to COARSE_STEP returns the normaliser to the gain of the written step.
 
-Calibration runs 13 passes, or 14 when the middle pass saw too few high and low times, and its length does not depend on the corner. In the logic bench's cold starts at the tt, ss and ff fits (model, one run of `signoff sim signoff/catch_step.toml logic`, which runs all three fits) it took 11,328 reference cycles (226.6 µs), and the sequencer reached acquisition 12,430 cycles (248.6 µs) after the start-up bit was set, against 8,074 cycles with the earlier 8-cycle wait and plain windows.
+Calibration runs 15 passes, or 16 when the middle pass saw too few high and low times, and its length does not depend on the corner. The last two passes measure the medium step in fine codes at c_mid, where the banks share the coarse cells' mirror, so the ratio holds at every coarse code. The medium pass counts medium 16 and 48 in the slots of a step pass (about 400 counts apart), and the fine pass counts fine 0 and 127 twice into the same totals after 8 uncounted cycles (about 130 counts apart in all), which halves the weight of the counts' quantisation. The serial unit then divides the medium span times 127 by the summed fine span times 16, and the rounded ratio goes to MEDIUM_RATIO. One count of the summed fine span is about 0.2 of a fine code in the ratio, so the rounded ratio lies within about one fine code of the cells' and a transfer in lock moves the frequency by under one fine code. The medium span is kept in 10 bits until the divide, and with the fine-pass control, the second fine pass's flag and MEDIUM_RATIO the logic gains 24 flip-flops. In the logic bench's cold starts at the tt, ss and ff fits (model, one run of the logic testbench, which runs all three fits) calibration took 13,637 reference cycles (272.7 µs), and the sequencer reached acquisition 14,738 cycles (294.8 µs) after the start-up bit was set, against 11,328 and 12,430 cycles before the ratio passes.
 
-cal_fail is raised when the trim ends at 0 or 63, or the tilt at 0 or 15, with its step more than 5 counts (2 %) from 256, when fewer than 64 high or low times were seen at both settings, or when c_mid + round(FCW - CFW) leaves 0 to 16 for FCW 9.0 or 18.0.
+cal_fail is raised when the trim ends at 0 or 63, or the tilt at 0 or 15, with its step more than 5 counts (2 %) from 256, when fewer than 64 high or low times were seen at both settings, when the medium ratio rounds outside 8 to 63 (MEDIUM_RATIO then keeps its value), or when c_mid + round(FCW - CFW) leaves 0 to 16 for FCW 9.0 or 18.0.
 
 ## Closed-loop bench
 
@@ -111,7 +114,9 @@ tb/tb_catch_step.sv closes the loop around the real-number models in models/ (cs
 
 The DCO model also filters the unit current that it sees. Each trim or tilt step leaves a residue of `settle_kick` (0.005) of the unit current on the side of the old word, which decays with `settle_tau_s` (2 µs), and the residues of successive steps add. The frequency follows the residue in 10 ns steps. Every cold start of the bench therefore calibrates under this settling. The settling after the bias is enabled is not modelled, since the transistor start-up reaches 0.1 % within 13.7 µs (design review Q2).
 
-The bench runs at each corner a cold start with calibration at FCW 9.0, checks the trim, P_ref, DUTY, CFW and STEP_HI against the model and the bench, checks the step that each calibration pass counted against the model's settled step at that pass's words, locks at FCW 9.0, 9.37, 13.37 and 18.0, and times the hops from 18 to 9, 9 to 18 and 18 to 9.37. On the typical fit it then runs a phase kick that shows the loop delay, FCW writes of 24.0 and 31.0, loss of lock up and down, the FINE hold through a drift past the normaliser's threshold and through a loss of lock, each released again, both buses at their true times with the capture clock moved 1 ns either way, a VPA rated at 700 MHz at FCW 18, a fine bank of the wrong sign that ends in lock_fail, a die whose code 0 runs at 440 MHz, and a DCO 300 MHz above its fit, whose calibration is stopped once by clearing the start-up bit and must then raise cal_fail. It prints `failures = N`, and `make logic-bench` prints it beside the reset test's `unknown_outputs`.
+The bench runs at each corner a cold start with calibration at FCW 9.0, checks the trim, P_ref, DUTY, CFW, STEP_HI and MEDIUM_RATIO against the model and the bench, checks the step that each calibration pass counted against the model's settled step at that pass's words, locks at FCW 9.0, 9.37, 13.37 and 18.0, and times the hops from 18 to 9, 9 to 18 and 18 to 9.37. It then locks at 18.0 again and drifts the DCO by about 0.02 fine codes a cycle until the normaliser transfers a medium code, whose words alone must move the model's frequency by under one fine code, with the locked flag held from the transfer for 200 cycles. On the typical fit it then runs a phase kick that shows the loop delay, FCW writes of 24.0 and 31.0, loss of lock up and down, the FINE hold through a drift past the normaliser's threshold and through a loss of lock, each released again, both buses at their true times with the capture clock moved 1 ns either way, a VPA rated at 700 MHz at FCW 18, a fine bank of the wrong sign that ends in lock_fail, a die whose code 0 runs at 440 MHz, and a DCO 300 MHz above its fit, whose calibration is stopped once by clearing the start-up bit and must then raise cal_fail. It prints `failures = N`, and `make logic-bench` prints it beside the reset test's `unknown_outputs`.
+
+With the ratio passes (one `make logic-bench`, model) the bench ran 126 cases with 0 failures. MEDIUM_RATIO read 28, 29 and 25 against the model's 28.65, 28.93 and 25.42 at tt, ss and ff, and the forced transfer moved the frequency by 0.65, −0.07 and 0.42 fine codes with the locked flag held.
 
 The pass check (cases `*_cal_counts`) takes every pass up to the step at c_hi. Each step must lie within 4 counts of the model's, which leaves room for the quantisation of five counted stretches, and the mean error over the passes after a trim or tilt step, signed by the direction of that step, must lie within 1.5 counts. A settling tail that the slots fail to cancel shows in that mean.
 
