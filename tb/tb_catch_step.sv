@@ -378,7 +378,7 @@ module tb_catch_step;
 
   // A slow drift in lock at FCW 18 pushes the fine word past 96, and the transfer that follows must move the
   // model's frequency by under one fine code and keep the lock. The loop's own move in that cycle is left out of
-  // the figure. The drift of about 0.02 fine codes a cycle costs some 0.02 UI in gear 2.
+  // the figure. The drift of about 0.02 fine codes a cycle costs some 0.03 UI in gear 2.
   task automatic transfer(input string name);
     logic [31:0] value;
     real offset;
