@@ -155,7 +155,7 @@ Results
 -------
 
 Figures by corner (tt 1.20 V 25 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C), with the bench that made them and
-their source, from the clean-clone CI run of commit 1f9d0ba (the ring and coarse DAC rows from the same run
+their source, from the clean-clone CI run of commit 573056e (the ring and coarse DAC rows from the same run
 of ``signoff/dco_core.toml``). "Extracted core" means the drawn
 ring and coarse DAC from their extracted layouts (capacitance only) with every other block as its schematic.
 The README's results table lists the same figures.
@@ -188,9 +188,9 @@ The README's results table lists the same figures.
      - 44 to 56
      - dco bench, extracted core
    * - coarse step, 8 mismatch seeds (MHz)
-     - 48.4–51.4
-     - 48.4–51.4
-     - 48.1–52.4
+     - 48.3–51.3
+     - 48.4–50.8
+     - 48.1–52.2
      - 44 to 56
      - dco bench, extracted core
    * - phase cost of a fine / medium carry, worst at 450 and 900 MHz (UI)
@@ -207,7 +207,7 @@ The README's results table lists the same figures.
      - ring bench, extracted
    * - coarse DAC settling (ns)
      - 4
-     - 52
+     - 4
      - 4
      - ≤ 80
      - coarse_dac bench, extracted
@@ -241,6 +241,30 @@ The README's results table lists the same figures.
      - 10.9
      - ≤ 15 at tt
      - model bench, noise budget on the extracted core
+   * - calibration wait: residue at 320 cycles after the worst trim step (count at c_hi)
+     - 0.035
+     - 0.063
+     - 0.036
+     - ≤ 0.5 (project row)
+     - bias bench, schematic
+   * - unit current's shift when the filter's bypass opens, trim 63 (%)
+     - −0.30
+     - −0.18
+     - −0.41
+     - within ±0.5 (project row)
+     - bias bench, schematic
+   * - time constant of that shift (µs)
+     - 40.8
+     - 50.4
+     - 32.8
+     - ≥ 30 (project row)
+     - bias bench, schematic
+   * - largest phase error acquiring 900 MHz under a −0.5 %, 30 µs drift (UI)
+     - 0.043
+     - 0.061
+     - 0.049
+     - ≤ 0.1, no cycle out of FINE (project rows)
+     - model bench, logic around the fitted DCO
    * - CKOUT duty at the stub end, 450 / 900 MHz (%)
      - 49.9 / 49.8
      - 49.8 / 49.6
@@ -276,31 +300,31 @@ hops up and then back.
      - ss (µs)
      - ff (µs)
    * - FCW 9 to 18 (450 to 900 MHz)
-     - 0.78
+     - 0.64
      - 0.86
      - 0.46
    * - FCW 18 to 9 (900 to 450 MHz)
-     - 0.78
-     - 1.06
      - 0.68
+     - 1.06
+     - 0.70
    * - FCW 18 to 9.37
      - 0.44
      - 0.68
      - 0.92
    * - FCW 9.37 to 18
-     - 0.78
      - 0.82
+     - 0.98
      - 0.46
    * - FCW 13 to 13.37
-     - 1.00
-     - 1.04
-     - 0.70
+     - 0.94
+     - 1.02
+     - 0.94
    * - FCW 13.37 to 13
      - 0.46
-     - 0.72
+     - 0.94
      - 0.62
 
-Every hop comes from the model bench of the clean-clone CI run of commit 1f9d0ba, on the oscillator fitted to
+Every hop comes from the model bench of the clean-clone CI run of commit 573056e, on the oscillator fitted to
 the extracted core at each corner (``model.hop_up_us``, ``model.hop_down_us``, ``model.hop_18_to_9p37_us`` and
 the like), and every hop settled. The logic testbench (``tb/tb_catch_step.sv``) also hops 18 to 9, 9 to 18 and
 18 to 9.37 around the fitted models in the committed fits, and every hop settles within 300 kHz in 0.22 to 0.72

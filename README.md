@@ -26,36 +26,40 @@ FREF ─┬─► retimer ─CKR─► VPA sample                     ▼
 ## Results
 
 Corners are tt 1.20 V 25 °C, ss 1.14 V 125 °C and ff 1.26 V −40 °C, and every row but the area comes from the
-clean-clone CI run of commit 1f9d0ba. "Extracted core" means the drawn ring and coarse DAC from their extracted layouts
+clean-clone CI run of commit 573056e. "Extracted core" means the drawn ring and coarse DAC from their extracted layouts
 (capacitance only) with every other block as its schematic, "schematic" the netlists in `spice/` with estimated
 wire loads, and "model" the loop model or the logic around the fitted real-number models.
 
 | figure | tt | ss | ff | limit | bench, source |
 |---|---|---|---|---|---|
 | frequency at code 0 / code 16, medium and fine at mid-scale (MHz) | 329.6 / 1127.3 | 335.6 / 1132.6 | 316.0 / 1108.8 | ≤ 450 / ≥ 900 | dco, extracted core |
-| coarse step within 450 to 900 MHz, nominal; with mismatch, 8 seeds (MHz) | 49.5–49.9; 48.4–51.4 | 49.2–50.0; 48.4–51.4 | 49.1–49.7; 48.1–52.4 | 44 to 56 | dco, extracted core, fixed seeds |
+| coarse step within 450 to 900 MHz, nominal; with mismatch, 8 seeds (MHz) | 49.5–49.9; 48.3–51.3 | 49.2–50.0; 48.4–50.8 | 49.1–49.7; 48.1–52.2 | 44 to 56 | dco, extracted core, fixed seeds |
 | medium span (coarse steps) / fine span (medium steps) | 3.17 / 4.39 | 3.06 / 4.32 | 2.98 / 4.99 | ≥ 2 / ≥ 2 | dco, extracted core |
 | phase cost of a fine / medium carry, worst at 450 and 900 MHz (UI) | 0.0016 / 0.0026 | 0.0020 / 0.0040 | 0.0020 / 0.0012 | ≤ 0.005 (project row) | dco, extracted core |
 | unstarved ring, CKV loaded (MHz) | 6850 | 4753 | 9581 | ≥ 2700 | ring, extracted |
-| coarse DAC settling, nine codes up and down (ns) | 4 | 52 | 4 | ≤ 80 | coarse_dac, extracted |
+| coarse DAC settling, nine codes up and down (ns) | 4 | 4 | 4 | ≤ 80 | coarse_dac, extracted |
 | TDC span (ps), word bubbles | 1891, 0 | 2663, 0 | 1428, 0 | ≥ 1111, 0 | tdc, schematic |
 | count slips over a FREF phase sweep, 20 points | 0 | 0 | 0 | 0 | phase, schematic |
 | fine-gear bandwidth, 450 / 900 MHz (MHz) | 1.05 / 1.04 | 0.99 / 0.99 | 1.12 / 1.13 | 0.75 to 1.25 | model, fitted to the extracted core |
 | fine-gear peaking, 450 / 900 MHz (dB) | 1.22 / 1.22 | 1.25 / 1.26 | 1.17 / 1.17 | ≤ 2 | model, fitted to the extracted core |
-| hop 450 to 900 / 900 to 450 MHz, within 300 kHz (µs) | 0.78 / 0.78 | 0.86 / 1.06 | 0.46 / 0.68 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
+| hop 450 to 900 / 900 to 450 MHz, within 300 kHz (µs) | 0.64 / 0.68 | 0.86 / 1.06 | 0.46 / 0.70 | ≤ 3 (1.5 stretch) | model, logic around the fitted DCO |
 | integrated jitter at 900 MHz, 10 kHz to 25 MHz (ps) / free ring's L(1 MHz) (dBc/Hz), estimates | 11.0 / −94.2 | 11.0 / −94.3 | 10.9 / −94.0 | ≤ 15 at tt / reported | model, ring ISF and .noise on the extracted core |
-| settling run: lock from 0.25 UI in gear 0 (ns) | locked, 240 | locked, 220 | locked, 380 | ten cycles under 0.1 UI, within 300 kHz | loop, behavioural DCO around the real logic |
+| settling run: lock from 0.25 UI in gear 0 (ns) | locked, 240 | locked, 220 | locked, 400 | ten cycles under 0.1 UI, within 300 kHz | loop, behavioural DCO around the real logic |
 | transistor runs started in lock: count, lock, step correction, start (`loop.locked`) | 1 | 1 | 1 | 1 | loop, transistor runs, extracted core |
 | fine word over the locked window (codes) | 78 (span 0) | 66 to 69 (span 3) | 56 (span 0) | within ±2 | loop, transistor run, extracted core |
-| reference spur at 900 MHz, locked window (dBc) | −70.8 | −59.3 | −78.4 | ≤ −35 | loop, transistor run, extracted core |
-| largest spur up to 25 MHz, locked window (dBc at MHz) | −100.0 at 11.0 | −38.7 at 7.5 | −82.0 at 13.6 | reported | loop, transistor run, extracted core |
+| reference spur at 900 MHz, locked window (dBc) | −70.9 | −59.3 | −77.6 | ≤ −35 | loop, transistor run, extracted core |
+| largest spur up to 25 MHz, locked window (dBc at MHz) | −92.7 at 7.5 | −38.7 at 7.5 | −83.7 at 14.8 | reported | loop, transistor run, extracted core |
 | deterministic jitter of the noiseless run, locked window (ps rms) | 0.15 | 2.90 | 0.09 | reported | loop, transistor run, extracted core |
 | power at 900 MHz, both supplies (mW) | 3.08 | 3.01 | 3.15 | ≤ 20 (12 stretch) | loop, transistor run, extracted core |
 | CKV 10 to 20 ns against the locked window (%) | 0.07 | 0.30 | 0.06 | within ±1 | loop, transistor run, extracted core |
-| fine word's answer to a one-code medium step, transistors against model (%) | 6.5 | 10.0 | 6.5 | ≤ 20 | loop, stepped twins |
-| logic testbench failures, 111 cases / outputs unknown after reset | 0 / 0 | | | 0 / 0 | logic, model and Icarus |
-| worst setup / hold slack, slow and fast corners, 5 % derate (ns); routing and antenna violations | 0.451 / 0.158; 0 | | | ≥ 0; 0 | flow, routed logic |
-| logic power at 50 MHz, estimate (mW) | 2.48 | | | reported | flow, gate-level activity of a lock and two hops |
+| fine word's answer to a one-code medium step, transistors against model (%) | 6.1 | 10.0 | 6.9 | ≤ 20 | loop, stepped twins |
+| calibration's wait after a trim step: residue at 320 cycles, worst step (count at c_hi) | 0.035 | 0.063 | 0.036 | ≤ 0.5 (project row) | bias, schematic |
+| unit current's shift when the bias filter's bypass opens, trim 63 (%) / time constant (µs) | −0.30 / 40.8 | −0.18 / 50.4 | −0.41 / 32.8 | within ±0.5 / ≥ 30 (project rows) | bias, schematic |
+| largest phase error acquiring 900 MHz under a −0.5 %, 30 µs drift (UI); cycles out of FINE | 0.043; 0 | 0.061; 0 | 0.049; 0 | ≤ 0.1; 0 (project rows) | model, logic around the fitted DCO |
+| calibration / start-up bit to acquisition (µs) | 272.7 / 294.8 | | | reported | logic, model (length is fixed) |
+| logic testbench failures, 126 cases / outputs unknown after reset | 0 / 0 | | | 0 / 0 | logic, model and Icarus |
+| worst setup / hold slack, slow and fast corners, 5 % derate (ns); routing and antenna violations | 0.405 / 0.044; 0 | | | ≥ 0; 0 | flow, routed logic |
+| logic power at 50 MHz, estimate (mW) | 2.54 | | | reported | flow, gate-level activity of a lock and two hops |
 | output duty at the stub end, 450 / 900 MHz (%) | 49.9 / 49.8 | 49.8 / 49.6 | 50.0 / 50.0 | 45 to 55 (project row) | outbuf, schematic |
 | slower 20 % to 80 % stub-end edge at 900 MHz (ps) | 84.3 | 102.4 | 72.3 | ≤ 111 (project row) | outbuf, schematic |
 | area: analog blocks / logic cells / IP, estimate (µm²) | 184,400 / 186,226 / 370,700 | | | reported | `model/area.py` of commit 4e9a2e7: drawn blocks from layout, the rest from devices |
