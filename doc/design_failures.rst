@@ -302,6 +302,14 @@ just after a stop and resume of the run, which alone moved the ring's period by 
 periods. Readings over more periods, or fitted lines as in ``model/bank_kick.py``, would make the sweep's figures
 independent of the history.
 
+A fault patch written against an older wait
+--------------------------------------------
+The clean-clone CI run of commit 573056e met all 35 rows, but signoff's fault stage ended with an error,
+because the logic fault ``logic_cal_plain_window`` no longer applied: its hunk in ``rtl/cs_pkg.sv`` still
+named the 256-cycle wait that the bias bench had since raised to 320. The patch was written again against
+the product, and on a copy it failed the logic bench with five failures (the calibration count cases at tt,
+ss and ff and the trim at ss). A change to a constant that a fault patch names must carry the patch with it.
+
 Run time of the benches
 -----------------------
 The clean-clone CI run of commit ad10ed0 took 84 minutes of wall time and 474 CPU-minutes on 8 cores, and one

@@ -246,6 +246,12 @@ The routed logic holds 15,494 instances: 14,638 from synthesis, 213 buffers on t
 the resizer adds for the Liberty fanout limit of 8, the clock tree, and 38 hold buffers. Wire on Metal2,
 Metal3, Metal4 and Metal5 came to 205, 280, 102 and 29 mm.
 
+The interleaved calibration counts, their 320-cycle wait and the medium ratio's passes and register came
+later. In the clean-clone CI run of commit 573056e synthesis gave 15,993 cells, of them 1,019 registers and 26
+clock gates, and the routed logic held 16,854 instances without fill (counted on ``6_final.odb``) on
+200,811 µm² at 32 %. The worst setup slack was 0.405 ns at the slow corner and the worst hold slack 0.044 ns at
+the fast corner, with no routing or antenna violation, and the logic drew 2.54 mW (estimate).
+
 Power comes from the same session, with the activity of ``tb/tb_activity.sv`` run on the routed netlist
 (``6_final.v``), 870 reference cycles in which every pin took its activity from the VCD. It is an
 estimate at the typical corner and 50 MHz on the extracted parasitics.
