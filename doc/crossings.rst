@@ -405,5 +405,14 @@ at a time, schematic bias and banks, extracted ring and coarse DAC, no mismatch)
      - 160
 
 At the sign-off corners the same bench (``signoff sim signoff/catch_step.toml dco --samples 0``) ended at trim 21
-and tilt 11 at tt, 20 and 12 at ss and 17 and 11 at ff, with every nominal step between 49.1 and 50.1 MHz. The
-other benches of the crossing run do not use the bias and were not run again.
+and tilt 11 at tt, 20 and 12 at ss and 17 and 11 at ff, with every nominal step between 49.1 and 50.1 MHz. Of the
+other benches of the crossing run only the coarse DAC's includes the bias cell (at trim 32, tilt 8), and the
+ring, TDC, output buffer and phase benches were not run again.
+
+The coarse DAC bench was run again at the four crossings (``python3 crossings/run.py --bench coarse_dac``,
+extracted). It gave no figure at ``ss_m40C_1v14`` and ``ff_m40C_1v26_wcs``, where the last window (five rising
+edges of a3 after 187 ns, in a run that ends at 195 ns) found only four, and it read 84 ns, the whole window, at
+``ss_125C_1v14_bcs``. At ``ff_125C_1v14`` it read 4 ns. Copies of the three run decks with the trim set to the
+crossing's own code (53, 26 and 13) failed the same measure at all three. With a ring near 600 MHz at code 6 the
+last window does not hold four periods, so the bench must end later or read two periods there, and be run again at
+the crossings. It stays listed as crossings-coarse-dac. The sign-off corners read 4 ns in CI.

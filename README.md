@@ -100,6 +100,7 @@ ended SIGNOFF PASS, every fault caught and `total_power_mw` at 5.56 mW against 2
 
 `signoff/pending` is the one list of what is still open, with each reason, and CI prints it:
 - `crossings-phase-placement`, phase slips undecided at tap 4's falling crossing when slow and cold;
+- `crossings-coarse-dac`, the coarse DAC bench's last window too short for a slow ring at three crossings;
 - `lean-logic-instances` and `lean-logic-registers`, 16,854 instances and 1,019 registers against 10,000 and 700.
 
 ## Layout of the project
