@@ -94,9 +94,10 @@ is a hop from a new preset (`doc/datasheet.rst`, `doc/registers.md`).
 The sign-off command `signoff` is a tool this project needs. Only a last line of `SIGNOFF PASS` from `signoff
 run` is signed off, and `SIGNOFF OPEN` means that every failing row is on the pending list. `.ci/run` installs
 numpy, pytest and klayout's module where missing, checks for the tools and runs `make test`. Its last run, on a
-clean clone of commit 1f9d0ba with an empty HOME, took 43.5 minutes of wall time and 236 CPU-minutes on 8 cores
-(the rows 32 minutes, set by the loop bench at about 20 a corner, then the faults 10.6), and both configurations
-ended SIGNOFF PASS, every fault caught and `total_power_mw` at 5.56 mW against 20.
+clean clone of commit cb429b6 with an empty HOME, took 46.1 minutes of wall time and 251 CPU-minutes on 8
+cores, and both configurations ended SIGNOFF PASS, all 35 catch_step rows met, every fault caught (four in catch_step, one in dco_core)
+and `total_power_mw` at 5.6 mW against 20. The run of 573056e before it met the same rows with the same
+figures, but its fault stage stopped on a fault patch that no longer applied (`doc/design_failures.rst`).
 
 `signoff/pending` is the one list of what is still open, with each reason, and CI prints it:
 - `crossings-phase-placement`, phase slips undecided at tap 4's falling crossing when slow and cold;
