@@ -132,12 +132,8 @@ def write_fit(path, dco, stage_ps):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_hops(text):
-    """hop_up_us, hop_down_us and the count of failed checks from tb_hop's output.
-
-    A hop that never settles is printed as the whole observation, which misses its row, so a failed
-    check still gives a figure.
-    """
+def tb_hop_figures(text):
+    """Every `name = value` line that tb_hop printed."""
     found = {}
     for line in text.splitlines():
         fields = line.split()
@@ -146,6 +142,16 @@ def read_hops(text):
                 found[fields[0]] = float(fields[2])
             except ValueError:
                 raise ModelError(f"unreadable tb_hop line {line!r}") from None
+    return found
+
+
+def read_hops(text):
+    """hop_up_us, hop_down_us and the count of failed checks from tb_hop's output.
+
+    A hop that never settles is printed as the whole observation, which misses its row, so a failed
+    check still gives a figure.
+    """
+    found = tb_hop_figures(text)
     missing = [name for name in ("hop_up_us", "hop_down_us", "failures") if name not in found]
     if missing:
         raise ModelError(f"tb_hop printed no {', '.join(missing)}")
@@ -154,14 +160,7 @@ def read_hops(text):
 
 def read_drift(text):
     """The drift run's figures from tb_hop's output, without those that a run that never locked leaves out."""
-    found = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[1] == "=":
-            try:
-                found[fields[0]] = float(fields[2])
-            except ValueError:
-                raise ModelError(f"unreadable tb_hop line {line!r}") from None
+    found = tb_hop_figures(text)
     missing = [name for name in ("drift_lock_cycle", "failures") if name not in found]
     if missing:
         raise ModelError(f"tb_hop's drift run printed no {', '.join(missing)}")
