@@ -60,41 +60,70 @@ cckv ckv 0 40f $ retimer, vpa, tdc gate and output buffer inputs with their wire
 
 .control
 set num_threads=1
-tran 20p 195n 0 20p
+tran 20p 215n 0 20p
+let q = integ(i(vmeas))
 
 * The ring's falling edges kick its starving node each cycle, and the cells' output conductance carries
-* that ripple into iout, so every average runs over two whole ring periods from the first rising edge
-* of a3 after its window starts.
+* that ripple into iout, so every average runs over whole ring periods from the first rising edge of a3
+* after its window starts. Each average is the running integral q of iout read at its two edges:
+* meas avg snaps its ends to time points, and one 20 ps step of the 0.3 mA ripple at an end moved a
+* two-period average by up to 2.6 uA, the whole 4 % band at ss_125C_1v14_bcs.
 meas tran ring_hi max v(xring.a3) from=99n to=105n
 meas tran ring_lo min v(xring.a3) from=99n to=105n
 let ring_mid = (ring_hi + ring_lo)/2
+* t_up and t_down as in .param
+let t_up = 15e-9
+let t_down = 105e-9
 let window = 2e-9
 let count = 42
 let up = vector(42)
 let down = vector(42)
+* a failed meas keeps its previous value, so each edge is cleared first and a window without its
+* edges leaves the bench without figures
+let missing = 0
 let k = 0
 while k lt count
-  let from_up = 15e-9 + k*window
-  let from_down = 105e-9 + k*window
+  let up_a = 0
+  let up_b = 0
+  let down_a = 0
+  let down_b = 0
+  let from_up = t_up + k*window
+  let from_down = t_down + k*window
   meas tran up_a when v(xring.a3)=$&ring_mid rise=1 from=$&from_up
   meas tran up_b when v(xring.a3)=$&ring_mid rise=3 from=$&from_up
   meas tran down_a when v(xring.a3)=$&ring_mid rise=1 from=$&from_down
   meas tran down_b when v(xring.a3)=$&ring_mid rise=3 from=$&from_down
-  meas tran i_up avg i(vmeas) from=$&up_a to=$&up_b
-  meas tran i_down avg i(vmeas) from=$&down_a to=$&down_b
-  let up[k] = i_up
-  let down[k] = i_down
+  meas tran q_up_a find q at=$&up_a
+  meas tran q_up_b find q at=$&up_b
+  meas tran q_down_a find q at=$&down_a
+  meas tran q_down_b find q at=$&down_b
+  if up_a lt from_up or up_b le up_a or down_a lt from_down or down_b le down_a
+    let missing = missing + 1
+  end
+  let up[k] = (q_up_b - q_up_a)/(up_b - up_a)
+  let down[k] = (q_down_b - q_down_a)/(down_b - down_a)
   let k = k + 1
 end
 meas tran high_a when v(xring.a3)=$&ring_mid rise=1 from=97n
 meas tran high_b when v(xring.a3)=$&ring_mid rise=5 from=97n
-meas tran low_a when v(xring.a3)=$&ring_mid rise=1 from=187n
-meas tran low_b when v(xring.a3)=$&ring_mid rise=5 from=187n
-meas tran start_a when v(xring.a3)=$&ring_mid rise=1 from=9n
-meas tran start_b when v(xring.a3)=$&ring_mid rise=3 from=9n
-meas tran i_high avg i(vmeas) from=high_a to=high_b
-meas tran i_low avg i(vmeas) from=low_a to=low_b
-meas tran i_start avg i(vmeas) from=start_a to=start_b
+meas tran low_a when v(xring.a3)=$&ring_mid rise=1 from=195n
+meas tran low_b when v(xring.a3)=$&ring_mid rise=5 from=195n
+meas tran start_a when v(xring.a3)=$&ring_mid rise=1 from=6n
+meas tran start_b when v(xring.a3)=$&ring_mid rise=3 from=6n
+meas tran q_high_a find q at=$&high_a
+meas tran q_high_b find q at=$&high_b
+meas tran q_low_a find q at=$&low_a
+meas tran q_low_b find q at=$&low_b
+meas tran q_start_a find q at=$&start_a
+meas tran q_start_b find q at=$&start_b
+* the start and high windows must end before the codes move (at ss_m40C_1v14 two periods from 9 ns
+* ran past t_up and read 0.45 of a unit step high), and the ring has settled from the supply by 5 ns
+if start_b gt t_up or high_b gt t_down
+  let missing = missing + 1
+end
+let i_high = (q_high_b - q_high_a)/(high_b - high_a)
+let i_low = (q_low_b - q_low_a)/(low_b - low_a)
+let i_start = (q_start_b - q_start_a)/(start_b - start_a)
 let unit = (i_high - i_low)/9
 let band = 0.04*unit
 let settle_up = 0
@@ -115,9 +144,13 @@ if settle_down gt settle_up
 end
 let unit_step_ua = unit*1e6
 let return_error_pct = 100*(i_low - i_start)/unit
-if unit le 0
+if missing gt 0
+  echo "Error: $&missing windows lack their ring edges"
+end
+if missing eq 0 and unit le 0
   echo "Error: the code step moves iout the wrong way"
-else
+end
+if missing eq 0 and unit gt 0
   let settle_up_ns = settle_up*1e9
   let settle_down_ns = settle_down*1e9
   echo "unit_step_ua = $&unit_step_ua"

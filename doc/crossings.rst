@@ -413,6 +413,78 @@ The coarse DAC bench was run again at the four crossings (``python3 crossings/ru
 extracted). It gave no figure at ``ss_m40C_1v14`` and ``ff_m40C_1v26_wcs``, where the last window (five rising
 edges of a3 after 187 ns, in a run that ends at 195 ns) found only four, and it read 84 ns, the whole window, at
 ``ss_125C_1v14_bcs``. At ``ff_125C_1v14`` it read 4 ns. Copies of the three run decks with the trim set to the
-crossing's own code (53, 26 and 13) failed the same measure at all three. With a ring near 600 MHz at code 6 the
-last window does not hold four periods, so the bench must end later or read two periods there, and be run again at
-the crossings. It stays listed as crossings-coarse-dac. The sign-off corners read 4 ns in CI.
+crossing's own code (53, 26 and 13) failed the same measure at all three.
+
+The coarse DAC bench, second form
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A copy of the ``ss_125C_1v14_bcs`` run deck that wrote iout and a3 and printed every window showed that the
+84 ns was the bench's and not the DAC's. The two-period averages at code 15 alternated between 1107.5 and
+1110.1 µA from one 2 ns window to the next, a spread of 2.6 µA against a band of 2.5 µA (4 % of a 62 µA unit
+step), while the same periods integrated from the written points (trapezoids, ends interpolated at the a3
+crossings) gave 1106.2 µA within 0.1 µA in each of seven periods. ``meas avg`` snaps the ends of its window to
+time points, and one 20 ps step of the 0.3 mA peak-to-peak ripple that the ring's edges put on iout moves a
+1.4 ns average by a few µA. A three-line deck with a 1 GHz sine read 0.9972 for a mean of 1 with ``meas avg``
+and 1.0000 from the running integral.
+
+``benches/coarse_dac.sp`` now forms every average from the running integral of iout, ``integ(i(vmeas))``, read
+with ``find ... at=`` at the two a3 edges. The run ends at 215 ns and the final low window starts at 195 ns,
+after the last settling window. The start window now begins at 6 ns: from 9 ns, two periods of the slow cold ring
+ran past the code step at 15 ns and read 0.45 of a unit step high at ``ss_m40C_1v14`` (a written run showed
+iout steady within 1 µA from 5 ns). Each edge is cleared before it is measured, since a failed ``meas`` keeps its
+previous value, and a window without its edges, or a start or high window that runs past the code step, leaves
+the bench without figures; a copy ending at 188.5 ns printed ``Error: 1 windows lack their ring edges`` and no
+figures.
+
+Runs of the committed deck, extracted ring and coarse DAC (``python3 crossings/run.py --bench coarse_dac
+--corner C`` at each crossing, ``signoff sim signoff/dco_core.toml coarse_dac --corner C`` at the sign-off
+corners, one thread a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - unit step (µA)
+     - settle up / down (ns)
+     - return to the start (% of a step)
+     - CPU (s)
+   * - ``ss_m40C_1v14``
+     - 30.94
+     - 4 / 2
+     - −0.01
+     - 35
+   * - ``ff_125C_1v14``
+     - 75.84
+     - 4 / 2
+     - −0.17
+     - 39
+   * - ``ss_125C_1v14_bcs``
+     - 61.89
+     - 4 / 2
+     - −0.19
+     - 38
+   * - ``ff_m40C_1v26_wcs``
+     - 44.16
+     - 4 / 2
+     - 0.01
+     - 38
+   * - ``tt_25C_1v20``
+     - 50.89
+     - 4 / 2
+     - −0.11
+     -
+   * - ``ss_125C_1v14``
+     - 53.17
+     - 6 / 2
+     - −0.08
+     -
+   * - ``ff_m40C_1v26``
+     - 53.06
+     - 4 / 2
+     - 0.07
+     -
+
+``coarse_settle`` (at most 80 ns) holds at every crossing and corner. The ss sign-off corner reads 6 ns where the
+old deck read 4 ns in CI. The dco, outbuf and tdc benches still take ``meas avg`` over two to four periods, for
+the ring's power and the levels that seed the next run in ``benches/dco.sp`` and for the supply power in the
+other two; their end error was not measured.

@@ -339,3 +339,12 @@ every core busy for most of it (from its run folder's files):
    fault medium_mirror_half, three corners   5.6 min
    fault logic_duty_numerator                1.2 min
    ========================================  ========  ========  ========
+
+Coarse DAC averages read from the simulator's points
+----------------------------------------------------
+At ``ss_125C_1v14_bcs`` the coarse DAC bench read 84 ns, its whole window, though iout had settled in 4 ns:
+``meas avg`` snaps its window's ends to time points, and one 20 ps step of the ring's 0.3 mA ripple at an end
+moved a two-period average by up to 2.6 µA, more than the 4 % band of 2.5 µA. Its last window also ran past the
+end of the run for a ring near 600 MHz, and its start window past the code step for the slow cold ring. The
+bench now reads each average from the running integral of iout at the two ring edges, ends later and leaves
+its figures out when a window lacks its edges; every crossing reads 4 ns (``doc/crossings.rst``).

@@ -1,7 +1,6 @@
 """Phase that the ring loses when a bank word crosses its major carry, from the dco bench's carry records."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.bench_file import BenchError, read_named_values  # noqa: E402
+from model.bench_file import BenchError, read_named_values, signoff_folder  # noqa: E402
 from model.measure import MeasureError, crossings, time_average  # noqa: E402
 
 # the deck's order of updates in each carry record
@@ -223,9 +222,8 @@ def records_left_out(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not os.path.isdir(folder):
-        print("bank_kick: SIGNOFF_DIR is not a folder", file=sys.stderr)
+    folder = signoff_folder("bank_kick")
+    if folder is None:
         return 2
     try:
         if mismatch_sample(folder) and records_left_out(folder):

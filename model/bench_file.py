@@ -1,8 +1,18 @@
 import os
+import sys
 
 
 class BenchError(Exception):
     pass
+
+
+def signoff_folder(tool):
+    """The run folder that signoff names in SIGNOFF_DIR, or None after saying on stderr that there is none."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        print(f"{tool}: SIGNOFF_DIR is not a folder", file=sys.stderr)
+        return None
+    return folder
 
 
 def read_named_values(path, skip_bare=False):

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bench_file import BenchError, read_named_values  # noqa: E402
+from bench_file import BenchError, read_named_values, signoff_folder  # noqa: E402
 
 # a count LSB at c_hi: calibration counts 256 reference cycles, and c_hi runs near 900 MHz
 HIGH_HZ = 900e6
@@ -156,9 +156,8 @@ def judge(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not os.path.isdir(folder):
-        print("bias_bench: SIGNOFF_DIR is not a folder", file=sys.stderr)
+    folder = signoff_folder("bias_bench")
+    if folder is None:
         return 2
     try:
         figures = judge(folder)

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bench_file import BenchError, read_named_values  # noqa: E402
+from bench_file import BenchError, read_named_values, signoff_folder  # noqa: E402
 from phase_decode import decode, wrap_count  # noqa: E402
 
 FREQUENCIES = ("450e6", "900e6")
@@ -261,9 +261,8 @@ def summarize(runs):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not os.path.isdir(folder):
-        print("phase_bench: SIGNOFF_DIR is not a folder", file=sys.stderr)
+    folder = signoff_folder("phase_bench")
+    if folder is None:
         return 2
     try:
         runs = {}

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bench_file import BenchError, read_named_values  # noqa: E402
+from bench_file import BenchError, read_named_values, signoff_folder  # noqa: E402
 
 TAPS = 80
 FIGURES = ("half", "period_ps", "span_ps", "stage_ps", "nt")
@@ -82,9 +82,8 @@ def judge(values):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not os.path.isdir(folder):
-        print("tdc_bench: SIGNOFF_DIR is not a folder", file=sys.stderr)
+    folder = signoff_folder("tdc_bench")
+    if folder is None:
         return 2
     try:
         result = judge(read_word_file(os.path.join(folder, "tdc_word.txt")))

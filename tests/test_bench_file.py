@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-from bench_file import BenchError, read_named_values  # noqa: E402
+from bench_file import BenchError, read_named_values, signoff_folder  # noqa: E402
 
 
 def write(tmp_path, text):
@@ -40,3 +40,20 @@ def test_garbled_value_refused(tmp_path):
 def test_missing_file_refused(tmp_path):
     with pytest.raises(BenchError):
         read_named_values(str(tmp_path / "absent.txt"))
+
+
+def test_signoff_folder_named_by_signoff(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert signoff_folder("tdc_bench") == str(tmp_path)
+    assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("value", [None, "", "file", "absent"])
+def test_signoff_folder_missing_or_not_a_folder(tmp_path, monkeypatch, capsys, value):
+    (tmp_path / "file").write_text("")
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / value) if value else "")
+    assert signoff_folder("tdc_bench") is None
+    assert "tdc_bench: SIGNOFF_DIR is not a folder" in capsys.readouterr().err

@@ -101,7 +101,6 @@ figures, but its fault stage stopped on a fault patch that no longer applied (`d
 
 `signoff/pending` is the one list of what is still open, with each reason, and CI prints it:
 - `crossings-phase-placement`, phase slips undecided at tap 4's falling crossing when slow and cold;
-- `crossings-coarse-dac`, the coarse DAC bench's last window too short for a slow ring at three crossings;
 - `lean-logic-instances` and `lean-logic-registers`, 16,854 instances and 1,019 registers against 10,000 and 700.
 
 ## Layout of the project
