@@ -485,6 +485,6 @@ corners, one thread a run):
      -
 
 ``coarse_settle`` (at most 80 ns) holds at every crossing and corner. The ss sign-off corner reads 6 ns where the
-old deck read 4 ns in CI. The dco, outbuf and tdc benches still take ``meas avg`` over two to four periods, for
+old deck read 4 ns in CI; the clean-clone CI run of commit 24d701c read 4, 6 and 4 ns at tt, ss and ff. The dco, outbuf and tdc benches still take ``meas avg`` over two to four periods, for
 the ring's power and the levels that seed the next run in ``benches/dco.sp`` and for the supply power in the
 other two; their end error was not measured.

@@ -155,8 +155,9 @@ Results
 -------
 
 Figures by corner (tt 1.20 V 25 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C), with the bench that made them and
-their source, from the clean-clone CI run of commit 573056e (the ring and coarse DAC rows from the same run
-of ``signoff/dco_core.toml``). "Extracted core" means the drawn
+their source, from the clean-clone CI run of commit 24d701c (the ring and coarse DAC rows from the same run
+of ``signoff/dco_core.toml``), which gave the same figures as the run of 573056e but for the coarse DAC's
+settling at ss (6 ns where the bench's old averages read 4 ns, ``doc/crossings.rst``). "Extracted core" means the drawn
 ring and coarse DAC from their extracted layouts (capacitance only) with every other block as its schematic.
 The README's results table lists the same figures.
 
@@ -207,7 +208,7 @@ The README's results table lists the same figures.
      - ring bench, extracted
    * - coarse DAC settling (ns)
      - 4
-     - 4
+     - 6
      - 4
      - ≤ 80
      - coarse_dac bench, extracted

@@ -26,7 +26,8 @@ FREF ─┬─► retimer ─CKR─► VPA sample                     ▼
 ## Results
 
 Corners are tt 1.20 V 25 °C, ss 1.14 V 125 °C and ff 1.26 V −40 °C, and every row but the area comes from the
-clean-clone CI run of commit 573056e. "Extracted core" means the drawn ring and coarse DAC from their extracted layouts
+clean-clone CI run of commit 24d701c, which gave the same figures as the run of 573056e but for the coarse DAC's
+settling at ss (6 ns where the bench's old averages read 4 ns, `doc/crossings.rst`). "Extracted core" means the drawn ring and coarse DAC from their extracted layouts
 (capacitance only) with every other block as its schematic, "schematic" the netlists in `spice/` with estimated
 wire loads, and "model" the loop model or the logic around the fitted real-number models.
 
@@ -37,7 +38,7 @@ wire loads, and "model" the loop model or the logic around the fitted real-numbe
 | medium span (coarse steps) / fine span (medium steps) | 3.17 / 4.39 | 3.06 / 4.32 | 2.98 / 4.99 | ≥ 2 / ≥ 2 | dco, extracted core |
 | phase cost of a fine / medium carry, worst at 450 and 900 MHz (UI) | 0.0016 / 0.0026 | 0.0020 / 0.0040 | 0.0020 / 0.0012 | ≤ 0.005 (project row) | dco, extracted core |
 | unstarved ring, CKV loaded (MHz) | 6850 | 4753 | 9581 | ≥ 2700 | ring, extracted |
-| coarse DAC settling, nine codes up and down (ns) | 4 | 4 | 4 | ≤ 80 | coarse_dac, extracted |
+| coarse DAC settling, nine codes up and down (ns) | 4 | 6 | 4 | ≤ 80 | coarse_dac, extracted |
 | TDC span (ps), word bubbles | 1891, 0 | 2663, 0 | 1428, 0 | ≥ 1111, 0 | tdc, schematic |
 | count slips over a FREF phase sweep, 20 points | 0 | 0 | 0 | 0 | phase, schematic |
 | fine-gear bandwidth, 450 / 900 MHz (MHz) | 1.05 / 1.04 | 0.99 / 0.99 | 1.12 / 1.13 | 0.75 to 1.25 | model, fitted to the extracted core |
@@ -94,10 +95,9 @@ is a hop from a new preset (`doc/datasheet.rst`, `doc/registers.md`).
 The sign-off command `signoff` is a tool this project needs. Only a last line of `SIGNOFF PASS` from `signoff
 run` is signed off, and `SIGNOFF OPEN` means that every failing row is on the pending list. `.ci/run` installs
 numpy, pytest and klayout's module where missing, checks for the tools and runs `make test`. Its last run, on a
-clean clone of commit cb429b6 with an empty HOME, took 46.1 minutes of wall time and 251 CPU-minutes on 8
-cores, and both configurations ended SIGNOFF PASS, all 35 catch_step rows met, every fault caught (four in catch_step, one in dco_core)
-and `total_power_mw` at 5.6 mW against 20. The run of 573056e before it met the same rows with the same
-figures, but its fault stage stopped on a fault patch that no longer applied (`doc/design_failures.rst`).
+clean clone of commit 24d701c with an empty HOME, took 46.7 minutes of wall time and 258 CPU-minutes on 8
+cores, and both configurations ended SIGNOFF PASS, all 35 catch_step rows met, every fault caught (four in
+catch_step, one in dco_core), `total_power_mw` at 5.6 mW against 20, and pytest passed 564 tests.
 
 `signoff/pending` is the one list of what is still open, with each reason, and CI prints it:
 - `crossings-phase-placement`, phase slips undecided at tap 4's falling crossing when slow and cold;
