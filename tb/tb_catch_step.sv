@@ -376,6 +376,14 @@ module tb_catch_step;
            $sformatf("medium step %0d fine codes, model %0.2f", value, truth));
   endtask
 
+  // one fine code at the words that the banks hold now
+  function automatic real fine_step_now();
+    int code;
+    code = dco.thermometer_code(coarse);
+    return dco.word_frequency(code, int'(medium_code), 65, int'(trim), int'(tilt))
+           - dco.word_frequency(code, int'(medium_code), 64, int'(trim), int'(tilt));
+  endfunction
+
   // A slow drift in lock at FCW 18 pushes the fine word past 96, and the transfer that follows must move the
   // model's frequency by under one fine code and keep the lock. The loop's own move in that cycle is left out of
   // the figure. The drift of about 0.02 fine codes a cycle costs some 0.03 UI in gear 2.
@@ -386,6 +394,7 @@ module tb_catch_step;
     real drift;
     real error;
     real total;
+    real start_hz;
     int  code;
     int  medium_before;
     int  fine_before;
@@ -396,8 +405,7 @@ module tb_catch_step;
     offset = dco.offset_hz;
     read_register(ADDR_MEDIUM_RATIO, value);
     code = dco.thermometer_code(coarse);
-    fine_step = dco.word_frequency(code, int'(medium_code), 65, int'(trim), int'(tilt))
-                - dco.word_frequency(code, int'(medium_code), 64, int'(trim), int'(tilt));
+    fine_step = fine_step_now();
     drift = -(FINE_TRANSFER_HIGH + 8 - int'(fine)) * fine_step;
     moved = -1;
     unlocked = 0;
@@ -412,12 +420,11 @@ module tb_catch_step;
         dco.set_offset(offset + drift * cycle / 2000.0);
       if (moved < 0 && int'(medium_code) != medium_before) begin
         moved = cycle;
+        start_hz = dco.word_frequency(code, medium_before, fine_before, int'(trim), int'(tilt));
         error = dco.word_frequency(code, int'(medium_code),
                                    fine_before - (int'(medium_code) - medium_before) * int'(value), int'(trim),
-                                   int'(tilt))
-                - dco.word_frequency(code, medium_before, fine_before, int'(trim), int'(tilt));
-        total = dco.word_frequency(code, int'(medium_code), int'(fine), int'(trim), int'(tilt))
-                - dco.word_frequency(code, medium_before, fine_before, int'(trim), int'(tilt));
+                                   int'(tilt)) - start_hz;
+        total = dco.word_frequency(code, int'(medium_code), int'(fine), int'(trim), int'(tilt)) - start_hz;
       end
       if (moved >= 0 && cycle <= moved + 200 && !status[4])
         unlocked++;
@@ -571,8 +578,7 @@ module tb_catch_step;
     offset = dco.offset_hz;
     write_register(ADDR_CTRL, 32'h60);
     medium_held = medium_code;
-    fine_step = dco.word_frequency(dco.thermometer_code(coarse), int'(medium_code), 65, int'(trim), int'(tilt))
-                - dco.word_frequency(dco.thermometer_code(coarse), int'(medium_code), 64, int'(trim), int'(tilt));
+    fine_step = fine_step_now();
     drift = (int'(fine) - 16) * fine_step;
     moved = 0;
     for (int cycle = 1; cycle <= 400; cycle++) begin
