@@ -95,9 +95,10 @@ is a hop from a new preset (`doc/datasheet.rst`, `doc/registers.md`).
 The sign-off command `signoff` is a tool this project needs. Only a last line of `SIGNOFF PASS` from `signoff
 run` is signed off, and `SIGNOFF OPEN` means that every failing row is on the pending list. `.ci/run` installs
 numpy, pytest and klayout's module where missing, checks for the tools and runs `make test`. Its last run, on a
-clean clone of commit 24d701c with an empty HOME, took 46.7 minutes of wall time and 258 CPU-minutes on 8
+clean clone of commit c28cce6 with an empty HOME, took 48.4 minutes of wall time and 271 CPU-minutes on 8
 cores, and both configurations ended SIGNOFF PASS, all 35 catch_step rows met, every fault caught (four in
-catch_step, one in dco_core), `total_power_mw` at 5.6 mW against 20, and pytest passed 564 tests.
+catch_step, one in dco_core), `total_power_mw` at 5.6 mW against 20, and pytest passed 564 tests. Every figure
+of its sign-off runs equals that of the run of 24d701c, which the results table names.
 
 `signoff/pending` is the one list of what is still open, with each reason, and CI prints it:
 - `crossings-phase-placement`, phase slips undecided at tap 4's falling crossing when slow and cold;
