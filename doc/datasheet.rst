@@ -66,7 +66,7 @@ Operating conditions
      - 1.14
      - 1.20
      - 1.26
-   * - junction temperature (°C)
+   * - junction temperature (°C) [#tj]_
      - −40
      - 25
      - 125
@@ -78,6 +78,9 @@ Operating conditions
      - 9.0
      -
      - 18.0
+
+.. [#tj] The range of 450 to 900 MHz holds for a die calibrated at its operating temperature (`Start-up,
+   calibration and hops`_).
 
 Registers
 ---------
@@ -132,6 +135,12 @@ count allowed, and the interleaved slots cancel most of that.
 The times come from the cold starts at FCW 9.0 of one run of the logic testbench (``tb/tb_catch_step.sv``),
 which runs the tt, ss and ff fits in turn. Calibration has a fixed length, so they are equal. A 16th pass,
 taken when the middle pass sees too few high and low times, adds 865 cycles.
+
+Calibration holds the range, the coarse step and the loop gain only at the junction temperature at which it
+ran, and nothing tracks temperature afterwards. A die calibrated at −40 °C no longer reaches 450 MHz at
+125 °C, and one calibrated at 125 °C no longer reaches 900 MHz at −40 °C. The host repeats start-up (CTRL bit
+5 cleared and set again) after the junction temperature has moved, and the clock is not locked for the
+start-up time given above.
 
 The sequencer then presets the coarse word from FCW and CFW, with medium and fine from the fractional part,
 and starts acquisition. COARSE and MEDIUM settle on the frequency error with threshold-and-hold counts, and

@@ -497,3 +497,9 @@ the model bench's drift run judge the filter's settling and its opening (``doc/b
      - hides the design
      - Each failure note is at most 40 lines (symptom, cause, fix, run), and the README at most 110.
      - ``doc/``, README.
+   * - T1
+     - Calibration holds the range, coarse step and loop gain only at its junction temperature; nothing
+       tracks temperature afterwards.
+     - range lost without a flag
+     - The host repeats start-up after the temperature moves.
+     - Datasheet, "Start-up, calibration and hops"; register map, CTRL.

@@ -86,9 +86,11 @@ the kit under `$PDK_ROOT`, the `signoff` command, and for the flow bench the sto
 ## Operation
 
 The start-up bit of CTRL raises `bias_en`, waits 1024 reference cycles and calibrates (`cs_cal`) trim, tilt,
-steps, CFW and the medium-to-fine ratio from counts of CKV, and P_REF and DUTY from the TDC. The sequencer (`cs_seq`) presets the words
-from FCW and CFW, the controller (`cs_aluc`) walks COARSE, MEDIUM and FINE with three gears, and every FCW write
-is a hop from a new preset (`doc/datasheet.rst`, `doc/registers.md`).
+steps, CFW and the medium-to-fine ratio from counts of CKV, and P_REF and DUTY from the TDC. The sequencer
+(`cs_seq`) presets the words from FCW and CFW, the controller (`cs_aluc`) walks COARSE, MEDIUM and FINE with
+three gears, and every FCW write is a hop from a new preset (`doc/datasheet.rst`, `doc/registers.md`).
+Start-up is repeated (CTRL bit 5 cleared and set again) after the junction temperature has moved, because
+calibration holds only at the temperature at which it ran.
 
 ## Sign-off and open items
 

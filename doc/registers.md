@@ -16,7 +16,7 @@ These figures come from the z-domain model in model/gears.py, not from a simulat
 
 | address | name | bits | access | reset | function |
 |---|---|---|---|---|---|
-| 0x00 | CTRL | 0 bias_en, 1 run, 3:2 start mode, 4 manual preset, 5 start-up, 6 FINE hold | rw | 0 | A rising run loads the preset words and starts in the start mode (1 COARSE, 2 MEDIUM, 3 FINE; 0 acts as 1). With manual preset set, PRESET supplies the words, and while run is clear the bank outputs follow PRESET one cycle after each write. Setting start-up hands bias, calibration and acquisition to the sequencer, and clearing it stops the loop. FINE hold is a test bit that keeps the controller in FINE (see Controller). |
+| 0x00 | CTRL | 0 bias_en, 1 run, 3:2 start mode, 4 manual preset, 5 start-up, 6 FINE hold | rw | 0 | A rising run loads the preset words and starts in the start mode (1 COARSE, 2 MEDIUM, 3 FINE; 0 acts as 1). With manual preset set, PRESET supplies the words, and while run is clear the bank outputs follow PRESET one cycle after each write. Setting start-up hands bias, calibration and acquisition to the sequencer, and clearing it stops the loop. Start-up is repeated (cleared and set again) after the junction temperature has moved, because calibration holds only at the temperature at which it ran (datasheet, "Start-up, calibration and hops"). FINE hold is a test bit that keeps the controller in FINE (see Controller). |
 | 0x01 | FCW | 20:0 | rw | 13.0 | Frequency command word. A write outside 9.0 to 18.0, or whose preset leaves 0 to 16, is refused and sets range_fail. In the cycle after an accepted write the loop's multiplier forms 1/P for the new word, and, once calibrated, the gain at its preset code is loaded; a write while running then restarts from the preset (hop). |
 | 0x02 | GEAR_HOLD | 1:0 gear, 2 enable | rw | 0 | Pins the FINE gear (3 acts as 2). |
 | 0x03 | PHASE_OFFSET | 17:0 | rw | 0 | Added to R_R when FINE realigns it (test offset, signed UI). |
