@@ -66,22 +66,21 @@ wire loads, and "model" the loop model or the logic around the fitted real-numbe
 | area: analog blocks / logic cells / IP, estimate (µm²) | 184,400 / 186,226 / 370,700 | | | reported | `model/area.py` of commit 4e9a2e7: drawn blocks from layout, the rest from devices |
 
 The loop bench locks a behavioural DCO around the real logic, reads the settled words on transistors, and runs
-15 reference cycles on transistors started in lock at zero offset, with a twin stepped by one medium code for the
-agreement (`doc/failure_loop_corners.rst`). Spurs and deterministic jitter come from the last ten cycles of a
-noiseless transient and hold no random jitter. At ss one TDC step of the phase error moved the fine word by three
-codes there, which the spur search reads at 7.5 MHz. The area, jitter budget, routed logic and failures are in
-`doc/datasheet.rst`, `doc/failure_jitter.rst`, `doc/flow.rst` and `doc/design_failures.rst`.
+15 reference cycles on transistors started in lock at zero offset, with a twin stepped by one medium code for
+the agreement (`doc/failure_loop_corners.rst`). Spurs and deterministic jitter come from the last ten cycles
+of a noiseless transient and hold no random jitter. At ss one TDC step of the phase error moved the fine word
+by three codes, which the spur search reads at 7.5 MHz. The area, jitter budget, routed logic and failures are
+in `doc/datasheet.rst`, `doc/failure_jitter.rst`, `doc/flow.rst` and `doc/design_failures.rst`.
 
 ## Set-up
 
 ```
 make sim     # the closed loop at the typical corner, with its figures
-make test    # unit tests, logic benches, then signoff run on each configuration
+make test    # unit tests, logic benches, layouts and extractions, then both signoff runs side by side
 ```
 
 Both need ngspice with the kit's OSDI models, Icarus Verilog, Verilator, Yosys, KLayout with its Python module,
 the kit under `$PDK_ROOT`, the `signoff` command, and for the flow bench the stock OpenROAD flow in `$FLOW_HOME`.
-`make test` builds the layouts and their extractions and runs `signoff run` on both configurations side by side.
 
 ## Operation
 
@@ -96,11 +95,10 @@ calibration holds only at the temperature at which it ran.
 
 The sign-off command `signoff` is a tool this project needs. Only a last line of `SIGNOFF PASS` from `signoff
 run` is signed off, and `SIGNOFF OPEN` means that every failing row is on the pending list. `.ci/run` installs
-numpy, pytest and klayout's module where missing, checks for the tools and runs `make test`. Its last run, on a
-clean clone of commit c28cce6 with an empty HOME, took 48.4 minutes of wall time and 271 CPU-minutes on 8
-cores, and both configurations ended SIGNOFF PASS, all 35 catch_step rows met, every fault caught (four in
-catch_step, one in dco_core), `total_power_mw` at 5.6 mW against 20, and pytest passed 564 tests. Every figure
-of its sign-off runs equals that of the run of 24d701c, which the results table names.
+numpy, pytest and klayout's module where missing, checks for the tools and runs `make test`. Its last run, on
+a clean clone of commit 55fa104 with an empty HOME, took 55.6 minutes and 306 CPU-minutes on 8 cores: both
+configurations SIGNOFF PASS (35 of 35 catch_step rows, every fault caught, `total_power_mw` 5.6 mW against
+20), pytest 564 passed, and the worst figures of both sign-off reports match the results table.
 
 `signoff/pending` is the one list of what is still open, with each reason, and CI prints it:
 - `crossings-phase-placement`, phase slips undecided at tap 4's falling crossing when slow and cold;
